@@ -1,0 +1,83 @@
+"""Runs the kit's KLayout DRC (`run_drc.py --no_density`, main and extra rules) and parses its report."""
+import subprocess
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import pdk
+from .errors import KnurlError
+
+
+@dataclass
+class Violation:
+    rule: str
+    where: str          # "x,y" of the first marker point, um
+
+
+@dataclass
+class DrcResult:
+    violations: list = field(default_factory=list)
+    report: Path | None = None
+
+    @property
+    def clean(self) -> bool:
+        return not self.violations
+
+    def by_rule(self) -> dict:
+        counts: dict = {}
+        for v in self.violations:
+            counts.setdefault(v.rule, []).append(v.where)
+        return counts
+
+    def summary(self, limit: int = 4) -> str:
+        if self.clean:
+            return "0 errors"
+        parts = [f"{rule} x{len(w)} at {w[0]}" for rule, w in sorted(self.by_rule().items())]
+        more = "" if len(parts) <= limit else f" (+{len(parts) - limit} rules)"
+        return f"{len(self.violations)} errors: " + "; ".join(parts[:limit]) + more
+
+
+def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: int = 900) -> DrcResult:
+    deck = pdk.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    cmd = [pdk.eda_python(), str(deck), f"--path={gds}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--no_density"]
+    try:
+        proc = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise KnurlError(f"kit DRC on {topcell} did not finish within {timeout} s") from None
+    (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise KnurlError(f"kit DRC wrote no report for {topcell} (log: {run_dir / 'drc.log'})")
+    result = DrcResult(report=reports[0])
+    for report in reports:
+        result.violations += parse_lyrdb(report)
+    if proc.returncode not in (0, 1):
+        raise KnurlError(f"kit DRC failed on {topcell} (exit {proc.returncode}; log: {run_dir / 'drc.log'})")
+    if proc.returncode == 1 and result.clean:
+        raise KnurlError(f"kit DRC exited 1 with no markers on {topcell} (log: {run_dir / 'drc.log'})")
+    return result
+
+
+def parse_lyrdb(path: Path) -> list:
+    """Each <item> of a KLayout report database is one marker: its category is the rule name."""
+    root = ET.parse(path).getroot()
+    out = []
+    for item in root.iter("item"):
+        rule = (item.findtext("category") or "?").strip().strip("'")
+        value = item.findtext("values/value") or ""
+        out.append(Violation(rule, _first_point(value)))
+    return out
+
+
+def _first_point(value: str) -> str:
+    # values look like "polygon: (0.1,0.2;0.3,0.4;...)" or "edge-pair: (..)/(..)"
+    start = value.find("(")
+    if start < 0:
+        return "?"
+    pt = value[start + 1:].split(";")[0].split(")")[0]
+    return pt.replace(" ", "")

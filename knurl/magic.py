@@ -1,0 +1,29 @@
+"""Writes Magic Tcl and runs it with `magic -dnull -noconsole` on the kit's magicrc."""
+import subprocess
+from pathlib import Path
+
+from . import pdk
+from .errors import KnurlError
+
+
+def run_script(tcl: str, workdir: Path, name: str = "script", timeout: int = 300) -> str:
+    """Run one Tcl script in workdir; return Magic's output. A Magic crash or a Tcl error is a KnurlError."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / f"{name}.tcl"
+    # `quit -noprompt` ends the batch run; a Tcl error before it would leave Magic waiting,
+    # so the body runs inside catch and reports the error in one marker line.
+    script.write_text(
+        "if {[catch {\n" + tcl + "\n} err]} { puts \"KNURL-TCL-ERROR: $err\" }\nquit -noprompt\n"
+    )
+    cmd = [pdk.require("magic"), "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)]
+    try:
+        proc = subprocess.run(cmd, cwd=workdir, env=pdk.tool_env(), capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise KnurlError(f"magic did not finish {script.name} within {timeout} s") from None
+    out = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(out)
+    for line in out.splitlines():
+        if line.startswith("KNURL-TCL-ERROR:"):
+            raise KnurlError(f"magic: {line.split(':', 1)[1].strip()} (log: {workdir / (name + '.log')})")
+    return out

@@ -1,0 +1,147 @@
+"""Energy bench: de-embedding from V1/V2 against ngspice's own DUT power integral."""
+
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from knurl.deembed import BenchValues, deembed
+from knurl.energy_bench import (
+    DEFAULT_REFERENCE, INJECTED_TOL, NET_TOL, DrivenCell, check_cell, feynman_schematic_cell,
+    format_table, load_reference, reextract, run_energy, source_spec,
+)
+from knurl.errors import KnurlError
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None
+                                   or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
+                                   reason="ngspice or the SG13G2 kit is not installed")
+
+
+@pytest.fixture(scope="module", params=[200.0, 500.0], ids=["200Hz", "500Hz"])
+def feynman_run(request, tmp_path_factory):
+    return run_energy(feynman_schematic_cell(), request.param,
+                      workdir=tmp_path_factory.mktemp("energy"), progress=lambda s: None)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("reference", ["ground", "mid"])
+def test_extraction_matches_ngspice_integral(feynman_run, reference):
+    assert feynman_run.failures(reference) == []
+    # The DUT must have drawn energy at all, or the relative check means nothing.
+    assert feynman_run.total(reference, "ngspice").net > 1e-16
+
+
+@needs_ngspice
+def test_dropping_probe_capacitance_breaks_the_pass_mark(feynman_run):
+    broken = reextract(feynman_run, drop_cp=True)
+    err = broken.errors("ground")
+    assert broken.failures("ground"), "removing i_Cp went unnoticed"
+    assert abs(err["injected_rel"]) > INJECTED_TOL
+    # Recorded finding, not a tolerance: C_p is lossless, so over whole cycles its
+    # energy cancels and the NET energy stays right; only the split is wrecked.
+    assert abs(err["net_rel"]) < NET_TOL
+
+
+@needs_ngspice
+def test_probe_noise_is_seeded_and_visible(feynman_run):
+    a = reextract(feynman_run, noise_uv=100.0)
+    b = reextract(feynman_run, noise_uv=100.0)
+    assert a.total("ground", "extracted").injected == b.total("ground", "extracted").injected
+    assert a.failures("ground"), "100 uV of probe noise should not be resolvable"
+
+
+@needs_ngspice
+def test_table_prints_ours_and_the_document(feynman_run):
+    text = format_table([feynman_run], load_reference())
+    assert f"{feynman_run.freq:6g} triangle" in text
+    assert "Document 000, 130 nm" in text and "Table 4" in text
+
+
+def _rc_dut_bench(freq, r_dut, c_dut, bench, steps=20000, cycles=3):
+    """Bench + parallel-RC DUT (document 000's model) solved without ngspice."""
+    period = 1 / freq
+
+    def v1(t):
+        ph = (t % period) / period
+        return bench.v_mid + 0.5 * (2 * ph if ph < 0.5 else 2 - 2 * ph)
+
+    def rhs(t, y):
+        v2 = y[0]
+        i = (v1(t) - v2) / bench.r_load - (v2 - bench.v_mid) * (1 / bench.r_probe + 1 / r_dut)
+        return [i / (bench.c_probe + c_dut)]
+
+    t = np.linspace(0, cycles * period, steps * cycles + 1)
+    sol = solve_ivp(rhs, (0, t[-1]), [bench.v_mid], t_eval=t, rtol=1e-10, atol=1e-13,
+                    max_step=period / 2000)
+    return t, np.array([v1(x) for x in t]), sol.y[0]
+
+
+def test_deembed_recovers_an_rc_dut_without_ngspice():
+    bench = BenchValues()
+    freq, r_dut, c_dut = 200.0, 5e9, 2e-12
+    t, v1, v2 = _rc_dut_bench(freq, r_dut, c_dut, bench)
+    d = deembed(t, v1, v2, 1 / freq, 3, bench)
+    # Mid reference: the capacitor's energy returns, the resistor's is lost.
+    k = t >= 1 / freq
+    expect_net = np.trapezoid((v2[k] - bench.v_mid) ** 2 / r_dut, t[k]) / 2
+    assert d.mid_ref.net == pytest.approx(expect_net, rel=NET_TOL)
+    assert d.mid_ref.recovered > 0.05 * d.mid_ref.injected   # the capacitor gives some back
+
+
+def test_bad_inputs_are_one_line_errors(tmp_path):
+    cell = feynman_schematic_cell()
+    with pytest.raises(KnurlError, match="unknown shape"):
+        source_spec("sawtooth", 1, 0.6, 1e-3)
+    with pytest.raises(KnurlError, match="no .subckt"):
+        check_cell(DrivenCell(cell.netlist, "nope", cell.ports, cell.pairs, cell.measured))
+    with pytest.raises(KnurlError, match="ports are"):
+        check_cell(DrivenCell(cell.netlist, cell.subckt, cell.ports[::-1], cell.pairs, cell.measured))
+    with pytest.raises(KnurlError, match="not found"):
+        check_cell(DrivenCell(tmp_path / "x.spice", cell.subckt, cell.ports, cell.pairs, cell.measured))
+    with pytest.raises(KnurlError, match="corner"):
+        run_energy(cell, 200, corner="xx", workdir=tmp_path)
+
+
+def test_reference_figures_are_consistent():
+    rows = load_reference(DEFAULT_REFERENCE)
+    get = {(r.node_nm, r.freq_hz, r.logic, r.quantity): r.value for r in rows}
+    misses = set()
+    for node in (130, 65):
+        for f in (2.0, 200.0, 500.0):
+            inj = get[(node, f, "sum", "injected_energy")]
+            rec = get[(node, f, "sum", "recovered_energy")]
+            for q, total in (("injected_energy", inj), ("recovered_energy", rec)):
+                parts = get[(node, f, "0", q)] + get[(node, f, "1", q)]
+                assert parts == pytest.approx(total, abs=1.0)   # Table 3 sigma rows
+            # Table 4 is Table 3's sums combined (eq. 8/9); every printed figure is taken
+            # as rounded to +-0.5 of its last digit (1100 pJ: two significant figures).
+            printed = get[(node, f, "sum", "total_energy")]
+            total_ok = abs((inj - rec) - printed) <= max(1.5, 0.05 * printed)
+            ratio = get[(node, f, "sum", "recovered_ratio")]
+            ratio_ok = (100 * (rec - 0.5) / (inj + 0.5) - 0.5 <= ratio
+                        <= 100 * (rec + 0.5) / (inj - 0.5) + 0.5)
+            if not (total_ok and ratio_ok):
+                misses.add((node, f, "total" if not total_ok else "ratio"))
+    # Transcribed as printed, two cells disagree with Table 3: 65 nm 2 Hz total 83 pJ
+    # (Table 3: 2167 - 640 = 1527 pJ) and 65 nm 200 Hz ratio 70 % (Table 3: 32/48 = 67 %).
+    assert misses == {(65, 2.0, "total"), (65, 200.0, "ratio")}
+
+
+@needs_ngspice
+def test_supply_noise_adiabatic_vs_restoring(tmp_path):
+    from knurl.supply_noise import supply_noise
+    adiabatic, restoring = supply_noise(feynman_schematic_cell(), freq=200.0, workdir=tmp_path,
+                                        progress=lambda s: None)
+    assert set(adiabatic.rails) == {"VDD", "VSS", "inputs (sum)"}
+    assert set(restoring.rails) == {"VDD", "VSS", "inputs (sum)"}
+    for rep in (adiabatic, restoring):
+        for s in rep.rails.values():
+            assert s.peak > 0 and s.charge_gross >= abs(s.charge_net) * (1 - 1e-6)
+    # The restoring gate draws its switching charge from the rails; the pass-transistor
+    # cell's rails only carry well/junction currents.
+    assert restoring.rails["VDD"].charge_net > 100 * abs(adiabatic.rails["VDD"].charge_net)
+    assert restoring.rails["VDD"].peak > 100 * adiabatic.rails["VDD"].peak
