@@ -10,6 +10,7 @@ from .build import build_source
 from .errors import KnurlError
 
 FRAME_LAB = "01-frame"
+PROBE_LAB = "03-feynman"   # a cell with devices, used to prove the tap and fill cells in LVS
 
 
 def build_root() -> Path:
@@ -21,6 +22,12 @@ def tap_gds() -> Path:
     out = build_root() / "frame"
     _, gds = build_source(labs.load(FRAME_LAB).file("reference.py"), out)
     return gds["knurl_tap"]
+
+
+def probe() -> tuple:
+    lab = labs.load(PROBE_LAB)
+    _, gds = build_source(lab.file("reference.py"), build_root() / "probe")
+    return lab, gds[lab.cells[0].name]
 
 
 def student_dir(name: str) -> Path:
@@ -66,7 +73,9 @@ def run_gates(lab, source: Path, outdir: Path, label: str) -> tuple[int, int]:
         if plan.name not in gds:
             print(f"  {plan.name}: the layout source drew no cell {plan.name}: 0/{sum(gates.POINTS.values())}")
             continue
-        items = gates.check_cell(lab, plan, gds[plan.name], tap, outdir / plan.name)
+        needs_probe = plan.kind in ("tap", "fill")
+        items = gates.check_cell(lab, plan, gds[plan.name], tap, outdir / plan.name,
+                                 probe() if needs_probe else None)
         for item in items:
             got += item.points
             print(f"  {plan.name:18s} {item.name:5s} {item.points:3d}/{gates.POINTS[item.name]:<3d} {item.detail}")

@@ -488,7 +488,9 @@ def format_table(results: list[EnergyResult], reference_rows: list[ReferenceRow]
     out.append("(sum of logic 1 and 0, both lines of the measured pair, per cycle; d_* = extraction "
                "vs ngspice integral; ground ref = V2*i, mid ref = (V2-Vmid)*i)")
     freqs = sorted({r.freq for r in results})
-    doc = [row for row in reference_rows if row.node_nm == 130 and row.freq_hz in freqs]
+    # The summed rows only (document eq. 8/9, what our table shows); per-logic rows stay in the CSV.
+    doc = [row for row in reference_rows
+           if row.node_nm == 130 and row.freq_hz in freqs and row.logic == "sum"]
     if doc:
         out.append("")
         out.append("Document 000, 130 nm (UMC 130 HS), for comparison only:")

@@ -36,14 +36,27 @@ def _guard(cell: str, name: str, fn) -> Item:
         return Item(cell, name, False, str(exc))
 
 
-def contexts(cell: str, gds: Path, tap_gds: Path, work: Path) -> dict:
-    """The layouts the gates read, assembled with KLayout."""
+def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | None = None) -> dict:
+    """The layouts the gates read, assembled with KLayout. A cell with no devices (tap, fill)
+    is proved in LVS by a probe cell with devices: between two of the taps under test, or
+    between two fills inside the tap cells, its bodies must come out tied to VDD / VSS."""
     ctx = Assembly(f"ctx_{cell}")
     x = ctx.place(tap_gds, "knurl_tap", 0)
     x += ctx.place(gds, cell, x)
     ctx.place(tap_gds, "knurl_tap", x)
     hier = ctx.write(work / f"ctx_{cell}.gds")
-    flat = ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
+    if probe is None:
+        flat = ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
+    else:
+        probe_gds, probe_name = probe
+        lvs_ctx = Assembly(f"ctx_{cell}")
+        x = 0.0 if cell == "knurl_tap" else lvs_ctx.place(tap_gds, "knurl_tap", 0)
+        x += lvs_ctx.place(gds, cell, x)
+        x += lvs_ctx.place(probe_gds, probe_name, x)
+        x += lvs_ctx.place(gds, cell, x)
+        if cell != "knurl_tap":
+            lvs_ctx.place(tap_gds, "knurl_tap", x)
+        flat = lvs_ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
 
     abut = Assembly(f"abut_{cell}")
     kit_gds = pdk.stdcell_gds()
@@ -63,11 +76,13 @@ def drc_item(cell: str, gds: Path, top: str, work: Path, name: str) -> Item:
     return Item(cell, name, result.clean, f"kit DRC {what}: {result.summary()}")
 
 
-def lvs_item(lab, plan, flat: Path, work: Path) -> tuple[Item, Path | None]:
+def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None) -> tuple[Item, Path | None]:
     top = f"ctx_{plan.name}"
     layout_net = extract.lvs_netlist(flat, top, work)
     ports = extract.subckt_ports(layout_net, top)
-    ctx_sch = lvs.context_schematic(lab.file("schematic.spice"), plan.name, ports, top, work / f"{top}.sch.spice")
+    # with a probe, the expected circuit is the probe's own schematic, bodies on VDD / VSS
+    ref_lab, ref_cell = (probe_lab, probe_lab.cells[0].name) if probe_lab else (lab, plan.name)
+    ctx_sch = lvs.context_schematic(ref_lab.file("schematic.spice"), ref_cell, ports, top, work / f"{top}.sch.spice")
     ng = lvs.netgen(layout_net, ctx_sch, top, work / "")
     kl = lvs.klayout_lvs(flat, lvs.to_cdl(ctx_sch, work / f"{top}.cdl"), top, work)
     ok = ng.match and kl.match
@@ -86,6 +101,10 @@ def sim_item(lab, plan, flat: Path, work: Path) -> Item:
             ok &= abs(amps) < DC_LIMIT
             notes.append(f"{corner} I(VDD) = {amps:.2e} A")
         return Item(plan.name, "SIM", ok, f"DC test at 1.2/1.08 V, limit {DC_LIMIT:.0e} A: " + ", ".join(notes))
+    if plan.kind == "restoring":
+        # full-swing CMOS cells (labs 08-10): their own bench, same Item contract
+        from .sim_restoring import restoring_item
+        return restoring_item(lab, plan, pex, top, ports, work)
     ins, outs = plan.pairs("input"), plan.pairs("output")
     table = verilog.truth_table(lab.file("model.v"), plan.name, [t for t, _ in ins],
                                 [t for t, _ in outs], work / "model")
@@ -94,9 +113,8 @@ def sim_item(lab, plan, flat: Path, work: Path) -> Item:
         checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim")
         total += len(checks)
         for c in checks:
-            margin = (c.volts - sim.MID) * (1 if c.want_high else -1) / sim.AMPLITUDE
-            if worst is None or margin < worst[0]:
-                worst = (margin, corner, c)
+            if worst is None or c.margin < worst[0]:
+                worst = (c.margin, corner, c)
             if not c.ok:
                 bad.append((corner, c))
     if bad:
@@ -104,10 +122,10 @@ def sim_item(lab, plan, flat: Path, work: Path) -> Item:
         inputs = " ".join(f"{k}={v}" for k, v in c.combo.items() if k in dict(ins))
         return Item(plan.name, "SIM", False,
                     f"{len(bad)} of {total} output peaks wrong; first: {corner} {inputs}: {c.line} = {c.volts:.3f} V, "
-                    f"want {'>=' if c.want_high else '<='} {sim.MID + (1 if c.want_high else -1) * sim.SWING_FRACTION * sim.AMPLITUDE:.3f} V")
+                    f"want {c.wanted()}")
     margin, corner, c = worst
     return Item(plan.name, "SIM", True,
-                f"{total} output peaks right at tt and ss (R+C extracted); smallest swing {margin:.0%} of the amplitude ({corner}, {c.line})")
+                f"{total} output peaks right at tt and ss (R+C extracted); smallest margin {margin:.0%} of the amplitude ({corner}, {c.line})")
 
 
 def pins_item(plan, gds: Path) -> Item:
@@ -117,16 +135,19 @@ def pins_item(plan, gds: Path) -> Item:
     return Item(plan.name, "PINS", True, f"{len(plan.pins)} pins on their layers and tracks, labelled on the pin purpose")
 
 
-def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path) -> list:
+def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> list:
+    """probe: (lab, gds) of a cell with devices, for the LVS of a tap or fill cell."""
     work.mkdir(parents=True, exist_ok=True)
+    probe_lab = probe[0] if probe else None
     try:
-        ctx = contexts(plan.name, gds, tap_gds, work)
+        ctx = contexts(plan.name, gds, tap_gds, work,
+                       (probe[1], probe_lab.cells[0].name) if probe else None)
     except KnurlError as exc:
         return [Item(plan.name, n, False, str(exc)) for n in POINTS]
     with ThreadPoolExecutor(max_workers=3) as pool:
         drc = pool.submit(_guard, plan.name, "DRC", lambda: drc_item(plan.name, ctx["ctx"], f"ctx_{plan.name}", work / "drc", "DRC"))
         abut = pool.submit(_guard, plan.name, "ABUT", lambda: drc_item(plan.name, ctx["abut"], f"abut_{plan.name}", work / "abut", "ABUT"))
-        lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["flat"], work / "lvs")[0])
+        lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["flat"], work / "lvs", probe_lab)[0])
         simr = _guard(plan.name, "SIM", lambda: sim_item(lab, plan, ctx["flat"], work / "pex"))
         pins = _guard(plan.name, "PINS", lambda: pins_item(plan, gds))
         return [drc.result(), lvs_res.result(), simr, pins, abut.result()]

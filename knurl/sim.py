@@ -23,13 +23,28 @@ SWING_FRACTION = 0.9
 class Check:
     combo: dict
     line: str
-    want_high: bool
+    want: str            # high | low | hold (an isolated output, the model's z)
     volts: float
+    start: float = float("nan")   # the line at the start of the pulse (for hold)
+
+    @property
+    def margin(self) -> float:
+        """Fraction of the amplitude on the right side (high/low); for hold, 1 minus how far the
+        isolated line moved during the pulse (an off pass gate keeps its charge)."""
+        if self.want == "hold":
+            return 1 - abs(self.volts - self.start) / AMPLITUDE
+        off = (self.volts - MID) / AMPLITUDE
+        return off if self.want == "high" else -off
 
     @property
     def ok(self) -> bool:
-        edge = MID + SWING_FRACTION * AMPLITUDE if self.want_high else MID - SWING_FRACTION * AMPLITUDE
-        return self.volts >= edge if self.want_high else self.volts <= edge
+        return self.margin >= SWING_FRACTION
+
+    def wanted(self) -> str:
+        edge = SWING_FRACTION * AMPLITUDE
+        if self.want == "hold":
+            return f"within {AMPLITUDE - edge:.3f} V of its {self.start:.3f} V at the pulse start"
+        return f">= {MID + edge:.3f} V" if self.want == "high" else f"<= {MID - edge:.3f} V"
 
 
 def instance_line(netlist_ports: list[str], top: str, node_of) -> str:
@@ -59,10 +74,13 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
     for k, row in enumerate(table):
         t = k * PERIOD + PERIOD / 2
         for true, comp in pairs_out:
-            for line, high in ((true, row[true] == 1), (comp, row[true] == 0)):
+            value = row[true]
+            for line, level in ((true, value), (comp, None if value is None else 1 - value)):
+                want = "hold" if level is None else ("high" if level else "low")
                 name = f"v_{line.lower()}_{k}"
                 lines.append(f".meas tran {name} FIND v({line}) AT={t:.4e}")
-                checks.append((name, Check(dict(row), line, high, float("nan"))))
+                lines.append(f".meas tran s{name} FIND v({line}) AT={k * PERIOD + STEP:.4e}")
+                checks.append((name, Check(dict(row), line, want, float("nan"))))
     lines += [f".tran {STEP:.3e} {n * PERIOD:.4e}", ".end"]
     return "\n".join(lines) + "\n", checks
 
@@ -74,6 +92,7 @@ def run_dual_line(netlist: Path, top: str, ports: list[str], pairs_in, pairs_out
     out = []
     for name, check in checks:
         check.volts = values.get(name, float("nan"))
+        check.start = values.get("s" + name, float("nan"))
         out.append(check)
     return out
 

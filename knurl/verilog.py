@@ -35,9 +35,10 @@ def truth_table(model: Path, module: str, inputs: list[str], outputs: list[str],
         raise KnurlError(f"the model {module} printed {len(rows)} of {len(combos)} rows")
     table = []
     for combo, row in zip(combos, rows):
-        if any(v not in ("0", "1") for v in row):
-            raise KnurlError(f"the model {module} gives x/z for inputs {combo}")
+        if any(v not in ("0", "1", "z") for v in row):
+            raise KnurlError(f"the model {module} gives x for inputs {combo}")
         entry = dict(zip(inputs, combo))
-        entry.update({o: int(v) for o, v in zip(outputs, row)})
+        # z: the output is isolated (a pass gate off); it must stay at the mid level
+        entry.update({o: (None if v == "z" else int(v)) for o, v in zip(outputs, row)})
         table.append(entry)
     return table

@@ -1,0 +1,1 @@
+# Dual-line transmission-gate pair
