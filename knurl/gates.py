@@ -110,7 +110,7 @@ def sim_item(lab, plan, flat: Path, work: Path) -> Item:
                                 [t for t, _ in outs], work / "model")
     bad, total, worst = [], 0, None
     for corner in CORNERS:
-        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim")
+        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", plan.commands())
         total += len(checks)
         for c in checks:
             if worst is None or c.margin < worst[0]:
@@ -121,11 +121,11 @@ def sim_item(lab, plan, flat: Path, work: Path) -> Item:
         corner, c = bad[0]
         inputs = " ".join(f"{k}={v}" for k, v in c.combo.items() if k in dict(ins))
         return Item(plan.name, "SIM", False,
-                    f"{len(bad)} of {total} output peaks wrong; first: {corner} {inputs}: {c.line} = {c.volts:.3f} V, "
+                    f"{len(bad)} of {total} output checks wrong; first: {corner} {inputs}: {c.line} = {c.volts:.3f} V, "
                     f"want {c.wanted()}")
     margin, corner, c = worst
     return Item(plan.name, "SIM", True,
-                f"{total} output peaks right at tt and ss (R+C extracted); smallest margin {margin:.0%} of the amplitude ({corner}, {c.line})")
+                f"{total} output checks right at tt and ss (R+C extracted); smallest margin {margin:.0%} of the amplitude ({corner}, {c.line})")
 
 
 def pins_item(plan, gds: Path) -> Item:

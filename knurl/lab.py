@@ -20,6 +20,7 @@ class PlanPin:
     y: float | None = None
     pair: str | None = None
     row: str | None = None
+    role: str = "data"        # data | command (a pass-gate control, set before the data moves)
 
 
 @dataclass
@@ -28,6 +29,9 @@ class PlanCell:
     kind: str                 # dual-line | tap | fill | restoring
     sites: int
     pins: list = field(default_factory=list)
+
+    def commands(self) -> set:
+        return {p.name for p in self.pins if p.role == "command"}
 
     def pairs(self, direction: str) -> list:
         return [(p.name, p.pair) for p in self.pins if p.dir == direction and p.pair]
