@@ -151,6 +151,7 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("--student", action="store_true", help="measure ./LAB's cell instead of the reference")
     e.add_argument("--noise", type=float, default=0.0, metavar="UV", help="rms noise on V1 and V2, uV")
     e.add_argument("--plot", type=Path, default=None, metavar="FILE.png")
+    e.add_argument("--supply", action="store_true", help="also the supply-noise report beside sg13g2_xor2_1")
     e.set_defaults(fn=cmd_energy)
     return p
 

@@ -43,6 +43,7 @@ class Lab:
     path: Path
     title: str
     cells: list
+    energy_cell: str | None = None   # the cell `knurl energy` measures (pins.toml top-level key)
 
     @property
     def number(self) -> str:
@@ -64,7 +65,8 @@ def load(name: str) -> Lab:
     missing = [f for f in LAB_FILES if not (path / f).exists()]
     if missing:
         raise KnurlError(f"lab {name} is incomplete: missing {', '.join(missing)}")
-    return Lab(name, path, _title(path / "LAB.md"), read_plan(path / "pins.toml"))
+    plan = tomllib.loads((path / "pins.toml").read_text()) if (path / "pins.toml").exists() else {}
+    return Lab(name, path, _title(path / "LAB.md"), read_plan(path / "pins.toml"), plan.get("energy_cell"))
 
 
 def _title(lab_md: Path) -> str:

@@ -1,0 +1,104 @@
+"""The walking skeleton, end to end with the real tools: reference cells at full marks, the
+student's stub scored low, the planted Feynman fault caught, bad input as one-line errors."""
+import shutil
+import subprocess
+
+import pytest
+
+from knurl import gates, lab as labs
+from knurl.cli import main, run_gates
+from conftest import CASES, knurl_cmd
+
+FULL = sum(gates.POINTS.values())
+
+
+@pytest.mark.parametrize("name", ["01-frame", "02-tg-pair", "03-feynman"])
+def test_reference_scores_full_marks(workdir, name, capsys):
+    lab = labs.load(name)
+    got, total = run_gates(lab, lab.file("reference.py"), workdir / "build" / "ref" / name, "reference")
+    out = capsys.readouterr().out
+    assert total == FULL * len(lab.cells)
+    assert got == total, out
+
+
+def test_stub_scores_low_without_crashing(workdir, capsys):
+    assert main(["start", "03-feynman"]) == 0
+    assert (workdir / "03-feynman" / "layout.py").exists()
+    assert main(["check", "03-feynman"]) == 0
+    out = capsys.readouterr().out
+    total_line = [l for l in out.splitlines() if "total" in l][-1]
+    got = int(total_line.split("total")[1].split("/")[0])
+    assert got <= FULL // 2, out
+    assert "LVS     0/20" in out and "SIM     0/20" in out and "PINS    0/20" in out, out
+
+
+def test_start_never_overwrites(workdir, capsys):
+    assert main(["start", "03-feynman"]) == 0
+    mine = workdir / "03-feynman" / "layout.py"
+    mine.write_text("# my work\n")
+    assert main(["start", "03-feynman"]) == 2
+    assert "exists" in capsys.readouterr().err
+    assert mine.read_text() == "# my work\n"
+    assert main(["start", "03-feynman", "--force"]) == 0
+    moved = [p for p in workdir.iterdir() if p.name.startswith("03-feynman.old-")]
+    assert len(moved) == 1 and (moved[0] / "layout.py").read_text() == "# my work\n"
+
+
+def test_planted_fault_feynman_swapped_loses_lvs_and_sim(workdir, capsys):
+    lab = labs.load("03-feynman")
+    got, _ = run_gates(lab, CASES / "feynman_swapped.py", workdir / "build" / "fault", "planted fault")
+    out = capsys.readouterr().out
+    items = {l.split()[1]: l for l in out.splitlines() if l.startswith("  knurl_feynman")}
+    assert " 0/20" in items["LVS"], out
+    assert " 0/20" in items["SIM"], out
+    assert "20/20" in items["DRC"], out   # the fault is electrical, not geometric
+
+
+def _run_cli(args, cwd, env=None):
+    return subprocess.run(knurl_cmd() + args, cwd=cwd, capture_output=True, text=True, env=env)
+
+
+def _one_line_error(proc):
+    assert proc.returncode != 0
+    assert "Traceback" not in proc.stderr
+    lines = [l for l in proc.stderr.splitlines() if l.strip()]
+    assert len(lines) == 1 and lines[0].startswith("knurl: "), proc.stderr
+    return lines[0]
+
+
+def test_unknown_lab_is_one_line(workdir):
+    assert "unknown lab" in _one_line_error(_run_cli(["check", "99-nope"], workdir))
+    assert "unknown lab" in _one_line_error(_run_cli(["ref", "99-nope"], workdir))
+
+
+def test_layout_source_that_raises_is_one_line(workdir):
+    assert main(["start", "03-feynman"]) == 0
+    (workdir / "03-feynman" / "layout.py").write_text("def build():\n    return 1 / 0\n")
+    msg = _one_line_error(_run_cli(["check", "03-feynman"], workdir))
+    assert "ZeroDivisionError" in msg and "line 2" in msg
+
+
+def test_gds_that_is_not_one_is_one_line(workdir):
+    from knurl.assemble import read_gds
+    from knurl.errors import KnurlError
+    bad = workdir / "bad.gds"
+    bad.write_text("this is not a GDS stream\n")
+    with pytest.raises(KnurlError, match="not a readable GDS"):
+        read_gds(bad)
+
+
+def test_missing_tool_is_one_line(workdir):
+    import os
+    env = dict(os.environ)
+    # a PATH without magic (and the other EDA tools), python still reachable by full path
+    env["PATH"] = "/usr/bin:/bin"
+    if shutil.which("magic", path=env["PATH"]):
+        pytest.skip("magic is in /usr/bin on this machine; cannot hide it")
+    msg = _one_line_error(_run_cli(["ref", "03-feynman"], workdir, env))
+    assert "magic" in msg and "not on PATH" in msg
+
+
+def test_missing_kit_is_one_line(workdir):
+    import os
+    env = dict(os.environ, PDK_ROOT=str(workdir / "no-kit"))
+    assert "kit" in _one_line_error(_run_cli(["ref", "03-feynman"], workdir, env))
