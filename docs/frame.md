@@ -1,0 +1,54 @@
+# The knurl double-height frame
+
+Every knurl cell is drawn in one frame, defined once in `knurl/frame.py` and used by every
+lab's reference and stub. The picture is lab 03's reference between two tap cells, as built
+(`make docs` regenerates it):
+
+![frame](frame.png)
+
+## Site and rows
+- SITE `knurl_dh`, 0.48 x 7.56 um, CLASS CORE, SYMMETRY Y; cell widths are whole sites.
+- The cell spans two flipped 3.78 um rows of sg13g2_stdcell: VSS (ground) on the outer rails at
+  y = 0 and y = 7.56, VDD (1.2 V, the shared NWell tie) on the middle rail at y = 3.78.
+- Rails: Metal1, 0.44 um wide, centred on the rail line and running the full cell width (the
+  kit's: VSS -0.22 .. 0.22). VSS is one pin with two shapes.
+
+## Wells and implants (edges match the kit's, so a neighbour's merge with ours)
+| layer | y (um) | x (um) | why |
+|---|---|---|---|
+| NWell | 1.75 .. 5.81 | -0.24 .. W + 0.24 | the kit's 1.75 .. 4.17 in a 3.78 row, mirrored in the upper row; the overhang merges with the neighbour's NWell |
+| PMOS Activ | 2.06 .. 3.30 and 4.26 .. 5.50 | 0.18 .. W - 0.18 | NWell encloses P+ Activ by 0.31; running to 0.18 from the edge lets the grown pSD reach the edge |
+| NMOS Activ | 0.36 .. 1.44 and 6.12 .. 7.20 | inside | 0.31 from NWell; 0.21 from a neighbour's tie strip at the rail |
+| pSD | grown by Magic: P+ Activ + 0.18 (PFET gate 0.30, tie 0.03) | | not drawn |
+| nSD | not drawn: N+ is Activ without pSD | | as the kit |
+
+The pSD rule is the abutment trap of `../shared/KIT-NOTES.md`: with P+ Activ further in
+than 0.18 from the edge, two neighbours' pSD leave a gap below pSD.b (0.31). Magic silently
+bridges it when it writes a parent cell, a router's placement does not; so every context the
+gates check (cell between taps, abutment) is assembled with KLayout (`knurl/assemble.py`).
+
+## Pin tracks
+- Metal2: vertical tracks at x = 0.48 k (the kit tech LEF's Metal2 pitch 0.48, offset 0),
+  0.20 wide. Signal pins are Metal2 on these tracks; a dual-line pair's true and complement
+  lines may share a track, one in each row (pins.toml `row = "lower" / "upper"`).
+- Metal1: horizontal, pitch 0.42 (tech LEF); inside a cell Metal1 carries contacts, short
+  jumpers and the rails. Rails are the only Metal1 pins.
+- Pins are drawn on the kit's pin purpose: shape on x/2, label on x/25 (Metal1 8/2 + 8/25,
+  Metal2 10/2 + 10/25), which the kit's LVS reads.
+
+## Tap policy
+- Logic cells are tapless. Lab 01's `knurl_tap` (2 sites) carries a substrate tie under each VSS
+  rail and an NWell tie under VDD, each a full-width Activ strip 0.30 high (the kit's
+  -0.15 .. 0.15), contacted once per site; the strips merge with a kit neighbour's ties.
+  `knurl_fill` (1 site) is rails and NWell only.
+- Maximum tap spacing: the kit's latch-up rule LU.a asks every P+ Activ in NWell to lie within
+  20 um of an NWell tie. Tap cells are placed at most 38.4 um (80 sites) apart, inner edge to
+  inner edge, so every point of a row is within 19.2 um of a tie; the substrate ties, in the
+  same tap, follow the same spacing.
+- Tie resistance: each tie strip has two contacts; at 17 Ohm per diffusion contact (the kit's
+  Magic extraction rules) that is 8.5 Ohm from rail to tie diffusion, per tap.
+- DC test (the tap and fill cells have no logic): on the R+C extraction of the cell between
+  taps, with 1.2 V (tt) and 1.08 V (ss) on VDD, the supply current must be below 1 nA: no
+  path from VDD to VSS. Measured: 1.1e-13 A for the tap (junction leakage of the ties),
+  0 for the fill. Their LVS places each around a probe cell with devices (lab 03's Feynman):
+  the probe's bodies must come out on VDD / VSS, which proves the ties.
