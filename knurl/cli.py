@@ -1,8 +1,11 @@
 """The `knurl` command: list, start, check, ref, energy, grade."""
 import argparse
+import os
 import shutil
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import gates, lab as labs
@@ -99,24 +102,41 @@ def cmd_ref(args) -> int:
 
 
 def cmd_grade(args) -> int:
+    """Every lab through `knurl ref` / `knurl check`, labs in parallel processes; each lab's
+    report is printed whole as it finishes (progress), then the table."""
     if args.ref:
         chosen = labs.all_labs()
     else:
         chosen = [l for l in labs.all_labs() if (student_dir(l.name) / "layout.py").exists()]
         if not chosen:
             raise KnurlError("no started lab in this folder (knurl start LAB), or use --ref")
+    verb = "ref" if args.ref else "check"
     rows = []
-    for lab in chosen:
-        if args.ref:
-            got, total = run_gates(lab, lab.file("reference.py"), build_root() / "ref" / lab.name, "reference")
-        else:
-            got, total = run_gates(lab, student_dir(lab.name) / "layout.py", build_root() / lab.name, "student")
-        rows.append((lab.name, got, total))
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        runs = {pool.submit(_run_lab, verb, lab.name): lab.name for lab in chosen}
+        for done, future in enumerate(as_completed(runs), start=1):
+            name, text = runs[future], future.result()
+            print(text, end="", flush=True)
+            print(f"[{done}/{len(chosen)} labs done]", flush=True)
+            rows.append((name, *_total(text)))
     print("\ngrade")
-    for name, got, total in rows:
+    for name, got, total in sorted(rows):
         print(f"  {name:20s} {got:4d}/{total}")
     short = [r for r in rows if r[1] < r[2]]
     return 1 if args.strict and short else 0
+
+
+def _run_lab(verb: str, name: str) -> str:
+    proc = subprocess.run([sys.executable, "-m", "knurl", verb, name], capture_output=True, text=True)
+    return proc.stdout + proc.stderr
+
+
+def _total(text: str) -> tuple[int, int]:
+    for line in reversed(text.splitlines()):
+        if ": total " in line:
+            got, total = line.split(": total ")[1].split()[0].split("/")
+            return int(got), int(total)
+    return 0, 1   # the lab did not get as far as a score: a failure, shown by its own output
 
 
 def cmd_energy(args) -> int:
@@ -142,6 +162,7 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--all", action="store_true", help="every lab (the default)")
     g.add_argument("--ref", action="store_true", help="grade the reference cells")
     g.add_argument("--strict", action="store_true", help="exit 1 if any lab is below full marks")
+    g.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2), help="labs in parallel")
     g.set_defaults(fn=cmd_grade)
     e = sub.add_parser("energy", help="the adiabatic energy bench on a lab's cell")
     e.add_argument("lab")

@@ -45,9 +45,9 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
     x += ctx.place(gds, cell, x)
     ctx.place(tap_gds, "knurl_tap", x)
     hier = ctx.write(work / f"ctx_{cell}.gds")
-    if probe is None:
-        flat = ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
-    else:
+    flat = ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
+    lvs_flat = flat
+    if probe is not None:
         probe_gds, probe_name = probe
         lvs_ctx = Assembly(f"ctx_{cell}")
         x = 0.0 if cell == "knurl_tap" else lvs_ctx.place(tap_gds, "knurl_tap", 0)
@@ -56,7 +56,7 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
         x += lvs_ctx.place(gds, cell, x)
         if cell != "knurl_tap":
             lvs_ctx.place(tap_gds, "knurl_tap", x)
-        flat = lvs_ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
+        lvs_flat = lvs_ctx.write(work / f"probe_{cell}.flat.gds", flatten=True)
 
     abut = Assembly(f"abut_{cell}")
     kit_gds = pdk.stdcell_gds()
@@ -67,7 +67,7 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
     x += abut.place(gds, cell, x)
     x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, orient_low="MY")
     abut.place(tap_gds, "knurl_tap", x)
-    return {"ctx": hier, "flat": flat, "abut": abut.write(work / f"abut_{cell}.gds")}
+    return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "abut": abut.write(work / f"abut_{cell}.gds")}
 
 
 def drc_item(cell: str, gds: Path, top: str, work: Path, name: str) -> Item:
@@ -147,7 +147,7 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
     with ThreadPoolExecutor(max_workers=3) as pool:
         drc = pool.submit(_guard, plan.name, "DRC", lambda: drc_item(plan.name, ctx["ctx"], f"ctx_{plan.name}", work / "drc", "DRC"))
         abut = pool.submit(_guard, plan.name, "ABUT", lambda: drc_item(plan.name, ctx["abut"], f"abut_{plan.name}", work / "abut", "ABUT"))
-        lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["flat"], work / "lvs", probe_lab)[0])
+        lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["lvs"], work / "lvs", probe_lab)[0])
         simr = _guard(plan.name, "SIM", lambda: sim_item(lab, plan, ctx["flat"], work / "pex"))
         pins = _guard(plan.name, "PINS", lambda: pins_item(plan, gds))
         return [drc.result(), lvs_res.result(), simr, pins, abut.result()]

@@ -102,3 +102,11 @@ def test_missing_kit_is_one_line(workdir):
     import os
     env = dict(os.environ, PDK_ROOT=str(workdir / "no-kit"))
     assert "kit" in _one_line_error(_run_cli(["ref", "03-feynman"], workdir, env))
+
+
+def test_tap_without_ties_fails_lvs(workdir, capsys):
+    lab = labs.load("01-frame")
+    run_gates(lab, CASES / "tap_without_ties.py", workdir / "build" / "fault", "damaged tap")
+    out = capsys.readouterr().out
+    tap_lvs = [l for l in out.splitlines() if l.startswith("  knurl_tap") and " LVS " in l][0]
+    assert " 0/20" in tap_lvs, out

@@ -1,0 +1,44 @@
+# knurl-labs: `make grade` and `make test` set up a fresh machine and run.
+# The venv lives in .venv (Python 3.11); the kit is read from $(PDK_ROOT)/ihp-sg13g2.
+PYTHON  ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+JOBS    ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: setup grade test energy-2hz compare views docs clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e '.[test]'
+	touch $@
+
+# every lab's reference cell through every gate; exits 1 below full marks
+grade: setup
+	$(BIN)/knurl grade --all --ref --strict --jobs $(JOBS)
+
+# the whole test suite (what .ci/run calls); independent tests run in parallel
+test: setup
+	$(BIN)/pytest -n $(JOBS) -q -p no:cacheprovider --durations=15
+
+# the energy lab's slow runs: 2 Hz on the reference cells of 03 and 06
+energy-2hz: setup
+	$(BIN)/knurl energy 03-feynman --shape triangle --freq 2
+	$(BIN)/knurl energy 06-cuccaro-slice --shape triangle --freq 2
+
+compare: setup
+	$(BIN)/python -m knurl.compare
+
+views: setup
+	$(BIN)/python -m knurl.views
+
+docs: setup
+	$(BIN)/knurl ref 03-feynman >/dev/null || true
+	$(BIN)/python docs/frame_png.py build/ref/03-feynman/knurl_feynman/ctx_knurl_feynman.gds docs/frame.png
+
+clean:
+	rm -rf build

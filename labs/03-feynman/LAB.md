@@ -19,13 +19,17 @@ cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x =
 The reference is 6 sites wide: 2.88 x 7.56 = 21.77 um² (document 000's 130 nm Feynman: 27.0 um²).
 
 ## The drive (how the simulation item drives your cell)
-Every line rests at 0.6 V. Each input pair pulses as a triangle of 500 mV amplitude, 1 us long
-(1 MHz, so the extracted R and C matter): the true line up to 1.1 V for a 1 and down to 0.1 V for
-a 0, the complement line the other way. A and B pulse together, one pulse per input combination.
-Each output line carries 5 fF. At every pulse peak each output line must stand at least 90 % of
-the amplitude on the right side of 0.6 V (true line >= 1.05 V for a 1, <= 0.15 V for a 0; the
-complement line the opposite), at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), on the R+C
-extraction of your layout. The expected outputs come from `model.v` run in Icarus Verilog.
+Every line rests at 0.6 V. One 1 us pulse per input combination (1 MHz, so the extracted R and
+C matter), 500 mV amplitude: the true line up to 1.1 V for a 1 and down to 0.1 V for a 0, the
+complement line the other way. A / AN is the command pair (it drives the gates): it ramps in
+the first quarter, holds, and ramps back in the last quarter. B / BN is data: a triangle
+inside the hold, peak at the half. Each output line carries 5 fF.
+Checks, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), on the R+C extraction of your layout:
+- at the quarter (command set, data still at 0.6 V) every output line is within 50 mV of
+  0.6 V: an output carries data, never a command level;
+- at the peak each output line stands at least 90 % of the amplitude on the right side of
+  0.6 V (true line >= 1.05 V for a 1, <= 0.15 V for a 0; the complement line the opposite).
+The expected outputs come from `model.v` run in Icarus Verilog.
 
 ## How it is scored (`knurl check 03-feynman`), 20 points each
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.

@@ -1,0 +1,69 @@
+# knurl-labs
+
+Graded layout labs and their reference cells for the IHP SG13G2 open kit: adiabatic
+reversible dual-line pass-transistor cells (and the restoring cells they are judged against),
+each checked as a library designer would: the kit's DRC and LVS, extraction and simulation,
+pins, abutment, views, a routed block.
+
+## Two commands
+    make grade    # sets up .venv (Python 3.11), installs knurl, runs every reference through every gate
+    make test     # same set-up, runs the test suite (what .ci/run calls)
+
+They need the chip-design image: magic, netgen, klayout, ngspice, iverilog on PATH, the kit at
+`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), and `/opt/eda/bin/python` for the kit's
+`run_drc.py` / `run_lvs.py`. Python packages come from PyPI: numpy, scipy, klayout (the
+`klayout` module for assembling contexts), pytest and pytest-xdist; matplotlib only for
+`knurl energy --plot` (`pip install -e '.[plot]'`).
+
+## Using it
+    knurl list                       # every lab: title, cells, the state of your copy
+    knurl start 03-feynman           # ./03-feynman/: layout.py (stub), LAB.md, pins.toml
+    knurl check 03-feynman           # rebuild ./03-feynman/layout.py, run every gate, score it
+    knurl ref 03-feynman             # the same on the lab's reference cell
+    knurl grade --all [--ref]        # every started lab (or every reference), labs in parallel
+    knurl energy 03-feynman --shape triangle --freq 200     # the adiabatic energy bench
+`knurl start` never overwrites your folder (`--force` moves it aside first). `--strict` makes
+`check`, `ref` and `grade` exit 1 below full marks. Bad input (unknown lab, a layout source
+that raises, a missing tool or kit, a file that is not a GDS) is one line on stderr and exit 2.
+
+## The gates (20 points each, per cell)
+1. **DRC**: the kit's `run_drc.py --no_density` (main and extra rules) on the cell between two
+   tap cells, assembled with KLayout; errors reported by rule and location.
+2. **LVS**: Magic extraction + netgen (kit setup) against the lab's hand-written
+   `schematic.spice`, and the kit's KLayout `run_lvs.py` as a second opinion (its verdict read
+   from its log: it exits 0 on a mismatch). Both must match. The cell is compared between tap
+   cells, so its bodies are tied as in a row.
+3. **SIM**: Magic R+C extraction; ngspice with the kit's models at tt (1.2 V, 25 C) and ss
+   (1.08 V, 125 C); every input combination against `model.v` run in Icarus Verilog.
+   Dual-line cells: lines rest at 0.6 V, 500 mV pulses at 1 MHz, 5 fF per output line; command
+   pairs are set before the data triangle moves; outputs must rest at 0.6 V while only the
+   commands are up and reach 90 % of the amplitude on the right side at the peak. Cells with no
+   logic (tap, fill) get a DC test: under 1 nA from VDD.
+4. **PINS**: every pin of `pins.toml` on its layer and track, shape on x/2 with its label on
+   x/25, inside the cell.
+5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows it spans:
+   kit DRC clean.
+
+## The frame
+Every cell is double-height: 7.56 um on the own site `knurl_dh` (0.48 um), VSS on both outer
+Metal1 rails, VDD (the shared NWell tie) on the middle rail at 3.78 um, so a cell sits across
+two flipped sg13g2_stdcell rows. Rails are 0.44 um, centred on the edge; NWell spans
+1.75 .. 5.81 um and overhangs the sides by 0.24 um as the kit's does; PMOS Activ stays 0.18 um
+from the sides so the pSD Magic grows meets the neighbour's. Signal pins are Metal2 on the
+0.48 um tracks. Logic cells are tapless; lab 01's tap cell goes at least every 38.4 um
+(latch-up rule LU.a). Details and a picture: `docs/frame.md`.
+
+## Layout
+- `knurl/`: small modules, one job each (`draw.py` the drawing API with the kit's layer
+  names, `frame.py` the frame, `magic.py` writes and runs Tcl, `assemble.py` KLayout contexts,
+  `drc.py`, `lvs.py`, `extract.py`, `sim.py`, `verilog.py`, `pincheck.py`, `gates.py`, `cli.py`;
+  the energy lab in `energy_bench.py`, `deembed.py`, `supply_noise.py`).
+- `labs/NN-name/`: LAB.md, pins.toml, schematic.spice, model.v, reference.py, stub.py.
+- `tests/`: pytest; `tests/cases/` inputs we write (planted faults), `tests/fixtures/` data
+  taken from elsewhere (document 000's figures).
+- Generated files go to `build/` (ignored). Nothing generated is committed but small views and reports.
+
+## Measured on this machine (8 cores)
+- `knurl ref 03-feynman`: 12-15 s (kit DRC about 12 s twice in parallel, LVS 3 s, R+C
+  extraction and ngspice at two corners 2 s).
+- Energy bench tolerance: see `docs/energy.md`.
