@@ -1,0 +1,55 @@
+"""Labs 04-fredkin and 05-toffoli: the references at full marks (every gate; the SIM item runs
+tt and ss), and the two planted Fredkin faults caught by LVS and by the simulation. Each test is
+one check_cell (~30 s); they are independent, so `pytest -n` runs them side by side."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from knurl import gates, lab as labs
+from knurl.build import build_source
+from knurl.cli import tap_gds
+from conftest import CASES
+
+needs_tools = pytest.mark.skipif(
+    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
+    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
+    reason="the EDA tools or the SG13G2 kit are not installed")
+
+
+def check(lab_name: str, source: Path, work: Path) -> dict:
+    """Build a layout source and run every gate on the lab's cell, as `knurl check` does."""
+    lab = labs.load(lab_name)
+    plan = lab.cells[0]
+    _, gds = build_source(source, work / "gds")
+    items = gates.check_cell(lab, plan, gds[plan.name], tap_gds(), work / plan.name)
+    for item in items:
+        print(f"{plan.name} {item.name:5s} {item.points:3d}/{gates.POINTS[item.name]} {item.detail}")
+    return {item.name: item for item in items}
+
+
+def test_lab_folders_hold_exactly_the_lab_files():
+    for name, cell, commands in (("04-fredkin", "knurl_fredkin", {"A"}), ("05-toffoli", "knurl_toffoli", {"A", "B"})):
+        lab = labs.load(name)
+        assert sorted(p.name for p in lab.path.iterdir() if p.name != "__pycache__") == sorted(labs.LAB_FILES)
+        assert [c.name for c in lab.cells] == [cell] and lab.cells[0].commands() == commands
+
+
+@needs_tools
+@pytest.mark.parametrize("name", ["04-fredkin", "05-toffoli"])
+def test_reference_full_marks_at_tt_and_ss(workdir, name):
+    lab = labs.load(name)
+    items = check(name, lab.file("reference.py"), workdir / "build" / "ref")
+    bad = {n: i.detail for n, i in items.items() if not i.ok}
+    assert not bad, bad
+    assert "at tt and ss" in items["SIM"].detail
+
+
+@needs_tools
+@pytest.mark.parametrize("case", ["fredkin_complement_contact_removed", "fredkin_control_cut"])
+def test_planted_fault_fails_lvs_and_sim(workdir, case):
+    items = check("04-fredkin", CASES / f"{case}.py", workdir / "build" / "fault")
+    for gate in ("LVS", "SIM"):
+        print(f"{case}: {gate} failed: {items[gate].detail}")
+        assert not items[gate].ok, f"{case}: {gate} passed: {items[gate].detail}"
+        assert "\n" not in items[gate].detail          # the reason is one line

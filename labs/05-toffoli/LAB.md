@@ -1,0 +1,59 @@
+# Dual-line Toffoli gate
+
+Draw `knurl_toffoli`, the reversible Toffoli (controlled-controlled-NOT) gate in adiabatic
+dual-line pass-transistor logic: P = A, Q = B, R = C xor (A and B). Every signal has a true and a
+complement line. P = A and Q = B are just the A and B lines passing through the cell (as in the
+Feynman gate of lab 03): they have no output pins of their own; R / RN are the outputs.
+
+## What to draw
+Eight transmission gates (sixteen transistors), in the double-height frame (`knurl.frame`),
+tapless, in the pass-transistor style of labs 03 and 04. A / AN and B / BN are both command
+pairs. R must take CN exactly when A = 1 and B = 1: the AND of two commands is two TGs in
+series. The reference chains two multiplexers through an inner node X:
+- X  takes C  while B = 0 and CN while B = 1;   R  takes C  while A = 0 and X  while A = 1;
+- XN takes CN while B = 0 and C  while B = 1;   RN takes CN while A = 0 and XN while A = 1.
+So CN reaches R through the B TG and then the A TG, in series, and C reaches R whenever A or B
+is 0. A TG that conducts while a command is 0 has its NMOS gate on the complement line and its
+PMOS gate on the true line; one that conducts while it is 1 the other way.
+
+| device | count | W (um) | L (um) |
+|---|---|---|---|
+| sg13_lv_nmos | 8 | 0.50 | 0.13 |
+| sg13_lv_pmos | 8 | 0.50 | 0.13 |
+
+NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cell is tapless, the tap
+cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k): every
+input line full height (each row uses both C and CN), R in the lower row and RN above it.
+
+Keep the NMOS and PMOS Activ inside the frame's zones, and run the PMOS Activ to within
+`EDGE_KEEPOUT` (0.18 um) of the left and right edges so its grown pSD meets the neighbour's.
+
+Hint (how the reference does it): one row per output. X has three devices, so no single strip
+visits it once: the lower strip reads CN | X | C | R | X (gates B, BN, AN, A on the NMOS, the
+opposite on the PMOS) and a Metal1 link above the PMOS strip joins the two X contacts. The
+upper row is the same with C and CN exchanged. C and CN get their own tracks at the left edge.
+
+The reference is 12 sites wide: 5.76 x 7.56 = 43.55 um² (document 000 gives no Toffoli; its
+130 nm Fredkin, the same eight TGs, is 73.8 um²).
+
+## The drive (how the simulation item drives your cell)
+Every line rests at 0.6 V. Each input pair pulses 500 mV away from it, 1 us per input
+combination (1 MHz, so the extracted R and C matter): the true line up to 1.1 V for a 1 and
+down to 0.1 V for a 0, the complement line the other way. The command pairs A / AN and B / BN
+ramp in the first quarter of the pulse, hold, and ramp back in the last quarter, so the pass
+gates are set before the data moves; C / CN is a triangle inside the hold (from the quarter to
+three quarters, peak at the half). Each output line carries 5 fF. Two checks per output line and
+pulse, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), on the R+C extraction of your layout:
+- rest, at the quarter (A and B set, C still at 0.6 V): the line within 10 % of the amplitude
+  (50 mV) of 0.6 V: an output carries data, never a command level;
+- peak, at the half: at least 90 % of the amplitude on the right side of 0.6 V (true line
+  >= 1.05 V for a 1, <= 0.15 V for a 0; the complement line the opposite), through the two
+  series TGs too.
+The expected outputs come from `model.v` run in Icarus Verilog.
+
+## How it is scored (`knurl check 05-toffoli`), 20 points each
+1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
+2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
+3. SIM: the drive above, every input combination, at tt and ss.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
