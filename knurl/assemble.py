@@ -41,15 +41,22 @@ class Assembly:
         target.copy_tree(src.cell(name))
         return target
 
-    def place(self, gds: Path, name: str, x: float, y: float = 0.0, orient: str = "R0") -> float:
-        """Place with the cell's outline's lower-left corner at (x, y); return its width."""
+    def place(self, gds: Path, name: str, x: float, y: float = 0.0, orient: str = "R0", into=None) -> float:
+        """Place with the cell's outline's lower-left corner at (x, y) (in `into`, default the
+        top cell); return its width."""
         child = self.cell(gds, name)
-        w, h = outline(child)
+        w, _ = outline(child)
+        self.instance(child, x, y, orient, into)
+        return w
+
+    def instance(self, child: db.Cell, x: float, y: float, orient: str = "R0", into=None, size=None):
+        """Place a cell already in this layout; `size` (w, h) defaults to its outline, or
+        for a cell without one (an assembled row) to its bounding box from the origin."""
+        w, h = size or _extent(child)
         rot, mirror = ORIENT[orient]
         dx = x + (w if orient in ("MY", "R180") else 0)
         dy = y + (h if orient in ("MX", "R180") else 0)
-        self.top.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rot, mirror, dx, dy)))
-        return w
+        (into or self.top).insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rot, mirror, dx, dy)))
 
     def write(self, path: Path, flatten: bool = False) -> Path:
         if flatten:
@@ -68,12 +75,33 @@ def outline(cell: db.Cell) -> tuple[float, float]:
     return round(box.right, 3), round(box.top, 3)
 
 
-def kit_pair(asm: "Assembly", kit_gds: Path, name: str, x: float, orient_low="R0") -> float:
+def _extent(cell: db.Cell) -> tuple[float, float]:
+    li = cell.layout().find_layer(189, 4)
+    if li is not None and not cell.dbbox_per_layer(li).empty():
+        return outline(cell)
+    # an assembled row: its rails run from y = 0 to the height of the frame
+    return round(cell.dbbox().right, 3), HEIGHT
+
+
+def kit_pair(asm: "Assembly", kit_gds: Path, name: str, x: float, orient_low="R0", into=None) -> float:
     """A kit single-height cell in both rows our cell spans: the lower row upright, the upper
     row flipped (as a router places alternate rows), so VSS / VDD / VSS line up with ours."""
-    w = asm.place(kit_gds, name, x, 0.0, orient_low)
-    asm.place(kit_gds, name, x, ROW, "MX" if orient_low == "R0" else "R180")
+    w = asm.place(kit_gds, name, x, 0.0, orient_low, into=into)
+    asm.place(kit_gds, name, x, ROW, "MX" if orient_low == "R0" else "R180", into=into)
     return w
+
+
+def kit_row_below(asm: "Assembly", kit_gds: Path, width: float, names=("sg13g2_inv_1", "sg13g2_fill_1")):
+    """A flipped row of kit cells under y = 0 (their VSS on our bottom rail), filling `width`:
+    inverters, then one-site fillers for the rest."""
+    x = 0.0
+    inv, fill = names
+    inv_w = outline(asm.cell(kit_gds, inv))[0]
+    while x + inv_w <= width + 1e-6:
+        asm.place(kit_gds, inv, x, -ROW, "MX")
+        x = round(x + inv_w, 3)
+    while x < width - 1e-6:
+        x = round(x + asm.place(kit_gds, fill, x, -ROW, "MX"), 3)
 
 
 __all__ = ["Assembly", "kit_pair", "outline", "read_gds", "HEIGHT"]

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import extract, lvs, pdk, sim, verilog
-from .assemble import Assembly, kit_pair
+from .assemble import Assembly, kit_pair, kit_row_below
+from .frame import HEIGHT
 from .drc import run_drc
 from .errors import KnurlError
 from .pincheck import check_pins
@@ -58,21 +59,28 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
             lvs_ctx.place(tap_gds, "knurl_tap", x)
         lvs_flat = lvs_ctx.write(work / f"probe_{cell}.flat.gds", flatten=True)
 
+    # ABUT: the cell beside itself (R0, MY) and kit cells in both rows, that row repeated
+    # flipped above (the rows share the VSS rail at 7.56) and a row of kit cells below
+    # (sharing the VSS rail at 0), as a placer stacks rows.
     abut = Assembly(f"abut_{cell}")
     kit_gds = pdk.stdcell_gds()
-    x = abut.place(tap_gds, "knurl_tap", 0)
-    x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x)
-    x += abut.place(gds, cell, x)
-    x += abut.place(gds, cell, x, orient="MY")
-    x += abut.place(gds, cell, x)
-    x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, orient_low="MY")
-    abut.place(tap_gds, "knurl_tap", x)
+    row = abut.layout.create_cell(f"abut_row_{cell}")
+    x = abut.place(tap_gds, "knurl_tap", 0, into=row)
+    x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, into=row)
+    x += abut.place(gds, cell, x, into=row)
+    x += abut.place(gds, cell, x, orient="MY", into=row)
+    x += abut.place(gds, cell, x, into=row)
+    x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, orient_low="MY", into=row)
+    x += abut.place(tap_gds, "knurl_tap", x, into=row)
+    abut.instance(row, 0.0, 0.0, "R0")
+    abut.instance(row, 0.0, HEIGHT, "MX")
+    kit_row_below(abut, kit_gds, x)
     return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "abut": abut.write(work / f"abut_{cell}.gds")}
 
 
 def drc_item(cell: str, gds: Path, top: str, work: Path, name: str) -> Item:
     result = run_drc(gds, top, work)
-    what = "between tap cells" if name == "DRC" else f"abutted to itself, mirrored and {KIT_NEIGHBOUR}"
+    what = "between tap cells" if name == "DRC" else f"abutted to itself, mirrored, {KIT_NEIGHBOUR}, rows above and below"
     return Item(cell, name, result.clean, f"kit DRC {what}: {result.summary()}")
 
 
