@@ -1,1 +1,48 @@
-# Mirror full adder
+# Mirror full adder, restoring CMOS
+
+Draw `knurl_fa_1` and `knurl_fa_2`, the 28-transistor mirror full adder: S = A xor B xor CI,
+CO = AB + CI(A + B). Both outputs are **inverted-and-restored**: the mirror carry stage computes
+CON = not CO and the mirror sum stage SN = not S = not(ABC + CON(A + B + CI)); an output
+inverter on each drives the pin (CO = not CON, S = not SN). `_2` drives twice the load of `_1`
+at about the same delay (both output inverters have two fingers). This is a comparison cell:
+`python -m knurl.compare` measures its sum path beside the kit's `sg13g2_xor2_1` and its carry
+path beside `sg13g2_mux2_1` in `reports/compare.md`.
+
+## What to draw
+| device | count (_1 / _2) | W (um) | L (um) | role |
+|---|---|---|---|---|
+| sg13_lv_nmos | 5 | 0.66 | 0.13 | carry stage: A-B series; CI from CON to n2; A, B parallel n2 to VSS |
+| sg13_lv_pmos | 5 | 0.96 | 0.13 | carry stage, the mirror to VDD |
+| sg13_lv_nmos | 7 | 0.66 | 0.13 | sum stage: A-B-CI series; CON from SN to n3; A, B, CI parallel n3 to VSS |
+| sg13_lv_pmos | 7 | 0.96 | 0.13 | sum stage, the mirror to VDD |
+| sg13_lv_nmos | 2 / 4 | 0.66 | 0.13 | output inverters (CO, S) |
+| sg13_lv_pmos | 2 / 4 | 0.96 | 0.13 | output inverters |
+
+The reference puts the carry stage and the CO inverter in the lower row and the sum stage and
+the S inverter in the upper row (frame: `knurl.frame`; VSS rails at y = 0 and 7.56, VDD at 3.78,
+NMOS zones at the outer parts, PMOS zones next to VDD), each strip one Euler path:
+    lower  n2 -B- VSS -A- n2 -CI- CON -A- m -B- VSS -CON- CO
+    upper  VSS -CI- . -B- . -A- SN -CON- n3 -A- VSS -B- n3 -CI- VSS -SN- S
+with the columns on a 0.48 um grid and the nets routed on the Metal1 tracks between the strips
+and on Metal2 (labs/09-mirror-fa/rows.py). Frame rules: PMOS Activ runs to 0.18 from the left
+and right edges, every gate stays at least 0.745 from an edge; bodies are tied by the tap cells.
+Pins follow `pins.toml`: A, B, CI Metal1 on the lower row's tracks (y = 1.26, 2.10, 1.68),
+S and CO Metal2 (x = 7.20, 5.76).
+
+Area: `_1` is 16 sites, 7.68 x 7.56 = 58.06 um²; `_2` 18 sites, 65.32 um². For scale, the kit
+has no full adder: sg13g2_xor2_1 is 14.52 um², sg13g2_mux2_1 18.14 um², and two XORs and a mux
+(a full adder from kit cells) 47.18 um².
+
+## The logic check (SIM)
+Full swing, on the R+C extraction of your layout between two tap cells, at tt (1.2 V, 25 C) and
+ss (1.08 V, 125 C): all 8 input combinations in turn, each held 2 ns, inputs stepping rail to
+rail with 50 ps edges, 10 fF on each of S and CO for `_1` (20 fF for `_2`). At 1.8 ns into each
+combination each output must stand within 10 % of its rail (>= 0.9 VDD for a 1, <= 0.1 VDD for
+a 0). The expected outputs come from `model.v` run in Icarus Verilog.
+
+## How it is scored (`knurl check 09-mirror-fa`), 20 points each, per cell
+1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
+2. LVS: your cell between tap cells against `schematic.spice`, with netgen and the kit's KLayout LVS.
+3. SIM: the logic check above, every combination, tt and ss.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.

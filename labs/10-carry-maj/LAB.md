@@ -1,1 +1,42 @@
-# Carry-majority
+# Carry-majority, restoring CMOS
+
+Draw `knurl_maj3_1` and `knurl_maj3_2`: X = AB + AC + BC, the carry of a full adder, as an
+ordinary restoring CMOS cell: a mirror carry stage computes CON = not(AB + C(A + B)) and an
+output inverter restores X = not CON. `_2` drives twice the load of `_1` at about the same delay
+(its output inverter has two fingers). This is a comparison cell: `python -m knurl.compare`
+measures it beside the kit's `sg13g2_mux2_1` (a mux forms the carry) in `reports/compare.md`.
+
+## What to draw
+| device | count (_1 / _2) | W (um) | L (um) | role |
+|---|---|---|---|---|
+| sg13_lv_nmos | 5 | 0.66 | 0.13 | mirror stage: A-B series to VSS; C from CON to n2; A, B parallel from n2 to VSS |
+| sg13_lv_pmos | 5 | 0.96 | 0.13 | the same network to VDD (the mirror) |
+| sg13_lv_nmos | 1 / 2 | 0.66 | 0.13 | output inverter, X = not CON |
+| sg13_lv_pmos | 1 / 2 | 0.96 | 0.13 | output inverter |
+
+The stage may be split over the two rows of the frame (`knurl.frame`: VSS rails at y = 0 and
+7.56, VDD at 3.78; NMOS zones at the outer parts, PMOS zones next to VDD). The reference puts
+the series half and the inverter in the lower row (CON -B- m -A- VSS -CON- X) and the parallel
+half in the upper row (CON -C- n2 -B- VSS -A- n2), CON climbing between the rows on Metal2.
+Frame rules: PMOS Activ runs to 0.18 from the left and right edges (its grown pSD meets the
+neighbour's), and every gate stays at least 0.745 from an edge (so the PFET gate's pSD bump
+leaves no pSD notch against a kit neighbour). Bodies: NMOS on the substrate (VSS), PMOS in the
+NWell (VDD), tied by the tap cells. Pins follow `pins.toml`: A and B are Metal2 lines through
+both rows (x = 1.44, 0.96), C a Metal1 pin on the upper row's track y = 6.30, X Metal2 at x = 1.92.
+
+Area: `_1` is 6 sites, 2.88 x 7.56 = 21.77 um² (sg13g2_mux2_1: 4.80 x 3.78 = 18.14 um², 1.20x);
+`_2` is 7 sites, 3.36 x 7.56 = 25.40 um² (sg13g2_mux2_2: 19.96 um²).
+
+## The logic check (SIM)
+Full swing, on the R+C extraction of your layout between two tap cells, at tt (1.2 V, 25 C) and
+ss (1.08 V, 125 C): every input combination in turn, each held 2 ns, inputs stepping rail to
+rail with 50 ps edges, 10 fF on X for `_1` (20 fF for `_2`). At 1.8 ns into each combination X
+must stand within 10 % of its rail (>= 0.9 VDD for a 1, <= 0.1 VDD for a 0). The expected X
+comes from `model.v` run in Icarus Verilog.
+
+## How it is scored (`knurl check 10-carry-maj`), 20 points each, per cell
+1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
+2. LVS: your cell between tap cells against `schematic.spice`, with netgen and the kit's KLayout LVS.
+3. SIM: the logic check above, every combination, tt and ss.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
