@@ -1,0 +1,147 @@
+"""The damage suite: damaged copies of every built cell, made by knurl.damage's code, each
+caught by the gate it names; the test fails if any damage passes.
+
+The fast tests check that each generator does the damage it claims (measured on the drawing,
+no tools) and that the verdict logic cannot pass a damage nobody caught; the suite test runs the
+gates (representative subset, see docs/guards.md)."""
+
+import klayout.db as db
+import pytest
+
+from knurl import damage, gates
+from knurl.build import load_source
+from conftest import CASES
+
+GENERIC = ("lone_contact", "complement_contact", "control_swapped", "net_cut")
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    work = tmp_path_factory.mktemp("damage_gen")
+    tgts = damage.targets()
+    return tgts, {t.plan.name: damage.generate(t.lab, t.plan, t.cell, work / t.plan.name) for t in tgts}
+
+
+def test_every_kind_applies_and_generic_ones_reach_every_dual_line_cell(generated):
+    tgts, by_cell = generated
+    kinds = {d.kind for ds in by_cell.values() for d in ds}
+    assert kinds == set(damage.KINDS), kinds
+    for t in tgts:
+        got = {d.kind for d in by_cell[t.plan.name]}
+        assert "spacing" in got, t.plan.name
+        if t.plan.kind == "dual-line":
+            assert set(GENERIC) <= got, (t.plan.name, got)
+    chosen = damage.representative([d for ds in by_cell.values() for d in ds], tgts)
+    assert {d.kind for d in chosen} == set(damage.KINDS)
+    assert {d.cell for d in chosen if d.kind in GENERIC} >= {t.plan.name for t in tgts if t.plan.kind == "dual-line"}
+
+
+def _metal1(cell) -> db.Region:
+    return damage.metal(cell, "Metal1").merged()
+
+
+def test_spacing_damage_leaves_0_10_um(generated):
+    tgts, by_cell = generated
+    for t in tgts:
+        (d,) = [d for d in by_cell[t.plan.name] if d.kind == "spacing"]
+        assert _metal1(t.cell).space_check(damage.um(0.18)).is_empty(), t.plan.name
+        close = _metal1(d.damaged).space_check(damage.um(0.18))
+        assert not close.is_empty(), d.what
+        gaps = [e.distance() for e in close.each()]
+        assert min(gaps) == damage.um(damage.SPACING), (d.what, gaps)
+
+
+def test_contact_and_cut_damages_split_a_net(generated):
+    tgts, by_cell = generated
+    for t in tgts:
+        before = damage.Nets(t.cell).terminal_nets()
+        for d in by_cell[t.plan.name]:
+            if d.kind in ("lone_contact", "complement_contact", "net_cut"):
+                assert damage.Nets(d.damaged).terminal_nets() == before + 1, d.what
+            if d.kind in ("lone_contact", "complement_contact"):
+                conts = lambda c: sum(b.layer == "Cont" for b in c.boxes)
+                assert conts(d.damaged) == conts(t.cell) - 1, d.what
+            if d.kind == "complement_contact":
+                assert set(d.what.split(" of ")[-1].split(" at ")[0].split("/")) & damage.complements(t.plan)
+
+
+def test_swaps_exchange_labels_only(generated):
+    tgts, by_cell = generated
+    for t in tgts:
+        for d in by_cell[t.plan.name]:
+            if d.kind in ("inputs_swapped", "control_swapped"):
+                assert d.damaged.boxes == t.cell.boxes
+                before = [(p.name, p.x0, p.y0) for p in t.cell.pins]
+                after = [(p.name, p.x0, p.y0) for p in d.damaged.pins]
+                assert sorted(n for n, *_ in before) == sorted(n for n, *_ in after)
+                assert before != after, d.what
+
+
+def test_symmetric_inputs_are_not_swapped(tmp_path):
+    from knurl import lab as labs
+    lab = labs.load("03-feynman")          # Q = A ^ B: symmetric in A and B
+    assert not damage.asymmetric(lab, lab.cells[0], "A", "B", tmp_path)
+    lab = labs.load("02-tg-pair")          # Y = C ? A : z
+    assert damage.asymmetric(lab, lab.cells[0], "A", "C", tmp_path)
+
+
+def _damage(kind="net_cut", gates_=("LVS", "SIM"), need="all"):
+    return damage.Damage(kind, "knurl_x", "test", None, gates_, need, db.Box(0, 0, 100, 100))
+
+
+def _item(name, ok):
+    return gates.Item("knurl_x", name, ok, "detail")
+
+
+def test_verdict_cannot_pass_an_uncaught_damage():
+    ok = {"LVS": _item("LVS", True), "SIM": _item("SIM", True)}
+    assert not damage.judge(_damage(), ok, None, ok, 0.96).caught
+    half = {"LVS": _item("LVS", False), "SIM": _item("SIM", True)}
+    assert not damage.judge(_damage(), half, None, ok, 0.96).caught            # needs both
+    assert damage.judge(_damage(need="any"), half, None, ok, 0.96).caught
+    bad_ref = {"LVS": _item("LVS", False), "SIM": _item("SIM", True)}
+    both = {"LVS": _item("LVS", False), "SIM": _item("SIM", False)}
+    assert not damage.judge(_damage(), both, None, bad_ref, 0.96).caught        # reference fails too
+    assert damage.judge(_damage(), both, None, ok, 0.96).caught
+
+
+def test_drc_catch_needs_the_spacing_marker_at_the_damage():
+    from knurl.drc import DrcResult, Violation
+    d = _damage("spacing", ("DRC",))
+    fail = {"DRC": _item("DRC", False)}
+    elsewhere = DrcResult([Violation("M1.b", "5.0,5.0"), Violation("Act.b", "0.05,0.05")])
+    assert not damage.judge(d, fail, elsewhere, {}, 0.96).caught
+    here = DrcResult([Violation("M1.b", "0.05,0.05")])
+    assert damage.judge(d, fail, here, {}, 0.96).caught
+    in_context = DrcResult([Violation("M1.b", "1.01,0.05")])        # after the 0.96 tap cell
+    assert damage.judge(d, fail, in_context, {}, 0.96).caught
+
+
+def test_table_reports_a_missed_damage(capsys):
+    ok = {"LVS": _item("LVS", True), "SIM": _item("SIM", True)}
+    missed = damage.judge(_damage(), ok, None, ok, 0.96)
+    assert damage.print_table([missed], []) is False
+    assert "MISSED" in capsys.readouterr().out
+
+
+def test_feynman_control_target_swap_case_is_caught(workdir):
+    from knurl import lab as labs
+    from knurl.cli import tap_gds
+    lab = labs.load("03-feynman")
+    (cell,) = load_source(CASES / "damage_feynman_swapped.py")
+    names = {(p.x0, p.y0): p.name for p in cell.pins}
+    assert names[(0.38, 0.7)] == "A" and names[(0.86, 0.7)] == "B"   # B's track labelled A, A's labelled B
+    items, _ = damage.run_gates(lab, lab.cells[0], cell, ("LVS", "SIM"), workdir / "swap", tap_gds())
+    assert not items["LVS"].ok, items["LVS"].detail
+    assert not items["SIM"].ok, items["SIM"].detail
+
+
+def test_damage_suite_every_damage_caught(workdir, capsys):
+    outcomes, rows = damage.run()
+    ok = damage.print_table(outcomes, rows)
+    out = capsys.readouterr().out
+    print(out)
+    assert {o.damage.kind for o in outcomes} >= set(damage.KINDS), out
+    missed = [f"{o.damage.kind} on {o.damage.cell}: {o.note or o.passed}" for o in outcomes if not o.caught]
+    assert not missed, "\n".join(missed) + "\n" + out
+    assert ok, out

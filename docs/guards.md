@@ -1,0 +1,93 @@
+# Guards: no copy of a kit cell, and the damage suite
+
+Both run on every landing (`.ci/run`). Both find the cells themselves: every cell of every lab's
+`reference.py` (`knurl.lab.all_labs()`), so a new lab is guarded without a new test.
+
+## No copy of a kit cell: `python -m knurl.nocopy`
+
+Activ (1/0), GatPoly (5/0) and Metal1 (8/0) of each of our built cells are XORed (KLayout region
+ops) against the same layers of every cell of `sg13g2_stdcell.gds` (84 cells in kit 0.3.0).
+
+Placements tried, per (our cell, kit cell) pair:
+- the 8 orientations of the kit cell (R0, R90, R180, R270 and each mirrored: MX, M45, MY, M135),
+  each moved so its outline's (189/4) lower-left corner is the placement point;
+- placement points at y = 0 (our lower row) and y = 3.78 (our upper row). Our cell is 7.56 tall,
+  the kit's 3.78: a kit cell in our upper row as a router would put it is the MX orientation at
+  y = 3.78 (flipped, VSS on 7.56); the unflipped one there is tried too;
+- x = 0 and every further site (0.48 um) where the kit cell still fits inside our width. This
+  goes beyond "aligned at the origin": a kit cell copied one site in is caught as well.
+
+Our shapes are clipped to the window the kit cell covers at that placement (its outline plus
+its own shapes, so the rail halves outside the outline count), so a kit cell copied into one row
+is found whatever the other row or the rest of our width holds. The XOR area of a placement is
+the sum over the three layers; **a placement with an empty XOR on all three layers is a copy and
+fails**. Per pair the smallest XOR area over all placements is reported (branch and bound: a
+placement is dropped once the area difference, a lower bound of the XOR, or its partial XOR
+reaches the best so far; checked against an exhaustive search on four kit cells).
+
+Output: the closest `--show N` kit cells per cell (default 3) with the per-layer XOR and the
+placement, and every pair in `build/nocopy/pairs.tsv`. Exit 1 on a copy, 2 on bad input.
+Runs our cells in parallel processes.
+
+Measured (shared 8-core machine, load average about 13, `--jobs 2`): 13 cells in 25.5 s
+(build included). The nearest kit cell of every reference is `sg13g2_fill_1`, 0.38 um² (the tap)
+to 1.04 um² apart: a fill cell's poly and diffusion strips in a single site.
+
+`tests/test_nocopy.py`: every reference passes, with a non-zero minimum against all 84 kit cells;
+`tests/cases/nocopy_kit_inv.py` (sg13g2_inv_1's three layers read from the kit GDS and drawn
+through `Cell.rect` into our frame) is caught as `sg13g2_inv_1, R0 lower x=0.00`; the same shapes
+flipped into the upper row one site in are caught as `MX upper x=0.48`; one extra 0.2 x 0.2
+Metal1 square turns the copy into a measured XOR of at most 0.04 um², not a copy.
+
+## The damage suite: `python -m knurl.damage`
+
+`knurl/damage.py` makes damaged copies of each reference `Cell` (the objects `build()` returns),
+builds them with Magic, places them in the same contexts as `knurl check` and runs the gates
+(`knurl.gates` item functions: `run_drc` on the context for DRC, `lvs_item`, `sim_item`).
+
+| damage | made how | applies to | must be caught by |
+|---|---|---|---|
+| spacing | the Metal1 box nearest to another Metal1 shape (of another polygon) widened until 0.10 um is left (rule 0.18), never touching a third shape | every cell | DRC, with an `M1.b` marker at the damage |
+| lone_contact | a contact that is the only one on its diffusion piece (between gates) or GatPoly island, on a node of no complement line, removed | cells with devices | LVS or SIM |
+| complement_contact | the same on a complement line's node (lab fault: the only contact on a complement line) | dual-line cells | LVS or SIM |
+| inputs_swapped | two data inputs (with their complements) whose labels are exchanged, where the Verilog model, run in Icarus with the two exchanged, gives other outputs | cells with such a pair (Feynman and majority/XOR/adder are symmetric: none) | LVS and SIM |
+| control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/damage_feynman_swapped.py` is this damage on lab 03) | dual-line cells with a command pair | LVS and SIM |
+| net_cut | a GatPoly or Metal1 wire box (not over Activ, not under a contact or via, which Magic would keep as metal) cut 0.24 um across its middle, accepted only if the net falls apart into two parts that each hold a device terminal; a net no pin names (inner node) is cut first | cells with devices | LVS and SIM |
+| fredkin_* | `tests/cases/fredkin_*.py`, the Fredkin lab faults written with lab 04 | knurl_fredkin | LVS or SIM |
+| lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `views.compare` (EQUAL) |
+| liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `views.compare` (EQUAL); the re-simulation catch is `tests/test_views.py`'s |
+
+The LEF / Liberty rows run when `knurl/views.py`, `knurl/lef.py`, `tests/cases/views_damage.py`
+and the committed views exist; otherwise they print as skipped with the reason.
+
+A damage counts as caught only if the named gates fail on it **and** pass on the undamaged
+reference (run in the same suite through LVS and SIM); a DRC catch needs an `M1.b` marker inside
+the damage's box (in the cell's or the context's coordinates). A damaged cell that cannot be
+built is reported as not caught. The table is damage x cell -> the gates that failed; `-` where
+the damage does not apply, `MISSED` where it was not caught; then per damage what was done, the
+gates' details and its run time. Exit 1 if any damage was not caught.
+
+### What CI runs: the representative subset
+
+On two cores the whole grid (every damage on every cell) is too slow, so by default:
+- the DRC damage (the 15 s item) runs on the first cell of each lab: the M1.b check does not
+  depend on the cell;
+- every LVS / SIM damage runs on **every dual-line cell**;
+- on the other cells (taps, fills, the restoring _1 / _2 pairs, which share their drawing code
+  and differ in fingers) the first cell of each lab;
+- every kind runs on at least one cell (asserted by the test).
+
+`python -m knurl.damage --every-cell` runs the whole grid; `--kind`, `--cell` narrow it;
+`--jobs` (or `KNURL_JOBS`) sets the parallel runs (default: the core count).
+
+Measured (the representative subset, 39 damages plus 8 reference runs, `--jobs 2`, on the shared
+8-core machine at load average 13 to 64): 672 s wall, 880 s user CPU; every damage caught. One
+damage run under that load took 7 to 58 s (unloaded: DRC about 15 s, LVS about 4.5 s, SIM 1.5 to
+5.5 s), so on an idle 2-core runner the estimate is about 4 minutes. The whole grid at
+load ~60: 37 damages (9 cells) in 1011 s.
+
+`tests/test_damage.py`: fast checks that each generator does what it says (the spacing damage
+leaves exactly 0.10 um; the contact and cut damages split exactly one net, measured on the
+drawing; swaps move labels only; Feynman's A/B is symmetric, tgpair's A/C is not), that the
+verdict logic cannot pass an uncaught damage, that the Feynman swap case is caught by LVS and
+SIM, and then the suite itself: it fails if any damage passes.
