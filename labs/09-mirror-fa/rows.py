@@ -6,7 +6,8 @@ grid (y = 0.42 k), so a pin can be a piece of a track:
 
     lower row (the upper row is the same drawing flipped, frame.Row):
       VSS rail  y = 0
-      NMOS Activ  y 0.36 .. 1.02 (W = 0.66)     contacts: 2 cuts centred at 0.69
+      NMOS Activ  y 0.48 .. 1.04 (W = 0.56)     contacts: 1 cut centred at 0.76
+                  (0.48: 0.30 from the pSD of a kit cell's substrate tie in the row below, pSD.j)
       T0 = 1.26   T1 = 1.68   T2 = 2.10          Metal1 tracks (gate contacts land on them)
       PMOS Activ  y 2.34 .. 3.30 (W = 0.96)     contacts: 2 cuts centred at 2.82
       VDD rail  y = 3.78
@@ -22,9 +23,9 @@ from knurl.draw import NMOS, PMOS
 from knurl.frame import EDGE_KEEPOUT, HEIGHT, ROW, Row
 
 L = 0.13
-N_Y = (0.36, 1.02)
+N_Y = (0.48, 1.04)
 P_Y = (2.34, 3.30)
-N_CY = 0.68
+N_CY = 0.72          # the Via1 landing on an NMOS contact (the cut is centred at 0.76)
 P_CY = 2.82
 TRACK = (1.26, 1.68, 2.10)
 ACT_EXT = 0.15          # Activ past a contact column's centre (0.08 + Cnt.c 0.07)
@@ -71,11 +72,10 @@ def contact(row: Row, side: str, x: float, to=None):
     """A diffusion contact column; to = 'rail' (VSS or VDD by Metal1), 'stub' (Metal1 to the
     nearest track), 'via' (a Via1 on it, for a Metal2 riser or strip route) or None."""
     if side == "n":
-        # two cuts 0.43 .. 0.93; Metal1 end caps left and right, so it keeps M1.b (0.18) from
-        # the rail below and from a via pad on T0 above
-        row.rect("Cont", x - 0.08, 0.43, x + 0.08, 0.59, on=NMOS)
-        row.rect("Cont", x - 0.08, 0.77, x + 0.08, 0.93, on=NMOS)
-        row.rect("Metal1", x - 0.13, 0.43, x + 0.13, 0.93)
+        # one cut 0.68 .. 0.84; Metal1 0.26 x 0.36 (end caps left and right, area over M1.d),
+        # keeping M1.b (0.18) from the rail below and from a via pad on T0 above
+        row.rect("Cont", x - 0.08, 0.68, x + 0.08, 0.84, on=NMOS)
+        row.rect("Metal1", x - 0.13, 0.58, x + 0.13, 0.94)
         cy = N_CY
         if to == "rail":
             row.rect("Metal1", x - 0.08, 0.0, x + 0.08, cy)

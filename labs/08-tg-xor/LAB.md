@@ -10,11 +10,11 @@ the same delay (its output inverter has two fingers). This is a comparison cell:
 ## What to draw
 | device | count (_1 / _2) | W (um) | L (um) | role |
 |---|---|---|---|---|
-| sg13_lv_nmos | 2 | 0.66 | 0.13 | input inverters (AN, BN) |
+| sg13_lv_nmos | 2 | 0.56 | 0.13 | input inverters (AN, BN) |
 | sg13_lv_pmos | 2 | 0.96 | 0.13 | input inverters |
-| sg13_lv_nmos | 2 | 0.66 | 0.13 | TG1 (A to Y, gate B), TG2 (AN to Y, gate BN) |
+| sg13_lv_nmos | 2 | 0.56 | 0.13 | TG1 (A to Y, gate B), TG2 (AN to Y, gate BN) |
 | sg13_lv_pmos | 2 | 0.96 | 0.13 | TG1 (gate BN), TG2 (gate B) |
-| sg13_lv_nmos | 1 / 2 | 0.66 | 0.13 | output inverter, X = not Y |
+| sg13_lv_nmos | 1 / 2 | 0.56 | 0.13 | output inverter, X = not Y |
 | sg13_lv_pmos | 1 / 2 | 0.96 | 0.13 | output inverter |
 
 The reference (frame: `knurl.frame`; VSS rails at y = 0 and 7.56, VDD at 3.78, NMOS zones at

@@ -11,11 +11,11 @@ path beside `sg13g2_mux2_1` in `reports/compare.md`.
 ## What to draw
 | device | count (_1 / _2) | W (um) | L (um) | role |
 |---|---|---|---|---|
-| sg13_lv_nmos | 5 | 0.66 | 0.13 | carry stage: A-B series; CI from CON to n2; A, B parallel n2 to VSS |
+| sg13_lv_nmos | 5 | 0.56 | 0.13 | carry stage: A-B series; CI from CON to n2; A, B parallel n2 to VSS |
 | sg13_lv_pmos | 5 | 0.96 | 0.13 | carry stage, the mirror to VDD |
-| sg13_lv_nmos | 7 | 0.66 | 0.13 | sum stage: A-B-CI series; CON from SN to n3; A, B, CI parallel n3 to VSS |
+| sg13_lv_nmos | 7 | 0.56 | 0.13 | sum stage: A-B-CI series; CON from SN to n3; A, B, CI parallel n3 to VSS |
 | sg13_lv_pmos | 7 | 0.96 | 0.13 | sum stage, the mirror to VDD |
-| sg13_lv_nmos | 2 / 4 | 0.66 | 0.13 | output inverters (CO, S) |
+| sg13_lv_nmos | 2 / 4 | 0.56 | 0.13 | output inverters (CO, S) |
 | sg13_lv_pmos | 2 / 4 | 0.96 | 0.13 | output inverters |
 
 The reference puts the carry stage and the CO inverter in the lower row and the sum stage and

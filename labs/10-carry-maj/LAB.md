@@ -9,9 +9,9 @@ measures it beside the kit's `sg13g2_mux2_1` (a mux forms the carry) in `reports
 ## What to draw
 | device | count (_1 / _2) | W (um) | L (um) | role |
 |---|---|---|---|---|
-| sg13_lv_nmos | 5 | 0.66 | 0.13 | mirror stage: A-B series to VSS; C from CON to n2; A, B parallel from n2 to VSS |
+| sg13_lv_nmos | 5 | 0.56 | 0.13 | mirror stage: A-B series to VSS; C from CON to n2; A, B parallel from n2 to VSS |
 | sg13_lv_pmos | 5 | 0.96 | 0.13 | the same network to VDD (the mirror) |
-| sg13_lv_nmos | 1 / 2 | 0.66 | 0.13 | output inverter, X = not CON |
+| sg13_lv_nmos | 1 / 2 | 0.56 | 0.13 | output inverter, X = not CON |
 | sg13_lv_pmos | 1 / 2 | 0.96 | 0.13 | output inverter |
 
 The stage may be split over the two rows of the frame (`knurl.frame`: VSS rails at y = 0 and
