@@ -1,0 +1,155 @@
+"""The knurl block (issue 7): the CI profile of `python -m knurl.block` (the same design, every
+cell, on a smaller die) through ORFS and sign-off, one test per check; the rail-parity check on
+a planted fault (a cell declared on the kit's CoreSite); the design generator and the parity
+logic on their own."""
+import fcntl
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from knurl import block, lab as labs, railparity
+from knurl.errors import KnurlError
+
+ROOT = Path(__file__).resolve().parent.parent
+JOBS = os.cpu_count() or 2
+
+
+def _case(name: str):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "tests" / "cases" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def shared_dir(tmp_path_factory, worker_id):
+    """One folder for every pytest-xdist worker, so the block runs once per session."""
+    base = tmp_path_factory.getbasetemp()
+    return (base.parent if worker_id != "master" else base) / "block"
+
+
+@pytest.fixture(scope="session")
+def ci_block(shared_dir):
+    """The CI profile, run once under a file lock; later workers read its result."""
+    shared_dir.mkdir(parents=True, exist_ok=True)
+    done = shared_dir / "result.json"
+    with open(shared_dir / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.exists():
+            result = block.run_block(block.PROFILES["ci"], block.Views.in_dir(ROOT), shared_dir / "work", JOBS)
+            done.write_text(json.dumps(block.asdict(result)))
+    return block.load_result(done)
+
+
+# -- the routed block -----------------------------------------------------------------------
+def test_block_holds_every_cell_of_the_library(ci_block):
+    names = [c.name for lab in labs.all_labs() for c in lab.cells]
+    assert ci_block.cells == names
+    missing = [n for n in names if ci_block.counts.get(n, 0) < 1]
+    assert not missing, f"cells not in the routed block: {missing}"
+    assert ci_block.check("cells").ok
+    assert any(k.startswith("sg13g2_dfrbp") for k in ci_block.counts), "no kit flip-flops around our cells"
+
+
+def test_block_kit_drc_clean(ci_block):
+    c = ci_block.check("drc")
+    assert c.ok and c.data["errors"] == 0, c.detail
+
+
+def test_block_kit_lvs_matches(ci_block):
+    c = ci_block.check("lvs")
+    assert c.ok, c.detail
+
+
+def test_block_rail_parity(ci_block):
+    c = ci_block.check("railparity")
+    assert c.ok, c.detail
+    logic = sum(v for k, v in ci_block.counts.items() if k.startswith("knurl_"))
+    assert c.data["checked"] == logic, "every knurl instance (taps and fill too) must be checked"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_block_sta_through_our_cells(ci_block, corner):
+    c = ci_block.check(f"sta_{corner}")
+    paths = c.data["paths"]
+    timed = {p["cell"] for p in paths if p["slack"] != "none"}
+    logic = {n for lab in labs.all_labs() for n in (x.name for x in lab.cells if x.kind not in ("tap", "fill"))}
+    assert timed == logic, f"{corner}: no timed path through {sorted(logic - timed)}"
+    assert c.ok, c.detail
+    assert c.data["through_worst"] >= c.data["setup"]
+
+
+# -- the planted fault ----------------------------------------------------------------------
+def test_rail_parity_catches_a_cell_on_coresite(shared_dir, tmp_path):
+    case = _case("block_coresite")
+    views = block.Views.in_dir(ROOT)
+    lef = tmp_path / "knurl_coresite.lef"
+    lef.write_text(case.damage(views.lef.read_text()))
+    bad = block.Views(lef, views.lib_typ, views.lib_slow)
+    profile = block.PROFILES["ci"]
+    block.run_block(profile, bad, tmp_path / "work", JOBS, variant="coresite", until="place")
+    run = block.Run(profile, (tmp_path / "work").resolve(), "coresite")
+    result = railparity.run(run.results() / "3_place.odb", tmp_path / "parity")
+    assert not result.ok
+    assert {f.master for f in result.findings} == {case.CELL}, result.summary()
+
+
+# -- the parts on their own -----------------------------------------------------------------
+def _inst(name, pins):
+    return {"name": name, "master": "knurl_x", "pins": pins}
+
+
+def _pin(pin, net, y0, y1):
+    return {"pin": pin, "net": net, "layer": "Metal1", "box": [0, y0, 960, y1]}
+
+
+RAILS = [{"net": "VSS", "layer": "Metal1", "box": [0, -220, 9600, 220]},
+         {"net": "VDD", "layer": "Metal1", "box": [0, 3560, 9600, 4000]},
+         {"net": "VSS", "layer": "Metal1", "box": [0, 7340, 9600, 7780]},
+         {"net": "VDD", "layer": "Metal1", "box": [0, 11120, 9600, 11560]}]
+
+
+def test_rail_parity_logic():
+    good = _inst("u0", [_pin("VSS", "VSS", -220, 220), _pin("VDD", "VDD", 3560, 4000), _pin("VSS", "VSS", 7340, 7780)])
+    odd = _inst("u1", [_pin("VSS", "VSS", 3560, 4000), _pin("VDD", "VDD", 7340, 7780), _pin("VSS", "VSS", 11120, 11560)])
+    loose = _inst("u2", [_pin("VSS", None, -220, 220)])
+    between = _inst("u3", [_pin("VDD", "VDD", 1600, 2000)])
+    assert railparity.check({"instances": [good], "rails": RAILS}).ok
+    r = railparity.check({"instances": [good, odd, loose, between], "rails": RAILS})
+    assert not r.ok and r.checked == 4
+    assert {f.instance for f in r.findings} == {"u1", "u2", "u3"}
+    assert len([f for f in r.findings if f.instance == "u1"]) == 3
+    assert not railparity.check({"instances": [], "rails": RAILS}).ok, "nothing checked must not pass"
+
+
+def test_design_wires_every_pin():
+    design = block.design_module()
+    all_labs = labs.all_labs()
+    d = design.verilog(all_labs, copies=2)
+    for plan in design.logic_cells(all_labs):
+        mine = [i for i in d.instances if i.cell == plan.name]
+        assert mine, f"{plan.name} is not instantiated"
+        signal = {p.name for p in plan.pins if p.dir in ("input", "output")}
+        for inst in mine:
+            assert set(inst.conns) == signal, f"{inst.name}: open pins {signal - set(inst.conns)}"
+            for p in plan.pins:
+                if p.pair and p.dir == "input":
+                    assert inst.conns[p.pair] == "~" + inst.conns[p.name]
+    assert all(c.name not in {i.cell for i in d.instances} for c in
+               [c for lab in all_labs for c in lab.cells if c.kind == "tap"]), "taps come from the flow"
+
+
+def test_missing_views_is_one_line(tmp_path):
+    with pytest.raises(KnurlError, match="knurl.views"):
+        block.Views.in_dir(tmp_path)
+
+
+def test_cli_bad_profile_is_one_line(tmp_path):
+    proc = subprocess.run([sys.executable, "-m", "knurl.block", "--profile", "nope"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert proc.returncode == 2 and "Traceback" not in proc.stderr
