@@ -50,6 +50,16 @@ def test_plans_are_restoring_without_pairs():
             assert {p.dir for p in cell.pins} >= {"input", "output", "power", "ground"}
 
 
+@pytest.mark.parametrize("name", RESTORING_LABS)
+@pytest.mark.parametrize("source", ["reference.py", "stub.py"])
+def test_sources_draw_the_planned_widths(name, source):
+    from knurl.build import load_source
+    lab = labs.load(name)
+    cells = {c.name: c for c in load_source(lab.file(source))}
+    for plan in lab.cells:
+        assert cells[plan.name].width == pytest.approx(plan.sites * 0.48)
+
+
 @needs_tools
 @pytest.mark.parametrize("name", RESTORING_LABS)
 def test_reference_scores_full_marks(name, tmp_path):

@@ -1,22 +1,24 @@
-"""Your layout of knurl_feynman. `knurl check 03-feynman` calls build() and runs every gate.
+"""Your layouts of knurl_xor2_1 and knurl_xor2_2. `knurl check 08-tg-xor` calls build() and runs every
+gate on each cell it returns.
 
-The frame gives you the rails, the NWell and the outline; draw the transistors, contacts and
-wires with the kit's layer names (see LAB.md and the frame in docs/frame.md):
+Restoring CMOS on the double-height frame (`knurl.frame`): VSS rails at y = 0 and 7.56, VDD at
+3.78; NMOS in the outer zones, PMOS next to VDD (Row(cell, upper=True) draws the upper row in
+lower-row coordinates, flipped). Draw with the kit's layer names (see LAB.md):
 
     cell.rect("Activ", x0, y0, x1, y1, on=NMOS)      # diffusion of an NMOS (or PMOS)
     cell.rect("GatPoly", ...)                        # a gate where it crosses Activ
-    cell.contact(NMOS, cx, y0)                       # a contact with its Metal1
+    cell.contact(NMOS, cx, y0, y1)                   # contacts with their Metal1
     cell.poly_contact(cx, cy); cell.via1(cx, cy)
-    cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
+    cell.pin("A", "Metal1", x0, y0, x1, y1)          # a pin, on its track from pins.toml
 """
 from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
 from knurl.frame import Row, new_cell  # noqa: F401
 
-CELL = "knurl_feynman"
-SITES = 6
-
 
 def build():
-    cell = new_cell(CELL, SITES)
-    # your transistors and wires go here
-    return cell
+    cells = []
+    for name, sites in (("knurl_xor2_1", 8), ("knurl_xor2_2", 8)):
+        cell = new_cell(name, sites)
+        # your transistors and wires go here
+        cells.append(cell)
+    return cells

@@ -23,7 +23,9 @@ the outer parts, PMOS zones next to VDD) draws, on a 0.48 um column grid:
     upper  BN -B- VSS -Y- X  [-Y- VSS in _2]
 A transmission-gate column has its NMOS and PMOS gates on different nets: the poly is split, the
 NMOS gate contacted below the middle of the channel, the PMOS gate above it. Frame rules: PMOS
-Activ runs to 0.18 from the left and right edges, every gate stays at least 0.745 from an edge;
+Activ runs to 0.18 from the left and right edges, every gate stays at least 0.745 from an edge, and NMOS Activ starts at
+least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
+VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate);
 bodies are tied by the tap cells. Pins follow `pins.toml`: A and B Metal1 on the lower row's
 tracks (y = 1.68, 2.10), X Metal2 at x = 2.40.
 

@@ -25,7 +25,9 @@ NMOS zones at the outer parts, PMOS zones next to VDD), each strip one Euler pat
     upper  VSS -CI- . -B- . -A- SN -CON- n3 -A- VSS -B- n3 -CI- VSS -SN- S
 with the columns on a 0.48 um grid and the nets routed on the Metal1 tracks between the strips
 and on Metal2 (labs/09-mirror-fa/rows.py). Frame rules: PMOS Activ runs to 0.18 from the left
-and right edges, every gate stays at least 0.745 from an edge; bodies are tied by the tap cells.
+and right edges, every gate stays at least 0.745 from an edge, and NMOS Activ starts at
+least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
+VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate); bodies are tied by the tap cells.
 Pins follow `pins.toml`: A, B, CI Metal1 on the lower row's tracks (y = 1.26, 2.10, 1.68),
 S and CO Metal2 (x = 7.20, 5.76).
 

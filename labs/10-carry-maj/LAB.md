@@ -19,7 +19,9 @@ The stage may be split over the two rows of the frame (`knurl.frame`: VSS rails 
 the series half and the inverter in the lower row (CON -B- m -A- VSS -CON- X) and the parallel
 half in the upper row (CON -C- n2 -B- VSS -A- n2), CON climbing between the rows on Metal2.
 Frame rules: PMOS Activ runs to 0.18 from the left and right edges (its grown pSD meets the
-neighbour's), and every gate stays at least 0.745 from an edge (so the PFET gate's pSD bump
+neighbour's), and every gate stays at least 0.745 from an edge, and NMOS Activ starts at
+least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
+VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate) (so the PFET gate's pSD bump
 leaves no pSD notch against a kit neighbour). Bodies: NMOS on the substrate (VSS), PMOS in the
 NWell (VDD), tied by the tap cells. Pins follow `pins.toml`: A and B are Metal2 lines through
 both rows (x = 1.44, 0.96), C a Metal1 pin on the upper row's track y = 6.30, X Metal2 at x = 1.92.
