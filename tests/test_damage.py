@@ -56,11 +56,17 @@ def test_contact_and_cut_damages_split_a_net(generated):
     for t in tgts:
         before = damage.Nets(t.cell).terminal_nets()
         for d in by_cell[t.plan.name]:
-            if d.kind in ("lone_contact", "complement_contact", "net_cut"):
+            if d.kind == "net_cut":
                 assert damage.Nets(d.damaged).terminal_nets() == before + 1, d.what
             if d.kind in ("lone_contact", "complement_contact"):
-                conts = lambda c: sum(b.layer == "Cont" for b in c.boxes)
-                assert conts(d.damaged) == conts(t.cell) - 1, d.what
+                (gone,) = [b for b in t.cell.boxes if b.layer == "Cont" and b not in d.damaged.boxes]
+                assert len(d.damaged.boxes) == len(t.cell.boxes) - 1, d.what
+                # the node under it was joined to something before, and is alone after
+                for cell, alone in ((t.cell, False), (d.damaged, True)):
+                    nets = damage.Nets(cell)
+                    (node,) = nets.touching(damage.dbox(gone), ("diff", "GatPoly"))
+                    mates = [i for i in range(len(nets.nodes)) if i != node and nets.root(i) == nets.root(node)]
+                    assert (not mates) == alone, (d.what, cell is t.cell)
             if d.kind == "complement_contact":
                 assert set(d.what.split(" of ")[-1].split(" at ")[0].split("/")) & damage.complements(t.plan)
 
