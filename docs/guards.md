@@ -83,7 +83,8 @@ On two cores the whole grid (every damage on every cell) is too slow, so by defa
 Measured (the representative subset, 39 damages plus 8 reference runs, `--jobs 2`, on the shared
 8-core machine at load average 13 to 64): 672 s wall, 880 s user CPU; every damage caught. One
 damage run under that load took 7 to 58 s (unloaded: DRC about 15 s, LVS about 4.5 s, SIM 1.5 to
-5.5 s), so on an idle 2-core runner the estimate is about 4 minutes. The whole grid at
+5.5 s), so on an idle 2-core runner the estimate is about 4 minutes. `pytest tests/test_damage.py
+tests/test_nocopy.py` with `KNURL_JOBS=2` at load average about 20: 450 s and 32 s. The whole grid at
 load ~60: 37 damages (9 cells) in 1011 s.
 
 `tests/test_damage.py`: fast checks that each generator does what it says (the spacing damage
