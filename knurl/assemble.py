@@ -28,17 +28,24 @@ class Assembly:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(top)
         self._sources: dict[Path, db.Layout] = {}
+        self._copied: dict[tuple, str] = {}   # (source file, cell name) -> name in this layout
 
     def cell(self, gds: Path, name: str) -> db.Cell:
-        """The cell `name` from `gds`, copied in once (with its children)."""
-        found = self.layout.cell(name)
-        if found is not None:
-            return found
-        src = self._sources.setdefault(Path(gds), read_gds(gds))
+        """The cell `name` from `gds`, copied in once (with its children). Two files may hold
+        cells of one name (a student's knurl_tap beside the reference taps): the second gets a
+        suffixed name, so neither silently stands in for the other."""
+        key = (Path(gds).resolve(), name)
+        if key in self._copied:
+            return self.layout.cell(self._copied[key])
+        src = self._sources.setdefault(key[0], read_gds(gds))
         if not src.has_cell(name):
             raise KnurlError(f"{gds} has no cell {name}")
-        target = self.layout.create_cell(name)
+        unique, n = name, 1
+        while self.layout.has_cell(unique):
+            unique, n = f"{name}__{n}", n + 1
+        target = self.layout.create_cell(unique)
         target.copy_tree(src.cell(name))
+        self._copied[key] = unique
         return target
 
     def place(self, gds: Path, name: str, x: float, y: float = 0.0, orient: str = "R0", into=None) -> float:

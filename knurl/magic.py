@@ -8,6 +8,7 @@ from .errors import KnurlError
 
 def run_script(tcl: str, workdir: Path, name: str = "script", timeout: int = 300) -> str:
     """Run one Tcl script in workdir; return Magic's output. A Magic crash or a Tcl error is a KnurlError."""
+    workdir = workdir.resolve()   # Magic runs inside workdir: every path it gets is absolute
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"{name}.tcl"
     # `quit -noprompt` ends the batch run; a Tcl error before it would leave Magic waiting,
