@@ -151,7 +151,9 @@ def flow_env(run: Run, views: Views, gds: dict, verilog: Path, jobs: int, tap_ce
         "KNURL_SEED": str(p.seed),
         "KNURL_TAP_CELL": tap_cell,
         "KNURL_TAP_GAP": str(MAX_TAP_SPACING),
-        "NUM_CORES": str(jobs),
+        # one thread: this block is small, and OpenROAD's threads spin when the machine is
+        # loaded (global placement took 80 s on 8 threads, 0.06 s on 1, for the same database)
+        "NUM_CORES": "1",
         "FLOW_VARIANT": run.variant,
         "TMPDIR": "/tmp",          # yosys-abc hangs with a long TMPDIR
     })

@@ -35,3 +35,5 @@ export OR_SEED = $(KNURL_SEED)
 # after the PDN: no cell under a power stripe (the stripe's via stack would short our Metal2
 # lines), then tap cells for our tapless cells in the knurl_dh rows
 export POST_PDN_TCL = $(KNURL_BLOCK_DIR)/post_pdn.tcl
+# tracks at the tech LEF's pitches, which our pins are drawn on
+export MAKE_TRACKS = $(KNURL_BLOCK_DIR)/make_tracks.tcl

@@ -5,7 +5,7 @@ Every logic cell (dual-line and restoring) is instantiated `copies` times betwee
 banks of sg13g2_stdcell flip-flops, which Yosys synthesises in the flow:
 
     din -> stim (an LFSR mixing din)  -> true input pins; ~stim -> complement pins
-    every output pin of every cell    -> cap (a register)  -> XOR fold -> dout (registered)
+    every output pin of every cell    -> XOR in pairs -> cap (a register) -> XOR fold -> dout
 
 so no knurl pin is left open and nothing is optimised away. The fill cell (no signal pins) is
 instantiated once and kept; the tap cell is not instantiated: the flow inserts it in the rows
@@ -48,30 +48,38 @@ def tap_cells(labs: list) -> list:
     return [c.name for lab in labs for c in lab.cells if c.kind == "tap"]
 
 
+def _true_inputs(plan) -> list:
+    comp = _complements(plan)
+    return [p for p in plan.pins if p.dir == "input" and p.name not in comp]
+
+
 def instances(plans: list, copies: int) -> tuple[list, int, int]:
-    """Wire each copy: a stim bit per true input (its complement gets the inverse), a cell_out
-    bit per output pin. -> (instances, stim bits used, output bits used)."""
-    insts, stim, outs = [], 0, 0
+    """Wire each copy: every true input pin to a stim bit (its complement pin to the inverse),
+    every output pin to a cell_out bit. The stim bits are shared by the copies, copy k taking
+    them shifted by k, so each copy sees other input patterns without more flip-flops.
+    -> (instances, stim bits used, output bits used)."""
+    stim_bits = sum(len(_true_inputs(p)) for p in plans)
+    insts, first, outs = [], 0, 0
     for plan in plans:
         signal = [p for p in plan.pins if p.dir in ("input", "output")]
-        n = 1 if not signal else copies
-        for k in range(n):
+        by_name = {p.name: p for p in plan.pins}
+        trues = _true_inputs(plan)
+        for k in range(copies if signal else 1):
             inst = Instance(f"u_{plan.name}_{k}", plan.name)
-            comp = _complements(plan)
-            by_name = {p.name: p for p in plan.pins}
+            for j, p in enumerate(trues):
+                bit = (first + j + k) % max(stim_bits, 1)
+                inst.conns[p.name] = f"stim[{bit}]"
+                if p.pair:
+                    if p.pair not in by_name:
+                        raise ValueError(f"{plan.name}: pin {p.name} pairs with unknown pin {p.pair}")
+                    inst.conns[p.pair] = f"~stim[{bit}]"
             for p in signal:
-                if p.dir == "input" and p.name not in comp:
-                    inst.conns[p.name] = f"stim[{stim}]"
-                    if p.pair:
-                        if p.pair not in by_name:
-                            raise ValueError(f"{plan.name}: pin {p.name} pairs with unknown pin {p.pair}")
-                        inst.conns[p.pair] = f"~stim[{stim}]"
-                    stim += 1
-                elif p.dir == "output":
+                if p.dir == "output":
                     inst.conns[p.name] = f"cell_out[{outs}]"
                     outs += 1
             insts.append(inst)
-    return insts, stim, outs
+        first += len(trues)
+    return insts, stim_bits, outs
 
 
 def _lfsr_feedback(bits: int) -> str:
@@ -84,7 +92,12 @@ def _lfsr_feedback(bits: int) -> str:
 
 def verilog(labs: list, copies: int = 2) -> Design:
     insts, stim_bits, out_bits = instances(logic_cells(labs), copies)
-    stim_bits, out_bits = max(stim_bits, 2), max(out_bits, 1)
+    stim_bits, out_bits = max(stim_bits, 2), max(out_bits, 2)
+    # two cell outputs per capture flip-flop, through a kit XOR: half the flip-flops. Output i
+    # goes with output i + half, of another cell (a pair's two lines XORed would be constant).
+    cap_bits = (out_bits + 1) // 2
+    pairs = [f"cell_out[{i}] ^ cell_out[{i + cap_bits}]" if i + cap_bits < out_bits else f"cell_out[{i}]"
+             for i in range(cap_bits)]
     mix = ", ".join(f"din[{i % DIN_WIDTH}]" for i in reversed(range(stim_bits)))
     lines = [
         "// knurl block: every knurl cell between sg13g2_stdcell registers.",
@@ -94,18 +107,18 @@ def verilog(labs: list, copies: int = 2) -> Design:
         f"  input [{DIN_WIDTH - 1}:0] din;", f"  output [{DOUT_WIDTH - 1}:0] dout;",
         f"  reg [{stim_bits - 1}:0] stim;",
         f"  wire [{out_bits - 1}:0] cell_out;",
-        f"  reg [{out_bits - 1}:0] cap;",
+        f"  reg [{cap_bits - 1}:0] cap;",
         f"  reg [{DOUT_WIDTH - 1}:0] dout_r;",
         "  assign dout = dout_r;",
         "  always @(posedge clk or negedge rst_n)",
         "    if (!rst_n) begin",
-        f"      stim <= {stim_bits}'d0; cap <= {out_bits}'d0; dout_r <= {DOUT_WIDTH}'d0;",
+        f"      stim <= {stim_bits}'d0; cap <= {cap_bits}'d0; dout_r <= {DOUT_WIDTH}'d0;",
         "    end else begin",
         f"      stim <= {{stim[{stim_bits - 2}:0], {_lfsr_feedback(stim_bits)}}} ^ {{{mix}}};",
-        "      cap <= cell_out;",
     ]
+    lines += [f"      cap[{i}] <= {expr};" for i, expr in enumerate(pairs)]
     for j in range(DOUT_WIDTH):
-        folded = " ^ ".join(f"cap[{b}]" for b in range(j, out_bits, DOUT_WIDTH)) or "1'b0"
+        folded = " ^ ".join(f"cap[{b}]" for b in range(j, cap_bits, DOUT_WIDTH)) or "1'b0"
         lines.append(f"      dout_r[{j}] <= {folded};")
     lines += ["    end", ""]
     for inst in insts:
