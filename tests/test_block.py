@@ -47,27 +47,34 @@ def ci_block(shared_dir):
 
 
 # -- the routed block -----------------------------------------------------------------------
+def _check(result, name):
+    assert not result.flow_error, f"the flow did not finish: {result.flow_error}"
+    c = result.check(name)
+    assert c is not None, f"no {name} check in the result"
+    return c
+
+
 def test_block_holds_every_cell_of_the_library(ci_block):
     names = [c.name for lab in labs.all_labs() for c in lab.cells]
+    assert _check(ci_block, "cells").ok
     assert ci_block.cells == names
     missing = [n for n in names if ci_block.counts.get(n, 0) < 1]
     assert not missing, f"cells not in the routed block: {missing}"
-    assert ci_block.check("cells").ok
     assert any(k.startswith("sg13g2_dfrbp") for k in ci_block.counts), "no kit flip-flops around our cells"
 
 
 def test_block_kit_drc_clean(ci_block):
-    c = ci_block.check("drc")
+    c = _check(ci_block, "drc")
     assert c.ok and c.data["errors"] == 0, c.detail
 
 
 def test_block_kit_lvs_matches(ci_block):
-    c = ci_block.check("lvs")
+    c = _check(ci_block, "lvs")
     assert c.ok, c.detail
 
 
 def test_block_rail_parity(ci_block):
-    c = ci_block.check("railparity")
+    c = _check(ci_block, "railparity")
     assert c.ok, c.detail
     logic = sum(v for k, v in ci_block.counts.items() if k.startswith("knurl_"))
     assert c.data["checked"] == logic, "every knurl instance (taps and fill too) must be checked"
@@ -75,7 +82,7 @@ def test_block_rail_parity(ci_block):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_block_sta_through_our_cells(ci_block, corner):
-    c = ci_block.check(f"sta_{corner}")
+    c = _check(ci_block, f"sta_{corner}")
     paths = c.data["paths"]
     timed = {p["cell"] for p in paths if p["slack"] != "none"}
     logic = {n for lab in labs.all_labs() for n in (x.name for x in lab.cells if x.kind not in ("tap", "fill"))}
@@ -92,7 +99,8 @@ def test_rail_parity_catches_a_cell_on_coresite(shared_dir, tmp_path):
     lef.write_text(case.damage(views.lef.read_text()))
     bad = block.Views(lef, views.lib_typ, views.lib_slow)
     profile = block.PROFILES["ci"]
-    block.run_block(profile, bad, tmp_path / "work", JOBS, variant="coresite", until="place")
+    placed = block.run_block(profile, bad, tmp_path / "work", JOBS, variant="coresite", until="place")
+    assert not placed.flow_error, placed.flow_error
     run = block.Run(profile, (tmp_path / "work").resolve(), "coresite")
     result = railparity.run(run.results() / "3_place.odb", tmp_path / "parity")
     assert not result.ok
