@@ -1,0 +1,402 @@
+"""NLDM characterisation with ngspice on the extracted (R+C) netlist of a cell in its
+tap | cell | tap context.
+
+What is measured (docs/views.md has the reasons):
+- Inputs swing full rail (0 .. VDD), driven as a restoring CMOS driver's output would be: an ideal
+  linear ramp whose 20-80 % time is the table's input transition. A dual-line input pair switches
+  as a pair: the true line rises while the complement falls, crossing 50 % at the same instant.
+- Side inputs (the other pairs) sit at full-rail levels chosen from the Verilog model so that the
+  output toggles (one condition per timing sense; the kit's `when` style for non-unate arcs).
+- Delay: related input 50 % to output 50 %. Transition: output 20 % to 80 % (the kit's
+  thresholds, slew_derate 1). Index points: the kit's TIMING_DELAY_7x7ds1 template.
+- One ngspice deck per (input pair, side condition, corner) holds all 49 (slew, load) points as
+  49 copies of the cell, plus one unloaded copy that measures the input pins' capacitance.
+- Internal energy: energy drawn from the copy's own VDD source in the edge's window, less C*V^2
+  of the load for a rising output of a restoring cell (that energy is the net's switching power).
+  A pass-transistor cell charges its load through its input pin, from the driver, not from VDD.
+- Leakage: DC operating point for every input state, power summed over all sources.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ngspice, verilog
+from .errors import KnurlError
+
+# The kit's NLDM index points (sg13g2_stdcell TIMING_DELAY_7x7ds1): read from the kit's Liberty
+# by knurl.liberty.kit_index(); passed in here so this module does not parse Liberty.
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8          # transition thresholds (fraction of VDD)
+T_START = 0.2e-9                        # first input edge
+HALF = 15e-9                            # second edge this much later; the run ends 2 * HALF later
+CAP_SLEW_INDEX = 1                      # the unloaded copy that measures pin capacitance
+TMAX = "1n"          # largest time step: the 49 copies' fast edges set the steps; within ~2 % of a 5p run
+TRTOL = 0.3          # ngspice's default 7 lets a fast output edge (slow input, 1 fF) pass in a step or
+                     # two: transitions 2.5x too long. 0.3: within 5 % of a 10p run, 1.5x the time
+TMAX_POINT = "10p"    # a single re-simulated point has no such neighbours: small steps
+
+
+@dataclass
+class CellSpec:
+    """All the characteriser needs of one cell (picklable: it crosses process boundaries)."""
+    name: str
+    kind: str                           # dual-line | restoring | tap | fill
+    lab: str
+    area: float
+    inputs: list                        # [(true, complement or None)]
+    outputs: list                       # output pin names (true and complement lines)
+    table: list                         # model rows: true input -> 0/1, output -> 0/1/None (z)
+    reach: dict                         # input pin -> set of outputs it physically touches
+    netlist: str = ""                   # extracted R+C netlist (path)
+    top: str = ""                       # its subcircuit
+    ports: list = field(default_factory=list)
+
+    @property
+    def true_inputs(self) -> list:
+        return [t for t, _ in self.inputs]
+
+    @property
+    def has_arcs(self) -> bool:
+        return self.kind not in ("tap", "fill")
+
+    @property
+    def restoring(self) -> bool:
+        return self.kind == "restoring"
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One deck: input pair `group` toggles, the other true inputs held at `side`."""
+    group: int
+    side: tuple                         # ((name, 0/1), ...)
+
+
+@dataclass
+class Arc:
+    pin: str                            # related pin (true or complement line)
+    output: str
+    sense: str                          # positive_unate | negative_unate
+    bench: Bench
+    when: str | None                    # Liberty condition, or None when the arc is unate
+
+
+def row(spec: CellSpec, values: dict) -> dict:
+    for r in spec.table:
+        if all(r[k] == v for k, v in values.items()):
+            return r
+    raise KnurlError(f"{spec.name}: no model row for {values}")
+
+
+def sop(names: list, combos: list) -> str:
+    """A Liberty sum of products over `names` true for exactly `combos` (tuples of 0/1)."""
+    if not names:
+        return "1"
+    from sympy import symbols
+    from sympy.logic import SOPform
+    syms = symbols(names)
+    if len(combos) == 2 ** len(names):
+        return "1"
+    expr = SOPform(syms, [list(c) for c in combos])
+    return liberty_expr(expr)
+
+
+def liberty_expr(expr) -> str:
+    from sympy.logic.boolalg import And, Not, Or
+    from sympy.logic.boolalg import BooleanFalse, BooleanTrue
+    if isinstance(expr, BooleanTrue):
+        return "1"
+    if isinstance(expr, BooleanFalse):
+        return "0"
+    if isinstance(expr, Not):
+        return "!" + liberty_expr(expr.args[0])
+    if isinstance(expr, And):
+        return "(" + "*".join(sorted(liberty_expr(a) for a in expr.args)) + ")"
+    if isinstance(expr, Or):
+        return "(" + "+".join(sorted(liberty_expr(a) for a in expr.args)) + ")"
+    return str(expr)
+
+
+def arcs(spec: CellSpec) -> list:
+    """Every timing arc with the bench that measures it. Deterministic (the test re-derives it)."""
+    found = []
+    chosen: dict[int, list] = {}
+    for g, (true, comp) in enumerate(spec.inputs):
+        others = [t for t in spec.true_inputs if t != true]
+        for out in spec.outputs:
+            by_sense: dict[str, list] = {}
+            for combo in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, combo))
+                lo, hi = row(spec, {**side, true: 0})[out], row(spec, {**side, true: 1})[out]
+                if lo is None or hi is None or lo == hi:
+                    continue
+                by_sense.setdefault("positive_unate" if hi == 1 else "negative_unate", []).append(combo)
+            for sense, combos in sorted(by_sense.items()):
+                picks = chosen.setdefault(g, [])
+                pick = next((c for c in combos if c in picks), combos[0])
+                if pick not in picks:
+                    picks.append(pick)
+                bench = Bench(g, tuple(zip(others, pick)))
+                when = sop(others, combos) if len(by_sense) > 1 else None
+                flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+                for pin, s in ((true, sense), (comp, flip[sense])):
+                    if pin and out in spec.reach.get(pin, set()):
+                        found.append(Arc(pin, out, s, bench, when))
+    return found
+
+
+def benches(spec: CellSpec) -> list:
+    seen = []
+    for a in arcs(spec):
+        if a.bench not in seen:
+            seen.append(a.bench)
+    return seen
+
+
+# -- schematic reach ------------------------------------------------------------------------
+def reach(schematic: Path, cell: str, inputs: list, outputs: list) -> dict:
+    """Which outputs each input touches through channels and gates in the hand-written
+    schematic (rails do not carry a signal). Arcs exist only where a path does."""
+    edges: dict[str, set] = {}
+    inside = False
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "XxMm" and len(words) >= 5:
+            d, g, s = words[1:4]
+            for a, b in ((g, d), (g, s), (d, s), (s, d)):
+                edges.setdefault(a, set()).add(b)
+    rails = {"VDD", "VSS"}
+    out = {}
+    for pin in inputs:
+        seen, todo = {pin}, [pin]
+        while todo:
+            n = todo.pop()
+            for m in edges.get(n, ()):
+                if m not in seen and m not in rails:
+                    seen.add(m)
+                    if m not in outputs:
+                        todo.append(m)
+        out[pin] = {o for o in outputs if o in seen}
+    return out
+
+
+def model_ports(model: Path, module: str) -> list:
+    text = re.sub(r"//.*", "", model.read_text())
+    m = re.search(rf"module\s+{re.escape(module)}\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise KnurlError(f"{model}: no module {module}")
+    return [p.split()[-1] for p in m.group(1).split(",") if p.strip()]
+
+
+def spec_for(lab, plan, area: float, workdir: Path) -> CellSpec:
+    comps = {p.pair for p in plan.pins if p.pair}
+    inputs = [(p.name, p.pair) for p in plan.pins if p.dir == "input" and p.name not in comps]
+    outputs = [p.name for p in plan.pins if p.dir == "output"]
+    spec = CellSpec(plan.name, plan.kind, lab.name, area, inputs, outputs, [], {})
+    if not spec.has_arcs:
+        spec.inputs, spec.outputs = [], []
+        return spec
+    ported = model_ports(lab.file("model.v"), plan.name)
+    modelled = [o for o in outputs if o in ported]
+    table = verilog.truth_table(lab.file("model.v"), plan.name, spec.true_inputs, modelled, workdir)
+    for o in outputs:
+        if o not in modelled:        # a complement output the model leaves out: the negation
+            t = next(p.name for p in plan.pins if p.pair == o)
+            for r in table:
+                r[o] = None if r[t] is None else 1 - r[t]
+    spec.table = table
+    all_in = [p for pair in inputs for p in pair if p]
+    spec.reach = reach(lab.file("schematic.spice"), plan.name, all_in, outputs)
+    return spec
+
+
+# -- decks ----------------------------------------------------------------------------------
+def _ramp(rise_first: bool, slew_ns: float, vdd: float) -> str:
+    full = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    lo, hi = (0.0, vdd) if rise_first else (vdd, 0.0)
+    t1, t2 = T_START, T_START + HALF
+    pts = [(0, lo), (t1, lo), (t1 + full, hi), (t2, hi), (t2 + full, lo)]
+    return "PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in pts) + ")"
+
+
+def _instance(spec: CellSpec, k: str, nodes: dict) -> str:
+    return f"X{k} " + " ".join(nodes.get(p, f"float_{p}_{k}") for p in spec.ports) + f" {spec.top}"
+
+
+def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: float | None,
+         tmax: str = TMAX) -> tuple[str, dict]:
+    """points: [(slew ns, load pF)]; cap_copy: a slew for the unloaded copy, or None.
+    Returns the deck text and, per copy, its (slew, load)."""
+    _, vdd, _ = ngspice.corner(corner)
+    true, comp = spec.inputs[bench.group]
+    outs = toggling(spec, bench)
+    lines = [f"* {spec.name}: {true} toggles, side {dict(bench.side)}, {corner}",
+             f".include {Path(spec.netlist).resolve()}", ngspice.model_lines(corner),
+             f"VDDG vddg 0 {vdd}"]
+    for name, level in bench.side:
+        lines.append(f"VS_{name} s_{name} 0 {vdd * level}")
+        partner = dict(spec.inputs)[name]
+        if partner:
+            lines.append(f"VS_{partner} s_{partner} 0 {vdd * (1 - level)}")
+    side_nodes = {}
+    for name, _ in bench.side:
+        side_nodes[name] = f"s_{name}"
+        partner = dict(spec.inputs)[name]
+        if partner:
+            side_nodes[partner] = f"s_{partner}"
+    copies = {}
+    all_points = [(f"c{i}", s, c) for i, (s, c) in enumerate(points)]
+    if cap_copy is not None:
+        all_points.append(("cap", cap_copy, 0.0))
+    for k, slew, load in all_points:
+        copies[k] = (slew, load)
+        nodes = dict(side_nodes, VDD=f"vdd_{k}", VSS="0")
+        nodes[true] = f"in_{k}"
+        lines.append(f"VI_{k} in_{k} 0 {_ramp(True, slew, vdd)}")
+        if comp:
+            nodes[comp] = f"inn_{k}"
+            lines.append(f"VIN_{k} inn_{k} 0 {_ramp(False, slew, vdd)}")
+        lines.append(f"VDD_{k} vdd_{k} 0 {vdd}")
+        for o in spec.outputs:
+            nodes[o] = f"o_{o}_{k}".lower()
+            if load > 0:
+                lines.append(f"CL_{o}_{k} {nodes[o]} 0 {load}p")
+        lines.append(_instance(spec, k, nodes))
+        t2 = T_START + HALF
+        end = T_START + 2 * HALF
+        mid, lo, hi = vdd / 2, vdd * SLEW_LOW, vdd * SLEW_HIGH
+        lines.append(f".meas tran e1_{k} INTEG i(VDD_{k}) FROM={T_START:.4e} TO={t2:.4e}")
+        lines.append(f".meas tran e2_{k} INTEG i(VDD_{k}) FROM={t2:.4e} TO={end:.4e}")
+        if k == "cap":
+            lines.append(f".meas tran qr_{k} INTEG i(VI_{k}) FROM={T_START:.4e} TO={t2:.4e}")
+            lines.append(f".meas tran qf_{k} INTEG i(VI_{k}) FROM={t2:.4e} TO={end:.4e}")
+            if comp:
+                lines.append(f".meas tran qnr_{k} INTEG i(VIN_{k}) FROM={t2:.4e} TO={end:.4e}")
+                lines.append(f".meas tran qnf_{k} INTEG i(VIN_{k}) FROM={T_START:.4e} TO={t2:.4e}")
+            continue
+        for o, pos in outs.items():
+            node = f"o_{o}_{k}".lower()
+            rise_in, fall_in = ("RISE", "FALL") if pos else ("FALL", "RISE")
+            lines.append(f".meas tran dr_{o}_{k} TRIG v(in_{k}) VAL={mid} {rise_in}=1 TARG v({node}) VAL={mid} RISE=1")
+            lines.append(f".meas tran df_{o}_{k} TRIG v(in_{k}) VAL={mid} {fall_in}=1 TARG v({node}) VAL={mid} FALL=1")
+            lines.append(f".meas tran tr_{o}_{k} TRIG v({node}) VAL={lo} RISE=1 TARG v({node}) VAL={hi} RISE=1")
+            lines.append(f".meas tran tf_{o}_{k} TRIG v({node}) VAL={hi} FALL=1 TARG v({node}) VAL={lo} FALL=1")
+    # KLU: the same results as the default solver, factorisation about 5x faster on 50 copies
+    lines += [f".options klu trtol={TRTOL}", f".tran 1p {T_START + 2 * HALF:.4e} 0 {tmax}", ".end"]
+    return "\n".join(lines) + "\n", copies
+
+
+def toggling(spec: CellSpec, bench: Bench) -> dict:
+    """Outputs that toggle in this bench -> True if they follow the true input (positive)."""
+    true, _ = spec.inputs[bench.group]
+    side = dict(bench.side)
+    lo, hi = row(spec, {**side, true: 0}), row(spec, {**side, true: 1})
+    return {o: hi[o] == 1 for o in spec.outputs
+            if lo[o] is not None and hi[o] is not None and lo[o] != hi[o]}
+
+
+@dataclass
+class BenchResult:
+    cell: str
+    corner: str
+    bench: Bench
+    # per output: {"cell_rise": 7x7, "cell_fall", "rise_transition", "fall_transition",
+    #              "rise_power", "fall_power"} (ns, ns, pJ)
+    tables: dict
+    caps: dict                          # pin -> (rise pF, fall pF)
+    seconds: float = 0.0
+
+
+def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: list, workdir: Path,
+              caps: bool = True, tag: str = "", tmax: str = TMAX) -> BenchResult:
+    """All slews x loads in one deck (plus the unloaded copy for the pin capacitance if caps)."""
+    import time
+    start = time.time()
+    points = [(s, c) for s in slews for c in loads]
+    text, copies = deck(spec, bench, corner, points, slews[CAP_SLEW_INDEX] if caps else None, tmax)
+    tag = tag or f"{spec.name}_{corner}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
+    values = ngspice.measurements(ngspice.run(text, workdir / tag, tag, timeout=1200))
+    _, vdd, _ = ngspice.corner(corner)
+    outs = toggling(spec, bench)
+    tables = {}
+    n = len(loads)
+    for o, pos in outs.items():
+        t = {key: [[0.0] * n for _ in slews] for key in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        for idx, (s, c) in enumerate(points):
+            i, j = divmod(idx, n)
+            k = f"c{idx}"
+            ol = o.lower()
+            for key, name in (("cell_rise", f"dr_{ol}_{k}"), ("cell_fall", f"df_{ol}_{k}"),
+                              ("rise_transition", f"tr_{ol}_{k}"), ("fall_transition", f"tf_{ol}_{k}")):
+                if name not in values:
+                    raise KnurlError(f"{spec.name} {corner}: ngspice did not measure {name} "
+                                     f"(slew {s} ns, load {c} pF; log in {workdir / tag})")
+                t[key][i][j] = values[name] * 1e9
+            e_up = -vdd * values[f"e1_{k}"] * 1e12      # pJ from VDD, first window (input rises)
+            e_dn = -vdd * values[f"e2_{k}"] * 1e12
+            e_rise, e_fall = (e_up, e_dn) if pos else (e_dn, e_up)
+            if spec.restoring:
+                e_rise -= c * vdd * vdd                 # pF * V^2 = pJ: the load's share
+            share = len(outs)
+            t["rise_power"][i][j] = e_rise / share
+            t["fall_power"][i][j] = e_fall / share
+        tables[o] = t
+    true, comp = spec.inputs[bench.group]
+    pin_caps = {}
+    if caps:
+        pin_caps[true] = (-values["qr_cap"] / vdd * 1e12, values["qf_cap"] / vdd * 1e12)
+        if comp:
+            pin_caps[comp] = (-values["qnr_cap"] / vdd * 1e12, values["qnf_cap"] / vdd * 1e12)
+    return BenchResult(spec.name, corner, bench, tables, pin_caps, time.time() - start)
+
+
+def run_point(spec: CellSpec, bench: Bench, corner: str, slew: float, load: float, workdir: Path, tag: str) -> dict:
+    """One (slew, load) point of a bench, as the library's deck simulates it: {output: {table: value}}."""
+    r = run_bench(spec, bench, corner, [slew], [load], workdir, caps=False, tag=tag, tmax=TMAX_POINT)
+    return {o: {k: v[0][0] for k, v in t.items()} for o, t in r.tables.items()}
+
+
+def leakage(spec: CellSpec, corner: str, workdir: Path) -> dict:
+    """Static power (pW) per input state: {condition: pW}; condition '' for a cell without inputs."""
+    _, vdd, _ = ngspice.corner(corner)
+    states = list(itertools.product((0, 1), repeat=len(spec.inputs)))
+    lines = [f"* leakage of {spec.name}, {corner}", f".include {Path(spec.netlist).resolve()}",
+             ngspice.model_lines(corner)]
+    sources = []
+    for k, state in enumerate(states):
+        nodes = {"VDD": f"vdd_{k}", "VSS": "0"}
+        lines.append(f"VDD_{k} vdd_{k} 0 {vdd}")
+        srcs = [(f"VDD_{k}", vdd)]
+        for (true, comp), v in zip(spec.inputs, state):
+            for pin, level in ((true, v), (comp, 1 - v)):
+                if pin:
+                    nodes[pin] = f"n_{pin}_{k}"
+                    lines.append(f"V_{pin}_{k} n_{pin}_{k} 0 {vdd * level}")
+                    srcs.append((f"V_{pin}_{k}", vdd * level))
+        lines.append(_instance(spec, str(k), nodes))
+        sources.append(srcs)
+    lines += [".control", "op"] + [f"print i({name})" for srcs in sources for name, _ in srcs] + [".endc", ".end"]
+    out = ngspice.run("\n".join(lines) + "\n", workdir / f"leak_{spec.name}_{corner}", f"leak_{spec.name}_{corner}")
+    amps = {}
+    for m in re.finditer(r"^\s*i\(([\w.]+)\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I):
+        amps[m.group(1).lower()] = float(m.group(2))
+    result = {}
+    for state, srcs in zip(states, sources):
+        try:
+            pw = sum(-v * amps[name.lower()] for name, v in srcs) * 1e12
+        except KeyError as exc:
+            raise KnurlError(f"{spec.name} {corner}: ngspice printed no current for {exc}") from None
+        cond = "*".join(t if v else f"!{t}" for (t, _), v in zip(spec.inputs, state))
+        result[cond] = pw
+    return result
+

@@ -1,0 +1,188 @@
+"""`python -m knurl.views` (or `make views`): regenerates the library views of every cell of
+every lab that exists: lef/knurl.lef, lib/knurl_typ_1p20V_25C.lib, lib/knurl_slow_1p08V_125C.lib,
+verilog/knurl.v. Cells are found with knurl.lab.all_labs() and built from each lab's
+reference.py, so a new lab is covered without new code.
+
+Characterisation runs as one job per (cell, input pair, side condition, corner) in separate
+processes and prints progress; see docs/views.md for the method and the run time.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import characterize as ch
+from . import extract, lab as labs, lef, liberty
+from .assemble import outline, read_gds
+from .build import build_source
+from .errors import KnurlError
+from .frame import HEIGHT
+
+ROOT = Path(__file__).resolve().parent.parent
+FRAME_LAB = "01-frame"
+LEF_FILE = Path("lef/knurl.lef")
+VERILOG_FILE = Path("verilog/knurl.v")
+
+
+def lib_file(corner: str) -> Path:
+    return Path("lib") / f"{liberty.library_name(corner)}.lib"
+
+
+def outputs() -> list:
+    return [LEF_FILE, lib_file("typ"), lib_file("slow"), VERILOG_FILE]
+
+
+def _prepare_lab(lab_name: str, tap_gds: str, work: str) -> tuple:
+    """Build a lab's reference, write its macros, extract each cell in its tap | cell | tap context."""
+    from .gates import contexts
+    lab = labs.load(lab_name)
+    out = Path(work) / lab.name
+    _, gds = build_source(lab.file("reference.py"), out / "gds")
+    macros, specs = [], []
+    for plan in lab.cells:
+        if plan.name not in gds:
+            raise KnurlError(f"{lab.name}: reference.py drew no cell {plan.name}")
+        macros.append(lef.macro(gds[plan.name], plan))
+        layout = read_gds(gds[plan.name])
+        width, _ = outline(layout.cell(plan.name))
+        spec = ch.spec_for(lab, plan, round(width * HEIGHT, 4), out / plan.name / "model")
+        ctx = contexts(plan.name, gds[plan.name], Path(tap_gds), out / plan.name)
+        top = f"ctx_{plan.name}"
+        pex = extract.rc_netlist(ctx["flat"], top, out / plan.name / "pex")
+        spec.netlist, spec.top, spec.ports = str(pex), top, extract.subckt_ports(pex, top)
+        specs.append(spec)
+    return lab.name, macros, specs, {p.name: str(g) for p, g in ((p, gds[p.name]) for p in lab.cells)}
+
+
+def _bench_job(spec, bench, ng_corner, index, work):
+    return ch.run_bench(spec, bench, ng_corner, list(index[0]), list(index[1]), Path(work))
+
+
+def _leak_job(spec, ng_corner, work):
+    return ch.leakage(spec, ng_corner, Path(work))
+
+
+def prepare(work: Path, jobs: int, log=print) -> tuple:
+    """-> (lab names, macros, specs, gds paths); builds run in parallel, one lab per process."""
+    all_labs = labs.all_labs()
+    _, tap = build_source(labs.load(FRAME_LAB).file("reference.py"), work / "tap")
+    results = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(_prepare_lab, l.name, str(tap["knurl_tap"]), str(work)): l.name for l in all_labs}
+        for f in as_completed(futs):
+            name, macros, specs, gds = f.result()
+            results[name] = (macros, specs, gds)
+            log(f"views: built and extracted {name} ({', '.join(s.name for s in specs)})")
+    order = [l.name for l in all_labs]
+    macros = [m for n in order for m in results[n][0]]
+    specs = [s for n in order for s in results[n][1]]
+    gds = {k: v for n in order for k, v in results[n][2].items()}
+    return order, macros, specs, gds
+
+
+def characterise(specs: list, work: Path, jobs: int, corners=("typ", "slow"), log=print) -> dict:
+    """-> {corner: {cell: (results by bench, leakage)}}."""
+    index = liberty.kit_index()
+    tasks = []
+    for corner in corners:
+        ng = liberty.CORNERS[corner][1]
+        for spec in specs:
+            tasks.append((corner, spec.name, "leak", _leak_job, (spec, ng, str(work / "sim"))))
+            for bench in ch.benches(spec):
+                tasks.append((corner, spec.name, bench, _bench_job, (spec, bench, ng, index, str(work / "sim"))))
+    out = {c: {s.name: ({}, {}) for s in specs} for c in corners}
+    start = time.time()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futs = {pool.submit(fn, *a): (corner, cell, what) for corner, cell, what, fn, a in tasks}
+        for done, f in enumerate(as_completed(futs), 1):
+            corner, cell, what = futs[f]
+            res = f.result()
+            if what == "leak":
+                out[corner][cell] = (out[corner][cell][0], res)
+                label = "leakage"
+            else:
+                out[corner][cell][0][what] = res
+                label = f"pair {what.group} side {dict(what.side)} ({res.seconds:.1f} s)"
+            log(f"views: [{done:3d}/{len(tasks)}] {corner:4s} {cell:18s} {label} ({time.time() - start:.0f} s)")
+    return out
+
+
+def verilog_text(lab_list: list) -> str:
+    parts = ["// knurl behavioural models, collected from each lab's model.v by `python -m knurl.views`.",
+             "// Do not edit: edit labs/*/model.v and regenerate.", ""]
+    for lab in lab_list:
+        parts += [f"// ---- labs/{lab.name}/model.v", lab.file("model.v").read_text().rstrip(), ""]
+    return "\n".join(parts) + "\n"
+
+
+def generate(out_dir: Path, work: Path, jobs: int, log=print) -> tuple:
+    """Writes every view under out_dir; returns ({relative path: text}, specs, {cell: gds})."""
+    start = time.time()
+    order, macros, specs, gds = prepare(work, jobs, log)
+    texts = {LEF_FILE: lef.library(macros)}
+    lab_list = [labs.load(n) for n in order]
+    texts[VERILOG_FILE] = verilog_text(lab_list)
+    chars = characterise(specs, work, jobs, log=log)
+    index = liberty.kit_index()
+    for corner, per_cell in chars.items():
+        cells = [liberty.cell_text(s, ch.arcs(s), per_cell[s.name][0], per_cell[s.name][1], index) for s in specs]
+        texts[lib_file(corner)] = liberty.library(corner, cells, index)
+    for rel, text in texts.items():
+        path = out_dir / rel
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    log(f"views: {len(specs)} cells, {len(texts)} files written under {out_dir} in {time.time() - start:.0f} s "
+        f"on {jobs} processes")
+    return texts, specs, gds
+
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
+REL_TOL, ABS_TOL = 1e-3, 1e-6
+
+
+def compare(committed: str, regenerated: str, name: str = "") -> list:
+    """Differences between a committed view and a regenerated one. The text must be identical
+    once every number is replaced by a placeholder; each number must then equal its
+    counterpart within REL_TOL (relative) or ABS_TOL (absolute, in the file's units): ngspice's
+    last digits are the only thing allowed to move. Returns one line per difference."""
+    problems = []
+    a_lines, b_lines = committed.splitlines(), regenerated.splitlines()
+    if len(a_lines) != len(b_lines):
+        problems.append(f"{name}: {len(a_lines)} lines committed, {len(b_lines)} regenerated")
+    for n, (a, b) in enumerate(zip(a_lines, b_lines), 1):
+        if a == b:
+            continue
+        if NUMBER.sub("#", a) != NUMBER.sub("#", b):
+            problems.append(f"{name}:{n}: committed {a.strip()[:90]!r}, regenerated {b.strip()[:90]!r}")
+            continue
+        for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)):
+            fx, fy = float(x), float(y)
+            if abs(fx - fy) > max(ABS_TOL, REL_TOL * max(abs(fx), abs(fy))):
+                problems.append(f"{name}:{n}: committed {x}, regenerated {y} in {a.strip()[:70]!r}")
+                break
+        if len(problems) > 50:
+            break
+    return problems
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python -m knurl.views", description=__doc__.split("\n\n")[0])
+    p.add_argument("--out", type=Path, default=ROOT, help="where lef/, lib/, verilog/ go (default: the repository)")
+    p.add_argument("--work", type=Path, default=Path.cwd() / "build" / "views", help="build and simulation files")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="parallel processes")
+    args = p.parse_args(argv)
+    try:
+        generate(args.out.resolve(), args.work.resolve(), args.jobs)
+    except KnurlError as exc:
+        print(f"views: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+"""Damaged copies of the committed views, made by code (never committed), for tests/test_views.py:
+
+- lef_pin_moved: the first signal pin of the first macro that has one gets its first RECT
+  moved 1 um to the right, off its pin shape in the layout.
+- lib_delay_halved: in the given Liberty text, the cell_rise table of the first timing group of
+  the first cell with arcs has every value halved.
+
+Each returns the damaged text and what was damaged, so a test can say what it expected to be caught.
+"""
+import re
+
+SHIFT = 1.0   # um
+
+
+def lef_pin_moved(text: str) -> tuple[str, dict]:
+    lines = text.splitlines(keepends=True)
+    macro = pin = None
+    for i, line in enumerate(lines):
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro, pin = w[1], None
+        elif w[0] == "PIN":
+            pin = w[1]
+        elif w[0] == "USE" and pin and w[1] != "SIGNAL":
+            pin = None                     # a rail: not this one
+        elif w[0] == "RECT" and pin:
+            x0, y0, x1, y1 = (float(v) for v in w[1:5])
+            indent = line[: len(line) - len(line.lstrip())]
+            lines[i] = f"{indent}RECT {x0 + SHIFT:g} {y0:g} {x1 + SHIFT:g} {y1:g} ;\n"
+            return "".join(lines), {"macro": macro, "pin": pin, "rect": (x0, y0, x1, y1)}
+    raise AssertionError("no signal pin in the LEF")
+
+
+def lib_delay_halved(text: str) -> tuple[str, dict]:
+    cell = pin = related = when = None
+    lines = text.splitlines(keepends=True)
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if m := re.match(r"\s*cell \((\w+)\)", line):
+            cell = m.group(1)
+        elif m := re.match(r"\s*pin \((\w+)\)", line):
+            pin = m.group(1)
+        elif m := re.match(r'\s*related_pin : "(\w+)";', line):
+            related, when = m.group(1), None
+        elif m := re.match(r'\s*when : "(.+)";', line):
+            when = m.group(1)
+        elif re.match(r"\s*cell_rise \(", line):
+            j = i
+            while "values" not in lines[j]:
+                j += 1
+            k = j + 1
+            while not lines[k].strip().startswith(");"):
+                lines[k] = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(
+                    f"{float(v) / 2:.5g}" for v in m.group(1).split(",")) + '"', lines[k])
+                k += 1
+            return "".join(lines), {"cell": cell, "output": pin, "related": related, "when": when}
+        i += 1
+    raise AssertionError("no cell_rise table in the Liberty")

@@ -1,0 +1,253 @@
+"""The library views (lef/, lib/, verilog/): regenerated and compared with the committed ones,
+read by OpenSTA beside the kit's Liberty, one arc per cell re-simulated with ngspice, and the
+damaged copies of tests/cases/views_damage.py caught."""
+import importlib.util
+import os
+import random
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from knurl import characterize as ch
+from knurl import lab as labs
+from knurl import lef, liberty, views
+from conftest import CASES, ROOT
+
+needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("magic") is None
+                                 or not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2").is_dir(),
+                                 reason="ngspice, magic or the SG13G2 kit is not installed")
+TOLERANCE = 0.10       # a re-simulated arc against its interpolated table value
+JOBS = int(os.environ.get("KNURL_VIEWS_JOBS", os.cpu_count() or 2))
+
+
+def _damage():
+    spec = importlib.util.spec_from_file_location("views_damage", CASES / "views_damage.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def committed(rel: Path) -> str:
+    path = ROOT / rel
+    assert path.exists(), f"{rel} is not committed: run `make views`"
+    return path.read_text()
+
+
+def all_cells() -> list:
+    return [c.name for l in labs.all_labs() for c in l.cells]
+
+
+@pytest.fixture(scope="module")
+def prepared(tmp_path_factory):
+    """Every lab's reference built and extracted in its tap context (no characterisation)."""
+    work = tmp_path_factory.mktemp("views_prep")
+    _, _, specs, gds = views.prepare(work, JOBS, log=lambda s: None)
+    return work, {s.name: s for s in specs}, gds
+
+
+# -- coverage and regeneration --------------------------------------------------------------
+def test_views_cover_every_cell():
+    cells = all_cells()
+    lef_macros = set(lef.read_pins(committed(views.LEF_FILE)))
+    assert lef_macros == set(cells), f"LEF macros {sorted(lef_macros)} vs cells {cells}: run `make views`"
+    for corner in liberty.CORNERS:
+        lib = liberty.parse(ROOT / views.lib_file(corner))
+        names = {str(c.args[0]).strip('"') for c in lib.get_groups("cell")}
+        assert names == set(cells), f"{views.lib_file(corner)}: {sorted(names)} vs {cells}: run `make views`"
+    text = committed(views.VERILOG_FILE)
+    for cell in cells:
+        assert f"module {cell} " in text or f"module {cell}(" in text, f"{cell} missing from knurl.v"
+
+
+@needs_tools
+def test_committed_views_equal_regenerated(tmp_path):
+    """The whole library regenerated (every cell, both corners): the committed files must be
+    the same text, numbers within views.REL_TOL / ABS_TOL (the stated normalisation)."""
+    start = time.time()
+    texts, _, _ = views.generate(tmp_path / "out", tmp_path / "work", JOBS, log=print)
+    print(f"regenerated {len(texts)} views in {time.time() - start:.0f} s on {JOBS} processes")
+    problems = []
+    for rel, text in texts.items():
+        problems += views.compare(committed(rel), text, str(rel))
+    assert not problems, "\n".join(problems[:20])
+
+
+def test_compare_catches_a_halved_delay_and_a_moved_pin():
+    dmg = _damage()
+    lef_text = committed(views.LEF_FILE)
+    moved, what = dmg.lef_pin_moved(lef_text)
+    assert views.compare(lef_text, lef_text) == []
+    assert views.compare(lef_text, moved, "lef"), f"moved pin {what} not caught by the compare"
+    lib_text = committed(views.lib_file("typ"))
+    halved, what = dmg.lib_delay_halved(lib_text)
+    found = views.compare(lib_text, halved, "lib")
+    assert found, f"halved delay {what} not caught by the compare"
+
+
+# -- LEF against the layout -----------------------------------------------------------------
+@needs_tools
+def test_lef_pins_lie_on_their_pin_shapes(prepared):
+    _, _, gds = prepared
+    assert lef.pins_on_shapes(committed(views.LEF_FILE), gds) == []
+
+
+@needs_tools
+def test_moved_lef_pin_is_caught(prepared):
+    _, _, gds = prepared
+    moved, what = _damage().lef_pin_moved(committed(views.LEF_FILE))
+    problems = lef.pins_on_shapes(moved, gds)
+    assert any(f"{what['macro']}/{what['pin']}" in p for p in problems), problems
+
+
+def test_lef_site_and_macros():
+    text = committed(views.LEF_FILE)
+    assert "SITE knurl_dh\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 7.56 ;" in text
+    for block in text.split("\nMACRO ")[1:]:
+        name = block.split()[0]
+        assert "  SITE knurl_dh ;" in block and "  SYMMETRY X Y ;" in block and "ORIGIN 0 0 ;" in block, name
+        assert "USE POWER" in block and "USE GROUND" in block, name
+        vss = block.split("PIN VSS")[1].split("END VSS")[0]
+        assert vss.count("RECT") >= 2, f"{name}: VSS must carry both rails"
+
+
+# -- OpenSTA --------------------------------------------------------------------------------
+def sta_design(lib) -> tuple[str, list]:
+    """A netlist with a kit flop on every input and output pin of every cell with arcs."""
+    lines = ["module views_sta (clk, rst_n, d, q);", "  input clk, rst_n;"]
+    body, dins, qouts, throughs = [], [], [], []
+    n = 0
+    for cell in lib.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        pins = [(str(p.args[0]).strip('"'), str(p["direction"]).strip('"')) for p in cell.get_groups("pin")]
+        if not any(d == "output" for _, d in pins):
+            continue
+        conns = []
+        for pin, d in pins:
+            n += 1
+            net = f"n{n}"
+            if d == "input":
+                body.append(f"  sg13g2_dfrbpq_1 fi{n} (.CLK(clk), .RESET_B(rst_n), .D(d[{len(dins)}]), .Q({net}));")
+                dins.append(net)
+            else:
+                body.append(f"  sg13g2_dfrbpq_1 fo{n} (.CLK(clk), .RESET_B(rst_n), .D({net}), .Q(q[{len(qouts)}]));")
+                qouts.append(net)
+                throughs.append(f"u_{name}/{pin}")
+            body.append(f"  wire {net};")
+            conns.append(f".{pin}({net})")
+        body.append(f"  {name} u_{name} ({', '.join(conns)});")
+    lines += [f"  input [{len(dins) - 1}:0] d;", f"  output [{len(qouts) - 1}:0] q;"] + body + ["endmodule"]
+    return "\n".join(lines) + "\n", throughs
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) is not on PATH")
+@pytest.mark.parametrize("corner", list(liberty.CORNERS))
+def test_opensta_reports_a_path_through_every_cell(tmp_path, corner):
+    ours = ROOT / views.lib_file(corner)
+    netlist, throughs = sta_design(liberty.parse(ours))
+    (tmp_path / "design.v").write_text(netlist)
+    script = [f"read_liberty {liberty.kit_lib(corner)}", f"read_liberty {ours}",
+              f"read_verilog {tmp_path / 'design.v'}", "link_design views_sta",
+              "create_clock -name clk -period 20 [get_ports clk]",
+              "set_input_delay 0 -clock clk [get_ports {d rst_n}]",
+              "set_output_delay 0 -clock clk [get_ports q]"]
+    for t in throughs:
+        script += [f'puts "KNURL-THROUGH {t}"', f"report_checks -through [get_pins {t}] -fields {{input_pin}} -digits 4"]
+    (tmp_path / "run.tcl").write_text("\n".join(script) + "\nexit\n")
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
+                         capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    text = out.stdout + out.stderr
+    (tmp_path / "sta.log").write_text(text)
+    assert "Error" not in text, text[-3000:]
+    sections = text.split("KNURL-THROUGH ")[1:]
+    assert len(sections) == len(throughs)
+    for sec in sections:
+        pin = sec.split()[0]
+        assert "slack" in sec and pin in sec.split("\n", 1)[1], f"no path reported through {pin}:\n{sec[:1500]}"
+
+
+# -- re-simulation --------------------------------------------------------------------------
+def _resim(spec, arc, kind, corner, slew, load, work, tag) -> float:
+    got = ch.run_point(spec, arc.bench, liberty.CORNERS[corner][1], slew, load, work, tag)
+    return got[arc.output][kind]
+
+
+def _table_value(lib, spec, arc, kind, slew, load) -> float:
+    i1, i2, values = liberty.lookup(lib, spec.name, arc.output, arc.pin, kind, arc.when)
+    return liberty.interpolate(i1, i2, values, slew, load)
+
+
+def _random_point(rng, index) -> tuple:
+    """A slew anywhere between two index points; a load between two index points from the second
+    interval on, or exactly on the first or second index point. Between the kit's first two loads
+    (1 fF, 23.4 fF) a pass gate's delay bends: bilinear interpolation of even an exact table is
+    off by up to 13 % (delay) and 20 % (transition) there, measured (docs/views.md); from 23.4 fF
+    on it stays within 6 %."""
+    slews, loads = index
+    a = rng.randrange(len(slews) - 1)
+    slew = slews[a] + rng.uniform(0.1, 0.9) * (slews[a + 1] - slews[a])
+    b = rng.randrange(len(loads))          # 0 and 1: the grid loads; 2.. : inside interval b - 1
+    if b < 2:
+        return slew, loads[b]
+    return slew, loads[b - 1] + rng.uniform(0.1, 0.9) * (loads[b] - loads[b - 1])
+
+
+@needs_tools
+def test_one_random_arc_per_cell_resimulates_within_10_percent(prepared):
+    work, specs, _ = prepared
+    seed = int(os.environ.get("KNURL_SEED", random.SystemRandom().randrange(1 << 30)))
+    print(f"re-simulation seed {seed} (KNURL_SEED={seed} repeats this run)")
+    rng = random.Random(seed)
+    index = liberty.kit_index()
+    libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
+    report, bad = [], []
+    for name, spec in specs.items():
+        arcs = ch.arcs(spec)
+        if not arcs:
+            continue
+        arc = rng.choice(arcs)
+        kind = rng.choice(liberty.TABLES)
+        corner = rng.choice(list(liberty.CORNERS))
+        slew, load = _random_point(rng, index)
+        sim = _resim(spec, arc, kind, corner, slew, load, work / "resim", f"resim_{name}")
+        table = _table_value(libs[corner], spec, arc, kind, slew, load)
+        err = abs(sim - table) / abs(sim)
+        line = (f"{name} {corner} {arc.pin}->{arc.output} {kind} when={arc.when} slew {slew:.4f} ns "
+                f"load {load:.4f} pF: ngspice {sim:.5f} ns, table {table:.5f} ns ({err:.1%})")
+        report.append(line)
+        if err > TOLERANCE:
+            bad.append(line)
+    print("\n".join(report))
+    assert report, "no cell with arcs"
+    assert not bad, f"seed {seed}: off by more than {TOLERANCE:.0%}:\n" + "\n".join(bad)
+
+
+@needs_tools
+def test_halved_delay_fails_the_resimulation(prepared, tmp_path):
+    work, specs, _ = prepared
+    halved, what = _damage().lib_delay_halved(committed(views.lib_file("typ")))
+    (tmp_path / "halved.lib").write_text(halved)
+    lib = liberty.parse(tmp_path / "halved.lib")
+    spec = specs[what["cell"]]
+    arc = next(a for a in ch.arcs(spec) if a.output == what["output"] and a.pin == what["related"]
+               and a.when == what["when"])
+    slew, load = _random_point(random.Random(1), liberty.kit_index())
+    sim = _resim(spec, arc, "cell_rise", "typ", slew, load, work / "resim", "resim_halved")
+    table = _table_value(lib, spec, arc, "cell_rise", slew, load)
+    assert abs(sim - table) / abs(sim) > TOLERANCE, (sim, table)
+
+
+@pytest.mark.skipif(shutil.which("openroad") is None, reason="OpenROAD is not on PATH")
+def test_openroad_reads_the_lef_and_liberty(tmp_path):
+    kit = liberty.kit_lib("typ").parent.parent / "lef"
+    script = tmp_path / "read.tcl"
+    script.write_text("\n".join([f"read_lef {kit / 'sg13g2_tech.lef'}", f"read_lef {kit / 'sg13g2_stdcell.lef'}",
+                                 f"read_lef {ROOT / views.LEF_FILE}",
+                                 *(f"read_liberty {ROOT / views.lib_file(c)}" for c in liberty.CORNERS), "exit"]) + "\n")
+    out = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=300, stdin=subprocess.DEVNULL)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0 and "ERROR" not in text and "WARNING" not in text, text[-2000:]
+    assert f"knurl.lef, created {len(all_cells())} library cells" in text, text[-2000:]

@@ -1,0 +1,88 @@
+// knurl behavioural models, collected from each lab's model.v by `python -m knurl.views`.
+// Do not edit: edit labs/*/model.v and regenerate.
+
+// ---- labs/01-frame/model.v
+// Lab 01 cells carry no logic: they are checked by a DC test, not a truth table.
+module knurl_tap (inout VDD, inout VSS);
+endmodule
+
+module knurl_fill (inout VDD, inout VSS);
+endmodule
+
+// ---- labs/02-tg-pair/model.v
+// knurl_tgpair: the pair passes the data pair while the command is 1 and isolates it
+// (high impedance: the output lines stay at the mid level) while the command is 0.
+module knurl_tgpair (input A, input C, output Y, output YN);
+  assign Y  = C ? A  : 1'bz;
+  assign YN = C ? ~A : 1'bz;
+endmodule
+
+// ---- labs/03-feynman/model.v
+// knurl_feynman: reversible Feynman (CNOT) gate on dual lines.
+// P = A is the A line passing through; the model gives the true and complement outputs.
+module knurl_feynman (input A, input B, output Q, output QN);
+  assign Q  = A ^ B;
+  assign QN = ~(A ^ B);
+endmodule
+
+// ---- labs/04-fredkin/model.v
+// knurl_fredkin: reversible Fredkin (controlled-swap) gate on dual lines.
+// P = A is the A line passing through; the model gives the true and complement outputs.
+module knurl_fredkin (input A, input B, input C, output Q, output QN, output R, output RN);
+  assign Q  = A ? C : B;
+  assign R  = A ? B : C;
+  assign QN = ~Q;
+  assign RN = ~R;
+endmodule
+
+// ---- labs/05-toffoli/model.v
+// knurl_toffoli: reversible Toffoli (controlled-controlled-NOT) gate on dual lines.
+// P = A and Q = B are the A and B lines passing through; the model gives R and its complement.
+module knurl_toffoli (input A, input B, input C, output R, output RN);
+  assign R  = C ^ (A & B);
+  assign RN = ~R;
+endmodule
+
+// ---- labs/07-gdi-mux/model.v
+// knurl_gdimux: the GDI 2:1 multiplexer as a reversible 3x3 gate on dual lines.
+// G1 = S is the S line passing through the cell; Y = S ? B : A; G2 = the other input.
+// (S, A, B) -> (S, Y, G2) is a one-to-one map (a controlled swap of A and B).
+module knurl_gdimux (input S, input A, input B, output Y, output YN, output G2, output G2N);
+  assign Y   = S ? B : A;
+  assign YN  = ~Y;
+  assign G2  = S ? A : B;
+  assign G2N = ~G2;
+endmodule
+
+// ---- labs/08-tg-xor/model.v
+// knurl_xor2_1 / knurl_xor2_2: X = A xor B.
+module knurl_xor2_1 (input A, input B, output X);
+  assign X = A ^ B;
+endmodule
+
+module knurl_xor2_2 (input A, input B, output X);
+  assign X = A ^ B;
+endmodule
+
+// ---- labs/09-mirror-fa/model.v
+// knurl_fa_1 / knurl_fa_2: full adder, S = A ^ B ^ CI, CO = majority(A, B, CI).
+module knurl_fa_1 (input A, input B, input CI, output S, output CO);
+  assign S  = A ^ B ^ CI;
+  assign CO = (A & B) | (A & CI) | (B & CI);
+endmodule
+
+module knurl_fa_2 (input A, input B, input CI, output S, output CO);
+  assign S  = A ^ B ^ CI;
+  assign CO = (A & B) | (A & CI) | (B & CI);
+endmodule
+
+// ---- labs/10-carry-maj/model.v
+// knurl_maj3_1 / knurl_maj3_2: carry-majority, X = AB + AC + BC (the carry of a full adder).
+module knurl_maj3_1 (input A, input B, input C, output X);
+  assign X = (A & B) | (A & C) | (B & C);
+endmodule
+
+module knurl_maj3_2 (input A, input B, input C, output X);
+  assign X = (A & B) | (A & C) | (B & C);
+endmodule
+

@@ -1,0 +1,138 @@
+# Library views: LEF, Liberty, Verilog
+
+    make views                 # = python -m knurl.views [--jobs N] [--out DIR] [--work DIR]
+
+regenerates, for every cell of every lab (found with `knurl.lab.all_labs()`, built from each
+lab's `reference.py` with `knurl.build.build_source`):
+
+| file | what |
+|---|---|
+| `lef/knurl.lef` | SITE `knurl_dh` and one MACRO per cell |
+| `lib/knurl_typ_1p20V_25C.lib` | NLDM Liberty, mos_tt, 1.20 V, 25 C |
+| `lib/knurl_slow_1p08V_125C.lib` | NLDM Liberty, mos_ss, 1.08 V, 125 C |
+| `verilog/knurl.v` | every lab's `model.v`, concatenated |
+
+A new lab needs no new code: add it, run `make views`, commit the four files. `tests/test_views.py`
+fails until you do (the views must cover every cell and equal a fresh regeneration).
+
+Code: `knurl/views.py` (orchestration, compare), `knurl/lef.py`, `knurl/characterize.py`
+(benches and ngspice decks), `knurl/liberty.py` (template writer; reading with the
+`liberty-parser` package from PyPI, which brings `sympy`, also used for the Boolean functions).
+
+## LEF
+
+Written by our own writer from the built GDS (KLayout), not Magic's `lef write`:
+
+- `SITE knurl_dh` (`frame.SITE_NAME`): `CLASS CORE ; SYMMETRY Y ; SIZE 0.48 BY 7.56`. The kit's
+  rows are 3.78 high; ours span two with VSS at 0 and 7.56 and VDD in the middle. In OpenROAD
+  add the site with `ADDITIONAL_SITES = knurl_dh` (see `../shared/KIT-NOTES.md`: declaring the
+  cells on CoreSite places them on odd rows and shorts VDD to VSS with no error).
+- MACRO: `CLASS CORE` (`CORE WELLTAP` for `knurl_tap`, `CORE SPACER` for `knurl_fill`, as the
+  kit's fill cells), `ORIGIN 0 0`, `FOREIGN`, `SIZE` from the prBoundary (189/4),
+  `SYMMETRY X Y`, `SITE knurl_dh`.
+- PIN: the polygons on the pin purpose (Metal1 8/2, Metal2 10/2) under a label of that pin
+  (8/25, 10/25). VSS has two labelled rails: both are shapes of the one pin. `DIRECTION` from
+  `pins.toml`; VDD `USE POWER`, VSS `USE GROUND`, both `SHAPE ABUTMENT` and `INOUT`.
+- OBS: all other Metal1 (8/0) and Metal2 (10/0), i.e. drawing minus pin shapes, cut into
+  rectangles. Via1 is not listed: every cut lies under Metal1 and Metal2 that are already pin or
+  obstruction, so a router cannot reach it anyway.
+
+## Liberty: what was simulated
+
+Each cell is placed between two `knurl_tap` cells (`knurl.gates.contexts`), flattened, and
+extracted by Magic with resistance and capacitance (`knurl.extract.rc_netlist`). ngspice runs
+the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
+
+- **Index points**: read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` template
+  `TIMING_DELAY_7x7ds1` (input transition 0.0186 .. 2.5074 ns, load 0.001 .. 0.3 pF); our templates
+  carry the same name and points. Thresholds as the kit's: delay 50 %/50 %, transition 20-80 %,
+  `slew_derate_from_library : 1`.
+- **Drive** (the assumption for every cell, and the one that matters for the pass-transistor
+  cells): inputs swing full rail, 0 .. VDD, as the output of a restoring CMOS driver. The
+  table's input transition is the 20-80 % time of a linear ramp applied at the pin. The driver's
+  own delay belongs to the driving cell (STA computes it from our pin capacitance).
+- **Dual-line cells** (the reversible pass-transistor cells, labs 02-07): a pair (A, AN) is
+  switched together by two such drivers, the true line rising while the complement falls, both
+  crossing 50 % at the same instant. Arcs run through the transmission gates: from a data line
+  the output follows the input through a conducting gate; from a command line the output is
+  switched from one data line to the other. Both lines of a pair get arcs (AN's sense is the
+  opposite of A's), but only to the outputs they reach through a channel or a gate in the lab's
+  `schematic.spice` (in `knurl_tgpair`, AN reaches YN, not Y).
+  - Liberty `function`s are written for true **and** complement outputs, over the true inputs,
+    from the Verilog model (run in Icarus): e.g. `Q : (A^B)` as a sum of products, `QN` its
+    complement. Outputs the model leaves `z` get a `three_state` condition (`knurl_tgpair`:
+    `Y : A`, `three_state : "!C"`); their enable/disable arcs are not characterised.
+  - Caveat: a pass-transistor output is only as strong as the driver behind the input pin. The
+    load is charged through the cell from that driver, which NLDM cannot show: the driver sees
+    our pin capacitance only (measured with the outputs unloaded). Put a restoring cell after a
+    chain of pass-transistor cells, and trust the STA numbers for short chains only.
+  - This is full-swing static operation, not the adiabatic drive of the labs (0.6 V +- 0.5 V
+    triangles): it is what a placed-and-routed digital block does with these cells.
+- **Restoring cells** (labs 08-10, kind `restoring`): the same benches, ordinary CMOS arcs.
+- **Side inputs** (the other pairs) sit at full-rail levels chosen from the model so that the
+  output toggles. For each (input, output) the side conditions are grouped by sense; one
+  representative condition per sense is simulated. A unate arc has one timing group without
+  `when`; a non-unate arc (xor, mux) has one group per sense with its `when` (the whole set of
+  side conditions of that sense) and `sdf_cond`, plus a `non_unate` group holding the worse of
+  the two (the kit's style).
+- **Decks**: one ngspice run per (cell, input pair, side condition, corner) holds all 49
+  (transition, load) points as 49 copies of the cell, each with its own driver, load and VDD
+  source, plus one unloaded copy for the pin capacitance. The input rises at 0.2 ns and falls
+  15 ns later; both output edges are measured with `.meas`. Time step at most 1 ns (the fast
+  copies set small steps for the slow ones: delays within 2 % of a 5 ps run) and `trtol=0.3`
+  (ngspice's default 7 let a fast output edge behind a slow input pass in one or two steps:
+  transitions 2.5x too long at 1 fF; with 0.3 within 5 % of a 10 ps run), KLU solver (same
+  results, factorisation about 5x faster).
+- **Pin capacitance**: charge delivered by the pin's driver over the edge / VDD, outputs
+  unloaded, the largest over the benches; `rise_capacitance`, `fall_capacitance`, and their mean.
+- **Internal power**: energy drawn from the cell's VDD source during the edge, less C*V^2 of the
+  load on a rising output of a restoring cell (that energy is the net's switching power). It
+  is split between the outputs that switch and between the two lines of a pair. A
+  pass-transistor cell draws almost nothing from VDD (tens of aJ, either sign: its load is
+  charged by the driver), which is what its tables say.
+- **Leakage**: DC operating point for every input state, power from all sources (VDD and the
+  input drivers: in a pass-transistor cell the drivers feed the junction leakage). One
+  `leakage_power` per state (`when`), `cell_leakage_power` their mean.
+- **Tap and fill**: `area`, `cell_leakage_power` (DC test, zero), `dont_touch`, `dont_use`, and
+  `is_filler_cell` for the fill, as the kit's fill cells; no pins in Liberty (the kit's have
+  none either: power pins are LEF only).
+
+## Run time
+
+The whole library (13 cells, 124 jobs: 110 benches and 14 leakage runs over both corners)
+took 11 min 10 s with `--jobs 2` on this machine (8 cores shared with other work at a load
+average of about 10; 27.7 min of CPU, ngspice using a little more than one core per process).
+That is over the 10-minute goal for 2 cores. Where the time goes, per bench (one deck of
+50 copies): about 5 s for an 8-transistor cell, 11-14 s for the 28-transistor full adder; a
+third of it is ngspice expanding the kit's model subcircuits of the 50 copies, the rest is
+model evaluation at about 180 time points. `trtol=0.3` (needed: see above) costs 1.5x. Tried
+and dropped: one run per cell with `alter` between benches (ngspice's `alter` on 600 sources
+made it 30x slower), one deck per transition (needs small steps: slower for the same accuracy),
+looser `reltol` (delays move 4 %). Progress is printed per job.
+
+## Checks (`tests/test_views.py`, in `make test`)
+
+- Every cell of every lab is in the LEF, both Liberty files and `knurl.v`.
+- **Regeneration**: the whole library is regenerated into a temporary folder and compared with
+  the committed files by `knurl.views.compare`. The normalisation: lines must be identical once
+  every number is replaced by a placeholder; then each number must equal its counterpart within
+  0.1 % relative or 1e-6 absolute (in the file's units: ns, pF, pJ, pW, um). Only ngspice's last
+  digits may move; a halved delay or a moved pin cannot pass.
+- **LEF against the layout**: every PIN rectangle must lie on its pin shape (pin purpose, under
+  its label) in the built GDS; SITE, SYMMETRY, ORIGIN, POWER/GROUND and both VSS rails present.
+- **OpenSTA** (`sta` on PATH): reads the kit's Liberty and ours (typ, then slow), links a
+  generated netlist with a kit flop (`sg13g2_dfrbpq_1`) on every input and output of every cell
+  with arcs, and `report_checks -through` each output pin must report a path with its slack.
+- **Re-simulation**: one arc per cell, picked afresh each run (the seed is printed;
+  `KNURL_SEED=n` repeats a run), at a random corner, table (delay or transition) and point, is
+  simulated again in a deck of its own (one copy, time step at most 10 ps) and must be within
+  10 % of the table value interpolated bilinearly as STA does. The random load is anywhere from
+  the second index interval on, or exactly on the first two index points: between 1 fF and
+  23.4 fF a pass gate's delay bends so much that bilinear interpolation of an exact table is
+  off by up to 13 % (delay) and 20 % (transition) at the interval's middle (measured on
+  `knurl_feynman`, 6 x 6 midpoints against a 10 ps run); from 23.4 fF on it stays within 6 %,
+  and on the grid within 2 %.
+- **Damage** (`tests/cases/views_damage.py`, generated from the committed files, never
+  committed): a LEF pin rectangle moved 1 um off its shape is caught by the layout check and by
+  the compare; a Liberty `cell_rise` table halved is caught by the compare and by re-simulating
+  that very arc.
