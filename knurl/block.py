@@ -52,7 +52,7 @@ class Profile:
 
 PROFILES = {
     "full": Profile("full", die=180.0, margin=30.0, density=0.6),
-    "ci": Profile("ci", die=160.0, margin=25.0, density=0.7),
+    "ci": Profile("ci", die=150.0, margin=25.0, density=0.7),
 }
 
 
