@@ -1,0 +1,29 @@
+"""Your layouts of lab 06: knurl_maj, knurl_uma and knurl_cuccaro_slice.
+`knurl check 06-cuccaro-slice` calls build() and runs every gate on each of the three cells.
+
+The frame gives you the rails, the NWell and the outline; draw the transistors, contacts and
+wires with the kit's layer names (see LAB.md and the frame in docs/frame.md):
+
+    cell.rect("Activ", x0, y0, x1, y1, on=NMOS)      # diffusion of an NMOS (or PMOS)
+    cell.rect("GatPoly", ...)                        # a gate where it crosses Activ
+    cell.contact(NMOS, cx, y0)                       # a contact with its Metal1
+    cell.poly_contact(cx, cy); cell.via1(cx, cy)
+    cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
+    cell.pin("CIN", "Metal1", 0, y0, 0.3, y1)        # a carry pin at the slice's edge
+
+Row(cell, upper=True) draws in lower-row coordinates, mirrored into the upper row.
+"""
+from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
+from knurl.frame import Row, new_cell  # noqa: F401
+
+# name -> width in sites (pins.toml)
+CELLS = {"knurl_maj": 14, "knurl_uma": 14, "knurl_cuccaro_slice": 25}
+
+
+def build():
+    cells = []
+    for name, sites in CELLS.items():
+        cell = new_cell(name, sites)
+        # your transistors and wires go here
+        cells.append(cell)
+    return cells
