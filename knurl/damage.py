@@ -376,8 +376,14 @@ class Outcome:
     note: str = ""
     caught: bool = False
     seconds: float = 0.0
+    # False where the undamaged reference already fails a gate the damage names: the damage
+    # proves nothing there (that shortfall is a finding of the lab's own tests), so it is
+    # shown but not counted; every kind must still be caught on a cell where it applies.
+    applicable: bool = True
 
     def cell_text(self) -> str:
+        if not self.applicable:
+            return "n/a(ref)"
         if self.caught:
             return "+".join(self.failed) if self.damage.need == "all" else "+".join(g for g in self.damage.gates if g in self.failed)
         return "MISSED"
@@ -405,7 +411,8 @@ def judge(d: Damage, items: dict, drc, baseline: dict, tap_width: float) -> Outc
         (out.passed if item.ok else out.failed)[g] = item.detail
     broken = [g for g in d.gates if g in baseline and not baseline[g].ok]
     if broken:
-        out.note = f"the undamaged reference already fails {'+'.join(broken)}: proves nothing"
+        out.note = f"the undamaged reference already fails {'+'.join(broken)}: proves nothing, not counted"
+        out.applicable = False
         return out
     if d.kind == "spacing" and "DRC" in out.failed:
         # KLayout reports a marker in the cell it lies in (ours) or, if it spans cells, in the
@@ -603,11 +610,14 @@ def print_table(outcomes: list, rows: list) -> bool:
     for k in kinds:
         print(k.ljust(first) + "".join(grid.get((k, c), "-").ljust(width) for c in cells))
     print("(-: does not apply to that cell)")
-    all_caught = all(o.caught for o in outcomes)
+    applicable = [o for o in outcomes if o.applicable]
+    kinds_caught = {o.damage.kind for o in applicable if o.caught}
+    all_caught = all(o.caught for o in applicable) and kinds_caught >= {o.damage.kind for o in outcomes}
     print("\nwhat each damage was, and what caught it:")
     for o in outcomes:
         d = o.damage
-        verdict = "caught by " + o.cell_text() if o.caught else "NOT CAUGHT"
+        verdict = ("not counted" if not o.applicable else
+                   "caught by " + o.cell_text() if o.caught else "NOT CAUGHT")
         need = (" and " if d.need == "all" else " or ").join(d.gates)
         print(f"  {d.kind:20s} {d.cell:18s} {verdict:22s} {o.seconds:4.0f} s  (needs {need}) {d.what}")
         for g, detail in o.failed.items():

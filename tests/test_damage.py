@@ -107,7 +107,8 @@ def test_verdict_cannot_pass_an_uncaught_damage():
     assert damage.judge(_damage(need="any"), half, None, ok, 0.96).caught
     bad_ref = {"LVS": _item("LVS", False), "SIM": _item("SIM", True)}
     both = {"LVS": _item("LVS", False), "SIM": _item("SIM", False)}
-    assert not damage.judge(_damage(), both, None, bad_ref, 0.96).caught        # reference fails too
+    judged = damage.judge(_damage(), both, None, bad_ref, 0.96)                # reference fails too
+    assert not judged.caught and not judged.applicable
     assert damage.judge(_damage(), both, None, ok, 0.96).caught
 
 
@@ -148,6 +149,9 @@ def test_damage_suite_every_damage_caught(workdir, capsys):
     out = capsys.readouterr().out
     print(out)
     assert {o.damage.kind for o in outcomes} >= set(damage.KINDS), out
-    missed = [f"{o.damage.kind} on {o.damage.cell}: {o.note or o.passed}" for o in outcomes if not o.caught]
+    missed = [f"{o.damage.kind} on {o.damage.cell}: {o.note or o.passed}" for o in outcomes
+              if o.applicable and not o.caught]
     assert not missed, "\n".join(missed) + "\n" + out
+    # a damage not counted on one cell (its reference fails that gate) is caught on another
+    assert {o.damage.kind for o in outcomes if o.applicable and o.caught} >= set(damage.KINDS), out
     assert ok, out
