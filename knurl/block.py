@@ -151,9 +151,8 @@ def flow_env(run: Run, views: Views, gds: dict, verilog: Path, jobs: int, tap_ce
         "KNURL_SEED": str(p.seed),
         "KNURL_TAP_CELL": tap_cell,
         "KNURL_TAP_GAP": str(MAX_TAP_SPACING),
-        # one thread: this block is small, and OpenROAD's threads spin when the machine is
-        # loaded (global placement took 80 s on 8 threads, 0.06 s on 1, for the same database)
-        "NUM_CORES": "1",
+        # global placement runs on one thread anyway (blocks/knurl_block/one_thread.tcl)
+        "NUM_CORES": str(jobs),
         "FLOW_VARIANT": run.variant,
         "TMPDIR": "/tmp",          # yosys-abc hangs with a long TMPDIR
     })
@@ -290,11 +289,41 @@ def routed_cdl(run: Run, workdir: Path) -> Path:
     return out
 
 
+def lvs_layout(gds: Path, out: Path) -> Path:
+    """The merged GDS with every knurl instance flattened into the top, for the LVS compare.
+
+    Why: a restoring cell of ours ties its devices to both VSS rails (y = 0 and 7.56), which
+    only the rows outside the cell join. Extracted hierarchically, the cell has two VSS pins
+    against its schematic's one, and the compare stops at that cell. Flattened, its devices
+    are compared at the top against the schematic's (the deck flattens a schematic circuit
+    that has no layout counterpart), where the rows do join the rails: a device-level compare,
+    as strict. The cells' pin labels (x/25) are dropped as they are flattened: they name nets
+    of a cell, and at the top they would be taken for the block's ports."""
+    import klayout.db as kdb
+    from .assemble import read_gds
+    layout = read_gds(gds)
+    top = layout.cell(TOP)
+    if top is None:
+        raise KnurlError(f"{gds} has no cell {TOP}")
+    labels = [li for li in (layout.find_layer(8, 25), layout.find_layer(10, 25)) if li is not None]
+    ours = {c.cell_index() for c in layout.each_cell() if c.name.startswith("knurl_") and c.name != TOP}
+    for index in ours:
+        for li in labels:
+            layout.cell(index).shapes(li).clear()
+    for inst in list(top.each_inst()):
+        if inst.cell_index in ours:
+            inst.flatten()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out), kdb.SaveLayoutOptions())
+    return out
+
+
 def kit_lvs(gds: Path, cdl: Path, run_dir: Path, timeout: int = 3600) -> Check:
-    """The kit's run_lvs.py (deep mode) on the merged GDS against the routed CDL. It exits 0 on
-    a mismatch: the verdict is read from its log."""
+    """The kit's run_lvs.py (deep mode) on the merged GDS, our cells flattened (lvs_layout),
+    against the routed CDL. It exits 0 on a mismatch: the verdict is read from its log."""
     deck = pdk.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     run_dir.mkdir(parents=True, exist_ok=True)
+    gds = lvs_layout(gds, run_dir / f"{TOP}_lvs.gds")
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
     try:

@@ -25,8 +25,9 @@ export DIE_AREA  = $(KNURL_DIE_AREA)
 export CORE_AREA = $(KNURL_CORE_AREA)
 export PLACE_DENSITY = $(KNURL_PLACE_DENSITY)
 
-# kit fill cells only: the kit's decap cells break M1.b in the kit's DRC
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# kit fill cells only: the kit's decap cells break M1.b in the kit's DRC (fill_fix.tcl then
+# removes a one-site fill that would stand alone between our tapless cells)
+export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 
 # our instances are kept as drawn: no removal, resizing or swapping of a knurl cell
 export PRE_FLOORPLAN_TCL = $(KNURL_BLOCK_DIR)/dont_touch.tcl
@@ -37,3 +38,8 @@ export OR_SEED = $(KNURL_SEED)
 export POST_PDN_TCL = $(KNURL_BLOCK_DIR)/post_pdn.tcl
 # tracks at the tech LEF's pitches, which our pins are drawn on
 export MAKE_TRACKS = $(KNURL_BLOCK_DIR)/make_tracks.tcl
+# after fill: no sg13g2_fill_1 left without a tie-carrying neighbour (pSD.k)
+export POST_FILLCELL_TCL = $(KNURL_BLOCK_DIR)/fill_fix.tcl
+# global placement on one thread (the router's pin access keeps NUM_CORES)
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(KNURL_BLOCK_DIR)/one_thread.tcl
+export PRE_GLOBAL_PLACE_TCL = $(KNURL_BLOCK_DIR)/one_thread.tcl
