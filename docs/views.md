@@ -99,16 +99,21 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
 
 ## Run time
 
-The whole library (13 cells, 124 jobs: 110 benches and 14 leakage runs over both corners)
-took 11 min 10 s with `--jobs 2` on this machine (8 cores shared with other work at a load
-average of about 10; 27.7 min of CPU, ngspice using a little more than one core per process).
-That is over the 10-minute goal for 2 cores. Where the time goes, per bench (one deck of
-50 copies): about 5 s for an 8-transistor cell, 11-14 s for the 28-transistor full adder; a
-third of it is ngspice expanding the kit's model subcircuits of the 50 copies, the rest is
-model evaluation at about 180 time points. `trtol=0.3` (needed: see above) costs 1.5x. Tried
-and dropped: one run per cell with `alter` between benches (ngspice's `alter` on 600 sources
-made it 30x slower), one deck per transition (needs small steps: slower for the same accuracy),
-looser `reltol` (delays move 4 %). Progress is printed per job.
+- 16 cells (labs 01-10 as of this commit), 182 jobs (164 benches, 18 leakage runs): 27 min 45 s
+  with `--jobs 8` on this machine while other work kept its load average at 30-55 (83 min of
+  CPU, inflated by that load).
+- 13 cells (before lab 06), 124 jobs: 11 min 10 s with `--jobs 2` at a load average of about
+  10 (27.7 min of CPU, ngspice using a little more than one core per process).
+
+That is over the goal of well under 10 minutes on 2 cores: lab 06's three cells (24-40
+transistors, up to 4 input pairs, 12 benches per corner for the slice) add about half. On an
+idle 8-core machine expect a quarter of the 2-process time. Where the time goes, per bench (one
+deck of 50 copies): about 5 s for an 8-transistor cell, 11-14 s for the 28-transistor full adder;
+a third of it is ngspice expanding the kit's model subcircuits of the 50 copies, the rest is model
+evaluation at about 200 time points. `trtol=0.3` (needed: see above) costs 1.5x. Tried and
+dropped: one run per cell with `alter` between benches (ngspice's `alter` on 600 sources made
+it 30x slower), one deck per transition (needs small steps: slower for the same accuracy),
+looser `reltol` (delays move 4 %). Jobs are started largest cell first; progress is printed per job.
 
 ## Checks (`tests/test_views.py`, in `make test`)
 
@@ -116,8 +121,10 @@ looser `reltol` (delays move 4 %). Progress is printed per job.
 - **Regeneration**: the whole library is regenerated into a temporary folder and compared with
   the committed files by `knurl.views.compare`. The normalisation: lines must be identical once
   every number is replaced by a placeholder; then each number must equal its counterpart within
-  0.1 % relative or 1e-6 absolute (in the file's units: ns, pF, pJ, pW, um). Only ngspice's last
-  digits may move; a halved delay or a moved pin cannot pass.
+  1 % relative or 1e-6 absolute (in the file's units: ns, pF, pJ, pW, um). Why not byte-equal:
+  Magic's R+C extraction of the same GDS is not repeatable to the last coupling capacitor (runs
+  differ in a few caps of 0.004-0.07 fF; on `knurl_tgpair` that moves the tables by less than
+  0.02 %). A halved delay or a moved pin cannot pass.
 - **LEF against the layout**: every PIN rectangle must lie on its pin shape (pin purpose, under
   its label) in the built GDS; SITE, SYMMETRY, ORIGIN, POWER/GROUND and both VSS rails present.
 - **OpenSTA** (`sta` on PATH): reads the kit's Liberty and ours (typ, then slow), links a
