@@ -10,6 +10,8 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 01-frame | `knurl_fill` | fill | 0.48 x 7.56 | 1 | 3.63 | 0 |  |  |
 | 02-tg-pair | `knurl_tgpair` | dual-line | 2.40 x 7.56 | 5 | 18.14 | 4 |  |  |
 | 03-feynman | `knurl_feynman` | dual-line | 2.88 x 7.56 | 6 | 21.77 | 8 | Feynman gate: 5.08 x 5.31 = 27.0 um², 8 transistors | 0.81 |
+| 04-fredkin | `knurl_fredkin` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 | Fredkin gate: 8.20 x 9.00 = 73.8 um², 16 transistors | 0.49 |
+| 05-toffoli | `knurl_toffoli` | dual-line | 5.76 x 7.56 | 12 | 43.55 | 16 |  |  |
 | 07-gdi-mux | `knurl_gdimux` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 |  |  |
 | 08-tg-xor | `knurl_xor2_1` | restoring | 3.84 x 7.56 | 8 | 29.03 | 10 |  |  |
 | 08-tg-xor | `knurl_xor2_2` | restoring | 3.84 x 7.56 | 8 | 29.03 | 12 |  |  |
@@ -18,7 +20,7 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 10-carry-maj | `knurl_maj3_1` | restoring | 2.88 x 7.56 | 6 | 21.77 | 12 |  |  |
 | 10-carry-maj | `knurl_maj3_2` | restoring | 3.36 x 7.56 | 7 | 25.40 | 14 |  |  |
 
-No reference cell yet to compare with document 000's Fredkin gate, reversible full adder.
+No reference cell yet to compare with document 000's reversible full adder.
 
 The full adder of document 000 (3 Feynman + 1 Fredkin) is compared with the Cuccaro do-undo slice of lab 06: one bit of a ripple-carry adder.
 
