@@ -43,3 +43,9 @@ export POST_FILLCELL_TCL = $(KNURL_BLOCK_DIR)/fill_fix.tcl
 # global placement on one thread (the router's pin access keeps NUM_CORES)
 export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(KNURL_BLOCK_DIR)/one_thread.tcl
 export PRE_GLOBAL_PLACE_TCL = $(KNURL_BLOCK_DIR)/one_thread.tcl
+# a site of padding beside any of our cells with a signal pin on its edge, in every step that
+# legalises placement
+export PRE_DETAIL_PLACE_TCL = $(KNURL_BLOCK_DIR)/pad_edge_pins.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(KNURL_BLOCK_DIR)/pad_edge_pins.tcl
+export PRE_CTS_TCL = $(KNURL_BLOCK_DIR)/pad_edge_pins.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(KNURL_BLOCK_DIR)/pad_edge_pins.tcl

@@ -18,5 +18,6 @@ hierarchical compare would see two VSS pins against the schematic's one. Results
 | `post_pdn.tcl` | `pdn_keepout.tcl`, then `taps.tcl` |
 | `pdn_keepout.tcl` | a placement blockage under each TopMetal1 stripe: the stripe's via stack to the Metal1 rails lands on Metal2 without regard to the cell below, and shorted our Metal2 lines to VDD (found by LVS; the router reported nothing) |
 | `fill_fix.tcl` | after fill: removes a one-site `sg13g2_fill_1` with no tie-carrying neighbour (its lone pSD strip breaks pSD.k between two of our tapless cells; found by the kit DRC) |
+| `pad_edge_pins.tcl` | one site of padding beside any of our cells with a signal pin on its left/right edge (lab 06's slice chains by abutment; two slices side by side shorted their carry pins), sourced by every step that legalises placement |
 | `one_thread.tcl` | global placement on one thread (its threads spin on a loaded machine: 80 s on 8 threads, 0.06 s on one) |
 | `taps.tcl` | `knurl_tap` in every `knurl_dh` row, no two more than 38.4 um apart (docs/frame.md), none in a blockage |
