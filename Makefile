@@ -25,9 +25,10 @@ grade: setup
 test: setup
 	$(BIN)/pytest -n $(JOBS) -q -p no:cacheprovider --durations=15
 
-# the energy lab's slow runs: 2 Hz on the reference cell of 03 (06 returns with lab 06, see wip/)
+# the energy lab's slow runs: 2 Hz on the reference cells of 03 and 06
 energy-2hz: setup
 	$(BIN)/knurl energy 03-feynman --shape triangle --freq 2
+	$(BIN)/knurl energy 06-cuccaro-slice --shape triangle --freq 2
 
 
 compare: setup

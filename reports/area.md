@@ -12,6 +12,9 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 03-feynman | `knurl_feynman` | dual-line | 2.88 x 7.56 | 6 | 21.77 | 8 | Feynman gate: 5.08 x 5.31 = 27.0 um², 8 transistors | 0.81 |
 | 04-fredkin | `knurl_fredkin` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 | Fredkin gate: 8.20 x 9.00 = 73.8 um², 16 transistors | 0.49 |
 | 05-toffoli | `knurl_toffoli` | dual-line | 5.76 x 7.56 | 12 | 43.55 | 16 |  |  |
+| 06-cuccaro-slice | `knurl_maj` | dual-line | 6.72 x 7.56 | 14 | 50.80 | 24 |  |  |
+| 06-cuccaro-slice | `knurl_uma` | dual-line | 6.72 x 7.56 | 14 | 50.80 | 24 |  |  |
+| 06-cuccaro-slice | `knurl_cuccaro_slice` | dual-line | 12.00 x 7.56 | 25 | 90.72 | 40 | reversible full adder: 22.80 x 11.98 = 273.1 um², 40 transistors | 0.33 |
 | 07-gdi-mux | `knurl_gdimux` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 |  |  |
 | 08-tg-xor | `knurl_xor2_1` | restoring | 3.84 x 7.56 | 8 | 29.03 | 10 |  |  |
 | 08-tg-xor | `knurl_xor2_2` | restoring | 3.84 x 7.56 | 8 | 29.03 | 12 |  |  |
@@ -19,8 +22,6 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 09-mirror-fa | `knurl_fa_2` | restoring | 8.64 x 7.56 | 18 | 65.32 | 32 |  |  |
 | 10-carry-maj | `knurl_maj3_1` | restoring | 2.88 x 7.56 | 6 | 21.77 | 12 |  |  |
 | 10-carry-maj | `knurl_maj3_2` | restoring | 3.36 x 7.56 | 7 | 25.40 | 14 |  |  |
-
-No reference cell yet to compare with document 000's reversible full adder.
 
 The full adder of document 000 (3 Feynman + 1 Fredkin) is compared with the Cuccaro do-undo slice of lab 06: one bit of a ripple-carry adder.
 
