@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup grade test energy-2hz compare views docs clean
+.PHONY: setup grade test energy-2hz compare views block docs clean
 
 setup: $(VENV)/.installed
 
@@ -36,6 +36,10 @@ compare: setup
 
 views: setup
 	$(BIN)/python -m knurl.views
+
+# the routed block with sign-off (its test waits in wip/ until the router reaches every pin)
+block: setup
+	$(BIN)/python -m knurl.block
 
 docs: setup
 	$(BIN)/knurl ref 03-feynman >/dev/null || true
