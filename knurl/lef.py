@@ -4,7 +4,11 @@
 - A MACRO per cell: CLASS CORE (CORE WELLTAP for a tap cell, CORE SPACER for a fill cell, as
   the kit's fill), SITE knurl_dh, SYMMETRY X Y, ORIGIN 0 0, SIZE from the prBoundary (189/4).
 - PINs: the polygons on the pin purpose (Metal1 8/2, Metal2 10/2) under a label of that pin
-  (8/25, 10/25). Every labelled shape belongs to the pin, so VSS carries both its rails.
+  (8/25, 10/25), grown to all the drawn Metal1 and Metal2 of that net (joined by touching or
+  through Via1 19/0), as the kit's cells give the whole net's metal as the pin. A pin-purpose
+  piece of a Metal1 track with the rest of the track in OBS leaves the router no room for a via
+  pad (the same net's obstruction is still an obstruction); the whole net gives it every landing.
+  Every labelled shape belongs to the pin, so VSS carries both its rails.
   DIRECTION from the pin plan; VDD USE POWER, VSS USE GROUND (SHAPE ABUTMENT on rails).
 - OBS: the rest of Metal1 (8/0) and Metal2 (10/0): drawing minus the pin shapes. Via1 is not
   listed: every cut sits under Metal1 and Metal2 that are already pin or obstruction.
@@ -22,6 +26,7 @@ from .errors import KnurlError
 
 LAYERS = {"Metal1": {"drawing": (8, 0), "pin": (8, 2), "label": (8, 25)},
           "Metal2": {"drawing": (10, 0), "pin": (10, 2), "label": (10, 25)}}
+VIA1 = (19, 0)
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "power": "INOUT", "ground": "INOUT"}
 CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
@@ -69,6 +74,34 @@ def _rect_lines(rects: list, indent: str) -> list:
     return [f"{indent}RECT {' '.join(_num(v) for v in r)} ;" for r in rects]
 
 
+def labelled_shapes(layout: db.Layout, cell: db.Cell, pin: str) -> dict:
+    """{layer: Region} of the pin-purpose polygons under a label `pin`."""
+    out = {}
+    for lname, lay in LAYERS.items():
+        shapes = _region(layout, cell, lay["pin"]).merged()
+        marks = [db.Point(x, y) for s, x, y in _labels(layout, cell, lay["label"]) if s == pin]
+        out[lname] = db.Region([p for p in shapes.each() if any(p.inside(m) for m in marks)])
+    return out
+
+
+def pin_net(layout: db.Layout, cell: db.Cell, pin: str) -> dict:
+    """{layer: Region}: the labelled shapes of `pin` grown over the drawn Metal1 / Metal2 they
+    touch, and across Via1 cuts, until nothing more joins (the pin's whole net on the two layers)."""
+    drawn = {l: _region(layout, cell, lay["drawing"]).merged() for l, lay in LAYERS.items()}
+    cuts = _region(layout, cell, VIA1).merged()
+    net = labelled_shapes(layout, cell, pin)
+    for l in net:
+        net[l] = (net[l] + drawn[l].interacting(net[l])).merged()
+    while True:
+        m1_cuts = cuts.interacting(net["Metal1"])
+        m2_cuts = cuts.interacting(net["Metal2"])
+        grown_m2 = (net["Metal2"] + drawn["Metal2"].interacting(m1_cuts)).merged()
+        grown_m1 = (net["Metal1"] + drawn["Metal1"].interacting(m2_cuts)).merged()
+        if grown_m1.area() == net["Metal1"].area() and grown_m2.area() == net["Metal2"].area():
+            return net
+        net = {"Metal1": grown_m1, "Metal2": grown_m2}
+
+
 def macro(gds: Path, plan) -> str:
     """One MACRO block for the cell `plan.name` in `gds`."""
     layout = read_gds(gds)
@@ -85,15 +118,14 @@ def macro(gds: Path, plan) -> str:
     pin_area = {name: db.Region() for name in LAYERS}
     for pin in plan.pins:
         ports = []
-        for lname, lay in LAYERS.items():
-            shapes = _region(layout, cell, lay["pin"]).merged()
-            marks = [db.Point(x, y) for s, x, y in _labels(layout, cell, lay["label"]) if s == pin.name]
-            mine = db.Region([p for p in shapes.each() if any(p.inside(m) for m in marks)])
+        if all(r.is_empty() for r in labelled_shapes(layout, cell, pin.name).values()):
+            raise KnurlError(f"{plan.name}: pin {pin.name} has no labelled shape on a pin purpose")
+        for lname, mine in pin_net(layout, cell, pin.name).items():
             if not mine.is_empty():
+                if not (pin_area[lname] & mine).is_empty():
+                    raise KnurlError(f"{plan.name}: pin {pin.name} shares its {lname} with another pin")
                 pin_area[lname] += mine
                 ports.append((lname, _rects(mine, dbu)))
-        if not ports:
-            raise KnurlError(f"{plan.name}: pin {pin.name} has no labelled shape on a pin purpose")
         lines += [f"  PIN {pin.name}", f"    DIRECTION {DIRECTION[pin.dir]} ;"]
         use = {"power": "POWER", "ground": "GROUND"}.get(pin.dir, "SIGNAL")
         lines.append(f"    USE {use} ;")
@@ -154,7 +186,7 @@ def read_pins(text: str) -> dict:
 
 
 def pins_on_shapes(text: str, gds_of: dict) -> list:
-    """Problems: every PIN rectangle must lie on the pin-purpose shape of that pin in the layout.
+    """Problems: every PIN rectangle must lie on the metal of that pin's net in the layout (pin_net).
     gds_of: macro name -> GDS path."""
     problems = []
     for name, pins in read_pins(text).items():
@@ -165,15 +197,15 @@ def pins_on_shapes(text: str, gds_of: dict) -> list:
         cell = layout.cell(name)
         dbu = layout.dbu
         for pin, rects in pins.items():
+            net = pin_net(layout, cell, pin)
+            if all(r.is_empty() for r in labelled_shapes(layout, cell, pin).values()):
+                problems.append(f"{name}/{pin}: no labelled pin shape in the layout")
             for lname, r in rects:
-                lay = LAYERS.get(lname)
-                if lay is None:
+                if lname not in LAYERS:
                     problems.append(f"{name}/{pin}: pin on layer {lname}, not Metal1/Metal2")
                     continue
-                shapes = _region(layout, cell, lay["pin"]).merged()
-                marks = [db.Point(x, y) for s, x, y in _labels(layout, cell, lay["label"]) if s == pin]
-                mine = db.Region([p for p in shapes.each() if any(p.inside(m) for m in marks)])
+                mine = net[lname]
                 box = db.Region(db.Box(*(round(v / dbu) for v in r)))
                 if not (box - mine).is_empty():
-                    problems.append(f"{name}/{pin}: {lname} RECT {' '.join(_num(v) for v in r)} is not on its pin shape")
+                    problems.append(f"{name}/{pin}: {lname} RECT {' '.join(_num(v) for v in r)} is not on its pin's metal")
     return problems

@@ -59,6 +59,19 @@ def _prepare_lab(lab_name: str, tap_gds: str, work: str) -> tuple:
     return lab.name, macros, specs, {p.name: str(g) for p, g in ((p, gds[p.name]) for p in lab.cells)}
 
 
+def lef_only(work: Path) -> str:
+    """The library LEF alone (no extraction, no characterisation): seconds, not minutes, for a
+    change that moves only pins or obstructions."""
+    macros = []
+    for lab in labs.all_labs():
+        _, gds = build_source(lab.file("reference.py"), work / lab.name / "gds")
+        for plan in lab.cells:
+            if plan.name not in gds:
+                raise KnurlError(f"{lab.name}: reference.py drew no cell {plan.name}")
+            macros.append(lef.macro(gds[plan.name], plan))
+    return lef.library(macros)
+
+
 def _bench_job(spec, bench, ng_corner, index, work):
     return ch.run_bench(spec, bench, ng_corner, list(index[0]), list(index[1]), Path(work))
 
@@ -187,8 +200,14 @@ def main(argv=None) -> int:
     p.add_argument("--out", type=Path, default=ROOT, help="where lef/, lib/, verilog/ go (default: the repository)")
     p.add_argument("--work", type=Path, default=Path.cwd() / "build" / "views", help="build and simulation files")
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="parallel processes")
+    p.add_argument("--lef-only", action="store_true", help="rewrite lef/knurl.lef only (pins or obstructions moved)")
     args = p.parse_args(argv)
     try:
+        if args.lef_only:
+            path = args.out.resolve() / LEF_FILE
+            path.write_text(lef_only(args.work.resolve()))
+            print(f"views: wrote {path}")
+            return 0
         generate(args.out.resolve(), args.work.resolve(), args.jobs)
     except KnurlError as exc:
         print(f"views: {exc}", file=sys.stderr)
