@@ -37,7 +37,8 @@ compare: setup
 views: setup
 	$(BIN)/python -m knurl.views
 
-# the routed block with sign-off (its test waits in wip/ until the router reaches every pin)
+# the routed block with sign-off: the full profile, reports/block.md and reports/block.png
+# (`make test` runs the smaller ci profile of the same design)
 block: setup
 	$(BIN)/python -m knurl.block
 

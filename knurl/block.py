@@ -52,7 +52,7 @@ class Profile:
 
 PROFILES = {
     "full": Profile("full", die=180.0, margin=30.0, density=0.6),
-    "ci": Profile("ci", die=150.0, margin=25.0, density=0.7),
+    "ci": Profile("ci", die=165.0, margin=25.0, density=0.65),
 }
 
 
@@ -566,7 +566,7 @@ def report_text(result: BlockResult, profile: Profile, png_name: str = "block.pn
         return "\n".join(lines)
     lines += ["", "## Area", "",
               f"Die {m.get('die_area_um2', 0):.0f} um², core {m.get('core_area_um2', 0):.0f} um², "
-              f"cells {m.get('design_area_um2', 0):.0f} um² (std cells {m.get('stdcell_area_um2', 0):.0f} um²), "
+              f"cells {m.get('design_area_um2', 0):.0f} um² (ours, the kit's, taps and fill; no macros), "
               f"utilisation {100 * m.get('utilization', 0):.1f} %.", "",
               "## Cells by type", "", "| cell | lab | instances |", "|---|---|---|"]
     ours = {k: v for k, v in result.counts.items() if k in lab_of}

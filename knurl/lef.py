@@ -8,7 +8,8 @@
   through Via1 19/0), as the kit's cells give the whole net's metal as the pin. A pin-purpose
   piece of a Metal1 track with the rest of the track in OBS leaves the router no room for a via
   pad (the same net's obstruction is still an obstruction); the whole net gives it every landing.
-  Every labelled shape belongs to the pin, so VSS carries both its rails.
+  Every labelled shape belongs to the pin, so VSS carries both its rails; VDD and VSS are not
+  grown (a rail pin is the rail).
   DIRECTION from the pin plan; VDD USE POWER, VSS USE GROUND (SHAPE ABUTMENT on rails).
 - OBS: the rest of Metal1 (8/0) and Metal2 (10/0): drawing minus the pin shapes. Via1 is not
   listed: every cut sits under Metal1 and Metal2 that are already pin or obstruction.
@@ -120,7 +121,10 @@ def macro(gds: Path, plan) -> str:
         ports = []
         if all(r.is_empty() for r in labelled_shapes(layout, cell, pin.name).values()):
             raise KnurlError(f"{plan.name}: pin {pin.name} has no labelled shape on a pin purpose")
-        for lname, mine in pin_net(layout, cell, pin.name).items():
+        # a rail pin stays the rails (SHAPE ABUTMENT: placement and the rail-parity check read
+        # it as the rail; the contacts' stubs under it are the cell's own business)
+        shapes = labelled_shapes if pin.dir in ("power", "ground") else pin_net
+        for lname, mine in shapes(layout, cell, pin.name).items():
             if not mine.is_empty():
                 if not (pin_area[lname] & mine).is_empty():
                     raise KnurlError(f"{plan.name}: pin {pin.name} shares its {lname} with another pin")
@@ -197,7 +201,7 @@ def pins_on_shapes(text: str, gds_of: dict) -> list:
         cell = layout.cell(name)
         dbu = layout.dbu
         for pin, rects in pins.items():
-            net = pin_net(layout, cell, pin)
+            net = pin_net(layout, cell, pin)     # a rail pin's rails are part of its net too
             if all(r.is_empty() for r in labelled_shapes(layout, cell, pin).values()):
                 problems.append(f"{name}/{pin}: no labelled pin shape in the layout")
             for lname, r in rects:

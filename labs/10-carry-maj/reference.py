@@ -5,8 +5,11 @@ is split over the two rows of the frame (drawing helpers and track plan: labs/09
     lower row   CON -B- m -A- VSS -CON- X  [-CON- VSS for _2]   the series half and the inverter
     upper row   CON -C- n2 -B- VSS -A- n2                         the parallel half
 (the PMOS strips repeat the sequence with VDD and their own internal nodes).
-CON runs between the rows on Metal2 at x = 0.40; A and B are full Metal2 lines at x = 1.44 and
-0.96 (their pins); C is a Metal1 pin on the upper row's T0, X a Metal2 pin at x = 1.92.
+CON runs between the rows on Metal2 at x = 0.49; A and B are full Metal2 lines at x = 2.40 and
+1.44 (their pins); C is a Metal1 pin on the upper row's T0, X a Metal2 pin at x = 1.92.
+C's piece of T0 ends under x = 0.96, a Metal2 column kept free (CON's line at 0.49 and B's at
+1.44 are 0.27 um from a Via1 pad there): the router's only way onto a Metal1 pin is a via from
+Metal2, and with B's line at 0.96 (as first drawn) there was no legal landing on C at all.
 """
 import importlib.util
 from pathlib import Path
@@ -18,7 +21,7 @@ _spec = importlib.util.spec_from_file_location(
 rows = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(rows)
 
-X_CON, X_B, X_A, X_X = 0.49, 0.96, 1.44, 1.92
+X_CON, X_B, X_A, X_X = 0.49, 1.44, 2.40, 1.92
 
 
 def build_maj(name: str, sites: int, fingers: int):

@@ -8,6 +8,43 @@ Die 180 x 180 um, core inset 30 um, clock 5 ns, 2 instances of each logic cell, 
 
 | check | result | detail | time |
 |---|---|---|---|
-| flow | **FAIL** | flow stage route failed (exit 2): the router finds no access point on knurl_fa_1/A (lab 09-mirror-fa), knurl_fa_2/A (lab 09-mirror-fa), knurl_maj3_1/C (lab 10-carry-maj), knurl_maj3_2/C (lab 10-carry-maj), knurl_xor2_1/A (lab 08-tg-xor), knurl_xor2_2/A (lab 08-tg-xor) (log: /tmp/block/build/block/flow/full_route.log) | 0 s |
+| flow | PASS | ORFS synth to finish in 318 s | 318 s |
+| cells | PASS | 16 of 16 library cells placed | 0 s |
+| railparity | PASS | 89 double-height instances, 267 rail pins: all on rails of their own net | 1 s |
+| drc | PASS | 0 errors | 84 s |
+| lvs | PASS | kit KLayout LVS: netlists match | 13 s |
+| sta_typ | PASS | typ: worst setup slack 2.965 ns, hold 0.301 ns; through knurl cells 3.651 ns on 28 instances | 1 s |
+| sta_slow | PASS | slow: worst setup slack 2.426 ns, hold 0.485 ns; through knurl cells 2.803 ns on 28 instances | 0 s |
 
-The flow stopped before `finish`, so there is no routed block to sign off, measure or draw. Stages that ran: synth 4 s, floorplan 7 s, place 10 s, cts 6 s, route 5 s.
+## Area
+
+Die 32400 um², core 14005 um², cells 8259 um² (ours, the kit's, taps and fill; no macros), utilisation 59.0 %.
+
+## Cells by type
+
+| cell | lab | instances |
+|---|---|---|
+| knurl_tap | 01-frame | 60 |
+| knurl_fill | 01-frame | 1 |
+| knurl_tgpair | 02-tg-pair | 2 |
+| knurl_feynman | 03-feynman | 2 |
+| knurl_fredkin | 04-fredkin | 2 |
+| knurl_toffoli | 05-toffoli | 2 |
+| knurl_maj | 06-cuccaro-slice | 2 |
+| knurl_uma | 06-cuccaro-slice | 2 |
+| knurl_cuccaro_slice | 06-cuccaro-slice | 2 |
+| knurl_gdimux | 07-gdi-mux | 2 |
+| knurl_xor2_1 | 08-tg-xor | 2 |
+| knurl_xor2_2 | 08-tg-xor | 2 |
+| knurl_fa_1 | 09-mirror-fa | 2 |
+| knurl_fa_2 | 09-mirror-fa | 2 |
+| knurl_maj3_1 | 10-carry-maj | 2 |
+| knurl_maj3_2 | 10-carry-maj | 2 |
+
+Kit cells (938 instances): buf_1 25, buf_4 1, buf_8 16, dfrbpq_1 85, fill_1 169, fill_2 150, fill_4 156, fill_8 181, inv_1 35, xnor2_1 34, xor2_1 86.
+
+## Run time
+
+On 3 cores: flow 318 s (synth 6, floorplan 9, place 12, cts 8, route 268, finish 15), sign-off 100 s, total 418 s.
+
+![the routed block](block.png)

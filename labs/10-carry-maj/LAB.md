@@ -24,7 +24,7 @@ least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cel
 VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate) (so the PFET gate's pSD bump
 leaves no pSD notch against a kit neighbour). Bodies: NMOS on the substrate (VSS), PMOS in the
 NWell (VDD), tied by the tap cells. Pins follow `pins.toml`: A and B are Metal2 lines through
-both rows (x = 1.44, 0.96), C a Metal1 pin on the upper row's track y = 6.30, X Metal2 at x = 1.92.
+both rows (x = 2.40, 1.44), C a Metal1 pin on the upper row's track y = 6.30, X Metal2 at x = 1.92.
 
 Area: `_1` is 6 sites, 2.88 x 7.56 = 21.77 um² (sg13g2_mux2_1: 4.80 x 3.78 = 18.14 um², 1.20x);
 `_2` is 7 sites, 3.36 x 7.56 = 25.40 um² (sg13g2_mux2_2: 19.96 um²).
