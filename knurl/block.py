@@ -436,7 +436,7 @@ def flow_metrics(run: Run) -> dict:
 
 def render_png(gds: Path, png: Path, size: int = 900) -> Path:
     """The routed block drawn by KLayout with the kit's layer colours."""
-    script = png.with_suffix(".klayout.py")
+    script = gds.parent / "render_png.klayout.py"     # beside the GDS (build files), not in reports/
     lyp = pdk.kit() / "libs.tech/klayout/tech/sg13g2.lyp"
     script.write_text(
         "import pya\n"
