@@ -31,7 +31,11 @@ Written by our own writer from the built GDS (KLayout), not Magic's `lef write`:
   kit's fill cells), `ORIGIN 0 0`, `FOREIGN`, `SIZE` from the prBoundary (189/4),
   `SYMMETRY X Y`, `SITE knurl_dh`.
 - PIN: the polygons on the pin purpose (Metal1 8/2, Metal2 10/2) under a label of that pin
-  (8/25, 10/25). VSS has two labelled rails: both are shapes of the one pin. `DIRECTION` from
+  (8/25, 10/25), grown over all the drawn Metal1 and Metal2 of the signal's net (touching, or
+  joined through Via1), as the kit's pins are the whole net's metal. With only the labelled piece
+  as pin and the rest of its own track in OBS, the router found no legal Via1 landing on six
+  Metal1 pins of labs 08-10 (the block's DRT-0073). VDD and VSS stay their rails (not grown).
+  VSS has two labelled rails: both are shapes of the one pin. `DIRECTION` from
   `pins.toml`; VDD `USE POWER`, VSS `USE GROUND`, both `SHAPE ABUTMENT` and `INOUT`.
 - OBS: all other Metal1 (8/0) and Metal2 (10/0), i.e. drawing minus pin shapes, cut into
   rectangles. Via1 is not listed: every cut lies under Metal1 and Metal2 that are already pin or
@@ -125,8 +129,8 @@ looser `reltol` (delays move 4 %). Jobs are started largest cell first; progress
   Magic's R+C extraction of the same GDS is not repeatable to the last coupling capacitor (runs
   differ in a few caps of 0.004-0.07 fF; on `knurl_tgpair` that moves the tables by less than
   0.02 %). A halved delay or a moved pin cannot pass.
-- **LEF against the layout**: every PIN rectangle must lie on its pin shape (pin purpose, under
-  its label) in the built GDS; SITE, SYMMETRY, ORIGIN, POWER/GROUND and both VSS rails present.
+- **LEF against the layout**: every PIN rectangle must lie on the metal of its pin's net (grown
+  from the labelled pin shape) in the built GDS; SITE, SYMMETRY, ORIGIN, POWER/GROUND and both VSS rails present.
 - **OpenSTA** (`sta` on PATH): reads the kit's Liberty and ours (typ, then slow), links a
   generated netlist with a kit flop (`sg13g2_dfrbpq_1`) on every input and output of every cell
   with arcs, and `report_checks -through` each output pin must report a path with its slack.
