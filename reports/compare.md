@@ -23,11 +23,11 @@ and fall) at most the kit's, energy per transition at most 0.8x the kit's
 | knurl_xor2_1 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x missed | 1.14x missed | 1.18x missed | 1.54x missed |
 | knurl_fa_1 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.00x missed | 1.28x missed | 1.10x missed | 1.31x missed |
 | knurl_fa_1 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.20x missed | 1.54x missed | 1.64x missed | 2.87x missed |
-| knurl_maj3_1 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.20x missed | 1.28x missed | 1.09x missed | 1.26x missed |
+| knurl_maj3_1 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.20x missed | 1.27x missed | 1.09x missed | 1.26x missed |
 | knurl_xor2_2 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x missed | 1.03x missed | 1.29x missed | 1.87x missed |
 | knurl_fa_2 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.50x missed | 1.24x missed | 1.24x missed | 1.74x missed |
 | knurl_fa_2 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.60x missed | 1.40x missed | 1.88x missed | 3.57x missed |
-| knurl_maj3_2 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.40x missed | 1.20x missed | 1.21x missed | 1.62x missed |
+| knurl_maj3_2 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.40x missed | 1.19x missed | 1.22x missed | 1.63x missed |
 
 ## Notes
 
@@ -45,7 +45,7 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | knurl_xor2_N A to X (B = 0) | 228.0 / 237.1 | 244.5 / 258.6 | 1.08 |
 | knurl_fa_N sum: A to S (B = 0, CI = 0) | 225.3 / 299.2 | 248.6 / 344.4 | 1.13 |
 | knurl_fa_N carry: A to CO (B = 1, CI = 0) | 275.5 / 294.0 | 293.1 / 316.4 | 1.07 |
-| knurl_maj3_N A to X (B = 1, C = 0) | 230.1 / 243.6 | 253.4 / 273.4 | 1.11 |
+| knurl_maj3_N A to X (B = 1, C = 0) | 227.5 / 239.9 | 250.5 / 269.6 | 1.11 |
 
 ## Measurements
 
@@ -129,24 +129,24 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 21.77 | 21.77 | 18.14 | 18.14 | 1.20 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 230.1 | 202.3 | 174.3 | 182.6 | 1.32 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 243.6 | 210.9 | 194.7 | 204.3 | 1.25 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 129.6 | 120.3 | 104.5 | 106.8 | 1.24 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 118.6 | 108.4 | 90.6 | 93.0 | 1.31 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 27.97 | 25.31 | 25.71 | n/a | 1.09 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 11.12 | 8.46 | 8.86 | n/a | 1.26 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 306.5 | 278.3 | 239.5 | n/a | 1.28 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 315.5 | 281.5 | 249.7 | n/a | 1.26 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 237.3 | 228.1 | 197.3 | n/a | 1.20 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 210.2 | 200.2 | 155.4 | n/a | 1.35 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 44.84 | 42.23 | 42.67 | n/a | 1.05 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 11.15 | 8.54 | 8.97 | n/a | 1.24 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 364.8 | 336.3 | 289.4 | 298.1 | 1.26 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 369.7 | 335.1 | 290.1 | 300.4 | 1.27 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 321.0 | 311.5 | 269.0 | 271.9 | 1.19 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 282.2 | 271.9 | 206.8 | 210.4 | 1.36 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 57.80 | 55.22 | 55.67 | n/a | 1.04 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 11.15 | 8.56 | 9.01 | n/a | 1.24 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 227.5 | 202.3 | 174.3 | 182.6 | 1.31 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 239.9 | 210.9 | 194.7 | 204.3 | 1.23 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 131.9 | 120.3 | 104.5 | 106.8 | 1.26 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 120.1 | 108.4 | 90.6 | 93.0 | 1.33 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 28.05 | 25.31 | 25.71 | n/a | 1.09 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 11.20 | 8.46 | 8.86 | n/a | 1.26 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 303.8 | 278.3 | 239.5 | n/a | 1.27 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 311.4 | 281.5 | 249.7 | n/a | 1.25 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 239.9 | 228.1 | 197.3 | n/a | 1.22 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 212.1 | 200.2 | 155.4 | n/a | 1.36 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 44.90 | 42.23 | 42.67 | n/a | 1.05 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 11.21 | 8.54 | 8.97 | n/a | 1.25 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 362.1 | 336.3 | 289.4 | 298.1 | 1.25 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 365.5 | 335.1 | 290.1 | 300.4 | 1.26 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 323.7 | 311.5 | 269.0 | 271.9 | 1.20 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 284.3 | 271.9 | 206.8 | 210.4 | 1.37 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 57.85 | 55.22 | 55.67 | n/a | 1.04 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 11.20 | 8.56 | 9.01 | n/a | 1.24 |
 | leakage, mean over input states (pW) | 138 | 138 | 194 | 246 | 0.71 |
 
 ### knurl_xor2_2, A to X (B = 0), beside sg13g2_xor2_1 (A to X, when !B)
@@ -229,24 +229,24 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 25.40 | 25.40 | 18.14 | 18.14 | 1.40 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 212.1 | 185.8 | 174.3 | 182.6 | 1.22 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 231.8 | 201.9 | 194.7 | 204.3 | 1.19 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.2 | 73.2 | 104.5 | 106.8 | 0.76 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.2 | 72.2 | 90.6 | 93.0 | 0.87 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 31.19 | 28.78 | 25.71 | n/a | 1.21 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 14.34 | 11.93 | 8.86 | n/a | 1.62 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 253.4 | 225.8 | 239.5 | n/a | 1.06 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 273.4 | 241.2 | 249.7 | n/a | 1.09 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 130.4 | 124.9 | 197.3 | n/a | 0.66 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 123.4 | 116.2 | 155.4 | n/a | 0.79 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 48.21 | 45.85 | 42.67 | n/a | 1.13 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 14.52 | 12.15 | 8.97 | n/a | 1.62 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 283.6 | 255.4 | 289.4 | 298.1 | 0.98 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 302.6 | 269.4 | 290.1 | 300.4 | 1.04 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 170.9 | 165.6 | 269.0 | 271.9 | 0.64 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 157.9 | 150.7 | 206.8 | 210.4 | 0.76 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 61.24 | 58.90 | 55.67 | n/a | 1.10 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 14.58 | 12.24 | 9.01 | n/a | 1.62 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 209.5 | 185.8 | 174.3 | 182.6 | 1.20 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 228.5 | 201.9 | 194.7 | 204.3 | 1.17 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.8 | 73.2 | 104.5 | 106.8 | 0.76 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.4 | 72.2 | 90.6 | 93.0 | 0.88 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 31.28 | 28.78 | 25.71 | n/a | 1.22 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 14.43 | 11.93 | 8.86 | n/a | 1.63 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 250.5 | 225.8 | 239.5 | n/a | 1.05 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 269.6 | 241.2 | 249.7 | n/a | 1.08 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 131.1 | 124.9 | 197.3 | n/a | 0.66 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 123.7 | 116.2 | 155.4 | n/a | 0.80 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 48.30 | 45.85 | 42.67 | n/a | 1.13 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 14.60 | 12.15 | 8.97 | n/a | 1.63 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 280.6 | 255.4 | 289.4 | 298.1 | 0.97 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 298.7 | 269.4 | 290.1 | 300.4 | 1.03 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 171.8 | 165.6 | 269.0 | 271.9 | 0.64 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 158.3 | 150.7 | 206.8 | 210.4 | 0.77 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 61.32 | 58.90 | 55.67 | n/a | 1.10 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 14.66 | 12.24 | 9.01 | n/a | 1.63 |
 | leakage, mean over input states (pW) | 187 | 187 | 194 | 246 | 0.96 |
 
-Run: 68 simulations, 6 in parallel, 196 s.
+Run: 68 simulations, 2 in parallel, 22 s.
