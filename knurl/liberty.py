@@ -16,7 +16,10 @@ CORNERS = {"typ": ("typ_1p20V_25C", "tt", "mos_tt", 1.20, 25.0),
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-FMT = "{:.5g}"
+# four significant digits: a table value is then within 0.05 % of what ngspice measured, well
+# inside the views' 1 % equality check and the 10 % re-simulation (five digits only made the
+# files larger: they are committed, and must stay small)
+FMT = "{:.4g}"
 
 
 def library_name(corner: str) -> str:
@@ -46,11 +49,10 @@ def _n(v: float) -> str:
 
 
 def _table(kind: str, template: str, values, index) -> list:
-    slews, loads = index
     rows = ", \\\n".join('            "' + ", ".join(_n(v) for v in r) + '"' for r in values)
+    # no index_1 / index_2 in the table: every table is on its template's index points, which
+    # the table inherits (Liberty's rule); repeating them was a sixth of the file
     return [f"        {kind} ({template}) {{",
-            f'          index_1 ("{", ".join(_n(v) for v in slews)}");',
-            f'          index_2 ("{", ".join(_n(v) for v in loads)}");',
             "          values ( \\", rows + " \\", "          );", "        }"]
 
 
@@ -248,7 +250,9 @@ def lookup(lib, cell: str, output: str, related: str, kind: str, when: str | Non
         w = None if w is None else str(w).strip('"')
         if rp == related and w == when:
             g = t.get_group(kind)
-            return (g.get_array("index_1")[0].astype(float), g.get_array("index_2")[0].astype(float),
+            # a table without its own index inherits its template's
+            src = g if g.get("index_1") is not None else lib.get_group("lu_table_template", str(g.args[0]))
+            return (src.get_array("index_1")[0].astype(float), src.get_array("index_2")[0].astype(float),
                     g.get_array("values").astype(float))
     raise KeyError(f"{cell}/{output}: no {kind} from {related} when {when}")
 
