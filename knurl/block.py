@@ -388,7 +388,9 @@ def sta_corner(run: Run, corner: str, libs_: list, workdir: Path) -> Check:
              for m in re.findall(r"^KNURL_PATH (.+)$", out, re.M)]
     unconstrained = [p["instance"] for p in paths if p["slack"] == "none"]
     setup, hold = float(worst.group(1)), float(worst.group(2))
-    through = [float(p["slack"]) for p in paths if p["slack"] != "none"]
+    # the same 4 decimals as the worst slack above, so "no path through our cells is worse than
+    # the block's worst" compares like with like (2.703352 against a printed 2.7034)
+    through = [round(float(p["slack"]), 4) for p in paths if p["slack"] != "none"]
     ok = bool(paths) and not unconstrained and setup >= 0 and hold >= 0
     detail = (f"{corner}: worst setup slack {setup:.3f} ns, hold {hold:.3f} ns; "
               f"through knurl cells {min(through):.3f} ns on {len(through)} instances" if through else
