@@ -80,9 +80,10 @@ def _leak_job(spec, ng_corner, work):
     return ch.leakage(spec, ng_corner, Path(work))
 
 
-def prepare(work: Path, jobs: int, log=print) -> tuple:
-    """-> (lab names, macros, specs, gds paths); builds run in parallel, one lab per process."""
-    all_labs = labs.all_labs()
+def prepare(work: Path, jobs: int, log=print, only: list | None = None) -> tuple:
+    """-> (lab names, macros, specs, gds paths); builds run in parallel, one lab per process.
+    only: lab names to prepare (default: every lab)."""
+    all_labs = [l for l in labs.all_labs() if only is None or l.name in only]
     _, tap = build_source(labs.load(FRAME_LAB).file("reference.py"), work / "tap")
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -164,6 +165,58 @@ def generate(out_dir: Path, work: Path, jobs: int, log=print) -> tuple:
     return texts, specs, gds
 
 
+def _cell_blocks(text: str, start: str, end) -> dict:
+    """{cell name: (first line, last line + 1)} of the blocks that open with `start` + name."""
+    lines = text.splitlines(keepends=True)
+    out, name, first = {}, None, 0
+    for n, line in enumerate(lines):
+        if name is None and line.startswith(start):
+            name, first = re.split(r"[\s()]+", line[len(start):].strip())[0], n
+        elif name is not None and end(line, name):
+            out[name], name = (first, n + 1), None
+    return out
+
+
+def splice(committed: str, fresh: dict, kind: str) -> str:
+    """The committed LEF or Liberty text with the blocks of the cells in `fresh` ({cell: text})
+    replaced; every such cell must already have a block (a new cell needs a full regeneration)."""
+    if kind == "lef":
+        blocks = _cell_blocks(committed, "MACRO ", lambda line, name: line.strip() == f"END {name}")
+    else:
+        blocks = _cell_blocks(committed, "  cell (", lambda line, name: line.rstrip("\n") == "  }")
+    missing = sorted(set(fresh) - set(blocks))
+    if missing:
+        raise KnurlError(f"no {kind} block for {', '.join(missing)} in the committed view: run a full `python -m knurl.views`")
+    lines = committed.splitlines(keepends=True)
+    for name, (a, b) in sorted(blocks.items(), key=lambda kv: -kv[1][0]):
+        if name in fresh:
+            lines[a:b] = [fresh[name]]
+    return "".join(lines)
+
+
+def generate_labs(lab_names: list, out_dir: Path, work: Path, jobs: int, log=print) -> None:
+    """Regenerate only the given labs' cells inside the committed views (a change confined to one
+    lab re-characterises that lab alone); the Verilog is rewritten whole (it is cheap)."""
+    known = {l.name for l in labs.all_labs()}
+    unknown = [n for n in lab_names if n not in known]
+    if unknown:
+        raise KnurlError(f"unknown lab {', '.join(unknown)} (known: {', '.join(sorted(known))})")
+    start = time.time()
+    order, macros, specs, _ = prepare(work, jobs, log, only=lab_names)
+    lef_path = out_dir / LEF_FILE
+    fresh_lef = {m.split()[1]: m for m in macros}
+    lef_path.write_text(splice(lef_path.read_text(), fresh_lef, "lef"))
+    lib_path_ = {c: out_dir / lib_file(c) for c in liberty.CORNERS}
+    chars = characterise(specs, work, jobs, log=log)
+    index = liberty.kit_index()
+    for corner, per_cell in chars.items():
+        fresh = {s.name: liberty.cell_text(s, ch.arcs(s), per_cell[s.name][0], per_cell[s.name][1], index)
+                 for s in specs}
+        lib_path_[corner].write_text(splice(lib_path_[corner].read_text(), fresh, "lib"))
+    (out_dir / VERILOG_FILE).write_text(verilog_text(labs.all_labs()))
+    log(f"views: {len(specs)} cells of {', '.join(order)} regenerated in place in {time.time() - start:.0f} s")
+
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
 # Magic's R+C extraction is not repeatable to the last coupling capacitor (runs of the same GDS
 # differ in a few caps of 0.004-0.07 fF); measured on knurl_tgpair the tables move by <0.02 %.
@@ -201,12 +254,16 @@ def main(argv=None) -> int:
     p.add_argument("--work", type=Path, default=Path.cwd() / "build" / "views", help="build and simulation files")
     p.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="parallel processes")
     p.add_argument("--lef-only", action="store_true", help="rewrite lef/knurl.lef only (pins or obstructions moved)")
+    p.add_argument("--labs", nargs="+", metavar="LAB", help="regenerate only these labs' cells in the committed views")
     args = p.parse_args(argv)
     try:
         if args.lef_only:
             path = args.out.resolve() / LEF_FILE
             path.write_text(lef_only(args.work.resolve()))
             print(f"views: wrote {path}")
+            return 0
+        if args.labs:
+            generate_labs(args.labs, args.out.resolve(), args.work.resolve(), args.jobs)
             return 0
         generate(args.out.resolve(), args.work.resolve(), args.jobs)
     except KnurlError as exc:

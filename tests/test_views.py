@@ -251,3 +251,21 @@ def test_openroad_reads_the_lef_and_liberty(tmp_path):
     text = out.stdout + out.stderr
     assert out.returncode == 0 and "ERROR" not in text and "WARNING" not in text, text[-2000:]
     assert f"knurl.lef, created {len(all_cells())} library cells" in text, text[-2000:]
+
+
+# -- regenerating one lab in place ----------------------------------------------------------
+def test_splice_replaces_only_the_named_cells():
+    lef_text = committed(views.LEF_FILE)
+    lib_text = committed(views.lib_file("typ"))
+    assert views.splice(lef_text, {}, "lef") == lef_text and views.splice(lib_text, {}, "lib") == lib_text
+    macro = "MACRO knurl_feynman\n  CLASS CORE ;\nEND knurl_feynman\n"
+    new_lef = views.splice(lef_text, {"knurl_feynman": macro}, "lef")
+    assert macro in new_lef and new_lef.count("MACRO ") == lef_text.count("MACRO ")
+    end = "END knurl_feynman\n"
+    old = lef_text[lef_text.index("MACRO knurl_feynman"):lef_text.index(end) + len(end)]
+    assert new_lef.replace(macro, "") == lef_text.replace(old, "")
+    cell = "  cell (knurl_feynman) {\n    area : 1;\n  }\n"
+    new_lib = views.splice(lib_text, {"knurl_feynman": cell}, "lib")
+    assert cell in new_lib and "cell (knurl_fredkin)" in new_lib and new_lib.endswith(lib_text[-40:])
+    with pytest.raises(views.KnurlError, match="full"):
+        views.splice(lib_text, {"knurl_not_a_cell": cell}, "lib")
