@@ -114,11 +114,12 @@ def sim_item(lab, plan, flat: Path, work: Path) -> Item:
         from .sim_restoring import restoring_item
         return restoring_item(lab, plan, pex, top, ports, work)
     ins, outs = plan.pairs("input"), plan.pairs("output")
-    table = verilog.truth_table(lab.file("model.v"), plan.name, [t for t, _ in ins],
+    logic_ins = plan.logic_pairs("input")      # the clocks are driven, but no model input
+    table = verilog.truth_table(lab.file("model.v"), plan.name, [t for t, _ in logic_ins],
                                 [t for t, _ in outs], work / "model")
     bad, total, worst = [], 0, None
     for corner in CORNERS:
-        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", plan.commands())
+        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", plan.drive())
         total += len(checks)
         for c in checks:
             if worst is None or c.margin < worst[0]:

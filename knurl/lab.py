@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import sim
 from .errors import KnurlError
 
 LABS_DIR = Path(__file__).resolve().parent.parent / "labs"
@@ -20,7 +21,8 @@ class PlanPin:
     y: float | None = None
     pair: str | None = None
     row: str | None = None
-    role: str = "data"        # data | command (a pass-gate control, set before the data moves)
+    role: str = "data"        # data | command | clock (see `phase_of`)
+    phase: int | None = None  # when the line moves (sim.py's multi-phase drive); see `phase_of`
 
 
 @dataclass
@@ -32,6 +34,19 @@ class PlanCell:
 
     def commands(self) -> set:
         return {p.name for p in self.pins if p.role == "command"}
+
+    def clocks(self) -> set:
+        """True lines of the power-clock pairs: driven to a 1 on every pulse, not model inputs."""
+        return {p.name for p in self.pins if p.role == "clock"}
+
+    def logic_pairs(self, direction: str) -> list:
+        """The pairs the model knows: every pair but the power clocks."""
+        return [pair for pair in self.pairs(direction) if pair[0] not in self.clocks()]
+
+    def drive(self) -> sim.Drive:
+        """The phase of every true line of a pair (inputs: when it moves, outputs: when it is
+        valid), and the clocks."""
+        return sim.Drive({p.name: phase_of(p) for p in self.pins if p.pair}, frozenset(self.clocks()))
 
     def pairs(self, direction: str) -> list:
         return [(p.name, p.pair) for p in self.pins if p.dir == direction and p.pair]
@@ -51,6 +66,14 @@ class Lab:
 
     def file(self, name: str) -> Path:
         return self.path / name
+
+
+def phase_of(pin: PlanPin) -> int:
+    """A pin's phase: its own `phase`, else 0 for a command (set first) and 1 for data and
+    outputs, which is the two-phase drive every lab had before phases existed."""
+    if pin.phase is not None:
+        return pin.phase
+    return 0 if pin.role == "command" else 1
 
 
 def all_labs() -> list:
@@ -83,8 +106,42 @@ def read_plan(path: Path) -> list:
         raise KnurlError(f"{path}: not a valid pin plan ({exc})") from None
     cells = []
     for c in data.get("cell", []):
-        pins = [PlanPin(**p) for p in c.get("pin", [])]
+        pins = [_plan_pin(path, c.get("name"), p) for p in c.get("pin", [])]
+        _check_phases(path, c.get("name"), pins)
         cells.append(PlanCell(c["name"], c["kind"], int(c["sites"]), pins))
     if not cells:
         raise KnurlError(f"{path}: the pin plan names no cell")
     return cells
+
+
+PIN_KEYS = set(PlanPin.__dataclass_fields__)
+ROLES = ("data", "command", "clock")
+
+
+def _plan_pin(path: Path, cell: str, entry: dict) -> PlanPin:
+    unknown = sorted(set(entry) - PIN_KEYS)
+    if unknown:
+        raise KnurlError(f"{path}: cell {cell}, pin {entry.get('name')}: unknown key(s) {', '.join(unknown)}")
+    pin = PlanPin(**entry)
+    if pin.role not in ROLES:
+        raise KnurlError(f"{path}: cell {cell}, pin {pin.name}: role {pin.role!r} is not one of {', '.join(ROLES)}")
+    if pin.phase is not None and (type(pin.phase) is not int or pin.phase < 0):
+        raise KnurlError(f"{path}: cell {cell}, pin {pin.name}: phase must be a whole number >= 0, not {pin.phase!r}")
+    if pin.role == "clock" and (pin.dir != "input" or not pin.pair):
+        raise KnurlError(f"{path}: cell {cell}, pin {pin.name}: a clock is an input pair (dir = \"input\", pair = ...)")
+    return pin
+
+
+def _check_phases(path: Path, cell: str, pins: list) -> None:
+    """A pair moves as one: its complement line may repeat its phase but not differ; an output
+    is valid after something has moved, so its phase is at least 1."""
+    by_name = {p.name: p for p in pins}
+    for p in pins:
+        if not p.pair:
+            continue
+        comp = by_name.get(p.pair)
+        if comp is not None and comp.phase is not None and comp.phase != phase_of(p):
+            raise KnurlError(f"{path}: cell {cell}: {p.name} has phase {phase_of(p)} but its complement "
+                             f"{comp.name} has phase {comp.phase}")
+        if p.dir == "output" and phase_of(p) < 1:
+            raise KnurlError(f"{path}: cell {cell}, output {p.name}: phase {phase_of(p)}; an output's phase is >= 1")

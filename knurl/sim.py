@@ -3,13 +3,26 @@ compared to the Verilog model's outputs.
 
 Dual-line cells are driven as the lab text states. Every line rests at MID. One pulse of
 PERIOD per input combination, the true line up for a 1 and down for a 0, the complement line
-the other way, AMPLITUDE high:
-- command lines (the pass gates' controls) ramp in the first quarter, hold, and ramp back in
-  the last quarter, so the gates are set before the data moves and stay set until it is back;
-- data lines pulse as a triangle inside the hold: from a quarter to three quarters, peak at half.
-Two checks per output line and pulse:
-- rest, at the quarter (commands set, data still at MID): the line is within (1 -
-  SWING_FRACTION) of the amplitude of MID: outputs carry data, never a command level;
+the other way, AMPLITUDE high.
+
+The drive is multi-phase, as adiabatic pass-transistor logic is clocked: every pair has a phase
+p = 0 .. N-1 (pins.toml; by default 0 for a command pair and 1 for data, so N = 2). The pulse is
+cut into 2N slots of PERIOD / 2N. Phase p ramps up in slot p, holds, and ramps back in slot
+2N-1-p: the pulses nest, an earlier phase is up before a later one moves and stays up until it
+is back. A pass gate whose control has an earlier phase than the line it passes is set before
+that line moves and still set when it is back at MID, so its output follows it both ways. With
+N = 2 this is the drive every lab had: commands ramp in the first quarter, hold, and ramp back in
+the last; data pulse as a triangle from a quarter to three quarters, peak at the half. The last
+phase always peaks at the half, where every phase is up. Clock pairs (role = "clock") are
+driven like data of their phase with the value 1 on every pulse: a power clock that a
+restored node takes its levels from; they are no input of the model.
+
+Every output pair has a phase q >= 1 too (default 1): the phase at which it becomes valid, the
+latest phase of the lines that reach it through a gate's channel. Two checks per output line and
+pulse:
+- rest, at the start of slot q (phases < q up, the lines of phase q still at MID): the line is
+  within (1 - SWING_FRACTION) of the amplitude of MID: outputs carry data, never a control level,
+  and no charge is left on them from the pulse before;
 - peak, at the half: at least SWING_FRACTION of the amplitude on the right side of MID, or,
   where the model says z (an isolated output), moved less than (1 - SWING_FRACTION) of the
   amplitude since the rest instant.
@@ -55,7 +68,7 @@ class Check:
         if self.want == "hold":
             return f"within {AMPLITUDE - edge:.3f} V of its {self.start:.3f} V before the data moved"
         if self.want == "rest":
-            return f"within {AMPLITUDE - edge:.3f} V of {MID} V while only the commands are up"
+            return f"within {AMPLITUDE - edge:.3f} V of {MID} V before its data moves"
         return f">= {MID + edge:.3f} V" if self.want == "high" else f"<= {MID - edge:.3f} V"
 
 
@@ -63,30 +76,70 @@ def instance_line(netlist_ports: list[str], top: str, node_of) -> str:
     return f"Xdut {' '.join(node_of(p) for p in netlist_ports)} {top}"
 
 
-def pulse_points(levels: list, command: bool) -> list:
-    """PWL points of one line: `levels` is +1 / -1 per pulse (direction away from MID)."""
+@dataclass(frozen=True)
+class Drive:
+    """phases: true-line name -> phase of every pair (inputs and outputs); clocks: the true
+    lines of the clock pairs. Lines not named take the default phase 1 (data)."""
+    phases: dict
+    clocks: frozenset = frozenset()
+
+    @classmethod
+    def from_commands(cls, commands) -> "Drive":
+        """The two-phase drive from a set of command lines (phase 0; everything else 1)."""
+        return cls({name: 0 for name in commands})
+
+    def phase(self, line: str) -> int:
+        return self.phases.get(line, 1)
+
+    @property
+    def count(self) -> int:
+        """N, the number of phases: at least two, so that a lab without commands keeps its data
+        pulse from a quarter to three quarters."""
+        return max(2, max(self.phases.values(), default=1) + 1)
+
+
+def slot(n: int, phases: int) -> float:
+    """Start of slot n of a pulse (2 * phases slots of PERIOD / 2 * phases each)."""
+    return PERIOD * n / (2 * phases)
+
+
+def pulse_points(levels: list, command: bool = False, phase: int | None = None, phases: int = 2) -> list:
+    """PWL points of one line: `levels` is +1 / -1 per pulse (direction away from MID).
+    The line moves in `phase` of `phases` (default: 0 for a command, 1 for data, of 2)."""
+    p = (0 if command else 1) if phase is None else phase
+    if not 0 <= p < phases:
+        raise ValueError(f"phase {p} outside 0 .. {phases - 1}")
+    up, down = slot(p, phases), slot(2 * phases - p, phases)
     pts = [(0.0, MID)]
     for k, level in enumerate(levels):
         t0, top = k * PERIOD, MID + level * AMPLITUDE
-        if command:
-            pts += [(t0 + PERIOD / 4, top), (t0 + 3 * PERIOD / 4, top), (t0 + PERIOD, MID)]
-        else:
-            pts += [(t0 + PERIOD / 4, MID), (t0 + PERIOD / 2, top), (t0 + 3 * PERIOD / 4, MID), (t0 + PERIOD, MID)]
+        if p > 0:
+            pts.append((t0 + up, MID))
+        pts.append((t0 + slot(p + 1, phases), top))
+        if p < phases - 1:
+            pts.append((t0 + slot(2 * phases - p - 1, phases), top))
+        pts.append((t0 + down, MID))
+        if p > 0:
+            pts.append((t0 + PERIOD, MID))
     return pts
 
 
 def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pairs_out: list,
-                   table: list, corner: str, commands: set) -> tuple[str, list]:
-    """pairs_in / pairs_out: (true, complement) line names; table: the model's rows;
-    commands: the true-line names of the command pairs."""
+                   table: list, corner: str, drive) -> tuple[str, list]:
+    """pairs_in / pairs_out: (true, complement) line names (pairs_in with the clocks); table:
+    the model's rows; drive: a Drive (or, as before phases, the set of command lines)."""
+    if not isinstance(drive, Drive):
+        drive = Drive.from_commands(drive)
+    n_phases = drive.count
     _, vdd, _ = ngspice.corner(corner)
     n = len(table)
     lines = [f"* dual-line logic check of {top}, {corner}", f".include {netlist.resolve()}",
              ngspice.model_lines(corner), f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
     for true, comp in pairs_in:
         for line, sign in ((true, 1), (comp, -1)):
-            levels = [sign * (1 if row[true] else -1) for row in table]
-            pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in pulse_points(levels, true in commands))
+            levels = [sign * (1 if true in drive.clocks or row[true] else -1) for row in table]
+            points = pulse_points(levels, phase=drive.phase(true), phases=n_phases)
+            pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
             lines.append(f"V{line} {line} 0 PWL({pwl})")
     for true, comp in pairs_out:
         lines += [f"CL{true} {true} 0 {LOAD}", f"CL{comp} {comp} 0 {LOAD}"]
@@ -94,8 +147,9 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
     lines.append(instance_line(ports, top, lambda p: p if p in known else f"float_{p}"))
     checks = []
     for k, row in enumerate(table):
-        t_rest, t_peak = k * PERIOD + PERIOD / 4, k * PERIOD + PERIOD / 2
+        t_peak = k * PERIOD + PERIOD / 2
         for true, comp in pairs_out:
+            t_rest = k * PERIOD + slot(drive.phase(true), n_phases)
             value = row[true]
             for line, level in ((true, value), (comp, None if value is None else 1 - value)):
                 want = "hold" if level is None else ("high" if level else "low")
@@ -109,8 +163,8 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
 
 
 def run_dual_line(netlist: Path, top: str, ports: list[str], pairs_in, pairs_out, table, corner: str,
-                  workdir: Path, commands: set) -> list:
-    deck, checks = dual_line_deck(netlist, top, ports, pairs_in, pairs_out, table, corner, commands)
+                  workdir: Path, drive) -> list:
+    deck, checks = dual_line_deck(netlist, top, ports, pairs_in, pairs_out, table, corner, drive)
     values = ngspice.measurements(ngspice.run(deck, workdir, f"logic_{corner}"))
     out = []
     for name, check in checks:
