@@ -20,7 +20,9 @@ price that grows until every node carries one net. It is deterministic (no hash 
 so the pins below are fixed.
 
 Gate notation in the chains: (X, 1) passes while X = 1 (NMOS gate X, PMOS gate XN), (X, 0)
-passes while X = 0 (NMOS gate XN, PMOS gate X).
+passes while X = 0 (NMOS gate XN, PMOS gate X), (X, INV) is a clocked inverter column (NMOS and
+PMOS both gated by X). A contact "N/M" is a split column: the NMOS contact on net N, the PMOS
+contact on net M, not joined.
 """
 import heapq
 
@@ -50,7 +52,12 @@ PAD_W = 0.30                    # Metal1 around a node (Via1 end cap 0.055)
 M2_W = 0.20
 VIA = 0.20                      # Magic's via1 box for one 0.19 cut
 M2_NEAR = 0.51                  # two nets' Metal2 pads on one track closer than this: too close
-COMP = {"P": "PN", "PN": "P", "B": "BN", "BN": "B"}
+INF = float("inf")
+INV = "inv"                     # a gate column whose NMOS and PMOS take the same line (an inverter)
+# a split contact column ("PCN/PC": NMOS contact on one net, PMOS contact on another): its two
+# Metal2 pieces reach the L1 and the L3 track, 0.66 apart
+SPLIT_M2 = (LOWER_Y[1] + 0.15, LOWER_Y[3] - 0.15)
+COMP = {"P": "PN", "PN": "P", "B": "BN", "BN": "B", "A": "AN", "AN": "A"}
 
 
 def x_of(k):
@@ -65,20 +72,25 @@ class Spec:
         self.name, self.K, self.rows, self.edges = name, K, rows, edges or {}
         self.width = round(PITCH * (K + 1), 3)
         self.contacts, self.gates = [], []      # (upper, k, net), (upper, k, ctrl, pol)
+        self.splits = []                        # (upper, k, NMOS net, PMOS net)
         for upper, chains in rows.items():
             for k0, items in chains:
                 for i, it in enumerate(items):
-                    if i % 2 == 0:
-                        self.contacts.append((upper, k0 + i, it))
-                    else:
+                    if i % 2 == 1:
                         self.gates.append((upper, k0 + i, it[0], it[1]))
+                    elif "/" in it:
+                        self.splits.append((upper, k0 + i, *it.split("/")))
+                    else:
+                        self.contacts.append((upper, k0 + i, it))
 
     def pads(self):
         """(upper, k, track, net) of every poly pad."""
         out = []
         for upper, k, ctrl, pol in self.gates:
             tr = ROW_TRACKS[upper]
-            if pol == 1:
+            if pol == INV:
+                out += [(upper, k, tr["L1"], ctrl), (upper, k, tr["L3"], ctrl)]
+            elif pol == 1:
                 out += [(upper, k, tr["L1"], ctrl), (upper, k, tr["L2"], COMP[ctrl])]
             else:
                 out += [(upper, k, tr["L2"], COMP[ctrl]), (upper, k, tr["L3"], ctrl)]
@@ -104,6 +116,11 @@ class Router:
             # the contact column's Metal2 reaches 0.84 .. 2.94: a via of another net at B or T
             # of the same column would come too close
             self.res[(k, tr["B"])] = self.res[(k, tr["T"])] = net
+        for upper, k, nnet, pnet in spec.splits:
+            # a split column: its NMOS contact reaches L1 on Metal2, its PMOS contact L3
+            tr = ROW_TRACKS[upper]
+            self.m2[(k, tr["L1"])], self.m2[(k, tr["L3"])] = nnet, pnet
+            self.res[(k, tr["B"])], self.res[(k, tr["T"])] = nnet, pnet
         for upper, k, t, net in spec.pads():
             self.m1[(k, t)] = net
         for net, (side, t) in spec.edges.items():
@@ -152,6 +169,10 @@ class Router:
         for upper, k, t, n in self.s.pads():
             if n == net:
                 groups.append({(k, t, "M1")})
+        for upper, k, nnet, pnet in self.s.splits:
+            tr = ROW_TRACKS[upper]
+            if net in (nnet, pnet):
+                groups.append({(k, tr["L1" if net == nnet else "L3"], "M2")})
         if net in self.s.edges:
             side, t = self.s.edges[net]
             groups.append({(-1 if side == "L" else self.K, t, "M1")})
@@ -165,6 +186,12 @@ class Router:
             if n == net:
                 tr = ROW_TRACKS[upper]
                 out[(k, tr["L1"])] = (k, tr["B"])
+                out[(k, tr["L3"])] = (k, tr["T"])
+        for upper, k, nnet, pnet in self.s.splits:
+            tr = ROW_TRACKS[upper]
+            if net == nnet:
+                out[(k, tr["L1"])] = (k, tr["B"])
+            if net == pnet:
                 out[(k, tr["L3"])] = (k, tr["T"])
         return out
 
@@ -215,14 +242,14 @@ class Router:
             found = None
             while pq:
                 d, n = heapq.heappop(pq)
-                if d > dist.get(n, 1e18):
+                if d > dist.get(n, INF):
                     continue
                 if n in targets:
                     found = n
                     break
                 for m, c, how in self.neighbours(n, net, stubs):
                     nd = d + c + pres * self.share(m, net) + self.hist.get(m, 0.0)
-                    if nd < dist.get(m, 1e18):
+                    if nd < dist.get(m, INF):
                         dist[m] = nd
                         prev[m] = (n, how)
                         heapq.heappush(pq, (nd, m))
@@ -343,9 +370,16 @@ def draw(spec, r):
             row.contact(dev, x, yc - 0.08)
             _column_via(row, x, yc)
         row.rect("Metal2", x - M2_W / 2, YC_N - 0.15, x + M2_W / 2, YC_P + 0.15)
+    for upper, k, nnet, pnet in spec.splits:
+        row, x = rows[upper], x_of(k)
+        for dev, yc in ((NMOS, YC_N), (PMOS, YC_P)):
+            row.contact(dev, x, yc - 0.08)
+            _column_via(row, x, yc)
+        row.rect("Metal2", x - M2_W / 2, YC_N - 0.15, x + M2_W / 2, SPLIT_M2[0])
+        row.rect("Metal2", x - M2_W / 2, SPLIT_M2[1], x + M2_W / 2, YC_P + 0.15)
     for upper, k, ctrl, pol in spec.gates:
         row, x = rows[upper], x_of(k)
-        yn = LOWER_Y[1] if pol == 1 else LOWER_Y[2]
+        yn = LOWER_Y[1] if pol in (1, INV) else LOWER_Y[2]
         yp = LOWER_Y[2] if pol == 1 else LOWER_Y[3]
         row.rect("GatPoly", x - L / 2, N_ACT[0] - ENDCAP, x + L / 2, yn)
         row.rect("GatPoly", x - L / 2, yp, x + L / 2, P_ACT[1] + ENDCAP)
@@ -390,8 +424,12 @@ def make(spec, order, col_pins=(), net_pins=()):
     for name in net_pins:
         r.metal2_for_pin(name)
     cell = draw(spec, r)
+    split_of = {(upper, k): (nnet, pnet) for upper, k, nnet, pnet in spec.splits}
     for name, k, upper in col_pins:
         y0, y1 = YC_N - 0.15, YC_P + 0.15
+        if (upper, k) in split_of:
+            nnet, pnet = split_of[(upper, k)]
+            y0, y1 = (y0, SPLIT_M2[0]) if name == nnet else (SPLIT_M2[1], y1)
         if upper:
             y0, y1 = round(HEIGHT - y1, 3), round(HEIGHT - y0, 3)
         cell.pin(name, "Metal2", x_of(k) - M2_W / 2, y0, x_of(k) + M2_W / 2, y1)
@@ -409,20 +447,27 @@ def make(spec, order, col_pins=(), net_pins=()):
 
 
 # -- the cells ------------------------------------------------------------------------------
-P0, P1, B0, B1 = ("P", 0), ("P", 1), ("B", 0), ("B", 1)
+P0, P1, B0, B1, A0, A1 = ("P", 0), ("P", 1), ("B", 0), ("B", 1), ("A", 0), ("A", 1)
+# A restored onto the power clock: AR takes PC while A = 1 and PCN while A = 0, ARN the other
+# way. The cycle AR - PCN - ARN - PC - AR as one piece of chain, AR at both ends.
+RESTORE_A = ["AR", A0, "PCN", A1, "ARN", A0, "PC", A1, "AR"]
 
 
 def knurl_maj():
     """MAJ (document 001's do block): a Feynman gate on B computes P = A xor B, and a Fredkin
     gate controlled by P swaps A and C: Q = P ? A : C, M = P ? C : A = MAJ(A, B, C).
-    Lower row: Fredkin on the true lines, Feynman making P; upper row the complement lines."""
-    spec = Spec("knurl_maj", 13, {
-        False: [(0, ["A", P0, "M", P1, "C", P0, "Q", P1, "A", B0, "P", B1, "AN"])],
-        True: [(0, ["AN", P1, "QN", P0, "CN", P1, "MN", P0, "AN", B0, "PN", B1, "A"])]})
-    return make(spec, ["BN", "B", "P", "PN", "AN", "A"],
-                col_pins=[("A", 0, False), ("AN", 0, True), ("C", 4, False), ("CN", 4, True),
-                          ("P", 10, False), ("PN", 10, True), ("Q", 6, False), ("QN", 2, True),
-                          ("M", 2, False), ("MN", 6, True)],
+    P moves with A (phase 1), so the Fredkin gate passes AR / ARN, A restored onto the power
+    clock PC (a copy of A that moves in phase 2, with C), in place of A (LAB.md, the drive).
+    Lower row: the Fredkin gate on the true lines around the restoring cycle; upper row: the
+    whole Feynman gate (P and PN) and the Fredkin gate on the complement lines."""
+    spec = Spec("knurl_maj", 19, {
+        False: [(0, ["C", P1, "M", P0] + RESTORE_A[::-1] + [P1, "Q", P0, "C"])],
+        True: [(0, ["A", B0, "P", B1, "AN", B0, "PN", B1, "A"]),
+               (10, ["ARN", P0, "MN", P1, "CN", P0, "QN", P1, "ARN"])]})
+    return make(spec, ["BN", "B", "P", "PN", "AR", "ARN", "PC", "PCN", "AN", "A", "C"],
+                col_pins=[("C", 0, False), ("CN", 14, True), ("M", 2, False), ("MN", 12, True),
+                          ("Q", 14, False), ("QN", 16, True), ("P", 2, True), ("PN", 6, True),
+                          ("A", 0, True), ("AN", 4, True), ("PC", 6, False), ("PCN", 10, False)],
                 net_pins=["B", "BN"])
 
 
@@ -440,24 +485,31 @@ def knurl_uma():
 
 
 def knurl_cuccaro_slice():
-    """One do-undo slice: the Feynman of MAJ (P = A xor B) and four TG selectors on P, the
-    MAJ's carry and the UMA's three outputs with Q written out (Q = C when P = 0, where the UMA
-    reads it): CINT = P ? CIN : A, COUT = P ? CINTP : CIN, S = P ? ~CINTP : CIN,
-    AOUT = P ? A : CINTP. Carry pins on the cell edges: CIN (left) and CINT (right) on the B
-    line, COUT (left) and CINTP (right) on the T line; complements on the upper row's B and T."""
-    low = ["CIN", P0, "COUT", P1, "CINTP", P0, "AOUT", P1, "A", P0, "CINT", P1, "CIN", P0, "S", P1, "CINTPN"]
-    comp = {"A": "AN", "CIN": "CINN", "CINTP": "CINTPN", "CINTPN": "CINTP", "CINT": "CINTN",
-            "COUT": "COUTN", "S": "SN", "AOUT": "AOUTN"}
-    up = [comp[x] if isinstance(x, str) else x for x in low]
-    spec = Spec("knurl_cuccaro_slice", 24, {
-        False: [(1, ["AN", B1, "P", B0, "A"]), (7, low)],
-        True: [(1, ["AN", B0, "PN", B1, "A"]), (7, up)]},
+    """One do-undo slice: the Feynman of MAJ (P = A xor B), A restored onto the power clock and
+    four TG selectors on P, the MAJ's carry and the UMA's three outputs with Q written out
+    (Q = C when P = 0, where the UMA reads it): CINT = P ? CIN : AR, COUT = P ? CINTP : CIN,
+    S = P ? ~CINTP : CIN, AOUT = P ? AR : CINTP.
+    AR and ARN are two clocked inverters (on AN and on A) sharing one split contact column, PC
+    on the PMOS side and PCN on the NMOS side: 22 gate columns, so that each row breaks at the
+    cell's centre column (k = 13). Three slices abutted between two taps put the middle one's
+    centre just over LU.a's 20 um from the ntaps; no P+ Activ may sit there.
+    The chains and the net order are the result of a search the router settles; selectors of
+    the complement lines sit in the lower row where the parity of the chains asks for it.
+    Carry pins on the cell edges: CIN (left) and CINT (right) on the B line, COUT (left) and
+    CINTP (right) on the T line; complements on the upper row's B and T."""
+    spec = Spec("knurl_cuccaro_slice", 27, {
+        False: [(0, ["AN", B1, "P", B0, "A"]),
+                (6, ["CIN", P0, "COUT", P1, "CINTP", P1, "SN"]),
+                (14, ["ARN", P1, "AOUTN", P0, "CINTPN", P1, "S", P0, "CIN", P1, "CINT", P0, "AR"])],
+        True: [(0, ["AN", B0, "PN", B1, "A"]),
+               (6, ["SN", P0, "CINN", P0, "COUTN", P1, "CINTPN"]),
+               (14, ["CINN", P1, "CINTN", P0, "ARN", ("A", INV), "PCN/PC", ("AN", INV), "AR", P1, "AOUT", P0, "CINTP"])]},
         edges={"CIN": ("L", 0), "CINT": ("R", 0), "COUT": ("L", 4), "CINTP": ("R", 4),
                "CINN": ("L", 10), "CINTN": ("R", 10), "COUTN": ("L", 6), "CINTPN": ("R", 6)})
-    return make(spec, ["B", "BN", "P", "PN", "CIN", "CINTP", "CINN", "CINTPN", "CINT", "COUT",
-                       "CINTN", "COUTN", "A", "AN"],
-                col_pins=[("A", 5, False), ("AN", 1, False), ("S", 21, False), ("SN", 21, True),
-                          ("AOUT", 13, False), ("AOUTN", 13, True)],
+    return make(spec, ["CINTP", "AOUT", "CINN", "PC", "COUTN", "SN", "AR", "AOUTN", "A", "BN", "AN", "CINT",
+                       "COUT", "B", "S", "P", "CINTPN", "PCN", "CIN", "CINTN", "PN", "ARN"],
+                col_pins=[("A", 4, False), ("AN", 0, False), ("S", 20, False), ("SN", 6, True),
+                          ("AOUT", 24, True), ("AOUTN", 16, False), ("PCN", 20, True), ("PC", 20, True)],
                 net_pins=["B", "BN"])
 
 
