@@ -1,11 +1,11 @@
 """Lab 06-cuccaro-slice: knurl_maj, knurl_uma and knurl_cuccaro_slice.
 
-- knurl_uma scores full marks (every gate; the SIM item runs tt and ss).
-- knurl_maj and knurl_cuccaro_slice score full marks on DRC, LVS, PINS and ABUT. Their SIM item
-  is held to full marks as a strict xfail: no correct MAJ meets the one-phase drive (some gate of
-  the carry is controlled by a data line and leaves the output off the rest level, LAB.md), so
-  the test says so today and fails the day the drive lets them pass. A second test pins down
-  that every peak is right and only the rest check fails, by a floating level, not a wrong one.
+- All three cells score full marks on every gate, the SIM item at tt and ss under the nested
+  three-phase drive (B, then A, then C / CIN / CINTP and the power clock PC; LAB.md).
+- The drive really is phased and the rest check can fail: the same extracted MAJ and slice,
+  driven with every data pair and the clock in one phase (the two-phase drive of the other
+  labs), leave charge on the carry and fail rest checks only, and the phases in pins.toml are
+  the ones LAB.md states.
 - Two slices abutted in a row (between taps) are kit-DRC clean, and the carry pins of one slice
   meet the next slice's at the same heights.
 """
@@ -19,15 +19,18 @@ from knurl.assemble import Assembly
 from knurl.build import build_source, load_source
 from knurl.cli import tap_gds
 from knurl.drc import run_drc
+from knurl.errors import KnurlError
 
 LAB = "06-cuccaro-slice"
 CELLS = ("knurl_maj", "knurl_uma", "knurl_cuccaro_slice")
 COMMANDS = ({"B"}, {"P"}, {"B"})
+# true line -> phase of every pair (LAB.md, the drive); UMA keeps the two-phase default
+PHASES = ({"C": 2, "B": 0, "A": 1, "PC": 2, "P": 1, "Q": 2, "M": 2},
+          {"P": 0, "Q": 1, "CINTP": 1, "COUT": 1, "S": 1, "AOUT": 1},
+          {"CIN": 2, "B": 0, "A": 1, "CINTP": 2, "PC": 2, "CINT": 2, "COUT": 2, "S": 2, "AOUT": 2})
+CLOCKS = ({"PC"}, set(), {"PC"})
 # (left-edge pin, right-edge pin) that meet when two slices abut
 CARRIES = (("CIN", "CINT"), ("CINN", "CINTN"), ("COUT", "CINTP"), ("COUTN", "CINTPN"))
-ONE_PHASE = ("no correct MAJ meets the one-phase drive: the carry's pass gates are controlled by a "
-             "data line and leave the output floating ~0.15-0.19 V off 0.6 V at rest (LAB.md)")
-
 needs_tools = pytest.mark.skipif(
     any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
     or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
@@ -60,10 +63,67 @@ def test_lab_folder_holds_exactly_the_lab_files():
     assert sorted(p.name for p in lab.path.iterdir() if p.name != "__pycache__") == sorted(labs.LAB_FILES)
     assert tuple(c.name for c in lab.cells) == CELLS
     assert tuple(c.commands() for c in lab.cells) == COMMANDS
+    assert tuple(c.drive().phases for c in lab.cells) == PHASES
+    assert tuple(c.clocks() for c in lab.cells) == CLOCKS
     built = {c.name: c for c in load_source(lab.file("stub.py"))}
     assert set(built) == set(CELLS)
     for plan in lab.cells:
         assert round(built[plan.name].width / 0.48) == plan.sites
+
+
+def level_at(points, t):
+    """The PWL line's voltage at t."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_phases_nest_and_two_phases_are_the_old_drive():
+    """Phase p is fully up before phase p + 1 moves and comes back only after it is back; with two
+    phases a command holds from a quarter to three quarters and data peak at the half."""
+    per, mid, amp = sim.PERIOD, sim.MID, sim.AMPLITUDE
+    lines = [sim.pulse_points([1], phase=p, phases=3) for p in range(3)]
+    for p in range(2):
+        early, late = lines[p], lines[p + 1]
+        for t in (sim.slot(p + 1, 3), sim.slot(5 - p - 1, 3)):     # the later phase's moves
+            assert level_at(early, t) == pytest.approx(mid + amp)
+        assert level_at(late, sim.slot(p + 1, 3)) == pytest.approx(mid)
+        assert level_at(late, sim.slot(6 - p - 1, 3)) == pytest.approx(mid)
+    assert all(level_at(line, per / 2) == pytest.approx(mid + amp) for line in lines)
+    assert sim.pulse_points([1, -1], True) == sim.pulse_points([1, -1], phase=0, phases=2)
+    command, data = sim.pulse_points([1], True), sim.pulse_points([1], False)
+    assert level_at(command, per / 4) == level_at(command, 3 * per / 4) == pytest.approx(mid + amp)
+    assert level_at(data, per / 4) == level_at(data, 3 * per / 4) == pytest.approx(mid)
+    assert level_at(data, per / 2) == pytest.approx(mid + amp)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('phase = -1', "phase must be a whole number"),
+    ('phase = 1.5', "phase must be a whole number"),
+    ('role = "clok"', "role 'clok'"),
+    ('colour = "red"', "unknown key"),
+])
+def test_bad_pin_plan_is_a_one_line_error(tmp_path, entry, message):
+    plan = tmp_path / "pins.toml"
+    plan.write_text('[[cell]]\nname = "x"\nkind = "dual-line"\nsites = 4\npin = [\n'
+                    f'  {{ name = "A", layer = "Metal2", x = 0.48, dir = "input", pair = "AN", {entry} }},\n'
+                    '  { name = "AN", layer = "Metal2", x = 0.96, dir = "input" },\n]\n')
+    with pytest.raises(KnurlError, match=message):
+        labs.read_plan(plan)
+
+
+def test_output_phase_zero_and_split_pair_are_refused(tmp_path):
+    plan = tmp_path / "pins.toml"
+    head = '[[cell]]\nname = "x"\nkind = "dual-line"\nsites = 4\npin = [\n'
+    plan.write_text(head + '  { name = "Y", layer = "Metal2", x = 0.48, dir = "output", pair = "YN", phase = 0 },\n'
+                    '  { name = "YN", layer = "Metal2", x = 0.96, dir = "output" },\n]\n')
+    with pytest.raises(KnurlError, match="an output's phase is >= 1"):
+        labs.read_plan(plan)
+    plan.write_text(head + '  { name = "A", layer = "Metal2", x = 0.48, dir = "input", pair = "AN", phase = 1 },\n'
+                    '  { name = "AN", layer = "Metal2", x = 0.96, dir = "input", phase = 2 },\n]\n')
+    with pytest.raises(KnurlError, match="complement AN has phase 2"):
+        labs.read_plan(plan)
 
 
 def test_carry_pins_meet_when_slices_abut():
@@ -80,35 +140,26 @@ def test_carry_pins_meet_when_slices_abut():
 
 
 @needs_tools
-def test_uma_full_marks_at_tt_and_ss(scores):
-    items, _ = scores("knurl_uma")
+@pytest.mark.parametrize("cell", CELLS)
+def test_full_marks_at_tt_and_ss(scores, cell):
+    items, _ = scores(cell)
     bad = {n: i.detail for n, i in items.items() if not i.ok}
     assert not bad, bad
+    assert set(items) == set(gates.POINTS)
     assert "at tt and ss" in items["SIM"].detail
 
 
-@needs_tools
-@pytest.mark.parametrize("cell", ["knurl_maj", "knurl_cuccaro_slice"])
-def test_layout_items_full_marks(scores, cell):
-    items, _ = scores(cell)
-    bad = {n: i.detail for n, i in items.items() if n != "SIM" and not i.ok}
-    assert not bad, bad
-
-
-@needs_tools
-@pytest.mark.parametrize("cell", [pytest.param("knurl_maj", marks=pytest.mark.xfail(strict=True, reason=ONE_PHASE)),
-                                  "knurl_uma",
-                                  pytest.param("knurl_cuccaro_slice", marks=pytest.mark.xfail(strict=True, reason=ONE_PHASE))])
-def test_sim_full_marks(scores, cell):
-    items, _ = scores(cell)
-    assert items["SIM"].ok, items["SIM"].detail
+def one_phase(plan) -> sim.Drive:
+    """The drive of the other labs: the command in phase 0, everything else in phase 1."""
+    return sim.Drive({name: 0 for name in plan.commands()}, frozenset(plan.clocks()))
 
 
 @needs_tools
 @pytest.mark.parametrize("cell", ["knurl_maj", "knurl_cuccaro_slice"])
-def test_maj_fails_only_on_the_rest_level(scores, cell):
-    """On the extraction the SIM item used: every peak right at tt and ss; the wrong checks are
-    rest checks, the output floating between 0.05 and 0.25 V off 0.6 V."""
+def test_one_phase_drive_fails_the_rest_check(scores, cell):
+    """On the extraction the SIM item used, the phased drive passes every check and the one-phase
+    drive does not: the data and the restored A move together with P, whose gates turn off on
+    the way back and leave charge. Every peak stays right; the wrong checks are rest checks."""
     _, work = scores(cell)
     lab = labs.load(LAB)
     plan = next(c for c in lab.cells if c.name == cell)
@@ -116,14 +167,15 @@ def test_maj_fails_only_on_the_rest_level(scores, cell):
     pex = work / "pex" / f"{top}.pex.spice"
     ports = extract.subckt_ports(pex, top)
     ins, outs = plan.pairs("input"), plan.pairs("output")
-    table = verilog.truth_table(lab.file("model.v"), cell, [t for t, _ in ins], [t for t, _ in outs], work / "model6")
-    for corner in gates.CORNERS:
-        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim6", plan.commands())
-        peaks = [c for c in checks if c.want != "rest"]
-        wrong = [c for c in checks if not c.ok]
-        assert all(c.ok for c in peaks), [(c.line, c.combo, c.volts) for c in peaks if not c.ok][:3]
-        assert wrong and all(c.want == "rest" for c in wrong)
-        assert all(0.05 < abs(c.volts - sim.MID) < 0.25 for c in wrong), [(c.line, c.volts) for c in wrong][:3]
+    table = verilog.truth_table(lab.file("model.v"), cell, [t for t, _ in plan.logic_pairs("input")],
+                                [t for t, _ in outs], work / "model6")
+    assert one_phase(plan).count == 2 and plan.drive().count == 3
+    phased = sim.run_dual_line(pex, top, ports, ins, outs, table, "tt", work / "sim6p", plan.drive())
+    assert phased and all(c.ok for c in phased)
+    checks = sim.run_dual_line(pex, top, ports, ins, outs, table, "tt", work / "sim6", one_phase(plan))
+    wrong = [c for c in checks if not c.ok]
+    assert wrong and all(c.want == "rest" for c in wrong), [(c.line, c.want, c.volts) for c in wrong][:3]
+    assert all(abs(c.volts - sim.MID) > 0.05 for c in wrong)
 
 
 @needs_tools

@@ -17,7 +17,7 @@ from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
 from knurl.frame import Row, new_cell  # noqa: F401
 
 # name -> width in sites (pins.toml)
-CELLS = {"knurl_maj": 14, "knurl_uma": 14, "knurl_cuccaro_slice": 25}
+CELLS = {"knurl_maj": 20, "knurl_uma": 14, "knurl_cuccaro_slice": 28}
 
 
 def build():
