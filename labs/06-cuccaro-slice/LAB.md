@@ -51,37 +51,60 @@ only while P = 0, where Q = c, so the slice passes CIN there:
 With CINTP = CINT (a one-bit adder, or a row closed by the next slice) COUT = CIN,
 S = A xor B xor CIN and AOUT = A, as in document 001. The models are in `model.v`.
 
+MAJ and the slice have one more input pair, the power clock PC / PCN (see the drive): it is no
+logic input (the models leave it out) but the pair the restored copy of A takes its levels from.
+
 ## What to draw
 
 Every device is one transmission gate half; every gate below is an NMOS and a PMOS in parallel,
-the NMOS gated by the control line, the PMOS by its complement.
+the NMOS gated by the control line, the PMOS by its complement. The one exception is the
+restore of A in the slice (below).
 
-- `knurl_maj`: the Feynman gate (P takes A while B = 0 and AN while B = 1; PN the other two)
-  and the Fredkin gate on P (Q takes C while P = 0 and A while P = 1; M takes A while P = 0 and
-  C while P = 1; QN, MN the same on the complement lines). 12 gates.
+P moves with A (phase 1 of the drive), so a gate controlled by P must not pass A: it would turn
+off with A on the way back and keep its charge (see the drive). Where the Fredkin gate and the
+selectors pass A, they pass AR instead, A restored onto the power clock: AR follows PC while
+A = 1 and PCN while A = 0, so it carries the value of A but moves in phase 2, with C, and is back
+at 0.6 V while P is still set. ARN is the complement (PCN while A = 1, PC while A = 0).
+
+- `knurl_maj`: the Feynman gate (P takes A while B = 0 and AN while B = 1; PN the other two),
+  the restore (AR takes PC while A = 1 and PCN while A = 0; ARN the other way: four gates) and
+  the Fredkin gate on P (Q takes C while P = 0 and AR while P = 1; M takes AR while P = 0 and C
+  while P = 1; QN, MN the same on the complement lines and ARN). 16 gates.
 - `knurl_uma`: three selectors on P (COUT, AOUT, S and their complements). 12 gates.
-- `knurl_cuccaro_slice`: MAJ's Feynman gate (P internal) and four selectors on P (CINT, COUT,
-  S, AOUT and their complements). 20 gates.
+- `knurl_cuccaro_slice`: MAJ's Feynman gate (P internal), four selectors on P (CINT, COUT, S,
+  AOUT and their complements, AR / ARN in place of A) and the restore as two clocked
+  inverters: AR is an inverter on AN, ARN one on A, whose PMOS source is PC and NMOS source
+  PCN (a PMOS passes the rising PC well, an NMOS the falling PCN; on the way back each is still
+  on, by 0.5 V of gate drive, when the clock reaches 0.6 V). 20 gates and 2 inverters.
 
 | cell | sg13_lv_nmos | sg13_lv_pmos | W (um) | L (um) | sites | area |
 |---|---|---|---|---|---|---|
-| knurl_maj | 12 | 12 | 0.40 | 0.13 | 14 | 6.72 x 7.56 = 50.80 um² |
+| knurl_maj | 16 | 16 | 0.40 | 0.13 | 20 | 9.60 x 7.56 = 72.58 um² |
 | knurl_uma | 12 | 12 | 0.40 | 0.13 | 14 | 6.72 x 7.56 = 50.80 um² |
-| knurl_cuccaro_slice | 20 | 20 | 0.40 | 0.13 | 25 | 12.00 x 7.56 = 90.72 um² |
+| knurl_cuccaro_slice | 22 | 22 | 0.40 | 0.13 | 28 | 13.44 x 7.56 = 101.61 um² |
 
 Document 000's 130 nm chips: Feynman gate 27.0 um², Fredkin gate 73.8 um², reversible full
 adder (3 Feynman + 1 Fredkin, 40 transistors) 22.80 x 11.98 = 273 um². The reference slice is
-the same 40 transistors in 90.72 um² (33 % of it); MAJ (a Feynman and a Fredkin gate) is
-50.80 um² against the document's 27.0 + 73.8 = 100.8 um².
+44 transistors in 101.61 um² (37 % of it); MAJ (a Feynman gate, the restore and a Fredkin gate)
+is 72.58 um² against the document's 27.0 + 73.8 = 100.8 um².
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cells are tapless, the tap
 cells of lab 01 tie them. Pins follow `pins.toml`: Metal2 vertical tracks at x = 0.48 k, and
 the slice's carry pins on Metal1 at the cell edges.
 
-The reference (`reference.py`) puts the true lines in the lower row and the complement lines in
-the upper row, each a chain of gates sharing diffusion; a gate column's NMOS and PMOS poly pads
-land on three Metal1 lines between the strips (X, XN, X) so the NMOS pad is always below the
-PMOS pad, and a small maze router on the 0.48 um grid draws the wires.
+The reference (`reference.py`) draws each row as chains of gates sharing diffusion; a gate
+column's NMOS and PMOS poly pads land on three Metal1 lines between the strips (X, XN, X) so the
+NMOS pad is always below the PMOS pad, and a small maze router on the 0.48 um grid draws the
+wires. The slice's two inverters share one split contact column (PCN on the NMOS contact, PC on
+the PMOS contact).
+
+Tapless cells have a width limit: the ABUT item puts three copies between two tap cells, and the
+kit's LU.a wants every P+ Activ within 20 um of an NWell tie. A 28-site slice passes only if no
+P+ Activ sits at its centre column (the middle copy's centre is just over 20 um from both taps):
+the reference breaks both rows there. That is why the slice restores A with two inverters (22
+gate columns, which fit around the break) and not with four transmission gates as MAJ does: 24
+columns fill 27 positions of a row (the Feynman half is a chain of its own) and leave no room
+for the break in a 28-site cell.
 
 ## The carry pins of the slice (abutment)
 
@@ -106,45 +129,56 @@ Every line rests at 0.6 V. Each input pair pulses once per input combination, 1 
 (1 MHz, so the extracted R and C matter), 500 mV from the rest level: the true line up to 1.1 V
 for a 1 and down to 0.1 V for a 0, the complement line the other way.
 
-- Command pairs (`role = "command"` in `pins.toml`: B of MAJ, P of UMA, B of the slice) are
-  set first: they ramp in the first quarter of the pulse, hold, and ramp back in the last.
-- Data pairs (all the others) pulse as a triangle inside the hold, peak at the half.
+The drive has phases, as adiabatic pass-transistor logic is clocked. Each pair has a phase in
+`pins.toml`; with N phases the pulse is cut into 2N slots, and phase p ramps up in slot p, holds,
+and ramps back in slot 2N - 1 - p. The pulses nest: an earlier phase is up before a later one
+moves and stays up until it is back at 0.6 V. So a pass gate whose control has an earlier phase
+than the line it passes is set before that line moves and still set when it has returned, and
+the output follows the line both ways. The last phase peaks at the half, where every phase is
+up.
 
-Each output line carries 5 fF. Two checks per output line and pulse, at tt (1.2 V, 25 C) and ss
-(1.08 V, 125 C), on the R+C extraction of your layout:
+| cell | phase 0 (slot 0, back in slot 5) | phase 1 (slot 1, back in slot 4) | phase 2 (slot 2, peak at the half) |
+|---|---|---|---|
+| knurl_maj | B | A | C, PC (always a 1) |
+| knurl_cuccaro_slice | B | A | CIN, CINTP, PC (always a 1) |
 
-- rest, at the quarter (commands set, data still at 0.6 V): within 10 % of the amplitude of
-  0.6 V (the output carries data, never a command level);
+UMA (and every other lab) keeps two phases: its command P in phase 0 (up in the first quarter,
+back in the last), its data in phase 1 (a triangle from a quarter to three quarters).
+
+Each output line carries 5 fF and has a phase too, the phase at which it becomes valid: P in
+phase 1 (it passes A, controlled by B), everything else of MAJ and the slice in phase 2 (it
+passes C, CIN, CINTP or AR under gates on P). Two checks per output line and pulse, at tt
+(1.2 V, 25 C) and ss (1.08 V, 125 C), on the R+C extraction of your layout:
+
+- rest, at the start of the output's phase (the earlier phases set, the lines it passes still at
+  0.6 V): within 10 % of the amplitude of 0.6 V: the output carries data, never a control level,
+  and no charge is left on it from the pulse before;
 - peak, at the half: at least 90 % of the amplitude on the right side of 0.6 V (true line
   >= 1.05 V for a 1, <= 0.15 V for a 0; the complement line the opposite).
 
 The expected outputs come from `model.v` run in Icarus Verilog.
 
-### What passes in one phase, and what cannot
+### Why phases, and why A is restored
 
-A pass-gate output meets both checks when it is a selection of data lines by gates whose
-controls are command lines: the command path is set before the data moves and is still set when
-the data is back at 0.6 V, so the output follows the data to rest. UMA is such a network (every
-gate on P, P a command) and scores full marks.
+In one phase (commands, then all the data together) MAJ cannot pass: with the commands fixed,
+each output must be one data line or its complement, and MAJ(a, b, c) is not; so some gate of
+the carry is controlled by a data line (P = A xor B, following A). On the way back to rest that
+gate turns off while its control is still about Vth/2 from 0.6 V, and the output floats there:
+measured on the one-phase reference, the rest level of Q, M and of the slice's outputs was left
+0.15 - 0.19 V from 0.6 V (limit 0.05 V), though every peak was right.
 
-MAJ cannot be such a network, whatever pairs are commands: with the commands fixed, each output
-must be one data line or its complement, and MAJ(a, b, c) is not: with one data input, MAJ is
-constant when the two commands agree; with two, it is their AND or their OR; with three, it is
-MAJ itself. So some gate of MAJ's carry is controlled by a data line (the reference: the
-Fredkin gate on P = A xor B, P following the data A). Such a gate opens and closes with the data:
-on the way back to rest it turns off while its control is still about Vth/2 away from 0.6 V,
-and the output is left floating there. Measured on the reference (R+C): every peak right at tt
-and ss, but the rest level of Q and M (MAJ) and of all eight slice outputs is left 0.15 - 0.19 V
-from 0.6 V (limit 0.05 V). The slice's carry CINT is MAJ, so the same holds for it and, through
-P, for all its outputs. This is a property of the drive (one phase, rest checked at the
-quarter), not of the layout. Until the drive changes, the SIM item of `knurl_maj` and `knurl_cuccaro_slice` fails
-on the rest check for any correct cell; DRC, LVS, PINS and ABUT do not depend on it.
+With A one phase after B, P is set in phase 1; but P cannot pass A itself (same phase), and A is
+what Q, M and CINT must carry where P = 0 (there a = b) or P = 1 (AOUT, Q: there a = ~b). No
+selection of the inputs alone does it (C is the only later line, and MAJ is constant in c when
+a = b), so a line of phase 2 that carries a is needed: AR, A restored onto the clock. The test
+`test_one_phase_drive_fails_the_rest_check` runs the reference under the one-phase drive: it
+still fails the rest check, and only that.
 
 ## How it is scored (`knurl check 06-cuccaro-slice`), 20 points per item per cell
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's
    KLayout LVS.
-3. SIM: the drive above, every input combination, at tt and ss.
+3. SIM: the phased drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside
    the cell.
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows, the row
