@@ -52,6 +52,9 @@ class CellSpec:
     netlist: str = ""                   # extracted R+C netlist (path)
     top: str = ""                       # its subcircuit
     ports: list = field(default_factory=list)
+    # power-clock pairs (pins.toml role = "clock"): not model inputs; every deck holds them at
+    # their 1 (true line at VDD, complement at 0), the level they are pulsed to whenever data moves
+    clocks: list = field(default_factory=list)
 
     @property
     def true_inputs(self) -> list:
@@ -199,9 +202,12 @@ def model_ports(model: Path, module: str) -> list:
 
 def spec_for(lab, plan, area: float, workdir: Path) -> CellSpec:
     comps = {p.pair for p in plan.pins if p.pair}
-    inputs = [(p.name, p.pair) for p in plan.pins if p.dir == "input" and p.name not in comps]
+    clock_names = {p.name for p in plan.pins if p.role == "clock"}
+    inputs = [(p.name, p.pair) for p in plan.pins
+              if p.dir == "input" and p.name not in comps and p.name not in clock_names]
+    clocks = [(p.name, p.pair) for p in plan.pins if p.name in clock_names]
     outputs = [p.name for p in plan.pins if p.dir == "output"]
-    spec = CellSpec(plan.name, plan.kind, lab.name, area, inputs, outputs, [], {})
+    spec = CellSpec(plan.name, plan.kind, lab.name, area, inputs, outputs, [], {}, clocks=clocks)
     if not spec.has_arcs:
         spec.inputs, spec.outputs = [], []
         return spec
@@ -217,6 +223,57 @@ def spec_for(lab, plan, area: float, workdir: Path) -> CellSpec:
     all_in = [p for pair in inputs for p in pair if p]
     spec.reach = reach(lab.file("schematic.spice"), plan.name, all_in, outputs)
     return spec
+
+
+def _clock_lines(spec: CellSpec, vdd: float) -> tuple[list, dict]:
+    """Sources holding the power clocks at their 1, and their nodes for the instances."""
+    lines, nodes = [], {}
+    for true, comp in spec.clocks:
+        for pin, level in ((true, 1), (comp, 0)):
+            if pin:
+                lines.append(f"VK_{pin} k_{pin} 0 {vdd * level}")
+                nodes[pin] = f"k_{pin}"
+    return lines, nodes
+
+
+def clock_caps(spec: CellSpec, corner: str, workdir: Path) -> dict:
+    """Input capacitance (pF, rise and fall) of each power-clock line: the line ramped to its 1
+    and back with every data input at 0, the charge its source delivers over the swing."""
+    if not spec.clocks:
+        return {}
+    _, vdd, _ = ngspice.corner(corner)
+    slew = 0.1
+    lines = [f"* clock pin capacitance of {spec.name}, {corner}", f".include {Path(spec.netlist).resolve()}",
+             ngspice.model_lines(corner), f"VDD vdd 0 {vdd}"]
+    nodes = {"VDD": "vdd", "VSS": "0"}
+    for true, comp in spec.inputs:
+        for pin, level in ((true, 0), (comp, 1)):
+            if pin:
+                lines.append(f"VD_{pin} d_{pin} 0 {vdd * level}")
+                nodes[pin] = f"d_{pin}"
+    t2, end = T_START + HALF, T_START + 2 * HALF
+    for true, comp in spec.clocks:
+        for pin, rise_first in ((true, True), (comp, False)):
+            if pin:
+                lines.append(f"VK_{pin} k_{pin} 0 {_ramp(rise_first, slew, vdd)}")
+                nodes[pin] = f"k_{pin}"
+                lines.append(f".meas tran qa_{pin} INTEG i(VK_{pin}) FROM={T_START:.4e} TO={t2:.4e}")
+                lines.append(f".meas tran qb_{pin} INTEG i(VK_{pin}) FROM={t2:.4e} TO={end:.4e}")
+    lines.append(_instance(spec, "k", nodes))
+    lines += [f".options klu trtol={TRTOL}", f".tran 1p {end:.4e} 0 {TMAX}", ".end"]
+    tag = f"clockcap_{spec.name}_{corner}"
+    values = ngspice.measurements(ngspice.run("\n".join(lines) + "\n", workdir / tag, tag))
+    out = {}
+    for true, comp in spec.clocks:
+        for pin, rise_first in ((true, True), (comp, False)):
+            if pin:
+                qa, qb = values.get(f"qa_{pin.lower()}"), values.get(f"qb_{pin.lower()}")
+                if qa is None or qb is None:
+                    raise KnurlError(f"{spec.name} {corner}: ngspice did not measure the charge of {pin}")
+                # a source delivering charge into the pin shows a negative current
+                rise, fall = (-qa, qb) if rise_first else (-qb, qa)
+                out[pin] = (rise / vdd * 1e12, fall / vdd * 1e12)
+    return out
 
 
 # -- decks ----------------------------------------------------------------------------------
@@ -242,12 +299,14 @@ def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: floa
     lines = [f"* {spec.name}: {true} toggles, side {dict(bench.side)}, {corner}",
              f".include {Path(spec.netlist).resolve()}", ngspice.model_lines(corner),
              f"VDDG vddg 0 {vdd}"]
+    clock_lines, clock_nodes = _clock_lines(spec, vdd)
+    lines += clock_lines
     for name, level in bench.side:
         lines.append(f"VS_{name} s_{name} 0 {vdd * level}")
         partner = dict(spec.inputs)[name]
         if partner:
             lines.append(f"VS_{partner} s_{partner} 0 {vdd * (1 - level)}")
-    side_nodes = {}
+    side_nodes = dict(clock_nodes)
     for name, _ in bench.side:
         side_nodes[name] = f"s_{name}"
         partner = dict(spec.inputs)[name]
@@ -377,6 +436,12 @@ def leakage(spec: CellSpec, corner: str, workdir: Path) -> dict:
         nodes = {"VDD": f"vdd_{k}", "VSS": "0"}
         lines.append(f"VDD_{k} vdd_{k} 0 {vdd}")
         srcs = [(f"VDD_{k}", vdd)]
+        for true, comp in spec.clocks:         # the clocks at their 1, their power counted too
+            for pin, level in ((true, 1), (comp, 0)):
+                if pin:
+                    nodes[pin] = f"k_{pin}_{k}"
+                    lines.append(f"V_{pin}_{k} k_{pin}_{k} 0 {vdd * level}")
+                    srcs.append((f"V_{pin}_{k}", vdd * level))
         for (true, comp), v in zip(spec.inputs, state):
             for pin, level in ((true, v), (comp, 1 - v)):
                 if pin:

@@ -185,7 +185,7 @@ def cell_text(spec: CellSpec, arcs: list, results: dict, leak: dict, index: tupl
     for r in results.values():
         for pin, (rc, fc) in r.caps.items():
             caps.setdefault(pin, []).append((rc, fc))
-    for true, comp in spec.inputs:
+    for true, comp in spec.inputs + spec.clocks:     # the power clocks: inputs without arcs
         for pin in (true, comp):
             if not pin:
                 continue

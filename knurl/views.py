@@ -76,6 +76,15 @@ def _bench_job(spec, bench, ng_corner, index, work):
     return ch.run_bench(spec, bench, ng_corner, list(index[0]), list(index[1]), Path(work))
 
 
+def _clock_job(spec, ng_corner, work):
+    """The power clocks' pin capacitance, as a result with no tables (only caps)."""
+    caps = ch.clock_caps(spec, ng_corner, Path(work))
+    return ch.BenchResult(spec.name, ng_corner, CLOCK_BENCH, {}, caps)
+
+
+CLOCK_BENCH = ch.Bench(-1, ())
+
+
 def _leak_job(spec, ng_corner, work):
     return ch.leakage(spec, ng_corner, Path(work))
 
@@ -113,6 +122,8 @@ def characterise(specs: list, work: Path, jobs: int, corners=("typ", "slow"), lo
         ng = liberty.CORNERS[corner][1]
         for spec in specs:
             tasks.append((corner, spec.name, "leak", _leak_job, (spec, ng, str(work / "sim"))))
+            if spec.clocks:
+                tasks.append((corner, spec.name, CLOCK_BENCH, _clock_job, (spec, ng, str(work / "sim"))))
             for bench in ch.benches(spec):
                 tasks.append((corner, spec.name, bench, _bench_job, (spec, bench, ng, index, str(work / "sim"))))
     # the costly jobs first (a bench costs about its cell's device count), so no big cell is
@@ -131,7 +142,8 @@ def characterise(specs: list, work: Path, jobs: int, corners=("typ", "slow"), lo
                 label = "leakage"
             else:
                 out[corner][cell][0][what] = res
-                label = f"pair {what.group} side {dict(what.side)} ({res.seconds:.1f} s)"
+                label = (f"clock pins {', '.join(res.caps)}" if what == CLOCK_BENCH else
+                         f"pair {what.group} side {dict(what.side)} ({res.seconds:.1f} s)")
             log(f"views: [{done:3d}/{len(tasks)}] {corner:4s} {cell:18s} {label} ({time.time() - start:.0f} s)")
     return out
 

@@ -89,6 +89,10 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   results, factorisation about 5x faster).
 - **Pin capacitance**: charge delivered by the pin's driver over the edge / VDD, outputs
   unloaded, the largest over the benches; `rise_capacitance`, `fall_capacitance`, and their mean.
+- **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): not inputs of the model, so
+  no arcs; every deck holds them at their 1 (PC at VDD, PCN at 0), the level they are pulsed to
+  whenever data moves in the lab's drive. Their pin capacitance comes from one deck of its own:
+  the pair ramped to its 1 and back with every data input at 0, charge over VDD.
 - **Internal power**: energy drawn from the cell's VDD source during the edge, less C*V^2 of the
   load on a rising output of a restoring cell (that energy is the net's switching power). It
   is split between the outputs that switch and between the two lines of a pair. A

@@ -12,9 +12,9 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 03-feynman | `knurl_feynman` | dual-line | 2.88 x 7.56 | 6 | 21.77 | 8 | Feynman gate: 5.08 x 5.31 = 27.0 um², 8 transistors | 0.81 |
 | 04-fredkin | `knurl_fredkin` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 | Fredkin gate: 8.20 x 9.00 = 73.8 um², 16 transistors | 0.49 |
 | 05-toffoli | `knurl_toffoli` | dual-line | 5.76 x 7.56 | 12 | 43.55 | 16 |  |  |
-| 06-cuccaro-slice | `knurl_maj` | dual-line | 6.72 x 7.56 | 14 | 50.80 | 24 |  |  |
+| 06-cuccaro-slice | `knurl_maj` | dual-line | 9.60 x 7.56 | 20 | 72.58 | 32 |  |  |
 | 06-cuccaro-slice | `knurl_uma` | dual-line | 6.72 x 7.56 | 14 | 50.80 | 24 |  |  |
-| 06-cuccaro-slice | `knurl_cuccaro_slice` | dual-line | 12.00 x 7.56 | 25 | 90.72 | 40 | reversible full adder: 22.80 x 11.98 = 273.1 um², 40 transistors | 0.33 |
+| 06-cuccaro-slice | `knurl_cuccaro_slice` | dual-line | 13.44 x 7.56 | 28 | 101.61 | 44 | reversible full adder: 22.80 x 11.98 = 273.1 um², 40 transistors | 0.37 |
 | 07-gdi-mux | `knurl_gdimux` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 |  |  |
 | 08-tg-xor | `knurl_xor2_1` | restoring | 3.84 x 7.56 | 8 | 29.03 | 10 |  |  |
 | 08-tg-xor | `knurl_xor2_2` | restoring | 3.84 x 7.56 | 8 | 29.03 | 12 |  |  |
