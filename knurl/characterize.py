@@ -30,7 +30,11 @@ from .errors import KnurlError
 # by knurl.liberty.kit_index(); passed in here so this module does not parse Liberty.
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8          # transition thresholds (fraction of VDD)
 T_START = 0.2e-9                        # first input edge
-HALF = 15e-9                            # second edge this much later; the run ends 2 * HALF later
+# second edge this much later; the run ends 2 * HALF later. Long enough for the slowest output
+# to finish its 20-80 % transition at the largest load and the slow corner: lab 06's MAJ drives Q
+# through its restore gates and two pass gates, 10.3 ns delay and over 15 ns of transition at
+# 0.3 pF (ss); the flat part of the window costs a few time steps only
+HALF = 40e-9
 CAP_SLEW_INDEX = 1                      # the unloaded copy that measures pin capacitance
 TMAX = "1n"          # largest time step: the 49 copies' fast edges set the steps; within ~2 % of a 5p run
 TRTOL = 0.3          # ngspice's default 7 lets a fast output edge (slow input, 1 fF) pass in a step or

@@ -44,12 +44,17 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: int = 900) -> DrcRe
         old.unlink()
     cmd = [pdk.eda_python(), str(deck), f"--path={gds}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--no_density"]
-    try:
-        proc = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise KnurlError(f"kit DRC on {topcell} did not finish within {timeout} s") from None
-    (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
+    proc = _run(cmd, topcell, timeout)
+    log = proc.stdout + proc.stderr
+    if _crashed(proc, run_dir):
+        # KLayout 0.30.8 sometimes dies on signal 11 in the kit's maximal deck when it runs
+        # multi-threaded on a wide cell (lab 06's slice row: ~2 runs in 7 at 8 threads, 0 in 5 on
+        # one thread). A crash is not a verdict: run the same deck again on one thread.
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        proc = _run(cmd + ["--density_thr=1"], topcell, timeout)
+        log += "\n# knurl: KLayout crashed; the same deck again on one thread\n" + proc.stdout + proc.stderr
+    (run_dir / "drc.log").write_text(log)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise KnurlError(f"kit DRC wrote no report for {topcell} (log: {run_dir / 'drc.log'})")
@@ -61,6 +66,20 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: int = 900) -> DrcRe
     if proc.returncode == 1 and result.clean:
         raise KnurlError(f"kit DRC exited 1 with no markers on {topcell} (log: {run_dir / 'drc.log'})")
     return result
+
+
+def _run(cmd: list, topcell: str, timeout: int) -> subprocess.CompletedProcess:
+    try:
+        return subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise KnurlError(f"kit DRC on {topcell} did not finish within {timeout} s") from None
+
+
+def _crashed(proc: subprocess.CompletedProcess, run_dir: Path) -> bool:
+    text = proc.stdout + proc.stderr
+    return (proc.returncode not in (0, 1) or not any(run_dir.glob("*.lyrdb"))
+            or "Segmentation fault" in text or "signal 11" in text.lower())
 
 
 def parse_lyrdb(path: Path) -> list:

@@ -1,0 +1,40 @@
+"""knurl.drc on a KLayout crash: the deck runs once more on one thread, and a second crash is
+an error, never a clean result (no kit run here: subprocess.run is replaced)."""
+import subprocess
+
+import pytest
+
+from knurl import drc
+from knurl.errors import KnurlError
+
+EMPTY_DB = '<?xml version="1.0"?><report-database><items></items></report-database>'
+
+
+def _fake(run_dir, outcomes, calls):
+    def run(cmd, **kwargs):
+        calls.append(cmd)
+        code = outcomes[len(calls) - 1]
+        if code in (0, 1):
+            (run_dir / "out.lyrdb").write_text(EMPTY_DB)
+        return subprocess.CompletedProcess(cmd, code, "", "Segmentation fault" if code < 0 else "")
+    return run
+
+
+def test_crash_then_clean_reruns_on_one_thread(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(drc.pdk, "kit", lambda: tmp_path)
+    monkeypatch.setattr(drc.pdk, "eda_python", lambda: "python")
+    monkeypatch.setattr(drc.subprocess, "run", _fake(tmp_path / "run", [-11, 0], calls))
+    result = drc.run_drc(tmp_path / "x.gds", "x", tmp_path / "run")
+    assert result.clean and len(calls) == 2
+    assert "--density_thr=1" not in calls[0] and "--density_thr=1" in calls[1]
+    assert "crashed" in (tmp_path / "run" / "drc.log").read_text()
+
+
+def test_two_crashes_are_an_error(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(drc.pdk, "kit", lambda: tmp_path)
+    monkeypatch.setattr(drc.pdk, "eda_python", lambda: "python")
+    monkeypatch.setattr(drc.subprocess, "run", _fake(tmp_path / "run", [-11, -11], calls))
+    with pytest.raises(KnurlError):
+        drc.run_drc(tmp_path / "x.gds", "x", tmp_path / "run")
