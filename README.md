@@ -37,7 +37,10 @@ that raises, a missing tool or kit, a file that is not a GDS) is one line on std
    (1.08 V, 125 C); every input combination against `model.v` run in Icarus Verilog.
    Dual-line cells: lines rest at 0.6 V, 500 mV pulses at 1 MHz, 5 fF per output line; command
    pairs are set before the data triangle moves; outputs must rest at 0.6 V while only the
-   commands are up and reach 90 % of the amplitude on the right side at the peak. Cells with no
+   commands are up and reach 90 % of the amplitude on the right side at the peak. A cell with
+   more phases (`phase` in pins.toml; lab 06, with its power clock PC/PCN) nests its pulses: an
+   earlier phase rises first and falls last, and each output must rest at 0.6 V until its own
+   phase starts. Cells with no
    logic (tap, fill) get a DC test: under 1 nA from VDD.
 4. **PINS**: every pin of `pins.toml` on its layer and track, shape on x/2 with its label on
    x/25, inside the cell.
@@ -62,6 +65,16 @@ from the sides so the pSD Magic grows meets the neighbour's. Signal pins are Met
 - `tests/`: pytest; `tests/cases/` inputs we write (planted faults), `tests/fixtures/` data
   taken from elsewhere (document 000's figures).
 - Generated files go to `build/` (ignored). Nothing generated is committed but small views and reports.
+
+## Slow work (make targets, cells in parallel, progress printed)
+    make views        # lef/knurl.lef, lib/*.lib, verilog/knurl.v from the reference layouts
+                      # (python -m knurl.views --labs 06-cuccaro-slice: one lab in place;
+                      #  --lef-only: pins or obstructions moved)
+    make block        # the routed block (ORFS) and its sign-off: reports/block.md, block.png
+    make compare      # reports/compare.md: the restoring cells beside the kit's
+    make energy-2hz   # the energy lab's 2 Hz runs
+`make test` runs the smaller `ci` profile of the block (same design, every cell, 165 um die)
+and a full regeneration of the views, compared with the committed ones.
 
 ## Measured on this machine (8 cores)
 - `knurl ref 03-feynman`: 12-15 s (kit DRC about 12 s twice in parallel, LVS 3 s, R+C
