@@ -46,6 +46,8 @@ endmodule
 // ---- labs/06-cuccaro-slice/model.v
 // Lab 06: the Cuccaro do-undo blocks of reference documents 001 and 002 (Feynman and Fredkin
 // gates). Each output is modelled on its true line; the complement line is its inverse.
+// The power clock PC / PCN of knurl_maj and knurl_cuccaro_slice (a 1 on every pulse, LAB.md) is
+// no logic input and is left out: the restored A (AR) it carries has the value of A.
 
 // knurl_maj, the majority "do" block (document 001, Fig. 1): inputs c, b, a;
 // P = a xor b, Q = the Fredkin gate's other output, M = MAJ(a, b, c) (the carry C_int).
