@@ -8,17 +8,17 @@ Die 180 x 180 um, core inset 30 um, clock 5 ns, 2 instances of each logic cell, 
 
 | check | result | detail | time |
 |---|---|---|---|
-| flow | PASS | ORFS synth to finish in 318 s | 318 s |
+| flow | PASS | ORFS synth to finish in 314 s | 314 s |
 | cells | PASS | 16 of 16 library cells placed | 0 s |
 | railparity | PASS | 89 double-height instances, 267 rail pins: all on rails of their own net | 1 s |
-| drc | PASS | 0 errors | 84 s |
-| lvs | PASS | kit KLayout LVS: netlists match | 13 s |
-| sta_typ | PASS | typ: worst setup slack 2.965 ns, hold 0.301 ns; through knurl cells 3.651 ns on 28 instances | 1 s |
-| sta_slow | PASS | slow: worst setup slack 2.426 ns, hold 0.485 ns; through knurl cells 2.803 ns on 28 instances | 0 s |
+| drc | PASS | 0 errors | 276 s |
+| lvs | PASS | kit KLayout LVS: netlists match | 34 s |
+| sta_typ | PASS | typ: worst setup slack 3.009 ns, hold 0.300 ns; through knurl cells 3.607 ns on 28 instances | 1 s |
+| sta_slow | PASS | slow: worst setup slack 2.479 ns, hold 0.483 ns; through knurl cells 2.739 ns on 28 instances | 1 s |
 
 ## Area
 
-Die 32400 um², core 14005 um², cells 8259 um² (ours, the kit's, taps and fill; no macros), utilisation 59.0 %.
+Die 32400 um², core 14005 um², cells 8451 um² (ours, the kit's, taps and fill; no macros), utilisation 60.3 %.
 
 ## Cells by type
 
@@ -41,10 +41,10 @@ Die 32400 um², core 14005 um², cells 8259 um² (ours, the kit's, taps and fill
 | knurl_maj3_1 | 10-carry-maj | 2 |
 | knurl_maj3_2 | 10-carry-maj | 2 |
 
-Kit cells (938 instances): buf_1 25, buf_4 1, buf_8 16, dfrbpq_1 85, fill_1 169, fill_2 150, fill_4 156, fill_8 181, inv_1 35, xnor2_1 34, xor2_1 86.
+Kit cells (903 instances): buf_1 27, buf_4 1, buf_8 16, dfrbpq_1 87, fill_1 151, fill_2 147, fill_4 138, fill_8 180, inv_1 35, xnor2_1 32, xor2_1 89.
 
 ## Run time
 
-On 3 cores: flow 318 s (synth 6, floorplan 9, place 12, cts 8, route 268, finish 15), sign-off 100 s, total 418 s.
+On 3 cores: flow 314 s (synth 4, floorplan 6, place 7, cts 5, route 278, finish 15), sign-off 314 s, total 628 s.
 
 ![the routed block](block.png)
