@@ -242,9 +242,10 @@ def complement_contact(lab, plan, cell) -> list:
 
 
 def _inputs(plan) -> list:
-    """Logical inputs: (true line, complement line or None), command pairs first."""
+    """Logical inputs: (true line, complement line or None), command pairs first; a power clock
+    is no model input (it is driven to its 1 on every pulse), so it is never swapped."""
     if plan.kind == "dual-line":
-        pairs = plan.pairs("input")
+        pairs = plan.logic_pairs("input")
         return sorted(pairs, key=lambda p: p[0] not in plan.commands())
     return [(p.name, None) for p in plan.pins if p.dir == "input"]
 
