@@ -80,3 +80,6 @@ and a full regeneration of the views, compared with the committed ones.
 - `knurl ref 03-feynman`: 12-15 s (kit DRC about 12 s twice in parallel, LVS 3 s, R+C
   extraction and ngspice at two corners 2 s).
 - Energy bench tolerance: see `docs/energy.md`.
+- `.ci/run` (`make test`) on a clean clone: 112 tests passed in 28 min on 8 cores, 202 CPU-minutes
+  in all (the block about 15 min of a worker, the views regeneration 13 min, the damage suite
+  14 min). That is over the 60-minute budget on 2 cores: issue 8 stays open.
