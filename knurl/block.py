@@ -27,7 +27,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import drc, lab as labs, lvs, pdk, railparity
+from . import cores, drc, lab as labs, lvs, pdk, railparity
 from .build import build_source
 from .errors import KnurlError
 from .frame import MAX_TAP_SPACING
@@ -589,7 +589,7 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m knurl.block", description=__doc__.split("\n\n")[0])
     p.add_argument("--profile", choices=sorted(PROFILES), default="full")
     p.add_argument("--work", type=Path, default=Path.cwd() / "build" / "block", help="flow and sign-off files")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("--jobs", type=int, default=cores.available())
     p.add_argument("--report", choices=("auto", "yes", "no"), default="auto",
                    help="write reports/block.md and .png (auto: for the full profile)")
     args = p.parse_args(argv)

@@ -1,6 +1,5 @@
 """The `knurl` command: list, start, check, ref, energy, grade."""
 import argparse
-import os
 import shutil
 import subprocess
 import sys
@@ -8,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import gates, lab as labs
+from . import cores, gates, lab as labs
 from .build import build_source
 from .errors import KnurlError
 
@@ -162,7 +161,7 @@ def parser() -> argparse.ArgumentParser:
     g.add_argument("--all", action="store_true", help="every lab (the default)")
     g.add_argument("--ref", action="store_true", help="grade the reference cells")
     g.add_argument("--strict", action="store_true", help="exit 1 if any lab is below full marks")
-    g.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2), help="labs in parallel")
+    g.add_argument("--jobs", type=int, default=max(1, cores.available() // 2), help="labs in parallel")
     g.set_defaults(fn=cmd_grade)
     e = sub.add_parser("energy", help="the adiabatic energy bench on a lab's cell")
     e.add_argument("lab")

@@ -20,7 +20,6 @@ Leakage is the VDD power averaged over every input state.
 """
 import argparse
 import itertools
-import os
 import re
 import sys
 import time
@@ -28,7 +27,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import extract, gates, lab as labs, ngspice, pdk
+from . import cores, extract, gates, lab as labs, ngspice, pdk
 from .build import build_source
 from .errors import KnurlError
 
@@ -431,7 +430,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m knurl.compare", description=__doc__.split("\n")[0])
     ap.add_argument("--out", type=Path, default=ROOT / "reports" / "compare.md")
     ap.add_argument("--work", type=Path, default=Path.cwd() / "build" / "compare")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    ap.add_argument("--jobs", type=int, default=cores.available())
     args = ap.parse_args(argv)
     start = time.time()
     try:

@@ -12,7 +12,6 @@ layers is a copy. Per (our cell, kit cell) pair the smallest XOR area over all p
 reported; a branch-and-bound on that minimum keeps the search to region ops that can still win.
 """
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -21,7 +20,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import lab as labs, pdk
+from . import cores, lab as labs, pdk
 from .assemble import read_gds
 from .build import build_source
 from .errors import KnurlError
@@ -184,7 +183,7 @@ def _check_file(ref: tuple) -> tuple:
 
 def check_files(refs: list, jobs: int | None = None) -> dict:
     """check() over (GDS path, cell name) pairs, one process per core (it is all region ops)."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores.available()
     if jobs == 1 or len(refs) == 1:
         return dict(map(_check_file, refs))
     with ProcessPoolExecutor(max_workers=min(jobs, len(refs))) as pool:

@@ -5,18 +5,17 @@ logic on their own."""
 import fcntl
 import importlib.util
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from knurl import block, lab as labs, railparity
+from knurl import block, cores, lab as labs, railparity
 from knurl.errors import KnurlError
 
 ROOT = Path(__file__).resolve().parent.parent
-JOBS = os.cpu_count() or 2
+JOBS = cores.available()
 
 
 def _case(name: str):
