@@ -1,6 +1,6 @@
 """Labs 04-fredkin and 05-toffoli: the references at full marks (every gate; the SIM item runs
-tt and ss), and the two planted Fredkin faults caught by LVS and by the simulation. Each test is
-one check_cell (~30 s); they are independent, so `pytest -n` runs them side by side."""
+tt and ss). The planted Fredkin faults (tests/cases/fredkin_*.py) run in the damage suite, which
+needs LVS and SIM to fail on each. Each test is one check_cell (~30 s)."""
 import shutil
 from pathlib import Path
 
@@ -9,7 +9,6 @@ import pytest
 from knurl import gates, lab as labs
 from knurl.build import build_source
 from knurl.cli import tap_gds
-from conftest import CASES
 
 needs_tools = pytest.mark.skipif(
     any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
@@ -43,13 +42,3 @@ def test_reference_full_marks_at_tt_and_ss(workdir, name):
     bad = {n: i.detail for n, i in items.items() if not i.ok}
     assert not bad, bad
     assert "at tt and ss" in items["SIM"].detail
-
-
-@needs_tools
-@pytest.mark.parametrize("case", ["fredkin_complement_contact_removed", "fredkin_control_cut"])
-def test_planted_fault_fails_lvs_and_sim(workdir, case):
-    items = check("04-fredkin", CASES / f"{case}.py", workdir / "build" / "fault")
-    for gate in ("LVS", "SIM"):
-        print(f"{case}: {gate} failed: {items[gate].detail}")
-        assert not items[gate].ok, f"{case}: {gate} passed: {items[gate].detail}"
-        assert "\n" not in items[gate].detail          # the reason is one line

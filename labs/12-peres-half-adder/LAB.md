@@ -1,0 +1,103 @@
+# Dual-line Peres gate as a half adder
+
+Draw `knurl_peres`, the reversible Peres gate in adiabatic dual-line pass-transistor logic:
+P = A, Q = A xor B, R = (A and B) xor C. Every signal has a true and a complement line. P = A
+is the A line passing through the cell (as in labs 03 and 05): it has no output pin; Q / QN and
+R / RN are the outputs. With C = 0 the gate is a half adder: Q is the sum and R the carry
+(the rows of the truth table with C = 0; the simulation checks all eight).
+
+## What to draw
+Twelve transmission gates (24 transistors), in the double-height frame (`knurl.frame`),
+tapless, in the pass-transistor style of labs 03 and 05. The Peres gate is a Feynman gate
+(lab 03) and a Toffoli gate (lab 05) side by side, sharing the A and B lines:
+- Q  takes B  while A = 0 and BN while A = 1;   QN takes BN while A = 0 and B while A = 1;
+- X  takes C  while B = 0 and CN while B = 1;   R  takes C  while A = 0 and X  while A = 1;
+- XN takes CN while B = 0 and C  while B = 1;   RN takes CN while A = 0 and XN while A = 1.
+CN reaches R through the B gate and then the A gate, in series. A TG that conducts while a line
+is 0 has its NMOS gate on the complement line and its PMOS gate on the true line; one that
+conducts while it is 1 the other way.
+
+B has two jobs: it is the data the Feynman half passes to Q, and a gate line of the Toffoli
+half. That is why the drive has three phases (below): B must be set before C moves.
+
+| device | count | W (um) | L (um) |
+|---|---|---|---|
+| sg13_lv_nmos | 12 | 0.50 | 0.13 |
+| sg13_lv_pmos | 12 | 0.50 | 0.13 |
+
+NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cell is tapless, the tap
+cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k):
+every input line full height; Q and R in the lower row, QN and RN in the upper row, each on its
+own track. Keep the NMOS and PMOS Activ inside the frame's zones, and run the PMOS Activ to
+within `EDGE_KEEPOUT` (0.18 um) of the left and right edges so its grown pSD meets the
+neighbour's.
+
+## The drive (how the simulation item drives your cell)
+Every line rests at 0.6 V. Each input pair pulses 500 mV away from it, 1 us per input
+combination (1 MHz, so the extracted R and C matter): the true line up to 1.1 V for a 1 and down
+to 0.1 V for a 0, the complement line the other way. The pulse is cut into six slots of 1/6 us
+and the three pairs nest: A / AN (phase 0, the command) ramps in the first slot and back in the
+last; B / BN (phase 1) ramps in the second slot and back in the fifth; C / CN (phase 2) is a
+triangle from the third slot to the fifth, peak at the half. So the A gates are set before B
+moves, and the A and B gates are both set before C moves and until it is back at 0.6 V. Each
+output line carries 5 fF. Two checks per output line and pulse, at tt (1.2 V, 25 C) and ss
+(1.08 V, 125 C), on the R+C extraction of your layout:
+- rest, at the start of the output's phase (Q / QN: phase 1, when B starts to move; R / RN:
+  phase 2, when C starts to move): the line within 50 mV of 0.6 V: an output carries data,
+  never a command level;
+- peak, at the half: at least 90 % of the amplitude on the right side of 0.6 V (true line
+  >= 1.05 V for a 1, <= 0.15 V for a 0; the complement line the opposite), through the two
+  series TGs too.
+The expected outputs come from `model.v` run in Icarus Verilog.
+
+## How it is scored (`knurl check 12-peres-half-adder`), 20 points each
+1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
+2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
+3. SIM: the drive above, every input combination, at tt and ss.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
+
+## How the reference does it (a hint)
+One row per polarity: the lower row computes Q and R, the upper row QN and RN. Each row is a
+Feynman multiplexer (three contacts) and the Toffoli's two multiplexers (five contacts, the
+C-side contact shared), on separate diffusion islands. The upper Toffoli is the lower one
+mirrored and moved one multiplexer to the left, so the contacts that carry C and CN line up in
+both rows: those two columns are the C and CN pins themselves, and C needs no routing at all.
+Every multiplexer's two gate columns are wired as in lab 05: one GatPoly Z and two stubs, with
+a poly pad on each level of the gap; where the Z gets its pad decides which net can leave the
+pair on which side. The Feynman halves take A and AN through the gap from the A tracks, or
+from internal Metal2 columns fed by Metal1 buses above the VSS rails; their B inputs take one
+line through the gap from the Toffoli's B pair and the other by a Metal1 run between the PMOS
+strip and the VDD rail, where the Toffoli's X link runs too. `reference.py` has the full plan.
+
+The reference is 18 sites wide: 8.64 x 7.56 = 65.32 um², 24 transistors (measured from its
+built prBoundary). That is the area of lab 05's Toffoli (12 sites) and lab 03's Feynman
+(6 sites) side by side: the offset of the two rows costs what sharing the tracks saves. For
+scale, the kit's restoring half adder, `sg13g2_xor2_1` + `sg13g2_and2_1` (kit LEF), is
+3.84 + 2.40 um wide in one 3.78 um row: 23.59 um², single-line and not reversible.
+
+## The reference document (shared/refs 004)
+Document 004 is a master's dissertation (Delhi Technological University, 2025) on reversible
+combinational circuits built from two custom reversible gates, R-I and R-II, with a 2:1
+multiplexer and a half adder as the examples, compared with CMOS versions of the same logic.
+What it says, in short:
+- The gates are drawn at transistor level in pass-transistor logic: NMOS pass transistors for
+  the switching, some transmission gates, and CMOS inverters at the outputs to restore the
+  levels. So its circuits are reversible in their logic but not adiabatic: they switch full
+  swing from a 1.8 V supply and restore through inverters, unlike this lab's dual lines that
+  are powered by their own inputs.
+- It adds power gating (a high-threshold footer transistor switched by a sleep signal) to cut
+  leakage and short-circuit power while a block is idle.
+- Simulated in Cadence Virtuoso / Spectre, 180 nm, 1.8 V, 27 C, 100 ns transient with a 1 ns
+  step, exhaustive input vectors. It reports the half adder at 43.7 uW reversible against
+  51.2 uW CMOS without power gating (27.4 against 33.5 uW with it) and delays of 2.6 against
+  2.8 ns (2.9 against 3.1 ns gated); power gating saves about 35-40 %.
+- It draws no layout ("Layout considerations (optional)"), gives no area, no device sizes
+  and no energy per operation; the Peres gate appears only by name
+  in its literature review, among the Toffoli and Fredkin gates.
+Read with care: the first rows of its power table label the R-I and R-II circuits "180nm
+CMOS" without power gating and "Reversible Gate" with it, so technology and gating are
+mixed in one column; and a 1 ns time step is coarse for delays quoted to 0.1 ns. Its figures
+are average power of restoring circuits at 180 nm; they do not compare with this lab's energy
+bench (`knurl energy 12-peres-half-adder`), which measures the energy a data pair puts into
+and takes back from an adiabatic cell.
