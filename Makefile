@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup grade test energy-2hz compare views block docs clean
+.PHONY: setup grade test energy-2hz compare views views-check block docs clean
 
 setup: $(VENV)/.installed
 
@@ -21,9 +21,9 @@ $(VENV)/.installed: pyproject.toml
 grade: setup
 	$(BIN)/knurl grade --all --ref --strict --jobs $(JOBS)
 
-# the whole test suite (what .ci/run calls); independent tests run in parallel
+# the whole test suite but the full characterisation (what .ci/run calls); tests run in parallel
 test: setup
-	$(BIN)/pytest -n $(JOBS) -q -p no:cacheprovider --durations=15
+	$(BIN)/pytest -n $(JOBS) -q -p no:cacheprovider --durations=15 -m "not slow"
 
 # the energy lab's slow runs: 2 Hz on the reference cells of 03 and 06
 energy-2hz: setup
@@ -36,6 +36,10 @@ compare: setup
 
 views: setup
 	$(BIN)/python -m knurl.views
+
+# the library characterised again and compared with the committed views, number by number
+views-check: setup
+	$(BIN)/pytest -q -p no:cacheprovider -m slow tests/test_views.py
 
 # the routed block with sign-off: the full profile, reports/block.md and reports/block.png
 # (`make test` runs the smaller ci profile of the same design)

@@ -6,7 +6,7 @@ What is measured (docs/views.md has the reasons):
   linear ramp whose 20-80 % time is the table's input transition. A dual-line input pair switches
   as a pair: the true line rises while the complement falls, crossing 50 % at the same instant.
 - Side inputs (the other pairs) sit at full-rail levels chosen from the Verilog model so that the
-  output toggles (one condition per timing sense; the kit's `when` style for non-unate arcs).
+  output toggles (one condition per timing sense; a non-unate pin is written as the worse).
 - Delay: related input 50 % to output 50 %. Transition: output 20 % to 80 % (the kit's
   thresholds, slew_derate 1). Index points: the kit's TIMING_DELAY_7x7ds1 template.
 - One ngspice deck per (input pair, side condition, corner) holds all 49 (slew, load) points as
@@ -37,8 +37,9 @@ T_START = 0.2e-9                        # first input edge
 HALF = 40e-9
 CAP_SLEW_INDEX = 1                      # the unloaded copy that measures pin capacitance
 TMAX = "1n"          # largest time step: the 49 copies' fast edges set the steps; within ~2 % of a 5p run
-TRTOL = 0.3          # ngspice's default 7 lets a fast output edge (slow input, 1 fF) pass in a step or
-                     # two: transitions 2.5x too long. 0.3: within 5 % of a 10p run, 1.5x the time
+TRTOL = 0.02         # ngspice's default 7 lets a fast output edge (slow input, 1 fF) pass in a step or
+                     # two: transitions 2.5x too long. 0.3 still left the 1 fF column's transitions
+                     # 13 % off a 5 ps run (knurl_maj); 0.02: within 2 % everywhere, 2x the time of 0.3
 TMAX_POINT = "10p"    # a single re-simulated point has no such neighbours: small steps
 
 
@@ -59,6 +60,7 @@ class CellSpec:
     # power-clock pairs (pins.toml role = "clock"): not model inputs; every deck holds them at
     # their 1 (true line at VDD, complement at 0), the level they are pulsed to whenever data moves
     clocks: list = field(default_factory=list)
+    fingerprint: str = ""               # what the numbers are made from (knurl.fingerprint)
 
     @property
     def true_inputs(self) -> list:
@@ -86,7 +88,6 @@ class Arc:
     output: str
     sense: str                          # positive_unate | negative_unate
     bench: Bench
-    when: str | None                    # Liberty condition, or None when the arc is unate
 
 
 def row(spec: CellSpec, values: dict) -> dict:
@@ -145,11 +146,10 @@ def arcs(spec: CellSpec) -> list:
                 if pick not in picks:
                     picks.append(pick)
                 bench = Bench(g, tuple(zip(others, pick)))
-                when = sop(others, combos) if len(by_sense) > 1 else None
                 flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
                 for pin, s in ((true, sense), (comp, flip[sense])):
                     if pin and out in spec.reach.get(pin, set()):
-                        found.append(Arc(pin, out, s, bench, when))
+                        found.append(Arc(pin, out, s, bench))
     return found
 
 
@@ -367,6 +367,9 @@ def toggling(spec: CellSpec, bench: Bench) -> dict:
             if lo[o] is not None and hi[o] is not None and lo[o] != hi[o]}
 
 
+TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
 @dataclass
 class BenchResult:
     cell: str
@@ -382,21 +385,29 @@ class BenchResult:
 def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: list, workdir: Path,
               caps: bool = True, tag: str = "", tmax: str = TMAX) -> BenchResult:
     """All slews x loads in one deck (plus the unloaded copy for the pin capacitance if caps)."""
+    points = [(s, c) for s in slews for c in loads]
+    r = run_points(spec, bench, corner, points, workdir, slews[CAP_SLEW_INDEX] if caps else None, tag, tmax)
+    n = len(loads)
+    r.tables = {o: {k: [v[i * n:(i + 1) * n] for i in range(len(slews))] for k, v in t.items()}
+                for o, t in r.tables.items()}
+    return r
+
+
+def run_points(spec: CellSpec, bench: Bench, corner: str, points: list, workdir: Path,
+               cap_slew: float | None = None, tag: str = "", tmax: str = TMAX) -> BenchResult:
+    """[(slew ns, load pF)] in one deck, plus the unloaded copy at cap_slew for the pin
+    capacitance unless None. The result's tables are lists in the order of `points`."""
     import time
     start = time.time()
-    points = [(s, c) for s in slews for c in loads]
-    text, copies = deck(spec, bench, corner, points, slews[CAP_SLEW_INDEX] if caps else None, tmax)
+    text, _ = deck(spec, bench, corner, points, cap_slew, tmax)
     tag = tag or f"{spec.name}_{corner}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
     values = ngspice.measurements(ngspice.run(text, workdir / tag, tag, timeout=1200))
     _, vdd, _ = ngspice.corner(corner)
     outs = toggling(spec, bench)
     tables = {}
-    n = len(loads)
     for o, pos in outs.items():
-        t = {key: [[0.0] * n for _ in slews] for key in
-             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        t = {key: [0.0] * len(points) for key in TABLE_KEYS}
         for idx, (s, c) in enumerate(points):
-            i, j = divmod(idx, n)
             k = f"c{idx}"
             ol = o.lower()
             for key, name in (("cell_rise", f"dr_{ol}_{k}"), ("cell_fall", f"df_{ol}_{k}"),
@@ -404,19 +415,19 @@ def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: lis
                 if name not in values:
                     raise KnurlError(f"{spec.name} {corner}: ngspice did not measure {name} "
                                      f"(slew {s} ns, load {c} pF; log in {workdir / tag})")
-                t[key][i][j] = values[name] * 1e9
+                t[key][idx] = values[name] * 1e9
             e_up = -vdd * values[f"e1_{k}"] * 1e12      # pJ from VDD, first window (input rises)
             e_dn = -vdd * values[f"e2_{k}"] * 1e12
             e_rise, e_fall = (e_up, e_dn) if pos else (e_dn, e_up)
             if spec.restoring:
                 e_rise -= c * vdd * vdd                 # pF * V^2 = pJ: the load's share
             share = len(outs)
-            t["rise_power"][i][j] = e_rise / share
-            t["fall_power"][i][j] = e_fall / share
+            t["rise_power"][idx] = e_rise / share
+            t["fall_power"][idx] = e_fall / share
         tables[o] = t
     true, comp = spec.inputs[bench.group]
     pin_caps = {}
-    if caps:
+    if cap_slew is not None:
         pin_caps[true] = (-values["qr_cap"] / vdd * 1e12, values["qf_cap"] / vdd * 1e12)
         if comp:
             pin_caps[comp] = (-values["qnr_cap"] / vdd * 1e12, values["qnf_cap"] / vdd * 1e12)
@@ -432,7 +443,7 @@ def run_point(spec: CellSpec, bench: Bench, corner: str, slew: float, load: floa
 def leakage(spec: CellSpec, corner: str, workdir: Path) -> dict:
     """Static power (pW) per input state: {condition: pW}; condition '' for a cell without inputs."""
     _, vdd, _ = ngspice.corner(corner)
-    states = list(itertools.product((0, 1), repeat=len(spec.inputs)))
+    states = leakage_states(spec)
     lines = [f"* leakage of {spec.name}, {corner}", f".include {Path(spec.netlist).resolve()}",
              ngspice.model_lines(corner)]
     sources = []
@@ -465,7 +476,19 @@ def leakage(spec: CellSpec, corner: str, workdir: Path) -> dict:
             pw = sum(-v * amps[name.lower()] for name, v in srcs) * 1e12
         except KeyError as exc:
             raise KnurlError(f"{spec.name} {corner}: ngspice printed no current for {exc}") from None
-        cond = "*".join(t if v else f"!{t}" for (t, _), v in zip(spec.inputs, state))
-        result[cond] = pw
+        result[_condition(spec, state)] = pw
     return result
+
+
+def leakage_states(spec: CellSpec) -> list:
+    return list(itertools.product((0, 1), repeat=len(spec.inputs)))
+
+
+def _condition(spec: CellSpec, state: tuple) -> str:
+    return "*".join(t if v else f"!{t}" for (t, _), v in zip(spec.inputs, state))
+
+
+def leakage_conditions(spec: CellSpec) -> list:
+    """The `when` of each leakage state, in the order leakage() returns them."""
+    return [_condition(spec, s) for s in leakage_states(spec)]
 

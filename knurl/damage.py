@@ -13,7 +13,7 @@ device has no contact to remove) and names the gates that must catch it:
 
 A damage only counts as caught if the undamaged reference passes the same gate (run alongside),
 and a DRC catch only if a Metal1 spacing marker lies at the damage. Cases written with their
-labs (tests/cases/fredkin_*.py) and the LEF / Liberty damages (tests/cases/views_damage.py, run
+labs (tests/cases/fredkin_*.py, peres_*.py) and the LEF / Liberty damages (tests/cases/views_damage.py, run
 through knurl/lef.py's and knurl/views.py's checks) join the table when they exist. By default
 a representative subset runs (representative(); docs/guards.md), --every-cell the whole grid.
 """
@@ -31,7 +31,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import gates, lab as labs, verilog
+from . import cores, gates, lab as labs, verilog
 from .build import build_cells, load_source
 from .drc import run_drc
 from .draw import NMOS, PMOS
@@ -455,25 +455,28 @@ def targets() -> list:
     return out
 
 
+LAB_FAULTS = ("fredkin_*.py", "peres_*.py")
+
+
 def external_cases(tgts: list) -> list:
-    """tests/cases/fredkin_*.py (the Fredkin lab faults, written with that lab): built as they are,
-    LVS and SIM run; one of them must fail."""
+    """The lab faults written with their labs (tests/cases/fredkin_*.py, peres_*.py): built as
+    they are, LVS and SIM run; both must fail (each is a broken net a student could draw)."""
     by_name = {t.plan.name: t for t in tgts}
     out = []
-    for source in sorted(CASES.glob("fredkin_*.py")):
+    for source in sorted(s for pattern in LAB_FAULTS for s in CASES.glob(pattern)):
         for cell in load_source(source):
             if cell.name in by_name:
-                out.append(Damage(source.stem, cell.name, f"tests/cases/{source.name}", cell, ("LVS", "SIM"), "any"))
+                out.append(Damage(source.stem, cell.name, f"tests/cases/{source.name}", cell, ("LVS", "SIM"), "all"))
     return out
 
 
 def views_rows(tgts: list, work: Path) -> list:
     """The LEF and Liberty damages of tests/cases/views_damage.py (written with the views), run
     through the views' own checks: a moved LEF pin through lef.pins_on_shapes (LEF: the pin off
-    its shape in our layout) and views.compare (EQUAL: committed against regenerated text); a
-    halved Liberty delay through views.compare. The halved delay's re-simulation is
-    tests/test_views.py's (it needs the whole library characterised). Rows: (kind, cell,
-    caught or None when skipped, gates, what)."""
+    its shape in our layout) and views.compare (EQUAL: against the committed LEF, which every
+    landing regenerates to the letter); a halved Liberty delay through knurl.resim (RESIM: the
+    cell's benches re-simulated, as every landing does). Rows: (kind, cell, caught or None when
+    skipped, gates, what)."""
     skipped = lambda why: [(k, None, None, None, f"skipped: {why}") for k in ("lef_pin_moved", "liberty_delay_halved")]
     source = CASES / "views_damage.py"
     try:
@@ -511,12 +514,25 @@ def views_rows(tgts: list, work: Path) -> list:
     if lib_file.exists():
         text = lib_file.read_text()
         halved, what = cases.lib_delay_halved(text)
-        caught = bool(views.compare(text, halved, "lib"))
-        rows.append(("liberty_delay_halved", what["cell"], caught, "EQUAL" if caught else "-",
-                     f"cell_rise {what['related']}->{what['output']} halved (re-simulation: tests/test_views.py)"))
+        target = next(t for t in tgts if t.plan.name == what["cell"])
+        rows.append(("liberty_delay_halved", what["cell"], *_resim_catch(views, halved, what, target, work)))
     else:
         rows.append(("liberty_delay_halved", None, None, None, f"skipped: {views.lib_file('typ')} is not committed"))
     return rows
+
+
+def _resim_catch(views, halved: str, what: dict, target, work: Path) -> tuple:
+    """The halved table through the landing's Liberty check (knurl.resim: here every group of
+    the cell, each landing draws one per cell and corner): (caught, gate, what)."""
+    from . import liberty, resim
+    _, _, specs, _ = views.prepare(work / "resim_prep", 2, log=lambda s: None, only=[target.lab.name])
+    spec = next(s for s in specs if s.name == what["cell"])
+    path = work / "halved.lib"
+    path.write_text(halved)
+    _, bad = resim.run([spec], {"typ": liberty.parse(path)}, work / "resim", 2, seed=1, every=True, log=lambda s: None)
+    hit = [f for f in bad if f" {what['related']}->{what['output']} cell_rise" in f.where]
+    return (bool(hit), "RESIM" if hit else "-",
+            f"cell_rise {what['related']}->{what['output']} halved: " + (hit[0].line() if hit else "not caught"))
 
 
 def _import(source: Path):
@@ -567,7 +583,7 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
     by_cell = {t.plan.name: t for t in tgts}
     # the undamaged reference through the same LVS / SIM gates (DRC is judged by the marker)
     base_jobs = sorted({d.cell for d in damages if set(d.gates) & {"LVS", "SIM"}})
-    jobs = jobs or int(os.environ.get("KNURL_JOBS", 0)) or max(2, os.cpu_count() or 2)
+    jobs = jobs or int(os.environ.get("KNURL_JOBS", 0)) or max(2, cores.available())
 
     def base(name):
         t = by_cell[name]

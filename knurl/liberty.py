@@ -3,6 +3,7 @@ and read back with the `liberty-parser` package (PyPI) for the checks. Never han
 from __future__ import annotations
 
 import functools
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -48,19 +49,12 @@ def _n(v: float) -> str:
     return "0" if s == "-0" else s
 
 
-def _table(kind: str, template: str, values, index) -> list:
-    rows = ", \\\n".join('            "' + ", ".join(_n(v) for v in r) + '"' for r in values)
-    # no index_1 / index_2 in the table: every table is on its template's index points, which
-    # the table inherits (Liberty's rule); repeating them was a sixth of the file
-    return [f"        {kind} ({template}) {{",
-            "          values ( \\", rows + " \\", "          );", "        }"]
-
-
-def _sdf(when: str) -> str:
-    terms = when.strip("()").split("*")
-    if "+" in when:
-        return None
-    return " && ".join(f"{t.lstrip('!')} == 1'b{0 if t.startswith('!') else 1}" for t in terms)
+def _table(kind: str, template: str, values) -> list:
+    # no index_1 / index_2 in the table: every table is on its template's index points, which it
+    # inherits (Liberty's rule). Rows unindented and without blanks: the files are committed and
+    # must stay small (the tables are nine tenths of them)
+    rows = ", \\\n".join('"' + ",".join(_n(v) for v in r) + '"' for r in values)
+    return [f"        {kind} ({template}) {{", "          values ( \\", rows + " \\", "          );", "        }"]
 
 
 def header(corner: str, index: tuple) -> str:
@@ -81,8 +75,9 @@ def header(corner: str, index: tuple) -> str:
    as a pair by such drivers, crossing 50 % at the same instant; arcs run through the
    transmission gates; its data outputs are only as strong as that driver: the load is charged
    through the cell from the input pin, which an NLDM pin capacitance does not show;
- - side inputs sit at full-rail levels that make the output toggle; a non-unate arc has one
-   timing group per side condition (when) and a non_unate group with the worse of them;
+ - side inputs sit at full-rail levels that make the output toggle; a pin whose sense depends
+   on a side input has one non_unate group holding the worse of its conditions; the two lines
+   of a pair share a group (related_pin "A AN") where their tables are the same;
  - delay 50 % to 50 %, transition 20 % to 80 % of VDD (slew_derate 1);
  - internal energy: drawn from the cell's VDD rail during the edge, less the load's C*V^2 on a
    rising output of a restoring cell; shared between the outputs that switch and the lines of a
@@ -142,7 +137,8 @@ library ({name}) {{
 
 def cell_text(spec: CellSpec, arcs: list, results: dict, leak: dict, index: tuple) -> str:
     """results: Bench -> BenchResult; leak: condition -> pW."""
-    lines = [f"  cell ({spec.name}) {{", f"    area : {_n(spec.area)};"]
+    lines = [f"  cell ({spec.name}) {{", f"    /* characterised from {spec.fingerprint} (knurl.fingerprint) */",
+             f"    area : {_n(spec.area)};"]
     total = sum(leak.values()) / max(1, len(leak))
     lines.append(f"    cell_leakage_power : {_n(total)};")
     if not spec.has_arcs:
@@ -163,22 +159,15 @@ def cell_text(spec: CellSpec, arcs: list, results: dict, leak: dict, index: tupl
         if zs:
             lines.append(f'      three_state : "{sop(names, zs)}";')
         lines += [f"      min_capacitance : {_n(index[1][0])};", f"      max_capacitance : {_n(index[1][-1])};"]
-        mine = [a for a in arcs if a.output == out]
-        for pin in dict.fromkeys(a.pin for a in mine):
-            groups = [a for a in mine if a.pin == pin]
-            for a in groups:
-                lines += _timing(a, results[a.bench].tables[out], index)
-            if len(groups) > 1:
-                worst = {k: np.maximum.reduce([np.array(results[a.bench].tables[out][k]) for a in groups]).tolist()
-                         for k in TABLES}
-                lines += _timing(None, worst, index, pin=pin)
-            # internal energy: per edge of this line (a pair's two lines share it), mean of conditions
-            lines_in_pair = 2 if _partner(spec, pin) and out in spec.reach.get(_partner(spec, pin), ()) else 1
-            power = {k: (np.mean([np.array(results[a.bench].tables[out][k]) for a in groups], axis=0)
-                         / lines_in_pair).tolist() for k in ("rise_power", "fall_power")}
-            lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        for g in timing_groups(spec, arcs, out):
+            lines += _timing(g, worst_tables(g, results, out))
+        for pins, benches, share in power_groups(spec, arcs, out):
+            # internal energy per edge of one line (a pair's two lines share it), mean of conditions
+            power = {k: (np.mean([np.array(results[b].tables[out][k]) for b in benches], axis=0) / share).tolist()
+                     for k in ("rise_power", "fall_power")}
+            lines += ["      internal_power () {", f'        related_pin : "{" ".join(pins)}";']
             for k in ("rise_power", "fall_power"):
-                lines += _table(k, POWER_TEMPLATE, power[k], index)
+                lines += _table(k, POWER_TEMPLATE, power[k])
             lines.append("      }")
         lines.append("    }")
     caps = {}
@@ -216,20 +205,67 @@ def function(names: list, ones: list, dontcare: list) -> str:
     return liberty_expr(SOPform(symbols(names), [list(c) for c in ones], [list(c) for c in dontcare]))
 
 
-def _timing(arc, tables: dict, index: tuple, pin: str | None = None) -> list:
-    lines = ["      timing () {", f'        related_pin : "{arc.pin if arc else pin}";']
-    if arc is None:
-        lines.append("        timing_sense : non_unate;")
-    else:
-        lines.append(f"        timing_sense : {arc.sense};")
-    lines.append("        timing_type : combinational;")
-    if arc is not None and arc.when:
-        sdf = _sdf(arc.when)
-        if sdf:
-            lines.append(f'        sdf_cond : "{sdf}";')
-        lines.append(f'        when : "{arc.when}";')
+@dataclass
+class TimingGroup:
+    """One Liberty timing group: the related pins it holds, its sense, and the benches whose
+    tables it takes (the worst, point by point, when there are several)."""
+    pins: list
+    output: str
+    sense: str                          # positive_unate | negative_unate | non_unate
+    benches: list
+
+
+def timing_groups(spec: CellSpec, arcs: list, output: str) -> list:
+    """The timing groups of one output. A pin whose arcs have one sense gets that unate group; a
+    pin with both senses (xor, mux: the sense depends on a side input) gets one non_unate group
+    with the worse of its benches, as the kit's plain non-unate groups are (its per-condition
+    `when` groups are not written: they doubled the committed files and STA reads the plain
+    group). Pins with the same sense and the same benches (the two lines of a pair reaching a
+    non-unate output) have the same tables: one group with both as related_pin ("A AN")."""
+    per_pin: dict[str, list] = {}
+    for a in arcs:
+        if a.output == output:
+            per_pin.setdefault(a.pin, []).append(a)
+    groups: list[TimingGroup] = []
+    for pin, mine in per_pin.items():
+        senses = {a.sense for a in mine}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        benches = list(dict.fromkeys(a.bench for a in mine))
+        same = next((g for g in groups if g.sense == sense and g.benches == benches), None)
+        if same:
+            same.pins.append(pin)
+        else:
+            groups.append(TimingGroup([pin], output, sense, benches))
+    return groups
+
+
+def power_groups(spec: CellSpec, arcs: list, output: str) -> list:
+    """[(related pins, benches, lines sharing the energy)] of one output's internal power: one
+    group per set of benches; a pair's two lines share their edge's energy and one group."""
+    groups: list = []
+    for g in timing_groups(spec, arcs, output):
+        for pin in g.pins:
+            partner = _partner(spec, pin)
+            share = 2 if partner and output in spec.reach.get(partner, ()) else 1
+            same = next((p for p in groups if p[1] == g.benches and p[2] == share), None)
+            if same:
+                same[0].append(pin)
+            else:
+                groups.append(([pin], g.benches, share))
+    return groups
+
+
+def worst_tables(group: TimingGroup, results: dict, output: str) -> dict:
+    """The group's delay and transition tables: the worst of its benches, point by point."""
+    return {k: np.maximum.reduce([np.array(results[b].tables[output][k], dtype=float) for b in group.benches]).tolist()
+            for k in TABLES}
+
+
+def _timing(group: TimingGroup, tables: dict) -> list:
+    lines = ["      timing () {", f'        related_pin : "{" ".join(group.pins)}";',
+             f"        timing_sense : {group.sense};", "        timing_type : combinational;"]
     for k in TABLES:
-        lines += _table(k, TEMPLATE, tables[k], index)
+        lines += _table(k, TEMPLATE, tables[k])
     lines.append("      }")
     return lines
 
@@ -240,21 +276,19 @@ def library(corner: str, cells: list, index: tuple) -> str:
 
 
 # -- reading back ---------------------------------------------------------------------------
-def lookup(lib, cell: str, output: str, related: str, kind: str, when: str | None):
-    """(index_1, index_2, values) of one table of a parsed library."""
+def lookup(lib, cell: str, output: str, related: str, kind: str):
+    """(index_1, index_2, values) of the table `kind` of the timing group from `related` to
+    `output` of a parsed library (a group may list several related pins)."""
     c = lib.get_group("cell", cell)
     p = c.get_group("pin", output)
     for t in p.get_groups("timing"):
-        rp = str(t["related_pin"]).strip('"')
-        w = t.get("when")
-        w = None if w is None else str(w).strip('"')
-        if rp == related and w == when:
+        if related in str(t["related_pin"]).strip('"').split():
             g = t.get_group(kind)
             # a table without its own index inherits its template's
             src = g if g.get("index_1") is not None else lib.get_group("lu_table_template", str(g.args[0]))
             return (src.get_array("index_1")[0].astype(float), src.get_array("index_2")[0].astype(float),
                     g.get_array("values").astype(float))
-    raise KeyError(f"{cell}/{output}: no {kind} from {related} when {when}")
+    raise KeyError(f"{cell}/{output}: no {kind} from {related}")
 
 
 def interpolate(i1, i2, values, slew: float, load: float) -> float:

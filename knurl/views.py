@@ -9,7 +9,6 @@ processes and prints progress; see docs/views.md for the method and the run time
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
 import time
@@ -17,7 +16,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import characterize as ch
-from . import extract, lab as labs, lef, liberty
+from . import cores, extract, fingerprint, lab as labs, lef, liberty
 from .assemble import outline, read_gds
 from .build import build_source
 from .errors import KnurlError
@@ -51,6 +50,7 @@ def _prepare_lab(lab_name: str, tap_gds: str, work: str) -> tuple:
         layout = read_gds(gds[plan.name])
         width, _ = outline(layout.cell(plan.name))
         spec = ch.spec_for(lab, plan, round(width * HEIGHT, 4), out / plan.name / "model")
+        spec.fingerprint = fingerprint.cell(gds[plan.name], plan.name, lab.path, Path(tap_gds))
         ctx = contexts(plan.name, gds[plan.name], Path(tap_gds), out / plan.name)
         top = f"ctx_{plan.name}"
         pex = extract.rc_netlist(ctx["flat"], top, out / plan.name / "pex")
@@ -189,26 +189,36 @@ def _cell_blocks(text: str, start: str, end) -> dict:
     return out
 
 
-def splice(committed: str, fresh: dict, kind: str) -> str:
+def splice(committed: str, fresh: dict, kind: str, order: list | None = None) -> str:
     """The committed LEF or Liberty text with the blocks of the cells in `fresh` ({cell: text})
-    replaced; every such cell must already have a block (a new cell needs a full regeneration)."""
+    replaced. A cell without a block yet (a new lab) is put where a full regeneration would put
+    it: before the next cell of `order` (every cell, in lab order) that has one, else last."""
     if kind == "lef":
         blocks = _cell_blocks(committed, "MACRO ", lambda line, name: line.strip() == f"END {name}")
+        gap = "\n"                    # macros are separated by an empty line
     else:
         blocks = _cell_blocks(committed, "  cell (", lambda line, name: line.rstrip("\n") == "  }")
-    missing = sorted(set(fresh) - set(blocks))
+        gap = ""
+    order = order or []
+    missing = sorted(set(fresh) - set(blocks) - set(order))
     if missing:
-        raise KnurlError(f"no {kind} block for {', '.join(missing)} in the committed view: run a full `python -m knurl.views`")
+        raise KnurlError(f"no {kind} block for {', '.join(missing)} and no lab draws it: run a full `python -m knurl.views`")
     lines = committed.splitlines(keepends=True)
-    for name, (a, b) in sorted(blocks.items(), key=lambda kv: -kv[1][0]):
-        if name in fresh:
-            lines[a:b] = [fresh[name]]
+    # from the last line backwards, so earlier line numbers stay valid
+    edits = [(a, b, fresh[name]) for name, (a, b) in blocks.items() if name in fresh]
+    for name in [n for n in fresh if n not in blocks]:
+        later = [blocks[n][0] for n in order[order.index(name) + 1:] if n in blocks]
+        at = min(later) if later else max(b for _, b in blocks.values())
+        edits.append((at, at, fresh[name] + gap) if later else (at, at, gap + fresh[name]))
+    for a, b, text in sorted(edits, key=lambda e: (-e[0], -e[1])):
+        lines[a:b] = [text]
     return "".join(lines)
 
 
 def generate_labs(lab_names: list, out_dir: Path, work: Path, jobs: int, log=print) -> None:
     """Regenerate only the given labs' cells inside the committed views (a change confined to one
-    lab re-characterises that lab alone); the Verilog is rewritten whole (it is cheap)."""
+    lab, or a new lab, re-characterises that lab alone); the Verilog is rewritten whole (it is
+    cheap)."""
     known = {l.name for l in labs.all_labs()}
     unknown = [n for n in lab_names if n not in known]
     if unknown:
@@ -217,16 +227,58 @@ def generate_labs(lab_names: list, out_dir: Path, work: Path, jobs: int, log=pri
     order, macros, specs, _ = prepare(work, jobs, log, only=lab_names)
     lef_path = out_dir / LEF_FILE
     fresh_lef = {m.split()[1]: m for m in macros}
-    lef_path.write_text(splice(lef_path.read_text(), fresh_lef, "lef"))
+    every_cell = [c.name for l in labs.all_labs() for c in l.cells]
+    lef_path.write_text(splice(lef_path.read_text(), fresh_lef, "lef", every_cell))
     lib_path_ = {c: out_dir / lib_file(c) for c in liberty.CORNERS}
     chars = characterise(specs, work, jobs, log=log)
     index = liberty.kit_index()
     for corner, per_cell in chars.items():
         fresh = {s.name: liberty.cell_text(s, ch.arcs(s), per_cell[s.name][0], per_cell[s.name][1], index)
                  for s in specs}
-        lib_path_[corner].write_text(splice(lib_path_[corner].read_text(), fresh, "lib"))
+        lib_path_[corner].write_text(splice(lib_path_[corner].read_text(), fresh, "lib", every_cell))
     (out_dir / VERILOG_FILE).write_text(verilog_text(labs.all_labs()))
     log(f"views: {len(specs)} cells of {', '.join(order)} regenerated in place in {time.time() - start:.0f} s")
+
+
+def structure_texts(specs: list) -> dict:
+    """Both Liberty files as `generate` writes them, with every simulated number 0: the cells,
+    pins, functions, arcs and groups, found without a simulator. {relative path: text}."""
+    index = liberty.kit_index()
+    zero = [[0.0] * len(index[1]) for _ in index[0]]
+    texts = {}
+    for corner, (_, ng, *_rest) in liberty.CORNERS.items():
+        cells = []
+        for s in specs:
+            results = {b: ch.BenchResult(s.name, ng, b, {o: {k: zero for k in ch.TABLE_KEYS} for o in ch.toggling(s, b)}, {})
+                       for b in ch.benches(s)}
+            leak = {c: 0.0 for c in ch.leakage_conditions(s)}
+            cells.append(liberty.cell_text(s, ch.arcs(s), results, leak, index))
+        texts[lib_file(corner)] = liberty.library(corner, cells, index)
+    return texts
+
+
+FINGERPRINT = re.compile(r"/\* characterised from (\w*) \(knurl.fingerprint\) \*/")
+
+
+def fingerprints(text: str) -> dict:
+    """{cell: fingerprint} of a Liberty text."""
+    return dict(re.findall(r"^  cell \((\w+)\) \{\n    " + FINGERPRINT.pattern, text, re.M))
+
+
+def compare_structure(committed: str, regenerated: str, name: str = "") -> list:
+    """Differences between two Liberty texts once every number (and each cell's fingerprint,
+    checked exactly on its own) is a placeholder: a cell, pin, function, arc, group or table
+    that one has and the other has not."""
+    def shape(text):
+        return [NUMBER.sub("#", FINGERPRINT.sub("/* characterised from ... */", line)) for line in text.splitlines()]
+    a, b = shape(committed), shape(regenerated)
+    problems = [] if len(a) == len(b) else [f"{name}: {len(a)} lines committed, {len(b)} regenerated"]
+    for n, (x, y) in enumerate(zip(a, b), 1):
+        if x != y:
+            problems.append(f"{name}:{n}: committed {x.strip()[:90]!r}, regenerated {y.strip()[:90]!r}")
+            if len(problems) > 20:
+                break
+    return problems
 
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
@@ -264,7 +316,7 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m knurl.views", description=__doc__.split("\n\n")[0])
     p.add_argument("--out", type=Path, default=ROOT, help="where lef/, lib/, verilog/ go (default: the repository)")
     p.add_argument("--work", type=Path, default=Path.cwd() / "build" / "views", help="build and simulation files")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="parallel processes")
+    p.add_argument("--jobs", type=int, default=cores.available(), help="parallel processes")
     p.add_argument("--lef-only", action="store_true", help="rewrite lef/knurl.lef only (pins or obstructions moved)")
     p.add_argument("--labs", nargs="+", metavar="LAB", help="regenerate only these labs' cells in the committed views")
     args = p.parse_args(argv)

@@ -13,14 +13,14 @@ import pytest
 
 from knurl import characterize as ch
 from knurl import lab as labs
-from knurl import lef, liberty, views
+from knurl import cores, lef, liberty, resim, views
 from conftest import CASES, ROOT
 
 needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("magic") is None
                                  or not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2").is_dir(),
                                  reason="ngspice, magic or the SG13G2 kit is not installed")
 TOLERANCE = 0.10       # a re-simulated arc against its interpolated table value
-JOBS = int(os.environ.get("KNURL_VIEWS_JOBS", os.cpu_count() or 2))
+JOBS = int(os.environ.get("KNURL_VIEWS_JOBS", cores.available()))
 
 
 def _damage():
@@ -62,10 +62,12 @@ def test_views_cover_every_cell():
         assert f"module {cell} " in text or f"module {cell}(" in text, f"{cell} missing from knurl.v"
 
 
+@pytest.mark.slow
 @needs_tools
 def test_committed_views_equal_regenerated(tmp_path):
-    """The whole library regenerated (every cell, both corners): the committed files must be
-    the same text, numbers within views.REL_TOL / ABS_TOL (the stated normalisation)."""
+    """The whole library characterised again (every cell, both corners; an hour of CPU, so
+    `make views-check`, not every landing): the committed files must be the same text, numbers
+    within views.REL_TOL / ABS_TOL (the stated normalisation)."""
     start = time.time()
     texts, _, _ = views.generate(tmp_path / "out", tmp_path / "work", JOBS, log=print)
     print(f"regenerated {len(texts)} views in {time.time() - start:.0f} s on {JOBS} processes")
@@ -73,6 +75,46 @@ def test_committed_views_equal_regenerated(tmp_path):
     for rel, text in texts.items():
         problems += views.compare(committed(rel), text, str(rel))
     assert not problems, "\n".join(problems[:20])
+
+
+@needs_tools
+def test_lef_and_verilog_equal_regenerated(tmp_path):
+    """LEF and Verilog need no simulator: regenerated whole on every landing, equal to the letter."""
+    assert views.lef_only(tmp_path) == committed(views.LEF_FILE), "lef/knurl.lef is stale: run `python -m knurl.views --lef-only`"
+    assert views.verilog_text(labs.all_labs()) == committed(views.VERILOG_FILE), "verilog/knurl.v is stale"
+
+
+@needs_tools
+def test_liberty_structure_equals_regenerated(prepared):
+    """Every cell, pin, function, arc, timing group and table of both Liberty files, written
+    again from the rebuilt cells with the numbers left out, is what is committed."""
+    _, specs, _ = prepared
+    problems = []
+    for rel, text in views.structure_texts(list(specs.values())).items():
+        problems += views.compare_structure(committed(rel), text, str(rel))
+    assert not problems, "\n".join(problems[:20])
+
+
+@needs_tools
+def test_liberty_fingerprints_are_current(prepared):
+    """Each cell's numbers were characterised from the drawing, lab files, code, kit and tools
+    of this commit (knurl.fingerprint); otherwise the cell is named with the command to run."""
+    _, specs, _ = prepared
+    for corner in liberty.CORNERS:
+        written = views.fingerprints(committed(views.lib_file(corner)))
+        stale = sorted(f"{s.name} ({s.lab})" for s in specs.values() if written.get(s.name) != s.fingerprint)
+        assert not stale, (f"{views.lib_file(corner)}: characterised from other inputs: {', '.join(stale)}; "
+                           f"run `python -m knurl.views --labs LAB` (or `make views`)")
+
+
+def test_structure_compare_catches_a_lost_group_and_a_renamed_pin():
+    text = committed(views.lib_file("typ"))
+    assert views.compare_structure(text, text) == []
+    start = text.index("      timing () {")
+    end = text.index("      }\n", start) + len("      }\n")
+    assert views.compare_structure(text, text[:start] + text[end:], "lib"), "a timing group removed was not caught"
+    renamed = text.replace('related_pin : "A AN"', 'related_pin : "AN A"', 1)
+    assert renamed != text and views.compare_structure(text, renamed, "lib")
 
 
 def test_compare_catches_a_halved_delay_and_a_moved_pin():
@@ -169,14 +211,20 @@ def test_opensta_reports_a_path_through_every_cell(tmp_path, corner):
 
 
 # -- re-simulation --------------------------------------------------------------------------
-def _resim(spec, arc, kind, corner, slew, load, work, tag) -> float:
-    got = ch.run_point(spec, arc.bench, liberty.CORNERS[corner][1], slew, load, work, tag)
-    return got[arc.output][kind]
+def _resim(spec, group, kind, corner, slew, load, work, tag) -> float:
+    """The group's value as the library defines it: the worst of its benches at this point."""
+    return max(ch.run_point(spec, b, liberty.CORNERS[corner][1], slew, load, work, f"{tag}_{n}")[group.output][kind]
+               for n, b in enumerate(group.benches))
 
 
-def _table_value(lib, spec, arc, kind, slew, load) -> float:
-    i1, i2, values = liberty.lookup(lib, spec.name, arc.output, arc.pin, kind, arc.when)
+def _table_value(lib, spec, group, kind, slew, load) -> float:
+    i1, i2, values = liberty.lookup(lib, spec.name, group.output, group.pins[0], kind)
     return liberty.interpolate(i1, i2, values, slew, load)
+
+
+def _groups(spec) -> list:
+    arcs = ch.arcs(spec)
+    return [g for out in spec.outputs for g in liberty.timing_groups(spec, arcs, out)]
 
 
 def _random_point(rng, index) -> tuple:
@@ -204,17 +252,17 @@ def test_one_random_arc_per_cell_resimulates_within_10_percent(prepared):
     libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
     report, bad = [], []
     for name, spec in specs.items():
-        arcs = ch.arcs(spec)
-        if not arcs:
+        groups = _groups(spec)
+        if not groups:
             continue
-        arc = rng.choice(arcs)
+        group = rng.choice(groups)
         kind = rng.choice(liberty.TABLES)
         corner = rng.choice(list(liberty.CORNERS))
         slew, load = _random_point(rng, index)
-        sim = _resim(spec, arc, kind, corner, slew, load, work / "resim", f"resim_{name}")
-        table = _table_value(libs[corner], spec, arc, kind, slew, load)
+        sim = _resim(spec, group, kind, corner, slew, load, work / "resim", f"resim_{name}")
+        table = _table_value(libs[corner], spec, group, kind, slew, load)
         err = abs(sim - table) / abs(sim)
-        line = (f"{name} {corner} {arc.pin}->{arc.output} {kind} when={arc.when} slew {slew:.4f} ns "
+        line = (f"{name} {corner} {' '.join(group.pins)}->{group.output} ({group.sense}) {kind} slew {slew:.4f} ns "
                 f"load {load:.4f} pF: ngspice {sim:.5f} ns, table {table:.5f} ns ({err:.1%})")
         report.append(line)
         if err > TOLERANCE:
@@ -231,12 +279,47 @@ def test_halved_delay_fails_the_resimulation(prepared, tmp_path):
     (tmp_path / "halved.lib").write_text(halved)
     lib = liberty.parse(tmp_path / "halved.lib")
     spec = specs[what["cell"]]
-    arc = next(a for a in ch.arcs(spec) if a.output == what["output"] and a.pin == what["related"]
-               and a.when == what["when"])
+    group = next(g for g in _groups(spec) if g.output == what["output"] and g.pins == what["related"].split())
     slew, load = _random_point(random.Random(1), liberty.kit_index())
-    sim = _resim(spec, arc, "cell_rise", "typ", slew, load, work / "resim", "resim_halved")
-    table = _table_value(lib, spec, arc, "cell_rise", slew, load)
+    sim = _resim(spec, group, "cell_rise", "typ", slew, load, work / "resim", "resim_halved")
+    table = _table_value(lib, spec, group, "cell_rise", slew, load)
     assert abs(sim - table) / abs(sim) > TOLERANCE, (sim, table)
+
+
+@needs_tools
+def test_sampled_groups_resimulate_within_tolerance(prepared):
+    """Per cell and corner one timing group drawn afresh (seed printed; KNURL_SEED repeats it),
+    all four tables at resim.POINTS grid points, the pin capacitances and every leakage state:
+    within resim.TOLERANCE of the committed files."""
+    work, specs, _ = prepared
+    seed = int(os.environ.get("KNURL_SEED", random.SystemRandom().randrange(1 << 30)))
+    print(f"re-simulation seed {seed} (KNURL_SEED={seed} repeats this run)")
+    libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
+    start = time.time()
+    found, bad = resim.run(list(specs.values()), libs, work / "resim_all", JOBS, seed)
+    worst = sorted(found, key=lambda f: -f.error if f.error == f.error else 0)[:5]
+    print(f"{len(found)} values re-simulated in {time.time() - start:.0f} s; the farthest:\n"
+          + "\n".join(f.line() for f in worst))
+    assert len({f.where.split()[1] for f in found}) == len(specs), "a cell was not re-simulated"
+    timed = {f.where.split()[1] for f in found if "->" in f.where}
+    assert timed == {n for n, s in specs.items() if s.has_arcs}, "a cell with arcs had no table re-simulated"
+    assert not bad, f"seed {seed}: {len(bad)} values off by more than {resim.TOLERANCE:.0%}:\n" + "\n".join(f.line() for f in bad[:20])
+
+
+@needs_tools
+def test_a_changed_drawing_changes_the_fingerprint(prepared, tmp_path):
+    """The damage suite's spacing cut (one Metal1 box widened) is enough to stale a cell."""
+    from knurl import damage, fingerprint
+    from knurl.build import build_cells, load_source
+    _, specs, gds = prepared
+    lab = labs.load("03-feynman")
+    (cell,) = load_source(lab.file("reference.py"))
+    tap = next(Path(p) for name, p in gds.items() if name == "knurl_tap")
+    assert fingerprint.cell(Path(gds["knurl_feynman"]), "knurl_feynman", lab.path, tap) == specs["knurl_feynman"].fingerprint
+    (bad,) = damage.spacing(lab, lab.cells[0], cell)
+    built = build_cells([bad.damaged], tmp_path)
+    name = bad.damaged.name
+    assert fingerprint.cell(built[name], name, lab.path, tap) != specs["knurl_feynman"].fingerprint
 
 
 @pytest.mark.skipif(shutil.which("openroad") is None, reason="OpenROAD is not on PATH")
@@ -269,3 +352,23 @@ def test_splice_replaces_only_the_named_cells():
     assert cell in new_lib and "cell (knurl_fredkin)" in new_lib and new_lib.endswith(lib_text[-40:])
     with pytest.raises(views.KnurlError, match="full"):
         views.splice(lib_text, {"knurl_not_a_cell": cell}, "lib")
+
+
+def test_splice_puts_a_new_cell_where_a_full_regeneration_would():
+    """A new lab's cells go in lab order: the library spliced without a cell and then with it
+    again is the library."""
+    order = all_cells()
+    for rel, kind, start, end in ((views.LEF_FILE, "lef", "MACRO knurl_feynman\n", "END knurl_feynman\n"),
+                                  (views.lib_file("typ"), "lib", "  cell (knurl_feynman) {", "\n  }\n")):
+        text = committed(rel)
+        a = text.index(start)
+        b = text.index(end, a) + len(end)
+        block = text[a:b]
+        gap = "\n" if kind == "lef" else ""
+        without = text[:a] + text[b + len(gap):]
+        assert views.splice(without, {"knurl_feynman": block}, kind, order) == text, kind
+        last = order[-1]
+        a = text.index(f"MACRO {last}\n" if kind == "lef" else f"  cell ({last}) {{")
+        b = text.index(f"END {last}\n" if kind == "lef" else "\n  }\n", a) + len(f"END {last}\n" if kind == "lef" else "\n  }\n")
+        without = text[:a - len(gap)] + text[b:]
+        assert views.splice(without, {last: text[a:b]}, kind, order) == text, f"{kind}: last cell"

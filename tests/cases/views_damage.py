@@ -34,7 +34,7 @@ def lef_pin_moved(text: str) -> tuple[str, dict]:
 
 
 def lib_delay_halved(text: str) -> tuple[str, dict]:
-    cell = pin = related = when = None
+    cell = pin = related = None
     lines = text.splitlines(keepends=True)
     i = 0
     while i < len(lines):
@@ -43,19 +43,17 @@ def lib_delay_halved(text: str) -> tuple[str, dict]:
             cell = m.group(1)
         elif m := re.match(r"\s*pin \((\w+)\)", line):
             pin = m.group(1)
-        elif m := re.match(r'\s*related_pin : "(\w+)";', line):
-            related, when = m.group(1), None
-        elif m := re.match(r'\s*when : "(.+)";', line):
-            when = m.group(1)
+        elif m := re.match(r'\s*related_pin : "([\w ]+)";', line):
+            related = m.group(1)
         elif re.match(r"\s*cell_rise \(", line):
             j = i
             while "values" not in lines[j]:
                 j += 1
             k = j + 1
             while not lines[k].strip().startswith(");"):
-                lines[k] = re.sub(r'"([^"]*)"', lambda m: '"' + ", ".join(
+                lines[k] = re.sub(r'"([^"]*)"', lambda m: '"' + ",".join(
                     f"{float(v) / 2:.5g}" for v in m.group(1).split(",")) + '"', lines[k])
                 k += 1
-            return "".join(lines), {"cell": cell, "output": pin, "related": related, "when": when}
+            return "".join(lines), {"cell": cell, "output": pin, "related": related}
         i += 1
     raise AssertionError("no cell_rise table in the Liberty")

@@ -53,9 +53,9 @@ builds them with Magic, places them in the same contexts as `knurl check` and ru
 | inputs_swapped | two data inputs (with their complements) whose labels are exchanged, where the Verilog model, run in Icarus with the two exchanged, gives other outputs | cells with such a pair (Feynman and majority/XOR/adder are symmetric: none) | LVS and SIM |
 | control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/damage_feynman_swapped.py` is this damage on lab 03) | dual-line cells with a command pair | LVS and SIM |
 | net_cut | a GatPoly or Metal1 wire box (not over Activ, not under a contact or via, which Magic would keep as metal) cut 0.24 um across its middle, accepted only if the net falls apart into two parts that each hold a device terminal; a net no pin names (inner node) is cut first | cells with devices | LVS and SIM |
-| fredkin_* | `tests/cases/fredkin_*.py`, the Fredkin lab faults written with lab 04 | knurl_fredkin | LVS or SIM |
+| fredkin_*, peres_* | `tests/cases/fredkin_*.py` and `peres_*.py`, the lab faults written with labs 04 and 12 | knurl_fredkin, knurl_peres | LVS and SIM |
 | lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `views.compare` (EQUAL) |
-| liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `views.compare` (EQUAL); the re-simulation catch is `tests/test_views.py`'s |
+| liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `knurl.resim` (RESIM): the cell's benches re-simulated at sampled grid points, as every landing checks the Liberty |
 
 The LEF / Liberty rows run when `knurl/views.py`, `knurl/lef.py`, `tests/cases/views_damage.py`
 and the committed views exist; otherwise they print as skipped with the reason.

@@ -75,10 +75,13 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
 - **Restoring cells** (labs 08-10, kind `restoring`): the same benches, ordinary CMOS arcs.
 - **Side inputs** (the other pairs) sit at full-rail levels chosen from the model so that the
   output toggles. For each (input, output) the side conditions are grouped by sense; one
-  representative condition per sense is simulated. A unate arc has one timing group without
-  `when`; a non-unate arc (xor, mux) has one group per sense with its `when` (the whole set of
-  side conditions of that sense) and `sdf_cond`, plus a `non_unate` group holding the worse of
-  the two (the kit's style).
+  representative condition per sense is simulated. A unate arc has one timing group; a
+  non-unate arc (xor, mux) has one `non_unate` group holding the worse of its two senses, point
+  by point. The kit writes a `when` group per sense beside that plain group; we do not: STA
+  times with the plain group, and the per-sense groups doubled files that are committed. The two
+  lines of a pair reaching a non-unate output have the same benches and so the same tables:
+  they share one group (`related_pin : "A AN"`, which OpenSTA and OpenROAD read as two arcs),
+  and one `internal_power` group. Table rows are written unindented, without blanks.
 - **Decks**: one ngspice run per (cell, input pair, side condition, corner) holds all 49
   (transition, load) points as 49 copies of the cell, each with its own driver, load and VDD
   source, plus one unloaded copy for the pin capacitance. The input rises at 0.2 ns and falls
@@ -123,10 +126,38 @@ dropped: one run per cell with `alter` between benches (ngspice's `alter` on 600
 it 30x slower), one deck per transition (needs small steps: slower for the same accuracy),
 looser `reltol` (delays move 4 %). Jobs are started largest cell first; progress is printed per job.
 
-## Checks (`tests/test_views.py`, in `make test`)
+## Checks (`tests/test_views.py`)
+
+A full characterisation is about an hour of CPU (see Run time), so a landing on two cores cannot
+repeat it. Every landing (`make test`) instead proves the committed views from four sides, and
+`make views-check` does the full regeneration:
 
 - Every cell of every lab is in the LEF, both Liberty files and `knurl.v`.
-- **Regeneration**: the whole library is regenerated into a temporary folder and compared with
+- **LEF and Verilog**: regenerated from the rebuilt cells (no simulator needed) and equal to the
+  committed files to the letter.
+- **Liberty structure**: both Liberty files written again from the rebuilt cells with every
+  simulated number 0 (`views.structure_texts`): once every number is a placeholder, the lines
+  must be the committed ones. A cell, pin, function, arc, timing group or table that appears,
+  goes or is renamed is caught.
+- **Fingerprints**: each cell of the Liberty files names what its numbers were made from
+  (`/* characterised from 3f... (knurl.fingerprint) */`): a hash of the cell's drawn geometry,
+  the tap cell around it, its lab's pins.toml, schematic.spice and model.v, the code of
+  `characterize.py`, `extract.py`, `ngspice.py`, `assemble.py` and `magic.py` (without comments
+  and docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
+  Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
+  command that mends it (`python -m knurl.views --labs LAB`).
+- **Every table re-simulated** (`knurl.resim`): every bench of every cell at both corners, at
+  three grid points drawn afresh each run (the seed is printed; `KNURL_SEED=n` repeats it), in a
+  deck of its own of three copies plus the pin-capacitance copy, the same deck and time step as
+  the library's (`characterize.run_points`); and the leakage of every state. Every timing group's
+  delay and transition (the worst of its benches, as written), every input pin's rise and fall
+  capacitance and every leakage value must be within 5 % of the committed file (capacitance
+  within 0.01 fF, leakage within 1 pW count as equal). Measured: the small deck lands within
+  2.3 % of the 50-copy deck (the time steps differ: the 50 copies' edges set smaller steps); a
+  halved, swapped or stale table is far outside. Internal power is not re-simulated: for the
+  pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
+- **Regeneration** (`make views-check`, marked `slow`): the whole library is characterised again
+  into a temporary folder and compared with
   the committed files by `knurl.views.compare`. The normalisation: lines must be identical once
   every number is replaced by a placeholder; then each number must equal its counterpart within
   1 % relative or 1e-6 absolute (in the file's units: ns, pF, pJ, pW, um). Why not byte-equal:
@@ -148,6 +179,7 @@ looser `reltol` (delays move 4 %). Jobs are started largest cell first; progress
   `knurl_feynman`, 6 x 6 midpoints against a 10 ps run); from 23.4 fF on it stays within 6 %,
   and on the grid within 2 %.
 - **Damage** (`tests/cases/views_damage.py`, generated from the committed files, never
-  committed): a LEF pin rectangle moved 1 um off its shape is caught by the layout check and by
-  the compare; a Liberty `cell_rise` table halved is caught by the compare and by re-simulating
-  that very arc.
+  committed; run by the damage suite): a LEF pin rectangle moved 1 um off its shape is caught by
+  the layout check and by the compare with the committed LEF; a Liberty `cell_rise` table halved
+  is caught by the sampled re-simulation (`knurl.resim`) and by the random-arc one. A drawing
+  changed by the damage suite's spacing cut changes the cell's fingerprint.
