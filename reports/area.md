@@ -22,6 +22,7 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 09-mirror-fa | `knurl_fa_2` | restoring | 8.64 x 7.56 | 18 | 65.32 | 32 |  |  |
 | 10-carry-maj | `knurl_maj3_1` | restoring | 2.88 x 7.56 | 6 | 21.77 | 12 |  |  |
 | 10-carry-maj | `knurl_maj3_2` | restoring | 3.36 x 7.56 | 7 | 25.40 | 14 |  |  |
+| 12-peres-half-adder | `knurl_peres` | dual-line | 8.64 x 7.56 | 18 | 65.32 | 24 |  |  |
 
 The full adder of document 000 (3 Feynman + 1 Fredkin) is compared with the Cuccaro do-undo slice of lab 06: one bit of a ripple-carry adder.
 
