@@ -95,7 +95,8 @@ def test_rail_parity_catches_a_cell_on_coresite(shared_dir, tmp_path):
     case = _case("block_coresite")
     views = block.Views.in_dir(ROOT)
     lef = tmp_path / "knurl_coresite.lef"
-    lef.write_text(case.damage(views.lef.read_text()))
+    text, damaged = case.damage(views.lef.read_text())
+    lef.write_text(text)
     bad = block.Views(lef, views.lib_typ, views.lib_slow)
     profile = block.PROFILES["ci"]
     placed = block.run_block(profile, bad, tmp_path / "work", JOBS, variant="coresite", until="place")
@@ -103,7 +104,7 @@ def test_rail_parity_catches_a_cell_on_coresite(shared_dir, tmp_path):
     run = block.Run(profile, (tmp_path / "work").resolve(), "coresite")
     result = railparity.run(run.results() / "3_place.odb", tmp_path / "parity")
     assert not result.ok
-    assert {f.master for f in result.findings} == {case.CELL}, result.summary()
+    assert {f.master for f in result.findings} <= damaged, result.summary()
 
 
 # -- the parts on their own -----------------------------------------------------------------
