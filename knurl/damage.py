@@ -390,8 +390,10 @@ class Outcome:
         return "MISSED"
 
 
-def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path) -> tuple[dict, object]:
-    """Build the cell and run the named gates as `knurl check` does; return gate -> Item."""
+def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path, need: str = "all") -> tuple[dict, object]:
+    """Build the cell and run the named gates as `knurl check` does; return gate -> Item.
+    need "any": a damage that LVS already caught needs no simulation (its verdict cannot
+    change). A damaged cell's SIM stops at the first corner that fails (gates.sim_item)."""
     name = cell.name
     gds = build_cells([cell], work / "gds")[name]
     ctx = gates.contexts(name, gds, tap, work)
@@ -401,8 +403,9 @@ def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path) -> tuple[dic
         items["DRC"] = gates.Item(name, "DRC", drc.clean, f"kit DRC between tap cells: {drc.summary()}")
     if "LVS" in gates_to_run:
         items["LVS"] = gates._guard(name, "LVS", lambda: gates.lvs_item(lab, plan, ctx["flat"], work / "lvs")[0])
-    if "SIM" in gates_to_run:
-        items["SIM"] = gates._guard(name, "SIM", lambda: gates.sim_item(lab, plan, ctx["flat"], work / "pex"))
+    if "SIM" in gates_to_run and not (need == "any" and "LVS" in items and not items["LVS"].ok):
+        items["SIM"] = gates._guard(name, "SIM", lambda: gates.sim_item(lab, plan, ctx["flat"], work / "pex",
+                                                                       first_failure=True))
     return items, drc
 
 
@@ -594,7 +597,7 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
         t = by_cell[d.cell]
         start = time.time()
         try:
-            items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, root / d.cell / f"{k:02d}-{d.kind}", tap)
+            items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, root / d.cell / f"{k:02d}-{d.kind}", tap, d.need)
         except KnurlError as exc:
             # a damaged cell that cannot even be built or assembled is not a gate's catch
             return d, {}, None, str(exc), time.time() - start

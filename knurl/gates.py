@@ -97,7 +97,9 @@ def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None) -> tuple[Item, P
     return Item(plan.name, "LVS", ok, f"{ng.detail}; {kl.detail}"), layout_net
 
 
-def sim_item(lab, plan, flat: Path, work: Path) -> Item:
+def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> Item:
+    """first_failure: stop after the first corner with a wrong check (the damage suite needs the
+    verdict, not the count)."""
     top = f"ctx_{plan.name}"
     pex = extract.rc_netlist(flat, top, work)
     ports = extract.subckt_ports(pex, top)
@@ -126,6 +128,8 @@ def sim_item(lab, plan, flat: Path, work: Path) -> Item:
                 worst = (c.margin, corner, c)
             if not c.ok:
                 bad.append((corner, c))
+        if bad and first_failure:
+            break
     if bad:
         corner, c = bad[0]
         inputs = " ".join(f"{k}={v}" for k, v in c.combo.items() if k in dict(ins))

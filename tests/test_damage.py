@@ -9,8 +9,6 @@ import klayout.db as db
 import pytest
 
 from knurl import damage, gates
-from knurl.build import load_source
-from conftest import CASES
 
 GENERIC = ("lone_contact", "complement_contact", "control_swapped", "net_cut")
 
@@ -129,18 +127,6 @@ def test_table_reports_a_missed_damage(capsys):
     missed = damage.judge(_damage(), ok, None, ok, 0.96)
     assert damage.print_table([missed], []) is False
     assert "MISSED" in capsys.readouterr().out
-
-
-def test_feynman_control_target_swap_case_is_caught(workdir):
-    from knurl import lab as labs
-    from knurl.cli import tap_gds
-    lab = labs.load("03-feynman")
-    (cell,) = load_source(CASES / "damage_feynman_swapped.py")
-    names = {(p.x0, p.y0): p.name for p in cell.pins}
-    assert names[(0.38, 0.7)] == "A" and names[(0.86, 0.7)] == "B"   # B's track labelled A, A's labelled B
-    items, _ = damage.run_gates(lab, lab.cells[0], cell, ("LVS", "SIM"), workdir / "swap", tap_gds())
-    assert not items["LVS"].ok, items["LVS"].detail
-    assert not items["SIM"].ok, items["SIM"].detail
 
 
 def test_damage_suite_every_damage_caught(workdir, capsys):

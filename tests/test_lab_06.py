@@ -157,8 +157,8 @@ def one_phase(plan) -> sim.Drive:
 @needs_tools
 @pytest.mark.parametrize("cell", ["knurl_maj", "knurl_cuccaro_slice"])
 def test_one_phase_drive_fails_the_rest_check(scores, cell):
-    """On the extraction the SIM item used, the phased drive passes every check and the one-phase
-    drive does not: the data and the restored A move together with P, whose gates turn off on
+    """On the extraction the SIM item used (where the phased drive passed every check, at tt and
+    ss), the one-phase drive does not: the data and the restored A move together with P, whose gates turn off on
     the way back and leave charge. Every peak stays right; the wrong checks are rest checks."""
     _, work = scores(cell)
     lab = labs.load(LAB)
@@ -170,8 +170,8 @@ def test_one_phase_drive_fails_the_rest_check(scores, cell):
     table = verilog.truth_table(lab.file("model.v"), cell, [t for t, _ in plan.logic_pairs("input")],
                                 [t for t, _ in outs], work / "model6")
     assert one_phase(plan).count == 2 and plan.drive().count == 3
-    phased = sim.run_dual_line(pex, top, ports, ins, outs, table, "tt", work / "sim6p", plan.drive())
-    assert phased and all(c.ok for c in phased)
+    # the phased drive on this same extraction: the SIM item of test_full_marks_at_tt_and_ss
+    assert scores(cell)[0]["SIM"].ok
     checks = sim.run_dual_line(pex, top, ports, ins, outs, table, "tt", work / "sim6", one_phase(plan))
     wrong = [c for c in checks if not c.ok]
     assert wrong and all(c.want == "rest" for c in wrong), [(c.line, c.want, c.volts) for c in wrong][:3]

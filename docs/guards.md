@@ -51,7 +51,7 @@ builds them with Magic, places them in the same contexts as `knurl check` and ru
 | lone_contact | a contact that is the only one on its diffusion piece (between gates) or GatPoly island, on a node of no complement line, removed | cells with devices | LVS or SIM |
 | complement_contact | the same on a complement line's node (lab fault: the only contact on a complement line) | dual-line cells | LVS or SIM |
 | inputs_swapped | two data inputs (with their complements) whose labels are exchanged, where the Verilog model, run in Icarus with the two exchanged, gives other outputs | cells with such a pair (Feynman and majority/XOR/adder are symmetric: none) | LVS and SIM |
-| control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/damage_feynman_swapped.py` is this damage on lab 03) | dual-line cells with a command pair | LVS and SIM |
+| control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/feynman_swapped.py` is the same fault drawn by hand, run through `knurl check` in tests/test_skeleton.py) | dual-line cells with a command pair | LVS and SIM |
 | net_cut | a GatPoly or Metal1 wire box (not over Activ, not under a contact or via, which Magic would keep as metal) cut 0.24 um across its middle, accepted only if the net falls apart into two parts that each hold a device terminal; a net no pin names (inner node) is cut first | cells with devices | LVS and SIM |
 | fredkin_*, peres_* | `tests/cases/fredkin_*.py` and `peres_*.py`, the lab faults written with labs 04 and 12 | knurl_fredkin, knurl_peres | LVS and SIM |
 | lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `views.compare` (EQUAL) |
@@ -90,5 +90,5 @@ load ~60: 37 damages (9 cells) in 1011 s.
 `tests/test_damage.py`: fast checks that each generator does what it says (the spacing damage
 leaves exactly 0.10 um; the contact and cut damages split exactly one net, measured on the
 drawing; swaps move labels only; Feynman's A/B is symmetric, tgpair's A/C is not), that the
-verdict logic cannot pass an uncaught damage, that the Feynman swap case is caught by LVS and
-SIM, and then the suite itself: it fails if any damage passes.
+verdict logic cannot pass an uncaught damage, and then the suite itself: it fails if any damage
+passes.
