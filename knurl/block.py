@@ -52,7 +52,9 @@ class Profile:
 
 PROFILES = {
     "full": Profile("full", die=180.0, margin=30.0, density=0.6),
-    "ci": Profile("ci", die=165.0, margin=25.0, density=0.65),
+    # the landing's profile: every cell once (fewer instances to place, give pin access, route
+    # and check on two cores), on the smallest die the kit's PDN takes
+    "ci": Profile("ci", die=165.0, margin=25.0, density=0.65, copies=1),
 }
 
 
