@@ -23,18 +23,45 @@ def knurl_cmd() -> list:
     return [sys.executable, "-m", "knurl"]
 
 
-# -- stage times: CI prints how long each test module (stage) took, summed over its tests --
+# -- stage times: CI prints how long each test module (stage) took, summed over its tests, in
+# seconds of the test and in CPU seconds (this process and the tools it ran: the budget is two cores)
 _STAGE_SECONDS: dict = {}
+_STAGE_CPU: dict = {}
+
+
+def _cpu() -> float:
+    import resource
+    return sum(getattr(resource.getrusage(who), f) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for f in ("ru_utime", "ru_stime"))
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_setup(item):
+    item._knurl_cpu = _cpu()
+    yield
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """Each phase's report carries the CPU seconds spent since the previous one (xdist sends the
+    user properties back to the controller, which sums them)."""
+    outcome = yield
+    now = _cpu()
+    outcome.get_result().user_properties.append(("cpu", now - getattr(item, "_knurl_cpu", now)))
+    item._knurl_cpu = now
 
 
 def pytest_runtest_logreport(report):
     stage = report.nodeid.split("::")[0]
     _STAGE_SECONDS[stage] = _STAGE_SECONDS.get(stage, 0.0) + report.duration
+    cpu = dict(report.user_properties).get("cpu", 0.0)
+    _STAGE_CPU[stage] = _STAGE_CPU.get(stage, 0.0) + cpu
 
 
 def pytest_terminal_summary(terminalreporter):
     if not _STAGE_SECONDS:
         return
-    terminalreporter.section("stage times (test seconds, summed over a module's tests)")
+    terminalreporter.section("stage times (summed over a module's tests: test seconds, CPU seconds)")
     for stage, seconds in sorted(_STAGE_SECONDS.items(), key=lambda kv: -kv[1]):
-        terminalreporter.write_line(f"{seconds:8.1f} s  {stage}")
+        terminalreporter.write_line(f"{seconds:8.1f} s  {_STAGE_CPU.get(stage, 0.0):8.1f} cpu-s  {stage}")
+    terminalreporter.write_line(f"{sum(_STAGE_SECONDS.values()):8.1f} s  {sum(_STAGE_CPU.values()):8.1f} cpu-s  all stages")
