@@ -27,7 +27,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import cores, drc, lab as labs, lvs, pdk, railparity
+from . import cores, drc, lab as labs, lvs, pdk, railparity, tools
 from .build import build_source
 from .errors import KnurlError
 from .frame import MAX_TAP_SPACING
@@ -183,8 +183,7 @@ def run_flow(run: Run, env: dict, until: str = "finish", log=print, times: dict 
         start = time.time()
         log_file = run.flow_home / f"{run.variant}_{stage}.log"
         with open(log_file, "w") as out:
-            proc = subprocess.run(make + [stage], cwd=run.flow_home, env=env, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL)
+            proc = tools.run(make + [stage], cwd=run.flow_home, env=env, stdout=out, stderr=subprocess.STDOUT)
         times[stage] = round(time.time() - start, 1)
         if proc.returncode != 0:
             raise KnurlError(f"flow stage {stage} failed (exit {proc.returncode}): "
@@ -240,8 +239,7 @@ def kit_drc(gds: Path, run_dir: Path, jobs: int, timeout: int = 3600) -> Check:
     cmd = [pdk.eda_python(), str(deck), f"--path={gds.resolve()}", f"--topcell={TOP}",
            f"--run_dir={run_dir.resolve()}", "--no_density", f"--mp={jobs}"]
     try:
-        proc = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL)
+        proc = tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise KnurlError(f"kit DRC on the block did not finish within {timeout} s") from None
     (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
@@ -329,8 +327,7 @@ def kit_lvs(gds: Path, cdl: Path, run_dir: Path, timeout: int = 3600) -> Check:
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
     try:
-        proc = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL)
+        proc = tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise KnurlError(f"the kit's LVS on the block did not finish within {timeout} s") from None
     log = proc.stdout + proc.stderr

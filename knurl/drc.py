@@ -4,7 +4,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 from .errors import KnurlError
 
 
@@ -70,8 +70,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: int = 900) -> DrcRe
 
 def _run(cmd: list, topcell: str, timeout: int) -> subprocess.CompletedProcess:
     try:
-        return subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL)
+        return tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise KnurlError(f"kit DRC on {topcell} did not finish within {timeout} s") from None
 

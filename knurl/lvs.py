@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 from .errors import KnurlError
 
 
@@ -110,8 +110,7 @@ def klayout_lvs(gds: Path, cdl: Path, top: str, workdir: Path) -> LvsResult:
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
     try:
-        proc = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=600,
-                              stdin=subprocess.DEVNULL)
+        proc = tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=600)
     except subprocess.TimeoutExpired:
         raise KnurlError("the kit's KLayout LVS did not finish within 600 s") from None
     log = proc.stdout + proc.stderr

@@ -1,5 +1,5 @@
 """knurl.drc on a KLayout crash: the deck runs once more on one thread, and a second crash is
-an error, never a clean result (no kit run here: subprocess.run is replaced)."""
+an error, never a clean result (no kit run here: knurl.tools.run is replaced)."""
 import subprocess
 
 import pytest
@@ -24,7 +24,7 @@ def test_crash_then_clean_reruns_on_one_thread(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(drc.pdk, "kit", lambda: tmp_path)
     monkeypatch.setattr(drc.pdk, "eda_python", lambda: "python")
-    monkeypatch.setattr(drc.subprocess, "run", _fake(tmp_path / "run", [-11, 0], calls))
+    monkeypatch.setattr(drc.tools, "run", _fake(tmp_path / "run", [-11, 0], calls))
     result = drc.run_drc(tmp_path / "x.gds", "x", tmp_path / "run")
     assert result.clean and len(calls) == 2
     assert "--density_thr=1" not in calls[0] and "--density_thr=1" in calls[1]
@@ -35,6 +35,6 @@ def test_two_crashes_are_an_error(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(drc.pdk, "kit", lambda: tmp_path)
     monkeypatch.setattr(drc.pdk, "eda_python", lambda: "python")
-    monkeypatch.setattr(drc.subprocess, "run", _fake(tmp_path / "run", [-11, -11], calls))
+    monkeypatch.setattr(drc.tools, "run", _fake(tmp_path / "run", [-11, -11], calls))
     with pytest.raises(KnurlError):
         drc.run_drc(tmp_path / "x.gds", "x", tmp_path / "run")
