@@ -7,7 +7,7 @@ from pathlib import Path
 from . import extract, lvs, pdk, sim, verilog
 from .assemble import Assembly, kit_pair, kit_row_below
 from .frame import HEIGHT
-from .drc import run_drc
+from .drc import DrcResult, Violation, run_drc
 from .errors import KnurlError
 from .pincheck import check_pins
 
@@ -75,13 +75,49 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
     abut.instance(row, 0.0, 0.0, "R0")
     abut.instance(row, 0.0, HEIGHT, "MX")
     kit_row_below(abut, kit_gds, x)
-    return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "abut": abut.write(work / f"abut_{cell}.gds")}
+    abut_gds = abut.write(work / f"abut_{cell}.gds")
+
+    # DRC and ABUT in one kit DRC run (two KLayout decks start once, not twice): the context,
+    # and the abutment layout ABUT_DY below it, flattened so every marker is in top coordinates
+    both = Assembly(f"drc_{cell}")
+    for gds_path, name, dy in ((hier, f"ctx_{cell}", 0.0), (abut_gds, f"abut_{cell}", ABUT_DY)):
+        part = both.cell(gds_path, name)
+        both.instance(part, 0.0, dy, "R0", size=(0.0, 0.0))
+    return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "abut": abut_gds,
+            "drc": both.write(work / f"drc_{cell}.gds", flatten=True)}
 
 
-def drc_item(cell: str, gds: Path, top: str, work: Path, name: str) -> Item:
-    result = run_drc(gds, top, work)
-    what = "between tap cells" if name == "DRC" else f"abutted to itself, mirrored, {KIT_NEIGHBOUR}, rows above and below"
-    return Item(cell, name, result.clean, f"kit DRC {what}: {result.summary()}")
+# the abutment layout's offset in the combined DRC layout: it spans -3.78 .. 15.12 um around its
+# origin, so at -60 um it stays 45 um from the context, more than any rule reaches (LU.a, the
+# widest, is 20 um)
+ABUT_DY = -60.0
+ABUT_SPLIT = ABUT_DY / 2
+
+
+def drc_items(cell: str, gds: Path, work: Path) -> tuple[Item, Item]:
+    """The DRC item (between tap cells) and the ABUT item from one run on contexts()['drc']."""
+    result = run_drc(gds, f"drc_{cell}", work)
+    ctx = DrcResult([v for v in result.violations if _y(v) > ABUT_SPLIT], result.report)
+    abut = DrcResult([Violation(v.rule, _moved(v, -ABUT_DY)) for v in result.violations if _y(v) <= ABUT_SPLIT],
+                     result.report)
+    return (Item(cell, "DRC", ctx.clean, f"kit DRC between tap cells: {ctx.summary()}"),
+            Item(cell, "ABUT", abut.clean,
+                 f"kit DRC abutted to itself, mirrored, {KIT_NEIGHBOUR}, rows above and below: {abut.summary()}"))
+
+
+def _y(v: Violation) -> float:
+    try:
+        return float(v.where.split(",")[1])
+    except (IndexError, ValueError):
+        return 0.0                  # no location: count it against the cell itself
+
+
+def _moved(v: Violation, dy: float) -> str:
+    try:
+        x, y = (float(c) for c in v.where.split(","))
+    except ValueError:
+        return v.where
+    return f"{x:g},{y + dy:g}"
 
 
 def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None) -> tuple[Item, Path | None]:
@@ -157,10 +193,17 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
                        (probe[1], probe_lab.cells[0].name) if probe else None)
     except KnurlError as exc:
         return [Item(plan.name, n, False, str(exc)) for n in POINTS]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        drc = pool.submit(_guard, plan.name, "DRC", lambda: drc_item(plan.name, ctx["ctx"], f"ctx_{plan.name}", work / "drc", "DRC"))
-        abut = pool.submit(_guard, plan.name, "ABUT", lambda: drc_item(plan.name, ctx["abut"], f"abut_{plan.name}", work / "abut", "ABUT"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        drcs = pool.submit(_drc_guard, plan.name, ctx["drc"], work / "drc")
         lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["lvs"], work / "lvs", probe_lab)[0])
         simr = _guard(plan.name, "SIM", lambda: sim_item(lab, plan, ctx["flat"], work / "pex"))
         pins = _guard(plan.name, "PINS", lambda: pins_item(plan, gds))
-        return [drc.result(), lvs_res.result(), simr, pins, abut.result()]
+        drc, abut = drcs.result()
+        return [drc, lvs_res.result(), simr, pins, abut]
+
+
+def _drc_guard(cell: str, gds: Path, work: Path) -> tuple[Item, Item]:
+    try:
+        return drc_items(cell, gds, work)
+    except KnurlError as exc:
+        return Item(cell, "DRC", False, str(exc)), Item(cell, "ABUT", False, str(exc))

@@ -22,6 +22,7 @@ They need the chip-design image: magic, netgen, klayout, ngspice, iverilog on PA
     knurl ref 03-feynman             # the same on the lab's reference cell
     knurl grade --all [--ref]        # every started lab (or every reference), labs in parallel
     knurl energy 03-feynman --shape triangle --freq 200     # the adiabatic energy bench
+                                     # shapes: triangle, sine-segment, square, sine
 `knurl start` never overwrites your folder (`--force` moves it aside first). `--strict` makes
 `check`, `ref` and `grade` exit 1 below full marks. Bad input (unknown lab, a layout source
 that raises, a missing tool or kit, a file that is not a GDS) is one line on stderr and exit 2.
@@ -45,7 +46,8 @@ that raises, a missing tool or kit, a file that is not a GDS) is one line on std
 4. **PINS**: every pin of `pins.toml` on its layer and track, shape on x/2 with its label on
    x/25, inside the cell.
 5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows it spans:
-   kit DRC clean.
+   kit DRC clean. DRC and ABUT are one kit DRC run on both layouts, 60 um apart (further than
+   any rule reaches), the markers split by where they lie.
 
 ## The frame
 Every cell is double-height: 7.56 um on the own site `knurl_dh` (0.48 um), VSS on both outer
@@ -68,13 +70,20 @@ from the sides so the pSD Magic grows meets the neighbour's. Signal pins are Met
 
 ## Slow work (make targets, cells in parallel, progress printed)
     make views        # lef/knurl.lef, lib/*.lib, verilog/knurl.v from the reference layouts
-                      # (python -m knurl.views --labs 06-cuccaro-slice: one lab in place;
-                      #  --lef-only: pins or obstructions moved)
+                      # (180 CPU-minutes; python -m knurl.views --labs 12-peres-half-adder:
+                      #  one lab in place, or a new lab added; --lef-only: pins or obstructions moved)
+    make views-check  # the library characterised again and compared number by number
     make block        # the routed block (ORFS) and its sign-off: reports/block.md, block.png
     make compare      # reports/compare.md: the restoring cells beside the kit's
     make energy-2hz   # the energy lab's 2 Hz runs
-`make test` runs the smaller `ci` profile of the block (same design, every cell, 165 um die)
-and a full regeneration of the views, compared with the committed ones.
+    make drives       # reports/drives.md: triangle, sine-segment, square at 200 and 500 Hz
+`make test` runs the smaller `ci` profile of the block (one instance of every cell, 165 um die).
+It does not characterise the library again (that is `make views-check`): it regenerates the LEF
+and Verilog to the letter and the Liberty's structure without numbers, checks each cell's
+fingerprint (what its numbers were made from: drawing, lab files, code, kit, tools) and
+re-simulates one timing group per cell and corner at sampled grid points (docs/views.md). A
+change to a cell, its lab files or the characterisation code fails the fingerprint check until
+`python -m knurl.views --labs LAB` (or `make views`) is run and its output committed.
 
 ## Measured on this machine (8 cores)
 - `knurl ref 03-feynman`: 12-15 s (kit DRC about 12 s twice in parallel, LVS 3 s, R+C
