@@ -1,6 +1,7 @@
-"""What a cell's Liberty numbers were made from, as one hash: the cell's drawn geometry, the tap
-cell it is characterised between, its lab's pin plan, schematic and model, the code that
-extracts and simulates it, the kit's models and extraction rules and the tool versions.
+"""What a cell's Liberty numbers were made from, as one hash: the geometry of the layout it is
+characterised in (the cell between two tap cells, flattened: the drawing, the taps and how they
+are put together), its lab's pin plan, schematic and model, the code that extracts and
+simulates it, the kit's models and extraction rules and the tool versions.
 
 The views carry it per cell; a landing whose cells or method changed since the views were
 characterised is told which cells are stale (a full characterisation is an hour of CPU, too
@@ -19,7 +20,7 @@ from .assemble import read_gds
 HERE = Path(__file__).resolve().parent
 # the modules whose code decides the numbers (the Liberty writer's format is checked by the
 # structure comparison instead, so editing it does not stale the views)
-METHOD_MODULES = ("characterize.py", "extract.py", "ngspice.py", "assemble.py", "magic.py")
+METHOD_MODULES = ("characterize.py", "extract.py", "ngspice.py", "magic.py")
 LAB_FILES = ("pins.toml", "schematic.spice", "model.v")
 
 
@@ -77,11 +78,11 @@ def method() -> str:
     return h.hexdigest()
 
 
-def cell(gds: Path, name: str, lab_dir: Path, tap_gds: Path) -> str:
-    """The fingerprint of one cell's characterisation, 16 hex digits."""
+def cell(context_gds: Path, top: str, lab_dir: Path) -> str:
+    """The fingerprint of one cell's characterisation, 16 hex digits: context_gds is the flat
+    tap | cell | tap layout the numbers are simulated on (gates.contexts()['flat'])."""
     h = hashlib.sha256(method().encode())
-    h.update(geometry(gds, name).encode())
-    h.update(geometry(tap_gds, "knurl_tap").encode())
+    h.update(geometry(context_gds, top).encode())
     for f in LAB_FILES:
         h.update(f.encode() + b"\n" + (Path(lab_dir) / f).read_bytes())
     return h.hexdigest()[:16]

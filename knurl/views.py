@@ -50,9 +50,9 @@ def _prepare_lab(lab_name: str, tap_gds: str, work: str) -> tuple:
         layout = read_gds(gds[plan.name])
         width, _ = outline(layout.cell(plan.name))
         spec = ch.spec_for(lab, plan, round(width * HEIGHT, 4), out / plan.name / "model")
-        spec.fingerprint = fingerprint.cell(gds[plan.name], plan.name, lab.path, Path(tap_gds))
         ctx = contexts(plan.name, gds[plan.name], Path(tap_gds), out / plan.name)
         top = f"ctx_{plan.name}"
+        spec.fingerprint = fingerprint.cell(ctx["flat"], top, lab.path)
         pex = extract.rc_netlist(ctx["flat"], top, out / plan.name / "pex")
         spec.netlist, spec.top, spec.ports = str(pex), top, extract.subckt_ports(pex, top)
         specs.append(spec)

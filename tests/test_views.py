@@ -307,19 +307,20 @@ def test_sampled_groups_resimulate_within_tolerance(prepared):
 
 
 @needs_tools
-def test_a_changed_drawing_changes_the_fingerprint(prepared, tmp_path):
+def test_a_changed_drawing_changes_the_fingerprint(prepared, tmp_path, workdir):
     """The damage suite's spacing cut (one Metal1 box widened) is enough to stale a cell."""
-    from knurl import damage, fingerprint
+    from knurl import damage, fingerprint, gates
     from knurl.build import build_cells, load_source
-    _, specs, gds = prepared
+    from knurl.cli import tap_gds
+    _, specs, _ = prepared
     lab = labs.load("03-feynman")
     (cell,) = load_source(lab.file("reference.py"))
-    tap = next(Path(p) for name, p in gds.items() if name == "knurl_tap")
-    assert fingerprint.cell(Path(gds["knurl_feynman"]), "knurl_feynman", lab.path, tap) == specs["knurl_feynman"].fingerprint
     (bad,) = damage.spacing(lab, lab.cells[0], cell)
-    built = build_cells([bad.damaged], tmp_path)
-    name = bad.damaged.name
-    assert fingerprint.cell(built[name], name, lab.path, tap) != specs["knurl_feynman"].fingerprint
+    for drawn, want_same in ((cell, True), (bad.damaged, False)):
+        gds = build_cells([drawn], tmp_path / drawn.name)[drawn.name]
+        ctx = gates.contexts(drawn.name, gds, tap_gds(), tmp_path / drawn.name)
+        same = fingerprint.cell(ctx["flat"], f"ctx_{drawn.name}", lab.path) == specs["knurl_feynman"].fingerprint
+        assert same == want_same, drawn.name
 
 
 @pytest.mark.skipif(shutil.which("openroad") is None, reason="OpenROAD is not on PATH")

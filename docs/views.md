@@ -140,10 +140,11 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   must be the committed ones. A cell, pin, function, arc, timing group or table that appears,
   goes or is renamed is caught.
 - **Fingerprints**: each cell of the Liberty files names what its numbers were made from
-  (`/* characterised from 3f... (knurl.fingerprint) */`): a hash of the cell's drawn geometry,
-  the tap cell around it, its lab's pins.toml, schematic.spice and model.v, the code of
-  `characterize.py`, `extract.py`, `ngspice.py`, `assemble.py` and `magic.py` (without comments
-  and docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
+  (`/* characterised from 3f... (knurl.fingerprint) */`): a hash of the geometry of the flat
+  tap | cell | tap layout the numbers are simulated on (the drawing, the taps and how they are
+  put together), its lab's pins.toml, schematic.spice and model.v, the code of
+  `characterize.py`, `extract.py`, `ngspice.py` and `magic.py` (without comments and
+  docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
   Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
   command that mends it (`python -m knurl.views --labs LAB`).
 - **Every table re-simulated** (`knurl.resim`): every bench of every cell at both corners, at
