@@ -11,7 +11,9 @@ from __future__ import annotations
 import ast
 import functools
 import hashlib
+import json
 import subprocess
+import tomllib
 from pathlib import Path
 
 from . import pdk
@@ -21,7 +23,7 @@ HERE = Path(__file__).resolve().parent
 # the modules whose code decides the numbers (the Liberty writer's format is checked by the
 # structure comparison instead, so editing it does not stale the views)
 METHOD_MODULES = ("characterize.py", "extract.py", "ngspice.py", "magic.py")
-LAB_FILES = ("pins.toml", "schematic.spice", "model.v")
+LAB_FILES = ("schematic.spice", "model.v")      # whole; of pins.toml only the cell's own plan
 
 
 def geometry(gds: Path, cell: str) -> str:
@@ -78,11 +80,16 @@ def method() -> str:
     return h.hexdigest()
 
 
-def cell(context_gds: Path, top: str, lab_dir: Path) -> str:
+def cell(context_gds: Path, top: str, lab_dir: Path, name: str) -> str:
     """The fingerprint of one cell's characterisation, 16 hex digits: context_gds is the flat
-    tap | cell | tap layout the numbers are simulated on (gates.contexts()['flat'])."""
+    tap | cell | tap layout the numbers are simulated on (gates.contexts()['flat']); of the lab's
+    pins.toml only the [[cell]] entry `name` counts (its comments and the lab's other keys, such
+    as the energy bench's, do not change a number)."""
     h = hashlib.sha256(method().encode())
     h.update(geometry(context_gds, top).encode())
     for f in LAB_FILES:
         h.update(f.encode() + b"\n" + (Path(lab_dir) / f).read_bytes())
+    plans = tomllib.loads((Path(lab_dir) / "pins.toml").read_text()).get("cell", [])
+    plan = next((c for c in plans if c.get("name") == name), None)
+    h.update(b"pins.toml\n" + json.dumps(plan, sort_keys=True).encode())
     return h.hexdigest()[:16]

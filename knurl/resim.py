@@ -47,14 +47,6 @@ def grid_points(rng: random.Random, index: tuple, n: int = POINTS) -> list:
     return sorted(rng.sample(cells, n))
 
 
-def _bench_job(spec, bench, ng_corner, points, cap_slew, work, tag):
-    return ch.run_points(spec, bench, ng_corner, points, Path(work), cap_slew, tag)
-
-
-def _leak_job(spec, ng_corner, work):
-    return ch.leakage(spec, ng_corner, Path(work))
-
-
 def run(specs: list, libs: dict, work: Path, jobs: int, seed: int, every: bool = False, log=print) -> tuple[list, list]:
     """libs: {corner: parsed Liberty}. Returns (every comparison as a Finding, the ones off by
     more than the tolerance)."""
@@ -65,19 +57,19 @@ def run(specs: list, libs: dict, work: Path, jobs: int, seed: int, every: bool =
     for corner in libs:
         ng = liberty.CORNERS[corner][1]
         for spec in specs:
-            tasks.append(("leak", corner, spec, None, _leak_job, (spec, ng, str(work))))
+            tasks.append(("leak", corner, spec, None, ch.leakage, (spec, ng, work)))
             if not spec.has_arcs:
                 continue
             pts = grid_points(rng, index)
-            groups = _groups(spec)
+            groups = timing_groups(spec)
             chosen = groups if every else [rng.choice(groups)]
             benches = list(dict.fromkeys(b for g in chosen for b in g.benches))
             plan[(corner, spec.name)] = (pts, benches)
             points = [(index[0][i], index[1][j]) for i, j in pts]
             for bench in benches:
                 tag = f"resim_{spec.name}_{ng}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
-                tasks.append(("bench", corner, spec, bench, _bench_job,
-                              (spec, bench, ng, points, index[0][ch.CAP_SLEW_INDEX], str(work), tag)))
+                tasks.append(("bench", corner, spec, bench, ch.run_points,
+                              (spec, bench, ng, points, work, index[0][ch.CAP_SLEW_INDEX], tag)))
     results: dict = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(fn, *args): (kind, corner, spec.name, bench) for kind, corner, spec, bench, fn, args in tasks}
@@ -105,7 +97,8 @@ def run(specs: list, libs: dict, work: Path, jobs: int, seed: int, every: bool =
     return found, bad
 
 
-def _groups(spec) -> list:
+def timing_groups(spec) -> list:
+    """Every timing group of the cell, as the Liberty writer makes them."""
     arcs = ch.arcs(spec)
     return [g for out in spec.outputs for g in liberty.timing_groups(spec, arcs, out)]
 
@@ -118,7 +111,7 @@ def _within_floor(f: Finding) -> bool:
 def _timing(lib, spec, corner: str, points: list, ran: dict) -> list:
     """Every group whose benches all ran, every table, at the points."""
     out = []
-    for g in _groups(spec):
+    for g in timing_groups(spec):
         if not set(g.benches) <= set(ran):
             continue
         for kind in liberty.TABLES:

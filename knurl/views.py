@@ -52,7 +52,7 @@ def _prepare_lab(lab_name: str, tap_gds: str, work: str) -> tuple:
         spec = ch.spec_for(lab, plan, round(width * HEIGHT, 4), out / plan.name / "model")
         ctx = contexts(plan.name, gds[plan.name], Path(tap_gds), out / plan.name)
         top = f"ctx_{plan.name}"
-        spec.fingerprint = fingerprint.cell(ctx["flat"], top, lab.path)
+        spec.fingerprint = fingerprint.cell(ctx["flat"], top, lab.path, plan.name)
         pex = extract.rc_netlist(ctx["flat"], top, out / plan.name / "pex")
         spec.netlist, spec.top, spec.ports = str(pex), top, extract.subckt_ports(pex, top)
         specs.append(spec)

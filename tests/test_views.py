@@ -222,11 +222,6 @@ def _table_value(lib, spec, group, kind, slew, load) -> float:
     return liberty.interpolate(i1, i2, values, slew, load)
 
 
-def _groups(spec) -> list:
-    arcs = ch.arcs(spec)
-    return [g for out in spec.outputs for g in liberty.timing_groups(spec, arcs, out)]
-
-
 def _random_point(rng, index) -> tuple:
     """A slew anywhere between two index points; a load between two index points from the second
     interval on, or exactly on the first or second index point. Between the kit's first two loads
@@ -252,7 +247,7 @@ def test_one_random_arc_per_cell_resimulates_within_10_percent(prepared):
     libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
     report, bad = [], []
     for name, spec in specs.items():
-        groups = _groups(spec)
+        groups = resim.timing_groups(spec)
         if not groups:
             continue
         group = rng.choice(groups)
@@ -279,7 +274,7 @@ def test_halved_delay_fails_the_resimulation(prepared, tmp_path):
     (tmp_path / "halved.lib").write_text(halved)
     lib = liberty.parse(tmp_path / "halved.lib")
     spec = specs[what["cell"]]
-    group = next(g for g in _groups(spec) if g.output == what["output"] and g.pins == what["related"].split())
+    group = next(g for g in resim.timing_groups(spec) if g.output == what["output"] and g.pins == what["related"].split())
     slew, load = _random_point(random.Random(1), liberty.kit_index())
     sim = _resim(spec, group, "cell_rise", "typ", slew, load, work / "resim", "resim_halved")
     table = _table_value(lib, spec, group, "cell_rise", slew, load)
@@ -319,7 +314,7 @@ def test_a_changed_drawing_changes_the_fingerprint(prepared, tmp_path, workdir):
     for drawn, want_same in ((cell, True), (bad.damaged, False)):
         gds = build_cells([drawn], tmp_path / drawn.name)[drawn.name]
         ctx = gates.contexts(drawn.name, gds, tap_gds(), tmp_path / drawn.name)
-        same = fingerprint.cell(ctx["flat"], f"ctx_{drawn.name}", lab.path) == specs["knurl_feynman"].fingerprint
+        same = fingerprint.cell(ctx["flat"], f"ctx_{drawn.name}", lab.path, "knurl_feynman") == specs["knurl_feynman"].fingerprint
         assert same == want_same, drawn.name
 
 

@@ -142,7 +142,8 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **Fingerprints**: each cell of the Liberty files names what its numbers were made from
   (`/* characterised from 3f... (knurl.fingerprint) */`): a hash of the geometry of the flat
   tap | cell | tap layout the numbers are simulated on (the drawing, the taps and how they are
-  put together), its lab's pins.toml, schematic.spice and model.v, the code of
+  put together), its lab's schematic.spice and model.v and the cell's own entry of pins.toml
+  (parsed: comments and the lab's other keys change no number), the code of
   `characterize.py`, `extract.py`, `ngspice.py` and `magic.py` (without comments and
   docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
   Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
