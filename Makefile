@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup grade test energy-2hz compare views views-check block docs clean
+.PHONY: setup grade test energy-2hz drives compare views views-check block docs clean
 
 setup: $(VENV)/.installed
 
@@ -30,6 +30,9 @@ energy-2hz: setup
 	$(BIN)/knurl energy 03-feynman --shape triangle --freq 2
 	$(BIN)/knurl energy 06-cuccaro-slice --shape triangle --freq 2
 
+# the drive shapes side by side (triangle, sine-segment, square at 200 and 500 Hz): reports/drives.md
+drives: setup
+	$(BIN)/python -m knurl.drives
 
 compare: setup
 	$(BIN)/python -m knurl.compare

@@ -165,7 +165,7 @@ def parser() -> argparse.ArgumentParser:
     g.set_defaults(fn=cmd_grade)
     e = sub.add_parser("energy", help="the adiabatic energy bench on a lab's cell")
     e.add_argument("lab")
-    e.add_argument("--shape", default="triangle", choices=("triangle", "square", "sine"))
+    e.add_argument("--shape", default="triangle", choices=("triangle", "sine-segment", "square", "sine"))
     e.add_argument("--freq", type=float, default=200.0, help="Hz")
     e.add_argument("--corner", default="tt", choices=("tt", "ss"))
     e.add_argument("--student", action="store_true", help="measure ./LAB's cell instead of the reference")

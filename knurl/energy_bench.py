@@ -34,7 +34,10 @@ DEFAULT_REFERENCE = REPO_ROOT / "tests" / "fixtures" / "doc000_energy.csv"
 
 AMPLITUDE = 0.5          # V excursion from the mid level (document 000: Vg = 500 mV)
 SQUARE_EDGE_FRACTION = 0.01   # square drive: linear edges of T/100 each
-SHAPES = ("triangle", "square", "sine")
+# sine-segment drive: a triangle whose corners are sine segments, each a quarter of a half period
+CORNER_FRACTION = 0.25
+SEGMENT_POINTS = 400          # PWL points per period for the sine-segment drive
+SHAPES = ("triangle", "sine-segment", "square", "sine")
 
 # Corner -> (mos lib section, supply V, temperature C). Temperatures follow the kit's
 # Liberty naming: typ_1p20V_25C, slow_1p08V_125C.
@@ -192,6 +195,8 @@ def source_spec(shape: str, sign: int, v_mid: float, period: float) -> str:
     triangle: up for T/2, down for T/2 (document 000's adiabatic pulse).
     square:   linear edges of T/100, flat top of T/2 - T/100 (edges start at 0 and T/2).
     sine:     raised cosine, v_mid + sign*A*(1 - cos(2 pi f t))/2, same peak as the others.
+    sine-segment: the triangle with its three corners (start, peak, end) replaced by sine
+              segments (sine_segment), so the slope never jumps; same peak and period.
     """
     top = v_mid + sign * AMPLITUDE
     if shape == "triangle":
@@ -203,7 +208,28 @@ def source_spec(shape: str, sign: int, v_mid: float, period: float) -> str:
     if shape == "sine":
         half = sign * AMPLITUDE / 2
         return f"SIN({v_mid + half} {half} {1 / period:.9g} 0 0 270)"
+    if shape == "sine-segment":
+        t = np.linspace(0.0, period, SEGMENT_POINTS + 1)
+        v = v_mid + sign * AMPLITUDE * sine_segment(t / period)
+        return "PWL(" + " ".join(f"{a:.9g} {b:.6f}" for a, b in zip(t, v)) + ") r=0"
     raise KnurlError(f"unknown shape {shape!r}; choose one of {', '.join(SHAPES)}")
+
+
+def sine_segment(x):
+    """The sine-segment pulse, 0 .. 1 .. 0 over one period (x = t / T in [0, 1]). Its slope is
+    that of a triangle, except over CORNER_FRACTION of each half period at a corner, where it
+    follows a quarter sine from 0 to full slope (or back), so the line's current has no step.
+    The slope is raised to keep the peak at 1."""
+    x = np.asarray(x, dtype=float)
+    c = CORNER_FRACTION
+    u = np.where(x <= 0.5, x, 1.0 - x) * 2.0          # 0 .. 1 over a half period, mirrored
+    # the rise over a half period: integral of a slope profile 0 -> s (sine), s, s -> 0 (cosine)
+    s = 1.0 / (1.0 - 2.0 * c + 4.0 * c / np.pi)
+    k = np.pi / (2.0 * c)
+    head = s * (1.0 - np.cos(k * np.minimum(u, c))) / k
+    body = s * np.clip(u - c, 0.0, 1.0 - 2.0 * c)
+    tail = s * np.sin(k * np.clip(u - (1.0 - c), 0.0, c)) / k
+    return head + body + tail
 
 
 # ---------------------------------------------------------------- ngspice plumbing
@@ -474,14 +500,14 @@ def _fj(x: float) -> str:
 
 def format_table(results: list[EnergyResult], reference_rows: list[ReferenceRow]) -> str:
     """Our figures per run and reference, then document 000's 130 nm figures (comparison only)."""
-    head = (f"{'f/Hz':>6} {'shape':8} {'corner':6} {'ref':6} {'inj/fJ':>10} {'rec/fJ':>10} "
+    head = (f"{'f/Hz':>6} {'shape':12} {'corner':6} {'ref':6} {'inj/fJ':>10} {'rec/fJ':>10} "
             f"{'net/fJ':>10} {'ratio%':>7} {'d_net%':>8} {'d_inj%':>8} {'d_rec/inj%':>10} pass")
     out = [head, "-" * len(head)]
     for r in results:
         for ref in ("ground", "mid"):
             e, err = r.total(ref, "extracted"), r.errors(ref)
             ok = "yes" if not r.failures(ref) else "NO"
-            out.append(f"{r.freq:6g} {r.shape:8} {r.corner:6} {ref:6} {_fj(e.injected)} "
+            out.append(f"{r.freq:6g} {r.shape:12} {r.corner:6} {ref:6} {_fj(e.injected)} "
                        f"{_fj(e.recovered)} {_fj(e.net)} {100 * e.ratio:7.2f} "
                        f"{100 * err['net_rel']:+8.3f} {100 * err['injected_rel']:+8.3f} "
                        f"{100 * err['recovered_of_injected']:+10.3f} {ok}")

@@ -5,10 +5,10 @@ from . import extract, gates, lab as labs
 from .build import build_source
 from .energy_bench import DrivenCell, format_table, load_reference, plot_cycle, run_energy
 from .errors import KnurlError
-from .supply_noise import format_rails, supply_noise
+from .supply_noise import format_rails, kit_peer, supply_noise
 
 # square edges are steps of T/100: the de-embedding needs 10x the triangle's time steps there
-STEPS = {"triangle": 20000, "sine": 20000, "square": 200000}
+STEPS = {"triangle": 20000, "sine-segment": 20000, "sine": 20000, "square": 200000}
 
 
 def energy_cell(lab):
@@ -58,8 +58,9 @@ def run_energy_command(args) -> int:
         plot_cycle(result, args.plot)
         print(f"plot: {args.plot}")
     if args.supply:
-        print(format_rails(supply_noise(cell, freq=args.freq, corner=args.corner,
-                                        workdir=build_root() / "energy")))
+        work = build_root() / "energy"
+        peer = kit_peer(lab.restoring_peer or ["sg13g2_xor2_1"], work / f"peer_{plan.name}")
+        print(format_rails(supply_noise(cell, peer, freq=args.freq, corner=args.corner, workdir=work)))
     failures = result.failures("ground") + result.failures("mid")
     for line in failures:
         print(f"FAIL: {line}")

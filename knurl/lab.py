@@ -59,6 +59,9 @@ class Lab:
     title: str
     cells: list
     energy_cell: str | None = None   # the cell `knurl energy` measures (pins.toml top-level key)
+    # the kit cells that do the energy cell's logic for `knurl energy --supply` (pins.toml
+    # top-level key; default: sg13g2_xor2_1)
+    restoring_peer: list | None = None
 
     @property
     def number(self) -> str:
@@ -89,7 +92,8 @@ def load(name: str) -> Lab:
     if missing:
         raise KnurlError(f"lab {name} is incomplete: missing {', '.join(missing)}")
     plan = tomllib.loads((path / "pins.toml").read_text()) if (path / "pins.toml").exists() else {}
-    return Lab(name, path, _title(path / "LAB.md"), read_plan(path / "pins.toml"), plan.get("energy_cell"))
+    return Lab(name, path, _title(path / "LAB.md"), read_plan(path / "pins.toml"), plan.get("energy_cell"),
+               plan.get("restoring_peer"))
 
 
 def _title(lab_md: Path) -> str:

@@ -5,8 +5,10 @@ energy_bench.SQUARE_EDGE_FRACTION) and the same input sequence, one input combin
 per period: 00, 01, 10, 11 (bits in the order of the driven pairs / inputs).
  * adiabatic cell: every line rests at the mid level between pulses and swings
    +-0.5 V to its value during the first half period (dual-line, 0.1 .. 1.1 V at tt);
- * restoring cell (default: the kit's sg13g2_xor2_1): full swing 0 .. VDD, returning
-   to 0 between pulses, so both see the same number of edges.
+ * restoring cell (default: the kit's sg13g2_xor2_1; a lab names its own in pins.toml,
+   `restoring_peer`, e.g. sg13g2_xor2_1 + sg13g2_and2_1 for the Peres half adder): full
+   swing 0 .. VDD, returning to 0 between pulses, so both see the same number of edges.
+   A dual-line pair beyond the pattern's two (the Peres gate's C) pulses as a 0.
 Outputs are open for both. For each rail (VDD, VSS, separate tie ports) we report the
 peak current and the charge per period (net, and gross = integral of |i|); the charge
 delivered by the input drivers is reported too, since an adiabatic cell is powered
@@ -58,10 +60,37 @@ class RailReport:
     seconds: float
 
 
-def kit_xor2() -> RestoringCell:
+def _kit_netlist() -> Path:
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    net = root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    return RestoringCell(net, "sg13g2_xor2_1", ["X", "A", "B", "VDD", "VSS"], ["A", "B"])
+    return root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def kit_xor2() -> RestoringCell:
+    return RestoringCell(_kit_netlist(), "sg13g2_xor2_1", ["X", "A", "B", "VDD", "VSS"], ["A", "B"])
+
+
+def kit_peer(names: list, workdir: Path) -> RestoringCell:
+    """The kit cells `names` (each X A B VDD VSS) on shared inputs A and B, as one subcircuit
+    written into workdir: e.g. sg13g2_xor2_1 + sg13g2_and2_1, the restoring half adder that a
+    Peres gate with C = 0 is compared with. One name is that kit cell itself."""
+    if not names:
+        raise KnurlError("no kit cell named for the restoring comparison")
+    if len(names) == 1:
+        return RestoringCell(_kit_netlist(), names[0], ["X", "A", "B", "VDD", "VSS"], ["A", "B"])
+    for name in names:
+        got = subckt_ports(_kit_netlist(), name)
+        if [p.upper() for p in got] != ["X", "A", "B", "VDD", "VSS"]:
+            raise KnurlError(f"kit cell {name} has ports {' '.join(got)}, not X A B VDD VSS")
+    outs = [f"X{k}" for k in range(len(names))]
+    subckt = "knurl_kit_peer"
+    lines = [f"* {' + '.join(names)} on shared inputs (knurl.supply_noise.kit_peer)",
+             f".include {spice_path(_kit_netlist())}", f".subckt {subckt} {' '.join(outs)} A B VDD VSS"]
+    lines += [f"XK{k} {out} A B VDD VSS {name}" for k, (out, name) in enumerate(zip(outs, names))]
+    lines += [f".ends {subckt}", ""]
+    path = Path(workdir) / f"{subckt}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return RestoringCell(path, subckt, outs + ["A", "B", "VDD", "VSS"], ["A", "B"])
 
 
 def _pwl(levels: list[float], rest: float, period: float, edge: float) -> str:
@@ -154,8 +183,8 @@ def supply_noise(cell: DrivenCell, restoring: RestoringCell | None = None, freq:
     got = subckt_ports(Path(restoring.netlist), restoring.subckt)
     if [p.lower() for p in got] != [p.lower() for p in restoring.ports]:
         raise KnurlError(f"{restoring.subckt} ports are {' '.join(got)}, not {' '.join(restoring.ports)}")
-    if len(restoring.inputs) != len(cell.pairs) or len(cell.pairs) != len(PATTERN[0]):
-        raise KnurlError(f"supply noise compares {len(PATTERN[0])}-input cells; "
+    if len(restoring.inputs) != len(PATTERN[0]) or len(cell.pairs) < len(PATTERN[0]):
+        raise KnurlError(f"supply noise compares {len(PATTERN[0])}-input logic; "
                          f"got {len(cell.pairs)} pairs and {len(restoring.inputs)} inputs")
     _, vdd, _ = CORNERS[corner]
     v_mid, period = vdd / 2, 1 / freq
@@ -165,12 +194,10 @@ def supply_noise(cell: DrivenCell, restoring: RestoringCell | None = None, freq:
         raise KnurlError(f"restoring edge must be between 0 and T/4, not {edge_r}")
     seq = [PATTERN[-1], *PATTERN]             # one start-up period, then the four combinations
     periods = len(seq)
-    drives_a, drives_r = {}, {}
-    for j, (true, comp) in enumerate(cell.pairs):
-        bits = [int(s[j]) for s in seq]
-        drives_a[true] = _pwl([v_mid + AMPLITUDE * (1 if b else -1) for b in bits], v_mid, period, edge)
-        drives_a[comp] = _pwl([v_mid - AMPLITUDE * (1 if b else -1) for b in bits], v_mid, period, edge)
-        drives_r[restoring.inputs[j]] = _pwl([vdd * b for b in bits], 0.0, period, edge_r)
+    drives_a = adiabatic_drives(cell.pairs, seq, v_mid, period, edge)
+    drives_r = {}
+    for j, name in enumerate(restoring.inputs):
+        drives_r[name] = _pwl([vdd * int(s[j]) for s in seq], 0.0, period, edge_r)
     deck_a, names_a = _deck(cell.subckt, cell.netlist, cell.ports, cell.vdd, cell.vss, cell.ties,
                             drives_a, corner, period, periods, steps_per_cycle)
     deck_r, names_r = _deck(restoring.subckt, restoring.netlist, restoring.ports, restoring.vdd,
@@ -185,6 +212,17 @@ def supply_noise(cell: DrivenCell, restoring: RestoringCell | None = None, freq:
         fr = ex.submit(_simulate, restoring.subckt, "restoring", deck_r, names_r, workdir, periods,
                        periods * period, progress)
         return fa.result(), fr.result()
+
+
+def adiabatic_drives(pairs: list, seq: list, v_mid: float, period: float, edge: float) -> dict:
+    """Sources of the dual-line pairs: the first pairs take the pattern's bits; a pair beyond
+    them (a Peres gate's C, held at 0 to make it a half adder) pulses as a 0 every period."""
+    out = {}
+    for j, (true, comp) in enumerate(pairs):
+        bits = [int(s[j]) if j < len(s) else 0 for s in seq]
+        out[true] = _pwl([v_mid + AMPLITUDE * (1 if b else -1) for b in bits], v_mid, period, edge)
+        out[comp] = _pwl([v_mid - AMPLITUDE * (1 if b else -1) for b in bits], v_mid, period, edge)
+    return out
 
 
 def format_rails(reports: tuple[RailReport, RailReport]) -> str:

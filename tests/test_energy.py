@@ -145,3 +145,55 @@ def test_supply_noise_adiabatic_vs_restoring(tmp_path):
     # cell's rails only carry well/junction currents.
     assert restoring.rails["VDD"].charge_net > 100 * abs(adiabatic.rails["VDD"].charge_net)
     assert restoring.rails["VDD"].peak > 100 * adiabatic.rails["VDD"].peak
+
+
+def test_sine_segment_is_a_triangle_with_sine_corners():
+    """Same period and peak as the triangle; the slope never jumps (the triangle's jumps by
+    4 / T at each corner); between the corners it is a straight ramp."""
+    from knurl.energy_bench import CORNER_FRACTION, SEGMENT_POINTS, sine_segment
+    x = np.linspace(0.0, 1.0, 4001)
+    y = sine_segment(x)
+    assert y[0] == pytest.approx(0) and y[-1] == pytest.approx(0) and y.max() == pytest.approx(1.0)
+    assert np.allclose(y, y[::-1])                                  # falls as it rises
+    slope = np.diff(y) / np.diff(x)
+    assert np.abs(np.diff(slope)).max() < 0.05                      # no step in the slope
+    ramp = (x > CORNER_FRACTION / 2 + 0.01) & (x < 0.5 - CORNER_FRACTION / 2 - 0.01)
+    assert np.ptp(slope[ramp[:-1]]) < 1e-6 and slope[ramp[:-1]].min() > 2.0   # steeper than the triangle's 2
+    spec = source_spec("sine-segment", -1, 0.6, 1e-3)
+    values = spec[spec.index("(") + 1:spec.index(")")].split()
+    assert len(values) == 2 * (SEGMENT_POINTS + 1) and float(values[-1]) == pytest.approx(0.6)
+    assert min(float(v) for v in values[1::2]) == pytest.approx(0.1)   # a falling line reaches 0.1 V
+
+
+def test_drive_report_holds_every_shape_at_both_frequencies():
+    from knurl import drives
+    assert drives.REPORT.exists(), "reports/drives.md is not generated: run `make drives`"
+    text = drives.REPORT.read_text()
+    for lab in drives.LABS:
+        assert f"## {lab}" in text
+    for shape in drives.SHAPES:
+        for freq in drives.FREQS:
+            assert text.count(f"{freq:6g} {shape:12} tt") == 2 * len(drives.LABS), (shape, freq)
+
+
+def test_kit_peer_wraps_the_half_adder_and_holds_c_at_zero(tmp_path):
+    """The Peres half adder's comparison: sg13g2_xor2_1 + sg13g2_and2_1 on shared inputs, and
+    the third dual-line pair (C) pulsing as a 0 every period while A and B take the pattern."""
+    from knurl.energy_bench import subckt_ports
+    from knurl.supply_noise import PATTERN, adiabatic_drives, kit_peer
+    peer = kit_peer(["sg13g2_xor2_1", "sg13g2_and2_1"], tmp_path)
+    assert subckt_ports(peer.netlist, peer.subckt) == ["X0", "X1", "A", "B", "VDD", "VSS"]
+    text = peer.netlist.read_text()
+    assert "XK0 X0 A B VDD VSS sg13g2_xor2_1" in text and "XK1 X1 A B VDD VSS sg13g2_and2_1" in text
+    with pytest.raises(KnurlError, match="ports"):
+        kit_peer(["sg13g2_xor2_1", "sg13g2_inv_1"], tmp_path)
+    seq = [PATTERN[-1], *PATTERN]
+    drives = adiabatic_drives([("A", "AN"), ("B", "BN"), ("C", "CN")], seq, 0.6, 1e-3, 1e-5)
+
+    def levels(spec):          # the level held through each period's first half
+        values = [float(v) for v in spec[4:-1].split()[1::2]]
+        return values[1::4]
+    assert levels(drives["C"]) == [pytest.approx(0.1)] * len(seq)
+    assert levels(drives["CN"]) == [pytest.approx(1.1)] * len(seq)
+    assert levels(drives["A"]) == [pytest.approx(0.6 + (0.5 if s[0] == "1" else -0.5)) for s in seq]
+    assert levels(drives["B"]) == [pytest.approx(0.6 + (0.5 if s[1] == "1" else -0.5)) for s in seq]

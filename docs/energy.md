@@ -20,7 +20,12 @@ Per line of the measured pair (both the true and the complement line):
   ports (`DrivenCell.ties`) get their own 0 V sense source.
 - Drive, 500 mV excursion from the mid level (document: Vg = 500 mV):
   `triangle` up for T/2, down for T/2; `square` linear edges of T/100 starting at 0 and
-  T/2, flat for T/2 - T/100; `sine` raised cosine, mid + A(1 - cos 2 pi f t)/2 (same peak).
+  T/2, flat for T/2 - T/100; `sine` raised cosine, mid + A(1 - cos 2 pi f t)/2 (same peak);
+  `sine-segment` the triangle with its three corners (start, peak, end) replaced by sine
+  segments, each a quarter of a half period: the slope rises from 0 to full along a quarter
+  sine and back, so the line current has no step; the straight part is steeper (by
+  1 / (1 - 2c + 4c/pi) = 1.22 at c = 1/4) to keep the peak. A PWL of 400 points a period.
+  `make drives` runs triangle, sine-segment and square at 200 and 500 Hz: reports/drives.md.
 - Logic "1": true line of the measured pair goes up, complement down; logic "0" the
   reverse. The document sums the two (its eq. 8/9); so do we, over both lines of the pair.
 - Other driven pairs (the Feynman's control A/AN): ideal sources, same waveform, same

@@ -101,3 +101,16 @@ mixed in one column; and a 1 ns time step is coarse for delays quoted to 0.1 ns.
 are average power of restoring circuits at 180 nm; they do not compare with this lab's energy
 bench (`knurl energy 12-peres-half-adder`), which measures the energy a data pair puts into
 and takes back from an adiabatic cell.
+
+## Supply noise beside the kit's half adder
+`knurl energy 12-peres-half-adder --supply` drives the reference (R+C extracted) and the kit's
+`sg13g2_xor2_1` + `sg13g2_and2_1` on shared A and B (pins.toml `restoring_peer`) with the same
+square edges (T/100, 200 Hz, tt), one combination of A and B per period, C held at 0 on the
+Peres gate. Measured (per period, averaged over 00, 01, 10, 11):
+
+| cell | VDD peak | VDD charge net | input drivers, charge \|i\| |
+|---|---|---|---|
+| knurl_peres (adiabatic) | 30.3 pA | 0.64 fC | 656 fC |
+| xor2_1 + and2_1 (restoring) | 33.7 uA | 198 fC | 467 fC |
+
+The Peres gate's rails carry only junction and well leakage: it is powered through its inputs.
