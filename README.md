@@ -86,9 +86,17 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 `python -m knurl.views --labs LAB` (or `make views`) is run and its output committed.
 
 ## Measured on this machine (8 cores)
-- `knurl ref 03-feynman`: 12-15 s (kit DRC about 12 s twice in parallel, LVS 3 s, R+C
+- `knurl ref 03-feynman`: 12-15 s idle (one kit DRC run for DRC and ABUT, LVS 3 s, R+C
   extraction and ngspice at two corners 2 s).
-- Energy bench tolerance: see `docs/energy.md`.
-- `.ci/run` (`make test`) on a clean clone: 112 tests passed in 28 min on 8 cores, 202 CPU-minutes
-  in all (the block about 15 min of a worker, the views regeneration 13 min, the damage suite
-  14 min). That is over the 60-minute budget on 2 cores: issue 8 stays open.
+- Energy bench tolerance: see `docs/energy.md`. A square-drive run on the extracted Feynman is
+  about 27 minutes (200000 steps a cycle); `make drives` about 28 minutes on 6 cores.
+- `make views`: 180 CPU-minutes (24 min on 8 cores); `--labs 12-peres-half-adder` 2.3 min.
+- `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
+  CPU seconds per module):
+  - 6 cores (`taskset -c 2-7`): 122 passed in 39.7 min, 160 CPU-minutes.
+  - 2 cores (`taskset -c 0,1`, one commit earlier: two DRC runs per cell, a 10 ps random-arc
+    re-simulation): 117 passed in 110 min, 193 CPU-minutes. The damage suite 59 min of one
+    worker, the block 27 min (the detailed route 18 of them; on 8 cores half of the route is pin
+    access on our whole-net LEF pins),
+    the supply-noise test 20 min, the random-arc re-simulation 14 min (now seconds).
+  The 60-minute budget on 2 cores is not met: issue 8 stays open.
