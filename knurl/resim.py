@@ -20,9 +20,11 @@ from . import liberty
 
 POINTS = 3            # grid points per (cell, corner), the same for every bench of the cell
 # the decks are the library's (characterize.deck: same time step and trtol) with 3 copies instead
-# of 49; both land within 2 % of a 5 ps run at every grid point (knurl_maj, docs/views.md), so
-# within 4 % of each other; a halved or stale table is far outside
-TOLERANCE = 0.05
+# of 49. Away from the 1 fF column they agree within 1.4 %; in it the time steps the other copies
+# force still move a fast edge: knurl_maj within 2 % of a 5 ps run, knurl_gdimux A->Y cell_fall
+# at (1.26 ns, 1 fF) 6.4 % from the library (the first landing run, seed 917780738). 10 %, the
+# random-arc re-simulation's tolerance; a halved or stale table is far outside
+TOLERANCE = 0.10
 CAP_ABS = 1e-5        # pF: a pin capacitance closer than this (0.01 fF) is equal
 LEAK_ABS = 1.0        # pW: leakage closer than this is equal
 

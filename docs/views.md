@@ -86,10 +86,11 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   (transition, load) points as 49 copies of the cell, each with its own driver, load and VDD
   source, plus one unloaded copy for the pin capacitance. The input rises at 0.2 ns and falls
   15 ns later; both output edges are measured with `.meas`. Time step at most 1 ns (the fast
-  copies set small steps for the slow ones: delays within 2 % of a 5 ps run) and `trtol=0.3`
-  (ngspice's default 7 let a fast output edge behind a slow input pass in one or two steps:
-  transitions 2.5x too long at 1 fF; with 0.3 within 5 % of a 10 ps run), KLU solver (same
-  results, factorisation about 5x faster).
+  copies set small steps for the slow ones) and `trtol=0.02` (ngspice's default 7 let a fast
+  output edge behind a slow input pass in one or two steps: transitions 2.5x too long at 1 fF;
+  0.3 still left the 1 fF column's transitions 13 % off a 5 ps run on knurl_maj; 0.02: every
+  grid point within 2 % there, at twice the time of 0.3), KLU solver (same results,
+  factorisation about 5x faster).
 - **Pin capacitance**: charge delivered by the pin's driver over the edge / VDD, outputs
   unloaded, the largest over the benches; `rise_capacitance`, `fall_capacitance`, and their mean.
 - **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): not inputs of the model, so
@@ -153,10 +154,11 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   deck of its own of three copies plus the pin-capacitance copy, the same deck and time step as
   the library's (`characterize.run_points`); and the leakage of every state. Every timing group's
   delay and transition (the worst of its benches, as written), every input pin's rise and fall
-  capacitance and every leakage value must be within 5 % of the committed file (capacitance
-  within 0.01 fF, leakage within 1 pW count as equal). Measured: the small deck lands within
-  2.3 % of the 50-copy deck (the time steps differ: the 50 copies' edges set smaller steps); a
-  halved, swapped or stale table is far outside. Internal power is not re-simulated: for the
+  capacitance and every leakage value must be within 10 % of the committed file (capacitance
+  within 0.01 fF, leakage within 1 pW count as equal). Measured: away from the 1 fF column the
+  small deck lands within 1.4 % of the 50-copy deck; in it the time steps the other copies force
+  still move a fast edge (knurl_gdimux A->Y cell_fall at 1.26 ns, 1 fF: 6.4 %). A halved,
+  swapped or stale table is far outside. Internal power is not re-simulated: for the
   pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
 - **Regeneration** (`make views-check`, marked `slow`): the whole library is characterised again
   into a temporary folder and compared with
