@@ -36,11 +36,18 @@ T_START = 0.2e-9                        # first input edge
 # 0.3 pF (ss); the flat part of the window costs a few time steps only
 HALF = 40e-9
 CAP_SLEW_INDEX = 1                      # the unloaded copy that measures pin capacitance
-TMAX = "1n"          # largest time step: the 49 copies' fast edges set the steps; within ~2 % of a 5p run
+TMAX = "1n"          # largest time step: the 49 copies' fast edges set the steps (FEW_COPIES_PIECES)
 TRTOL = 0.02         # ngspice's default 7 lets a fast output edge (slow input, 1 fF) pass in a step or
                      # two: transitions 2.5x too long. 0.3 still left the 1 fF column's transitions
                      # 13 % off a 5 ps run (knurl_maj); 0.02: within 2 % everywhere, 2x the time of 0.3
-TMAX_POINT = "10p"    # a single re-simulated point has no such neighbours: small steps
+# A deck of few copies writes each input edge as this many straight pieces of one ramp (the same
+# waveform): every corner is a breakpoint, so no step crosses more than 1/40 of an edge. In the
+# library's 49-copy deck the other copies' edges keep the steps small (the 1 fF column within
+# 0.6 % of a 5 ps run, knurl_gdimux A->Y at both corners); a deck of one copy without pieces came
+# out up to 11.4 % from the 5 ps run (ss, 2.5 ns, 1 fF). 10 pieces: 2.6 %, 20: 1.0 %, 40: within
+# 0.25 %, one copy in seconds. Not in the library's deck: with 82 breakpoints per source a 49-copy
+# knurl_maj deck did not finish within the 1200 s limit (docs/views.md)
+FEW_COPIES_PIECES = 40
 
 
 @dataclass
@@ -281,12 +288,18 @@ def clock_caps(spec: CellSpec, corner: str, workdir: Path) -> dict:
 
 
 # -- decks ----------------------------------------------------------------------------------
-def _ramp(rise_first: bool, slew_ns: float, vdd: float) -> str:
+def _ramp(rise_first: bool, slew_ns: float, vdd: float, pieces: int = 1) -> str:
+    """A full-swing edge at T_START and the way back HALF later, each of `pieces` pieces."""
     full = slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     lo, hi = (0.0, vdd) if rise_first else (vdd, 0.0)
-    t1, t2 = T_START, T_START + HALF
-    pts = [(0, lo), (t1, lo), (t1 + full, hi), (t2, hi), (t2 + full, lo)]
-    return "PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in pts) + ")"
+    if pieces == 1:
+        t1, t2 = T_START, T_START + HALF
+        pts = [(0, lo), (t1, lo), (t1 + full, hi), (t2, hi), (t2 + full, lo)]
+        return "PWL(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in pts) + ")"
+    pts = [(0.0, lo)]
+    for start, a, b in ((T_START, lo, hi), (T_START + HALF, hi, lo)):
+        pts += [(start + full * i / pieces, a + (b - a) * i / pieces) for i in range(pieces + 1)]
+    return "PWL(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pts) + ")"
 
 
 def _instance(spec: CellSpec, k: str, nodes: dict) -> str:
@@ -294,8 +307,9 @@ def _instance(spec: CellSpec, k: str, nodes: dict) -> str:
 
 
 def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: float | None,
-         tmax: str = TMAX) -> tuple[str, dict]:
-    """points: [(slew ns, load pF)]; cap_copy: a slew for the unloaded copy, or None.
+         pieces: int = 1) -> tuple[str, dict]:
+    """points: [(slew ns, load pF)]; cap_copy: a slew for the unloaded copy, or None; pieces:
+    per input edge (FEW_COPIES_PIECES for a deck of few copies).
     Returns the deck text and, per copy, its (slew, load)."""
     _, vdd, _ = ngspice.corner(corner)
     true, comp = spec.inputs[bench.group]
@@ -324,10 +338,10 @@ def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: floa
         copies[k] = (slew, load)
         nodes = dict(side_nodes, VDD=f"vdd_{k}", VSS="0")
         nodes[true] = f"in_{k}"
-        lines.append(f"VI_{k} in_{k} 0 {_ramp(True, slew, vdd)}")
+        lines.append(f"VI_{k} in_{k} 0 {_ramp(True, slew, vdd, pieces)}")
         if comp:
             nodes[comp] = f"inn_{k}"
-            lines.append(f"VIN_{k} inn_{k} 0 {_ramp(False, slew, vdd)}")
+            lines.append(f"VIN_{k} inn_{k} 0 {_ramp(False, slew, vdd, pieces)}")
         lines.append(f"VDD_{k} vdd_{k} 0 {vdd}")
         for o in spec.outputs:
             nodes[o] = f"o_{o}_{k}".lower()
@@ -354,7 +368,7 @@ def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: floa
             lines.append(f".meas tran tr_{o}_{k} TRIG v({node}) VAL={lo} RISE=1 TARG v({node}) VAL={hi} RISE=1")
             lines.append(f".meas tran tf_{o}_{k} TRIG v({node}) VAL={hi} FALL=1 TARG v({node}) VAL={lo} FALL=1")
     # KLU: the same results as the default solver, factorisation about 5x faster on 50 copies
-    lines += [f".options klu trtol={TRTOL}", f".tran 1p {T_START + 2 * HALF:.4e} 0 {tmax}", ".end"]
+    lines += [f".options klu trtol={TRTOL}", f".tran 1p {T_START + 2 * HALF:.4e} 0 {TMAX}", ".end"]
     return "\n".join(lines) + "\n", copies
 
 
@@ -383,10 +397,10 @@ class BenchResult:
 
 
 def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: list, workdir: Path,
-              caps: bool = True, tag: str = "", tmax: str = TMAX) -> BenchResult:
+              caps: bool = True, tag: str = "") -> BenchResult:
     """All slews x loads in one deck (plus the unloaded copy for the pin capacitance if caps)."""
     points = [(s, c) for s in slews for c in loads]
-    r = run_points(spec, bench, corner, points, workdir, slews[CAP_SLEW_INDEX] if caps else None, tag, tmax)
+    r = run_points(spec, bench, corner, points, workdir, slews[CAP_SLEW_INDEX] if caps else None, tag)
     n = len(loads)
     r.tables = {o: {k: [v[i * n:(i + 1) * n] for i in range(len(slews))] for k, v in t.items()}
                 for o, t in r.tables.items()}
@@ -394,12 +408,12 @@ def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: lis
 
 
 def run_points(spec: CellSpec, bench: Bench, corner: str, points: list, workdir: Path,
-               cap_slew: float | None = None, tag: str = "", tmax: str = TMAX) -> BenchResult:
+               cap_slew: float | None = None, tag: str = "", pieces: int = 1) -> BenchResult:
     """[(slew ns, load pF)] in one deck, plus the unloaded copy at cap_slew for the pin
     capacitance unless None. The result's tables are lists in the order of `points`."""
     import time
     start = time.time()
-    text, _ = deck(spec, bench, corner, points, cap_slew, tmax)
+    text, _ = deck(spec, bench, corner, points, cap_slew, pieces)
     tag = tag or f"{spec.name}_{corner}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
     values = ngspice.measurements(ngspice.run(text, workdir / tag, tag, timeout=1200))
     _, vdd, _ = ngspice.corner(corner)
@@ -432,12 +446,6 @@ def run_points(spec: CellSpec, bench: Bench, corner: str, points: list, workdir:
         if comp:
             pin_caps[comp] = (-values["qnr_cap"] / vdd * 1e12, values["qnf_cap"] / vdd * 1e12)
     return BenchResult(spec.name, corner, bench, tables, pin_caps, time.time() - start)
-
-
-def run_point(spec: CellSpec, bench: Bench, corner: str, slew: float, load: float, workdir: Path, tag: str) -> dict:
-    """One (slew, load) point of a bench, as the library's deck simulates it: {output: {table: value}}."""
-    r = run_bench(spec, bench, corner, [slew], [load], workdir, caps=False, tag=tag, tmax=TMAX_POINT)
-    return {o: {k: v[0][0] for k, v in t.items()} for o, t in r.tables.items()}
 
 
 def leakage(spec: CellSpec, corner: str, workdir: Path) -> dict:

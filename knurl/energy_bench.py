@@ -27,6 +27,7 @@ import numpy as np
 
 from knurl.deembed import BenchValues, Deembedded, EnergySplit, deembed
 from knurl.errors import KnurlError
+from knurl.ngspice import write_spiceinit
 
 REPO_ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_WORKDIR = REPO_ROOT / "build" / "energy"
@@ -245,11 +246,7 @@ def prepare_workdir(workdir: Path) -> Path:
     """Make the folder and put the kit's .spiceinit beside the deck (run-time copy)."""
     if shutil.which("ngspice") is None:
         raise KnurlError("ngspice not found on PATH")
-    src = Path(ngspice_env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not src.is_file():
-        raise KnurlError(f"kit .spiceinit missing: {src} (is PDK_ROOT right?)")
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(src, workdir / ".spiceinit")
+    write_spiceinit(workdir)
     return workdir
 
 

@@ -1,6 +1,5 @@
 """Runs ngspice in batch with the kit's models (.spiceinit copied beside the deck)."""
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,6 +16,25 @@ def corner(name: str) -> tuple[str, float, float]:
     return CORNERS[name]
 
 
+# ngspice is built with OpenMP and evaluates devices on as many threads as the process may use;
+# with one ngspice per core already (pytest workers, the library's process pool, two benches
+# side by side) those threads spin-wait on each other: an energy bench of 28 s alone took 673 s
+# beside two busy loops on its two cores, with no change for OMP_NUM_THREADS (ngspice sets its
+# own count). Our decks are small; parallel runs, not threads, use the cores.
+SPICEINIT_TAIL = "\n* knurl: one thread per ngspice (knurl/ngspice.py)\nset num_threads=1\n"
+
+
+def write_spiceinit(workdir: Path) -> Path:
+    """The kit's .spiceinit beside a deck (a run-time copy), told to run on one thread."""
+    src = pdk.kit() / "libs.tech/ngspice/.spiceinit"
+    if not src.is_file():
+        raise KnurlError(f"kit .spiceinit missing: {src} (is PDK_ROOT right?)")
+    workdir.mkdir(parents=True, exist_ok=True)
+    dst = workdir / ".spiceinit"
+    dst.write_text(src.read_text() + SPICEINIT_TAIL)
+    return dst
+
+
 def model_lines(corner_name: str) -> str:
     section, _, temp = corner(corner_name)
     return f".lib cornerMOSlv.lib {section}\n.temp {temp}\n.options savecurrents=0\n"
@@ -24,7 +42,7 @@ def model_lines(corner_name: str) -> str:
 
 def run(deck_text: str, workdir: Path, name: str, timeout: int = 600) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk.kit() / "libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    write_spiceinit(workdir)
     deck = workdir / f"{name}.cir"
     deck.write_text(deck_text)
     try:

@@ -19,12 +19,11 @@ from . import characterize as ch
 from . import liberty
 
 POINTS = 3            # grid points per (cell, corner), the same for every bench of the cell
-# the decks are the library's (characterize.deck: same time step and trtol) with 3 copies instead
-# of 49. Away from the 1 fF column they agree within 1.4 %; in it the time steps the other copies
-# force still move a fast edge: knurl_maj within 2 % of a 5 ps run, knurl_gdimux A->Y cell_fall
-# at (1.26 ns, 1 fF) 6.4 % from the library (the first landing run, seed 917780738). 10 %, the
-# random-arc re-simulation's tolerance; a halved or stale table is far outside
-TOLERANCE = 0.10
+# the decks are the library's (characterize.deck: the same time step and trtol) with 3 copies
+# instead of 49, their input edges in pieces (characterize.FEW_COPIES_PIECES: a deck of few copies
+# has no neighbours' edges keeping its steps small; one copy is then within 0.25 % of a 5 ps run,
+# the library within 0.6 %, docs/views.md). A halved or stale table is far outside
+TOLERANCE = 0.05
 CAP_ABS = 1e-5        # pF: a pin capacitance closer than this (0.01 fF) is equal
 LEAK_ABS = 1.0        # pW: leakage closer than this is equal
 
@@ -71,7 +70,7 @@ def run(specs: list, libs: dict, work: Path, jobs: int, seed: int, every: bool =
             for bench in benches:
                 tag = f"resim_{spec.name}_{ng}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
                 tasks.append(("bench", corner, spec, bench, ch.run_points,
-                              (spec, bench, ng, points, work, index[0][ch.CAP_SLEW_INDEX], tag)))
+                              (spec, bench, ng, points, work, index[0][ch.CAP_SLEW_INDEX], tag, ch.FEW_COPIES_PIECES)))
     results: dict = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(fn, *args): (kind, corner, spec.name, bench) for kind, corner, spec, bench, fn, args in tasks}

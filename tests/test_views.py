@@ -213,10 +213,10 @@ def test_opensta_reports_a_path_through_every_cell(tmp_path, corner):
 # -- re-simulation --------------------------------------------------------------------------
 def _resim(spec, group, kind, corner, slew, load, work, tag) -> float:
     """The group's value as the library defines it: the worst of its benches at this point, in
-    a deck of one copy with the library's time step and trtol (since trtol 0.02 a small deck lands
-    within 2 % of a 5 ps run, docs/views.md; the 10 ps step of characterize.run_point made this
-    test 14 minutes of a two-core landing)."""
-    return max(ch.run_points(spec, b, liberty.CORNERS[corner][1], [(slew, load)], work, None, f"{tag}_{n}")
+    a deck of one copy built as the library's, its input edges in pieces (one copy is then within
+    0.25 % of a 5 ps run, docs/views.md)."""
+    return max(ch.run_points(spec, b, liberty.CORNERS[corner][1], [(slew, load)], work, None, f"{tag}_{n}",
+                             ch.FEW_COPIES_PIECES)
                .tables[group.output][kind][0] for n, b in enumerate(group.benches))
 
 

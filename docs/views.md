@@ -91,6 +91,16 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   0.3 still left the 1 fF column's transitions 13 % off a 5 ps run on knurl_maj; 0.02: every
   grid point within 2 % there, at twice the time of 0.3), KLU solver (same results,
   factorisation about 5x faster).
+- **Decks of few copies** (the re-simulations below): in the 49-copy deck the other copies'
+  edges keep the time steps small; a deck of one copy with the same 1 ns step has nothing to do
+  so. Measured on knurl_gdimux A->Y at 1 fF, every transition of the index, both corners, against
+  a one-copy 5 ps run: the library's tables within 0.6 %, a one-copy deck with the library's step
+  up to 11.4 % off (ss, 2.5 ns, cell_fall; this is what failed a landing at 6.4 % and had the
+  re-simulation's tolerance raised to 10 %, now back at 5 %). Writing each input edge as 40
+  straight pieces of the same ramp (each corner a breakpoint, so no step crosses more than 1/40 of
+  the edge) puts one copy within 0.25 % of the 5 ps run in seconds (10 pieces: 2.6 %, 20: 1.0 %).
+  The library's deck keeps plain ramps: with the pieces a 49-copy knurl_maj deck did not finish
+  within the 1200 s limit (a loaded machine).
 - **Pin capacitance**: charge delivered by the pin's driver over the edge / VDD, outputs
   unloaded, the largest over the benches; `rise_capacitance`, `fall_capacitance`, and their mean.
 - **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): not inputs of the model, so
@@ -151,13 +161,12 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   command that mends it (`python -m knurl.views --labs LAB`).
 - **Every table re-simulated** (`knurl.resim`): every bench of every cell at both corners, at
   three grid points drawn afresh each run (the seed is printed; `KNURL_SEED=n` repeats it), in a
-  deck of its own of three copies plus the pin-capacitance copy, the same deck and time step as
-  the library's (`characterize.run_points`); and the leakage of every state. Every timing group's
-  delay and transition (the worst of its benches, as written), every input pin's rise and fall
-  capacitance and every leakage value must be within 10 % of the committed file (capacitance
-  within 0.01 fF, leakage within 1 pW count as equal). Measured: away from the 1 fF column the
-  small deck lands within 1.4 % of the 50-copy deck; in it the time steps the other copies force
-  still move a fast edge (knurl_gdimux A->Y cell_fall at 1.26 ns, 1 fF: 6.4 %). A halved,
+  deck of its own of three copies plus the pin-capacitance copy, the library's deck
+  (`characterize.run_points`) with its input edges written in 40 pieces
+  (`characterize.FEW_COPIES_PIECES`, below); and the leakage of every state. Every timing
+  group's delay and transition (the worst of its benches, as written), every input pin's rise and
+  fall capacitance and every leakage value must be within 5 % of the committed file
+  (capacitance within 0.01 fF, leakage within 1 pW count as equal). A halved,
   swapped or stale table is far outside. Internal power is not re-simulated: for the
   pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
 - **Regeneration** (`make views-check`, marked `slow`): the whole library is characterised again
@@ -175,7 +184,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   with arcs, and `report_checks -through` each output pin must report a path with its slack.
 - **Re-simulation**: one arc per cell, picked afresh each run (the seed is printed;
   `KNURL_SEED=n` repeats a run), at a random corner, table (delay or transition) and point, is
-  simulated again in a deck of its own (one copy, time step at most 10 ps) and must be within
+  simulated again in a deck of its own (one copy, its input edges in 40 pieces) and must be within
   10 % of the table value interpolated bilinearly as STA does. The random load is anywhere from
   the second index interval on, or exactly on the first two index points: between 1 fF and
   23.4 fF a pass gate's delay bends so much that bilinear interpolation of an exact table is
