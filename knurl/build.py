@@ -3,7 +3,7 @@ import importlib.util
 from pathlib import Path
 
 from . import magic
-from .draw import Cell
+from .draw import Cell, write_markers
 from .errors import KnurlError
 
 
@@ -51,6 +51,7 @@ def build_cells(cells: list, outdir: Path) -> dict:
         magic.run_script(cell.to_tcl(str(path.resolve())), outdir, f"draw_{cell.name}")
         if not path.exists():
             raise KnurlError(f"magic wrote no GDS for {cell.name} (log: {outdir / ('draw_' + cell.name + '.log')})")
+        write_markers(cell, path)      # layers Magic cannot paint (the hv frame's ThickGateOx)
         gds[cell.name] = path
     return gds
 

@@ -13,22 +13,25 @@ from .errors import KnurlError
 
 FRAME_LAB = "01-frame"
 PROBE_LAB = "03-feynman"   # a cell with devices, used to prove the tap and fill cells in LVS
+# per frame variant: the lab holding its tap cell, and its probe
+FRAME_LABS = {"lv": FRAME_LAB, "hv": "13-hv-frame"}
+PROBE_LABS = {"lv": PROBE_LAB, "hv": "14-hv-feynman"}
 
 
 def build_root() -> Path:
     return Path.cwd() / "build"
 
 
-def tap_gds() -> Path:
-    """The tap cell every context places the cell between: lab 01's reference, built once."""
-    out = build_root() / "frame"
-    _, gds = build_source(labs.load(FRAME_LAB).file("reference.py"), out)
-    return gds["knurl_tap"]
+def tap_gds(variant: str = "lv") -> Path:
+    """The tap cell every context places the cell between: lab 01's reference (hv: lab 13's)."""
+    out = build_root() / ("frame" if variant == "lv" else f"frame_{variant}")
+    _, gds = build_source(labs.load(FRAME_LABS[variant]).file("reference.py"), out)
+    return gds[gates.TAP_CELL[variant]]
 
 
-def probe() -> tuple:
-    lab = labs.load(PROBE_LAB)
-    _, gds = build_source(lab.file("reference.py"), build_root() / "probe")
+def probe(variant: str = "lv") -> tuple:
+    lab = labs.load(PROBE_LABS[variant])
+    _, gds = build_source(lab.file("reference.py"), build_root() / ("probe" if variant == "lv" else f"probe_{variant}"))
     return lab, gds[lab.cells[0].name]
 
 
@@ -67,7 +70,7 @@ def cmd_start(args) -> int:
 def run_gates(lab, source: Path, outdir: Path, label: str) -> tuple[int, int]:
     start = time.time()
     print(f"{lab.name} ({label}): building {source}")
-    tap = tap_gds()
+    tap = tap_gds(lab.variant)
     _, gds = build_source(source, outdir / "gds")
     got = total = 0
     for plan in lab.cells:
@@ -77,7 +80,7 @@ def run_gates(lab, source: Path, outdir: Path, label: str) -> tuple[int, int]:
             continue
         needs_probe = plan.kind in ("tap", "fill")
         items = gates.check_cell(lab, plan, gds[plan.name], tap, outdir / plan.name,
-                                 probe() if needs_probe else None)
+                                 probe(lab.variant) if needs_probe else None)
         for item in items:
             got += item.points
             print(f"  {plan.name:18s} {item.name:5s} {item.points:3d}/{gates.POINTS[item.name]:<3d} {item.detail}")

@@ -10,6 +10,10 @@ from .errors import KnurlError
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 SUBSTRATE_TIE, NWELL_TIE = "substrate_tie", "nwell_tie"
+# the kit's thick-oxide (3.3 V) devices and ties inside ThickGateOx (Magic's hv types: it grows
+# pSD by the hv rules, 0.40 around a PFET gate, and writes ThickGateOx 0.27 around them)
+NMOS_HV, PMOS_HV = "sg13_hv_nmos", "sg13_hv_pmos"
+HV_SUBSTRATE_TIE, HV_NWELL_TIE = "hv_substrate_tie", "hv_nwell_tie"
 
 # (kit layer, what it sits on) -> Magic type. pSD is not drawn: Magic grows it from pdiff/psd.
 MAGIC_TYPE = {
@@ -27,7 +31,19 @@ MAGIC_TYPE = {
     ("Metal1", None): "metal1",
     ("Via1", None): "via1",
     ("Metal2", None): "metal2",
+    ("Activ", NMOS_HV): "hvndiff",
+    ("Activ", PMOS_HV): "hvpdiff",
+    ("Activ", HV_SUBSTRATE_TIE): "hvpsd",
+    ("Activ", HV_NWELL_TIE): "hvnsd",
+    ("Cont", NMOS_HV): "hvndc",
+    ("Cont", PMOS_HV): "hvpdc",
+    ("Cont", HV_SUBSTRATE_TIE): "hvpsc",
+    ("Cont", HV_NWELL_TIE): "hvnsc",
 }
+# Drawn layers Magic has no type for: written into the GDS after Magic (write_markers).
+# ThickGateOx: Magic only grows it around hv diffusion, 0.27 out, so two abutted hv cells would
+# leave slivers between theirs (TGO.e, 0.86); the hv frame draws it over the whole cell instead.
+MARKER_LAYERS = {"ThickGateOx": (44, 0)}
 # Paint order: NWell first (painting it over ndiff would turn that into pdiff), contacts
 # after the layers they join, metals last.
 PAINT_ORDER = ["NWell", "Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"]
@@ -71,9 +87,15 @@ class Cell:
     height: float
     boxes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    markers: list = field(default_factory=list)   # boxes on MARKER_LAYERS, not drawn by Magic
 
     # -- primitive shapes -------------------------------------------------------------
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float, on: str | None = None):
+        if layer in MARKER_LAYERS and on is None:
+            if not (x1 > x0 and y1 > y0):
+                raise KnurlError(f"cell {self.name}: empty {layer} box ({x0}, {y0}, {x1}, {y1})")
+            self.markers.append(Box(layer, None, round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+            return
         key = (layer, on)
         if key not in MAGIC_TYPE:
             raise KnurlError(f"cell {self.name}: no layer {layer!r} on {on!r} in the drawing API")
@@ -142,3 +164,20 @@ class Cell:
         lines.append(f"save {self.name}")
         lines.append(f"gds write {gds_path}")
         return "\n".join(lines)
+
+
+def write_markers(cell: Cell, gds_path) -> None:
+    """Add the cell's marker boxes (MARKER_LAYERS) to the GDS Magic wrote. A cell without
+    markers is left untouched, byte for byte."""
+    if not cell.markers:
+        return
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell.name)
+    if top is None:
+        raise KnurlError(f"{gds_path} has no cell {cell.name} to add markers to")
+    for b in cell.markers:
+        li = layout.layer(*MARKER_LAYERS[b.layer])
+        top.shapes(li).insert(db.DBox(b.x0, b.y0, b.x1, b.y1))
+    layout.write(str(gds_path))

@@ -10,8 +10,14 @@
 
 Numbers and their rules are in docs/frame.md. The NWell edges are the kit's (1.75 / 4.17 in a
 3.78 row, mirrored), so a neighbouring sg13g2_stdcell's well merges with ours.
+
+The hv variant (HV: thick-oxide sg13_hv_* devices, 3.3 V) is the same frame with ThickGateOx
+over the whole cell and device zones moved to the hv rules; see Variant and docs/frame.md.
 """
-from .draw import NWELL_TIE, SUBSTRATE_TIE, Cell
+from dataclasses import dataclass
+
+from .draw import (HV_NWELL_TIE, HV_SUBSTRATE_TIE, NMOS, NMOS_HV, NWELL_TIE, PMOS, PMOS_HV,
+                   SUBSTRATE_TIE, Cell)
 from .errors import KnurlError
 
 SITE_NAME = "knurl_dh"
@@ -34,14 +40,69 @@ M1_PITCH = 0.42
 TIE_HALF = 0.15             # tie Activ strip half-height, as the kit's (-0.15 .. 0.15)
 MAX_TAP_SPACING = 38.4      # um between tap cells; see docs/frame.md (latch-up rule LU.a, 20 um)
 
+# -- the hv variant (kit rules of the extra deck, inside ThickGateOx) -----------------------
+# NMOS Activ 0.62 below the NWell (NW.d1) and 0.42 above the substrate tie's pSD (0.18), so a
+# tap's tie pSD stays 0.40 from any NFET gate (pSD.j1); PMOS Activ 0.62 inside the NWell
+# (NW.c1) and low enough that the pSD Magic grows 0.40 around an hv PFET gate (pSD.i1) ends
+# 0.03 short of the NWell tie strip at 3.63 (pSD.d1).
+NMOS_HV_LOW = (0.60, NWELL_Y[0] - 0.62)                  # 0.60 .. 1.13
+PMOS_HV_LOW = (NWELL_Y[0] + 0.62, ROW - TIE_HALF - 0.03 - 0.40)   # 2.37 .. 3.20
+TGO_OVERHANG = 0.27         # ThickGateOx past the sides: TGO.a over Activ at the edge
+# ThickGateOx past the rail lines (y = 0, 7.56): over the ThickGateOx Magic grows itself around
+# an hv tie strip (0.30 + 2 x 0.27, then widened to TGO.f's 0.86: 0.43 from the rail), so the
+# two never leave a notch (TGO.e)
+TGO_RAIL_OVERHANG = 0.48
+HV_TIE_INSET = 0.38         # hv tie Activ this far in from the tap's sides: NWell (0.24 overhang)
+                            # then encloses the NWell tie by 0.62 at a row's end (NW.e1)
 
-def new_cell(name: str, sites: int) -> Cell:
-    """A cell `sites` sites wide with rails and the NWell drawn; logic goes in between."""
+
+@dataclass(frozen=True)
+class Variant:
+    """What differs between the lv and hv frames: devices, ties, zones, minimum lengths."""
+    name: str
+    nmos: str
+    pmos: str
+    substrate_tie: str
+    nwell_tie: str
+    nmos_low: tuple
+    pmos_low: tuple
+    l_nmos: float           # minimum channel length (Gat.a / Gat.a3, Gat.a4)
+    l_pmos: float
+    thick_oxide: bool
+
+    @property
+    def nmos_high(self) -> tuple:
+        return (round(HEIGHT - self.nmos_low[1], 3), round(HEIGHT - self.nmos_low[0], 3))
+
+    @property
+    def pmos_high(self) -> tuple:
+        return (round(HEIGHT - self.pmos_low[1], 3), round(HEIGHT - self.pmos_low[0], 3))
+
+
+LV = Variant("lv", NMOS, PMOS, SUBSTRATE_TIE, NWELL_TIE, NMOS_LOW, PMOS_LOW, 0.13, 0.13, False)
+HV = Variant("hv", NMOS_HV, PMOS_HV, HV_SUBSTRATE_TIE, HV_NWELL_TIE, NMOS_HV_LOW, PMOS_HV_LOW,
+             0.45, 0.40, True)
+VARIANTS = {v.name: v for v in (LV, HV)}
+
+
+def variant(name: str) -> Variant:
+    if name not in VARIANTS:
+        raise KnurlError(f"unknown frame variant {name!r} (choose {', '.join(VARIANTS)})")
+    return VARIANTS[name]
+
+
+def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
+    """A cell `sites` sites wide with rails and the NWell drawn; logic goes in between.
+    The hv variant adds ThickGateOx over the whole cell and TGO_OVERHANG past it, so hv cells
+    side by side and in flipped rows share one ThickGateOx (no slivers: TGO.e)."""
     if sites < 1:
         raise KnurlError(f"cell {name}: width must be at least one site")
     width = round(sites * SITE_WIDTH, 3)
     cell = Cell(name, width, HEIGHT)
     cell.rect("NWell", -NWELL_OVERHANG, NWELL_Y[0], width + NWELL_OVERHANG, NWELL_Y[1])
+    if variant.thick_oxide:
+        t = TGO_RAIL_OVERHANG
+        cell.rect("ThickGateOx", -TGO_OVERHANG, -t, width + TGO_OVERHANG, HEIGHT + t)
     h = RAIL / 2
     cell.pin("VSS", "Metal1", 0, -h, width, h, use="ground")
     cell.pin("VDD", "Metal1", 0, ROW - h, width, ROW + h, use="power")
@@ -49,15 +110,32 @@ def new_cell(name: str, sites: int) -> Cell:
     return cell
 
 
-def add_taps(cell: Cell):
+def add_taps(cell: Cell, variant: Variant = LV):
     """Substrate ties under both VSS rails and an NWell tie under VDD, across the whole width
-    (the kit's cells tie the same strips, so ours and theirs merge when they abut)."""
+    (the kit's cells tie the same strips, so ours and theirs merge when they abut).
+    hv: the strips stop HV_TIE_INSET short of the sides (NW.e1 at a row's end), two contacts
+    each at the middle."""
+    if variant.thick_oxide:
+        _add_hv_taps(cell, variant)
+        return
     w = cell.width
     for y in (0.0, HEIGHT):
         cell.rect("Activ", 0, y - TIE_HALF, w, y + TIE_HALF, on=SUBSTRATE_TIE)
     cell.rect("Activ", 0, ROW - TIE_HALF, w, ROW + TIE_HALF, on=NWELL_TIE)
     for x in _tie_contact_columns(w):
         for y, on in ((0.0, SUBSTRATE_TIE), (HEIGHT, SUBSTRATE_TIE), (ROW, NWELL_TIE)):
+            cell.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, on=on)
+
+
+def _add_hv_taps(cell: Cell, variant: Variant):
+    w = cell.width
+    x0, x1 = HV_TIE_INSET, round(w - HV_TIE_INSET, 3)
+    if x1 - x0 < 0.50:        # two 0.16 contacts, 0.18 apart, 0.07 Activ around (Cnt.b, Cnt.c)
+        raise KnurlError(f"cell {cell.name}: an hv tap needs {2 * HV_TIE_INSET + 0.50:.2f} um, not {w}")
+    mid = round(w / 2, 3)
+    for y, on in ((0.0, variant.substrate_tie), (HEIGHT, variant.substrate_tie), (ROW, variant.nwell_tie)):
+        cell.rect("Activ", x0, y - TIE_HALF, x1, y + TIE_HALF, on=on)
+        for x in (mid - 0.17, mid + 0.17):
             cell.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, on=on)
 
 

@@ -15,6 +15,8 @@ POINTS = {"DRC": 20, "LVS": 20, "SIM": 20, "PINS": 20, "ABUT": 20}
 CORNERS = ("tt", "ss")
 DC_LIMIT = 1e-9          # A: a tap or fill cell may draw no more than leakage-free zero
 KIT_NEIGHBOUR = "sg13g2_inv_1"
+# the tap cell each frame variant's contexts put a cell between (lab 01's, lab 13's)
+TAP_CELL = {"lv": "knurl_tap", "hv": "knurl_hv_tap"}
 
 
 @dataclass
@@ -37,44 +39,55 @@ def _guard(cell: str, name: str, fn) -> Item:
         return Item(cell, name, False, str(exc))
 
 
-def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | None = None) -> dict:
+def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | None = None,
+             variant: str = "lv") -> dict:
     """The layouts the gates read, assembled with KLayout. A cell with no devices (tap, fill)
     is proved in LVS by a probe cell with devices: between two of the taps under test, or
-    between two fills inside the tap cells, its bodies must come out tied to VDD / VSS."""
+    between two fills inside the tap cells, its bodies must come out tied to VDD / VSS.
+    variant "hv": the hv tap, and no kit cell in the abutment (the kit's cells are lv)."""
+    tap = TAP_CELL[variant]
     ctx = Assembly(f"ctx_{cell}")
-    x = ctx.place(tap_gds, "knurl_tap", 0)
+    x = ctx.place(tap_gds, tap, 0)
     x += ctx.place(gds, cell, x)
-    ctx.place(tap_gds, "knurl_tap", x)
+    ctx.place(tap_gds, tap, x)
     hier = ctx.write(work / f"ctx_{cell}.gds")
     flat = ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
     lvs_flat = flat
     if probe is not None:
         probe_gds, probe_name = probe
         lvs_ctx = Assembly(f"ctx_{cell}")
-        x = 0.0 if cell == "knurl_tap" else lvs_ctx.place(tap_gds, "knurl_tap", 0)
+        x = 0.0 if cell == tap else lvs_ctx.place(tap_gds, tap, 0)
         x += lvs_ctx.place(gds, cell, x)
         x += lvs_ctx.place(probe_gds, probe_name, x)
         x += lvs_ctx.place(gds, cell, x)
-        if cell != "knurl_tap":
-            lvs_ctx.place(tap_gds, "knurl_tap", x)
+        if cell != tap:
+            lvs_ctx.place(tap_gds, tap, x)
         lvs_flat = lvs_ctx.write(work / f"probe_{cell}.flat.gds", flatten=True)
 
     # ABUT: the cell beside itself (R0, MY) and kit cells in both rows, that row repeated
     # flipped above (the rows share the VSS rail at 7.56) and a row of kit cells below
     # (sharing the VSS rail at 0), as a placer stacks rows.
+    # hv: the kit's cells are lv (no ThickGateOx; TGO.b keeps lv Activ 0.27 from ours), so an hv
+    # cell abuts itself and the hv tap only, and the row below is the same row flipped
     abut = Assembly(f"abut_{cell}")
     kit_gds = pdk.stdcell_gds()
+    kit = variant == "lv"
     row = abut.layout.create_cell(f"abut_row_{cell}")
-    x = abut.place(tap_gds, "knurl_tap", 0, into=row)
-    x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, into=row)
+    x = abut.place(tap_gds, tap, 0, into=row)
+    if kit:
+        x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, into=row)
     x += abut.place(gds, cell, x, into=row)
     x += abut.place(gds, cell, x, orient="MY", into=row)
     x += abut.place(gds, cell, x, into=row)
-    x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, orient_low="MY", into=row)
-    x += abut.place(tap_gds, "knurl_tap", x, into=row)
+    if kit:
+        x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, orient_low="MY", into=row)
+    x += abut.place(tap_gds, tap, x, into=row)
     abut.instance(row, 0.0, 0.0, "R0")
     abut.instance(row, 0.0, HEIGHT, "MX")
-    kit_row_below(abut, kit_gds, x)
+    if kit:
+        kit_row_below(abut, kit_gds, x)
+    else:
+        abut.instance(row, 0.0, -HEIGHT, "MX")
     abut_gds = abut.write(work / f"abut_{cell}.gds")
 
     # DRC and ABUT in one kit DRC run (two KLayout decks start once, not twice): the context,
@@ -94,7 +107,7 @@ ABUT_DY = -60.0
 ABUT_SPLIT = ABUT_DY / 2
 
 
-def drc_items(cell: str, gds: Path, work: Path) -> tuple[Item, Item]:
+def drc_items(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
     """The DRC item (between tap cells) and the ABUT item from one run on contexts()['drc']."""
     result = run_drc(gds, f"drc_{cell}", work)
     ctx = DrcResult([v for v in result.violations if _y(v) > ABUT_SPLIT], result.report)
@@ -102,7 +115,11 @@ def drc_items(cell: str, gds: Path, work: Path) -> tuple[Item, Item]:
                      result.report)
     return (Item(cell, "DRC", ctx.clean, f"kit DRC between tap cells: {ctx.summary()}"),
             Item(cell, "ABUT", abut.clean,
-                 f"kit DRC abutted to itself, mirrored, {KIT_NEIGHBOUR}, rows above and below: {abut.summary()}"))
+                 f"kit DRC abutted to itself, mirrored, {_neighbours(variant)}, rows above and below: {abut.summary()}"))
+
+
+def _neighbours(variant: str) -> str:
+    return KIT_NEIGHBOUR if variant == "lv" else f"{TAP_CELL[variant]} (hv: no lv kit cell)"
 
 
 def _y(v: Violation) -> float:
@@ -142,11 +159,13 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
     if plan.kind in ("tap", "fill"):
         notes = []
         ok = True
+        fam = lab.family
         for corner in CORNERS:
-            amps = sim.run_dc(pex, top, ports, corner, work / "sim")
+            amps = sim.run_dc(pex, top, ports, corner, work / "sim", fam.name)
             ok &= abs(amps) < DC_LIMIT
             notes.append(f"{corner} I(VDD) = {amps:.2e} A")
-        return Item(plan.name, "SIM", ok, f"DC test at 1.2/1.08 V, limit {DC_LIMIT:.0e} A: " + ", ".join(notes))
+        volts = "/".join(f"{fam.corner(c)[1]:g}" for c in CORNERS)
+        return Item(plan.name, "SIM", ok, f"DC test at {volts} V, limit {DC_LIMIT:.0e} A: " + ", ".join(notes))
     if plan.kind == "restoring":
         # full-swing CMOS cells (labs 08-10): their own bench, same Item contract
         from .sim_restoring import restoring_item
@@ -157,7 +176,7 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
                                 [t for t, _ in outs], work / "model")
     bad, total, worst = [], 0, None
     for corner in CORNERS:
-        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", plan.drive())
+        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", lab.drive(plan))
         total += len(checks)
         for c in checks:
             if worst is None or c.margin < worst[0]:
@@ -190,11 +209,11 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
     probe_lab = probe[0] if probe else None
     try:
         ctx = contexts(plan.name, gds, tap_gds, work,
-                       (probe[1], probe_lab.cells[0].name) if probe else None)
+                       (probe[1], probe_lab.cells[0].name) if probe else None, lab.variant)
     except KnurlError as exc:
         return [Item(plan.name, n, False, str(exc)) for n in POINTS]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        drcs = pool.submit(_drc_guard, plan.name, ctx["drc"], work / "drc")
+        drcs = pool.submit(_drc_guard, plan.name, ctx["drc"], work / "drc", lab.variant)
         lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["lvs"], work / "lvs", probe_lab)[0])
         simr = _guard(plan.name, "SIM", lambda: sim_item(lab, plan, ctx["flat"], work / "pex"))
         pins = _guard(plan.name, "PINS", lambda: pins_item(plan, gds))
@@ -202,8 +221,8 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
         return [drc, lvs_res.result(), simr, pins, abut]
 
 
-def _drc_guard(cell: str, gds: Path, work: Path) -> tuple[Item, Item]:
+def _drc_guard(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
     try:
-        return drc_items(cell, gds, work)
+        return drc_items(cell, gds, work, variant)
     except KnurlError as exc:
         return Item(cell, "DRC", False, str(exc)), Item(cell, "ABUT", False, str(exc))

@@ -1,10 +1,11 @@
 """A lab is a folder under labs/: LAB.md, pins.toml (the pin plan), schematic.spice,
 model.v, reference.py (the reference layout source) and stub.py (the student's start)."""
+import dataclasses
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import sim
+from . import devices, sim
 from .errors import KnurlError
 
 LABS_DIR = Path(__file__).resolve().parent.parent / "labs"
@@ -62,6 +63,22 @@ class Lab:
     # the kit cells that do the energy cell's logic for `knurl energy --supply` (pins.toml
     # top-level key; default: sg13g2_xor2_1)
     restoring_peer: list | None = None
+    # the device family and frame variant (pins.toml top-level `variant`: "lv" or "hv")
+    variant: str = "lv"
+    # the dual-line levels (pins.toml [drive] mid / amplitude); unset: the family's
+    mid: float | None = None
+    amplitude: float | None = None
+
+    @property
+    def family(self) -> devices.Family:
+        return devices.family(self.variant)
+
+    def drive(self, plan: "PlanCell") -> sim.Drive:
+        """The cell's drive (phases, clocks) with this lab's levels and family."""
+        fam = self.family
+        return dataclasses.replace(plan.drive(), family=fam.name,
+                                   mid=fam.mid if self.mid is None else self.mid,
+                                   amplitude=fam.amplitude if self.amplitude is None else self.amplitude)
 
     @property
     def number(self) -> str:
@@ -91,9 +108,35 @@ def load(name: str) -> Lab:
     missing = [f for f in LAB_FILES if not (path / f).exists()]
     if missing:
         raise KnurlError(f"lab {name} is incomplete: missing {', '.join(missing)}")
-    plan = tomllib.loads((path / "pins.toml").read_text()) if (path / "pins.toml").exists() else {}
-    return Lab(name, path, _title(path / "LAB.md"), read_plan(path / "pins.toml"), plan.get("energy_cell"),
-               plan.get("restoring_peer"))
+    cells = read_plan(path / "pins.toml")
+    plan = tomllib.loads((path / "pins.toml").read_text())
+    variant, mid, amplitude = _electrical(path / "pins.toml", plan)
+    return Lab(name, path, _title(path / "LAB.md"), cells, plan.get("energy_cell"),
+               plan.get("restoring_peer"), variant, mid, amplitude)
+
+
+def _electrical(path: Path, plan: dict) -> tuple:
+    """pins.toml's `variant` and [drive] levels, checked: the rest level and the pulse must
+    stay inside the family's supply at every corner."""
+    variant = plan.get("variant", "lv")
+    if variant not in devices.FAMILIES:
+        raise KnurlError(f"{path}: variant {variant!r} is not one of {', '.join(devices.FAMILIES)}")
+    drive = plan.get("drive", {})
+    if not isinstance(drive, dict) or set(drive) - {"mid", "amplitude"}:
+        raise KnurlError(f"{path}: [drive] takes only mid and amplitude (volts)")
+    fam = devices.family(variant)
+    levels = []
+    for key in ("mid", "amplitude"):
+        v = drive.get(key)
+        if v is not None and (type(v) not in (int, float) or v <= 0):
+            raise KnurlError(f"{path}: [drive] {key} must be a positive number of volts, not {v!r}")
+        levels.append(None if v is None else float(v))
+    mid = fam.mid if levels[0] is None else levels[0]
+    amp = fam.amplitude if levels[1] is None else levels[1]
+    nominal = fam.corner("tt")[1]
+    if mid - amp < 0 or mid + amp > nominal:
+        raise KnurlError(f"{path}: [drive] {mid} +- {amp} V leaves 0 .. {nominal} V (the {variant} supply at tt)")
+    return variant, levels[0], levels[1]
 
 
 def _title(lab_md: Path) -> str:

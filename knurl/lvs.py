@@ -91,12 +91,15 @@ def _first_difference(text: str) -> str:
 
 
 # -- the kit's KLayout LVS ---------------------------------------------------------------
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
 def to_cdl(schematic: Path, out: Path) -> Path:
     """The kit's KLayout LVS reads MOS devices as CDL M cards; the schematic writes X instances."""
     lines = []
     for line in re.sub(r"\n\+", " ", schematic.read_text()).splitlines():
         words = line.split()
-        if words and words[0][:1].upper() == "X" and any(w in ("sg13_lv_nmos", "sg13_lv_pmos") for w in words):
+        if words and words[0][:1].upper() == "X" and any(w in MOS_MODELS for w in words):
             words[0] = "M" + words[0][1:]
         lines.append(" ".join(words))
     out.write_text("\n".join(lines) + "\n")

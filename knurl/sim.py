@@ -30,8 +30,10 @@ pulse:
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
+from . import devices, ngspice
 
+# the lv labs' levels; a lab sets its own in pins.toml ([drive] mid / amplitude) and the hv
+# family has its own defaults (knurl.devices): they travel in Drive and Check
 MID = 0.6
 AMPLITUDE = 0.5
 PERIOD = 1e-6             # 1 MHz: fast enough that the extracted R and C matter
@@ -47,16 +49,18 @@ class Check:
     want: str            # high | low | hold (an isolated output, the model's z) | rest
     volts: float
     start: float = float("nan")   # the line at the start of the pulse (for hold)
+    mid: float = MID
+    amplitude: float = AMPLITUDE
 
     @property
     def margin(self) -> float:
         """Fraction of the amplitude on the right side (high/low); for hold, 1 minus how far the
         isolated line moved during the pulse (an off pass gate keeps its charge)."""
         if self.want == "hold":
-            return 1 - abs(self.volts - self.start) / AMPLITUDE
+            return 1 - abs(self.volts - self.start) / self.amplitude
         if self.want == "rest":
-            return 1 - abs(self.volts - MID) / AMPLITUDE
-        off = (self.volts - MID) / AMPLITUDE
+            return 1 - abs(self.volts - self.mid) / self.amplitude
+        off = (self.volts - self.mid) / self.amplitude
         return off if self.want == "high" else -off
 
     @property
@@ -64,12 +68,12 @@ class Check:
         return self.margin >= SWING_FRACTION
 
     def wanted(self) -> str:
-        edge = SWING_FRACTION * AMPLITUDE
+        edge = SWING_FRACTION * self.amplitude
         if self.want == "hold":
-            return f"within {AMPLITUDE - edge:.3f} V of its {self.start:.3f} V before the data moved"
+            return f"within {self.amplitude - edge:.3f} V of its {self.start:.3f} V before the data moved"
         if self.want == "rest":
-            return f"within {AMPLITUDE - edge:.3f} V of {MID} V before its data moves"
-        return f">= {MID + edge:.3f} V" if self.want == "high" else f"<= {MID - edge:.3f} V"
+            return f"within {self.amplitude - edge:.3f} V of {self.mid} V before its data moves"
+        return f">= {self.mid + edge:.3f} V" if self.want == "high" else f"<= {self.mid - edge:.3f} V"
 
 
 def instance_line(netlist_ports: list[str], top: str, node_of) -> str:
@@ -79,9 +83,13 @@ def instance_line(netlist_ports: list[str], top: str, node_of) -> str:
 @dataclass(frozen=True)
 class Drive:
     """phases: true-line name -> phase of every pair (inputs and outputs); clocks: the true
-    lines of the clock pairs. Lines not named take the default phase 1 (data)."""
+    lines of the clock pairs. Lines not named take the default phase 1 (data). mid / amplitude:
+    the levels; family: the devices' models and supplies (knurl.devices)."""
     phases: dict
     clocks: frozenset = frozenset()
+    mid: float = MID
+    amplitude: float = AMPLITUDE
+    family: str = "lv"
 
     @classmethod
     def from_commands(cls, commands) -> "Drive":
@@ -103,24 +111,25 @@ def slot(n: int, phases: int) -> float:
     return PERIOD * n / (2 * phases)
 
 
-def pulse_points(levels: list, command: bool = False, phase: int | None = None, phases: int = 2) -> list:
-    """PWL points of one line: `levels` is +1 / -1 per pulse (direction away from MID).
+def pulse_points(levels: list, command: bool = False, phase: int | None = None, phases: int = 2,
+                 mid: float = MID, amplitude: float = AMPLITUDE) -> list:
+    """PWL points of one line: `levels` is +1 / -1 per pulse (direction away from mid).
     The line moves in `phase` of `phases` (default: 0 for a command, 1 for data, of 2)."""
     p = (0 if command else 1) if phase is None else phase
     if not 0 <= p < phases:
         raise ValueError(f"phase {p} outside 0 .. {phases - 1}")
     up, down = slot(p, phases), slot(2 * phases - p, phases)
-    pts = [(0.0, MID)]
+    pts = [(0.0, mid)]
     for k, level in enumerate(levels):
-        t0, top = k * PERIOD, MID + level * AMPLITUDE
+        t0, top = k * PERIOD, mid + level * amplitude
         if p > 0:
-            pts.append((t0 + up, MID))
+            pts.append((t0 + up, mid))
         pts.append((t0 + slot(p + 1, phases), top))
         if p < phases - 1:
             pts.append((t0 + slot(2 * phases - p - 1, phases), top))
-        pts.append((t0 + down, MID))
+        pts.append((t0 + down, mid))
         if p > 0:
-            pts.append((t0 + PERIOD, MID))
+            pts.append((t0 + PERIOD, mid))
     return pts
 
 
@@ -131,14 +140,16 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
     if not isinstance(drive, Drive):
         drive = Drive.from_commands(drive)
     n_phases = drive.count
-    _, vdd, _ = ngspice.corner(corner)
+    fam = devices.family(drive.family)
+    _, vdd, _ = fam.corner(corner)
     n = len(table)
     lines = [f"* dual-line logic check of {top}, {corner}", f".include {netlist.resolve()}",
-             ngspice.model_lines(corner), f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
+             fam.model_lines(corner), f"VDD VDD 0 {vdd}", "VSS VSS 0 0"]
     for true, comp in pairs_in:
         for line, sign in ((true, 1), (comp, -1)):
             levels = [sign * (1 if true in drive.clocks or row[true] else -1) for row in table]
-            points = pulse_points(levels, phase=drive.phase(true), phases=n_phases)
+            points = pulse_points(levels, phase=drive.phase(true), phases=n_phases,
+                                  mid=drive.mid, amplitude=drive.amplitude)
             pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
             lines.append(f"V{line} {line} 0 PWL({pwl})")
     for true, comp in pairs_out:
@@ -156,8 +167,9 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
                 name = f"v_{line.lower()}_{k}"
                 lines.append(f".meas tran {name} FIND v({line}) AT={t_peak:.4e}")
                 lines.append(f".meas tran r{name} FIND v({line}) AT={t_rest:.4e}")
-                checks.append((name, Check(dict(row), line, want, float("nan"))))
-                checks.append(("r" + name, Check(dict(row), line, "rest", float("nan"))))
+                levels = dict(mid=drive.mid, amplitude=drive.amplitude)
+                checks.append((name, Check(dict(row), line, want, float("nan"), **levels)))
+                checks.append(("r" + name, Check(dict(row), line, "rest", float("nan"), **levels)))
     lines += [f".tran {STEP:.3e} {n * PERIOD:.4e}", ".end"]
     return "\n".join(lines) + "\n", checks
 
@@ -174,11 +186,12 @@ def run_dual_line(netlist: Path, top: str, ports: list[str], pairs_in, pairs_out
     return out
 
 
-def run_dc(netlist: Path, top: str, ports: list[str], corner: str, workdir: Path) -> float:
+def run_dc(netlist: Path, top: str, ports: list[str], corner: str, workdir: Path, family: str = "lv") -> float:
     """Supply current (A) with VDD at the corner's voltage and every other port left open:
     the DC test of a cell with no logic (a tap or fill must draw none)."""
-    _, vdd, _ = ngspice.corner(corner)
-    lines = [f"* DC test of {top}, {corner}", f".include {netlist.resolve()}", ngspice.model_lines(corner),
+    fam = devices.family(family)
+    _, vdd, _ = fam.corner(corner)
+    lines = [f"* DC test of {top}, {corner}", f".include {netlist.resolve()}", fam.model_lines(corner),
              f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
              instance_line(ports, top, lambda p: p if p in ("VDD", "VSS") else f"float_{p}"),
              ".op", ".control", "op", "print -i(VDD)", ".endc", ".end"]

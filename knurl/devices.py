@@ -1,0 +1,50 @@
+"""The electrical side of a device family (lv: sg13_lv_*, 1.2 V core; hv: sg13_hv_*, 3.3 V thick
+oxide): the kit's model library, its corners (section, supply, temperature) and the dual-line
+drive levels a lab gets unless its pins.toml sets its own ([drive] mid / amplitude).
+
+lv is exactly what ngspice.py has always used, so every lv deck stays the same text.
+hv corners follow the kit's 3.3 V I/O Liberty names: typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C
+(libs.ref/sg13g2_io/lib), with cornerMOShv.lib's mos_tt / mos_ss sections.
+"""
+from dataclasses import dataclass
+
+from . import ngspice
+from .errors import KnurlError
+
+
+@dataclass(frozen=True)
+class Family:
+    name: str
+    nmos: str
+    pmos: str
+    model_lib: str
+    corners: dict          # name -> (library section, supply V, temperature C)
+    mid: float             # dual-line rest level: half the supply at tt
+    amplitude: float       # default pulse height away from mid
+
+    def corner(self, name: str) -> tuple:
+        if name not in self.corners:
+            raise KnurlError(f"unknown corner {name!r} (choose {', '.join(self.corners)})")
+        return self.corners[name]
+
+    def model_lines(self, corner_name: str) -> str:
+        if self.name == "lv":
+            return ngspice.model_lines(corner_name)     # the text every lv deck has always had
+        section, _, temp = self.corner(corner_name)
+        return f".lib {self.model_lib} {section}\n.temp {temp}\n.options savecurrents=0\n"
+
+
+LV = Family("lv", "sg13_lv_nmos", "sg13_lv_pmos", "cornerMOSlv.lib", dict(ngspice.CORNERS), 0.6, 0.5)
+# hv amplitude 1.0 V: an hv transmission gate on 5 fF at 1 MHz needs about 0.6 V (measured: 0.5 V
+# fails at tt, 0.6 V just passes 90 % at ss; gates and data both mid +- A, so the overdrive is 2A
+# against the hv thresholds with 1.65 V of body bias). 1.0 V is 1.7x that, lines stay 0.65 V
+# inside the rails; the lv labs' 0.5 V is about the same factor over their minimum.
+HV = Family("hv", "sg13_hv_nmos", "sg13_hv_pmos", "cornerMOShv.lib",
+            {"tt": ("mos_tt", 3.30, 25.0), "ss": ("mos_ss", 3.00, 125.0)}, 1.65, 1.0)
+FAMILIES = {f.name: f for f in (LV, HV)}
+
+
+def family(name: str) -> Family:
+    if name not in FAMILIES:
+        raise KnurlError(f"unknown device family {name!r} (choose {', '.join(FAMILIES)})")
+    return FAMILIES[name]

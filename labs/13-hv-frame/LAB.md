@@ -1,0 +1,3 @@
+# The hv frame: hv tap cell and hv fill cell
+
+(draft)
