@@ -25,6 +25,7 @@ from typing import Callable
 
 import numpy as np
 
+from knurl import devices
 from knurl.deembed import BenchValues, Deembedded, EnergySplit, deembed
 from knurl.errors import KnurlError
 
@@ -65,6 +66,21 @@ class DrivenCell:
     # Extra tie ports (wells, substrate) -> "VDD" or "VSS"; each gets its own 0 V
     # sense source so its current is reported apart from the rail.
     ties: dict[str, str] = field(default_factory=dict)
+    # device family (knurl.devices: models, corners) and pulse height; None: AMPLITUDE
+    family: str = "lv"
+    amplitude: float | None = None
+
+    @property
+    def corners(self) -> dict:
+        return CORNERS if self.family == "lv" else devices.family(self.family).corners
+
+    @property
+    def model_lib(self) -> str:
+        return devices.family(self.family).model_lib
+
+    @property
+    def pulse(self) -> float:
+        return AMPLITUDE if self.amplitude is None else self.amplitude
 
 
 @dataclass
@@ -189,7 +205,7 @@ def check_cell(cell: DrivenCell) -> None:
 
 # ---------------------------------------------------------------- waveforms
 
-def source_spec(shape: str, sign: int, v_mid: float, period: float) -> str:
+def source_spec(shape: str, sign: int, v_mid: float, period: float, amplitude: float = AMPLITUDE) -> str:
     """ngspice independent-source value for one line; sign +1 goes up, -1 goes down.
 
     triangle: up for T/2, down for T/2 (document 000's adiabatic pulse).
@@ -198,7 +214,7 @@ def source_spec(shape: str, sign: int, v_mid: float, period: float) -> str:
     sine-segment: the triangle with its three corners (start, peak, end) replaced by sine
               segments (sine_segment), so the slope never jumps; same peak and period.
     """
-    top = v_mid + sign * AMPLITUDE
+    top = v_mid + sign * amplitude
     if shape == "triangle":
         return f"PWL(0 {v_mid} {period / 2:.9g} {top} {period:.9g} {v_mid}) r=0"
     if shape == "square":
@@ -206,11 +222,11 @@ def source_spec(shape: str, sign: int, v_mid: float, period: float) -> str:
         return (f"PULSE({v_mid} {top} 0 {edge:.9g} {edge:.9g} "
                 f"{period / 2 - edge:.9g} {period:.9g})")
     if shape == "sine":
-        half = sign * AMPLITUDE / 2
+        half = sign * amplitude / 2
         return f"SIN({v_mid + half} {half} {1 / period:.9g} 0 0 270)"
     if shape == "sine-segment":
         t = np.linspace(0.0, period, SEGMENT_POINTS + 1)
-        v = v_mid + sign * AMPLITUDE * sine_segment(t / period)
+        v = v_mid + sign * amplitude * sine_segment(t / period)
         return "PWL(" + " ".join(f"{a:.9g} {b:.6f}" for a, b in zip(t, v)) + ") r=0"
     raise KnurlError(f"unknown shape {shape!r}; choose one of {', '.join(SHAPES)}")
 
@@ -320,7 +336,7 @@ def spice_path(p: Path) -> str:
 def build_deck(cell: DrivenCell, logic: str, shape: str, corner: str, freq: float,
                r_load: float, cycles: int, steps_per_cycle: int) -> tuple[str, list[str]]:
     """Deck text and the names of the benched lines (true, complement)."""
-    lib, vdd, temp = CORNERS[corner]
+    lib, vdd, temp = cell.corners[corner]
     v_mid = vdd / 2
     period = 1.0 / freq
     bench = BenchValues(r_load=r_load, v_mid=v_mid)
@@ -329,7 +345,7 @@ def build_deck(cell: DrivenCell, logic: str, shape: str, corner: str, freq: floa
     # extracted netlist's ports cannot break the deck.
     node_of: dict[str, str] = {}
     lines = [f"* knurl energy bench: {cell.subckt} logic {logic} {shape} {freq:g} Hz {corner}",
-             f".lib cornerMOSlv.lib {lib}",
+             f".lib {cell.model_lib} {lib}",
              f".include {spice_path(cell.netlist)}",
              f".temp {temp:g}",
              f"VDDSRC vdd 0 {vdd:g}",
@@ -345,7 +361,7 @@ def build_deck(cell: DrivenCell, logic: str, shape: str, corner: str, freq: floa
         measured = tuple(pair) == tuple(cell.measured)
         for side, port in enumerate(pair):
             sign = true_up if side == 0 else -true_up
-            spec = source_spec(shape, sign, v_mid, period)
+            spec = source_spec(shape, sign, v_mid, period, cell.pulse)
             n = f"l{j}_{side}"
             if measured:
                 benched.append(n)
@@ -393,7 +409,7 @@ def _run_logic(cell, logic, shape, corner, freq, r_load, noise_uv, cycles, steps
     out = run_ngspice(deck, progress, f"logic {logic}", cycles / freq)
     meas = parse_meas(out)
     t, vecs = read_wrdata(folder / "waves.dat", 3 * len(benched))
-    v_mid = CORNERS[corner][1] / 2
+    v_mid = cell.corners[corner][1] / 2
     bench = BenchValues(r_load=r_load, v_mid=v_mid)
     n_cyc = cycles - 1
     names = [p for p in cell.measured]
@@ -426,8 +442,8 @@ def run_energy(cell: DrivenCell, freq: float, shape: str = "triangle", corner: s
     """Run logic "1" and "0" benches (in parallel) and de-embed the measured pair."""
     if shape not in SHAPES:
         raise KnurlError(f"unknown shape {shape!r}; choose one of {', '.join(SHAPES)}")
-    if corner not in CORNERS:
-        raise KnurlError(f"unknown corner {corner!r}; choose one of {', '.join(CORNERS)}")
+    if corner not in cell.corners:
+        raise KnurlError(f"unknown corner {corner!r}; choose one of {', '.join(cell.corners)}")
     if not (freq > 0 and math.isfinite(freq)):
         raise KnurlError(f"frequency must be a positive number, not {freq}")
     if r_load <= 0 or noise_uv < 0:
@@ -444,7 +460,7 @@ def run_energy(cell: DrivenCell, freq: float, shape: str = "triangle", corner: s
                               cycles, steps_per_cycle, workdir, progress) for lg in LOGICS}
         runs = {lg: f.result() for lg, f in futs.items()}
     return EnergyResult(cell.subckt, freq, shape, corner, r_load, noise_uv, cycles,
-                        steps_per_cycle, CORNERS[corner][1] / 2, runs,
+                        steps_per_cycle, cell.corners[corner][1] / 2, runs,
                         time.monotonic() - start)
 
 

@@ -32,18 +32,24 @@ def extracted_cell(lab, plan, source: Path, build_dir: Path) -> DrivenCell:
         raise KnurlError(f"{source} draws no cell {plan.name}")
     work = build_dir / f"energy_{plan.name}"
     work.mkdir(parents=True, exist_ok=True)
-    ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(), work)
+    ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(lab.variant), work, variant=lab.variant)
     top = f"ctx_{plan.name}"
     pex = extract.rc_netlist(ctx["flat"], top, work / "pex")
     pairs = plan.pairs("input")
     data = [p for p in pairs if p[0] not in plan.commands()]
-    return DrivenCell(pex, top, extract.subckt_ports(pex, top), pairs, (data or pairs)[0])
+    # the lab's family and pulse height (lv: 0.5 V, the bench's AMPLITUDE, as always)
+    return DrivenCell(pex, top, extract.subckt_ports(pex, top), pairs, (data or pairs)[0],
+                      family=lab.variant, amplitude=lab.drive(plan).amplitude)
 
 
 def run_energy_command(args) -> int:
     from .cli import build_root, student_dir
     lab = labs.load(args.lab)
     plan = energy_cell(lab)
+    if args.supply and lab.variant != "lv":
+        raise KnurlError(f"--supply compares with the kit's 1.2 V cells; lab {lab.name} is {lab.variant}")
+    if args.corner not in lab.family.corners:
+        raise KnurlError(f"unknown corner {args.corner!r} for lab {lab.name}")
     if args.student:
         source, build_dir = student_dir(lab.name) / "layout.py", build_root() / lab.name
         if not source.exists():

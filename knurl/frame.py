@@ -41,19 +41,24 @@ TIE_HALF = 0.15             # tie Activ strip half-height, as the kit's (-0.15 .
 MAX_TAP_SPACING = 38.4      # um between tap cells; see docs/frame.md (latch-up rule LU.a, 20 um)
 
 # -- the hv variant (kit rules of the extra deck, inside ThickGateOx) -----------------------
+# The NWell starts 0.06 higher than the kit's (hv cells never abut the kit's lv cells), so the
+# NMOS zone reaches 1.19 as the lv one nearly does (lab 06's strips fit both).
 # NMOS Activ 0.62 below the NWell (NW.d1) and 0.42 above the substrate tie's pSD (0.18), so a
 # tap's tie pSD stays 0.40 from any NFET gate (pSD.j1); PMOS Activ 0.62 inside the NWell
 # (NW.c1) and low enough that the pSD Magic grows 0.40 around an hv PFET gate (pSD.i1) ends
 # 0.03 short of the NWell tie strip at 3.63 (pSD.d1).
-NMOS_HV_LOW = (0.60, NWELL_Y[0] - 0.62)                  # 0.60 .. 1.13
-PMOS_HV_LOW = (NWELL_Y[0] + 0.62, ROW - TIE_HALF - 0.03 - 0.40)   # 2.37 .. 3.20
+NWELL_HV_Y = (1.81, round(2 * ROW - 1.81, 3))            # 1.81 .. 5.75
+NMOS_HV_LOW = (0.60, round(NWELL_HV_Y[0] - 0.62, 3))     # 0.60 .. 1.19
+PMOS_HV_LOW = (round(NWELL_HV_Y[0] + 0.62, 3), round(ROW - TIE_HALF - 0.03 - 0.40, 3))   # 2.43 .. 3.20
 TGO_OVERHANG = 0.27         # ThickGateOx past the sides: TGO.a over Activ at the edge
 # ThickGateOx past the rail lines (y = 0, 7.56): over the ThickGateOx Magic grows itself around
 # an hv tie strip (0.30 + 2 x 0.27, then widened to TGO.f's 0.86: 0.43 from the rail), so the
 # two never leave a notch (TGO.e)
 TGO_RAIL_OVERHANG = 0.48
-HV_TIE_INSET = 0.38         # hv tie Activ this far in from the tap's sides: NWell (0.24 overhang)
-                            # then encloses the NWell tie by 0.62 at a row's end (NW.e1)
+# NWell past the sides: 0.62, so that it still encloses a tap's full-width NWell tie by 0.62 at
+# a row's end (NW.e1 inside ThickGateOx; the lv frame's 0.24 is NW.e); the ties run full width
+# as the lv tap's do, so a tie is no further from the cells beside it (LU.a)
+NWELL_HV_OVERHANG = 0.62
 
 
 @dataclass(frozen=True)
@@ -69,6 +74,8 @@ class Variant:
     l_nmos: float           # minimum channel length (Gat.a / Gat.a3, Gat.a4)
     l_pmos: float
     thick_oxide: bool
+    nwell_y: tuple = NWELL_Y
+    nwell_overhang: float = NWELL_OVERHANG
 
     @property
     def nmos_high(self) -> tuple:
@@ -81,7 +88,7 @@ class Variant:
 
 LV = Variant("lv", NMOS, PMOS, SUBSTRATE_TIE, NWELL_TIE, NMOS_LOW, PMOS_LOW, 0.13, 0.13, False)
 HV = Variant("hv", NMOS_HV, PMOS_HV, HV_SUBSTRATE_TIE, HV_NWELL_TIE, NMOS_HV_LOW, PMOS_HV_LOW,
-             0.45, 0.40, True)
+             0.45, 0.40, True, NWELL_HV_Y, NWELL_HV_OVERHANG)
 VARIANTS = {v.name: v for v in (LV, HV)}
 
 
@@ -99,7 +106,8 @@ def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
         raise KnurlError(f"cell {name}: width must be at least one site")
     width = round(sites * SITE_WIDTH, 3)
     cell = Cell(name, width, HEIGHT)
-    cell.rect("NWell", -NWELL_OVERHANG, NWELL_Y[0], width + NWELL_OVERHANG, NWELL_Y[1])
+    o = variant.nwell_overhang
+    cell.rect("NWell", -o, variant.nwell_y[0], width + o, variant.nwell_y[1])
     if variant.thick_oxide:
         t = TGO_RAIL_OVERHANG
         cell.rect("ThickGateOx", -TGO_OVERHANG, -t, width + TGO_OVERHANG, HEIGHT + t)
@@ -113,29 +121,14 @@ def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
 def add_taps(cell: Cell, variant: Variant = LV):
     """Substrate ties under both VSS rails and an NWell tie under VDD, across the whole width
     (the kit's cells tie the same strips, so ours and theirs merge when they abut).
-    hv: the strips stop HV_TIE_INSET short of the sides (NW.e1 at a row's end), two contacts
-    each at the middle."""
-    if variant.thick_oxide:
-        _add_hv_taps(cell, variant)
-        return
+    hv: the same strips on the hv ties (inside the frame's ThickGateOx)."""
     w = cell.width
+    sub, nw = variant.substrate_tie, variant.nwell_tie
     for y in (0.0, HEIGHT):
-        cell.rect("Activ", 0, y - TIE_HALF, w, y + TIE_HALF, on=SUBSTRATE_TIE)
-    cell.rect("Activ", 0, ROW - TIE_HALF, w, ROW + TIE_HALF, on=NWELL_TIE)
+        cell.rect("Activ", 0, y - TIE_HALF, w, y + TIE_HALF, on=sub)
+    cell.rect("Activ", 0, ROW - TIE_HALF, w, ROW + TIE_HALF, on=nw)
     for x in _tie_contact_columns(w):
-        for y, on in ((0.0, SUBSTRATE_TIE), (HEIGHT, SUBSTRATE_TIE), (ROW, NWELL_TIE)):
-            cell.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, on=on)
-
-
-def _add_hv_taps(cell: Cell, variant: Variant):
-    w = cell.width
-    x0, x1 = HV_TIE_INSET, round(w - HV_TIE_INSET, 3)
-    if x1 - x0 < 0.50:        # two 0.16 contacts, 0.18 apart, 0.07 Activ around (Cnt.b, Cnt.c)
-        raise KnurlError(f"cell {cell.name}: an hv tap needs {2 * HV_TIE_INSET + 0.50:.2f} um, not {w}")
-    mid = round(w / 2, 3)
-    for y, on in ((0.0, variant.substrate_tie), (HEIGHT, variant.substrate_tie), (ROW, variant.nwell_tie)):
-        cell.rect("Activ", x0, y - TIE_HALF, x1, y + TIE_HALF, on=on)
-        for x in (mid - 0.17, mid + 0.17):
+        for y, on in ((0.0, sub), (HEIGHT, sub), (ROW, nw)):
             cell.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, on=on)
 
 

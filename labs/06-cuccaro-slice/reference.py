@@ -26,8 +26,7 @@ contact on net M, not joined.
 """
 import heapq
 
-from knurl.draw import NMOS, PMOS
-from knurl.frame import EDGE_KEEPOUT, HEIGHT, Row, new_cell
+from knurl.frame import EDGE_KEEPOUT, HEIGHT, LV, Row, new_cell
 
 # -- the grid ---------------------------------------------------------------------------
 PITCH = 0.48
@@ -342,8 +341,11 @@ def _column_via(row, x, yc):
     row.rect("Metal2", x - M2_W / 2, yc - 0.15, x + M2_W / 2, yc + 0.15)
 
 
-def draw(spec, r):
-    cell = new_cell(spec.name, spec.K + 1)
+def draw(spec, r, variant=LV):
+    """variant: the frame and devices (knurl.frame.LV, or HV for lab 16's thick-oxide cells:
+    the same grid, gates as long as each device's minimum length)."""
+    cell = new_cell(spec.name, spec.K + 1, variant)
+    nmos, pmos = variant.nmos, variant.pmos
     rows = {False: Row(cell, upper=False), True: Row(cell, upper=True)}
     width = spec.width
     for upper, chains in spec.rows.items():
@@ -351,7 +353,7 @@ def draw(spec, r):
         spans = sorted((k0, k0 + len(items) - 1) for k0, items in chains)
         for i, (a, b) in enumerate(spans):
             xa, xb = x_of(a) - 0.15, x_of(b) + 0.15
-            row.rect("Activ", xa, N_ACT[0], xb, N_ACT[1], on=NMOS)
+            row.rect("Activ", xa, N_ACT[0], xb, N_ACT[1], on=nmos)
             # PMOS Activ: to the edge keep-out at a cell edge (the grown pSD meets the
             # neighbour's); across a one-position gap to 0.36, where the grown pSD merges
             pa, pb = xa, xb
@@ -363,16 +365,16 @@ def draw(spec, r):
                 pb = width - EDGE_KEEPOUT
             elif i + 1 < len(spans) and spans[i + 1][0] - b == 2:
                 pb = x_of(b) + 0.18
-            row.rect("Activ", pa, P_ACT[0], pb, P_ACT[1], on=PMOS)
+            row.rect("Activ", pa, P_ACT[0], pb, P_ACT[1], on=pmos)
     for upper, k, net in spec.contacts:
         row, x = rows[upper], x_of(k)
-        for dev, yc in ((NMOS, YC_N), (PMOS, YC_P)):
+        for dev, yc in ((nmos, YC_N), (pmos, YC_P)):
             row.contact(dev, x, yc - 0.08)
             _column_via(row, x, yc)
         row.rect("Metal2", x - M2_W / 2, YC_N - 0.15, x + M2_W / 2, YC_P + 0.15)
     for upper, k, nnet, pnet in spec.splits:
         row, x = rows[upper], x_of(k)
-        for dev, yc in ((NMOS, YC_N), (PMOS, YC_P)):
+        for dev, yc in ((nmos, YC_N), (pmos, YC_P)):
             row.contact(dev, x, yc - 0.08)
             _column_via(row, x, yc)
         row.rect("Metal2", x - M2_W / 2, YC_N - 0.15, x + M2_W / 2, SPLIT_M2[0])
@@ -381,8 +383,9 @@ def draw(spec, r):
         row, x = rows[upper], x_of(k)
         yn = LOWER_Y[1] if pol in (1, INV) else LOWER_Y[2]
         yp = LOWER_Y[2] if pol == 1 else LOWER_Y[3]
-        row.rect("GatPoly", x - L / 2, N_ACT[0] - ENDCAP, x + L / 2, yn)
-        row.rect("GatPoly", x - L / 2, yp, x + L / 2, P_ACT[1] + ENDCAP)
+        ln, lp = variant.l_nmos, variant.l_pmos
+        row.rect("GatPoly", x - ln / 2, N_ACT[0] - ENDCAP, x + ln / 2, yn)
+        row.rect("GatPoly", x - lp / 2, yp, x + lp / 2, P_ACT[1] + ENDCAP)
         row.poly_contact(x, yn)
         row.poly_contact(x, yp)
     for net in sorted(r.wires):
@@ -415,7 +418,7 @@ def draw(spec, r):
     return cell
 
 
-def make(spec, order, col_pins=(), net_pins=()):
+def make(spec, order, col_pins=(), net_pins=(), variant=LV):
     """Route the nets in `order`, draw, and place the pins: col_pins (name, k, upper) on a
     contact column's Metal2 in its row; net_pins on the longest Metal2 run of a net; every edge
     net gets its Metal1 pin at its cell edge."""
@@ -423,7 +426,7 @@ def make(spec, order, col_pins=(), net_pins=()):
     r.run(order)
     for name in net_pins:
         r.metal2_for_pin(name)
-    cell = draw(spec, r)
+    cell = draw(spec, r, variant)
     split_of = {(upper, k): (nnet, pnet) for upper, k, nnet, pnet in spec.splits}
     for name, k, upper in col_pins:
         y0, y1 = YC_N - 0.15, YC_P + 0.15
@@ -453,7 +456,7 @@ P0, P1, B0, B1, A0, A1 = ("P", 0), ("P", 1), ("B", 0), ("B", 1), ("A", 0), ("A",
 RESTORE_A = ["AR", A0, "PCN", A1, "ARN", A0, "PC", A1, "AR"]
 
 
-def knurl_maj():
+def knurl_maj(variant=LV):
     """MAJ (document 001's do block): a Feynman gate on B computes P = A xor B, and a Fredkin
     gate controlled by P swaps A and C: Q = P ? A : C, M = P ? C : A = MAJ(A, B, C).
     P moves with A (phase 1), so the Fredkin gate passes AR / ARN, A restored onto the power
@@ -468,10 +471,10 @@ def knurl_maj():
                 col_pins=[("C", 0, False), ("CN", 14, True), ("M", 2, False), ("MN", 12, True),
                           ("Q", 14, False), ("QN", 16, True), ("P", 2, True), ("PN", 6, True),
                           ("A", 0, True), ("AN", 4, True), ("PC", 6, False), ("PCN", 10, False)],
-                net_pins=["B", "BN"])
+                net_pins=["B", "BN"], variant=variant)
 
 
-def knurl_uma():
+def knurl_uma(variant=LV):
     """UMA (document 001's undo block), controlled by P alone: COUT = P ? CINTP : Q,
     AOUT = P ? Q : CINTP, S = P ? ~CINTP : Q. Six TGs per row, one chain each."""
     spec = Spec("knurl_uma", 13, {
@@ -481,10 +484,10 @@ def knurl_uma():
                 col_pins=[("Q", 0, False), ("QN", 12, True), ("CINTP", 4, False), ("CINTPN", 12, False),
                           ("COUT", 2, False), ("COUTN", 10, True), ("S", 10, False), ("SN", 2, True),
                           ("AOUT", 6, False), ("AOUTN", 6, True)],
-                net_pins=["P", "PN"])
+                net_pins=["P", "PN"], variant=variant)
 
 
-def knurl_cuccaro_slice():
+def knurl_cuccaro_slice(variant=LV):
     """One do-undo slice: the Feynman of MAJ (P = A xor B), A restored onto the power clock and
     four TG selectors on P, the MAJ's carry and the UMA's three outputs with Q written out
     (Q = C when P = 0, where the UMA reads it): CINT = P ? CIN : AR, COUT = P ? CINTP : CIN,
@@ -510,7 +513,7 @@ def knurl_cuccaro_slice():
                        "COUT", "B", "S", "P", "CINTPN", "PCN", "CIN", "CINTN", "PN", "ARN"],
                 col_pins=[("A", 4, False), ("AN", 0, False), ("S", 20, False), ("SN", 6, True),
                           ("AOUT", 24, True), ("AOUTN", 16, False), ("PCN", 20, True), ("PC", 20, True)],
-                net_pins=["B", "BN"])
+                net_pins=["B", "BN"], variant=variant)
 
 
 def build():

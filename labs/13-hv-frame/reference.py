@@ -1,13 +1,13 @@
 """Reference layouts of lab 13: the hv tap cell and the hv fill cell.
 
-knurl_hv_tap: hv substrate ties under both VSS rails and the hv NWell tie under VDD, each a
-strip stopping HV_TIE_INSET from the sides (so the NWell still encloses the NWell tie by 0.62 at
-a row's end, NW.e1), ThickGateOx over the whole cell; no devices. knurl_hv_fill: rails, NWell
-and ThickGateOx only.
+knurl_hv_tap: lab 01's tap on hv ties: substrate ties under both VSS rails and the NWell tie
+under VDD, full-width strips, inside the frame's ThickGateOx (the hv frame's NWell overhangs the
+sides by 0.62, so it encloses the NWell tie by 0.62 at a row's end: NW.e1); no devices.
+knurl_hv_fill: rails, NWell and ThickGateOx only.
 """
 from knurl.frame import HV, add_taps, new_cell
 
-TAP_SITES = 3       # 1.44 um: 0.38 inset on each side leaves 0.68 for two contacts per tie
+TAP_SITES = 2
 FILL_SITES = 1
 
 

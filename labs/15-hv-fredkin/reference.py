@@ -7,9 +7,9 @@ joining the two B contacts under the NMOS strip. What the hv rules change:
 - gates are L = 0.45 (NMOS, Gat.a3) and 0.40 (PMOS, Gat.a4) over their Activ and for GATE_CAP
   past it; beyond that the poly narrows to NECK (0.13, Gat.a), so a gate of one column clears a
   0.30 pad on the next contact column (0.18, Gat.b);
-- the NMOS strip is 0.40 high, at the top of the hv zone (up to 1.13, 0.62 under the NWell:
-  NW.d1): the B bus under it keeps 0.22 from the rail (M1.e) and 0.18 from the contacts' Via1
-  landings (M1.b);
+- the NMOS strip is 0.40 high (0.73 .. 1.13, in the hv zone, 0.68 under the NWell: NW.d1):
+  the B bus under it keeps 0.22 from the rail (M1.e) and 0.18 from the contacts' Via1 landings
+  (M1.b), and the wide gate ends (1.33) keep 0.18 from the pads on Y_LO;
 - the two routing levels sit higher (Y_LO 1.64, Y_HI 2.22), each pad 0.18 from the wide gate
   ends diagonally;
 - ThickGateOx over the cell comes from the frame (new_cell with HV).
@@ -31,7 +31,7 @@ def t(k: int) -> float:
 
 
 CONTACTS = (1, 3, 5, 7, 9)
-N_Y = (round(HV.nmos_low[1] - WN, 3), HV.nmos_low[1])   # 0.73 .. 1.13
+N_Y = (0.73, 0.73 + WN)       # NMOS Activ 0.73 .. 1.13, inside the hv zone (0.60 .. 1.19)
 P_Y = (2.70, 2.70 + WP)       # PMOS Activ (hv zone 2.37 .. 3.20)
 BUS_Y = 0.52                  # Metal1 bus joining the two B contacts (0.44 .. 0.60)
 Y_LO, Y_HI = 1.64, 2.22       # the two routing levels in the gap (poly runs, pads, Metal1)
