@@ -57,6 +57,10 @@ two flipped sg13g2_stdcell rows. Rails are 0.44 um, centred on the edge; NWell s
 from the sides so the pSD Magic grows meets the neighbour's. Signal pins are Metal2 on the
 0.48 um tracks. Logic cells are tapless; lab 01's tap cell goes at least every 38.4 um
 (latch-up rule LU.a). Details and a picture: `docs/frame.md`.
+Labs 13-16 draw the frame's hv variant (`knurl.frame.HV`: the kit's 3.3 V thick-oxide devices,
+ThickGateOx over the cell, hv zones and tap, 3.3 V / 3.0 V corners, lines resting at 1.65 V with
+1.3 V pulses; pins.toml `variant = "hv"` and `[drive]`): lab 03, 04 and 06's cells again. They
+abut hv cells only (`docs/frame.md`, lab 13's LAB.md).
 
 ## Layout
 - `knurl/`: small modules, one job each (`draw.py` the drawing API with the kit's layer

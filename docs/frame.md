@@ -52,3 +52,26 @@ gates check (cell between taps, abutment) is assembled with KLayout (`knurl/asse
   path from VDD to VSS. Measured: 1.1e-13 A for the tap (junction leakage of the ties),
   0 for the fill. Their LVS places each around a probe cell with devices (lab 03's Feynman):
   the probe's bodies must come out on VDD / VSS, which proves the ties.
+
+## The hv variant (labs 13-16, 3.3 V thick-oxide devices)
+`knurl.frame.HV` (`new_cell(name, sites, HV)`, `add_taps(cell, HV)`): the same site, height,
+rails, pin tracks and tap policy, with the kit's hv rules (inside ThickGateOx) instead of the lv
+ones. Only what differs:
+
+| | lv (`LV`) | hv (`HV`) | why (kit rule) |
+|---|---|---|---|
+| devices / ties | sg13_lv_*, `substrate_tie`, `nwell_tie` | sg13_hv_*, `hv_substrate_tie`, `hv_nwell_tie` | Magic's hv types grow pSD 0.40 around a PFET gate (pSD.i1) |
+| ThickGateOx 44/0 | none | over the cell, x -0.27 .. W + 0.27, y -0.48 .. 8.04 | TGO.a 0.27 over Activ at an edge; covers Magic's own ThickGateOx around a tie (0.43 from the rail), so neighbours never leave a sliver (TGO.e 0.86) |
+| NWell | 1.75 .. 5.81, 0.24 past the sides | 1.81 .. 5.75, 0.62 past the sides | NW.e1: 0.62 around the NWell tie at a row's end |
+| NMOS zone | 0.36 .. 1.44 | 0.60 .. 1.19 | NW.d1 0.62 to NWell; pSD.j1 0.40 from a tie's pSD |
+| PMOS zone | 2.06 .. 3.30 | 2.43 .. 3.20 | NW.c1 0.62 in NWell; gate pSD (0.40) 0.03 short of the NWell tie (pSD.d1) |
+| minimum L | 0.13 | NMOS 0.45, PMOS 0.40 | Gat.a3, Gat.a4 |
+| tap | `knurl_tap` (lab 01), 2 sites | `knurl_hv_tap` (lab 13), 2 sites, full-width hv ties | same LU.a distances |
+| supply, models | 1.2 V tt / 1.08 V ss 125 C, cornerMOSlv | 3.3 V tt / 3.0 V ss 125 C, cornerMOShv | the kit's I/O Liberty corners (typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C) |
+| dual-line drive | rest 0.6 V, 500 mV | rest 1.65 V, 1.3 V | `knurl.devices`, pins.toml `[drive]`; lab 14's LAB.md says why |
+
+Magic cannot paint ThickGateOx directly, so `Cell.rect("ThickGateOx", ...)` keeps a marker box
+that `knurl.draw.write_markers` adds to the GDS after Magic (a cell without markers is not
+rewritten). hv cells abut hv cells and the hv tap only: the kit's cells are lv (TGO.b keeps lv
+Activ 0.27 from ThickGateOx), so the hv ABUT item places no sg13g2_inv_1 and stacks the hv row
+flipped above and below.

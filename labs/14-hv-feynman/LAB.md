@@ -1,3 +1,50 @@
 # Dual-line Feynman gate, thick oxide (3.3 V)
 
-(draft)
+Draw `knurl_hv_feynman`: lab 03's reversible Feynman (controlled-NOT) gate, P = A, Q = A xor B,
+QN its complement, in adiabatic dual-line pass-transistor logic, with the kit's thick-oxide
+devices in the hv frame (`knurl.frame.HV`; lab 13 explains what changes).
+
+## What to draw
+Four transmission gates (eight transistors), as in lab 03:
+- Q  takes B  while A = 0 (NMOS gate AN, PMOS gate A) and BN while A = 1 (NMOS gate A, PMOS gate AN);
+- QN takes BN while A = 0 and B while A = 1.
+
+| device | count | W (um) | L (um) |
+|---|---|---|---|
+| sg13_hv_nmos | 4 | 0.50 | 0.45 |
+| sg13_hv_pmos | 4 | 0.50 | 0.40 |
+
+NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD, 3.3 V); the cell is tapless, the
+hv taps of lab 13 tie them. Pins follow `pins.toml` (lab 03's). Keep the Activ inside the hv
+zones (NMOS 0.60 .. 1.19, PMOS 2.43 .. 3.20 in the lower row, mirrored above) and mind the hv
+rules: gates 0.45 / 0.40 long, still 0.11 from a contact (lab 03's 0.48 column pitch leaves 0.175),
+pSD grown 0.40 around a PFET gate.
+The reference is lab 03's floor plan, 6 sites: 2.88 x 7.56 = 21.77 um² (lab 03's is the same).
+
+## The drive (how the simulation item drives your cell)
+As lab 03's, at the hv levels (`[drive]` in pins.toml): every line rests at 1.65 V (half of
+3.3 V) and pulses 1.3 V away from it, the true line to 2.95 V for a 1 and to 0.35 V for a 0, the
+complement the other way; one 1 us pulse per input combination, A / AN ramping in the first
+quarter, B / BN a triangle inside the hold; 5 fF on each output line.
+Why 1.3 V: a transmission gate of these devices needs about 0.6 V here (measured on 5 fF at
+1 MHz: 0.5 V fails at tt, 0.6 V just reaches 90 % at ss: the gates see mid +- A, so the overdrive
+is about 2A against hv thresholds raised by 1.65 V of body bias); lab 16's clocked inverter has a
+single device on at Vgs = A and needs 1.3 V (at 1.0 V it leaves 80 mV on the slice's carry lines
+at rest); 1.3 V is the largest round value keeping every line inside the ss supply
+(1.65 + 1.3 = 2.95 < 3.0 V). All hv labs use it (`knurl.devices.HV`).
+Checks, at tt (3.3 V, 25 C) and ss (3.0 V, 125 C; the kit's 3.3 V I/O corners, mos_tt / mos_ss
+of `cornerMOShv.lib`), on the R+C extraction: at the quarter every output line within 10 % of the
+amplitude (0.13 V) of 1.65 V; at the peak at least 90 % of it on the right side (>= 2.82 V for a 1,
+<= 0.48 V for a 0). The expected outputs come from `model.v` in Icarus Verilog.
+
+## How it is scored (`knurl check 14-hv-feynman`), 20 points each
+1. DRC: the kit's `run_drc.py --no_density` on your cell between two hv taps: zero errors.
+2. LVS: your cell between hv taps against `schematic.spice`, with netgen and the kit's KLayout LVS.
+3. SIM: the drive above, every input combination, at tt and ss.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+5. ABUT: your cell abutted to itself, mirrored, between hv taps, rows above and below: DRC clean
+   (no kit cell: they are lv, lab 13 says why).
+
+## The energy lab
+`knurl energy 14-hv-feynman --shape triangle --freq 200` runs document 000's bench on this cell at
+the hv levels (mid 1.65 V, 1.3 V triangle, 3.3 V supply, hv models).
