@@ -116,8 +116,9 @@ def load(name: str) -> Lab:
 
 
 def _electrical(path: Path, plan: dict) -> tuple:
-    """pins.toml's `variant` and [drive] levels, checked: the rest level and the pulse must
-    stay inside the family's supply at every corner."""
+    """pins.toml's `variant` and [drive] levels, checked: mid +- amplitude must stay inside
+    0 .. the family's nominal (tt) supply (the lv labs' 0.6 +- 0.5 V already reaches past the
+    ss supply, 1.08 V, so the nominal one is the bound every lab meets)."""
     variant = plan.get("variant", "lv")
     if variant not in devices.FAMILIES:
         raise KnurlError(f"{path}: variant {variant!r} is not one of {', '.join(devices.FAMILIES)}")
