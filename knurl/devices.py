@@ -35,12 +35,13 @@ class Family:
 
 
 LV = Family("lv", "sg13_lv_nmos", "sg13_lv_pmos", "cornerMOSlv.lib", dict(ngspice.CORNERS), 0.6, 0.5)
-# hv amplitude 1.3 V (measured, labs 14-16): an hv transmission gate on 5 fF at 1 MHz needs about
-# 0.6 V (gates and data both mid +- A: 0.5 V fails at tt, 0.6 V just passes 90 % at ss); lab 16's
-# clocked inverter, which restores A onto the power clock, has only one device on, at Vgs = A
-# against an hv threshold raised by 1.65 V of body bias: at 1.0 V it leaves 80 mV (tt) and 0.18 V
-# (ss) on the slice's carry lines at rest, at 1.3 V none. 1.3 V is also the largest round value
-# that keeps every line inside the ss supply (1.65 + 1.3 = 2.95 < 3.0 V).
+# hv amplitude 1.3 V. Measured with the SIM item on the R+C extracted references (labs 14-16,
+# 5 fF, 1 MHz, tt and ss): the transmission-gate cells pass from 0.9 V (the Feynman fails at
+# 0.8 V: its pass gates, at Vgs ~ A against hv thresholds raised by 1.65 V of body bias, leave
+# the previous pulse's charge on the outputs at the rest instant); lab 16's slice needs 1.1 V
+# (its clocked inverters restoring A onto the power clock have one device on; at 1.0 V CINTN
+# rests 0.11 V off). 1.3 V leaves 0.2 V over the worst cell and keeps every line inside the ss
+# supply (1.65 + 1.3 = 2.95 < 3.0 V).
 HV = Family("hv", "sg13_hv_nmos", "sg13_hv_pmos", "cornerMOShv.lib",
             {"tt": ("mos_tt", 3.30, 25.0), "ss": ("mos_ss", 3.00, 125.0)}, 1.65, 1.3)
 FAMILIES = {f.name: f for f in (LV, HV)}

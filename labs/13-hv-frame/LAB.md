@@ -31,7 +31,9 @@ hv logic cells are tapless; a row needs an hv tap at least every 38.4 um (LU.a, 
 ## Abutment: hv cells abut hv cells only
 The kit's standard cells (sg13g2_stdcell) are all lv: a kit cell beside an hv cell puts lv Activ
 within 0.27 of our ThickGateOx (TGO.b) and its N+ / P+ within 0.62 of our NWell edges. So the ABUT
-item of the hv labs does not place sg13g2_inv_1: it abuts the cell to itself (R0, MY, R0) between
+item of the hv labs does not place sg13g2_inv_1 (measured: lab 14's hv Feynman in the lv
+ABUT context, lv taps and sg13g2_inv_1 in both rows and below, gives 46 kit DRC errors: TGO.b x23,
+TGO.d x7, pSD.b x16): it abuts the cell to itself (R0, MY, R0) between
 two hv taps, the row repeated flipped above and below (the rows share the VSS rails). An hv block
 meets lv cells only across a spacing a placer must keep (a boundary cell is future work).
 

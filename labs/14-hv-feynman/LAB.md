@@ -26,12 +26,12 @@ As lab 03's, at the hv levels (`[drive]` in pins.toml): every line rests at 1.65
 3.3 V) and pulses 1.3 V away from it, the true line to 2.95 V for a 1 and to 0.35 V for a 0, the
 complement the other way; one 1 us pulse per input combination, A / AN ramping in the first
 quarter, B / BN a triangle inside the hold; 5 fF on each output line.
-Why 1.3 V: a transmission gate of these devices needs about 0.6 V here (measured on 5 fF at
-1 MHz: 0.5 V fails at tt, 0.6 V just reaches 90 % at ss: the gates see mid +- A, so the overdrive
-is about 2A against hv thresholds raised by 1.65 V of body bias); lab 16's clocked inverter has a
-single device on at Vgs = A and needs 1.3 V (at 1.0 V it leaves 80 mV on the slice's carry lines
-at rest); 1.3 V is the largest round value keeping every line inside the ss supply
-(1.65 + 1.3 = 2.95 < 3.0 V). All hv labs use it (`knurl.devices.HV`).
+Why 1.3 V (measured with this SIM item on the R+C extracted references): the transmission-gate
+cells pass from 0.9 V (this Feynman fails at 0.8 V: its pass gates see Vgs ~ A against hv
+thresholds raised by 1.65 V of body bias and leave the previous pulse's charge on the outputs at
+the rest instant); lab 16's slice, whose clocked inverters restore A with one device on, needs
+1.1 V (at 1.0 V CINTN rests 0.11 V off). 1.3 V leaves 0.2 V over the worst cell and is the largest
+round value keeping every line inside the ss supply (1.65 + 1.3 = 2.95 < 3.0 V). All hv labs use it (`knurl.devices.HV`).
 Checks, at tt (3.3 V, 25 C) and ss (3.0 V, 125 C; the kit's 3.3 V I/O corners, mos_tt / mos_ss
 of `cornerMOShv.lib`), on the R+C extraction: at the quarter every output line within 10 % of the
 amplitude (0.13 V) of 1.65 V; at the peak at least 90 % of it on the right side (>= 2.82 V for a 1,
@@ -48,3 +48,13 @@ amplitude (0.13 V) of 1.65 V; at the peak at least 90 % of it on the right side 
 ## The energy lab
 `knurl energy 14-hv-feynman --shape triangle --freq 200` runs document 000's bench on this cell at
 the hv levels (mid 1.65 V, 1.3 V triangle, 3.3 V supply, hv models).
+
+Measured on the reference (tt, triangle, 200 Hz, 20000 steps a cycle, 21 s on three shared
+cores), per cycle, logic 1 + 0, both lines of B / BN: injected 55.2 fJ, recovered 54.9 fJ, net
+0.34 fJ (ground reference; 99.4 % recovered). Lab 03's lv Feynman on the same bench: 76.8 / 20.0 /
+56.8 fJ, its net mostly leakage, which thick oxide almost removes. The bench's own check (the
+extraction from V1, V2 against ngspice's integral) passes on the injected (+1.0 %, mark 2 %) and
+recovered (0.7 % of the injected, mark 1 %) energy but not on the net (+113 %, mark 1 %), so
+`knurl energy` exits 1: a net of 0.3 fJ is about 0.6 % of the injected energy, at the bench's
+resolution (ngspice's own net moves by ~0.15 fJ between 20000, 60000 and 200000 steps; abstol,
+reltol 1e-4 and vntol leave it). The hv net energy at 200 Hz is below what this bench resolves.

@@ -26,8 +26,9 @@ runs its ties full width, as lab 01's, so that distance is lab 06's).
 Lab 06's nested multi-phase drive (B, then A, then C / CIN / CINTP and the power clock), at the
 hv levels of lab 14: rest 1.65 V, 1.3 V pulses; 5 fF per output line; tt (3.3 V, 25 C) and
 ss (3.0 V, 125 C) with the kit's hv models. The amplitude is set by this lab: the clocked inverters
-restoring A onto the power clock have one device on at Vgs = 1.3 V; at 1.0 V (tried) they leave
-80 mV (tt) and 0.18 V (ss) on CINT / CINTN at the rest instant and the SIM item fails.
+restoring A onto the power clock have one device on, at Vgs = A; the slice passes from 1.1 V
+(smallest margin 91 %; 95 % at 1.2 V, 100 % at 1.3 V); at 1.0 V CINTN rests 0.11 V off 1.65 V at the
+first pulse and the SIM item fails (MAJ passes at 1.0 V, UMA at 0.9 V).
 
 ## How it is scored (`knurl check 16-hv-cuccaro-slice`), 20 points per item per cell
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two hv taps: zero errors.
@@ -41,3 +42,6 @@ restoring A onto the power clock have one device on at Vgs = 1.3 V; at 1.0 V (tr
 ## The energy lab
 `knurl energy 16-hv-cuccaro-slice --shape triangle --freq 200` measures the slice (pins.toml's
 `energy_cell`) at the hv levels.
+Measured on the reference slice (tt, triangle, 200 Hz, 133 s): injected 140.2 fJ, recovered
+139.7 fJ, net 0.52 fJ per cycle (ground reference, 99.6 % recovered); the bench's net check fails
+(+33 %, mark 1 %) for the reason lab 14's LAB.md gives: the net is below the bench's resolution.
