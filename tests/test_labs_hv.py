@@ -1,6 +1,7 @@
 """The 3.3 V (thick-oxide) labs 13-16: the hv frame, devices, supplies and drive levels; each
 reference at full marks (every gate, tt and ss at 3.3 / 3.0 V); a planted fault
-(tests/cases/hv_feynman_thin_gates.py: NMOS gates at the lv length) that DRC and LVS must fail.
+(tests/cases/hv_feynman_thin_gates.py: NMOS gates at the lv length) that DRC and LVS must fail,
+and one without the frame's ThickGateOx (tests/cases/hv_feynman_no_frame_oxide.py) that ABUT must fail.
 The fast tests need no tools; lab 16's three cells (~90 s on three cores, over 3 minutes on two)
 are marked slow."""
 import shutil
@@ -155,3 +156,11 @@ def test_thin_gate_hv_feynman_fails_drc_and_lvs(workdir):
     items = check("14-hv-feynman", CASES / "hv_feynman_thin_gates.py", workdir / "build" / "thin")["knurl_hv_feynman"]
     assert not items["DRC"].ok and "Gat.a3" in items["DRC"].detail
     assert not items["LVS"].ok
+
+
+@needs_tools
+def test_hv_feynman_without_the_frame_oxide_fails_abut(workdir):
+    """Magic's own ThickGateOx (0.27 around hv diffusion) leaves slivers between abutted cells:
+    the reason the hv frame draws it over the whole cell."""
+    items = check("14-hv-feynman", CASES / "hv_feynman_no_frame_oxide.py", workdir / "build" / "noox")["knurl_hv_feynman"]
+    assert not items["ABUT"].ok and "TGO.e" in items["ABUT"].detail
