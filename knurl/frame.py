@@ -89,13 +89,6 @@ class Variant:
 LV = Variant("lv", NMOS, PMOS, SUBSTRATE_TIE, NWELL_TIE, NMOS_LOW, PMOS_LOW, 0.13, 0.13, False)
 HV = Variant("hv", NMOS_HV, PMOS_HV, HV_SUBSTRATE_TIE, HV_NWELL_TIE, NMOS_HV_LOW, PMOS_HV_LOW,
              0.45, 0.40, True, NWELL_HV_Y, NWELL_HV_OVERHANG)
-VARIANTS = {v.name: v for v in (LV, HV)}
-
-
-def variant(name: str) -> Variant:
-    if name not in VARIANTS:
-        raise KnurlError(f"unknown frame variant {name!r} (choose {', '.join(VARIANTS)})")
-    return VARIANTS[name]
 
 
 def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
