@@ -42,18 +42,22 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: int = 900) -> DrcRe
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
+    # one KLayout process on one thread: by default run_drc.py starts a process per rule table
+    # (os.cpu_count() of them, whatever the affinity) each on as many threads; our cells are
+    # small and run side by side (cells, pytest workers), so that only oversubscribes the cores
+    # (lab 06's slice context: 44 s wall, 33 CPU-s this way; 135 s, 44 CPU-s by default, two
+    # cores). KLayout 0.30.8 also sometimes died on signal 11 multi-threaded (~2 runs in 7 at 8
+    # threads on the slice row, 0 in 5 on one thread).
     cmd = [pdk.eda_python(), str(deck), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", "--mp=1", "--density_thr=1"]
     proc = _run(cmd, topcell, timeout)
     log = proc.stdout + proc.stderr
     if _crashed(proc, run_dir):
-        # KLayout 0.30.8 sometimes dies on signal 11 in the kit's maximal deck when it runs
-        # multi-threaded on a wide cell (lab 06's slice row: ~2 runs in 7 at 8 threads, 0 in 5 on
-        # one thread). A crash is not a verdict: run the same deck again on one thread.
+        # a crash is not a verdict: the same deck once more
         for old in run_dir.glob("*.lyrdb"):
             old.unlink()
-        proc = _run(cmd + ["--density_thr=1"], topcell, timeout)
-        log += "\n# knurl: KLayout crashed; the same deck again on one thread\n" + proc.stdout + proc.stderr
+        proc = _run(cmd, topcell, timeout)
+        log += "\n# knurl: KLayout crashed; the same deck once more\n" + proc.stdout + proc.stderr
     (run_dir / "drc.log").write_text(log)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:

@@ -1,4 +1,4 @@
-"""knurl.drc on a KLayout crash: the deck runs once more on one thread, and a second crash is
+"""knurl.drc on a KLayout crash: the deck (one process, one thread) runs once more, and a second crash is
 an error, never a clean result (no kit run here: knurl.tools.run is replaced)."""
 import subprocess
 
@@ -20,14 +20,14 @@ def _fake(run_dir, outcomes, calls):
     return run
 
 
-def test_crash_then_clean_reruns_on_one_thread(tmp_path, monkeypatch):
+def test_crash_then_clean_reruns_the_same_single_thread_deck(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(drc.pdk, "kit", lambda: tmp_path)
     monkeypatch.setattr(drc.pdk, "eda_python", lambda: "python")
     monkeypatch.setattr(drc.tools, "run", _fake(tmp_path / "run", [-11, 0], calls))
     result = drc.run_drc(tmp_path / "x.gds", "x", tmp_path / "run")
     assert result.clean and len(calls) == 2
-    assert "--density_thr=1" not in calls[0] and "--density_thr=1" in calls[1]
+    assert calls[0] == calls[1] and "--mp=1" in calls[0] and "--density_thr=1" in calls[0]
     assert "crashed" in (tmp_path / "run" / "drc.log").read_text()
 
 
