@@ -4,7 +4,7 @@ both rows it spans; checked with the kit's `run_drc.py --no_density`.
 
     python -m knurl.abutarray            # builds build/abutarray/abutarray.gds and runs the DRC
 
-The cells are found with knurl.lab.all_labs() and built with build_source, so a lab added later
+The cells are found with knurl.lab.library_labs() (the lv labs) and built with build_source, so a lab added later
 is covered without new code. Assembled with KLayout (not Magic, which bridges implant gaps).
 
 One array row per unordered pair {a, b} (a may be b). The chain a(R0) b(R0) a(MY) b(R0) a(R0)
@@ -72,7 +72,7 @@ class ArrayResult:
 def library_cells(work: Path, progress=print) -> list:
     """Every cell of every lab's reference, built into work/<lab>/."""
     cells, seen = [], {}
-    for lab in labs.all_labs():
+    for lab in labs.library_labs():
         _, gds = build_source(lab.file("reference.py"), work / lab.name)
         for name, path in gds.items():
             if name in seen:
@@ -231,7 +231,7 @@ def damaged(cell: Cell, pull: float = 0.31) -> Cell:
 def damaged_array(work: Path, progress=print) -> ArrayResult:
     """The first library cell whose PMOS Activ reaches the edge keep-out, damaged, in an array
     of its own (it against itself and the kit cells, between taps)."""
-    for lab in labs.all_labs():
+    for lab in labs.library_labs():
         for cell in load_source(lab.file("reference.py")):
             if any(b.layer == "Activ" and b.on == PMOS and b.x0 <= EDGE_KEEPOUT + 1e-6 for b in cell.boxes):
                 bad = damaged(cell)

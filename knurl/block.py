@@ -114,7 +114,7 @@ def design_module():
 def build_cells(work: Path) -> dict:
     """Every lab's reference cells into GDS: {cell: path}."""
     gds = {}
-    for lab in labs.all_labs():
+    for lab in labs.library_labs():
         _, built = build_source(lab.file("reference.py"), (work / "cells" / lab.name).resolve())
         missing = [c.name for c in lab.cells if c.name not in built]
         if missing:
@@ -199,7 +199,7 @@ def _no_access(log_file: Path) -> str:
                                  log_file.read_text(errors="replace"))))
     if not pins:
         return ""
-    lab_of = {c.name: lab.name for lab in labs.all_labs() for c in lab.cells}
+    lab_of = {c.name: lab.name for lab in labs.library_labs() for c in lab.cells}
     where = ", ".join(f"{cell}/{pin} (lab {lab_of.get(cell, '?')})" for pin, cell in
                       sorted({(p, c) for p, c in pins}, key=lambda pc: (pc[1], pc[0])))
     return f"the router finds no access point on {where}"
@@ -259,7 +259,7 @@ def kit_drc(gds: Path, run_dir: Path, jobs: int, timeout: int = 3600) -> Check:
 def cells_cdl(out: Path) -> Path:
     """Every lab's hand-written schematic, as CDL (M cards), in one file."""
     parts = []
-    for lab in labs.all_labs():
+    for lab in labs.library_labs():
         cdl = lvs.to_cdl(lab.file("schematic.spice"), out.parent / f"{lab.name}.cdl")
         parts.append(f"* ---- labs/{lab.name}/schematic.spice\n" + _strip_end(cdl.read_text()))
     out.write_text("\n".join(parts))
@@ -480,7 +480,7 @@ class BlockResult:
 
 def prepare(run: Run, views: Views, copies: int, log=print) -> tuple[dict, Path, list, str]:
     """Cells built, views checked, Verilog written: -> (gds, verilog, cell names, tap cell)."""
-    all_labs = labs.all_labs()
+    all_labs = labs.library_labs()
     names = [c.name for lab in all_labs for c in lab.cells]
     check_views(views, names)
     gds = build_cells(run.work)
@@ -547,7 +547,7 @@ def load_result(path: Path) -> BlockResult:
 
 # -- the report -----------------------------------------------------------------------------
 def report_text(result: BlockResult, profile: Profile, png_name: str = "block.png") -> str:
-    lab_of = {c.name: lab.name for lab in labs.all_labs() for c in lab.cells}
+    lab_of = {c.name: lab.name for lab in labs.library_labs() for c in lab.cells}
     m = result.metrics
     flow_total = sum(result.flow_seconds.values())
     signoff_total = sum(c.seconds for c in result.checks if c.name != "flow")

@@ -396,7 +396,7 @@ def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path, need: str = 
     change). A damaged cell's SIM stops at the first corner that fails (gates.sim_item)."""
     name = cell.name
     gds = build_cells([cell], work / "gds")[name]
-    ctx = gates.contexts(name, gds, tap, work)
+    ctx = gates.contexts(name, gds, tap, work, variant=lab.variant)
     items, drc = {}, None
     if "DRC" in gates_to_run:
         drc = run_drc(ctx["ctx"], f"ctx_{name}", work / "drc")
@@ -548,10 +548,11 @@ def _import(source: Path):
 def representative(damages: list, tgts: list) -> list:
     """The subset CI runs on two cores (docs/guards.md): the DRC damage on the first cell of each
     lab (DRC is the 15 s item, and the M1.b check is the same in every cell); every LVS/SIM
-    damage on every dual-line cell; on the other cells (restoring _1/_2 pairs share their drawing
-    code) the first cell of each lab. Every kind still runs on at least one cell."""
+    damage on every lv dual-line cell; on the other cells (restoring _1/_2 pairs share their
+    drawing code; the hv cells are lv generators drawn in the hv frame) the first cell of each
+    lab. Every kind still runs on at least one cell."""
     lab_of = {t.plan.name: t.lab.name for t in tgts}
-    kind_of = {t.plan.name: t.plan.kind for t in tgts}
+    kind_of = {t.plan.name: t.plan.kind if t.lab.variant == "lv" else f"{t.lab.variant} {t.plan.kind}" for t in tgts}
     first = {}
     for d in damages:
         first.setdefault((lab_of[d.cell], d.kind), d.cell)
@@ -570,10 +571,12 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
     from .cli import tap_gds
     from .assemble import outline, read_gds
     root = Path.cwd() / "build" / "damage"
-    tap = tap_gds()
-    tap_layout = read_gds(tap)          # held: a Cell outlives no Layout
-    tap_width = outline(tap_layout.cell("knurl_tap"))[0]
     tgts = [t for t in targets() if cells is None or t.plan.name in cells]
+    # each frame variant's tap cell (lab 01's, lab 13's for hv) and its width
+    taps, tap_width = {}, {}
+    for variant in sorted({t.lab.variant for t in tgts}):
+        taps[variant] = tap_gds(variant)
+        tap_width[variant] = outline(read_gds(taps[variant]).cell(gates.TAP_CELL[variant]))[0]
     damages = []
     for t in tgts:
         for d in generate(t.lab, t.plan, t.cell, root / t.plan.name):
@@ -590,14 +593,15 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
 
     def base(name):
         t = by_cell[name]
-        return name, run_gates(t.lab, t.plan, t.cell, ("LVS", "SIM"), root / name / "reference", tap)[0]
+        return name, run_gates(t.lab, t.plan, t.cell, ("LVS", "SIM"), root / name / "reference", taps[t.lab.variant])[0]
 
     def one(k_d):
         k, d = k_d
         t = by_cell[d.cell]
         start = time.time()
         try:
-            items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, root / d.cell / f"{k:02d}-{d.kind}", tap, d.need)
+            items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, root / d.cell / f"{k:02d}-{d.kind}",
+                                   taps[t.lab.variant], d.need)
         except KnurlError as exc:
             # a damaged cell that cannot even be built or assembled is not a gate's catch
             return d, {}, None, str(exc), time.time() - start
@@ -612,7 +616,7 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
         if error:
             o = Outcome(d, note=f"could not run: {error}")
         else:
-            o = judge(d, items, drc, baselines.get(d.cell, {}), tap_width)
+            o = judge(d, items, drc, baselines.get(d.cell, {}), tap_width[by_cell[d.cell].lab.variant])
         o.seconds = seconds
         outcomes.append(o)
     rows = views_rows(tgts, root) if selected_kinds is None else []

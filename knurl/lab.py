@@ -100,6 +100,13 @@ def all_labs() -> list:
     return [load(p.name) for p in sorted(LABS_DIR.iterdir()) if (p / "pins.toml").exists()]
 
 
+def library_labs() -> list:
+    """The labs whose cells make the lv library: the views (LEF, 1.2 V Liberty, Verilog), the
+    abutment array and the routed block. The hv cells (variant "hv") have no 1.2 V corner and
+    cannot sit in a row of the kit's lv cells (ThickGateOx, TGO.b: labs/13-hv-frame/LAB.md)."""
+    return [lab for lab in all_labs() if lab.variant == "lv"]
+
+
 def load(name: str) -> Lab:
     path = LABS_DIR / name
     if not (path / "pins.toml").exists():

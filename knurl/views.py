@@ -1,6 +1,6 @@
 """`python -m knurl.views` (or `make views`): regenerates the library views of every cell of
 every lab that exists: lef/knurl.lef, lib/knurl_typ_1p20V_25C.lib, lib/knurl_slow_1p08V_125C.lib,
-verilog/knurl.v. Cells are found with knurl.lab.all_labs() and built from each lab's
+verilog/knurl.v. Cells are found with knurl.lab.library_labs() (the lv labs) and built from each lab's
 reference.py, so a new lab is covered without new code.
 
 Characterisation runs as one job per (cell, input pair, side condition, corner) in separate
@@ -63,7 +63,7 @@ def lef_only(work: Path) -> str:
     """The library LEF alone (no extraction, no characterisation): seconds, not minutes, for a
     change that moves only pins or obstructions."""
     macros = []
-    for lab in labs.all_labs():
+    for lab in labs.library_labs():
         _, gds = build_source(lab.file("reference.py"), work / lab.name / "gds")
         for plan in lab.cells:
             if plan.name not in gds:
@@ -92,7 +92,7 @@ def _leak_job(spec, ng_corner, work):
 def prepare(work: Path, jobs: int, log=print, only: list | None = None) -> tuple:
     """-> (lab names, macros, specs, gds paths); builds run in parallel, one lab per process.
     only: lab names to prepare (default: every lab)."""
-    all_labs = [l for l in labs.all_labs() if only is None or l.name in only]
+    all_labs = [l for l in labs.library_labs() if only is None or l.name in only]
     _, tap = build_source(labs.load(FRAME_LAB).file("reference.py"), work / "tap")
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -219,7 +219,7 @@ def generate_labs(lab_names: list, out_dir: Path, work: Path, jobs: int, log=pri
     """Regenerate only the given labs' cells inside the committed views (a change confined to one
     lab, or a new lab, re-characterises that lab alone); the Verilog is rewritten whole (it is
     cheap)."""
-    known = {l.name for l in labs.all_labs()}
+    known = {l.name for l in labs.library_labs()}
     unknown = [n for n in lab_names if n not in known]
     if unknown:
         raise KnurlError(f"unknown lab {', '.join(unknown)} (known: {', '.join(sorted(known))})")
@@ -227,7 +227,7 @@ def generate_labs(lab_names: list, out_dir: Path, work: Path, jobs: int, log=pri
     order, macros, specs, _ = prepare(work, jobs, log, only=lab_names)
     lef_path = out_dir / LEF_FILE
     fresh_lef = {m.split()[1]: m for m in macros}
-    every_cell = [c.name for l in labs.all_labs() for c in l.cells]
+    every_cell = [c.name for l in labs.library_labs() for c in l.cells]
     lef_path.write_text(splice(lef_path.read_text(), fresh_lef, "lef", every_cell))
     lib_path_ = {c: out_dir / lib_file(c) for c in liberty.CORNERS}
     chars = characterise(specs, work, jobs, log=log)
@@ -236,7 +236,7 @@ def generate_labs(lab_names: list, out_dir: Path, work: Path, jobs: int, log=pri
         fresh = {s.name: liberty.cell_text(s, ch.arcs(s), per_cell[s.name][0], per_cell[s.name][1], index)
                  for s in specs}
         lib_path_[corner].write_text(splice(lib_path_[corner].read_text(), fresh, "lib", every_cell))
-    (out_dir / VERILOG_FILE).write_text(verilog_text(labs.all_labs()))
+    (out_dir / VERILOG_FILE).write_text(verilog_text(labs.library_labs()))
     log(f"views: {len(specs)} cells of {', '.join(order)} regenerated in place in {time.time() - start:.0f} s")
 
 

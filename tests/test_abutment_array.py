@@ -51,7 +51,7 @@ def test_array_is_drc_clean(array):
 
 @needs_tools
 def test_array_holds_every_library_cell_and_every_pair(array):
-    expected = {c.name for lab in labs.all_labs() for c in lab.cells}
+    expected = {c.name for lab in labs.library_labs() for c in lab.cells}
     names = [c.name for c in array.cells]
     assert set(names) == expected and len(names) == len(expected)
     n = len(names)
@@ -120,7 +120,7 @@ def test_area_report_is_current(tmp_path):
     fresh = area.generate(tmp_path, progress=lambda s: None)
     committed = area.REPORT.read_text() if area.REPORT.exists() else ""
     assert committed == fresh, "reports/area.md is stale: run `python -m knurl.area`"
-    for lab in labs.all_labs():
+    for lab in labs.library_labs():
         for cell in lab.cells:
             assert f"`{cell.name}`" in fresh
     assert "`sg13g2_xor2_1` | 3.84 x 3.78 | 8 | 14.52" in fresh

@@ -54,7 +54,7 @@ def _check(result, name):
 
 
 def test_block_holds_every_cell_of_the_library(ci_block):
-    names = [c.name for lab in labs.all_labs() for c in lab.cells]
+    names = [c.name for lab in labs.library_labs() for c in lab.cells]
     assert _check(ci_block, "cells").ok
     assert ci_block.cells == names
     missing = [n for n in names if ci_block.counts.get(n, 0) < 1]
@@ -84,7 +84,7 @@ def test_block_sta_through_our_cells(ci_block, corner):
     c = _check(ci_block, f"sta_{corner}")
     paths = c.data["paths"]
     timed = {p["cell"] for p in paths if p["slack"] != "none"}
-    logic = {n for lab in labs.all_labs() for n in (x.name for x in lab.cells if x.kind not in ("tap", "fill"))}
+    logic = {n for lab in labs.library_labs() for n in (x.name for x in lab.cells if x.kind not in ("tap", "fill"))}
     assert timed == logic, f"{corner}: no timed path through {sorted(logic - timed)}"
     assert c.ok, c.detail
     assert c.data["through_worst"] >= c.data["setup"]
@@ -137,7 +137,7 @@ def test_rail_parity_logic():
 
 def test_design_wires_every_pin():
     design = block.design_module()
-    all_labs = labs.all_labs()
+    all_labs = labs.library_labs()
     d = design.verilog(all_labs, copies=2)
     for plan in design.logic_cells(all_labs):
         mine = [i for i in d.instances if i.cell == plan.name]

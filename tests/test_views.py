@@ -37,7 +37,7 @@ def committed(rel: Path) -> str:
 
 
 def all_cells() -> list:
-    return [c.name for l in labs.all_labs() for c in l.cells]
+    return [c.name for l in labs.library_labs() for c in l.cells]
 
 
 @pytest.fixture(scope="module")
@@ -81,7 +81,7 @@ def test_committed_views_equal_regenerated(tmp_path):
 def test_lef_and_verilog_equal_regenerated(tmp_path):
     """LEF and Verilog need no simulator: regenerated whole on every landing, equal to the letter."""
     assert views.lef_only(tmp_path) == committed(views.LEF_FILE), "lef/knurl.lef is stale: run `python -m knurl.views --lef-only`"
-    assert views.verilog_text(labs.all_labs()) == committed(views.VERILOG_FILE), "verilog/knurl.v is stale"
+    assert views.verilog_text(labs.library_labs()) == committed(views.VERILOG_FILE), "verilog/knurl.v is stale"
 
 
 @needs_tools

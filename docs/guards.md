@@ -72,9 +72,10 @@ gates' details and its run time. Exit 1 if any damage was not caught.
 On two cores the whole grid (every damage on every cell) is too slow, so by default:
 - the DRC damage (the 15 s item) runs on the first cell of each lab: the M1.b check does not
   depend on the cell;
-- every LVS / SIM damage runs on **every dual-line cell**;
+- every LVS / SIM damage runs on **every lv dual-line cell**;
 - on the other cells (taps, fills, the restoring _1 / _2 pairs, which share their drawing code
-  and differ in fingers) the first cell of each lab;
+  and differ in fingers, and the hv cells of labs 13-16, lv generators drawn in the hv frame,
+  placed between the hv tap) the first cell of each lab;
 - every kind runs on at least one cell (asserted by the test).
 
 `python -m knurl.damage --every-cell` runs the whole grid; `--kind`, `--cell` narrow it;
