@@ -517,8 +517,11 @@ def views_rows(tgts: list, work: Path) -> list:
     if lib_file.exists():
         text = lib_file.read_text()
         halved, what = cases.lib_delay_halved(text)
-        target = next(t for t in tgts if t.plan.name == what["cell"])
-        rows.append(("liberty_delay_halved", what["cell"], *_resim_catch(views, halved, what, target, work)))
+        target = next((t for t in tgts if t.plan.name == what["cell"]), None)
+        if target is None:          # --cell left the damaged cell out
+            rows.append(("liberty_delay_halved", what["cell"], None, None, "skipped: the cell is not selected"))
+        else:
+            rows.append(("liberty_delay_halved", what["cell"], *_resim_catch(views, halved, what, target, work)))
     else:
         rows.append(("liberty_delay_halved", None, None, None, f"skipped: {views.lib_file('typ')} is not committed"))
     return rows
@@ -576,7 +579,8 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
     taps, tap_width = {}, {}
     for variant in sorted({t.lab.variant for t in tgts}):
         taps[variant] = tap_gds(variant)
-        tap_width[variant] = outline(read_gds(taps[variant]).cell(gates.TAP_CELL[variant]))[0]
+        layout = read_gds(taps[variant])          # held: a Cell outlives no Layout
+        tap_width[variant] = outline(layout.cell(gates.TAP_CELL[variant]))[0]
     damages = []
     for t in tgts:
         for d in generate(t.lab, t.plan, t.cell, root / t.plan.name):
