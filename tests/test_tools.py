@@ -1,6 +1,7 @@
 """knurl.tools.run: a tool that times out takes the tools it started with it (the kit's
 run_drc.py left a KLayout deck running for an hour after its own timeout)."""
 import os
+import shutil
 import subprocess
 import time
 
@@ -33,3 +34,13 @@ def test_timeout_kills_the_grandchild(tmp_path):
 def test_output_and_exit_code_as_subprocess_run():
     done = tools.run(["bash", "-c", "echo out; echo err >&2; exit 3"], capture_output=True, text=True)
     assert (done.returncode, done.stdout, done.stderr) == (3, "out\n", "err\n")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_ngspice_runs_on_one_thread(tmp_path):
+    """Every knurl ngspice run reads the .spiceinit knurl.ngspice writes: one OpenMP thread (its
+    threads spin-wait on cores the other runs use; knurl/ngspice.py)."""
+    from knurl import ngspice
+    deck = "* threads\nR1 a 0 1k\nV1 a 0 1\n.op\n.control\nrun\necho knurl_threads=$num_threads\n.endc\n.end\n"
+    out = ngspice.run(deck, tmp_path, "threads")
+    assert "knurl_threads=1\n" in out, out[-500:]
