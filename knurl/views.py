@@ -323,6 +323,7 @@ def main(argv=None) -> int:
     try:
         if args.lef_only:
             path = args.out.resolve() / LEF_FILE
+            path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(lef_only(args.work.resolve()))
             print(f"views: wrote {path}")
             return 0

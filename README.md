@@ -60,7 +60,9 @@ from the sides so the pSD Magic grows meets the neighbour's. Signal pins are Met
 Labs 13-16 draw the frame's hv variant (`knurl.frame.HV`: the kit's 3.3 V thick-oxide devices,
 ThickGateOx over the cell, hv zones and tap, 3.3 V / 3.0 V corners, lines resting at 1.65 V with
 1.3 V pulses; pins.toml `variant = "hv"` and `[drive]`): lab 03, 04 and 06's cells again. They
-abut hv cells only (`docs/frame.md`, lab 13's LAB.md).
+abut hv cells only (`docs/frame.md`, lab 13's LAB.md), so the views, the abutment array and the
+routed block hold the lv labs (`knurl.lab.library_labs()`); the damage suite and the no-copy XOR
+take every lab.
 
 ## Layout
 - `knurl/`: small modules, one job each (`draw.py` the drawing API with the kit's layer
