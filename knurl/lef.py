@@ -123,13 +123,8 @@ def macro(gds: Path, plan) -> str:
             raise KnurlError(f"{plan.name}: pin {pin.name} has no labelled shape on a pin purpose")
         # a rail pin stays the rails (SHAPE ABUTMENT: placement and the rail-parity check read
         # it as the rail; the contacts' stubs under it are the cell's own business)
-        shapes = (labelled_shapes if pin.dir in ("power", "ground") else pin_net)(layout, cell, pin.name)
-        if pin.dir not in ("power", "ground") and pin.layer == "Metal2":
-            # a Metal2 track pin is reached from above (Via2) anywhere along it: its net's
-            # Metal1 goes to OBS. Every Metal1 piece in the pin made the router's pin access
-            # (run twice, for global and detailed routing) most of the block's route time
-            shapes["Metal1"] = db.Region()
-        for lname, mine in shapes.items():
+        shapes = labelled_shapes if pin.dir in ("power", "ground") else pin_net
+        for lname, mine in shapes(layout, cell, pin.name).items():
             if not mine.is_empty():
                 if not (pin_area[lname] & mine).is_empty():
                     raise KnurlError(f"{plan.name}: pin {pin.name} shares its {lname} with another pin")

@@ -34,11 +34,7 @@ Written by our own writer from the built GDS (KLayout), not Magic's `lef write`:
   (8/25, 10/25), grown over all the drawn Metal1 and Metal2 of the signal's net (touching, or
   joined through Via1), as the kit's pins are the whole net's metal. With only the labelled piece
   as pin and the rest of its own track in OBS, the router found no legal Via1 landing on six
-  Metal1 pins of labs 08-10 (the block's DRT-0073). A Metal2 track pin (the dual-line cells) is
-  its net's Metal2 only, the net's Metal1 goes to OBS: a router reaches the track from Metal3
-  anywhere along it, and the Metal1 pieces in the pin made OpenROAD's pin access (run for global
-  and again for detailed routing) most of the block's route time. VDD and VSS stay their rails
-  (not grown).
+  Metal1 pins of labs 08-10 (the block's DRT-0073). VDD and VSS stay their rails (not grown).
   VSS has two labelled rails: both are shapes of the one pin. `DIRECTION` from
   `pins.toml`; VDD `USE POWER`, VSS `USE GROUND`, both `SHAPE ABUTMENT` and `INOUT`.
 - OBS: all other Metal1 (8/0) and Metal2 (10/0), i.e. drawing minus pin shapes, cut into
