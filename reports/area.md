@@ -23,6 +23,13 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 10-carry-maj | `knurl_maj3_1` | restoring | 2.88 x 7.56 | 6 | 21.77 | 12 |  |  |
 | 10-carry-maj | `knurl_maj3_2` | restoring | 3.36 x 7.56 | 7 | 25.40 | 14 |  |  |
 | 12-peres-half-adder | `knurl_peres` | dual-line | 8.64 x 7.56 | 18 | 65.32 | 24 |  |  |
+| 13-hv-frame | `knurl_hv_tap` | tap | 0.96 x 7.56 | 2 | 7.26 | 0 |  |  |
+| 13-hv-frame | `knurl_hv_fill` | fill | 0.48 x 7.56 | 1 | 3.63 | 0 |  |  |
+| 14-hv-feynman | `knurl_hv_feynman` | dual-line | 2.88 x 7.56 | 6 | 21.77 | 8 |  |  |
+| 15-hv-fredkin | `knurl_hv_fredkin` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 |  |  |
+| 16-hv-cuccaro-slice | `knurl_hv_maj` | dual-line | 9.60 x 7.56 | 20 | 72.58 | 32 |  |  |
+| 16-hv-cuccaro-slice | `knurl_hv_uma` | dual-line | 6.72 x 7.56 | 14 | 50.80 | 24 |  |  |
+| 16-hv-cuccaro-slice | `knurl_hv_cuccaro_slice` | dual-line | 13.44 x 7.56 | 28 | 101.61 | 44 |  |  |
 
 The full adder of document 000 (3 Feynman + 1 Fredkin) is compared with the Cuccaro do-undo slice of lab 06: one bit of a ripple-carry adder.
 
