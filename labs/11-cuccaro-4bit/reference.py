@@ -1,0 +1,184 @@
+"""Reference layout of lab 11: knurl_cuccaro4, a 4-bit ripple-carry adder tiled from lab 06's
+slice, as reference documents 001 and 002 build theirs: a do-undo slice for each bit but the
+most significant, and for the MSB two Feynman gates (P3 = A3 xor B3, S3 = P3 xor C3) whose cell
+also closes the carry chain (C3, the top slice's CINT, comes back as its CINTP).
+
+Left to right (every piece abutted, nothing wired between them but what abutment joins):
+
+    feed tap | slice 0 | slice 1 | feed tap | slice 2 | MSB end | tap
+
+The slices and the MSB end are drawn by lab 06's reference code (imported from its file, not
+copied): the slice is lab 06's `knurl_cuccaro_slice` itself, the MSB end a new chain spec on the
+same router. A feed tap is lab 01's tap cell (the frame's `add_taps`) with the four carry lines
+of the slice carried across it on Metal1. Taps sit inside the cell because a row of slices is
+longer than LU.a allows (every P+ Activ within 20 um of an NWell tie): with them no point is
+more than 13.44 um from a tie, and the cell starts and ends on a tap, so copies abutted either
+way round (the ABUT item mirrors one) keep the spacing.
+
+The tiled cell is drawn flat (the drawing API has no instances): each piece is built on its
+own and its shapes are copied in at its x offset; only the adder's own pins are labelled.
+"""
+import importlib.util
+from pathlib import Path
+
+from knurl.frame import HEIGHT, SITE_WIDTH, add_taps, new_cell
+
+LABS = Path(__file__).resolve().parent.parent
+NAME = "knurl_cuccaro4"
+BITS = 4
+TAP_SITES = 2
+MSB_SITES = 12
+
+
+def lab06():
+    """Lab 06's reference module, loaded from its file (lab folders are no packages)."""
+    spec = importlib.util.spec_from_file_location("knurl_lab06_reference", LABS / "06-cuccaro-slice/reference.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+REF = lab06()
+# the slice's carry lines: the B line (y 0.55) and T line (y 3.23) of each row, where its carry
+# pins meet the next slice's
+CARRY_Y = (REF.LOWER_Y[0], REF.LOWER_Y[4], round(HEIGHT - REF.LOWER_Y[4], 3), round(HEIGHT - REF.LOWER_Y[0], 3))
+
+
+class ClosureSpec(REF.Spec):
+    """A Spec whose nets may have more than one Metal1 pin at the cell edge (`extra_edges`,
+    (net, (side, track)) pairs): the MSB end takes C on the B line and hands it back as the top
+    slice's CINTP on the T line, one net with two edge pins."""
+
+    def __init__(self, name, K, rows, edges, extra_edges):
+        super().__init__(name, K, rows, edges)
+        self.extra_edges = extra_edges
+
+
+class ClosureRouter(REF.Router):
+    """Lab 06's router with the extra edge pins of a ClosureSpec as terminals."""
+
+    def __init__(self, spec):
+        super().__init__(spec)
+        for net, (side, t) in spec.extra_edges:
+            self.m1[(-1 if side == "L" else self.K, t)] = net
+        self.fixed_m1 = dict(self.m1)
+
+    def terminals(self, net):
+        groups = super().terminals(net)
+        for n, (side, t) in self.s.extra_edges:
+            if n == net:
+                groups.append({(-1 if side == "L" else self.K, t, "M1")})
+        return groups
+
+
+def msb_end():
+    """The MSB end: two dual-line Feynman gates and the carry closure.
+    P = A xor B (P takes A while B = 0, AN while B = 1), S = P xor C (S takes C while P = 0, CN
+    while P = 1), complements in the upper row. C enters on the left edge's B lines (where the
+    top slice's CINT leaves) and leaves again on its T lines (where that slice's CINTP enters):
+    C_int' = C_int, as document 001 closes the chain. A passes straight through (A_out = A).
+    The chains are the first of a small search over chain orders that lab 06's router settles."""
+    P0, P1, B0, B1 = ("P", 0), ("P", 1), ("B", 0), ("B", 1)
+    spec = ClosureSpec("knurl_cuccaro_msb", MSB_SITES - 1, {
+        False: [(0, ["C", P0, "S", P1, "CN"]), (6, ["AN", B1, "P", B0, "A"])],
+        True: [(0, ["C", P1, "SN", P0, "CN"]), (6, ["AN", B0, "PN", B1, "A"])]},
+        edges={"C": ("L", 0), "CN": ("L", 10)},
+        extra_edges=[("C", ("L", 4)), ("CN", ("L", 6))])
+    r = ClosureRouter(spec)
+    r.run(["C", "CN", "P", "PN", "B", "BN", "A", "AN", "S", "SN"])
+    for net in ("B", "BN"):
+        r.metal2_for_pin(net)
+    cell = REF.draw(spec, r)
+    pins = {}
+    for name, k, upper in (("A", 10, False), ("AN", 6, False), ("S", 2, False), ("SN", 2, True),
+                           ("P", 8, False), ("PN", 8, True)):
+        pins[name] = _column_pin(k, upper)
+    for name in ("B", "BN"):
+        pins[name] = _net_pin(r, name)
+    return cell, pins
+
+
+def _column_pin(k, upper):
+    x = REF.x_of(k)
+    y0, y1 = REF.YC_N - 0.15, REF.YC_P + 0.15
+    if upper:
+        y0, y1 = round(HEIGHT - y1, 3), round(HEIGHT - y0, 3)
+    return ("Metal2", x - REF.M2_W / 2, y0, x + REF.M2_W / 2, y1)
+
+
+def _net_pin(r, net):
+    """The pin on a net's longest Metal2 run (as lab 06's make() places it)."""
+    runs = {}
+    for (k, t) in r.wires[net]["m2e"]:
+        runs.setdefault(k, []).append(t)
+    k = max(sorted(runs), key=lambda k: (len(runs[k]), -k))
+    return ("Metal2", REF.x_of(k) - REF.M2_W / 2, REF.TRACK_Y[min(runs[k])] - 0.15,
+            REF.x_of(k) + REF.M2_W / 2, REF.TRACK_Y[max(runs[k]) + 1] + 0.15)
+
+
+def feed_tap():
+    """Lab 01's tap (ties under the rails) with the slice's four carry lines across it."""
+    cell = new_cell("knurl_tap_feed", TAP_SITES)
+    add_taps(cell)
+    for y in CARRY_Y:
+        cell.rect("Metal1", 0, y - REF.LINE_H / 2, cell.width, y + REF.LINE_H / 2)
+    return cell
+
+
+def plain_tap():
+    cell = new_cell("knurl_tap", TAP_SITES)
+    add_taps(cell)
+    return cell
+
+
+def _paste(top, piece, dx):
+    for b in piece.boxes:
+        top.rect(b.layer, b.x0 + dx, b.y0, b.x1 + dx, b.y1, on=b.on)
+
+
+def _slice_pins(piece):
+    """name -> (layer, x0, y0, x1, y1) of a piece's pins (one shape each; the rails left out)."""
+    return {p.name: (p.layer, p.x0, p.y0, p.x1, p.y1) for p in piece.pins if p.name not in ("VDD", "VSS")}
+
+
+def tiles():
+    """The pieces left to right: (kind, bit, Cell, pins)."""
+    out = [("tap", None, feed_tap(), {})]
+    for bit in range(BITS - 1):
+        if bit == 2:
+            out.append(("tap", None, feed_tap(), {}))
+        piece = REF.knurl_cuccaro_slice()
+        out.append(("slice", bit, piece, _slice_pins(piece)))
+    msb, pins = msb_end()
+    out.append(("msb", BITS - 1, msb, pins))
+    out.append(("tap", None, plain_tap(), {}))
+    return out
+
+
+# pins of each slice that become the adder's pins, with the bit number appended; the carry pins
+# of slice 0's left edge are the adder's CIN / COUT
+SLICE_PINS = ("A", "AN", "B", "BN", "S", "SN", "AOUT", "AOUTN", "PC", "PCN")
+LEFT_CARRY = ("CIN", "CINN", "COUT", "COUTN")
+
+
+def knurl_cuccaro4():
+    parts = tiles()
+    sites = sum(round(p[2].width / SITE_WIDTH) for p in parts)
+    cell = new_cell(NAME, sites)
+    x = 0.0
+    for kind, bit, piece, pins in parts:
+        _paste(cell, piece, x)
+        for name, (layer, x0, y0, x1, y1) in sorted(pins.items()):
+            if kind == "slice" and name in SLICE_PINS:
+                cell.pin(f"{name}{bit}", layer, x0 + x, y0, x1 + x, y1)
+            elif kind == "slice" and bit == 0 and name in LEFT_CARRY:
+                # slice 0's carry pin on the left edge, carried out to the cell edge by the feed tap
+                cell.pin(name, layer, 0.0, y0, x1 + x, y1)
+            elif kind == "msb":
+                cell.pin(f"{name}{bit}", layer, x0 + x, y0, x1 + x, y1)
+        x = round(x + piece.width, 3)
+    return cell
+
+
+def build():
+    return [knurl_cuccaro4()]

@@ -1,0 +1,1 @@
+# Cuccaro 4-bit adder (draft)
