@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup grade test energy-2hz drives compare views views-check block docs clean
+.PHONY: setup grade test energy-2hz drives compare views views-check block docs clean skew
 
 setup: $(VENV)/.installed
 
@@ -33,6 +33,10 @@ energy-2hz: setup
 # the drive shapes side by side (triangle, sine-segment, square at 200 and 500 Hz): reports/drives.md
 drives: setup
 	$(BIN)/python -m knurl.drives
+
+# lab 11's adder with its command pulses moved against the data: reports/skew.md
+skew: setup
+	$(BIN)/python -m knurl.skew --jobs 3
 
 compare: setup
 	$(BIN)/python -m knurl.compare

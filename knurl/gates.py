@@ -156,8 +156,18 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
     table = verilog.truth_table(lab.file("model.v"), plan.name, [t for t, _ in logic_ins],
                                 [t for t, _ in outs], work / "model")
     bad, total, worst = [], 0, None
-    for corner in CORNERS:
-        checks = sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", plan.drive())
+
+    def run(corner):
+        return sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", plan.drive())
+
+    if first_failure:
+        runs = (run(corner) for corner in CORNERS)      # lazily: stop after the first wrong corner
+    else:
+        # the corners are independent decks: run them side by side (a 512-combination deck of
+        # lab 11 takes an hour and more per corner); results are taken in CORNERS order
+        with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+            runs = list(pool.map(run, CORNERS))
+    for corner, checks in zip(CORNERS, runs):
         total += len(checks)
         for c in checks:
             if worst is None or c.margin < worst[0]:

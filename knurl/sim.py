@@ -162,10 +162,17 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
     return "\n".join(lines) + "\n", checks
 
 
+def deck_timeout(pulses: int) -> int:
+    """Seconds ngspice may take on a deck of `pulses` pulses: ngspice.run's 600 s, or a minute
+    per pulse for long decks (lab 11's 512 pulses on its extracted 148-transistor adder took
+    12 s a pulse on a loaded machine)."""
+    return max(600, 60 * pulses)
+
+
 def run_dual_line(netlist: Path, top: str, ports: list[str], pairs_in, pairs_out, table, corner: str,
                   workdir: Path, drive) -> list:
     deck, checks = dual_line_deck(netlist, top, ports, pairs_in, pairs_out, table, corner, drive)
-    values = ngspice.measurements(ngspice.run(deck, workdir, f"logic_{corner}"))
+    values = ngspice.measurements(ngspice.run(deck, workdir, f"logic_{corner}", timeout=deck_timeout(len(table))))
     out = []
     for name, check in checks:
         check.volts = values.get(name, float("nan"))

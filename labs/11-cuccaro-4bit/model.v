@@ -16,3 +16,20 @@ module knurl_cuccaro4 (input A3, input A2, input A1, input A0,
   assign COUT = CIN;
   assign P3 = A3 ^ B3;              // the MSB's first Feynman gate, a pin for LVS (LAB.md)
 endmodule
+
+// The same adder driven backwards (documents 001 / 002: the subtractor). Its inputs are the
+// forward adder's outputs: the sum S, the ancillas AOUT0..2 and A3 (the MSB's ancilla is the line
+// A3 itself), and C_out; its outputs the difference b = S - A - c_in (modulo 16, c_in = C_out), the
+// restored a (A0..A2) and c_in. Used by `python -m knurl.backward` (LAB.md, "Backwards"): the
+// reference cell cannot be driven so; the study drives a true reversible network with it.
+module knurl_cuccaro4_sub (input S3, input S2, input S1, input S0, input A3,
+                           input AOUT2, input AOUT1, input AOUT0, input COUT,
+                           output B0, output B1, output B2, output B3,
+                           output A0, output A1, output A2, output CIN);
+  wire [3:0] s = {S3, S2, S1, S0};
+  wire [3:0] a = {A3, AOUT2, AOUT1, AOUT0};
+  wire [3:0] b = s - a - COUT;
+  assign {B3, B2, B1, B0} = b;
+  assign {A2, A1, A0} = {AOUT2, AOUT1, AOUT0};
+  assign CIN = COUT;
+endmodule

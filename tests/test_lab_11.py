@@ -1,0 +1,175 @@
+"""Lab 11-cuccaro-4bit: knurl_cuccaro4, the 4-bit adder tiled from lab 06's slice (issue 9).
+
+Fast (about two minutes on two cores):
+- the lab folder, the pin plan's phases and the slice subcircuit shared with lab 06;
+- the reference through DRC, ABUT, LVS (netgen and the kit's KLayout) and PINS: full marks;
+- a damaged copy (tests/cases/cuccaro4_closure_cut.py, the carry closure cut) fails LVS;
+- backwards: the reference's B lines touch only gates (the finding of LAB.md, "Backwards"),
+  and the models agree that the subtractor undoes the adder;
+- the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2.
+Slow (marked): the SIM item, all 512 combinations at tt and ss (about two hours on the shared
+machine), full marks; the damaged copy fails SIM.
+"""
+import itertools
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from knurl import backward, gates, lab as labs, sim, skew, verilog
+from knurl.build import build_source, load_source
+from knurl.cli import tap_gds
+
+ROOT = Path(__file__).resolve().parent.parent
+LAB = "11-cuccaro-4bit"
+CELL = "knurl_cuccaro4"
+DAMAGED = ROOT / "tests/cases/cuccaro4_closure_cut.py"
+needs_tools = pytest.mark.skipif(
+    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
+    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
+    reason="the EDA tools or the SG13G2 kit are not installed")
+
+
+def _items(source: Path, work: Path, sim_too: bool) -> dict:
+    """The gates on one layout source: DRC/ABUT, LVS and PINS (and SIM if asked)."""
+    lab = labs.load(LAB)
+    plan = lab.cells[0]
+    _, gds = build_source(source, work / "gds")
+    ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(), work)
+    drc, abut = gates.drc_items(plan.name, ctx["drc"], work / "drc")
+    items = {"DRC": drc, "ABUT": abut,
+             "LVS": gates.lvs_item(lab, plan, ctx["lvs"], work / "lvs")[0],
+             "PINS": gates.pins_item(plan, gds[plan.name])}
+    if sim_too:
+        items["SIM"] = gates.sim_item(lab, plan, ctx["flat"], work / "pex")
+    for item in items.values():
+        print(f"{source.name} {item.name:5s} {item.ok} {item.detail}")
+    return items
+
+
+def test_lab_folder_and_plan():
+    lab = labs.load(LAB)
+    assert sorted(p.name for p in lab.path.iterdir() if p.name != "__pycache__") == sorted(labs.LAB_FILES)
+    (plan,) = lab.cells
+    assert plan.name == CELL
+    assert plan.commands() == {"B0", "B1", "B2", "B3"}
+    assert plan.clocks() == {"PC0", "PC1", "PC2"}
+    phases = plan.drive().phases
+    assert {phases[f"A{i}"] for i in range(4)} == {1} and phases["CIN"] == 2
+    assert all(phases[p] == 2 for p in ("S0", "S1", "S2", "S3", "AOUT0", "COUT")) and phases["P3"] == 1
+    (stub,) = load_source(lab.file("stub.py"))
+    assert stub.name == CELL and round(stub.width / 0.48) == plan.sites
+    (ref,) = load_source(lab.file("reference.py"))
+    assert round(ref.width / 0.48) == plan.sites
+
+
+def _subckt(text: str, name: str) -> str:
+    m = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}", text, re.M | re.S)
+    return m.group(0)
+
+
+def test_slice_subcircuit_is_lab_06s():
+    """The schematic repeats lab 06's slice (the kit's CDL reader includes no files): same text."""
+    ours = (ROOT / "labs" / LAB / "schematic.spice").read_text()
+    theirs = (ROOT / "labs/06-cuccaro-slice/schematic.spice").read_text()
+    assert _subckt(ours, "knurl_cuccaro_slice") == _subckt(theirs, "knurl_cuccaro_slice")
+    assert ours.count("sg13_lv_nmos") == ours.count("sg13_lv_pmos") == 22 + 8   # slice + MSB, per subcircuit
+
+
+@needs_tools
+def test_models_add_and_subtract(tmp_path):
+    """model.v: the adder gives a + b + c_in modulo 16, and the subtractor (the same chip driven
+    from S, A, C_out) gives back b for every one of the 512 cases."""
+    model = ROOT / "labs" / LAB / "model.v"
+    ins = ["A3", "A2", "A1", "A0", "B3", "B2", "B1", "B0", "CIN"]
+    add = verilog.truth_table(model, CELL, ins, ["S0", "S1", "S2", "S3", "AOUT0", "COUT"], tmp_path / "a")
+    sub_ins = ["S3", "S2", "S1", "S0", "A3", "AOUT2", "AOUT1", "AOUT0", "COUT"]
+    sub = verilog.truth_table(model, "knurl_cuccaro4_sub", sub_ins, ["B0", "B1", "B2", "B3", "CIN"], tmp_path / "s")
+    back = {tuple(r[k] for k in sub_ins): r for r in sub}
+    for r in add:
+        a = sum(r[f"A{i}"] << i for i in range(4))
+        b = sum(r[f"B{i}"] << i for i in range(4))
+        s = sum(r[f"S{i}"] << i for i in range(4))
+        assert s == (a + b + r["CIN"]) % 16
+        key = tuple([r["S3"], r["S2"], r["S1"], r["S0"], r["A3"], r["A2"], r["A1"], r["A0"], r["CIN"]])
+        got = back[key]
+        assert [got[f"B{i}"] for i in range(4)] == [r[f"B{i}"] for i in range(4)] and got["CIN"] == r["CIN"]
+
+
+@needs_tools
+def test_reference_passes_drc_abut_lvs_pins(workdir):
+    items = _items(ROOT / "labs" / LAB / "reference.py", workdir / "ref", sim_too=False)
+    assert all(item.ok for item in items.values()), {k: v.detail for k, v in items.items() if not v.ok}
+
+
+@needs_tools
+def test_closure_cut_fails_lvs(workdir):
+    items = _items(DAMAGED, workdir / "cut", sim_too=False)
+    assert not items["LVS"].ok
+    assert items["DRC"].ok and items["PINS"].ok         # the fault is a connection, nothing else
+
+
+@needs_tools
+def test_backwards_b_lines_touch_only_gates(workdir):
+    """The finding of LAB.md: on the reference, B0..B3 (where the difference would appear) have
+    no source or drain: nothing driven on the outputs can reach them. Every A line has channels."""
+    counts = {name: (g, c) for name, g, c in backward.gate_only_lines(workdir / "bw")}
+    for i in range(4):
+        assert counts[f"B{i}"][1] == 0 and counts[f"BN{i}"][1] == 0 and counts[f"B{i}"][0] > 0
+        assert counts[f"A{i}"][1] > 0
+
+
+def test_true_network_is_the_documents_160_transistors(tmp_path):
+    text = backward.true_adder(tmp_path / "t.spice").read_text()
+    per = {name: _subckt(text, name).count("sg13_lv_") for name in ("true_slice", "true_msb")}
+    assert per == {"true_slice": 48, "true_msb": 16}
+    assert 3 * per["true_slice"] + per["true_msb"] == 160          # documents 001 / 002: 160
+
+
+def test_skew_moves_only_the_commands(tmp_path):
+    lab = labs.load(LAB)
+    plan = lab.cells[0]
+    row = {k: 1 for k in ("A3", "A2", "A1", "A0", "B3", "B2", "B1", "B0", "CIN")}
+    row.update({o: 1 for o, _ in plan.pairs("output")})
+    net = tmp_path / "x.spice"
+    net.write_text(f".subckt ctx_{CELL} VDD VSS\n.ends\n")
+    decks = {s: skew.deck(net, f"ctx_{CELL}", ["VDD", "VSS"], plan, [row], "tt", s)[0] for s in (0, 25)}
+
+    def pwl(deck, line):
+        return re.search(rf"^V{line} {line} 0 PWL\((.*)\)$", deck, re.M).group(1).split()
+
+    for line in ("A0", "CIN", "PC1", "AN3"):
+        assert pwl(decks[0], line) == pwl(decks[25], line)
+    t0 = [float(t) for t in pwl(decks[0], "B2")[2::2]]
+    t25 = [float(t) for t in pwl(decks[25], "B2")[2::2]]
+    assert all(abs(a - b - 0.25 * sim.PERIOD) < 1e-12 for a, b in zip(t0, t25))   # the command early
+    assert "Bpower ptot 0 V=" in decks[0] and ".meas tran etot INTEG v(ptot)" in decks[0]
+
+
+@pytest.mark.parametrize("args", [["--skews", "60"], ["--skews", "x"], ["--sample", "-1"], ["--lab", "99-none"]])
+def test_skew_bad_input_is_one_line(args, workdir):
+    proc = subprocess.run([sys.executable, "-m", "knurl.skew", *args, "--work", str(workdir / "w")],
+                          capture_output=True, text=True)
+    assert proc.returncode == 2
+    assert len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
+
+
+@pytest.mark.slow
+@needs_tools
+def test_reference_full_marks_with_sim(workdir):
+    """Every gate, SIM with all 512 combinations at tt and ss (two hours on the shared machine)."""
+    items = _items(ROOT / "labs" / LAB / "reference.py", workdir / "ref", sim_too=True)
+    assert all(item.ok for item in items.values()), {k: v.detail for k, v in items.items() if not v.ok}
+
+
+@pytest.mark.slow
+@needs_tools
+def test_closure_cut_fails_sim(workdir):
+    lab = labs.load(LAB)
+    plan = lab.cells[0]
+    _, gds = build_source(DAMAGED, workdir / "gds")
+    ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(), workdir)
+    assert not gates.sim_item(lab, plan, ctx["flat"], workdir / "pex", first_failure=True).ok

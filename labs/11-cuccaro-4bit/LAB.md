@@ -1,1 +1,89 @@
-# Cuccaro 4-bit adder (draft)
+# Cuccaro 4-bit adder: lab 06's slice tiled, with the MSB end
+
+Tile the 4-bit majority-based reversible ripple-carry adder of reference documents 001 and 002
+from your lab 06 slice, in the double-height frame (`knurl.frame`), as one flat cell
+`knurl_cuccaro4`. The documents' chip (350 nm, 160 transistors) is three do-undo slices and, for
+the most significant bit, two Feynman gates: "the most significant bits addition is performed by
+using only two Feynman gates; one is used to compute the bit sum XOR and the other to sum-up
+the carry to the final result" (document 001, II.B). The sum is taken modulo 16: the chip has no
+carry out.
+
+## What to draw
+
+    feed tap | slice 0 | slice 1 | feed tap | slice 2 | MSB end | tap        102 sites, 48.96 um
+
+- Three copies of lab 06's `knurl_cuccaro_slice`, unchanged, abutted: slice i's CINT (right
+  edge) is slice i + 1's CIN, slice i + 1's COUT is slice i's CINTP, by abutment alone (lab 06,
+  "The carry pins of the slice").
+- The MSB end (12 sites): two dual-line Feynman gates, P3 = A3 xor B3 (on B3, as in the slice)
+  and S3 = P3 xor C3 (on P3), and the closure: C3 enters on the left edge's B lines, where slice
+  2's CINT leaves, and leaves again on the T lines, where slice 2's CINTP enters (C_int' = C_int:
+  the carry turns back at the top). A3 passes straight through (the MSB's ancilla is A3 itself,
+  "a direct connection", so it has no output pin). 8 transmission gates.
+- Taps inside the cell (lab 01's tap, `add_taps`). A slice is 13.44 um; three in a row are more
+  than LU.a allows between taps (every P+ Activ within 20 um of an NWell tie; docs/frame.md: taps
+  at most 38.4 um apart). The cell starts and ends on a tap, so copies abutted either way round
+  (the ABUT item mirrors one) keep the spacing; the inner and left taps are *feed taps*, lab 01's
+  tap with the four carry lines of the slice (Metal1 at y 0.55, 3.23, 4.33, 7.01) drawn across.
+  No point of the cell is more than 13.44 um from a tie.
+
+The reference (`reference.py`) imports lab 06's reference and calls its slice and its router
+(the MSB end is a new chain spec on that router, with a second edge pin on the carry net); it
+copies every piece's shapes in at its offset and labels only the adder's pins.
+
+| | sg13_lv_nmos | sg13_lv_pmos | W / L (um) | size |
+|---|---|---|---|---|
+| knurl_cuccaro4 | 74 | 74 | 0.40 / 0.13 | 48.96 x 7.56 = 370.1 um² |
+
+148 transistors: 3 x 44 (lab 06's slice, its restore of A included) + 16. The documents' chip:
+160 transistors (80 + 80, W 0.5 / 1.5, L 0.35) on 90 x 90 um.
+
+## Pins (`pins.toml`)
+
+Bit i's pins carry the suffix i: Ai/ANi, Bi/BNi (the commands), Si/SNi, AOUTi/AOUTNi (i < 3), and
+each slice's power clock PCi/PCNi (joined outside the cell, as a router joins a row's supply: the
+tiled cell is wired by abutment only). CIN/CINN and COUT/COUTN are slice 0's carry pins at the
+cell's left edge (Metal1, lab 06's heights). P3/PN3 (A3 xor B3 and its complement) are outputs
+too, for LVS: the MSB end has an automorphism (swap A3 with AN3, P3 with PN3 and C3 with CN3)
+that leaves it unchanged but for names, and with P3 unnamed the kit's KLayout LVS paired the
+layout's PN3 with the schematic's P3 and reported a mismatch, while netgen matched uniquely
+(measured on the MSB end alone and in the adder; with P3/PN3 named both match).
+
+## The schematic
+
+`schematic.spice` is hierarchical: the slice subcircuit (lab 06's text, the same; the kit's CDL
+reader cannot include a second file, and a test keeps the two equal), the MSB end subcircuit and
+`knurl_cuccaro4` instantiating three slices and the MSB end, joined only where abutment joins
+them.
+
+## The drive and the checks
+
+Lab 06's nested drive: every B in phase 0, every A in phase 1, CIN and the power clocks in phase
+2; every output is valid in phase 2 (P3 in phase 1): the carries ripple through gates all set in
+phase 1. All 2^9 = 512 combinations of A, B and CIN (256 pairs, carry-in 0 and 1) in one ngspice
+deck per corner, 1 us a combination, on the R+C extraction, at tt and ss; `model.v` gives the
+expected outputs. A deck takes about 12 s of ngspice per combination on the shared machine
+(measured: 16 combinations 200 s), so the SIM item runs its two corners side by side (gates.py)
+and gives ngspice a minute per pulse before it gives up (sim.py).
+
+## Backwards
+
+Documents 001 / 002 run their chip backwards: S, A and C_out driven, b = S - A read, "the
+same chip". Lab 06's slice cannot be: B is a command, it reaches only transistor gates (no
+source or drain on B0..B3, counted on the extraction: `python -m knurl.backward`), so no signal
+driven on the outputs can reach the lines the difference would appear on. The slice is built for
+one direction in two more ways: it fans CIN out into three selectors, and it restores A through
+two inverters whose outputs are driven from the power clock.
+
+The documents' own network (every control passing through, Feynman and Fredkin gates, 160
+transistors; `knurl.backward` writes it at schematic level) conducts both ways, but it cannot
+meet this lab's checks in either direction, and the reason is its structure: a line that is a
+control in one gate is passed as data in another (forwards, A controls the first Feynman gate
+and is then swapped by the Fredkin gate under P = A xor B; C_out controls the last Feynman gate
+after it has passed through the undo Fredkin gate). A transmission gate whose control returns to
+0.6 V before the line it passes leaves that line's charge on its output; no order of phases
+puts every control before every line it passes. The measurements are in `reports/backward.md`.
+
+## How it is scored (`knurl check 11-cuccaro-4bit`), 20 points per item
+
+DRC, LVS, SIM (tt and ss, 512 combinations), PINS, ABUT as every lab: 100 points.
