@@ -16,12 +16,13 @@ Two measurements, written to reports/backward.md:
     python -m knurl.backward [--sample N] [--jobs 3]
 """
 import argparse
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import extract, gates, sim, skew, verilog
+from . import extract, gates, ngspice, sim, skew, verilog
 from . import lab as labs
 from .build import build_source
 from .cli import tap_gds
@@ -133,20 +134,38 @@ def drive_of(kind: str, ins: list, outs: list, phases: dict) -> sim.Drive:
     return sim.Drive(p)
 
 
-def run_case(netlist: Path, direction: str, kind: str, n: int, work: Path) -> dict:
+def run_case(netlist: Path, direction: str, kind: str, n: int, work: Path, reuse: bool = False) -> dict:
+    """One direction in one drive; reuse: read the ngspice log of an earlier run of the same deck."""
     model, ins, outs, phases = DIRECTIONS[direction]
     lab = labs.load(LAB)
     table = verilog.truth_table(lab.file("model.v"), model, ins, outs, work / f"model_{direction}")
     table = skew.sample(table, n)
     start = time.time()
-    checks = sim.run_dual_line(netlist, TOP, PORTS, [(l, comp(l)) for l in ins], [(l, comp(l)) for l in outs],
-                               table, "tt", work / f"sim_{direction}_{kind.replace(' ', '_')}",
-                               drive_of(kind, ins, outs, phases))
+    pairs_in, pairs_out = [(l, comp(l)) for l in ins], [(l, comp(l)) for l in outs]
+    simdir = work / f"sim_{direction}_{kind.replace(' ', '_')}"
+    drive = drive_of(kind, ins, outs, phases)
+    log = simdir / "logic_tt.log"
+    if reuse and log.exists():
+        deck, named = sim.dual_line_deck(netlist, TOP, PORTS, pairs_in, pairs_out, table, "tt", drive)
+        if deck != (simdir / "logic_tt.cir").read_text():
+            raise KnurlError(f"--reuse: {simdir} holds another deck")
+        text = log.read_text()
+        values = ngspice.measurements(text)
+        checks = []
+        for name, check in named:
+            check.volts = values.get(name, float("nan"))
+            checks.append(check)
+        elapsed = re.search(r"Total elapsed time \(seconds\) = ([0-9.]+)", text)
+        start -= float(elapsed.group(1)) if elapsed else float("nan")
+    else:
+        checks = sim.run_dual_line(netlist, TOP, PORTS, pairs_in, pairs_out, table, "tt", simdir, drive)
     peak = [c for c in checks if c.want != "rest" and not c.ok]
     rest = [c for c in checks if c.want == "rest" and not c.ok]
     worst_rest = max((abs(c.volts - sim.MID) for c in checks if c.want == "rest"), default=float("nan"))
     return {"direction": direction, "drive": kind, "rows": len(table), "checks": len(checks) // 2,
-            "peak": len(peak), "rest": len(rest), "worst_rest": worst_rest, "seconds": time.time() - start}
+            "peak": len(peak), "rest": len(rest), "worst_rest": worst_rest, "seconds": time.time() - start,
+            "rest_lines": sorted({c.line for c in rest if c.line in ins + outs}),
+            "peak_lines": sorted({c.line for c in peak if c.line in ins + outs})}
 
 
 def gate_only_lines(work: Path) -> list:
@@ -182,11 +201,16 @@ def report(counts: list, runs: list, path: Path) -> Path:
               "B0..B3: it cannot. (A reaches the outputs only through the restore's inverters, whose outputs AR "
               "are gate-driven, and through lab 06's fan-out of CIN into three selectors.)", "",
               "## 2. The documents' network, every control passing through (schematic level, tt)", "",
-              "| direction | drive | combinations | line checks | wrong peaks | wrong rests | worst rest (V from 0.6) | ngspice (s) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| direction | drive | combinations | line checks | wrong peaks | wrong rests | worst rest (V from 0.6) "
+              "| true lines failing rest | ngspice (s) |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for r in runs:
         lines.append(f"| {r['direction']} | {r['drive']} | {r['rows']} | {r['checks']} | {r['peak']} | {r['rest']} | "
-                     f"{r['worst_rest']:.3f} | {r['seconds']:.0f} |")
+                     f"{r['worst_rest']:.3f} | {' '.join(r['rest_lines']) or '-'} | {r['seconds']:.0f} |")
+    lines += ["", "Drives: one phase, every input pair pulses together (documents 001 / 002); nested, lab 06's "
+              "drive with the first gate's control first: forwards A (phase 0), B (1), CIN (2); backwards C_out (0), "
+              "S (1), the ancillas (2); outputs checked at rest at the start of the last phase (P3 of phase 1). "
+              "Limits as the SIM item: peak at least 0.45 V from 0.6 V on the right side, rest within 0.05 V."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -198,6 +222,7 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--out", default="reports/backward.md")
     ap.add_argument("--work", default="build/backward")
+    ap.add_argument("--reuse", action="store_true", help="read the ngspice logs of an earlier run (same decks)")
     args = ap.parse_args(argv)
     work = Path(args.work)
     try:
@@ -207,7 +232,7 @@ def main(argv=None) -> int:
         netlist = true_adder(work / "true4.spice")
         cases = [(d, k) for d in DIRECTIONS for k in ("one phase", "nested")]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            runs = list(pool.map(lambda c: run_case(netlist, c[0], c[1], args.sample, work), cases))
+            runs = list(pool.map(lambda c: run_case(netlist, c[0], c[1], args.sample, work, args.reuse), cases))
         for r in runs:
             print(f"  {r['direction']:9s} {r['drive']:9s}: {r['peak']} wrong peaks, {r['rest']} wrong rests "
                   f"of {r['checks']} ({r['seconds']:.0f} s)")
