@@ -157,6 +157,12 @@ def test_skew_bad_input_is_one_line(args, workdir):
     assert len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
 
 
+def test_backward_bad_input_is_one_line(workdir):
+    proc = subprocess.run([sys.executable, "-m", "knurl.backward", "--sample", "-1", "--work", str(workdir / "w")],
+                          capture_output=True, text=True)
+    assert proc.returncode == 2 and len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
+
+
 @pytest.mark.slow
 @needs_tools
 def test_reference_full_marks_with_sim(workdir):

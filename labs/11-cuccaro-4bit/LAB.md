@@ -70,19 +70,47 @@ and gives ngspice a minute per pulse before it gives up (sim.py).
 
 Documents 001 / 002 run their chip backwards: S, A and C_out driven, b = S - A read, "the
 same chip". Lab 06's slice cannot be: B is a command, it reaches only transistor gates (no
-source or drain on B0..B3, counted on the extraction: `python -m knurl.backward`), so no signal
-driven on the outputs can reach the lines the difference would appear on. The slice is built for
-one direction in two more ways: it fans CIN out into three selectors, and it restores A through
-two inverters whose outputs are driven from the power clock.
+source or drain on B0..B3, counted on the extraction by `python -m knurl.backward`, written to
+`reports/backward.md`), so nothing driven on the outputs can reach the lines the difference
+would appear on. The slice is one-way in two more ways: it fans CIN out into three selectors,
+and it restores A through two inverters whose outputs are driven from the power clock.
 
-The documents' own network (every control passing through, Feynman and Fredkin gates, 160
-transistors; `knurl.backward` writes it at schematic level) conducts both ways, but it cannot
-meet this lab's checks in either direction, and the reason is its structure: a line that is a
-control in one gate is passed as data in another (forwards, A controls the first Feynman gate
-and is then swapped by the Fredkin gate under P = A xor B; C_out controls the last Feynman gate
-after it has passed through the undo Fredkin gate). A transmission gate whose control returns to
-0.6 V before the line it passes leaves that line's charge on its output; no order of phases
-puts every control before every line it passes. The measurements are in `reports/backward.md`.
+A differently drawn slice would not score either. The documents' own network (every control
+passing through: Feynman gate on A, Fredkin gates on P, Feynman gate on C_out; 160 transistors
+for 4 bits, the documents' count) was simulated at schematic level (W 0.4 / L 0.13, 5 fF per
+output, no wiring parasitics), 64 sampled combinations each way at tt, with this lab's checks:
+
+| direction | drive | wrong peaks | wrong rests | worst rest |
+|---|---|---|---|---|
+| forwards | one phase (the documents') | 0 of 1152 | 1134 of 1152 | 0.195 V from 0.6 V |
+| forwards | nested (controls first) | 0 of 1152 | 892 of 1152 | 0.500 V |
+| backwards | one phase | 0 of 1024 | 1008 of 1024 | 0.195 V |
+| backwards | nested | 0 of 1024 | 773 of 1024 | 0.500 V |
+
+It computes the sum forwards and the difference backwards, every value right at the peak, but it
+leaves charge on its lines in every drive (the rest limit is 0.05 V). The reason is structural: a
+line that is a control in one gate is passed as data in another (forwards A controls the first
+Feynman gate and is then swapped by the Fredkin gates under P = A xor B, which moves after it;
+C_out controls the last Feynman gate and has itself come through the undo Fredkin gate; backwards
+the roles turn round). A transmission gate whose control returns to 0.6 V before the line it
+passes isolates its output with the line's charge on it; in one phase every control returns with
+its data (0.195 V left, as lab 06 measured on its one-phase MAJ), nested some control always
+returns before its data (0.5 V: the whole pulse left). No order of phases puts every control
+before every line it passes, and the restore lab 06 uses to break the cycle (A copied onto the
+power clock) drives its output from a gate, one way only. Backwards therefore scores nothing here,
+and the reference stays the forward adder.
+
+## Phase skew (`make skew`, `reports/skew.md`)
+
+The commands (B0..B3) moved against the data by a fraction of the period, the reference's R+C
+extraction at tt, 32 sampled combinations (8 with the carry rippling through every bit): no wrong
+value and no wrong rest at 0, +-25 % or +-40 %, where the documents saw errors at 40 %. Here the
+command is up for five sixths of the period and the data of the last phase for one third of it,
+so even 40 % leaves the command set over the data's peak. The price is energy: 2.75 fJ a cycle at
+0, 15-16 fJ at +-25 %, 565 fJ at +-40 % (both lines of a pair pass through half-on gates while
+the command crosses 0.6 V: the short circuit of document 001's Fig. 10). The energies are the
+sources' total over the run; at a 10 ns time step in place of 2.5 ns they move by about 18 %
+(the check voltages by under 1 mV), so read them to two figures.
 
 ## How it is scored (`knurl check 11-cuccaro-4bit`), 20 points per item
 
