@@ -66,6 +66,23 @@ expected outputs. A deck takes about 12 s of ngspice per combination on the shar
 (measured: 16 combinations 200 s), so the SIM item runs its two corners side by side (gates.py)
 and gives ngspice a minute per pulse before it gives up (sim.py).
 
+## Simulation results (the reference, measured)
+
+`knurl ref 11-cuccaro-4bit`: DRC, LVS (netgen and KLayout), PINS and ABUT full marks; SIM 0/20.
+36858 of the 36864 checks are right (512 combinations x 18 output lines x peak and rest x tt and
+ss; smallest peak margin 98.1 % of the amplitude at ss, 98.5 % at tt; smallest rest margin at tt
+93 %). The 6 wrong are all at ss and all in the first pulse: the rest checks of S1, S2, S3,
+AOUT0, AOUT1, AOUT2 read 0.660 - 0.679 V where the limit is 0.650 V. Every later pulse passes. The
+first pulse starts from ngspice's operating point with every input at 0.6 V, the adder idle: at
+ss (1.08 V, 125 C) its isolated output lines sit 0.13 - 0.16 V above 0.6 V (S3 0.761 V, AOUT0
+0.739 V, measured with `.op` on the extraction; at tt 0.601 - 0.603 V), pulled up by the leakage
+of the PMOS drains into the NWell; phases 0 and 1 have drawn them only part of the way back when
+phase 2 starts. Between pulses the lines are refreshed every microsecond and stay inside the
+limit. Lab 06's slice alone passes the same check: the adder's isolated carry nets are longer.
+It is a finding, not waived: an idle adder at 125 C starts its first computation with its outputs
+off the rest level. Run time: 125 min wall for both corners side by side (189 CPU-minutes), of
+which ngspice about 12 s a combination a corner.
+
 ## Backwards
 
 Documents 001 / 002 run their chip backwards: S, A and C_out driven, b = S - A read, "the
