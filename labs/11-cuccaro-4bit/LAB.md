@@ -78,7 +78,7 @@ ss (1.08 V, 125 C) its isolated output lines sit 0.13 - 0.16 V above 0.6 V (S3 0
 0.739 V, measured with `.op` on the extraction; at tt 0.601 - 0.603 V), pulled up by the leakage
 of the PMOS drains into the NWell; phases 0 and 1 have drawn them only part of the way back when
 phase 2 starts. Between pulses the lines are refreshed every microsecond and stay inside the
-limit. Lab 06's slice alone passes the same check: the adder's isolated carry nets are longer.
+limit. Lab 06's slice alone passes the same check; the adder's isolated carry nets are longer (that they are the reason is my reading, not measured).
 It is a finding, not waived: an idle adder at 125 C starts its first computation with its outputs
 off the rest level. Run time: 125 min wall for both corners side by side (189 CPU-minutes), of
 which ngspice about 12 s a combination a corner.
