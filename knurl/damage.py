@@ -34,7 +34,7 @@ import klayout.db as db
 from . import cores, gates, lab as labs, verilog
 from .build import build_cells, load_source
 from .drc import run_drc
-from .draw import NMOS, PMOS
+from .draw import NMOS, NMOS_HV, PMOS, PMOS_HV
 from .errors import KnurlError
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
@@ -42,7 +42,7 @@ SPACING = 0.10            # um: what the spacing damage leaves (Metal1 needs 0.1
 M1_SPACE_RULE = "M1.b"
 CUT = 0.24                # um: gap a net cut leaves (wider than any spacing rule, so it stays DRC clean)
 MIN_CUT_RUN = 0.60        # um: a wire box this long can be cut in its middle
-DEVICES = (NMOS, PMOS)
+DEVICES = (NMOS, PMOS, NMOS_HV, PMOS_HV)   # device diffusion of both frame variants
 
 
 def um(v: float) -> int:
@@ -555,6 +555,10 @@ def representative(damages: list, tgts: list) -> list:
     drawing code; the hv cells are lv generators drawn in the hv frame) the first cell of each
     lab. Every kind still runs on at least one cell."""
     lab_of = {t.plan.name: t.lab.name for t in tgts}
+    # a tiled lab's cell (lab 11: lab 06's slices) runs the LVS / SIM damages its tiles already
+    # run, in a 512-pulse SIM deck of one to two hours each: the whole grid (--every-cell) only
+    tiled = {t.plan.name for t in tgts if not t.lab.library}
+    damages = [d for d in damages if d.cell not in tiled or d.gates == ("DRC",)]
     kind_of = {t.plan.name: t.plan.kind if t.lab.variant == "lv" else f"{t.lab.variant} {t.plan.kind}" for t in tgts}
     first = {}
     for d in damages:

@@ -65,6 +65,9 @@ class Lab:
     restoring_peer: list | None = None
     # the device family and frame variant (pins.toml top-level `variant`: "lv" or "hv")
     variant: str = "lv"
+    # False for a lab whose cell is tiled from library cells (pins.toml top-level `library`):
+    # it is checked like every lab but is no library cell (no views, not in the block)
+    library: bool = True
     # the dual-line levels (pins.toml [drive] mid / amplitude); unset: the family's
     mid: float | None = None
     amplitude: float | None = None
@@ -103,8 +106,9 @@ def all_labs() -> list:
 def library_labs() -> list:
     """The labs whose cells make the lv library: the views (LEF, 1.2 V Liberty, Verilog), the
     abutment array and the routed block. The hv cells (variant "hv") have no 1.2 V corner and
-    cannot sit in a row of the kit's lv cells (ThickGateOx, TGO.b: labs/13-hv-frame/LAB.md)."""
-    return [lab for lab in all_labs() if lab.variant == "lv"]
+    cannot sit in a row of the kit's lv cells (ThickGateOx, TGO.b: labs/13-hv-frame/LAB.md);
+    a tiled lab (`library = false`, lab 11's adder of lab 06's slices) is no library cell."""
+    return [lab for lab in all_labs() if lab.variant == "lv" and lab.library]
 
 
 def load(name: str) -> Lab:
@@ -118,8 +122,11 @@ def load(name: str) -> Lab:
     cells = read_plan(path / "pins.toml")
     plan = tomllib.loads((path / "pins.toml").read_text())
     variant, mid, amplitude = _electrical(path / "pins.toml", plan)
+    library = plan.get("library", True)
+    if not isinstance(library, bool):
+        raise KnurlError(f"{path / 'pins.toml'}: library must be true or false, not {library!r}")
     return Lab(name, path, _title(path / "LAB.md"), cells, plan.get("energy_cell"),
-               plan.get("restoring_peer"), variant, mid, amplitude)
+               plan.get("restoring_peer"), variant=variant, mid=mid, amplitude=amplitude, library=library)
 
 
 def _electrical(path: Path, plan: dict) -> tuple:

@@ -31,7 +31,13 @@ def test_every_kind_applies_and_generic_ones_reach_every_dual_line_cell(generate
             assert set(GENERIC) <= got, (t.plan.name, got)
     chosen = damage.representative([d for ds in by_cell.values() for d in ds], tgts)
     assert {d.kind for d in chosen} == set(damage.KINDS)
-    assert {d.cell for d in chosen if d.kind in GENERIC} >= {t.plan.name for t in tgts if t.plan.kind == "dual-line"}
+    lv_library = {t.plan.name for t in tgts if t.plan.kind == "dual-line" and t.lab.variant == "lv" and t.lab.library}
+    first_of_other_labs = {t.lab.name: t.plan.name for t in reversed(tgts)
+                           if t.plan.kind == "dual-line" and t.lab.variant != "lv"}
+    assert {d.cell for d in chosen if d.kind in GENERIC} >= lv_library | set(first_of_other_labs.values())
+    # the tiled adder (lab 11) keeps its DRC damage only
+    tiled = {t.plan.name for t in tgts if not t.lab.library}
+    assert tiled and {d.kind for d in chosen if d.cell in tiled} == {"spacing"}
 
 
 def _metal1(cell) -> db.Region:

@@ -22,6 +22,7 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 09-mirror-fa | `knurl_fa_2` | restoring | 8.64 x 7.56 | 18 | 65.32 | 32 |  |  |
 | 10-carry-maj | `knurl_maj3_1` | restoring | 2.88 x 7.56 | 6 | 21.77 | 12 |  |  |
 | 10-carry-maj | `knurl_maj3_2` | restoring | 3.36 x 7.56 | 7 | 25.40 | 14 |  |  |
+| 11-cuccaro-4bit | `knurl_cuccaro4` | dual-line | 48.96 x 7.56 | 102 | 370.14 | 148 |  |  |
 | 12-peres-half-adder | `knurl_peres` | dual-line | 8.64 x 7.56 | 18 | 65.32 | 24 |  |  |
 | 13-hv-frame | `knurl_hv_tap` | tap | 0.96 x 7.56 | 2 | 7.26 | 0 |  |  |
 | 13-hv-frame | `knurl_hv_fill` | fill | 0.48 x 7.56 | 1 | 3.63 | 0 |  |  |
