@@ -46,8 +46,12 @@ TRTOL = 0.02         # ngspice's default 7 lets a fast output edge (slow input, 
 # 0.6 % of a 5 ps run, knurl_gdimux A->Y at both corners); a deck of one copy without pieces came
 # out up to 11.4 % from the 5 ps run (ss, 2.5 ns, 1 fF). 10 pieces: 2.6 %, 20: 1.0 %, 40: within
 # 0.25 %, one copy in seconds. Not in the library's deck: with 82 breakpoints per source a 49-copy
-# knurl_maj deck did not finish within the 1200 s limit (docs/views.md)
+# knurl_maj deck did not finish within the 1200 s limit (docs/views.md).
+# The same quiet deck integrates the pin-capacitance copy's charge over 1 ns steps: a deck of that
+# copy alone came out 8.0 to 10.0 fF for knurl_feynman's B (5 ps run: 9.40 fF) and a landing's
+# 3-copy deck 5.5 % high; at most 100 ps: within 0.5 % (the library's deck: 0.1 %)
 FEW_COPIES_PIECES = 40
+FEW_COPIES_TMAX = "100p"
 
 
 @dataclass
@@ -307,9 +311,9 @@ def _instance(spec: CellSpec, k: str, nodes: dict) -> str:
 
 
 def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: float | None,
-         pieces: int = 1) -> tuple[str, dict]:
-    """points: [(slew ns, load pF)]; cap_copy: a slew for the unloaded copy, or None; pieces:
-    per input edge (FEW_COPIES_PIECES for a deck of few copies).
+         pieces: int = 1, tmax: str = TMAX) -> tuple[str, dict]:
+    """points: [(slew ns, load pF)]; cap_copy: a slew for the unloaded copy, or None; pieces per
+    input edge and the largest step (FEW_COPIES_PIECES, FEW_COPIES_TMAX for a deck of few copies).
     Returns the deck text and, per copy, its (slew, load)."""
     _, vdd, _ = ngspice.corner(corner)
     true, comp = spec.inputs[bench.group]
@@ -368,7 +372,7 @@ def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: floa
             lines.append(f".meas tran tr_{o}_{k} TRIG v({node}) VAL={lo} RISE=1 TARG v({node}) VAL={hi} RISE=1")
             lines.append(f".meas tran tf_{o}_{k} TRIG v({node}) VAL={hi} FALL=1 TARG v({node}) VAL={lo} FALL=1")
     # KLU: the same results as the default solver, factorisation about 5x faster on 50 copies
-    lines += [f".options klu trtol={TRTOL}", f".tran 1p {T_START + 2 * HALF:.4e} 0 {TMAX}", ".end"]
+    lines += [f".options klu trtol={TRTOL}", f".tran 1p {T_START + 2 * HALF:.4e} 0 {tmax}", ".end"]
     return "\n".join(lines) + "\n", copies
 
 
@@ -408,12 +412,13 @@ def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: lis
 
 
 def run_points(spec: CellSpec, bench: Bench, corner: str, points: list, workdir: Path,
-               cap_slew: float | None = None, tag: str = "", pieces: int = 1) -> BenchResult:
+               cap_slew: float | None = None, tag: str = "", pieces: int = 1,
+               tmax: str = TMAX) -> BenchResult:
     """[(slew ns, load pF)] in one deck, plus the unloaded copy at cap_slew for the pin
     capacitance unless None. The result's tables are lists in the order of `points`."""
     import time
     start = time.time()
-    text, _ = deck(spec, bench, corner, points, cap_slew, pieces)
+    text, _ = deck(spec, bench, corner, points, cap_slew, pieces, tmax)
     tag = tag or f"{spec.name}_{corner}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
     values = ngspice.measurements(ngspice.run(text, workdir / tag, tag, timeout=1200))
     _, vdd, _ = ngspice.corner(corner)

@@ -20,9 +20,10 @@ from . import liberty
 
 POINTS = 3            # grid points per (cell, corner), the same for every bench of the cell
 # the decks are the library's (characterize.deck: the same time step and trtol) with 3 copies
-# instead of 49, their input edges in pieces (characterize.FEW_COPIES_PIECES: a deck of few copies
-# has no neighbours' edges keeping its steps small; one copy is then within 0.25 % of a 5 ps run,
-# the library within 0.6 %, docs/views.md). A halved or stale table is far outside
+# instead of 49, their input edges in pieces and steps of at most 100 ps (characterize.FEW_COPIES_*:
+# a deck of few copies has no neighbours' edges keeping its steps small; one copy is then within
+# 0.25 % of a 5 ps run, the library within 0.6 %; pin capacitance within 0.5 %, docs/views.md).
+# A halved or stale table is far outside
 TOLERANCE = 0.05
 CAP_ABS = 1e-5        # pF: a pin capacitance closer than this (0.01 fF) is equal
 LEAK_ABS = 1.0        # pW: leakage closer than this is equal
@@ -70,7 +71,8 @@ def run(specs: list, libs: dict, work: Path, jobs: int, seed: int, every: bool =
             for bench in benches:
                 tag = f"resim_{spec.name}_{ng}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
                 tasks.append(("bench", corner, spec, bench, ch.run_points,
-                              (spec, bench, ng, points, work, index[0][ch.CAP_SLEW_INDEX], tag, ch.FEW_COPIES_PIECES)))
+                              (spec, bench, ng, points, work, index[0][ch.CAP_SLEW_INDEX], tag,
+                               ch.FEW_COPIES_PIECES, ch.FEW_COPIES_TMAX)))
     results: dict = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(fn, *args): (kind, corner, spec.name, bench) for kind, corner, spec, bench, fn, args in tasks}

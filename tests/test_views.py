@@ -216,7 +216,7 @@ def _resim(spec, group, kind, corner, slew, load, work, tag) -> float:
     a deck of one copy built as the library's, its input edges in pieces (one copy is then within
     0.25 % of a 5 ps run, docs/views.md)."""
     return max(ch.run_points(spec, b, liberty.CORNERS[corner][1], [(slew, load)], work, None, f"{tag}_{n}",
-                             ch.FEW_COPIES_PIECES)
+                             ch.FEW_COPIES_PIECES, ch.FEW_COPIES_TMAX)
                .tables[group.output][kind][0] for n, b in enumerate(group.benches))
 
 

@@ -101,6 +101,11 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   the edge) puts one copy within 0.25 % of the 5 ps run in seconds (10 pieces: 2.6 %, 20: 1.0 %).
   The library's deck keeps plain ramps: with the pieces a 49-copy knurl_maj deck did not finish
   within the 1200 s limit (a loaded machine).
+  The same quiet deck integrates the pin-capacitance copy's charge over 1 ns steps: a deck of that
+  copy alone gave 8.0 to 10.0 fF for knurl_feynman's B (5 ps run: 9.40 fF; the library 9.41 fF),
+  and a landing's 3-copy deck was 5.5 % high; with steps of at most 100 ps
+  (`characterize.FEW_COPIES_TMAX`) within 0.5 %. The worst value of a full sampled re-simulation
+  (seed 499756574) is then 0.7 % from the library.
 - **Pin capacitance**: charge delivered by the pin's driver over the edge / VDD, outputs
   unloaded, the largest over the benches; `rise_capacitance`, `fall_capacitance`, and their mean.
 - **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): not inputs of the model, so
@@ -162,8 +167,8 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **Every table re-simulated** (`knurl.resim`): every bench of every cell at both corners, at
   three grid points drawn afresh each run (the seed is printed; `KNURL_SEED=n` repeats it), in a
   deck of its own of three copies plus the pin-capacitance copy, the library's deck
-  (`characterize.run_points`) with its input edges written in 40 pieces
-  (`characterize.FEW_COPIES_PIECES`, below); and the leakage of every state. Every timing
+  (`characterize.run_points`) with its input edges written in 40 pieces and steps of at most
+  100 ps (`characterize.FEW_COPIES_*`, below); and the leakage of every state. Every timing
   group's delay and transition (the worst of its benches, as written), every input pin's rise and
   fall capacitance and every leakage value must be within 5 % of the committed file
   (capacitance within 0.01 fF, leakage within 1 pW count as equal). A halved,
@@ -184,7 +189,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   with arcs, and `report_checks -through` each output pin must report a path with its slack.
 - **Re-simulation**: one arc per cell, picked afresh each run (the seed is printed;
   `KNURL_SEED=n` repeats a run), at a random corner, table (delay or transition) and point, is
-  simulated again in a deck of its own (one copy, its input edges in 40 pieces) and must be within
+  simulated again in a deck of its own (one copy, as the sampled re-simulation's) and must be within
   10 % of the table value interpolated bilinearly as STA does. The random load is anywhere from
   the second index interval on, or exactly on the first two index points: between 1 fF and
   23.4 fF a pass gate's delay bends so much that bilinear interpolation of an exact table is
