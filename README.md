@@ -83,6 +83,8 @@ take every lab.
     make compare      # reports/compare.md: the restoring cells beside the kit's
     make energy-2hz   # the energy lab's 2 Hz runs
     make drives       # reports/drives.md: triangle, sine-segment, square at 200 and 500 Hz
+    make skew         # reports/skew.md: lab 11's adder with its commands moved 0, +-25, +-40 %
+                      # of the period against the data (python -m knurl.backward: reports/backward.md)
 `make test` runs the smaller `ci` profile of the block (one instance of every cell, 165 um die).
 It does not characterise the library again (that is `make views-check`): it regenerates the LEF
 and Verilog to the letter and the Liberty's structure without numbers, checks each cell's
@@ -99,12 +101,10 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 - `make views`: 180 CPU-minutes (24 min on 8 cores); `--labs 12-peres-half-adder` 2.3 min.
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
   CPU seconds per module):
-  - 8 cores: 122 tests in 21.8 min, 141 CPU-minutes (121 passed; the sampled re-simulation
-    found a 6.4 % point at 1 fF against its first tolerance of 5 %, now 10 %, docs/views.md).
-  - 6 cores (`taskset -c 2-7`, two commits earlier): 122 passed in 39.7 min, 160 CPU-minutes.
-  - 2 cores (`taskset -c 0,1`, one commit earlier: two DRC runs per cell, a 10 ps random-arc
-    re-simulation): 117 passed in 110 min, 193 CPU-minutes. The damage suite 59 min of one
-    worker, the block 27 min (the detailed route 18 of them; on 8 cores half of the route is pin
-    access on our whole-net LEF pins),
-    the supply-noise test 20 min, the random-arc re-simulation 14 min (now seconds).
-  The 60-minute budget on 2 cores is not met: issue 8 stays open.
+  - 2 cores (`taskset -c 0,1`, commit f0af587, labs 01-10, 12-16): 135 tests in 45.4 min,
+    89 CPU-minutes (the block 25 min of one worker, the damage suite 25 min; 3 tests failed and
+    were mended after: a stale area report, the hv cells' damage generators, a pin capacitance
+    5.5 % off in the re-simulation deck). The run before, without one-thread ngspice and DRC:
+    80 min (and 110 min two sessions ago): ngspice's OpenMP threads spin-waited on the two
+    cores, an energy bench of 28 s took 673 s beside two busy loops.
+  - Lab 11's tests (2 min) and its DRC damage, and the hv damages, came after that run.

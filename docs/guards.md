@@ -87,10 +87,10 @@ On two cores the whole grid (every damage on every cell) is too slow, so by defa
 A damage run stops at its verdict: an "any" damage that LVS caught runs no SIM, and a damaged
 cell's SIM stops after the first corner with a wrong check.
 
-Measured in `make test` on a 2-core clean clone (`taskset -c 0,1`, before those stops): the
-suite was 59 minutes of one worker, 57 CPU-minutes, every damage caught; on 6 cores 30 minutes.
-It is the largest stage of the landing and the first to cut for the 60-minute budget (issue 8):
-the SIM of the damaged dual-line cells, lab 06's slice above all, is most of it.
+Measured in `make test` on a 2-core clean clone (`taskset -c 0,1`): before those stops 59
+minutes of one worker, 57 CPU-minutes; with them and with ngspice and the kit DRC on one thread
+each (their threads had spin-waited on the two cores) 25 minutes, 29 CPU-minutes, every damage
+caught (commit f0af587, before the hv cells' lone-contact and cut damages were generated).
 
 Measured (the representative subset, 39 damages plus 8 reference runs, `--jobs 2`, on the shared
 8-core machine at load average 13 to 64): 672 s wall, 880 s user CPU; every damage caught. One
