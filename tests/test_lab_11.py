@@ -6,11 +6,13 @@ Fast (about two minutes on two cores):
 - a damaged copy (tests/cases/cuccaro4_closure_cut.py, the carry closure cut) fails LVS;
 - backwards: the reference's B lines touch only gates (the finding of LAB.md, "Backwards"),
   and the models agree that the subtractor undoes the adder;
-- the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2.
-Slow (marked): the SIM item, all 512 combinations at tt and ss (about two hours on the shared
-machine), full marks: a strict xfail for now (the first pulse at ss, LAB.md); the damaged copy
-fails SIM.
+- the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2;
+- the first pulses after an idle spell at ss, the SIM checks that need the settle phase: right
+  with it, wrong without it (LAB.md, "The drive").
+Slow (marked): the SIM item, all 512 combinations at tt and ss (about half an hour on two cores),
+full marks; the damaged copy fails SIM.
 """
+import dataclasses
 import itertools
 import re
 import shutil
@@ -20,7 +22,7 @@ from pathlib import Path
 
 import pytest
 
-from knurl import backward, gates, lab as labs, sim, skew, verilog
+from knurl import backward, extract, gates, lab as labs, sim, skew, verilog
 from knurl.build import build_source, load_source
 from knurl.cli import tap_gds
 
@@ -59,8 +61,9 @@ def test_lab_folder_and_plan():
     assert plan.commands() == {"B0", "B1", "B2", "B3"}
     assert plan.clocks() == {"PC0", "PC1", "PC2"}
     phases = plan.drive().phases
-    assert {phases[f"A{i}"] for i in range(4)} == {1} and phases["CIN"] == 2
-    assert all(phases[p] == 2 for p in ("S0", "S1", "S2", "S3", "AOUT0", "COUT")) and phases["P3"] == 1
+    assert {phases[f"A{i}"] for i in range(4)} == {1} and phases["CIN"] == 3
+    assert 2 not in phases.values()                     # the settle phase: every P set, nothing moves
+    assert all(phases[p] == 3 for p in ("S0", "S1", "S2", "S3", "AOUT0", "COUT", "PC1")) and phases["P3"] == 1
     (stub,) = load_source(lab.file("stub.py"))
     assert stub.name == CELL and round(stub.width / 0.48) == plan.sites
     (ref,) = load_source(lab.file("reference.py"))
@@ -164,13 +167,38 @@ def test_backward_bad_input_is_one_line(workdir):
     assert proc.returncode == 2 and len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
 
 
+@needs_tools
+def test_first_pulses_from_idle_need_the_settle_phase(workdir):
+    """The SIM checks the settle phase is for, in CI's time: the reference's R+C extraction at ss,
+    the first 8 combinations from ngspice's operating point (the adder idle at 125 C, its carry
+    lines 0.15 V above 0.6 V). With lab 11's drive every check is right; with the settle phase
+    taken out (CIN and the clocks in phase 2, lab 06's drive) rest checks of the first pulse fail."""
+    lab = labs.load(LAB)
+    plan = lab.cells[0]
+    _, gds = build_source(ROOT / "labs" / LAB / "reference.py", workdir / "gds")
+    ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(), workdir)
+    top = f"ctx_{CELL}"
+    pex = extract.rc_netlist(ctx["flat"], top, workdir / "pex")
+    ports = extract.subckt_ports(pex, top)
+    ins, outs = plan.pairs("input"), plan.pairs("output")
+    table = verilog.truth_table(lab.file("model.v"), CELL, [t for t, _ in plan.logic_pairs("input")],
+                                [t for t, _ in outs], workdir / "model")[:8]
+    drive = lab.drive(plan)
+    no_settle = dataclasses.replace(drive, phases={k: min(v, 2) for k, v in drive.phases.items()})
+    assert no_settle.count == 3 and drive.count == 4
+    runs = {}
+    for name, d in (("settle", drive), ("no_settle", no_settle)):
+        runs[name] = sim.run_dual_line(pex, top, ports, ins, outs, table, "ss", workdir / name, d)
+    assert all(c.ok for c in runs["settle"]), [(c.line, c.want, c.volts) for c in runs["settle"] if not c.ok]
+    wrong = [c for c in runs["no_settle"] if not c.ok]
+    assert wrong and all(c.want == "rest" and c.combo == table[0] for c in wrong), \
+        [(c.line, c.want, round(c.volts, 3)) for c in wrong]
+
+
 @pytest.mark.slow
 @needs_tools
-@pytest.mark.xfail(strict=True, reason="measured: SIM fails 6 of 36864 checks, the rest checks of S1-S3 and "
-                   "AOUT0-2 in the first pulse at ss (0.660-0.679 V; the idle state at 125 C sits 0.13-0.16 V "
-                   "above 0.6 V through leakage); LAB.md, 'Simulation results'")
 def test_reference_full_marks_with_sim(workdir):
-    """Every gate, SIM with all 512 combinations at tt and ss (two hours on the shared machine)."""
+    """Every gate, SIM with all 512 combinations at tt and ss (measured: see LAB.md)."""
     items = _items(ROOT / "labs" / LAB / "reference.py", workdir / "ref", sim_too=True)
     assert all(item.ok for item in items.values()), {k: v.detail for k, v in items.items() if not v.ok}
 

@@ -77,8 +77,8 @@ On two cores the whole grid (every damage on every cell) is too slow, so by defa
   and differ in fingers, and the hv cells of labs 13-16, lv generators drawn in the hv frame,
   placed between the hv tap) the first cell of each lab;
 - a tiled lab's cell (lab 11's adder of lab 06's slices, `library = false`) takes the DRC damage
-  only: its LVS / SIM damages are the slice's, and each would be a 512-pulse SIM deck of one to
-  two hours;
+  only: its LVS / SIM damages are the slice's, and each would be a 512-pulse SIM deck of about
+  17 minutes a corner on an idle core (the reference's two corners: 33.6 CPU-minutes);
 - every kind runs on at least one cell (asserted by the test).
 
 `python -m knurl.damage --every-cell` runs the whole grid; `--kind`, `--cell` narrow it;

@@ -58,30 +58,38 @@ them.
 
 ## The drive and the checks
 
-Lab 06's nested drive: every B in phase 0, every A in phase 1, CIN and the power clocks in phase
-2; every output is valid in phase 2 (P3 in phase 1): the carries ripple through gates all set in
-phase 1. All 2^9 = 512 combinations of A, B and CIN (256 pairs, carry-in 0 and 1) in one ngspice
-deck per corner, 1 us a combination, on the R+C extraction, at tt and ss; `model.v` gives the
-expected outputs. A deck takes about 12 s of ngspice per combination on the shared machine
-(measured: 16 combinations 200 s), so the SIM item runs its two corners side by side (gates.py)
-and gives ngspice a minute per pulse before it gives up (sim.py).
+Lab 06's nested drive with one settle phase: every B in phase 0, every A in phase 1, nothing in
+phase 2, CIN and the power clocks in phase 3; every output is valid in phase 3 (P3 in phase 1).
+Four phases cut the pulse into eight slots of 125 ns: B rises in slot 0, A (and with it every
+P) in slot 1, slot 2 holds, CIN and the clocks rise in slot 3 and peak at the half. The rest
+check of every output is at the start of slot 3, where the carries would start to move.
+
+Why the settle phase: an output of the adder lies behind up to three transmission gates on P
+(S1 takes CIN1, which is slice 0's CINT, which takes slice 0's AR) and touches no driven line
+while the adder is idle. At ss (1.08 V, 125 C) leakage lifts those isolated lines 0.13 - 0.16 V
+above 0.6 V in an idle spell (S3 0.761 V, AOUT0 0.739 V with `.op` on the extraction; 0.601 -
+0.603 V at tt), and the gates on P that bring them back to 0.6 V turn on only in the last part
+of P's ramp. With lab 06's three phases (CIN in phase 2, right after A) the first pulse after
+idle found S1, S2, S3, AOUT0, AOUT1 and AOUT2 at 0.660 - 0.679 V when CIN moved (limit 0.650 V):
+6 of 36864 checks wrong, SIM 0/20, every later pulse right. With a slot in which every P is set
+and no data moves, the same lines are at 0.600 - 0.601 V when CIN moves. Lab 06's slice alone
+needs no such slot: its CIN and CINTP are driven pins. The price is a steeper pulse (125 ns
+ramps in place of 167 ns) and so a little more energy a cycle (`reports/skew.md`, skew 0).
+
+All 2^9 = 512 combinations of A, B and CIN (256 pairs, carry-in 0 and 1) in one ngspice deck
+per corner, 1 us a combination, on the R+C extraction, at tt and ss; `model.v` gives the
+expected outputs. The SIM item runs its two corners side by side (gates.py) and gives ngspice a
+minute per pulse before it gives up (sim.py). CI runs the first 8 combinations at ss, from the
+idle state, with this drive (every check right) and with the settle phase taken out (the first
+pulse's rest checks wrong): `tests/test_lab_11.py`.
 
 ## Simulation results (the reference, measured)
 
-`knurl ref 11-cuccaro-4bit`: DRC, LVS (netgen and KLayout), PINS and ABUT full marks; SIM 0/20.
-36858 of the 36864 checks are right (512 combinations x 18 output lines x peak and rest x tt and
-ss; smallest peak margin 98.1 % of the amplitude at ss, 98.5 % at tt; smallest rest margin at tt
-93 %). The 6 wrong are all at ss and all in the first pulse: the rest checks of S1, S2, S3,
-AOUT0, AOUT1, AOUT2 read 0.660 - 0.679 V where the limit is 0.650 V. Every later pulse passes. The
-first pulse starts from ngspice's operating point with every input at 0.6 V, the adder idle: at
-ss (1.08 V, 125 C) its isolated output lines sit 0.13 - 0.16 V above 0.6 V (S3 0.761 V, AOUT0
-0.739 V, measured with `.op` on the extraction; at tt 0.601 - 0.603 V), pulled up by the leakage
-of the PMOS drains into the NWell; phases 0 and 1 have drawn them only part of the way back when
-phase 2 starts. Between pulses the lines are refreshed every microsecond and stay inside the
-limit. Lab 06's slice alone passes the same check; the adder's isolated carry nets are longer (that they are the reason is my reading, not measured).
-It is a finding, not waived: an idle adder at 125 C starts its first computation with its outputs
-off the rest level. Run time: 125 min wall for both corners side by side (189 CPU-minutes), of
-which ngspice about 12 s a combination a corner.
+`knurl ref 11-cuccaro-4bit`: 100/100. DRC 0 errors, LVS netgen "circuits match uniquely" and
+the kit's KLayout LVS "netlists match", SIM 36864 output checks right at tt and ss (512
+combinations x 18 output lines x peak and rest x 2 corners; smallest margin 97 % of the
+amplitude, ss, AOUTN0), PINS 44 pins, ABUT 0 errors. 1017 s wall for the whole item list on
+four cores, 33.6 CPU-minutes, most of it the two 512-pulse decks side by side.
 
 ## Backwards
 
