@@ -130,11 +130,18 @@ and the reference stays the forward adder.
 The commands (B0..B3) moved against the data by a fraction of the period, the reference's R+C
 extraction at tt, 32 sampled combinations (8 with the carry rippling through every bit): no wrong
 value and no wrong rest at 0, +-25 % or +-40 %, where the documents saw errors at 40 %. Here the
-command is up for five sixths of the period and the data of the last phase for one third of it,
-so even 40 % leaves the command set over the data's peak. The price is energy: 2.75 fJ a cycle at
-0, 15-16 fJ at +-25 %, 565 fJ at +-40 % (both lines of a pair pass through half-on gates while
-the command crosses 0.6 V: the short circuit of document 001's Fig. 10). The energies are the
-sources' total over the run; at a 10 ns time step in place of 2.5 ns they move by about 18 %
+command is up for seven eighths of the period and the data of the last phase for one quarter of
+it, so even 40 % leaves the command set over the data's peak. The price is energy: 3.53 fJ a
+cycle at 0, 284 - 294 fJ at +-25 %, 456 - 457 fJ at +-40 %. With a skew the command crosses
+0.6 V while A is still up: both lines of a pair pass through half-on gates (P takes A and AN
+at once), the short circuit of document 001's Fig. 10.
+
+The settle phase made this worse. With lab 06's three phases the same run measured 2.75 fJ at
+0, 15 - 16 fJ at +-25 % and 565 fJ at +-40 %: the settle slot costs 28 % at zero skew (steeper
+ramps), and at +-25 % the command now falls while A is still fully up (the skew is two of eight
+slots, where it was one and a half of six), not half-way down. A clock generator for this adder
+must hold the command within a few percent of the period of its data. The energies are the
+sources' total over the run; at a 10 ns time step in place of 2.5 ns they moved by about 18 %
 (the check voltages by under 1 mV), so read them to two figures.
 
 ## How it is scored (`knurl check 11-cuccaro-4bit`), 20 points per item
