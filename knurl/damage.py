@@ -69,6 +69,15 @@ def metal(cell, layer: str) -> db.Region:
 
 
 # -- connectivity of a drawn Cell (no tools: its boxes, merged per layer) ------------------------
+GRID = 2000               # dbu (2 um): the bucket size of Nets' node index
+
+
+def _buckets(box: db.Box):
+    for gx in range(box.left // GRID, box.right // GRID + 1):
+        for gy in range(box.bottom // GRID, box.top // GRID + 1):
+            yield gx, gy
+
+
 class Nets:
     """Conductors (diffusion pieces between gates, GatPoly, Metal1, Metal2) joined by Cont and Via1.
     Terminals are the diffusion pieces of devices and the gates; a net with none is a stub."""
@@ -92,14 +101,25 @@ class Nets:
             for p in metal(cell, layer).merged().each():
                 self.nodes.append((layer, db.Region(p), False))
         self.parent = list(range(len(self.nodes)))
+        # each node's bounding box in a grid of GRID buckets: a contact is tested against the
+        # nodes of its own buckets, not every node (net_cut builds a Nets per candidate cut, and
+        # lab 11's 4000-box adder took 12 minutes of CPU with the test against every node)
+        self._bbox = [r.bbox() for _, r, _ in self.nodes]
+        self._grid = {}
+        for i, bb in enumerate(self._bbox):
+            for key in _buckets(bb):
+                self._grid.setdefault(key, []).append(i)
         for b in by("Cont"):
             self._join(dbox(b), ("diff", "GatPoly"), ("Metal1",))
         for b in by("Via1"):
             self._join(dbox(b), ("Metal1",), ("Metal2",))
 
     def touching(self, box: db.Box, layers) -> list:
+        """The nodes on `layers` that share area with `box`, in node order."""
         probe = db.Region(box)
-        return [i for i, (layer, r, _) in enumerate(self.nodes) if layer in layers and not (r & probe).is_empty()]
+        near = sorted({i for key in _buckets(box) for i in self._grid.get(key, ())})
+        return [i for i in near if self.nodes[i][0] in layers and self._bbox[i].overlaps(box)
+                and not (self.nodes[i][1] & probe).is_empty()]
 
     def _join(self, box, below, above):
         ids = self.touching(box, below) + self.touching(box, above)
@@ -159,11 +179,12 @@ def spacing(lab, plan, cell) -> list:
     boxes = [b for b in cell.boxes if b.layer == "Metal1"]
     merged = [db.Region(p) for p in metal(cell, "Metal1").merged().each()]
     owner = [next(i for i, p in enumerate(merged) if not (p & db.Region(dbox(b))).is_empty()) for b in boxes]
+    dboxes = [dbox(b) for b in boxes]
     best = None
     for (ia, a), (ib, b) in itertools.permutations(enumerate(boxes), 2):
         if owner[ia] == owner[ib]:
             continue
-        A, B = dbox(a), dbox(b)
+        A, B = dboxes[ia], dboxes[ib]
         if B.left - A.right > um(SPACING) and min(A.top, B.top) - max(A.bottom, B.bottom) >= um(0.16):
             gap = B.left - A.right          # b right of a: widen a to the right
             lo, hi = max(A.bottom, B.bottom), min(A.top, B.top)
@@ -335,26 +356,31 @@ def net_cut(lab, plan, cell) -> list:
             continue                          # that would change a gate, not cut a wire
         if not (cuts & db.Region(slab)).is_empty():
             continue                          # Magic keeps the metal of a contact or via
-        damaged = copy.deepcopy(cell)
-        # the slab is cleared of every box of that layer crossing it (a box drawn over it would bridge)
+        # the slab is cleared of every box of that layer crossing it (a box drawn over it would bridge);
+        # the trial shares the cell's other boxes (Nets only reads them), the damage gets its own copy
         keep = []
-        for other in damaged.boxes:
-            if other.layer == b.layer and not (db.Region(dbox(other)) & db.Region(slab)).is_empty():
+        for other in cell.boxes:
+            if other.layer == b.layer and dbox(other).overlaps(slab):
                 for piece in (db.Region(dbox(other)) - db.Region(slab)).each():
                     bb = piece.bbox()
                     keep.append(type(other)(other.layer, other.on, bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000))
             else:
                 keep.append(other)
-        damaged.boxes = keep
-        if Nets(damaged).terminal_nets() <= before:
+        trial = copy.copy(cell)
+        trial.boxes = keep
+        if Nets(trial).terminal_nets() <= before:
             continue                          # the net is still whole (another path), or a stub fell off
         root = nets.root(nets.touching(B, (b.layer,))[0])
         net = _net_name(nets, root, plan)
-        found.append((net != "an inner node", k, damaged, f"{b.layer} of {net} cut at ({mid / 1000 if horizontal else b.x0}, "
+        found.append((net != "an inner node", k, keep, f"{b.layer} of {net} cut at ({mid / 1000 if horizontal else b.x0}, "
                                                           f"{b.y0 if horizontal else mid / 1000})"))
+        if net == "an inner node":
+            break                             # the first inner node's cut: no later box can come first
     if not found:
         return []
-    _, _, damaged, what = min(found, key=lambda f: f[:2])
+    _, _, keep, what = min(found, key=lambda f: f[:2])
+    damaged = copy.deepcopy(cell)
+    damaged.boxes = copy.deepcopy(keep)
     return [_damage("net_cut", cell, what, damaged)]
 
 
