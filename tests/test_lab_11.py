@@ -7,8 +7,8 @@ Fast (about two minutes on two cores):
 - backwards: the reference's B lines touch only gates (the finding of LAB.md, "Backwards"),
   and the models agree that the subtractor undoes the adder;
 - the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2;
-- the first pulses after an idle spell at ss, the SIM checks that need the settle phase: right
-  with it, wrong without it (LAB.md, "The drive").
+- SIM on 32 of the 512 combinations at tt and ss, the first 8 from the idle state: right with
+  the settle phase, the first pulse's rests wrong at ss without it (LAB.md, "The drive").
 Slow (marked): the SIM item, all 512 combinations at tt and ss (about half an hour on two cores),
 full marks; the damaged copy fails SIM.
 """
@@ -168,11 +168,13 @@ def test_backward_bad_input_is_one_line(workdir):
 
 
 @needs_tools
-def test_first_pulses_from_idle_need_the_settle_phase(workdir):
-    """The SIM checks the settle phase is for, in CI's time: the reference's R+C extraction at ss,
-    the first 8 combinations from ngspice's operating point (the adder idle at 125 C, its carry
-    lines 0.15 V above 0.6 V). With lab 11's drive every check is right; with the settle phase
-    taken out (CIN and the clocks in phase 2, lab 06's drive) rest checks of the first pulse fail."""
+def test_sampled_sim_and_the_settle_phase(workdir):
+    """The SIM item in CI's time, on the reference's R+C extraction: the first 8 combinations
+    (from ngspice's operating point: the adder idle, at ss its carry lines 0.15 V above 0.6 V)
+    and 24 more (skew.sample: the carry rippling through every bit, and a seeded draw), every
+    check right at tt and ss. With the settle phase taken out (CIN and the clocks in phase 2,
+    lab 06's drive) rest checks of the first pulse fail at ss, and nothing else: the fault the
+    settle phase is for (LAB.md, "The drive")."""
     lab = labs.load(LAB)
     plan = lab.cells[0]
     _, gds = build_source(ROOT / "labs" / LAB / "reference.py", workdir / "gds")
@@ -182,15 +184,18 @@ def test_first_pulses_from_idle_need_the_settle_phase(workdir):
     ports = extract.subckt_ports(pex, top)
     ins, outs = plan.pairs("input"), plan.pairs("output")
     table = verilog.truth_table(lab.file("model.v"), CELL, [t for t, _ in plan.logic_pairs("input")],
-                                [t for t, _ in outs], workdir / "model")[:8]
+                                [t for t, _ in outs], workdir / "model")
+    rows = table[:8] + [r for r in skew.sample(table, 24) if r not in table[:8]]
+    assert len(rows) >= 30 and rows[0] == table[0]
     drive = lab.drive(plan)
     no_settle = dataclasses.replace(drive, phases={k: min(v, 2) for k, v in drive.phases.items()})
     assert no_settle.count == 3 and drive.count == 4
-    runs = {}
-    for name, d in (("settle", drive), ("no_settle", no_settle)):
-        runs[name] = sim.run_dual_line(pex, top, ports, ins, outs, table, "ss", workdir / name, d)
-    assert all(c.ok for c in runs["settle"]), [(c.line, c.want, c.volts) for c in runs["settle"] if not c.ok]
-    wrong = [c for c in runs["no_settle"] if not c.ok]
+    for corner in gates.CORNERS:
+        checks = sim.run_dual_line(pex, top, ports, ins, outs, rows, corner, workdir / corner, drive)
+        assert len(checks) == len(rows) * 36
+        assert all(c.ok for c in checks), [(corner, c.line, c.want, round(c.volts, 3)) for c in checks if not c.ok]
+    checks = sim.run_dual_line(pex, top, ports, ins, outs, table[:8], "ss", workdir / "no_settle", no_settle)
+    wrong = [c for c in checks if not c.ok]
     assert wrong and all(c.want == "rest" and c.combo == table[0] for c in wrong), \
         [(c.line, c.want, round(c.volts, 3)) for c in wrong]
 
