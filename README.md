@@ -41,8 +41,9 @@ that raises, a missing tool or kit, a file that is not a GDS) is one line on std
    commands are up and reach 90 % of the amplitude on the right side at the peak. A cell with
    more phases (`phase` in pins.toml; lab 06, with its power clock PC/PCN) nests its pulses: an
    earlier phase rises first and falls last, and each output must rest at 0.6 V until its own
-   phase starts. Cells with no
-   logic (tap, fill) get a DC test: under 1 nA from VDD.
+   phase starts. A phase no pair takes is a settle slot (lab 11: its carry lines come back to
+   0.6 V behind gates set in the phase before). Cells with no logic (tap, fill) get a DC test:
+   under 1 nA from VDD.
 4. **PINS**: every pin of `pins.toml` on its layer and track, shape on x/2 with its label on
    x/25, inside the cell.
 5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows it spans:
@@ -76,7 +77,7 @@ take every lab.
 
 ## Slow work (make targets, cells in parallel, progress printed)
     make views        # lef/knurl.lef, lib/*.lib, verilog/knurl.v from the reference layouts
-                      # (180 CPU-minutes; python -m knurl.views --labs 12-peres-half-adder:
+                      # (84 CPU-minutes; python -m knurl.views --labs 12-peres-half-adder:
                       #  one lab in place, or a new lab added; --lef-only: pins or obstructions moved)
     make views-check  # the library characterised again and compared number by number
     make block        # the routed block (ORFS) and its sign-off: reports/block.md, block.png
@@ -98,7 +99,8 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
   extraction and ngspice at two corners 2 s).
 - Energy bench tolerance: see `docs/energy.md`. A square-drive run on the extracted Feynman is
   about 27 minutes (200000 steps a cycle); `make drives` about 28 minutes on 6 cores.
-- `make views`: 180 CPU-minutes (24 min on 8 cores); `--labs 12-peres-half-adder` 2.3 min.
+- `make views`: 84 CPU-minutes (11.9 min on 8 cores, idle); `--labs 12-peres-half-adder` 2.3 min.
+- `knurl ref 11-cuccaro-4bit`: 17 min on 4 cores, 33.6 CPU-minutes (two 512-pulse decks side by side).
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
   CPU seconds per module):
   - 2 cores (`taskset -c 0,1`, commit f0af587, labs 01-10, 12-16): 135 tests in 45.4 min,
