@@ -1,8 +1,10 @@
 """The `knurl` command: list, start, check, ref, energy, grade."""
 import argparse
+import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -22,16 +24,31 @@ def build_root() -> Path:
     return Path.cwd() / "build"
 
 
+def shared_build(source: Path, out: Path) -> dict:
+    """Build a layout source whose GDS every lab run reads (the tap, the probe) into `out`.
+    `knurl grade` runs labs in parallel processes and each builds these again: each builds in a
+    folder of its own and moves the finished GDS into place in one step, so no reader finds the
+    file missing or half written (building in place, one lab's rebuild deleted the tap another
+    lab was reading: "no GDS at build/frame/knurl_tap.gds", 0 points)."""
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=out, prefix=".build-") as tmp:
+        _, gds = build_source(source, Path(tmp))
+        placed = {}
+        for name, path in gds.items():
+            placed[name] = out / path.name
+            os.replace(path, placed[name])
+    return placed
+
+
 def tap_gds(variant: str = "lv") -> Path:
     """The tap cell every context places the cell between: lab 01's reference (hv: lab 13's)."""
     out = build_root() / ("frame" if variant == "lv" else f"frame_{variant}")
-    _, gds = build_source(labs.load(FRAME_LABS[variant]).file("reference.py"), out)
-    return gds[gates.TAP_CELL[variant]]
+    return shared_build(labs.load(FRAME_LABS[variant]).file("reference.py"), out)[gates.TAP_CELL[variant]]
 
 
 def probe(variant: str = "lv") -> tuple:
     lab = labs.load(PROBE_LABS[variant])
-    _, gds = build_source(lab.file("reference.py"), build_root() / ("probe" if variant == "lv" else f"probe_{variant}"))
+    gds = shared_build(lab.file("reference.py"), build_root() / ("probe" if variant == "lv" else f"probe_{variant}"))
     return lab, gds[lab.cells[0].name]
 
 

@@ -110,3 +110,40 @@ def test_tap_without_ties_fails_lvs(workdir, capsys):
     out = capsys.readouterr().out
     tap_lvs = [l for l in out.splitlines() if l.startswith("  knurl_tap") and " LVS " in l][0]
     assert " 0/20" in tap_lvs, out
+
+
+def test_tap_rebuilt_beside_a_reader_is_never_missing(workdir):
+    """`knurl grade` runs labs in parallel processes and each builds the tap cell again: while one
+    rebuilds it, another must never find build/frame/knurl_tap.gds missing or half written
+    (it did: 0 points for every cell of labs 08 and 10 in a graded run)."""
+    import threading
+
+    import klayout.db as db
+    from knurl.cli import tap_gds
+
+    tap = tap_gds()
+    done = threading.Event()
+    errors = []
+
+    def rebuild():
+        try:
+            for _ in range(3):
+                tap_gds()
+        except Exception as exc:          # reported below, not lost in the thread
+            errors.append(exc)
+        finally:
+            done.set()
+
+    thread = threading.Thread(target=rebuild)
+    thread.start()
+    looks = missing = 0
+    while not done.is_set():
+        looks += 1
+        if not tap.is_file():
+            missing += 1
+    thread.join()
+    assert not errors, errors
+    assert looks > 100 and missing == 0, f"the tap was missing in {missing} of {looks} looks"
+    layout = db.Layout()
+    layout.read(str(tap))
+    assert layout.cell("knurl_tap") is not None
