@@ -51,14 +51,29 @@ def pytest_runtest_makereport(item, call):
     item._knurl_cpu = now
 
 
+# -- tables a test reports (the damage suite's damage x cell table, the no-copy XOR's nearest kit
+# cells): attached with `report_table`, printed at the end of the run, on a pass too
+_TABLES: list = []
+
+
+def report_table(request, title: str, text: str) -> None:
+    """Print `text` under `title` at the end of the run (xdist sends user properties back)."""
+    request.node.user_properties.append(("table", (title, text)))
+
+
 def pytest_runtest_logreport(report):
     stage = report.nodeid.split("::")[0]
     _STAGE_SECONDS[stage] = _STAGE_SECONDS.get(stage, 0.0) + report.duration
     cpu = dict(report.user_properties).get("cpu", 0.0)
     _STAGE_CPU[stage] = _STAGE_CPU.get(stage, 0.0) + cpu
+    if report.when == "call":
+        _TABLES.extend(tuple(v) for k, v in report.user_properties if k == "table")
 
 
 def pytest_terminal_summary(terminalreporter):
+    for title, text in _TABLES:
+        terminalreporter.section(title)
+        terminalreporter.write_line(text.rstrip())
     if not _STAGE_SECONDS:
         return
     terminalreporter.section("stage times (summed over a module's tests: test seconds, CPU seconds)")

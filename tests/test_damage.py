@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from knurl import damage, gates
+from conftest import report_table
 
 GENERIC = ("lone_contact", "complement_contact", "control_swapped", "net_cut")
 
@@ -135,11 +136,11 @@ def test_table_reports_a_missed_damage(capsys):
     assert "MISSED" in capsys.readouterr().out
 
 
-def test_damage_suite_every_damage_caught(workdir, capsys):
+def test_damage_suite_every_damage_caught(workdir, capsys, request):
     outcomes, rows = damage.run()
     ok = damage.print_table(outcomes, rows)
     out = capsys.readouterr().out
-    print(out)
+    report_table(request, "damage suite: damage x cell -> the gates that caught it", out)
     assert {o.damage.kind for o in outcomes} >= set(damage.KINDS), out
     missed = [f"{o.damage.kind} on {o.damage.cell}: {o.note or o.passed}" for o in outcomes
               if o.applicable and not o.caught]

@@ -9,7 +9,7 @@ import pytest
 from knurl import nocopy
 from knurl.build import build_cells
 from knurl.frame import HEIGHT, SITE_WIDTH, new_cell
-from conftest import CASES
+from conftest import CASES, report_table
 
 
 def _case_module():
@@ -33,13 +33,14 @@ def _check_cells(cells, outdir, kits):
     return nocopy.check(shapes, kits)
 
 
-def test_no_reference_cell_copies_a_kit_cell(workdir, kits, capsys):
+def test_no_reference_cell_copies_a_kit_cell(workdir, kits, capsys, request):
     refs = nocopy.build_ours(workdir / "build" / "nocopy")
     assert refs, "no lab reference was built"
     results = nocopy.check_files(refs)
     assert len(results) == len(refs)
     copies = nocopy.report(results)
     out = capsys.readouterr().out
+    report_table(request, "no copy of a kit cell: the nearest kit cells (XOR of Activ, GatPoly, Metal1)", out)
     assert copies == [], out
     for name, matches in results.items():
         assert len(matches) == len(kits) > 80
