@@ -1,16 +1,15 @@
 """Lab 11-cuccaro-4bit: knurl_cuccaro4, the 4-bit adder tiled from lab 06's slice (issue 9).
 
-Fast (about two minutes on two cores):
 - the lab folder, the pin plan's phases and the slice subcircuit shared with lab 06;
-- the reference through DRC, ABUT, LVS (netgen and the kit's KLayout) and PINS: full marks;
+- the reference through every gate, SIM with all 512 combinations at tt and ss: full marks
+  (about 17 minutes, the two corners side by side);
+- the first pulse from the idle state at ss: right with the settle phase, its rests wrong
+  without it (LAB.md, "The drive");
 - a damaged copy (tests/cases/cuccaro4_closure_cut.py, the carry closure cut) fails LVS;
 - backwards: the reference's B lines touch only gates (the finding of LAB.md, "Backwards"),
   and the models agree that the subtractor undoes the adder;
-- the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2;
-- SIM on 32 of the 512 combinations at tt and ss, the first 8 from the idle state: right with
-  the settle phase, the first pulse's rests wrong at ss without it (LAB.md, "The drive").
-Slow (marked): the SIM item, all 512 combinations at tt and ss (about half an hour on two cores),
-full marks; the damaged copy fails SIM.
+- the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2.
+Slow (marked, not in CI): the damaged copy fails SIM too (a 512-pulse deck; LVS catches it).
 """
 import dataclasses
 import itertools
@@ -104,12 +103,6 @@ def test_models_add_and_subtract(tmp_path):
 
 
 @needs_tools
-def test_reference_passes_drc_abut_lvs_pins(workdir):
-    items = _items(ROOT / "labs" / LAB / "reference.py", workdir / "ref", sim_too=False)
-    assert all(item.ok for item in items.values()), {k: v.detail for k, v in items.items() if not v.ok}
-
-
-@needs_tools
 def test_closure_cut_fails_lvs(workdir):
     items = _items(DAMAGED, workdir / "cut", sim_too=False)
     assert not items["LVS"].ok
@@ -168,13 +161,21 @@ def test_backward_bad_input_is_one_line(workdir):
 
 
 @needs_tools
-def test_sampled_sim_and_the_settle_phase(workdir):
-    """The SIM item in CI's time, on the reference's R+C extraction: the first 8 combinations
-    (from ngspice's operating point: the adder idle, at ss its carry lines 0.15 V above 0.6 V)
-    and 24 more (skew.sample: the carry rippling through every bit, and a seeded draw), every
-    check right at tt and ss. With the settle phase taken out (CIN and the clocks in phase 2,
-    lab 06's drive) rest checks of the first pulse fail at ss, and nothing else: the fault the
-    settle phase is for (LAB.md, "The drive")."""
+def test_reference_full_marks_with_sim(workdir):
+    """Every gate, SIM with all 512 combinations at tt and ss side by side (about 17 minutes of
+    two ngspice runs): the one test of the adder that takes long, and what #8 asks of every
+    landing (extraction and ngspice at tt and ss against the model, every cell)."""
+    items = _items(ROOT / "labs" / LAB / "reference.py", workdir / "ref", sim_too=True)
+    assert all(item.ok for item in items.values()), {k: v.detail for k, v in items.items() if not v.ok}
+
+
+@needs_tools
+def test_first_pulse_from_idle_needs_the_settle_phase(workdir):
+    """The fault the settle phase is for, on the reference's R+C extraction at ss: the first 8
+    combinations from ngspice's operating point (the adder idle, its carry lines 0.15 V above
+    0.6 V). With lab 11's drive every check is right; with the settle phase taken out (CIN and
+    the clocks in phase 2, lab 06's drive) rest checks of the first pulse fail, and nothing else
+    (LAB.md, "The drive")."""
     lab = labs.load(LAB)
     plan = lab.cells[0]
     _, gds = build_source(ROOT / "labs" / LAB / "reference.py", workdir / "gds")
@@ -184,28 +185,16 @@ def test_sampled_sim_and_the_settle_phase(workdir):
     ports = extract.subckt_ports(pex, top)
     ins, outs = plan.pairs("input"), plan.pairs("output")
     table = verilog.truth_table(lab.file("model.v"), CELL, [t for t, _ in plan.logic_pairs("input")],
-                                [t for t, _ in outs], workdir / "model")
-    rows = table[:8] + [r for r in skew.sample(table, 24) if r not in table[:8]]
-    assert len(rows) >= 30 and rows[0] == table[0]
+                                [t for t, _ in outs], workdir / "model")[:8]
     drive = lab.drive(plan)
     no_settle = dataclasses.replace(drive, phases={k: min(v, 2) for k, v in drive.phases.items()})
     assert no_settle.count == 3 and drive.count == 4
-    for corner in gates.CORNERS:
-        checks = sim.run_dual_line(pex, top, ports, ins, outs, rows, corner, workdir / corner, drive)
-        assert len(checks) == len(rows) * 36
-        assert all(c.ok for c in checks), [(corner, c.line, c.want, round(c.volts, 3)) for c in checks if not c.ok]
-    checks = sim.run_dual_line(pex, top, ports, ins, outs, table[:8], "ss", workdir / "no_settle", no_settle)
-    wrong = [c for c in checks if not c.ok]
+    runs = {name: sim.run_dual_line(pex, top, ports, ins, outs, table, "ss", workdir / name, d)
+            for name, d in (("settle", drive), ("no_settle", no_settle))}
+    assert all(c.ok for c in runs["settle"]), [(c.line, c.want, round(c.volts, 3)) for c in runs["settle"] if not c.ok]
+    wrong = [c for c in runs["no_settle"] if not c.ok]
     assert wrong and all(c.want == "rest" and c.combo == table[0] for c in wrong), \
         [(c.line, c.want, round(c.volts, 3)) for c in wrong]
-
-
-@pytest.mark.slow
-@needs_tools
-def test_reference_full_marks_with_sim(workdir):
-    """Every gate, SIM with all 512 combinations at tt and ss (measured: see LAB.md)."""
-    items = _items(ROOT / "labs" / LAB / "reference.py", workdir / "ref", sim_too=True)
-    assert all(item.ok for item in items.values()), {k: v.detail for k, v in items.items() if not v.ok}
 
 
 @pytest.mark.slow

@@ -79,9 +79,9 @@ ramps in place of 167 ns) and so a little more energy a cycle (`reports/skew.md`
 All 2^9 = 512 combinations of A, B and CIN (256 pairs, carry-in 0 and 1) in one ngspice deck
 per corner, 1 us a combination, on the R+C extraction, at tt and ss; `model.v` gives the
 expected outputs. The SIM item runs its two corners side by side (gates.py) and gives ngspice a
-minute per pulse before it gives up (sim.py). CI runs 32 of the combinations at tt and ss, the
-first 8 from the idle state (every check right), and those 8 at ss with the settle phase taken
-out (the first pulse's rest checks wrong): `tests/test_lab_11.py`, about two minutes.
+minute per pulse before it gives up (sim.py). CI runs the whole item, and the first 8
+combinations at ss from the idle state with and without the settle phase (right with it, the
+first pulse's rest checks wrong without it): `tests/test_lab_11.py`.
 
 ## Simulation results (the reference, measured)
 
