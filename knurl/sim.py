@@ -170,6 +170,9 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
                 levels = dict(mid=drive.mid, amplitude=drive.amplitude)
                 checks.append((name, Check(dict(row), line, want, float("nan"), **levels)))
                 checks.append(("r" + name, Check(dict(row), line, "rest", float("nan"), **levels)))
+    # only the output lines are measured: ngspice keeps no other vector (lab 11's 512-pulse deck
+    # held 4.4 GB of every node's waveform per corner without this; the solution is the same)
+    lines.append(".save " + " ".join(f"v({line})" for pair in pairs_out for line in pair))
     lines += [f".tran {STEP:.3e} {n * PERIOD:.4e}", ".end"]
     return "\n".join(lines) + "\n", checks
 
