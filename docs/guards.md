@@ -92,6 +92,15 @@ minutes of one worker, 57 CPU-minutes; with them and with ngspice and the kit DR
 each (their threads had spin-waited on the two cores) 25 minutes, 29 CPU-minutes, every damage
 caught (commit f0af587, before the hv cells' lone-contact and cut damages were generated).
 
+Generating the damages is pure Python on the drawn boxes (no tools). With lab 11's 4137-box
+adder it took 870 s for every cell, 756 s of it lab 11's net cut (a connectivity rebuild per
+candidate cut, each testing every contact against every node), and a landing generated them
+twice (the generator tests' fixture and the suite): 1035 s of setup and most of the suite's
+1562 s on a 2-core run (commit 9ed054a). Nets now finds a contact's nodes through a 2 um
+bucket index and net_cut stops at the first inner node's cut: 30 s for every cell, the same
+damages to the box. The suite on a 2-core clean clone: 603 s of one worker, every damage caught
+(commit 6df6492).
+
 Measured (the representative subset, 39 damages plus 8 reference runs, `--jobs 2`, on the shared
 8-core machine at load average 13 to 64): 672 s wall, 880 s user CPU; every damage caught. One
 damage run under that load took 7 to 58 s (unloaded: DRC about 15 s, LVS about 4.5 s, SIM 1.5 to
