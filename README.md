@@ -103,10 +103,13 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 - `knurl ref 11-cuccaro-4bit`: 17 min on 4 cores, 33.6 CPU-minutes (two 512-pulse decks side by side).
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
   CPU seconds per module):
-  - 2 cores (`taskset -c 0,1`, commit f0af587, labs 01-10, 12-16): 135 tests in 45.4 min,
-    89 CPU-minutes (the block 25 min of one worker, the damage suite 25 min; 3 tests failed and
-    were mended after: a stale area report, the hv cells' damage generators, a pin capacitance
-    5.5 % off in the re-simulation deck). The run before, without one-thread ngspice and DRC:
-    80 min (and 110 min two sessions ago): ngspice's OpenMP threads spin-waited on the two
-    cores, an energy bench of 28 s took 673 s beside two busy loops.
-  - Lab 11's tests (2 min) and its DRC damage, and the hv damages, came after that run.
+  - 2 cores (`taskset -c 0,1`, commit 002a4ac, every lab): 150 tests in 46.8 min, 88.8
+    CPU-minutes: lab 11's full SIM item 29.5 min of one worker (its two 512-pulse decks sharing
+    the cores; 38 CPU-minutes), the block 14.8 min, the damage suite 12.7 min, the no-copy XOR
+    7.2 min (the 6 other cores ran `make grade` for its first 9 minutes). The run of
+    6df6492, with 32 of lab 11's combinations instead of 512: 23.2 min, 46 CPU-minutes.
+  - Commit 9ed054a, before the faster damage generator: 43.8 min for less (lab 11 without SIM),
+    about 30 CPU-minutes of it generating the damages twice (docs/guards.md); that run also failed
+    its fingerprint test (views characterised before a change to characterize.py).
+  - 2 cores, commit f0af587 (before lab 11): 45.4 min; before one-thread ngspice and DRC 80 min
+    (110 min two sessions ago): ngspice's OpenMP threads spin-waited on the two cores.
