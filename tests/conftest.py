@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -10,6 +11,14 @@ CASES = ROOT / "tests" / "cases"
 # every tool run reads the kit from here; the image's default PDK is sky130A
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
+
+# the tests that run the gates need these; on a machine without them they are skipped, but not on
+# CI (CI=true): there a missing tool or kit fails those tests, so that a run cannot pass by testing nothing
+GATE_TOOLS = ("ngspice", "magic", "netgen", "iverilog", "klayout")
+_MISSING = [t for t in GATE_TOOLS if shutil.which(t) is None] + \
+    [str(p) for p in (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2",) if not p.is_dir()]
+needs_tools = pytest.mark.skipif(bool(_MISSING) and not os.environ.get("CI"),
+                                 reason=f"not installed: {', '.join(_MISSING)}")
 
 
 @pytest.fixture

@@ -20,6 +20,7 @@ from knurl.build import build_source, load_source
 from knurl.cli import tap_gds
 from knurl.drc import run_drc
 from knurl.errors import KnurlError
+from conftest import needs_tools
 
 LAB = "06-cuccaro-slice"
 CELLS = ("knurl_maj", "knurl_uma", "knurl_cuccaro_slice")
@@ -31,10 +32,6 @@ PHASES = ({"C": 2, "B": 0, "A": 1, "PC": 2, "P": 1, "Q": 2, "M": 2},
 CLOCKS = ({"PC"}, set(), {"PC"})
 # (left-edge pin, right-edge pin) that meet when two slices abut
 CARRIES = (("CIN", "CINT"), ("CINN", "CINTN"), ("COUT", "CINTP"), ("COUTN", "CINTPN"))
-needs_tools = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
-    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-    reason="the EDA tools or the SG13G2 kit are not installed")
 
 
 @pytest.fixture(scope="module")

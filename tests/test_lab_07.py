@@ -11,12 +11,9 @@ import pytest
 
 from knurl import lab as labs, ngspice, verilog
 from knurl.sim import AMPLITUDE, LOAD, MID, PERIOD, STEP, pulse_points
+from conftest import needs_tools
 
 LAB = "07-gdi-mux"
-needs_tools = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog"))
-    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-    reason="the EDA tools or the SG13G2 kit are not installed")
 
 
 def test_folder_holds_exactly_the_lab_files():

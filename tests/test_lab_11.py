@@ -24,15 +24,12 @@ import pytest
 from knurl import backward, extract, gates, lab as labs, sim, skew, verilog
 from knurl.build import build_source, load_source
 from knurl.cli import tap_gds
+from conftest import needs_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 LAB = "11-cuccaro-4bit"
 CELL = "knurl_cuccaro4"
 DAMAGED = ROOT / "tests/cases/cuccaro4_closure_cut.py"
-needs_tools = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
-    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-    reason="the EDA tools or the SG13G2 kit are not installed")
 
 
 def _items(source: Path, work: Path, sim_too: bool) -> dict:

@@ -10,11 +10,8 @@ import pytest
 from knurl import gates, lab as labs
 from knurl.build import build_source
 from knurl.cli import tap_gds
+from conftest import needs_tools
 
-needs_tools = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
-    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-    reason="the EDA tools or the SG13G2 kit are not installed")
 
 
 def check(lab_name: str, source: Path, work: Path) -> dict:

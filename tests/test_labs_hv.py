@@ -14,16 +14,13 @@ from knurl.build import build_source, load_source
 from knurl.cli import tap_gds
 from knurl.errors import KnurlError
 from knurl.frame import HEIGHT, HV, LV, TIE_HALF, ROW, new_cell
+from conftest import needs_tools
 
 CASES = Path(__file__).resolve().parent / "cases"
 HV_LABS = {"13-hv-frame": ["knurl_hv_tap", "knurl_hv_fill"], "14-hv-feynman": ["knurl_hv_feynman"],
            "15-hv-fredkin": ["knurl_hv_fredkin"],
            "16-hv-cuccaro-slice": ["knurl_hv_maj", "knurl_hv_uma", "knurl_hv_cuccaro_slice"]}
 
-needs_tools = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog", "klayout"))
-    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-    reason="the EDA tools or the SG13G2 kit are not installed")
 
 
 def check(lab_name: str, source: Path, work: Path) -> dict:

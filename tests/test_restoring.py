@@ -12,12 +12,9 @@ from knurl import gates, lab as labs
 from knurl.build import build_source
 from knurl.cli import run_gates, tap_gds
 from knurl.sim_restoring import Reading, input_pwl, load_of
+from conftest import needs_tools
 
 ROOT = Path(__file__).resolve().parent.parent
-needs_tools = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in ("ngspice", "magic", "netgen", "iverilog"))
-    or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-    reason="the EDA tools or the SG13G2 kit are not installed")
 
 RESTORING_LABS = ["08-tg-xor", "09-mirror-fa", "10-carry-maj"]
 
