@@ -12,13 +12,12 @@ CASES = ROOT / "tests" / "cases"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
 
-# the tests that run the gates need these; on a machine without them they are skipped, but not on
-# CI (CI=true): there a missing tool or kit fails those tests, so that a run cannot pass by testing nothing
+# the tests that run the gates need these; on a machine without them they are skipped (but not on
+# CI: see pytest_runtest_makereport)
 GATE_TOOLS = ("ngspice", "magic", "netgen", "iverilog", "klayout")
 _MISSING = [t for t in GATE_TOOLS if shutil.which(t) is None] + \
     [str(p) for p in (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2",) if not p.is_dir()]
-needs_tools = pytest.mark.skipif(bool(_MISSING) and not os.environ.get("CI"),
-                                 reason=f"not installed: {', '.join(_MISSING)}")
+needs_tools = pytest.mark.skipif(bool(_MISSING), reason=f"not installed: {', '.join(_MISSING)}")
 
 
 @pytest.fixture
@@ -53,11 +52,17 @@ def pytest_runtest_setup(item):
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     """Each phase's report carries the CPU seconds spent since the previous one (xdist sends the
-    user properties back to the controller, which sums them)."""
+    user properties back to the controller, which sums them). On CI (CI=true) a skipped test is a
+    failed one: a tool or kit missing on the runner must not turn the landing green untested."""
     outcome = yield
     now = _cpu()
-    outcome.get_result().user_properties.append(("cpu", now - getattr(item, "_knurl_cpu", now)))
+    report = outcome.get_result()
+    report.user_properties.append(("cpu", now - getattr(item, "_knurl_cpu", now)))
     item._knurl_cpu = now
+    if os.environ.get("CI") and report.skipped and not hasattr(report, "wasxfail"):
+        reason = report.longrepr[2] if isinstance(report.longrepr, tuple) else report.longrepr
+        report.outcome = "failed"
+        report.longrepr = f"skipped on CI, which must run every test: {reason}"
 
 
 # -- tables a test reports (the damage suite's damage x cell table, the no-copy XOR's nearest kit
