@@ -13,7 +13,8 @@ They need the chip-design image: magic, netgen, klayout, ngspice, iverilog on PA
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), and `/opt/eda/bin/python` for the kit's
 `run_drc.py` / `run_lvs.py`. Python packages come from PyPI: numpy, scipy, klayout (the
 `klayout` module for assembling contexts), pytest and pytest-xdist; matplotlib only for
-`knurl energy --plot` (`pip install -e '.[plot]'`).
+`knurl energy --plot` (`pip install -e '.[plot]'`). Without the tools, `make test` skips the
+tests that need them; with `CI=true` (as `.ci/run` runs) a skipped test counts as failed.
 
 ## Using it
     knurl list                       # every lab: title, cells, the state of your copy
