@@ -74,7 +74,8 @@ idle found S1, S2, S3, AOUT0, AOUT1 and AOUT2 at 0.660 - 0.679 V when CIN moved 
 6 of 36864 checks wrong, SIM 0/20, every later pulse right. With a slot in which every P is set
 and no data moves, the same lines are at 0.600 - 0.601 V when CIN moves. Lab 06's slice alone
 needs no such slot: its CIN and CINTP are driven pins. The price is a steeper pulse (125 ns
-ramps in place of 167 ns) and so a little more energy a cycle (`reports/skew.md`, skew 0).
+ramps in place of 167 ns): 28 % more energy a cycle at zero skew, and much more when the
+commands are skewed against the data (see "Phase skew").
 
 All 2^9 = 512 combinations of A, B and CIN (256 pairs, carry-in 0 and 1) in one ngspice deck
 per corner, 1 us a combination, on the R+C extraction, at tt and ss; `model.v` gives the
