@@ -104,11 +104,12 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 - `knurl ref 11-cuccaro-4bit`: 17 min on 4 cores, 33.6 CPU-minutes (two 512-pulse decks side by side).
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
   CPU seconds per module):
-  - 2 cores (`taskset -c 0,1`, commit 002a4ac, every lab): 150 tests in 46.8 min, 88.8
-    CPU-minutes: lab 11's full SIM item 29.5 min of one worker (its two 512-pulse decks sharing
-    the cores; 38 CPU-minutes), the block 14.8 min, the damage suite 12.7 min, the no-copy XOR
-    7.2 min (the 6 other cores ran `make grade` for its first 9 minutes). The run of
-    6df6492, with 32 of lab 11's combinations instead of 512: 23.2 min, 46 CPU-minutes.
+  - 2 cores (`taskset -c 0,1`, commit 2962756, every lab): 150 tests in 42.7 min (make test
+    2561 s), 79.7 CPU-minutes; the largest stages (test seconds of one worker): lab 11 27.2 min
+    (its full SIM item, two 512-pulse decks sharing the cores), the damage suite 13.2 min, the
+    block 12.8 min, the no-copy XOR 6.8 min. Four other cores ran a second landing meanwhile.
+  - Commit 002a4ac (the same tests, ngspice keeping every waveform): 46.8 min, 88.8 CPU-minutes.
+    Commit 6df6492, with 32 of lab 11's combinations instead of 512: 23.2 min, 46 CPU-minutes.
   - Commit 9ed054a, before the faster damage generator: 43.8 min for less (lab 11 without SIM),
     about 30 CPU-minutes of it generating the damages twice (docs/guards.md); that run also failed
     its fingerprint test (views characterised before a change to characterize.py).
