@@ -7,7 +7,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: setup grade test energy-2hz drives compare views views-check block docs clean skew
+.PHONY: setup grade test unmet release energy-2hz drives compare views views-check block docs clean skew
 
 setup: $(VENV)/.installed
 
@@ -21,9 +21,20 @@ $(VENV)/.installed: pyproject.toml
 grade: setup
 	$(BIN)/knurl grade --all --ref --strict --jobs $(JOBS)
 
-# the whole test suite but the full characterisation (what .ci/run calls); tests run in parallel
+# the whole test suite (what .ci/run calls), tests in parallel; the run's outcomes go to
+# build/test-outcomes.json for `knurl unmet`
 test: setup
-	$(BIN)/pytest -n $(JOBS) -q -p no:cacheprovider --durations=15 -m "not slow"
+	$(BIN)/pytest -n $(JOBS) -q -p no:cacheprovider --durations=15
+
+# the one list of what the project has not yet reached (after `make test`, which records its outcomes)
+unmet: setup
+	$(BIN)/knurl unmet
+
+# a release is cut only when that list is empty: `knurl unmet --strict` refuses while it holds a row
+VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: setup
+	$(BIN)/knurl unmet --strict
+	git tag -a v$(VERSION) -m "knurl $(VERSION)"
 
 # the energy lab's slow runs: 2 Hz on the reference cells of 03 and 06
 energy-2hz: setup
@@ -46,7 +57,7 @@ views: setup
 
 # the library characterised again and compared with the committed views, number by number
 views-check: setup
-	$(BIN)/pytest -q -p no:cacheprovider -m slow tests/test_views.py
+	$(BIN)/python -m knurl.views --check --work build/views-check
 
 # the routed block with sign-off: the full profile, reports/block.md and reports/block.png
 # (`make test` runs the smaller ci profile of the same design)

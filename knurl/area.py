@@ -186,6 +186,20 @@ def render(rows: list, kit: dict) -> str:
     return "\n".join(out) + "\n"
 
 
+def read_report(text: str) -> tuple[dict, dict]:
+    """reports/area.md as numbers: {cell: (area um², document 000's area um² or None)} for our
+    cells, {cell: area um²} for the kit's (the two tables render() writes)."""
+    ours, kit = {}, {}
+    for line in text.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) == 9 and cols[1].startswith("`"):
+            theirs = re.search(r"= ([\d.]+) um²", cols[7])
+            ours[cols[1].strip("`")] = (float(cols[5]), float(theirs[1]) if theirs else None)
+        elif len(cols) == 5 and cols[0].startswith("`"):
+            kit[cols[0].strip("`")] = float(cols[3])
+    return ours, kit
+
+
 def generate(work: Path | None = None, progress=print) -> str:
     with tempfile.TemporaryDirectory(prefix="knurl-area-") as tmp:
         rows = measure(Path(work or tmp), progress)

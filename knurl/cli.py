@@ -1,4 +1,4 @@
-"""The `knurl` command: list, start, check, ref, energy, grade."""
+"""The `knurl` command: list, start, check, ref, energy, grade, unmet."""
 import argparse
 import os
 import shutil
@@ -163,6 +163,11 @@ def cmd_energy(args) -> int:
     return run_energy_command(args)
 
 
+def cmd_unmet(args) -> int:
+    from . import unmet
+    return unmet.run(args)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="knurl", description="Graded layout labs for IHP SG13G2.")
     sub = p.add_subparsers(dest="command", required=True)
@@ -193,6 +198,10 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("--plot", type=Path, default=None, metavar="FILE.png")
     e.add_argument("--supply", action="store_true", help="also the supply-noise report beside sg13g2_xor2_1")
     e.set_defaults(fn=cmd_energy)
+    from . import unmet
+    u = sub.add_parser("unmet", help="the one list of what the project has not yet reached (brief rows, goals, tests left out)")
+    unmet.add_arguments(u)
+    u.set_defaults(fn=cmd_unmet)
     return p
 
 
@@ -206,6 +215,9 @@ def main(argv=None) -> int:
     except KeyboardInterrupt:
         print("knurl: interrupted", file=sys.stderr)
         return 130
+    except BrokenPipeError:             # `knurl list | head`: the reader left; nothing to report
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())   # (Python's own advice)
+        return 0
 
 
 if __name__ == "__main__":

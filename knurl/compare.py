@@ -32,6 +32,7 @@ from .build import build_source
 from .errors import KnurlError
 
 ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "reports" / "compare.md"
 CORNER = "tt"
 # Liberty index points (ns, pF): the first is the one the goals are judged at; 46.8 fF (twice
 # the first load, not a Liberty index) shows the _2 cells at twice the _1 cells' load
@@ -40,7 +41,12 @@ DRIVE_POINTS = (POINTS[0], POINTS[1])
 SLEW_LO, SLEW_HI = 0.2, 0.8
 T_RISE, T_FALL, T_END = 0.3e-9, 2.1e-9, 3.9e-9
 STEP = 4e-12
-GOAL_ENERGY = 0.8
+# the measurement tables' columns, and the label of each timed quantity (report() writes them,
+# read_report() reads them back for `knurl unmet`)
+OURS, SCHEMATIC, KIT = "ours, extracted", "ours, schematic", "kit netlist"
+TIMED = {"tpr": ("delay, output rising", "ps"), "tpf": ("delay, output falling", "ps"),
+         "trr": ("transition, rising (20-80 %)", "ps"), "trf": ("transition, falling (20-80 %)", "ps"),
+         "e": ("energy per transition, total", "fJ"), "e_cell": ("energy per transition, cell's own", "fJ")}
 
 
 @dataclass
@@ -250,9 +256,9 @@ def our_netlists(lab_name: str, cell: str, work: Path, tap: Path, gds: dict) -> 
     ctx = gates.contexts(cell, gds[cell], tap, cw)
     top = f"ctx_{cell}"
     pex = extract.rc_netlist(ctx["flat"], top, cw / "pex")
-    ext = Netlist("ours, extracted", pex, top, extract.subckt_ports(pex, top), inputs)
+    ext = Netlist(OURS, pex, top, extract.subckt_ports(pex, top), inputs)
     sch_path = lab.file("schematic.spice")
-    sch = Netlist("ours, schematic", sch_path, cell, extract.subckt_ports(sch_path, cell), inputs)
+    sch = Netlist(SCHEMATIC, sch_path, cell, extract.subckt_ports(sch_path, cell), inputs)
     area = plan.sites * 0.48 * 7.56
     return ext, sch, area
 
@@ -260,7 +266,7 @@ def our_netlists(lab_name: str, cell: str, work: Path, tap: Path, gds: dict) -> 
 def kit_netlist(cell: str) -> Netlist:
     path = pdk.stdcell_spice()
     ports = extract.subckt_ports(path, cell)
-    return Netlist("kit netlist", path, cell, ports, [p for p in ports if p not in ("VDD", "VSS", "X")])
+    return Netlist(KIT, path, cell, ports, [p for p in ports if p not in ("VDD", "VSS", "X")])
 
 
 def measure_all(work: Path, jobs: int) -> dict:
@@ -291,12 +297,12 @@ def measure_all(work: Path, jobs: int) -> dict:
             for point in POINTS:
                 tasks[("tim", p.cell, p.arc.out, net.label, point)] = (run_timing, net, p.arc, point)
         for point in POINTS:
-            tasks[("tim", p.kit, p.kit_arc.out, "kit netlist", point)] = (run_timing, kits[p.kit], p.kit_arc, point)
+            tasks[("tim", p.kit, p.kit_arc.out, KIT, point)] = (run_timing, kits[p.kit], p.kit_arc, point)
     for cell, (ext, sch) in nets.items():
         tasks[("leak", cell, ext.label)] = (run_leakage, ext)
         tasks[("leak", cell, sch.label)] = (run_leakage, sch)
     for kit, net in kits.items():
-        tasks[("leak", kit, "kit netlist")] = (run_leakage, net)
+        tasks[("leak", kit, KIT)] = (run_leakage, net)
     results = {}
     log(f"{len(tasks)} simulations")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -334,6 +340,44 @@ def _ratio(a, b):
     return "n/a" if a is None or b in (None, 0) else f"{a / b:.2f}"
 
 
+def quantity(key: str, point) -> str:
+    """The measurement table's row label of a timed quantity at a (slew ns, load pF) point."""
+    what, unit = TIMED[key]
+    return f"{what} at {point[0] * 1e3:.1f} ps / {point[1] * 1e3:.1f} fF ({unit})"
+
+
+@dataclass
+class Section:
+    """One measurement table of reports/compare.md: our cell's path beside a kit cell."""
+    cell: str
+    path: str
+    kit: str
+    rows: dict                       # row label -> {column: value in the row's unit, or None}
+
+    def value(self, key: str, point, column: str = OURS) -> float:
+        return self.rows[quantity(key, point)][column]
+
+    def mean_delay(self, point, column: str = OURS) -> float:
+        return (self.value("tpr", point, column) + self.value("tpf", point, column)) / 2
+
+
+def read_report(text: str) -> list:
+    """reports/compare.md's measurement tables as numbers, one Section each, in report order."""
+    sections, header = [], None
+    for line in text.splitlines():
+        m = re.match(r"### (\S+), (.+), beside (\S+) \(", line)
+        if m:
+            sections.append(Section(m[1], m[2], m[3], {}))
+            header = None
+        elif sections and line.startswith("|"):
+            cols = [c.strip() for c in line.strip().strip("|").split("|")]
+            if header is None:
+                header = cols
+            elif set(cols[0]) - set("-"):
+                sections[-1].rows[cols[0]] = {h: None if c == "n/a" else float(c) for h, c in zip(header[1:], cols[1:])}
+    return sections
+
+
 def report(data: dict, jobs: int, seconds: float) -> str:
     res, areas = data["results"], data["areas"]
     P0 = POINTS[0]
@@ -351,26 +395,23 @@ def report(data: dict, jobs: int, seconds: float) -> str:
              "wiring parasitics, so it flatters the kit beside our extracted figures (the schematic",
              "column is the like-for-like one).",
              "",
-             "## Goals",
+             "## Ratios",
              "",
-             "Judged on our extracted netlist against the kit netlist at "
-             f"{P0[0] * 1e3:.1f} ps / {P0[1] * 1e3:.1f} fF: area at most the kit's, delay (mean of rise",
-             f"and fall) at most the kit's, energy per transition at most {GOAL_ENERGY}x the kit's",
-             "(shown for the total, which includes the same load energy for both, and for the cell's own part).",
+             f"Ours (extracted) over the kit netlist at {P0[0] * 1e3:.1f} ps / {P0[1] * 1e3:.1f} fF: area, delay (mean of",
+             "rise and fall), energy per transition (the total, which includes the same load energy for both,",
+             "and the cell's own part). The targets are in spec/goals.toml; `knurl unmet` judges them.",
              "",
              "| cell | path | kit cell | area | delay | energy (total) | energy (cell's own) |",
              "|---|---|---|---|---|---|---|"]
     detail = []
     for p in data["pairs"]:
-        ours = res[("tim", p.cell, p.arc.out, "ours, extracted", P0)]
-        kit = res[("tim", p.kit, p.kit_arc.out, "kit netlist", P0)]
+        ours = res[("tim", p.cell, p.arc.out, OURS, P0)]
+        kit = res[("tim", p.kit, p.kit_arc.out, KIT, P0)]
         a_o, a_k = areas[p.cell], kit_area(p.kit)
         d_o, d_k = (ours["tpr"] + ours["tpf"]) / 2, (kit["tpr"] + kit["tpf"]) / 2
 
-        def verdict(ratio, goal):
-            return f"{ratio:.2f}x {'met' if ratio <= goal else 'missed'}"
-        lines.append(f"| {p.cell} | {p.path} | {p.kit} | {verdict(a_o / a_k, 1.0)} | {verdict(d_o / d_k, 1.0)} | "
-                     f"{verdict(ours['e'] / kit['e'], GOAL_ENERGY)} | {verdict(ours['e_cell'] / kit['e_cell'], GOAL_ENERGY)} |")
+        lines.append(f"| {p.cell} | {p.path} | {p.kit} | {a_o / a_k:.2f}x | {d_o / d_k:.2f}x | "
+                     f"{ours['e'] / kit['e']:.2f}x | {ours['e_cell'] / kit['e_cell']:.2f}x |")
     lines += ["", "## Notes", ""]
     fa = {c: a for c, a in areas.items() if c.startswith("knurl_fa_")}
     composite = 2 * kit_area("sg13g2_xor2_1") + kit_area("sg13g2_mux2_1")
@@ -392,32 +433,30 @@ def report(data: dict, jobs: int, seconds: float) -> str:
         if not p.cell.endswith("_1"):
             continue
         c2 = p.cell[:-2] + "_2"
-        a = res[("tim", p.cell, p.arc.out, "ours, extracted", DRIVE_POINTS[0])]
-        b = res[("tim", c2, p.arc.out, "ours, extracted", DRIVE_POINTS[1])]
+        a = res[("tim", p.cell, p.arc.out, OURS, DRIVE_POINTS[0])]
+        b = res[("tim", c2, p.arc.out, OURS, DRIVE_POINTS[1])]
         lines.append(f"| {p.cell[:-2]}_N {p.path} | {_ps(a['tpr'])} / {_ps(a['tpf'])} | {_ps(b['tpr'])} / "
                      f"{_ps(b['tpf'])} | {(b['tpr'] + b['tpf']) / (a['tpr'] + a['tpf']):.2f} |")
     lines += ["", "## Measurements", ""]
     for p in data["pairs"]:
         lines += [f"### {p.cell}, {p.path}, beside {p.kit} ({p.kit_arc.inp} to {p.kit_arc.out}"
                   f"{', when ' + p.kit_when if p.kit_when else ''})", "",
-                  "| quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |",
+                  f"| quantity | {OURS} | {SCHEMATIC} | {KIT} | kit Liberty | extracted / kit netlist |",
                   "|---|---|---|---|---|---|"]
         a_o, a_k = areas[p.cell], kit_area(p.kit)
         lines.append(f"| area (um²) | {a_o:.2f} | {a_o:.2f} | {a_k:.2f} | {a_k:.2f} | {a_o / a_k:.2f} |")
         for pt in POINTS:
-            cols = [res[("tim", p.cell, p.arc.out, lab, pt)] for lab in ("ours, extracted", "ours, schematic")]
-            kit = res[("tim", p.kit, p.kit_arc.out, "kit netlist", pt)]
+            cols = [res[("tim", p.cell, p.arc.out, lab, pt)] for lab in (OURS, SCHEMATIC)]
+            kit = res[("tim", p.kit, p.kit_arc.out, KIT, pt)]
             lib = data["lib"][(p.kit, p.kit_arc.inp, pt)]
-            tag = f"{pt[0] * 1e3:.1f} ps / {pt[1] * 1e3:.1f} fF"
-            for key, what in (("tpr", "delay, output rising"), ("tpf", "delay, output falling"),
-                              ("trr", "transition, rising (20-80 %)"), ("trf", "transition, falling (20-80 %)")):
-                lines.append(f"| {what} at {tag} (ps) | {_ps(cols[0][key])} | {_ps(cols[1][key])} | "
+            for key in ("tpr", "tpf", "trr", "trf"):
+                lines.append(f"| {quantity(key, pt)} | {_ps(cols[0][key])} | {_ps(cols[1][key])} | "
                              f"{_ps(kit[key])} | {_ps(lib.get(key))} | {_ratio(cols[0][key], kit[key])} |")
-            for key, what in (("e", "energy per transition, total"), ("e_cell", "energy per transition, cell's own")):
-                lines.append(f"| {what} at {tag} (fJ) | {_fj(cols[0][key])} | {_fj(cols[1][key])} | "
+            for key in ("e", "e_cell"):
+                lines.append(f"| {quantity(key, pt)} | {_fj(cols[0][key])} | {_fj(cols[1][key])} | "
                              f"{_fj(kit[key])} | n/a | {_ratio(cols[0][key], kit[key])} |")
-        leak = [res[("leak", p.cell, lab)] for lab in ("ours, extracted", "ours, schematic")]
-        kleak = res[("leak", p.kit, "kit netlist")]
+        leak = [res[("leak", p.cell, lab)] for lab in (OURS, SCHEMATIC)]
+        kleak = res[("leak", p.kit, KIT)]
         lib = data["lib"][(p.kit, p.kit_arc.inp, POINTS[0])]
         lines.append(f"| leakage, mean over input states (pW) | {_pw(leak[0])} | {_pw(leak[1])} | {_pw(kleak)} | "
                      f"{_pw(lib.get('leak'))} | {_ratio(leak[0], kleak)} |")
@@ -428,7 +467,7 @@ def report(data: dict, jobs: int, seconds: float) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m knurl.compare", description=__doc__.split("\n")[0])
-    ap.add_argument("--out", type=Path, default=ROOT / "reports" / "compare.md")
+    ap.add_argument("--out", type=Path, default=REPORT)
     ap.add_argument("--work", type=Path, default=Path.cwd() / "build" / "compare")
     ap.add_argument("--jobs", type=int, default=cores.available())
     args = ap.parse_args(argv)

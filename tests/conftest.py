@@ -1,9 +1,13 @@
 import os
-import shutil
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from knurl import outcomes, pdk
+from knurl.errors import KnurlError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -12,12 +16,30 @@ CASES = ROOT / "tests" / "cases"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
 
-# the tests that run the gates need these; on a machine without them they are skipped (but not on
-# CI: see pytest_runtest_makereport)
+# A test that runs a tool says so: `@pytest.mark.needs("ngspice", "kit")`. Where one is missing the
+# test fails in its set-up with one line naming it; nothing is skipped (the list of what is unmet
+# is the one place for what the project has not reached).
 GATE_TOOLS = ("ngspice", "magic", "netgen", "iverilog", "klayout")
-_MISSING = [t for t in GATE_TOOLS if shutil.which(t) is None] + \
-    [str(p) for p in (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2",) if not p.is_dir()]
-needs_tools = pytest.mark.skipif(bool(_MISSING), reason=f"not installed: {', '.join(_MISSING)}")
+needs_tools = pytest.mark.needs(*GATE_TOOLS, "kit")
+
+
+def _missing(needs) -> list:
+    """One line for each need that is not met: a tool on PATH, "kit" or "drc-python" (knurl.pdk)."""
+    checks = {"kit": pdk.pdk_root, "drc-python": pdk.eda_python}
+    out = []
+    for need in dict.fromkeys(needs):
+        try:
+            checks.get(need, lambda: pdk.require(need))()
+        except KnurlError as exc:
+            out.append(str(exc))
+    return out
+
+
+@pytest.fixture(autouse=True)
+def _needs(request):
+    missing = _missing(a for m in request.node.iter_markers("needs") for a in m.args)
+    if missing:
+        pytest.fail("; ".join(missing), pytrace=False)
 
 
 @pytest.fixture
@@ -29,6 +51,15 @@ def workdir(tmp_path, monkeypatch):
 
 def knurl_cmd() -> list:
     return [sys.executable, "-m", "knurl"]
+
+
+def printed_goals(*args) -> dict:
+    """Part 2 of `knurl unmet` as CI prints it: {goal id: (measured value as printed, status)}."""
+    proc = subprocess.run(knurl_cmd() + ["unmet", *args], capture_output=True, text=True, cwd=ROOT)
+    assert proc.returncode == 0 and "Traceback" not in proc.stderr, proc.stderr
+    part = proc.stdout.split("\n2. Goals")[1].split("\n3. ")[0]
+    found = [re.match(r"   (\S+) +(\S+) +(?:<=|>=|<|>|==) \S+ +(met|missed|not measured) ", l) for l in part.splitlines()]
+    return {m[1]: (m[2], m[3]) for m in found if m}
 
 
 # -- stage times: CI prints how long each test module (stage) took, summed over its tests, in
@@ -63,6 +94,7 @@ def pytest_runtest_makereport(item, call):
         reason = report.longrepr[2] if isinstance(report.longrepr, tuple) else report.longrepr
         report.outcome = "failed"
         report.longrepr = f"skipped on CI, which must run every test: {reason}"
+        report.user_properties.append(("skipped_on_ci", True))
 
 
 # -- tables a test reports (the damage suite's damage x cell table, the no-copy XOR's nearest kit
@@ -76,12 +108,43 @@ def report_table(request, title: str, text: str) -> None:
 
 
 def pytest_runtest_logreport(report):
+    _RECORD.report(report, skipped_on_ci=dict(report.user_properties).get("skipped_on_ci", False))
     stage = report.nodeid.split("::")[0]
     _STAGE_SECONDS[stage] = _STAGE_SECONDS.get(stage, 0.0) + report.duration
     cpu = dict(report.user_properties).get("cpu", 0.0)
     _STAGE_CPU[stage] = _STAGE_CPU.get(stage, 0.0) + cpu
     if report.when == "call":
         _TABLES.extend(tuple(v) for k, v in report.user_properties if k == "table")
+
+
+# -- the run's record (knurl.outcomes): every test's outcome and every deselected test, written
+# when the session ends, for `knurl unmet` (which .ci/run prints after the tests, pass or fail)
+_RECORD = outcomes.Recorder()
+
+
+def pytest_collectreport(report):
+    if report.failed:
+        _RECORD.collect_error(report)
+
+
+def pytest_deselected(items):
+    if not items:
+        return
+    config = items[0].config
+    found = {i.nodeid: outcomes.deselect_reason(config, i.nodeid) for i in items}
+    _RECORD.deselect(found)
+    if hasattr(config, "workeroutput"):          # an xdist worker: the controller writes the record
+        config.workeroutput.setdefault("knurl_deselected", {}).update(found)
+
+
+@pytest.hookimpl(optionalhook=True)
+def pytest_testnodedown(node, error):
+    _RECORD.deselect(getattr(node, "workeroutput", {}).get("knurl_deselected", {}))
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not hasattr(session.config, "workerinput") and not session.config.option.collectonly:
+        _RECORD.write(exitstatus, session.config.invocation_params.args)
 
 
 def pytest_terminal_summary(terminalreporter):

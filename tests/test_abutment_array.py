@@ -2,21 +2,18 @@
 both side edges, between tap cells, beside kit cells, kit DRC clean; a damaged copy is caught."""
 from __future__ import annotations
 
-import shutil
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from knurl import abutarray, lab as labs
+from knurl import abutarray, area, lab as labs, unmet
 from knurl.abutarray import TAP, LibCell, chains, required_abutments
 from knurl.frame import MAX_TAP_SPACING
+from conftest import printed_goals
 
-needs_tools = pytest.mark.skipif(
-    shutil.which("magic") is None or not Path("/opt/pdk/ihp-sg13g2").is_dir()
-    or not Path("/opt/eda/bin/python").exists(),
-    reason="Magic, the SG13G2 kit or its DRC Python is not installed")
+needs_tools = pytest.mark.needs("magic", "kit", "drc-python")
 
 
 def test_required_abutments_cover_every_edge_pair():
@@ -90,8 +87,6 @@ def test_damaged_copy_is_caught(tmp_path):
 
 # -- reports/area.md (library-wide like the array: every lab's reference, generated) ----------
 
-from knurl import area  # noqa: E402
-
 
 def test_transistor_count_reads_hierarchy_and_multipliers():
     text = """* two levels
@@ -125,3 +120,11 @@ def test_area_report_is_current(tmp_path):
             assert f"`{cell.name}`" in fresh
     assert "`sg13g2_xor2_1` | 3.84 x 3.78 | 8 | 14.52" in fresh
     assert "`sg13g2_mux2_1` | 4.80 x 3.78 | 10 | 18.14" in fresh
+    # the list of what is unmet prints each area goal as this fresh generation measures it
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "area.md").write_text(fresh)
+    printed, src = printed_goals(), unmet.Sources(None, root=tmp_path)
+    from_area = [g for g, m in unmet.GOALS.items() if m.source == unmet.AREA]
+    assert len(from_area) == 6
+    for goal in from_area:
+        assert printed[goal][0] == unmet.number(unmet.GOALS[goal].how(src)), goal

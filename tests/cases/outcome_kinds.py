@@ -1,0 +1,29 @@
+"""Planted for tests/test_unmet.py: one test of each outcome the run's record (knurl.outcomes)
+must keep, with its reason. The suite does not collect this file (its name does not start with
+test_); test_unmet runs it in a pytest session of its own, once plainly and once as CI does."""
+import pytest
+
+
+def test_passes():
+    pass
+
+
+def test_fails():
+    assert 1 == 2, "planted failure"
+
+
+def test_skips():
+    pytest.skip("planted skip")
+
+
+@pytest.mark.xfail(reason="planted xfail", strict=True)
+def test_xfails():
+    assert False
+
+
+def test_left_out_by_k():
+    pass
+
+
+def test_left_out_by_deselect():
+    pass

@@ -13,8 +13,24 @@ They need the chip-design image: magic, netgen, klayout, ngspice, iverilog on PA
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), and `/opt/eda/bin/python` for the kit's
 `run_drc.py` / `run_lvs.py`. Python packages come from PyPI: numpy, scipy, klayout (the
 `klayout` module for assembling contexts), pytest and pytest-xdist; matplotlib only for
-`knurl energy --plot` (`pip install -e '.[plot]'`). Without the tools, `make test` skips the
-tests that need them; with `CI=true` (as `.ci/run` runs) a skipped test counts as failed.
+`knurl energy --plot` (`pip install -e '.[plot]'`). Nothing in `make test` is skipped, xfailed
+or deselected: a test that needs a missing tool or kit fails in its set-up with one line naming
+it (`@pytest.mark.needs`, tests/conftest.py).
+
+## What is not yet reached: one list
+    knurl unmet            # (python -m knurl.unmet, make unmet) the list; exits 0
+    knurl unmet --strict   # exits 1 while it holds a row; `make release` runs it before tagging
+`.ci/run` prints it at the very end of every run, after `make test`, whether the tests passed or
+not. `spec/` is a byte copy of `../shared/spec/` (a test holds it so: copy again when that
+changes, never edit it). The list has three parts:
+1. rows of `spec/brief.toml` not built: `knurl/unmet.py` (BRIEF) maps each row to the tests
+   that prove it; a row is built only when all of them passed in the last recorded test run
+   (`build/test-outcomes.json`, written at the end of every pytest session; `--outcomes FILE`
+   reads another), else it is listed with the reason;
+2. every goal of `spec/goals.toml`, measured by code (GOALS) from a committed report a test
+   keeps current (reports/area.md, reports/compare.md), the views, or `.ci/run`'s own wall time
+   on 2 cores, and judged met, missed or not measured;
+3. every test skipped, xfailed or deselected in that run, with its reason.
 
 ## Using it
     knurl list                       # every lab: title, cells, the state of your copy
@@ -81,6 +97,7 @@ take every lab.
                       # (84 CPU-minutes; python -m knurl.views --labs 12-peres-half-adder:
                       #  one lab in place, or a new lab added; --lef-only: pins or obstructions moved)
     make views-check  # the library characterised again and compared number by number
+                      # (python -m knurl.views --check: a command, an hour of CPU, not a test)
     make block        # the routed block (ORFS) and its sign-off: reports/block.md, block.png
     make compare      # reports/compare.md: the restoring cells beside the kit's
     make energy-2hz   # the energy lab's 2 Hz runs

@@ -12,22 +12,22 @@ tap cells (what the SIM gate simulates); *ours, schematic* the lab's schematic.s
 wiring parasitics, so it flatters the kit beside our extracted figures (the schematic
 column is the like-for-like one).
 
-## Goals
+## Ratios
 
-Judged on our extracted netlist against the kit netlist at 96.6 ps / 23.4 fF: area at most the kit's, delay (mean of rise
-and fall) at most the kit's, energy per transition at most 0.8x the kit's
-(shown for the total, which includes the same load energy for both, and for the cell's own part).
+Ours (extracted) over the kit netlist at 96.6 ps / 23.4 fF: area, delay (mean of
+rise and fall), energy per transition (the total, which includes the same load energy for both,
+and the cell's own part). The targets are in spec/goals.toml; `knurl unmet` judges them.
 
 | cell | path | kit cell | area | delay | energy (total) | energy (cell's own) |
 |---|---|---|---|---|---|---|
-| knurl_xor2_1 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x missed | 1.14x missed | 1.18x missed | 1.54x missed |
-| knurl_fa_1 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.00x missed | 1.28x missed | 1.10x missed | 1.31x missed |
-| knurl_fa_1 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.20x missed | 1.54x missed | 1.64x missed | 2.87x missed |
-| knurl_maj3_1 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.20x missed | 1.27x missed | 1.09x missed | 1.26x missed |
-| knurl_xor2_2 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x missed | 1.03x missed | 1.29x missed | 1.87x missed |
-| knurl_fa_2 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.50x missed | 1.24x missed | 1.24x missed | 1.74x missed |
-| knurl_fa_2 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.60x missed | 1.40x missed | 1.88x missed | 3.57x missed |
-| knurl_maj3_2 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.40x missed | 1.19x missed | 1.22x missed | 1.63x missed |
+| knurl_xor2_1 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x | 1.14x | 1.18x | 1.54x |
+| knurl_fa_1 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.00x | 1.28x | 1.10x | 1.31x |
+| knurl_fa_1 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.20x | 1.54x | 1.64x | 2.87x |
+| knurl_maj3_1 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.20x | 1.27x | 1.09x | 1.26x |
+| knurl_xor2_2 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x | 1.03x | 1.29x | 1.87x |
+| knurl_fa_2 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.50x | 1.24x | 1.24x | 1.74x |
+| knurl_fa_2 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.60x | 1.40x | 1.88x | 3.57x |
+| knurl_maj3_2 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.40x | 1.19x | 1.22x | 1.63x |
 
 ## Notes
 
@@ -249,4 +249,4 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 14.66 | 12.24 | 9.01 | n/a | 1.63 |
 | leakage, mean over input states (pW) | 187 | 187 | 194 | 246 | 0.96 |
 
-Run: 68 simulations, 2 in parallel, 22 s.
+Run: 68 simulations, 2 in parallel, 15 s.
