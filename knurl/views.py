@@ -3,6 +3,10 @@ every lab that exists: lef/knurl.lef, lib/knurl_typ_1p20V_25C.lib, lib/knurl_slo
 verilog/knurl.v. Cells are found with knurl.lab.library_labs() (the lv labs) and built from each lab's
 reference.py, so a new lab is covered without new code.
 
+`python -m knurl.views --check` (or `make views-check`) characterises the whole library again
+under build/ and compares it with the committed files, number by number (an hour of CPU: not a
+test of every landing, which checks each cell's fingerprint and re-simulates sampled groups).
+
 Characterisation runs as one job per (cell, input pair, side condition, corner) in separate
 processes and prints progress; see docs/views.md for the method and the run time.
 """
@@ -312,6 +316,22 @@ def compare(committed: str, regenerated: str, name: str = "") -> list:
     return problems
 
 
+def check(work: Path, jobs: int, log=print) -> list:
+    """The whole library characterised again under `work` and compared with the committed files:
+    the same text, every number within REL_TOL / ABS_TOL. Returns one line per difference."""
+    start = time.time()
+    texts, _, _ = generate(work / "out", work / "work", jobs, log=log)
+    log(f"views: regenerated {len(texts)} views in {time.time() - start:.0f} s on {jobs} processes")
+    problems = []
+    for rel, text in texts.items():
+        committed = ROOT / rel
+        if not committed.exists():
+            problems.append(f"{rel}: not committed (run `make views`)")
+            continue
+        problems += compare(committed.read_text(), text, str(rel))
+    return problems
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m knurl.views", description=__doc__.split("\n\n")[0])
     p.add_argument("--out", type=Path, default=ROOT, help="where lef/, lib/, verilog/ go (default: the repository)")
@@ -319,8 +339,16 @@ def main(argv=None) -> int:
     p.add_argument("--jobs", type=int, default=cores.available(), help="parallel processes")
     p.add_argument("--lef-only", action="store_true", help="rewrite lef/knurl.lef only (pins or obstructions moved)")
     p.add_argument("--labs", nargs="+", metavar="LAB", help="regenerate only these labs' cells in the committed views")
+    p.add_argument("--check", action="store_true",
+                   help="characterise again under --work and compare with the committed views; exit 1 on a difference")
     args = p.parse_args(argv)
     try:
+        if args.check:
+            problems = check(args.work.resolve(), args.jobs)
+            for line in problems[:50]:
+                print(line)
+            print(f"views: {'the committed views equal the regenerated ones' if not problems else f'{len(problems)} differences'}")
+            return 1 if problems else 0
         if args.lef_only:
             path = args.out.resolve() / LEF_FILE
             path.parent.mkdir(parents=True, exist_ok=True)

@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import shutil
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,9 +14,7 @@ from knurl.energy_bench import (
 )
 from knurl.errors import KnurlError
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None
-                                   or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-                                   reason="ngspice or the SG13G2 kit is not installed")
+needs_ngspice = pytest.mark.needs("ngspice", "kit")
 
 
 @pytest.fixture(scope="module", params=[200.0, 500.0], ids=["200Hz", "500Hz"])
@@ -197,3 +193,24 @@ def test_kit_peer_wraps_the_half_adder_and_holds_c_at_zero(tmp_path):
     assert levels(drives["CN"]) == [pytest.approx(1.1)] * len(seq)
     assert levels(drives["A"]) == [pytest.approx(0.6 + (0.5 if s[0] == "1" else -0.5)) for s in seq]
     assert levels(drives["B"]) == [pytest.approx(0.6 + (0.5 if s[1] == "1" else -0.5)) for s in seq]
+
+
+@needs_ngspice
+@pytest.mark.needs("magic")
+def test_energy_command_measures_the_reference(workdir, capsys):
+    """`knurl energy 03-feynman --shape triangle --freq 500`: the reference's R+C extraction on the
+    bench (V1, 330 kOhm, the 10 MOhm || 15 pF probe), both references within tolerance, exit 0."""
+    from knurl.cli import main
+    assert main(["energy", "03-feynman", "--shape", "triangle", "--freq", "500"]) == 0
+    out = capsys.readouterr().out
+    rows = [l.split() for l in out.splitlines() if l.split()[:3] == ["500", "triangle", "tt"]]
+    assert [r[3] for r in rows] == ["ground", "mid"] and all(r[-1] == "yes" for r in rows), out
+    assert all(float(r[6]) > 0 for r in rows), out                    # the cell drew energy at all
+    assert "Document 000, 130 nm" in out
+    decks = sorted((workdir / "build" / "energy").rglob("bench.cir"))
+    assert len(decks) == 2, decks                                         # logic 1 and logic 0
+    lines = decks[0].read_text().splitlines()
+    cards = {l[:3]: l.split()[-1] for l in lines if l[:3] in ("RL_", "RP_", "CP_")}
+    assert cards == {"RL_": "330000", "RP_": "1e+07", "CP_": "1.5e-11"}, cards
+    pulse = [float(v) for l in lines if l.startswith("V1_") for v in l.split("PWL(")[1].split(")")[0].split()[1::2]]
+    assert max(pulse) - 0.6 == pytest.approx(0.5) and 0.6 - min(pulse) == pytest.approx(0.5)   # 500 mV triangles

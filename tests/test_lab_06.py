@@ -9,8 +9,6 @@
 - Two slices abutted in a row (between taps) are kit-DRC clean, and the carry pins of one slice
   meet the next slice's at the same heights.
 """
-import shutil
-from pathlib import Path
 
 import pytest
 

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import itertools
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -26,7 +25,7 @@ def test_folder_holds_exactly_the_lab_files():
     assert [t for t, _ in plan.pairs("output")] == ["Y", "G2"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+@pytest.mark.needs("iverilog")
 def test_model_is_the_reversible_mux(tmp_path):
     lab = labs.load(LAB)
     table = verilog.truth_table(lab.file("model.v"), "knurl_gdimux", ["S", "A", "B"],
@@ -82,8 +81,7 @@ def lab_md_swing_rows() -> dict:
     return rows
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not Path("/opt/pdk/ihp-sg13g2").is_dir(),
-                    reason="ngspice or the SG13G2 kit is not installed")
+@pytest.mark.needs("ngspice", "kit")
 def test_swing_figures_in_lab_md_are_measured(tmp_path):
     rows = lab_md_swing_rows()
     assert set(rows) == {(c, b) for c in ("tt", "ss") for b in ("rails", "inputs")}

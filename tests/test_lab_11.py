@@ -9,12 +9,11 @@
 - backwards: the reference's B lines touch only gates (the finding of LAB.md, "Backwards"),
   and the models agree that the subtractor undoes the adder;
 - the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2.
-Slow (marked, not in CI): the damaged copy fails SIM too (a 512-pulse deck; LVS catches it).
+The damaged copy is not simulated: LVS catches it (netgen and KLayout), and its 512-pulse SIM
+deck would add minutes to every landing for a fault already caught.
 """
 import dataclasses
-import itertools
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -192,13 +191,3 @@ def test_first_pulse_from_idle_needs_the_settle_phase(workdir):
     wrong = [c for c in runs["no_settle"] if not c.ok]
     assert wrong and all(c.want == "rest" and c.combo == table[0] for c in wrong), \
         [(c.line, c.want, round(c.volts, 3)) for c in wrong]
-
-
-@pytest.mark.slow
-@needs_tools
-def test_closure_cut_fails_sim(workdir):
-    lab = labs.load(LAB)
-    plan = lab.cells[0]
-    _, gds = build_source(DAMAGED, workdir / "gds")
-    ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(), workdir)
-    assert not gates.sim_item(lab, plan, ctx["flat"], workdir / "pex", first_failure=True).ok

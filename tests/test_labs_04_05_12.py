@@ -2,7 +2,6 @@
 the references at full marks (every gate; the SIM item runs tt and ss, lab 12 with its
 three-phase drive). Their planted faults (tests/cases/fredkin_*.py, peres_*.py) run in the
 damage suite, which needs LVS and SIM to fail on each. Each test is one check_cell (~30 s)."""
-import shutil
 from pathlib import Path
 
 import pytest

@@ -2,9 +2,7 @@
 reference at full marks (every gate, tt and ss at 3.3 / 3.0 V); a planted fault
 (tests/cases/hv_feynman_thin_gates.py: NMOS gates at the lv length) that DRC and LVS must fail,
 and one without the frame's ThickGateOx (tests/cases/hv_feynman_no_frame_oxide.py) that ABUT must fail.
-The fast tests need no tools; lab 16's three cells (~90 s on three cores, over 3 minutes on two)
-are marked slow."""
-import shutil
+Lab 16's three cells take about 40 s on two cores."""
 from pathlib import Path
 
 import pytest
@@ -140,7 +138,6 @@ def test_hv_reference_full_marks(workdir, name):
 
 
 @needs_tools
-@pytest.mark.slow
 def test_hv_cuccaro_slice_full_marks(workdir):
     lab = labs.load("16-hv-cuccaro-slice")
     for cell, items in check(lab.name, lab.file("reference.py"), workdir / "build" / "ref").items():

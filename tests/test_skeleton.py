@@ -1,6 +1,5 @@
 """The walking skeleton, end to end with the real tools: reference cells at full marks, the
 student's stub scored low, the planted Feynman fault caught, bad input as one-line errors."""
-import shutil
 import subprocess
 
 import pytest
@@ -12,13 +11,43 @@ from conftest import CASES, knurl_cmd
 FULL = sum(gates.POINTS.values())
 
 
+def _total(out: str) -> tuple[int, int]:
+    line = [l for l in out.splitlines() if ": total " in l][-1]
+    got, total = line.split(": total ")[1].split()[0].split("/")
+    return int(got), int(total)
+
+
 @pytest.mark.parametrize("name", ["01-frame", "02-tg-pair", "03-feynman"])
 def test_reference_scores_full_marks(workdir, name, capsys):
+    """`knurl ref LAB --strict`: every gate on the lab's reference, exit 0 only at full marks."""
     lab = labs.load(name)
-    got, total = run_gates(lab, lab.file("reference.py"), workdir / "build" / "ref" / name, "reference")
+    assert main(["ref", name, "--strict"]) == 0
     out = capsys.readouterr().out
-    assert total == FULL * len(lab.cells)
-    assert got == total, out
+    assert _total(out) == (FULL * len(lab.cells),) * 2, out
+
+
+def test_list_shows_every_lab_and_a_started_one(workdir, capsys):
+    assert main(["start", "02-tg-pair"]) == 0
+    capsys.readouterr()
+    assert main(["list"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [l.split()[0] for l in lines] == [l.name for l in labs.all_labs()]
+    started = [l for l in lines if l.endswith("started in ./02-tg-pair")]
+    assert len(started) == 1 and "knurl_tgpair" in started[0]
+    assert sum(l.endswith("not started") for l in lines) == len(lines) - 1
+
+
+def test_grade_all_scores_every_started_lab(workdir, capsys):
+    """`knurl grade --all`: the started labs (here one, its stub) through every gate, the table;
+    --strict exits 1 below full marks."""
+    assert main(["start", "02-tg-pair"]) == 0
+    assert main(["grade", "--all", "--strict", "--jobs", "1"]) == 1
+    out = capsys.readouterr().out
+    table = out[out.index("\ngrade\n"):].split("\n")[2:]
+    rows = [l.split() for l in table if l.strip()]
+    assert len(rows) == 1 and rows[0][0] == "02-tg-pair", out
+    got, total = map(int, rows[0][1].split("/"))
+    assert total == FULL and got < FULL, out          # the stub does not pass every gate
 
 
 def test_stub_scores_low_without_crashing(workdir, capsys):
@@ -89,11 +118,9 @@ def test_gds_that_is_not_one_is_one_line(workdir):
 
 def test_missing_tool_is_one_line(workdir):
     import os
-    env = dict(os.environ)
-    # a PATH without magic (and the other EDA tools), python still reachable by full path
-    env["PATH"] = "/usr/bin:/bin"
-    if shutil.which("magic", path=env["PATH"]):
-        pytest.skip("magic is in /usr/bin on this machine; cannot hide it")
+    # a PATH of one empty folder: no magic (nor any other tool); python is reached by its full path
+    (workdir / "empty-bin").mkdir()
+    env = dict(os.environ, PATH=str(workdir / "empty-bin"))
     msg = _one_line_error(_run_cli(["ref", "03-feynman"], workdir, env))
     assert "magic" in msg and "not on PATH" in msg
 

@@ -1,7 +1,6 @@
 """knurl.tools.run: a tool that times out takes the tools it started with it (the kit's
 run_drc.py left a KLayout deck running for an hour after its own timeout)."""
 import os
-import shutil
 import subprocess
 import time
 
@@ -36,7 +35,7 @@ def test_output_and_exit_code_as_subprocess_run():
     assert (done.returncode, done.stdout, done.stderr) == (3, "out\n", "err\n")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+@pytest.mark.needs("ngspice")
 def test_ngspice_runs_on_one_thread(tmp_path):
     """Every knurl ngspice run reads the .spiceinit knurl.ngspice writes: one OpenMP thread (its
     threads spin-wait on cores the other runs use; knurl/ngspice.py)."""

@@ -4,7 +4,6 @@ damaged copies of tests/cases/views_damage.py caught."""
 import importlib.util
 import os
 import random
-import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -16,9 +15,7 @@ from knurl import lab as labs
 from knurl import cores, lef, liberty, resim, views
 from conftest import CASES, ROOT
 
-needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("magic") is None
-                                 or not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2").is_dir(),
-                                 reason="ngspice, magic or the SG13G2 kit is not installed")
+needs_tools = pytest.mark.needs("ngspice", "magic", "kit")
 TOLERANCE = 0.10       # a re-simulated arc against its interpolated table value
 JOBS = int(os.environ.get("KNURL_VIEWS_JOBS", cores.available()))
 
@@ -60,21 +57,6 @@ def test_views_cover_every_cell():
     text = committed(views.VERILOG_FILE)
     for cell in cells:
         assert f"module {cell} " in text or f"module {cell}(" in text, f"{cell} missing from knurl.v"
-
-
-@pytest.mark.slow
-@needs_tools
-def test_committed_views_equal_regenerated(tmp_path):
-    """The whole library characterised again (every cell, both corners; an hour of CPU, so
-    `make views-check`, not every landing): the committed files must be the same text, numbers
-    within views.REL_TOL / ABS_TOL (the stated normalisation)."""
-    start = time.time()
-    texts, _, _ = views.generate(tmp_path / "out", tmp_path / "work", JOBS, log=print)
-    print(f"regenerated {len(texts)} views in {time.time() - start:.0f} s on {JOBS} processes")
-    problems = []
-    for rel, text in texts.items():
-        problems += views.compare(committed(rel), text, str(rel))
-    assert not problems, "\n".join(problems[:20])
 
 
 @needs_tools
@@ -184,7 +166,7 @@ def sta_design(lib) -> tuple[str, list]:
     return "\n".join(lines) + "\n", throughs
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) is not on PATH")
+@pytest.mark.needs("sta")
 @pytest.mark.parametrize("corner", list(liberty.CORNERS))
 def test_opensta_reports_a_path_through_every_cell(tmp_path, corner):
     ours = ROOT / views.lib_file(corner)
@@ -321,7 +303,7 @@ def test_a_changed_drawing_changes_the_fingerprint(prepared, tmp_path, workdir):
         assert same == want_same, drawn.name
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="OpenROAD is not on PATH")
+@pytest.mark.needs("openroad")
 def test_openroad_reads_the_lef_and_liberty(tmp_path):
     kit = liberty.kit_lib("typ").parent.parent / "lef"
     script = tmp_path / "read.tcl"

@@ -174,8 +174,8 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   (capacitance within 0.01 fF, leakage within 1 pW count as equal). A halved,
   swapped or stale table is far outside. Internal power is not re-simulated: for the
   pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
-- **Regeneration** (`make views-check`, marked `slow`): the whole library is characterised again
-  into a temporary folder and compared with
+- **Regeneration** (`make views-check`: `python -m knurl.views --check`, a command and not a
+  test of the landing): the whole library is characterised again under `build/views-check` and compared with
   the committed files by `knurl.views.compare`. The normalisation: lines must be identical once
   every number is replaced by a placeholder; then each number must equal its counterpart within
   1 % relative or 1e-6 absolute (in the file's units: ns, pF, pJ, pW, um). Why not byte-equal:
