@@ -20,12 +20,14 @@ from functools import cached_property
 from pathlib import Path
 from typing import Callable
 
-from . import outcomes
+from . import area, compare, lab as labs, outcomes, pdk
 from .errors import KnurlError
+from .lef import read_pins
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec"
-CI_RUN = ROOT / "build" / "ci-run.json"      # .ci/run's wall time, written through --ci-seconds
+# .ci/run's wall time, written through --ci-seconds ($KNURL_CI_RUN elsewhere, as a test's run does)
+CI_RUN = Path(os.environ.get("KNURL_CI_RUN") or ROOT / "build" / "ci-run.json")
 COMPARES = {"<=": lambda v, t: v <= t, ">=": lambda v, t: v >= t,
             "<": lambda v, t: v < t, ">": lambda v, t: v > t, "==": lambda v, t: v == t}
 
@@ -172,7 +174,10 @@ def row_state(proof: Proof | None, src: "Sources") -> str:
         got = record["tests"].get(nodeid)
         if got is None:
             why = record["deselected"].get(nodeid)
-            (bad.append(f"{nodeid} was deselected ({why})") if why else not_run.append(nodeid))
+            if why:
+                bad.append(f"{nodeid} was deselected ({why})")
+            else:
+                not_run.append(nodeid)
         elif got["outcome"] != "passed":
             bad.append(f"{nodeid} {got['outcome']}" + (f": {got['reason']}" if got["reason"] else ""))
     if not_run:
@@ -200,10 +205,10 @@ class Sources:
         if not self.ci_run.exists():
             raise NotMeasured("no .ci/run here (it records its wall time in build/ci-run.json)")
         ran = json.loads(self.ci_run.read_text())
-        if ran["cores"] != 2:
-            raise NotMeasured(f".ci/run ran on {ran['cores']} cores; the figure is for 2")
         if self.record is None or ran.get("tests_finished") != self.record.get("finished"):
             raise NotMeasured("build/ci-run.json belongs to another test run")
+        if ran["cores"] != 2:
+            raise NotMeasured(f".ci/run ran on {ran['cores']} cores; the figure is for 2")
         return ran["seconds"] / 60
 
     def _text(self, rel: str) -> str:
@@ -214,8 +219,7 @@ class Sources:
 
     @cached_property
     def _areas(self) -> tuple:
-        from .area import read_report
-        return read_report(self._text("reports/area.md"))
+        return area.read_report(self._text("reports/area.md"))
 
     def area(self, cell: str) -> float:
         return self._areas[0][cell][0]
@@ -228,8 +232,7 @@ class Sources:
 
     @cached_property
     def sections(self) -> list:
-        from .compare import read_report
-        return read_report(self._text("reports/compare.md"))
+        return compare.read_report(self._text("reports/compare.md"))
 
     def section(self, cell: str, path: str = ""):
         """The compare.md table of `cell` whose path starts with `path` (sum, carry)."""
@@ -241,24 +244,22 @@ class Sources:
 
 def _delay_ratio(cell: str, path: str = "") -> Callable:
     def measure(src: Sources) -> float:
-        from .compare import KIT, POINTS
-        s = src.section(cell, path)
-        return s.mean_delay(POINTS[0]) / s.mean_delay(POINTS[0], KIT)
+        s, point = src.section(cell, path), compare.POINTS[0]
+        return s.mean_delay(point) / s.mean_delay(point, compare.KIT)
     return measure
 
 
 def _energy_ratio(cell: str) -> Callable:
     def measure(src: Sources) -> float:
-        from .compare import KIT, POINTS
-        s = src.section(cell)
-        return s.value("e", POINTS[0]) / s.value("e", POINTS[0], KIT)
+        s, point = src.section(cell), compare.POINTS[0]
+        return s.value("e", point) / s.value("e", point, compare.KIT)
     return measure
 
 
 def _drive_2(src: Sources) -> float:
     """The worst _2 cell: its mean delay at twice the load over its _1 sibling's at the first load."""
-    from .compare import DRIVE_POINTS
-    ratios = [s.mean_delay(DRIVE_POINTS[1]) / src.section(s.cell[:-2] + "_1", s.path).mean_delay(DRIVE_POINTS[0])
+    twice, once = compare.DRIVE_POINTS[1], compare.DRIVE_POINTS[0]
+    ratios = [s.mean_delay(twice) / src.section(s.cell[:-2] + "_1", s.path).mean_delay(once)
               for s in src.sections if s.cell.endswith("_2")]
     if not ratios:
         raise NotMeasured("reports/compare.md has no _2 cell")
@@ -267,7 +268,6 @@ def _drive_2(src: Sources) -> float:
 
 def _corners(src: Sources) -> float:
     """The kit's Liberty corners (its sg13g2_stdcell lib folder) for which lib/ holds ours."""
-    from . import pdk
     try:
         kit_libs = sorted((pdk.kit() / "libs.ref/sg13g2_stdcell/lib").glob("sg13g2_stdcell_*.lib"))
     except KnurlError as exc:
@@ -278,8 +278,6 @@ def _corners(src: Sources) -> float:
 
 def _hv_views(src: Sources) -> float:
     """hv logic cells (the dual-line cells of the hv labs) with a LEF macro and a Liberty cell."""
-    from . import lab as labs
-    from .lef import read_pins
     hv_cells = [c.name for lab in labs.all_labs() if lab.variant == "hv" for c in lab.cells if c.kind == "dual-line"]
     macros = set(read_pins(src._text("lef/knurl.lef")))
     libs = [p.read_text() for p in sorted((src.root / "lib").glob("*.lib"))]
@@ -341,6 +339,8 @@ def judge(goal: dict, src: Sources) -> Judged:
         value = float(m.how(src))
     except NotMeasured as why:
         return Judged(goal, None, "not measured", str(why))
+    except (KeyError, TypeError) as missing:          # a cell or figure the source does not hold
+        return Judged(goal, None, "not measured", f"{m.source} holds no figure for {missing}")
     note = f"from {m.source}"
     if m.kept_current_by:
         ran = src.record["tests"] if src.record else {}

@@ -219,8 +219,9 @@ def test_ci_run_prints_the_list_after_a_failed_make_test(tmp_path):
     fake.mkdir()
     (fake / "make").write_text("#!/bin/sh\necho \"fake make $*\"\nexit 3\n")
     (fake / "make").chmod(0o755)
-    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}")
+    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", KNURL_CI_RUN=str(tmp_path / "ci-run.json"))
     proc = subprocess.run(["bash", str(ROOT / ".ci/run")], env=env, capture_output=True, text=True)
     assert proc.returncode == 3, proc.stderr
+    assert json.loads((tmp_path / "ci-run.json").read_text())["cores"] == len(os.sched_getaffinity(0))
     listed = proc.stdout.split("fake make test")[1].split("== unmet:")
     assert len(listed) == 2 and "\n3. Skipped" in listed[1], proc.stdout
