@@ -121,6 +121,11 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 - `knurl ref 11-cuccaro-4bit`: 17 min on 4 cores, 33.6 CPU-minutes (two 512-pulse decks side by side).
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
   CPU seconds per module):
+  - 2 cores (`taskset -c 2,3`, commit f6006c9, nothing skipped or deselected: the hv slice's
+    SIM and the compare.md check added): 166 tests, make test 2268 s, `.ci/run` 37.8 min as the
+    list's `ci-minutes` prints it, 69.8 CPU-minutes; lab 11 24.3 min, the block 11.6 min, the
+    damage suite 10.2 min, the no-copy XOR 5.8 min, the hv labs 4.5 min (the hv slice 97 s of it;
+    40 s alone on 2 cores); another 2-core landing ran beside it. Commit 995412e: 35.3 min.
   - 2 cores (`taskset -c 0,1`, commit 2962756, every lab): 150 tests in 42.7 min (make test
     2561 s), 79.7 CPU-minutes; the largest stages (test seconds of one worker): lab 11 27.2 min
     (its full SIM item, two 512-pulse decks sharing the cores), the damage suite 13.2 min, the
