@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import cores, gates, lab as labs
+from . import cores, gates, lab as labs, unmet
 from .build import build_source
 from .errors import KnurlError
 
@@ -164,7 +164,6 @@ def cmd_energy(args) -> int:
 
 
 def cmd_unmet(args) -> int:
-    from . import unmet
     return unmet.run(args)
 
 
@@ -198,7 +197,6 @@ def parser() -> argparse.ArgumentParser:
     e.add_argument("--plot", type=Path, default=None, metavar="FILE.png")
     e.add_argument("--supply", action="store_true", help="also the supply-noise report beside sg13g2_xor2_1")
     e.set_defaults(fn=cmd_energy)
-    from . import unmet
     u = sub.add_parser("unmet", help="the one list of what the project has not yet reached (brief rows, goals, tests left out)")
     unmet.add_arguments(u)
     u.set_defaults(fn=cmd_unmet)

@@ -211,7 +211,7 @@ class Sources:
             raise NotMeasured(f".ci/run ran on {ran['cores']} cores; the figure is for 2")
         return ran["seconds"] / 60
 
-    def _text(self, rel: str) -> str:
+    def text(self, rel: str) -> str:
         path = self.root / rel
         if not path.exists():
             raise NotMeasured(f"{rel} is not there")
@@ -219,7 +219,7 @@ class Sources:
 
     @cached_property
     def _areas(self) -> tuple:
-        return area.read_report(self._text("reports/area.md"))
+        return area.read_report(self.text("reports/area.md"))
 
     def area(self, cell: str) -> float:
         return self._areas[0][cell][0]
@@ -232,7 +232,7 @@ class Sources:
 
     @cached_property
     def sections(self) -> list:
-        return compare.read_report(self._text("reports/compare.md"))
+        return compare.read_report(self.text("reports/compare.md"))
 
     def section(self, cell: str, path: str = ""):
         """The compare.md table of `cell` whose path starts with `path` (sum, carry)."""
@@ -279,7 +279,7 @@ def _corners(src: Sources) -> float:
 def _hv_views(src: Sources) -> float:
     """hv logic cells (the dual-line cells of the hv labs) with a LEF macro and a Liberty cell."""
     hv_cells = [c.name for lab in labs.all_labs() if lab.variant == "hv" for c in lab.cells if c.kind == "dual-line"]
-    macros = set(read_pins(src._text("lef/knurl.lef")))
+    macros = set(read_pins(src.text("lef/knurl.lef")))
     libs = [p.read_text() for p in sorted((src.root / "lib").glob("*.lib"))]
     return sum(c in macros and any(f'cell ("{c}")' in t or f"cell ({c})" in t for t in libs) for c in hv_cells)
 
