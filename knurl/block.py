@@ -37,6 +37,9 @@ BLOCK_DIR = ROOT / "blocks" / "knurl_block"
 TOP = "knurl_block"
 PLATFORM = "ihp-sg13g2"
 FLOW_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+# one ORFS stage, the block's kit DRC or LVS: the full profile's are the largest runs knurl makes
+# (docs/watchdogs.md)
+BLOCK_WATCHDOG = 3600
 
 
 @dataclass(frozen=True)
@@ -183,7 +186,8 @@ def run_flow(run: Run, env: dict, until: str = "finish", log=print, times: dict 
         start = time.time()
         log_file = run.flow_home / f"{run.variant}_{stage}.log"
         with open(log_file, "w") as out:
-            proc = tools.run(make + [stage], cwd=run.flow_home, env=env, stdout=out, stderr=subprocess.STDOUT)
+            proc = tools.run(make + [stage], "ORFS", f"make {stage}", timeout=BLOCK_WATCHDOG, cwd=run.flow_home,
+                             env=env, stdout=out, stderr=subprocess.STDOUT)
         times[stage] = round(time.time() - start, 1)
         if proc.returncode != 0:
             raise KnurlError(f"flow stage {stage} failed (exit {proc.returncode}): "
@@ -229,7 +233,7 @@ def _timed(name: str, fn, log=print) -> Check:
     return check
 
 
-def kit_drc(gds: Path, run_dir: Path, jobs: int, timeout: int = 3600) -> Check:
+def kit_drc(gds: Path, run_dir: Path, jobs: int) -> Check:
     """The kit's run_drc.py --no_density (main and extra rules) on the merged GDS; the deck is
     called here (not through knurl.drc.run_drc) to split it over `jobs` processes."""
     deck = pdk.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
@@ -238,10 +242,7 @@ def kit_drc(gds: Path, run_dir: Path, jobs: int, timeout: int = 3600) -> Check:
         old.unlink()
     cmd = [pdk.eda_python(), str(deck), f"--path={gds.resolve()}", f"--topcell={TOP}",
            f"--run_dir={run_dir.resolve()}", "--no_density", f"--mp={jobs}"]
-    try:
-        proc = tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise KnurlError(f"kit DRC on the block did not finish within {timeout} s") from None
+    proc = tools.run(cmd, "kit DRC", TOP, timeout=BLOCK_WATCHDOG, env=pdk.tool_env(), capture_output=True, text=True)
     (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
@@ -280,8 +281,8 @@ def routed_cdl(run: Run, workdir: Path) -> Path:
     script = workdir / "write_cdl.tcl"
     script.write_text(f"read_db {run.final('odb')}\n"
                       f"write_cdl -include_fillers -masters {{{kit} {ours}}} {top}\nexit\n")
-    proc = subprocess.run([pdk.require("openroad"), "-no_splash", "-exit", str(script)], capture_output=True,
-                          text=True, timeout=600, stdin=subprocess.DEVNULL)
+    proc = tools.run([pdk.require("openroad"), "-no_splash", "-exit", str(script)], "openroad", "write_cdl",
+                     capture_output=True, text=True)
     if proc.returncode != 0 or not top.exists():
         raise KnurlError(f"write_cdl failed: {(proc.stderr or proc.stdout).strip().splitlines()[-1:]}")
     out = workdir / "knurl_block.cdl"
@@ -318,7 +319,7 @@ def lvs_layout(gds: Path, out: Path) -> Path:
     return out
 
 
-def kit_lvs(gds: Path, cdl: Path, run_dir: Path, timeout: int = 3600) -> Check:
+def kit_lvs(gds: Path, cdl: Path, run_dir: Path) -> Check:
     """The kit's run_lvs.py (deep mode) on the merged GDS, our cells flattened (lvs_layout),
     against the routed CDL. It exits 0 on a mismatch: the verdict is read from its log."""
     deck = pdk.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -326,10 +327,7 @@ def kit_lvs(gds: Path, cdl: Path, run_dir: Path, timeout: int = 3600) -> Check:
     gds = lvs_layout(gds, run_dir / f"{TOP}_lvs.gds")
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
-    try:
-        proc = tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise KnurlError(f"the kit's LVS on the block did not finish within {timeout} s") from None
+    proc = tools.run(cmd, "kit LVS", TOP, timeout=BLOCK_WATCHDOG, env=pdk.tool_env(), capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
     if re.search(r"Congratulations! Netlists match", log):
@@ -376,8 +374,8 @@ def sta_corner(run: Run, corner: str, libs_: list, workdir: Path) -> Check:
     script = workdir / f"sta_{corner}.tcl"
     script.write_text(_STA.format(libs=" ".join(str(l) for l in libs_), verilog=run.final("v"), top=TOP,
                                   sdc=run.final("sdc"), spef=run.final("spef")))
-    proc = subprocess.run([pdk.require("sta"), "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                          timeout=600, stdin=subprocess.DEVNULL)
+    proc = tools.run([pdk.require("sta"), "-no_splash", "-exit", str(script)], "sta", script.name,
+                     capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (workdir / f"sta_{corner}.log").write_text(out)
     worst = re.search(r"^KNURL_WORST setup (\S+) hold (\S+)", out, re.M)
@@ -449,8 +447,8 @@ def render_png(gds: Path, png: Path, size: int = 900) -> Path:
         "view.zoom_fit()\n"
         f"view.save_image({str(png.resolve())!r}, {size}, {size})\n")
     png.parent.mkdir(parents=True, exist_ok=True)
-    proc = subprocess.run([pdk.require("klayout"), "-zz", "-r", str(script)], capture_output=True, text=True,
-                          timeout=600, stdin=subprocess.DEVNULL)
+    proc = tools.run([pdk.require("klayout"), "-zz", "-r", str(script)], "klayout", script.name,
+                     capture_output=True, text=True)
     if proc.returncode != 0 or not png.exists():
         raise KnurlError(f"klayout could not render {gds.name}: {(proc.stderr or proc.stdout).strip()[-200:]}")
     return png
@@ -504,6 +502,8 @@ def run_block(profile: Profile, views: Views, work: Path, jobs: int, variant: st
                          views={"lef": str(views.lef), "lib_typ": str(views.lib_typ), "lib_slow": str(views.lib_slow)})
     try:
         run_flow(run, flow_env(run, views, gds, verilog, jobs, tap), until, log, times=result.flow_seconds)
+    except tools.ToolHang:
+        raise                                   # a hang is no finding of the block
     except KnurlError as exc:
         # a flow that stops is a finding of the block, reported like a failed check
         result.flow_error = str(exc)

@@ -420,7 +420,7 @@ def run_points(spec: CellSpec, bench: Bench, corner: str, points: list, workdir:
     start = time.time()
     text, _ = deck(spec, bench, corner, points, cap_slew, pieces, tmax)
     tag = tag or f"{spec.name}_{corner}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
-    values = ngspice.measurements(ngspice.run(text, workdir / tag, tag, timeout=1200))
+    values = ngspice.measurements(ngspice.run(text, workdir / tag, tag))
     _, vdd, _ = ngspice.corner(corner)
     outs = toggling(spec, bench)
     tables = {}

@@ -131,8 +131,10 @@ def cmd_grade(args) -> int:
             raise KnurlError("no started lab in this folder (knurl start LAB), or use --ref")
     verb = "ref" if args.ref else "check"
     rows = []
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        runs = {pool.submit(_run_lab, verb, lab.name): lab.name for lab in chosen}
+    jobs = max(1, args.jobs)
+    share = max(1, cores.available() // jobs)        # each lab's tools run on its share of the cores
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {pool.submit(_run_lab, verb, lab.name, share): lab.name for lab in chosen}
         for done, future in enumerate(as_completed(runs), start=1):
             name, text = runs[future], future.result()
             print(text, end="", flush=True)
@@ -145,8 +147,9 @@ def cmd_grade(args) -> int:
     return 1 if args.strict and short else 0
 
 
-def _run_lab(verb: str, name: str) -> str:
-    proc = subprocess.run([sys.executable, "-m", "knurl", verb, name], capture_output=True, text=True)
+def _run_lab(verb: str, name: str, share: int) -> str:
+    proc = subprocess.run([sys.executable, "-m", "knurl", verb, name], capture_output=True, text=True,
+                          env=dict(os.environ, KNURL_CORES=str(share)))
     return proc.stdout + proc.stderr
 
 

@@ -32,6 +32,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cores, gates, lab as labs, verilog
+from .tools import ToolHang
 from .build import build_cells, load_source
 from .drc import run_drc
 from .draw import NMOS, NMOS_HV, PMOS, PMOS_HV
@@ -623,7 +624,7 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
     by_cell = {t.plan.name: t for t in tgts}
     # the undamaged reference through the same LVS / SIM gates (DRC is judged by the marker)
     base_jobs = sorted({d.cell for d in damages if set(d.gates) & {"LVS", "SIM"}})
-    jobs = jobs or int(os.environ.get("KNURL_JOBS", 0)) or max(2, cores.available())
+    jobs = jobs or int(os.environ.get("KNURL_JOBS", 0)) or cores.available()
 
     def base(name):
         t = by_cell[name]
@@ -636,6 +637,8 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
         try:
             items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, root / d.cell / f"{k:02d}-{d.kind}",
                                    taps[t.lab.variant], d.need)
+        except ToolHang:
+            raise                   # a hang is no verdict on the damage
         except KnurlError as exc:
             # a damaged cell that cannot even be built or assembled is not a gate's catch
             return d, {}, None, str(exc), time.time() - start

@@ -37,7 +37,7 @@ class DrcResult:
         return f"{len(self.violations)} errors: " + "; ".join(parts[:limit]) + more
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: int = 900) -> DrcResult:
+def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: float | None = None) -> DrcResult:
     deck = pdk.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -72,11 +72,8 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: int = 900) -> DrcRe
     return result
 
 
-def _run(cmd: list, topcell: str, timeout: int) -> subprocess.CompletedProcess:
-    try:
-        return tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise KnurlError(f"kit DRC on {topcell} did not finish within {timeout} s") from None
+def _run(cmd: list, topcell: str, timeout: float | None) -> subprocess.CompletedProcess:
+    return tools.run(cmd, "kit DRC", topcell, timeout=timeout, env=pdk.tool_env(), capture_output=True, text=True)
 
 
 def _crashed(proc: subprocess.CompletedProcess, run_dir: Path) -> bool:

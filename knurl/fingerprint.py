@@ -12,11 +12,11 @@ import ast
 import functools
 import hashlib
 import json
-import subprocess
+
 import tomllib
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 from .assemble import read_gds
 
 HERE = Path(__file__).resolve().parent
@@ -55,8 +55,8 @@ def _code(path: Path) -> str:
 
 def _version(cmd: list) -> str:
     try:
-        out = subprocess.run(cmd, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired):
+        out = tools.run(cmd, cmd[0], "version", capture_output=True, text=True)
+    except OSError:
         return f"{cmd[0]}: not run"
     lines = [l for l in (out.stdout + out.stderr).splitlines() if any(c.isdigit() for c in l)]
     return f"{cmd[0]}: " + (lines[0].strip() if lines else "")

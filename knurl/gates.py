@@ -10,6 +10,7 @@ from .frame import HEIGHT
 from .drc import DrcResult, Violation, run_drc
 from .errors import KnurlError
 from .pincheck import check_pins
+from .tools import ToolHang
 
 POINTS = {"DRC": 20, "LVS": 20, "SIM": 20, "PINS": 20, "ABUT": 20}
 CORNERS = ("tt", "ss")
@@ -32,9 +33,12 @@ class Item:
 
 
 def _guard(cell: str, name: str, fn) -> Item:
-    """A gate that cannot run (broken layout, tool error) scores zero with the reason."""
+    """A gate that cannot run (broken layout, tool error) scores zero with the reason. A tool
+    that outlives its watchdog (tools.ToolHang) is no score: it goes up to the command."""
     try:
         return fn()
+    except ToolHang:
+        raise
     except KnurlError as exc:
         return Item(cell, name, False, str(exc))
 
@@ -220,6 +224,8 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
     try:
         ctx = contexts(plan.name, gds, tap_gds, work,
                        (probe[1], probe_lab.cells[0].name) if probe else None, lab.variant)
+    except ToolHang:
+        raise
     except KnurlError as exc:
         return [Item(plan.name, n, False, str(exc)) for n in POINTS]
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -234,5 +240,7 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
 def _drc_guard(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
     try:
         return drc_items(cell, gds, work, variant)
+    except ToolHang:
+        raise
     except KnurlError as exc:
         return Item(cell, "DRC", False, str(exc)), Item(cell, "ABUT", False, str(exc))

@@ -2,7 +2,6 @@
 opinion. Both compare the cell placed between tap cells (so the bodies are tied as in a row)
 against the lab's hand-written schematic wrapped in the same context."""
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,11 +50,7 @@ def netgen(layout_netlist: Path, schematic: Path, top: str, workdir: Path) -> Lv
     report.unlink(missing_ok=True)
     cmd = [pdk.require("netgen"), "-batch", "lvs", f"{layout_netlist.resolve()} {top}",
            f"{schematic.resolve()} {top}", str(pdk.netgen_setup()), str(report.resolve())]
-    try:
-        proc = subprocess.run(cmd, cwd=workdir, env=pdk.tool_env(), capture_output=True, text=True,
-                              timeout=300, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise KnurlError("netgen did not finish within 300 s") from None
+    proc = tools.run(cmd, "netgen", top, cwd=workdir, env=pdk.tool_env(), capture_output=True, text=True)
     (workdir / "netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
         raise KnurlError(f"netgen wrote no report (log: {workdir / 'netgen.log'})")
@@ -112,10 +107,7 @@ def klayout_lvs(gds: Path, cdl: Path, top: str, workdir: Path) -> LvsResult:
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
-    try:
-        proc = tools.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise KnurlError("the kit's KLayout LVS did not finish within 600 s") from None
+    proc = tools.run(cmd, "kit LVS", top, env=pdk.tool_env(), capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
     # run_lvs.py exits 0 on a mismatch: the verdict is read from its log

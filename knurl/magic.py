@@ -1,12 +1,11 @@
 """Writes Magic Tcl and runs it with `magic -dnull -noconsole` on the kit's magicrc."""
-import subprocess
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 from .errors import KnurlError
 
 
-def run_script(tcl: str, workdir: Path, name: str = "script", timeout: int = 300) -> str:
+def run_script(tcl: str, workdir: Path, name: str = "script") -> str:
     """Run one Tcl script in workdir; return Magic's output. A Magic crash or a Tcl error is a KnurlError."""
     workdir = workdir.resolve()   # Magic runs inside workdir: every path it gets is absolute
     workdir.mkdir(parents=True, exist_ok=True)
@@ -17,11 +16,7 @@ def run_script(tcl: str, workdir: Path, name: str = "script", timeout: int = 300
         "if {[catch {\n" + tcl + "\n} err]} { puts \"KNURL-TCL-ERROR: $err\" }\nquit -noprompt\n"
     )
     cmd = [pdk.require("magic"), "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)]
-    try:
-        proc = subprocess.run(cmd, cwd=workdir, env=pdk.tool_env(), capture_output=True, text=True,
-                              timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise KnurlError(f"magic did not finish {script.name} within {timeout} s") from None
+    proc = tools.run(cmd, "magic", script.name, cwd=workdir, env=pdk.tool_env(), capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
     for line in out.splitlines():

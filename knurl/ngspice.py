@@ -1,9 +1,8 @@
 """Runs ngspice in batch with the kit's models (.spiceinit copied beside the deck)."""
 import re
-import subprocess
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 from .errors import KnurlError
 
 # The kit's corners: name -> (mos library section, supply V, temperature C), as its Liberty names them.
@@ -40,16 +39,15 @@ def model_lines(corner_name: str) -> str:
     return f".lib cornerMOSlv.lib {section}\n.temp {temp}\n.options savecurrents=0\n"
 
 
-def run(deck_text: str, workdir: Path, name: str, timeout: int = 600) -> str:
+def run(deck_text: str, workdir: Path, name: str, timeout: float | None = None) -> str:
+    """ngspice -b on the deck in workdir; its output. timeout: the watchdog when a deck's size
+    sets it (knurl.sim.deck_timeout), else the tool's (knurl.tools.WATCHDOG)."""
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
     deck = workdir / f"{name}.cir"
     deck.write_text(deck_text)
-    try:
-        proc = subprocess.run([pdk.require("ngspice"), "-b", deck.name], cwd=workdir, env=pdk.tool_env(),
-                              capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise KnurlError(f"ngspice did not finish {deck.name} within {timeout} s") from None
+    proc = tools.run([pdk.require("ngspice"), "-b", deck.name], "ngspice", deck.name, timeout=timeout,
+                     cwd=workdir, env=pdk.tool_env(), capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(out)
     if proc.returncode != 0 or re.search(r"^Error|fatal error|simulation\(s\) aborted", out, re.M):

@@ -13,11 +13,11 @@ layers), and `check` compares them in plain Python.
 from __future__ import annotations
 
 import json
-import subprocess
+
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 from .errors import KnurlError
 
 # Runs inside `openroad -python`: writes {"row_height", "instances": [...], "rails": [...]}.
@@ -110,7 +110,7 @@ def extract(odb_path: Path, out_json: Path) -> dict:
     script = out_json.with_suffix(".py")
     script.write_text(_EXTRACT)
     cmd = [pdk.require("openroad"), "-python", "-no_splash", "-exit", str(script), str(odb_path), str(out_json)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+    proc = tools.run(cmd, "openroad", "rail parity", capture_output=True, text=True)
     if proc.returncode != 0 or not out_json.exists():
         last = (proc.stderr or proc.stdout).strip().splitlines()
         raise KnurlError(f"rail-parity extraction failed on {odb_path}: {last[-1] if last else 'no output'}")

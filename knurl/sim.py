@@ -30,7 +30,7 @@ pulse:
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import devices, ngspice
+from . import devices, ngspice, tools
 
 # the lv labs' levels; a lab sets its own in pins.toml ([drive] mid / amplitude) and the hv
 # family has its own defaults (knurl.devices): they travel in Drive and Check
@@ -178,10 +178,10 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
 
 
 def deck_timeout(pulses: int) -> int:
-    """Seconds ngspice may take on a deck of `pulses` pulses: ngspice.run's 600 s, or a minute
-    per pulse for long decks (lab 11's 512 pulses on its extracted 148-transistor adder took
-    12 s a pulse on a loaded machine)."""
-    return max(600, 60 * pulses)
+    """The hang guard of a deck of `pulses` pulses, by count: ngspice's own watchdog, or a
+    minute per pulse for long decks (lab 11's 512 pulses on its extracted 148-transistor adder
+    took 12 s a pulse on a loaded machine; docs/watchdogs.md)."""
+    return max(tools.WATCHDOG["ngspice"], 60 * pulses)
 
 
 def run_dual_line(netlist: Path, top: str, ports: list[str], pairs_in, pairs_out, table, corner: str,

@@ -102,7 +102,7 @@ def run_skew(pex: Path, top: str, ports: list, plan, table: list, skew: int, wor
     text, checks = deck(pex, top, ports, plan, table, corner, skew)
     start = time.time()
     values = ngspice.measurements(ngspice.run(text, work, f"skew_{corner}_{skew:+d}".replace("+", "p").replace("-", "m"),
-                                              timeout=6 * 3600))
+                                              timeout=sim.deck_timeout(len(table))))
     seconds = time.time() - start
     if "etot" not in values:
         raise KnurlError(f"ngspice measured no energy at skew {skew} % (see {work})")

@@ -1,26 +1,127 @@
-"""Runs a tool that starts tools of its own (the kit's run_drc.py and run_lvs.py start KLayout,
-ORFS's make starts OpenROAD): in a session of its own, so a timeout ends the whole tree. With
-subprocess.run's own timeout only the direct child dies and a KLayout deck runs on, orphaned,
-taking a core from everything after it."""
+"""Every external tool knurl starts goes through run(): the one place for three rules.
+
+- A hang guard, never a verdict: each tool has a watchdog (WATCHDOG, seconds), at least ten
+  times its longest run measured on two cores (docs/watchdogs.md). A run that outlives it
+  raises ToolHang, which names the tool; the gates let it through instead of scoring it, so no
+  gate's verdict depends on wall time.
+- The whole tree dies with it: the tool runs in a session of its own (the kit's run_drc.py and
+  run_lvs.py start KLayout, ORFS's make starts OpenROAD; with subprocess.run's own timeout only
+  the direct child died and a KLayout deck ran on for an hour, orphaned).
+- No more tools at once than this process's cores (knurl.cores.available()): the gates run DRC,
+  LVS and both corners' ngspice from threads, and a pytest worker given one core runs them one
+  at a time.
+With $KNURL_TOOL_TIMES set, each run appends one JSON line (tool, seconds, watchdog) to that
+file: how the watchdogs are checked against measured times (`python -m knurl.tools FILE`)."""
+import json
 import os
 import signal
 import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+from . import cores
+from .errors import KnurlError
+
+# seconds; the longest run of each tool in a 2-core CI run is in docs/watchdogs.md. A caller
+# whose runs grow with their input passes a timeout of its own, by count (ngspice's dual-line
+# decks: knurl.sim.deck_timeout, per pulse).
+WATCHDOG = {
+    "magic": 600,
+    "netgen": 300,
+    "kit DRC": 1800,
+    "kit LVS": 900,
+    "ngspice": 1200,
+    "iverilog": 60,
+    "vvp": 60,
+    "openroad": 900,
+    "sta": 600,
+    "klayout": 600,
+    "ORFS": 3600,
+}
 
 
-def run(cmd, timeout: float | None = None, **kwargs) -> subprocess.CompletedProcess:
-    """subprocess.run(cmd, timeout=timeout, **kwargs), but a timeout kills the process group.
-    Raises subprocess.TimeoutExpired as subprocess.run does."""
+class ToolHang(KnurlError):
+    """A tool outlived its watchdog: a hang (or a machine far slower than any measured), not a
+    finding about the cell. Gates do not score it; the command reports it and exits 2."""
+
+
+_slots_lock = threading.Lock()
+_slots: dict = {}
+
+
+def _slots_for_now() -> threading.BoundedSemaphore:
+    """One semaphore per core count (tests change KNURL_CORES; a process keeps one in practice)."""
+    n = cores.available()
+    with _slots_lock:
+        return _slots.setdefault(n, threading.BoundedSemaphore(n))
+
+
+def run(cmd, tool: str, what: str = "", timeout: float | None = None, **kwargs) -> subprocess.CompletedProcess:
+    """subprocess.run(cmd, **kwargs) with the tool's watchdog (or `timeout`), the process group
+    killed on expiry (ToolHang), and one slot of this process's cores held while it runs."""
+    if timeout is None:
+        timeout = WATCHDOG[tool]
     kwargs.setdefault("stdin", subprocess.DEVNULL)
     if kwargs.pop("capture_output", False):
         kwargs["stdout"], kwargs["stderr"] = subprocess.PIPE, subprocess.PIPE
-    with subprocess.Popen(cmd, start_new_session=True, **kwargs) as p:
-        try:
-            out, err = p.communicate(timeout=timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(p.pid, signal.SIGKILL)
-            p.communicate()
-            raise
-        except BaseException:           # interrupted (Ctrl-C, a test's teardown): leave nothing behind
-            os.killpg(p.pid, signal.SIGKILL)
-            raise
+    with _slots_for_now():
+        start = time.monotonic()
+        with subprocess.Popen(cmd, start_new_session=True, **kwargs) as p:
+            try:
+                out, err = p.communicate(timeout=timeout)
+            except subprocess.TimeoutExpired:
+                os.killpg(p.pid, signal.SIGKILL)
+                p.communicate()
+                _record(tool, what, time.monotonic() - start, timeout, hung=True)
+                raise ToolHang(f"{tool} hung: {what or Path(str(cmd[0])).name} did not end within its "
+                               f"{timeout:.0f} s watchdog (a hang guard, not a verdict)") from None
+            except BaseException:           # interrupted (Ctrl-C, a test's teardown): leave nothing behind
+                os.killpg(p.pid, signal.SIGKILL)
+                raise
+        _record(tool, what, time.monotonic() - start, timeout)
     return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+
+
+def _record(tool: str, what: str, seconds: float, timeout: float, hung: bool = False) -> None:
+    path = os.environ.get("KNURL_TOOL_TIMES")
+    if not path:
+        return
+    line = json.dumps({"tool": tool, "what": what, "seconds": round(seconds, 2), "watchdog": timeout,
+                       "cores": cores.available(), "hung": hung}) + "\n"
+    fd = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)   # one write: lines never interleave
+    try:
+        os.write(fd, line.encode())
+    finally:
+        os.close(fd)
+
+
+def summary(path: Path) -> list:
+    """Per tool, from a KNURL_TOOL_TIMES file: (tool, runs, longest s, its watchdog, the smallest
+    watchdog / time ratio over its runs, what that run was)."""
+    runs: dict = {}
+    for line in Path(path).read_text().splitlines():
+        r = json.loads(line)
+        runs.setdefault(r["tool"], []).append(r)
+    rows = []
+    for tool, rs in sorted(runs.items()):
+        tight = min(rs, key=lambda r: r["watchdog"] / max(r["seconds"], 0.01))
+        longest = max(rs, key=lambda r: r["seconds"])
+        rows.append((tool, len(rs), longest["seconds"], longest["watchdog"],
+                     tight["watchdog"] / max(tight["seconds"], 0.01), tight["what"]))
+    return rows
+
+
+def summary_lines(path: Path) -> list:
+    lines = [f"{'tool':10s} {'runs':>5s} {'longest':>9s} {'watchdog':>9s} {'least ratio':>12s}  (that run)"]
+    for tool, n, longest, watchdog, ratio, what in summary(path):
+        lines.append(f"{tool:10s} {n:5d} {longest:8.1f}s {watchdog:8.0f}s {ratio:11.1f}x  ({what})")
+    return lines
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or not Path(sys.argv[1]).is_file():
+        print("usage: python -m knurl.tools KNURL_TOOL_TIMES-file", file=sys.stderr)
+        sys.exit(2)
+    print("\n".join(summary_lines(Path(sys.argv[1]))))

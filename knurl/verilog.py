@@ -1,10 +1,9 @@
 """Expected outputs come from running the lab's Verilog model in Icarus Verilog, never from a
 Python copy of the truth table."""
 import itertools
-import subprocess
 from pathlib import Path
 
-from . import pdk
+from . import pdk, tools
 from .errors import KnurlError
 
 
@@ -24,11 +23,11 @@ def truth_table(model: Path, module: str, inputs: list[str], outputs: list[str],
         f"`timescale 1ns/1ps\nmodule tb;\n{regs}\n{wires}\n  {module} dut({conns});\n"
         "  initial begin\n" + "\n".join(steps) + "\n    $finish;\n  end\nendmodule\n")
     exe = workdir / f"tb_{module}.vvp"
-    compile_ = subprocess.run([pdk.require("iverilog"), "-g2012", "-o", str(exe), str(model), str(bench)],
-                              capture_output=True, text=True)
+    compile_ = tools.run([pdk.require("iverilog"), "-g2012", "-o", str(exe), str(model), str(bench)],
+                         "iverilog", model.name, capture_output=True, text=True)
     if compile_.returncode != 0:
         raise KnurlError(f"iverilog could not compile {model.name}: {compile_.stderr.strip().splitlines()[0]}")
-    run = subprocess.run([pdk.require("vvp"), str(exe)], capture_output=True, text=True, timeout=60)
+    run = tools.run([pdk.require("vvp"), str(exe)], "vvp", exe.name, capture_output=True, text=True)
     rows = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("KNURL ")]
     combos = list(itertools.product((0, 1), repeat=len(inputs)))
     if len(rows) != len(combos):

@@ -2,11 +2,12 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
-from knurl import outcomes, pdk
+from knurl import cores, outcomes, pdk, tools
 from knurl.errors import KnurlError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,28 @@ CASES = ROOT / "tests" / "cases"
 # every tool run reads the kit from here; the image's default PDK is sky130A
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
+
+
+def pytest_configure(config):
+    """An xdist worker gets its share of the cores (knurl.cores reads KNURL_CORES): every tool
+    run of knurl holds one of them (knurl.tools), so the workers together start no more tools
+    than the run's cores. Each tool run's time goes to one file for the run (KNURL_TOOL_TIMES),
+    which the summary compares with the watchdogs."""
+    workers = getattr(config, "workerinput", {}).get("workercount")
+    if workers:
+        os.environ["KNURL_CORES"] = str(max(1, cores.available() // int(workers)))
+    if not os.environ.get("KNURL_TOOL_TIMES") and not hasattr(config, "workerinput"):
+        fd, path = tempfile.mkstemp(prefix="knurl-tool-times-", suffix=".jsonl")
+        os.close(fd)
+        os.environ["KNURL_TOOL_TIMES"] = path          # the workers, started after this, inherit it
+        config._knurl_tool_times = path
+
+
+def pytest_unconfigure(config):
+    made = getattr(config, "_knurl_tool_times", None)
+    if made:
+        Path(made).unlink(missing_ok=True)
+        os.environ.pop("KNURL_TOOL_TIMES", None)
 
 # A test that runs a tool says so: `@pytest.mark.needs("ngspice", "kit")`. Where one is missing the
 # test fails in its set-up with one line naming it; nothing is skipped (the list of what is unmet
@@ -142,15 +165,74 @@ def pytest_testnodedown(node, error):
     _RECORD.deselect(getattr(node, "workeroutput", {}).get("knurl_deselected", {}))
 
 
+# -- every test builds under its own tmp folder: the checkout's files (path, size, mtime) are
+# listed when the session starts and again when it ends; a file a test wrote, changed or removed
+# there fails the run (the record below is the session's one file in the checkout)
+WRITE_GUARD = "tests/conftest.py::no test writes outside its tmp folder"
+_SKIP_DIRS = {".git", ".venv", "__pycache__", ".pytest_cache"}
+_BEFORE: dict = {}
+_WROTE: list = []
+
+
+def checkout_files(root: Path = ROOT) -> dict:
+    found = {}
+    for folder, dirs, files in os.walk(root):
+        dirs[:] = [d for d in dirs if d not in _SKIP_DIRS and not d.endswith(".egg-info")]
+        for name in files:
+            path = os.path.join(folder, name)
+            try:
+                st = os.lstat(path)
+            except FileNotFoundError:
+                continue
+            found[os.path.relpath(path, root)] = (st.st_size, st.st_mtime_ns)
+    return found
+
+
+def written(before: dict, after: dict, allowed=()) -> list:
+    """What changed between two listings: '+ new', '~ changed', '- removed', sorted."""
+    out = [f"+ {p}" for p in after if p not in before] + \
+          [f"~ {p}" for p in after if p in before and after[p] != before[p]] + \
+          [f"- {p}" for p in before if p not in after]
+    return sorted(line for line in out if line[2:] not in allowed)
+
+
+def _controller(session) -> bool:
+    return not hasattr(session.config, "workerinput") and not session.config.option.collectonly
+
+
+def pytest_sessionstart(session):
+    if _controller(session):
+        _BEFORE.update(checkout_files())
+
+
 def pytest_sessionfinish(session, exitstatus):
-    if not hasattr(session.config, "workerinput") and not session.config.option.collectonly:
-        _RECORD.write(exitstatus, session.config.invocation_params.args)
+    if not _controller(session):
+        return
+    record = outcomes.path()
+    allowed = {os.path.relpath(p, ROOT) for p in (record, record.with_name(record.name + ".part"))}
+    _WROTE.extend(written(_BEFORE, checkout_files(), allowed))
+    if _WROTE:
+        _RECORD.tests[WRITE_GUARD] = {"outcome": "failed",
+                                      "reason": f"{len(_WROTE)} files written in the checkout: {', '.join(_WROTE[:5])}"}
+        session.exitstatus = exitstatus = pytest.ExitCode.TESTS_FAILED
+    _RECORD.write(exitstatus, session.config.invocation_params.args)
 
 
 def pytest_terminal_summary(terminalreporter):
     for title, text in _TABLES:
         terminalreporter.section(title)
         terminalreporter.write_line(text.rstrip())
+    if _WROTE:
+        terminalreporter.section(f"FAILED {WRITE_GUARD}", red=True)
+        for line in _WROTE:
+            terminalreporter.write_line(f"  {line}")
+    times = Path(os.environ.get("KNURL_TOOL_TIMES", ""))
+    if times.is_file() and times.stat().st_size:
+        workers = terminalreporter.config.getoption("numprocesses", None) or 1
+        terminalreporter.section(f"tool runs against their watchdogs ({cores.available()} cores, "
+                                 f"{workers} workers; knurl.tools)")
+        for line in tools.summary_lines(times):
+            terminalreporter.write_line(line)
     if not _STAGE_SECONDS:
         return
     terminalreporter.section("stage times (summed over a module's tests: test seconds, CPU seconds)")

@@ -58,9 +58,9 @@ def test_sources_draw_the_planned_widths(name, source):
 
 @needs_tools
 @pytest.mark.parametrize("name", RESTORING_LABS)
-def test_reference_scores_full_marks(name, tmp_path):
+def test_reference_scores_full_marks(name, workdir):
     lab = labs.load(name)
-    got, total = run_gates(lab, lab.file("reference.py"), tmp_path / name, "reference")
+    got, total = run_gates(lab, lab.file("reference.py"), workdir / name, "reference")
     assert total == 2 * sum(gates.POINTS.values())
     assert got == total
 
@@ -105,7 +105,8 @@ def build():
 
 
 @needs_tools
-def test_damaged_xor_fails_the_logic_check(tmp_path):
+def test_damaged_xor_fails_the_logic_check(workdir):
+    tmp_path = workdir                  # the tap cell is built under ./build: this test's own folder
     lab = labs.load("08-tg-xor")
     plan = lab.cells[0]
     source = tmp_path / "damaged.py"

@@ -1,12 +1,23 @@
-"""knurl.tools.run: a tool that times out takes the tools it started with it (the kit's
-run_drc.py left a KLayout deck running for an hour after its own timeout)."""
+"""knurl.tools.run, the one way knurl starts a tool:
+- a tool that outlives its watchdog takes the tools it started with it (the kit's run_drc.py
+  left a KLayout deck running for an hour after its own timeout) and raises ToolHang naming it;
+- a hang is no gate's verdict: it goes up to the command, which prints one line and exits 2;
+- no more tools at once than the process's cores, and a pytest worker is given its share."""
 import os
-import subprocess
+import threading
 import time
 
 import pytest
 
-from knurl import tools
+from knurl import cores, tools
+from knurl.errors import KnurlError
+from conftest import needs_tools
+
+
+@pytest.fixture(autouse=True)
+def _own_times(tmp_path, monkeypatch):
+    """This module's planted hangs stay out of the run's record of tool times."""
+    monkeypatch.setenv("KNURL_TOOL_TIMES", str(tmp_path / "tool-times.jsonl"))
 
 
 def _alive(pid: int) -> bool:
@@ -18,10 +29,10 @@ def _alive(pid: int) -> bool:
         return f.read().split()[2] != "Z"
 
 
-def test_timeout_kills_the_grandchild(tmp_path):
+def test_watchdog_kills_the_grandchild_and_names_the_tool(tmp_path):
     pidfile = tmp_path / "pid"
-    with pytest.raises(subprocess.TimeoutExpired):
-        tools.run(["bash", "-c", f"sleep 60 & echo $! > {pidfile}; wait"], timeout=1)
+    with pytest.raises(tools.ToolHang, match=r"^magic hung: sleeper did not end within its 1 s watchdog"):
+        tools.run(["bash", "-c", f"sleep 60 & echo $! > {pidfile}; wait"], "magic", "sleeper", timeout=1)
     pid = int(pidfile.read_text())
     for _ in range(50):
         if not _alive(pid):
@@ -31,7 +42,7 @@ def test_timeout_kills_the_grandchild(tmp_path):
 
 
 def test_output_and_exit_code_as_subprocess_run():
-    done = tools.run(["bash", "-c", "echo out; echo err >&2; exit 3"], capture_output=True, text=True)
+    done = tools.run(["bash", "-c", "echo out; echo err >&2; exit 3"], "magic", capture_output=True, text=True)
     assert (done.returncode, done.stdout, done.stderr) == (3, "out\n", "err\n")
 
 
@@ -43,3 +54,105 @@ def test_ngspice_runs_on_one_thread(tmp_path):
     deck = "* threads\nR1 a 0 1k\nV1 a 0 1\n.op\n.control\nrun\necho knurl_threads=$num_threads\n.endc\n.end\n"
     out = ngspice.run(deck, tmp_path, "threads")
     assert "knurl_threads=1\n" in out, out[-500:]
+
+
+def test_every_watchdog_is_a_hang_guard_of_minutes():
+    """By count, not seconds, decides a gate; a watchdog only ends a hang: none is under a
+    minute, and each tool knurl runs has one (docs/watchdogs.md holds the measured times)."""
+    assert set(tools.WATCHDOG) >= {"magic", "netgen", "kit DRC", "kit LVS", "ngspice", "iverilog", "vvp",
+                                   "openroad", "sta", "klayout", "ORFS"}
+    assert min(tools.WATCHDOG.values()) >= 60
+    from knurl import sim
+    assert sim.deck_timeout(512) == 60 * 512 and sim.deck_timeout(4) == tools.WATCHDOG["ngspice"]
+
+
+def _overlap(cores_given: str, runs: int, tmp_path, monkeypatch) -> int:
+    """The most runs of tools.run alive at once, `runs` threads started together; read from the
+    order of the runs' start and end lines (a count, not a time)."""
+    monkeypatch.setenv("KNURL_CORES", cores_given)
+    log = tmp_path / f"order-{cores_given}"
+    go = threading.Barrier(runs)
+
+    def one(i):
+        go.wait()
+        tools.run(["bash", "-c", f"echo start >> {log}; sleep 0.3; echo end >> {log}"], "magic", f"run {i}")
+
+    threads = [threading.Thread(target=one, args=(i,)) for i in range(runs)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    alive = most = 0
+    for line in log.read_text().split():
+        alive += 1 if line == "start" else -1
+        most = max(most, alive)
+    return most
+
+
+def test_no_more_tools_at_once_than_the_cores_given(tmp_path, monkeypatch):
+    if cores.available() < 2:
+        monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert _overlap("1", 3, tmp_path, monkeypatch) == 1
+    assert _overlap("2", 4, tmp_path, monkeypatch) == 2
+
+
+def test_a_pytest_worker_is_given_its_share_of_the_cores():
+    workers = os.environ.get("PYTEST_XDIST_WORKER_COUNT")
+    if workers is None:                     # a plain session: the whole affinity mask
+        assert "KNURL_CORES" not in os.environ or cores.available() <= len(os.sched_getaffinity(0))
+        return
+    assert int(os.environ["KNURL_CORES"]) == max(1, len(os.sched_getaffinity(0)) // int(workers))
+    assert cores.available() * int(workers) <= max(int(workers), len(os.sched_getaffinity(0)))
+
+
+def test_knurl_cores_only_lowers_the_count(monkeypatch):
+    n = len(os.sched_getaffinity(0))
+    for given, want in (("1", 1), (str(n + 5), n), ("0", n), ("two", n)):
+        monkeypatch.setenv("KNURL_CORES", given)
+        assert cores.available() == want, given
+
+
+def test_hang_record_and_summary(tmp_path, monkeypatch):
+    times = tmp_path / "tool-times.jsonl"
+    tools.run(["true"], "vvp", "quick")
+    with pytest.raises(tools.ToolHang):
+        tools.run(["sleep", "5"], "sta", "stuck", timeout=0.5)
+    rows = {r[0]: r for r in tools.summary(times)}
+    assert rows["vvp"][1] == 1 and rows["vvp"][3] == tools.WATCHDOG["vvp"]
+    assert rows["sta"][3] == 0.5 and rows["sta"][4] == pytest.approx(1.0, abs=0.3)
+    assert isinstance(tools.ToolHang("x"), KnurlError)
+
+
+@needs_tools
+def test_a_hung_tool_is_no_gate_score_but_one_line_and_exit_2(workdir, monkeypatch, capsys):
+    """netgen that never ends (a stand-in on PATH), its watchdog at 3 s: `knurl ref` scores no
+    LVS 0/20 from it; it stops with one line naming netgen and exits 2."""
+    from knurl.cli import main
+    fake = workdir / "fake-bin"
+    fake.mkdir()
+    (fake / "netgen").write_text("#!/bin/sh\nexec sleep 600\n")
+    (fake / "netgen").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    monkeypatch.setitem(tools.WATCHDOG, "netgen", 3)
+    assert main(["ref", "03-feynman"]) == 2
+    out, err = capsys.readouterr()
+    assert err.splitlines() == [err.strip()] and err.startswith("knurl: netgen hung: "), err
+    assert "/20" not in out, out
+
+
+def test_the_write_guard_sees_new_changed_and_removed_files(tmp_path):
+    """tests/conftest.py lists the checkout before and after a session; this is its comparison."""
+    from conftest import checkout_files, written
+    (tmp_path / "kept").write_text("a")
+    (tmp_path / "changed").write_text("a")
+    (tmp_path / "gone").write_text("a")
+    (tmp_path / ".venv").mkdir()
+    before = checkout_files(tmp_path)
+    (tmp_path / "changed").write_text("abc")
+    (tmp_path / "gone").unlink()
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "new.gds").write_text("x")
+    (tmp_path / "build" / "test-outcomes.json").write_text("{}")
+    (tmp_path / ".venv" / "ignored").write_text("x")
+    assert written(before, checkout_files(tmp_path), {"build/test-outcomes.json"}) == \
+        ["+ build/new.gds", "- gone", "~ changed"]
