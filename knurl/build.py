@@ -3,7 +3,7 @@ import importlib.util
 from pathlib import Path
 
 from . import magic
-from .draw import Cell, write_markers
+from .draw import Cell, counting, write_markers
 from .errors import KnurlError
 
 
@@ -14,12 +14,17 @@ def load_source(source: Path) -> list:
     spec = importlib.util.spec_from_file_location(f"knurl_layout_{abs(hash(str(source)))}", source)
     module = importlib.util.module_from_spec(spec)
     try:
-        spec.loader.exec_module(module)
-        if not hasattr(module, "build"):
-            raise KnurlError(f"{source.name} has no build() function")
-        cells = module.build()
+        with counting(source.name):
+            spec.loader.exec_module(module)
+            if not hasattr(module, "build"):
+                raise KnurlError(f"{source.name} has no build() function")
+            cells = module.build()
     except KnurlError:
         raise
+    except SystemExit as exc:  # sys.exit() in a source ends its drawing, not knurl
+        where = _source_line(exc, source)
+        raise KnurlError(f"layout source {source.name} called sys.exit({exc.code!r}){where}: "
+                         f"build() must return its cells") from None
     except Exception as exc:  # a student's source may raise anything: report it in one line
         where = _source_line(exc, source)
         raise KnurlError(f"layout source {source.name} raised {type(exc).__name__}: {exc}{where}") from None

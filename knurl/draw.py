@@ -4,9 +4,37 @@ Every shape is a box in microns in the cell's own coordinates. Magic needs to kn
 diffusion or a contact sits on (ndiff vs pdiff vs a tie), so Activ and Cont take the device
 they belong to; the one table below maps the kit's names to Magic's types.
 """
+import contextlib
+import contextvars
 from dataclasses import dataclass, field
 
 from .errors import KnurlError
+
+# A layout source that draws without end would fill memory and then Magic's script: while a
+# source builds (counting()), the shapes it makes are counted, and the one past SHAPE_CAP stops
+# it. The largest reference, lab 11's four-bit adder, draws 4,137 shapes.
+SHAPE_CAP = 100_000
+_count: contextvars.ContextVar = contextvars.ContextVar("knurl_shapes_drawn", default=None)
+
+
+@contextlib.contextmanager
+def counting(source_name: str):
+    """Count the shapes drawn in this block (a layout source's build()); stop at SHAPE_CAP."""
+    token = _count.set([0, source_name])
+    try:
+        yield
+    finally:
+        _count.reset(token)
+
+
+def _one_more_shape(cell: str) -> None:
+    counter = _count.get()
+    if counter is None:
+        return
+    counter[0] += 1
+    if counter[0] > SHAPE_CAP:
+        raise KnurlError(f"layout source {counter[1]} drew more than {SHAPE_CAP:,} shapes (in cell {cell}): "
+                         f"the drawing API stops there (a loop without end?)")
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 SUBSTRATE_TIE, NWELL_TIE = "substrate_tie", "nwell_tie"
@@ -91,6 +119,7 @@ class Cell:
 
     # -- primitive shapes -------------------------------------------------------------
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float, on: str | None = None):
+        _one_more_shape(self.name)
         if layer in MARKER_LAYERS and on is None:
             if not (x1 > x0 and y1 > y0):
                 raise KnurlError(f"cell {self.name}: empty {layer} box ({x0}, {y0}, {x1}, {y1})")

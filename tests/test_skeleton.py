@@ -6,6 +6,7 @@ import pytest
 
 from knurl import gates, lab as labs
 from knurl.cli import main, run_gates
+from knurl.errors import KnurlError
 from conftest import CASES, knurl_cmd
 
 FULL = sum(gates.POINTS.values())
@@ -105,6 +106,40 @@ def test_layout_source_that_raises_is_one_line(workdir):
     (workdir / "03-feynman" / "layout.py").write_text("def build():\n    return 1 / 0\n")
     msg = _one_line_error(_run_cli(["check", "03-feynman"], workdir))
     assert "ZeroDivisionError" in msg and "line 2" in msg
+
+
+def test_layout_source_that_exits_is_one_line_and_exit_2(workdir):
+    """sys.exit(3) in a layout source made `knurl check` exit 3 with nothing printed."""
+    assert main(["start", "03-feynman"]) == 0
+    (workdir / "03-feynman" / "layout.py").write_text("import sys\n\ndef build():\n    sys.exit(3)\n")
+    proc = _run_cli(["check", "03-feynman"], workdir)
+    msg = _one_line_error(proc)
+    assert proc.returncode == 2 and "layout.py" in msg and "sys.exit(3)" in msg and "line 4" in msg, msg
+    (workdir / "03-feynman" / "layout.py").write_text("import sys\nsys.exit('no')\n")
+    assert "sys.exit('no')" in _one_line_error(_run_cli(["check", "03-feynman"], workdir))
+
+
+def test_layout_source_that_draws_without_end_stops_at_the_cap(workdir):
+    from knurl import draw
+    assert main(["start", "03-feynman"]) == 0
+    (workdir / "03-feynman" / "layout.py").write_text(
+        "from knurl.draw import Cell\n\ndef build():\n    c = Cell('knurl_feynman', 4.8, 7.56)\n"
+        "    while True:\n        c.rect('Metal1', 0, 0, 1, 1)\n")
+    proc = _run_cli(["check", "03-feynman"], workdir)
+    msg = _one_line_error(proc)
+    assert proc.returncode == 2 and f"drew more than {draw.SHAPE_CAP:,} shapes" in msg and "layout.py" in msg, msg
+    # the cap is by count: the largest reference draws well under it, and exactly the cap is allowed
+    from knurl.build import load_source
+    biggest = max(sum(len(c.boxes) + len(c.markers) for c in load_source(lab.file("reference.py")))
+                  for lab in labs.all_labs())
+    assert biggest * 10 < draw.SHAPE_CAP
+    src = workdir / "at_cap.py"
+    src.write_text(f"from knurl.draw import Cell\n\ndef build():\n    c = Cell('x', 1, 1)\n"
+                   f"    for _ in range({draw.SHAPE_CAP}):\n        c.rect('Metal1', 0, 0, 1, 1)\n    return c\n")
+    assert len(load_source(src)[0].boxes) == draw.SHAPE_CAP
+    src.write_text(src.read_text().replace(f"range({draw.SHAPE_CAP})", f"range({draw.SHAPE_CAP + 1})"))
+    with pytest.raises(KnurlError, match="drew more than"):
+        load_source(src)
 
 
 def test_gds_that_is_not_one_is_one_line(workdir):
