@@ -9,8 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import cores, gates, lab as labs, unmet
-from .build import build_source
+from . import cores, gates, lab as labs, pdk, unmet
+from .build import build_cells, build_source, load_source
 from .errors import KnurlError
 
 FRAME_LAB = "01-frame"
@@ -86,9 +86,11 @@ def cmd_start(args) -> int:
 
 def run_gates(lab, source: Path, outdir: Path, label: str) -> tuple[int, int]:
     start = time.time()
+    pdk.kit()                               # the kit (and its name) before any folder is made
     print(f"{lab.name} ({label}): building {source}")
+    cells = load_source(source)             # a source that cannot draw says so before any tool runs
     tap = tap_gds(lab.variant)
-    _, gds = build_source(source, outdir / "gds")
+    gds = build_cells(cells, outdir / "gds")
     got = total = 0
     for plan in lab.cells:
         total += sum(gates.POINTS.values())

@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import csv
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -25,7 +24,7 @@ from typing import Callable
 
 import numpy as np
 
-from knurl import devices
+from knurl import devices, pdk, tools
 from knurl.deembed import BenchValues, Deembedded, EnergySplit, deembed
 from knurl.errors import KnurlError
 from knurl.ngspice import write_spiceinit
@@ -252,10 +251,7 @@ def sine_segment(x):
 # ---------------------------------------------------------------- ngspice plumbing
 
 def ngspice_env() -> dict[str, str]:
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["PDK"] = "ihp-sg13g2"   # the image sets sky130A; the kit's .spiceinit needs this
-    return env
+    return pdk.tool_env()       # the kit's .spiceinit reads PDK_ROOT and PDK
 
 
 def prepare_workdir(workdir: Path) -> Path:
@@ -270,7 +266,9 @@ def run_ngspice(deck: Path, progress: Callable[[str], None] | None = None,
                 label: str = "", t_stop: float = 0.0, every: float = 10.0) -> str:
     """Run a batch deck in its folder; return stdout. Prints progress on long runs."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as err:
+    # a run of minutes to half an hour (a square drive): it reports progress instead of having
+    # a watchdog, and holds one of the process's cores as every tool run does (knurl.tools)
+    with open(log, "w") as err, tools.slot():
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                 stdout=subprocess.PIPE, stderr=err, text=True,
                                 env=ngspice_env())
@@ -532,7 +530,7 @@ def format_table(results: list[EnergyResult], reference_rows: list[ReferenceRow]
            if row.node_nm == 130 and row.freq_hz in freqs and row.logic == "sum"]
     if doc:
         out.append("")
-        out.append("Document 000, 130 nm (UMC 130 HS), for comparison only:")
+        out.append("Document 000's 130 nm chip, for comparison only:")
         for row in doc:
             out.append(f"{row.freq_hz:6g} {row.circuit:24} {row.logic:3} {row.quantity:24} "
                        f"{row.value:8g} {row.unit:6} [{row.source}]")

@@ -9,6 +9,11 @@ PDK_NAME = "ihp-sg13g2"
 
 
 def pdk_root() -> Path:
+    """$PDK_ROOT, holding the SG13G2 kit; $PDK, where set, must name it (knurl uses no other
+    kit, and the image's default names another: export PDK=ihp-sg13g2)."""
+    name = os.environ.get("PDK", "")
+    if name and name != PDK_NAME:
+        raise KnurlError(f"PDK={name} names another kit: knurl works on {PDK_NAME} only (export PDK={PDK_NAME})")
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     if not (root / PDK_NAME / "libs.tech").is_dir():
         raise KnurlError(f"the SG13G2 kit is not at {root / PDK_NAME} (set PDK_ROOT)")

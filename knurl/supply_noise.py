@@ -18,7 +18,6 @@ through its inputs rather than its rails.
 from __future__ import annotations
 
 import math
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -29,6 +28,7 @@ from knurl.energy_bench import (
     AMPLITUDE, CORNERS, DEFAULT_WORKDIR, SQUARE_EDGE_FRACTION, DrivenCell, check_cell,
     parse_meas, prepare_workdir, run_ngspice, spice_path, subckt_ports,
 )
+from knurl import pdk
 from knurl.errors import KnurlError
 
 PATTERN = ("00", "01", "10", "11")
@@ -61,8 +61,7 @@ class RailReport:
 
 
 def _kit_netlist() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return pdk.stdcell_spice()
 
 
 def kit_xor2() -> RestoringCell:
