@@ -25,7 +25,7 @@ from .frame import SITE_WIDTH
 
 REPORT = Path(__file__).resolve().parent.parent / "reports" / "area.md"
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_mux2_1")
-# Reference document 000, table 1: the UMC 130 nm cells (size X x Y in um, transistors).
+# Reference document 000, table 1: the cells of document 000's 130 nm chip (size X x Y in um, transistors).
 # `match(lab, cell)` picks the reference cell each one is compared with.
 TARGETS = [
     ("Feynman gate", 5.08, 5.31, 8, lambda lab, cell: cell == "knurl_feynman"),
@@ -152,7 +152,7 @@ def render(rows: list, kit: dict) -> str:
            ""]
     out += ["Each lab's reference cell as built: the area is its prBoundary (189/4), the width in "
             f"{SITE_WIDTH} um sites, the transistor count read from the lab's `schematic.spice`. The "
-            "130 nm figures are reference document 000's table 1 (UMC 130 nm, X x Y); the ratio is "
+            "130 nm figures are reference document 000's table 1 (document 000's 130 nm chip, X x Y); the ratio is "
             "ours over theirs (below 1: smaller than the bar).",
             "",
             "| lab | cell | kind | W x H (um) | sites | area (um²) | transistors | document 000, 130 nm | ratio |",

@@ -54,7 +54,7 @@ def test_probe_noise_is_seeded_and_visible(feynman_run):
 def test_table_prints_ours_and_the_document(feynman_run):
     text = format_table([feynman_run], load_reference())
     assert f"{feynman_run.freq:6g} triangle" in text
-    assert "Document 000, 130 nm" in text and "Table 4" in text
+    assert "Document 000's 130 nm chip" in text and "Table 4" in text
 
 
 def _rc_dut_bench(freq, r_dut, c_dut, bench, steps=20000, cycles=3):
@@ -206,7 +206,7 @@ def test_energy_command_measures_the_reference(workdir, capsys):
     rows = [l.split() for l in out.splitlines() if l.split()[:3] == ["500", "triangle", "tt"]]
     assert [r[3] for r in rows] == ["ground", "mid"] and all(r[-1] == "yes" for r in rows), out
     assert all(float(r[6]) > 0 for r in rows), out                    # the cell drew energy at all
-    assert "Document 000, 130 nm" in out
+    assert "Document 000's 130 nm chip" in out
     decks = sorted((workdir / "build" / "energy").rglob("bench.cir"))
     assert len(decks) == 2, decks                                         # logic 1 and logic 0
     lines = decks[0].read_text().splitlines()

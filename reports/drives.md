@@ -26,7 +26,7 @@ ground / mid: the energy referred to 0 V or to the 0.6 V rest level (docs/energy
    500 square       tt     mid         50.59     0.7359      49.86    1.45   +0.027   +0.029     +0.003 yes
 (sum of logic 1 and 0, both lines of the measured pair, per cycle; d_* = extraction vs ngspice integral; ground ref = V2*i, mid ref = (V2-Vmid)*i)
 
-Document 000, 130 nm (UMC 130 HS), for comparison only:
+Document 000's 130 nm chip, for comparison only:
    200 reversible full-adder    sum injected_energy                60 pJ     [Table 3]
    500 reversible full-adder    sum injected_energy                77 pJ     [Table 3]
    200 reversible full-adder    sum recovered_energy               50 pJ     [Table 3]
