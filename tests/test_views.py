@@ -13,11 +13,21 @@ import pytest
 from knurl import characterize as ch
 from knurl import lab as labs
 from knurl import cores, lef, liberty, resim, views
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, report_table
 
 needs_tools = pytest.mark.needs("ngspice", "magic", "kit")
 TOLERANCE = 0.10       # a re-simulated arc against its interpolated table value
 JOBS = int(os.environ.get("KNURL_VIEWS_JOBS", cores.available()))
+# the re-simulations' draws: fixed, so two runs of one tree simulate the same points; printed at
+# the end of the run, and KNURL_SEED=N draws others (the seed is in every failure)
+ARC_SEED, GROUP_SEED = 1, 2
+
+
+def _seed(request, test_seed: int) -> int:
+    seed = int(os.environ.get("KNURL_SEED", test_seed))
+    report_table(request, f"re-simulation seed of {request.node.name}",
+                 f"seed {seed} (fixed: {test_seed}; KNURL_SEED=N draws others)")
+    return seed
 
 
 def _damage():
@@ -223,10 +233,9 @@ def _random_point(rng, index) -> tuple:
 
 
 @needs_tools
-def test_one_random_arc_per_cell_resimulates_within_10_percent(prepared):
+def test_one_random_arc_per_cell_resimulates_within_10_percent(prepared, request):
     work, specs, _ = prepared
-    seed = int(os.environ.get("KNURL_SEED", random.SystemRandom().randrange(1 << 30)))
-    print(f"re-simulation seed {seed} (KNURL_SEED={seed} repeats this run)")
+    seed = _seed(request, ARC_SEED)
     rng = random.Random(seed)
     index = liberty.kit_index()
     libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
@@ -267,13 +276,12 @@ def test_halved_delay_fails_the_resimulation(prepared, tmp_path):
 
 
 @needs_tools
-def test_sampled_groups_resimulate_within_tolerance(prepared):
-    """Per cell and corner one timing group drawn afresh (seed printed; KNURL_SEED repeats it),
-    all four tables at resim.POINTS grid points, the pin capacitances and every leakage state:
-    within resim.TOLERANCE of the committed files."""
+def test_sampled_groups_resimulate_within_tolerance(prepared, request):
+    """Per cell and corner one timing group drawn by a fixed seed (printed; KNURL_SEED=N draws
+    others), all four tables at resim.POINTS grid points, the pin capacitances and every leakage
+    state: within resim.TOLERANCE of the committed files."""
     work, specs, _ = prepared
-    seed = int(os.environ.get("KNURL_SEED", random.SystemRandom().randrange(1 << 30)))
-    print(f"re-simulation seed {seed} (KNURL_SEED={seed} repeats this run)")
+    seed = _seed(request, GROUP_SEED)
     libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
     start = time.time()
     found, bad = resim.run(list(specs.values()), libs, work / "resim_all", JOBS, seed)

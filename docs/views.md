@@ -100,7 +100,7 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   straight pieces of the same ramp (each corner a breakpoint, so no step crosses more than 1/40 of
   the edge) puts one copy within 0.25 % of the 5 ps run in seconds (10 pieces: 2.6 %, 20: 1.0 %).
   The library's deck keeps plain ramps: with the pieces a 49-copy knurl_maj deck did not finish
-  within the 1200 s limit (a loaded machine).
+  within ngspice's 1200 s watchdog (a loaded machine; docs/watchdogs.md).
   The same quiet deck integrates the pin-capacitance copy's charge over 1 ns steps: a deck of that
   copy alone gave 8.0 to 10.0 fF for knurl_feynman's B (5 ps run: 9.40 fF; the library 9.41 fF),
   and a landing's 3-copy deck was 5.5 % high; with steps of at most 100 ps
@@ -165,7 +165,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
   command that mends it (`python -m knurl.views --labs LAB`).
 - **Every table re-simulated** (`knurl.resim`): every bench of every cell at both corners, at
-  three grid points drawn afresh each run (the seed is printed; `KNURL_SEED=n` repeats it), in a
+  three grid points drawn by a fixed seed (printed at the end of the run; `KNURL_SEED=n` draws others), in a
   deck of its own of three copies plus the pin-capacitance copy, the library's deck
   (`characterize.run_points`) with its input edges written in 40 pieces and steps of at most
   100 ps (`characterize.FEW_COPIES_*`, below); and the leakage of every state. Every timing
@@ -187,8 +187,8 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **OpenSTA** (`sta` on PATH): reads the kit's Liberty and ours (typ, then slow), links a
   generated netlist with a kit flop (`sg13g2_dfrbpq_1`) on every input and output of every cell
   with arcs, and `report_checks -through` each output pin must report a path with its slack.
-- **Re-simulation**: one arc per cell, picked afresh each run (the seed is printed;
-  `KNURL_SEED=n` repeats a run), at a random corner, table (delay or transition) and point, is
+- **Re-simulation**: one arc per cell, picked by a fixed seed (printed at the end of the run;
+  `KNURL_SEED=n` draws others), at a random corner, table (delay or transition) and point, is
   simulated again in a deck of its own (one copy, as the sampled re-simulation's) and must be within
   10 % of the table value interpolated bilinearly as STA does. The random load is anywhere from
   the second index interval on, or exactly on the first two index points: between 1 fF and
