@@ -1,4 +1,5 @@
-"""Every external tool knurl starts goes through run(): the one place for three rules.
+"""Every external tool knurl starts goes through run(): the one place for three rules (the
+energy bench's long ngspice runs, which print their progress, hold a slot() and have no watchdog).
 
 - A hang guard, never a verdict: each tool has a watchdog (WATCHDOG, seconds), at least ten
   times its longest run measured on two cores (docs/watchdogs.md). A run that outlives it
@@ -51,8 +52,9 @@ _slots_lock = threading.Lock()
 _slots: dict = {}
 
 
-def _slots_for_now() -> threading.BoundedSemaphore:
-    """One semaphore per core count (tests change KNURL_CORES; a process keeps one in practice)."""
+def slot() -> threading.BoundedSemaphore:
+    """Held (`with tools.slot():`) while a tool runs: one of this process's cores. One
+    semaphore per core count (tests change KNURL_CORES; a process keeps one in practice)."""
     n = cores.available()
     with _slots_lock:
         return _slots.setdefault(n, threading.BoundedSemaphore(n))
@@ -66,7 +68,7 @@ def run(cmd, tool: str, what: str = "", timeout: float | None = None, **kwargs) 
     kwargs.setdefault("stdin", subprocess.DEVNULL)
     if kwargs.pop("capture_output", False):
         kwargs["stdout"], kwargs["stderr"] = subprocess.PIPE, subprocess.PIPE
-    with _slots_for_now():
+    with slot():
         start = time.monotonic()
         with subprocess.Popen(cmd, start_new_session=True, **kwargs) as p:
             try:

@@ -9,13 +9,43 @@ pins, abutment, views, a routed block.
     make grade    # sets up .venv (Python 3.11), installs knurl, runs every reference through every gate
     make test     # same set-up, runs the test suite (what .ci/run calls)
 
-They need the chip-design image: magic, netgen, klayout, ngspice, iverilog on PATH, the kit at
-`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), and `/opt/eda/bin/python` for the kit's
-`run_drc.py` / `run_lvs.py`. Python packages come from PyPI: numpy, scipy, klayout (the
-`klayout` module for assembling contexts), pytest and pytest-xdist; matplotlib only for
-`knurl energy --plot` (`pip install -e '.[plot]'`). Nothing in `make test` is skipped, xfailed
-or deselected: a test that needs a missing tool or kit fails in its set-up with one line naming
-it (`@pytest.mark.needs`, tests/conftest.py).
+Both read the kit from `$PDK_ROOT/ihp-sg13g2` and export `PDK=ihp-sg13g2` (the chip image sets
+another kit; `knurl` run by hand needs `export PDK=ihp-sg13g2`, and a `PDK` naming any other kit is
+one line and exit 2). Nothing in `make test` is skipped, xfailed or deselected: a test that needs a
+missing tool or kit fails in its set-up with one line naming it (`@pytest.mark.needs`,
+tests/conftest.py).
+
+## Tools
+Every tool the tests call, as `.ci/run` checks them before any test runs (one line naming the
+first one missing, exit 2, in its first second):
+
+| tool | used for | where it comes from |
+|---|---|---|
+| `python3.11` | knurl itself, in `.venv` | the image (pyenv); Debian 13 has 3.13 only |
+| `make`, `git` | the two commands; the release check | Debian (`.ci/run` installs them with apt-get when missing) |
+| `magic` | drawing, extraction (`-dnull -noconsole`) | the image (8.3.629); Debian 13 has no magic |
+| `netgen` | LVS | the image (1.5.321); Debian's netgen-lvs is 1.5.133 |
+| `klayout` | assembling contexts, the block's picture | the image or Debian (0.30.8 in both; apt-get installs it when missing) |
+| `ngspice` | every simulation (`set num_threads=1`) | the image (45); Debian's is 44.2 |
+| `iverilog`, `vvp` | the labs' `model.v` truth tables | the image (13); Debian's is 12 |
+| `openroad`, `sta` | the routed block, its timing, the views read by OpenSTA | the image (OpenROAD 26Q2, OpenSTA 3.1.0); not in Debian |
+| `yosys` | the block's synthesis (ORFS) | the image (0.69 with read_slang); Debian's 0.52 has none |
+| `FLOW_HOME` | OpenROAD-flow-scripts (`/opt/orfs/flow`) | the image |
+| `PYTHON_EXE` | the kit's `run_drc.py` and `run_lvs.py` (a Python with the `klayout` module) | the image (`/opt/eda/bin/python`) |
+| `PDK_ROOT` | the kit, `ihp-sg13g2` under it | the image (`/opt/pdk`) |
+
+Python packages come from PyPI into `.venv`: numpy, scipy, klayout (the `klayout` module for
+assembling contexts), liberty-parser, pytest and pytest-xdist; matplotlib only for
+`knurl energy --plot` (`pip install -e '.[plot]'`). `.ci/run` also sets `CI=true` and runs the
+tests with `HOME` an empty folder of its own (removed after), so a dependence on `~` fails there
+first.
+
+How a run uses the machine: every tool starts through `knurl.tools.run`, which holds one of the
+process's cores while it runs (a pytest worker is given cores / workers of them, `KNURL_CORES`),
+and a watchdog per tool that only ends a hang: at least 10x the tool's longest run on 2 cores
+(docs/watchdogs.md); its expiry is an error naming the tool, never a gate's score. Seeds are
+fixed (the re-simulation's are printed at the end of the run; `KNURL_SEED=N` draws others).
+No test writes in the checkout: a session that did fails, listing the files.
 
 ## What is not yet reached: one list
     knurl unmet            # (python -m knurl.unmet, make unmet) the list; exits 0
@@ -42,7 +72,10 @@ changes, never edit it). The list has three parts:
                                      # shapes: triangle, sine-segment, square, sine
 `knurl start` never overwrites your folder (`--force` moves it aside first). `--strict` makes
 `check`, `ref` and `grade` exit 1 below full marks. Bad input (unknown lab, a layout source
-that raises, a missing tool or kit, a file that is not a GDS) is one line on stderr and exit 2.
+that raises or calls `sys.exit`, a missing tool or kit, `PDK` naming another kit, a file that is
+not a GDS, a tool that hangs past its watchdog) is one line on stderr and exit 2. A layout source
+may draw at most 100,000 shapes (`knurl.draw.SHAPE_CAP`; lab 11's adder draws 4,137): the one past
+it stops the source with one line, so a loop without end does not fill the machine.
 
 ## The gates (20 points each, per cell)
 1. **DRC**: the kit's `run_drc.py --no_density` (main and extra rules) on the cell between two
