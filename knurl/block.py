@@ -37,9 +37,9 @@ BLOCK_DIR = ROOT / "blocks" / "knurl_block"
 TOP = "knurl_block"
 PLATFORM = "ihp-sg13g2"
 FLOW_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-# one ORFS stage, the block's kit DRC or LVS: the full profile's are the largest runs knurl makes
-# (docs/watchdogs.md)
-BLOCK_WATCHDOG = 3600
+# the block's kit DRC and LVS: the largest runs of those decks (the full profile's DRC took 276 s
+# on 3 cores); an ORFS stage has the tools' "ORFS" watchdog (docs/watchdogs.md)
+BLOCK_WATCHDOG = 7200
 
 
 @dataclass(frozen=True)
@@ -186,8 +186,8 @@ def run_flow(run: Run, env: dict, until: str = "finish", log=print, times: dict 
         start = time.time()
         log_file = run.flow_home / f"{run.variant}_{stage}.log"
         with open(log_file, "w") as out:
-            proc = tools.run(make + [stage], "ORFS", f"make {stage}", timeout=BLOCK_WATCHDOG, cwd=run.flow_home,
-                             env=env, stdout=out, stderr=subprocess.STDOUT)
+            proc = tools.run(make + [stage], "ORFS", f"make {stage}", cwd=run.flow_home, env=env,
+                             stdout=out, stderr=subprocess.STDOUT)
         times[stage] = round(time.time() - start, 1)
         if proc.returncode != 0:
             raise KnurlError(f"flow stage {stage} failed (exit {proc.returncode}): "

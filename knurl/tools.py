@@ -39,7 +39,7 @@ WATCHDOG = {
     "openroad": 900,
     "sta": 600,
     "klayout": 600,
-    "ORFS": 3600,
+    "ORFS": 7200,
 }
 
 
@@ -100,25 +100,25 @@ def _record(tool: str, what: str, seconds: float, timeout: float, hung: bool = F
 
 
 def summary(path: Path) -> list:
-    """Per tool, from a KNURL_TOOL_TIMES file: (tool, runs, longest s, its watchdog, the smallest
-    watchdog / time ratio over its runs, what that run was)."""
+    """Per tool and watchdog, from a KNURL_TOOL_TIMES file: (tool, runs, longest s, the watchdog,
+    watchdog / longest, what the longest run was). A watchdog set by count (ngspice's per pulse)
+    is a line of its own for each size."""
     runs: dict = {}
     for line in Path(path).read_text().splitlines():
         r = json.loads(line)
-        runs.setdefault(r["tool"], []).append(r)
+        runs.setdefault((r["tool"], r["watchdog"]), []).append(r)
     rows = []
-    for tool, rs in sorted(runs.items()):
-        tight = min(rs, key=lambda r: r["watchdog"] / max(r["seconds"], 0.01))
+    for (tool, watchdog), rs in sorted(runs.items()):
         longest = max(rs, key=lambda r: r["seconds"])
-        rows.append((tool, len(rs), longest["seconds"], longest["watchdog"],
-                     tight["watchdog"] / max(tight["seconds"], 0.01), tight["what"]))
+        rows.append((tool, len(rs), longest["seconds"], watchdog, watchdog / max(longest["seconds"], 0.01),
+                     longest["what"]))
     return rows
 
 
 def summary_lines(path: Path) -> list:
-    lines = [f"{'tool':10s} {'runs':>5s} {'longest':>9s} {'watchdog':>9s} {'least ratio':>12s}  (that run)"]
+    lines = [f"{'tool':10s} {'runs':>5s} {'longest':>9s} {'watchdog':>9s} {'ratio':>9s}  (the longest run)"]
     for tool, n, longest, watchdog, ratio, what in summary(path):
-        lines.append(f"{tool:10s} {n:5d} {longest:8.1f}s {watchdog:8.0f}s {ratio:11.1f}x  ({what})")
+        lines.append(f"{tool:10s} {n:5d} {longest:8.1f}s {watchdog:8.0f}s {ratio:8.1f}x  ({what})")
     return lines
 
 

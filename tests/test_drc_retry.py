@@ -11,7 +11,8 @@ EMPTY_DB = '<?xml version="1.0"?><report-database><items></items></report-databa
 
 
 def _fake(run_dir, outcomes, calls):
-    def run(cmd, **kwargs):
+    def run(cmd, tool, what="", **kwargs):
+        assert tool == "kit DRC"                    # under that tool's watchdog
         calls.append(cmd)
         code = outcomes[len(calls) - 1]
         if code in (0, 1):

@@ -141,8 +141,8 @@ def test_a_wrong_kit_name_is_one_line_and_a_non_zero_exit(tmp_path):
 
 
 def test_kits_named_in_the_tree_are_the_ones_on_this_machine():
-    """A kit is named as PDK=NAME or $PDK_ROOT/NAME; each must be a folder under $PDK_ROOT (the
-    tests' made-up one is `nokit`), and no foundry process with its node is named at all."""
+    """A kit is named as the value of PDK or a folder under $PDK_ROOT; each must be one on this
+    machine (the tests' made-up one is `nokit`), and no foundry process with its node is named."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     on_machine = {p.name for p in root.iterdir() if p.is_dir()} | {"nokit"}
     named, processes = set(), []
@@ -158,7 +158,8 @@ def test_kits_named_in_the_tree_are_the_ones_on_this_machine():
 
 
 def test_references_are_cited_by_relative_path():
-    absolute = [f"{p.relative_to(ROOT)}" for p in _text_files() if "/work/shared" in p.read_text(errors="replace")]
+    absolute = [f"{p.relative_to(ROOT)}" for p in _text_files()
+                if p.name != "test_hygiene.py" and "/work/shared" in p.read_text(errors="replace")]
     assert not absolute, absolute
     assert "../shared/refs/" in (ROOT / "tests/fixtures/README.md").read_text()
 

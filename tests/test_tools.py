@@ -117,9 +117,11 @@ def test_hang_record_and_summary(tmp_path, monkeypatch):
     tools.run(["true"], "vvp", "quick")
     with pytest.raises(tools.ToolHang):
         tools.run(["sleep", "5"], "sta", "stuck", timeout=0.5)
-    rows = {r[0]: r for r in tools.summary(times)}
-    assert rows["vvp"][1] == 1 and rows["vvp"][3] == tools.WATCHDOG["vvp"]
-    assert rows["sta"][3] == 0.5 and rows["sta"][4] == pytest.approx(1.0, abs=0.3)
+    tools.run(["true"], "vvp", "given", timeout=7)
+    rows = {(r[0], r[3]): r for r in tools.summary(times)}
+    assert sorted(rows) == [("sta", 0.5), ("vvp", 7), ("vvp", tools.WATCHDOG["vvp"])]
+    assert rows["vvp", 7][1] == 1 and rows["vvp", 7][5] == "given"
+    assert rows["sta", 0.5][4] == pytest.approx(1.0, abs=0.3)
     assert isinstance(tools.ToolHang("x"), KnurlError)
 
 

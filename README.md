@@ -119,6 +119,7 @@ take every lab.
 - `knurl/`: small modules, one job each (`draw.py` the drawing API with the kit's layer
   names, `frame.py` the frame, `magic.py` writes and runs Tcl, `assemble.py` KLayout contexts,
   `drc.py`, `lvs.py`, `extract.py`, `sim.py`, `verilog.py`, `pincheck.py`, `gates.py`, `cli.py`;
+  `tools.py` starts every tool (watchdogs, one core each), `cores.py` counts the cores;
   the energy lab in `energy_bench.py`, `deembed.py`, `supply_noise.py`).
 - `labs/NN-name/`: LAB.md, pins.toml, schematic.spice, model.v, reference.py, stub.py.
 - `tests/`: pytest; `tests/cases/` inputs we write (planted faults), `tests/fixtures/` data
@@ -154,6 +155,11 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 - `knurl ref 11-cuccaro-4bit`: 17 min on 4 cores, 33.6 CPU-minutes (two 512-pulse decks side by side).
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
   CPU seconds per module):
+  - 2 cores (`taskset -c 0,1`, commit 5e6738f: two pytest workers of one core each, each
+    starting one tool at a time, `KNURL_CORES=1`): 173 tests, make test 2267 s, `.ci/run` 37.8 min,
+    64 CPU-minutes (the CPU is the test time now: no worker's tools share its core); lab 11 25.4
+    min (its two 512-pulse decks one after the other, 738 s at tt), the damage suite 12.3 min, the
+    block 8.0 min (ORFS on one core). `make views` ran beside it on six other cores.
   - 2 cores (`taskset -c 2,3`, commit f6006c9, nothing skipped or deselected: the hv slice's
     SIM and the compare.md check added): 166 tests, make test 2268 s, `.ci/run` 37.8 min as the
     list's `ci-minutes` prints it, 69.8 CPU-minutes; lab 11 24.3 min, the block 11.6 min, the
