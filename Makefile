@@ -21,10 +21,10 @@ $(VENV)/.installed: pyproject.toml
 grade: setup
 	$(BIN)/knurl grade --all --ref --strict --jobs $(JOBS)
 
-# the whole test suite (what .ci/run calls), tests in parallel; the run's outcomes go to
-# build/test-outcomes.json for `knurl unmet`
+# the whole test suite (what .ci/run calls), tests in parallel, the longest first and an idle
+# worker taking queued tests (worksteal); the run's outcomes go to build/test-outcomes.json for `knurl unmet`
 test: setup
-	$(BIN)/pytest -n $(JOBS) -q -p no:cacheprovider --durations=15
+	$(BIN)/pytest -n $(JOBS) --dist worksteal -q -p no:cacheprovider --durations=15
 
 # the one list of what the project has not yet reached (after `make test`, which records its outcomes)
 unmet: setup

@@ -33,6 +33,14 @@ def pytest_configure(config):
         config._knurl_tool_times = path
 
 
+def pytest_collection_modifyitems(config, items):
+    """The few tests of many minutes on one core (`@pytest.mark.minutes`: lab 11's SIM, the
+    damage suite, the block, the no-copy XOR) start first, and an idle worker takes queued tests
+    from a busy one (make test: --dist worksteal): the workers end together instead of one
+    waiting out lab 11's 23 minutes alone. The order changes nothing a test sees."""
+    items.sort(key=lambda item: item.get_closest_marker("minutes") is None)
+
+
 def pytest_unconfigure(config):
     made = getattr(config, "_knurl_tool_times", None)
     if made:
