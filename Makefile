@@ -22,7 +22,7 @@ grade: setup
 	$(BIN)/knurl grade --all --ref --strict --jobs $(JOBS)
 
 # the whole test suite (what .ci/run calls), tests in parallel, the longest first and an idle
-# worker taking queued tests (worksteal); the run's outcomes go to build/test-outcomes.json for `knurl unmet`
+# worker taking queued tests from a busy one (worksteal); the run's outcomes go to build/test-outcomes.json for `knurl unmet`
 test: setup
 	$(BIN)/pytest -n $(JOBS) --dist worksteal -q -p no:cacheprovider --durations=15
 

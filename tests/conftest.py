@@ -34,11 +34,13 @@ def pytest_configure(config):
 
 
 def pytest_collection_modifyitems(config, items):
-    """The few tests of many minutes on one core (`@pytest.mark.minutes`: lab 11's SIM, the
-    damage suite, the block, the no-copy XOR) start first, and an idle worker takes queued tests
-    from a busy one (make test: --dist worksteal): the workers end together instead of one
-    waiting out lab 11's 23 minutes alone. The order changes nothing a test sees."""
-    items.sort(key=lambda item: item.get_closest_marker("minutes") is None)
+    """The suite's longest test (`@pytest.mark.longest`: lab 11's SIM, 23 minutes on one core)
+    starts first, on the first worker, and an idle worker takes queued tests from the end of a
+    busy one's (make test: --dist worksteal), so the others run everything else meanwhile. Started
+    later, one worker waited out lab 11 alone (the 2-core landing of 4fec650: 39.9 min); with the
+    damage suite and the block ahead of it in the same queue, longer (08cd9b5). The order changes
+    nothing a test sees."""
+    items.sort(key=lambda item: item.get_closest_marker("longest") is None)
 
 
 def pytest_unconfigure(config):

@@ -136,7 +136,6 @@ def test_table_reports_a_missed_damage(capsys):
     assert "MISSED" in capsys.readouterr().out
 
 
-@pytest.mark.minutes
 def test_damage_suite_every_damage_caught(workdir, capsys, request):
     outcomes, rows = damage.run()
     ok = damage.print_table(outcomes, rows)

@@ -188,18 +188,13 @@ def test_generated_files_are_ignored_and_every_fixture_is_committed():
     assert ours and not [p for p in ours if p not in tracked], "fixtures not committed (git add -f)"
 
 
-def test_the_tests_of_minutes_are_collected_first():
-    """make test starts them first (conftest's pytest_collection_modifyitems) so the two CI
-    workers end together; the rest keep the files' order."""
+def test_the_longest_test_is_collected_first():
+    """make test starts it first (conftest's pytest_collection_modifyitems), so one CI worker runs
+    it while the other runs the rest; the rest keep the files' order."""
     out = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
                           "-p", "no:xdist"], cwd=ROOT, capture_output=True, text=True).stdout.split()
     ids = [w for w in out if "::" in w]
-    first = {"tests/test_lab_11.py::test_reference_full_marks_with_sim",
-             "tests/test_damage.py::test_damage_suite_every_damage_caught",
-             "tests/test_block.py::test_block_holds_every_cell_of_the_library",
-             "tests/test_nocopy.py::test_no_reference_cell_copies_a_kit_cell"}
-    assert set(ids[:len(first)]) == first, ids[:6]
-    rest = ids[len(first):]
-    files = [i.split("::")[0] for i in rest]
-    assert files == sorted(files) and len(rest) > 100
+    assert ids[0] == "tests/test_lab_11.py::test_reference_full_marks_with_sim", ids[:3]
+    files = [i.split("::")[0] for i in ids[1:]]
+    assert files == sorted(files) and len(files) > 100
     assert "--dist worksteal" in (ROOT / "Makefile").read_text()

@@ -157,7 +157,7 @@ def test_backward_bad_input_is_one_line(workdir):
 
 
 @needs_tools
-@pytest.mark.minutes
+@pytest.mark.longest
 def test_reference_full_marks_with_sim(workdir):
     """Every gate, SIM with all 512 combinations at tt and ss side by side (about 17 minutes of
     two ngspice runs): the one test of the adder that takes long, and what #8 asks of every
