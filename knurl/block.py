@@ -234,24 +234,10 @@ def _timed(name: str, fn, log=print) -> Check:
 
 
 def kit_drc(gds: Path, run_dir: Path, jobs: int) -> Check:
-    """The kit's run_drc.py --no_density (main and extra rules) on the merged GDS; the deck is
-    called here (not through knurl.drc.run_drc) to split it over `jobs` processes."""
-    deck = pdk.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
-    cmd = [pdk.eda_python(), str(deck), f"--path={gds.resolve()}", f"--topcell={TOP}",
-           f"--run_dir={run_dir.resolve()}", "--no_density", f"--mp={jobs}"]
-    proc = tools.run(cmd, "kit DRC", TOP, timeout=BLOCK_WATCHDOG, env=pdk.tool_env(), capture_output=True, text=True)
-    (run_dir / "drc.log").write_text(proc.stdout + proc.stderr)
+    """The kit's run_drc.py --no_density (main and extra rules) on the merged GDS, split over
+    `jobs` one-thread processes, a crash run again (knurl.drc.run_drc)."""
+    result = drc.run_drc(gds, TOP, run_dir, timeout=BLOCK_WATCHDOG, jobs=jobs)
     reports = sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        raise KnurlError(f"kit DRC wrote no report for the block (log: {run_dir / 'drc.log'})")
-    result = drc.DrcResult(report=reports[0])
-    for report in reports:
-        result.violations += drc.parse_lyrdb(report)
-    if proc.returncode not in (0, 1) or (proc.returncode == 1 and result.clean):
-        raise KnurlError(f"kit DRC failed on the block (exit {proc.returncode}; log: {run_dir / 'drc.log'})")
     return Check("drc", result.clean, result.summary(),
                  data={"errors": len(result.violations), "by_rule": {k: len(v) for k, v in result.by_rule().items()},
                        "reports": [str(r) for r in reports]})

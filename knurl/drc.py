@@ -1,4 +1,5 @@
 """Runs the kit's KLayout DRC (`run_drc.py --no_density`, main and extra rules) and parses its report."""
+import re
 import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
@@ -37,19 +38,22 @@ class DrcResult:
         return f"{len(self.violations)} errors: " + "; ".join(parts[:limit]) + more
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: float | None = None) -> DrcResult:
+def run_drc(gds: Path, topcell: str, run_dir: Path, timeout: float | None = None, jobs: int = 1) -> DrcResult:
+    """The kit's deck on `topcell` of `gds`, in `jobs` KLayout processes of one thread each (the
+    routed block passes its cores; a cell takes one). A KLayout crash runs the deck once more."""
     deck = pdk.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
-    # one KLayout process on one thread: by default run_drc.py starts a process per rule table
+    # KLayout processes of one thread: by default run_drc.py starts a process per rule table
     # (os.cpu_count() of them, whatever the affinity) each on as many threads; our cells are
     # small and run side by side (cells, pytest workers), so that only oversubscribes the cores
     # (lab 06's slice context: 44 s wall, 33 CPU-s this way; 135 s, 44 CPU-s by default, two
     # cores). KLayout 0.30.8 also sometimes died on signal 11 multi-threaded (~2 runs in 7 at 8
-    # threads on the slice row, 0 in 5 on one thread).
-    cmd = [pdk.eda_python(), str(deck), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", "--mp=1", "--density_thr=1"]
+    # threads on the slice row, 0 in 5 on one thread; the routed block's DRC, given 2 processes
+    # and the default 8 threads on a 2-core landing, died so in its maximal deck too).
+    cmd = [pdk.eda_python(), str(deck), f"--path={gds.resolve()}", f"--topcell={topcell}",
+           f"--run_dir={run_dir.resolve()}", "--no_density", f"--mp={jobs}", "--density_thr=1"]
     proc = _run(cmd, topcell, timeout)
     log = proc.stdout + proc.stderr
     if _crashed(proc, run_dir):
@@ -78,8 +82,9 @@ def _run(cmd: list, topcell: str, timeout: float | None) -> subprocess.Completed
 
 def _crashed(proc: subprocess.CompletedProcess, run_dir: Path) -> bool:
     text = proc.stdout + proc.stderr
+    # KLayout reports its own crash as "ERROR: Signal number: 11" and run_drc.py then exits 1
     return (proc.returncode not in (0, 1) or not any(run_dir.glob("*.lyrdb"))
-            or "Segmentation fault" in text or "signal 11" in text.lower())
+            or "Segmentation fault" in text or re.search(r"signal (number: )?11\b", text, re.I) is not None)
 
 
 def parse_lyrdb(path: Path) -> list:

@@ -39,3 +39,22 @@ def test_two_crashes_are_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(drc.tools, "run", _fake(tmp_path / "run", [-11, -11], calls))
     with pytest.raises(KnurlError):
         drc.run_drc(tmp_path / "x.gds", "x", tmp_path / "run")
+
+
+def test_klayouts_own_crash_report_is_a_crash(tmp_path, monkeypatch):
+    """The block's maximal deck died as KLayout reports it ("ERROR: Signal number: 11") and
+    run_drc.py exited 1 beside the main deck's report: a crash, run again, not "exit 1 with no
+    markers"."""
+    calls = []
+    monkeypatch.setattr(drc.pdk, "kit", lambda: tmp_path)
+    monkeypatch.setattr(drc.pdk, "eda_python", lambda: "python")
+    crashed_once = _fake(tmp_path / "run", [1, 0], calls)
+
+    def run(cmd, tool, what="", **kwargs):
+        done = crashed_once(cmd, tool, what, **kwargs)
+        if len(calls) == 1:
+            return subprocess.CompletedProcess(cmd, 1, "", "ERROR: Signal number: 11\nCalledProcessError")
+        return done
+    monkeypatch.setattr(drc.tools, "run", run)
+    result = drc.run_drc(tmp_path / "x.gds", "x", tmp_path / "run", jobs=2)
+    assert result.clean and len(calls) == 2 and "--mp=2" in calls[0] and "--density_thr=1" in calls[0]
