@@ -36,8 +36,6 @@ TAP = "knurl_tap"
 KIT_LEFT, KIT_RIGHT = "sg13g2_inv_1", "sg13g2_nand2_1"
 CHAIN = (0, "R0"), (1, "R0"), (0, "MY"), (1, "R0"), (0, "R0")   # (which of the pair, orientation)
 SIDES = ("L", "R")
-# the array is one large kit DRC run: a watchdog of its own (docs/watchdogs.md)
-ARRAY_DRC_WATCHDOG = 3600
 
 
 @dataclass
@@ -209,7 +207,7 @@ def build_array(work: Path, progress=print, cells: list | None = None) -> ArrayR
     found, count = abutments(path)
     progress(f"abutment array: {len(cells)} cells, {rows} rows, {count} instances -> {path}")
     progress("abutment array: kit run_drc.py --no_density ...")
-    drc = run_drc(path, TOP, work / "drc", timeout=ARRAY_DRC_WATCHDOG)
+    drc = run_drc(path, TOP, work / "drc")
     result = ArrayResult(path, cells, rows, count, found, drc)
     progress(f"abutment array: {result.summary()} ({time.time() - start:.0f} s)")
     return result

@@ -37,9 +37,9 @@ BLOCK_DIR = ROOT / "blocks" / "knurl_block"
 TOP = "knurl_block"
 PLATFORM = "ihp-sg13g2"
 FLOW_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-# the block's kit DRC and LVS: the largest runs of those decks (the full profile's DRC took 276 s
-# on 3 cores); an ORFS stage has the tools' "ORFS" watchdog (docs/watchdogs.md)
-BLOCK_WATCHDOG = 7200
+# the block's kit DRC, the largest DRC knurl runs (the full profile's took 276 s on 3 cores), has a
+# watchdog of its own; its LVS and ORFS stages have the tools' (docs/watchdogs.md)
+BLOCK_DRC_WATCHDOG = 7200
 
 
 @dataclass(frozen=True)
@@ -236,7 +236,7 @@ def _timed(name: str, fn, log=print) -> Check:
 def kit_drc(gds: Path, run_dir: Path, jobs: int) -> Check:
     """The kit's run_drc.py --no_density (main and extra rules) on the merged GDS, split over
     `jobs` one-thread processes, a crash run again (knurl.drc.run_drc)."""
-    result = drc.run_drc(gds, TOP, run_dir, timeout=BLOCK_WATCHDOG, jobs=jobs)
+    result = drc.run_drc(gds, TOP, run_dir, timeout=BLOCK_DRC_WATCHDOG, jobs=jobs)
     reports = sorted(run_dir.glob("*.lyrdb"))
     return Check("drc", result.clean, result.summary(),
                  data={"errors": len(result.violations), "by_rule": {k: len(v) for k, v in result.by_rule().items()},
@@ -313,7 +313,7 @@ def kit_lvs(gds: Path, cdl: Path, run_dir: Path) -> Check:
     gds = lvs_layout(gds, run_dir / f"{TOP}_lvs.gds")
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
-    proc = tools.run(cmd, "kit LVS", TOP, timeout=BLOCK_WATCHDOG, env=pdk.tool_env(), capture_output=True, text=True)
+    proc = tools.run(cmd, "kit LVS", TOP, env=pdk.tool_env(), capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
     if re.search(r"Congratulations! Netlists match", log):

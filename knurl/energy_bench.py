@@ -250,10 +250,6 @@ def sine_segment(x):
 
 # ---------------------------------------------------------------- ngspice plumbing
 
-def ngspice_env() -> dict[str, str]:
-    return pdk.tool_env()       # the kit's .spiceinit reads PDK_ROOT and PDK
-
-
 def prepare_workdir(workdir: Path) -> Path:
     """Make the folder and put the kit's .spiceinit beside the deck (run-time copy)."""
     if shutil.which("ngspice") is None:
@@ -271,7 +267,7 @@ def run_ngspice(deck: Path, progress: Callable[[str], None] | None = None,
     with open(log, "w") as err, tools.slot():
         proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                 stdout=subprocess.PIPE, stderr=err, text=True,
-                                env=ngspice_env())
+                                env=pdk.tool_env())
         out_chunks: list[str] = []
         start = time.monotonic()
         # Read stdout in a thread so a long run can report how far it got.

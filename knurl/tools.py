@@ -12,12 +12,11 @@ energy bench's long ngspice runs, which print their progress, hold a slot() and 
   LVS and both corners' ngspice from threads, and a pytest worker given one core runs them one
   at a time.
 With $KNURL_TOOL_TIMES set, each run appends one JSON line (tool, seconds, watchdog) to that
-file: how the watchdogs are checked against measured times (`python -m knurl.tools FILE`)."""
+file; a test session prints summary_lines() of it at its end (tests/conftest.py)."""
 import json
 import os
 import signal
 import subprocess
-import sys
 import threading
 import time
 from pathlib import Path
@@ -76,7 +75,7 @@ def run(cmd, tool: str, what: str = "", timeout: float | None = None, **kwargs) 
             except subprocess.TimeoutExpired:
                 os.killpg(p.pid, signal.SIGKILL)
                 p.communicate()
-                _record(tool, what, time.monotonic() - start, timeout, hung=True)
+                _record(tool, what, time.monotonic() - start, timeout)
                 raise ToolHang(f"{tool} hung: {what or Path(str(cmd[0])).name} did not end within its "
                                f"{timeout:.0f} s watchdog (a hang guard, not a verdict)") from None
             except BaseException:           # interrupted (Ctrl-C, a test's teardown): leave nothing behind
@@ -86,12 +85,11 @@ def run(cmd, tool: str, what: str = "", timeout: float | None = None, **kwargs) 
     return subprocess.CompletedProcess(p.args, p.returncode, out, err)
 
 
-def _record(tool: str, what: str, seconds: float, timeout: float, hung: bool = False) -> None:
+def _record(tool: str, what: str, seconds: float, timeout: float) -> None:
     path = os.environ.get("KNURL_TOOL_TIMES")
     if not path:
         return
-    line = json.dumps({"tool": tool, "what": what, "seconds": round(seconds, 2), "watchdog": timeout,
-                       "cores": cores.available(), "hung": hung}) + "\n"
+    line = json.dumps({"tool": tool, "what": what, "seconds": round(seconds, 2), "watchdog": timeout}) + "\n"
     fd = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)   # one write: lines never interleave
     try:
         os.write(fd, line.encode())
@@ -121,9 +119,3 @@ def summary_lines(path: Path) -> list:
         lines.append(f"{tool:10s} {n:5d} {longest:8.1f}s {watchdog:8.0f}s {ratio:8.1f}x  ({what})")
     return lines
 
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2 or not Path(sys.argv[1]).is_file():
-        print("usage: python -m knurl.tools KNURL_TOOL_TIMES-file", file=sys.stderr)
-        sys.exit(2)
-    print("\n".join(summary_lines(Path(sys.argv[1]))))

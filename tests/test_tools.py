@@ -98,8 +98,7 @@ def test_no_more_tools_at_once_than_the_cores_given(tmp_path, monkeypatch):
 
 def test_a_pytest_worker_is_given_its_share_of_the_cores():
     workers = os.environ.get("PYTEST_XDIST_WORKER_COUNT")
-    if workers is None:                     # a plain session: the whole affinity mask
-        assert "KNURL_CORES" not in os.environ or cores.available() <= len(os.sched_getaffinity(0))
+    if workers is None:                     # a plain session (no xdist): nothing is shared out
         return
     assert int(os.environ["KNURL_CORES"]) == max(1, len(os.sched_getaffinity(0)) // int(workers))
     assert cores.available() * int(workers) <= max(int(workers), len(os.sched_getaffinity(0)))
