@@ -43,14 +43,14 @@ energy-2hz: setup
 
 # the drive shapes side by side (triangle, sine-segment, square at 200 and 500 Hz): reports/drives.md
 drives: setup
-	$(BIN)/python -m knurl.drives
+	$(BIN)/python -m knurl.energy.drives
 
 # lab 11's adder with its command pulses moved against the data: reports/skew.md
 skew: setup
-	$(BIN)/python -m knurl.skew --jobs 3
+	$(BIN)/python -m knurl.reports.skew --jobs 3
 
 compare: setup
-	$(BIN)/python -m knurl.compare
+	$(BIN)/python -m knurl.reports.compare
 
 views: setup
 	$(BIN)/python -m knurl.views

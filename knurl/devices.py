@@ -1,6 +1,7 @@
 """The electrical side of a device family (lv: sg13_lv_*, 1.2 V core; hv: sg13_hv_*, 3.3 V thick
 oxide): the kit's model library, its corners (section, supply, temperature) and the dual-line
-drive levels a lab gets unless its pins.toml sets its own ([drive] mid / amplitude).
+drive levels a lab gets unless its pins.toml sets its own ([drive] mid / amplitude), and a cell's
+Drive: the phase each of its pairs moves in (signoff/sim.py draws the pulses from it).
 
 lv is exactly what ngspice.py has always used, so every lv deck stays the same text.
 hv corners follow the kit's 3.3 V I/O Liberty names: typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C
@@ -51,3 +52,30 @@ def family(name: str) -> Family:
     if name not in FAMILIES:
         raise KnurlError(f"unknown device family {name!r} (choose {', '.join(FAMILIES)})")
     return FAMILIES[name]
+
+
+@dataclass(frozen=True)
+class Drive:
+    """phases: true-line name -> phase of every pair (inputs and outputs); clocks: the true
+    lines of the clock pairs. Lines not named take the default phase 1 (data). mid / amplitude:
+    the levels (the lv family's unless the lab sets its own); family: the devices' models and
+    supplies."""
+    phases: dict
+    clocks: frozenset = frozenset()
+    mid: float = LV.mid
+    amplitude: float = LV.amplitude
+    family: str = "lv"
+
+    @classmethod
+    def from_commands(cls, commands) -> "Drive":
+        """The two-phase drive from a set of command lines (phase 0; everything else 1)."""
+        return cls({name: 0 for name in commands})
+
+    def phase(self, line: str) -> int:
+        return self.phases.get(line, 1)
+
+    @property
+    def count(self) -> int:
+        """N, the number of phases: at least two, so that a lab without commands keeps its data
+        pulse from a quarter to three quarters."""
+        return max(2, max(self.phases.values(), default=1) + 1)

@@ -5,10 +5,11 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import devices, sim
+from . import devices
 from .errors import KnurlError
+from .paths import ROOT
 
-LABS_DIR = Path(__file__).resolve().parent.parent / "labs"
+LABS_DIR = ROOT / "labs"
 LAB_FILES = ("LAB.md", "pins.toml", "schematic.spice", "model.v", "reference.py", "stub.py")
 STUDENT_COPY = ("LAB.md", "pins.toml")   # plus stub.py -> layout.py
 
@@ -23,7 +24,7 @@ class PlanPin:
     pair: str | None = None
     row: str | None = None
     role: str = "data"        # data | command | clock (see `phase_of`)
-    phase: int | None = None  # when the line moves (sim.py's multi-phase drive); see `phase_of`
+    phase: int | None = None  # when the line moves (signoff/sim.py's multi-phase drive); see `phase_of`
 
 
 @dataclass
@@ -44,10 +45,10 @@ class PlanCell:
         """The pairs the model knows: every pair but the power clocks."""
         return [pair for pair in self.pairs(direction) if pair[0] not in self.clocks()]
 
-    def drive(self) -> sim.Drive:
+    def drive(self) -> devices.Drive:
         """The phase of every true line of a pair (inputs: when it moves, outputs: when it is
         valid), and the clocks."""
-        return sim.Drive({p.name: phase_of(p) for p in self.pins if p.pair}, frozenset(self.clocks()))
+        return devices.Drive({p.name: phase_of(p) for p in self.pins if p.pair}, frozenset(self.clocks()))
 
     def pairs(self, direction: str) -> list:
         return [(p.name, p.pair) for p in self.pins if p.dir == direction and p.pair]
@@ -76,7 +77,7 @@ class Lab:
     def family(self) -> devices.Family:
         return devices.family(self.variant)
 
-    def drive(self, plan: "PlanCell") -> sim.Drive:
+    def drive(self, plan: "PlanCell") -> devices.Drive:
         """The cell's drive (phases, clocks) with this lab's levels and family."""
         fam = self.family
         return dataclasses.replace(plan.drive(), family=fam.name,

@@ -41,7 +41,7 @@ def model_lines(corner_name: str) -> str:
 
 def run(deck_text: str, workdir: Path, name: str, timeout: float | None = None) -> str:
     """ngspice -b on the deck in workdir; its output. timeout: the watchdog when a deck's size
-    sets it (knurl.sim.deck_timeout), else the tool's (knurl.tools.WATCHDOG)."""
+    sets it (knurl.signoff.sim.deck_timeout), else the tool's (knurl.tools.WATCHDOG)."""
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
     deck = workdir / f"{name}.cir"

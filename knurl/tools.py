@@ -26,7 +26,7 @@ from .errors import KnurlError
 
 # seconds; the longest run of each tool in a 2-core CI run is in docs/watchdogs.md. A caller
 # whose runs grow with their input passes a timeout of its own, by count (ngspice's dual-line
-# decks: knurl.sim.deck_timeout, per pulse).
+# decks: knurl.signoff.sim.deck_timeout, per pulse).
 WATCHDOG = {
     "magic": 600,
     "netgen": 300,

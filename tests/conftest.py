@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from knurl import cores, outcomes, pdk, tools
+from knurl import cores, pdk, tools
+from knurl.reports import outcomes
 from knurl.errors import KnurlError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,7 +151,7 @@ def pytest_runtest_logreport(report):
         _TABLES.extend(tuple(v) for k, v in report.user_properties if k == "table")
 
 
-# -- the run's record (knurl.outcomes): every test's outcome and every deselected test, written
+# -- the run's record (knurl.reports.outcomes): every test's outcome and every deselected test, written
 # when the session ends, for `knurl unmet` (which .ci/run prints after the tests, pass or fail)
 _RECORD = outcomes.Recorder()
 

@@ -8,8 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from knurl import abutarray, area, lab as labs, unmet
-from knurl.abutarray import TAP, LibCell, chains, required_abutments
+from knurl.guards import abutarray
+from knurl.reports import area, unmet
+from knurl import lab as labs
+from knurl.guards.abutarray import TAP, LibCell, chains, required_abutments
 from knurl.frame import MAX_TAP_SPACING
 from conftest import printed_goals
 
@@ -114,7 +116,7 @@ def test_targets_are_document_000():
 def test_area_report_is_current(tmp_path):
     fresh = area.generate(tmp_path, progress=lambda s: None)
     committed = area.REPORT.read_text() if area.REPORT.exists() else ""
-    assert committed == fresh, "reports/area.md is stale: run `python -m knurl.area`"
+    assert committed == fresh, "reports/area.md is stale: run `python -m knurl.reports.area`"
     for lab in labs.library_labs():
         for cell in lab.cells:
             assert f"`{cell.name}`" in fresh

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from knurl import block, cores, lab as labs, railparity
+from knurl.block import flow as block, railparity
+from knurl import cores, lab as labs
 from knurl.errors import KnurlError
 
 ROOT = Path(__file__).resolve().parent.parent

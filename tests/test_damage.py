@@ -1,4 +1,4 @@
-"""The damage suite: damaged copies of every built cell, made by knurl.damage's code, each
+"""The damage suite: damaged copies of every built cell, made by knurl.guards.damage's code, each
 caught by the gate it names; the test fails if any damage passes.
 
 The fast tests check that each generator does the damage it claims (measured on the drawing,
@@ -8,7 +8,8 @@ gates (representative subset, see docs/guards.md)."""
 import klayout.db as db
 import pytest
 
-from knurl import damage, gates
+from knurl.guards import damage
+from knurl.signoff import gates
 from conftest import report_table
 
 GENERIC = ("lone_contact", "complement_contact", "control_swapped", "net_cut")
@@ -118,7 +119,7 @@ def test_verdict_cannot_pass_an_uncaught_damage():
 
 
 def test_drc_catch_needs_the_spacing_marker_at_the_damage():
-    from knurl.drc import DrcResult, Violation
+    from knurl.signoff.drc import DrcResult, Violation
     d = _damage("spacing", ("DRC",))
     fail = {"DRC": _item("DRC", False)}
     elsewhere = DrcResult([Violation("M1.b", "5.0,5.0"), Violation("Act.b", "0.05,0.05")])

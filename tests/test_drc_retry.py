@@ -1,10 +1,10 @@
-"""knurl.drc on a KLayout crash: the deck (one process, one thread) runs once more, and a second crash is
+"""knurl.signoff.drc on a KLayout crash: the deck (one process, one thread) runs once more, and a second crash is
 an error, never a clean result (no kit run here: knurl.tools.run is replaced)."""
 import subprocess
 
 import pytest
 
-from knurl import drc
+from knurl.signoff import drc
 from knurl.errors import KnurlError
 
 EMPTY_DB = '<?xml version="1.0"?><report-database><items></items></report-database>'

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from knurl.deembed import BenchValues, deembed
-from knurl.energy_bench import (
+from knurl.energy.deembed import BenchValues, deembed
+from knurl.energy.bench import (
     DEFAULT_REFERENCE, INJECTED_TOL, NET_TOL, DrivenCell, check_cell, feynman_schematic_cell,
     format_table, load_reference, reextract, run_energy, source_spec,
 )
@@ -129,7 +129,7 @@ def test_reference_figures_are_consistent():
 
 @needs_ngspice
 def test_supply_noise_adiabatic_vs_restoring(tmp_path):
-    from knurl.supply_noise import supply_noise
+    from knurl.energy.supply_noise import supply_noise
     adiabatic, restoring = supply_noise(feynman_schematic_cell(), freq=200.0, workdir=tmp_path,
                                         progress=lambda s: None)
     assert set(adiabatic.rails) == {"VDD", "VSS", "inputs (sum)"}
@@ -146,7 +146,7 @@ def test_supply_noise_adiabatic_vs_restoring(tmp_path):
 def test_sine_segment_is_a_triangle_with_sine_corners():
     """Same period and peak as the triangle; the slope never jumps (the triangle's jumps by
     4 / T at each corner); between the corners it is a straight ramp."""
-    from knurl.energy_bench import CORNER_FRACTION, SEGMENT_POINTS, sine_segment
+    from knurl.energy.bench import CORNER_FRACTION, SEGMENT_POINTS, sine_segment
     x = np.linspace(0.0, 1.0, 4001)
     y = sine_segment(x)
     assert y[0] == pytest.approx(0) and y[-1] == pytest.approx(0) and y.max() == pytest.approx(1.0)
@@ -162,7 +162,7 @@ def test_sine_segment_is_a_triangle_with_sine_corners():
 
 
 def test_drive_report_holds_every_shape_at_both_frequencies():
-    from knurl import drives
+    from knurl.energy import drives
     assert drives.REPORT.exists(), "reports/drives.md is not generated: run `make drives`"
     text = drives.REPORT.read_text()
     for lab in drives.LABS:
@@ -175,8 +175,8 @@ def test_drive_report_holds_every_shape_at_both_frequencies():
 def test_kit_peer_wraps_the_half_adder_and_holds_c_at_zero(tmp_path):
     """The Peres half adder's comparison: sg13g2_xor2_1 + sg13g2_and2_1 on shared inputs, and
     the third dual-line pair (C) pulsing as a 0 every period while A and B take the pattern."""
-    from knurl.energy_bench import subckt_ports
-    from knurl.supply_noise import PATTERN, adiabatic_drives, kit_peer
+    from knurl.energy.bench import subckt_ports
+    from knurl.energy.supply_noise import PATTERN, adiabatic_drives, kit_peer
     peer = kit_peer(["sg13g2_xor2_1", "sg13g2_and2_1"], tmp_path)
     assert subckt_ports(peer.netlist, peer.subckt) == ["X0", "X1", "A", "B", "VDD", "VSS"]
     text = peer.netlist.read_text()

@@ -12,11 +12,12 @@
 
 import pytest
 
-from knurl import extract, gates, lab as labs, sim, verilog
+from knurl.signoff import extract, gates, sim
+from knurl import lab as labs, verilog
 from knurl.assemble import Assembly
 from knurl.build import build_source, load_source
-from knurl.cli import tap_gds
-from knurl.drc import run_drc
+from knurl.signoff.taps import tap_gds
+from knurl.signoff.drc import run_drc
 from knurl.errors import KnurlError
 from conftest import needs_tools
 

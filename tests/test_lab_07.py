@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from knurl import lab as labs, ngspice, verilog
-from knurl.sim import AMPLITUDE, LOAD, MID, PERIOD, STEP, pulse_points
+from knurl.signoff.sim import AMPLITUDE, LOAD, MID, PERIOD, STEP, pulse_points
 from conftest import needs_tools
 
 LAB = "07-gdi-mux"

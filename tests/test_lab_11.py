@@ -8,7 +8,7 @@
 - a damaged copy (tests/cases/cuccaro4_closure_cut.py, the carry closure cut) fails LVS;
 - backwards: the reference's B lines touch only gates (the finding of LAB.md, "Backwards"),
   and the models agree that the subtractor undoes the adder;
-- the skew deck moves the commands and nothing else; bad input to knurl.skew is one line, exit 2.
+- the skew deck moves the commands and nothing else; bad input to knurl.reports.skew is one line, exit 2.
 The damaged copy is not simulated: LVS catches it (netgen and KLayout), and its 512-pulse SIM
 deck would add minutes to every landing for a fault already caught.
 """
@@ -20,9 +20,11 @@ from pathlib import Path
 
 import pytest
 
-from knurl import backward, extract, gates, lab as labs, sim, skew, verilog
+from knurl.reports import backward, skew
+from knurl.signoff import extract, gates, sim
+from knurl import lab as labs, verilog
 from knurl.build import build_source, load_source
-from knurl.cli import tap_gds
+from knurl.signoff.taps import tap_gds
 from conftest import needs_tools
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,14 +146,14 @@ def test_skew_moves_only_the_commands(tmp_path):
 
 @pytest.mark.parametrize("args", [["--skews", "60"], ["--skews", "x"], ["--sample", "-1"], ["--lab", "99-none"]])
 def test_skew_bad_input_is_one_line(args, workdir):
-    proc = subprocess.run([sys.executable, "-m", "knurl.skew", *args, "--work", str(workdir / "w")],
+    proc = subprocess.run([sys.executable, "-m", "knurl.reports.skew", *args, "--work", str(workdir / "w")],
                           capture_output=True, text=True)
     assert proc.returncode == 2
     assert len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
 
 
 def test_backward_bad_input_is_one_line(workdir):
-    proc = subprocess.run([sys.executable, "-m", "knurl.backward", "--sample", "-1", "--work", str(workdir / "w")],
+    proc = subprocess.run([sys.executable, "-m", "knurl.reports.backward", "--sample", "-1", "--work", str(workdir / "w")],
                           capture_output=True, text=True)
     assert proc.returncode == 2 and len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
 

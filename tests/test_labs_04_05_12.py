@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from knurl import gates, lab as labs
+from knurl.signoff import gates
+from knurl import lab as labs
 from knurl.build import build_source
-from knurl.cli import tap_gds
+from knurl.signoff.taps import tap_gds
 from conftest import needs_tools
 
 

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from knurl import devices, gates, lab as labs, lvs, sim
+from knurl import devices, lab as labs
+from knurl.signoff import gates, lvs, sim
 from knurl.build import build_source, load_source
-from knurl.cli import tap_gds
+from knurl.signoff.taps import tap_gds
 from knurl.errors import KnurlError
 from knurl.frame import HEIGHT, HV, LV, TIE_HALF, ROW, new_cell
 from conftest import needs_tools
@@ -29,7 +30,7 @@ def check(lab_name: str, source: Path, work: Path) -> dict:
     for plan in lab.cells:
         probe = None
         if plan.kind in ("tap", "fill"):
-            from knurl.cli import probe as probe_of
+            from knurl.signoff.taps import probe as probe_of
             probe = probe_of(lab.variant)
         items = gates.check_cell(lab, plan, gds[plan.name], tap_gds(lab.variant), work / plan.name, probe)
         for item in items:

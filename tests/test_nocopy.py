@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from knurl import nocopy
+from knurl.guards import nocopy
 from knurl.build import build_cells
 from knurl.frame import HEIGHT, SITE_WIDTH, new_cell
 from conftest import CASES, report_table
@@ -82,12 +82,12 @@ def test_a_near_copy_is_measured_not_flagged(workdir, kits):
 
 
 def test_command_line_table_and_bad_input(workdir):
-    run = subprocess.run([sys.executable, "-m", "knurl.nocopy", str(CASES / "nocopy_kit_inv.py")],
+    run = subprocess.run([sys.executable, "-m", "knurl.guards.nocopy", str(CASES / "nocopy_kit_inv.py")],
                          capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "COPY of a kit cell: nocopy_kit_inv" in run.stdout
     assert "sg13g2_inv_1" in run.stdout.splitlines()[1]
-    bad = subprocess.run([sys.executable, "-m", "knurl.nocopy", str(workdir / "missing.py")],
+    bad = subprocess.run([sys.executable, "-m", "knurl.guards.nocopy", str(workdir / "missing.py")],
                          capture_output=True, text=True)
     assert bad.returncode == 2
     assert bad.stderr.count("\n") == 1 and "no layout source" in bad.stderr, bad.stderr

@@ -7,10 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from knurl import compare, gates, lab as labs, unmet
+from knurl.reports import compare, unmet
+from knurl.signoff import gates
+from knurl import lab as labs
 from knurl.build import build_source
-from knurl.cli import run_gates, tap_gds
-from knurl.sim_restoring import Reading, input_pwl, load_of
+from knurl.cli import run_gates
+from knurl.signoff.taps import tap_gds
+from knurl.signoff.sim_restoring import Reading, input_pwl, load_of
 from conftest import needs_tools, printed_goals
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +70,7 @@ def test_reference_scores_full_marks(name, workdir):
 
 @needs_tools
 def test_compare_report_is_current(workdir):
-    """reports/compare.md is what `python -m knurl.compare` writes now (all but its run-time
+    """reports/compare.md is what `python -m knurl.reports.compare` writes now (all but its run-time
     line), and `knurl unmet` prints each goal measured from it as this fresh run measures it."""
     fresh = workdir / "reports" / "compare.md"
     assert compare.main(["--out", str(fresh), "--work", str(workdir / "compare"), "--jobs", "1"]) == 0

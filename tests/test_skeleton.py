@@ -4,7 +4,8 @@ import subprocess
 
 import pytest
 
-from knurl import gates, lab as labs
+from knurl.signoff import gates
+from knurl import lab as labs
 from knurl.cli import main, run_gates
 from knurl.errors import KnurlError
 from conftest import CASES, knurl_cmd
@@ -181,7 +182,7 @@ def test_tap_rebuilt_beside_a_reader_is_never_missing(workdir):
     import threading
 
     import klayout.db as db
-    from knurl.cli import tap_gds
+    from knurl.signoff.taps import tap_gds
 
     tap = tap_gds()
     done = threading.Event()

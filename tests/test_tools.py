@@ -62,7 +62,7 @@ def test_every_watchdog_is_a_hang_guard_of_minutes():
     assert set(tools.WATCHDOG) >= {"magic", "netgen", "kit DRC", "kit LVS", "ngspice", "iverilog", "vvp",
                                    "openroad", "sta", "klayout", "ORFS"}
     assert min(tools.WATCHDOG.values()) >= 60
-    from knurl import sim
+    from knurl.signoff import sim
     assert sim.deck_timeout(512) == 60 * 512 and sim.deck_timeout(4) == tools.WATCHDOG["ngspice"]
 
 

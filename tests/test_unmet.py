@@ -1,4 +1,4 @@
-"""The one list of what is unmet (knurl.unmet) and the test run's record it reads (knurl.outcomes):
+"""The one list of what is unmet (knurl.reports.unmet) and the test run's record it reads (knurl.reports.outcomes):
 - spec/ is ../shared/spec/ byte for byte; every row of the brief and every goal is in the code's
   tables, and every test those name is collected;
 - a row is built only when all its tests passed in the recorded run, and says why not otherwise;
@@ -20,7 +20,8 @@ from pathlib import Path
 
 import pytest
 
-from knurl import outcomes, pdk, unmet
+from knurl.reports import outcomes, unmet
+from knurl import pdk
 from conftest import CASES, ROOT, knurl_cmd, printed_goals
 
 SHARED = ROOT.parent / "shared" / "spec"

@@ -10,9 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from knurl import characterize as ch
+from knurl.views import characterize as ch
 from knurl import lab as labs
-from knurl import cores, lef, liberty, resim, views
+from knurl import cores
+from knurl.views import lef, liberty, resim, library as views
 from conftest import CASES, ROOT, report_table
 
 needs_tools = pytest.mark.needs("ngspice", "magic", "kit")
@@ -90,7 +91,7 @@ def test_liberty_structure_equals_regenerated(prepared):
 @needs_tools
 def test_liberty_fingerprints_are_current(prepared):
     """Each cell's numbers were characterised from the drawing, lab files, code, kit and tools
-    of this commit (knurl.fingerprint); otherwise the cell is named with the command to run."""
+    of this commit (knurl.views.fingerprint); otherwise the cell is named with the command to run."""
     _, specs, _ = prepared
     for corner in liberty.CORNERS:
         written = views.fingerprints(committed(views.lib_file(corner)))
@@ -297,9 +298,11 @@ def test_sampled_groups_resimulate_within_tolerance(prepared, request):
 @needs_tools
 def test_a_changed_drawing_changes_the_fingerprint(prepared, tmp_path, workdir):
     """The damage suite's spacing cut (one Metal1 box widened) is enough to stale a cell."""
-    from knurl import damage, fingerprint, gates
+    from knurl.guards import damage
+    from knurl.views import fingerprint
+    from knurl.signoff import gates
     from knurl.build import build_cells, load_source
-    from knurl.cli import tap_gds
+    from knurl.signoff.taps import tap_gds
     _, specs, _ = prepared
     lab = labs.load("03-feynman")
     (cell,) = load_source(lab.file("reference.py"))

@@ -20,7 +20,7 @@ endmodule
 // The same adder driven backwards (documents 001 / 002: the subtractor). Its inputs are the
 // forward adder's outputs: the sum S, the ancillas AOUT0..2 and A3 (the MSB's ancilla is the line
 // A3 itself), and C_out; its outputs the difference b = S - A - c_in (modulo 16, c_in = C_out), the
-// restored a (A0..A2) and c_in. Used by `python -m knurl.backward` (LAB.md, "Backwards"): the
+// restored a (A0..A2) and c_in. Used by `python -m knurl.reports.backward` (LAB.md, "Backwards"): the
 // reference cell cannot be driven so; the study drives a true reversible network with it.
 module knurl_cuccaro4_sub (input S3, input S2, input S1, input S0, input A3,
                            input AOUT2, input AOUT1, input AOUT0, input COUT,

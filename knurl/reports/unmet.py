@@ -1,0 +1,488 @@
+"""`knurl unmet` (or `python -m knurl.reports.unmet`): the one list of what the project has not yet
+reached, printed at the end of every CI run. Three parts:
+
+1. rows of the brief (spec/brief.toml) not built: a row is built when every test that BRIEF maps
+   to it ran and passed in the recorded test run (knurl.reports.outcomes);
+2. goals (spec/goals.toml): each measured as GOALS says, from the project's own runs or from a
+   committed report that a test keeps current, and judged against its target;
+3. tests skipped, xfailed or deselected in the recorded run, with the reason.
+
+It exits 0; with --strict it exits 1 while the list holds anything (`make release` runs that).
+"""
+import argparse
+import json
+import os
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+from typing import Callable
+
+from . import area, compare, outcomes
+from .. import lab as labs, pdk
+from ..errors import KnurlError
+from ..views.lef import read_pins
+from ..paths import ROOT
+
+SPEC = ROOT / "spec"
+# .ci/run's wall time, written through --ci-seconds ($KNURL_CI_RUN elsewhere, as a test's run does)
+CI_RUN = Path(os.environ.get("KNURL_CI_RUN") or ROOT / "build" / "ci-run.json")
+COMPARES = {"<=": lambda v, t: v <= t, ">=": lambda v, t: v >= t,
+            "<": lambda v, t: v < t, ">": lambda v, t: v > t, "==": lambda v, t: v == t}
+
+
+# -- 1. the brief: each row's id -> the tests that prove it ---------------------------------------
+def _tests(module: str, *names: str) -> tuple:
+    return tuple(f"tests/{module}.py::{n}" for n in names)
+
+
+@dataclass(frozen=True)
+class Proof:
+    tests: tuple = ()
+    missing: str = ""            # what the tests do not yet prove: the row stays listed with this
+    check: Callable | None = None  # a row proven by a record, not a test: Sources -> why not, or ""
+
+
+# every reference through every gate (DRC, LVS against the hand-written schematic, R+C SIM at tt
+# and ss, PINS, ABUT), one test per lab or cell
+FULL_MARKS = {
+    "01-frame": _tests("test_skeleton", "test_reference_scores_full_marks[01-frame]"),
+    "02-tg-pair": _tests("test_skeleton", "test_reference_scores_full_marks[02-tg-pair]"),
+    "03-feynman": _tests("test_skeleton", "test_reference_scores_full_marks[03-feynman]"),
+    "04-fredkin": _tests("test_labs_04_05_12", "test_reference_full_marks_at_tt_and_ss[04-fredkin]"),
+    "05-toffoli": _tests("test_labs_04_05_12", "test_reference_full_marks_at_tt_and_ss[05-toffoli]"),
+    "knurl_maj": _tests("test_lab_06", "test_full_marks_at_tt_and_ss[knurl_maj]"),
+    "knurl_uma": _tests("test_lab_06", "test_full_marks_at_tt_and_ss[knurl_uma]"),
+    "knurl_cuccaro_slice": _tests("test_lab_06", "test_full_marks_at_tt_and_ss[knurl_cuccaro_slice]"),
+    "07-gdi-mux": _tests("test_lab_07", "test_reference_scores_full_marks_at_tt_and_ss"),
+    "08-tg-xor": _tests("test_restoring", "test_reference_scores_full_marks[08-tg-xor]"),
+    "09-mirror-fa": _tests("test_restoring", "test_reference_scores_full_marks[09-mirror-fa]"),
+    "10-carry-maj": _tests("test_restoring", "test_reference_scores_full_marks[10-carry-maj]"),
+    "11-cuccaro-4bit": _tests("test_lab_11", "test_reference_full_marks_with_sim"),
+    "12-peres-half-adder": _tests("test_labs_04_05_12", "test_reference_full_marks_at_tt_and_ss[12-peres-half-adder]"),
+    "13-hv-frame": _tests("test_labs_hv", "test_hv_reference_full_marks[13-hv-frame]"),
+    "14-hv-feynman": _tests("test_labs_hv", "test_hv_reference_full_marks[14-hv-feynman]"),
+    "15-hv-fredkin": _tests("test_labs_hv", "test_hv_reference_full_marks[15-hv-fredkin]"),
+    "16-hv-cuccaro-slice": _tests("test_labs_hv", "test_hv_cuccaro_slice_full_marks"),
+}
+EVERY_REFERENCE = tuple(t for tests in FULL_MARKS.values() for t in tests)
+# the restoring cells are measured beside the kit's in reports/compare.md, which this test keeps current
+COMPARE_CURRENT = _tests("test_restoring", "test_compare_report_is_current")
+AREA_CURRENT = _tests("test_abutment_array", "test_area_report_is_current")
+
+
+def _ci_within(minutes: float) -> Callable:
+    def check(src) -> str:
+        try:
+            took = src.ci_minutes()
+        except NotMeasured as why:
+            return str(why)
+        return "" if took <= minutes else f".ci/run took {took:.1f} min on 2 cores (the brief allows {minutes:g})"
+    return check
+
+
+BRIEF = {
+    "frame": Proof(FULL_MARKS["01-frame"] + _tests("test_abutment_array", "test_array_is_drc_clean")
+                   + _tests("test_views", "test_lef_site_and_macros")
+                   + _tests("test_block", "test_block_kit_drc_clean", "test_block_rail_parity")),
+    "tap-fill": Proof(FULL_MARKS["01-frame"] + _tests("test_skeleton", "test_tap_without_ties_fails_lvs")),
+    "cell-tgpair": Proof(FULL_MARKS["02-tg-pair"]),
+    "cell-feynman": Proof(FULL_MARKS["03-feynman"]),
+    "cell-fredkin": Proof(FULL_MARKS["04-fredkin"]),
+    "cell-toffoli": Proof(FULL_MARKS["05-toffoli"]),
+    "cell-maj": Proof(FULL_MARKS["knurl_maj"]),
+    "cell-uma": Proof(FULL_MARKS["knurl_uma"]),
+    "cell-slice": Proof(FULL_MARKS["knurl_cuccaro_slice"]
+                        + _tests("test_lab_06", "test_carry_pins_meet_when_slices_abut", "test_row_of_two_slices_is_drc_clean")),
+    "cell-gdimux": Proof(FULL_MARKS["07-gdi-mux"]),
+    "cell-xor2_1": Proof(FULL_MARKS["08-tg-xor"] + COMPARE_CURRENT),
+    "cell-xor2_2": Proof(FULL_MARKS["08-tg-xor"] + COMPARE_CURRENT),
+    "cell-fa_1": Proof(FULL_MARKS["09-mirror-fa"] + COMPARE_CURRENT),
+    "cell-fa_2": Proof(FULL_MARKS["09-mirror-fa"] + COMPARE_CURRENT),
+    "cell-maj3_1": Proof(FULL_MARKS["10-carry-maj"] + COMPARE_CURRENT),
+    "cell-maj3_2": Proof(FULL_MARKS["10-carry-maj"] + COMPARE_CURRENT),
+    "cli": Proof(_tests("test_skeleton", "test_list_shows_every_lab_and_a_started_one",
+                        "test_start_never_overwrites", "test_stub_scores_low_without_crashing",
+                        "test_reference_scores_full_marks[03-feynman]", "test_grade_all_scores_every_started_lab",
+                        "test_unknown_lab_is_one_line", "test_missing_tool_is_one_line", "test_missing_kit_is_one_line")
+                 + _tests("test_energy", "test_energy_command_measures_the_reference")),
+    "energy-bench": Proof(_tests("test_energy", "test_extraction_matches_ngspice_integral[200Hz-ground]",
+                                 "test_energy_command_measures_the_reference")),
+    "energy-deembed": Proof(_tests("test_energy", "test_deembed_recovers_an_rc_dut_without_ngspice",
+                                   "test_dropping_probe_capacitance_breaks_the_pass_mark[200Hz]",
+                                   "test_dropping_probe_capacitance_breaks_the_pass_mark[500Hz]")),
+    "energy-200-500": Proof(_tests("test_energy", *(f"test_extraction_matches_ngspice_integral[{f}-{r}]"
+                                                    for f in ("200Hz", "500Hz") for r in ("ground", "mid")))),
+    "energy-2hz": Proof(missing="`make energy-2hz` prints its result and records nothing"),
+    "energy-paper": Proof(_tests("test_energy", "test_table_prints_ours_and_the_document[200Hz]",
+                                 "test_table_prints_ours_and_the_document[500Hz]", "test_reference_figures_are_consistent")),
+    "supply-noise": Proof(_tests("test_energy", "test_supply_noise_adiabatic_vs_restoring"),
+                          missing="only the Feynman schematic's comparison is tested; no report holds every lab's"),
+    "fault-feynman-swap": Proof(_tests("test_skeleton", "test_planted_fault_feynman_swapped_loses_lvs_and_sim")),
+    "fault-complement-contact": Proof(_tests("test_damage", "test_contact_and_cut_damages_split_a_net",
+                                             "test_damage_suite_every_damage_caught")),
+    "fault-fredkin-cut": Proof(_tests("test_damage", "test_damage_suite_every_damage_caught")),
+    "adder4-forward": Proof(FULL_MARKS["11-cuccaro-4bit"] + _tests("test_lab_11", "test_models_add_and_subtract")),
+    "adder4-reverse": Proof(missing="the adder's slice is one-way (B lines reach gates only: reports/backward.md); "
+                                    "no layout runs in reverse yet"),
+    "skew-25-40": Proof(_tests("test_lab_11", "test_skew_moves_only_the_commands"),
+                        missing="reports/skew.md (error counts and energy) has no test that keeps it current"),
+    "drive-sine": Proof(_tests("test_energy", "test_sine_segment_is_a_triangle_with_sine_corners",
+                               "test_drive_report_holds_every_shape_at_both_frequencies")),
+    "hv-variant": Proof(FULL_MARKS["13-hv-frame"] + FULL_MARKS["14-hv-feynman"] + FULL_MARKS["15-hv-fredkin"]
+                        + FULL_MARKS["16-hv-cuccaro-slice"]
+                        + _tests("test_labs_hv", "test_thin_gate_hv_feynman_fails_drc_and_lvs",
+                                 "test_hv_feynman_without_the_frame_oxide_fails_abut")),
+    "ci-rebuild": Proof(EVERY_REFERENCE),
+    "ci-drc": Proof(EVERY_REFERENCE + _tests("test_abutment_array", "test_array_is_drc_clean")),
+    "ci-lvs": Proof(EVERY_REFERENCE + _tests("test_lab_11", "test_closure_cut_fails_lvs")),
+    "ci-sim": Proof(EVERY_REFERENCE),
+    "ci-sta": Proof(_tests("test_views", "test_opensta_reports_a_path_through_every_cell[typ]",
+                           "test_opensta_reports_a_path_through_every_cell[slow]")),
+    "ci-block": Proof(_tests("test_block", "test_block_holds_every_cell_of_the_library", "test_block_kit_drc_clean",
+                             "test_block_kit_lvs_matches", "test_block_rail_parity",
+                             "test_block_sta_through_our_cells[typ]", "test_block_sta_through_our_cells[slow]")),
+    "ci-views": Proof(_tests("test_views", "test_views_cover_every_cell", "test_lef_and_verilog_equal_regenerated",
+                             "test_liberty_structure_equals_regenerated", "test_liberty_fingerprints_are_current",
+                             "test_one_random_arc_per_cell_resimulates_within_10_percent",
+                             "test_sampled_groups_resimulate_within_tolerance")),
+    "ci-nocopy": Proof(_tests("test_nocopy", "test_no_reference_cell_copies_a_kit_cell",
+                              "test_kit_inverter_copied_into_our_frame_is_caught",
+                              "test_copy_flipped_into_upper_row_one_site_in_is_caught")),
+    "ci-damage": Proof(_tests("test_damage", "test_damage_suite_every_damage_caught")
+                       + _tests("test_abutment_array", "test_damaged_copy_is_caught")
+                       + _tests("test_views", "test_compare_catches_a_halved_delay_and_a_moved_pin",
+                                "test_moved_lef_pin_is_caught", "test_halved_delay_fails_the_resimulation")),
+    "ci-60min": Proof(check=_ci_within(60)),
+}
+
+
+def row_state(proof: Proof | None, src: "Sources") -> str:
+    """'' when the row is built, else why not."""
+    record = src.record
+    if proof is None:
+        return "no test maps to it (knurl/reports/unmet.py, BRIEF)"
+    if proof.check is not None:
+        return proof.check(src)
+    if not proof.tests:
+        return f"no test proves it yet: {proof.missing}"
+    if record is None:
+        return "not run here (no test run recorded in this checkout)"
+    bad, not_run = [], []
+    for nodeid in dict.fromkeys(proof.tests):
+        got = record["tests"].get(nodeid)
+        if got is None:
+            why = record["deselected"].get(nodeid)
+            if why:
+                bad.append(f"{nodeid} was deselected ({why})")
+            else:
+                not_run.append(nodeid)
+        elif got["outcome"] != "passed":
+            bad.append(f"{nodeid} {got['outcome']}" + (f": {got['reason']}" if got["reason"] else ""))
+    if not_run:
+        shown = ", ".join(not_run[:2]) + (f" and {len(not_run) - 2} more" if len(not_run) > 2 else "")
+        bad.append(f"did not run: {shown}")
+    if bad:
+        return "; ".join(bad)
+    return f"its tests pass, but {proof.missing}" if proof.missing else ""
+
+
+# -- 2. the goals: each id -> how the project measures it ----------------------------------------
+class NotMeasured(Exception):
+    """A goal the project has no measurement of (yet, or in this run): the reason."""
+
+
+class Sources:
+    """What the list is made from, each file read once: the test run's record, the committed
+    reports and views under `root`, and .ci/run's record of its wall time."""
+
+    def __init__(self, record: dict | None, root: Path = ROOT, ci_run: Path = CI_RUN):
+        self.record, self.root, self.ci_run = record, Path(root), Path(ci_run)
+
+    def ci_minutes(self) -> float:
+        """.ci/run's wall minutes, as it recorded them, pinned to 2 cores, for this test run."""
+        if not self.ci_run.exists():
+            raise NotMeasured("no .ci/run here (it records its wall time in build/ci-run.json)")
+        ran = json.loads(self.ci_run.read_text())
+        if self.record is None or ran.get("tests_finished") != self.record.get("finished"):
+            raise NotMeasured("build/ci-run.json belongs to another test run")
+        if ran["cores"] != 2:
+            raise NotMeasured(f".ci/run ran on {ran['cores']} cores; the figure is for 2")
+        return ran["seconds"] / 60
+
+    def text(self, rel: str) -> str:
+        path = self.root / rel
+        if not path.exists():
+            raise NotMeasured(f"{rel} is not there")
+        return path.read_text()
+
+    @cached_property
+    def _areas(self) -> tuple:
+        return area.read_report(self.text("reports/area.md"))
+
+    def area(self, cell: str) -> float:
+        return self._areas[0][cell][0]
+
+    def document_area(self, cell: str) -> float:
+        return self._areas[0][cell][1]
+
+    def kit_area(self, cell: str) -> float:
+        return self._areas[1][cell]
+
+    @cached_property
+    def sections(self) -> list:
+        return compare.read_report(self.text("reports/compare.md"))
+
+    def section(self, cell: str, path: str = ""):
+        """The compare.md table of `cell` whose path starts with `path` (sum, carry)."""
+        for s in self.sections:
+            if s.cell == cell and s.path.startswith(path):
+                return s
+        raise NotMeasured(f"reports/compare.md has no table for {cell} {path}".rstrip())
+
+
+def _delay_ratio(cell: str, path: str = "") -> Callable:
+    def measure(src: Sources) -> float:
+        s, point = src.section(cell, path), compare.POINTS[0]
+        return s.mean_delay(point) / s.mean_delay(point, compare.KIT)
+    return measure
+
+
+def _energy_ratio(cell: str) -> Callable:
+    def measure(src: Sources) -> float:
+        s, point = src.section(cell), compare.POINTS[0]
+        return s.value("e", point) / s.value("e", point, compare.KIT)
+    return measure
+
+
+def _drive_2(src: Sources) -> float:
+    """The worst _2 cell: its mean delay at twice the load over its _1 sibling's at the first load."""
+    twice, once = compare.DRIVE_POINTS[1], compare.DRIVE_POINTS[0]
+    ratios = [s.mean_delay(twice) / src.section(s.cell[:-2] + "_1", s.path).mean_delay(once)
+              for s in src.sections if s.cell.endswith("_2")]
+    if not ratios:
+        raise NotMeasured("reports/compare.md has no _2 cell")
+    return max(ratios)
+
+
+def _corners(src: Sources) -> float:
+    """The kit's Liberty corners (its sg13g2_stdcell lib folder) for which lib/ holds ours."""
+    try:
+        kit_libs = sorted((pdk.kit() / "libs.ref/sg13g2_stdcell/lib").glob("sg13g2_stdcell_*.lib"))
+    except KnurlError as exc:
+        raise NotMeasured(str(exc))
+    corners = [p.stem.removeprefix("sg13g2_stdcell_") for p in kit_libs]
+    return sum((src.root / "lib" / f"knurl_{c}.lib").exists() for c in corners)
+
+
+def _hv_views(src: Sources) -> float:
+    """hv logic cells (the dual-line cells of the hv labs) with a LEF macro and a Liberty cell."""
+    hv_cells = [c.name for lab in labs.all_labs() if lab.variant == "hv" for c in lab.cells if c.kind == "dual-line"]
+    macros = set(read_pins(src.text("lef/knurl.lef")))
+    libs = [p.read_text() for p in sorted((src.root / "lib").glob("*.lib"))]
+    return sum(c in macros and any(f'cell ("{c}")' in t or f"cell ({c})" in t for t in libs) for c in hv_cells)
+
+
+@dataclass(frozen=True)
+class Measurement:
+    how: Callable                # Sources -> float, or raises NotMeasured
+    source: str                  # where the number comes from
+    kept_current_by: tuple = ()  # the tests that prove that source current in a run
+
+
+AREA, COMPARE = "reports/area.md", "reports/compare.md"
+GOALS = {
+    "xor2_1-area": Measurement(lambda s: s.area("knurl_xor2_1") / s.kit_area("sg13g2_xor2_1"), AREA, AREA_CURRENT),
+    "xor2_1-delay": Measurement(_delay_ratio("knurl_xor2_1"), COMPARE, COMPARE_CURRENT),
+    "xor2_1-energy": Measurement(_energy_ratio("knurl_xor2_1"), COMPARE, COMPARE_CURRENT),
+    "maj3_1-area": Measurement(lambda s: s.area("knurl_maj3_1") / s.kit_area("sg13g2_mux2_1"), AREA, AREA_CURRENT),
+    "maj3_1-delay": Measurement(_delay_ratio("knurl_maj3_1"), COMPARE, COMPARE_CURRENT),
+    "maj3_1-energy": Measurement(_energy_ratio("knurl_maj3_1"), COMPARE, COMPARE_CURRENT),
+    "fa_1-area": Measurement(lambda s: s.area("knurl_fa_1") / (2 * s.kit_area("sg13g2_xor2_1") + s.kit_area("sg13g2_mux2_1")),
+                             AREA, AREA_CURRENT),
+    "fa_1-sum-delay": Measurement(_delay_ratio("knurl_fa_1", "sum"), COMPARE, COMPARE_CURRENT),
+    "fa_1-carry-delay": Measurement(_delay_ratio("knurl_fa_1", "carry"), COMPARE, COMPARE_CURRENT),
+    "drive-2": Measurement(_drive_2, COMPARE, COMPARE_CURRENT),
+    "feynman-area": Measurement(lambda s: s.area("knurl_feynman") / s.document_area("knurl_feynman"), AREA, AREA_CURRENT),
+    "fredkin-area": Measurement(lambda s: s.area("knurl_fredkin") / s.document_area("knurl_fredkin"), AREA, AREA_CURRENT),
+    "slice-area": Measurement(lambda s: s.area("knurl_cuccaro_slice") / s.document_area("knurl_cuccaro_slice"),
+                              AREA, AREA_CURRENT),
+    "corners": Measurement(_corners, "lib/", _tests("test_views", "test_views_cover_every_cell")),
+    "hv-views": Measurement(_hv_views, "lef/ and lib/", _tests("test_views", "test_views_cover_every_cell")),
+    "ci-minutes": Measurement(Sources.ci_minutes, "build/ci-run.json (.ci/run)"),
+}
+# goals the project makes no measurement of yet, and why
+NOT_YET = {
+    "adder4-energy": "no energy-per-addition bench of the 4-bit adder against the kit's yet",
+    "adder4-rate": "the 4-bit adder is simulated at 1 MHz only",
+    "liberty-accuracy": "the Liberty is re-simulated by the deck code that characterised it, not independently",
+    "block-timing": "the block is not timed with spec/block.toml's constraints, nor at a fast corner with min RC",
+    "arith-area": "no synthesised arithmetic block yet (blocks/knurl_arith)",
+    "arith-fmax": "no synthesised arithmetic block yet (blocks/knurl_arith)",
+}
+
+
+@dataclass
+class Judged:
+    goal: dict
+    value: float | None
+    status: str                  # met | missed | not measured
+    note: str
+
+
+def judge(goal: dict, src: Sources) -> Judged:
+    m = GOALS.get(goal["id"])
+    if m is None:
+        return Judged(goal, None, "not measured", NOT_YET.get(goal["id"], "no measurement in the code (knurl/reports/unmet.py, GOALS)"))
+    try:
+        value = float(m.how(src))
+    except NotMeasured as why:
+        return Judged(goal, None, "not measured", str(why))
+    except (KeyError, TypeError) as missing:          # a cell or figure the source does not hold
+        return Judged(goal, None, "not measured", f"{m.source} holds no figure for {missing}")
+    note = f"from {m.source}"
+    if m.kept_current_by:
+        ran = src.record["tests"] if src.record else {}
+        unproven = [t for t in m.kept_current_by if ran.get(t, {}).get("outcome") != "passed"]
+        if unproven:
+            note += f"; not proven current in this run ({', '.join(unproven)} did not pass)"
+    met = COMPARES[goal["compare"]](value, float(goal["target"]))
+    return Judged(goal, value, "met" if met else "missed", note)
+
+
+def number(value: float) -> str:
+    """How the list prints a measured value (a test reads it back): a count whole, else three
+    significant digits (2.00, 1.14, 0.806, 42.7)."""
+    return str(int(value)) if value.is_integer() else f"{value:#.3g}"
+
+
+# -- the list -------------------------------------------------------------------------------------
+def _read_toml(path: Path, key: str) -> list:
+    try:
+        entries = tomllib.loads(path.read_text())[key]
+    except FileNotFoundError:
+        raise KnurlError(f"no {path} (the spec is copied from ../shared/spec/)")
+    except (tomllib.TOMLDecodeError, KeyError) as exc:
+        raise KnurlError(f"{path}: not a list of [[{key}]] ({exc})")
+    for e in entries:
+        if "id" not in e:
+            raise KnurlError(f"{path}: a [[{key}]] without an id")
+        if key == "goal" and (e.get("compare") not in COMPARES or not isinstance(e.get("target"), (int, float))):
+            raise KnurlError(f"{path}: goal {e['id']} needs compare (one of {', '.join(COMPARES)}) and a numeric target")
+    return entries
+
+
+def _load_record(path: Path | None) -> dict | None:
+    if path is not None and not path.exists():
+        raise KnurlError(f"no test outcomes at {path}")
+    try:
+        return outcomes.load(path)
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise KnurlError(f"{path or outcomes.path()}: not a test-outcome record ({exc})")
+
+
+@dataclass
+class Unmet:
+    rows: list                   # (row, why not built)
+    n_rows: int                  # rows in the brief
+    goals: list                  # Judged, every goal
+    left_out: list               # (node id, kind, reason)
+    record: dict | None
+
+    @property
+    def count(self) -> int:
+        return len(self.rows) + sum(j.status != "met" for j in self.goals) + len(self.left_out)
+
+
+def collect(brief: Path, goals: Path, src: Sources) -> Unmet:
+    record = src.record
+    every_row = _read_toml(brief, "row")
+    rows = [(r, why) for r in every_row if (why := row_state(BRIEF.get(r["id"]), src))]
+    judged = [judge(g, src) for g in _read_toml(goals, "goal")]
+    left_out = []
+    if record is not None:
+        for nodeid, t in sorted(record["tests"].items()):
+            if t["outcome"] in ("skipped", "xfailed", "xpassed") or t.get("skipped"):
+                kind = t["outcome"] if not t.get("skipped") else "skipped (a failure on CI)"
+                left_out.append((nodeid, kind, t["reason"]))
+        left_out += [(n, "deselected", why) for n, why in sorted(record["deselected"].items())]
+        left_out += [(n, "not collected", why) for n, why in sorted(record["collection_errors"].items())]
+    return Unmet(rows, len(every_row), judged, left_out, record)
+
+
+def _shown(path: Path) -> str:
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def render(u: Unmet, brief: Path, goals: Path) -> str:
+    if u.record is None:
+        run = "no test run recorded in this checkout"
+    else:
+        when = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(u.record["finished"]))
+        run = f"the test run that ended {when} (pytest exit {u.record['exitstatus']}, {len(u.record['tests'])} tests)"
+    out = ["", f"== unmet: what the project has not yet reached ({u.count} items) ==",
+           f"   spec: {_shown(brief)}, {_shown(goals)}; outcomes: {run}", "",
+           f"1. Brief rows not built: {len(u.rows)} of {u.n_rows}"]
+    for row, why in u.rows:
+        out += [f"   {row['id']:24s} {why}", f"   {'':24s} ({row.get('text', '')})"]
+    missed = sum(j.status != "met" for j in u.goals)
+    out += ["", f"2. Goals: {missed} of {len(u.goals)} not met",
+            f"   {'id':20s} {'measured':>9s}  {'target':10s} {'status':13s} quantity"]
+    for j in u.goals:
+        g = j.goal
+        value = number(j.value) if j.value is not None else "-"
+        target = f"{g['compare']} {g['target']:g}"
+        out += [f"   {g['id']:20s} {value:>9s}  {target:10s} {j.status:13s} {g.get('quantity', '')}",
+                f"   {'':20s} {'':9s}  {'':10s} {'':13s} ({j.note})"]
+    out += ["", f"3. Skipped, xfailed or deselected in this run: {len(u.left_out) if u.record else 'no run recorded'}"]
+    for nodeid, kind, why in u.left_out:
+        out.append(f"   {nodeid}: {kind}" + (f": {why}" if why else ""))
+    return "\n".join(out) + "\n"
+
+
+def record_ci(seconds: float, record: dict | None, to: Path = CI_RUN) -> None:
+    """What .ci/run measured of itself, tied to the test run it ran (the record's end time)."""
+    to.parent.mkdir(parents=True, exist_ok=True)
+    to.write_text(json.dumps({"seconds": seconds, "cores": len(os.sched_getaffinity(0)),
+                              "tests_finished": record.get("finished") if record else None}) + "\n")
+
+
+def add_arguments(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--strict", action="store_true", help="exit 1 while the list holds anything")
+    p.add_argument("--outcomes", type=Path, default=None,
+                   help=f"the test run's record (default: {outcomes.DEFAULT.relative_to(ROOT)} or $KNURL_OUTCOMES)")
+    p.add_argument("--brief", type=Path, default=SPEC / "brief.toml")
+    p.add_argument("--goals", type=Path, default=SPEC / "goals.toml")
+    p.add_argument("--root", type=Path, default=ROOT, help="where the reports and views are read")
+    p.add_argument("--ci-seconds", type=float, default=None, metavar="S",
+                   help="(.ci/run) record its wall time first, in build/ci-run.json")
+
+
+def run(args) -> int:
+    record = _load_record(args.outcomes)
+    if args.ci_seconds is not None:
+        record_ci(args.ci_seconds, record)
+    u = collect(args.brief, args.goals, Sources(record, args.root))
+    print(render(u, args.brief, args.goals), end="")
+    if args.strict and u.count:
+        print(f"unmet: {u.count} items remain: nothing may be released while the list holds one", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python -m knurl.reports.unmet", description=__doc__.split("\n\n")[0])
+    add_arguments(p)
+    args = p.parse_args(argv)
+    try:
+        return run(args)
+    except KnurlError as exc:
+        print(f"unmet: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

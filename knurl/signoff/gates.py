@@ -1,0 +1,234 @@
+"""The gates `knurl check` runs on each cell of a lab, each a scored item:
+DRC, LVS, extraction + simulation, pins, abutment."""
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import pdk, verilog
+from ..assemble import Assembly, kit_pair, kit_row_below
+from ..errors import KnurlError
+from ..frame import HEIGHT
+from ..tools import ToolHang
+from . import extract, lvs, sim
+from .drc import DrcResult, Violation, run_drc
+from .pincheck import check_pins
+from .score import POINTS, Item
+from .sim_restoring import restoring_item
+
+CORNERS = ("tt", "ss")
+DC_LIMIT = 1e-9          # A: a tap or fill cell may draw no more than leakage-free zero
+KIT_NEIGHBOUR = "sg13g2_inv_1"
+# the tap cell each frame variant's contexts put a cell between (lab 01's, lab 13's)
+TAP_CELL = {"lv": "knurl_tap", "hv": "knurl_hv_tap"}
+
+
+def _guard(cell: str, name: str, fn) -> Item:
+    """A gate that cannot run (broken layout, tool error) scores zero with the reason. A tool
+    that outlives its watchdog (tools.ToolHang) is no score: it goes up to the command."""
+    try:
+        return fn()
+    except ToolHang:
+        raise
+    except KnurlError as exc:
+        return Item(cell, name, False, str(exc))
+
+
+def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | None = None,
+             variant: str = "lv") -> dict:
+    """The layouts the gates read, assembled with KLayout. A cell with no devices (tap, fill)
+    is proved in LVS by a probe cell with devices: between two of the taps under test, or
+    between two fills inside the tap cells, its bodies must come out tied to VDD / VSS.
+    variant "hv": the hv tap, and no kit cell in the abutment (the kit's cells are lv)."""
+    tap = TAP_CELL[variant]
+    ctx = Assembly(f"ctx_{cell}")
+    x = ctx.place(tap_gds, tap, 0)
+    x += ctx.place(gds, cell, x)
+    ctx.place(tap_gds, tap, x)
+    hier = ctx.write(work / f"ctx_{cell}.gds")
+    flat = ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
+    lvs_flat = flat
+    if probe is not None:
+        probe_gds, probe_name = probe
+        lvs_ctx = Assembly(f"ctx_{cell}")
+        x = 0.0 if cell == tap else lvs_ctx.place(tap_gds, tap, 0)
+        x += lvs_ctx.place(gds, cell, x)
+        x += lvs_ctx.place(probe_gds, probe_name, x)
+        x += lvs_ctx.place(gds, cell, x)
+        if cell != tap:
+            lvs_ctx.place(tap_gds, tap, x)
+        lvs_flat = lvs_ctx.write(work / f"probe_{cell}.flat.gds", flatten=True)
+
+    # ABUT: the cell beside itself (R0, MY) and kit cells in both rows, that row repeated
+    # flipped above (the rows share the VSS rail at 7.56) and a row of kit cells below
+    # (sharing the VSS rail at 0), as a placer stacks rows.
+    # hv: the kit's cells are lv (no ThickGateOx; TGO.b keeps lv Activ 0.27 from ours), so an hv
+    # cell abuts itself and the hv tap only, and the row below is the same row flipped
+    abut = Assembly(f"abut_{cell}")
+    kit_gds = pdk.stdcell_gds()
+    kit = variant == "lv"
+    row = abut.layout.create_cell(f"abut_row_{cell}")
+    x = abut.place(tap_gds, tap, 0, into=row)
+    if kit:
+        x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, into=row)
+    x += abut.place(gds, cell, x, into=row)
+    x += abut.place(gds, cell, x, orient="MY", into=row)
+    x += abut.place(gds, cell, x, into=row)
+    if kit:
+        x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, orient_low="MY", into=row)
+    x += abut.place(tap_gds, tap, x, into=row)
+    abut.instance(row, 0.0, 0.0, "R0")
+    abut.instance(row, 0.0, HEIGHT, "MX")
+    if kit:
+        kit_row_below(abut, kit_gds, x)
+    else:
+        abut.instance(row, 0.0, -HEIGHT, "MX")
+    abut_gds = abut.write(work / f"abut_{cell}.gds")
+
+    # DRC and ABUT in one kit DRC run (two KLayout decks start once, not twice): the context,
+    # and the abutment layout ABUT_DY below it, flattened so every marker is in top coordinates
+    both = Assembly(f"drc_{cell}")
+    for gds_path, name, dy in ((hier, f"ctx_{cell}", 0.0), (abut_gds, f"abut_{cell}", ABUT_DY)):
+        part = both.cell(gds_path, name)
+        both.instance(part, 0.0, dy, "R0", size=(0.0, 0.0))
+    return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "abut": abut_gds,
+            "drc": both.write(work / f"drc_{cell}.gds", flatten=True)}
+
+
+# the abutment layout's offset in the combined DRC layout: it spans -3.78 .. 15.12 um around its
+# origin, so at -60 um it stays 45 um from the context, more than any rule reaches (LU.a, the
+# widest, is 20 um)
+ABUT_DY = -60.0
+ABUT_SPLIT = ABUT_DY / 2
+
+
+def drc_items(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
+    """The DRC item (between tap cells) and the ABUT item from one run on contexts()['drc']."""
+    result = run_drc(gds, f"drc_{cell}", work)
+    ctx = DrcResult([v for v in result.violations if _y(v) > ABUT_SPLIT], result.report)
+    abut = DrcResult([Violation(v.rule, _moved(v, -ABUT_DY)) for v in result.violations if _y(v) <= ABUT_SPLIT],
+                     result.report)
+    return (Item(cell, "DRC", ctx.clean, f"kit DRC between tap cells: {ctx.summary()}"),
+            Item(cell, "ABUT", abut.clean,
+                 f"kit DRC abutted to itself, mirrored, {_neighbours(variant)}, rows above and below: {abut.summary()}"))
+
+
+def _neighbours(variant: str) -> str:
+    return KIT_NEIGHBOUR if variant == "lv" else f"{TAP_CELL[variant]} (hv: no lv kit cell)"
+
+
+def _y(v: Violation) -> float:
+    try:
+        return float(v.where.split(",")[1])
+    except (IndexError, ValueError):
+        return 0.0                  # no location: count it against the cell itself
+
+
+def _moved(v: Violation, dy: float) -> str:
+    try:
+        x, y = (float(c) for c in v.where.split(","))
+    except ValueError:
+        return v.where
+    return f"{x:g},{y + dy:g}"
+
+
+def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None) -> tuple[Item, Path | None]:
+    top = f"ctx_{plan.name}"
+    layout_net = extract.lvs_netlist(flat, top, work)
+    ports = extract.subckt_ports(layout_net, top)
+    # with a probe, the expected circuit is the probe's own schematic, bodies on VDD / VSS
+    ref_lab, ref_cell = (probe_lab, probe_lab.cells[0].name) if probe_lab else (lab, plan.name)
+    ctx_sch = lvs.context_schematic(ref_lab.file("schematic.spice"), ref_cell, ports, top, work / f"{top}.sch.spice")
+    ng = lvs.netgen(layout_net, ctx_sch, top, work / "")
+    kl = lvs.klayout_lvs(flat, lvs.to_cdl(ctx_sch, work / f"{top}.cdl"), top, work)
+    ok = ng.match and kl.match
+    return Item(plan.name, "LVS", ok, f"{ng.detail}; {kl.detail}"), layout_net
+
+
+def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> Item:
+    """first_failure: stop after the first corner with a wrong check (the damage suite needs the
+    verdict, not the count)."""
+    top = f"ctx_{plan.name}"
+    pex = extract.rc_netlist(flat, top, work)
+    ports = extract.subckt_ports(pex, top)
+    if plan.kind in ("tap", "fill"):
+        notes = []
+        ok = True
+        fam = lab.family
+        for corner in CORNERS:
+            amps = sim.run_dc(pex, top, ports, corner, work / "sim", fam.name)
+            ok &= abs(amps) < DC_LIMIT
+            notes.append(f"{corner} I(VDD) = {amps:.2e} A")
+        volts = "/".join(f"{fam.corner(c)[1]:g}" for c in CORNERS)
+        return Item(plan.name, "SIM", ok, f"DC test at {volts} V, limit {DC_LIMIT:.0e} A: " + ", ".join(notes))
+    if plan.kind == "restoring":
+        # full-swing CMOS cells (labs 08-10): their own bench, same Item contract
+        return restoring_item(lab, plan, pex, top, ports, work)
+    ins, outs = plan.pairs("input"), plan.pairs("output")
+    logic_ins = plan.logic_pairs("input")      # the clocks are driven, but no model input
+    table = verilog.truth_table(lab.file("model.v"), plan.name, [t for t, _ in logic_ins],
+                                [t for t, _ in outs], work / "model")
+    bad, total, worst = [], 0, None
+
+    def run(corner):
+        return sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", lab.drive(plan))
+
+    if first_failure:
+        runs = (run(corner) for corner in CORNERS)      # lazily: stop after the first wrong corner
+    else:
+        # the corners are independent decks: run them side by side (a 512-combination deck of
+        # lab 11 takes an hour and more per corner); results are taken in CORNERS order
+        with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+            runs = list(pool.map(run, CORNERS))
+    for corner, checks in zip(CORNERS, runs):
+        total += len(checks)
+        for c in checks:
+            if worst is None or c.margin < worst[0]:
+                worst = (c.margin, corner, c)
+            if not c.ok:
+                bad.append((corner, c))
+        if bad and first_failure:
+            break
+    if bad:
+        corner, c = bad[0]
+        inputs = " ".join(f"{k}={v}" for k, v in c.combo.items() if k in dict(ins))
+        return Item(plan.name, "SIM", False,
+                    f"{len(bad)} of {total} output checks wrong; first: {corner} {inputs}: {c.line} = {c.volts:.3f} V, "
+                    f"want {c.wanted()}")
+    margin, corner, c = worst
+    return Item(plan.name, "SIM", True,
+                f"{total} output checks right at tt and ss (R+C extracted); smallest margin {margin:.0%} of the amplitude ({corner}, {c.line})")
+
+
+def pins_item(plan, gds: Path) -> Item:
+    problems = check_pins(gds, plan.name, plan)
+    if problems:
+        return Item(plan.name, "PINS", False, "; ".join(problems[:3]) + (f" (+{len(problems) - 3})" if len(problems) > 3 else ""))
+    return Item(plan.name, "PINS", True, f"{len(plan.pins)} pins on their layers and tracks, labelled on the pin purpose")
+
+
+def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> list:
+    """probe: (lab, gds) of a cell with devices, for the LVS of a tap or fill cell."""
+    work.mkdir(parents=True, exist_ok=True)
+    probe_lab = probe[0] if probe else None
+    try:
+        ctx = contexts(plan.name, gds, tap_gds, work,
+                       (probe[1], probe_lab.cells[0].name) if probe else None, lab.variant)
+    except ToolHang:
+        raise
+    except KnurlError as exc:
+        return [Item(plan.name, n, False, str(exc)) for n in POINTS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        drcs = pool.submit(_drc_guard, plan.name, ctx["drc"], work / "drc", lab.variant)
+        lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["lvs"], work / "lvs", probe_lab)[0])
+        simr = _guard(plan.name, "SIM", lambda: sim_item(lab, plan, ctx["flat"], work / "pex"))
+        pins = _guard(plan.name, "PINS", lambda: pins_item(plan, gds))
+        drc, abut = drcs.result()
+        return [drc, lvs_res.result(), simr, pins, abut]
+
+
+def _drc_guard(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
+    try:
+        return drc_items(cell, gds, work, variant)
+    except ToolHang:
+        raise
+    except KnurlError as exc:
+        return Item(cell, "DRC", False, str(exc)), Item(cell, "ABUT", False, str(exc))

@@ -48,12 +48,12 @@ fixed (the re-simulation's are printed at the end of the run; `KNURL_SEED=N` dra
 No test writes in the checkout: a session that did fails, listing the files.
 
 ## What is not yet reached: one list
-    knurl unmet            # (python -m knurl.unmet, make unmet) the list; exits 0
+    knurl unmet            # (python -m knurl.reports.unmet, make unmet) the list; exits 0
     knurl unmet --strict   # exits 1 while it holds a row; `make release` runs it before tagging
 `.ci/run` prints it at the very end of every run, after `make test`, whether the tests passed or
 not. `spec/` is a byte copy of `../shared/spec/` (a test holds it so: copy again when that
 changes, never edit it). The list has three parts:
-1. rows of `spec/brief.toml` not built: `knurl/unmet.py` (BRIEF) maps each row to the tests
+1. rows of `spec/brief.toml` not built: `knurl/reports/unmet.py` (BRIEF) maps each row to the tests
    that prove it; a row is built only when all of them passed in the last recorded test run
    (`build/test-outcomes.json`, written at the end of every pytest session; `--outcomes FILE`
    reads another), else it is listed with the reason;
@@ -137,7 +137,7 @@ take every lab.
     make energy-2hz   # the energy lab's 2 Hz runs
     make drives       # reports/drives.md: triangle, sine-segment, square at 200 and 500 Hz
     make skew         # reports/skew.md: lab 11's adder with its commands moved 0, +-25, +-40 %
-                      # of the period against the data (python -m knurl.backward: reports/backward.md)
+                      # of the period against the data (python -m knurl.reports.backward: reports/backward.md)
 `make test` runs the smaller `ci` profile of the block (one instance of every cell, 165 um die).
 It does not characterise the library again (that is `make views-check`): it regenerates the LEF
 and Verilog to the letter and the Liberty's structure without numbers, checks each cell's

@@ -3,7 +3,7 @@
 Both run on every landing (`.ci/run`). Both find the cells themselves: every cell of every lab's
 `reference.py` (`knurl.lab.all_labs()`), so a new lab is guarded without a new test.
 
-## No copy of a kit cell: `python -m knurl.nocopy`
+## No copy of a kit cell: `python -m knurl.guards.nocopy`
 
 Activ (1/0), GatPoly (5/0) and Metal1 (8/0) of each of our built cells are XORed (KLayout region
 ops) against the same layers of every cell of `sg13g2_stdcell.gds` (84 cells in kit 0.3.0).
@@ -39,11 +39,11 @@ through `Cell.rect` into our frame) is caught as `sg13g2_inv_1, R0 lower x=0.00`
 flipped into the upper row one site in are caught as `MX upper x=0.48`; one extra 0.2 x 0.2
 Metal1 square turns the copy into a measured XOR of at most 0.04 um², not a copy.
 
-## The damage suite: `python -m knurl.damage`
+## The damage suite: `python -m knurl.guards.damage`
 
-`knurl/damage.py` makes damaged copies of each reference `Cell` (the objects `build()` returns),
+`knurl/guards/damage.py` makes damaged copies of each reference `Cell` (the objects `build()` returns),
 builds them with Magic, places them in the same contexts as `knurl check` and runs the gates
-(`knurl.gates` item functions: `run_drc` on the context for DRC, `lvs_item`, `sim_item`).
+(`knurl.signoff.gates` item functions: `run_drc` on the context for DRC, `lvs_item`, `sim_item`).
 
 | damage | made how | applies to | must be caught by |
 |---|---|---|---|
@@ -55,9 +55,9 @@ builds them with Magic, places them in the same contexts as `knurl check` and ru
 | net_cut | a GatPoly or Metal1 wire box (not over Activ, not under a contact or via, which Magic would keep as metal) cut 0.24 um across its middle, accepted only if the net falls apart into two parts that each hold a device terminal; a net no pin names (inner node) is cut first | cells with devices | LVS and SIM |
 | fredkin_*, peres_* | `tests/cases/fredkin_*.py` and `peres_*.py`, the lab faults written with labs 04 and 12 | knurl_fredkin, knurl_peres | LVS and SIM |
 | lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `views.compare` (EQUAL) |
-| liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `knurl.resim` (RESIM): the cell's benches re-simulated at sampled grid points, as every landing checks the Liberty |
+| liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `knurl.views.resim` (RESIM): the cell's benches re-simulated at sampled grid points, as every landing checks the Liberty |
 
-The LEF / Liberty rows run when `knurl/views.py`, `knurl/lef.py`, `tests/cases/views_damage.py`
+The LEF / Liberty rows run when `knurl/views/library.py`, `knurl/views/lef.py`, `tests/cases/views_damage.py`
 and the committed views exist; otherwise they print as skipped with the reason.
 
 A damage counts as caught only if the named gates fail on it **and** pass on the undamaged
@@ -81,7 +81,7 @@ On two cores the whole grid (every damage on every cell) is too slow, so by defa
   17 minutes a corner on an idle core (the reference's two corners: 33.6 CPU-minutes);
 - every kind runs on at least one cell (asserted by the test).
 
-`python -m knurl.damage --every-cell` runs the whole grid; `--kind`, `--cell` narrow it;
+`python -m knurl.guards.damage --every-cell` runs the whole grid; `--kind`, `--cell` narrow it;
 `--jobs` (or `KNURL_JOBS`) sets the parallel runs (default: the core count).
 
 A damage run stops at its verdict: an "any" damage that LVS caught runs no SIM, and a damaged

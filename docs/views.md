@@ -15,8 +15,8 @@ lab's `reference.py` with `knurl.build.build_source`):
 A new lab needs no new code: add it, run `make views`, commit the four files. `tests/test_views.py`
 fails until you do (the views must cover every cell and equal a fresh regeneration).
 
-Code: `knurl/views.py` (orchestration, compare), `knurl/lef.py`, `knurl/characterize.py`
-(benches and ngspice decks), `knurl/liberty.py` (template writer; reading with the
+Code: `knurl/views/library.py` (orchestration, compare), `knurl/views/lef.py`, `knurl/views/characterize.py`
+(benches and ngspice decks), `knurl/views/liberty.py` (template writer; reading with the
 `liberty-parser` package from PyPI, which brings `sympy`, also used for the Boolean functions).
 
 ## LEF
@@ -43,8 +43,8 @@ Written by our own writer from the built GDS (KLayout), not Magic's `lef write`:
 
 ## Liberty: what was simulated
 
-Each cell is placed between two `knurl_tap` cells (`knurl.gates.contexts`), flattened, and
-extracted by Magic with resistance and capacitance (`knurl.extract.rc_netlist`). ngspice runs
+Each cell is placed between two `knurl_tap` cells (`knurl.signoff.gates.contexts`), flattened, and
+extracted by Magic with resistance and capacitance (`knurl.signoff.extract.rc_netlist`). ngspice runs
 the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
 
 - **Index points**: read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` template
@@ -156,7 +156,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   must be the committed ones. A cell, pin, function, arc, timing group or table that appears,
   goes or is renamed is caught.
 - **Fingerprints**: each cell of the Liberty files names what its numbers were made from
-  (`/* characterised from 3f... (knurl.fingerprint) */`): a hash of the geometry of the flat
+  (`/* characterised from 3f... (knurl.views.fingerprint) */`): a hash of the geometry of the flat
   tap | cell | tap layout the numbers are simulated on (the drawing, the taps and how they are
   put together), its lab's schematic.spice and model.v and the cell's own entry of pins.toml
   (parsed: comments and the lab's other keys change no number), the code of
@@ -164,7 +164,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
   Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
   command that mends it (`python -m knurl.views --labs LAB`).
-- **Every table re-simulated** (`knurl.resim`): every bench of every cell at both corners, at
+- **Every table re-simulated** (`knurl.views.resim`): every bench of every cell at both corners, at
   three grid points drawn by a fixed seed (printed at the end of the run; `KNURL_SEED=n` draws others), in a
   deck of its own of three copies plus the pin-capacitance copy, the library's deck
   (`characterize.run_points`) with its input edges written in 40 pieces and steps of at most
@@ -176,7 +176,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
 - **Regeneration** (`make views-check`: `python -m knurl.views --check`, a command and not a
   test of the landing): the whole library is characterised again under `build/views-check` and compared with
-  the committed files by `knurl.views.compare`. The normalisation: lines must be identical once
+  the committed files by `knurl.views.library.compare`. The normalisation: lines must be identical once
   every number is replaced by a placeholder; then each number must equal its counterpart within
   1 % relative or 1e-6 absolute (in the file's units: ns, pF, pJ, pW, um). Why not byte-equal:
   Magic's R+C extraction of the same GDS is not repeatable to the last coupling capacitor (runs
@@ -199,5 +199,5 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **Damage** (`tests/cases/views_damage.py`, generated from the committed files, never
   committed; run by the damage suite): a LEF pin rectangle moved 1 um off its shape is caught by
   the layout check and by the compare with the committed LEF; a Liberty `cell_rise` table halved
-  is caught by the sampled re-simulation (`knurl.resim`) and by the random-arc one. A drawing
+  is caught by the sampled re-simulation (`knurl.views.resim`) and by the random-arc one. A drawing
   changed by the damage suite's spacing cut changes the cell's fingerprint.

@@ -1,6 +1,6 @@
 # Lab 11 backwards: the adder driven from its outputs
 
-`python -m knurl.backward`. Documents 001 / 002 drive their chip from S, A and C_out and read b = S - A. Two measurements.
+`python -m knurl.reports.backward`. Documents 001 / 002 drive their chip from S, A and C_out and read b = S - A. Two measurements.
 
 ## 1. The reference cell (lab 06's slices)
 

@@ -5,7 +5,7 @@ restoring output. Two input inverters make AN and BN; two transmission gates sel
 Y = B ? A : AN (that is, Y = A xnor B); the output inverter restores X = not Y, so the pin is
 driven from the rails, never through a pass gate. `_2` drives twice the load of `_1` at about
 the same delay (its output inverter has two fingers). This is a comparison cell:
-`python -m knurl.compare` measures it beside the kit's `sg13g2_xor2_1` in `reports/compare.md`.
+`python -m knurl.reports.compare` measures it beside the kit's `sg13g2_xor2_1` in `reports/compare.md`.
 
 ## What to draw
 | device | count (_1 / _2) | W (um) | L (um) | role |

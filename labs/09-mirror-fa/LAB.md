@@ -5,7 +5,7 @@ CO = AB + CI(A + B). Both outputs are **inverted-and-restored**: the mirror carr
 CON = not CO and the mirror sum stage SN = not S = not(ABC + CON(A + B + CI)); an output
 inverter on each drives the pin (CO = not CON, S = not SN). `_2` drives twice the load of `_1`
 at about the same delay (both output inverters have two fingers). This is a comparison cell:
-`python -m knurl.compare` measures its sum path beside the kit's `sg13g2_xor2_1` and its carry
+`python -m knurl.reports.compare` measures its sum path beside the kit's `sg13g2_xor2_1` and its carry
 path beside `sg13g2_mux2_1` in `reports/compare.md`.
 
 ## What to draw

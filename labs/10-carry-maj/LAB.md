@@ -3,7 +3,7 @@
 Draw `knurl_maj3_1` and `knurl_maj3_2`: X = AB + AC + BC, the carry of a full adder, as an
 ordinary restoring CMOS cell: a mirror carry stage computes CON = not(AB + C(A + B)) and an
 output inverter restores X = not CON. `_2` drives twice the load of `_1` at about the same delay
-(its output inverter has two fingers). This is a comparison cell: `python -m knurl.compare`
+(its output inverter has two fingers). This is a comparison cell: `python -m knurl.reports.compare`
 measures it beside the kit's `sg13g2_mux2_1` (a mux forms the carry) in `reports/compare.md`.
 
 ## What to draw
