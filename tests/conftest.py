@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from knurl import cores, pdk, tools
-from knurl.reports import outcomes
 from knurl.errors import KnurlError
+from knurl.reports import outcomes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -28,12 +28,12 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .. import cores, lab as labs, pdk, tools
-from ..signoff import drc, lvs
-from . import railparity
 from ..build import build_source
 from ..errors import KnurlError
 from ..frame import MAX_TAP_SPACING
 from ..paths import ROOT
+from ..signoff import drc, lvs
+from . import railparity
 
 BLOCK_DIR = ROOT / "blocks" / "knurl_block"
 TOP = "knurl_block"

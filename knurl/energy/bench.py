@@ -25,14 +25,13 @@ from typing import Callable
 import numpy as np
 
 from .. import devices, pdk, tools
-from .deembed import BenchValues, Deembedded, EnergySplit, deembed
 from ..errors import KnurlError
 from ..ngspice import write_spiceinit
 from ..paths import ROOT
+from .deembed import BenchValues, Deembedded, EnergySplit, deembed
 
-REPO_ROOT = ROOT
-DEFAULT_WORKDIR = REPO_ROOT / "build" / "energy"
-DEFAULT_REFERENCE = REPO_ROOT / "tests" / "fixtures" / "doc000_energy.csv"
+DEFAULT_WORKDIR = ROOT / "build" / "energy"
+DEFAULT_REFERENCE = ROOT / "tests" / "fixtures" / "doc000_energy.csv"
 
 AMPLITUDE = 0.5          # V excursion from the mid level (document 000: Vg = 500 mV)
 SQUARE_EDGE_FRACTION = 0.01   # square drive: linear edges of T/100 each
@@ -566,7 +565,7 @@ def plot_cycle(result: EnergyResult, png_path: Path, logic: str = "1") -> None:
 
 def feynman_schematic_cell() -> DrivenCell:
     """The hand schematic of lab 03 (used by the tests until extracted netlists exist)."""
-    return DrivenCell(REPO_ROOT / "labs/03-feynman/schematic.spice", "knurl_feynman",
+    return DrivenCell(ROOT / "labs/03-feynman/schematic.spice", "knurl_feynman",
                       ["A", "AN", "B", "BN", "Q", "QN", "VDD", "VSS"],
                       [("A", "AN"), ("B", "BN")], ("B", "BN"))
 

@@ -1,11 +1,11 @@
 """`knurl energy LAB`: the adiabatic bench on the lab's cell, extracted with R+C from its layout."""
 from pathlib import Path
 
-from ..signoff import extract, gates
 from .. import lab as labs
 from ..build import build_source
-from .bench import DrivenCell, format_table, load_reference, plot_cycle, run_energy
 from ..errors import KnurlError
+from ..signoff import extract, gates
+from .bench import DrivenCell, format_table, load_reference, plot_cycle, run_energy
 from .supply_noise import format_rails, kit_peer, supply_noise
 
 # square edges are steps of T/100: the de-embedding needs 10x the triangle's time steps there

@@ -11,10 +11,10 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import cores, lab as labs
-from .bench import format_table, load_reference, run_energy
-from .command import STEPS, energy_cell, extracted_cell
 from ..errors import KnurlError
 from ..paths import ROOT
+from .bench import format_table, load_reference, run_energy
+from .command import STEPS, energy_cell, extracted_cell
 
 REPORT = ROOT / "reports" / "drives.md"
 SHAPES = ("triangle", "sine-segment", "square")

@@ -2,7 +2,7 @@
 to itself), on both of its side edges, between tap cells, with sg13g2_stdcell cells beside it in
 both rows it spans; checked with the kit's `run_drc.py --no_density`.
 
-    python -m knurl.guards.abutarray            # builds build/abutarray/abutarray.gds and runs the DRC
+    python -m knurl.guards.abutarray     # builds build/abutarray/abutarray.gds and runs the DRC
 
 The cells are found with knurl.lab.library_labs() (the lv labs) and built with build_source, so a lab added later
 is covered without new code. Assembled with KLayout (not Magic, which bridges implant gaps).
@@ -27,9 +27,9 @@ from .. import pdk
 from ..assemble import Assembly, outline, read_gds
 from ..build import build_cells, build_source, load_source
 from ..draw import PMOS, Cell
-from ..signoff.drc import DrcResult, run_drc
 from ..errors import KnurlError
 from ..frame import EDGE_KEEPOUT, HEIGHT, MAX_TAP_SPACING
+from ..signoff.drc import DrcResult, run_drc
 
 TOP = "knurl_abutarray"
 TAP = "knurl_tap"

@@ -32,13 +32,13 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cores, lab as labs, verilog
-from ..signoff import gates
-from ..tools import ToolHang
 from ..build import build_cells, load_source
-from ..signoff.drc import run_drc
 from ..draw import NMOS, NMOS_HV, PMOS, PMOS_HV
 from ..errors import KnurlError
 from ..paths import ROOT
+from ..tools import ToolHang
+from ..signoff import gates
+from ..signoff.drc import run_drc
 
 CASES = ROOT / "tests" / "cases"
 SPACING = 0.10            # um: what the spacing damage leaves (Metal1 needs 0.18)

@@ -22,13 +22,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..signoff import extract, gates, sim
-from .. import ngspice, verilog
-from . import skew
 from .. import lab as labs
+from .. import ngspice, verilog
 from ..build import build_source
-from ..signoff.taps import tap_gds
 from ..errors import KnurlError
+from ..signoff import extract, gates, sim
+from ..signoff.taps import tap_gds
+from . import skew
 
 LAB = "11-cuccaro-4bit"
 TOP = "cuccaro4_rev"

@@ -28,10 +28,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import cores, lab as labs, ngspice, pdk
-from ..signoff import extract, gates
 from ..build import build_source
 from ..errors import KnurlError
 from ..paths import ROOT
+from ..signoff import extract, gates
 
 REPORT = ROOT / "reports" / "compare.md"
 CORNER = "tt"

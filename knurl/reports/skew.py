@@ -29,12 +29,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..signoff import extract, gates, sim
-from .. import ngspice, verilog
 from .. import lab as labs
+from .. import ngspice, verilog
 from ..build import build_source
-from ..signoff.taps import tap_gds
 from ..errors import KnurlError
+from ..signoff import extract, gates, sim
+from ..signoff.taps import tap_gds
 
 LAB = "11-cuccaro-4bit"
 SKEWS = (0, 25, -25, 40, -40)

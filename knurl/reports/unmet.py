@@ -20,11 +20,11 @@ from functools import cached_property
 from pathlib import Path
 from typing import Callable
 
-from . import area, compare, outcomes
 from .. import lab as labs, pdk
 from ..errors import KnurlError
-from ..views.lef import read_pins
 from ..paths import ROOT
+from ..views.lef import read_pins
+from . import area, compare, outcomes
 
 SPEC = ROOT / "spec"
 # .ci/run's wall time, written through --ci-seconds ($KNURL_CI_RUN elsewhere, as a test's run does)
@@ -48,29 +48,29 @@ class Proof:
 # every reference through every gate (DRC, LVS against the hand-written schematic, R+C SIM at tt
 # and ss, PINS, ABUT), one test per lab or cell
 FULL_MARKS = {
-    "01-frame": _tests("test_skeleton", "test_reference_scores_full_marks[01-frame]"),
-    "02-tg-pair": _tests("test_skeleton", "test_reference_scores_full_marks[02-tg-pair]"),
-    "03-feynman": _tests("test_skeleton", "test_reference_scores_full_marks[03-feynman]"),
-    "04-fredkin": _tests("test_labs_04_05_12", "test_reference_full_marks_at_tt_and_ss[04-fredkin]"),
-    "05-toffoli": _tests("test_labs_04_05_12", "test_reference_full_marks_at_tt_and_ss[05-toffoli]"),
-    "knurl_maj": _tests("test_lab_06", "test_full_marks_at_tt_and_ss[knurl_maj]"),
-    "knurl_uma": _tests("test_lab_06", "test_full_marks_at_tt_and_ss[knurl_uma]"),
-    "knurl_cuccaro_slice": _tests("test_lab_06", "test_full_marks_at_tt_and_ss[knurl_cuccaro_slice]"),
-    "07-gdi-mux": _tests("test_lab_07", "test_reference_scores_full_marks_at_tt_and_ss"),
-    "08-tg-xor": _tests("test_restoring", "test_reference_scores_full_marks[08-tg-xor]"),
-    "09-mirror-fa": _tests("test_restoring", "test_reference_scores_full_marks[09-mirror-fa]"),
-    "10-carry-maj": _tests("test_restoring", "test_reference_scores_full_marks[10-carry-maj]"),
-    "11-cuccaro-4bit": _tests("test_lab_11", "test_reference_full_marks_with_sim"),
-    "12-peres-half-adder": _tests("test_labs_04_05_12", "test_reference_full_marks_at_tt_and_ss[12-peres-half-adder]"),
-    "13-hv-frame": _tests("test_labs_hv", "test_hv_reference_full_marks[13-hv-frame]"),
-    "14-hv-feynman": _tests("test_labs_hv", "test_hv_reference_full_marks[14-hv-feynman]"),
-    "15-hv-fredkin": _tests("test_labs_hv", "test_hv_reference_full_marks[15-hv-fredkin]"),
-    "16-hv-cuccaro-slice": _tests("test_labs_hv", "test_hv_cuccaro_slice_full_marks"),
+    "01-frame": _tests("test_1_frame", "test_reference_scores_full_marks[01-frame]"),
+    "02-tg-pair": _tests("test_2_transmission_gate_labs", "test_reference_scores_full_marks[02-tg-pair]"),
+    "03-feynman": _tests("test_2_transmission_gate_labs", "test_reference_scores_full_marks[03-feynman]"),
+    "04-fredkin": _tests("test_2_transmission_gate_labs", "test_reference_full_marks_at_tt_and_ss[04-fredkin]"),
+    "05-toffoli": _tests("test_2_transmission_gate_labs", "test_reference_full_marks_at_tt_and_ss[05-toffoli]"),
+    "knurl_maj": _tests("test_2_lab06_cuccaro_slice", "test_full_marks_at_tt_and_ss[knurl_maj]"),
+    "knurl_uma": _tests("test_2_lab06_cuccaro_slice", "test_full_marks_at_tt_and_ss[knurl_uma]"),
+    "knurl_cuccaro_slice": _tests("test_2_lab06_cuccaro_slice", "test_full_marks_at_tt_and_ss[knurl_cuccaro_slice]"),
+    "07-gdi-mux": _tests("test_2_lab07_gdi_mux", "test_reference_scores_full_marks_at_tt_and_ss"),
+    "08-tg-xor": _tests("test_2_restoring_labs", "test_reference_scores_full_marks[08-tg-xor]"),
+    "09-mirror-fa": _tests("test_2_restoring_labs", "test_reference_scores_full_marks[09-mirror-fa]"),
+    "10-carry-maj": _tests("test_2_restoring_labs", "test_reference_scores_full_marks[10-carry-maj]"),
+    "11-cuccaro-4bit": _tests("test_2_lab11_cuccaro_4bit", "test_reference_full_marks_with_sim"),
+    "12-peres-half-adder": _tests("test_2_transmission_gate_labs", "test_reference_full_marks_at_tt_and_ss[12-peres-half-adder]"),
+    "13-hv-frame": _tests("test_2_hv_labs", "test_hv_reference_full_marks[13-hv-frame]"),
+    "14-hv-feynman": _tests("test_2_hv_labs", "test_hv_reference_full_marks[14-hv-feynman]"),
+    "15-hv-fredkin": _tests("test_2_hv_labs", "test_hv_reference_full_marks[15-hv-fredkin]"),
+    "16-hv-cuccaro-slice": _tests("test_2_hv_labs", "test_hv_cuccaro_slice_full_marks"),
 }
 EVERY_REFERENCE = tuple(t for tests in FULL_MARKS.values() for t in tests)
 # the restoring cells are measured beside the kit's in reports/compare.md, which this test keeps current
-COMPARE_CURRENT = _tests("test_restoring", "test_compare_report_is_current")
-AREA_CURRENT = _tests("test_abutment_array", "test_area_report_is_current")
+COMPARE_CURRENT = _tests("test_7_reports", "test_compare_report_is_current")
+AREA_CURRENT = _tests("test_7_reports", "test_area_report_is_current")
 
 
 def _ci_within(minutes: float) -> Callable:
@@ -84,10 +84,10 @@ def _ci_within(minutes: float) -> Callable:
 
 
 BRIEF = {
-    "frame": Proof(FULL_MARKS["01-frame"] + _tests("test_abutment_array", "test_array_is_drc_clean")
-                   + _tests("test_views", "test_lef_site_and_macros")
-                   + _tests("test_block", "test_block_kit_drc_clean", "test_block_rail_parity")),
-    "tap-fill": Proof(FULL_MARKS["01-frame"] + _tests("test_skeleton", "test_tap_without_ties_fails_lvs")),
+    "frame": Proof(FULL_MARKS["01-frame"] + _tests("test_5_abutment_array", "test_array_is_drc_clean")
+                   + _tests("test_3_views", "test_lef_site_and_macros")
+                   + _tests("test_4_block", "test_block_kit_drc_clean", "test_block_rail_parity")),
+    "tap-fill": Proof(FULL_MARKS["01-frame"] + _tests("test_1_frame", "test_tap_without_ties_fails_lvs")),
     "cell-tgpair": Proof(FULL_MARKS["02-tg-pair"]),
     "cell-feynman": Proof(FULL_MARKS["03-feynman"]),
     "cell-fredkin": Proof(FULL_MARKS["04-fredkin"]),
@@ -95,7 +95,7 @@ BRIEF = {
     "cell-maj": Proof(FULL_MARKS["knurl_maj"]),
     "cell-uma": Proof(FULL_MARKS["knurl_uma"]),
     "cell-slice": Proof(FULL_MARKS["knurl_cuccaro_slice"]
-                        + _tests("test_lab_06", "test_carry_pins_meet_when_slices_abut", "test_row_of_two_slices_is_drc_clean")),
+                        + _tests("test_2_lab06_cuccaro_slice", "test_carry_pins_meet_when_slices_abut", "test_row_of_two_slices_is_drc_clean")),
     "cell-gdimux": Proof(FULL_MARKS["07-gdi-mux"]),
     "cell-xor2_1": Proof(FULL_MARKS["08-tg-xor"] + COMPARE_CURRENT),
     "cell-xor2_2": Proof(FULL_MARKS["08-tg-xor"] + COMPARE_CURRENT),
@@ -103,57 +103,58 @@ BRIEF = {
     "cell-fa_2": Proof(FULL_MARKS["09-mirror-fa"] + COMPARE_CURRENT),
     "cell-maj3_1": Proof(FULL_MARKS["10-carry-maj"] + COMPARE_CURRENT),
     "cell-maj3_2": Proof(FULL_MARKS["10-carry-maj"] + COMPARE_CURRENT),
-    "cli": Proof(_tests("test_skeleton", "test_list_shows_every_lab_and_a_started_one",
+    "cli": Proof(_tests("test_1_command", "test_list_shows_every_lab_and_a_started_one",
                         "test_start_never_overwrites", "test_stub_scores_low_without_crashing",
-                        "test_reference_scores_full_marks[03-feynman]", "test_grade_all_scores_every_started_lab",
+                        "test_grade_all_scores_every_started_lab",
                         "test_unknown_lab_is_one_line", "test_missing_tool_is_one_line", "test_missing_kit_is_one_line")
-                 + _tests("test_energy", "test_energy_command_measures_the_reference")),
-    "energy-bench": Proof(_tests("test_energy", "test_extraction_matches_ngspice_integral[200Hz-ground]",
+                 + _tests("test_2_transmission_gate_labs", "test_reference_scores_full_marks[03-feynman]")
+                 + _tests("test_6_energy", "test_energy_command_measures_the_reference")),
+    "energy-bench": Proof(_tests("test_6_energy", "test_extraction_matches_ngspice_integral[200Hz-ground]",
                                  "test_energy_command_measures_the_reference")),
-    "energy-deembed": Proof(_tests("test_energy", "test_deembed_recovers_an_rc_dut_without_ngspice",
+    "energy-deembed": Proof(_tests("test_6_energy", "test_deembed_recovers_an_rc_dut_without_ngspice",
                                    "test_dropping_probe_capacitance_breaks_the_pass_mark[200Hz]",
                                    "test_dropping_probe_capacitance_breaks_the_pass_mark[500Hz]")),
-    "energy-200-500": Proof(_tests("test_energy", *(f"test_extraction_matches_ngspice_integral[{f}-{r}]"
+    "energy-200-500": Proof(_tests("test_6_energy", *(f"test_extraction_matches_ngspice_integral[{f}-{r}]"
                                                     for f in ("200Hz", "500Hz") for r in ("ground", "mid")))),
     "energy-2hz": Proof(missing="`make energy-2hz` prints its result and records nothing"),
-    "energy-paper": Proof(_tests("test_energy", "test_table_prints_ours_and_the_document[200Hz]",
+    "energy-paper": Proof(_tests("test_6_energy", "test_table_prints_ours_and_the_document[200Hz]",
                                  "test_table_prints_ours_and_the_document[500Hz]", "test_reference_figures_are_consistent")),
-    "supply-noise": Proof(_tests("test_energy", "test_supply_noise_adiabatic_vs_restoring"),
+    "supply-noise": Proof(_tests("test_6_energy", "test_supply_noise_adiabatic_vs_restoring"),
                           missing="only the Feynman schematic's comparison is tested; no report holds every lab's"),
-    "fault-feynman-swap": Proof(_tests("test_skeleton", "test_planted_fault_feynman_swapped_loses_lvs_and_sim")),
-    "fault-complement-contact": Proof(_tests("test_damage", "test_contact_and_cut_damages_split_a_net",
+    "fault-feynman-swap": Proof(_tests("test_2_transmission_gate_labs", "test_planted_fault_feynman_swapped_loses_lvs_and_sim")),
+    "fault-complement-contact": Proof(_tests("test_5_damage", "test_contact_and_cut_damages_split_a_net",
                                              "test_damage_suite_every_damage_caught")),
-    "fault-fredkin-cut": Proof(_tests("test_damage", "test_damage_suite_every_damage_caught")),
-    "adder4-forward": Proof(FULL_MARKS["11-cuccaro-4bit"] + _tests("test_lab_11", "test_models_add_and_subtract")),
+    "fault-fredkin-cut": Proof(_tests("test_5_damage", "test_damage_suite_every_damage_caught")),
+    "adder4-forward": Proof(FULL_MARKS["11-cuccaro-4bit"] + _tests("test_2_lab11_cuccaro_4bit", "test_models_add_and_subtract")),
     "adder4-reverse": Proof(missing="the adder's slice is one-way (B lines reach gates only: reports/backward.md); "
                                     "no layout runs in reverse yet"),
-    "skew-25-40": Proof(_tests("test_lab_11", "test_skew_moves_only_the_commands"),
+    "skew-25-40": Proof(_tests("test_7_reports", "test_skew_moves_only_the_commands"),
                         missing="reports/skew.md (error counts and energy) has no test that keeps it current"),
-    "drive-sine": Proof(_tests("test_energy", "test_sine_segment_is_a_triangle_with_sine_corners",
+    "drive-sine": Proof(_tests("test_6_energy", "test_sine_segment_is_a_triangle_with_sine_corners",
                                "test_drive_report_holds_every_shape_at_both_frequencies")),
     "hv-variant": Proof(FULL_MARKS["13-hv-frame"] + FULL_MARKS["14-hv-feynman"] + FULL_MARKS["15-hv-fredkin"]
                         + FULL_MARKS["16-hv-cuccaro-slice"]
-                        + _tests("test_labs_hv", "test_thin_gate_hv_feynman_fails_drc_and_lvs",
+                        + _tests("test_2_hv_labs", "test_thin_gate_hv_feynman_fails_drc_and_lvs",
                                  "test_hv_feynman_without_the_frame_oxide_fails_abut")),
     "ci-rebuild": Proof(EVERY_REFERENCE),
-    "ci-drc": Proof(EVERY_REFERENCE + _tests("test_abutment_array", "test_array_is_drc_clean")),
-    "ci-lvs": Proof(EVERY_REFERENCE + _tests("test_lab_11", "test_closure_cut_fails_lvs")),
+    "ci-drc": Proof(EVERY_REFERENCE + _tests("test_5_abutment_array", "test_array_is_drc_clean")),
+    "ci-lvs": Proof(EVERY_REFERENCE + _tests("test_2_lab11_cuccaro_4bit", "test_closure_cut_fails_lvs")),
     "ci-sim": Proof(EVERY_REFERENCE),
-    "ci-sta": Proof(_tests("test_views", "test_opensta_reports_a_path_through_every_cell[typ]",
+    "ci-sta": Proof(_tests("test_3_views", "test_opensta_reports_a_path_through_every_cell[typ]",
                            "test_opensta_reports_a_path_through_every_cell[slow]")),
-    "ci-block": Proof(_tests("test_block", "test_block_holds_every_cell_of_the_library", "test_block_kit_drc_clean",
+    "ci-block": Proof(_tests("test_4_block", "test_block_holds_every_cell_of_the_library", "test_block_kit_drc_clean",
                              "test_block_kit_lvs_matches", "test_block_rail_parity",
                              "test_block_sta_through_our_cells[typ]", "test_block_sta_through_our_cells[slow]")),
-    "ci-views": Proof(_tests("test_views", "test_views_cover_every_cell", "test_lef_and_verilog_equal_regenerated",
+    "ci-views": Proof(_tests("test_3_views", "test_views_cover_every_cell", "test_lef_and_verilog_equal_regenerated",
                              "test_liberty_structure_equals_regenerated", "test_liberty_fingerprints_are_current",
                              "test_one_random_arc_per_cell_resimulates_within_10_percent",
                              "test_sampled_groups_resimulate_within_tolerance")),
-    "ci-nocopy": Proof(_tests("test_nocopy", "test_no_reference_cell_copies_a_kit_cell",
+    "ci-nocopy": Proof(_tests("test_5_nocopy", "test_no_reference_cell_copies_a_kit_cell",
                               "test_kit_inverter_copied_into_our_frame_is_caught",
                               "test_copy_flipped_into_upper_row_one_site_in_is_caught")),
-    "ci-damage": Proof(_tests("test_damage", "test_damage_suite_every_damage_caught")
-                       + _tests("test_abutment_array", "test_damaged_copy_is_caught")
-                       + _tests("test_views", "test_compare_catches_a_halved_delay_and_a_moved_pin",
+    "ci-damage": Proof(_tests("test_5_damage", "test_damage_suite_every_damage_caught")
+                       + _tests("test_5_abutment_array", "test_damaged_copy_is_caught")
+                       + _tests("test_3_views", "test_compare_catches_a_halved_delay_and_a_moved_pin",
                                 "test_moved_lef_pin_is_caught", "test_halved_delay_fails_the_resimulation")),
     "ci-60min": Proof(check=_ci_within(60)),
 }
@@ -309,8 +310,8 @@ GOALS = {
     "fredkin-area": Measurement(lambda s: s.area("knurl_fredkin") / s.document_area("knurl_fredkin"), AREA, AREA_CURRENT),
     "slice-area": Measurement(lambda s: s.area("knurl_cuccaro_slice") / s.document_area("knurl_cuccaro_slice"),
                               AREA, AREA_CURRENT),
-    "corners": Measurement(_corners, "lib/", _tests("test_views", "test_views_cover_every_cell")),
-    "hv-views": Measurement(_hv_views, "lef/ and lib/", _tests("test_views", "test_views_cover_every_cell")),
+    "corners": Measurement(_corners, "lib/", _tests("test_3_views", "test_views_cover_every_cell")),
+    "hv-views": Measurement(_hv_views, "lef/ and lib/", _tests("test_3_views", "test_views_cover_every_cell")),
     "ci-minutes": Measurement(Sources.ci_minutes, "build/ci-run.json (.ci/run)"),
 }
 # goals the project makes no measurement of yet, and why

@@ -19,15 +19,15 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import characterize as ch
 from .. import cores, lab as labs
-from ..signoff import extract
-from . import fingerprint, lef, liberty
 from ..assemble import outline, read_gds
 from ..build import build_source
 from ..errors import KnurlError
 from ..frame import HEIGHT
 from ..paths import ROOT
+from ..signoff import extract
+from . import characterize as ch
+from . import fingerprint, lef, liberty
 
 FRAME_LAB = "01-frame"
 LEF_FILE = Path("lef/knurl.lef")

@@ -1,4 +1,4 @@
-"""Damaged copies of the committed views, made by code (never committed), for tests/test_views.py:
+"""Damaged copies of the committed views, made by code (never committed), for tests/test_3_views.py:
 
 - lef_pin_moved: the first signal pin of the first macro that has one gets its first RECT
   moved 1 um to the right, off its pin shape in the layout.

@@ -1,31 +1,19 @@
-"""The walking skeleton, end to end with the real tools: reference cells at full marks, the
-student's stub scored low, the planted Feynman fault caught, bad input as one-line errors."""
+"""The `knurl` command, end to end with the real tools: list, start (never overwriting), check of
+the student's stub (scored low, without a crash), grade; and bad input as one line and exit 2:
+an unknown lab, a layout source that raises, exits or draws without end, a file that is not a
+GDS, a missing tool or kit. (The references through `knurl ref`: test_1_frame.py and
+test_2_transmission_gate_labs.py.)"""
 import subprocess
 
 import pytest
 
-from knurl.signoff import gates
 from knurl import lab as labs
-from knurl.cli import main, run_gates
+from knurl.cli import main
 from knurl.errors import KnurlError
-from conftest import CASES, knurl_cmd
+from knurl.signoff import gates
+from conftest import knurl_cmd
 
 FULL = sum(gates.POINTS.values())
-
-
-def _total(out: str) -> tuple[int, int]:
-    line = [l for l in out.splitlines() if ": total " in l][-1]
-    got, total = line.split(": total ")[1].split()[0].split("/")
-    return int(got), int(total)
-
-
-@pytest.mark.parametrize("name", ["01-frame", "02-tg-pair", "03-feynman"])
-def test_reference_scores_full_marks(workdir, name, capsys):
-    """`knurl ref LAB --strict`: every gate on the lab's reference, exit 0 only at full marks."""
-    lab = labs.load(name)
-    assert main(["ref", name, "--strict"]) == 0
-    out = capsys.readouterr().out
-    assert _total(out) == (FULL * len(lab.cells),) * 2, out
 
 
 def test_list_shows_every_lab_and_a_started_one(workdir, capsys):
@@ -73,16 +61,6 @@ def test_start_never_overwrites(workdir, capsys):
     assert main(["start", "03-feynman", "--force"]) == 0
     moved = [p for p in workdir.iterdir() if p.name.startswith("03-feynman.old-")]
     assert len(moved) == 1 and (moved[0] / "layout.py").read_text() == "# my work\n"
-
-
-def test_planted_fault_feynman_swapped_loses_lvs_and_sim(workdir, capsys):
-    lab = labs.load("03-feynman")
-    got, _ = run_gates(lab, CASES / "feynman_swapped.py", workdir / "build" / "fault", "planted fault")
-    out = capsys.readouterr().out
-    items = {l.split()[1]: l for l in out.splitlines() if l.startswith("  knurl_feynman")}
-    assert " 0/20" in items["LVS"], out
-    assert " 0/20" in items["SIM"], out
-    assert "20/20" in items["DRC"], out   # the fault is electrical, not geometric
 
 
 def _run_cli(args, cwd, env=None):
@@ -165,48 +143,3 @@ def test_missing_kit_is_one_line(workdir):
     import os
     env = dict(os.environ, PDK_ROOT=str(workdir / "no-kit"))
     assert "kit" in _one_line_error(_run_cli(["ref", "03-feynman"], workdir, env))
-
-
-def test_tap_without_ties_fails_lvs(workdir, capsys):
-    lab = labs.load("01-frame")
-    run_gates(lab, CASES / "tap_without_ties.py", workdir / "build" / "fault", "damaged tap")
-    out = capsys.readouterr().out
-    tap_lvs = [l for l in out.splitlines() if l.startswith("  knurl_tap") and " LVS " in l][0]
-    assert " 0/20" in tap_lvs, out
-
-
-def test_tap_rebuilt_beside_a_reader_is_never_missing(workdir):
-    """`knurl grade` runs labs in parallel processes and each builds the tap cell again: while one
-    rebuilds it, another must never find build/frame/knurl_tap.gds missing or half written
-    (it did: 0 points for every cell of labs 08 and 10 in a graded run)."""
-    import threading
-
-    import klayout.db as db
-    from knurl.signoff.taps import tap_gds
-
-    tap = tap_gds()
-    done = threading.Event()
-    errors = []
-
-    def rebuild():
-        try:
-            for _ in range(3):
-                tap_gds()
-        except Exception as exc:          # reported below, not lost in the thread
-            errors.append(exc)
-        finally:
-            done.set()
-
-    thread = threading.Thread(target=rebuild)
-    thread.start()
-    looks = missing = 0
-    while not done.is_set():
-        looks += 1
-        if not tap.is_file():
-            missing += 1
-    thread.join()
-    assert not errors, errors
-    assert looks > 100 and missing == 0, f"the tap was missing in {missing} of {looks} looks"
-    layout = db.Layout()
-    layout.read(str(tap))
-    assert layout.cell("knurl_tap") is not None

@@ -7,14 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from knurl.reports import compare, unmet
-from knurl.signoff import gates
 from knurl import lab as labs
 from knurl.build import build_source
 from knurl.cli import run_gates
-from knurl.signoff.taps import tap_gds
+from knurl.signoff import gates
 from knurl.signoff.sim_restoring import Reading, input_pwl, load_of
-from conftest import needs_tools, printed_goals
+from knurl.signoff.taps import tap_gds
+from conftest import needs_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,22 +65,6 @@ def test_reference_scores_full_marks(name, workdir):
     got, total = run_gates(lab, lab.file("reference.py"), workdir / name, "reference")
     assert total == 2 * sum(gates.POINTS.values())
     assert got == total
-
-
-@needs_tools
-def test_compare_report_is_current(workdir):
-    """reports/compare.md is what `python -m knurl.reports.compare` writes now (all but its run-time
-    line), and `knurl unmet` prints each goal measured from it as this fresh run measures it."""
-    fresh = workdir / "reports" / "compare.md"
-    assert compare.main(["--out", str(fresh), "--work", str(workdir / "compare"), "--jobs", "1"]) == 0
-    timeless = lambda text: [l for l in text.splitlines() if not l.startswith("Run: ")]
-    assert timeless(fresh.read_text()) == timeless(compare.REPORT.read_text()), \
-        "reports/compare.md is stale: run `make compare`"
-    printed, src = printed_goals(), unmet.Sources(None, root=workdir)
-    from_compare = [g for g, m in unmet.GOALS.items() if m.source == unmet.COMPARE]
-    assert len(from_compare) == 7
-    for goal in from_compare:
-        assert printed[goal][0] == unmet.number(unmet.GOALS[goal].how(src)), goal
 
 
 DAMAGE = '''

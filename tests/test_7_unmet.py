@@ -3,8 +3,8 @@
   tables, and every test those name is collected;
 - a row is built only when all its tests passed in the recorded run, and says why not otherwise;
 - the goals measured from lib/, lef/ and .ci/run's record print as a fresh count makes them (the
-  report-based ones are checked where their reports are regenerated: test_restoring's compare.md,
-  test_abutment_array's area.md); a planted target moves each goal between met and missed;
+  report-based ones are checked where their reports are regenerated: test_7_reports's compare.md
+  and area.md); a planted target moves each goal between met and missed;
 - a real pytest session records each kind of outcome with its reason, plainly and under CI with
   xdist, and the list's third part shows them;
 - `knurl unmet --strict` and `make release` refuse while the list holds a row; .ci/run prints
@@ -20,8 +20,8 @@ from pathlib import Path
 
 import pytest
 
-from knurl.reports import outcomes, unmet
 from knurl import pdk
+from knurl.reports import outcomes, unmet
 from conftest import CASES, ROOT, knurl_cmd, printed_goals
 
 SHARED = ROOT.parent / "shared" / "spec"
@@ -79,7 +79,7 @@ def test_a_row_is_built_only_when_every_test_of_it_passed(tmp_path):
     untested = {r for r, p in unmet.BRIEF.items() if not p.tests or p.missing or p.check}
     assert set(_listed(record, tmp_path)) == untested
     assert {"adder4-reverse", "energy-2hz", "ci-60min"} <= untested
-    slice_test = "tests/test_lab_06.py::test_full_marks_at_tt_and_ss[knurl_cuccaro_slice]"
+    slice_test = "tests/test_2_lab06_cuccaro_slice.py::test_full_marks_at_tt_and_ss[knurl_cuccaro_slice]"
     for outcome, reason, said in (("failed", "AssertionError: SIM 0/20", "failed: AssertionError: SIM 0/20"),
                                   ("skipped", "no magic", "skipped: no magic"),
                                   ("xfailed", "a finding", "xfailed: a finding")):

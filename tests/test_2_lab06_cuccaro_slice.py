@@ -12,13 +12,13 @@
 
 import pytest
 
-from knurl.signoff import extract, gates, sim
 from knurl import lab as labs, verilog
 from knurl.assemble import Assembly
 from knurl.build import build_source, load_source
-from knurl.signoff.taps import tap_gds
-from knurl.signoff.drc import run_drc
 from knurl.errors import KnurlError
+from knurl.signoff import extract, gates, sim
+from knurl.signoff.drc import run_drc
+from knurl.signoff.taps import tap_gds
 from conftest import needs_tools
 
 LAB = "06-cuccaro-slice"

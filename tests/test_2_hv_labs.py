@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 
 from knurl import devices, lab as labs
-from knurl.signoff import gates, lvs, sim
 from knurl.build import build_source, load_source
-from knurl.signoff.taps import tap_gds
 from knurl.errors import KnurlError
 from knurl.frame import HEIGHT, HV, LV, TIE_HALF, ROW, new_cell
+from knurl.signoff import gates, lvs, sim
+from knurl.signoff.taps import tap_gds
 from conftest import needs_tools
 
 CASES = Path(__file__).resolve().parent / "cases"

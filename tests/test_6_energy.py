@@ -7,12 +7,12 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from knurl.energy.deembed import BenchValues, deembed
+from knurl.errors import KnurlError
 from knurl.energy.bench import (
     DEFAULT_REFERENCE, INJECTED_TOL, NET_TOL, DrivenCell, check_cell, feynman_schematic_cell,
     format_table, load_reference, reextract, run_energy, source_spec,
 )
-from knurl.errors import KnurlError
+from knurl.energy.deembed import BenchValues, deembed
 
 needs_ngspice = pytest.mark.needs("ngspice", "kit")
 

@@ -6,9 +6,9 @@ import sys
 
 import pytest
 
-from knurl.guards import nocopy
 from knurl.build import build_cells
 from knurl.frame import HEIGHT, SITE_WIDTH, new_cell
+from knurl.guards import nocopy
 from conftest import CASES, report_table
 
 

@@ -4,8 +4,8 @@ import subprocess
 
 import pytest
 
-from knurl.signoff import drc
 from knurl.errors import KnurlError
+from knurl.signoff import drc
 
 EMPTY_DB = '<?xml version="1.0"?><report-database><items></items></report-database>'
 

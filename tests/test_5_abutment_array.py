@@ -8,12 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from knurl.guards import abutarray
-from knurl.reports import area, unmet
 from knurl import lab as labs
-from knurl.guards.abutarray import TAP, LibCell, chains, required_abutments
 from knurl.frame import MAX_TAP_SPACING
-from conftest import printed_goals
+from knurl.guards import abutarray
+from knurl.guards.abutarray import TAP, LibCell, chains, required_abutments
 
 needs_tools = pytest.mark.needs("magic", "kit", "drc-python")
 
@@ -88,45 +86,3 @@ def test_damaged_copy_is_caught(tmp_path):
 
 
 # -- reports/area.md (library-wide like the array: every lab's reference, generated) ----------
-
-
-def test_transistor_count_reads_hierarchy_and_multipliers():
-    text = """* two levels
-.subckt inner a b VDD VSS
-XN1 a b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP1 a b VDD VDD sg13_lv_pmos w=0.5u
-+ l=0.13u ng=1
-.ends
-.subckt outer a b VDD VSS
-X1 a b VDD VSS inner
-X2 b a VDD VSS inner m=2
-MN3 a a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-.ends outer
-"""
-    assert area.transistor_count(text, "inner") == 2
-    assert area.transistor_count(text, "outer") == 7
-
-
-def test_targets_are_document_000():
-    got = {name: round(x * y, 1) for name, x, y, _, _ in area.TARGETS}
-    assert got == {"Feynman gate": 27.0, "Fredkin gate": 73.8, "reversible full adder": 273.1}
-
-
-@needs_tools
-def test_area_report_is_current(tmp_path):
-    fresh = area.generate(tmp_path, progress=lambda s: None)
-    committed = area.REPORT.read_text() if area.REPORT.exists() else ""
-    assert committed == fresh, "reports/area.md is stale: run `python -m knurl.reports.area`"
-    for lab in labs.library_labs():
-        for cell in lab.cells:
-            assert f"`{cell.name}`" in fresh
-    assert "`sg13g2_xor2_1` | 3.84 x 3.78 | 8 | 14.52" in fresh
-    assert "`sg13g2_mux2_1` | 4.80 x 3.78 | 10 | 18.14" in fresh
-    # the list of what is unmet prints each area goal as this fresh generation measures it
-    (tmp_path / "reports").mkdir()
-    (tmp_path / "reports" / "area.md").write_text(fresh)
-    printed, src = printed_goals(), unmet.Sources(None, root=tmp_path)
-    from_area = [g for g, m in unmet.GOALS.items() if m.source == unmet.AREA]
-    assert len(from_area) == 6
-    for goal in from_area:
-        assert printed[goal][0] == unmet.number(unmet.GOALS[goal].how(src)), goal

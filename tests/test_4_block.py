@@ -11,9 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from knurl.block import flow as block, railparity
 from knurl import cores, lab as labs
 from knurl.errors import KnurlError
+from knurl.block import flow as block, railparity
 
 ROOT = Path(__file__).resolve().parent.parent
 JOBS = cores.available()

@@ -10,9 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from knurl.views import characterize as ch
-from knurl import lab as labs
 from knurl import cores
+from knurl import lab as labs
+from knurl.views import characterize as ch
 from knurl.views import lef, liberty, resim, library as views
 from conftest import CASES, ROOT, report_table
 

@@ -4,7 +4,9 @@
 - the README names every tool .ci/run checks;
 - the kit is SG13G2 only: a wrong kit name ($PDK) is one line and a non-zero exit;
 - no process named that is not on this machine; references cited by relative path;
-- fixed seeds; generated files hidden by .gitignore and every fixture committed."""
+- fixed seeds; generated files hidden by .gitignore and every fixture committed;
+- the package's map: no module imports one that imports it, the core imports no room."""
+import ast
 import os
 import re
 import shutil
@@ -121,7 +123,7 @@ def test_readme_lists_every_tool_ci_checks():
 def test_every_tool_knurl_requires_is_checked_by_ci_run():
     """A tool knurl's code asks for by name (pdk.require, a test's needs marker) is on .ci/run's list."""
     asked = set()
-    for path in [*(ROOT / "knurl").glob("*.py"), *(ROOT / "tests").glob("*.py")]:
+    for path in [*(ROOT / "knurl").rglob("*.py"), *(ROOT / "tests").glob("*.py")]:
         asked |= set(re.findall(r'require\("([\w.+-]+)"\)', path.read_text()))
         for args in re.findall(r"needs\(([^)]*)\)", path.read_text()):
             asked |= set(re.findall(r'"([\w.+-]+)"', args))
@@ -160,7 +162,7 @@ def test_kits_named_in_the_tree_are_the_ones_on_this_machine():
 
 def test_references_are_cited_by_relative_path():
     absolute = [f"{p.relative_to(ROOT)}" for p in _text_files()
-                if p.name != "test_hygiene.py" and "/work/shared" in p.read_text(errors="replace")]
+                if p.name != "test_1_hygiene.py" and "/work/shared" in p.read_text(errors="replace")]
     assert not absolute, absolute
     assert "../shared/refs/" in (ROOT / "tests/fixtures/README.md").read_text()
 
@@ -169,9 +171,9 @@ def test_references_are_cited_by_relative_path():
 def test_every_random_draw_is_seeded():
     """No SystemRandom, no generator without a seed, no draw from the module-level generator."""
     unseeded = []
-    for path in [*(ROOT / "knurl").glob("*.py"), *(ROOT / "tests").glob("*.py")]:
+    for path in [*(ROOT / "knurl").rglob("*.py"), *(ROOT / "tests").glob("*.py")]:
         for n, line in enumerate(path.read_text().splitlines(), 1):
-            if path.name == "test_hygiene.py":
+            if path.name == "test_1_hygiene.py":
                 continue
             if re.search(r"SystemRandom|random\.Random\(\s*\)|default_rng\(\s*\)|"
                          r"\brandom\.(random|choice|choices|randrange|randint|sample|shuffle|uniform|seed)\(", line):
@@ -194,7 +196,106 @@ def test_the_longest_test_is_collected_first():
     out = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
                           "-p", "no:xdist"], cwd=ROOT, capture_output=True, text=True).stdout.split()
     ids = [w for w in out if "::" in w]
-    assert ids[0] == "tests/test_lab_11.py::test_reference_full_marks_with_sim", ids[:3]
+    assert ids[0] == "tests/test_2_lab11_cuccaro_4bit.py::test_reference_full_marks_with_sim", ids[:3]
     files = [i.split("::")[0] for i in ids[1:]]
     assert files == sorted(files) and len(files) > 100
     assert "--dist worksteal" in (ROOT / "Makefile").read_text()
+
+
+# -- the package's map ----------------------------------------------------------------------------
+ROOMS = ("signoff", "views", "energy", "block", "guards", "reports")
+
+
+def _imports(root: Path = ROOT) -> dict:
+    """knurl module -> the knurl modules it imports, at the top or inside a function."""
+    def name_of(path: Path) -> str:
+        parts = path.relative_to(root).with_suffix("").parts
+        return ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
+
+    modules = {name_of(p): p for p in (root / "knurl").rglob("*.py")}
+    graph = {}
+    for name, path in modules.items():
+        package = name if path.name == "__init__.py" else name.rpartition(".")[0]
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                found |= {a.name for a in node.names}
+            elif isinstance(node, ast.ImportFrom):
+                base = (".".join(package.split(".")[:len(package.split(".")) - node.level + 1] + [node.module or ""])
+                        .rstrip(".") if node.level else node.module or "")
+                found |= {f"{base}.{a.name}" if f"{base}.{a.name}" in modules else base for a in node.names}
+        graph[name] = {m for m in found if m in modules and m != name}
+    return graph
+
+
+def _circles(graph: dict) -> list:
+    circles, done = [], set()
+
+    def walk(module, path):
+        for dep in sorted(graph[module]):
+            if dep in path:
+                circles.append(" -> ".join(path[path.index(dep):] + [dep]))
+            elif dep not in done:
+                walk(dep, path + [dep])
+        done.add(module)
+
+    for module in sorted(graph):
+        if module not in done:
+            walk(module, [module])
+    return circles
+
+
+def _core_reaching_rooms(graph: dict) -> dict:
+    core = [m for m in graph if m.count(".") == 1 and m.split(".")[1] not in ROOMS + ("cli", "__main__")]
+    return {m: sorted(d for d in graph[m] if d.split(".")[1] in ROOMS) for m in core if any(
+        d.split(".")[1] in ROOMS for d in graph[m])}
+
+
+def _planted(tmp_path: Path) -> Path:
+    """A package with both faults, the circle inside a function: knurl/core.py imports a room's
+    module in a function, and that module imports core."""
+    (tmp_path / "knurl" / "signoff").mkdir(parents=True)
+    (tmp_path / "knurl" / "__init__.py").write_text("")
+    (tmp_path / "knurl" / "signoff" / "__init__.py").write_text("")
+    (tmp_path / "knurl" / "core.py").write_text("def late():\n    from .signoff import gate\n")
+    (tmp_path / "knurl" / "signoff" / "gate.py").write_text("from .. import core\n")
+    return tmp_path
+
+
+def test_no_module_imports_one_that_imports_it(tmp_path):
+    """No import circle in knurl/, through any number of modules, counting the imports made
+    inside functions (a circle hidden in a function still ties the two modules together)."""
+    graph = _imports()
+    assert len(graph) > 40 and "knurl.signoff.gates" in graph["knurl.cli"]
+    assert not _circles(graph), _circles(graph)
+    assert _circles(_imports(_planted(tmp_path))) == ["knurl.core -> knurl.signoff.gate -> knurl.core"]
+
+
+def test_the_core_needs_no_room_and_each_room_says_what_it_owns(tmp_path):
+    """The core modules at the top of knurl/ (the drawing, the frame, the tools, the kit, the labs)
+    import nothing from the rooms, so every room can use them; only the command (cli) reaches
+    into the rooms. Each room's __init__ says in three lines what it owns."""
+    graph = _imports()
+    assert {"knurl.draw", "knurl.frame", "knurl.tools", "knurl.lab"} <= set(graph)
+    assert not _core_reaching_rooms(graph), _core_reaching_rooms(graph)
+    assert _core_reaching_rooms(_imports(_planted(tmp_path))) == {"knurl.core": ["knurl.signoff.gate"]}
+    for room in ROOMS:
+        doc = ast.get_docstring(ast.parse((ROOT / "knurl" / room / "__init__.py").read_text()), clean=False)
+        assert doc and len(doc.strip().splitlines()) == 3, f"knurl/{room}/__init__.py: {doc!r}"
+
+
+def test_every_python_m_command_the_tree_spells_runs():
+    """Every `python -m knurl.X` the README, Makefile, docs, labs, reports and code spell is a
+    module that runs as a command (a package's __main__, or a module with a main guard); the old
+    spellings that moved with their module are gone from the tree."""
+    spelled = {}
+    for path in _text_files():
+        for name in re.findall(r"-m (knurl(?:\.[a-z_]+)*)\b", path.read_text(errors="replace")):
+            spelled.setdefault(name, path.relative_to(ROOT))
+    assert {"knurl.views", "knurl.block", "knurl.reports.compare", "knurl.energy.drives"} <= set(spelled)
+    for name, where in sorted(spelled.items()):
+        parts = name.split(".")
+        package, module = ROOT.joinpath(*parts), ROOT.joinpath(*parts[:-1], parts[-1] + ".py")
+        runs = ((package / "__main__.py").is_file() or
+                module.is_file() and 'if __name__ == "__main__":' in module.read_text())
+        assert runs, f"{where} spells `python -m {name}`, which is no command"

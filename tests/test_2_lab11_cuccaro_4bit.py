@@ -6,24 +6,20 @@
 - the first pulse from the idle state at ss: right with the settle phase, its rests wrong
   without it (LAB.md, "The drive");
 - a damaged copy (tests/cases/cuccaro4_closure_cut.py, the carry closure cut) fails LVS;
-- backwards: the reference's B lines touch only gates (the finding of LAB.md, "Backwards"),
-  and the models agree that the subtractor undoes the adder;
-- the skew deck moves the commands and nothing else; bad input to knurl.reports.skew is one line, exit 2.
+- the models agree that the subtractor undoes the adder.
+Run backwards and with skewed commands (reports/backward.md, reports/skew.md): test_7_reports.py.
 The damaged copy is not simulated: LVS catches it (netgen and KLayout), and its 512-pulse SIM
 deck would add minutes to every landing for a fault already caught.
 """
 import dataclasses
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from knurl.reports import backward, skew
-from knurl.signoff import extract, gates, sim
 from knurl import lab as labs, verilog
 from knurl.build import build_source, load_source
+from knurl.signoff import extract, gates, sim
 from knurl.signoff.taps import tap_gds
 from conftest import needs_tools
 
@@ -105,57 +101,6 @@ def test_closure_cut_fails_lvs(workdir):
     items = _items(DAMAGED, workdir / "cut", sim_too=False)
     assert not items["LVS"].ok
     assert items["DRC"].ok and items["PINS"].ok         # the fault is a connection, nothing else
-
-
-@needs_tools
-def test_backwards_b_lines_touch_only_gates(workdir):
-    """The finding of LAB.md: on the reference, B0..B3 (where the difference would appear) have
-    no source or drain: nothing driven on the outputs can reach them. Every A line has channels."""
-    counts = {name: (g, c) for name, g, c in backward.gate_only_lines(workdir / "bw")}
-    for i in range(4):
-        assert counts[f"B{i}"][1] == 0 and counts[f"BN{i}"][1] == 0 and counts[f"B{i}"][0] > 0
-        assert counts[f"A{i}"][1] > 0
-
-
-def test_true_network_is_the_documents_160_transistors(tmp_path):
-    text = backward.true_adder(tmp_path / "t.spice").read_text()
-    per = {name: _subckt(text, name).count("sg13_lv_") for name in ("true_slice", "true_msb")}
-    assert per == {"true_slice": 48, "true_msb": 16}
-    assert 3 * per["true_slice"] + per["true_msb"] == 160          # documents 001 / 002: 160
-
-
-def test_skew_moves_only_the_commands(tmp_path):
-    lab = labs.load(LAB)
-    plan = lab.cells[0]
-    row = {k: 1 for k in ("A3", "A2", "A1", "A0", "B3", "B2", "B1", "B0", "CIN")}
-    row.update({o: 1 for o, _ in plan.pairs("output")})
-    net = tmp_path / "x.spice"
-    net.write_text(f".subckt ctx_{CELL} VDD VSS\n.ends\n")
-    decks = {s: skew.deck(net, f"ctx_{CELL}", ["VDD", "VSS"], plan, [row], "tt", s)[0] for s in (0, 25)}
-
-    def pwl(deck, line):
-        return re.search(rf"^V{line} {line} 0 PWL\((.*)\)$", deck, re.M).group(1).split()
-
-    for line in ("A0", "CIN", "PC1", "AN3"):
-        assert pwl(decks[0], line) == pwl(decks[25], line)
-    t0 = [float(t) for t in pwl(decks[0], "B2")[2::2]]
-    t25 = [float(t) for t in pwl(decks[25], "B2")[2::2]]
-    assert all(abs(a - b - 0.25 * sim.PERIOD) < 1e-12 for a, b in zip(t0, t25))   # the command early
-    assert "Bpower ptot 0 V=" in decks[0] and ".meas tran etot INTEG v(ptot)" in decks[0]
-
-
-@pytest.mark.parametrize("args", [["--skews", "60"], ["--skews", "x"], ["--sample", "-1"], ["--lab", "99-none"]])
-def test_skew_bad_input_is_one_line(args, workdir):
-    proc = subprocess.run([sys.executable, "-m", "knurl.reports.skew", *args, "--work", str(workdir / "w")],
-                          capture_output=True, text=True)
-    assert proc.returncode == 2
-    assert len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
-
-
-def test_backward_bad_input_is_one_line(workdir):
-    proc = subprocess.run([sys.executable, "-m", "knurl.reports.backward", "--sample", "-1", "--work", str(workdir / "w")],
-                          capture_output=True, text=True)
-    assert proc.returncode == 2 and len(proc.stderr.strip().splitlines()) == 1 and "Traceback" not in proc.stderr
 
 
 @needs_tools

@@ -1,0 +1,71 @@
+"""Lab 01, the frame every cell sits in: its tap (and fill) cell through every gate, a tap
+without its ties caught by LVS, and the tap rebuilt beside a reader never missing."""
+import pytest
+
+from knurl import lab as labs
+from knurl.cli import main, run_gates
+from knurl.signoff import gates
+from conftest import CASES
+
+FULL = sum(gates.POINTS.values())
+
+
+def _total(out: str) -> tuple[int, int]:
+    line = [l for l in out.splitlines() if ": total " in l][-1]
+    got, total = line.split(": total ")[1].split()[0].split("/")
+    return int(got), int(total)
+
+
+@pytest.mark.parametrize("name", ["01-frame"])
+def test_reference_scores_full_marks(workdir, name, capsys):
+    """`knurl ref LAB --strict`: every gate on the lab's tap and fill cells (proved in LVS by
+    the probe cell), exit 0 only at full marks."""
+    lab = labs.load(name)
+    assert main(["ref", name, "--strict"]) == 0
+    out = capsys.readouterr().out
+    assert _total(out) == (FULL * len(lab.cells),) * 2, out
+
+
+def test_tap_without_ties_fails_lvs(workdir, capsys):
+    lab = labs.load("01-frame")
+    run_gates(lab, CASES / "tap_without_ties.py", workdir / "build" / "fault", "damaged tap")
+    out = capsys.readouterr().out
+    tap_lvs = [l for l in out.splitlines() if l.startswith("  knurl_tap") and " LVS " in l][0]
+    assert " 0/20" in tap_lvs, out
+
+
+def test_tap_rebuilt_beside_a_reader_is_never_missing(workdir):
+    """`knurl grade` runs labs in parallel processes and each builds the tap cell again: while one
+    rebuilds it, another must never find build/frame/knurl_tap.gds missing or half written
+    (it did: 0 points for every cell of labs 08 and 10 in a graded run)."""
+    import threading
+
+    import klayout.db as db
+    from knurl.signoff.taps import tap_gds
+
+    tap = tap_gds()
+    done = threading.Event()
+    errors = []
+
+    def rebuild():
+        try:
+            for _ in range(3):
+                tap_gds()
+        except Exception as exc:          # reported below, not lost in the thread
+            errors.append(exc)
+        finally:
+            done.set()
+
+    thread = threading.Thread(target=rebuild)
+    thread.start()
+    looks = missing = 0
+    while not done.is_set():
+        looks += 1
+        if not tap.is_file():
+            missing += 1
+    thread.join()
+    assert not errors, errors
+    assert looks > 100 and missing == 0, f"the tap was missing in {missing} of {looks} looks"
+    layout = db.Layout()
+    layout.read(str(tap))
+    assert layout.cell("knurl_tap") is not None
