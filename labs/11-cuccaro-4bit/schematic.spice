@@ -4,7 +4,7 @@
 * A transmission gate "Y takes X while G = 1" is an NMOS gated by G and a PMOS gated by GN.
 *
 * The slice subcircuit below is lab 06's schematic of knurl_cuccaro_slice, the same text (the
-* kit's CDL reader cannot include another file; tests/test_lab_11.py checks the two agree).
+* kit's CDL reader cannot include another file; tests/test_2_lab11_cuccaro_4bit.py checks the two agree).
 
 * knurl_cuccaro_slice: MAJ's Feynman (P = A xor B, internal), A restored (AR) and four
 * selectors on P: CINT = P ? CIN : AR (MAJ's carry), COUT = P ? CINTP : CIN, S = P ? ~CINTP : CIN,

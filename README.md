@@ -116,15 +116,26 @@ routed block hold the lv labs (`knurl.lab.library_labs()`); the damage suite and
 take every lab.
 
 ## Layout
-- `knurl/`: small modules, one job each (`draw.py` the drawing API with the kit's layer
-  names, `frame.py` the frame, `magic.py` writes and runs Tcl, `assemble.py` KLayout contexts,
-  `drc.py`, `lvs.py`, `extract.py`, `sim.py`, `verilog.py`, `pincheck.py`, `gates.py`, `cli.py`;
-  `tools.py` starts every tool (watchdogs, one core each), `cores.py` counts the cores;
-  the energy lab in `energy_bench.py`, `deembed.py`, `supply_noise.py`).
-- `labs/NN-name/`: LAB.md, pins.toml, schematic.spice, model.v, reference.py, stub.py.
-- `tests/`: pytest; `tests/cases/` inputs we write (planted faults), `tests/fixtures/` data
-  taken from elsewhere (document 000's figures).
-- Generated files go to `build/` (ignored). Nothing generated is committed but small views and reports.
+The core sits at the top of `knurl/` and imports nothing from the rooms below it; each room
+does one job and says what it owns in its `__init__.py`; only `cli.py` reaches into them all.
+
+| where | what it holds | how it runs |
+|---|---|---|
+| `knurl/` | the core: `draw.py` (drawing in the kit's layer names), `frame.py` (the frame, defined once), `build.py`, `magic.py` (writes and runs Tcl), `assemble.py` (KLayout contexts), `lab.py`, `devices.py` (lv / hv, the dual-line drive), `ngspice.py`, `verilog.py`, `tools.py` (every tool starts here), `cores.py`, `pdk.py`, `paths.py`, `cli.py` | `knurl ...` |
+| `knurl/signoff/` | the five gates (`gates.py`), the kit's DRC (`drc.py`) and LVS (`lvs.py`), extraction, the dual-line and restoring benches, the pin check, the tap and probe cells | `knurl check`, `knurl ref` |
+| `knurl/views/` | LEF, Liberty, Verilog, fingerprints, the sampled re-simulation | `python -m knurl.views` |
+| `knurl/energy/` | the energy bench, de-embedding, supply noise, the drive shapes | `knurl energy`, `python -m knurl.energy.drives` |
+| `knurl/block/` | the routed block (ORFS) and its sign-off, the rails' parity | `python -m knurl.block` |
+| `knurl/guards/` | the damage suite, the no-copy XOR, the abutment array | `python -m knurl.guards.damage` (`.nocopy`, `.abutarray`) |
+| `knurl/reports/` | area, compare, skew, backward; the unmet list and the test run's record | `python -m knurl.reports.compare` (`.area`, `.skew`, `.backward`), `knurl unmet` |
+| `labs/NN-name/` | LAB.md, pins.toml, schematic.spice, model.v, reference.py, stub.py | `knurl start NN-name` |
+| `tests/test_N_*.py` | by order of trust: 1 the frame and tools, 2 each lab's gates (a file per lab or family), 3 views, 4 block, 5 guards, 6 energy, 7 reports; `tests/cases/` inputs we write, `tests/fixtures/` data from elsewhere | `make test` |
+
+`python -m knurl.views` and `python -m knurl.block` are spelled as before; the other commands
+moved with their module: `knurl.compare`, `.area`, `.skew`, `.backward` and `.unmet` are now
+`knurl.reports.*`; `knurl.damage`, `.nocopy` and `.abutarray` are `knurl.guards.*`; `knurl.drives` is
+`knurl.energy.drives`. Generated files go to `build/` (ignored); nothing generated is committed
+but small views and reports.
 
 ## Slow work (make targets, cells in parallel, progress printed)
     make views        # lef/knurl.lef, lib/*.lib, verilog/knurl.v from the reference layouts

@@ -33,7 +33,7 @@ Measured (shared 8-core machine, load average about 13, `--jobs 2`): 13 cells in
 (build included). The nearest kit cell of every reference is `sg13g2_fill_1`, 0.38 um² (the tap)
 to 1.04 um² apart: a fill cell's poly and diffusion strips in a single site.
 
-`tests/test_nocopy.py`: every reference passes, with a non-zero minimum against all 84 kit cells;
+`tests/test_5_nocopy.py`: every reference passes, with a non-zero minimum against all 84 kit cells;
 `tests/cases/nocopy_kit_inv.py` (sg13g2_inv_1's three layers read from the kit GDS and drawn
 through `Cell.rect` into our frame) is caught as `sg13g2_inv_1, R0 lower x=0.00`; the same shapes
 flipped into the upper row one site in are caught as `MX upper x=0.48`; one extra 0.2 x 0.2
@@ -51,10 +51,10 @@ builds them with Magic, places them in the same contexts as `knurl check` and ru
 | lone_contact | a contact that is the only one on its diffusion piece (between gates) or GatPoly island, on a node of no complement line, removed | cells with devices | LVS or SIM |
 | complement_contact | the same on a complement line's node (lab fault: the only contact on a complement line) | dual-line cells | LVS or SIM |
 | inputs_swapped | two data inputs (with their complements) whose labels are exchanged, where the Verilog model, run in Icarus with the two exchanged, gives other outputs | cells with such a pair (Feynman and majority/XOR/adder are symmetric: none) | LVS and SIM |
-| control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/feynman_swapped.py` is the same fault drawn by hand, run through `knurl check` in tests/test_skeleton.py) | dual-line cells with a command pair | LVS and SIM |
+| control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/feynman_swapped.py` is the same fault drawn by hand, run through `knurl check` in tests/test_2_transmission_gate_labs.py) | dual-line cells with a command pair | LVS and SIM |
 | net_cut | a GatPoly or Metal1 wire box (not over Activ, not under a contact or via, which Magic would keep as metal) cut 0.24 um across its middle, accepted only if the net falls apart into two parts that each hold a device terminal; a net no pin names (inner node) is cut first | cells with devices | LVS and SIM |
 | fredkin_*, peres_* | `tests/cases/fredkin_*.py` and `peres_*.py`, the lab faults written with labs 04 and 12 | knurl_fredkin, knurl_peres | LVS and SIM |
-| lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `views.compare` (EQUAL) |
+| lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `library.compare` (EQUAL) |
 | liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `knurl.views.resim` (RESIM): the cell's benches re-simulated at sampled grid points, as every landing checks the Liberty |
 
 The LEF / Liberty rows run when `knurl/views/library.py`, `knurl/views/lef.py`, `tests/cases/views_damage.py`
@@ -104,11 +104,11 @@ damages to the box. The suite on a 2-core clean clone: 603 s of one worker, ever
 Measured (the representative subset, 39 damages plus 8 reference runs, `--jobs 2`, on the shared
 8-core machine at load average 13 to 64): 672 s wall, 880 s user CPU; every damage caught. One
 damage run under that load took 7 to 58 s (unloaded: DRC about 15 s, LVS about 4.5 s, SIM 1.5 to
-5.5 s), so on an idle 2-core runner the estimate is about 4 minutes. `pytest tests/test_damage.py
-tests/test_nocopy.py` with `KNURL_JOBS=2` at load average about 20: 450 s and 32 s. The whole grid at
+5.5 s), so on an idle 2-core runner the estimate is about 4 minutes. `pytest tests/test_5_damage.py
+tests/test_5_nocopy.py` with `KNURL_JOBS=2` at load average about 20: 450 s and 32 s. The whole grid at
 load ~60: 37 damages (9 cells) in 1011 s.
 
-`tests/test_damage.py`: fast checks that each generator does what it says (the spacing damage
+`tests/test_5_damage.py`: fast checks that each generator does what it says (the spacing damage
 leaves exactly 0.10 um; the contact and cut damages split exactly one net, measured on the
 drawing; swaps move labels only; Feynman's A/B is symmetric, tgpair's A/C is not), that the
 verdict logic cannot pass an uncaught damage, and then the suite itself: it fails if any damage

@@ -12,7 +12,7 @@ lab's `reference.py` with `knurl.build.build_source`):
 | `lib/knurl_slow_1p08V_125C.lib` | NLDM Liberty, mos_ss, 1.08 V, 125 C |
 | `verilog/knurl.v` | every lab's `model.v`, concatenated |
 
-A new lab needs no new code: add it, run `make views`, commit the four files. `tests/test_views.py`
+A new lab needs no new code: add it, run `make views`, commit the four files. `tests/test_3_views.py`
 fails until you do (the views must cover every cell and equal a fresh regeneration).
 
 Code: `knurl/views/library.py` (orchestration, compare), `knurl/views/lef.py`, `knurl/views/characterize.py`
@@ -142,7 +142,7 @@ dropped: one run per cell with `alter` between benches (ngspice's `alter` on 600
 it 30x slower), one deck per transition (needs small steps: slower for the same accuracy),
 looser `reltol` (delays move 4 %). Jobs are started largest cell first; progress is printed per job.
 
-## Checks (`tests/test_views.py`)
+## Checks (`tests/test_3_views.py`)
 
 A full characterisation is about an hour of CPU (see Run time), so a landing on two cores cannot
 repeat it. Every landing (`make test`) instead proves the committed views from four sides, and
@@ -152,7 +152,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **LEF and Verilog**: regenerated from the rebuilt cells (no simulator needed) and equal to the
   committed files to the letter.
 - **Liberty structure**: both Liberty files written again from the rebuilt cells with every
-  simulated number 0 (`views.structure_texts`): once every number is a placeholder, the lines
+  simulated number 0 (`library.structure_texts`): once every number is a placeholder, the lines
   must be the committed ones. A cell, pin, function, arc, timing group or table that appears,
   goes or is renamed is caught.
 - **Fingerprints**: each cell of the Liberty files names what its numbers were made from
@@ -160,7 +160,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   tap | cell | tap layout the numbers are simulated on (the drawing, the taps and how they are
   put together), its lab's schematic.spice and model.v and the cell's own entry of pins.toml
   (parsed: comments and the lab's other keys change no number), the code of
-  `characterize.py`, `extract.py`, `ngspice.py` and `magic.py` (without comments and
+  `views/characterize.py`, `signoff/extract.py`, `ngspice.py` and `magic.py` (without comments and
   docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
   Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
   command that mends it (`python -m knurl.views --labs LAB`).

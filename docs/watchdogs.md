@@ -2,11 +2,11 @@
 
 Every tool knurl starts goes through `knurl.tools.run`. Each tool has a watchdog
 (`tools.WATCHDOG`, seconds); a caller whose runs grow with their input sets it by count instead
-(`sim.deck_timeout`: a minute per pulse of a dual-line deck, at least ngspice's own), and the
-routed block's kit DRC, the largest DRC knurl runs, has one of its own (`block.BLOCK_DRC_WATCHDOG`).
+(`signoff.sim.deck_timeout`: a minute per pulse of a dual-line deck, at least ngspice's own), and the
+routed block's kit DRC, the largest DRC knurl runs, has one of its own (`block.flow.BLOCK_DRC_WATCHDOG`).
 A run past its watchdog is killed with every process it started and raises `tools.ToolHang`,
-which names the tool. No gate scores it: `gates._guard`, the damage suite and the block let it
-through, and the command prints one line and exits 2 (tests/test_tools.py plants a netgen that
+which names the tool. No gate scores it: `signoff.gates._guard`, the damage suite and the block let it
+through, and the command prints one line and exits 2 (tests/test_1_tools.py plants a netgen that
 never ends). What a gate decides is decided by counts: checks, markers, devices, combinations.
 
 Each watchdog is at least ten times the longest run of its tool measured on two cores. Every test

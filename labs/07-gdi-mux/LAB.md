@@ -48,7 +48,7 @@ by the tap cells. So the wells stay at the kit's usual ties: **NMOS body VSS, PM
 and the cell itself has no tie (tapless, double-height, tied by lab 01's `knurl_tap`).
 
 The cost, measured with this lab's drive (below) on one GDI cell alone (gate S, P = A, N = B,
-5 fF on OUT; `tests/test_lab_07.py` repeats the measurement and checks these figures): a
+5 fF on OUT; `tests/test_2_lab07_gdi_mux.py` repeats the measurement and checks these figures): a
 single device passes one level in full and stops a threshold short of the other. The table
 gives the worst peak over the eight input combinations of the level each device passes badly
 (the low through the PMOS, the high through the NMOS), and its share of the 500 mV amplitude;

@@ -82,7 +82,7 @@ per corner, 1 us a combination, on the R+C extraction, at tt and ss; `model.v` g
 expected outputs. The SIM item runs its two corners side by side (gates.py) and gives ngspice a
 minute per pulse before it gives up (sim.py). CI runs the whole item, and the first 8
 combinations at ss from the idle state with and without the settle phase (right with it, the
-first pulse's rest checks wrong without it): `tests/test_lab_11.py`.
+first pulse's rest checks wrong without it): `tests/test_2_lab11_cuccaro_4bit.py`.
 
 ## Simulation results (the reference, measured)
 
