@@ -96,6 +96,20 @@ def printed_goals(*args) -> dict:
     return {m[1]: (m[2], m[3]) for m in found if m}
 
 
+
+def ref_scores_full_marks(name: str, capsys) -> None:
+    """`knurl ref NAME --strict`: every gate on the lab's reference, exit 0 only at full marks."""
+    from knurl import lab as labs
+    from knurl.cli import main
+    from knurl.signoff import gates
+
+    assert main(["ref", name, "--strict"]) == 0
+    out = capsys.readouterr().out
+    line = [l for l in out.splitlines() if ": total " in l][-1]
+    got, total = map(int, line.split(": total ")[1].split()[0].split("/"))
+    full = sum(gates.POINTS.values()) * len(labs.load(name).cells)
+    assert (got, total) == (full, full), out
+
 # -- stage times: CI prints how long each test module (stage) took, summed over its tests, in
 # seconds of the test and in CPU seconds (this process and the tools it ran: the budget is two cores)
 _STAGE_SECONDS: dict = {}

@@ -3,27 +3,15 @@ without its ties caught by LVS, and the tap rebuilt beside a reader never missin
 import pytest
 
 from knurl import lab as labs
-from knurl.cli import main, run_gates
-from knurl.signoff import gates
-from conftest import CASES
-
-FULL = sum(gates.POINTS.values())
-
-
-def _total(out: str) -> tuple[int, int]:
-    line = [l for l in out.splitlines() if ": total " in l][-1]
-    got, total = line.split(": total ")[1].split()[0].split("/")
-    return int(got), int(total)
+from knurl.cli import run_gates
+from conftest import CASES, ref_scores_full_marks
 
 
 @pytest.mark.parametrize("name", ["01-frame"])
 def test_reference_scores_full_marks(workdir, name, capsys):
     """`knurl ref LAB --strict`: every gate on the lab's tap and fill cells (proved in LVS by
     the probe cell), exit 0 only at full marks."""
-    lab = labs.load(name)
-    assert main(["ref", name, "--strict"]) == 0
-    out = capsys.readouterr().out
-    assert _total(out) == (FULL * len(lab.cells),) * 2, out
+    ref_scores_full_marks(name, capsys)
 
 
 def test_tap_without_ties_fails_lvs(workdir, capsys):

@@ -10,12 +10,10 @@ import pytest
 
 from knurl import lab as labs
 from knurl.build import build_source
-from knurl.cli import main, run_gates
+from knurl.cli import run_gates
 from knurl.signoff import gates
 from knurl.signoff.taps import tap_gds
-from conftest import CASES, needs_tools
-
-FULL = sum(gates.POINTS.values())
+from conftest import CASES, needs_tools, ref_scores_full_marks
 
 
 def check(lab_name: str, source: Path, work: Path) -> dict:
@@ -27,12 +25,6 @@ def check(lab_name: str, source: Path, work: Path) -> dict:
     for item in items:
         print(f"{plan.name} {item.name:5s} {item.points:3d}/{gates.POINTS[item.name]} {item.detail}")
     return {item.name: item for item in items}
-
-
-def _total(out: str) -> tuple[int, int]:
-    line = [l for l in out.splitlines() if ": total " in l][-1]
-    got, total = line.split(": total ")[1].split()[0].split("/")
-    return int(got), int(total)
 
 
 def test_lab_folders_hold_exactly_the_lab_files():
@@ -62,10 +54,7 @@ def test_reference_full_marks_at_tt_and_ss(workdir, name):
 @pytest.mark.parametrize("name", ["02-tg-pair", "03-feynman"])
 def test_reference_scores_full_marks(workdir, name, capsys):
     """`knurl ref LAB --strict`: every gate on the lab's reference, exit 0 only at full marks."""
-    lab = labs.load(name)
-    assert main(["ref", name, "--strict"]) == 0
-    out = capsys.readouterr().out
-    assert _total(out) == (FULL * len(lab.cells),) * 2, out
+    ref_scores_full_marks(name, capsys)
 
 
 def test_planted_fault_feynman_swapped_loses_lvs_and_sim(workdir, capsys):
