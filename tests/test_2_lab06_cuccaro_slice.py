@@ -15,6 +15,7 @@ import pytest
 from knurl import lab as labs, verilog
 from knurl.assemble import Assembly
 from knurl.build import build_source, load_source
+from knurl.devices import Drive
 from knurl.errors import KnurlError
 from knurl.signoff import extract, gates, sim
 from knurl.signoff.drc import run_drc
@@ -145,9 +146,9 @@ def test_full_marks_at_tt_and_ss(scores, cell):
     assert "at tt and ss" in items["SIM"].detail
 
 
-def one_phase(plan) -> sim.Drive:
+def one_phase(plan) -> Drive:
     """The drive of the other labs: the command in phase 0, everything else in phase 1."""
-    return sim.Drive({name: 0 for name in plan.commands()}, frozenset(plan.clocks()))
+    return Drive({name: 0 for name in plan.commands()}, frozenset(plan.clocks()))
 
 
 @needs_tools

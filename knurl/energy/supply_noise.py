@@ -1,7 +1,7 @@
 """Supply-noise report: rail currents of an adiabatic cell beside a restoring cell.
 
 Both cells do the same logic under square drive with the same edges (T/100, see
-energy_bench.SQUARE_EDGE_FRACTION) and the same input sequence, one input combination
+bench.SQUARE_EDGE_FRACTION) and the same input sequence, one input combination
 per period: 00, 01, 10, 11 (bits in the order of the driven pairs / inputs).
  * adiabatic cell: every line rests at the mid level between pulses and swings
    +-0.5 V to its value during the first half period (dual-line, 0.1 .. 1.1 V at tt);

@@ -24,6 +24,7 @@ from pathlib import Path
 
 from .. import lab as labs
 from .. import ngspice, verilog
+from ..devices import Drive
 from ..build import build_source
 from ..errors import KnurlError
 from ..signoff import extract, gates, sim
@@ -123,9 +124,9 @@ def comp(line: str) -> str:
     return head + "N" + line[len(head):]
 
 
-def drive_of(kind: str, ins: list, outs: list, phases: dict) -> sim.Drive:
+def drive_of(kind: str, ins: list, outs: list, phases: dict) -> Drive:
     if kind == "one phase":
-        return sim.Drive({line: 1 for line in ins + outs})
+        return Drive({line: 1 for line in ins + outs})
     def phase(line):
         head = line.rstrip("0123456789")
         return phases.get(head, phases.get(head[:1], max(phases.values())))
@@ -133,7 +134,7 @@ def drive_of(kind: str, ins: list, outs: list, phases: dict) -> sim.Drive:
     last = max(p.values())
     # an output is valid in the last phase unless the table names it
     p.update({line: phases.get(line, max(1, last)) for line in outs})
-    return sim.Drive(p)
+    return Drive(p)
 
 
 def run_case(netlist: Path, direction: str, kind: str, n: int, work: Path, reuse: bool = False) -> dict:
