@@ -38,7 +38,15 @@ from ..devices import Drive
 MID = 0.6
 AMPLITUDE = 0.5
 PERIOD = 1e-6             # 1 MHz: fast enough that the extracted R and C matter
-STEP = PERIOD / 400
+STEP = PERIOD / 400        # ngspice's print step (.tran TSTEP)
+# ngspice's largest time step, as a fraction of one slot (PERIOD / 2N). The lines ramp over one
+# slot and hold over the others, and every PWL corner is a breakpoint ngspice lands on: the
+# measured instants (a peak at the half, a rest at the start of a slot) are such corners.
+# Bounded by STEP, as ngspice bounds it when no maximum is given, every pulse took 400 steps
+# however little moved. A tenth of a slot keeps every measured peak and rest of every cell within
+# 0.25 % of the amplitude of the STEP-bounded run (lab 11's adder within 0.04 %, in 560 s of one
+# core instead of 1,900 s): docs/sim.md; tests/test_1_sim_step.py holds the bound on every landing.
+STEPS_PER_SLOT = 10
 LOAD = 5e-15              # per output line: about two sg13g2 inputs
 SWING_FRACTION = 0.9
 
@@ -108,10 +116,16 @@ def pulse_points(levels: list, command: bool = False, phase: int | None = None, 
     return pts
 
 
+def max_step(drive: Drive) -> float:
+    """ngspice's largest time step for a drive: STEPS_PER_SLOT steps to a slot at least."""
+    return slot(1, drive.count) / STEPS_PER_SLOT
+
+
 def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pairs_out: list,
-                   table: list, corner: str, drive) -> tuple[str, list]:
+                   table: list, corner: str, drive, step_bound: float | None = None) -> tuple[str, list]:
     """pairs_in / pairs_out: (true, complement) line names (pairs_in with the clocks); table:
-    the model's rows; drive: a Drive (or, as before phases, the set of command lines)."""
+    the model's rows; drive: a Drive (or, as before phases, the set of command lines);
+    step_bound: ngspice's largest time step (default max_step(drive))."""
     if not isinstance(drive, Drive):
         drive = Drive.from_commands(drive)
     n_phases = drive.count
@@ -148,7 +162,8 @@ def dual_line_deck(netlist: Path, top: str, ports: list[str], pairs_in: list, pa
     # only the output lines are measured: ngspice keeps no other vector (lab 11's 512-pulse deck
     # held 4.4 GB of every node's waveform per corner without this; the solution is the same)
     lines.append(".save " + " ".join(f"v({line})" for pair in pairs_out for line in pair))
-    lines += [f".tran {STEP:.3e} {n * PERIOD:.4e}", ".end"]
+    bound = max_step(drive) if step_bound is None else step_bound
+    lines += [f".tran {STEP:.3e} {n * PERIOD:.4e} 0 {bound:.4e}", ".end"]
     return "\n".join(lines) + "\n", checks
 
 
@@ -160,8 +175,8 @@ def deck_timeout(pulses: int) -> int:
 
 
 def run_dual_line(netlist: Path, top: str, ports: list[str], pairs_in, pairs_out, table, corner: str,
-                  workdir: Path, drive) -> list:
-    deck, checks = dual_line_deck(netlist, top, ports, pairs_in, pairs_out, table, corner, drive)
+                  workdir: Path, drive, step_bound: float | None = None) -> list:
+    deck, checks = dual_line_deck(netlist, top, ports, pairs_in, pairs_out, table, corner, drive, step_bound)
     values = ngspice.measurements(ngspice.run(deck, workdir, f"logic_{corner}", timeout=deck_timeout(len(table))))
     out = []
     for name, check in checks:

@@ -92,8 +92,9 @@ it stops the source with one line, so a loop without end does not fill the machi
    more phases (`phase` in pins.toml; lab 06, with its power clock PC/PCN) nests its pulses: an
    earlier phase rises first and falls last, and each output must rest at 0.6 V until its own
    phase starts. A phase no pair takes is a settle slot (lab 11: its carry lines come back to
-   0.6 V behind gates set in the phase before). Cells with no logic (tap, fill) get a DC test:
-   under 1 nA from VDD.
+   0.6 V behind gates set in the phase before). ngspice's step is at most a tenth of a slot
+   (docs/sim.md: every peak and rest within 0.25 % of the amplitude of a run bounded by the
+   2.5 ns print step). Cells with no logic (tap, fill) get a DC test: under 1 nA from VDD.
 4. **PINS**: every pin of `pins.toml` on its layer and track, shape on x/2 with its label on
    x/25, inside the cell.
 5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows it spans:
