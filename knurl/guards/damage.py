@@ -32,13 +32,15 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cores, lab as labs, verilog
+from ..assemble import Assembly, outline, read_gds
 from ..build import build_cells, load_source
 from ..draw import NMOS, NMOS_HV, PMOS, PMOS_HV
 from ..errors import KnurlError
 from ..paths import ROOT
 from ..tools import ToolHang
 from ..signoff import gates
-from ..signoff.drc import run_drc
+from ..signoff.drc import DrcResult, run_drc
+from ..signoff.taps import tap_gds
 
 CASES = ROOT / "tests" / "cases"
 SPACING = 0.10            # um: what the spacing damage leaves (Metal1 needs 0.18)
@@ -419,23 +421,52 @@ class Outcome:
         return "MISSED"
 
 
+def contexts(lab, cell, work: Path, tap: Path) -> dict:
+    """The cell built and placed as `knurl check` places it (gates.contexts)."""
+    gds = build_cells([cell], work / "gds")[cell.name]
+    return gates.contexts(cell.name, gds, tap, work, variant=lab.variant)
+
+
+def drc_item(name: str, drc: DrcResult) -> gates.Item:
+    return gates.Item(name, "DRC", drc.clean, f"kit DRC between tap cells: {drc.summary()}")
+
+
 def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path, need: str = "all") -> tuple[dict, object]:
     """Build the cell and run the named gates as `knurl check` does; return gate -> Item.
     need "any": a damage that LVS already caught needs no simulation (its verdict cannot
     change). A damaged cell's SIM stops at the first corner that fails (gates.sim_item)."""
     name = cell.name
-    gds = build_cells([cell], work / "gds")[name]
-    ctx = gates.contexts(name, gds, tap, work, variant=lab.variant)
+    ctx = contexts(lab, cell, work, tap)
     items, drc = {}, None
     if "DRC" in gates_to_run:
         drc = run_drc(ctx["ctx"], f"ctx_{name}", work / "drc")
-        items["DRC"] = gates.Item(name, "DRC", drc.clean, f"kit DRC between tap cells: {drc.summary()}")
+        items["DRC"] = drc_item(name, drc)
     if "LVS" in gates_to_run:
         items["LVS"] = gates._guard(name, "LVS", lambda: gates.lvs_item(lab, plan, ctx["flat"], work / "lvs")[0])
     if "SIM" in gates_to_run and not (need == "any" and "LVS" in items and not items["LVS"].ok):
         items["SIM"] = gates._guard(name, "SIM", lambda: gates.sim_item(lab, plan, ctx["flat"], work / "pex",
                                                                        first_failure=True))
     return items, drc
+
+
+# The DRC-only damages' contexts go through one kit DRC run, each BATCH_DY below the one before
+# (a context is 8 um tall: 52 um apart, further than any rule reaches; LU.a, the widest, is
+# 20 um), and every marker goes back to its own context by where it lies: one start of the kit's
+# decks for all of them, not one a damage (a start is most of a small context's 15 s).
+BATCH_DY = 60.0
+
+
+def drc_batch(entries: list, work: Path) -> list:
+    """DrcResult per (context GDS, its top cell) entry, from one kit DRC run on all of them."""
+    both = Assembly("drc_damages")
+    for k, (gds, top) in enumerate(entries):
+        both.instance(both.cell(gds, top), 0.0, -k * BATCH_DY, "R0", size=(0.0, 0.0))
+    result = run_drc(both.write(work / "drc_damages.gds", flatten=True), "drc_damages", work / "drc")
+    found = [[] for _ in entries]
+    for v in result.violations:
+        k = min(max(round(-v.y / BATCH_DY), 0), len(entries) - 1)
+        found[k].append(v.moved(k * BATCH_DY))
+    return [DrcResult(vs, result.report) for vs in found]
 
 
 def judge(d: Damage, items: dict, drc, baseline: dict, tap_width: float) -> Outcome:
@@ -604,8 +635,6 @@ def representative(damages: list, tgts: list) -> list:
 
 def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[list, list]:
     """Generate, run and judge the damages; returns (outcomes, view rows)."""
-    from ..signoff.taps import tap_gds
-    from ..assemble import outline, read_gds
     root = Path.cwd() / "build" / "damage"
     tgts = [t for t in targets() if cells is None or t.plan.name in cells]
     # each frame variant's tap cell (lab 01's, lab 13's for hv) and its width
@@ -632,13 +661,15 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
         t = by_cell[name]
         return name, run_gates(t.lab, t.plan, t.cell, ("LVS", "SIM"), root / name / "reference", taps[t.lab.variant])[0]
 
+    def work(k, d):
+        return root / d.cell / f"{k:02d}-{d.kind}"
+
     def one(k_d):
         k, d = k_d
         t = by_cell[d.cell]
         start = time.time()
         try:
-            items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, root / d.cell / f"{k:02d}-{d.kind}",
-                                   taps[t.lab.variant], d.need)
+            items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, work(k, d), taps[t.lab.variant], d.need)
         except ToolHang:
             raise                   # a hang is no verdict on the damage
         except KnurlError as exc:
@@ -646,10 +677,35 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
             return d, {}, None, str(exc), time.time() - start
         return d, items, drc, "", time.time() - start
 
+    def placed(k_d):
+        k, d = k_d
+        start = time.time()
+        try:
+            ctx = contexts(by_cell[d.cell].lab, d.damaged, work(k, d), taps[by_cell[d.cell].lab.variant])
+        except KnurlError as exc:
+            return d, None, str(exc), time.time() - start
+        return d, ctx["ctx"], "", time.time() - start
+
+    drc_only = [(k, d) for k, d in enumerate(damages) if d.gates == ("DRC",)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         base_f = [pool.submit(base, n) for n in base_jobs]
-        runs = list(pool.map(one, enumerate(damages)))
+        built = list(pool.map(placed, drc_only))
+        batch = [(gds, f"ctx_{d.damaged.name}") for d, gds, error, _ in built if not error]
+        batch_f = pool.submit(lambda: (time.time(), drc_batch(batch, root / "drc_batch"), time.time()) if batch else None)
+        runs = dict(pool.map(lambda k_d: (k_d[0], one(k_d)), [(k, d) for k, d in enumerate(damages)
+                                                               if d.gates != ("DRC",)]))
         baselines = dict(f.result() for f in base_f)
+        shared = batch_f.result()
+    # every DRC-only damage: its own build, its share of the one DRC run
+    results = iter(shared[1]) if shared else iter(())
+    drc_seconds = (shared[2] - shared[0]) if shared else 0.0
+    for (k, _), (d, gds, error, seconds) in zip(drc_only, built):
+        if error:
+            runs[k] = (d, {}, None, error, seconds)
+        else:
+            drc = next(results)
+            runs[k] = (d, {"DRC": drc_item(d.damaged.name, drc)}, drc, "", seconds + drc_seconds / len(batch))
+    runs = [runs[k] for k in range(len(damages))]
     outcomes = []
     for d, items, drc, error, seconds in runs:
         if error:

@@ -14,6 +14,21 @@ class Violation:
     rule: str
     where: str          # "x,y" of the first marker point, um
 
+    @property
+    def y(self) -> float:
+        try:
+            return float(self.where.split(",")[1])
+        except (IndexError, ValueError):
+            return 0.0                  # no location: counted against the layout at the origin
+
+    def moved(self, dy: float) -> "Violation":
+        """The same marker dy higher (a layout placed dy lower in a combined run, put back)."""
+        try:
+            x, y = (float(c) for c in self.where.split(","))
+        except ValueError:
+            return self
+        return Violation(self.rule, f"{x:g},{y + dy:g}")
+
 
 @dataclass
 class DrcResult:

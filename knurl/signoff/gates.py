@@ -9,7 +9,7 @@ from ..errors import KnurlError
 from ..frame import HEIGHT
 from ..tools import ToolHang
 from . import extract, lvs, sim
-from .drc import DrcResult, Violation, run_drc
+from .drc import DrcResult, run_drc
 from .pincheck import check_pins
 from .score import POINTS, Item
 from .sim_restoring import restoring_item
@@ -103,9 +103,8 @@ ABUT_SPLIT = ABUT_DY / 2
 def drc_items(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
     """The DRC item (between tap cells) and the ABUT item from one run on contexts()['drc']."""
     result = run_drc(gds, f"drc_{cell}", work)
-    ctx = DrcResult([v for v in result.violations if _y(v) > ABUT_SPLIT], result.report)
-    abut = DrcResult([Violation(v.rule, _moved(v, -ABUT_DY)) for v in result.violations if _y(v) <= ABUT_SPLIT],
-                     result.report)
+    ctx = DrcResult([v for v in result.violations if v.y > ABUT_SPLIT], result.report)
+    abut = DrcResult([v.moved(-ABUT_DY) for v in result.violations if v.y <= ABUT_SPLIT], result.report)
     return (Item(cell, "DRC", ctx.clean, f"kit DRC between tap cells: {ctx.summary()}"),
             Item(cell, "ABUT", abut.clean,
                  f"kit DRC abutted to itself, mirrored, {_neighbours(variant)}, rows above and below: {abut.summary()}"))
@@ -113,21 +112,6 @@ def drc_items(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[It
 
 def _neighbours(variant: str) -> str:
     return KIT_NEIGHBOUR if variant == "lv" else f"{TAP_CELL[variant]} (hv: no lv kit cell)"
-
-
-def _y(v: Violation) -> float:
-    try:
-        return float(v.where.split(",")[1])
-    except (IndexError, ValueError):
-        return 0.0                  # no location: count it against the cell itself
-
-
-def _moved(v: Violation, dy: float) -> str:
-    try:
-        x, y = (float(c) for c in v.where.split(","))
-    except ValueError:
-        return v.where
-    return f"{x:g},{y + dy:g}"
 
 
 def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None) -> tuple[Item, Path | None]:

@@ -85,7 +85,13 @@ On two cores the whole grid (every damage on every cell) is too slow, so by defa
 `--jobs` (or `KNURL_JOBS`) sets the parallel runs (default: the core count).
 
 A damage run stops at its verdict: an "any" damage that LVS caught runs no SIM, and a damaged
-cell's SIM stops after the first corner with a wrong check.
+cell's SIM stops after the first corner with a wrong check. The DRC-only damages (spacing, one
+per lab) are built and placed between tap cells each on its own, then go through one kit DRC
+run together, each context 60 um below the one before (further than any rule reaches) and every
+marker put back into its own context by where it lies (`damage.drc_batch`): one start of the
+kit's decks for all of them instead of one a damage (a start is most of a small context's 13 s;
+three contexts took 13.0 s together against 12.9, 16.0 and 12.9 s alone, with the same markers).
+The table's seconds for such a damage are its own build and its share of that run.
 
 Measured in `make test` on a 2-core clean clone (`taskset -c 0,1`): before those stops 59
 minutes of one worker, 57 CPU-minutes; with them and with ngspice and the kit DRC on one thread
