@@ -86,13 +86,22 @@ def run(cmd, tool: str, what: str = "", timeout: float | None = None, **kwargs) 
 
 
 def _record(tool: str, what: str, seconds: float, timeout: float) -> None:
+    _append({"tool": tool, "what": what, "seconds": round(seconds, 2), "watchdog": timeout})
+
+
+def count(kind: str, n: int) -> None:
+    """Adds n to the session's count of `kind` (checks simulated, damages run) beside its tool
+    runs, so a run prints how much it checked and a faster run can show it checked no less."""
+    _append({"count": kind, "n": n})
+
+
+def _append(entry: dict) -> None:
     path = os.environ.get("KNURL_TOOL_TIMES")
     if not path:
         return
-    line = json.dumps({"tool": tool, "what": what, "seconds": round(seconds, 2), "watchdog": timeout}) + "\n"
     fd = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)   # one write: lines never interleave
     try:
-        os.write(fd, line.encode())
+        os.write(fd, (json.dumps(entry) + "\n").encode())
     finally:
         os.close(fd)
 
@@ -104,7 +113,8 @@ def summary(path: Path) -> list:
     runs: dict = {}
     for line in Path(path).read_text().splitlines():
         r = json.loads(line)
-        runs.setdefault((r["tool"], r["watchdog"]), []).append(r)
+        if "tool" in r:
+            runs.setdefault((r["tool"], r["watchdog"]), []).append(r)
     rows = []
     for (tool, watchdog), rs in sorted(runs.items()):
         longest = max(rs, key=lambda r: r["seconds"])
@@ -113,9 +123,22 @@ def summary(path: Path) -> list:
     return rows
 
 
+def counts(path: Path) -> dict:
+    """kind -> the sum of its counts in a KNURL_TOOL_TIMES file."""
+    out: dict = {}
+    for line in Path(path).read_text().splitlines():
+        r = json.loads(line)
+        if "count" in r:
+            out[r["count"]] = out.get(r["count"], 0) + r["n"]
+    return out
+
+
 def summary_lines(path: Path) -> list:
     lines = [f"{'tool':10s} {'runs':>5s} {'longest':>9s} {'watchdog':>9s} {'ratio':>9s}  (the longest run)"]
     for tool, n, longest, watchdog, ratio, what in summary(path):
         lines.append(f"{tool:10s} {n:5d} {longest:8.1f}s {watchdog:8.0f}s {ratio:8.1f}x  ({what})")
+    done = counts(path)
+    if done:
+        lines.append("counted: " + ", ".join(f"{n:,} {kind}" for kind, n in sorted(done.items())))
     return lines
 

@@ -124,6 +124,19 @@ def test_hang_record_and_summary(tmp_path, monkeypatch):
     assert isinstance(tools.ToolHang("x"), KnurlError)
 
 
+def test_counts_are_summed_beside_the_tool_runs(tmp_path):
+    """What a run checked (SIM checks, damages) is counted in the same record, from every worker
+    and subprocess, and printed under the tool table: a faster run shows it checked no less."""
+    times = tmp_path / "tool-times.jsonl"
+    tools.run(["true"], "vvp", "quick")
+    tools.count("dual-line SIM checks", 36)
+    tools.count("damages run", 2)
+    tools.count("dual-line SIM checks", 6)
+    assert tools.counts(times) == {"dual-line SIM checks": 42, "damages run": 2}
+    assert [r[0] for r in tools.summary(times)] == ["vvp"]
+    assert tools.summary_lines(times)[-1] == "counted: 2 damages run, 42 dual-line SIM checks"
+
+
 @needs_tools
 def test_a_hung_tool_is_no_gate_score_but_one_line_and_exit_2(workdir, monkeypatch, capsys):
     """netgen that never ends (a stand-in on PATH), its watchdog at 3 s: `knurl ref` scores no

@@ -31,7 +31,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import cores, lab as labs, verilog
+from .. import cores, lab as labs, tools, verilog
 from ..assemble import Assembly, outline, read_gds
 from ..build import build_cells, load_source
 from ..draw import NMOS, NMOS_HV, PMOS, PMOS_HV
@@ -715,6 +715,7 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
         o.seconds = seconds
         outcomes.append(o)
     rows = views_rows(tgts, root) if selected_kinds is None else []
+    tools.count("damages run", len(outcomes) + sum(caught is not None for _, _, caught, _, _ in rows))
     return outcomes, rows
 
 

@@ -183,6 +183,7 @@ def run_dual_line(netlist: Path, top: str, ports: list[str], pairs_in, pairs_out
         check.volts = values.get(name, float("nan"))
         check.start = values.get("r" + name.lstrip("r"), float("nan"))
         out.append(check)
+    tools.count("dual-line SIM checks", len(out))
     return out
 
 
@@ -196,6 +197,7 @@ def run_dc(netlist: Path, top: str, ports: list[str], corner: str, workdir: Path
              instance_line(ports, top, lambda p: p if p in ("VDD", "VSS") else f"float_{p}"),
              ".op", ".control", "op", "print -i(VDD)", ".endc", ".end"]
     out = ngspice.run("\n".join(lines) + "\n", workdir, f"dc_{corner}")
+    tools.count("DC SIM checks", 1)
     for line in out.splitlines():
         if "i(vdd)" in line.lower() and "=" in line:
             return float(line.split("=")[1])

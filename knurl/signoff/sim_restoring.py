@@ -11,7 +11,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ngspice, verilog
+from .. import ngspice, tools, verilog
 from ..errors import KnurlError
 from .score import Item
 
@@ -89,6 +89,7 @@ def run_logic(netlist: Path, top: str, ports: list[str], inputs, outputs, table,
               workdir: Path, load: float) -> list:
     deck, readings = logic_deck(netlist, top, ports, inputs, outputs, table, corner, load)
     values = ngspice.measurements(ngspice.run(deck, workdir, f"restoring_{corner}"))
+    tools.count("restoring SIM checks", len(readings))
     out = []
     for meas, r in readings:
         r.volts = values.get(meas, float("nan"))
