@@ -35,13 +35,46 @@ def pytest_configure(config):
 
 
 def pytest_collection_modifyitems(config, items):
-    """The suite's longest test (`@pytest.mark.longest`: lab 11's SIM, 23 minutes on one core)
-    starts first, on the first worker, and an idle worker takes queued tests from the end of a
-    busy one's (make test: --dist worksteal), so the others run everything else meanwhile. Started
-    later, one worker waited out lab 11 alone (the 2-core landing of 4fec650: 39.9 min); with the
-    damage suite and the block ahead of it in the same queue, longer (08cd9b5). The order changes
-    nothing a test sees."""
-    items.sort(key=lambda item: item.get_closest_marker("longest") is None)
+    """The long tests (`@pytest.mark.long(minutes)`) start first, each worker given its share.
+    make test runs --dist worksteal: xdist hands worker i the i-th contiguous chunk of the
+    collection and an idle worker takes tests from the end of a busy one's queue, so a long test
+    in the middle of a queue was never taken and ran last, the other worker idle beside it (the
+    2-core run of 4c09c80: 51 min, lab 11's SIM ran 41 of them on one worker; #18's first run
+    of the bounded step: one worker idle about 7 min while the damage suite ended the other's
+    queue). The order changes nothing a test sees."""
+    workers = int(getattr(config, "workerinput", {}).get("workercount", 1))
+    items[:] = spread_long(items, workers)
+
+
+def spread_long(items: list, workers: int) -> list:
+    """The modules holding long tests, greedily by minutes (longest first, each to the worker with
+    the fewest minutes so far), each module whole (its session fixture, such as the block's, is
+    then built by the worker that runs its tests, and no other worker waits on its lock), its
+    long tests first; every other test after them in collection order, to fill the chunks."""
+    def module(item):
+        return item.nodeid.split("::")[0]
+
+    minutes: dict = {}
+    for item in items:
+        mark = item.get_closest_marker("long")
+        if mark:
+            minutes[module(item)] = minutes.get(module(item), 0) + mark.args[0]
+    bins, load = [[] for _ in range(workers)], [0.0] * workers
+    for name, m in sorted(minutes.items(), key=lambda kv: (-kv[1], kv[0])):
+        i = load.index(min(load))
+        bins[i] += sorted((it for it in items if module(it) == name),
+                          key=lambda it: it.get_closest_marker("long") is None)
+        load[i] += m
+    rest = [it for it in items if module(it) not in minutes]
+    # xdist's chunks: worker i gets (what is left) // (workers left) of the queue
+    order, left = [], len(items)
+    for i, chunk in enumerate(bins):
+        size = left // (workers - i)
+        while len(chunk) < size and rest:
+            chunk.append(rest.pop(0))
+        order += chunk
+        left -= len(chunk)
+    return order + rest
 
 
 def pytest_unconfigure(config):

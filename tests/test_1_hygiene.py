@@ -190,16 +190,34 @@ def test_generated_files_are_ignored_and_every_fixture_is_committed():
     assert ours and not [p for p in ours if p not in tracked], "fixtures not committed (git add -f)"
 
 
-def test_the_longest_test_is_collected_first():
-    """make test starts it first (conftest's pytest_collection_modifyitems), so one CI worker runs
-    it while the other runs the rest; the rest keep the files' order."""
+class _Item:
+    def __init__(self, nodeid, minutes=None):
+        self.nodeid, self.minutes = nodeid, minutes
+
+    def get_closest_marker(self, name):
+        return pytest.mark.long(self.minutes).mark if name == "long" and self.minutes else None
+
+
+def test_long_tests_start_each_workers_share():
+    """make test's worksteal gives worker i the i-th contiguous chunk of the collection: each long
+    module (its long tests first, the rest of it after) starts a chunk, the minutes shared out
+    longest first, every other test in collection order after them."""
+    items = ([_Item(f"a.py::t{i}") for i in range(6)] + [_Item("b.py::slow", 12), _Item("b.py::quick")]
+             + [_Item(f"c.py::t{i}") for i in range(6)] + [_Item("d.py::quick"), _Item("d.py::slow", 9)]
+             + [_Item("e.py::slow", 4)])
+    from conftest import spread_long
+    order = [i.nodeid for i in spread_long(items, 2)]
+    assert sorted(order) == sorted(i.nodeid for i in items)
+    assert order[:2] == ["b.py::slow", "b.py::quick"]               # worker 0: 12 minutes
+    assert order[8:11] == ["d.py::slow", "d.py::quick", "e.py::slow"]  # worker 1 (from 17 // 2 = 8): 13
+    rest = [n for n in order if n[0] in "ac"]
+    assert rest == [i.nodeid for i in items if i.nodeid[0] in "ac"]
+    assert [i.nodeid for i in spread_long(items, 1)][:3] == ["b.py::slow", "b.py::quick", "d.py::slow"]
     out = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
                           "-p", "no:xdist"], cwd=ROOT, capture_output=True, text=True).stdout.split()
     ids = [w for w in out if "::" in w]
-    assert ids[0] == "tests/test_2_lab11_cuccaro_4bit.py::test_reference_full_marks_with_sim", ids[:3]
-    files = [i.split("::")[0] for i in ids[1:]]
-    assert files == sorted(files) and len(files) > 100
-    assert "--dist worksteal" in (ROOT / "Makefile").read_text()
+    assert ids[0] == "tests/test_4_block.py::test_block_holds_every_cell_of_the_library", ids[:3]
+    assert len(ids) > 200 and "--dist worksteal" in (ROOT / "Makefile").read_text()
 
 
 # -- the package's map ----------------------------------------------------------------------------

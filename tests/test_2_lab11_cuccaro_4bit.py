@@ -2,7 +2,7 @@
 
 - the lab folder, the pin plan's phases and the slice subcircuit shared with lab 06;
 - the reference through every gate, SIM with all 512 combinations at tt and ss: full marks
-  (about 17 minutes, the two corners side by side);
+  (about 9 minutes of one core, the two corners one after the other: docs/sim.md);
 - the first pulse from the idle state at ss: right with the settle phase, its rests wrong
   without it (LAB.md, "The drive");
 - a damaged copy (tests/cases/cuccaro4_closure_cut.py, the carry closure cut) fails LVS;
@@ -104,10 +104,10 @@ def test_closure_cut_fails_lvs(workdir):
 
 
 @needs_tools
-@pytest.mark.longest
+@pytest.mark.long(9)
 def test_reference_full_marks_with_sim(workdir):
-    """Every gate, SIM with all 512 combinations at tt and ss side by side (about 17 minutes of
-    two ngspice runs): the one test of the adder that takes long, and what #8 asks of every
+    """Every gate, SIM with all 512 combinations at tt and ss (about 9 minutes of two ngspice
+    runs on one core; docs/sim.md): the one test of the adder that takes long, and what #8 asks of every
     landing (extraction and ngspice at tt and ss against the model, every cell)."""
     items = _items(ROOT / "labs" / LAB / "reference.py", workdir / "ref", sim_too=True)
     assert all(item.ok for item in items.values()), {k: v.detail for k, v in items.items() if not v.ok}

@@ -277,6 +277,7 @@ def test_halved_delay_fails_the_resimulation(prepared, tmp_path):
 
 
 @needs_tools
+@pytest.mark.long(3)
 def test_sampled_groups_resimulate_within_tolerance(prepared, request):
     """Per cell and corner one timing group drawn by a fixed seed (printed; KNURL_SEED=N draws
     others), all four tables at resim.POINTS grid points, the pin capacitances and every leakage

@@ -54,6 +54,7 @@ def _check(result, name):
     return c
 
 
+@pytest.mark.long(12)          # the CI profile's flow and sign-off, in its fixture
 def test_block_holds_every_cell_of_the_library(ci_block):
     names = [c.name for lab in labs.library_labs() for c in lab.cells]
     assert _check(ci_block, "cells").ok

@@ -137,6 +137,7 @@ def test_table_reports_a_missed_damage(capsys):
     assert "MISSED" in capsys.readouterr().out
 
 
+@pytest.mark.long(12)
 def test_damage_suite_every_damage_caught(workdir, capsys, request):
     outcomes, rows = damage.run()
     ok = damage.print_table(outcomes, rows)

@@ -33,6 +33,7 @@ def _check_cells(cells, outdir, kits):
     return nocopy.check(shapes, kits)
 
 
+@pytest.mark.long(4)
 def test_no_reference_cell_copies_a_kit_cell(workdir, kits, capsys, request):
     refs = nocopy.build_ours(workdir / "build" / "nocopy")
     assert refs, "no lab reference was built"

@@ -616,7 +616,7 @@ def representative(damages: list, tgts: list) -> list:
     lab. Every kind still runs on at least one cell."""
     lab_of = {t.plan.name: t.lab.name for t in tgts}
     # a tiled lab's cell (lab 11: lab 06's slices) runs the LVS / SIM damages its tiles already
-    # run, in a 512-pulse SIM deck of about 17 minutes a corner each: the whole grid (--every-cell) only
+    # run, in a 512-pulse SIM deck of about 5 minutes a corner each: the whole grid (--every-cell) only
     tiled = {t.plan.name for t in tgts if not t.lab.library}
     damages = [d for d in damages if d.cell not in tiled or d.gates == ("DRC",)]
     kind_of = {t.plan.name: t.plan.kind if t.lab.variant == "lv" else f"{t.lab.variant} {t.plan.kind}" for t in tgts}
