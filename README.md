@@ -164,9 +164,18 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 - Energy bench tolerance: see `docs/energy.md`. A square-drive run on the extracted Feynman is
   about 27 minutes (200000 steps a cycle); `make drives` about 28 minutes on 6 cores.
 - `make views`: 84 CPU-minutes (11.9 min on 8 cores, idle); `--labs 12-peres-half-adder` 2.3 min.
-- `knurl ref 11-cuccaro-4bit`: 17 min on 4 cores, 33.6 CPU-minutes (two 512-pulse decks side by side).
+- `knurl ref 11-cuccaro-4bit`: its SIM item's two 512-pulse decks 287 s at tt and 273 s at ss on one
+  core each (955 s and 960 s before ngspice's step was bounded by the slot: docs/sim.md).
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and
-  CPU seconds per module):
+  CPU seconds per module; `counted:` under the tool table: the SIM checks simulated and the damages run):
+  - 2 cores (`taskset -c 0,1`, idle, commit d885573): 202 tests, make test 2112 s, `.ci/run` 35.2 min,
+    67.7 CPU-minutes; lab 11 12.9 min, the damage suite 12.9 min, the block 12.7 min, each starting one
+    worker's share; counted 46,560 dual-line, 232 restoring and 12 DC SIM checks and 83 damages. The
+    same tree without the long tests spread (829a2fe): 38.9 min, 61.6 CPU-minutes; the tree before the
+    bounded SIM step and the batched damage DRC (4c09c80): 51.0 min, 99.2 CPU-minutes, lab 11 41.8 min.
+    This machine's single-core speed moved by up to 1.4x within the day (a fixed Python loop: 3.5 to
+    5.1 s), so figures of different hours compare loosely; the side-by-side figures in docs/sim.md and
+    docs/guards.md were measured at one time.
   - 2 cores (`taskset -c 0,1`, commit 5e6738f: two pytest workers of one core each, each
     starting one tool at a time, `KNURL_CORES=1`): 173 tests, make test 2267 s, `.ci/run` 37.8 min,
     64 CPU-minutes (the CPU is the test time now: no worker's tools share its core); lab 11 25.4

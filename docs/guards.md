@@ -91,7 +91,9 @@ run together, each context 60 um below the one before (further than any rule rea
 marker put back into its own context by where it lies (`damage.drc_batch`): one start of the
 kit's decks for all of them instead of one a damage (a start is most of a small context's 13 s;
 three contexts took 13.0 s together against 12.9, 16.0 and 12.9 s alone, with the same markers).
-The table's seconds for such a damage are its own build and its share of that run.
+The table's seconds for such a damage are its own build and its share of that run. Side by side
+on 2 cores each, the suite took 1,035 CPU-s before, 938 with the bounded SIM step (docs/sim.md)
+and 667 with the batch too; every damage caught in each.
 
 Measured in `make test` on a 2-core clean clone (`taskset -c 0,1`): before those stops 59
 minutes of one worker, 57 CPU-minutes; with them and with ngspice and the kit DRC on one thread
