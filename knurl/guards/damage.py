@@ -677,34 +677,40 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
             return d, {}, None, str(exc), time.time() - start
         return d, items, drc, "", time.time() - start
 
-    def placed(k_d):
-        k, d = k_d
+    def drc_only(pairs):
+        """The DRC-only damages, each built and placed on its own, then one kit DRC run on them
+        all (drc_batch); a damage's seconds are its own build and its share of that run."""
+        out, batch = {}, []
+        for k, d in pairs:
+            start = time.time()
+            try:
+                ctx = contexts(by_cell[d.cell].lab, d.damaged, work(k, d), taps[by_cell[d.cell].lab.variant])
+            except KnurlError as exc:
+                out[k] = (d, {}, None, str(exc), time.time() - start)
+                continue
+            batch.append((k, d, ctx["ctx"], time.time() - start))
+        if not batch:
+            return out
         start = time.time()
         try:
-            ctx = contexts(by_cell[d.cell].lab, d.damaged, work(k, d), taps[by_cell[d.cell].lab.variant])
+            results = drc_batch([(gds, f"ctx_{d.damaged.name}") for _, d, gds, _ in batch], root / "drc_batch")
+        except ToolHang:
+            raise
         except KnurlError as exc:
-            return d, None, str(exc), time.time() - start
-        return d, ctx["ctx"], "", time.time() - start
+            return out | {k: (d, {}, None, str(exc), seconds) for k, d, _, seconds in batch}
+        share = (time.time() - start) / len(batch)
+        for (k, d, _, seconds), drc in zip(batch, results):
+            out[k] = (d, {"DRC": drc_item(d.damaged.name, drc)}, drc, "", seconds + share)
+        return out
 
-    drc_only = [(k, d) for k, d in enumerate(damages) if d.gates == ("DRC",)]
+    drc_pairs = [(k, d) for k, d in enumerate(damages) if d.gates == ("DRC",)]
+    others = [(k, d) for k, d in enumerate(damages) if d.gates != ("DRC",)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         base_f = [pool.submit(base, n) for n in base_jobs]
-        built = list(pool.map(placed, drc_only))
-        batch = [(gds, f"ctx_{d.damaged.name}") for d, gds, error, _ in built if not error]
-        batch_f = pool.submit(lambda: (time.time(), drc_batch(batch, root / "drc_batch"), time.time()) if batch else None)
-        runs = dict(pool.map(lambda k_d: (k_d[0], one(k_d)), [(k, d) for k, d in enumerate(damages)
-                                                               if d.gates != ("DRC",)]))
+        drc_f = pool.submit(drc_only, drc_pairs)
+        runs = dict(zip((k for k, _ in others), pool.map(one, others)))
         baselines = dict(f.result() for f in base_f)
-        shared = batch_f.result()
-    # every DRC-only damage: its own build, its share of the one DRC run
-    results = iter(shared[1]) if shared else iter(())
-    drc_seconds = (shared[2] - shared[0]) if shared else 0.0
-    for (k, _), (d, gds, error, seconds) in zip(drc_only, built):
-        if error:
-            runs[k] = (d, {}, None, error, seconds)
-        else:
-            drc = next(results)
-            runs[k] = (d, {"DRC": drc_item(d.damaged.name, drc)}, drc, "", seconds + drc_seconds / len(batch))
+        runs.update(drc_f.result())
     runs = [runs[k] for k in range(len(damages))]
     outcomes = []
     for d, items, drc, error, seconds in runs:
