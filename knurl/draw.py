@@ -71,7 +71,9 @@ MAGIC_TYPE = {
 # Drawn layers Magic has no type for: written into the GDS after Magic (write_markers).
 # ThickGateOx: Magic only grows it around hv diffusion, 0.27 out, so two abutted hv cells would
 # leave slivers between theirs (TGO.e, 0.86); the hv frame draws it over the whole cell instead.
-MARKER_LAYERS = {"ThickGateOx": (44, 0)}
+# pSD: Magic grows it only around P+ diffusion; the lv frame also draws the kit's strip along the
+# VSS rails (knurl.frame.RAIL_PSD_HALF), where our tapless cells have none.
+MARKER_LAYERS = {"ThickGateOx": (44, 0), "pSD": (14, 0)}
 # Paint order: NWell first (painting it over ndiff would turn that into pdiff), contacts
 # after the layers they join, metals last.
 PAINT_ORDER = ["NWell", "Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"]

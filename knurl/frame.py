@@ -38,7 +38,31 @@ NMOS_HIGH = (HEIGHT - NMOS_LOW[1], HEIGHT - NMOS_LOW[0])
 M2_PITCH = 0.48
 M1_PITCH = 0.42
 TIE_HALF = 0.15             # tie Activ strip half-height, as the kit's (-0.15 .. 0.15)
+# pSD along both VSS rails, as every kit cell draws it over its substrate tie ((-0.07, -0.18) ..
+# (W + 0.07, 0.18)), though our logic cells carry no tie there: the kit's sg13g2_fill_1, which a
+# flow places in any one-site gap, has only its own strip (0.62 x 0.36 um, below pSD.k's
+# 0.25 um2) and passes only where it merges with its neighbours'
+RAIL_PSD_HALF = 0.18
+RAIL_PSD_OVERHANG = 0.07
 MAX_TAP_SPACING = 38.4      # um between tap cells; see docs/frame.md (latch-up rule LU.a, 20 um)
+
+# -- the stock platform's power grid over a cell ---------------------------------------------
+# The ihp-sg13g2 platform of OpenROAD-flow-scripts (its pdn.tcl) runs TopMetal1 stripes 2.2 um wide
+# on a 75.6 um pitch over the core, at an x that bears no relation to the cells, and joins each
+# stripe to every Metal1 rail it crosses with a via stack (Via1 .. TopVia1) drawn before any cell
+# is placed. A stack's landing on each layer below TopMetal1 reaches LANDING above and below the
+# rail line, across the stripe's width; as a stripe may fall at any x over a cell, a cell keeps
+# every shape of those layers a layer's spacing further away, at every x (PDN_KEEPOUT): else the
+# stack joins the rail to a signal (a short no router or DRC check reports) or breaks spacing.
+# Measured from the generator's own output on this platform (knurl.block.stock.measure_landings;
+# tests/test_4_stock_flow.py measures it again on every run): via1 .. via4 arrays of 0.19 cuts with
+# 0.05 / 0.005 enclosure, the Metal5 under TopVia1 0.62 high.
+RAIL_LINES = (0.0, ROW, HEIGHT)
+PDN_LANDING = {"Metal2": 0.145, "Metal3": 0.10, "Metal4": 0.145, "Metal5": 0.31}
+# spacing to the landing (the tech LEF's SPACINGTABLE: 0.21, 0.24 beside a line wider than 0.39
+# over more than 1 um of run, as Metal5's 0.62 x 1.46 landing is)
+PDN_SPACING = {"Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.24}
+PDN_KEEPOUT = {layer: round(PDN_LANDING[layer] + PDN_SPACING[layer], 3) for layer in PDN_LANDING}
 
 # -- the hv variant (kit rules of the extra deck, inside ThickGateOx) -----------------------
 # The NWell starts 0.06 higher than the kit's (hv cells never abut the kit's lv cells), so the
@@ -76,6 +100,7 @@ class Variant:
     thick_oxide: bool
     nwell_y: tuple = NWELL_Y
     nwell_overhang: float = NWELL_OVERHANG
+    rail_psd: bool = True   # the kit-like pSD strip along the VSS rails (lv: beside kit cells)
 
     @property
     def nmos_high(self) -> tuple:
@@ -88,7 +113,7 @@ class Variant:
 
 LV = Variant("lv", NMOS, PMOS, SUBSTRATE_TIE, NWELL_TIE, NMOS_LOW, PMOS_LOW, 0.13, 0.13, False)
 HV = Variant("hv", NMOS_HV, PMOS_HV, HV_SUBSTRATE_TIE, HV_NWELL_TIE, NMOS_HV_LOW, PMOS_HV_LOW,
-             0.45, 0.40, True, NWELL_HV_Y, NWELL_HV_OVERHANG)
+             0.45, 0.40, True, NWELL_HV_Y, NWELL_HV_OVERHANG, rail_psd=False)
 
 
 def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
@@ -104,6 +129,9 @@ def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
     if variant.thick_oxide:
         t = TGO_RAIL_OVERHANG
         cell.rect("ThickGateOx", -TGO_OVERHANG, -t, width + TGO_OVERHANG, HEIGHT + t)
+    if variant.rail_psd:
+        for y in (0.0, HEIGHT):
+            cell.rect("pSD", -RAIL_PSD_OVERHANG, y - RAIL_PSD_HALF, width + RAIL_PSD_OVERHANG, y + RAIL_PSD_HALF)
     h = RAIL / 2
     cell.pin("VSS", "Metal1", 0, -h, width, h, use="ground")
     cell.pin("VDD", "Metal1", 0, ROW - h, width, ROW + h, use="power")

@@ -10,6 +10,7 @@ from ..frame import HEIGHT
 from ..tools import ToolHang
 from . import extract, lvs, sim
 from .drc import DrcResult, run_drc
+from .pdnband import band_problems
 from .pincheck import check_pins
 from .score import POINTS, Item
 from .sim_restoring import restoring_item
@@ -183,10 +184,13 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
 
 
 def pins_item(plan, gds: Path) -> Item:
-    problems = check_pins(gds, plan.name, plan)
+    """The cell's interface to a flow: its pins on their layers and tracks, and no shape where the
+    stock platform's power grid lands its via stacks (knurl.signoff.pdnband)."""
+    problems = check_pins(gds, plan.name, plan) + band_problems(gds, plan.name)
     if problems:
         return Item(plan.name, "PINS", False, "; ".join(problems[:3]) + (f" (+{len(problems) - 3})" if len(problems) > 3 else ""))
-    return Item(plan.name, "PINS", True, f"{len(plan.pins)} pins on their layers and tracks, labelled on the pin purpose")
+    return Item(plan.name, "PINS", True, f"{len(plan.pins)} pins on their layers and tracks, labelled on the pin purpose; "
+                f"Metal2 clear of the stock PDN's via landings")
 
 
 def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> list:
