@@ -64,9 +64,9 @@ def test_hv_frame_keeps_the_hv_rules():
     assert round(ROW - TIE_HALF - nw0, 3) >= 0.62 and HV.nwell_overhang >= 0.62   # NW.e1
     assert (HV.l_nmos, HV.l_pmos) == (0.45, 0.40)            # Gat.a3, Gat.a4
     cell = new_cell("x", 3, HV)
-    (tgo,) = cell.markers
+    (tgo,) = cell.markers                                    # no lv rail pSD strip: hv cells abut no kit cell
     assert tgo.layer == "ThickGateOx" and tgo.x0 < 0 and tgo.x1 > cell.width and tgo.y0 < -0.43 and tgo.y1 > HEIGHT + 0.43
-    assert not new_cell("x", 3, LV).markers
+    assert {m.layer for m in new_cell("x", 3, LV).markers} == {"pSD"}
 
 
 def test_no_lv_reference_draws_hv():
@@ -74,7 +74,8 @@ def test_no_lv_reference_draws_hv():
         if lab.variant != "lv":
             continue
         for cell in load_source(lab.file("reference.py")):
-            assert not cell.markers and not any(b.on and "hv" in b.on for b in cell.boxes), cell.name
+            assert not any(m.layer == "ThickGateOx" for m in cell.markers), cell.name
+            assert not any(b.on and "hv" in b.on for b in cell.boxes), cell.name
 
 
 def test_hv_deck_uses_hv_models_supplies_and_levels():

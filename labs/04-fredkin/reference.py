@@ -16,11 +16,21 @@ NMOS gate of a column to the PMOS gate of the next (t2 -> t4 AN, t4 -> t6 A, t6 
 each Z climbs to a low run, steps up at the contact column between, and reaches its PMOS gate
 on a high run, so all three share the same two levels. The two leftover gates (NMOS t8 and
 PMOS t2, both A) are stubs with a poly contact. Metal1 in the gap: the AN run on the low
-level (Z pads at t3 and t7, Via1 onto the AN track at t4), the A run on the high level (pads
-at t2 and t5, Via1 onto the A track at t8, where the NMOS t8 stub lands too).
+level (Z pads at t3 and t7), the A run on the high level (pads at t2 and t5) with a jumper
+down the t8 column to the NMOS t8 stub's pad on the low level.
 
-Metal2: B t1, AN t4 and A t8 full height, the others row straps (NMOS contact to PMOS contact)
-that carry the row pins: Q/QN t3, C/CN t5, R/RN t7; t9 is the second B/BN strap.
+The command pair crosses the middle (VDD) rail under it, in poly: the upper row is the lower
+one flipped, so each PMOS gate column takes the same net in both rows, and two of them simply
+run on through the gap between the PMOS strips (no Activ there) into the upper row's gate:
+t2 carries A (the PMOS stubs of both rows), t4 carries AN (the ends of both rows' t2 -> t4 Zs).
+Each row's Metal1 hands the net on to its other gates. One bridge per net, so a broken bridge
+leaves the upper row's command gates floating (LVS sees it; tests/cases/fredkin_control_cut.py).
+
+Metal2, all inside one row and clear of the rails' via-stack band (knurl.frame.PDN_KEEPOUT):
+the row straps (NMOS contact to PMOS contact) carry the row pins, Q/QN t3, C/CN t5, R/RN t7
+and B/BN t1, with t9 the second B/BN strap; the command pins AN t4 and A t8 are lower-row
+tracks of the same length with a Via1 onto their Metal1 run. The upper row's t4 and t8 are
+free.
 """
 from knurl.draw import NMOS, PMOS
 from knurl.frame import EDGE_KEEPOUT, HEIGHT, SITE_WIDTH, Row, new_cell
@@ -42,7 +52,9 @@ P_Y = (2.70, 2.70 + W)        # PMOS Activ
 BUS_Y = 0.52                  # Metal1 bus joining the two B contacts (0.44 .. 0.60: 0.22 from the wide rail, M1.e)
 Y_LO, Y_HI = 1.50, 2.10       # the two routing levels in the gap (poly runs, pads, Metal1)
 ENDCAP = 0.18
-A_TRACK, AN_TRACK = 8, 4
+A_TRACK, AN_TRACK = 8, 4      # the command pins' Metal2 (lower row)
+A_BRIDGE, AN_BRIDGE = 2, 4    # the PMOS gate columns that run on through the gap into the upper row
+STRAP_Y = (round(sum(N_Y) / 2 - 0.15, 3), round(sum(P_Y) / 2 + 0.15, 3))   # a row's Metal2: 0.82 .. 3.10 (band ends 3.425)
 
 
 def draw_row(row: Row, names: dict):
@@ -56,11 +68,10 @@ def draw_row(row: Row, names: dict):
             row.contact(dev, t(k), ymid - 0.08)
             row.via1(t(k), ymid)
         # the strap: Metal2 from the NMOS contact to the PMOS contact (a pin where named)
-        y0, y1 = ymid_n - 0.15, ymid_p + 0.15
         if k in names:
-            row.pin(names[k], "Metal2", t(k) - 0.10, y0, t(k) + 0.10, y1)
+            row.pin(names[k], "Metal2", t(k) - 0.10, STRAP_Y[0], t(k) + 0.10, STRAP_Y[1])
         else:
-            row.rect("Metal2", t(k) - 0.10, y0, t(k) + 0.10, y1)
+            row.rect("Metal2", t(k) - 0.10, STRAP_Y[0], t(k) + 0.10, STRAP_Y[1])
     # the B bus: the NMOS contacts at t1 and t9 reach down to it
     row.wire("Metal1", [(t(1), BUS_Y), (t(9), BUS_Y)], 0.16)
     for k in (1, 9):
@@ -74,26 +85,29 @@ def draw_row(row: Row, names: dict):
     # the two stubs: PMOS gate of t2 and NMOS gate of t8
     row.wire("GatPoly", [(t(2), Y_HI), (t(2), p_top)], L)
     row.wire("GatPoly", [(t(8), n_bot), (t(8), Y_LO)], L)
-    # AN: Z pads at t3 and t7 on the low level, onto the AN track at t4
+    # AN: Z pads at t3 and t7 on the low level
     for k in (3, 7):
         row.poly_contact(t(k), Y_LO)
     row.wire("Metal1", [(t(3), Y_LO), (t(7), Y_LO)], 0.16)
-    row.via1(t(AN_TRACK), Y_LO)
-    # A: PMOS stub t2 and Z pad t5 on the high level, onto the A track at t8; NMOS stub t8
+    # A: PMOS stub t2 and Z pad t5 on the high level, down the t8 column to the NMOS t8 stub
     for k in (2, 5):
         row.poly_contact(t(k), Y_HI)
-    row.wire("Metal1", [(t(2), Y_HI), (t(A_TRACK), Y_HI)], 0.16)
-    row.via1(t(A_TRACK), Y_HI)
     row.poly_contact(t(8), Y_LO)
-    row.via1(t(A_TRACK), Y_LO)
+    row.wire("Metal1", [(t(2), Y_HI), (t(8), Y_HI), (t(8), Y_LO)], 0.16)
 
 
 def build():
     cell = new_cell(CELL, SITES)
-    draw_row(Row(cell, upper=False), {1: "B", 3: "Q", 5: "C", 7: "R"})
+    lower = Row(cell, upper=False)
+    draw_row(lower, {1: "B", 3: "Q", 5: "C", 7: "R"})
     draw_row(Row(cell, upper=True), {1: "BN", 3: "QN", 5: "CN", 7: "RN"})
-    # the command tracks, full height
-    y0 = N_Y[0] + 0.10
-    for name, k in (("A", A_TRACK), ("AN", AN_TRACK)):
-        cell.pin(name, "Metal2", t(k) - 0.10, y0, t(k) + 0.10, HEIGHT - y0)
+    # the command pins: lower-row tracks, each with a Via1 onto its own Metal1 run
+    for name, k, y in (("A", A_TRACK, Y_HI), ("AN", AN_TRACK, Y_LO)):
+        lower.pin(name, "Metal2", t(k) - 0.10, STRAP_Y[0], t(k) + 0.10, STRAP_Y[1])
+        lower.via1(t(k), y)
+    # the bridges: PMOS gate columns t2 (A) and t4 (AN) run on from the lower PMOS gate's end
+    # cap through the gap, under the VDD rail, to the upper one's (a poly line, no Activ there)
+    p_top = P_Y[1] + ENDCAP
+    for k in (A_BRIDGE, AN_BRIDGE):
+        cell.rect("GatPoly", t(k) - L / 2, p_top, t(k) + L / 2, round(HEIGHT - p_top, 3))
     return cell

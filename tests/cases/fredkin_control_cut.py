@@ -1,12 +1,14 @@
 """Planted fault (lab 04): the Fredkin reference with its control net cut inside the cell: the
-full-height A track (Metal2, t8) is cut over the VDD rail, between the rows. The pin and its
-label stay on the lower part; the upper row's A gates (the PMOS of QN's and RN's A = 0 gates,
-the NMOS of their A = 1 gates) float. LVS and the simulation must fail."""
+poly bridge that carries A to the upper row (the PMOS gate column t2, running on from the lower
+PMOS gate through the gap under the VDD rail to the upper one) is cut under the rail, between
+the rows. The pin and its label stay on the lower part (the A pin is a lower-row track); the
+upper row's A gates (the PMOS of QN's and RN's A = 0 gates, the NMOS of their A = 1 gates)
+float. LVS and the simulation must fail."""
 import importlib.util
 from pathlib import Path
 
 REFERENCE = Path(__file__).resolve().parents[2] / "labs/04-fredkin/reference.py"
-CUT = 0.40          # um of Metal2 taken out, centred on the VDD rail
+CUT = 0.40          # um of GatPoly taken out, centred on the VDD rail
 
 
 def _reference():
@@ -21,12 +23,15 @@ def build():
     cell = ref.build()
     from knurl.frame import ROW
     pin = next(p for p in cell.pins if p.name == "A")
-    track = [b for b in cell.boxes if b.layer == "Metal2" and (b.x0, b.y0, b.x1, b.y1) == (pin.x0, pin.y0, pin.x1, pin.y1)]
-    assert len(track) == 1 and pin.y0 < ROW < pin.y1, "the A pin must be the full-height track"
-    box = track[0]
+    assert pin.y1 < ROW, "the A pin must be on the lower row"
+    x = ref.t(ref.A_BRIDGE)
+    across = [b for b in cell.boxes if b.layer in ("GatPoly", "Metal2") and b.y0 < ROW < b.y1]
+    bridge = [b for b in across if b.layer == "GatPoly" and b.x0 < x < b.x1]
+    assert len(bridge) == 1 and len(across) == 2, "A must cross the rail by one GatPoly bridge (AN by the other)"
+    box = bridge[0]
     lo, hi = round(ROW - CUT / 2, 3), round(ROW + CUT / 2, 3)
+    assert box.y0 < lo and hi < box.y1, "the cut must leave both ends of the bridge"
     cell.boxes.remove(box)
-    cell.rect("Metal2", box.x0, box.y0, box.x1, lo)
-    cell.rect("Metal2", box.x0, hi, box.x1, box.y1)
-    pin.y1 = lo                       # the pin (and its label) on the lower part
+    cell.rect("GatPoly", box.x0, box.y0, box.x1, lo)
+    cell.rect("GatPoly", box.x0, hi, box.x1, box.y1)
     return cell

@@ -18,9 +18,16 @@ has its NMOS gate on AN and its PMOS gate on A; one that conducts while A = 1 th
 | sg13_lv_pmos | 8 | 0.50 | 0.13 |
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cell is tapless, the tap
-cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k): A and
-AN full height; B, C, Q, R in the lower row and BN, CN, QN, RN on the same tracks in the upper
-row.
+cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k): A, AN,
+B, C, Q, R in the lower row and BN, CN, QN, RN on the same tracks as B, C, Q, R in the upper
+row, each pin's Metal2 at least 0.80 um long, labelled once on one shape.
+
+No Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), at any x: the stock ihp-sg13g2
+power grid drops a via stack onto the rails wherever its stripes cross the cell (docs/frame.md).
+So no Metal2 crosses the VDD rail, and the upper row's command gates take A and AN under it:
+in GatPoly, through the gap between the two PMOS strips (there is no Activ there), or in P+
+diffusion. Keep the lower row's Metal2 inside y 0.355 .. 3.425 and the upper row's inside
+4.135 .. 7.205, and no signal Metal1 or Metal2 within 0.09 um of the left or right edge.
 
 Keep the NMOS and PMOS Activ inside the frame's zones, and run the PMOS Activ to within
 `EDGE_KEEPOUT` (0.18 um) of the left and right edges so its grown pSD meets the neighbour's.
@@ -28,7 +35,10 @@ Keep the NMOS and PMOS Activ inside the frame's zones, and run the PMOS Activ to
 Hint (how the reference does it): one row per polarity. In the lower row the two multiplexers
 share the C contact, so the strip reads B | Q | C | R | B, the gates alternating AN, A, AN, A on
 the NMOS and A, AN, A, AN on the PMOS; the two B contacts are joined by a Metal1 bus under the
-NMOS strip. Poly Zs join the NMOS gate of one column to the PMOS gate of the next.
+NMOS strip. Poly Zs join the NMOS gate of one column to the PMOS gate of the next. The upper row
+is the lower one flipped, so each PMOS gate column takes the same command line in both rows: two
+of them (A and AN) simply run on through the gap under the VDD rail into the upper row's PMOS
+gate, and each row's Metal1 hands the line on to its other gates.
 
 The reference is 10 sites wide: 4.80 x 7.56 = 36.29 um² (document 000's 130 nm Fredkin:
 73.8 um², so about half).
@@ -51,5 +61,5 @@ The expected outputs come from `model.v` run in Icarus Verilog.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.

@@ -22,16 +22,31 @@ PMOS gate on the true line; one that conducts while it is 1 the other way.
 | sg13_lv_pmos | 8 | 0.50 | 0.13 |
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cell is tapless, the tap
-cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k): every
-input line full height (each row uses both C and CN), R in the lower row and RN above it.
+cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k): B, BN,
+C, CN in the lower row; A, AN, R, RN in the upper row; each pin's Metal2 at least 0.80 um long,
+labelled once, on one shape.
 
-Keep the NMOS and PMOS Activ inside the frame's zones, and run the PMOS Activ to within
-`EDGE_KEEPOUT` (0.18 um) of the left and right edges so its grown pSD meets the neighbour's.
+No Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), at any x: the stock ihp-sg13g2
+power grid drops a via stack onto the rails wherever its stripes cross the cell (docs/frame.md).
+So no Metal2 (and no signal Metal1) crosses the VDD rail: keep the lower row's Metal2 inside
+y 0.355 .. 3.425 and the upper row's inside 4.135 .. 7.205, and no signal Metal1 or Metal2
+within 0.09 um of the left or right edge. A net both rows need crosses under the rail, through
+the gap between the two PMOS strips: in GatPoly where no Activ is in the way, or in P+ Activ
+(a PMOS source/drain node running from one PMOS strip to the other; the NWell is continuous).
+Label each pin once, in one row, and let the other row reach the net through the cell.
 
-Hint (how the reference does it): one row per output. X has three devices, so no single strip
-visits it once: the lower strip reads CN | X | C | R | X (gates B, BN, AN, A on the NMOS, the
-opposite on the PMOS) and a Metal1 link above the PMOS strip joins the two X contacts. The
-upper row is the same with C and CN exchanged. C and CN get their own tracks at the left edge.
+Keep the NMOS and PMOS Activ inside the frame's zones (P+ bridges through the gap excepted),
+and run the PMOS Activ to within `EDGE_KEEPOUT` (0.18 um) of the left and right edges so its
+grown pSD meets the neighbour's. A bridge near a side keeps 0.56 um from it: a kit neighbour
+draws pSD 0.07 past its edge up to its NWell tie, and a closer bridge leaves a pSD.b notch.
+
+Hint (how the reference does it): one row per stage, so a command pair serves one row only and
+never crosses the rail. The lower row holds the four TGs into X and XN (gates B / BN): X and XN
+close a ring C - X - CN - XN - C, one strip reading C | X | CN | XN | C (PMOS gates B, BN, B,
+BN; NMOS the opposite), the two C contacts joined by a Metal1 bus under the NMOS strip. The
+upper row holds the four into R and RN (gates A / AN): two strips, C | R | X and CN | RN | XN.
+C, X, CN and XN are what both rows need: four P+ Activ bridges rise from the lower PMOS strip
+to the upper one (C at the left edge, X, CN, and XN with a jog over a gate's end cap).
 
 The reference is 12 sites wide: 5.76 x 7.56 = 43.55 um² (document 000 gives no Toffoli; its
 130 nm Fredkin, the same eight TGs, is 73.8 um²).
@@ -55,5 +70,5 @@ The expected outputs come from `model.v` run in Icarus Verilog.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.

@@ -36,9 +36,22 @@ output through an NMOS and a PMOS side by side (a transmission gate), 16 transis
 
 S / SN are the command pair (the pass gates' controls): they are set before the data moves.
 Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k): the true data lines in the
-lower row, the complement lines on the same tracks in the upper row, S and SN full height.
+lower row, the complement lines on the same tracks in the upper row; S is labelled in the lower
+row and SN in the upper row.
+
+The middle (VDD) rail: a flow's power grid (the stock ihp-sg13g2 platform) lands via stacks on
+every rail at any x, so no Metal2 may come within 0.355 um of a rail line (y = 0, 3.78, 7.56):
+each row's Metal2 stays inside its row (lower y 0.355 .. 3.425, upper 4.135 .. 7.205), and no
+signal metal crosses the middle rail. S and SN gate both rows, so they cross it under the rail,
+in GatPoly through the gap between the two PMOS strips (lower PMOS zone ends at y 3.30, upper
+starts at 4.26). Label each command once, in one row; the other row's gates reach it inside the
+cell (docs/frame.md).
+
 The reference is 10 sites wide: 4.80 x 7.56 = 36.29 um² (the lower row holds Y and G2, the
-upper row YN and G2N; each row is one NMOS and one PMOS strip over the contacts A | Y | B | G2 | A).
+upper row YN and G2N; each row is one NMOS and one PMOS strip over the contacts A | Y | B | G2 | A,
+with the gate columns between them). The two rows' PMOS gates line up with the same commands
+(S, SN, S, SN), so each PMOS gate runs on through the gap into the other row's: four poly lines
+under the rail, no pad and no extra area. Each row keeps its own S and SN Metal2 segments.
 
 ## Bodies, and what they cost in swing
 True GDI ties each device's body to its own diffusion input (PMOS body = P, NMOS body = N),
@@ -85,8 +98,9 @@ quarter (commands set, data still at rest) within 10 % of 0.6 V, at tt (1.2 V, 2
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
 
 Frame rules: P-type Activ 0.18 from the left and right edges (so the grown pSD meets the
-neighbour's), Activ inside the frame's zones, Metal2 tracks at x = 0.48 k.
+neighbour's), Activ inside the frame's zones, Metal2 tracks at x = 0.48 k and clear of the rail
+lines by 0.355 um, no signal Metal1 or Metal2 within 0.09 um of the left or right edge.

@@ -14,8 +14,12 @@ Eight transmission gates (sixteen transistors), lab 04's network; A / AN is the 
 | sg13_hv_nmos | 8 | 0.40 | 0.45 |
 | sg13_hv_pmos | 8 | 0.50 | 0.40 |
 
-Pins follow `pins.toml` (lab 04's). The reference keeps lab 04's floor plan (10 sites,
-4.80 x 7.56 = 36.29 um², as lab 04) and changes what the hv rules ask:
+Pins follow `pins.toml` (lab 04's: A, AN and the true lines in the lower row, the complement
+lines in the upper). As in lab 04, no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56):
+the command lines reach the upper row under the VDD rail, in poly or P+ diffusion through the
+gap between the PMOS strips. The reference keeps lab 04's floor plan (10 sites,
+4.80 x 7.56 = 36.29 um², as lab 04; the PMOS gate columns of A and AN run on under the VDD rail
+into the upper row) and changes what the hv rules ask:
 - gates are 0.45 / 0.40 long over their Activ and 0.20 past it, then narrow to a 0.13 neck, so a
   wide gate end stays 0.18 (Gat.b) from the 0.30 poly pad on the next contact column;
 - the NMOS strip is 0.40 high (0.73 .. 1.13), so the Metal1 bus joining the two B contacts under
@@ -33,6 +37,6 @@ of 1.65 V at the quarter, 90 % of the amplitude on the right side at the peak.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two hv taps: zero errors.
 2. LVS: your cell between hv taps against `schematic.spice`, with netgen and the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, between hv taps, rows above and below: DRC clean
    (no kit cell: they are lv, lab 13 says why).
