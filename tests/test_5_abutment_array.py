@@ -52,7 +52,7 @@ def test_array_holds_every_library_cell_and_every_pair(array):
     names = [c.name for c in array.cells]
     assert set(names) == expected and len(names) == len(expected)
     n = len(names)
-    assert array.rows == n * (n + 1) // 2                 # one row per unordered pair
+    assert array.rows == n * (n + 1) // 2 + n             # one row per unordered pair, one of kit fillers per cell
     assert array.missing == set()
     assert array.abutments >= required_abutments(names)
     # count instances: each pair's chain(s) as planned, a tap before every chain and one closing
@@ -70,6 +70,11 @@ def test_array_holds_every_library_cell_and_every_pair(array):
                 want[abutarray.KIT_LEFT] += 2
                 want[abutarray.KIT_RIGHT] += 2
             want[TAP] += len(cs) + 1
+    for a in names:                                       # the filler row: each kit filler on both sides, both rows
+        want[a] += len(abutarray.KIT_FILLERS)
+        want[TAP] += len(abutarray.KIT_FILLERS) + 1
+        for filler, _ in abutarray.KIT_FILLERS:
+            want[filler] += 4
     assert counted == want
     assert sum(counted.values()) == array.instances
     # every row spans the double height at y = 7.56 k, rows sharing VSS rails
@@ -83,6 +88,22 @@ def test_damaged_copy_is_caught(tmp_path):
     bad = abutarray.damaged_array(tmp_path, progress=lambda s: None)
     assert not bad.drc.clean
     assert any(rule.startswith("pSD") for rule in bad.drc.by_rule())
+
+
+@needs_tools
+def test_every_cell_beside_every_kit_filler_and_the_fillers_own_faults(array):
+    """The filler rows are in the (clean) array; on its own the kit's sg13g2_fill_1 fails pSD.k
+    (its strip is 0.62 x 0.36 um), the other fillers pass: that failure is the kit cell's own."""
+    assert array.kit_alone is not None
+    assert set(array.kit_alone.by_rule()) == {"pSD.k"}, array.kit_alone.summary()
+    xs = [float(w.split(",")[0]) for w in array.kit_alone.by_rule()["pSD.k"]]
+    assert xs and all(-0.1 <= x <= 0.6 for x in xs)            # sg13g2_fill_1 stands at x 0 .. 0.48
+
+
+@needs_tools
+def test_a_cell_without_its_rail_psd_fails_beside_a_kit_fill_1(tmp_path):
+    bad = abutarray.damaged_array(tmp_path, progress=lambda s: None, damage="rail_psd")
+    assert "pSD.k" in bad.drc.by_rule(), bad.drc.summary()
 
 
 # -- reports/area.md (library-wide like the array: every lab's reference, generated) ----------

@@ -1,8 +1,9 @@
 # Tap cells for our tapless cells (docs/frame.md, tap policy): KNURL_TAP_CELL in every row of
 # its site, so that no two taps are more than KNURL_TAP_GAP um apart (inner edge to inner edge)
 # and no point of a row is further than half that from a tap. Kit cells carry their own ties.
-# Runs after pdn_keepout.tcl: a tap never sits in a placement blockage (under a power stripe);
-# one that would is moved left, out of it, which only shortens the gap before it.
+# Sourced by tapcell.tcl (the flow's TAPCELL_TCL, before the PDN). A tap never sits in a placement
+# blockage (a macro's halo, say); one that would is moved left, out of it, which only shortens
+# the gap before it.
 set block [ord::get_db_block]
 set master [[ord::get_db] findMaster $::env(KNURL_TAP_CELL)]
 if { $master == "NULL" } {
@@ -60,6 +61,6 @@ foreach row [$block getRows] {
     incr placed
   }
 }
-# the PDN's global connections were made before these instances existed
+# the supply connections (dont_touch.tcl made them before the floorplan) for the new instances
 global_connect
 puts "knurl: placed $placed $::env(KNURL_TAP_CELL) cells (gap <= $::env(KNURL_TAP_GAP) um)"

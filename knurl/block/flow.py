@@ -235,10 +235,10 @@ def _timed(name: str, fn, log=print) -> Check:
     return check
 
 
-def kit_drc(gds: Path, run_dir: Path, jobs: int) -> Check:
+def kit_drc(gds: Path, run_dir: Path, jobs: int, top: str = TOP) -> Check:
     """The kit's run_drc.py --no_density (main and extra rules) on the merged GDS, split over
     `jobs` one-thread processes, a crash run again (knurl.signoff.drc.run_drc)."""
-    result = drc.run_drc(gds, TOP, run_dir, timeout=BLOCK_DRC_WATCHDOG, jobs=jobs)
+    result = drc.run_drc(gds, top, run_dir, timeout=BLOCK_DRC_WATCHDOG, jobs=jobs)
     reports = sorted(run_dir.glob("*.lyrdb"))
     return Check("drc", result.clean, result.summary(),
                  data={"errors": len(result.violations), "by_rule": {k: len(v) for k, v in result.by_rule().items()},
@@ -262,12 +262,18 @@ def _strip_end(text: str) -> str:
 def routed_cdl(run: Run, workdir: Path) -> Path:
     """The routed netlist (fill and tap cells included: they carry the rails and ties) as CDL,
     followed by the kit's cell netlists and our schematics, in one file for the kit's LVS."""
+    return odb_cdl(run.final("odb"), workdir)
+
+
+def odb_cdl(odb: Path, workdir: Path) -> Path:
+    """A placed or routed database's netlist as CDL (knurl_block.cdl in workdir), with the kit's
+    cell netlists and our schematics."""
     workdir.mkdir(parents=True, exist_ok=True)
     ours = cells_cdl(workdir / "knurl_cells.cdl")
     kit = pdk.stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
     top = workdir / "knurl_block_top.cdl"
     script = workdir / "write_cdl.tcl"
-    script.write_text(f"read_db {run.final('odb')}\n"
+    script.write_text(f"read_db {Path(odb).resolve()}\n"
                       f"write_cdl -include_fillers -masters {{{kit} {ours}}} {top}\nexit\n")
     proc = tools.run([pdk.require("openroad"), "-no_splash", "-exit", str(script)], "openroad", "write_cdl",
                      capture_output=True, text=True)
@@ -278,7 +284,7 @@ def routed_cdl(run: Run, workdir: Path) -> Path:
     return out
 
 
-def lvs_layout(gds: Path, out: Path) -> Path:
+def lvs_layout(gds: Path, out: Path, top_name: str = TOP) -> Path:
     """The merged GDS with every knurl instance flattened into the top, for the LVS compare.
 
     Why: a restoring cell of ours ties its devices to both VSS rails (y = 0 and 7.56), which
@@ -291,11 +297,11 @@ def lvs_layout(gds: Path, out: Path) -> Path:
     import klayout.db as kdb
     from ..assemble import read_gds
     layout = read_gds(gds)
-    top = layout.cell(TOP)
+    top = layout.cell(top_name)
     if top is None:
-        raise KnurlError(f"{gds} has no cell {TOP}")
+        raise KnurlError(f"{gds} has no cell {top_name}")
     labels = [li for li in (layout.find_layer(8, 25), layout.find_layer(10, 25)) if li is not None]
-    ours = {c.cell_index() for c in layout.each_cell() if c.name.startswith("knurl_") and c.name != TOP}
+    ours = {c.cell_index() for c in layout.each_cell() if c.name.startswith("knurl_") and c.name != top_name}
     for index in ours:
         for li in labels:
             layout.cell(index).shapes(li).clear()
@@ -307,15 +313,15 @@ def lvs_layout(gds: Path, out: Path) -> Path:
     return out
 
 
-def kit_lvs(gds: Path, cdl: Path, run_dir: Path) -> Check:
+def kit_lvs(gds: Path, cdl: Path, run_dir: Path, top: str = TOP) -> Check:
     """The kit's run_lvs.py (deep mode) on the merged GDS, our cells flattened (lvs_layout),
     against the routed CDL. It exits 0 on a mismatch: the verdict is read from its log."""
     deck = pdk.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     run_dir.mkdir(parents=True, exist_ok=True)
-    gds = lvs_layout(gds, run_dir / f"{TOP}_lvs.gds")
+    gds = lvs_layout(gds, run_dir / f"{top}_lvs.gds", top)
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
-           f"--topcell={TOP}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
-    proc = tools.run(cmd, "kit LVS", TOP, env=pdk.tool_env(), capture_output=True, text=True)
+           f"--topcell={top}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
+    proc = tools.run(cmd, "kit LVS", top, env=pdk.tool_env(), capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
     if re.search(r"Congratulations! Netlists match", log):
@@ -323,7 +329,7 @@ def kit_lvs(gds: Path, cdl: Path, run_dir: Path) -> Check:
     if re.search(r"Netlists don't match", log):
         return Check("lvs", False, f"kit KLayout LVS: netlists don't match (log: {run_dir / 'lvs.log'})",
                      data={"log": str(run_dir / "lvs.log")})
-    raise KnurlError(f"the kit's LVS gave no verdict on the block (log: {run_dir / 'lvs.log'})")
+    raise KnurlError(f"the kit's LVS gave no verdict on {top} (log: {run_dir / 'lvs.log'})")
 
 
 def rail_parity(odb_path: Path, workdir: Path) -> Check:

@@ -14,6 +14,13 @@ tap spacing is cut: the cut repeats the last cell, so no abutment is lost. Aroun
 knurl_tap, then a kit cell in both rows (lower row upright, upper row flipped), the chain, a kit
 cell mirrored, and the next tap. Rows sit at y = 7.56 k, each row's top VSS rail the next row's
 bottom VSS rail (every row is double-height with VSS at both edges, so none is mirrored).
+
+Then one row per cell with the kit cells a flow places in any gap (the platform's FILL_CELLS:
+sg13g2_fill_1, fill_2, decap_4) on both its sides, in both rows it spans:
+    tap | fill_1 cell fill_1 | tap | fill_2 cell(MY) fill_2 | tap | decap_4 cell decap_4 | tap
+and, apart from the array, those kit cells alone (`kit_alone`): a kit cell that fails the kit's
+DRC on its own (sg13g2_fill_1: its pSD strip is below pSD.k's area unless a neighbour's merges
+with it) is shown failing without our cells, and the filler rows show ours keep out of it.
 """
 import argparse
 import sys
@@ -34,6 +41,10 @@ from ..signoff.drc import DrcResult, run_drc
 TOP = "knurl_abutarray"
 TAP = "knurl_tap"
 KIT_LEFT, KIT_RIGHT = "sg13g2_inv_1", "sg13g2_nand2_1"
+# the platform's FILL_CELLS (its config.mk) but decap_8, whose neighbourhood decap_4's already is
+KIT_FILLERS = (("sg13g2_fill_1", "R0"), ("sg13g2_fill_2", "MY"), ("sg13g2_decap_4", "R0"))
+KIT_ALONE = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_decap_4", "sg13g2_decap_8")
+KIT_ALONE_TOP = "knurl_kit_alone"
 CHAIN = (0, "R0"), (1, "R0"), (0, "MY"), (1, "R0"), (0, "R0")   # (which of the pair, orientation)
 SIDES = ("L", "R")
 
@@ -54,6 +65,7 @@ class ArrayResult:
     instances: int
     abutments: set
     drc: DrcResult
+    kit_alone: DrcResult | None = None      # the kit's filler cells each on its own
 
     @property
     def missing(self) -> set:
@@ -106,8 +118,10 @@ def chains(a: LibCell, b: LibCell) -> list:
     return out
 
 
-def assemble(cells: list, tap: LibCell, path: Path, pairs: list | None = None) -> tuple[Path, int]:
-    """Write the array; returns the GDS path and the number of rows."""
+def assemble(cells: list, tap: LibCell, path: Path, pairs: list | None = None,
+             fillers: bool = True) -> tuple[Path, int]:
+    """Write the array (the pair rows, then with `fillers` a kit-filler row per cell); returns
+    the GDS path and the number of rows."""
     kit = pdk.stdcell_gds()
     asm = Assembly(TOP)
     if pairs is None:
@@ -122,7 +136,29 @@ def assemble(cells: list, tap: LibCell, path: Path, pairs: list | None = None) -
                 x += asm.place(cell.gds, cell.name, x, y, orient)
             x += _kit_pair(asm, kit, KIT_RIGHT, x, y, "MY")
         asm.place(tap.gds, TAP, x, y)
-    return asm.write(path), len(pairs)
+    rows = len(pairs)
+    for cell in (cells if fillers else []):
+        y = round(rows * HEIGHT, 3)
+        x = 0.0
+        for filler, orient in KIT_FILLERS:
+            x += asm.place(tap.gds, TAP, x, y)
+            x += _kit_pair(asm, kit, filler, x, y, "R0")
+            x += asm.place(cell.gds, cell.name, x, y, orient)
+            x += _kit_pair(asm, kit, filler, x, y, "MY")
+        asm.place(tap.gds, TAP, x, y)
+        rows += 1
+    return asm.write(path), rows
+
+
+def kit_alone(work: Path) -> DrcResult:
+    """Each of the platform's filler cells on its own (20 um apart, both rows of a double row, as
+    it stands in a flow), through the kit's DRC: what fails here is the kit cell's own."""
+    kit = pdk.stdcell_gds()
+    asm = Assembly(KIT_ALONE_TOP)
+    for i, name in enumerate(KIT_ALONE):
+        _kit_pair(asm, kit, name, 20.0 * i, 0.0, "R0")
+    path = asm.write(work / "kit_alone.gds")
+    return run_drc(path, KIT_ALONE_TOP, work / "drc_kit_alone")
 
 
 def _kit_pair(asm, kit, name, x, y, orient) -> float:
@@ -208,8 +244,9 @@ def build_array(work: Path, progress=print, cells: list | None = None) -> ArrayR
     progress(f"abutment array: {len(cells)} cells, {rows} rows, {count} instances -> {path}")
     progress("abutment array: kit run_drc.py --no_density ...")
     drc = run_drc(path, TOP, work / "drc")
-    result = ArrayResult(path, cells, rows, count, found, drc)
+    result = ArrayResult(path, cells, rows, count, found, drc, kit_alone(work))
     progress(f"abutment array: {result.summary()} ({time.time() - start:.0f} s)")
+    progress(f"the kit's filler cells alone ({', '.join(KIT_ALONE)}): kit DRC: {result.kit_alone.summary()}")
     return result
 
 
@@ -217,7 +254,7 @@ def damaged(cell: Cell, pull: float = 0.31) -> Cell:
     """A copy of `cell` whose PMOS Activ is pulled in to `pull` from the side edges (the kit's
     usual 0.31, not the frame's 0.18): its grown pSD then stops short of the edge, and two such
     cells (or one and a kit cell) leave a pSD gap that the kit DRC must catch."""
-    out = Cell(cell.name, cell.width, cell.height, list(cell.boxes), list(cell.pins))
+    out = Cell(cell.name, cell.width, cell.height, list(cell.boxes), list(cell.pins), list(cell.markers))
     moved = 0
     for i, b in enumerate(out.boxes):
         if b.layer == "Activ" and b.on == PMOS and (b.x0 < pull or b.x1 > cell.width - pull):
@@ -228,22 +265,32 @@ def damaged(cell: Cell, pull: float = 0.31) -> Cell:
     return out
 
 
-def damaged_array(work: Path, progress=print) -> ArrayResult:
-    """The first library cell whose PMOS Activ reaches the edge keep-out, damaged, in an array
-    of its own (it against itself and the kit cells, between taps)."""
+def without_rail_psd(cell: Cell) -> Cell:
+    """A copy of `cell` without the frame's pSD strips along its VSS rails: a kit sg13g2_fill_1
+    beside it is then left with its own strip, below pSD.k's area, which the kit DRC must catch."""
+    kept = [m for m in cell.markers if m.layer != "pSD"]
+    if len(kept) == len(cell.markers):
+        raise KnurlError(f"{cell.name} has no rail pSD strip to take away")
+    return Cell(cell.name, cell.width, cell.height, list(cell.boxes), list(cell.pins), kept)
+
+
+def damaged_array(work: Path, progress=print, damage: str = "pulled") -> ArrayResult:
+    """The first library cell whose PMOS Activ reaches the edge keep-out, damaged (`pulled`: its
+    PMOS Activ pulled in; `rail_psd`: its rail pSD strips taken away), in an array of its own (it
+    against itself and the kit cells, between taps; with the kit's filler cells for `rail_psd`)."""
     for lab in labs.library_labs():
         for cell in load_source(lab.file("reference.py")):
             if any(b.layer == "Activ" and b.on == PMOS and b.x0 <= EDGE_KEEPOUT + 1e-6 for b in cell.boxes):
-                bad = damaged(cell)
+                bad = damaged(cell) if damage == "pulled" else without_rail_psd(cell)
                 gds = build_cells([bad], work / "damaged")[bad.name]
                 frame = labs.load("01-frame")
                 _, taps = build_source(frame.file("reference.py"), work / "tap")
                 tap_layout = read_gds(taps[TAP])
                 tap = LibCell(TAP, frame.name, taps[TAP], outline(tap_layout.cell(TAP))[0])
                 lib = LibCell(bad.name, lab.name, gds, bad.width)
-                path, rows = assemble([lib], tap, work / "abutarray_damaged.gds")
+                path, rows = assemble([lib], tap, work / "abutarray_damaged.gds", fillers=damage != "pulled")
                 found, count = abutments(path)
-                progress(f"damaged array: {bad.name} with its PMOS Activ pulled in, kit DRC ...")
+                progress(f"damaged array: {bad.name} ({damage}), kit DRC ...")
                 drc = run_drc(path, TOP, work / "drc_damaged")
                 result = ArrayResult(path, [lib], rows, count, found, drc)
                 progress(f"damaged array: {result.summary()}")
