@@ -5,6 +5,7 @@ logic on their own."""
 import fcntl
 import importlib.util
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -44,6 +45,34 @@ def ci_block(shared_dir):
             result = block.run_block(block.PROFILES["ci"], block.Views.in_dir(ROOT), shared_dir / "work", JOBS)
             done.write_text(json.dumps(block.asdict(result)))
     return block.load_result(done)
+
+
+# -- the stock platform, as a client has it ----------------------------------------------------
+def test_block_config_is_the_stock_platform_with_the_library():
+    """blocks/knurl_block/config.mk sets a library's entries, one TAPCELL_TCL, the design's own
+    description and the harness's named settings, nothing else (spec goal flow-hooks); every file
+    it names is in the folder, and the folder holds no flow script that nothing sources."""
+    config = (block.BLOCK_DIR / "config.mk").read_text()
+    assert block.flow_hooks(config) == []
+    named = set(re.findall(r"\$\(KNURL_BLOCK_DIR\)/(\S+)", config))
+    assert named and all((block.BLOCK_DIR / n).exists() for n in named)
+    sourced = set(re.findall(r"KNURL_BLOCK_DIR\)/(\S+\.tcl)", " ".join(p.read_text() for p in block.BLOCK_DIR.glob("*.tcl"))))
+    tcl = {p.name for p in block.BLOCK_DIR.glob("*.tcl")}
+    assert tcl <= named | sourced, tcl - named - sourced
+    names = {n for n, _ in block.config_settings(config)}
+    assert not names & {"PDN_TCL", "MAKE_TRACKS", "FILL_CELLS", "POST_PDN_TCL", "POST_FILLCELL_TCL", "PRE_DETAIL_PLACE_TCL"}
+
+
+@pytest.mark.parametrize("line, counted", [
+    ("export MAKE_TRACKS = $(KNURL_BLOCK_DIR)/make_tracks.tcl", 1),
+    ("export FILL_CELLS = sg13g2_fill_1", 1),
+    ("export PRE_FLOORPLAN_TCL = $(KNURL_BLOCK_DIR)/keepout.tcl", 1),      # a harness hook by another file
+    ("export PRE_FLOORPLAN_TCL = $(KNURL_BLOCK_DIR)/dont_touch.tcl", 0),
+    ("export ADDITIONAL_FAST_LIBS ?= x.lib", 0),
+])
+def test_flow_hooks_count_every_setting_past_the_librarys(line, counted):
+    config = (block.BLOCK_DIR / "config.mk").read_text().replace("export PRE_FLOORPLAN_TCL", "# export PRE_FLOORPLAN_TCL")
+    assert len(block.flow_hooks(config + "\n" + line + "\n")) == counted
 
 
 # -- the routed block -----------------------------------------------------------------------

@@ -125,6 +125,17 @@ def test_counted_goals_print_as_a_fresh_count_makes_them():
     assert printed["hv-views"][0] == str(len(hv_logic & macros & in_lib))
     for goal in unmet.NOT_YET:
         assert printed[goal] == ("-", "not measured")
+    from knurl.block.flow import BLOCK_DIR, config_settings
+    allowed = {"ADDITIONAL_LEFS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_GDS", "ADDITIONAL_SITES",
+               "TAPCELL_TCL", "DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "DIE_AREA",
+               "CORE_AREA", "PLACE_DENSITY", "OR_SEED", "PRE_FLOORPLAN_TCL", "PRE_GLOBAL_PLACE_SKIP_IO_TCL",
+               "PRE_GLOBAL_PLACE_TCL"}
+    settings = [n for n, _ in config_settings((BLOCK_DIR / "config.mk").read_text())]
+    assert printed["flow-hooks"][0] == str(len([n for n in settings if n not in allowed]))
+    shipped = [(ROOT / "lef/knurl.lef").exists(), any((ROOT / "lib").glob("knurl_*.lib")), (ROOT / "verilog/knurl.v").exists(),
+               (ROOT / "cdl/knurl.cdl").exists(), (ROOT / "spice/knurl.spice").exists(), False,
+               (ROOT / "doc/datasheet.md").exists()]
+    assert printed["view-kinds"][0] == str(sum(shipped))
 
 
 def _goal_file(path: Path, targets: dict) -> Path:

@@ -63,6 +63,38 @@ PROFILES = {
 }
 
 
+# What blocks/knurl_block/config.mk may set without changing what the stock platform draws
+# (spec goal flow-hooks): a library's usual entries and one tap hook, the design's own description,
+# and the test harness's settings that draw nothing, each with why. Any other setting is a flow hook.
+LIBRARY_ENTRIES = ("ADDITIONAL_LEFS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_FAST_LIBS",
+                   "ADDITIONAL_GDS", "ADDITIONAL_SITES", "TAPCELL_TCL")
+DESIGN_ENTRIES = ("DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "DIE_AREA", "CORE_AREA",
+                  "PLACE_DENSITY", "OR_SEED")
+HARNESS = {
+    ("PRE_FLOORPLAN_TCL", "dont_touch.tcl"): "keeps every hand-instantiated knurl cell as instantiated (the "
+                                             "resizer would swap or remove some), so the block holds the whole library",
+    ("PRE_GLOBAL_PLACE_SKIP_IO_TCL", "one_thread.tcl"): "global placement on one thread",
+    ("PRE_GLOBAL_PLACE_TCL", "one_thread.tcl"): "global placement on one thread",
+}
+
+
+def config_settings(text: str) -> list:
+    """(name, value) of every `export NAME = value` (or ?=, +=, :=) of a config.mk."""
+    return re.findall(r"^\s*export\s+(\w+)\s*[?:+]?=\s*(.*?)\s*$", text, re.M)
+
+
+def flow_hooks(text: str) -> list:
+    """The settings of a config.mk's text that count as flow hooks: (name, value)."""
+    out = []
+    for name, value in config_settings(text):
+        if name in LIBRARY_ENTRIES or name in DESIGN_ENTRIES:
+            continue
+        if any(name == n and value.endswith("/" + f) for n, f in HARNESS):
+            continue
+        out.append((name, value))
+    return out
+
+
 @dataclass
 class Views:
     lef: Path

@@ -12,6 +12,7 @@ It exits 0; with --strict it exits 1 while the list holds anything (`make releas
 import argparse
 import json
 import os
+import re
 import sys
 import time
 import tomllib
@@ -286,6 +287,82 @@ def _hv_views(src: Sources) -> float:
     return sum(c in macros and any(f'cell ("{c}")' in t or f"cell ({c})" in t for t in libs) for c in hv_cells)
 
 
+class Figure(float):
+    """A measured value with a word on what it counted (printed with the goal's note)."""
+    def __new__(cls, value: float, detail: str = ""):
+        out = super().__new__(cls, value)
+        out.detail = detail
+        return out
+
+
+def _flow_hooks(src: Sources) -> float:
+    """Settings of the block's config.mk that change what the stock platform draws
+    (knurl.block.flow.flow_hooks: beyond a library's entries, one TAPCELL_TCL, the design's own
+    description and the harness's named settings)."""
+    from ..block.flow import flow_hooks
+    hooks = flow_hooks(src.text("blocks/knurl_block/config.mk"))
+    return Figure(len(hooks), "counted: " + ", ".join(f"{n} = {v}" for n, v in hooks) if hooks else
+                  "none beyond the library's entries, one TAPCELL_TCL, the design's and the harness's")
+
+
+# the kit's seven view kinds and where the library would ship each (committed, or for GDS the
+# command that writes it); a kind counts when it holds every library cell
+VIEW_KINDS = ("LEF", "Liberty", "Verilog", "CDL", "SPICE", "GDS", "datasheet")
+
+
+def _view_kinds_shipped(src: Sources) -> dict:
+    """{kind: why not} for every kind the library does not ship for every cell ('' when it does)."""
+    cells = [c.name for lab in labs.library_labs() for c in lab.cells]
+
+    def holds(rel: str, pattern: str) -> str:
+        path = src.root / rel
+        if not path.exists():
+            return f"no {rel}"
+        text = path.read_text()
+        lacking = [c for c in cells if not re.search(pattern.format(re.escape(c)), text, re.M)]
+        return f"{rel} lacks {', '.join(lacking[:3])}" if lacking else ""
+
+    libs = sorted((src.root / "lib").glob("knurl_*.lib"))
+    out = {"LEF": holds("lef/knurl.lef", r"^MACRO {}\s*$"),
+           "Liberty": ("no lib/knurl_*.lib" if not libs else
+                       "; ".join(w for p in libs if (w := holds(f"lib/{p.name}", r'\bcell\s*\(\s*"?{}"?\s*\)')))),
+           "Verilog": holds("verilog/knurl.v", r"^\s*module\s+{}\b"),
+           "CDL": holds("cdl/knurl.cdl", r"^\.SUBCKT\s+{}\b"),
+           "SPICE": holds("spice/knurl.spice", r"^\.subckt\s+{}\b"),
+           "GDS": "no command writes the library's GDS",
+           "datasheet": holds("doc/datasheet.md", r"\b{}\b")}
+    return out
+
+
+def _view_kinds(src: Sources) -> float:
+    kinds = _view_kinds_shipped(src)
+    shipped = [k for k in VIEW_KINDS if not kinds[k]]
+    return Figure(len(shipped), f"shipped: {', '.join(shipped) or 'none'}; not: "
+                  + "; ".join(f"{k} ({kinds[k]})" for k in VIEW_KINDS if kinds[k]))
+
+
+BLOCK_HOLDS_EVERY_CELL = "tests/test_4_block.py::test_block_holds_every_cell_of_the_library"
+
+
+def _cells(src: Sources) -> float:
+    """Library cells with full marks in this run's tests (FULL_MARKS, by cell or by lab), in every
+    view kind the library ships (in every Liberty corner it ships), and placed in the routed block."""
+    if src.record is None:
+        raise NotMeasured("no test run recorded in this checkout")
+    ran = src.record["tests"]
+    passed = lambda tests: all(ran.get(t, {}).get("outcome") == "passed" for t in tests)
+    kinds = _view_kinds_shipped(src)
+    shipped = [k for k in VIEW_KINDS if not kinds[k]]
+    if not passed([BLOCK_HOLDS_EVERY_CELL]):
+        return Figure(0, f"{BLOCK_HOLDS_EVERY_CELL} did not pass in this run")
+    count = 0
+    for lab in labs.library_labs():
+        for cell in lab.cells:
+            if passed(FULL_MARKS.get(cell.name, FULL_MARKS.get(lab.name, ("no test",)))):
+                count += 1
+    return Figure(count, f"in {', '.join(shipped)}; placed and routed in the block")
+
+
 @dataclass(frozen=True)
 class Measurement:
     how: Callable                # Sources -> float, or raises NotMeasured
@@ -313,6 +390,10 @@ GOALS = {
     "corners": Measurement(_corners, "lib/", _tests("test_3_views", "test_views_cover_every_cell")),
     "hv-views": Measurement(_hv_views, "lef/ and lib/", _tests("test_3_views", "test_views_cover_every_cell")),
     "ci-minutes": Measurement(Sources.ci_minutes, "build/ci-run.json (.ci/run)"),
+    "flow-hooks": Measurement(_flow_hooks, "blocks/knurl_block/config.mk",
+                              _tests("test_4_block", "test_block_config_is_the_stock_platform_with_the_library")),
+    "cells": Measurement(_cells, "this run's tests, lef/, lib/, verilog/"),
+    "view-kinds": Measurement(_view_kinds, "lef/, lib/, verilog/, cdl/, spice/, doc/"),
 }
 # goals the project makes no measurement of yet, and why
 NOT_YET = {
@@ -338,12 +419,13 @@ def judge(goal: dict, src: Sources) -> Judged:
     if m is None:
         return Judged(goal, None, "not measured", NOT_YET.get(goal["id"], "no measurement in the code (knurl/reports/unmet.py, GOALS)"))
     try:
-        value = float(m.how(src))
+        got = m.how(src)
+        value = float(got)
     except NotMeasured as why:
         return Judged(goal, None, "not measured", str(why))
     except (KeyError, TypeError) as missing:          # a cell or figure the source does not hold
         return Judged(goal, None, "not measured", f"{m.source} holds no figure for {missing}")
-    note = f"from {m.source}"
+    note = f"from {m.source}" + (f"; {got.detail}" if getattr(got, "detail", "") else "")
     if m.kept_current_by:
         ran = src.record["tests"] if src.record else {}
         unproven = [t for t in m.kept_current_by if ran.get(t, {}).get("outcome") != "passed"]
