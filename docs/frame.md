@@ -19,7 +19,8 @@ lab's reference and stub. The picture is lab 03's reference between two tap cell
 | NWell | 1.75 .. 5.81 | -0.24 .. W + 0.24 | the kit's 1.75 .. 4.17 in a 3.78 row, mirrored in the upper row; the overhang merges with the neighbour's NWell |
 | PMOS Activ | 2.06 .. 3.30 and 4.26 .. 5.50 | 0.18 .. W - 0.18 | NWell encloses P+ Activ by 0.31; running to 0.18 from the edge lets the grown pSD reach the edge |
 | NMOS Activ | 0.36 .. 1.44 and 6.12 .. 7.20 | inside | 0.31 from NWell; 0.21 from a neighbour's tie strip at the rail |
-| pSD | grown by Magic: P+ Activ + 0.18 (PFET gate 0.30, tie 0.03) | | not drawn |
+| pSD | grown by Magic: P+ Activ + 0.18 (PFET gate 0.30, tie 0.03) | | not drawn around devices |
+| pSD along the VSS rails | -0.18 .. 0.18 and 7.38 .. 7.74 | -0.07 .. W + 0.07 | the kit's strip over its substrate tie, drawn in every lv cell though ours carry no tie there: the kit's sg13g2_fill_1, which a flow puts in any one-site gap, has only its own 0.62 x 0.36 um strip, below pSD.k's 0.25 um², and passes only where a neighbour's strip merges with it (measured: alone it fails pSD.k; between two of our cells without the strip, twice) |
 | nSD | not drawn: N+ is Activ without pSD | | as the kit |
 
 The pSD rule is the abutment trap of `../shared/KIT-NOTES.md`: with P+ Activ further in
@@ -29,12 +30,55 @@ gates check (cell between taps, abutment) is assembled with KLayout (`knurl/asse
 
 ## Pin tracks
 - Metal2: vertical tracks at x = 0.48 k (the kit tech LEF's Metal2 pitch 0.48, offset 0),
-  0.20 wide. Signal pins are Metal2 on these tracks; a dual-line pair's true and complement
-  lines may share a track, one in each row (pins.toml `row = "lower" / "upper"`).
+  0.20 wide. Signal pins are Metal2 on these tracks, each in one row (the rail between the rows
+  is kept clear: below); a dual-line pair's true and complement lines may share a track, one in
+  each row (pins.toml `row = "lower" / "upper"`). The stock platform routes Metal2 at 0.42 um:
+  the pins are reached all the same (below).
 - Metal1: horizontal, pitch 0.42 (tech LEF); inside a cell Metal1 carries contacts, short
-  jumpers and the rails. Rails are the only Metal1 pins.
+  jumpers and the rails. Besides the rails, Metal1 pins only where a lab's design needs them (a
+  restoring cell's inputs, the slice's carry lines), with room for a Via1 and its Metal2 landing.
 - Pins are drawn on the kit's pin purpose: shape on x/2, label on x/25 (Metal1 8/2 + 8/25,
   Metal2 10/2 + 10/25), which the kit's LVS reads.
+
+## The power grid over a cell (the stock platform's PDN)
+The ihp-sg13g2 platform of OpenROAD-flow-scripts draws its power grid before any cell is placed:
+TopMetal1 stripes 2.2 um wide on a 75.6 um pitch (VSS and VDD alternating every 37.8 um), at an x
+that bears no relation to the cells, each joined to every Metal1 rail of its net that it crosses by
+a via stack (Via1 to TopVia1). So wherever a cell stands, a stripe may cross it at any x, and the
+stack lands on the rail lines y = 0, 3.78 and 7.56 with, measured from the platform's own pdngen
+output (`knurl.block.stock.landings`, run again by tests/test_4_stock_flow.py):
+
+| layer | landing, above and below the rail line | spacing (tech LEF) | keep-out (`frame.PDN_KEEPOUT`) |
+|---|---|---|---|
+| Metal2 | 0.145 (1.84 um long) | 0.21 | 0.355 |
+| Metal3 | 0.10 | 0.21 | 0.31 |
+| Metal4 | 0.145 | 0.21 | 0.355 |
+| Metal5 | 0.31 (under TopVia1) | 0.24 | 0.55 |
+
+The rule: no shape of a cell on Metal2 .. Metal5 within the keep-out of a rail line, at any x.
+The lower row's Metal2 stays inside y 0.355 .. 3.425, the upper row's inside 4.135 .. 7.205; cells
+draw nothing above Metal2. A shape inside the landing is a short of the rail to a signal that no
+router or DRC reports (the kit's LVS of a block does; until this rule every logic cell ran Metal2
+across the middle rail, and a client's block with knurl_maj3_1 under a stripe was shorted); one
+between the landing and the keep-out is a spacing fault of every block that places the cell so.
+The PINS gate checks it on every cell (`knurl/signoff/pdnband.py`).
+
+Signals cross the middle (VDD) rail under it, below Metal1:
+- a PMOS gate column whose lower and upper gates take the same net runs straight through the gap
+  between the two PMOS strips (y 3.30 .. 4.26): a command line reaches both rows for nothing;
+- GatPoly in a column free of Activ, with its contacts' Metal1 0.18 from the rail;
+- P+ Activ: one PMOS source/drain diffusion from the lower PMOS strip through the gap to the upper
+  one (the NWell is continuous; the junction to it is reverse biased).
+A pin is one labelled piece of metal in one row; the other row reaches its net inside the cell.
+
+Beside any cell: no signal Metal1 or Metal2 within 0.09 um of a cell's left or right edge (the kit
+keeps 0.105), so that a placer may put any cell, ours or the kit's, against it with no padding and
+the two keep M1.b / M2.b without touching.
+
+Pins are reached on the platform's own tracks (Metal2 vertical at 0.42 um, Metal1 and Metal3
+horizontal at 0.48 um): a 0.48 um site falls on 7 offsets against the Metal2 tracks in 3.36 um,
+and every pin of every library cell has an access point at each of them, unmirrored and mirrored,
+alone and between kit cells (`knurl.block.stock.pin_access`, OpenROAD's own pin-access step).
 
 ## Tap policy
 - Logic cells are tapless. Lab 01's `knurl_tap` (2 sites) carries a substrate tie under each VSS
