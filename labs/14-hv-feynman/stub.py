@@ -9,7 +9,9 @@ thick-oxide transistors, contacts and wires with the kit's layer names (LAB.md, 
     cell.poly_contact(cx, cy); cell.via1(cx, cy)
     cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
 
-Keep the Activ inside the hv zones (HV.nmos_low, HV.pmos_low; the upper row mirrored).
+Keep the transistors' Activ inside the hv zones (HV.nmos_low, HV.pmos_low; the upper row
+mirrored); only a P+ bridge from one PMOS strip to the other leaves them, under the VDD rail,
+where no Metal2 may come (LAB.md).
 """
 from knurl.frame import HV, Row, new_cell  # noqa: F401  (you will need them)
 

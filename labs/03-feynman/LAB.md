@@ -15,8 +15,25 @@ Four transmission gates (eight transistors), in the double-height frame (`knurl.
 | sg13_lv_pmos | 4 | 0.50 | 0.13 |
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cell is tapless, the tap
-cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k).
+cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k; each pin
+is labelled in one row: A, AN, B, BN and Q in the lower row, QN above Q in the upper row).
+
+The middle (VDD) rail: a flow's power grid (the stock ihp-sg13g2 platform) lands via stacks on
+every rail at any x, so no Metal2 may come within 0.355 um of a rail line (y = 0, 3.78, 7.56):
+each row's Metal2 stays inside its row (lower y 0.355 .. 3.425, upper 4.135 .. 7.205), and no
+signal metal crosses the middle rail. A, AN, B and BN are needed in both rows, so they cross it
+under the rail, through the gap between the two PMOS strips (lower PMOS zone ends at y 3.30,
+upper starts at 4.26): in GatPoly (a PMOS gate column whose two gates take the same line runs
+straight through) or in P+ Activ (a PMOS diffusion carried from one strip to the other). Label
+each line once, in one row; the other row reaches it through the poly or the diffusion
+(docs/frame.md).
+
 The reference is 6 sites wide: 2.88 x 7.56 = 21.77 um² (document 000's 130 nm Feynman: 27.0 um²).
+Its contacts read B | Q | BN in the lower row and BN | QN | B in the upper one, so the PMOS gates
+line up, A on the left and AN on the right in both rows, and each runs on as one poly line
+through the gap. The left diffusion of each PMOS strip (B below, BN above) crosses the gap as a
+P+ Activ bridge, 0.57 um from the edge, to a contact beside the rail in the other row, whence a
+Metal1 run takes it to that row's right diffusion.
 
 ## The drive (how the simulation item drives your cell)
 Every line rests at 0.6 V. One 1 us pulse per input combination (1 MHz, so the extracted R and
@@ -35,5 +52,5 @@ The expected outputs come from `model.v` run in Icarus Verilog.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.

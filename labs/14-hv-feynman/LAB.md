@@ -15,11 +15,16 @@ Four transmission gates (eight transistors), as in lab 03:
 | sg13_hv_pmos | 4 | 0.50 | 0.40 |
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD, 3.3 V); the cell is tapless, the
-hv taps of lab 13 tie them. Pins follow `pins.toml` (lab 03's). Keep the Activ inside the hv
-zones (NMOS 0.60 .. 1.19, PMOS 2.43 .. 3.20 in the lower row, mirrored above) and mind the hv
-rules: gates 0.45 / 0.40 long, still 0.11 from a contact (lab 03's 0.48 column pitch leaves 0.175),
-pSD grown 0.40 around a PFET gate.
-The reference is lab 03's floor plan, 6 sites: 2.88 x 7.56 = 21.77 um² (lab 03's is the same).
+hv taps of lab 13 tie them. Pins follow `pins.toml` (lab 03's, each labelled in one row). The
+middle (VDD) rail is lab 03's too: no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56),
+so A, AN, B and BN cross the VDD rail under it, in GatPoly or P+ Activ between the PMOS strips.
+Keep the transistors' Activ inside the hv zones (NMOS 0.60 .. 1.19, PMOS 2.43 .. 3.20 in the lower
+row, mirrored above; only a P+ bridge from one PMOS strip to the other leaves them) and mind the
+hv rules: gates 0.45 / 0.40 long, still 0.11 from a contact (lab 03's 0.48 column pitch leaves
+0.175), pSD grown 0.40 around a PFET gate.
+The reference is lab 03's floor plan, 6 sites: 2.88 x 7.56 = 21.77 um² (lab 03's is the same);
+its reference.py says what the hv rules change in it (the wider PMOS gates move the PMOS contacts
+off the tracks, and the B bridge runs 0.345 um from the edge, as no lv kit cell abuts an hv one).
 
 ## The drive (how the simulation item drives your cell)
 As lab 03's, at the hv levels (`[drive]` in pins.toml): every line rests at 1.65 V (half of
@@ -41,7 +46,7 @@ amplitude (0.13 V) of 1.65 V; at the peak at least 90 % of it on the right side 
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two hv taps: zero errors.
 2. LVS: your cell between hv taps against `schematic.spice`, with netgen and the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, between hv taps, rows above and below: DRC clean
    (no kit cell: they are lv, lab 13 says why).
 
@@ -49,12 +54,15 @@ amplitude (0.13 V) of 1.65 V; at the peak at least 90 % of it on the right side 
 `knurl energy 14-hv-feynman --shape triangle --freq 200` runs document 000's bench on this cell at
 the hv levels (mid 1.65 V, 1.3 V triangle, 3.3 V supply, hv models).
 
-Measured on the reference (tt, triangle, 200 Hz, 20000 steps a cycle, 21 s on three shared
-cores), per cycle, logic 1 + 0, both lines of B / BN: injected 55.2 fJ, recovered 54.9 fJ, net
-0.34 fJ (ground reference; 99.4 % recovered). Lab 03's lv Feynman on the same bench: 76.8 / 20.0 /
-56.8 fJ, its net mostly leakage, which thick oxide almost removes. The bench's own check (the
-extraction from V1, V2 against ngspice's integral) passes on the injected (+1.0 %, mark 2 %) and
-recovered (0.7 % of the injected, mark 1 %) energy but not on the net (+113 %, mark 1 %), so
-`knurl energy` exits 1: a net of 0.3 fJ is about 0.6 % of the injected energy, at the bench's
-resolution (ngspice's own net moves by ~0.15 fJ between 20000, 60000 and 200000 steps; abstol,
-reltol 1e-4 and vntol leave it). The hv net energy at 200 Hz is below what this bench resolves.
+Measured on the reference (tt, triangle, 200 Hz, 20000 steps a cycle, 6 s), per cycle, logic
+1 + 0, both lines of B / BN: injected 62.5 fJ, recovered 62.0 fJ, net 0.49 fJ (ground reference;
+99.2 % recovered). The drawing before the VDD-rail rule took 55.2 / 54.9 /
+0.34 fJ: B and BN now also charge the junction of their P+ bridges under the rail (each bridged
+PMOS diffusion extracts at 0.72 um² and 6.1 um of edge, against 0.29 um² and 2.2 um before).
+Lab 03's lv Feynman on the same bench: 77.0 / 20.1 / 56.8 fJ, its net mostly leakage, which thick
+oxide almost removes. The bench's own check (the extraction from V1, V2 against ngspice's
+integral) passes on the injected (+0.9 %, mark 2 %) and recovered (0.7 % of the injected, mark
+1 %) energy but not on the net (+41 %, mark 1 %), so `knurl energy` exits 1: a net of 0.5 fJ is
+about 0.8 % of the injected energy, at the bench's resolution (on the earlier drawing ngspice's own
+net moved by ~0.15 fJ between 20000, 60000 and 200000 steps; abstol, reltol 1e-4 and vntol leave
+it). The hv net energy at 200 Hz is below what this bench resolves.
