@@ -1,7 +1,8 @@
-"""Planted fault (lab 12): the Peres reference with the Via1 that brings B down from its track
-(t8) to the Metal1 run above the lower PMOS strip removed. That run is the only path from B to
-the lower Feynman multiplexer's B input (t1), so the B node of Q floats: LVS must fail (a node
-less joined to B) and the simulation too (Q takes a floating node while A = 0)."""
+"""Planted fault (lab 12): the Peres reference with the Metal1 riser that brings B up from the
+lower Feynman's B column (t7, its PMOS contact) to the Metal1 run above the lower PMOS strip
+removed. That run is the only path from B to the X multiplexers' B gates: the lower one's
+directly, the upper one's through the poly jumper on t12. Those gates float: LVS must fail (a
+node less joined to B) and the simulation too (X and XN, so R and RN, switch on floating gates)."""
 import importlib.util
 from pathlib import Path
 
@@ -18,8 +19,9 @@ def _reference():
 def build():
     ref = _reference()
     cell = ref.build()
-    x, y = ref.t(8), ref.LINK_VIA_Y            # lower row: Row coordinates are the cell's
-    cuts = [b for b in cell.boxes if b.layer == "Via1" and b.x0 < x < b.x1 and b.y0 < y < b.y1]
-    assert len(cuts) == 1, "the B link must have exactly one Via1"
+    # lower row: Row coordinates are the cell's; between the PMOS contact's Metal1 and the run
+    x, y = ref.t(7), (ref.P_Y[1] + ref.LINK_Y) / 2
+    cuts = [b for b in cell.boxes if b.layer == "Metal1" and b.x0 < x < b.x1 and b.y0 < y < b.y1]
+    assert len(cuts) == 1, "the B link must have exactly one riser"
     cell.boxes.remove(cuts[0])
     return cell

@@ -26,11 +26,25 @@ half. That is why the drive has three phases (below): B must be set before C mov
 | sg13_lv_pmos | 12 | 0.50 | 0.13 |
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cell is tapless, the tap
-cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k):
-every input line full height; Q and R in the lower row, QN and RN in the upper row, each on its
-own track. Keep the NMOS and PMOS Activ inside the frame's zones, and run the PMOS Activ to
-within `EDGE_KEEPOUT` (0.18 um) of the left and right edges so its grown pSD meets the
-neighbour's.
+cells of lab 01 tie them. Pins follow `pins.toml` (Metal2 vertical tracks at x = 0.48 k): A, AN,
+B, BN, Q, R in the lower row; C, CN, QN, RN in the upper row (QN on Q's track, RN on R's); each
+pin's Metal2 at least 0.80 um long, labelled once, on one shape.
+
+No Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), at any x: the stock ihp-sg13g2
+power grid drops a via stack onto the rails wherever its stripes cross the cell (docs/frame.md).
+So no Metal2 (and no signal Metal1) crosses the VDD rail: keep the lower row's Metal2 inside
+y 0.355 .. 3.425 and the upper row's inside 4.135 .. 7.205, and no signal Metal1 or Metal2
+within 0.09 um of the left or right edge. Each row holds a Feynman and a Toffoli half, so all six
+input lines are needed in both rows; a net crosses under the rail through the gap between the
+two PMOS strips: in GatPoly where no Activ is in the way (a PMOS gate column whose two PMOS
+gates are the same net simply runs on), or in P+ Activ (a PMOS source/drain node running from
+one PMOS strip to the other; the NWell is continuous). Label each pin once, in one row, and let
+the other row reach the net through the cell.
+
+Keep the NMOS and PMOS Activ inside the frame's zones (P+ bridges through the gap excepted),
+and run the PMOS Activ to within `EDGE_KEEPOUT` (0.18 um) of the left and right edges so its
+grown pSD meets the neighbour's. A bridge near a side keeps 0.56 um from it: a kit neighbour
+draws pSD 0.07 past its edge up to its NWell tie, and a closer bridge leaves a pSD.b notch.
 
 ## The drive (how the simulation item drives your cell)
 Every line rests at 0.6 V. Each input pair pulses 500 mV away from it, 1 us per input
@@ -54,27 +68,35 @@ The expected outputs come from `model.v` run in Icarus Verilog.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
 
 ## How the reference does it (a hint)
-One row per polarity: the lower row computes Q and R, the upper row QN and RN. Each row is a
-Feynman multiplexer (three contacts) and the Toffoli's two multiplexers (five contacts, the
-C-side contact shared), on separate diffusion islands. The upper Toffoli is the lower one
-mirrored and moved one multiplexer to the left, so the contacts that carry C and CN line up in
-both rows: those two columns are the C and CN pins themselves, and C needs no routing at all.
-Every multiplexer's two gate columns are wired as in lab 05: one GatPoly Z and two stubs, with
-a poly pad on each level of the gap; where the Z gets its pad decides which net can leave the
-pair on which side. The Feynman halves take A and AN through the gap from the A tracks, or
-from internal Metal2 columns fed by Metal1 buses above the VSS rails; their B inputs take one
-line through the gap from the Toffoli's B pair and the other by a Metal1 run between the PMOS
-strip and the VDD rail, where the Toffoli's X link runs too. `reference.py` has the full plan.
+Both rows hold the same three multiplexers on the same columns, each on its own diffusion island:
+the R multiplexer (gates A / AN, data C and X), the Feynman (gates A / AN, data B and BN) and the
+X multiplexer (gates B / BN, data C and CN); the lower row computes X, R and Q, the upper XN, RN
+and QN. The rows are arranged so that every crossing under the rail costs no area:
+- the two R multiplexers differ only in their data (C | R | X below, CN | RN | XN above), so
+  each of their PMOS gate columns is one net in both rows and runs on through the gap: A and AN
+  cross there;
+- the Feynman and X multiplexers keep their data columns in both rows and swap their gates
+  instead (QN takes B while A = 1 where Q takes it while A = 0), so B, BN, C and CN cross as
+  P+ Activ bridges from one PMOS strip to the other;
+- the two columns between the islands hold no Activ: each carries a poly jumper (A, B) to the
+  upper row, whose Feynman and X gates want those nets on a level its own Metal1 cannot reach
+  without crossing another net.
+Every multiplexer's two gate columns are wired as in lab 05: one GatPoly Z and two stubs, with a
+poly pad on each level of the gap between the strips; where the Z gets its pad decides which net
+can leave the pair on which side. Metal1 runs below the NMOS strip and above the PMOS strip join
+columns across the cell (X and XN back to the R multiplexers, B to the X multiplexer, CN), and
+one Metal2 run above the lower row's straps joins C. `reference.py` has the full plan.
 
 The reference is 18 sites wide: 8.64 x 7.56 = 65.32 um², 24 transistors (measured from its
-built prBoundary). That is the area of lab 05's Toffoli (12 sites) and lab 03's Feynman
-(6 sites) side by side: the offset of the two rows costs what sharing the tracks saves. For
-scale, the kit's restoring half adder, `sg13g2_xor2_1` + `sg13g2_and2_1` (kit LEF), is
-3.84 + 2.40 um wide in one 3.78 um row: 23.59 um², single-line and not reversible.
+built prBoundary): three islands of three contact columns and an empty column between islands
+fill it exactly, the area the cell had before the rail rule, and that of lab 05's Toffoli
+(12 sites) and lab 03's Feynman (6 sites) side by side. For scale, the kit's restoring half
+adder, `sg13g2_xor2_1` + `sg13g2_and2_1` (kit LEF), is 3.84 + 2.40 um wide in one 3.78 um row:
+23.59 um², single-line and not reversible.
 
 ## The reference document (shared/refs 004)
 Document 004 is a master's dissertation (Delhi Technological University, 2025) on reversible
@@ -110,7 +132,7 @@ Peres gate. Measured (per period, averaged over 00, 01, 10, 11):
 
 | cell | VDD peak | VDD charge net | input drivers, charge \|i\| |
 |---|---|---|---|
-| knurl_peres (adiabatic) | 30.3 pA | 0.64 fC | 656 fC |
+| knurl_peres (adiabatic) | 34.4 pA | 0.61 fC | 633 fC |
 | xor2_1 + and2_1 (restoring) | 33.7 uA | 198 fC | 467 fC |
 
 The Peres gate's rails carry only junction and well leakage: it is powered through its inputs.
