@@ -1,3 +1,3 @@
-"""The routed block: every library cell between kit flip-flops through OpenROAD-flow-scripts, then
-sign-off on the merged GDS (the kit's DRC and LVS, OpenSTA at both corners, the rails' parity) and
-reports/block.md. `python -m knurl.block` is `make block` (flow.py; railparity.py the rail check)."""
+"""The library in the stock ihp-sg13g2 flow: the routed block through OpenROAD-flow-scripts and its
+sign-off (kit DRC and LVS, OpenSTA, rail parity; `python -m knurl.block`, flow.py, railparity.py), and
+the platform's own PDN and tracks against every cell (stock.py: PDN landings, stripes, pin access)."""

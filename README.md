@@ -96,7 +96,9 @@ it stops the source with one line, so a loop without end does not fill the machi
    (docs/sim.md: every peak and rest within 0.25 % of the amplitude of a run bounded by the
    2.5 ns print step). Cells with no logic (tap, fill) get a DC test: under 1 nA from VDD.
 4. **PINS**: every pin of `pins.toml` on its layer and track, shape on x/2 with its label on
-   x/25, inside the cell.
+   x/25, inside the cell; and no Metal2 (nor any metal above it) within 0.355 um of a rail line,
+   where the stock ihp-sg13g2 power grid lands its via stacks at any x (`knurl/signoff/pdnband.py`,
+   docs/frame.md).
 5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows it spans:
    kit DRC clean. DRC and ABUT are one kit DRC run on both layouts, 60 um apart (further than
    any rule reaches), the markers split by where they lie.
