@@ -3,13 +3,16 @@ gate on each cell it returns.
 
 Restoring CMOS on the double-height frame (`knurl.frame`): VSS rails at y = 0 and 7.56, VDD at
 3.78; NMOS in the outer zones, PMOS next to VDD (Row(cell, upper=True) draws the upper row in
-lower-row coordinates, flipped). Draw with the kit's layer names (see LAB.md):
+lower-row coordinates, flipped). No Metal2 within 0.355 um of a rail line (the lower row's Metal2
+inside y 0.355 .. 3.425, the upper row's inside 4.135 .. 7.205): a net both rows need crosses the
+VDD rail as poly, through the gap between the two PMOS strips. Draw with the kit's layer names
+(see LAB.md):
 
     cell.rect("Activ", x0, y0, x1, y1, on=NMOS)      # diffusion of an NMOS (or PMOS)
     cell.rect("GatPoly", ...)                        # a gate where it crosses Activ
     cell.contact(NMOS, cx, y0, y1)                   # contacts with their Metal1
     cell.poly_contact(cx, cy); cell.via1(cx, cy)
-    cell.pin("A", "Metal1", x0, y0, x1, y1)          # a pin, on its track from pins.toml
+    cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
 """
 from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
 from knurl.frame import Row, new_cell  # noqa: F401
@@ -17,7 +20,7 @@ from knurl.frame import Row, new_cell  # noqa: F401
 
 def build():
     cells = []
-    for name, sites in (("knurl_fa_1", 16), ("knurl_fa_2", 18)):
+    for name, sites in (("knurl_fa_1", 11), ("knurl_fa_2", 12)):
         cell = new_cell(name, sites)
         # your transistors and wires go here
         cells.append(cell)

@@ -21,19 +21,30 @@ path beside `sg13g2_mux2_1` in `reports/compare.md`.
 The reference puts the carry stage and the CO inverter in the lower row and the sum stage and
 the S inverter in the upper row (frame: `knurl.frame`; VSS rails at y = 0 and 7.56, VDD at 3.78,
 NMOS zones at the outer parts, PMOS zones next to VDD), each strip one Euler path:
-    lower  n2 -B- VSS -A- n2 -CI- CON -A- m -B- VSS -CON- CO
-    upper  VSS -CI- . -B- . -A- SN -CON- n3 -A- VSS -B- n3 -CI- VSS -SN- S
-with the columns on a 0.48 um grid and the nets routed on the Metal1 tracks between the strips
-and on Metal2 (labs/09-mirror-fa/rows.py). Frame rules: PMOS Activ runs to 0.18 from the left
-and right edges, every gate stays at least 0.745 from an edge, and NMOS Activ starts at
-least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
-VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate); bodies are tied by the tap cells.
-Pins follow `pins.toml`: A, B, CI Metal1 on the lower row's tracks (y = 1.26, 2.10, 1.68),
-S and CO Metal2 (x = 7.20, 5.76).
+    lower  n2 -A- VSS -B- n2 -CI- CON -A- m -B- VSS -CON- CO
+    upper  VSS -A- n3 -B- VSS -CI- x -B- y -A- SN -CON- n3 -CI- VSS -SN- S
+with contacts 0.26 from gates and gates 0.40 apart over a series node (labs/09-mirror-fa/reference.py
+gives every x). The two paths are ordered so that a lower and an upper gate of one net share a
+column: A at x 0.745 and 2.585, B at 1.265, CI at 1.785. Such a column's poly runs on through the
+gap between the two PMOS strips, under the VDD rail, so one pin reaches the gates of both rows;
+CON leaves the lower row on its inverter's gate and joins the upper CON gate by a poly jog in
+that gap. Each row then joins its own gates and contacts on the Metal1 tracks between its strips
+and on Metal2 kept inside the row.
 
-Area: `_1` is 16 sites, 7.68 x 7.56 = 58.06 um²; `_2` 18 sites, 65.32 um². For scale, the kit
-has no full adder: sg13g2_xor2_1 is 14.52 um², sg13g2_mux2_1 18.14 um², and two XORs and a mux
-(a full adder from kit cells) 47.18 um².
+Frame rules: no Metal2 within 0.355 um of a rail line (the stock ihp-sg13g2 power grid lands a
+via stack, its Metal2 0.145 either side of the line, on every rail at any x; a net both rows
+need crosses the VDD rail below Metal1, as poly or P+ diffusion); PMOS Activ runs to 0.18 from
+the left and right edges, every gate stays at least 0.745 from an edge, and NMOS Activ starts at
+least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
+VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate); bodies are
+tied by the tap cells. Pins follow `pins.toml`, every one a Metal2 line on the pin grid
+(x = 0.48 k), at least 0.80 um long, labelled in one row: A, B and CO in the lower row
+(x = 1.44, 2.88, 3.84), CI and S in the upper row (x = 2.40, 4.32).
+
+Area: `_1` is 11 sites, 5.28 x 7.56 = 39.92 um²; `_2` 12 sites, 43.55 um² (16 and 18 sites
+before the redraw for the stock power grid). For scale, the kit has no full adder:
+sg13g2_xor2_1 is 14.52 um², sg13g2_mux2_1 18.14 um², and two XORs and a mux (a full adder from
+kit cells) 47.18 um².
 
 ## The logic check (SIM)
 Full swing, on the R+C extraction of your layout between two tap cells, at tt (1.2 V, 25 C) and
@@ -46,5 +57,5 @@ a 0). The expected outputs come from `model.v` run in Icarus Verilog.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and the kit's KLayout LVS.
 3. SIM: the logic check above, every combination, tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
