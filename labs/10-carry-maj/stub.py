@@ -9,7 +9,10 @@ lower-row coordinates, flipped). Draw with the kit's layer names (see LAB.md):
     cell.rect("GatPoly", ...)                        # a gate where it crosses Activ
     cell.contact(NMOS, cx, y0, y1)                   # contacts with their Metal1
     cell.poly_contact(cx, cy); cell.via1(cx, cy)
-    cell.pin("A", "Metal1", x0, y0, x1, y1)          # a pin, on its track from pins.toml
+    cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
+
+No Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56): a signal crosses the VDD rail as
+poly or P+ diffusion between the two PMOS strips (LAB.md).
 """
 from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
 from knurl.frame import Row, new_cell  # noqa: F401

@@ -18,16 +18,25 @@ the same delay (its output inverter has two fingers). This is a comparison cell:
 | sg13_lv_pmos | 1 / 2 | 0.96 | 0.13 | output inverter |
 
 The reference (frame: `knurl.frame`; VSS rails at y = 0 and 7.56, VDD at 3.78, NMOS zones at
-the outer parts, PMOS zones next to VDD) draws, on a 0.48 um column grid:
-    lower  VSS -A- AN =TG2= Y =TG1= A        (the A inverter shares its AN contact with TG2)
-    upper  BN -B- VSS -Y- X  [-Y- VSS in _2]
-A transmission-gate column has its NMOS and PMOS gates on different nets: the poly is split, the
-NMOS gate contacted below the middle of the channel, the PMOS gate above it. Frame rules: PMOS
-Activ runs to 0.18 from the left and right edges, every gate stays at least 0.745 from an edge, and NMOS Activ starts at
-least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
-VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate);
-bodies are tied by the tap cells. Pins follow `pins.toml`: A and B Metal1 on the lower row's
-tracks (y = 1.68, 2.10), X Metal2 at x = 2.40.
+the outer parts, PMOS zones next to VDD) splits the gate so that every net used in both rows is
+a PMOS gate or a PMOS source / drain in both ("|" a diffusion break, "x" a poly line through one):
+    upper  X -Y- VDD -A- AN | x B | Y =TG1(N B, P BN)= A     A inverter, TG1, output inverter
+    lower  [X -Y- VDD]   | AN =TG2(N BN, P B)= Y | x BN | BN -B- VDD    TG2, B inverter
+(`_2`: the bracketed second output finger; `_1` has a VDD-tied PMOS piece there.)
+Nothing but poly and P+ diffusion crosses the VDD rail, in the gap between the two PMOS strips
+(y 3.30 .. 4.26): AN and Y on P+ diffusion bridges, B and BN on the TG columns' PMOS gates, each
+running on through the other row's diffusion break and jogging to the NMOS gate of its net; in
+`_2` the output's two gates share one poly line and X is a third bridge. A bridge keeps 0.57 from
+the cell's edges (a kit neighbour's pSD reaches 0.07 past its edge beside its NWell tie: pSD.b).
+A transmission-gate column has its NMOS and PMOS gates on different nets: the poly is split.
+Frame rules: PMOS Activ runs to 0.18 from the left and right edges, every gate stays at least
+0.745 from an edge, and NMOS Activ starts at least 0.48 from a VSS rail line (the ABUT check
+stacks a flipped row and kit cells on the shared VSS rails; their substrate-tie pSD reaches
+0.18, pSD.j wants 0.30 to an NFET gate); no Metal2 within 0.355 um of a rail line (y = 0, 3.78,
+7.56), where the stock power grid lands its via stacks at any x (docs/frame.md); bodies are
+tied by the tap cells. Pins follow `pins.toml`: every pin a Metal2 line on the pin grid
+(x = 0.48 k), at least 0.80 long, in one row: A at x = 2.88 and X at x = 0.48 in the upper row,
+B at x = 3.36 in the lower row.
 
 Area: both drive strengths are 8 sites, 3.84 x 7.56 = 29.03 um² (sg13g2_xor2_1: 3.84 x 3.78 =
 14.52 um², so 2.0x: the double-height frame holds 12 or 14 transistors where the kit's single
@@ -44,5 +53,7 @@ comes from `model.v` run in Icarus Verilog.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and the kit's KLayout LVS.
 3. SIM: the logic check above, every combination, tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the
+   cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock
+   ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.

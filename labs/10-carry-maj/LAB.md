@@ -16,15 +16,26 @@ measures it beside the kit's `sg13g2_mux2_1` (a mux forms the carry) in `reports
 
 The stage may be split over the two rows of the frame (`knurl.frame`: VSS rails at y = 0 and
 7.56, VDD at 3.78; NMOS zones at the outer parts, PMOS zones next to VDD). The reference puts
-the series half and the inverter in the lower row (CON -B- m -A- VSS -CON- X) and the parallel
-half in the upper row (CON -C- n2 -B- VSS -A- n2), CON climbing between the rows on Metal2.
+the inverter and the series half in the lower row (X -CON- VSS -A- m -B- CON; `_2`: VSS -CON-
+X -CON- VSS -A- m -B- CON) and the parallel half in the upper row (n2 -A- VSS -B- n2 -C- CON),
+so that every net both rows use is a PMOS gate or a PMOS source / drain in both. Nothing but
+poly and P+ diffusion crosses the VDD rail, in the gap between the two PMOS strips
+(y 3.30 .. 4.26): the A and B gates run on from the lower row into the upper one, each with a
+jog to the left under the rail (A's below B's), and CON is a P+ diffusion bridge from the lower
+CON region to the upper one, 0.57 inside the right edge (a kit neighbour's pSD reaches 0.07 past
+its edge beside its NWell tie: pSD.b).
 Frame rules: PMOS Activ runs to 0.18 from the left and right edges (its grown pSD meets the
 neighbour's), and every gate stays at least 0.745 from an edge, and NMOS Activ starts at
 least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
 VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate) (so the PFET gate's pSD bump
-leaves no pSD notch against a kit neighbour). Bodies: NMOS on the substrate (VSS), PMOS in the
-NWell (VDD), tied by the tap cells. Pins follow `pins.toml`: A and B are Metal2 lines through
-both rows (x = 2.40, 1.44), C a Metal1 pin on the upper row's track y = 6.30, X Metal2 at x = 1.92.
+leaves no pSD notch against a kit neighbour); no Metal2 within 0.355 um of a rail line (y = 0,
+3.78, 7.56), where the stock power grid lands its via stacks at any x (docs/frame.md). Bodies:
+NMOS on the substrate (VSS), PMOS in the NWell (VDD), tied by the tap cells. Pins follow
+`pins.toml`: every pin a Metal2 line on the pin grid (x = 0.48 k), at least 0.80 long, in one
+row, so a router reaches it from any Metal3 track it crosses: A, B and C in the upper row
+(x = 0.48, 0.96, 1.44; `_2` 0.96, 1.44, 1.92), X in the lower row (x = 0.48; `_2` 0.96). (C was a
+Metal1 pin, and a client's OpenROAD run on the stock platform's tracks found no access point on
+it: "[ERROR DRT-0073] No access point for .../C (knurl_maj3_1)".)
 
 Area: `_1` is 6 sites, 2.88 x 7.56 = 21.77 um² (sg13g2_mux2_1: 4.80 x 3.78 = 18.14 um², 1.20x);
 `_2` is 7 sites, 3.36 x 7.56 = 25.40 um² (sg13g2_mux2_2: 19.96 um²).
@@ -40,5 +51,7 @@ comes from `model.v` run in Icarus Verilog.
 1. DRC: the kit's `run_drc.py --no_density` on your cell between two tap cells: zero errors.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and the kit's KLayout LVS.
 3. SIM: the logic check above, every combination, tt and ss.
-4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell.
+4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the
+   cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock
+   ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
 5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
