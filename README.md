@@ -108,9 +108,12 @@ Every cell is double-height: 7.56 um on the own site `knurl_dh` (0.48 um), VSS o
 Metal1 rails, VDD (the shared NWell tie) on the middle rail at 3.78 um, so a cell sits across
 two flipped sg13g2_stdcell rows. Rails are 0.44 um, centred on the edge; NWell spans
 1.75 .. 5.81 um and overhangs the sides by 0.24 um as the kit's does; PMOS Activ stays 0.18 um
-from the sides so the pSD Magic grows meets the neighbour's. Signal pins are Metal2 on the
-0.48 um tracks. Logic cells are tapless; lab 01's tap cell goes at least every 38.4 um
-(latch-up rule LU.a). Details and a picture: `docs/frame.md`.
+from the sides so the pSD Magic grows meets the neighbour's; the kit's pSD strip runs along both
+VSS rails, so a kit filler beside a cell passes pSD.k. Signal pins are Metal2 on the 0.48 um tracks,
+each in one row: no Metal2 comes within 0.355 um of a rail line, where the stock platform's power
+grid lands its via stacks, and signals cross the middle rail under it on GatPoly or P+ Activ. Logic
+cells are tapless; lab 01's tap cell goes at least every 38.4 um (latch-up rule LU.a). Details and
+a picture: `docs/frame.md`.
 Labs 13-16 draw the frame's hv variant (`knurl.frame.HV`: the kit's 3.3 V thick-oxide devices,
 ThickGateOx over the cell, hv zones and tap, 3.3 V / 3.0 V corners, lines resting at 1.65 V with
 1.3 V pulses; pins.toml `variant = "hv"` and `[drive]`): lab 03, 04 and 06's cells again. They
