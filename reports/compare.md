@@ -20,19 +20,19 @@ and the cell's own part). The targets are in spec/goals.toml; `knurl unmet` judg
 
 | cell | path | kit cell | area | delay | energy (total) | energy (cell's own) |
 |---|---|---|---|---|---|---|
-| knurl_xor2_1 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x | 1.14x | 1.18x | 1.54x |
-| knurl_fa_1 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.00x | 1.28x | 1.10x | 1.31x |
-| knurl_fa_1 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.20x | 1.54x | 1.64x | 2.87x |
-| knurl_maj3_1 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.20x | 1.27x | 1.09x | 1.26x |
-| knurl_xor2_2 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x | 1.03x | 1.29x | 1.87x |
-| knurl_fa_2 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 4.50x | 1.24x | 1.24x | 1.74x |
-| knurl_fa_2 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 3.60x | 1.40x | 1.88x | 3.57x |
-| knurl_maj3_2 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.40x | 1.19x | 1.22x | 1.63x |
+| knurl_xor2_1 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x | 1.14x | 1.16x | 1.47x |
+| knurl_fa_1 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 2.75x | 1.18x | 1.06x | 1.17x |
+| knurl_fa_1 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 2.20x | 1.40x | 1.49x | 2.43x |
+| knurl_maj3_1 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.20x | 1.25x | 1.06x | 1.17x |
+| knurl_xor2_2 | A to X (B = 0) | sg13g2_xor2_1 | 2.00x | 1.06x | 1.33x | 2.01x |
+| knurl_fa_2 | sum: A to S (B = 0, CI = 0) | sg13g2_xor2_1 | 3.00x | 1.13x | 1.18x | 1.54x |
+| knurl_fa_2 | carry: A to CO (B = 1, CI = 0) | sg13g2_mux2_1 | 2.40x | 1.28x | 1.72x | 3.08x |
+| knurl_maj3_2 | A to X (B = 1, C = 0) | sg13g2_mux2_1 | 1.40x | 1.16x | 1.18x | 1.53x |
 
 ## Notes
 
-- knurl_fa_1 is a whole adder beside one kit gate; beside a full adder built from kit cells (2 x sg13g2_xor2_1 + sg13g2_mux2_1 = 47.17 um²) its area is 1.23x.
-- knurl_fa_2 is a whole adder beside one kit gate; beside a full adder built from kit cells (2 x sg13g2_xor2_1 + sg13g2_mux2_1 = 47.17 um²) its area is 1.38x.
+- knurl_fa_1 is a whole adder beside one kit gate; beside a full adder built from kit cells (2 x sg13g2_xor2_1 + sg13g2_mux2_1 = 47.17 um²) its area is 0.85x.
+- knurl_fa_2 is a whole adder beside one kit gate; beside a full adder built from kit cells (2 x sg13g2_xor2_1 + sg13g2_mux2_1 = 47.17 um²) its area is 0.92x.
 - The full adder's carry arc (A to CO with B = 1, CI = 0) also switches the sum stage and S (S = not A there), so its energy counts both stages; its sum arc (B = 0, CI = 0) leaves the carry at 0.
 - The kit netlist has no wiring parasitics; *ours, schematic* against *kit netlist* compares the circuits, *ours, extracted* against *kit netlist* adds our wiring to ours only.
 
@@ -42,10 +42,10 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 
 | path | _1 at 23.4 fF: rise / fall (ps) | _2 at 46.8 fF: rise / fall (ps) | _2 / _1 (mean) |
 |---|---|---|---|
-| knurl_xor2_N A to X (B = 0) | 228.0 / 237.1 | 244.5 / 258.6 | 1.08 |
-| knurl_fa_N sum: A to S (B = 0, CI = 0) | 225.3 / 299.2 | 248.6 / 344.4 | 1.13 |
-| knurl_fa_N carry: A to CO (B = 1, CI = 0) | 275.5 / 294.0 | 293.1 / 316.4 | 1.07 |
-| knurl_maj3_N A to X (B = 1, C = 0) | 227.5 / 239.9 | 250.5 / 269.6 | 1.11 |
+| knurl_xor2_N A to X (B = 0) | 227.7 / 236.4 | 250.9 / 265.1 | 1.11 |
+| knurl_fa_N sum: A to S (B = 0, CI = 0) | 210.5 / 270.7 | 232.6 / 314.3 | 1.14 |
+| knurl_fa_N carry: A to CO (B = 1, CI = 0) | 250.2 / 268.0 | 269.1 / 291.8 | 1.08 |
+| knurl_maj3_N A to X (B = 1, C = 0) | 224.2 / 236.7 | 246.1 / 265.3 | 1.11 |
 
 ## Measurements
 
@@ -54,74 +54,74 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 29.03 | 29.03 | 14.52 | 14.52 | 2.00 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 228.0 | 193.8 | 235.3 | 241.8 | 0.97 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 237.1 | 198.8 | 172.9 | 179.1 | 1.37 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 131.7 | 119.4 | 210.7 | 210.5 | 0.63 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 120.1 | 107.8 | 85.5 | 86.6 | 1.41 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 29.52 | 25.50 | 25.10 | n/a | 1.18 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 12.67 | 8.65 | 8.25 | n/a | 1.54 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 304.2 | 269.3 | 370.4 | n/a | 0.82 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 308.4 | 269.1 | 225.2 | n/a | 1.37 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 239.1 | 227.1 | 398.1 | n/a | 0.60 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 210.6 | 199.6 | 153.0 | n/a | 1.38 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 46.45 | 42.43 | 41.99 | n/a | 1.11 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 12.75 | 8.74 | 8.30 | n/a | 1.54 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 362.4 | 327.1 | 473.8 | 481.6 | 0.76 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 362.1 | 322.6 | 264.2 | 272.4 | 1.37 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 322.8 | 310.5 | 542.2 | 544.2 | 0.60 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 281.8 | 271.3 | 205.9 | 208.3 | 1.37 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 59.44 | 55.42 | 54.87 | n/a | 1.08 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 12.78 | 8.77 | 8.21 | n/a | 1.56 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 227.7 | 193.8 | 235.3 | 241.8 | 0.97 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 236.4 | 198.8 | 172.9 | 179.1 | 1.37 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 126.5 | 119.4 | 210.7 | 210.5 | 0.60 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 115.8 | 107.8 | 85.5 | 86.6 | 1.35 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 29.01 | 25.50 | 25.10 | n/a | 1.16 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 12.16 | 8.65 | 8.25 | n/a | 1.47 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 304.0 | 269.3 | 370.4 | n/a | 0.82 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 308.0 | 269.1 | 225.2 | n/a | 1.37 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 233.6 | 227.1 | 398.1 | n/a | 0.59 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 206.0 | 199.6 | 153.0 | n/a | 1.35 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 45.94 | 42.43 | 41.99 | n/a | 1.09 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 12.24 | 8.74 | 8.30 | n/a | 1.48 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 362.2 | 327.1 | 473.8 | 481.6 | 0.76 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 361.7 | 322.6 | 264.2 | 272.4 | 1.37 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 317.2 | 310.5 | 542.2 | 544.2 | 0.58 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 277.0 | 271.3 | 205.9 | 208.3 | 1.35 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 58.93 | 55.42 | 54.87 | n/a | 1.07 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 12.27 | 8.77 | 8.21 | n/a | 1.49 |
 | leakage, mean over input states (pW) | 163 | 163 | 139 | 185 | 1.17 |
 
 ### knurl_fa_1, sum: A to S (B = 0, CI = 0), beside sg13g2_xor2_1 (A to X, when !B)
 
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
-| area (um²) | 58.06 | 58.06 | 14.52 | 14.52 | 4.00 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 225.3 | 202.2 | 235.3 | 241.8 | 0.96 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 299.2 | 259.6 | 172.9 | 179.1 | 1.73 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 127.4 | 120.7 | 210.7 | 210.5 | 0.60 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 127.0 | 118.1 | 85.5 | 86.6 | 1.49 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 27.62 | 25.43 | 25.10 | n/a | 1.10 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 10.78 | 8.59 | 8.25 | n/a | 1.31 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 301.7 | 277.8 | 370.4 | n/a | 0.81 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 374.2 | 333.1 | 225.2 | n/a | 1.66 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 234.4 | 227.6 | 398.1 | n/a | 0.59 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 215.5 | 207.6 | 153.0 | n/a | 1.41 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 44.56 | 42.37 | 41.99 | n/a | 1.06 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 10.86 | 8.67 | 8.30 | n/a | 1.31 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 359.9 | 335.6 | 473.8 | 481.6 | 0.76 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 429.1 | 387.4 | 264.2 | 272.4 | 1.62 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 317.9 | 310.8 | 542.2 | 544.2 | 0.59 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 285.4 | 278.0 | 205.9 | 208.3 | 1.39 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 57.55 | 55.35 | 54.87 | n/a | 1.05 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 10.89 | 8.69 | 8.21 | n/a | 1.33 |
+| area (um²) | 39.92 | 39.92 | 14.52 | 14.52 | 2.75 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 210.5 | 202.2 | 235.3 | 241.8 | 0.89 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 270.7 | 259.6 | 172.9 | 179.1 | 1.57 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 126.7 | 120.7 | 210.7 | 210.5 | 0.60 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 123.0 | 118.1 | 85.5 | 86.6 | 1.44 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 26.50 | 25.43 | 25.10 | n/a | 1.06 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 9.65 | 8.59 | 8.25 | n/a | 1.17 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 286.6 | 277.8 | 370.4 | n/a | 0.77 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 344.1 | 333.1 | 225.2 | n/a | 1.53 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 234.5 | 227.6 | 398.1 | n/a | 0.59 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 212.8 | 207.6 | 153.0 | n/a | 1.39 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 43.42 | 42.37 | 41.99 | n/a | 1.03 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 9.73 | 8.67 | 8.30 | n/a | 1.17 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 344.7 | 335.6 | 473.8 | 481.6 | 0.73 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 398.5 | 387.4 | 264.2 | 272.4 | 1.51 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 318.3 | 310.8 | 542.2 | 544.2 | 0.59 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 283.5 | 278.0 | 205.9 | 208.3 | 1.38 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 56.41 | 55.35 | 54.87 | n/a | 1.03 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 9.75 | 8.69 | 8.21 | n/a | 1.19 |
 | leakage, mean over input states (pW) | 311 | 311 | 139 | 185 | 2.23 |
 
 ### knurl_fa_1, carry: A to CO (B = 1, CI = 0), beside sg13g2_mux2_1 (A0 to X)
 
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
-| area (um²) | 58.06 | 58.06 | 18.14 | 18.14 | 3.20 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 275.5 | 228.2 | 174.3 | 182.6 | 1.58 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 294.0 | 241.7 | 194.7 | 204.3 | 1.51 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 145.1 | 126.3 | 104.5 | 106.8 | 1.39 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 140.1 | 121.6 | 90.6 | 93.0 | 1.55 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 42.24 | 35.25 | 25.71 | n/a | 1.64 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 25.39 | 18.40 | 8.86 | n/a | 2.87 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 355.3 | 307.1 | 239.5 | n/a | 1.48 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 371.7 | 317.4 | 249.7 | n/a | 1.49 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 251.6 | 232.6 | 197.3 | n/a | 1.28 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 228.6 | 209.1 | 155.4 | n/a | 1.47 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 59.16 | 52.18 | 42.67 | n/a | 1.39 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 25.47 | 18.49 | 8.97 | n/a | 2.84 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 414.6 | 365.6 | 289.4 | 298.1 | 1.43 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 427.4 | 371.8 | 290.1 | 300.4 | 1.47 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 334.0 | 314.8 | 269.0 | 271.9 | 1.24 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 297.8 | 277.8 | 206.8 | 210.4 | 1.44 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 72.15 | 65.17 | 55.67 | n/a | 1.30 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 25.49 | 18.52 | 9.01 | n/a | 2.83 |
+| area (um²) | 39.92 | 39.92 | 18.14 | 18.14 | 2.20 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 250.2 | 228.2 | 174.3 | 182.6 | 1.44 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 268.0 | 241.7 | 194.7 | 204.3 | 1.38 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 135.9 | 126.3 | 104.5 | 106.8 | 1.30 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 131.2 | 121.6 | 90.6 | 93.0 | 1.45 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 38.37 | 35.25 | 25.71 | n/a | 1.49 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 21.52 | 18.40 | 8.86 | n/a | 2.43 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 329.5 | 307.1 | 239.5 | n/a | 1.38 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 344.7 | 317.4 | 249.7 | n/a | 1.38 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 242.4 | 232.6 | 197.3 | n/a | 1.23 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 219.4 | 209.1 | 155.4 | n/a | 1.41 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 55.30 | 52.18 | 42.67 | n/a | 1.30 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 21.60 | 18.49 | 8.97 | n/a | 2.41 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 388.4 | 365.6 | 289.4 | 298.1 | 1.34 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 399.9 | 371.8 | 290.1 | 300.4 | 1.38 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 324.8 | 314.8 | 269.0 | 271.9 | 1.21 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 288.8 | 277.8 | 206.8 | 210.4 | 1.40 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 68.28 | 65.17 | 55.67 | n/a | 1.23 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 21.62 | 18.52 | 9.01 | n/a | 2.40 |
 | leakage, mean over input states (pW) | 311 | 311 | 194 | 246 | 1.60 |
 
 ### knurl_maj3_1, A to X (B = 1, C = 0), beside sg13g2_mux2_1 (A0 to X)
@@ -129,24 +129,24 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 21.77 | 21.77 | 18.14 | 18.14 | 1.20 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 227.5 | 202.3 | 174.3 | 182.6 | 1.31 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 239.9 | 210.9 | 194.7 | 204.3 | 1.23 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 131.9 | 120.3 | 104.5 | 106.8 | 1.26 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 120.1 | 108.4 | 90.6 | 93.0 | 1.33 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 28.05 | 25.31 | 25.71 | n/a | 1.09 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 11.20 | 8.46 | 8.86 | n/a | 1.26 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 303.8 | 278.3 | 239.5 | n/a | 1.27 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 311.4 | 281.5 | 249.7 | n/a | 1.25 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 239.9 | 228.1 | 197.3 | n/a | 1.22 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 212.1 | 200.2 | 155.4 | n/a | 1.36 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 44.90 | 42.23 | 42.67 | n/a | 1.05 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 11.21 | 8.54 | 8.97 | n/a | 1.25 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 362.1 | 336.3 | 289.4 | 298.1 | 1.25 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 365.5 | 335.1 | 290.1 | 300.4 | 1.26 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 323.7 | 311.5 | 269.0 | 271.9 | 1.20 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 284.3 | 271.9 | 206.8 | 210.4 | 1.37 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 57.85 | 55.22 | 55.67 | n/a | 1.04 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 11.20 | 8.56 | 9.01 | n/a | 1.24 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 224.2 | 202.3 | 174.3 | 182.6 | 1.29 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 236.7 | 210.9 | 194.7 | 204.3 | 1.22 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 125.9 | 120.3 | 104.5 | 106.8 | 1.20 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 115.3 | 108.4 | 90.6 | 93.0 | 1.27 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 27.20 | 25.31 | 25.71 | n/a | 1.06 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 10.36 | 8.46 | 8.86 | n/a | 1.17 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 300.7 | 278.3 | 239.5 | n/a | 1.26 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 308.7 | 281.5 | 249.7 | n/a | 1.24 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 233.7 | 228.1 | 197.3 | n/a | 1.18 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 207.1 | 200.2 | 155.4 | n/a | 1.33 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 44.12 | 42.23 | 42.67 | n/a | 1.03 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 10.42 | 8.54 | 8.97 | n/a | 1.16 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 359.1 | 336.3 | 289.4 | 298.1 | 1.24 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 363.0 | 335.1 | 290.1 | 300.4 | 1.25 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 317.6 | 311.5 | 269.0 | 271.9 | 1.18 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 279.1 | 271.9 | 206.8 | 210.4 | 1.35 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 57.10 | 55.22 | 55.67 | n/a | 1.03 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 10.45 | 8.56 | 9.01 | n/a | 1.16 |
 | leakage, mean over input states (pW) | 138 | 138 | 194 | 246 | 0.71 |
 
 ### knurl_xor2_2, A to X (B = 0), beside sg13g2_xor2_1 (A to X, when !B)
@@ -154,74 +154,74 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 29.03 | 29.03 | 14.52 | 14.52 | 2.00 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 203.3 | 174.9 | 235.3 | 241.8 | 0.86 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 217.3 | 185.9 | 172.9 | 179.1 | 1.26 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.4 | 72.5 | 210.7 | 210.5 | 0.38 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.4 | 71.6 | 85.5 | 86.6 | 0.93 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 32.32 | 28.99 | 25.10 | n/a | 1.29 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 15.47 | 12.15 | 8.25 | n/a | 1.87 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 244.5 | 214.6 | 370.4 | n/a | 0.66 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 258.6 | 225.0 | 225.2 | n/a | 1.15 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 130.4 | 124.0 | 398.1 | n/a | 0.33 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 123.1 | 115.6 | 153.0 | n/a | 0.80 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 49.37 | 46.06 | 41.99 | n/a | 1.18 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 15.67 | 12.36 | 8.30 | n/a | 1.89 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 274.5 | 244.0 | 473.8 | 481.6 | 0.58 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 287.5 | 253.0 | 264.2 | 272.4 | 1.09 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 170.8 | 164.8 | 542.2 | 544.2 | 0.32 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 157.2 | 150.1 | 205.9 | 208.3 | 0.76 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 62.42 | 59.11 | 54.87 | n/a | 1.14 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 15.76 | 12.45 | 8.21 | n/a | 1.92 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 209.6 | 174.9 | 235.3 | 241.8 | 0.89 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 223.7 | 185.9 | 172.9 | 179.1 | 1.29 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 81.8 | 72.5 | 210.7 | 210.5 | 0.39 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 81.5 | 71.6 | 85.5 | 86.6 | 0.95 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 33.41 | 28.99 | 25.10 | n/a | 1.33 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 16.56 | 12.15 | 8.25 | n/a | 2.01 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 250.9 | 214.6 | 370.4 | n/a | 0.68 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 265.1 | 225.0 | 225.2 | n/a | 1.18 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 132.8 | 124.0 | 398.1 | n/a | 0.33 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 125.4 | 115.6 | 153.0 | n/a | 0.82 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 50.45 | 46.06 | 41.99 | n/a | 1.20 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 16.76 | 12.36 | 8.30 | n/a | 2.02 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 281.0 | 244.0 | 473.8 | 481.6 | 0.59 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 294.2 | 253.0 | 264.2 | 272.4 | 1.11 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 173.2 | 164.8 | 542.2 | 544.2 | 0.32 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 159.6 | 150.1 | 205.9 | 208.3 | 0.78 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 63.50 | 59.11 | 54.87 | n/a | 1.16 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 16.84 | 12.45 | 8.21 | n/a | 2.05 |
 | leakage, mean over input states (pW) | 208 | 208 | 139 | 185 | 1.49 |
 
 ### knurl_fa_2, sum: A to S (B = 0, CI = 0), beside sg13g2_xor2_1 (A to X, when !B)
 
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
-| area (um²) | 65.32 | 65.32 | 14.52 | 14.52 | 4.50 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 206.9 | 185.3 | 235.3 | 241.8 | 0.88 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 297.9 | 260.3 | 172.9 | 179.1 | 1.72 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 80.0 | 75.0 | 210.7 | 210.5 | 0.38 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 94.4 | 86.7 | 85.5 | 86.6 | 1.10 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 31.17 | 28.98 | 25.10 | n/a | 1.24 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 14.32 | 12.13 | 8.25 | n/a | 1.74 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 248.6 | 225.9 | 370.4 | n/a | 0.67 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 344.4 | 304.4 | 225.2 | n/a | 1.53 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 130.7 | 125.8 | 398.1 | n/a | 0.33 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 138.4 | 130.6 | 153.0 | n/a | 0.90 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 48.23 | 46.05 | 41.99 | n/a | 1.15 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 14.53 | 12.36 | 8.30 | n/a | 1.75 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 278.7 | 255.5 | 473.8 | 481.6 | 0.59 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 375.9 | 334.8 | 264.2 | 272.4 | 1.42 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 170.9 | 166.0 | 542.2 | 544.2 | 0.32 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 172.0 | 164.3 | 205.9 | 208.3 | 0.84 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 61.28 | 59.11 | 54.87 | n/a | 1.12 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 14.63 | 12.45 | 8.21 | n/a | 1.78 |
+| area (um²) | 43.55 | 43.55 | 14.52 | 14.52 | 3.00 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 191.7 | 185.3 | 235.3 | 241.8 | 0.81 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 269.8 | 260.3 | 172.9 | 179.1 | 1.56 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 76.9 | 75.0 | 210.7 | 210.5 | 0.36 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 88.7 | 86.7 | 85.5 | 86.6 | 1.04 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 29.59 | 28.98 | 25.10 | n/a | 1.18 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 12.74 | 12.13 | 8.25 | n/a | 1.54 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 232.6 | 225.9 | 370.4 | n/a | 0.63 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 314.3 | 304.4 | 225.2 | n/a | 1.40 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 128.2 | 125.8 | 398.1 | n/a | 0.32 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 132.7 | 130.6 | 153.0 | n/a | 0.87 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 46.66 | 46.05 | 41.99 | n/a | 1.11 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 12.96 | 12.36 | 8.30 | n/a | 1.56 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 262.5 | 255.5 | 473.8 | 481.6 | 0.55 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 344.8 | 334.8 | 264.2 | 272.4 | 1.30 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 168.8 | 166.0 | 542.2 | 544.2 | 0.31 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 166.6 | 164.3 | 205.9 | 208.3 | 0.81 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 59.71 | 59.11 | 54.87 | n/a | 1.09 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 13.06 | 12.45 | 8.21 | n/a | 1.59 |
 | leakage, mean over input states (pW) | 408 | 408 | 139 | 185 | 2.93 |
 
 ### knurl_fa_2, carry: A to CO (B = 1, CI = 0), beside sg13g2_mux2_1 (A0 to X)
 
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
-| area (um²) | 65.32 | 65.32 | 18.14 | 18.14 | 3.60 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 248.9 | 208.4 | 174.3 | 182.6 | 1.43 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 269.1 | 224.4 | 194.7 | 204.3 | 1.38 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 88.2 | 78.1 | 104.5 | 106.8 | 0.84 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 94.1 | 83.9 | 90.6 | 93.0 | 1.04 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 48.45 | 42.28 | 25.71 | n/a | 1.88 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 31.60 | 25.43 | 8.86 | n/a | 3.57 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 293.1 | 250.8 | 239.5 | n/a | 1.22 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 316.4 | 269.4 | 249.7 | n/a | 1.27 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 139.8 | 130.2 | 197.3 | n/a | 0.71 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 139.9 | 129.3 | 155.4 | n/a | 0.90 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 65.48 | 59.33 | 42.67 | n/a | 1.53 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 31.78 | 25.63 | 8.97 | n/a | 3.54 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 324.8 | 281.4 | 289.4 | 298.1 | 1.12 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 348.6 | 300.3 | 290.1 | 300.4 | 1.20 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 180.7 | 171.5 | 269.0 | 271.9 | 0.67 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 174.7 | 163.6 | 206.8 | 210.4 | 0.85 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 78.52 | 72.38 | 55.67 | n/a | 1.41 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 31.86 | 25.72 | 9.01 | n/a | 3.54 |
+| area (um²) | 43.55 | 43.55 | 18.14 | 18.14 | 2.40 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 225.6 | 208.4 | 174.3 | 182.6 | 1.29 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 245.4 | 224.4 | 194.7 | 204.3 | 1.26 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 82.2 | 78.1 | 104.5 | 106.8 | 0.79 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 88.3 | 83.9 | 90.6 | 93.0 | 0.97 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 44.12 | 42.28 | 25.71 | n/a | 1.72 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 27.27 | 25.43 | 8.86 | n/a | 3.08 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 269.1 | 250.8 | 239.5 | n/a | 1.12 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 291.8 | 269.4 | 249.7 | n/a | 1.17 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 134.3 | 130.2 | 197.3 | n/a | 0.68 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 134.3 | 129.3 | 155.4 | n/a | 0.86 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 61.16 | 59.33 | 42.67 | n/a | 1.43 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 27.47 | 25.63 | 8.97 | n/a | 3.06 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 300.3 | 281.4 | 289.4 | 298.1 | 1.04 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 323.6 | 300.3 | 290.1 | 300.4 | 1.12 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 175.6 | 171.5 | 269.0 | 271.9 | 0.65 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 169.1 | 163.6 | 206.8 | 210.4 | 0.82 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 74.21 | 72.38 | 55.67 | n/a | 1.33 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 27.55 | 25.72 | 9.01 | n/a | 3.06 |
 | leakage, mean over input states (pW) | 408 | 408 | 194 | 246 | 2.10 |
 
 ### knurl_maj3_2, A to X (B = 1, C = 0), beside sg13g2_mux2_1 (A0 to X)
@@ -229,24 +229,24 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 25.40 | 25.40 | 18.14 | 18.14 | 1.40 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 209.5 | 185.8 | 174.3 | 182.6 | 1.20 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 228.5 | 201.9 | 194.7 | 204.3 | 1.17 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.8 | 73.2 | 104.5 | 106.8 | 0.76 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 79.4 | 72.2 | 90.6 | 93.0 | 0.88 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 31.28 | 28.78 | 25.71 | n/a | 1.22 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 14.43 | 11.93 | 8.86 | n/a | 1.63 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 250.5 | 225.8 | 239.5 | n/a | 1.05 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 269.6 | 241.2 | 249.7 | n/a | 1.08 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 131.1 | 124.9 | 197.3 | n/a | 0.66 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 123.7 | 116.2 | 155.4 | n/a | 0.80 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 48.30 | 45.85 | 42.67 | n/a | 1.13 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 14.60 | 12.15 | 8.97 | n/a | 1.63 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 280.6 | 255.4 | 289.4 | 298.1 | 0.97 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 298.7 | 269.4 | 290.1 | 300.4 | 1.03 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 171.8 | 165.6 | 269.0 | 271.9 | 0.64 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 158.3 | 150.7 | 206.8 | 210.4 | 0.77 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 61.32 | 58.90 | 55.67 | n/a | 1.10 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 14.66 | 12.24 | 9.01 | n/a | 1.63 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 205.1 | 185.8 | 174.3 | 182.6 | 1.18 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 223.9 | 201.9 | 194.7 | 204.3 | 1.15 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 77.4 | 73.2 | 104.5 | 106.8 | 0.74 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 77.5 | 72.2 | 90.6 | 93.0 | 0.86 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 30.41 | 28.78 | 25.71 | n/a | 1.18 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 13.56 | 11.93 | 8.86 | n/a | 1.53 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 246.1 | 225.8 | 239.5 | n/a | 1.03 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 265.3 | 241.2 | 249.7 | n/a | 1.06 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 128.8 | 124.9 | 197.3 | n/a | 0.65 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 121.9 | 116.2 | 155.4 | n/a | 0.78 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 47.46 | 45.85 | 42.67 | n/a | 1.11 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 13.76 | 12.15 | 8.97 | n/a | 1.53 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 276.2 | 255.4 | 289.4 | 298.1 | 0.95 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 294.4 | 269.4 | 290.1 | 300.4 | 1.01 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 169.4 | 165.6 | 269.0 | 271.9 | 0.63 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 156.4 | 150.7 | 206.8 | 210.4 | 0.76 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 60.50 | 58.90 | 55.67 | n/a | 1.09 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 13.85 | 12.24 | 9.01 | n/a | 1.54 |
 | leakage, mean over input states (pW) | 187 | 187 | 194 | 246 | 0.96 |
 
-Run: 68 simulations, 2 in parallel, 15 s.
+Run: 68 simulations, 2 in parallel, 10 s.
