@@ -38,12 +38,19 @@ NMOS_HIGH = (HEIGHT - NMOS_LOW[1], HEIGHT - NMOS_LOW[0])
 M2_PITCH = 0.48
 M1_PITCH = 0.42
 TIE_HALF = 0.15             # tie Activ strip half-height, as the kit's (-0.15 .. 0.15)
-# pSD along both VSS rails, as every kit cell draws it over its substrate tie ((-0.07, -0.18) ..
-# (W + 0.07, 0.18)), though our logic cells carry no tie there: the kit's sg13g2_fill_1, which a
-# flow places in any one-site gap, has only its own strip (0.62 x 0.36 um, below pSD.k's
-# 0.25 um2) and passes only where it merges with its neighbours'
+# The kit's pSD pattern, drawn in every lv cell as every kit cell draws it, so that ours and a kit
+# neighbour's always merge:
+# - along both VSS rails ((-0.07, -0.18) .. (W + 0.07, 0.18) in the kit, over its substrate tie),
+#   though our logic cells carry no tie there: the kit's sg13g2_fill_1, which a flow places in any
+#   one-site gap, has only its own strip (0.62 x 0.36 um, below pSD.k's 0.25 um2) and passes only
+#   where it merges with its neighbours';
+# - over the whole PMOS zone of each row (y 1.76 .. 3.60 in the kit's row, mirrored above), the
+#   kit's sides reaching 0.07 past the cell and up to 0.16 (sg13g2_buf_8, decap_4): a kit pSD
+#   0.16 into our cell beside a pSD of ours that stops short of the edge (a PFET gate's, a P+
+#   bridge's) leaves a gap or notch below pSD.b's 0.31; over the whole zone there is none.
 RAIL_PSD_HALF = 0.18
 RAIL_PSD_OVERHANG = 0.07
+PMOS_PSD_Y = (1.76, 3.60)        # the kit's, in the lower row (the upper row: 3.96 .. 5.80)
 MAX_TAP_SPACING = 38.4      # um between tap cells; see docs/frame.md (latch-up rule LU.a, 20 um)
 
 # -- the stock platform's power grid over a cell ---------------------------------------------
@@ -100,7 +107,7 @@ class Variant:
     thick_oxide: bool
     nwell_y: tuple = NWELL_Y
     nwell_overhang: float = NWELL_OVERHANG
-    rail_psd: bool = True   # the kit-like pSD strip along the VSS rails (lv: beside kit cells)
+    kit_psd: bool = True    # the kit's pSD pattern, rail strips and PMOS zones (lv: beside kit cells)
 
     @property
     def nmos_high(self) -> tuple:
@@ -113,7 +120,7 @@ class Variant:
 
 LV = Variant("lv", NMOS, PMOS, SUBSTRATE_TIE, NWELL_TIE, NMOS_LOW, PMOS_LOW, 0.13, 0.13, False)
 HV = Variant("hv", NMOS_HV, PMOS_HV, HV_SUBSTRATE_TIE, HV_NWELL_TIE, NMOS_HV_LOW, PMOS_HV_LOW,
-             0.45, 0.40, True, NWELL_HV_Y, NWELL_HV_OVERHANG, rail_psd=False)
+             0.45, 0.40, True, NWELL_HV_Y, NWELL_HV_OVERHANG, kit_psd=False)
 
 
 def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
@@ -129,9 +136,13 @@ def new_cell(name: str, sites: int, variant: Variant = LV) -> Cell:
     if variant.thick_oxide:
         t = TGO_RAIL_OVERHANG
         cell.rect("ThickGateOx", -TGO_OVERHANG, -t, width + TGO_OVERHANG, HEIGHT + t)
-    if variant.rail_psd:
+    if variant.kit_psd:
+        o = RAIL_PSD_OVERHANG
         for y in (0.0, HEIGHT):
-            cell.rect("pSD", -RAIL_PSD_OVERHANG, y - RAIL_PSD_HALF, width + RAIL_PSD_OVERHANG, y + RAIL_PSD_HALF)
+            cell.rect("pSD", -o, y - RAIL_PSD_HALF, width + o, y + RAIL_PSD_HALF)
+        y0, y1 = PMOS_PSD_Y
+        cell.rect("pSD", -o, y0, width + o, y1)
+        cell.rect("pSD", -o, round(HEIGHT - y1, 3), width + o, round(HEIGHT - y0, 3))
     h = RAIL / 2
     cell.pin("VSS", "Metal1", 0, -h, width, h, use="ground")
     cell.pin("VDD", "Metal1", 0, ROW - h, width, ROW + h, use="power")

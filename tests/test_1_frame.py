@@ -57,3 +57,28 @@ def test_tap_rebuilt_beside_a_reader_is_never_missing(workdir):
     layout = db.Layout()
     layout.read(str(tap))
     assert layout.cell("knurl_tap") is not None
+
+
+def test_abut_neighbours_reach_furthest_with_their_psd():
+    """ABUT's kit neighbour and the abutment array's are the kit cells whose pSD reaches furthest
+    past the side facing our cell (a neighbour's pSD within 0.31 um of ours breaks pSD.b)."""
+    import klayout.db as db
+    from knurl import pdk
+    from knurl.guards import abutarray
+    from knurl.signoff import gates
+    layout = db.Layout()
+    layout.read(str(pdk.stdcell_gds()))
+    psd, boundary = layout.find_layer(14, 0), layout.find_layer(189, 4)
+    reach = {}
+    for cell in layout.each_cell():
+        box = cell.dbbox_per_layer(boundary)
+        if not cell.name.startswith("sg13g2_") or box.empty() or abs(box.height() - 3.78) > 1e-6:
+            continue
+        polys = [p.bbox().to_dtype(layout.dbu) for p in db.Region(cell.begin_shapes_rec(psd)).merged().each()]
+        polys = [b for b in polys if b.top > 1.0]          # not the substrate-tie strip at the rail
+        if polys:
+            reach[cell.name] = (round(-min(b.left for b in polys), 3), round(max(b.right for b in polys) - box.width(), 3))
+    most_left, most_right = max(l for l, _ in reach.values()), max(r for _, r in reach.values())
+    assert reach[gates.KIT_NEIGHBOUR] == (most_left, most_right) == (0.16, 0.16)
+    assert reach[abutarray.KIT_LEFT][1] == most_right        # its right side faces the chain
+    assert reach[abutarray.KIT_RIGHT][0] == most_left        # mirrored: its left side faces the chain

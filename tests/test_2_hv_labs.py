@@ -64,7 +64,7 @@ def test_hv_frame_keeps_the_hv_rules():
     assert round(ROW - TIE_HALF - nw0, 3) >= 0.62 and HV.nwell_overhang >= 0.62   # NW.e1
     assert (HV.l_nmos, HV.l_pmos) == (0.45, 0.40)            # Gat.a3, Gat.a4
     cell = new_cell("x", 3, HV)
-    (tgo,) = cell.markers                                    # no lv rail pSD strip: hv cells abut no kit cell
+    (tgo,) = cell.markers                                    # no kit pSD pattern: hv cells abut no kit cell
     assert tgo.layer == "ThickGateOx" and tgo.x0 < 0 and tgo.x1 > cell.width and tgo.y0 < -0.43 and tgo.y1 > HEIGHT + 0.43
     assert {m.layer for m in new_cell("x", 3, LV).markers} == {"pSD"}
 

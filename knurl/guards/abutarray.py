@@ -40,7 +40,10 @@ from ..signoff.drc import DrcResult, run_drc
 
 TOP = "knurl_abutarray"
 TAP = "knurl_tap"
-KIT_LEFT, KIT_RIGHT = "sg13g2_inv_1", "sg13g2_nand2_1"
+# the kit cells whose pSD reaches furthest past the side that faces the chain (0.16 um; most reach
+# 0.07): sg13g2_buf_8 on the left, sg13g2_decap_4 (a filler the platform places anywhere) mirrored
+# on the right, its 0.16 um side facing the chain
+KIT_LEFT, KIT_RIGHT = "sg13g2_buf_8", "sg13g2_decap_4"
 # the platform's FILL_CELLS (its config.mk) but decap_8, whose neighbourhood decap_4's already is
 KIT_FILLERS = (("sg13g2_fill_1", "R0"), ("sg13g2_fill_2", "MY"), ("sg13g2_decap_4", "R0"))
 KIT_ALONE = ("sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_decap_4", "sg13g2_decap_8")
@@ -250,11 +253,18 @@ def build_array(work: Path, progress=print, cells: list | None = None) -> ArrayR
     return result
 
 
+def _rail_strip(m) -> bool:
+    """A pSD marker of the frame's along a VSS rail (across y = 0 or the cell's top)."""
+    return m.layer == "pSD" and any(m.y0 < y < m.y1 for y in (0.0, HEIGHT))
+
+
 def damaged(cell: Cell, pull: float = 0.31) -> Cell:
-    """A copy of `cell` whose PMOS Activ is pulled in to `pull` from the side edges (the kit's
-    usual 0.31, not the frame's 0.18): its grown pSD then stops short of the edge, and two such
-    cells (or one and a kit cell) leave a pSD gap that the kit DRC must catch."""
-    out = Cell(cell.name, cell.width, cell.height, list(cell.boxes), list(cell.pins), list(cell.markers))
+    """A copy of `cell` drawn as if without the frame's pSD over its PMOS zones, and its PMOS Activ
+    pulled in to `pull` from the side edges (the kit's usual 0.31, not the frame's 0.18): its
+    grown pSD then stops short of the edge, and two such cells (or one and a kit cell) leave a pSD
+    gap that the kit DRC must catch."""
+    markers = [m for m in cell.markers if m.layer != "pSD" or _rail_strip(m)]
+    out = Cell(cell.name, cell.width, cell.height, list(cell.boxes), list(cell.pins), markers)
     moved = 0
     for i, b in enumerate(out.boxes):
         if b.layer == "Activ" and b.on == PMOS and (b.x0 < pull or b.x1 > cell.width - pull):
@@ -268,7 +278,7 @@ def damaged(cell: Cell, pull: float = 0.31) -> Cell:
 def without_rail_psd(cell: Cell) -> Cell:
     """A copy of `cell` without the frame's pSD strips along its VSS rails: a kit sg13g2_fill_1
     beside it is then left with its own strip, below pSD.k's area, which the kit DRC must catch."""
-    kept = [m for m in cell.markers if m.layer != "pSD"]
+    kept = [m for m in cell.markers if not _rail_strip(m)]
     if len(kept) == len(cell.markers):
         raise KnurlError(f"{cell.name} has no rail pSD strip to take away")
     return Cell(cell.name, cell.width, cell.height, list(cell.boxes), list(cell.pins), kept)

@@ -17,7 +17,10 @@ from .sim_restoring import restoring_item
 
 CORNERS = ("tt", "ss")
 DC_LIMIT = 1e-9          # A: a tap or fill cell may draw no more than leakage-free zero
-KIT_NEIGHBOUR = "sg13g2_inv_1"
+# the kit cell whose pSD reaches furthest past both its sides (0.16 um; most kit cells' reach
+# 0.07): a neighbour a placer may put beside any cell, and the hardest on our pSD near the edge
+# (tests/test_1_frame.py finds it in the kit)
+KIT_NEIGHBOUR = "sg13g2_buf_8"
 # the tap cell each frame variant's contexts put a cell between (lab 01's, lab 13's)
 TAP_CELL = {"lv": "knurl_tap", "hv": "knurl_hv_tap"}
 

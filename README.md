@@ -99,8 +99,8 @@ it stops the source with one line, so a loop without end does not fill the machi
    x/25, inside the cell; and no Metal2 (nor any metal above it) within 0.355 um of a rail line,
    where the stock ihp-sg13g2 power grid lands its via stacks at any x (`knurl/signoff/pdnband.py`,
    docs/frame.md).
-5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows it spans:
-   kit DRC clean. DRC and ABUT are one kit DRC run on both layouts, 60 um apart (further than
+5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD
+   reaches furthest past its sides) in both rows it spans: kit DRC clean. DRC and ABUT are one kit DRC run on both layouts, 60 um apart (further than
    any rule reaches), the markers split by where they lie.
 
 ## The frame

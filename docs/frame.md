@@ -21,6 +21,7 @@ lab's reference and stub. The picture is lab 03's reference between two tap cell
 | NMOS Activ | 0.36 .. 1.44 and 6.12 .. 7.20 | inside | 0.31 from NWell; 0.21 from a neighbour's tie strip at the rail |
 | pSD | grown by Magic: P+ Activ + 0.18 (PFET gate 0.30, tie 0.03) | | not drawn around devices |
 | pSD along the VSS rails | -0.18 .. 0.18 and 7.38 .. 7.74 | -0.07 .. W + 0.07 | the kit's strip over its substrate tie, drawn in every lv cell though ours carry no tie there: the kit's sg13g2_fill_1, which a flow puts in any one-site gap, has only its own 0.62 x 0.36 um strip, below pSD.k's 0.25 um², and passes only where a neighbour's strip merges with it (measured: alone it fails pSD.k; between two of our cells without the strip, twice) |
+| pSD over the PMOS zones | 1.76 .. 3.60 and 3.96 .. 5.80 | -0.07 .. W + 0.07 | the kit's, as every kit cell draws it: a kit cell's pSD reaches up to 0.16 past its side (sg13g2_buf_8, decap_4; most reach 0.07), and beside a pSD of ours that stops short of the edge (a PFET gate's 0.30, a P+ bridge's 0.18) it left gaps and notches below pSD.b's 0.31 (measured in a routed block: 14 pSD.b markers on four of our cells beside buf_8, decap_4 and decap_8); with the whole zone drawn they merge. The N+ ties of a neighbour at 3.63 .. 3.93 stay 0.03 away (pSD.d), as the kit's do |
 | nSD | not drawn: N+ is Activ without pSD | | as the kit |
 
 The pSD rule is the abutment trap of `../shared/KIT-NOTES.md`: with P+ Activ further in
@@ -117,5 +118,5 @@ ones. Only what differs:
 Magic cannot paint ThickGateOx directly, so `Cell.rect("ThickGateOx", ...)` keeps a marker box
 that `knurl.draw.write_markers` adds to the GDS after Magic (a cell without markers is not
 rewritten). hv cells abut hv cells and the hv tap only: the kit's cells are lv (TGO.b keeps lv
-Activ 0.27 from ThickGateOx), so the hv ABUT item places no sg13g2_inv_1 and stacks the hv row
+Activ 0.27 from ThickGateOx), so the hv ABUT item places no kit cell and stacks the hv row
 flipped above and below.
