@@ -316,7 +316,7 @@ def odb_cdl(odb: Path, workdir: Path) -> Path:
     return out
 
 
-def lvs_layout(gds: Path, out: Path, top_name: str = TOP) -> Path:
+def lvs_layout(gds: Path, out: Path, top_name: str = TOP, names: dict | None = None) -> Path:
     """The merged GDS with every knurl instance flattened into the top, for the LVS compare.
 
     Why: a restoring cell of ours ties its devices to both VSS rails (y = 0 and 7.56), which
@@ -325,7 +325,11 @@ def lvs_layout(gds: Path, out: Path, top_name: str = TOP) -> Path:
     are compared at the top against the schematic's (the deck flattens a schematic circuit
     that has no layout counterpart), where the rows do join the rails: a device-level compare,
     as strict. The cells' pin labels (x/25) are dropped as they are flattened: they name nets
-    of a cell, and at the top they would be taken for the block's ports."""
+    of a cell, and at the top they would be taken for the block's ports.
+    `names` ({(x, y) of an instance's origin in um: instance name}) keeps them instead, each
+    renamed INSTANCE_PIN (the netlist's wire of that pin): a block whose instances' pins are
+    all left open (the stripe block) otherwise gives the compare many identical floating
+    circuits to tell apart, and it does not."""
     import klayout.db as kdb
     from ..assemble import read_gds
     layout = read_gds(gds)
@@ -334,23 +338,36 @@ def lvs_layout(gds: Path, out: Path, top_name: str = TOP) -> Path:
         raise KnurlError(f"{gds} has no cell {top_name}")
     labels = [li for li in (layout.find_layer(8, 25), layout.find_layer(10, 25)) if li is not None]
     ours = {c.cell_index() for c in layout.each_cell() if c.name.startswith("knurl_") and c.name != top_name}
+    kept = {}
     for index in ours:
         for li in labels:
+            kept[(index, li)] = [s.text for s in layout.cell(index).shapes(li).each() if s.is_text()]
             layout.cell(index).shapes(li).clear()
     for inst in list(top.each_inst()):
-        if inst.cell_index in ours:
-            inst.flatten()
+        if inst.cell_index not in ours:
+            continue
+        if names is not None:
+            at = (round(inst.dcplx_trans.disp.x, 3), round(inst.dcplx_trans.disp.y, 3))
+            if at not in names:
+                raise KnurlError(f"no instance name for the {inst.cell.name} at {at}")
+            for li in labels:
+                for text in kept[(inst.cell_index, li)]:
+                    if text.string not in ("VDD", "VSS"):        # the supplies are the top's own nets
+                        placed = text.transformed(inst.cplx_trans)
+                        placed.string = f"{names[at]}_{text.string}"
+                        top.shapes(li).insert(placed)
+        inst.flatten()
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out), kdb.SaveLayoutOptions())
     return out
 
 
-def kit_lvs(gds: Path, cdl: Path, run_dir: Path, top: str = TOP) -> Check:
+def kit_lvs(gds: Path, cdl: Path, run_dir: Path, top: str = TOP, names: dict | None = None) -> Check:
     """The kit's run_lvs.py (deep mode) on the merged GDS, our cells flattened (lvs_layout),
     against the routed CDL. It exits 0 on a mismatch: the verdict is read from its log."""
     deck = pdk.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     run_dir.mkdir(parents=True, exist_ok=True)
-    gds = lvs_layout(gds, run_dir / f"{top}_lvs.gds", top)
+    gds = lvs_layout(gds, run_dir / f"{top}_lvs.gds", top, names)
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={top}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
     proc = tools.run(cmd, "kit LVS", top, env=pdk.tool_env(), capture_output=True, text=True)
