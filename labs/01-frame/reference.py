@@ -1,7 +1,8 @@
 """Reference layouts of lab 01: the tap cell and the fill cell.
 
 knurl_tap: substrate ties under both VSS rails and the NWell tie under VDD, full width so they
-merge with a neighbour's ties; no devices. knurl_fill: rails and NWell only.
+merge with a neighbour's ties; no devices. knurl_fill: what new_cell draws (rails, NWell, the
+kit's pSD pattern) and nothing more.
 """
 from knurl.frame import add_taps, new_cell
 

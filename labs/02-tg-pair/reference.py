@@ -9,8 +9,8 @@ the command lines cross it in GatPoly, under the rail:
   gap between the two PMOS strips;
 - C: each NMOS gate turns right above its strip and climbs a poly column at x = 1.92 to meet the
   other row's. The PMOS strips stop short of it, at 1.59 (the output contact's enclosure), not
-  0.18 from the right edge: their grown pSD then ends 0.63 from the edge, more than pSD.b's 0.31,
-  so it leaves no sliver beside a neighbour's.
+  0.18 from the right edge; the frame's kit pSD over the PMOS zones (docs/frame.md) runs to the
+  edge all the same, so a neighbour's pSD merges with ours there.
 Each row has a C pad (above the NMOS gate, via onto track 0.96) and a CN pad (below the PMOS
 gate, a Metal1 jumper to track 1.92), each with a Metal2 segment; C is labelled in the lower row,
 CN in the upper. A / AN and Y / YN on tracks 0.48 and 1.44, one in each row. Every Metal2 shape

@@ -20,10 +20,13 @@ the rail, through the gap between the two PMOS strips:
   strips sit lower in their zone (y 2.34 .. 2.84 of 2.06 .. 3.30) to leave room for those ends,
   and the PMOS gates and output contact move right to clear the bridges (vias stay on the
   tracks).
-The bridges keep 0.57 from the left edge: their grown pSD (0.18) then stays 0.32 from a kit
-neighbour's (pSD.b) and well clear of a kit or tap cell's NWell tie under the rail (pSD.d1).
-Nearer the edge a bridge's pSD either leaves a notch under 0.31 beside the kit neighbour's, or,
-drawn to merge with it, is filled out by Magic to the cell edge, against the tie.
+The bridges keep 0.57 from the left edge, as drawn. A kit neighbour's pSD merges with the
+frame's kit pSD over the PMOS zones (docs/frame.md); what the edge still asks is at least 0.53:
+beside a mirrored copy's B bridge (ABUT), the two bridges' grown pSD (0.18) and those zones,
+which stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole that pSD.l wants 0.25 um2,
+so 0.70 wide (at 0.52 ABUT fails pSD.l; below 0.335 pSD.b too). A bridge whose pSD reaches the
+edge, to merge with the copy's, comes within Act.b (0.21) of a kit or tap cell's NWell tie,
+which runs to its edge under the rail (and pSD.d1).
 
 Pins: B 0.48, A 0.96, Q 1.44, AN 1.92, BN 2.40 in the lower row, QN 1.44 in the upper row; every
 Metal2 shape stays inside its row's band (row y 0.70 .. 3.35). The upper row repeats the A and
@@ -41,8 +44,8 @@ EXT = 0.18                    # GatPoly past Activ (Gat.c)
 # NMOS strip: contacts and gates on the 0.48 grid
 C0, G1, C2, G3, C4 = 0.48, 0.96, 1.44, 1.92, 2.40
 A_TRACK, AN_TRACK = G1, G3
-# the bridges (x ranges): 0.57 from the left edge, so their grown pSD (0.18) stays 0.32 from a
-# kit neighbour's pSD (pSD.b) and clear of its NWell tie under the rail (pSD.d1)
+# the bridges (x ranges): 0.57 from the left edge, as drawn (at least 0.53: beside a mirrored
+# copy's, the pSD hole between the two bridges under the rail wants pSD.l's 0.25 um2; see above)
 B_BRIDGE = (0.57, 0.87)
 BN_BRIDGE = (1.08, 1.38)
 # PMOS strip: the gates move right to clear the bridges (GatPoly 0.07 from Activ), the output

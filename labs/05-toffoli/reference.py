@@ -63,8 +63,11 @@ LINK_Y = 3.22                 # Metal1 above the PMOS strip: its Via1 landing 3.
                               # 0.18 from the VDD rail (3.56) and its Metal2 inside the band (3.425)
 ENDCAP = 0.18                 # GatPoly past Activ (Gat.c)
 GAT_ACT = 0.07                # GatPoly to Activ (Gat.d)
-# a bridge near a side stays this far in from it: its grown pSD (0.18) then leaves pSD.b (0.31) to
-# the pSD a kit neighbour draws 0.07 past its own edge up to its NWell tie, and Act.b to that tie
+# a bridge near a side stays this far in from it, as drawn; at least 0.53: beside a mirrored
+# copy's bridge (ABUT), the two bridges' grown pSD (0.18) and the frame's kit pSD over the PMOS
+# zones (docs/frame.md), which stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole
+# that pSD.l wants 0.25 um2, so 0.70 wide (0.52 fails; below 0.335 pSD.b too), and at least
+# 0.21 (Act.b, pSD.d1) from a kit or tap neighbour's NWell tie, which runs to its edge
 EDGE_BRIDGE = 0.56
 
 LOWER = {  # the B stage

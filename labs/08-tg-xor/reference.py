@@ -53,8 +53,10 @@ GATE_END = 0.18              # poly past Activ (Gat.c)
 ACT_EXT = 0.15               # Activ past a contact column's centre (0.08 + 0.07)
 POLY_TO_ACTIV = 0.07         # Gat.d
 GAP = (P_Y[1], HEIGHT - P_Y[1])              # between the two PMOS strips, absolute y
-# a bridge keeps 0.57 from the cell's edge: the kit's cells draw their PMOS pSD 0.07 past their
-# edge (beside their NWell tie), and a bridge's pSD (grown 0.18) must stay pSD.b (0.31) from it
+# a bridge keeps 0.57 from the cell's edge, as drawn; at least 0.53: beside a mirrored copy's
+# bridge (ABUT), the two bridges' grown pSD (0.18) and the frame's kit pSD over the PMOS zones
+# (docs/frame.md), which stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole that
+# pSD.l wants 0.25 um2, so 0.70 wide (below 0.335 pSD.b too)
 BRIDGE_EDGE = 0.57
 
 # -- the columns --------------------------------------------------------------------------------

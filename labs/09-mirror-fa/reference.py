@@ -12,8 +12,9 @@ node 0.40 (room for a poly pad beside the next gate, Gat.b). Columns (x, um):
            SN 2.845  CON 3.105  n3 3.365  CI 3.625  VSS 3.885  SN 4.145  S 4.405
     lower  n2 .485  A .745  VSS 1.005  B 1.265  n2 1.525  CI 1.785  CON 2.185  A 2.585
            B 3.05  VSS 3.31  CON 3.58  CO 3.84
-Every gate stays 0.745 from the cell's edges (the pSD Magic grows 0.30 around a PFET gate must
-end 0.31 from a kit neighbour's, which reaches 0.07 into our cell: pSD.b), so 11 sites; _2 adds
+Every gate stays at least 0.745 from the cell's edges, as drawn (the pSD Magic grows 0.30 around
+a PFET gate lies inside the frame's kit pSD over the PMOS zones, docs/frame.md, which a kit
+neighbour's merges with): 11 sites; _2 adds
 a second finger to each output inverter (CON at 4.10 and VSS 4.36 below, SN at 4.665 and VSS
 4.925 above), 12 sites.
 
@@ -63,9 +64,9 @@ PIN_A, PIN_B, PIN_CI, PIN_CO, PIN_S = 1.44, 2.88, 2.40, 3.84, 4.32
 PIN_TOP = T2 + 0.31          # an input pin's top: 0.31 below the lane over the PMOS contacts
 
 # -- the columns: (x, kind, net); "c" a contact column (n2 means n2 below / p2 above, and
-# likewise n3; VSS means VSS below / VDD above), "g" a gate column. Every gate stays 0.745 from
-# the cell's edges: the pSD Magic grows 0.30 around a PFET gate then ends 0.31 (pSD.b) from a
-# kit neighbour's, which reaches 0.07 past its own edge ------------------------------------
+# likewise n3; VSS means VSS below / VDD above), "g" a gate column. Every gate stays at least
+# 0.745 from the cell's edges, as drawn (a PFET gate's pSD lies inside the frame's kit pSD over
+# the PMOS zones: docs/frame.md) ----------------------------------------------------------
 UPPER = [(0.485, "c", "VSS"), (0.745, "g", "A"), (1.005, "c", "n3"), (1.265, "g", "B"),
          (1.525, "c", "VSS"), (1.785, "g", "CI"), (2.185, "g", "B"), (2.585, "g", "A"),
          (2.845, "c", "SN"), (3.105, "g", "CON"), (3.365, "c", "n3"), (3.625, "g", "CI"),

@@ -17,9 +17,11 @@ with its Metal2 on every rail line at any x, so no Metal2 comes within 0.355 of 
 knurl.frame.PDN_KEEPOUT). Every net the two rows share is a PMOS gate or a PMOS source / drain in
 both, and crosses in the gap between the PMOS strips (y 3.30 .. 4.26, under VDD):
     CON  a P+ diffusion bridge from the lower CON region (the series stack's drain, to the
-         strip's right end) to the upper one (the C device's drain), 0.57 inside the right edge:
-         a kit neighbour draws its PMOS pSD 0.07 past its edge beside its NWell tie, and the
-         bridge's pSD (grown 0.18) keeps pSD.b (0.31) from it
+         strip's right end) to the upper one (the C device's drain), 0.57 inside the right edge,
+         as drawn; at least 0.53: beside a mirrored copy's bridge (ABUT), the two bridges'
+         grown pSD (0.18) and the frame's kit pSD over the PMOS zones (docs/frame.md), which
+         stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole that pSD.l wants
+         0.25 um2, so 0.70 wide (0.52 fails; below 0.335 pSD.b too)
     A    the lower A gate runs up, jogs left at y 3.725 (0.18 above the inverter's gate end) and
          enters the upper A gate, 0.51 to the left
     B    the lower B gate runs up, jogs left at y 4.035 (Gat.b above A's jog, which it passes

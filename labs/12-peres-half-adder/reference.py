@@ -112,8 +112,10 @@ def bridge(row: Row, k: int):
     """P+ Activ from the PMOS strip to the rail line on column k; the other row draws the other
     half, so the column's node is one diffusion from the lower PMOS strip to the upper one.
     The last column's bridge rises beside its gate (0.08 from the t16 poly), not on t17: there
-    its grown pSD ended 0.15 from the edge, 0.08 from the pSD a kit neighbour runs 0.07 past
-    its edge up to its tie, 0.30 from a mirrored copy's (pSD.b: 0.31); here 0.325 and 0.79."""
+    its grown pSD ended 0.15 from the edge, 0.30 from a mirrored copy's (pSD.b: 0.31), and the
+    hole the two leave between the frame's kit pSD zones, 0.36 high under the rail
+    (docs/frame.md), was under pSD.l's 0.25 um2 (ABUT failed both); here 0.395 from the edge,
+    0.79 from the copy's, a hole of 0.28 um2. (A kit neighbour's pSD merges with the zones.)"""
     if k == LAST:
         x0 = t(k - 1) + L / 2 + 0.08
         row.rect("Activ", x0, P_Y[1] - 0.10, x0 + 0.24, ROW, on=PMOS)

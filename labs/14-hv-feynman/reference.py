@@ -14,7 +14,8 @@ Metal1 run takes it to the right diffusion. What the hv rules change:
   right (3.21 .. 3.37, 0.19 from the rail's Metal1); the Metal1 run from it lies lower (3.18 ..
   3.34), 0.22 from the rail over its length (M1.e, beside a line wider than 0.30);
 - the wide PMOS gates leave no room for lab 03's bridges 0.57 from the edge (no lv kit cell
-  sits beside an hv cell, so no kit pSD to keep 0.31 from): the B bridge runs 0.345 from the
+  sits beside an hv cell, so the hv frame draws no kit pSD over the PMOS zones, whose 0.36 gap
+  under the rail sets lab 03's pSD.l minimum): the B bridge runs 0.345 from the
   edge, its grown pSD 0.165, so two mirrored neighbours' leave 0.33 between them (pSD.b) and an
   hv tap's NWell tie beside it keeps 0.165 (pSD.d1). Each bridge is 0.30 wide only at its end,
   where its contact sits, 0.155 elsewhere, so the two pass each other 0.21 apart;

@@ -33,7 +33,9 @@ Its contacts read B | Q | BN in the lower row and BN | QN | B in the upper one, 
 line up, A on the left and AN on the right in both rows, and each runs on as one poly line
 through the gap. The left diffusion of each PMOS strip (B below, BN above) crosses the gap as a
 P+ Activ bridge, 0.57 um from the edge, to a contact beside the rail in the other row, whence a
-Metal1 run takes it to that row's right diffusion.
+Metal1 run takes it to that row's right diffusion. (A bridge needs at least 0.53 um from a side:
+beside a mirrored copy's bridge, the two bridges' pSD and the frame's pSD over the PMOS zones,
+which stop 0.36 apart under the rail, enclose a hole that pSD.l wants 0.25 um², so 0.70 wide.)
 
 ## The drive (how the simulation item drives your cell)
 Every line rests at 0.6 V. One 1 us pulse per input combination (1 MHz, so the extracted R and
@@ -53,4 +55,4 @@ The expected outputs come from `model.v` run in Icarus Verilog.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.

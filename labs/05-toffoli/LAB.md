@@ -37,8 +37,11 @@ Label each pin once, in one row, and let the other row reach the net through the
 
 Keep the NMOS and PMOS Activ inside the frame's zones (P+ bridges through the gap excepted),
 and run the PMOS Activ to within `EDGE_KEEPOUT` (0.18 um) of the left and right edges so its
-grown pSD meets the neighbour's. A bridge near a side keeps 0.56 um from it: a kit neighbour
-draws pSD 0.07 past its edge up to its NWell tie, and a closer bridge leaves a pSD.b notch.
+grown pSD meets the neighbour's. A bridge near a side keeps at least 0.53 um from it (the
+reference's, 0.56): beside a mirrored copy's bridge (ABUT), the two bridges' pSD (grown 0.18) and
+the frame's pSD over the PMOS zones, which stop 0.36 apart under the rail (y 3.60 .. 3.96),
+enclose a hole that pSD.l wants 0.25 um², so 0.70 wide.
+The frame draws the kit's pSD over both PMOS zones and along the VSS rails, so a kit neighbour's pSD (up to 0.16 past its side) always merges with ours (docs/frame.md).
 
 Hint (how the reference does it): one row per stage, so a command pair serves one row only and
 never crosses the rail. The lower row holds the four TGs into X and XN (gates B / BN): X and XN
@@ -71,4 +74,4 @@ The expected outputs come from `model.v` run in Icarus Verilog.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.

@@ -27,10 +27,12 @@ Nothing but poly and P+ diffusion crosses the VDD rail, in the gap between the t
 (y 3.30 .. 4.26): AN and Y on P+ diffusion bridges, B and BN on the TG columns' PMOS gates, each
 running on through the other row's diffusion break and jogging to the NMOS gate of its net; in
 `_2` the output's two gates share one poly line and X is a third bridge. A bridge keeps 0.57 from
-the cell's edges (a kit neighbour's pSD reaches 0.07 past its edge beside its NWell tie: pSD.b).
+the cell's edges, as drawn; at least 0.53: beside a mirrored copy's bridge (ABUT), the two
+bridges' pSD (grown 0.18) and the frame's pSD over the PMOS zones, which stop 0.36 apart under
+the rail (y 3.60 .. 3.96), enclose a hole that pSD.l wants 0.25 um², so 0.70 wide.
 A transmission-gate column has its NMOS and PMOS gates on different nets: the poly is split.
-Frame rules: PMOS Activ runs to 0.18 from the left and right edges, every gate stays at least
-0.745 from an edge, and NMOS Activ starts at least 0.48 from a VSS rail line (the ABUT check
+Frame rules: PMOS Activ runs to 0.18 from the left and right edges (the frame draws the kit's pSD
+over both PMOS zones and along the VSS rails, so a kit neighbour's merges with ours), and NMOS Activ starts at least 0.48 from a VSS rail line (the ABUT check
 stacks a flipped row and kit cells on the shared VSS rails; their substrate-tie pSD reaches
 0.18, pSD.j wants 0.30 to an NFET gate); no Metal2 within 0.355 um of a rail line (y = 0, 3.78,
 7.56), where the stock power grid lands its via stacks at any x (docs/frame.md); bodies are
@@ -56,4 +58,4 @@ comes from `model.v` run in Icarus Verilog.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the
    cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock
    ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.

@@ -34,7 +34,8 @@ and on Metal2 kept inside the row.
 Frame rules: no Metal2 within 0.355 um of a rail line (the stock ihp-sg13g2 power grid lands a
 via stack, its Metal2 0.145 either side of the line, on every rail at any x; a net both rows
 need crosses the VDD rail below Metal1, as poly or P+ diffusion); PMOS Activ runs to 0.18 from
-the left and right edges, every gate stays at least 0.745 from an edge, and NMOS Activ starts at
+the left and right edges (the frame draws the kit's pSD over both PMOS zones and along the VSS rails,
+so a kit neighbour's merges with ours), and NMOS Activ starts at
 least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
 VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate); bodies are
 tied by the tap cells. Pins follow `pins.toml`, every one a Metal2 line on the pin grid
@@ -58,4 +59,4 @@ a 0). The expected outputs come from `model.v` run in Icarus Verilog.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and the kit's KLayout LVS.
 3. SIM: the logic check above, every combination, tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.

@@ -22,13 +22,15 @@ so that every net both rows use is a PMOS gate or a PMOS source / drain in both.
 poly and P+ diffusion crosses the VDD rail, in the gap between the two PMOS strips
 (y 3.30 .. 4.26): the A and B gates run on from the lower row into the upper one, each with a
 jog to the left under the rail (A's below B's), and CON is a P+ diffusion bridge from the lower
-CON region to the upper one, 0.57 inside the right edge (a kit neighbour's pSD reaches 0.07 past
-its edge beside its NWell tie: pSD.b).
+CON region to the upper one, 0.57 inside the right edge, as drawn; at least 0.53: beside a
+mirrored copy's bridge (ABUT), the two bridges' pSD (grown 0.18) and the frame's pSD over the
+PMOS zones, which stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole that pSD.l
+wants 0.25 um², so 0.70 wide.
 Frame rules: PMOS Activ runs to 0.18 from the left and right edges (its grown pSD meets the
-neighbour's), and every gate stays at least 0.745 from an edge, and NMOS Activ starts at
+neighbour's; the frame draws the kit's pSD over both PMOS zones and along the VSS rails, so a kit
+neighbour's merges with ours), and NMOS Activ starts at
 least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
-VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate) (so the PFET gate's pSD bump
-leaves no pSD notch against a kit neighbour); no Metal2 within 0.355 um of a rail line (y = 0,
+VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate); no Metal2 within 0.355 um of a rail line (y = 0,
 3.78, 7.56), where the stock power grid lands its via stacks at any x (docs/frame.md). Bodies:
 NMOS on the substrate (VSS), PMOS in the NWell (VDD), tied by the tap cells. Pins follow
 `pins.toml`: every pin a Metal2 line on the pin grid (x = 0.48 k), at least 0.80 long, in one
@@ -54,4 +56,4 @@ comes from `model.v` run in Icarus Verilog.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the
    cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock
    ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows: DRC clean.
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.
