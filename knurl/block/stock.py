@@ -381,7 +381,7 @@ class AccessResult:
     cell: str
     placements: list
     missing: list = field(default_factory=list)    # "instance/pin (orient, offset, context)"
-    points: dict = field(default_factory=dict)     # pin -> fewest access points over the placements
+    points: dict = field(default_factory=dict)     # pin -> fewest preferred access points over the placements (0 or 1)
     error: str = ""
 
     @property
@@ -390,9 +390,7 @@ class AccessResult:
 
     def summary(self) -> str:
         if self.ok:
-            low = min(self.points.values()) if self.points else 0
-            return (f"{self.cell}: every pin reached at {len(self.placements)} placements "
-                    f"(fewest access points of a pin: {low})")
+            return f"{self.cell}: each of its {len(self.points)} pins has an access point at all {len(self.placements)} placements"
         return f"{self.cell}: " + (self.error or "no access point for " + ", ".join(self.missing[:4])
                                    + (f" (+{len(self.missing) - 4})" if len(self.missing) > 4 else ""))
 
