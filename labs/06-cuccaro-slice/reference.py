@@ -26,7 +26,7 @@ contact on net M, not joined.
 """
 import heapq
 
-from knurl.frame import EDGE_KEEPOUT, HEIGHT, LV, Row, new_cell
+from knurl.frame import EDGE_KEEPOUT, HEIGHT, LV, PMOS_PSD_Y, Row, new_cell
 
 # -- the grid ---------------------------------------------------------------------------
 PITCH = 0.48
@@ -37,8 +37,9 @@ N_ACT = (YC_N - W / 2, YC_N + W / 2)      # 0.79 .. 1.19, inside the frame's NMO
 P_ACT = (YC_P - W / 2, YC_P + W / 2)      # 2.59 .. 2.99, inside the frame's PMOS zone
 ENDCAP = 0.18                   # gate poly past Activ
 LOWER_Y = [0.55, 1.41, 1.89, 2.37, 3.23]  # B, L1, L2, L3, T (B and T 0.22 from the wide rails)
-H_Y = 3.78                      # Metal2 over the VDD rail
-TRACK_Y = LOWER_Y + [H_Y] + [round(HEIGHT - y, 3) for y in reversed(LOWER_Y)]   # t = 0 .. 10
+# t = 0 .. 10: the lower row's five lines, the VDD rail line (t = 5, H: no routing there, the
+# rail's Metal1 and the platform's via landings over it), the upper row's five mirrored
+TRACK_Y = LOWER_Y + [3.78] + [round(HEIGHT - y, 3) for y in reversed(LOWER_Y)]
 H = 5
 NT = len(TRACK_Y)
 ROW_TRACKS = {False: {"B": 0, "L1": 1, "L2": 2, "L3": 3, "T": 4},
@@ -57,33 +58,110 @@ INV = "inv"                     # a gate column whose NMOS and PMOS take the sam
 # Metal2 pieces reach the L1 and the L3 track, 0.66 apart
 SPLIT_M2 = (LOWER_Y[1] + 0.15, LOWER_Y[3] - 0.15)
 COMP = {"P": "PN", "PN": "P", "B": "BN", "BN": "B", "A": "AN", "AN": "A"}
+# Under the VDD rail (cell coordinates): the lower gates' end caps stop at 3.17, the upper ones'
+# start at 4.39. A crossing that jogs runs along one of three tracks between them, 0.36 apart:
+# GatPoly 0.13 high (the outer tracks 0.18 from the end caps, Gat.b) or P+ Activ 0.15 high
+# (Act.a; 0.21 from the next Activ run, Act.b; 0.07 from poly, Gat.d)
+CAP_TOP = round(P_ACT[1] + ENDCAP, 3)
+JOG_TRACKS = (3.415, 3.775, 4.135)
+ACTIV_JOG_H = 0.15
+BRIDGE_W = 0.30                 # an Activ crossing's width (a contact column's Activ)
+# pSD over the gap between the frame's PMOS-zone pSD (which stops 0.36 apart under the rail)
+# around each Activ crossing, 0.25 past its Activ: Magic grows its own pSD up to 0.23 past it
+# there, and a piece of that sticking out of ours leaves a notch (pSD.b). Crossings whose pSD
+# would come within 0.70 of each other share one piece (a hole between them: pSD.l wants
+# 0.25 um2 over 0.36 of height); a piece stays 0.35 from a side, so that beside a mirrored copy
+# the hole is 0.70 wide: an Activ crossing's centre at least BRIDGE_MIN from a side
+GAP_PSD_MARGIN = 0.25
+GAP_PSD_HOLE = 0.70
+BRIDGE_MIN = round(GAP_PSD_HOLE / 2 + GAP_PSD_MARGIN + BRIDGE_W / 2, 3)      # 0.75
 
 
 def x_of(k):
     return round(PITCH * (k + 1), 3)
 
 
-class Spec:
-    """rows: {upper: [(k0, [net, gate, net, gate, ..., net]), ...]}; edges: {net: (side, track)}
-    for the Metal1 pins at the left ('L') or right ('R') cell edge."""
+class Crossing:
+    """One net from the lower row to the upper row, under the VDD rail (frame: nothing on Metal2
+    near a rail line). medium "poly": a gate column's PMOS gate run on through the gap (its PMOS
+    net), or GatPoly in a free column with a poly contact in that row; "activ": P+ Activ from a
+    contact column's PMOS diffusion to the other row's (the NWell is continuous and the junction
+    reverse biased). a: the lower row's column, b: the upper row's; a != b jogs along the gap
+    under the rail."""
 
-    def __init__(self, name, K, rows, edges=None):
+    def __init__(self, net, a, b, medium):
+        self.net, self.a, self.b, self.medium = net, a, b, medium
+        self.track = None       # the jog's track under the rail (Spec assigns it)
+
+
+def _assign_tracks(name, crossings):
+    """Crossings may not cross each other (one layer each, and poly over Activ is a transistor).
+    Two jogs the same way that overlap nest: the one starting later runs lower (it climbs into
+    its track under the other's run), so each jog's track is one above the highest of those it
+    must clear."""
+    s = sorted(crossings, key=lambda c: c.a)
+    for c1, c2 in zip(s, s[1:]):
+        if c1.a == c2.a or c1.b >= c2.b:
+            raise ValueError(f"{name}: crossings of {c1.net} and {c2.net} cross under the rail")
+    for sign in (1, -1):
+        jogs = sorted((c for c in crossings if (c.b - c.a) * sign > 0), key=lambda c: c.a * sign)
+        for i in reversed(range(len(jogs))):
+            ci = jogs[i]
+            lo, hi = sorted((ci.a * sign, ci.b * sign))
+            below = [cj.track for cj in jogs[i + 1:] if lo < cj.a * sign <= hi]
+            ci.track = 1 + max(below) if below else 0
+            if ci.track >= len(JOG_TRACKS):
+                raise ValueError(f"{name}: the jogs under the rail need more than {len(JOG_TRACKS)} tracks")
+
+
+class Spec:
+    """rows: {upper: [(k0, [net, gate, net, gate, ..., net]), ...]}; crossings: (net, lower
+    column, upper column, medium); edges: {net: (side, track)} for Metal1 carry lines to the left
+    ('L') or right ('R') cell edge (lab 11's tiled slices only: a library cell keeps signal metal
+    off its sides)."""
+
+    def __init__(self, name, K, rows, crossings=(), edges=None):
         self.name, self.K, self.rows, self.edges = name, K, rows, edges or {}
         self.width = round(PITCH * (K + 1), 3)
         self.contacts, self.gates = [], []      # (upper, k, net), (upper, k, ctrl, pol)
         self.splits = []                        # (upper, k, NMOS net, PMOS net)
+        self.items = {}                         # (upper, k) -> net, "N/M" or (ctrl, pol)
         for upper, chains in rows.items():
             for k0, items in chains:
                 for i, it in enumerate(items):
+                    if (upper, k0 + i) in self.items:
+                        raise ValueError(f"{name}: two chains at column {k0 + i}")
+                    self.items[(upper, k0 + i)] = it
                     if i % 2 == 1:
                         self.gates.append((upper, k0 + i, it[0], it[1]))
                     elif "/" in it:
                         self.splits.append((upper, k0 + i, *it.split("/")))
                     else:
                         self.contacts.append((upper, k0 + i, it))
+        self.crossings = [Crossing(*c) for c in crossings]
+        _assign_tracks(name, self.crossings)
+        for c in self.crossings:
+            for upper, k in ((False, c.a), (True, c.b)):
+                it = self.items.get((upper, k))
+                ok = (it is None or (isinstance(it, tuple) and pmos_net(it) == c.net)) if c.medium == "poly" \
+                    else (it == c.net and BRIDGE_MIN <= x_of(k) <= self.width - BRIDGE_MIN)
+                if not ok:
+                    raise ValueError(f"{name}: {c.medium} crossing of {c.net} cannot use column {k} of the "
+                                     f"{'upper' if upper else 'lower'} row ({it})")
+
+    def free_pads(self):
+        """(upper, k, track, net): the poly contact of a poly crossing in a free column."""
+        out = []
+        for c in self.crossings:
+            if c.medium != "poly":
+                continue
+            for upper, k in ((False, c.a), (True, c.b)):
+                if self.items.get((upper, k)) is None:
+                    out.append((upper, k, ROW_TRACKS[upper]["L3"], c.net))
+        return out
 
     def pads(self):
-        """(upper, k, track, net) of every poly pad."""
+        """(upper, k, track, net) of every poly pad: the gates' and the free columns'."""
         out = []
         for upper, k, ctrl, pol in self.gates:
             tr = ROW_TRACKS[upper]
@@ -93,17 +171,42 @@ class Spec:
                 out += [(upper, k, tr["L1"], ctrl), (upper, k, tr["L2"], COMP[ctrl])]
             else:
                 out += [(upper, k, tr["L2"], COMP[ctrl]), (upper, k, tr["L3"], ctrl)]
-        return out
+        return out + self.free_pads()
+
+    def crossing_ends(self, c):
+        """The router nodes a crossing joins: a contact column's Metal2, or a poly pad."""
+        ends = []
+        for upper, k in ((False, c.a), (True, c.b)):
+            tr = ROW_TRACKS[upper]
+            it = self.items.get((upper, k))
+            if c.medium == "activ":
+                ends.append((k, tr["L1"], "M2"))
+            elif it is None:
+                ends.append((k, tr["L3"], "M1"))
+            else:
+                ends.append((k, tr["L2" if it[1] == 1 else "L3"], "M1"))
+        return ends
+
+
+def pmos_net(gate):
+    """The net on a gate column's PMOS gate: the complement of the passing line, or an
+    inverter's input."""
+    ctrl, pol = gate
+    if pol == INV:
+        return ctrl
+    return COMP[ctrl] if pol == 1 else ctrl
 
 
 # -- the router ----------------------------------------------------------------------------
 def _wires():
-    return dict(m1e=set(), m2e=set(), m2h=set(), m2x=set(), vias=set(), stubs=set(), m1n=set(), m2n=set())
+    return dict(m1e=set(), m2e=set(), m2x=set(), vias=set(), stubs=set(), m1n=set(), m2n=set())
 
 
 class Router:
-    """Nodes (k, t, layer): layer M1 (horizontal along track t), M2 (vertical, and horizontal on
-    H) and M2H (horizontal Metal2 beside the B / T lines). Edge pins sit at k = -1 and k = K."""
+    """Nodes (k, t, layer): layer M1 (horizontal along track t), M2 (vertical, inside a row) and
+    M2H (horizontal Metal2 beside the B / T lines). Edge lines end at k = -1 and k = K. Nothing
+    is routed over the VDD rail: a net reaches the other row only through the spec's crossings,
+    whose two ends count as one terminal."""
 
     def __init__(self, spec):
         self.s, self.K = spec, spec.K
@@ -137,7 +240,7 @@ class Router:
 
     def hard_m2(self, k, t, net, occ=None):
         occ = self.fixed_m2 if occ is None else occ
-        if k < 0 or k >= self.K:
+        if k < 0 or k >= self.K or t == H:
             return False
         if occ.get((k, t)) not in (None, net) or self.res.get((k, t)) not in (None, net):
             return False
@@ -175,6 +278,15 @@ class Router:
         if net in self.s.edges:
             side, t = self.s.edges[net]
             groups.append({(-1 if side == "L" else self.K, t, "M1")})
+        # a crossing joins its two ends: their groups are one terminal
+        for c in self.s.crossings:
+            if c.net != net:
+                continue
+            lo, hi = self.s.crossing_ends(c)
+            joined = [g for g in groups if lo in g or hi in g]
+            if len(joined) != 2:
+                raise RuntimeError(f"{self.s.name}: crossing of {net} at {c.a}/{c.b} meets no terminal of it")
+            groups = [g for g in groups if g not in joined] + [joined[0] | joined[1]]
         return groups
 
     def stub_targets(self, net):
@@ -215,10 +327,6 @@ class Router:
             for t2 in (t - 1, t + 1):
                 if 0 <= t2 < NT and self.hard_m2(k, t2, net):
                     out.append(((k, t2, "M2"), 1.0 + abs(TRACK_Y[t2] - TRACK_Y[t]), ("m2e", (k, min(t, t2)))))
-            if t == H:
-                for dk in (-1, 1):
-                    if self.hard_m2(k + dk, t, net):
-                        out.append(((k + dk, t, "M2"), 1.5, ("m2h", (min(k, k + dk), t))))
             if self.hard_m1(k, t, net):
                 out.append(((k, t, "M1"), 2.0, ("vias", (k, t))))
             if (k, t) in stubs:
@@ -291,7 +399,7 @@ class Router:
             raise RuntimeError(f"{self.s.name}: still congested after {iters} rounds")
         for net, wr in routes.items():
             w = self.wires.setdefault(net, _wires())
-            for key in ("m1e", "m2e", "m2h", "m2x", "vias", "stubs"):
+            for key in ("m1e", "m2e", "m2x", "vias", "stubs"):
                 w[key] |= wr[key]
             for (k, t, layer) in wr["nodes"]:
                 if layer == "M1":
@@ -341,6 +449,50 @@ def _column_via(row, x, yc):
     row.rect("Metal2", x - M2_W / 2, yc - 0.15, x + M2_W / 2, yc + 0.15)
 
 
+def _draw_crossing(cell, spec, c, variant):
+    """A crossing under the VDD rail (cell coordinates). GatPoly: from the lower gate's end cap
+    (or the free column's poly contact) to the upper one's; P+ Activ: from the lower PMOS
+    strip's top to the upper one's bottom. A jog runs along the rail line."""
+    xa, xb = x_of(c.a), x_of(c.b)
+    if c.medium == "poly":
+        lp = variant.l_pmos
+        y0 = CAP_TOP if spec.items.get((False, c.a)) is not None else LOWER_Y[3]
+        y1 = round(HEIGHT - (CAP_TOP if spec.items.get((True, c.b)) is not None else LOWER_Y[3]), 3)
+        if xa == xb:
+            cell.rect("GatPoly", xa - lp / 2, y0, xa + lp / 2, y1)
+        else:
+            y = JOG_TRACKS[c.track]
+            cell.rect("GatPoly", xa - lp / 2, y0, xa + lp / 2, y + L / 2)
+            cell.rect("GatPoly", min(xa, xb) - lp / 2, y - L / 2, max(xa, xb) + lp / 2, y + L / 2)
+            cell.rect("GatPoly", xb - lp / 2, y - L / 2, xb + lp / 2, y1)
+        return
+    y0, y1 = P_ACT[1], round(HEIGHT - P_ACT[1], 3)
+    h = BRIDGE_W / 2
+    if xa == xb:
+        cell.rect("Activ", xa - h, y0, xa + h, y1, on=variant.pmos)
+    else:
+        y = JOG_TRACKS[c.track]
+        j0, j1 = y - ACTIV_JOG_H / 2, y + ACTIV_JOG_H / 2
+        cell.rect("Activ", xa - h, y0, xa + h, j1, on=variant.pmos)
+        cell.rect("Activ", min(xa, xb) - h, j0, max(xa, xb) + h, j1, on=variant.pmos)
+        cell.rect("Activ", xb - h, j0, xb + h, y1, on=variant.pmos)
+
+
+def _draw_gap_psd(cell, spec):
+    """pSD across the gap under the rail over every Activ crossing (GAP_PSD_MARGIN)."""
+    g = BRIDGE_W / 2 + GAP_PSD_MARGIN
+    spans = sorted((min(x_of(c.a), x_of(c.b)) - g, max(x_of(c.a), x_of(c.b)) + g)
+                   for c in spec.crossings if c.medium == "activ")
+    merged = []
+    for x0, x1 in spans:
+        if merged and x0 - merged[-1][1] < GAP_PSD_HOLE:
+            merged[-1][1] = max(merged[-1][1], x1)
+        else:
+            merged.append([x0, x1])
+    for x0, x1 in merged:
+        cell.rect("pSD", round(x0, 3), PMOS_PSD_Y[1], round(x1, 3), round(HEIGHT - PMOS_PSD_Y[1], 3))
+
+
 def draw(spec, r, variant=LV):
     """variant: the frame and devices (knurl.frame.LV, or HV for lab 16's thick-oxide cells:
     the same grid, gates as long as each device's minimum length)."""
@@ -388,6 +540,12 @@ def draw(spec, r, variant=LV):
         row.rect("GatPoly", x - lp / 2, yp, x + lp / 2, P_ACT[1] + ENDCAP)
         row.poly_contact(x, yn)
         row.poly_contact(x, yp)
+    for upper, k, t, net in spec.free_pads():
+        rows[upper].poly_contact(x_of(k), LOWER_Y[3])
+    for c in spec.crossings:
+        _draw_crossing(cell, spec, c, variant)
+    if variant.kit_psd:
+        _draw_gap_psd(cell, spec)
     for net in sorted(r.wires):
         w = r.wires[net]
         for (k, t) in w["m1e"]:
@@ -400,8 +558,6 @@ def draw(spec, r, variant=LV):
                           x_of(k) + PAD_W / 2, TRACK_Y[t] + LINE_H / 2)
         for (k, t) in w["m2e"]:
             cell.rect("Metal2", x_of(k) - M2_W / 2, TRACK_Y[t] - 0.15, x_of(k) + M2_W / 2, TRACK_Y[t + 1] + 0.15)
-        for (k, t) in w["m2h"]:
-            cell.rect("Metal2", x_of(k) - M2_W / 2, TRACK_Y[t] - M2_W / 2, x_of(k + 1) + M2_W / 2, TRACK_Y[t] + M2_W / 2)
         for (k, t) in w["m2x"]:
             y = M2H_Y[t]
             cell.rect("Metal2", x_of(k) - M2_W / 2, y - M2_W / 2, x_of(k + 1) + M2_W / 2, y + M2_W / 2)
@@ -420,8 +576,8 @@ def draw(spec, r, variant=LV):
 
 def make(spec, order, col_pins=(), net_pins=(), variant=LV):
     """Route the nets in `order`, draw, and place the pins: col_pins (name, k, upper) on a
-    contact column's Metal2 in its row; net_pins on the longest Metal2 run of a net; every edge
-    net gets its Metal1 pin at its cell edge."""
+    contact column's Metal2 in its row; net_pins on the longest Metal2 run of a net. Edge lines
+    (spec.edges) are wires, not pins."""
     r = Router(spec)
     r.run(order)
     for name in net_pins:
@@ -437,23 +593,34 @@ def make(spec, order, col_pins=(), net_pins=(), variant=LV):
             y0, y1 = round(HEIGHT - y1, 3), round(HEIGHT - y0, 3)
         cell.pin(name, "Metal2", x_of(k) - M2_W / 2, y0, x_of(k) + M2_W / 2, y1)
     for name in net_pins:
-        runs = {}
-        for (k, t) in r.wires[name]["m2e"]:
-            runs.setdefault(k, []).append(t)
-        k = max(sorted(runs), key=lambda k: (len(runs[k]), -k))
-        cell.pin(name, "Metal2", x_of(k) - M2_W / 2, TRACK_Y[min(runs[k])] - 0.15,
-                 x_of(k) + M2_W / 2, TRACK_Y[max(runs[k]) + 1] + 0.15)
-    for name, (side, t) in sorted(spec.edges.items()):
-        x0, x1 = (0.0, PAD_W) if side == "L" else (spec.width - PAD_W, spec.width)
-        cell.pin(name, "Metal1", x0, TRACK_Y[t] - LINE_H / 2, x1, TRACK_Y[t] + LINE_H / 2)
+        k, t0, t1 = net_pin_run(r, name)
+        cell.pin(name, "Metal2", x_of(k) - M2_W / 2, TRACK_Y[t0] - 0.15, x_of(k) + M2_W / 2, TRACK_Y[t1] + 0.15)
     return cell
+
+
+def net_pin_run(r, net):
+    """(k, first track, last track) of the net's longest run of Metal2 on one track column in one
+    row (the pin a net with no contact column of its own carries)."""
+    runs = []
+    by_k = {}
+    for (k, t) in r.wires[net]["m2e"]:
+        by_k.setdefault(k, set()).add(t)
+    for k in sorted(by_k):
+        ts = sorted(by_k[k])
+        start = prev = ts[0]
+        for t in ts[1:] + [None]:
+            if t is not None and t == prev + 1:
+                prev = t
+                continue
+            runs.append((prev + 1 - start, -k, k, start, prev + 1))
+            if t is not None:
+                start = prev = t
+    _, _, k, t0, t1 = max(runs)
+    return k, t0, t1
 
 
 # -- the cells ------------------------------------------------------------------------------
 P0, P1, B0, B1, A0, A1 = ("P", 0), ("P", 1), ("B", 0), ("B", 1), ("A", 0), ("A", 1)
-# A restored onto the power clock: AR takes PC while A = 1 and PCN while A = 0, ARN the other
-# way. The cycle AR - PCN - ARN - PC - AR as one piece of chain, AR at both ends.
-RESTORE_A = ["AR", A0, "PCN", A1, "ARN", A0, "PC", A1, "AR"]
 
 
 def knurl_maj(variant=LV):
@@ -461,58 +628,88 @@ def knurl_maj(variant=LV):
     gate controlled by P swaps A and C: Q = P ? A : C, M = P ? C : A = MAJ(A, B, C).
     P moves with A (phase 1), so the Fredkin gate passes AR / ARN, A restored onto the power
     clock PC (a copy of A that moves in phase 2, with C), in place of A (LAB.md, the drive).
-    Lower row: the Fredkin gate on the true lines around the restoring cycle; upper row: the
-    whole Feynman gate (P and PN) and the Fredkin gate on the complement lines."""
-    spec = Spec("knurl_maj", 19, {
-        False: [(0, ["C", P1, "M", P0] + RESTORE_A[::-1] + [P1, "Q", P0, "C"])],
-        True: [(0, ["A", B0, "P", B1, "AN", B0, "PN", B1, "A"]),
-               (10, ["ARN", P0, "MN", P1, "CN", P0, "QN", P1, "ARN"])]})
-    return make(spec, ["BN", "B", "P", "PN", "AR", "ARN", "PC", "PCN", "AN", "A", "C"],
-                col_pins=[("C", 0, False), ("CN", 14, True), ("M", 2, False), ("MN", 12, True),
-                          ("Q", 14, False), ("QN", 16, True), ("P", 2, True), ("PN", 6, True),
-                          ("A", 0, True), ("AN", 4, True), ("PC", 6, False), ("PCN", 10, False)],
+    Lower row: the restoring cycle and the whole Feynman gate (A, AN, B, BN, PC and PCN stay in
+    it); upper row: the Fredkin gate, complement lines on the left, true lines on the right.
+    Four nets cross under the rail: ARN as P+ Activ at k = 4, AR as P+ Activ from the lower
+    k = 8 along the rail to the upper k = 10, PN from the lower row's free column k = 9 along the
+    rail to the upper k = 11 gate's PMOS poly, P as GatPoly in the free column k = 19 of both
+    rows. Those two free columns are the site the cell grew by (20 to 21 sites): with both rows
+    full (two chains of four TGs each) only one column is free in each, and P and PN, made in
+    the lower row and used only by the upper row's gates, need one each. The chains and
+    crossings are the first of a search over chain orders whose crossings fit under the rail
+    and whose rows the router can wire."""
+    spec = Spec("knurl_maj", 20, {
+        False: [(0, ["AR", A1, "PC", A0, "ARN", A1, "PCN", A0, "AR"]),
+                (10, ["A", B1, "PN", B0, "AN", B1, "P", B0, "A"])],
+        True: [(0, ["CN", P0, "QN", P1, "ARN", P0, "MN", P1, "CN"]),
+               (10, ["AR", P1, "Q", P0, "C", P1, "M", P0, "AR"])]},
+        crossings=[("ARN", 4, 4, "activ"), ("AR", 8, 10, "activ"), ("PN", 9, 11, "poly"), ("P", 19, 19, "poly")])
+    return make(spec, ["AR", "P", "PN", "ARN", "A", "AN", "CN", "B", "BN", "C", "M", "MN", "PC", "PCN", "Q", "QN"],
+                col_pins=[("C", 14, True), ("CN", 8, True), ("A", 10, False), ("AN", 14, False),
+                          ("PC", 2, False), ("PCN", 6, False), ("P", 16, False), ("PN", 12, False),
+                          ("Q", 12, True), ("QN", 2, True), ("M", 16, True), ("MN", 6, True)],
                 net_pins=["B", "BN"], variant=variant)
 
 
 def knurl_uma(variant=LV):
     """UMA (document 001's undo block), controlled by P alone: COUT = P ? CINTP : Q,
-    AOUT = P ? Q : CINTP, S = P ? ~CINTP : Q. Six TGs per row, one chain each."""
-    spec = Spec("knurl_uma", 13, {
-        False: [(0, ["Q", P0, "COUT", P1, "CINTP", P0, "AOUT", P1, "Q", P0, "S", P1, "CINTPN"])],
-        True: [(0, ["CINTP", P1, "SN", P0, "QN", P1, "AOUTN", P0, "CINTPN", P1, "COUTN", P0, "QN"])]})
-    return make(spec, ["P", "PN", "Q", "QN", "CINTP", "CINTPN"],
-                col_pins=[("Q", 0, False), ("QN", 12, True), ("CINTP", 4, False), ("CINTPN", 12, False),
-                          ("COUT", 2, False), ("COUTN", 10, True), ("S", 10, False), ("SN", 2, True),
-                          ("AOUT", 6, False), ("AOUTN", 6, True)],
+    AOUT = P ? Q : CINTP, S = P ? ~CINTP : Q. Six TGs per row, one chain each: the true
+    outputs below, the complements above. Each row needs both CINTP and CINTPN (S takes CINTPN,
+    SN takes CINTP), so two data lines cross under the rail: CINTPN as GatPoly in the free
+    column at the right (k = 13), CINTP as P+ Activ from the lower chain's CINTP (k = 8) to the
+    upper chain's end (k = 12); P and PN on the PMOS gates both rows share at k = 5 and 7.
+    The free column is the one site the cell grew by (14 to 15 sites): a row's chain is 13
+    positions, and the line each row takes from the other is at its chain's end, where no Activ
+    crossing may sit (a side is 0.48 away, BRIDGE_MIN)."""
+    spec = Spec("knurl_uma", 14, {
+        False: [(0, ["CINTPN", P1, "S", P0, "Q", P0, "COUT", P1, "CINTP", P0, "AOUT", P1, "Q"])],
+        True: [(0, ["QN", P0, "COUTN", P1, "CINTPN", P0, "AOUTN", P1, "QN", P0, "SN", P1, "CINTP"])]},
+        crossings=[("CINTPN", 13, 13, "poly"), ("CINTP", 8, 12, "activ"), ("P", 5, 5, "poly"), ("PN", 7, 7, "poly")])
+    return make(spec, ["P", "PN", "CINTP", "CINTPN", "Q", "QN"],
+                col_pins=[("Q", 4, False), ("QN", 8, True), ("CINTP", 8, False), ("CINTPN", 4, True),
+                          ("COUT", 6, False), ("COUTN", 2, True), ("S", 2, False), ("SN", 10, True),
+                          ("AOUT", 10, False), ("AOUTN", 6, True)],
                 net_pins=["P", "PN"], variant=variant)
 
 
-def knurl_cuccaro_slice(variant=LV):
+def knurl_cuccaro_slice(variant=LV, carry_edges=False):
     """One do-undo slice: the Feynman of MAJ (P = A xor B), A restored onto the power clock and
     four TG selectors on P, the MAJ's carry and the UMA's three outputs with Q written out
     (Q = C when P = 0, where the UMA reads it): CINT = P ? CIN : AR, COUT = P ? CINTP : CIN,
     S = P ? ~CINTP : CIN, AOUT = P ? AR : CINTP.
     AR and ARN are two clocked inverters (on AN and on A) sharing one split contact column, PC
-    on the PMOS side and PCN on the NMOS side: 22 gate columns, so that each row breaks at the
-    cell's centre column (k = 13). Three slices abutted between two taps put the middle one's
-    centre just over LU.a's 20 um from the ntaps; no P+ Activ may sit there.
-    The chains and the net order are the result of a search the router settles; selectors of
-    the complement lines sit in the lower row where the parity of the chains asks for it.
-    Carry pins on the cell edges: CIN (left) and CINT (right) on the B line, COUT (left) and
-    CINTP (right) on the T line; complements on the upper row's B and T."""
+    on the PMOS side and PCN on the NMOS side. Three slices abutted between two taps put the
+    middle one's centre column (k = 13) just over LU.a's 20 um from the ntaps: no P+ Activ sits
+    there, in either row.
+    The upper row holds the Feynman gate and the restore at its two ends (A, AN, B, BN, PC and
+    PCN stay in it) and the CINT and AOUT selectors; the lower row the other six. Five nets cross
+    under the rail: P on the PMOS gates both rows share at k = 15, PN on the lower k = 9 gate's,
+    run on into the upper row's free column; CINTP as GatPoly in the free centre column; ARN as
+    P+ Activ at k = 22 and CIN as P+ Activ from the lower k = 12 along the rail to the upper
+    k = 10. The chains and crossings are the first of a search over chain orders whose crossings
+    fit under the rail without crossing each other and whose rows the router can wire; the
+    router settles the rest.
+    carry_edges: lab 11's tiled slices, whose carry lines run on Metal1 to the cell edges (CIN
+    and CINT on the lower B line, COUT and CINTP on the lower T line, complements mirrored), so
+    that abutted slices chain; a library cell keeps signal metal off its sides."""
+    edges = {"CIN": ("L", 0), "CINT": ("R", 0), "COUT": ("L", 4), "CINTP": ("R", 4),
+             "CINN": ("L", 10), "CINTN": ("R", 10), "COUTN": ("L", 6), "CINTPN": ("R", 6)} if carry_edges else None
     spec = Spec("knurl_cuccaro_slice", 27, {
-        False: [(0, ["AN", B1, "P", B0, "A"]),
-                (6, ["CIN", P0, "COUT", P1, "CINTP", P1, "SN"]),
-                (14, ["ARN", P1, "AOUTN", P0, "CINTPN", P1, "S", P0, "CIN", P1, "CINT", P0, "AR"])],
-        True: [(0, ["AN", B0, "PN", B1, "A"]),
-               (6, ["SN", P0, "CINN", P0, "COUTN", P1, "CINTPN"]),
-               (14, ["CINN", P1, "CINTN", P0, "ARN", ("A", INV), "PCN/PC", ("AN", INV), "AR", P1, "AOUT", P0, "CINTP"])]},
-        edges={"CIN": ("L", 0), "CINT": ("R", 0), "COUT": ("L", 4), "CINTP": ("R", 4),
-               "CINN": ("L", 10), "CINTN": ("R", 10), "COUTN": ("L", 6), "CINTPN": ("R", 6)})
-    return make(spec, ["CINTP", "AOUT", "CINN", "PC", "COUTN", "SN", "AR", "AOUTN", "A", "BN", "AN", "CINT",
-                       "COUT", "B", "S", "P", "CINTPN", "PCN", "CIN", "CINTN", "PN", "ARN"],
-                col_pins=[("A", 4, False), ("AN", 0, False), ("S", 20, False), ("SN", 6, True),
-                          ("AOUT", 24, True), ("AOUTN", 16, False), ("PCN", 20, True), ("PC", 20, True)],
+        False: [(0, ["CINTPN", P1, "COUTN", P0, "CINN", P0, "SN", P1, "CINTP", P1, "COUT", P0, "CIN"]),
+                (14, ["CIN", P0, "S", P1, "CINTPN", P0, "AOUTN", P1, "ARN", P0, "CINTN", P1, "CINN"])],
+        True: [(0, ["A", B1, "PN", B0, "AN", B1, "P", B0, "A"]),
+               (10, ["CIN", P1, "CINT"]),
+               (14, ["CINTP", P0, "AOUT", P1, "AR", P0, "CINT"]),
+               (22, ["ARN", ("A", INV), "PCN/PC", ("AN", INV), "AR"])]},
+        crossings=[("PN", 9, 9, "poly"), ("CIN", 12, 10, "activ"), ("CINTP", 13, 13, "poly"),
+                   ("P", 15, 15, "poly"), ("ARN", 22, 22, "activ")],
+        edges=edges)
+    return make(spec, ["P", "PN", "CINTP", "CIN", "ARN", "A", "CINN", "AN", "CINTPN", "AR", "CINT", "B", "BN",
+                       "AOUT", "AOUTN", "CINTN", "COUT", "COUTN", "PC", "PCN", "S", "SN"],
+                col_pins=[("CIN", 14, False), ("CINN", 4, False), ("A", 8, True), ("AN", 4, True),
+                          ("CINTP", 8, False), ("CINTPN", 18, False), ("PC", 24, True), ("PCN", 24, True),
+                          ("CINT", 20, True), ("CINTN", 24, False), ("COUT", 10, False), ("COUTN", 2, False),
+                          ("S", 16, False), ("SN", 6, False), ("AOUT", 16, True), ("AOUTN", 20, False)],
                 net_pins=["B", "BN"], variant=variant)
 
 
