@@ -6,9 +6,11 @@
   driven with every data pair and the clock in one phase (the two-phase drive of the other
   labs), leave charge on the carry and fail rest checks only, and the phases in pins.toml are
   the ones LAB.md states.
-- Two slices abutted in a row (between taps) are kit-DRC clean, and the carry pins of one slice
-  meet the next slice's at the same heights.
+- Two slices abutted in a row (between taps) are kit-DRC clean; lab 11's tiled slices (carry
+  lines run out to the edges) meet the next slice's carries at the same heights.
 """
+
+import importlib.util
 
 import pytest
 
@@ -30,7 +32,7 @@ PHASES = ({"C": 2, "B": 0, "A": 1, "PC": 2, "P": 1, "Q": 2, "M": 2},
           {"P": 0, "Q": 1, "CINTP": 1, "COUT": 1, "S": 1, "AOUT": 1},
           {"CIN": 2, "B": 0, "A": 1, "CINTP": 2, "PC": 2, "CINT": 2, "COUT": 2, "S": 2, "AOUT": 2})
 CLOCKS = ({"PC"}, set(), {"PC"})
-# (left-edge pin, right-edge pin) that meet when two slices abut
+# (left-edge carry, right-edge carry) that meet when two of lab 11's tiled slices abut
 CARRIES = (("CIN", "CINT"), ("CINN", "CINTN"), ("COUT", "CINTP"), ("COUTN", "CINTPN"))
 
 
@@ -123,17 +125,34 @@ def test_output_phase_zero_and_split_pair_are_refused(tmp_path):
         labs.read_plan(plan)
 
 
-def test_carry_pins_meet_when_slices_abut():
-    lab = labs.load(LAB)
-    cell = next(c for c in load_source(lab.file("reference.py")) if c.name == "knurl_cuccaro_slice")
-    plan = {p.name: p for p in next(c for c in lab.cells if c.name == cell.name).pins}
-    pins = {p.name: p for p in cell.pins}
-    for left, right in CARRIES:
-        lp, rp = pins[left], pins[right]
-        assert lp.layer == rp.layer == "Metal1"
-        assert lp.x0 == 0.0 and rp.x1 == cell.width, (left, right)
-        assert (lp.y0, lp.y1) == (rp.y0, rp.y1), (left, right)
-        assert plan[left].y == plan[right].y and lp.y0 <= plan[left].y <= lp.y1
+def _reference():
+    """Lab 06's reference module (lab folders are no packages)."""
+    spec = importlib.util.spec_from_file_location("lab06_reference", labs.load(LAB).file("reference.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _edge_lines(cell, x: float) -> dict:
+    """y centre -> Metal1 box of every signal Metal1 line touching the vertical line at x."""
+    return {round((b.y0 + b.y1) / 2, 3): b for b in cell.boxes
+            if b.layer == "Metal1" and b.x0 <= x <= b.x1 and b.y1 - b.y0 < 0.3}
+
+
+def test_tiled_slices_carry_lines_meet_at_the_edges():
+    """Lab 11 tiles the slice with its carry lines run out to the edges (carry_edges): each pair
+    (a carry leaving on the right, the next slice's carry entering on the left) on one height, the
+    four heights distinct. The library slice has its carries as Metal2 pins and no line at a side."""
+    ref = _reference()
+    tiled = ref.knurl_cuccaro_slice(carry_edges=True)
+    left, right = _edge_lines(tiled, 0.0), _edge_lines(tiled, tiled.width)
+    heights = {pair: ref.TRACK_Y[t] for pair, t in ref.CARRY_TRACKS.items()}
+    assert set(heights) == set(CARRIES) and len(set(heights.values())) == 4
+    assert set(left) == set(right) == set(heights.values()), (sorted(left), sorted(right))
+    library = ref.knurl_cuccaro_slice()
+    assert not _edge_lines(library, 0.0) and not _edge_lines(library, library.width)
+    plan = {p.name: p for p in next(c for c in labs.load(LAB).cells if c.name == library.name).pins}
+    assert all(plan[name].layer == "Metal2" for pair in CARRIES for name in pair)
 
 
 @needs_tools

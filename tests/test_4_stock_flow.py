@@ -25,7 +25,7 @@ from knurl import cores, frame, lab as labs
 from knurl.block import stock
 from knurl.build import build_cells, build_source
 from knurl.errors import KnurlError
-from knurl.signoff.pdnband import band_problems
+from knurl.signoff.pdnband import band_problems, side_problems
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "lef" / "knurl.lef"
@@ -107,6 +107,46 @@ def test_band_check_without_the_cell_fails(tmp_path, every_cell):
     garbled.write_text("not a GDS")
     with pytest.raises(KnurlError):
         band_problems(garbled, "knurl_feynman")
+
+
+# -- the sides: no signal metal where a neighbour's may be ---------------------------------------
+@pytest.mark.needs("magic", "kit")
+def test_every_library_cell_keeps_signal_metal_off_its_sides(every_cell):
+    bad = {name: p for name, gds in _library(every_cell).items() if (p := side_problems(gds, name))}
+    assert not bad, bad
+
+
+@pytest.mark.needs("magic", "kit")
+@pytest.mark.parametrize("case", _case("side_limits").cases(), ids=lambda c: c["name"])
+def test_side_limit_cases(case, every_cell, tmp_path):
+    planted = tmp_path / "planted.gds"
+    _case("side_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", [case], planted)
+    problems = side_problems(planted, "knurl_feynman")
+    if not case["fails"]:
+        assert problems == []
+        return
+    assert len(problems) == 1, problems
+    assert problems[0].startswith(case["layer"]) and f"{case['side']} side" in problems[0], problems
+
+
+@pytest.mark.needs("magic", "kit")
+def test_one_side_failing_while_the_rest_are_fit(every_cell, tmp_path):
+    """Metal1 past the limit on the right; Metal1 on the left and Metal2 on both sides at it."""
+    cases = _case("side_limits").cases()
+    chosen = [c for c in cases if (c["layer"], c["side"], c["fails"]) == ("Metal1", "right", True)
+              or (not c["fails"] and (c["layer"], c["side"]) != ("Metal1", "right"))]
+    planted = tmp_path / "planted.gds"
+    _case("side_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", chosen, planted)
+    problems = side_problems(planted, "knurl_feynman")
+    assert len(problems) == 1 and problems[0].startswith("Metal1") and "right side" in problems[0], problems
+
+
+def test_side_check_without_the_cell_fails(tmp_path, every_cell):
+    assert side_problems(every_cell["knurl_feynman"], "knurl_nothing") == ["no cell knurl_nothing in the GDS"]
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a GDS")
+    with pytest.raises(KnurlError):
+        side_problems(garbled, "knurl_feynman")
 
 
 # -- a stripe over every cell ---------------------------------------------------------------------

@@ -96,7 +96,7 @@ BRIEF = {
     "cell-maj": Proof(FULL_MARKS["knurl_maj"]),
     "cell-uma": Proof(FULL_MARKS["knurl_uma"]),
     "cell-slice": Proof(FULL_MARKS["knurl_cuccaro_slice"]
-                        + _tests("test_2_lab06_cuccaro_slice", "test_carry_pins_meet_when_slices_abut", "test_row_of_two_slices_is_drc_clean")),
+                        + _tests("test_2_lab06_cuccaro_slice", "test_tiled_slices_carry_lines_meet_at_the_edges", "test_row_of_two_slices_is_drc_clean")),
     "cell-gdimux": Proof(FULL_MARKS["07-gdi-mux"]),
     "cell-xor2_1": Proof(FULL_MARKS["08-tg-xor"] + COMPARE_CURRENT),
     "cell-xor2_2": Proof(FULL_MARKS["08-tg-xor"] + COMPARE_CURRENT),

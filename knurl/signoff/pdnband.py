@@ -10,9 +10,10 @@ Geometric, from the cell's GDS (every datatype of each layer: drawing and pin sh
 import klayout.db as db
 
 from ..assemble import outline, read_gds
-from ..frame import PDN_KEEPOUT, PDN_LANDING, RAIL_LINES
+from ..frame import PDN_KEEPOUT, PDN_LANDING, RAIL, RAIL_LINES, SIDE_KEEPOUT
 
 GDS_LAYER = {"Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
+SIDE_LAYERS = {"Metal1": 8, "Metal2": 10}
 
 
 def band_problems(gds, cell_name: str, keepout: dict = PDN_KEEPOUT) -> list:
@@ -47,4 +48,39 @@ def band_problems(gds, cell_name: str, keepout: dict = PDN_KEEPOUT) -> list:
                 f"is within {k:g} um of the rail at y = {rail:g}: the stock PDN's via stack "
                 + ("lands on it (a short to the rail)" if short else f"lands {PDN_LANDING[name]:g} um from the rail line "
                    "(a spacing fault)") + f" wherever a stripe crosses the cell ({width:g} um wide)")
+    return problems
+
+
+def _layer_region(layout, cell, number: int) -> db.Region:
+    region = db.Region()
+    for li in layout.layer_indexes():
+        if layout.get_info(li).layer == number:
+            region.insert(db.Region(cell.begin_shapes_rec(li)))
+    region.merge()
+    return region
+
+
+def side_problems(gds, cell_name: str, keepout: float = SIDE_KEEPOUT) -> list:
+    """One line per layer and side with signal metal within `keepout` of the cell's left or right
+    side (the rails, full width by the frame, left out; empty: fit beside any neighbour)."""
+    layout = read_gds(gds)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        return [f"no cell {cell_name} in the GDS"]
+    width, _ = outline(cell)
+    dbu = layout.dbu
+    w, k = round(width / dbu), round(keepout / dbu)
+    problems = []
+    for name, number in SIDE_LAYERS.items():
+        region = _layer_region(layout, cell, number)
+        if name == "Metal1":
+            for rail in RAIL_LINES:
+                region -= db.Region(db.Box(-k, round((rail - RAIL / 2) / dbu), w + k, round((rail + RAIL / 2) / dbu)))
+        for side, x0, x1 in (("left", -k, k), ("right", w - k, w + k)):
+            inside = region & db.Region(db.Box(x0, -10 * w, x1, 10 * w))
+            if not inside.is_empty():
+                box = inside.bbox()
+                problems.append(f"{name} at x {box.left * dbu:.3f}..{box.right * dbu:.3f}, y {box.bottom * dbu:.3f}.."
+                                f"{box.top * dbu:.3f} is within {keepout:g} um of the cell's {side} side: a neighbour's "
+                                f"metal there may come closer than the spacing rule")
     return problems

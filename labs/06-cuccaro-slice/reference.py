@@ -49,6 +49,8 @@ ROW_TRACKS = {False: {"B": 0, "L1": 1, "L2": 2, "L3": 3, "T": 4},
 M2H_Y = {0: 0.50, 4: 3.27, 6: 4.29, 10: 7.06}
 LINE_H = 0.22                   # Metal1 track width (encloses a Via1 cut by 0.015)
 PAD_W = 0.30                    # Metal1 around a node (Via1 end cap 0.055)
+TALL_PAD = 0.32                 # a lone node's Metal1 where its track has no room: 0.096 um2 (M1.d
+                                # 0.09), 0.21 from the next track's line (M1.b 0.18)
 M2_W = 0.20
 VIA = 0.20                      # Magic's via1 box for one 0.19 cut
 M2_NEAR = 0.51                  # two nets' Metal2 pads on one track closer than this: too close
@@ -411,9 +413,11 @@ class Router:
         self._min_area()
 
     def _min_area(self):
-        """A Metal1 run of one node (a lone via landing) grows to two nodes (M1.d, min area)."""
+        """A Metal1 run of one node (a lone via landing or poly pad) grows to two nodes (M1.d, min
+        area), or, hemmed in on its track, to a pad TALL_PAD high."""
         for net in sorted(self.wires):
             w = self.wires[net]
+            w.setdefault("tall", set())
             for (k, t) in sorted(w["m1n"]):
                 if (k - 1, t) in w["m1e"] or (k, t) in w["m1e"]:
                     continue
@@ -423,6 +427,8 @@ class Router:
                         w["m1n"].add((kk, t))
                         w["m1e"].add((min(k, kk), t))
                         break
+                else:
+                    w["tall"].add((k, t))
 
     def metal2_for_pin(self, net):
         """A net wired on Metal1 only gets a via and a short Metal2 run to carry its pin."""
@@ -554,8 +560,9 @@ def draw(spec, r, variant=LV):
             cell.rect("Metal1", xa, TRACK_Y[t] - LINE_H / 2, xb, TRACK_Y[t] + LINE_H / 2)
         for (k, t) in w["m1n"]:
             if 0 <= k < spec.K:
-                cell.rect("Metal1", x_of(k) - PAD_W / 2, TRACK_Y[t] - LINE_H / 2,
-                          x_of(k) + PAD_W / 2, TRACK_Y[t] + LINE_H / 2)
+                h = TALL_PAD if (k, t) in w.get("tall", ()) else LINE_H
+                cell.rect("Metal1", x_of(k) - PAD_W / 2, TRACK_Y[t] - h / 2,
+                          x_of(k) + PAD_W / 2, TRACK_Y[t] + h / 2)
         for (k, t) in w["m2e"]:
             cell.rect("Metal2", x_of(k) - M2_W / 2, TRACK_Y[t] - 0.15, x_of(k) + M2_W / 2, TRACK_Y[t + 1] + 0.15)
         for (k, t) in w["m2x"]:
@@ -672,6 +679,15 @@ def knurl_uma(variant=LV):
                 net_pins=["P", "PN"], variant=variant)
 
 
+# lab 11's tiled slices: (left-edge carry, right-edge carry) -> the router track both run on at the
+# edges, so that slice i's right edge meets slice i + 1's left edge: CIN / CINT on the upper B
+# line (y 7.01), CINN / CINTN on the lower T line (3.23), COUT / CINTP on the lower L3 line
+# (2.37), COUTN / CINTPN on the lower B line (0.55). The only assignment of the slice's lines
+# to four of the tracks that reach the edges, of the 5040 a search on this design tried, that its
+# router wires.
+CARRY_TRACKS = {("CIN", "CINT"): 10, ("CINN", "CINTN"): 4, ("COUT", "CINTP"): 3, ("COUTN", "CINTPN"): 0}
+
+
 def knurl_cuccaro_slice(variant=LV, carry_edges=False):
     """One do-undo slice: the Feynman of MAJ (P = A xor B), A restored onto the power clock and
     four TG selectors on P, the MAJ's carry and the UMA's three outputs with Q written out
@@ -689,11 +705,14 @@ def knurl_cuccaro_slice(variant=LV, carry_edges=False):
     k = 10. The chains and crossings are the first of a search over chain orders whose crossings
     fit under the rail without crossing each other and whose rows the router can wire; the
     router settles the rest.
-    carry_edges: lab 11's tiled slices, whose carry lines run on Metal1 to the cell edges (CIN
-    and CINT on the lower B line, COUT and CINTP on the lower T line, complements mirrored), so
-    that abutted slices chain; a library cell keeps signal metal off its sides."""
-    edges = {"CIN": ("L", 0), "CINT": ("R", 0), "COUT": ("L", 4), "CINTP": ("R", 4),
-             "CINN": ("L", 10), "CINTN": ("R", 10), "COUTN": ("L", 6), "CINTPN": ("R", 6)} if carry_edges else None
+    carry_edges: lab 11's tiled slices, whose carry lines run on Metal1 to the cell edges, each
+    pair at one height (CARRY_TRACKS), so that abutted slices chain; a library cell keeps signal
+    metal off its sides."""
+    edges = None
+    if carry_edges:
+        edges = {}
+        for (left, right), t in CARRY_TRACKS.items():
+            edges[left], edges[right] = ("L", t), ("R", t)
     spec = Spec("knurl_cuccaro_slice", 27, {
         False: [(0, ["CINTPN", P1, "COUTN", P0, "CINN", P0, "SN", P1, "CINTP", P1, "COUT", P0, "CIN"]),
                 (14, ["CIN", P0, "S", P1, "CINTPN", P0, "AOUTN", P1, "ARN", P0, "CINTN", P1, "CINN"])],

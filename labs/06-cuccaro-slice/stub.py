@@ -9,15 +9,16 @@ wires with the kit's layer names (see LAB.md and the frame in docs/frame.md):
     cell.contact(NMOS, cx, y0)                       # a contact with its Metal1
     cell.poly_contact(cx, cy); cell.via1(cx, cy)
     cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
-    cell.pin("CIN", "Metal1", 0, y0, 0.3, y1)        # a carry pin at the slice's edge
 
-Row(cell, upper=True) draws in lower-row coordinates, mirrored into the upper row.
+Row(cell, upper=True) draws in lower-row coordinates, mirrored into the upper row. Nothing of
+yours on Metal2 within 0.355 um of a rail line (the platform's power grid lands there): a net
+reaches the other row under the VDD rail, on GatPoly or P+ Activ (docs/frame.md).
 """
 from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
 from knurl.frame import Row, new_cell  # noqa: F401
 
 # name -> width in sites (pins.toml)
-CELLS = {"knurl_maj": 20, "knurl_uma": 14, "knurl_cuccaro_slice": 28}
+CELLS = {"knurl_maj": 21, "knurl_uma": 15, "knurl_cuccaro_slice": 28}
 
 
 def build():

@@ -9,13 +9,14 @@ frame gives the rails, the NWell and the outline; draw with the kit's layer name
     cell.pin("A0", "Metal2", x0, y0, x1, y1)         # a pin, on its track from pins.toml
     add_taps(tap)                                    # a tap cell's ties (knurl.frame)
 
-A Cell's shapes are in cell.boxes: copying another cell's boxes at an x offset tiles it.
+A Cell's shapes are in cell.boxes (and its pSD in cell.markers): copying another cell's at an
+x offset tiles it.
 """
 from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
 from knurl.frame import Row, add_taps, new_cell  # noqa: F401
 
 
 def build():
-    cell = new_cell("knurl_cuccaro4", 102)
+    cell = new_cell("knurl_cuccaro4", 103)
     # your slices, MSB end and taps go here
     return [cell]

@@ -9,12 +9,11 @@ thick-oxide transistors and wires with the kit's layer names (LAB.md, docs/frame
     cell.contact(HV.nmos, cx, y0)                    # a contact with its Metal1
     cell.poly_contact(cx, cy); cell.via1(cx, cy)
     cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
-    cell.pin("CIN", "Metal1", 0, y0, 0.3, y1)        # a carry pin at the slice's edge
 """
 from knurl.frame import HV, Row, new_cell  # noqa: F401  (you will need them)
 
 # name -> width in sites (pins.toml)
-CELLS = {"knurl_hv_maj": 20, "knurl_hv_uma": 14, "knurl_hv_cuccaro_slice": 28}
+CELLS = {"knurl_hv_maj": 21, "knurl_hv_uma": 15, "knurl_hv_cuccaro_slice": 28}
 
 
 def build():

@@ -1,12 +1,13 @@
 """Planted fault (lab 11): the adder's reference with the carry closure cut. The MSB end takes
-C3 (the top slice's CINT, on the B line) and hands it back on the T line as that slice's CINTP;
-here the Metal1 of the T line between the MSB's left edge and its C contact column is removed, so
-slice 2's CINTP floats: LVS must fail (C3 and the slice's CINTP are two nets) and the simulation
+C3 (the top slice's CINT) and hands it back on another line as that slice's CINTP; here the
+Metal1 of that line between the MSB's left edge and its C column is removed, so slice 2's CINTP
+floats: LVS must fail (C3 and the slice's CINTP are two nets) and the simulation
 too (S2 and the carries coming back take a floating line where P2 = 1)."""
 import importlib.util
 from pathlib import Path
 
 REFERENCE = Path(__file__).resolve().parents[2] / "labs/11-cuccaro-4bit/reference.py"
+GAP = 0.18
 
 
 def _reference():
@@ -29,9 +30,12 @@ def msb_x(ref) -> float:
 def build():
     ref = _reference()
     cell = ref.knurl_cuccaro4()
-    x, y = msb_x(ref), ref.CARRY_Y[1]            # the lower row's T line at the MSB's left edge
-    cut = [b for b in cell.boxes if b.layer == "Metal1" and b.y0 < y < b.y1 and x <= b.x0 < x + 0.4]
-    assert len(cut) == 2, f"the closure's Metal1 at the MSB edge: {cut}"
-    for b in cut:
-        cell.boxes.remove(b)
+    x, y = msb_x(ref), ref.CARRY_Y[("COUT", "CINTP")]      # the CINTP line at the MSB's left edge
+    # the line from the MSB's edge to its first column (the slice's line ends at the edge): cut
+    # back to GAP from the edge, M1.b's spacing, so that what is left keeps M1.d's area
+    cut = [b for b in cell.boxes if b.layer == "Metal1" and b.y0 < y < b.y1 and abs(b.x0 - x) < 1e-6]
+    assert len(cut) == 1, f"the closure's Metal1 at the MSB edge: {cut}"
+    line = cut[0]
+    cell.boxes.remove(line)
+    cell.rect("Metal1", round(x + GAP, 3), line.y0, line.x1, line.y1)
     return cell

@@ -7,8 +7,8 @@ tapless, with true and complement lines for every signal:
 
 - `knurl_maj`, the majority "do" block;
 - `knurl_uma`, the unmajority "undo" block;
-- `knurl_cuccaro_slice`, one do-undo slice: MAJ beside UMA, with the carry pins on the cell
-  edges, so that a row of slices abutted side by side is the adder's ripple-carry chain.
+- `knurl_cuccaro_slice`, one do-undo slice: MAJ beside UMA, the carries in and out as pins (lab
+  11 runs them out to the slice's edges, so that abutted slices chain).
 
 ## The truth tables (document 001's blocks, Feynman and Fredkin gates)
 
@@ -79,49 +79,66 @@ at 0.6 V while P is still set. ARN is the complement (PCN while A = 1, PC while 
 
 | cell | sg13_lv_nmos | sg13_lv_pmos | W (um) | L (um) | sites | area |
 |---|---|---|---|---|---|---|
-| knurl_maj | 16 | 16 | 0.40 | 0.13 | 20 | 9.60 x 7.56 = 72.58 um² |
-| knurl_uma | 12 | 12 | 0.40 | 0.13 | 14 | 6.72 x 7.56 = 50.80 um² |
+| knurl_maj | 16 | 16 | 0.40 | 0.13 | 21 | 10.08 x 7.56 = 76.20 um² |
+| knurl_uma | 12 | 12 | 0.40 | 0.13 | 15 | 7.20 x 7.56 = 54.43 um² |
 | knurl_cuccaro_slice | 22 | 22 | 0.40 | 0.13 | 28 | 13.44 x 7.56 = 101.61 um² |
 
 Document 000's 130 nm chips: Feynman gate 27.0 um², Fredkin gate 73.8 um², reversible full
 adder (3 Feynman + 1 Fredkin, 40 transistors) 22.80 x 11.98 = 273 um². The reference slice is
 44 transistors in 101.61 um² (37 % of it); MAJ (a Feynman gate, the restore and a Fredkin gate)
-is 72.58 um² against the document's 27.0 + 73.8 = 100.8 um².
+is 76.20 um² against the document's 27.0 + 73.8 = 100.8 um².
+
+MAJ and UMA each grew by one site (from 20 and 14) when nothing of theirs could cross the VDD
+rail on Metal2 any more (the platform's power grid lands there: docs/frame.md). In MAJ, P and
+PN are made in the lower row (the Feynman gate) and used only by the upper row's gates; with
+both rows full, one column was free in each row and two nets needed one. In UMA each row's
+chain needs the line the other row carries (S takes CINTPN, SN takes CINTP), and in a chain
+of six TGs that line sits at the chain's end, where no P+ crossing may go (0.48 from a side);
+the free column carries one of them. The slice kept its 28 sites.
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cells are tapless, the tap
-cells of lab 01 tie them. Pins follow `pins.toml`: Metal2 vertical tracks at x = 0.48 k, and
-the slice's carry pins on Metal1 at the cell edges.
+cells of lab 01 tie them. Pins follow `pins.toml`: Metal2 vertical tracks at x = 0.48 k, each in
+one row, and no signal metal within 0.09 um of a side.
+
+Nothing of yours on Metal2 within 0.355 um of a rail line (the stock platform's power grid drops
+a via stack onto the rails wherever a stripe crosses the cell; docs/frame.md, the power grid).
+So a net that both rows need crosses the VDD rail under it, below Metal1: on a PMOS gate's poly
+where both rows' gates in a column take the same line, on GatPoly in a column with no Activ, or
+on P+ Activ from one row's PMOS diffusion to the other's.
 
 The reference (`reference.py`) draws each row as chains of gates sharing diffusion; a gate
 column's NMOS and PMOS poly pads land on three Metal1 lines between the strips (X, XN, X) so the
 NMOS pad is always below the PMOS pad, and a small maze router on the 0.48 um grid draws the
-wires. The slice's two inverters share one split contact column (PCN on the NMOS contact, PC on
-the PMOS contact).
+wires inside each row. Each cell names its crossings under the rail (net, lower column, upper
+column, GatPoly or P+ Activ); where the two columns differ, the crossing runs along the rail on
+one of three tracks, and crossings never cross each other. The chains and crossings are the
+first of a search over chain orders that fit under the rail and whose rows the router wires.
+The slice's two inverters share one split contact column (PCN on the NMOS contact, PC on the
+PMOS contact).
 
 Tapless cells have a width limit: the ABUT item puts three copies between two tap cells, and the
 kit's LU.a wants every P+ Activ within 20 um of an NWell tie. A 28-site slice passes only if no
 P+ Activ sits at its centre column (the middle copy's centre is just over 20 um from both taps):
-the reference breaks both rows there. That is why the slice restores A with two inverters (22
-gate columns, which fit around the break) and not with four transmission gates as MAJ does: 24
-columns fill 27 positions of a row (the Feynman half is a chain of its own) and leave no room
-for the break in a 28-site cell.
+the reference breaks both rows there (and keeps every P+ crossing off it). That is why the
+slice restores A with two inverters (22 gate columns, which fit around the break) and not with
+four transmission gates as MAJ does: 24 columns fill 27 positions of a row (the Feynman half is
+a chain of its own) and leave no room for the break in a 28-site cell.
 
-## The carry pins of the slice (abutment)
+## The carries of the slice
 
-A row of slices is the ripple-carry chain: slice i's CINT (right edge) is slice i + 1's CIN
-(left edge), and slice i + 1's COUT (left edge) is slice i's CINTP (right edge). The pins sit on
-the cell edges at the same heights, so they meet when the slices abut:
+A row of slices is the ripple-carry chain: slice i's CINT is slice i + 1's CIN, and slice i + 1's
+COUT is slice i's CINTP. In the library the carries are Metal2 pins like the others: a router
+joins them, and no signal metal comes near a side, so that any cell, ours or the kit's, may be
+placed against the slice. Lab 11 tiles the slice with its carry lines run out to the edges on
+Metal1 (`knurl_cuccaro_slice(carry_edges=True)` in the reference), each pair at one height, so
+that abutted slices chain:
 
 | height | left edge | right edge |
 |---|---|---|
-| y = 0.55 (lower row, B line) | CIN | CINT |
-| y = 7.01 (upper row, B line) | CINN | CINTN |
-| y = 3.23 (lower row, T line) | COUT | CINTP |
-| y = 4.33 (upper row, T line) | COUTN | CINTPN |
-
-Each is a Metal1 line 0.22 high running to the edge. Mirrored (MY) the slice meets itself edge
-to edge at the same heights, so the ABUT item stays DRC clean. The heights are the cell's own
-lines, not the 0.42 um Metal1 routing grid: these pins are made by abutment, not by a router.
+| y = 7.01 (upper row, B line) | CIN | CINT |
+| y = 3.23 (lower row, T line) | CINN | CINTN |
+| y = 2.37 (lower row, L3 line) | COUT | CINTP |
+| y = 0.55 (lower row, B line) | COUTN | CINTPN |
 
 ## The drive (how the simulation item drives your cell)
 
@@ -180,8 +197,10 @@ still fails the rest check, and only that.
    KLayout LVS.
 3. SIM: the phased drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside
-   the cell.
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_inv_1 in both rows, the row
-   repeated flipped above and kit cells below: DRC clean.
+   the cell; nothing on Metal2 where the platform's power grid lands (within 0.355 um of a rail
+   line).
+5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD
+   reaches furthest past its sides) in both rows, the row repeated flipped above and kit cells
+   below: DRC clean.
 
 Three cells, 300 points.

@@ -10,21 +10,23 @@ carry out.
 
 ## What to draw
 
-    feed tap | slice 0 | slice 1 | feed tap | slice 2 | MSB end | tap        102 sites, 48.96 um
+    feed tap | slice 0 | slice 1 | feed tap | slice 2 | MSB end | tap        103 sites, 49.44 um
 
-- Three copies of lab 06's `knurl_cuccaro_slice`, unchanged, abutted: slice i's CINT (right
-  edge) is slice i + 1's CIN, slice i + 1's COUT is slice i's CINTP, by abutment alone (lab 06,
-  "The carry pins of the slice").
-- The MSB end (12 sites): two dual-line Feynman gates, P3 = A3 xor B3 (on B3, as in the slice)
-  and S3 = P3 xor C3 (on P3), and the closure: C3 enters on the left edge's B lines, where slice
-  2's CINT leaves, and leaves again on the T lines, where slice 2's CINTP enters (C_int' = C_int:
-  the carry turns back at the top). A3 passes straight through (the MSB's ancilla is A3 itself,
-  "a direct connection", so it has no output pin). 8 transmission gates.
+- Three copies of lab 06's `knurl_cuccaro_slice` with its carry lines run out to its edges
+  (lab 06, "The carries of the slice"), abutted: slice i's CINT (right edge) is slice i + 1's
+  CIN, slice i + 1's COUT is slice i's CINTP, by abutment alone.
+- The MSB end (13 sites): two dual-line Feynman gates, P3 = A3 xor B3 (on B3, as in the slice)
+  and S3 = P3 xor C3 (on P3), and the closure: C3 enters on the left edge where slice 2's CINT
+  leaves, and leaves again where slice 2's CINTP enters (C_int' = C_int: the carry turns back at
+  the top); CN3 the same at the complements' heights. A3 passes straight through (the MSB's
+  ancilla is A3 itself, "a direct connection", so it has no output pin). 8 transmission gates.
+  It grew by one site (from 12) when its nets stopped crossing the VDD rail on Metal2 (lab 06):
+  C3, P3 and PN3 each cross as GatPoly in a column left free in both rows.
 - Taps inside the cell (lab 01's tap, `add_taps`). A slice is 13.44 um; three in a row are more
   than LU.a allows between taps (every P+ Activ within 20 um of an NWell tie; docs/frame.md: taps
   at most 38.4 um apart). The cell starts and ends on a tap, so copies abutted either way round
   (the ABUT item mirrors one) keep the spacing; the inner and left taps are *feed taps*, lab 01's
-  tap with the four carry lines of the slice (Metal1 at y 0.55, 3.23, 4.33, 7.01) drawn across.
+  tap with the four carry lines of the slice (Metal1 at y 0.55, 2.37, 3.23, 7.01) drawn across.
   No point of the cell is more than 13.44 um from a tie.
 
 The reference (`reference.py`) imports lab 06's reference and calls its slice and its router
@@ -33,7 +35,7 @@ copies every piece's shapes in at its offset and labels only the adder's pins.
 
 | | sg13_lv_nmos | sg13_lv_pmos | W / L (um) | size |
 |---|---|---|---|---|
-| knurl_cuccaro4 | 74 | 74 | 0.40 / 0.13 | 48.96 x 7.56 = 370.1 um² |
+| knurl_cuccaro4 | 74 | 74 | 0.40 / 0.13 | 49.44 x 7.56 = 373.8 um² |
 
 148 transistors: 3 x 44 (lab 06's slice, its restore of A included) + 16. The documents' chip:
 160 transistors (80 + 80, W 0.5 / 1.5, L 0.35) on 90 x 90 um.
@@ -42,8 +44,8 @@ copies every piece's shapes in at its offset and labels only the adder's pins.
 
 Bit i's pins carry the suffix i: Ai/ANi, Bi/BNi (the commands), Si/SNi, AOUTi/AOUTNi (i < 3), and
 each slice's power clock PCi/PCNi (joined outside the cell, as a router joins a row's supply: the
-tiled cell is wired by abutment only). CIN/CINN and COUT/COUTN are slice 0's carry pins at the
-cell's left edge (Metal1, lab 06's heights). P3/PN3 (A3 xor B3 and its complement) are outputs
+tiled cell is wired by abutment only). CIN/CINN and COUT/COUTN are slice 0's carry lines at the
+cell's left edge (Metal1, at the heights lab 06 gives its tiled slice). P3/PN3 (A3 xor B3 and its complement) are outputs
 too, for LVS: the MSB end has an automorphism (swap A3 with AN3, P3 with PN3 and C3 with CN3)
 that leaves it unchanged but for names, and with P3 unnamed the kit's KLayout LVS paired the
 layout's PN3 with the schematic's P3 and reported a mismatch, while netgen matched uniquely
