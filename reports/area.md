@@ -12,24 +12,24 @@ Each lab's reference cell as built: the area is its prBoundary (189/4), the widt
 | 03-feynman | `knurl_feynman` | dual-line | 2.88 x 7.56 | 6 | 21.77 | 8 | Feynman gate: 5.08 x 5.31 = 27.0 um², 8 transistors | 0.81 |
 | 04-fredkin | `knurl_fredkin` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 | Fredkin gate: 8.20 x 9.00 = 73.8 um², 16 transistors | 0.49 |
 | 05-toffoli | `knurl_toffoli` | dual-line | 5.76 x 7.56 | 12 | 43.55 | 16 |  |  |
-| 06-cuccaro-slice | `knurl_maj` | dual-line | 9.60 x 7.56 | 20 | 72.58 | 32 |  |  |
-| 06-cuccaro-slice | `knurl_uma` | dual-line | 6.72 x 7.56 | 14 | 50.80 | 24 |  |  |
+| 06-cuccaro-slice | `knurl_maj` | dual-line | 10.08 x 7.56 | 21 | 76.20 | 32 |  |  |
+| 06-cuccaro-slice | `knurl_uma` | dual-line | 7.20 x 7.56 | 15 | 54.43 | 24 |  |  |
 | 06-cuccaro-slice | `knurl_cuccaro_slice` | dual-line | 13.44 x 7.56 | 28 | 101.61 | 44 | reversible full adder: 22.80 x 11.98 = 273.1 um², 40 transistors | 0.37 |
 | 07-gdi-mux | `knurl_gdimux` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 |  |  |
 | 08-tg-xor | `knurl_xor2_1` | restoring | 3.84 x 7.56 | 8 | 29.03 | 10 |  |  |
 | 08-tg-xor | `knurl_xor2_2` | restoring | 3.84 x 7.56 | 8 | 29.03 | 12 |  |  |
-| 09-mirror-fa | `knurl_fa_1` | restoring | 7.68 x 7.56 | 16 | 58.06 | 28 |  |  |
-| 09-mirror-fa | `knurl_fa_2` | restoring | 8.64 x 7.56 | 18 | 65.32 | 32 |  |  |
+| 09-mirror-fa | `knurl_fa_1` | restoring | 5.28 x 7.56 | 11 | 39.92 | 28 |  |  |
+| 09-mirror-fa | `knurl_fa_2` | restoring | 5.76 x 7.56 | 12 | 43.55 | 32 |  |  |
 | 10-carry-maj | `knurl_maj3_1` | restoring | 2.88 x 7.56 | 6 | 21.77 | 12 |  |  |
 | 10-carry-maj | `knurl_maj3_2` | restoring | 3.36 x 7.56 | 7 | 25.40 | 14 |  |  |
-| 11-cuccaro-4bit | `knurl_cuccaro4` | dual-line | 48.96 x 7.56 | 102 | 370.14 | 148 |  |  |
+| 11-cuccaro-4bit | `knurl_cuccaro4` | dual-line | 49.44 x 7.56 | 103 | 373.77 | 148 |  |  |
 | 12-peres-half-adder | `knurl_peres` | dual-line | 8.64 x 7.56 | 18 | 65.32 | 24 |  |  |
 | 13-hv-frame | `knurl_hv_tap` | tap | 0.96 x 7.56 | 2 | 7.26 | 0 |  |  |
 | 13-hv-frame | `knurl_hv_fill` | fill | 0.48 x 7.56 | 1 | 3.63 | 0 |  |  |
 | 14-hv-feynman | `knurl_hv_feynman` | dual-line | 2.88 x 7.56 | 6 | 21.77 | 8 |  |  |
 | 15-hv-fredkin | `knurl_hv_fredkin` | dual-line | 4.80 x 7.56 | 10 | 36.29 | 16 |  |  |
-| 16-hv-cuccaro-slice | `knurl_hv_maj` | dual-line | 9.60 x 7.56 | 20 | 72.58 | 32 |  |  |
-| 16-hv-cuccaro-slice | `knurl_hv_uma` | dual-line | 6.72 x 7.56 | 14 | 50.80 | 24 |  |  |
+| 16-hv-cuccaro-slice | `knurl_hv_maj` | dual-line | 10.08 x 7.56 | 21 | 76.20 | 32 |  |  |
+| 16-hv-cuccaro-slice | `knurl_hv_uma` | dual-line | 7.20 x 7.56 | 15 | 54.43 | 24 |  |  |
 | 16-hv-cuccaro-slice | `knurl_hv_cuccaro_slice` | dual-line | 13.44 x 7.56 | 28 | 101.61 | 44 |  |  |
 
 The full adder of document 000 (3 Feynman + 1 Fredkin) is compared with the Cuccaro do-undo slice of lab 06: one bit of a ripple-carry adder.
