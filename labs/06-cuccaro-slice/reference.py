@@ -4,20 +4,26 @@
 All three are dual-line transmission-gate (TG) networks on one drawing grid:
 
   * positions k = 0 .. K-1 at x = 0.48 (k + 1): the Metal2 tracks; the cell is K + 1 sites wide;
-  * each row (lower: true lines, upper: mirrored, complement lines) holds chains of TGs: contact
-    columns and gate columns alternate; the NMOS strip and the PMOS strip carry the same
-    diffusion nets, and every contact column joins its NMOS and PMOS contact with Metal2;
+  * each row (the upper one mirrored) holds chains of TGs: contact columns and gate columns
+    alternate; the NMOS strip and the PMOS strip carry the same diffusion nets, and every
+    contact column joins its NMOS and PMOS contact with Metal2;
   * a gate column's NMOS and PMOS gates take opposite lines of one control pair (X, XN). Their
     poly pads land on three Metal1 channel tracks between the strips, L1 = X, L2 = XN, L3 = X,
     so that the NMOS pad always sits below the PMOS pad (a TG passing on X = 1 puts its NMOS pad
     on L1 and its PMOS pad on L2, a TG passing on X = 0 uses L2 and L3);
   * horizontal Metal1 tracks per row: B (by VSS), L1, L2, L3, T (by VDD); Metal2 runs vertically
-    on any track, and horizontally over the VDD rail (H) and beside the B and T lines.
+    on any track inside its row, and horizontally beside the B and T lines. Nothing is routed
+    over the VDD rail: the stock platform's power grid lands its via stacks there (Metal2 stays
+    0.355 um from a rail line, knurl.frame.PDN_KEEPOUT);
+  * a net both rows need crosses under the rail on one of the cell's crossings (`Crossing`): a
+    PMOS gate's poly run on into the other row, GatPoly in a column free of Activ (a poly
+    contact in each row), or P+ Activ from one row's PMOS diffusion to the other's; where the
+    two columns differ it jogs along the rail on one of three tracks (JOG_TRACKS).
 
-The wires are found by a small negotiated-congestion maze router on that grid (`Router`): every
-contact column, poly pad and edge pin of a net is a terminal; nets may share a grid node at a
-price that grows until every node carries one net. It is deterministic (no hash order is used),
-so the pins below are fixed.
+The wires in each row are found by a small negotiated-congestion maze router on that grid
+(`Router`): every contact column, poly pad and edge line of a net is a terminal, a crossing's two
+ends one terminal; nets may share a grid node at a price that grows until every node carries one
+net. It is deterministic (no hash order is used), so the pins below are fixed.
 
 Gate notation in the chains: (X, 1) passes while X = 1 (NMOS gate X, PMOS gate XN), (X, 0)
 passes while X = 0 (NMOS gate XN, PMOS gate X), (X, INV) is a clocked inverter column (NMOS and

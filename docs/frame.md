@@ -69,12 +69,20 @@ Signals cross the middle (VDD) rail under it, below Metal1:
   between the two PMOS strips (y 3.30 .. 4.26): a command line reaches both rows for nothing;
 - GatPoly in a column free of Activ, with its contacts' Metal1 0.18 from the rail;
 - P+ Activ: one PMOS source/drain diffusion from the lower PMOS strip through the gap to the upper
-  one (the NWell is continuous; the junction to it is reverse biased).
+  one (the NWell is continuous; the junction to it is reverse biased), its centre at least
+  0.53 um from a side (0.75 where pSD is drawn over the gap beside it: lab 06), so that beside a
+  mirrored copy the pSD leaves no hole below pSD.l's 0.25 um2.
+Where a crossing's two columns differ it runs along the rail, in the gap, on one of three tracks
+(lab 06's generator: GatPoly 0.13 or P+ Activ 0.15 high, 0.36 apart); crossings never cross each
+other, as poly over Activ would be a transistor.
 A pin is one labelled piece of metal in one row; the other row reaches its net inside the cell.
 
 Beside any cell: no signal Metal1 or Metal2 within 0.09 um of a cell's left or right edge (the kit
-keeps 0.105), so that a placer may put any cell, ours or the kit's, against it with no padding and
-the two keep M1.b / M2.b without touching.
+keeps 0.105; `knurl.frame.SIDE_KEEPOUT`), so that a placer may put any cell, ours or the kit's,
+against it with no padding and the two keep M1.b / M2.b without touching. Checked on every
+library cell, with a case one grid inside the limit on each side and layer
+(`knurl.signoff.pdnband.side_problems`, tests/test_4_stock_flow.py). A lab that tiles cells by
+abutment (lab 11) may run lines to its pieces' edges inside its own cell.
 
 Pins are reached on the platform's own tracks (Metal2 vertical at 0.42 um, Metal1 and Metal3
 horizontal at 0.48 um): a 0.48 um site falls on 7 offsets against the Metal2 tracks in 3.36 um,
