@@ -338,6 +338,10 @@ def merge_gds(def_path: Path, top: str, lef: Path, cell_gds: list, out: Path) ->
 # -- 3. pin access on the platform's tracks -------------------------------------------------------
 PIN_DIE = (200.0, 25.0)
 OFFSETS = 7                     # 0.48 um sites on 0.42 um Metal2 tracks: 7 offsets in 3.36 um
+# the pin-access run's watchdog grows with what it analyses (docs/watchdogs.md): seconds per pin of
+# each placement. Measured: 90 s for knurl_uma's 12 pins x 28 placements on one core (0.27 s each),
+# 504 s for the slice's 18 x 28 beside other runs (1.0 s each)
+PA_WATCHDOG_PER_PIN = 20
 GAP_SITES = 3                   # "alone": this many empty sites on each side
 
 
@@ -438,7 +442,7 @@ def pin_access(lef: Path, cell: str, plan, work: Path) -> AccessResult:
                       + "\ncheck_placement -verbose\nset_routing_layers -signal Metal2-Metal5\n"
                       + "if { [catch {pin_access} err] } { puts \"KNURL_PA_ERROR $err\" }\n" + _PA_DUMP)
     result = AccessResult(cell, places)
-    out = _openroad(script, f"pin access of {cell}")
+    out = _openroad(script, f"pin access of {cell}", timeout=PA_WATCHDOG_PER_PIN * len(places) * len(pins))
     failed = re.findall(r"No access point for (\S+)/(\S+) \((\S+)\)", out)
     by_name = {p.name: p for p in places}
     for inst, pin, _ in failed:

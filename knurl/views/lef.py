@@ -11,8 +11,10 @@
   Every labelled shape belongs to the pin, so VSS carries both its rails; VDD and VSS are not
   grown (a rail pin is the rail).
   DIRECTION from the pin plan; VDD USE POWER, VSS USE GROUND (SHAPE ABUTMENT on rails).
-- OBS: the rest of Metal1 (8/0) and Metal2 (10/0): drawing minus the pin shapes. Via1 is not
-  listed: every cut sits under Metal1 and Metal2 that are already pin or obstruction.
+- OBS: the rest of Metal1 (8/0) and Metal2 (10/0): drawing minus the pin shapes; and every Via1
+  cut (19/0), a pin's own too: a router may drop its own via onto a pin's metal, and one that
+  overlapped a cut of ours left a Via1 of no legal size (V1.a) and its Metal2 unenclosed (M2.c1):
+  measured: 21 such errors in the full-profile routed block before the cuts were listed.
 Coordinates in um, three decimals (the 1 nm grid).
 """
 from __future__ import annotations
@@ -147,6 +149,10 @@ def macro(gds: Path, plan) -> str:
         if rects:
             obs.append(f"    LAYER {lname} ;")
             obs += _rect_lines(rects, "      ")
+    cut_rects = _rects(_region(layout, cell, VIA1), dbu)
+    if cut_rects:
+        obs.append("    LAYER Via1 ;")
+        obs += _rect_lines(cut_rects, "      ")
     if obs:
         lines += ["  OBS"] + obs + ["  END"]
     lines.append(f"END {plan.name}")

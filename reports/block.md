@@ -8,17 +8,17 @@ Die 180 x 180 um, core inset 30 um, clock 5 ns, 2 instances of each logic cell, 
 
 | check | result | detail | time |
 |---|---|---|---|
-| flow | PASS | ORFS synth to finish in 314 s | 314 s |
-| cells | PASS | 16 of 16 library cells placed | 0 s |
-| railparity | PASS | 89 double-height instances, 267 rail pins: all on rails of their own net | 1 s |
-| drc | PASS | 0 errors | 276 s |
-| lvs | PASS | kit KLayout LVS: netlists match | 34 s |
-| sta_typ | PASS | typ: worst setup slack 3.009 ns, hold 0.300 ns; through knurl cells 3.607 ns on 28 instances | 1 s |
-| sta_slow | PASS | slow: worst setup slack 2.479 ns, hold 0.483 ns; through knurl cells 2.739 ns on 28 instances | 1 s |
+| flow | PASS | ORFS synth to finish in 137 s | 137 s |
+| cells | PASS | 17 of 17 library cells placed | 0 s |
+| railparity | PASS | 91 double-height instances, 273 rail pins: all on rails of their own net | 0 s |
+| drc | PASS | 0 errors | 49 s |
+| lvs | PASS | kit KLayout LVS: netlists match | 8 s |
+| sta_typ | PASS | typ: worst setup slack 3.342 ns, hold 0.294 ns; through knurl cells 3.665 ns on 30 instances | 0 s |
+| sta_slow | PASS | slow: worst setup slack 2.832 ns, hold 0.472 ns; through knurl cells 2.832 ns on 30 instances | 0 s |
 
 ## Area
 
-Die 32400 um², core 14005 um², cells 8451 um² (ours, the kit's, taps and fill; no macros), utilisation 60.3 %.
+Die 32400 um², core 14005 um², cells 9012 um² (ours, the kit's, taps and fill; no macros), utilisation 64.3 %.
 
 ## Cells by type
 
@@ -40,11 +40,12 @@ Die 32400 um², core 14005 um², cells 8451 um² (ours, the kit's, taps and fill
 | knurl_fa_2 | 09-mirror-fa | 2 |
 | knurl_maj3_1 | 10-carry-maj | 2 |
 | knurl_maj3_2 | 10-carry-maj | 2 |
+| knurl_peres | 12-peres-half-adder | 2 |
 
-Kit cells (903 instances): buf_1 27, buf_4 1, buf_8 16, dfrbpq_1 87, fill_1 151, fill_2 147, fill_4 138, fill_8 180, inv_1 35, xnor2_1 32, xor2_1 89.
+Kit cells (977 instances): buf_1 27, buf_4 1, buf_8 16, decap_4 126, decap_8 258, dfrbpq_1 94, fill_1 142, fill_2 149, inv_1 31, xnor2_1 38, xor2_1 95.
 
 ## Run time
 
-On 3 cores: flow 314 s (synth 4, floorplan 6, place 7, cts 5, route 278, finish 15), sign-off 314 s, total 628 s.
+On 3 cores: flow 137 s (synth 3, floorplan 5, place 6, cts 4, route 110, finish 9), sign-off 58 s, total 196 s.
 
 ![the routed block](block.png)
