@@ -32,6 +32,11 @@ pytest workers of one core each), where the longest runs of a kind happen:
 (That run gave the array's DRC 3,600 s and the block's LVS 7,200 s; both now take their tool's
 watchdog, 62x and 145x their runs.)
 
+OpenROAD's pin access (`knurl.block.stock.pin_access`, tests/test_4_stock_flow.py) grows with the
+cell: its watchdog is 20 s per pin per placement (28 placements a cell), not the tool's 900 s.
+Measured on this machine: 90 s for knurl_uma (12 pins) alone on one core, 504 s for
+knurl_cuccaro_slice (18 pins) beside other runs: watchdogs of 6,720 s and 10,080 s (75x and 20x).
+
 Runs outside the test suite, measured the same way:
 - `make views` (the library's characterisation, ngspice watchdog 1,200 s): the longest deck took
   59.4 s on six processes beside a two-core test run (20x).
