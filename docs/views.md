@@ -38,8 +38,10 @@ Written by our own writer from the built GDS (KLayout), not Magic's `lef write`:
   VSS has two labelled rails: both are shapes of the one pin. `DIRECTION` from
   `pins.toml`; VDD `USE POWER`, VSS `USE GROUND`, both `SHAPE ABUTMENT` and `INOUT`.
 - OBS: all other Metal1 (8/0) and Metal2 (10/0), i.e. drawing minus pin shapes, cut into
-  rectangles. Via1 is not listed: every cut lies under Metal1 and Metal2 that are already pin or
-  obstruction, so a router cannot reach it anyway.
+  rectangles; and every Via1 cut (19/0), a pin's own too. A router may drop its own Via1 onto a
+  pin's metal; in the full-profile routed block, before the cuts were listed, 21 kit DRC errors
+  (V1.a, M2.c1) were its vias overlapping ours on knurl_maj, knurl_uma, knurl_cuccaro_slice and
+  knurl_feynman; with the cuts listed, none (reports/block.md).
 
 ## Liberty: what was simulated
 
