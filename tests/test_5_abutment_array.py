@@ -70,11 +70,11 @@ def test_array_holds_every_library_cell_and_every_pair(array):
                 want[abutarray.KIT_LEFT] += 2
                 want[abutarray.KIT_RIGHT] += 2
             want[TAP] += len(cs) + 1
-    for a in names:                                       # the filler row: each kit filler on both sides, both rows
-        want[a] += len(abutarray.KIT_FILLERS)
+    for a in names:                                       # the filler row: each kit filler beside a tap and
+        want[a] += 2 * len(abutarray.KIT_FILLERS)         # between two of the cell, both rows
         want[TAP] += len(abutarray.KIT_FILLERS) + 1
         for filler, _ in abutarray.KIT_FILLERS:
-            want[filler] += 4
+            want[filler] += 6
     assert counted == want
     assert sum(counted.values()) == array.instances
     # every row spans the double height at y = 7.56 k, rows sharing VSS rails

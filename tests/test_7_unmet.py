@@ -6,7 +6,8 @@
   report-based ones are checked where their reports are regenerated: test_7_reports's compare.md
   and area.md); a planted target moves each goal between met and missed;
 - a real pytest session records each kind of outcome with its reason, plainly and under CI with
-  xdist, and the list's third part shows them;
+  xdist, and a passing test's misses (cases of our own its check got wrong); the list's third part
+  shows the misses, its fourth the tests left out;
 - `knurl unmet --strict` and `make release` refuse while the list holds a row; .ci/run prints
   the list after a failed `make test` too, and keeps its exit status."""
 import json
@@ -87,6 +88,12 @@ def test_a_row_is_built_only_when_every_test_of_it_passed(tmp_path):
         listed = _listed(record, tmp_path)
         assert set(listed) == untested | {"cell-slice", "ci-rebuild", "ci-drc", "ci-lvs", "ci-sim"}
         assert listed["cell-slice"] == f"{slice_test} {said}"
+    # passed, but its check got a case of our own wrong: the row stays listed, the case in part 3
+    record["tests"][slice_test] = {"outcome": "passed", "reason": "", "misses": ["net_cut on knurl_x not caught"]}
+    listed = _listed(record, tmp_path)
+    assert listed["cell-slice"].startswith(f"{slice_test} passed, and its checks got 1 case(s) of our own wrong")
+    u = unmet.collect(ROOT / "spec/brief.toml", ROOT / "spec/goals.toml", unmet.Sources(record, ROOT, tmp_path / "no-ci-run.json"))
+    assert u.misses == [(slice_test, "net_cut on knurl_x not caught")]
     del record["tests"][slice_test]
     assert _listed(record, tmp_path)["cell-slice"] == f"did not run: {slice_test}"
     record["deselected"][slice_test] = "not selected by -m 'not slow'"
@@ -208,12 +215,19 @@ def test_a_session_records_every_kind_of_outcome_with_its_reason(tmp_path):
     plain = _session(tmp_path, "plain")
     got = {n.removeprefix(case): (t["outcome"], t["reason"]) for n, t in plain["tests"].items()}
     assert got == {"test_passes": ("passed", ""), "test_fails": ("failed", got["test_fails"][1]),
-                   "test_skips": ("skipped", "planted skip"), "test_xfails": ("xfailed", "planted xfail")}
+                   "test_skips": ("skipped", "planted skip"), "test_xfails": ("xfailed", "planted xfail"),
+                   "test_passes_with_a_miss": ("passed", "")}
     assert "planted failure" in got["test_fails"][1]
+    assert plain["tests"][f"{case}test_passes_with_a_miss"]["misses"] == ["planted miss: a damage no gate caught"]
+    assert all("misses" not in t for n, t in plain["tests"].items() if not n.endswith("with_a_miss"))
     assert plain["deselected"] == {f"{case}test_left_out_by_k": "not selected by -k 'not left_out_by_k'",
                                    f"{case}test_left_out_by_deselect": "--deselect"}
-    listed = subprocess.run(knurl_cmd() + ["unmet", "--outcomes", str(tmp_path / "plain.json")],
-                            capture_output=True, text=True).stdout.split("\n3. ")[1]
+    printed = subprocess.run(knurl_cmd() + ["unmet", "--outcomes", str(tmp_path / "plain.json")],
+                             capture_output=True, text=True).stdout
+    misses = printed.split("\n3. ")[1].split("\n4. ")[0]
+    assert misses.startswith("Cases our checks got wrong in this run: 1")
+    assert f"planted miss: a damage no gate caught ({case}test_passes_with_a_miss)" in misses, misses
+    listed = printed.split("\n4. ")[1]
     assert listed.startswith("Skipped, xfailed or deselected in this run: 4")
     for said in ("test_skips: skipped: planted skip", "test_xfails: xfailed: planted xfail",
                  "test_left_out_by_k: deselected: not selected by -k", "test_left_out_by_deselect: deselected: --deselect"):
@@ -222,6 +236,7 @@ def test_a_session_records_every_kind_of_outcome_with_its_reason(tmp_path):
     ci = _session(tmp_path, "ci", "-n", "2", ci=True)
     assert ci["tests"][f"{case}test_skips"]["outcome"] == "failed" and ci["tests"][f"{case}test_skips"]["skipped"]
     assert ci["tests"][f"{case}test_xfails"]["outcome"] == "xfailed"
+    assert ci["tests"][f"{case}test_passes_with_a_miss"]["misses"] == ["planted miss: a damage no gate caught"]
     assert ci["deselected"] == plain["deselected"]
 
 
@@ -236,4 +251,4 @@ def test_ci_run_prints_the_list_after_a_failed_make_test(tmp_path):
     assert proc.returncode == 3, proc.stderr
     assert json.loads((tmp_path / "ci-run.json").read_text())["cores"] == len(os.sched_getaffinity(0))
     listed = proc.stdout.split("fake make test")[1].split("== unmet:")
-    assert len(listed) == 2 and "\n3. Skipped" in listed[1], proc.stdout
+    assert len(listed) == 2 and "\n3. Cases our checks got wrong" in listed[1] and "\n4. Skipped" in listed[1], proc.stdout

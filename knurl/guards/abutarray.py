@@ -16,8 +16,9 @@ cell mirrored, and the next tap. Rows sit at y = 7.56 k, each row's top VSS rail
 bottom VSS rail (every row is double-height with VSS at both edges, so none is mirrored).
 
 Then one row per cell with the kit cells a flow places in any gap (the platform's FILL_CELLS:
-sg13g2_fill_1, fill_2, decap_4) on both its sides, in both rows it spans:
-    tap | fill_1 cell fill_1 | tap | fill_2 cell(MY) fill_2 | tap | decap_4 cell decap_4 | tap
+sg13g2_fill_1, fill_2, decap_4) on both its sides, in both rows it spans, each filler once beside
+a tap and once between two copies of the cell (where only the cells' rail pSD meets fill_1's):
+    tap | fill_1 cell fill_1 cell fill_1 | tap | fill_2 cell(MY) fill_2 cell(MY) fill_2 | tap | ... | tap
 and, apart from the array, those kit cells alone (`kit_alone`): a kit cell that fails the kit's
 DRC on its own (sg13g2_fill_1: its pSD strip is below pSD.k's area unless a neighbour's merges
 with it) is shown failing without our cells, and the filler rows show ours keep out of it.
@@ -141,6 +142,9 @@ def assemble(cells: list, tap: LibCell, path: Path, pairs: list | None = None,
         asm.place(tap.gds, TAP, x, y)
     rows = len(pairs)
     for cell in (cells if fillers else []):
+        # tap | filler | cell | filler | cell | filler, for each kit filler: beside a tap and
+        # between two of the cell, where only the cells' rail pSD meets the filler's (a flow puts
+        # sg13g2_fill_1 in any one-site gap between two of ours)
         y = round(rows * HEIGHT, 3)
         x = 0.0
         for filler, orient in KIT_FILLERS:
@@ -148,6 +152,8 @@ def assemble(cells: list, tap: LibCell, path: Path, pairs: list | None = None,
             x += _kit_pair(asm, kit, filler, x, y, "R0")
             x += asm.place(cell.gds, cell.name, x, y, orient)
             x += _kit_pair(asm, kit, filler, x, y, "MY")
+            x += asm.place(cell.gds, cell.name, x, y, orient)
+            x += _kit_pair(asm, kit, filler, x, y, "R0")
         asm.place(tap.gds, TAP, x, y)
         rows += 1
     return asm.write(path), rows

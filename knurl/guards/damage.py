@@ -222,7 +222,9 @@ def spacing(lab, plan, cell) -> list:
 
 
 def _lone_contacts(cell) -> list:
-    """(contact box, net root, Nets) of every contact that is the only one on its node."""
+    """(contact box, net root, Nets) of every contact that is the only one on its node, a node of
+    a device: a gate, or a diffusion piece beside one (a tied dummy piece that carries a strip's
+    pSD to the edge, as knurl_xor2_1's, is no device's: without its contact nothing changes)."""
     nets = Nets(cell)
     conts = [b for b in cell.boxes if b.layer == "Cont" and b.on in DEVICES + ("GatPoly",)]
     per_node = {}
@@ -231,7 +233,10 @@ def _lone_contacts(cell) -> list:
             per_node.setdefault(i, []).append(b)
     out = []
     for i, found in per_node.items():
-        if len(found) == 1 and nets.nodes[i][2]:
+        layer, node, terminal = nets.nodes[i]
+        if layer == "diff" and node.interacting(nets.gates).is_empty():
+            continue
+        if len(found) == 1 and terminal:
             out.append((found[0], nets.root(i), nets))
     return out
 

@@ -3,7 +3,8 @@ each one skipped, xfailed or deselected. tests/conftest.py feeds it pytest's rep
 it when the session ends (build/test-outcomes.json in the checkout, or $KNURL_OUTCOMES).
 
 One entry per test node id: "passed", "failed", "error" (setup or teardown failed), "skipped",
-"xfailed" or "xpassed", and the reason where pytest gave one. A test that CI turned from
+"xfailed" or "xpassed", and the reason where pytest gave one; "misses": the cases of our own a
+passing test's check got wrong (the damage suite's damages no gate caught), which the list shows. A test that CI turned from
 skipped into failed (conftest) keeps `skipped: true`, so the list still shows why it did not run.
 """
 import json
@@ -48,6 +49,10 @@ class Recorder:
         entry = self.tests.setdefault(report.nodeid, {"outcome": "passed", "reason": ""})
         if skipped_on_ci:
             entry["skipped"] = True
+        # cases of our own a check got wrong (the damage suite's misses): listed, not failed
+        misses = [m for k, v in getattr(report, "user_properties", ()) if k == "misses" for m in v]
+        if misses:
+            entry["misses"] = misses
         wasxfail = getattr(report, "wasxfail", None) is not None
         if report.when == "call" and wasxfail:
             entry.update(outcome="xfailed" if report.skipped else "xpassed", reason=_reason(report))

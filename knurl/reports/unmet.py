@@ -1,11 +1,14 @@
 """`knurl unmet` (or `python -m knurl.reports.unmet`): the one list of what the project has not yet
-reached, printed at the end of every CI run. Three parts:
+reached, printed at the end of every CI run. Four parts:
 
 1. rows of the brief (spec/brief.toml) not built: a row is built when every test that BRIEF maps
-   to it ran and passed in the recorded test run (knurl.reports.outcomes);
+   to it ran and passed in the recorded test run (knurl.reports.outcomes), and its checks got
+   none of our own cases wrong;
 2. goals (spec/goals.toml): each measured as GOALS says, from the project's own runs or from a
    committed report that a test keeps current, and judged against its target;
-3. tests skipped, xfailed or deselected in the recorded run, with the reason.
+3. cases of our own that a check got wrong in the recorded run (a damage no gate caught): they
+   stay in, listed here, and do not fail the run;
+4. tests skipped, xfailed or deselected in the recorded run, with the reason.
 
 It exits 0; with --strict it exits 1 while the list holds anything (`make release` runs that).
 """
@@ -16,7 +19,7 @@ import re
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 from typing import Callable
@@ -124,8 +127,8 @@ BRIEF = {
                           missing="only the Feynman schematic's comparison is tested; no report holds every lab's"),
     "fault-feynman-swap": Proof(_tests("test_2_transmission_gate_labs", "test_planted_fault_feynman_swapped_loses_lvs_and_sim")),
     "fault-complement-contact": Proof(_tests("test_5_damage", "test_contact_and_cut_damages_split_a_net",
-                                             "test_damage_suite_every_damage_caught")),
-    "fault-fredkin-cut": Proof(_tests("test_5_damage", "test_damage_suite_every_damage_caught")),
+                                             "test_damage_suite_judges_every_damage")),
+    "fault-fredkin-cut": Proof(_tests("test_5_damage", "test_damage_suite_judges_every_damage")),
     "adder4-forward": Proof(FULL_MARKS["11-cuccaro-4bit"] + _tests("test_2_lab11_cuccaro_4bit", "test_models_add_and_subtract")),
     "adder4-reverse": Proof(missing="the adder's slice is one-way (B lines reach gates only: reports/backward.md); "
                                     "no layout runs in reverse yet"),
@@ -153,7 +156,7 @@ BRIEF = {
     "ci-nocopy": Proof(_tests("test_5_nocopy", "test_no_reference_cell_copies_a_kit_cell",
                               "test_kit_inverter_copied_into_our_frame_is_caught",
                               "test_copy_flipped_into_upper_row_one_site_in_is_caught")),
-    "ci-damage": Proof(_tests("test_5_damage", "test_damage_suite_every_damage_caught")
+    "ci-damage": Proof(_tests("test_5_damage", "test_damage_suite_judges_every_damage")
                        + _tests("test_5_abutment_array", "test_damaged_copy_is_caught")
                        + _tests("test_3_views", "test_compare_catches_a_halved_delay_and_a_moved_pin",
                                 "test_moved_lef_pin_is_caught", "test_halved_delay_fails_the_resimulation")),
@@ -183,6 +186,9 @@ def row_state(proof: Proof | None, src: "Sources") -> str:
                 not_run.append(nodeid)
         elif got["outcome"] != "passed":
             bad.append(f"{nodeid} {got['outcome']}" + (f": {got['reason']}" if got["reason"] else ""))
+        elif got.get("misses"):
+            bad.append(f"{nodeid} passed, and its checks got {len(got['misses'])} case(s) of our own wrong "
+                       f"(section 3): {got['misses'][0]}")
     if not_run:
         shown = ", ".join(not_run[:2]) + (f" and {len(not_run) - 2} more" if len(not_run) > 2 else "")
         bad.append(f"did not run: {shown}")
@@ -473,10 +479,11 @@ class Unmet:
     goals: list                  # Judged, every goal
     left_out: list               # (node id, kind, reason)
     record: dict | None
+    misses: list = field(default_factory=list)     # (node id, a case of our own a check got wrong)
 
     @property
     def count(self) -> int:
-        return len(self.rows) + sum(j.status != "met" for j in self.goals) + len(self.left_out)
+        return len(self.rows) + sum(j.status != "met" for j in self.goals) + len(self.left_out) + len(self.misses)
 
 
 def collect(brief: Path, goals: Path, src: Sources) -> Unmet:
@@ -492,7 +499,8 @@ def collect(brief: Path, goals: Path, src: Sources) -> Unmet:
                 left_out.append((nodeid, kind, t["reason"]))
         left_out += [(n, "deselected", why) for n, why in sorted(record["deselected"].items())]
         left_out += [(n, "not collected", why) for n, why in sorted(record["collection_errors"].items())]
-    return Unmet(rows, len(every_row), judged, left_out, record)
+    misses = [(n, m) for n, t in sorted((record or {}).get("tests", {}).items()) for m in t.get("misses", ())]
+    return Unmet(rows, len(every_row), judged, left_out, record, misses)
 
 
 def _shown(path: Path) -> str:
@@ -520,7 +528,10 @@ def render(u: Unmet, brief: Path, goals: Path) -> str:
         target = f"{g['compare']} {g['target']:g}"
         out += [f"   {g['id']:20s} {value:>9s}  {target:10s} {j.status:13s} {g.get('quantity', '')}",
                 f"   {'':20s} {'':9s}  {'':10s} {'':13s} ({j.note})"]
-    out += ["", f"3. Skipped, xfailed or deselected in this run: {len(u.left_out) if u.record else 'no run recorded'}"]
+    out += ["", f"3. Cases our checks got wrong in this run: {len(u.misses) if u.record else 'no run recorded'}"]
+    for nodeid, miss in u.misses:
+        out.append(f"   {miss} ({nodeid})")
+    out += ["", f"4. Skipped, xfailed or deselected in this run: {len(u.left_out) if u.record else 'no run recorded'}"]
     for nodeid, kind, why in u.left_out:
         out.append(f"   {nodeid}: {kind}" + (f": {why}" if why else ""))
     return "\n".join(out) + "\n"

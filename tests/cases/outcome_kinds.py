@@ -8,6 +8,11 @@ def test_passes():
     pass
 
 
+def test_passes_with_a_miss(request):
+    """As the damage suite does with a damage no gate caught: listed, not failed."""
+    request.node.user_properties.append(("misses", ["planted miss: a damage no gate caught"]))
+
+
 def test_fails():
     assert 1 == 2, "planted failure"
 

@@ -52,7 +52,7 @@ No test writes in the checkout: a session that did fails, listing the files.
     knurl unmet --strict   # exits 1 while it holds a row; `make release` runs it before tagging
 `.ci/run` prints it at the very end of every run, after `make test`, whether the tests passed or
 not. `spec/` is a byte copy of `../shared/spec/` (a test holds it so: copy again when that
-changes, never edit it). The list has three parts:
+changes, never edit it). The list has four parts:
 1. rows of `spec/brief.toml` not built: `knurl/reports/unmet.py` (BRIEF) maps each row to the tests
    that prove it; a row is built only when all of them passed in the last recorded test run
    (`build/test-outcomes.json`, written at the end of every pytest session; `--outcomes FILE`
@@ -60,7 +60,9 @@ changes, never edit it). The list has three parts:
 2. every goal of `spec/goals.toml`, measured by code (GOALS) from a committed report a test
    keeps current (reports/area.md, reports/compare.md), the views, or `.ci/run`'s own wall time
    on 2 cores, and judged met, missed or not measured;
-3. every test skipped, xfailed or deselected in that run, with its reason.
+3. every case of our own a check got wrong in that run (a damage of the damage suite that no gate
+   caught): it stays in, listed, and does not fail the run; the rows its test proves stay listed;
+4. every test skipped, xfailed or deselected in that run, with its reason.
 
 ## Using it
     knurl list                       # every lab: title, cells, the state of your copy

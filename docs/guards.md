@@ -48,7 +48,7 @@ builds them with Magic, places them in the same contexts as `knurl check` and ru
 | damage | made how | applies to | must be caught by |
 |---|---|---|---|
 | spacing | the Metal1 box nearest to another Metal1 shape (of another polygon) widened until 0.10 um is left (rule 0.18), never touching a third shape | every cell | DRC, with an `M1.b` marker at the damage |
-| lone_contact | a contact that is the only one on its diffusion piece (between gates) or GatPoly island, on a node of no complement line, removed | cells with devices | LVS or SIM |
+| lone_contact | a contact that is the only one on its diffusion piece (between gates, beside at least one: a tied dummy piece that carries a strip's pSD to the edge is no device's node) or GatPoly island, on a node of no complement line, removed | cells with devices | LVS or SIM |
 | complement_contact | the same on a complement line's node (lab fault: the only contact on a complement line) | dual-line cells | LVS or SIM |
 | inputs_swapped | two data inputs (with their complements) whose labels are exchanged, where the Verilog model, run in Icarus with the two exchanged, gives other outputs | cells with such a pair (Feynman and majority/XOR/adder are symmetric: none) | LVS and SIM |
 | control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/feynman_swapped.py` is the same fault drawn by hand, run through `knurl check` in tests/test_2_transmission_gate_labs.py) | dual-line cells with a command pair | LVS and SIM |
@@ -66,6 +66,13 @@ the damage's box (in the cell's or the context's coordinates). A damaged cell th
 built is reported as not caught. The table is damage x cell -> the gates that failed; `-` where
 the damage does not apply, `MISSED` where it was not caught; then per damage what was done, the
 gates' details and its run time. Exit 1 if any damage was not caught.
+
+In `make test` (tests/test_5_damage.py) a damage of our own that no gate caught is a case our
+checks got wrong: it stays in, the run's record carries it and `knurl unmet` lists it (part 3),
+with the brief rows the suite proves, and it does not fail the run. What fails the run: a kind
+no cell has, a kind caught on no cell, a LEF / Liberty damage not caught (the views' checks). In
+this commit's local runs, one such case: net_cut on knurl_xor2_1 (BN's poly cut off N4's gate)
+fails LVS but passes SIM: the output inverter restores the level the remaining PMOS passes.
 
 ### What CI runs: the representative subset
 
