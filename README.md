@@ -110,11 +110,13 @@ Every cell is double-height: 7.56 um on the own site `knurl_dh` (0.48 um), VSS o
 Metal1 rails, VDD (the shared NWell tie) on the middle rail at 3.78 um, so a cell sits across
 two flipped sg13g2_stdcell rows. Rails are 0.44 um, centred on the edge; NWell spans
 1.75 .. 5.81 um and overhangs the sides by 0.24 um as the kit's does; PMOS Activ stays 0.18 um
-from the sides so the pSD Magic grows meets the neighbour's; the kit's pSD strip runs along both
-VSS rails, so a kit filler beside a cell passes pSD.k. Signal pins are Metal2 on the 0.48 um tracks,
+from the sides so the pSD Magic grows meets the neighbour's; the kit's pSD pattern is drawn in
+every lv cell (strips along both VSS rails, over both PMOS zones), so a kit filler beside a cell
+passes pSD.k and a kit cell whose pSD reaches past its side leaves no notch. Signal pins are Metal2 on the 0.48 um tracks,
 each in one row: no Metal2 comes within 0.355 um of a rail line, where the stock platform's power
-grid lands its via stacks, and signals cross the middle rail under it on GatPoly or P+ Activ. Logic
-cells are tapless; lab 01's tap cell goes at least every 38.4 um (latch-up rule LU.a). Details and
+grid lands its via stacks, and signals cross the middle rail under it on GatPoly or P+ Activ; no
+signal Metal1 or Metal2 comes within 0.09 um of a side (`make test` checks every library cell), so
+any cell, ours or the kit's, may be placed against it with no padding. Logic cells are tapless; lab 01's tap cell goes at least every 38.4 um (latch-up rule LU.a). Details and
 a picture: `docs/frame.md`.
 Labs 13-16 draw the frame's hv variant (`knurl.frame.HV`: the kit's 3.3 V thick-oxide devices,
 ThickGateOx over the cell, hv zones and tap, 3.3 V / 3.0 V corners, lines resting at 1.65 V with
