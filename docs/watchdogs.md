@@ -34,8 +34,10 @@ watchdog, 62x and 145x their runs.)
 
 OpenROAD's pin access (`knurl.block.stock.pin_access`, tests/test_4_stock_flow.py) grows with the
 cell: its watchdog is 20 s per pin per placement (28 placements a cell), not the tool's 900 s.
-Measured on this machine: 90 s for knurl_uma (12 pins) alone on one core, 504 s for
-knurl_cuccaro_slice (18 pins) beside other runs: watchdogs of 6,720 s and 10,080 s (75x and 20x).
+On a clean clone's `.ci/run` pinned to two cores (commit 5d75e6c) the longest was
+knurl_cuccaro_slice (18 pins): 726.6 s under 10,080 s (13.9x); knurl_maj 240.0 s under 7,840 s
+(32.7x), knurl_uma 169.8 s under 6,720 s (39.6x), every other cell under 112 s (50x or more).
+The test takes 1,772 s of one worker: the longest of the suite (its run, 52.4 minutes in all).
 
 Runs outside the test suite, measured the same way:
 - `make views` (the library's characterisation, ngspice watchdog 1,200 s): the longest deck took
