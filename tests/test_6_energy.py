@@ -14,6 +14,8 @@ from knurl.energy.bench import (
 )
 from knurl.energy.deembed import BenchValues, deembed
 
+from conftest import load_case
+
 needs_ngspice = pytest.mark.needs("ngspice", "kit")
 
 
@@ -32,8 +34,9 @@ def test_extraction_matches_ngspice_integral(feynman_run, reference):
 
 
 @needs_ngspice
-def test_dropping_probe_capacitance_breaks_the_pass_mark(feynman_run):
-    broken = reextract(feynman_run, drop_cp=True)
+def test_dropping_probe_capacitance_breaks_the_pass_mark(feynman_run, tmp_path):
+    planted = load_case("deembed_without_probe_cap").patched(tmp_path)
+    broken = reextract(feynman_run, extract=planted.deembed)
     err = broken.errors("ground")
     assert broken.failures("ground"), "removing i_Cp went unnoticed"
     assert abs(err["injected_rel"]) > INJECTED_TOL
@@ -54,11 +57,11 @@ def test_probe_noise_is_seeded_and_visible(feynman_run):
 def test_table_prints_ours_and_the_document(feynman_run):
     text = format_table([feynman_run], load_reference())
     assert f"{feynman_run.freq:6g} triangle" in text
-    assert "Document 000's 130 nm chip" in text and "Table 4" in text
+    assert "The 130 nm study's chip" in text and "Table 4" in text
 
 
 def _rc_dut_bench(freq, r_dut, c_dut, bench, steps=20000, cycles=3):
-    """Bench + parallel-RC DUT (document 000's model) solved without ngspice."""
+    """Bench + parallel-RC DUT (the 130 nm study's model) solved without ngspice."""
     period = 1 / freq
 
     def v1(t):
@@ -206,7 +209,7 @@ def test_energy_command_measures_the_reference(workdir, capsys):
     rows = [l.split() for l in out.splitlines() if l.split()[:3] == ["500", "triangle", "tt"]]
     assert [r[3] for r in rows] == ["ground", "mid"] and all(r[-1] == "yes" for r in rows), out
     assert all(float(r[6]) > 0 for r in rows), out                    # the cell drew energy at all
-    assert "Document 000's 130 nm chip" in out
+    assert "The 130 nm study's chip" in out
     decks = sorted((workdir / "build" / "energy").rglob("bench.cir"))
     assert len(decks) == 2, decks                                         # logic 1 and logic 0
     lines = decks[0].read_text().splitlines()

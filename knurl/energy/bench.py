@@ -1,4 +1,5 @@
-"""The adiabatic energy bench of reference document 000, rebuilt in ngspice.
+"""The adiabatic energy bench of 'Energy Consumption by Reversible Circuits in the 130 nm and
+65 nm nodes' (the 130 nm study below), rebuilt in ngspice.
 
 Per line of the measured pair: source V1 -> load resistor R_L -> node V2, the probe
 (R_p || C_p) from V2 to the mid level, then a 0 V sense source into the cell input so
@@ -31,9 +32,9 @@ from ..paths import ROOT
 from .deembed import BenchValues, Deembedded, EnergySplit, deembed
 
 DEFAULT_WORKDIR = ROOT / "build" / "energy"
-DEFAULT_REFERENCE = ROOT / "tests" / "fixtures" / "doc000_energy.csv"
+DEFAULT_REFERENCE = ROOT / "tests" / "fixtures" / "energy_130nm_65nm.csv"
 
-AMPLITUDE = 0.5          # V excursion from the mid level (document 000: Vg = 500 mV)
+AMPLITUDE = 0.5          # V excursion from the mid level (the 130 nm study: Vg = 500 mV)
 SQUARE_EDGE_FRACTION = 0.01   # square drive: linear edges of T/100 each
 # sine-segment drive: a triangle whose corners are sine segments, each a quarter of a half period
 CORNER_FRACTION = 0.25
@@ -118,7 +119,7 @@ class EnergyResult:
     seconds: float
 
     def total(self, reference: str, source: str) -> EnergySplit:
-        """Document 000 eq. 8/9: sum over both logic values and both lines of the pair.
+        """The 130 nm study, eq. 8/9: sum over both logic values and both lines of the pair.
 
         reference: "ground" or "mid"; source: "extracted" or "ngspice".
         """
@@ -208,7 +209,7 @@ def check_cell(cell: DrivenCell) -> None:
 def source_spec(shape: str, sign: int, v_mid: float, period: float, amplitude: float = AMPLITUDE) -> str:
     """ngspice independent-source value for one line; sign +1 goes up, -1 goes down.
 
-    triangle: up for T/2, down for T/2 (document 000's adiabatic pulse).
+    triangle: up for T/2, down for T/2 (the 130 nm study's adiabatic pulse).
     square:   linear edges of T/100, flat top of T/2 - T/100 (edges start at 0 and T/2).
     sine:     raised cosine, v_mid + sign*A*(1 - cos(2 pi f t))/2, same peak as the others.
     sine-segment: the triangle with its three corners (start, peak, end) replaced by sine
@@ -456,17 +457,18 @@ def run_energy(cell: DrivenCell, freq: float, shape: str = "triangle", corner: s
 
 
 def reextract(result: EnergyResult, noise_uv: float | None = None,
-              smooth_window: int = 11, drop_cp: bool = False) -> EnergyResult:
-    """The same waveforms de-embedded again with other settings (no new simulation)."""
+              smooth_window: int = 11, extract=deembed) -> EnergyResult:
+    """The same waveforms de-embedded again with other settings (no new simulation); `extract`
+    is the de-embedding function (a test passes a copy of it with a planted bug)."""
     bench = BenchValues(r_load=result.r_load, v_mid=result.v_mid)
     noise = result.noise_uv if noise_uv is None else noise_uv
     runs = {}
     for lg, run in result.runs.items():
         lines = {}
         for k, (name, le) in enumerate(run.lines.items()):
-            ext = deembed(le.t_raw, le.v1_raw, le.v2_raw, 1 / result.freq, result.cycles, bench,
+            ext = extract(le.t_raw, le.v1_raw, le.v2_raw, 1 / result.freq, result.cycles, bench,
                           samples_per_cycle=result.steps_per_cycle, smooth_window=smooth_window,
-                          noise_uv=noise, seed=1 + k + 2 * LOGICS.index(lg), drop_cp=drop_cp)
+                          noise_uv=noise, seed=1 + k + 2 * LOGICS.index(lg))
             lines[name] = replace(le, extracted=ext)
         runs[lg] = replace(run, lines=lines)
     return replace(result, runs=runs, noise_uv=noise)
@@ -487,7 +489,7 @@ class ReferenceRow:
 
 
 def load_reference(path: Path = DEFAULT_REFERENCE) -> list[ReferenceRow]:
-    """Document 000's figures ('#' lines are the header comment naming the source)."""
+    """The 130 nm study's figures ('#' lines are the header comment naming the source)."""
     if not Path(path).is_file():
         raise KnurlError(f"reference data not found: {path}")
     with open(path, newline="") as f:
@@ -506,7 +508,7 @@ def _fj(x: float) -> str:
 
 
 def format_table(results: list[EnergyResult], reference_rows: list[ReferenceRow]) -> str:
-    """Our figures per run and reference, then document 000's 130 nm figures (comparison only)."""
+    """Our figures per run and reference, then the 130 nm study's figures (comparison only)."""
     head = (f"{'f/Hz':>6} {'shape':12} {'corner':6} {'ref':6} {'inj/fJ':>10} {'rec/fJ':>10} "
             f"{'net/fJ':>10} {'ratio%':>7} {'d_net%':>8} {'d_inj%':>8} {'d_rec/inj%':>10} pass")
     out = [head, "-" * len(head)]
@@ -526,7 +528,7 @@ def format_table(results: list[EnergyResult], reference_rows: list[ReferenceRow]
            if row.node_nm == 130 and row.freq_hz in freqs and row.logic == "sum"]
     if doc:
         out.append("")
-        out.append("Document 000's 130 nm chip, for comparison only:")
+        out.append("The 130 nm study's chip, for comparison only:")
         for row in doc:
             out.append(f"{row.freq_hz:6g} {row.circuit:24} {row.logic:3} {row.quantity:24} "
                        f"{row.value:8g} {row.unit:6} [{row.source}]")

@@ -2,8 +2,9 @@
 
 Only V1(t) (source side of the load resistor) and V2(t) (DUT side, where the probe
 sits) are used; everything else is the bench's known R_L, R_p, C_p and mid level.
-This is the extraction of reference document 000 ("Energy consumption extraction",
-eqs. 1-7), with the probe returning to the mid level instead of ground.
+This is the extraction of 'Energy Consumption by Reversible Circuits in the 130 nm and 65 nm
+nodes' ("Energy consumption extraction", eqs. 1-7), with the probe returning to the mid level
+instead of ground.
 
 Pure numpy/scipy: no simulator here, so the same code runs on scope captures.
 """
@@ -89,13 +90,8 @@ def deembed(
     smooth_window: int = 11,
     noise_uv: float = 0.0,
     seed: int = 1,
-    drop_cp: bool = False,
 ) -> Deembedded:
-    """Extract i_DUT and its energy over cycles skip_cycles..cycles (whole cycles only).
-
-    drop_cp removes the probe-capacitance correction; it exists so a test can prove
-    the correction matters, never for real use.
-    """
+    """Extract i_DUT and its energy over cycles skip_cycles..cycles (whole cycles only)."""
     t = np.asarray(t, float)
     v1 = np.asarray(v1, float)
     v2 = np.asarray(v2, float)
@@ -126,7 +122,7 @@ def deembed(
 
     i_rl = (v1s - v2s) / bench.r_load
     i_rp = (v2s - bench.v_mid) / bench.r_probe
-    i_cp = np.zeros_like(dv2) if drop_cp else bench.c_probe * dv2
+    i_cp = bench.c_probe * dv2
     i_dut = i_rl - i_rp - i_cp
 
     k0 = skip_cycles * samples_per_cycle

@@ -1,10 +1,10 @@
-# The energy lab: document 000's bench in ngspice
+# The energy lab: the 130 nm study's bench in ngspice
 
 Modules: `knurl/energy/bench.py` (deck, ngspice, table, plot), `knurl/energy/deembed.py`
 (numpy/scipy only), `knurl/energy/supply_noise.py` (rail report). Tests: `tests/test_6_energy.py`.
 Source document: S. Burignat, A. De Vos, "Energy Consumption by Reversible Circuits in the
 130 nm and 65 nm nodes" (2014), sections "Simple measurement setup" and "Energy consumption
-extraction" (`../shared/refs/000_f1fd9ec90ea50c26.txt`).
+extraction" ("the 130 nm study" below).
 
 ## The bench
 
