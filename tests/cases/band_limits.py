@@ -1,4 +1,6 @@
-"""Planted faults for the band check (knurl.signoff.pdnband): lab 03's reference with one more
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted faults for the band check (knurl.signoff.pdnband): lab 03's reference with one more
 shape at the edge of the stock PDN's keep-out around a rail line (knurl.frame.PDN_KEEPOUT, the
 via stack's landing plus the layer's spacing). For every rail line and each side of it inside
 the cell: a Metal2 box one grid (5 nm) inside the keep-out (a spacing fault), one grid inside the

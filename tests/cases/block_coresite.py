@@ -1,4 +1,6 @@
-"""Planted fault (the block): our double-height logic cells declared on the kit's CoreSite
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (the block): our double-height logic cells declared on the kit's CoreSite
 (0.48 x 3.78) instead of knurl_dh in the library LEF. The placer then treats them as cells of
 the single rows and puts some on odd rows, where their VSS rails land on VDD; the flow reports
 nothing (../shared/KIT-NOTES.md). The rail-parity check must catch it on the placed block.

@@ -1,4 +1,6 @@
-"""Planted fault (lab 11): the adder's reference with the carry closure cut. The MSB end takes
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 11): the adder's reference with the carry closure cut. The MSB end takes
 C3 (the top slice's CINT) and hands it back on another line as that slice's CINTP; here the
 Metal1 of that line between the MSB's left edge and its C column is removed, so slice 2's CINTP
 floats: LVS must fail (C3 and the slice's CINTP are two nets) and the simulation

@@ -1,4 +1,6 @@
-"""Planted fault (lab 03, for the stripe block): the Feynman reference with its A pin's Metal2
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 03, for the stripe block): the Feynman reference with its A pin's Metal2
 carried on across the VDD rail to the upper row, as every dual-line cell drew its input tracks
 before the stock PDN was measured. Under a VDD stripe the via stack's Metal2 landing sits on it:
 A is shorted to VDD. The kit's LVS of the stripe block must fail (and the band check too)."""

@@ -1,4 +1,6 @@
-"""Planted fault (lab 03): the Feynman reference with control and target swapped: the
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 03): the Feynman reference with control and target swapped: the
 tracks drawn for A / AN are named B / BN and the other way round, so the command pair
 drives the data diffusions and the data pair the gates."""
 import importlib.util

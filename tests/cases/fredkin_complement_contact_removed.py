@@ -1,4 +1,6 @@
-"""Planted fault (lab 04): the Fredkin reference with the only contact of a complement-line
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 04): the Fredkin reference with the only contact of a complement-line
 node removed: the NMOS diffusion node of QN (upper row, track t3) loses its Cont, the Metal1
 over it and the Via1 that joined it to the QN strap. The two NMOS of QN (XN5, XN6) keep their
 drains on a floating island, so QN is pulled only through its PMOS: LVS and the simulation

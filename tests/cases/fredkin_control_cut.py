@@ -1,4 +1,6 @@
-"""Planted fault (lab 04): the Fredkin reference with its control net cut inside the cell: the
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 04): the Fredkin reference with its control net cut inside the cell: the
 poly bridge that carries A to the upper row (the PMOS gate column t2, running on from the lower
 PMOS gate through the gap under the VDD rail to the upper one) is cut under the rail, between
 the rows. The pin and its label stay on the lower part (the A pin is a lower-row track); the

@@ -1,4 +1,6 @@
-"""Planted fault (lab 14): the hv Feynman reference without the frame's ThickGateOx box, leaving
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 14): the hv Feynman reference without the frame's ThickGateOx box, leaving
 only the ThickGateOx Magic grows 0.27 around hv diffusion. Inside one cell that may pass, but two
 abutted cells (and a cell beside the hv tap) leave ThickGateOx slivers narrower than 0.86 between
 them: the ABUT item (and the DRC between taps) must fail on TGO.e. This is why the hv frame draws

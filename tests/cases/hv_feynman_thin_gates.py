@@ -1,4 +1,6 @@
-"""Planted fault (lab 14): the hv Feynman reference with its NMOS gates drawn at the lv length,
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 14): the hv Feynman reference with its NMOS gates drawn at the lv length,
 0.13 um, in thick oxide (the hv NMOS minimum is 0.45: Gat.a3). The kit DRC must flag Gat.a3 and
 LVS must fail on the length (the schematic says l=0.45u)."""
 import importlib.util

@@ -1,4 +1,6 @@
-"""A copy the no-copy check must catch: sg13g2_inv_1's Activ, GatPoly and Metal1, read from the
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+A copy the no-copy check must catch: sg13g2_inv_1's Activ, GatPoly and Metal1, read from the
 kit GDS when built, drawn at the kit's own coordinates into the lower row of our frame.
 
 Activ is split by the kit's pSD and NWell into the device or tie it is (Magic needs to know);

@@ -1,4 +1,6 @@
-"""Planted for tests/test_7_unmet.py: one test of each outcome the run's record (knurl.reports.outcomes)
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted for tests/test_7_unmet.py: one test of each outcome the run's record (knurl.reports.outcomes)
 must keep, with its reason. The suite does not collect this file (its name does not start with
 test_); test_7_unmet runs it in a pytest session of its own, once plainly and once as CI does."""
 import pytest

@@ -1,4 +1,6 @@
-"""Planted fault (lab 12): the Peres reference with the Metal1 riser that brings B up from the
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted fault (lab 12): the Peres reference with the Metal1 riser that brings B up from the
 lower Feynman's B column (t7, its PMOS contact) to the Metal1 run above the lower PMOS strip
 removed. That run is the only path from B to the X multiplexers' B gates: the lower one's
 directly, the upper one's through the poly jumper on t12. Those gates float: LVS must fail (a

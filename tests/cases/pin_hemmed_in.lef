@@ -1,3 +1,4 @@
+# Deliberate test bug, used only by the tests (never part of the product).
 # Planted fault for the pin-access check (knurl.block.stock.pin_access): a double-height macro
 # whose only signal pin A is a small Metal1 pad ringed by Metal2 and Metal1 obstructions, so no
 # via from Metal2 can land on it and no Metal1 wire can leave it. OpenROAD's pin access must

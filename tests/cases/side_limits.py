@@ -1,4 +1,6 @@
-"""Planted faults for the side check (knurl.signoff.pdnband.side_problems): lab 03's reference
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Planted faults for the side check (knurl.signoff.pdnband.side_problems): lab 03's reference
 (knurl_feynman) with one more signal shape 0.20 wide near a side, at y 1.50 .. 1.72 (inside the
 lower row, clear of the rails). For each side and each of Metal1 and Metal2: a box one grid
 (5 nm) inside the keep-out (knurl.frame.SIDE_KEEPOUT), which must fail, and one with its edge

@@ -1,4 +1,6 @@
-"""Damaged lab 01 reference: the tap cell with its tie Activ and contacts left out (rails and
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Damaged lab 01 reference: the tap cell with its tie Activ and contacts left out (rails and
 NWell only), so the probe's bodies float: the LVS item must fail."""
 import importlib.util
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""Damaged copies of the committed views, made by code (never committed), for tests/test_3_views.py:
+"""Deliberate test bug, used only by the tests (never part of the product).
+
+Damaged copies of the committed views, made by code (never committed), for tests/test_3_views.py:
 
 - lef_pin_moved: the first signal pin of the first macro that has one gets its first RECT
   moved 1 um to the right, off its pin shape in the layout.
