@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -13,6 +14,14 @@ from knurl.reports import outcomes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+def load_case(name: str):
+    """tests/cases/<name>.py loaded as a module of its own (the cases folder is no package)."""
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 # every tool run reads the kit from here; the image's default PDK is sky130A
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")

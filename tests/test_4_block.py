@@ -3,7 +3,6 @@ cell, on a smaller die) through ORFS and sign-off, one test per check; the rail-
 a planted fault (a cell declared on the kit's CoreSite); the design generator and the parity
 logic on their own."""
 import fcntl
-import importlib.util
 import json
 import re
 import subprocess
@@ -15,16 +14,10 @@ import pytest
 from knurl import cores, lab as labs
 from knurl.errors import KnurlError
 from knurl.block import flow as block, railparity
+from conftest import load_case
 
 ROOT = Path(__file__).resolve().parent.parent
 JOBS = cores.available()
-
-
-def _case(name: str):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "tests" / "cases" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="session")
@@ -123,7 +116,7 @@ def test_block_sta_through_our_cells(ci_block, corner):
 
 # -- the planted fault ----------------------------------------------------------------------
 def test_rail_parity_catches_a_cell_on_coresite(shared_dir, tmp_path):
-    case = _case("block_coresite")
+    case = load_case("block_coresite")
     views = block.Views.in_dir(ROOT)
     lef = tmp_path / "knurl_coresite.lef"
     text, damaged = case.damage(views.lef.read_text())

@@ -13,7 +13,6 @@ OpenROAD-flow-scripts as it is.
 - and each of them given a missing or garbled input fails in one line."""
 from __future__ import annotations
 
-import importlib.util
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,18 +25,11 @@ from knurl.block import stock
 from knurl.build import build_cells, build_source
 from knurl.errors import KnurlError
 from knurl.signoff.pdnband import band_problems, side_problems
+from conftest import CASES, load_case
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "lef" / "knurl.lef"
-CASES = ROOT / "tests" / "cases"
 needs_flow = pytest.mark.needs("openroad", "klayout", "magic", "kit", "drc-python")
-
-
-def _case(name: str):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # -- the landings -----------------------------------------------------------------------------------
@@ -88,10 +80,10 @@ def test_every_lab_cell_is_clear_of_the_landings(every_cell):
 
 
 @pytest.mark.needs("magic", "kit")
-@pytest.mark.parametrize("case", _case("band_limits").cases(), ids=lambda c: c["name"])
+@pytest.mark.parametrize("case", load_case("band_limits").cases(), ids=lambda c: c["name"])
 def test_band_limit_cases(case, every_cell, tmp_path):
     planted = tmp_path / "planted.gds"
-    _case("band_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", case, planted)
+    load_case("band_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", case, planted)
     problems = band_problems(planted, "knurl_feynman")
     if case["fails"] is None:
         assert problems == []
@@ -101,12 +93,13 @@ def test_band_limit_cases(case, every_cell, tmp_path):
     assert ("a short to the rail" in problems[0]) == (case["fails"] == "short"), problems
 
 
-def test_band_check_without_the_cell_fails(tmp_path, every_cell):
-    assert band_problems(every_cell["knurl_feynman"], "knurl_nothing") == ["no cell knurl_nothing in the GDS"]
+@pytest.mark.parametrize("check", [band_problems, side_problems], ids=["band", "side"])
+def test_band_and_side_checks_without_the_cell_fail(tmp_path, every_cell, check):
+    assert check(every_cell["knurl_feynman"], "knurl_nothing") == ["no cell knurl_nothing in the GDS"]
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a GDS")
     with pytest.raises(KnurlError):
-        band_problems(garbled, "knurl_feynman")
+        check(garbled, "knurl_feynman")
 
 
 # -- the sides: no signal metal where a neighbour's may be ---------------------------------------
@@ -117,10 +110,10 @@ def test_every_library_cell_keeps_signal_metal_off_its_sides(every_cell):
 
 
 @pytest.mark.needs("magic", "kit")
-@pytest.mark.parametrize("case", _case("side_limits").cases(), ids=lambda c: c["name"])
+@pytest.mark.parametrize("case", load_case("side_limits").cases(), ids=lambda c: c["name"])
 def test_side_limit_cases(case, every_cell, tmp_path):
     planted = tmp_path / "planted.gds"
-    _case("side_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", [case], planted)
+    load_case("side_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", [case], planted)
     problems = side_problems(planted, "knurl_feynman")
     if not case["fails"]:
         assert problems == []
@@ -132,21 +125,13 @@ def test_side_limit_cases(case, every_cell, tmp_path):
 @pytest.mark.needs("magic", "kit")
 def test_one_side_failing_while_the_rest_are_fit(every_cell, tmp_path):
     """Metal1 past the limit on the right; Metal1 on the left and Metal2 on both sides at it."""
-    cases = _case("side_limits").cases()
+    cases = load_case("side_limits").cases()
     chosen = [c for c in cases if (c["layer"], c["side"], c["fails"]) == ("Metal1", "right", True)
               or (not c["fails"] and (c["layer"], c["side"]) != ("Metal1", "right"))]
     planted = tmp_path / "planted.gds"
-    _case("side_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", chosen, planted)
+    load_case("side_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", chosen, planted)
     problems = side_problems(planted, "knurl_feynman")
     assert len(problems) == 1 and problems[0].startswith("Metal1") and "right side" in problems[0], problems
-
-
-def test_side_check_without_the_cell_fails(tmp_path, every_cell):
-    assert side_problems(every_cell["knurl_feynman"], "knurl_nothing") == ["no cell knurl_nothing in the GDS"]
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_text("not a GDS")
-    with pytest.raises(KnurlError):
-        side_problems(garbled, "knurl_feynman")
 
 
 # -- a stripe over every cell ---------------------------------------------------------------------
@@ -176,7 +161,7 @@ def test_a_stripe_of_each_net_over_every_library_cell(every_cell, tmp_path):
 @pytest.mark.long(1)
 @needs_flow
 def test_a_metal2_strap_across_the_rail_fails_the_stripe_blocks_lvs(every_cell, tmp_path):
-    (strap,) = build_cells([_case("feynman_strap_across_rail").build()], tmp_path / "strap").values()
+    (strap,) = build_cells([load_case("feynman_strap_across_rail").build()], tmp_path / "strap").values()
     assert band_problems(strap, "knurl_feynman")
     cells = {"knurl_tap": every_cell["knurl_tap"], "knurl_feynman": strap}
     result = stock.stripe_block(LEF, cells, tmp_path / "block", drc=False)

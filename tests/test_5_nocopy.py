@@ -1,6 +1,5 @@
 """No copy of a kit cell: our references pass the XOR against every sg13g2_stdcell cell, and a
 kit cell drawn into our frame is caught in either row, at any site, in any orientation."""
-import importlib.util
 import subprocess
 import sys
 
@@ -9,14 +8,7 @@ import pytest
 from knurl.build import build_cells
 from knurl.frame import HEIGHT, SITE_WIDTH, new_cell
 from knurl.guards import nocopy
-from conftest import CASES, report_table
-
-
-def _case_module():
-    spec = importlib.util.spec_from_file_location("nocopy_kit_inv", CASES / "nocopy_kit_inv.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from conftest import CASES, load_case, report_table
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +41,7 @@ def test_no_reference_cell_copies_a_kit_cell(workdir, kits, capsys, request):
 
 
 def test_kit_inverter_copied_into_our_frame_is_caught(workdir, kits):
-    cells = [_case_module().build()]
+    cells = [load_case("nocopy_kit_inv").build()]
     (matches,) = _check_cells(cells, workdir / "case", kits).values()
     best = matches[0]
     assert best.copy and best.kit == "sg13g2_inv_1", best
@@ -57,7 +49,7 @@ def test_kit_inverter_copied_into_our_frame_is_caught(workdir, kits):
 
 
 def test_copy_flipped_into_upper_row_one_site_in_is_caught(workdir, kits):
-    case = _case_module()
+    case = load_case("nocopy_kit_inv")
     cell = new_cell("nocopy_kit_inv_upper", case.SITES + 1)
     for layer, on, x0, y0, x1, y1 in case.kit_boxes():
         # the kit's flipped row: y -> 7.56 - y, moved one site to the right
@@ -68,7 +60,7 @@ def test_copy_flipped_into_upper_row_one_site_in_is_caught(workdir, kits):
 
 
 def test_a_near_copy_is_measured_not_flagged(workdir, kits):
-    case = _case_module()
+    case = load_case("nocopy_kit_inv")
     cell = new_cell("nocopy_kit_inv_near", case.SITES)
     boxes = case.kit_boxes()
     for layer, on, x0, y0, x1, y1 in boxes:

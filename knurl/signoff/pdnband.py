@@ -16,6 +16,16 @@ GDS_LAYER = {"Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
 SIDE_LAYERS = {"Metal1": 8, "Metal2": 10}
 
 
+def _layer_region(layout, cell, number: int) -> db.Region:
+    """Every datatype of a GDS layer (drawing and pin shapes alike) in the cell, merged."""
+    region = db.Region()
+    for li in layout.layer_indexes():
+        if layout.get_info(li).layer == number:
+            region.insert(db.Region(cell.begin_shapes_rec(li)))
+    region.merge()
+    return region
+
+
 def band_problems(gds, cell_name: str, keepout: dict = PDN_KEEPOUT) -> list:
     """One line per layer and rail line whose band holds a shape of the cell (empty: fit)."""
     layout = read_gds(gds)
@@ -26,13 +36,9 @@ def band_problems(gds, cell_name: str, keepout: dict = PDN_KEEPOUT) -> list:
     dbu = layout.dbu
     problems = []
     for name, number in GDS_LAYER.items():
-        region = db.Region()
-        for li in layout.layer_indexes():
-            if layout.get_info(li).layer == number:
-                region.insert(db.Region(cell.begin_shapes_rec(li)))
+        region = _layer_region(layout, cell, number)
         if region.is_empty():
             continue
-        region.merge()
         k = keepout[name]
         x0, x1 = region.bbox().left - 1, region.bbox().right + 1
         for rail in RAIL_LINES:
@@ -49,15 +55,6 @@ def band_problems(gds, cell_name: str, keepout: dict = PDN_KEEPOUT) -> list:
                 + ("lands on it (a short to the rail)" if short else f"lands {PDN_LANDING[name]:g} um from the rail line "
                    "(a spacing fault)") + f" wherever a stripe crosses the cell ({width:g} um wide)")
     return problems
-
-
-def _layer_region(layout, cell, number: int) -> db.Region:
-    region = db.Region()
-    for li in layout.layer_indexes():
-        if layout.get_info(li).layer == number:
-            region.insert(db.Region(cell.begin_shapes_rec(li)))
-    region.merge()
-    return region
 
 
 def side_problems(gds, cell_name: str, keepout: float = SIDE_KEEPOUT) -> list:
