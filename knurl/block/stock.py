@@ -339,8 +339,8 @@ def merge_gds(def_path: Path, top: str, lef: Path, cell_gds: list, out: Path) ->
 PIN_DIE = (200.0, 25.0)
 OFFSETS = 7                     # 0.48 um sites on 0.42 um Metal2 tracks: 7 offsets in 3.36 um
 # the pin-access run's watchdog grows with what it analyses (docs/watchdogs.md): seconds per pin of
-# each placement. Measured: 90 s for knurl_uma's 12 pins x 28 placements on one core (0.27 s each),
-# 504 s for the slice's 18 x 28 beside other runs (1.0 s each)
+# each placement. Measured on a clean clone's 2-core .ci/run: 726.6 s for the slice's 18 pins x 28
+# placements (1.44 s each, the longest), 169.8 s for knurl_uma's 12 x 28 (0.51 s each)
 PA_WATCHDOG_PER_PIN = 20
 GAP_SITES = 3                   # "alone": this many empty sites on each side
 
