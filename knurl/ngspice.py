@@ -1,5 +1,7 @@
 """Runs ngspice in batch with the kit's models (.spiceinit copied beside the deck)."""
+import os
 import re
+import threading
 from pathlib import Path
 
 from . import pdk, tools
@@ -24,13 +26,19 @@ SPICEINIT_TAIL = "\n* knurl: one thread per ngspice (knurl/ngspice.py)\nset num_
 
 
 def write_spiceinit(workdir: Path) -> Path:
-    """The kit's .spiceinit beside a deck (a run-time copy), told to run on one thread."""
+    """The kit's .spiceinit beside a deck (a run-time copy), told to run on one thread.
+
+    Written whole under another name and renamed into place: an ngspice already started in the
+    same folder never reads it half-written (a truncated .spiceinit loads no model path, and the
+    deck fails with "Could not find library file cornerMOSlv.lib")."""
     src = pdk.kit() / "libs.tech/ngspice/.spiceinit"
     if not src.is_file():
         raise KnurlError(f"kit .spiceinit missing: {src} (is PDK_ROOT right?)")
     workdir.mkdir(parents=True, exist_ok=True)
     dst = workdir / ".spiceinit"
-    dst.write_text(src.read_text() + SPICEINIT_TAIL)
+    part = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    part.write_text(src.read_text() + SPICEINIT_TAIL)
+    os.replace(part, dst)
     return dst
 
 

@@ -56,6 +56,36 @@ def test_ngspice_runs_on_one_thread(tmp_path):
     assert "knurl_threads=1\n" in out, out[-500:]
 
 
+
+def test_spiceinit_rewritten_beside_a_running_ngspice_is_never_read_half_written(tmp_path):
+    """Two runs in one folder each write the .spiceinit; one that reads it while the other writes
+    must see it whole (a CI run of 8 workers once read it truncated: "Could not find library file
+    cornerMOSlv.lib"). Two writers rewrite it 200 times each while a reader reads it throughout."""
+    from knurl import ngspice
+    whole = ngspice.write_spiceinit(tmp_path).read_text()
+    done, reads, partial = threading.Event(), [0], [0]
+
+    def reader():
+        while not done.is_set():
+            reads[0] += 1
+            partial[0] += (tmp_path / ".spiceinit").read_text() != whole
+
+    def writer():
+        for _ in range(200):
+            ngspice.write_spiceinit(tmp_path)
+
+    watcher = threading.Thread(target=reader)
+    watcher.start()
+    writers = [threading.Thread(target=writer) for _ in range(2)]
+    for t in writers:
+        t.start()
+    for t in writers:
+        t.join()
+    done.set()
+    watcher.join()
+    assert reads[0] > 0 and partial[0] == 0, f"{partial[0]} of {reads[0]} reads saw a half-written .spiceinit"
+    assert [f.name for f in tmp_path.iterdir()] == [".spiceinit"], "a partial file was left behind"
+
 def test_every_watchdog_is_a_hang_guard_of_minutes():
     """By count, not seconds, decides a gate; a watchdog only ends a hang: none is under a
     minute, and each tool knurl runs has one (docs/watchdogs.md holds the measured times)."""

@@ -102,8 +102,9 @@ def run_skew(pex: Path, top: str, ports: list, plan, table: list, skew: int, wor
              corner: str = "tt") -> SkewResult:
     text, checks = deck(pex, top, ports, plan, table, corner, skew)
     start = time.time()
-    values = ngspice.measurements(ngspice.run(text, work, f"skew_{corner}_{skew:+d}".replace("+", "p").replace("-", "m"),
-                                              timeout=sim.deck_timeout(len(table))))
+    name = f"skew_{corner}_{skew:+d}".replace("+", "p").replace("-", "m")
+    work = work / name      # a run folder per skew: the skews' decks run side by side
+    values = ngspice.measurements(ngspice.run(text, work, name, timeout=sim.deck_timeout(len(table))))
     seconds = time.time() - start
     if "etot" not in values:
         raise KnurlError(f"ngspice measured no energy at skew {skew} % (see {work})")

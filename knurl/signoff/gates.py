@@ -157,7 +157,8 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
     bad, total, worst = [], 0, None
 
     def run(corner):
-        return sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim", lab.drive(plan))
+        # a run folder per corner: the two corners' decks run side by side
+        return sim.run_dual_line(pex, top, ports, ins, outs, table, corner, work / "sim" / corner, lab.drive(plan))
 
     if first_failure:
         runs = (run(corner) for corner in CORNERS)      # lazily: stop after the first wrong corner
