@@ -1,5 +1,5 @@
 """The reports under reports/, each from its own generator (knurl/reports/):
-- area.md (area.py): every library cell beside the kit's and document 000's figures, kept current
+- area.md (area.py): every library cell beside the kit's and the 130 nm study's figures, kept current
   by a fresh generation; the transistor count it reads from a netlist;
 - compare.md (compare.py): the restoring cells (labs 08-10) beside the kit's, kept current;
 - skew.md (skew.py): lab 11's adder with its commands moved against the data: the deck moves the

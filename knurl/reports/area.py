@@ -1,6 +1,7 @@
 """reports/area.md, generated: every lab's reference cell, its measured area (its built
 prBoundary, 189/4), width in sites, transistor count (from the lab's schematic), beside the
-130 nm cells of reference document 000 and, for scale, kit cells read from the kit's LEF.
+130 nm cells of 'Energy Consumption by Reversible Circuits in the 130 nm and 65 nm nodes' (its
+Table 1) and, for scale, kit cells read from the kit's LEF.
 
     python -m knurl.reports.area            # (re)writes reports/area.md
     python -m knurl.reports.area --check    # exit 1 if reports/area.md is not what it would write
@@ -26,7 +27,9 @@ from ..paths import ROOT
 
 REPORT = ROOT / "reports" / "area.md"
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_mux2_1")
-# Reference document 000, table 1: the cells of document 000's 130 nm chip (size X x Y in um, transistors).
+STUDY = "'Energy Consumption by Reversible Circuits in the 130 nm and 65 nm nodes'"
+# The cells of the study's 130 nm chip, from its section 'Full-adder circuit', Table 1 (size X x Y in um,
+# transistors).
 # `match(lab, cell)` picks the reference cell each one is compared with.
 TARGETS = [
     ("Feynman gate", 5.08, 5.31, 8, lambda lab, cell: cell == "knurl_feynman"),
@@ -153,10 +156,10 @@ def render(rows: list, kit: dict) -> str:
            ""]
     out += ["Each lab's reference cell as built: the area is its prBoundary (189/4), the width in "
             f"{SITE_WIDTH} um sites, the transistor count read from the lab's `schematic.spice`. The "
-            "130 nm figures are reference document 000's table 1 (document 000's 130 nm chip, X x Y); the ratio is "
+            f"130 nm figures are Table 1 of {STUDY} (section 'Full-adder circuit'; its 130 nm chip, X x Y); the ratio is "
             "ours over theirs (below 1: smaller than the bar).",
             "",
-            "| lab | cell | kind | W x H (um) | sites | area (um²) | transistors | document 000, 130 nm | ratio |",
+            "| lab | cell | kind | W x H (um) | sites | area (um²) | transistors | the 130 nm study | ratio |",
             "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         t = _target(r)
@@ -170,8 +173,8 @@ def render(rows: list, kit: dict) -> str:
     missing = [t[0] for t in TARGETS if not any(t[4](r.lab, r.cell) for r in rows)]
     out.append("")
     if missing:
-        out += [f"No reference cell yet to compare with document 000's {', '.join(missing)}.", ""]
-    out += ["The full adder of document 000 (3 Feynman + 1 Fredkin) is compared with the Cuccaro "
+        out += [f"No reference cell yet to compare with the 130 nm study's {', '.join(missing)}.", ""]
+    out += ["The 130 nm study's full adder (3 Feynman + 1 Fredkin) is compared with the Cuccaro "
             "do-undo slice of lab 06: one bit of a ripple-carry adder.",
             "",
             "## Kit cells, for scale",
@@ -188,7 +191,7 @@ def render(rows: list, kit: dict) -> str:
 
 
 def read_report(text: str) -> tuple[dict, dict]:
-    """reports/area.md as numbers: {cell: (area um², document 000's area um² or None)} for our
+    """reports/area.md as numbers: {cell: (area um², the 130 nm study's area um² or None)} for our
     cells, {cell: area um²} for the kit's (the two tables render() writes)."""
     ours, kit = {}, {}
     for line in text.splitlines():
