@@ -118,17 +118,29 @@ def _neighbours(variant: str) -> str:
     return KIT_NEIGHBOUR if variant == "lv" else f"{TAP_CELL[variant]} (hv: no lv kit cell)"
 
 
-def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None) -> tuple[Item, Path | None]:
+def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None, first_failure: bool = False) -> tuple[Item, Path | None]:
+    """Three terms, each must match: netgen on Magic's extraction, the schematic's port order
+    against the pin plan's, the kit's KLayout LVS. first_failure: stop after the first term that
+    fails (the damage suite needs the verdict; netgen and the order are under a second, the kit's
+    LVS about 5 s)."""
     top = f"ctx_{plan.name}"
     layout_net = extract.lvs_netlist(flat, top, work)
     ports = extract.subckt_ports(layout_net, top)
     # with a probe, the expected circuit is the probe's own schematic, bodies on VDD / VSS
-    ref_lab, ref_cell = (probe_lab, probe_lab.cells[0].name) if probe_lab else (lab, plan.name)
-    ctx_sch = lvs.context_schematic(ref_lab.file("schematic.spice"), ref_cell, ports, top, work / f"{top}.sch.spice")
-    ng = lvs.netgen(layout_net, ctx_sch, top, work / "")
-    kl = lvs.klayout_lvs(flat, lvs.to_cdl(ctx_sch, work / f"{top}.cdl"), top, work)
-    ok = ng.match and kl.match
-    return Item(plan.name, "LVS", ok, f"{ng.detail}; {kl.detail}"), layout_net
+    ref_lab, ref_plan = (probe_lab, probe_lab.cells[0]) if probe_lab else (lab, plan)
+    schematic = ref_lab.file("schematic.spice")
+    order = [p.name for p in ref_plan.pins]
+    ctx_sch = lvs.context_schematic(schematic, ref_plan.name, ports, order, top, work / f"{top}.sch.spice")
+    terms = (lambda: lvs.netgen(layout_net, ctx_sch, top, work / ""),
+             lambda: lvs.port_order(schematic, ref_plan.name, order),
+             lambda: lvs.klayout_lvs(flat, lvs.to_cdl(ctx_sch, work / f"{top}.cdl"), top, work))
+    results = []
+    for term in terms:
+        results.append(term())
+        if first_failure and not results[-1].match:
+            break
+    ok, detail = lvs.verdict(results)
+    return Item(plan.name, "LVS", ok, detail), layout_net
 
 
 def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> Item:

@@ -1,6 +1,7 @@
 """LVS: netgen (kit setup) on Magic's extraction, and the kit's KLayout run_lvs.py as a second
 opinion. Both compare the cell placed between tap cells (so the bodies are tied as in a row)
-against the lab's hand-written schematic wrapped in the same context."""
+against the lab's hand-written schematic wrapped in the same context, instantiated by position in
+the pin plan's order; and the schematic's port order is compared with the pin plan's."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,22 +18,59 @@ class LvsResult:
     report: Path
 
 
-def context_schematic(schematic: Path, cell: str, ports: list[str], top: str, out: Path) -> Path:
-    """The hand-written schematic instantiated once inside a top cell with the layout's ports."""
+def schematic_ports(schematic: Path, cell: str) -> list[str]:
+    """The ports of `.subckt cell` in the schematic, in the order its line lists them."""
     text = schematic.read_text()
     if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
         raise KnurlError(f"{schematic} has no .subckt {cell}")
-    cell_ports = _ports(text, cell)
-    missing = [p for p in cell_ports if p not in ports]
-    # a schematic port the layout lacks still becomes a top port, so netgen reports it
-    top_ports = ports + [p for p in missing if p not in ports]
+    return _ports(text, cell)
+
+
+def context_schematic(schematic: Path, cell: str, ports: list[str], order: list[str], top: str, out: Path) -> Path:
+    """The hand-written schematic instantiated once inside a top cell with the layout's ports.
+    The instance connects by position, in the pin plan's order (`order`), as every netlist that
+    instantiates the cell does (a CDL, the routed block's, a simulation deck): a port out of its
+    place in the .subckt line ties the layout's pin to another line of the schematic, and both
+    engines compare that wiring. A port list of another length cannot be instantiated so."""
+    text = schematic.read_text()
+    cell_ports = schematic_ports(schematic, cell)
+    if len(cell_ports) != len(order):
+        raise KnurlError(f"{schematic.name}: .subckt {cell} has {len(cell_ports)} ports ({' '.join(cell_ports)}), "
+                         f"the pin plan {len(order)} ({' '.join(order)})")
+    # a plan pin the layout lacks still becomes a top port, so netgen reports it
+    top_ports = ports + [p for p in order if p not in ports]
     out.write_text(
         f"* context of {cell}: the cell between tap cells (taps hold no devices)\n"
-        f"* from {schematic.name}, inlined (the kit's CDL reader splits include paths at '-')\n"
+        f"* from {schematic.name}, inlined (the kit's CDL reader splits include paths at '-');\n"
+        f"* instantiated by position in the pin plan's order\n"
         f"{_strip_end(text)}\n"
         f".subckt {top} {' '.join(top_ports)}\n"
-        f"X0 {' '.join(cell_ports)} {cell}\n.ends {top}\n")
+        f"X0 {' '.join(order)} {cell}\n.ends {top}\n")
     return out
+
+
+def port_order(schematic: Path, cell: str, order: list[str]) -> LvsResult:
+    """The schematic's .subckt line against the pin plan's order, port by port: the cell's
+    interface for any netlist that instantiates it by position. The engines see a port out of
+    place only where it changes the wiring; a swap of two ports the circuit is symmetric in is
+    caught here."""
+    got = schematic_ports(schematic, cell)
+    if got == order:
+        return LvsResult("ports", True, "ports in the pin plan's order", schematic)
+    places = [f"{g} at {w}'s place" for g, w in zip(got, order) if g != w]
+    if len(got) != len(order):
+        places.append(f"{len(got)} ports against the plan's {len(order)}")
+    return LvsResult("ports", False, f"ports out of the pin plan's order: {', '.join(places[:4])}"
+                     + (f" (+{len(places) - 4})" if len(places) > 4 else "")
+                     + f" (.subckt {cell} {' '.join(got)}; pin plan {' '.join(order)})", schematic)
+
+
+def verdict(results: list) -> tuple[bool, str]:
+    """The LVS item from its terms (netgen, the port order, the kit's KLayout LVS): it passes only
+    when every term ran and matched."""
+    if not results:
+        raise KnurlError("LVS ran no term")
+    return all(r.match for r in results), "; ".join(r.detail for r in results)
 
 
 def _strip_end(text: str) -> str:
@@ -58,31 +96,41 @@ def netgen(layout_netlist: Path, schematic: Path, top: str, workdir: Path) -> Lv
 
 
 def parse_netgen(report: Path) -> LvsResult:
-    """netgen says "Circuits match uniquely" even when W differs, so property errors count too;
-    and the final line names the top-level verdict."""
-    text = report.read_text()
-    final = text.rsplit("Subcircuit summary", 1)[-1] if "Subcircuit summary" in text else text
-    top_match = ("Circuits match uniquely" in final or "Netlists match uniquely" in final)
-    mismatched = "Netlists do not match" in text or "Top level cell failed pin matching" in text
-    property_errors = "Property errors were found" in text
-    match = top_match and not mismatched and not property_errors
+    """The verdict from the report's last "Final result:" (netgen's lvs writes it once, at the
+    end): a match is "Circuits match uniquely." with no property error anywhere. netgen says
+    "match uniquely" even when W or L differ past the setup's tolerance, and words that in three
+    ways ("Property errors were found.", "... with property errors.", "The following cells had
+    property errors"; the first is missing when the top cell's pins failed too), so any of them
+    fails. A report without a final result is no verdict: an error, never a pass."""
+    text = report.read_text(errors="replace")
+    if "Final result:" not in text:
+        raise KnurlError(f"netgen's report has no final result (an unfinished or garbled run): {report}")
+    final = text.rsplit("Final result:", 1)[1].strip()
+    verdict_line = final.splitlines()[0].strip() if final else ""
+    property_errors = re.search(r"property errors", text, re.I) is not None
+    match = verdict_line == "Circuits match uniquely." and not property_errors
     if match:
-        detail = "netgen: circuits match uniquely"
-    else:
-        detail = "netgen: " + _first_difference(text)
-    return LvsResult("netgen", match, detail, report)
+        return LvsResult("netgen", True, "netgen: circuits match uniquely", report)
+    return LvsResult("netgen", False, "netgen: " + _first_difference(text, verdict_line), report)
 
 
-def _first_difference(text: str) -> str:
-    if "Property errors were found" in text:
-        return "property errors (W/L differ)"
+def _first_difference(text: str, verdict_line: str) -> str:
+    found = []
+    prop = re.search(r"^\s*(\w+) circuit1: (\S+)\s+circuit2: (\S+)\s+\(delta=([^,]+), cutoff=([^)]+)\)", text, re.M)
+    if prop:
+        found.append(f"property errors ({prop[1]} {prop[2]} vs {prop[3]}: delta {prop[4]}, cutoff {prop[5]})")
+    elif re.search(r"property errors", text, re.I):
+        found.append("property errors (W/L differ)")
     m = re.search(r"Number of (devices|nets):\s*(\d+)\s*\**Mismatch[^\n]*?(\d+)", text)
     if m:
-        return f"{m.group(1)} count differs ({m.group(2)} vs {m.group(3)})"
-    for line in text.splitlines():
-        if "Mismatch" in line or "do not match" in line or "failed" in line:
-            return line.strip()[:120]
-    return "netlists do not match"
+        found.append(f"{m.group(1)} count differs ({m.group(2)} vs {m.group(3)})")
+    pin_table = text.split("Subcircuit pins:", 1)[1] if "Subcircuit pins:" in text else ""
+    pins = [l.replace("**Mismatch**", "").split("|", 1) for l in pin_table.splitlines() if "**Mismatch**" in l and "|" in l]
+    if pins:
+        found.append("pins " + ", ".join(f"{a.strip() or '(none)'} against {b.strip() or '(none)'}" for a, b in pins[:3]))
+    if verdict_line and verdict_line != "Circuits match uniquely.":
+        found.append(verdict_line.rstrip("."))
+    return "; ".join(found) or "netlists do not match"
 
 
 # -- the kit's KLayout LVS ---------------------------------------------------------------
@@ -116,3 +164,16 @@ def klayout_lvs(gds: Path, cdl: Path, top: str, workdir: Path) -> LvsResult:
     if re.search(r"ERROR : Netlists don't match|Netlists don't match", log):
         return LvsResult("klayout", False, "kit KLayout LVS: netlists don't match", run_dir / "lvs.log")
     raise KnurlError(f"the kit's KLayout LVS gave no verdict (log: {run_dir / 'lvs.log'})")
+
+
+# -- the kit's netgen setup ----------------------------------------------------------------
+def mos_tolerance(model: str) -> dict:
+    """{'w': .., 'l': ..}: the relative tolerance the kit's netgen setup gives a device model's W
+    and L (its `property ... tolerance {w 0.01} {l 0.01}` in the section that lists the model)."""
+    setup = pdk.netgen_setup()
+    for section in re.split(r"^\s*set devices \{\}", setup.read_text(), flags=re.M)[1:]:
+        if re.search(rf"^\s*lappend devices {re.escape(model)}\s*$", section, re.M):
+            line = re.search(r"tolerance((?:\s*\{\w+ [0-9.eE+-]+\})+)", section)
+            if line:
+                return {k: float(v) for k, v in re.findall(r"\{(\w+) ([0-9.eE+-]+)\}", line[1])}
+    raise KnurlError(f"the kit's netgen setup gives {model} no W/L tolerance ({setup})")

@@ -116,7 +116,7 @@ XP8 C  PN SN VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 * transistors. The taps inside the cell hold no devices.
 .subckt knurl_cuccaro4 A3 AN3 A2 AN2 A1 AN1 A0 AN0 B3 BN3 B2 BN2 B1 BN1 B0 BN0 CIN CINN
 + PC0 PCN0 PC1 PCN1 PC2 PCN2 S0 SN0 S1 SN1 S2 SN2 S3 SN3 AOUT0 AOUTN0 AOUT1 AOUTN1 AOUT2 AOUTN2
-+ COUT COUTN P3 PN3 VDD VSS
++ P3 PN3 COUT COUTN VDD VSS
 *        CIN  CINN B  BN  A  AN  CINTP CINTPN PC  PCN  CINT CINTN COUT COUTN S  SN  AOUT  AOUTN
 XS0      CIN  CINN B0 BN0 A0 AN0 R1    RN1    PC0 PCN0 C1   CN1   COUT COUTN S0 SN0 AOUT0 AOUTN0
 + VDD VSS knurl_cuccaro_slice

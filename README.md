@@ -85,7 +85,15 @@ it stops the source with one line, so a loop without end does not fill the machi
 2. **LVS**: Magic extraction + netgen (kit setup) against the lab's hand-written
    `schematic.spice`, and the kit's KLayout `run_lvs.py` as a second opinion (its verdict read
    from its log: it exits 0 on a mismatch). Both must match. The cell is compared between tap
-   cells, so its bodies are tied as in a row.
+   cells, so its bodies are tied as in a row, and the schematic is instantiated there by
+   position in the pin plan's order, as any netlist that uses the cell instantiates it: a port
+   out of its place in the `.subckt` line ties the layout's pin to another line, and the
+   `.subckt` line's order must also equal the pin plan's, port by port (a third term, which
+   catches a swap of two ports the circuit is symmetric in). netgen's verdict is its report's
+   final result, and a property error anywhere in it fails (W and L within 1 %, the kit's netgen
+   setup); the kit's KLayout deck sets no MOS tolerance, so a W off by 0.9 % that netgen passes
+   fails there (`tests/test_2_lvs_gate.py`). The damage suite makes a W and an L just past 1 %
+   on each side and a port swap on every dual-line and restoring cell (docs/guards.md).
 3. **SIM**: Magic R+C extraction; ngspice with the kit's models at tt (1.2 V, 25 C) and ss
    (1.08 V, 125 C); every input combination against `model.v` run in Icarus Verilog.
    Dual-line cells: lines rest at 0.6 V, 500 mV pulses at 1 MHz, 5 fF per output line; command
