@@ -32,15 +32,23 @@ def test_every_kind_applies_and_generic_ones_reach_every_dual_line_cell(generate
         assert "spacing" in got, t.plan.name
         if t.plan.kind == "dual-line":
             assert set(GENERIC) <= got, (t.plan.name, got)
+        if t.plan.kind in ("dual-line", "restoring"):
+            assert set(damage.SCHEMATIC_KINDS) <= got, (t.plan.name, got)
     chosen = damage.representative([d for ds in by_cell.values() for d in ds], tgts)
     assert {d.kind for d in chosen} == set(damage.KINDS)
     lv_library = {t.plan.name for t in tgts if t.plan.kind == "dual-line" and t.lab.variant == "lv" and t.lab.library}
     first_of_other_labs = {t.lab.name: t.plan.name for t in reversed(tgts)
                            if t.plan.kind == "dual-line" and t.lab.variant != "lv"}
     assert {d.cell for d in chosen if d.kind in GENERIC} >= lv_library | set(first_of_other_labs.values())
-    # the tiled adder (lab 11) keeps its DRC damage only
+    # the W / L and port damages on every dual-line and restoring cell of every lab, each LVS alone
+    with_devices = {t.plan.name for t in tgts if t.plan.kind in ("dual-line", "restoring")}
+    assert len(with_devices) == 21, sorted(with_devices)
+    for kind in damage.SCHEMATIC_KINDS:
+        assert {d.cell for d in chosen if d.kind == kind} == with_devices, kind
+    assert all(d.gates == ("LVS",) for d in chosen if d.kind in damage.SCHEMATIC_KINDS)
+    # the tiled adder (lab 11) keeps its DRC damage and the schematic's, which run no SIM
     tiled = {t.plan.name for t in tgts if not t.lab.library}
-    assert tiled and {d.kind for d in chosen if d.cell in tiled} == {"spacing"}
+    assert tiled and {d.kind for d in chosen if d.cell in tiled} == {"spacing", *damage.SCHEMATIC_KINDS}
 
 
 def _metal1(cell) -> db.Region:
@@ -88,6 +96,63 @@ def test_swaps_exchange_labels_only(generated):
                 after = [(p.name, p.x0, p.y0) for p in d.damaged.pins]
                 assert sorted(n for n, *_ in before) == sorted(n for n, *_ in after)
                 assert before != after, d.what
+
+
+def _device_lines(text: str) -> list:
+    return [l for l in damage._spice_lines(text) if damage._mos(l)]
+
+
+def test_schematic_damages_change_one_device_or_the_port_line(generated):
+    """W and L: the first device (with any in parallel) scaled past the kit's 1 % on each side, no
+    other line changed; the port damage: two entries of the .subckt line exchanged, no device
+    changed. The layout is the reference's (the same Cell)."""
+    tgts, by_cell = generated
+    for t in tgts:
+        text = t.lab.file("schematic.spice").read_text()
+        before = damage._spice_lines(text)
+        for d in by_cell[t.plan.name]:
+            if d.kind not in damage.SCHEMATIC_KINDS:
+                assert d.schematic is None, d.what
+                continue
+            assert d.damaged is t.cell and d.gates == ("LVS",), d.what
+            after = d.schematic.split("\n")
+            changed = [(a, b) for a, b in zip(before, after) if a.split() != b.split()]
+            assert len(after) == len(before) and changed, d.what
+            if d.kind == "ports_swapped":
+                ((a, b),) = changed
+                assert a.split()[:2] == b.split()[:2] and a.split()[0].lower() == ".subckt", d.what
+                moved = [(x, y) for x, y in zip(a.split(), b.split()) if x != y]
+                assert len(moved) == 2 and moved[0] == moved[1][::-1], d.what
+                continue
+            param, side = d.kind.split("_")
+            factor = 1.011 if side == "over" else 0.989
+            for a, b in changed:
+                wa, wb = a.split(), b.split()
+                assert wa[:6] == wb[:6] and damage._mos(a), d.what
+                va = next(float(w.split("=")[1].rstrip("u")) for w in wa if w.startswith(param + "="))
+                vb = next(float(w.split("=")[1].rstrip("u")) for w in wb if w.startswith(param + "="))
+                assert vb == pytest.approx(va * factor, rel=1e-6), d.what
+                assert [w for w in wa if not w.startswith(param + "=")] == [w for w in wb if not w.startswith(param + "=")]
+    # lab 03's first device, as the shared case c-lvs-portswap damaged it by hand
+    (w_over,) = [d for d in by_cell["knurl_feynman"] if d.kind == "w_over"]
+    assert "XN1 B AN Q VSS sg13_lv_nmos w=0.5055u l=0.13u ng=1" in w_over.schematic
+    (l_under,) = [d for d in by_cell["knurl_feynman"] if d.kind == "l_under"]
+    assert "XN1 B AN Q VSS sg13_lv_nmos w=0.5u l=0.12857u ng=1" in l_under.schematic
+    (swap,) = [d for d in by_cell["knurl_feynman"] if d.kind == "ports_swapped"]
+    assert ".subckt knurl_feynman B AN A BN Q QN VDD VSS" in swap.schematic
+    # a cell of subcircuits only (lab 11's adder): one device of the subcircuit it instantiates once
+    (w_adder,) = [d for d in by_cell["knurl_cuccaro4"] if d.kind == "w_over"]
+    assert " of knurl_cuccaro_msb " in w_adder.what, w_adder.what
+
+
+def test_parallel_devices_are_scaled_together():
+    """netgen merges parallel devices (W added): a W damage on one finger of two would be half as
+    large, inside the tolerance; the damage scales the whole group."""
+    lines = ["* test", ".subckt knurl_x A X VDD VSS",
+             "XN1 X A VSS VSS sg13_lv_nmos w=0.56u l=0.13u ng=1",
+             "XN2 VSS A X VSS sg13_lv_nmos w=0.56u l=0.13u ng=1",
+             "XN3 X A VDD VSS sg13_lv_nmos w=0.56u l=0.13u ng=1", ".ends knurl_x"]
+    assert damage._target_devices(lines, "knurl_x") == [2, 3]
 
 
 def test_symmetric_inputs_are_not_swapped(tmp_path):

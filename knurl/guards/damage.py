@@ -10,6 +10,12 @@ device has no contact to remove) and names the gates that must catch it:
     inputs_swapped      two inputs the model is asymmetric in, labels exchanged     LVS and SIM
     control_swapped     the command pair exchanged with a data pair (lab fault)     LVS and SIM
     net_cut             a wire cut so a net falls apart into two parts with devices LVS and SIM
+    w_over, w_under     one device's W in the schematic just past the kit's netgen LVS
+    l_over, l_under       setup's tolerance (x1.011 / x0.989 at its 1 %); same for L
+    ports_swapped       two inputs exchanged in the schematic's .subckt line        LVS
+
+The last five damage the lab's schematic.spice (a copy), not the layout: the layout is the
+reference's, so LVS alone can see them.
 
 A damage only counts as caught if the undamaged reference passes the same gate (run alongside),
 and a DRC catch only if a Metal1 spacing marker lies at the damage. Cases written with their
@@ -19,11 +25,15 @@ a representative subset runs (representative(); docs/guards.md), --every-cell th
 """
 import argparse
 import copy
+import dataclasses
 import importlib
 import importlib.util
 import itertools
 import os
+import re
+import shutil
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -38,7 +48,7 @@ from ..draw import NMOS, NMOS_HV, PMOS, PMOS_HV
 from ..errors import KnurlError
 from ..paths import ROOT
 from ..tools import ToolHang
-from ..signoff import gates
+from ..signoff import gates, lvs
 from ..signoff.drc import DrcResult, run_drc
 from ..signoff.taps import tap_gds
 
@@ -158,6 +168,7 @@ class Damage:
     gates: tuple             # gates run on it
     need: str                # "all": every gate must fail; "any": at least one
     marker: db.Box | None = None   # DRC: where the marker must be (cell coordinates, dbu)
+    schematic: str | None = None   # a damaged copy of the lab's schematic.spice (the layout is the reference's)
 
 
 KINDS = {
@@ -167,16 +178,22 @@ KINDS = {
     "inputs_swapped": (("LVS", "SIM"), "all"),
     "control_swapped": (("LVS", "SIM"), "all"),
     "net_cut": (("LVS", "SIM"), "all"),
+    "w_over": (("LVS",), "all"),
+    "w_under": (("LVS",), "all"),
+    "l_over": (("LVS",), "all"),
+    "l_under": (("LVS",), "all"),
+    "ports_swapped": (("LVS",), "all"),
 }
+SCHEMATIC_KINDS = ("w_over", "w_under", "l_over", "l_under", "ports_swapped")
 
 
-def _damage(kind, cell, what, damaged, marker=None) -> Damage:
+def _damage(kind, cell, what, damaged, marker=None, schematic=None) -> Damage:
     run, need = KINDS[kind]
     if run == ("DRC",):
         # a context places the cell by name beside the tap cells: a damaged knurl_tap under its
         # own name would be swapped for the good one, so DRC-only damages carry a new name
         damaged.name = f"{cell.name}_damaged"
-    return Damage(kind, cell.name, what, damaged, run, need, marker)
+    return Damage(kind, cell.name, what, damaged, run, need, marker, schematic)
 
 
 def spacing(lab, plan, cell) -> list:
@@ -394,6 +411,146 @@ def net_cut(lab, plan, cell) -> list:
     return [_damage("net_cut", cell, what, damaged)]
 
 
+# -- schematic damages: a copy of the lab's schematic.spice, the layout the reference's ----------
+# past the kit's tolerance by a tenth of a percent of the value: at its 1 % a W or L x1.011 and x0.989
+SIZE_STEP = 0.001
+SPICE_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def _spice_lines(text: str) -> list:
+    """The schematic's lines with continuation lines (+) joined to the line they continue."""
+    return re.sub(r"\n\+", " ", text).split("\n")
+
+
+def _blocks(lines: list) -> dict:
+    """subcircuit name -> (index of its .subckt line, index of its .ends line)."""
+    out, start = {}, None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            start = (words[1], i)
+        elif words and words[0].lower() == ".ends" and start:
+            out[start[0]] = (start[1], i)
+            start = None
+    return out
+
+
+def _mos(line: str) -> list | None:
+    """The words of a MOS device line (name d g s b model params), else None."""
+    words = line.split()
+    if len(words) >= 6 and words[0][:1].upper() in "XM" and words[5] in lvs.MOS_MODELS:
+        return words
+    return None
+
+
+def _target_devices(lines: list, cell: str) -> list:
+    """Line indices of one device of `cell` and the devices in parallel with it (netgen merges
+    them, adding W, so the damage scales them together): the first device of the cell's own
+    subcircuit; a cell of subcircuits only (lab 11's adder) takes the first device of the first
+    subcircuit it instantiates once, so the damage is one device of the flattened cell."""
+    blocks = _blocks(lines)
+    if cell not in blocks:
+        return []
+    a, b = blocks[cell]
+    devices = [i for i in range(a + 1, b) if _mos(lines[i])]
+    if not devices:
+        uses = [l.split()[-1] for l in lines[a + 1:b] if l.split() and l.split()[0][:1].upper() == "X"]
+        once = [u for u in dict.fromkeys(uses) if uses.count(u) == 1 and u in blocks]
+        for sub in once:
+            a, b = blocks[sub]
+            devices = [i for i in range(a + 1, b) if _mos(lines[i])]
+            if devices:
+                break
+    if not devices:
+        return []
+    first = _mos(lines[devices[0]])
+    key = lambda w: (w[5], w[2], w[4], frozenset((w[1], w[3])))
+    return [i for i in devices if key(_mos(lines[i])) == key(first)]
+
+
+def _owner(lines: list, i: int) -> str:
+    """The subcircuit whose block holds line i."""
+    return next(name for name, (a, b) in _blocks(lines).items() if a < i < b)
+
+
+def _scaled(words: list, param: str, factor: float) -> tuple:
+    """(words with `param`= multiplied by factor, old value text, new value text)."""
+    out = list(words)
+    for k, w in enumerate(words):
+        if w.lower().startswith(param + "="):
+            m = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([a-zA-Z]?)", w.split("=", 1)[1])
+            if not m or m[2].lower() not in SPICE_SCALE:
+                raise KnurlError(f"{words[0]}: cannot read {w}")
+            metres = float(m[1]) * SPICE_SCALE[m[2].lower()] * factor
+            new = f"{metres * 1e6:.6g}u"
+            out[k] = f"{w.split('=', 1)[0]}={new}"
+            return out, w.split("=", 1)[1], new
+    raise KnurlError(f"{words[0]} has no {param}=")
+
+
+def device_size(lab, plan, cell, param: str, sign: int) -> list:
+    """One device's W or L (with the devices in parallel with it) just past the tolerance the
+    kit's netgen setup gives its model, over (sign +1) or under (-1)."""
+    text = lab.file("schematic.spice").read_text()
+    lines = _spice_lines(text)
+    group = _target_devices(lines, plan.name)
+    if not group:
+        return []
+    first = _mos(lines[group[0]])
+    tol = lvs.mos_tolerance(first[5])[param]
+    factor = 1 + sign * (tol + SIZE_STEP)
+    for i in group:
+        lines[i] = " ".join(_scaled(_mos(lines[i]), param, factor)[0])
+    _, old, new = _scaled(first, param, factor)
+    names = "+".join(_mos(l)[0] for l in (lines[i] for i in group))
+    kind = f"{param}_{'over' if sign > 0 else 'under'}"
+    owner = _owner(lines, group[0])
+    where = "" if owner == plan.name else f" of {owner}"
+    what = (f"schematic: {names}{where} ({first[5]}) {param.upper()} {old} -> {new} (x{factor:.3f}; the kit's "
+            f"netgen setup allows {tol:.0%})")
+    return [_damage(kind, cell, what, cell, schematic="\n".join(lines))]
+
+
+def ports_swapped(lab, plan, cell) -> list:
+    """The first two inputs (true lines) exchanged in the cell's .subckt line; its devices and
+    every netlist that instantiates it by position unchanged."""
+    text = lab.file("schematic.spice").read_text()
+    lines = _spice_lines(text)
+    blocks = _blocks(lines)
+    ins = [t for t, _ in _inputs(plan)]
+    if plan.name not in blocks or len(ins) < 2:
+        return []
+    a, b = ins[:2]
+    i = blocks[plan.name][0]
+    words = lines[i].split()
+    if a not in words[2:] or b not in words[2:]:
+        return []
+    ka, kb = words.index(a), words.index(b)
+    words[ka], words[kb] = b, a
+    lines[i] = " ".join(words)
+    return [_damage("ports_swapped", cell, f"schematic: ports {a} and {b} exchanged in .subckt {plan.name}",
+                    cell, schematic="\n".join(lines))]
+
+
+def schematic_damages(lab, plan, cell) -> list:
+    if plan.kind not in ("dual-line", "restoring"):
+        return []
+    out = []
+    for param in ("w", "l"):
+        for sign in (1, -1):
+            out += device_size(lab, plan, cell, param, sign)
+    return out + ports_swapped(lab, plan, cell)
+
+
+def lab_with_schematic(lab, schematic: str, folder: Path):
+    """A copy of the lab's folder with `schematic` as its schematic.spice, as the Lab to check."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(lab.path, folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (folder / "schematic.spice").write_text(schematic)
+    return dataclasses.replace(lab, path=folder)
+
+
 def generate(lab, plan, cell, work: Path) -> list:
     """Every damage that makes sense for this cell."""
     out = spacing(lab, plan, cell)
@@ -401,7 +558,7 @@ def generate(lab, plan, cell, work: Path) -> list:
         return out                            # no device: nothing to disconnect or swap
     out += lone_contact(lab, plan, cell) + complement_contact(lab, plan, cell)
     out += inputs_swapped(lab, plan, cell, work) + control_swapped(lab, plan, cell) + net_cut(lab, plan, cell)
-    return out
+    return out + schematic_damages(lab, plan, cell)
 
 
 # -- running the gates ------------------------------------------------------------------------------
@@ -436,18 +593,23 @@ def drc_item(name: str, drc: DrcResult) -> gates.Item:
     return gates.Item(name, "DRC", drc.clean, f"kit DRC between tap cells: {drc.summary()}")
 
 
-def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path, need: str = "all") -> tuple[dict, object]:
+def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path, need: str = "all", ctx: dict | None = None) -> tuple[dict, object]:
     """Build the cell and run the named gates as `knurl check` does; return gate -> Item.
+    ctx: the cell's contexts, already built (a schematic damage checks the reference's layout).
     need "any": a damage that LVS already caught needs no simulation (its verdict cannot
-    change). A damaged cell's SIM stops at the first corner that fails (gates.sim_item)."""
+    change). LVS stops at its first term that fails, a damaged cell's SIM at the first corner
+    that fails (gates.lvs_item, gates.sim_item): the suite needs verdicts, not counts."""
     name = cell.name
-    ctx = contexts(lab, cell, work, tap)
+    if ctx is None:
+        ctx = contexts(lab, cell, work, tap)
     items, drc = {}, None
     if "DRC" in gates_to_run:
         drc = run_drc(ctx["ctx"], f"ctx_{name}", work / "drc")
         items["DRC"] = drc_item(name, drc)
     if "LVS" in gates_to_run:
-        items["LVS"] = gates._guard(name, "LVS", lambda: gates.lvs_item(lab, plan, ctx["flat"], work / "lvs")[0])
+        (work / "lvs").mkdir(parents=True, exist_ok=True)
+        items["LVS"] = gates._guard(name, "LVS", lambda: gates.lvs_item(lab, plan, ctx["flat"], work / "lvs",
+                                                                       first_failure=True)[0])
     if "SIM" in gates_to_run and not (need == "any" and "LVS" in items and not items["LVS"].ok):
         items["SIM"] = gates._guard(name, "SIM", lambda: gates.sim_item(lab, plan, ctx["flat"], work / "pex",
                                                                        first_failure=True))
@@ -618,12 +780,15 @@ def representative(damages: list, tgts: list) -> list:
     lab (DRC is the 15 s item, and the M1.b check is the same in every cell); every LVS/SIM
     damage on every lv dual-line cell; on the other cells (restoring _1/_2 pairs share their
     drawing code; the hv cells are lv generators drawn in the hv frame) the first cell of each
-    lab. Every kind still runs on at least one cell."""
+    lab. The schematic damages (LVS alone, a second or two each: no shape changes, the reference's
+    layout is built once) run on every dual-line and restoring cell of every lab. Every kind
+    still runs on at least one cell."""
     lab_of = {t.plan.name: t.lab.name for t in tgts}
     # a tiled lab's cell (lab 11: lab 06's slices) runs the LVS / SIM damages its tiles already
     # run, in a 512-pulse SIM deck of about 5 minutes a corner each: the whole grid (--every-cell) only
     tiled = {t.plan.name for t in tgts if not t.lab.library}
-    damages = [d for d in damages if d.cell not in tiled or d.gates == ("DRC",)]
+    every = [d for d in damages if d.schematic is not None]
+    damages = [d for d in damages if d.schematic is None and (d.cell not in tiled or d.gates == ("DRC",))]
     kind_of = {t.plan.name: t.plan.kind if t.lab.variant == "lv" else f"{t.lab.variant} {t.plan.kind}" for t in tgts}
     first = {}
     for d in damages:
@@ -635,7 +800,7 @@ def representative(damages: list, tgts: list) -> list:
             if not is_first:
                 continue
         keep.append(d)
-    return keep
+    return keep + every
 
 
 def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[list, list]:
@@ -658,13 +823,29 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
     if selected_kinds is None:
         damages += external_cases(tgts)
     by_cell = {t.plan.name: t for t in tgts}
-    # the undamaged reference through the same LVS / SIM gates (DRC is judged by the marker)
-    base_jobs = sorted({d.cell for d in damages if set(d.gates) & {"LVS", "SIM"}})
+    # the undamaged reference through the LVS / SIM gates its damages name (DRC is judged by the
+    # marker): a cell with schematic damages only (lab 11's adder) runs no SIM
+    base_gates = {}
+    for d in damages:
+        base_gates.setdefault(d.cell, set()).update(set(d.gates) & {"LVS", "SIM"})
+    base_jobs = sorted(name for name, named in base_gates.items() if named)
     jobs = jobs or int(os.environ.get("KNURL_JOBS", 0)) or cores.available()
+    # the reference's contexts, built once a cell: its undamaged run and its schematic damages
+    # (which change no shape) check the same layout
+    built, locks = {}, {name: threading.Lock() for name in by_cell}
+
+    def reference_contexts(name):
+        with locks[name]:
+            if name not in built:
+                t = by_cell[name]
+                built[name] = contexts(t.lab, t.cell, root / name / "reference", taps[t.lab.variant])
+            return built[name]
 
     def base(name):
         t = by_cell[name]
-        return name, run_gates(t.lab, t.plan, t.cell, ("LVS", "SIM"), root / name / "reference", taps[t.lab.variant])[0]
+        named = tuple(g for g in ("LVS", "SIM") if g in base_gates[name])
+        return name, run_gates(t.lab, t.plan, t.cell, named, root / name / "reference", taps[t.lab.variant],
+                               ctx=reference_contexts(name))[0]
 
     def work(k, d):
         return root / d.cell / f"{k:02d}-{d.kind}"
@@ -674,7 +855,12 @@ def run(selected_kinds=None, cells=None, jobs=None, every_cell=False) -> tuple[l
         t = by_cell[d.cell]
         start = time.time()
         try:
-            items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, work(k, d), taps[t.lab.variant], d.need)
+            if d.schematic is not None:
+                lab = lab_with_schematic(t.lab, d.schematic, work(k, d) / "lab")
+                items, drc = run_gates(lab, t.plan, d.damaged, d.gates, work(k, d), taps[t.lab.variant], d.need,
+                                       ctx=reference_contexts(d.cell))
+            else:
+                items, drc = run_gates(t.lab, t.plan, d.damaged, d.gates, work(k, d), taps[t.lab.variant], d.need)
         except ToolHang:
             raise                   # a hang is no verdict on the damage
         except KnurlError as exc:

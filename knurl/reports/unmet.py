@@ -142,7 +142,15 @@ BRIEF = {
                                  "test_hv_feynman_without_the_frame_oxide_fails_abut")),
     "ci-rebuild": Proof(EVERY_REFERENCE),
     "ci-drc": Proof(EVERY_REFERENCE + _tests("test_5_abutment_array", "test_array_is_drc_clean")),
-    "ci-lvs": Proof(EVERY_REFERENCE + _tests("test_2_lab11_cuccaro_4bit", "test_closure_cut_fails_lvs")),
+    "ci-lvs": Proof(EVERY_REFERENCE + _tests("test_2_lab11_cuccaro_4bit", "test_closure_cut_fails_lvs")
+                    + _tests("test_2_lvs_gate", "test_shared_case_fails_lvs_alone[schematic_portswap.spice]",
+                             "test_shared_case_fails_lvs_alone[schematic_w1011.spice]",
+                             "test_w_inside_netgens_tolerance_fails_on_klayout_alone[0.5045u]",
+                             "test_w_inside_netgens_tolerance_fails_on_klayout_alone[0.4955u]",
+                             "test_the_item_fails_when_any_one_term_fails", "test_netgen_report_is_read_strictly",
+                             "test_every_schematic_lists_its_ports_in_the_pin_plans_order")
+                    + _tests("test_5_damage", "test_schematic_damages_change_one_device_or_the_port_line",
+                             "test_damage_suite_judges_every_damage")),
     "ci-sim": Proof(EVERY_REFERENCE),
     "ci-sta": Proof(_tests("test_3_views", "test_opensta_reports_a_path_through_every_cell[typ]",
                            "test_opensta_reports_a_path_through_every_cell[slow]")),

@@ -53,6 +53,8 @@ builds them with Magic, places them in the same contexts as `knurl check` and ru
 | inputs_swapped | two data inputs (with their complements) whose labels are exchanged, where the Verilog model, run in Icarus with the two exchanged, gives other outputs | cells with such a pair (Feynman and majority/XOR/adder are symmetric: none) | LVS and SIM |
 | control_swapped | the command pair's labels exchanged with the first data pair's (lab fault: Feynman control/target swapped; `tests/cases/feynman_swapped.py` is the same fault drawn by hand, run through `knurl check` in tests/test_2_transmission_gate_labs.py) | dual-line cells with a command pair | LVS and SIM |
 | net_cut | a GatPoly or Metal1 wire box (not over Activ, not under a contact or via, which Magic would keep as metal) cut 0.24 um across its middle, accepted only if the net falls apart into two parts that each hold a device terminal; a net no pin names (inner node) is cut first | cells with devices | LVS and SIM |
+| w_over, w_under, l_over, l_under | a copy of the lab's `schematic.spice` with one device's W (or L) multiplied by 1.011 (over) or 0.989 (under): past the 1 % the kit's netgen setup gives the device's model (read from the setup, `lvs.mos_tolerance`) by a tenth of a percent. The device is the first of the cell's own subcircuit, with any device in parallel with it (netgen adds their W, so they are scaled together); a cell of subcircuits only (lab 11's adder) takes the first device of the subcircuit it instantiates once (its MSB end). The layout is the reference's | dual-line and restoring cells | LVS alone |
+| ports_swapped | a copy of the lab's `schematic.spice` with the first two inputs (true lines; a command pair first) exchanged in the cell's `.subckt` line, devices unchanged | dual-line and restoring cells | LVS alone |
 | fredkin_*, peres_* | `tests/cases/fredkin_*.py` and `peres_*.py`, the lab faults written with labs 04 and 12 | knurl_fredkin, knurl_peres | LVS and SIM |
 | lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `library.compare` (EQUAL) |
 | liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `knurl.views.resim` (RESIM): the cell's benches re-simulated at sampled grid points, as every landing checks the Liberty |
@@ -84,15 +86,22 @@ On two cores the whole grid (every damage on every cell) is too slow, so by defa
   and differ in fingers, and the hv cells of labs 13-16, lv generators drawn in the hv frame,
   placed between the hv tap) the first cell of each lab;
 - a tiled lab's cell (lab 11's adder of lab 06's slices, `library = false`) takes the DRC damage
-  only: its LVS / SIM damages are the slice's, and each would be a 512-pulse SIM deck of about
-  17 minutes a corner on an idle core (the reference's two corners: 33.6 CPU-minutes);
+  and the schematic damages only: its other LVS / SIM damages are the slice's, and each would be
+  a 512-pulse SIM deck of about 17 minutes a corner on an idle core (the reference's two
+  corners: 33.6 CPU-minutes);
+- the schematic damages (W, L, port order) run on **every dual-line and restoring cell** of every
+  lab, lv and hv: they run LVS alone on the reference's layout, built once a cell and shared
+  with its undamaged run, so each is a Magic extraction and a netgen run (about a second); an
+  undamaged cell runs only the gates its damages name (lab 11's adder: LVS, no SIM);
 - every kind runs on at least one cell (asserted by the test).
 
 `python -m knurl.guards.damage --every-cell` runs the whole grid; `--kind`, `--cell` narrow it;
 `--jobs` (or `KNURL_JOBS`) sets the parallel runs (default: the core count).
 
-A damage run stops at its verdict: an "any" damage that LVS caught runs no SIM, and a damaged
-cell's SIM stops after the first corner with a wrong check. The DRC-only damages (spacing, one
+A damage run stops at its verdict: an "any" damage that LVS caught runs no SIM, a damaged
+cell's LVS stops after its first term that fails (netgen, then the port order, then the kit's
+KLayout LVS, about 5 s), and a damaged cell's SIM stops after the first corner with a wrong
+check. The DRC-only damages (spacing, one
 per lab) are built and placed between tap cells each on its own, then go through one kit DRC
 run together, each context 60 um below the one before (further than any rule reaches) and every
 marker put back into its own context by where it lies (`damage.drc_batch`): one start of the
