@@ -132,8 +132,16 @@ damage run under that load took 7 to 58 s (unloaded: DRC about 15 s, LVS about 4
 tests/test_5_nocopy.py` with `KNURL_JOBS=2` at load average about 20: 450 s and 32 s. The whole grid at
 load ~60: 37 damages (9 cells) in 1011 s.
 
+The schematic damages, measured on commit 9bc8e10's code: `python -m knurl.guards.damage --jobs 3`
+on the 8-core machine beside a 4-process characterisation, 186 damages (105 of them the W, L and
+port damages of 21 cells) in 194 s wall; each schematic damage 0 to 1 s in its table row (a Magic
+extraction and a netgen run: netgen caught all 105, so the kit's KLayout LVS ran on none of
+them), every one caught.
+
 `tests/test_5_damage.py`: fast checks that each generator does what it says (the spacing damage
 leaves exactly 0.10 um; the contact and cut damages split exactly one net, measured on the
-drawing; swaps move labels only; Feynman's A/B is symmetric, tgpair's A/C is not), that the
+drawing; swaps move labels only; the schematic damages change one device's W or L by exactly
+x1.011 or x0.989, with any device in parallel with it, or exchange two entries of the `.subckt`
+line and nothing else; Feynman's A/B is symmetric, tgpair's A/C is not), that the
 verdict logic cannot pass an uncaught damage, and then the suite itself: it fails if any damage
 passes.
