@@ -54,12 +54,15 @@ def with_w(text: str, new_w: str) -> str:
 
 @pytest.fixture(scope="module")
 def feynman_layout(tmp_path_factory):
-    """Lab 03's reference built and placed between tap cells once for this module's LVS runs."""
+    """Lab 03's reference built and placed between tap cells once for this module's LVS runs
+    (in a folder of its own: the tap cell is built under the current folder's build/)."""
     work = tmp_path_factory.mktemp("lvs_feynman")
     lab = labs.load("03-feynman")
     cell = next(c for c in load_source(lab.file("reference.py")) if c.name == "knurl_feynman")
-    gds = build_cells([cell], work / "gds")["knurl_feynman"]
-    return gates.contexts("knurl_feynman", gds, tap_gds(), work)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(work)
+        gds = build_cells([cell], work / "gds")["knurl_feynman"]
+        return gates.contexts("knurl_feynman", gds, tap_gds(), work)
 
 
 def lvs_on(lab, flat: Path, work: Path):
@@ -70,7 +73,7 @@ def lvs_on(lab, flat: Path, work: Path):
 
 @needs_tools
 @pytest.mark.parametrize("case", ["schematic_portswap.spice", "schematic_w1011.spice"])
-def test_shared_case_fails_lvs_alone(case, tmp_path, capsys):
+def test_shared_case_fails_lvs_alone(case, workdir, tmp_path, capsys):
     """c-lvs-portswap: the file placed as lab 03's schematic.spice, then every gate as `knurl ref`
     runs them on the reference layout: LVS 0/20, every other gate 20/20."""
     lab = lab_copy("03-feynman", shared_case(case), tmp_path / "03-feynman")
@@ -157,7 +160,7 @@ def test_every_schematic_lists_its_ports_in_the_pin_plans_order():
 
 
 @needs_tools
-def test_netgen_report_is_read_strictly(tmp_path):
+def test_netgen_report_is_read_strictly(workdir, tmp_path):
     """A W just past 1 % on a device netgen can place uniquely (knurl_xor2_1's output NMOS): the
     verdict line says "Circuits match uniquely." and the property error follows it; that fails.
     The same report cut before its final result is no verdict, and a missing one neither."""
