@@ -124,13 +124,22 @@ def _first_difference(text: str, verdict_line: str) -> str:
     m = re.search(r"Number of (devices|nets):\s*(\d+)\s*\**Mismatch[^\n]*?(\d+)", text)
     if m:
         found.append(f"{m.group(1)} count differs ({m.group(2)} vs {m.group(3)})")
-    pin_table = text.split("Subcircuit pins:", 1)[1] if "Subcircuit pins:" in text else ""
-    pins = [l.replace("**Mismatch**", "").split("|", 1) for l in pin_table.splitlines() if "**Mismatch**" in l and "|" in l]
+    pins = [l.replace("**Mismatch**", "").split("|", 1) for l in _top_pin_rows(text) if "**Mismatch**" in l]
     if pins:
         found.append("pins " + ", ".join(f"{a.strip() or '(none)'} against {b.strip() or '(none)'}" for a, b in pins[:3]))
     if verdict_line and verdict_line != "Circuits match uniquely.":
         found.append(verdict_line.rstrip("."))
     return "; ".join(found) or "netlists do not match"
+
+
+def _top_pin_rows(text: str) -> list:
+    """The rows of the report's last "Subcircuit pins:" table (the top cell's; the tables before it
+    are the device classes'), between its header's dashes and its closing dashes."""
+    if "Subcircuit pins:" not in text:
+        return []
+    lines = text.rsplit("Subcircuit pins:", 1)[1].splitlines()
+    dashes = [i for i, l in enumerate(lines) if l.startswith("---")]
+    return [l for l in lines[dashes[0] + 1:dashes[1]] if "|" in l] if len(dashes) >= 2 else []
 
 
 # -- the kit's KLayout LVS ---------------------------------------------------------------
