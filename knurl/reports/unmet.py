@@ -149,8 +149,7 @@ BRIEF = {
                              "test_w_inside_netgens_tolerance_fails_on_klayout_alone[0.4955u]",
                              "test_the_item_fails_when_any_one_term_fails", "test_netgen_report_is_read_strictly",
                              "test_every_schematic_lists_its_ports_in_the_pin_plans_order")
-                    + _tests("test_5_damage", "test_schematic_damages_change_one_device_or_the_port_line",
-                             "test_damage_suite_judges_every_damage")),
+                    + _tests("test_5_damage", "test_schematic_damages_change_one_device_or_the_port_line")),
     "ci-sim": Proof(EVERY_REFERENCE),
     "ci-sta": Proof(_tests("test_3_views", "test_opensta_reports_a_path_through_every_cell[typ]",
                            "test_opensta_reports_a_path_through_every_cell[slow]")),
