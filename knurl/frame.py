@@ -41,7 +41,7 @@ TIE_HALF = 0.15             # tie Activ strip half-height, as the kit's (-0.15 .
 # The kit's pSD pattern, drawn in every lv cell as every kit cell draws it, so that ours and a kit
 # neighbour's always merge:
 # - along both VSS rails ((-0.07, -0.18) .. (W + 0.07, 0.18) in the kit, over its substrate tie),
-#   though our logic cells carry no tie there: the kit's sg13g2_fill_1, which a flow places in any
+#   though our dual-line cells carry no tie there: the kit's sg13g2_fill_1, which a flow places in any
 #   one-site gap, has only its own strip (0.62 x 0.36 um, below pSD.k's 0.25 um2) and passes only
 #   where it merges with its neighbours';
 # - over the whole PMOS zone of each row (y 1.76 .. 3.60 in the kit's row, mirrored above), the
@@ -158,20 +158,49 @@ def add_taps(cell: Cell, variant: Variant = LV):
     """Substrate ties under both VSS rails and an NWell tie under VDD, across the whole width
     (the kit's cells tie the same strips, so ours and theirs merge when they abut).
     hv: the same strips on the hv ties (inside the frame's ThickGateOx)."""
+    substrate_ties(cell, variant)
+    nwell_tie(cell, 0.0, cell.width, variant)
+
+
+def substrate_ties(cell: Cell, variant: Variant = LV):
+    """A substrate tie under each VSS rail, across the whole width, one contact per site.
+
+    A cell whose devices reach both VSS rails carries them (and an NWell tie, nwell_tie): its two
+    rails are one pin (VSS) that no metal of the cell may join, since nothing but poly and P+
+    crosses the VDD rail (PDN_KEEPOUT). Tied to the substrate, the two rails are one net of the
+    cell itself, as the kit's LVS extracts it (the substrate is one conductor there; the metal
+    joint is the rows', outside the cell), so the cell matches its schematic on its own, in a
+    block's hierarchy, as a kit cell does (docs/frame.md, "Ties")."""
     w = cell.width
-    sub, nw = variant.substrate_tie, variant.nwell_tie
     for y in (0.0, HEIGHT):
-        cell.rect("Activ", 0, y - TIE_HALF, w, y + TIE_HALF, on=sub)
-    cell.rect("Activ", 0, ROW - TIE_HALF, w, ROW + TIE_HALF, on=nw)
-    for x in _tie_contact_columns(w):
-        for y, on in ((0.0, sub), (HEIGHT, sub), (ROW, nw)):
-            cell.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, on=on)
+        cell.rect("Activ", 0, y - TIE_HALF, w, y + TIE_HALF, on=variant.substrate_tie)
+        for x in _tie_contact_columns(0.0, w):
+            cell.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, on=variant.substrate_tie)
 
 
-def _tie_contact_columns(width: float) -> list[float]:
-    # one contact per site, centred, like the kit's ties
-    n = round(width / SITE_WIDTH)
-    return [round(SITE_WIDTH * (k + 0.5), 3) for k in range(n)]
+def nwell_tie(cell: Cell, x0: float, x1: float, variant: Variant = LV):
+    """An NWell tie under the VDD rail from x0 to x1 (the kit's strip, -0.15 .. 0.15 about the
+    rail line), contacted at each site centre it holds, or at its middle if it holds none. A
+    logic cell's piece lies where no poly or P+ crosses under the rail, and reaches the cell's
+    side or stays Act.b (0.21) from it, so that a neighbour's full-width tie merges with it or
+    keeps its distance."""
+    if x1 - x0 < 2 * TIE_CONTACT_REACH - 1e-9:
+        raise KnurlError(f"cell {cell.name}: an NWell tie from {x0} to {x1} is too short for a contact")
+    cell.rect("Activ", x0, ROW - TIE_HALF, x1, ROW + TIE_HALF, on=variant.nwell_tie)
+    for x in _tie_contact_columns(x0, x1):
+        cell.rect("Cont", x - 0.08, ROW - 0.08, x + 0.08, ROW + 0.08, on=variant.nwell_tie)
+
+
+TIE_CONTACT_REACH = 0.15    # a tie contact's half-width (0.08) and Activ's enclosure of it (0.07)
+
+
+def _tie_contact_columns(x0: float, x1: float) -> list[float]:
+    # one contact per site centre that the strip holds, like the kit's ties; its middle if none
+    r = TIE_CONTACT_REACH
+    n = round(x1 / SITE_WIDTH) + 1
+    columns = [round(SITE_WIDTH * (k + 0.5), 3) for k in range(n)]
+    inside = [x for x in columns if x0 + r - 1e-9 <= x <= x1 - r + 1e-9]
+    return inside or [round((x0 + x1) / 2, 3)]
 
 
 class Row:

@@ -36,7 +36,7 @@ A gate column ("g", net) takes its pad on its net's track in that row (TRACKS), 
 test's output inverter reading A instead of Y (tests/test_2_restoring_labs.py) lands on A's track.
 """
 from knurl.draw import NMOS, PMOS
-from knurl.frame import EDGE_KEEPOUT, HEIGHT, ROW, Row, new_cell
+from knurl.frame import EDGE_KEEPOUT, HEIGHT, ROW, Row, new_cell, nwell_tie, substrate_ties
 
 SITES = 8
 # -- one row, in lower-row coordinates (Row(upper=True) draws the upper row flipped) ---------
@@ -58,6 +58,11 @@ GAP = (P_Y[1], HEIGHT - P_Y[1])              # between the two PMOS strips, abso
 # (docs/frame.md), which stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole that
 # pSD.l wants 0.25 um2, so 0.70 wide (below 0.335 pSD.b too)
 BRIDGE_EDGE = 0.57
+# the ties (knurl.frame.substrate_ties, nwell_tie): the NMOS of both rows reach both VSS rails, so
+# the cell ties them to the substrate; its NWell tie runs from pSD.d (0.03) right of the pSD Magic
+# grows (0.30) around the last gate crossing the gap (B/BN at 2.48) to the right side, where a
+# neighbour's tie merges with it
+NTAP_X0 = round(2.48 + L / 2 + 0.30 + 0.03, 3)
 
 # -- the columns --------------------------------------------------------------------------------
 # ("c", nmos_net, pmos_net) contacts (None: no diffusion on that side; VSS / VDD: the rail),
@@ -279,6 +284,8 @@ class Xor:
             self.gates(r)
         self.bridges()
         self.tracks_and_pins()
+        substrate_ties(self.cell)
+        nwell_tie(self.cell, NTAP_X0, self.cell.width)
         return self
 
 

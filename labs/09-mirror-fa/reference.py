@@ -43,7 +43,7 @@ inside a row only, as lanes over the contact rows and risers):
                       pin grid line at 4.32: the pin
 """
 from knurl.draw import NMOS, PMOS
-from knurl.frame import EDGE_KEEPOUT, HEIGHT, ROW, Row, new_cell
+from knurl.frame import EDGE_KEEPOUT, HEIGHT, ROW, Row, new_cell, nwell_tie, substrate_ties
 
 # -- one row, in lower-row coordinates (Row(upper=True) draws the upper row flipped) ---------
 L = 0.13                     # gate length
@@ -57,6 +57,12 @@ T0, T1, T2 = 1.26, 1.68, 2.10                # Metal1 tracks (the pin grid, y = 
 GATE_END = 0.18              # poly past Activ (Gat.c)
 POLY_LO, POLY_HI = N_Y[0] - GATE_END, P_Y[1] + GATE_END     # a gate that stays in its row
 JOG = (ROW - L / 2, ROW + L / 2)             # the CON jog: 0.235 from both rows' gate ends
+# the ties (knurl.frame.substrate_ties, nwell_tie): the NMOS of both rows reach both VSS rails, so
+# the cell ties them to the substrate; its NWell tie runs from pSD.d (0.03) right of the last pSD
+# under the rail to the right side, where a neighbour's tie merges with it. That pSD is Magic's,
+# grown around the PFET gates beside the CON jog (measured in the GDS: it ends at 3.945 in _1, at
+# 4.465 in _2, whose second CO finger stands at 4.10)
+NTAP_X0 = {1: 3.975, 2: 4.495}
 
 # pins, each a Metal2 line on the pin grid (x = 0.48 k): A, B, CO in the lower row, CI, S in
 # the upper one (S on its riser, widened over the grid line)
@@ -266,6 +272,8 @@ def build_fa(name: str, fingers: int):
     s = xs(upper, "c", "S")[0]                       # S: the riser on its contacts, widened over
     up.pin("S", "Metal2", min(s, PIN_S) - 0.10, N_VIA - 0.15,     # the pin grid line
            max(s, PIN_S) + 0.10, P_VIA + 0.15)
+    substrate_ties(cell)
+    nwell_tie(cell, NTAP_X0[fingers], cell.width)
     return cell
 
 

@@ -13,9 +13,13 @@ VDD rail as poly, through the gap between the two PMOS strips. Draw with the kit
     cell.contact(NMOS, cx, y0, y1)                   # contacts with their Metal1
     cell.poly_contact(cx, cy); cell.via1(cx, cy)
     cell.pin("A", "Metal2", x0, y0, x1, y1)          # a pin, on its track from pins.toml
+
+Your NMOS reach both VSS rails, which nothing of the cell may join in metal: tie them
+(substrate_ties(cell), and nwell_tie(cell, x0, x1) where no poly or P+ crosses under VDD), or the
+kit's LVS, which compares the cell on its own as a block holds it, fails it (LAB.md).
 """
 from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
-from knurl.frame import Row, new_cell  # noqa: F401
+from knurl.frame import Row, new_cell, nwell_tie, substrate_ties  # noqa: F401
 
 
 def build():

@@ -39,7 +39,7 @@ coordinates):
 Every pin is a Metal2 line on the pin grid (x = 0.48 k), at least 0.80 long, in one row.
 """
 from knurl.draw import NMOS, PMOS
-from knurl.frame import EDGE_KEEPOUT, ROW, Row, new_cell
+from knurl.frame import EDGE_KEEPOUT, ROW, Row, new_cell, nwell_tie, substrate_ties
 
 # -- one row, in lower-row coordinates (Row(upper=True) draws the upper row flipped) ---------
 L = 0.13                     # gate length
@@ -139,6 +139,11 @@ UPPER = {1: {"VDD": None, "n2": (0.48, 1.51), "A": 0.745, "VSS": 1.00, "B": 1.25
 JOG_A, JOG_B = 3.725, 4.035                  # the jogs under VDD, absolute y of their centres
 BRIDGE_EDGE = 0.57           # CON's bridge keeps this far from the right edge (see above)
 POLY_TO_ACTIV = 0.07         # Gat.d
+# the ties (knurl.frame.substrate_ties, nwell_tie): the NMOS of both rows reach both VSS rails, so
+# the cell ties them to the substrate; its NWell tie runs from pSD.d (0.03) right of the CON
+# bridge's grown pSD (0.18) to the right side, where a neighbour's tie merges with it (0.36 wide,
+# Act.b's 0.21 from the bridge)
+NTAP_FROM_RIGHT = BRIDGE_EDGE - 0.18 - 0.03
 # pins: x on the pin grid (X in the lower row, A, B, C in the upper); an input's Metal2 runs
 # from T0 to T2 (1.14 long), its Via1 on its pad's track
 PIN_SPAN = (T0 - 0.15, T2 + 0.15)
@@ -207,6 +212,8 @@ def build_maj(name: str, fingers: int):
         up.pin(net, "Metal2", pins[net] - 0.10, PIN_SPAN[0], pins[net] + 0.10, PIN_SPAN[1])
 
     crossings(cell, lo, up, low, upp)
+    substrate_ties(cell)
+    nwell_tie(cell, round(cell.width - NTAP_FROM_RIGHT, 3), cell.width)
     return cell
 
 

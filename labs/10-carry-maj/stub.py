@@ -13,9 +13,12 @@ lower-row coordinates, flipped). Draw with the kit's layer names (see LAB.md):
 
 No Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56): a signal crosses the VDD rail as
 poly or P+ diffusion between the two PMOS strips (LAB.md).
+Your NMOS reach both VSS rails, which nothing of the cell may join in metal: tie them
+(substrate_ties(cell), and nwell_tie(cell, x0, x1) where no poly or P+ crosses under VDD), or the
+kit's LVS, which compares the cell on its own as a block holds it, fails it (LAB.md).
 """
 from knurl.draw import NMOS, PMOS  # noqa: F401  (you will need them)
-from knurl.frame import Row, new_cell  # noqa: F401
+from knurl.frame import Row, new_cell, nwell_tie, substrate_ties  # noqa: F401
 
 
 def build():

@@ -20,7 +20,7 @@ lab's reference and stub. The picture is lab 03's reference between two tap cell
 | PMOS Activ | 2.06 .. 3.30 and 4.26 .. 5.50 | 0.18 .. W - 0.18 | NWell encloses P+ Activ by 0.31; running to 0.18 from the edge lets the grown pSD reach the edge |
 | NMOS Activ | 0.36 .. 1.44 and 6.12 .. 7.20 | inside | 0.31 from NWell; 0.21 from a neighbour's tie strip at the rail |
 | pSD | grown by Magic: P+ Activ + 0.18 (PFET gate 0.30, tie 0.03) | | not drawn around devices |
-| pSD along the VSS rails | -0.18 .. 0.18 and 7.38 .. 7.74 | -0.07 .. W + 0.07 | the kit's strip over its substrate tie, drawn in every lv cell though ours carry no tie there: the kit's sg13g2_fill_1, which a flow puts in any one-site gap, has only its own 0.62 x 0.36 um strip, below pSD.k's 0.25 um², and passes only where a neighbour's strip merges with it (measured: alone it fails pSD.k; between two of our cells without the strip, twice) |
+| pSD along the VSS rails | -0.18 .. 0.18 and 7.38 .. 7.74 | -0.07 .. W + 0.07 | the kit's strip over its substrate tie, drawn in every lv cell though our dual-line cells carry no tie there: the kit's sg13g2_fill_1, which a flow puts in any one-site gap, has only its own 0.62 x 0.36 um strip, below pSD.k's 0.25 um², and passes only where a neighbour's strip merges with it (measured: alone it fails pSD.k; between two of our cells without the strip, twice) |
 | pSD over the PMOS zones | 1.76 .. 3.60 and 3.96 .. 5.80 | -0.07 .. W + 0.07 | the kit's, as every kit cell draws it: a kit cell's pSD reaches up to 0.16 past its side (sg13g2_buf_8, decap_4; most reach 0.07), and beside a pSD of ours that stops short of the edge (a PFET gate's 0.30, a P+ bridge's 0.18) it left gaps and notches below pSD.b's 0.31 (measured in a routed block: 14 pSD.b markers on four of our cells beside buf_8, decap_4 and decap_8); with the whole zone drawn they merge. The N+ ties of a neighbour at 3.63 .. 3.93 stay 0.03 away (pSD.d), as the kit's do |
 | nSD | not drawn: N+ is Activ without pSD | | as the kit |
 
@@ -90,10 +90,24 @@ and every pin of every library cell has an access point at each of them, unmirro
 alone and between kit cells (`knurl.block.stock.pin_access`, OpenROAD's own pin-access step).
 
 ## Tap policy
-- Logic cells are tapless. Lab 01's `knurl_tap` (2 sites) carries a substrate tie under each VSS
-  rail and an NWell tie under VDD, each a full-width Activ strip 0.30 high (the kit's
-  -0.15 .. 0.15), contacted once per site; the strips merge with a kit neighbour's ties.
-  `knurl_fill` (1 site) is rails and NWell only.
+- Dual-line cells are tapless. Lab 01's `knurl_tap` (2 sites) carries a substrate tie under each
+  VSS rail and an NWell tie under VDD, each a full-width Activ strip 0.30 high (the kit's
+  -0.15 .. 0.15), contacted once per site; the strips merge with a kit neighbour's ties
+  (`knurl.frame.add_taps`). `knurl_fill` (1 site) is rails and NWell only.
+- Ties in restoring cells. A cell has one VSS pin on two rails (y = 0 and 7.56), and no metal of
+  the cell may join them: the VDD rail lies between, and nothing but poly and P+ crosses it
+  (the stock grid's via stacks, above). A restoring cell's NMOS reach both rails, so without
+  ties its rails, its substrate and its NWell are each a net of their own inside it, joined only
+  by a row. The kit's LVS in deep mode compares each cell of a block's merged GDS with its
+  schematic on its own, and it failed all six so (knurl_xor2_1/_2, knurl_fa_1/_2,
+  knurl_maj3_1/_2: "two VSS pins in the layout against the schematic's one"). Each now carries
+  the kit's substrate tie under both VSS rails, full width (`knurl.frame.substrate_ties`), and an
+  NWell tie under VDD where no poly or P+ crosses under the rail, from 0.03 (pSD.d) past the last
+  pSD there to the cell's right side, where a neighbour's full-width tie merges with it
+  (`knurl.frame.nwell_tie`). Its two rails are then one net through the substrate, as the kit's
+  LVS extracts the substrate (one conductor); the metal joint is still the row's. Dual-line cells
+  reach a rail with no device, so their rails float inside them and their bodies are their
+  supply pins; they match as they are (the LVS gate's deep term runs on every cell).
 - Maximum tap spacing: the kit's latch-up rule LU.a asks every P+ Activ in NWell to lie within
   20 um of an NWell tie. Tap cells are placed at most 38.4 um (80 sites) apart, inner edge to
   inner edge, so every point of a row is within 19.2 um of a tie; the substrate ties, in the

@@ -36,7 +36,7 @@ over both PMOS zones and along the VSS rails, so a kit neighbour's merges with o
 stacks a flipped row and kit cells on the shared VSS rails; their substrate-tie pSD reaches
 0.18, pSD.j wants 0.30 to an NFET gate); no Metal2 within 0.355 um of a rail line (y = 0, 3.78,
 7.56), where the stock power grid lands its via stacks at any x (docs/frame.md); bodies are
-tied by the tap cells. Pins follow `pins.toml`: every pin a Metal2 line on the pin grid
+tied in the cell itself (`knurl.frame.substrate_ties`: a substrate tie under both VSS rails, full width; `knurl.frame.nwell_tie`: an NWell tie under VDD where no poly or P+ crosses under the rail): the NMOS reach both VSS rails, which no metal of the cell may join, and the kit's LVS compares the cell on its own, as a routed block holds it (the LVS gate's deep run; docs/frame.md, "Ties in restoring cells"). Pins follow `pins.toml`: every pin a Metal2 line on the pin grid
 (x = 0.48 k), at least 0.80 long, in one row: A at x = 2.88 and X at x = 0.48 in the upper row,
 B at x = 3.36 in the lower row.
 

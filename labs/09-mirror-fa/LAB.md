@@ -38,7 +38,7 @@ the left and right edges (the frame draws the kit's pSD over both PMOS zones and
 so a kit neighbour's merges with ours), and NMOS Activ starts at
 least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
 VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate); bodies are
-tied by the tap cells. Pins follow `pins.toml`, every one a Metal2 line on the pin grid
+tied in the cell itself (`knurl.frame.substrate_ties`: a substrate tie under both VSS rails, full width; `knurl.frame.nwell_tie`: an NWell tie under VDD where no poly or P+ crosses under the rail): the NMOS reach both VSS rails, which no metal of the cell may join, and the kit's LVS compares the cell on its own, as a routed block holds it (the LVS gate's deep run; docs/frame.md, "Ties in restoring cells"). Pins follow `pins.toml`, every one a Metal2 line on the pin grid
 (x = 0.48 k), at least 0.80 um long, labelled in one row: A, B and CO in the lower row
 (x = 1.44, 2.88, 3.84), CI and S in the upper row (x = 2.40, 4.32).
 

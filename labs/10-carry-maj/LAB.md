@@ -32,7 +32,7 @@ neighbour's merges with ours), and NMOS Activ starts at
 least 0.48 from a VSS rail line (the ABUT check stacks a flipped row and kit cells on the shared
 VSS rails; their substrate-tie pSD reaches 0.18, pSD.j wants 0.30 to an NFET gate); no Metal2 within 0.355 um of a rail line (y = 0,
 3.78, 7.56), where the stock power grid lands its via stacks at any x (docs/frame.md). Bodies:
-NMOS on the substrate (VSS), PMOS in the NWell (VDD), tied by the tap cells. Pins follow
+NMOS on the substrate (VSS), PMOS in the NWell (VDD), tied in the cell itself (`knurl.frame.substrate_ties`: a substrate tie under both VSS rails, full width; `knurl.frame.nwell_tie`: an NWell tie under VDD where no poly or P+ crosses under the rail): the NMOS reach both VSS rails, which no metal of the cell may join, and the kit's LVS compares the cell on its own, as a routed block holds it (the LVS gate's deep run; docs/frame.md, "Ties in restoring cells"). Pins follow
 `pins.toml`: every pin a Metal2 line on the pin grid (x = 0.48 k), at least 0.80 long, in one
 row, so a router reaches it from any Metal3 track it crosses: A, B and C in the upper row
 (x = 0.48, 0.96, 1.44; `_2` 0.96, 1.44, 1.92), X in the lower row (x = 0.48; `_2` 0.96). (C was a
