@@ -7,6 +7,8 @@ import klayout.db as db
 from .errors import KnurlError
 from .frame import HEIGHT, ROW
 
+# the pin labels a cell carries (Metal1 and Metal2, the pin purpose: docs/frame.md)
+PIN_LABELS = ((8, 25), (10, 25))
 # orientation -> (rotation, mirror); each is then shifted so the cell's box stays at (x, y)
 ORIENT = {"R0": (0, False), "MY": (180, True), "MX": (0, True), "R180": (180, False)}
 
@@ -64,6 +66,24 @@ class Assembly:
         dx = x + (w if orient in ("MY", "R180") else 0)
         dy = y + (h if orient in ("MX", "R180") else 0)
         (into or self.top).insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rot, mirror, dx, dy)))
+
+    def lift_labels(self, child: db.Cell) -> int:
+        """Copy the child's pin labels (PIN_LABELS) into the top cell at every instance of it, as
+        the wires of a block name the nets that reach its pins: a hierarchical LVS then extracts
+        them as the top's ports. Returns how many were copied."""
+        copied = 0
+        for inst in self.top.each_inst():
+            if inst.cell_index != child.cell_index():
+                continue
+            for layer, purpose in PIN_LABELS:
+                li = self.layout.find_layer(layer, purpose)
+                if li is None:
+                    continue
+                for shape in child.shapes(li).each():
+                    if shape.is_text():
+                        self.top.shapes(self.layout.layer(layer, purpose)).insert(shape.text.transformed(inst.cplx_trans))
+                        copied += 1
+        return copied
 
     def write(self, path: Path, flatten: bool = False) -> Path:
         if flatten:

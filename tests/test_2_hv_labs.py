@@ -120,7 +120,7 @@ def test_hv_feynman_extracts_hv_devices_and_lvs_fails_on_thin_gates(workdir):
         work = workdir / label
         _, gds = build_source(source, work / "gds")
         ctx = gates.contexts(plan.name, gds[plan.name], tap, work, variant="hv")
-        item, net = gates.lvs_item(lab, plan, ctx["lvs"], work / "lvs")
+        item, net = gates.lvs_item(lab, plan, ctx, work / "lvs")
         print(label, item.detail)
         results[label] = (item, net.read_text())
     item, text = results["ref"]

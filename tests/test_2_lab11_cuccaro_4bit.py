@@ -37,7 +37,7 @@ def _items(source: Path, work: Path, sim_too: bool) -> dict:
     ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(), work)
     drc, abut = gates.drc_items(plan.name, ctx["drc"], work / "drc")
     items = {"DRC": drc, "ABUT": abut,
-             "LVS": gates.lvs_item(lab, plan, ctx["lvs"], work / "lvs")[0],
+             "LVS": gates.lvs_item(lab, plan, ctx, work / "lvs")[0],
              "PINS": gates.pins_item(plan, gds[plan.name])}
     if sim_too:
         items["SIM"] = gates.sim_item(lab, plan, ctx["flat"], work / "pex")

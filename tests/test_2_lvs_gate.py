@@ -1,6 +1,6 @@
 """The LVS gate's three terms (netgen on Magic's extraction, the schematic's port order against the
-pin plan's, the kit's KLayout LVS), on lab 03's reference layout against damaged copies of its
-schematic:
+pin plan's, the kit's KLayout LVS in deep mode on the cell as an instance), on lab 03's reference
+layout against damaged copies of its schematic:
 - the shared case c-lvs-portswap (two ports exchanged in the .subckt line; one device's W x1.011,
   just past the kit's netgen setup's 1 %) through every gate as `knurl ref` runs them: LVS alone
   fails, each term that can see the damage says so;
@@ -9,7 +9,10 @@ schematic:
 - the item fails when any one term fails and the rest match (each term in turn);
 - netgen's report read strictly: a property error under a "Circuits match uniquely." verdict
   fails, a report cut before its final result is no verdict;
-- every lab's schematic lists its ports in its pin plan's order.
+- every lab's schematic lists its ports in its pin plan's order;
+- a restoring cell with its ties dropped (all, the upper substrate tie alone, the NWell tie alone:
+  planted bugs in tests/cases/) matches netgen on the flattened row and fails the kit's deep run
+  alone, naming the cell and its extra supply pins; every restoring reference matches there.
 The damage suite (tests/test_5_damage.py) makes the W, L and port damages on every dual-line and
 restoring cell."""
 import dataclasses
@@ -24,7 +27,7 @@ from knurl.cli import run_gates
 from knurl.errors import KnurlError
 from knurl.signoff import gates, lvs
 from knurl.signoff.taps import tap_gds
-from conftest import ROOT, needs_tools
+from conftest import CASES, ROOT, needs_tools
 
 PORTSWAP = ROOT.parent / "shared" / "cases" / "c-lvs-portswap"
 FEYNMAN_ORDER = ["A", "AN", "B", "BN", "Q", "QN", "VDD", "VSS"]
@@ -65,9 +68,9 @@ def feynman_layout(tmp_path_factory):
         return gates.contexts("knurl_feynman", gds, tap_gds(), work)
 
 
-def lvs_on(lab, flat: Path, work: Path):
+def lvs_on(lab, ctx: dict, work: Path):
     work.mkdir(parents=True)
-    item, _ = gates.lvs_item(lab, lab.cells[0], flat, work)
+    item, _ = gates.lvs_item(lab, lab.cells[0], ctx, work)
     return item
 
 
@@ -85,7 +88,7 @@ def test_shared_case_fails_lvs_alone(case, workdir, tmp_path, capsys):
     assert (got, total) == (80, 100), out
     # both engines see the damage; the port order only where the .subckt line changed
     assert "netgen: circuits match uniquely" not in items["LVS"], items["LVS"]
-    assert "kit KLayout LVS: netlists don't match" in items["LVS"], items["LVS"]
+    assert "kit KLayout LVS (deep): netlists don't match" in items["LVS"], items["LVS"]
     if case == "schematic_portswap.spice":
         assert "ports out of the pin plan's order: B at A's place, A at B's place" in items["LVS"], items["LVS"]
     else:
@@ -100,18 +103,18 @@ def test_w_inside_netgens_tolerance_fails_on_klayout_alone(new_w, feynman_layout
     KLayout LVS compares W with no tolerance and fails, and the item fails on it alone."""
     base = labs.load("03-feynman").file("schematic.spice").read_text()
     lab = lab_copy("03-feynman", with_w(base, new_w), tmp_path / "lab")
-    item = lvs_on(lab, feynman_layout["lvs"], tmp_path / "lvs")
+    item = lvs_on(lab, feynman_layout, tmp_path / "lvs")
     assert not item.ok, item.detail
     assert item.detail.startswith("netgen: circuits match uniquely; ports in the pin plan's order; "), item.detail
-    assert item.detail.endswith("kit KLayout LVS: netlists don't match"), item.detail
+    assert "; kit KLayout LVS (deep): netlists don't match (knurl_feynman NoMatch" in item.detail, item.detail
 
 
 @needs_tools
 def test_reference_matches_on_every_term(feynman_layout, tmp_path):
-    item = lvs_on(labs.load("03-feynman"), feynman_layout["lvs"], tmp_path / "lvs")
+    item = lvs_on(labs.load("03-feynman"), feynman_layout, tmp_path / "lvs")
     assert item.ok, item.detail
     assert item.detail == ("netgen: circuits match uniquely; ports in the pin plan's order; "
-                           "kit KLayout LVS: netlists match"), item.detail
+                           "kit KLayout LVS (deep): netlists match"), item.detail
 
 
 def test_the_item_fails_when_any_one_term_fails():
@@ -173,7 +176,7 @@ def test_netgen_report_is_read_strictly(workdir, tmp_path):
     gds = build_cells([cell], tmp_path / "gds")["knurl_xor2_1"]
     ctx = gates.contexts("knurl_xor2_1", gds, tap_gds(), tmp_path)
     (tmp_path / "lvs").mkdir()
-    item, _ = gates.lvs_item(damaged, damaged.cells[0], ctx["lvs"], tmp_path / "lvs", first_failure=True)
+    item, _ = gates.lvs_item(damaged, damaged.cells[0], ctx, tmp_path / "lvs", first_failure=True)
     report = (tmp_path / "lvs" / "netgen.out").read_text()
     assert "Final result: Circuits match uniquely." in report
     # netgen's delta is taken against the mean of the two: 0.00616 / 0.56308 = 1.094 %
@@ -202,3 +205,41 @@ def test_kit_netgen_setup_gives_mos_devices_one_percent():
         assert lvs.mos_tolerance(model) == {"w": 0.01, "l": 0.01}, model
     with pytest.raises(KnurlError, match="no W/L tolerance"):
         lvs.mos_tolerance("nokit_nmos")
+
+
+@needs_tools
+@pytest.mark.parametrize("case, layout_pins", [
+    ("maj3_ties_removed", "$0 VSS X VDD B A C $7 VSS"),          # as the cell was before it carried ties
+    ("maj3_upper_tie_removed", "VSS X VDD B A C VSS"),           # the upper VSS rail on its own
+    ("maj3_nwell_tie_removed", "VSS X VDD B A C $6"),            # the NWell on its own
+], ids=["ties_removed", "upper_tie_removed", "nwell_tie_removed"])
+def test_a_cell_joined_only_by_its_row_fails_the_kit_lvs_alone(case, layout_pins, workdir):
+    """A restoring cell (devices on both VSS rails) with one of its ties dropped: flattened between
+    tap cells the row joins what the cell does not, so netgen and the port order match; the kit's
+    KLayout LVS in deep mode reads the cell as an instance, as a routed block holds it, and fails it
+    with the layout's pins (c-block-lvs: the same cells failed the kit's LVS on a block's merged GDS)."""
+    lab = labs.load("10-carry-maj")
+    plan = lab.cells[0]
+    cells = [c for c in load_source(CASES / f"{case}.py") if c.name == plan.name]
+    gds = build_cells(cells, workdir / "gds")[plan.name]
+    ctx = gates.contexts(plan.name, gds, tap_gds(), workdir)
+    (workdir / "lvs").mkdir()
+    item, _ = gates.lvs_item(lab, plan, ctx, workdir / "lvs")
+    assert not item.ok, item.detail
+    assert item.detail.startswith("netgen: circuits match uniquely; ports in the pin plan's order; "
+                                  "kit KLayout LVS (deep): netlists don't match (knurl_maj3_1 NoMatch "
+                                  f"(layout pins {layout_pins}; schematic A B C X VDD VSS)"), item.detail
+
+
+@needs_tools
+def test_restoring_references_match_as_instances(workdir):
+    """Every restoring reference (each drawn with its ties) through the LVS item: the kit's deep
+    run matches each cell on its own."""
+    for name in ("08-tg-xor", "09-mirror-fa", "10-carry-maj"):
+        lab = labs.load(name)
+        built = build_cells(load_source(lab.file("reference.py")), workdir / name / "gds")
+        for plan in lab.cells:
+            ctx = gates.contexts(plan.name, built[plan.name], tap_gds(), workdir / name / plan.name)
+            (workdir / name / plan.name / "lvs").mkdir()
+            item, _ = gates.lvs_item(lab, plan, ctx, workdir / name / plan.name / "lvs")
+            assert item.ok and item.detail.endswith("kit KLayout LVS (deep): netlists match"), item.detail

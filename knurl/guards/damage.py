@@ -608,7 +608,7 @@ def run_gates(lab, plan, cell, gates_to_run, work: Path, tap: Path, need: str = 
         items["DRC"] = drc_item(name, drc)
     if "LVS" in gates_to_run:
         (work / "lvs").mkdir(parents=True, exist_ok=True)
-        items["LVS"] = gates._guard(name, "LVS", lambda: gates.lvs_item(lab, plan, ctx["flat"], work / "lvs",
+        items["LVS"] = gates._guard(name, "LVS", lambda: gates.lvs_item(lab, plan, ctx, work / "lvs",
                                                                        first_failure=True)[0])
     if "SIM" in gates_to_run and not (need == "any" and "LVS" in items and not items["LVS"].ok):
         items["SIM"] = gates._guard(name, "SIM", lambda: gates.sim_item(lab, plan, ctx["flat"], work / "pex",

@@ -43,23 +43,23 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
     between two fills inside the tap cells, its bodies must come out tied to VDD / VSS.
     variant "hv": the hv tap, and no kit cell in the abutment (the kit's cells are lv)."""
     tap = TAP_CELL[variant]
-    ctx = Assembly(f"ctx_{cell}")
-    x = ctx.place(tap_gds, tap, 0)
-    x += ctx.place(gds, cell, x)
-    ctx.place(tap_gds, tap, x)
+    row = [(tap_gds, tap), (gds, cell), (tap_gds, tap)]
+    ctx = _row(f"ctx_{cell}", row)
     hier = ctx.write(work / f"ctx_{cell}.gds")
     flat = ctx.write(work / f"ctx_{cell}.flat.gds", flatten=True)
-    lvs_flat = flat
+    lvs_flat, lvs_row, named = flat, row, (gds, cell)
     if probe is not None:
         probe_gds, probe_name = probe
-        lvs_ctx = Assembly(f"ctx_{cell}")
-        x = 0.0 if cell == tap else lvs_ctx.place(tap_gds, tap, 0)
-        x += lvs_ctx.place(gds, cell, x)
-        x += lvs_ctx.place(probe_gds, probe_name, x)
-        x += lvs_ctx.place(gds, cell, x)
-        if cell != tap:
-            lvs_ctx.place(tap_gds, tap, x)
-        lvs_flat = lvs_ctx.write(work / f"probe_{cell}.flat.gds", flatten=True)
+        ends = [] if cell == tap else [(tap_gds, tap)]
+        lvs_row = ends + [(gds, cell), (probe_gds, probe_name), (gds, cell)] + ends
+        named = probe
+        lvs_flat = _row(f"ctx_{cell}", lvs_row).write(work / f"probe_{cell}.flat.gds", flatten=True)
+    # the kit's LVS in deep mode reads the same row as a block holds its cells: instances, not
+    # flattened, the cell's (or the probe's) pins named at the top as a block's wires name them.
+    # A cell that is not one circuit of its own (two VSS rails joined only by the row) fails there.
+    lvs_ctx = _row(f"ctx_{cell}", lvs_row)
+    lvs_ctx.lift_labels(lvs_ctx.cell(*named))
+    lvs_hier = lvs_ctx.write(work / f"lvs_{cell}.gds")
 
     # ABUT: the cell beside itself (R0, MY) and kit cells in both rows, that row repeated
     # flipped above (the rows share the VSS rail at 7.56) and a row of kit cells below
@@ -93,8 +93,17 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
     for gds_path, name, dy in ((hier, f"ctx_{cell}", 0.0), (abut_gds, f"abut_{cell}", ABUT_DY)):
         part = both.cell(gds_path, name)
         both.instance(part, 0.0, dy, "R0", size=(0.0, 0.0))
-    return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "abut": abut_gds,
+    return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "lvs_hier": lvs_hier, "abut": abut_gds,
             "drc": both.write(work / f"drc_{cell}.gds", flatten=True)}
+
+
+def _row(top: str, parts: list) -> Assembly:
+    """The cells [(gds, name), ...] side by side from x = 0, as instances of one top cell."""
+    asm = Assembly(top)
+    x = 0.0
+    for gds, name in parts:
+        x += asm.place(gds, name, x)
+    return asm
 
 
 # the abutment layout's offset in the combined DRC layout: it spans -3.78 .. 15.12 um around its
@@ -118,13 +127,15 @@ def _neighbours(variant: str) -> str:
     return KIT_NEIGHBOUR if variant == "lv" else f"{TAP_CELL[variant]} (hv: no lv kit cell)"
 
 
-def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None, first_failure: bool = False) -> tuple[Item, Path | None]:
-    """Three terms, each must match: netgen on Magic's extraction, the schematic's port order
-    against the pin plan's, the kit's KLayout LVS. first_failure: stop after the first term that
-    fails (the damage suite needs the verdict; netgen and the order are under a second, the kit's
-    LVS about 5 s)."""
+def lvs_item(lab, plan, ctx: dict, work: Path, probe_lab=None, first_failure: bool = False) -> tuple[Item, Path | None]:
+    """Three terms, each must match: netgen on Magic's extraction of the flattened row
+    (ctx["lvs"]), the schematic's port order against the pin plan's, the kit's KLayout LVS in deep
+    mode on the row as a block holds it (ctx["lvs_hier"]: the cell an instance of its own, so it
+    must match its schematic on its own, supplies included). first_failure: stop after the first
+    term that fails (the damage suite needs the verdict; netgen and the order are under a second,
+    the kit's LVS about 5 s)."""
     top = f"ctx_{plan.name}"
-    layout_net = extract.lvs_netlist(flat, top, work)
+    layout_net = extract.lvs_netlist(ctx["lvs"], top, work)
     ports = extract.subckt_ports(layout_net, top)
     # with a probe, the expected circuit is the probe's own schematic, bodies on VDD / VSS
     ref_lab, ref_plan = (probe_lab, probe_lab.cells[0]) if probe_lab else (lab, plan)
@@ -133,7 +144,7 @@ def lvs_item(lab, plan, flat: Path, work: Path, probe_lab=None, first_failure: b
     ctx_sch = lvs.context_schematic(schematic, ref_plan.name, ports, order, top, work / f"{top}.sch.spice")
     terms = (lambda: lvs.netgen(layout_net, ctx_sch, top, work / ""),
              lambda: lvs.port_order(schematic, ref_plan.name, order),
-             lambda: lvs.klayout_lvs(flat, lvs.to_cdl(ctx_sch, work / f"{top}.cdl"), top, work))
+             lambda: lvs.klayout_lvs(ctx["lvs_hier"], lvs.to_cdl(ctx_sch, work / f"{top}.cdl"), top, work, "deep"))
     results = []
     for term in terms:
         results.append(term())
@@ -222,7 +233,7 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
         return [Item(plan.name, n, False, str(exc)) for n in POINTS]
     with ThreadPoolExecutor(max_workers=2) as pool:
         drcs = pool.submit(_drc_guard, plan.name, ctx["drc"], work / "drc", lab.variant)
-        lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx["lvs"], work / "lvs", probe_lab)[0])
+        lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx, work / "lvs", probe_lab)[0])
         simr = _guard(plan.name, "SIM", lambda: sim_item(lab, plan, ctx["flat"], work / "pex"))
         pins = _guard(plan.name, "PINS", lambda: pins_item(plan, gds))
         drc, abut = drcs.result()

@@ -1,7 +1,9 @@
 """LVS: netgen (kit setup) on Magic's extraction, and the kit's KLayout run_lvs.py as a second
 opinion. Both compare the cell placed between tap cells (so the bodies are tied as in a row)
 against the lab's hand-written schematic wrapped in the same context, instantiated by position in
-the pin plan's order; and the schematic's port order is compared with the pin plan's."""
+the pin plan's order: netgen the row flattened, the kit's deck the row as a block holds it (deep
+mode: the cell an instance, compared on its own). The schematic's port order is compared with the
+pin plan's."""
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -158,21 +160,48 @@ def to_cdl(schematic: Path, out: Path) -> Path:
     return out
 
 
-def klayout_lvs(gds: Path, cdl: Path, top: str, workdir: Path) -> LvsResult:
+def klayout_lvs(gds: Path, cdl: Path, top: str, workdir: Path, run_mode: str) -> LvsResult:
+    """The kit's run_lvs.py on `gds` against `cdl`. run_mode "deep" keeps the layout's hierarchy:
+    each cell of it is compared with its schematic subcircuit on its own, as a block's cells are."""
     deck = pdk.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     run_dir = workdir / "klayout_lvs"
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
-           f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
+           f"--topcell={top}", f"--run_dir={run_dir.resolve()}", f"--run_mode={run_mode}"]
     proc = tools.run(cmd, "kit LVS", top, env=pdk.tool_env(), capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
+    what = f"kit KLayout LVS ({run_mode})"
     # run_lvs.py exits 0 on a mismatch: the verdict is read from its log
     if re.search(r"Congratulations! Netlists match", log):
-        return LvsResult("klayout", True, "kit KLayout LVS: netlists match", run_dir / "lvs.log")
-    if re.search(r"ERROR : Netlists don't match|Netlists don't match", log):
-        return LvsResult("klayout", False, "kit KLayout LVS: netlists don't match", run_dir / "lvs.log")
+        return LvsResult("klayout", True, f"{what}: netlists match", run_dir / "lvs.log")
+    if re.search(r"Netlists don't match", log):
+        lvsdb = run_dir / f"{gds.stem}.lvsdb"
+        cells = xref_mismatches(lvsdb) if lvsdb.exists() else []
+        return LvsResult("klayout", False, f"{what}: netlists don't match"
+                         + (f" ({'; '.join(cells[:4])})" if cells else ""), run_dir / "lvs.log")
     raise KnurlError(f"the kit's KLayout LVS gave no verdict (log: {run_dir / 'lvs.log'})")
+
+
+def xref_mismatches(lvsdb: Path) -> list[str]:
+    """The circuits the kit's LVS did not match, from its cross-reference (the .lvsdb it writes),
+    one per circuit with both pin lists: "knurl_maj3_1 NoMatch (layout pins $1 VSS X VDD B A C $12
+    VSS$1; schematic X A B C VDD VSS)". A circuit skipped because one below it failed is left out."""
+    import klayout.db as kdb
+    db = kdb.LayoutVsSchematic()
+    try:
+        db.read(str(lvsdb))
+    except RuntimeError as exc:
+        raise KnurlError(f"the kit's LVS cross-reference {lvsdb} is not readable ({str(exc).splitlines()[0]})") from None
+    out = []
+    for pair in db.xref().each_circuit_pair():
+        if pair.status() in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.Skipped):
+            continue
+        layout, schematic = pair.first(), pair.second()
+        pins = [" ".join(p.expanded_name() for p in c.each_pin()) if c is not None else "none"
+                for c in (layout, schematic)]
+        out.append(f"{(layout or schematic).name} {pair.status()} (layout pins {pins[0]}; schematic {pins[1]})")
+    return out
 
 
 # -- the kit's netgen setup ----------------------------------------------------------------

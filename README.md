@@ -85,7 +85,11 @@ it stops the source with one line, so a loop without end does not fill the machi
 2. **LVS**: Magic extraction + netgen (kit setup) against the lab's hand-written
    `schematic.spice`, and the kit's KLayout `run_lvs.py` as a second opinion (its verdict read
    from its log: it exits 0 on a mismatch). Both must match. The cell is compared between tap
-   cells, so its bodies are tied as in a row, and the schematic is instantiated there by
+   cells, so its bodies are tied as in a row: netgen on the row flattened, the kit's deck in deep
+   mode on the row as a routed block holds it, the cell an instance with its pins named at the
+   top, so the cell must match its schematic on its own, as each cell of a block's merged GDS is
+   compared (a cell whose two VSS rails, substrate or NWell only the row joins fails there:
+   `tests/test_2_lvs_gate.py`). The schematic is instantiated in the row by
    position in the pin plan's order, as any netlist that uses the cell instantiates it: a port
    out of its place in the `.subckt` line ties the layout's pin to another line, and the
    `.subckt` line's order must also equal the pin plan's, port by port (a third term, which
@@ -124,7 +128,10 @@ passes pSD.k and a kit cell whose pSD reaches past its side leaves no notch. Sig
 each in one row: no Metal2 comes within 0.355 um of a rail line, where the stock platform's power
 grid lands its via stacks, and signals cross the middle rail under it on GatPoly or P+ Activ; no
 signal Metal1 or Metal2 comes within 0.09 um of a side (`make test` checks every library cell), so
-any cell, ours or the kit's, may be placed against it with no padding. Logic cells are tapless; lab 01's tap cell goes at least every 38.4 um (latch-up rule LU.a). Details and
+any cell, ours or the kit's, may be placed against it with no padding. Dual-line cells are tapless;
+a restoring cell (labs 08-10, devices on both VSS rails) carries the kit's substrate ties under
+both VSS rails and an NWell tie under VDD, so that it is one circuit on its own (the kit's LVS of
+a block compares each cell so); lab 01's tap cell goes at least every 38.4 um (latch-up rule LU.a). Details and
 a picture: `docs/frame.md`.
 Labs 13-16 draw the frame's hv variant (`knurl.frame.HV`: the kit's 3.3 V thick-oxide devices,
 ThickGateOx over the cell, hv zones and tap, 3.3 V / 3.0 V corners, lines resting at 1.65 V with
