@@ -92,8 +92,53 @@ def test_block_kit_drc_clean(ci_block):
 
 
 def test_block_kit_lvs_matches(ci_block):
+    """c-block-lvs: the kit's run_lvs.py in deep mode on the merged GDS exactly as ORFS wrote it
+    (6_final.gds, no copy), against the routed CDL; every circuit matches on its own."""
     c = _check(ci_block, "lvs")
     assert c.ok, c.detail
+    assert Path(c.data["layout"]).name == "6_final.gds" and "/results/ihp-sg13g2/knurl_block/ci/" in c.data["layout"]
+    assert c.detail == "kit KLayout LVS (deep) on 6_final.gds as written: netlists match", c.detail
+    assert "deep  mode is enabled" in Path(c.data["log"]).read_text()
+
+
+def _cell_swapped(gds: Path, name: str, source: Path, out: Path) -> Path:
+    """The merged GDS with cell `name`'s contents replaced by the same cell built from `source`
+    (its instances and their places kept)."""
+    import klayout.db as kdb
+    from knurl.build import build_source
+    _, built = build_source(source, out.parent / "cells")
+    merged, damaged = kdb.Layout(), kdb.Layout()
+    merged.read(str(gds))
+    damaged.read(str(built[name]))
+    target = merged.cell(name)
+    target.clear()
+    target.copy_tree(damaged.cell(name))
+    merged.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("case", ["maj3_ties_removed", "maj3_upper_tie_removed"])
+def test_block_lvs_fails_a_cell_that_is_not_one_circuit_on_its_own(case, ci_block, tmp_path):
+    """The routed block's merged GDS with knurl_maj3_1 alone drawn as it was before it carried ties
+    (every other circuit as routed): the kit's deep LVS fails it and names it alone, with its
+    layout's extra supply pins, as c-block-lvs saw six cells fail."""
+    c = _check(ci_block, "lvs")
+    bad = _cell_swapped(Path(c.data["layout"]), "knurl_maj3_1", ROOT / "tests" / "cases" / f"{case}.py",
+                        tmp_path / "6_final.gds")
+    got = block.kit_lvs(bad, Path(c.data["netlist"]), tmp_path / "lvs")
+    assert not got.ok, got.detail
+    assert [m.split()[0] for m in got.data["mismatches"]] == ["knurl_maj3_1"], got.detail
+    assert "1 circuits: knurl_maj3_1 NoMatch (layout pins " in got.detail, got.detail
+
+
+def test_block_lvs_of_a_garbled_or_missing_layout_is_no_verdict(ci_block, tmp_path):
+    c = _check(ci_block, "lvs")
+    garbled = tmp_path / "6_final.gds"
+    garbled.write_bytes(Path(c.data["layout"]).read_bytes()[:4096])
+    with pytest.raises(KnurlError):
+        block.kit_lvs(garbled, Path(c.data["netlist"]), tmp_path / "garbled")
+    with pytest.raises(KnurlError):
+        block.kit_lvs(tmp_path / "none.gds", Path(c.data["netlist"]), tmp_path / "missing")
 
 
 def test_block_rail_parity(ci_block):

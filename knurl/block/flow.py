@@ -316,68 +316,30 @@ def odb_cdl(odb: Path, workdir: Path) -> Path:
     return out
 
 
-def lvs_layout(gds: Path, out: Path, top_name: str = TOP, names: dict | None = None) -> Path:
-    """The merged GDS with every knurl instance flattened into the top, for the LVS compare.
-
-    Why: a restoring cell of ours ties its devices to both VSS rails (y = 0 and 7.56), which
-    only the rows outside the cell join. Extracted hierarchically, the cell has two VSS pins
-    against its schematic's one, and the compare stops at that cell. Flattened, its devices
-    are compared at the top against the schematic's (the deck flattens a schematic circuit
-    that has no layout counterpart), where the rows do join the rails: a device-level compare,
-    as strict. The cells' pin labels (x/25) are dropped as they are flattened: they name nets
-    of a cell, and at the top they would be taken for the block's ports.
-    `names` ({(x, y) of an instance's origin in um: instance name}) keeps them instead, each
-    renamed INSTANCE_PIN (the netlist's wire of that pin): a block whose instances' pins are
-    all left open (the stripe block) otherwise gives the compare many identical floating
-    circuits to tell apart, and it does not."""
-    import klayout.db as kdb
-    from ..assemble import read_gds
-    layout = read_gds(gds)
-    top = layout.cell(top_name)
-    if top is None:
-        raise KnurlError(f"{gds} has no cell {top_name}")
-    labels = [li for li in (layout.find_layer(8, 25), layout.find_layer(10, 25)) if li is not None]
-    ours = {c.cell_index() for c in layout.each_cell() if c.name.startswith("knurl_") and c.name != top_name}
-    kept = {}
-    for index in ours:
-        for li in labels:
-            kept[(index, li)] = [s.text for s in layout.cell(index).shapes(li).each() if s.is_text()]
-            layout.cell(index).shapes(li).clear()
-    for inst in list(top.each_inst()):
-        if inst.cell_index not in ours:
-            continue
-        if names is not None:
-            at = (round(inst.dcplx_trans.disp.x, 3), round(inst.dcplx_trans.disp.y, 3))
-            if at not in names:
-                raise KnurlError(f"no instance name for the {inst.cell.name} at {at}")
-            for li in labels:
-                for text in kept[(inst.cell_index, li)]:
-                    if text.string not in ("VDD", "VSS"):        # the supplies are the top's own nets
-                        placed = text.transformed(inst.cplx_trans)
-                        placed.string = f"{names[at]}_{text.string}"
-                        top.shapes(li).insert(placed)
-        inst.flatten()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out), kdb.SaveLayoutOptions())
-    return out
-
-
-def kit_lvs(gds: Path, cdl: Path, run_dir: Path, top: str = TOP, names: dict | None = None) -> Check:
-    """The kit's run_lvs.py (deep mode) on the merged GDS, our cells flattened (lvs_layout),
-    against the routed CDL. It exits 0 on a mismatch: the verdict is read from its log."""
+def kit_lvs(gds: Path, cdl: Path, run_dir: Path, top: str = TOP) -> Check:
+    """The kit's run_lvs.py in deep mode on the merged GDS as the flow wrote it (no copy, nothing
+    flattened or relabelled), against the routed CDL: each cell of ours and the kit's is compared
+    with its own schematic, as a client's run compares them. It exits 0 on a mismatch: the verdict
+    is read from its log, the circuits that failed from its cross-reference (the .lvsdb)."""
     deck = pdk.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     run_dir.mkdir(parents=True, exist_ok=True)
-    gds = lvs_layout(gds, run_dir / f"{top}_lvs.gds", top, names)
+    gds = Path(gds)
     cmd = [pdk.eda_python(), str(deck), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
            f"--topcell={top}", f"--run_dir={run_dir.resolve()}", "--run_mode=deep"]
     proc = tools.run(cmd, "kit LVS", top, env=pdk.tool_env(), capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "lvs.log").write_text(log)
+    what = f"kit KLayout LVS (deep) on {gds.name} as written"
+    data = {"log": str(run_dir / "lvs.log"), "layout": str(gds.resolve()), "netlist": str(Path(cdl).resolve())}
     if re.search(r"Congratulations! Netlists match", log):
-        return Check("lvs", True, "kit KLayout LVS: netlists match", data={"log": str(run_dir / "lvs.log")})
+        return Check("lvs", True, f"{what}: netlists match", data=data)
     if re.search(r"Netlists don't match", log):
-        return Check("lvs", False, f"kit KLayout LVS: netlists don't match (log: {run_dir / 'lvs.log'})",
-                     data={"log": str(run_dir / "lvs.log")})
+        lvsdb = run_dir / f"{gds.stem}.lvsdb"
+        data["mismatches"] = lvs.xref_mismatches(lvsdb) if lvsdb.exists() else []
+        named = data["mismatches"]
+        return Check("lvs", False, f"{what}: netlists don't match"
+                     + (f"; {len(named)} circuits: " + "; ".join(named[:6]) if named else f" (log: {run_dir / 'lvs.log'})"),
+                     data=data)
     raise KnurlError(f"the kit's LVS gave no verdict on {top} (log: {run_dir / 'lvs.log'})")
 
 

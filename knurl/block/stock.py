@@ -295,13 +295,7 @@ def stripe_block(lef: Path, cells_gds: dict, work: Path, jobs: int = 1, drc: boo
     gds = merge_gds(def_, STRIPE_TOP, lef, list(cells_gds.values()), work / f"{STRIPE_TOP}.gds")
     result = StripeResult(slots, die)
     cdl = flow.odb_cdl(odb, work / "lvs")
-    # every pin is left open: the pin labels name each instance's nets as the netlist's wires do
-    names = {}
-    for k, s in enumerate(slots):
-        names[(s.x, s.y)] = f"s{k}"
-        names[(round(s.x - widths[tap], 3), s.y)] = f"s{k}_tl"
-        names[(round(s.x + widths[s.cell], 3), s.y)] = f"s{k}_tr"
-    result.checks["lvs"] = flow.kit_lvs(gds, cdl, work / "lvs" / "klayout", STRIPE_TOP, names)
+    result.checks["lvs"] = flow.kit_lvs(gds, cdl, work / "lvs" / "klayout", STRIPE_TOP)
     if drc:
         result.checks["drc"] = flow.kit_drc(gds, work / "drc", jobs, STRIPE_TOP)
     return result
