@@ -1,5 +1,9 @@
 """Restoring comparison labs 08-10: every reference cell scores full marks, and the logic check
-catches a damaged cell (generated here: the XOR's output inverter reads A instead of Y)."""
+catches a damaged cell (generated here: the XOR's output inverter reads A instead of Y). Each
+restoring cell carries its own ties (docs/frame.md, "Ties in restoring cells"): beside every
+library cell, on each side and in each orientation, the kit's DRC is clean, and an NWell tie piece
+just under the kit's Act.d area fails there (the ABUT item's neighbours all carry full-width ties,
+so it cannot see a piece that stands alone)."""
 
 from __future__ import annotations
 
@@ -13,7 +17,7 @@ from knurl.cli import run_gates
 from knurl.signoff import gates
 from knurl.signoff.sim_restoring import Reading, input_pwl, load_of
 from knurl.signoff.taps import tap_gds
-from conftest import needs_tools
+from conftest import CASES, needs_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -104,3 +108,44 @@ def test_damaged_xor_fails_the_logic_check(workdir):
     assert item.name == "SIM"
     assert not item.ok, item.detail
     assert "output checks wrong" in item.detail
+
+
+def _beside_every_library_cell(built: dict, names: list, tap: Path, out: Path) -> Path:
+    """One flattened layout: each of `names` beside every library cell, that cell on the right of
+    ours (R0) and on the left of ours mirrored (MY, so our right side faces it), the other cell R0
+    and MY in turn; a tap cell after each pair (its full-width ties meet any side)."""
+    from knurl.assemble import Assembly
+    asm = Assembly("beside_every_cell")
+    for row, name in enumerate(names):
+        y = row * 20.0
+        x = asm.place(tap, "knurl_tap", 0.0, y)
+        for other in (n for n in built if n != "knurl_tap"):
+            for orient in ("R0", "MY"):
+                for first, second in (((name, "R0"), (other, orient)), ((other, orient), (name, "MY"))):
+                    x += asm.place(built[first[0]], first[0], x, y, orient=first[1])
+                    x += asm.place(built[second[0]], second[0], x, y, orient=second[1])
+                    x += asm.place(tap, "knurl_tap", x, y)
+    return asm.write(out, flatten=True)
+
+
+@needs_tools
+@pytest.mark.parametrize("source, clean", [("reference", True), ("maj3_ntap_040", False)])
+def test_restoring_cells_beside_every_library_cell(source, clean, workdir):
+    """Every restoring cell's sides (its NWell tie reaches one) against every library cell's: kit
+    DRC clean. Lab 10 with knurl_maj3_1's tie piece at 0.40 (0.120 um2, Act.d 0.122) fails on
+    Act.d and nothing else."""
+    from knurl.signoff.drc import run_drc
+    built = {}
+    for lab in labs.library_labs():
+        src = CASES / f"{source}.py" if source != "reference" and lab.name == "10-carry-maj" else lab.file("reference.py")
+        _, gds = build_source(src, workdir / "gds" / lab.name)
+        built.update(gds)
+    names = [c.name for name in RESTORING_LABS for c in labs.load(name).cells]
+    if not clean:
+        names = ["knurl_maj3_1"]
+    result = run_drc(_beside_every_library_cell(built, names, tap_gds(), workdir / "beside.gds"), "beside_every_cell",
+                     workdir / "drc")
+    if clean:
+        assert result.clean, result.summary()
+    else:
+        assert not result.clean and {v.rule for v in result.violations} == {"Act.d"}, result.summary()

@@ -141,7 +141,9 @@ BRIEF = {
                         + _tests("test_2_hv_labs", "test_thin_gate_hv_feynman_fails_drc_and_lvs",
                                  "test_hv_feynman_without_the_frame_oxide_fails_abut")),
     "ci-rebuild": Proof(EVERY_REFERENCE),
-    "ci-drc": Proof(EVERY_REFERENCE + _tests("test_5_abutment_array", "test_array_is_drc_clean")),
+    "ci-drc": Proof(EVERY_REFERENCE + _tests("test_5_abutment_array", "test_array_is_drc_clean")
+                    + _tests("test_2_restoring_labs", "test_restoring_cells_beside_every_library_cell[reference-True]",
+                             "test_restoring_cells_beside_every_library_cell[maj3_ntap_040-False]")),
     "ci-lvs": Proof(EVERY_REFERENCE + _tests("test_2_lab11_cuccaro_4bit", "test_closure_cut_fails_lvs")
                     + _tests("test_2_lvs_gate", "test_shared_case_fails_lvs_alone[schematic_portswap.spice]",
                              "test_shared_case_fails_lvs_alone[schematic_w1011.spice]",

@@ -17,11 +17,12 @@ with its Metal2 on every rail line at any x, so no Metal2 comes within 0.355 of 
 knurl.frame.PDN_KEEPOUT). Every net the two rows share is a PMOS gate or a PMOS source / drain in
 both, and crosses in the gap between the PMOS strips (y 3.30 .. 4.26, under VDD):
     CON  a P+ diffusion bridge from the lower CON region (the series stack's drain, to the
-         strip's right end) to the upper one (the C device's drain), 0.57 inside the right edge,
-         as drawn; at least 0.53: beside a mirrored copy's bridge (ABUT), the two bridges'
-         grown pSD (0.18) and the frame's kit pSD over the PMOS zones (docs/frame.md), which
-         stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole that pSD.l wants
-         0.25 um2, so 0.70 wide (0.52 fails; below 0.335 pSD.b too)
+         strip's right end) to the upper one (the C device's drain), 0.57 inside the right edge
+         in _2 and 0.63 in _1 (where the NWell tie takes the rest, below); at least 0.53:
+         beside a mirrored copy's bridge (ABUT), the two bridges' grown pSD (0.18) and the
+         frame's kit pSD over the PMOS zones (docs/frame.md), which stop 0.36 apart under the
+         rail (y 3.60 .. 3.96), enclose a hole that pSD.l wants 0.25 um2, so 0.70 wide (0.52
+         fails; below 0.335 pSD.b too)
     A    the lower A gate runs up, jogs left at y 3.725 (0.18 above the inverter's gate end) and
          enters the upper A gate, 0.51 to the left
     B    the lower B gate runs up, jogs left at y 4.035 (Gat.b above A's jog, which it passes
@@ -137,13 +138,21 @@ UPPER = {1: {"VDD": None, "n2": (0.48, 1.51), "A": 0.745, "VSS": 1.00, "B": 1.25
          2: {"VDD": 0.48, "n2": (1.00, 2.02), "A": 1.255, "VSS": 1.51, "B": 1.765, "C": 2.475,
              "CON": 2.73}}
 JOG_A, JOG_B = 3.725, 4.035                  # the jogs under VDD, absolute y of their centres
-BRIDGE_EDGE = 0.57           # CON's bridge keeps this far from the right edge (see above)
+BRIDGE_EDGE = {1: 0.63, 2: 0.57}   # CON's bridge keeps this far from the right edge (see above)
 POLY_TO_ACTIV = 0.07         # Gat.d
 # the ties (knurl.frame.substrate_ties, nwell_tie): the NMOS of both rows reach both VSS rails, so
-# the cell ties them to the substrate; its NWell tie runs from pSD.d (0.03) right of the CON
-# bridge's grown pSD (0.18) to the right side, where a neighbour's tie merges with it (0.36 wide,
-# Act.b's 0.21 from the bridge)
-NTAP_FROM_RIGHT = BRIDGE_EDGE - 0.18 - 0.03
+# the cell ties them to the substrate, and ties its NWell under VDD where nothing crosses, reaching
+# a side so that a neighbour's full-width tie merges with it. A piece must hold Act.d's 0.122 um2
+# on its own (beside a cell with no tie there: 0.42 x 0.30), which 0.36 did not:
+#   _1  from pSD.d (0.03) right of the CON bridge's grown pSD (0.18) to the right side: 0.42 wide
+#       with the bridge 0.63 in, which leaves the bridge Act.a's 0.15 (from the C gate's Gat.d);
+#       the left side has 0.35 only, before the pSD grown around the upper A gate
+#   _2  from the left side to pSD.d left of the pSD grown (0.30) around the upper A gate: 0.86
+#       wide (its bridge, 0.57 in, leaves the right side 0.36)
+def ntap_span(fingers: int, width: float, up: dict) -> tuple:
+    if fingers == 1:
+        return round(width - BRIDGE_EDGE[1] + 0.18 + 0.03, 3), width
+    return 0.0, round(up["A"] - L / 2 - 0.30 - 0.03, 3)
 # pins: x on the pin grid (X in the lower row, A, B, C in the upper); an input's Metal2 runs
 # from T0 to T2 (1.14 long), its Via1 on its pad's track
 PIN_SPAN = (T0 - 0.15, T2 + 0.15)
@@ -152,7 +161,7 @@ PINS = {1: {"X": 0.48, "A": 0.48, "B": 0.96, "C": 1.44},
 
 
 # -- the cell -----------------------------------------------------------------------------------
-def crossings(cell, lower: Row, upper: Row, lo: dict, up: dict):
+def crossings(cell, lower: Row, upper: Row, lo: dict, up: dict, bridge_edge: float):
     """A and B: each a lower gate that runs up through the gap and jogs into its upper gate;
     CON: P+ diffusion from the lower strip's CON region to the upper one's."""
     h = L / 2
@@ -162,7 +171,7 @@ def crossings(cell, lower: Row, upper: Row, lo: dict, up: dict):
         cell.rect("GatPoly", x_up - h, y - h, x_low + h, y + h)                 # the jog
         cell.rect("GatPoly", x_up - h, y - h, x_up + h, upper.y(POLY_LO))       # upper gate
     left = up["C"] + h + POLY_TO_ACTIV
-    right = cell.width - BRIDGE_EDGE
+    right = cell.width - bridge_edge
     cell.rect("Activ", left, P_Y[1], right, upper.y(P_Y[1]), on=PMOS)
 
 
@@ -211,9 +220,9 @@ def build_maj(name: str, fingers: int):
         row_via(up, pins[net], y)
         up.pin(net, "Metal2", pins[net] - 0.10, PIN_SPAN[0], pins[net] + 0.10, PIN_SPAN[1])
 
-    crossings(cell, lo, up, low, upp)
+    crossings(cell, lo, up, low, upp, BRIDGE_EDGE[fingers])
     substrate_ties(cell)
-    nwell_tie(cell, round(cell.width - NTAP_FROM_RIGHT, 3), cell.width)
+    nwell_tie(cell, *ntap_span(fingers, cell.width, upp))
     return cell
 
 

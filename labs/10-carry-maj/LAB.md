@@ -22,7 +22,8 @@ so that every net both rows use is a PMOS gate or a PMOS source / drain in both.
 poly and P+ diffusion crosses the VDD rail, in the gap between the two PMOS strips
 (y 3.30 .. 4.26): the A and B gates run on from the lower row into the upper one, each with a
 jog to the left under the rail (A's below B's), and CON is a P+ diffusion bridge from the lower
-CON region to the upper one, 0.57 inside the right edge, as drawn; at least 0.53: beside a
+CON region to the upper one, 0.57 inside the right edge in `_2` and 0.63 in `_1` (whose NWell
+tie takes the rest: a tie piece needs Act.d's 0.122 um² on its own), as drawn; at least 0.53: beside a
 mirrored copy's bridge (ABUT), the two bridges' pSD (grown 0.18) and the frame's pSD over the
 PMOS zones, which stop 0.36 apart under the rail (y 3.60 .. 3.96), enclose a hole that pSD.l
 wants 0.25 um², so 0.70 wide.
