@@ -131,7 +131,9 @@ signal Metal1 or Metal2 comes within 0.09 um of a side (`make test` checks every
 any cell, ours or the kit's, may be placed against it with no padding. Dual-line cells are tapless;
 a restoring cell (labs 08-10, devices on both VSS rails) carries the kit's substrate ties under
 both VSS rails and an NWell tie under VDD, so that it is one circuit on its own (the kit's LVS of
-a block compares each cell so); lab 01's tap cell goes at least every 38.4 um (latch-up rule LU.a). Details and
+a block compares each cell so). A dual-line cell alone, with no tap cell or block around it, does
+not match its schematic in the kit's LVS (its bodies reach no rail there): run LVS on it between
+tap cells or in a block, as the gate does. Lab 01's tap cell goes at least every 38.4 um (latch-up rule LU.a). Details and
 a picture: `docs/frame.md`.
 Labs 13-16 draw the frame's hv variant (`knurl.frame.HV`: the kit's 3.3 V thick-oxide devices,
 ThickGateOx over the cell, hv zones and tap, 3.3 V / 3.0 V corners, lines resting at 1.65 V with

@@ -102,12 +102,22 @@ alone and between kit cells (`knurl.block.stock.pin_access`, OpenROAD's own pin-
   schematic on its own, and it failed all six so (knurl_xor2_1/_2, knurl_fa_1/_2,
   knurl_maj3_1/_2: "two VSS pins in the layout against the schematic's one"). Each now carries
   the kit's substrate tie under both VSS rails, full width (`knurl.frame.substrate_ties`), and an
-  NWell tie under VDD where no poly or P+ crosses under the rail, from 0.03 (pSD.d) past the last
-  pSD there to the cell's right side, where a neighbour's full-width tie merges with it
-  (`knurl.frame.nwell_tie`). Its two rails are then one net through the substrate, as the kit's
-  LVS extracts the substrate (one conductor); the metal joint is still the row's. Dual-line cells
-  reach a rail with no device, so their rails float inside them and their bodies are their
-  supply pins; they match as they are (the LVS gate's deep term runs on every cell).
+  NWell tie under VDD where no poly or P+ crosses under the rail, 0.03 (pSD.d) from the pSD there,
+  reaching one of the cell's sides, where a neighbour's full-width tie merges with it
+  (`knurl.frame.nwell_tie`): knurl_xor2 and knurl_fa and knurl_maj3_1 at the right side,
+  knurl_maj3_2 at the left. Beside a cell of ours with no tie at that side the piece stands alone,
+  so each holds the kit's Act.d (0.122 um²: 0.42 x 0.30) on its own; a 0.36 piece failed it in a
+  routed block. Its two rails are then one net through the substrate, as the kit's LVS extracts
+  the substrate (one conductor); the metal joint is still the row's. Each restoring cell beside
+  every library cell, on each side and in each orientation, is kit DRC clean
+  (`tests/test_2_restoring_labs.py`).
+- Dual-line cells reach the rails with no device, so their rails float inside them and their
+  bodies (substrate, NWell) are their supply pins. In a row or a block's hierarchy they match their
+  schematics (the LVS gate's deep term, the routed block's LVS); on its own, the cell the top of
+  the kit's LVS with nothing around it, a dual-line cell does not match: its bodies reach no rail
+  there, so the layout has no VDD or VSS pin (measured on knurl_feynman, flat and deep mode). A
+  client runs LVS on a block or on the cell between tap cells, as the gate does; a restoring cell
+  matches on its own too (knurl_xor2_1, knurl_fa_1, knurl_maj3_1, flat and deep).
 - Maximum tap spacing: the kit's latch-up rule LU.a asks every P+ Activ in NWell to lie within
   20 um of an NWell tie. Tap cells are placed at most 38.4 um (80 sites) apart, inner edge to
   inner edge, so every point of a row is within 19.2 um of a tie; the substrate ties, in the
