@@ -171,6 +171,10 @@ but small views and reports.
     make views-check  # the library characterised again and compared number by number
                       # (python -m knurl.views --check: a command, an hour of CPU, not a test)
     make block        # the routed block (ORFS) and its sign-off: reports/block.md, block.png
+                      # (LVS: the kit's run_lvs.py --run_mode=deep on 6_final.gds as ORFS wrote it,
+                      #  against the routed CDL; each cell, ours and the kit's, compared on its own.
+                      #  --run_mode=flat fails on the top's ports for any labelled cell, the kit's
+                      #  too: their labels name top nets ("A,RESET_B,X"); its nets all match)
     make compare      # reports/compare.md: the restoring cells beside the kit's
     make energy-2hz   # the energy lab's 2 Hz runs
     make drives       # reports/drives.md: triangle, sine-segment, square at 200 and 500 Hz

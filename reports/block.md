@@ -8,11 +8,11 @@ Die 180 x 180 um, core inset 30 um, clock 5 ns, 2 instances of each logic cell, 
 
 | check | result | detail | time |
 |---|---|---|---|
-| flow | PASS | ORFS synth to finish in 137 s | 137 s |
+| flow | PASS | ORFS synth to finish in 122 s | 122 s |
 | cells | PASS | 17 of 17 library cells placed | 0 s |
 | railparity | PASS | 91 double-height instances, 273 rail pins: all on rails of their own net | 0 s |
-| drc | PASS | 0 errors | 49 s |
-| lvs | PASS | kit KLayout LVS: netlists match | 8 s |
+| drc | PASS | 0 errors | 47 s |
+| lvs | PASS | kit KLayout LVS (deep) on 6_final.gds as written: netlists match | 8 s |
 | sta_typ | PASS | typ: worst setup slack 3.342 ns, hold 0.294 ns; through knurl cells 3.665 ns on 30 instances | 0 s |
 | sta_slow | PASS | slow: worst setup slack 2.832 ns, hold 0.472 ns; through knurl cells 2.832 ns on 30 instances | 0 s |
 
@@ -46,6 +46,6 @@ Kit cells (977 instances): buf_1 27, buf_4 1, buf_8 16, decap_4 126, decap_8 258
 
 ## Run time
 
-On 3 cores: flow 137 s (synth 3, floorplan 5, place 6, cts 4, route 110, finish 9), sign-off 58 s, total 196 s.
+On 4 cores: flow 122 s (synth 4, floorplan 6, place 9, cts 5, route 87, finish 10), sign-off 56 s, total 178 s.
 
 ![the routed block](block.png)
