@@ -170,7 +170,7 @@ def substrate_ties(cell: Cell, variant: Variant = LV):
     crosses the VDD rail (PDN_KEEPOUT). Tied to the substrate, the two rails are one net of the
     cell itself, as the kit's LVS extracts it (the substrate is one conductor there; the metal
     joint is the rows', outside the cell), so the cell matches its schematic on its own, in a
-    block's hierarchy, as a kit cell does (docs/frame.md, "Ties")."""
+    block's hierarchy, as a kit cell does (docs/frame.md, "Tap policy")."""
     w = cell.width
     for y in (0.0, HEIGHT):
         cell.rect("Activ", 0, y - TIE_HALF, w, y + TIE_HALF, on=variant.substrate_tie)
@@ -183,15 +183,19 @@ def nwell_tie(cell: Cell, x0: float, x1: float, variant: Variant = LV):
     rail line), contacted at each site centre it holds, or at its middle if it holds none. A
     logic cell's piece lies where no poly or P+ crosses under the rail, and reaches the cell's
     side or stays Act.b (0.21) from it, so that a neighbour's full-width tie merges with it or
-    keeps its distance."""
-    if x1 - x0 < 2 * TIE_CONTACT_REACH - 1e-9:
-        raise KnurlError(f"cell {cell.name}: an NWell tie from {x0} to {x1} is too short for a contact")
+    keeps its distance; beside a cell with no tie there it stands alone, so it holds the kit's
+    minimum Activ area on its own (TIE_MIN_LENGTH)."""
+    if x1 - x0 < TIE_MIN_LENGTH - 1e-9:
+        raise KnurlError(f"cell {cell.name}: an NWell tie from {x0} to {x1} is shorter than {TIE_MIN_LENGTH} um "
+                         f"(the kit's Act.d, 0.122 um2, at its 0.30 height)")
     cell.rect("Activ", x0, ROW - TIE_HALF, x1, ROW + TIE_HALF, on=variant.nwell_tie)
     for x in _tie_contact_columns(x0, x1):
         cell.rect("Cont", x - 0.08, ROW - 0.08, x + 0.08, ROW + 0.08, on=variant.nwell_tie)
 
 
 TIE_CONTACT_REACH = 0.15    # a tie contact's half-width (0.08) and Activ's enclosure of it (0.07)
+# the kit's Act.d (minimum Activ area, 0.122 um2) at a tie's 0.30 height, on the 0.005 grid
+TIE_MIN_LENGTH = 0.41
 
 
 def _tie_contact_columns(x0: float, x1: float) -> list[float]:

@@ -82,3 +82,16 @@ def test_abut_neighbours_reach_furthest_with_their_psd():
     assert reach[gates.KIT_NEIGHBOUR] == (most_left, most_right) == (0.16, 0.16)
     assert reach[abutarray.KIT_LEFT][1] == most_right        # its right side faces the chain
     assert reach[abutarray.KIT_RIGHT][0] == most_left        # mirrored: its left side faces the chain
+
+
+def test_nwell_tie_piece_holds_the_kits_minimum_activ_area():
+    """A logic cell's NWell tie piece may stand alone beside a cell with no tie there: 0.41 um at
+    the tie's 0.30 height holds the kit's Act.d (0.122 um2); 0.40 (0.120 um2) is refused in one line."""
+    from knurl.errors import KnurlError
+    from knurl.frame import new_cell, nwell_tie
+    cell = new_cell("knurl_probe", 4)
+    with pytest.raises(KnurlError, match="shorter than 0.41 um"):
+        nwell_tie(cell, 1.0, 1.40)
+    nwell_tie(cell, 1.0, 1.41)
+    (tie,) = [b for b in cell.boxes if b.layer == "Activ" and b.on == "nwell_tie"]
+    assert round((tie.x1 - tie.x0) * (tie.y1 - tie.y0), 4) >= 0.122
