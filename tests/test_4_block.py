@@ -14,7 +14,7 @@ import pytest
 from knurl import cores, lab as labs
 from knurl.errors import KnurlError
 from knurl.block import flow as block, railparity
-from conftest import load_case
+from conftest import load_case, report_table
 
 ROOT = Path(__file__).resolve().parent.parent
 JOBS = cores.available()
@@ -91,10 +91,15 @@ def test_block_kit_drc_clean(ci_block):
     assert c.ok and c.data["errors"] == 0, c.detail
 
 
-def test_block_kit_lvs_matches(ci_block):
+def test_block_kit_lvs_matches(ci_block, request):
     """c-block-lvs: the kit's run_lvs.py in deep mode on the merged GDS exactly as ORFS wrote it
-    (6_final.gds, no copy), against the routed CDL; every circuit matches on its own."""
+    (6_final.gds, no copy), against the routed CDL; every circuit matches on its own. The verdict
+    is printed at the end of the run under its own heading, pass or fail."""
     c = _check(ci_block, "lvs")
+    report_table(request, "c-block-lvs: the kit's LVS on the routed block's merged GDS as ORFS wrote it",
+                 f"{'PASS' if c.ok else 'FAIL'}  {c.detail}\n"
+                 f"  run_lvs.py --layout={c.data['layout']} --netlist={c.data['netlist']} "
+                 f"--topcell=knurl_block --run_mode=deep\n")
     assert c.ok, c.detail
     assert Path(c.data["layout"]).name == "6_final.gds" and "/results/ihp-sg13g2/knurl_block/ci/" in c.data["layout"]
     assert c.detail == "kit KLayout LVS (deep) on 6_final.gds as written: netlists match", c.detail
