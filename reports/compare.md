@@ -44,8 +44,8 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 |---|---|---|---|
 | knurl_xor2_N A to X (B = 0) | 227.7 / 236.4 | 250.9 / 265.1 | 1.11 |
 | knurl_fa_N sum: A to S (B = 0, CI = 0) | 210.5 / 270.7 | 232.6 / 314.3 | 1.14 |
-| knurl_fa_N carry: A to CO (B = 1, CI = 0) | 250.2 / 268.0 | 269.1 / 291.8 | 1.08 |
-| knurl_maj3_N A to X (B = 1, C = 0) | 224.2 / 236.7 | 246.1 / 265.3 | 1.11 |
+| knurl_fa_N carry: A to CO (B = 1, CI = 0) | 250.0 / 268.0 | 268.9 / 291.8 | 1.08 |
+| knurl_maj3_N A to X (B = 1, C = 0) | 223.6 / 236.2 | 246.0 / 265.2 | 1.11 |
 
 ## Measurements
 
@@ -56,7 +56,7 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | area (um²) | 29.03 | 29.03 | 14.52 | 14.52 | 2.00 |
 | delay, output rising at 96.6 ps / 23.4 fF (ps) | 227.7 | 193.8 | 235.3 | 241.8 | 0.97 |
 | delay, output falling at 96.6 ps / 23.4 fF (ps) | 236.4 | 198.8 | 172.9 | 179.1 | 1.37 |
-| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 126.5 | 119.4 | 210.7 | 210.5 | 0.60 |
+| transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 126.4 | 119.4 | 210.7 | 210.5 | 0.60 |
 | transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 115.8 | 107.8 | 85.5 | 86.6 | 1.35 |
 | energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 29.01 | 25.50 | 25.10 | n/a | 1.16 |
 | energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 12.16 | 8.65 | 8.25 | n/a | 1.47 |
@@ -67,7 +67,7 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 45.94 | 42.43 | 41.99 | n/a | 1.09 |
 | energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 12.24 | 8.74 | 8.30 | n/a | 1.48 |
 | delay, output rising at 96.6 ps / 64.8 fF (ps) | 362.2 | 327.1 | 473.8 | 481.6 | 0.76 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 361.7 | 322.6 | 264.2 | 272.4 | 1.37 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 361.8 | 322.6 | 264.2 | 272.4 | 1.37 |
 | transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 317.2 | 310.5 | 542.2 | 544.2 | 0.58 |
 | transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 277.0 | 271.3 | 205.9 | 208.3 | 1.35 |
 | energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 58.93 | 55.42 | 54.87 | n/a | 1.07 |
@@ -104,22 +104,22 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 39.92 | 39.92 | 18.14 | 18.14 | 2.20 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 250.2 | 228.2 | 174.3 | 182.6 | 1.44 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 250.0 | 228.2 | 174.3 | 182.6 | 1.43 |
 | delay, output falling at 96.6 ps / 23.4 fF (ps) | 268.0 | 241.7 | 194.7 | 204.3 | 1.38 |
 | transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 135.9 | 126.3 | 104.5 | 106.8 | 1.30 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 131.2 | 121.6 | 90.6 | 93.0 | 1.45 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 131.1 | 121.6 | 90.6 | 93.0 | 1.45 |
 | energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 38.37 | 35.25 | 25.71 | n/a | 1.49 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 21.52 | 18.40 | 8.86 | n/a | 2.43 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 329.5 | 307.1 | 239.5 | n/a | 1.38 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 21.53 | 18.40 | 8.86 | n/a | 2.43 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 329.3 | 307.1 | 239.5 | n/a | 1.37 |
 | delay, output falling at 96.6 ps / 46.8 fF (ps) | 344.7 | 317.4 | 249.7 | n/a | 1.38 |
 | transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 242.4 | 232.6 | 197.3 | n/a | 1.23 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 219.4 | 209.1 | 155.4 | n/a | 1.41 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 219.3 | 209.1 | 155.4 | n/a | 1.41 |
 | energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 55.30 | 52.18 | 42.67 | n/a | 1.30 |
 | energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 21.60 | 18.49 | 8.97 | n/a | 2.41 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 388.4 | 365.6 | 289.4 | 298.1 | 1.34 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 388.2 | 365.6 | 289.4 | 298.1 | 1.34 |
 | delay, output falling at 96.6 ps / 64.8 fF (ps) | 399.9 | 371.8 | 290.1 | 300.4 | 1.38 |
 | transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 324.8 | 314.8 | 269.0 | 271.9 | 1.21 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 288.8 | 277.8 | 206.8 | 210.4 | 1.40 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 288.7 | 277.8 | 206.8 | 210.4 | 1.40 |
 | energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 68.28 | 65.17 | 55.67 | n/a | 1.23 |
 | energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 21.62 | 18.52 | 9.01 | n/a | 2.40 |
 | leakage, mean over input states (pW) | 311 | 311 | 194 | 246 | 1.60 |
@@ -129,24 +129,24 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 21.77 | 21.77 | 18.14 | 18.14 | 1.20 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 224.2 | 202.3 | 174.3 | 182.6 | 1.29 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 236.7 | 210.9 | 194.7 | 204.3 | 1.22 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 223.6 | 202.3 | 174.3 | 182.6 | 1.28 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 236.2 | 210.9 | 194.7 | 204.3 | 1.21 |
 | transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 125.9 | 120.3 | 104.5 | 106.8 | 1.20 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 115.3 | 108.4 | 90.6 | 93.0 | 1.27 |
-| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 27.20 | 25.31 | 25.71 | n/a | 1.06 |
-| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 10.36 | 8.46 | 8.86 | n/a | 1.17 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 300.7 | 278.3 | 239.5 | n/a | 1.26 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 308.7 | 281.5 | 249.7 | n/a | 1.24 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 115.2 | 108.4 | 90.6 | 93.0 | 1.27 |
+| energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 27.17 | 25.31 | 25.71 | n/a | 1.06 |
+| energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 10.33 | 8.46 | 8.86 | n/a | 1.17 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 300.2 | 278.3 | 239.5 | n/a | 1.25 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 308.2 | 281.5 | 249.7 | n/a | 1.23 |
 | transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 233.7 | 228.1 | 197.3 | n/a | 1.18 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 207.1 | 200.2 | 155.4 | n/a | 1.33 |
-| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 44.12 | 42.23 | 42.67 | n/a | 1.03 |
-| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 10.42 | 8.54 | 8.97 | n/a | 1.16 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 359.1 | 336.3 | 289.4 | 298.1 | 1.24 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 363.0 | 335.1 | 290.1 | 300.4 | 1.25 |
-| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 317.6 | 311.5 | 269.0 | 271.9 | 1.18 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 279.1 | 271.9 | 206.8 | 210.4 | 1.35 |
-| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 57.10 | 55.22 | 55.67 | n/a | 1.03 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 10.45 | 8.56 | 9.01 | n/a | 1.16 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 207.0 | 200.2 | 155.4 | n/a | 1.33 |
+| energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 44.09 | 42.23 | 42.67 | n/a | 1.03 |
+| energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 10.40 | 8.54 | 8.97 | n/a | 1.16 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 358.6 | 336.3 | 289.4 | 298.1 | 1.24 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 362.5 | 335.1 | 290.1 | 300.4 | 1.25 |
+| transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 317.5 | 311.5 | 269.0 | 271.9 | 1.18 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 279.0 | 271.9 | 206.8 | 210.4 | 1.35 |
+| energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 57.07 | 55.22 | 55.67 | n/a | 1.03 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 10.42 | 8.56 | 9.01 | n/a | 1.16 |
 | leakage, mean over input states (pW) | 138 | 138 | 194 | 246 | 0.71 |
 
 ### knurl_xor2_2, A to X (B = 0), beside sg13g2_xor2_1 (A to X, when !B)
@@ -154,10 +154,10 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 29.03 | 29.03 | 14.52 | 14.52 | 2.00 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 209.6 | 174.9 | 235.3 | 241.8 | 0.89 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 209.5 | 174.9 | 235.3 | 241.8 | 0.89 |
 | delay, output falling at 96.6 ps / 23.4 fF (ps) | 223.7 | 185.9 | 172.9 | 179.1 | 1.29 |
 | transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 81.8 | 72.5 | 210.7 | 210.5 | 0.39 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 81.5 | 71.6 | 85.5 | 86.6 | 0.95 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 81.4 | 71.6 | 85.5 | 86.6 | 0.95 |
 | energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 33.41 | 28.99 | 25.10 | n/a | 1.33 |
 | energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 16.56 | 12.15 | 8.25 | n/a | 2.01 |
 | delay, output rising at 96.6 ps / 46.8 fF (ps) | 250.9 | 214.6 | 370.4 | n/a | 0.68 |
@@ -166,12 +166,12 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 125.4 | 115.6 | 153.0 | n/a | 0.82 |
 | energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 50.45 | 46.06 | 41.99 | n/a | 1.20 |
 | energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 16.76 | 12.36 | 8.30 | n/a | 2.02 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 281.0 | 244.0 | 473.8 | 481.6 | 0.59 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 280.9 | 244.0 | 473.8 | 481.6 | 0.59 |
 | delay, output falling at 96.6 ps / 64.8 fF (ps) | 294.2 | 253.0 | 264.2 | 272.4 | 1.11 |
 | transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 173.2 | 164.8 | 542.2 | 544.2 | 0.32 |
 | transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 159.6 | 150.1 | 205.9 | 208.3 | 0.78 |
 | energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 63.50 | 59.11 | 54.87 | n/a | 1.16 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 16.84 | 12.45 | 8.21 | n/a | 2.05 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 16.85 | 12.45 | 8.21 | n/a | 2.05 |
 | leakage, mean over input states (pW) | 208 | 208 | 139 | 185 | 1.49 |
 
 ### knurl_fa_2, sum: A to S (B = 0, CI = 0), beside sg13g2_xor2_1 (A to X, when !B)
@@ -196,7 +196,7 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 168.8 | 166.0 | 542.2 | 544.2 | 0.31 |
 | transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 166.6 | 164.3 | 205.9 | 208.3 | 0.81 |
 | energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 59.71 | 59.11 | 54.87 | n/a | 1.09 |
-| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 13.06 | 12.45 | 8.21 | n/a | 1.59 |
+| energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 13.05 | 12.45 | 8.21 | n/a | 1.59 |
 | leakage, mean over input states (pW) | 408 | 408 | 139 | 185 | 2.93 |
 
 ### knurl_fa_2, carry: A to CO (B = 1, CI = 0), beside sg13g2_mux2_1 (A0 to X)
@@ -204,22 +204,22 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 43.55 | 43.55 | 18.14 | 18.14 | 2.40 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 225.6 | 208.4 | 174.3 | 182.6 | 1.29 |
-| delay, output falling at 96.6 ps / 23.4 fF (ps) | 245.4 | 224.4 | 194.7 | 204.3 | 1.26 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 225.5 | 208.4 | 174.3 | 182.6 | 1.29 |
+| delay, output falling at 96.6 ps / 23.4 fF (ps) | 245.3 | 224.4 | 194.7 | 204.3 | 1.26 |
 | transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 82.2 | 78.1 | 104.5 | 106.8 | 0.79 |
-| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 88.3 | 83.9 | 90.6 | 93.0 | 0.97 |
+| transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 88.2 | 83.9 | 90.6 | 93.0 | 0.97 |
 | energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 44.12 | 42.28 | 25.71 | n/a | 1.72 |
 | energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 27.27 | 25.43 | 8.86 | n/a | 3.08 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 269.1 | 250.8 | 239.5 | n/a | 1.12 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 268.9 | 250.8 | 239.5 | n/a | 1.12 |
 | delay, output falling at 96.6 ps / 46.8 fF (ps) | 291.8 | 269.4 | 249.7 | n/a | 1.17 |
 | transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 134.3 | 130.2 | 197.3 | n/a | 0.68 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 134.3 | 129.3 | 155.4 | n/a | 0.86 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 134.2 | 129.3 | 155.4 | n/a | 0.86 |
 | energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 61.16 | 59.33 | 42.67 | n/a | 1.43 |
 | energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 27.47 | 25.63 | 8.97 | n/a | 3.06 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 300.3 | 281.4 | 289.4 | 298.1 | 1.04 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 300.1 | 281.4 | 289.4 | 298.1 | 1.04 |
 | delay, output falling at 96.6 ps / 64.8 fF (ps) | 323.6 | 300.3 | 290.1 | 300.4 | 1.12 |
 | transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 175.6 | 171.5 | 269.0 | 271.9 | 0.65 |
-| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 169.1 | 163.6 | 206.8 | 210.4 | 0.82 |
+| transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 168.9 | 163.6 | 206.8 | 210.4 | 0.82 |
 | energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 74.21 | 72.38 | 55.67 | n/a | 1.33 |
 | energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 27.55 | 25.72 | 9.01 | n/a | 3.06 |
 | leakage, mean over input states (pW) | 408 | 408 | 194 | 246 | 2.10 |
@@ -229,24 +229,24 @@ Each _2 cell at twice the load of its _1 cell (ours, extracted; 96.6 ps input sl
 | quantity | ours, extracted | ours, schematic | kit netlist | kit Liberty | extracted / kit netlist |
 |---|---|---|---|---|---|
 | area (um²) | 25.40 | 25.40 | 18.14 | 18.14 | 1.40 |
-| delay, output rising at 96.6 ps / 23.4 fF (ps) | 205.1 | 185.8 | 174.3 | 182.6 | 1.18 |
+| delay, output rising at 96.6 ps / 23.4 fF (ps) | 204.9 | 185.8 | 174.3 | 182.6 | 1.18 |
 | delay, output falling at 96.6 ps / 23.4 fF (ps) | 223.9 | 201.9 | 194.7 | 204.3 | 1.15 |
 | transition, rising (20-80 %) at 96.6 ps / 23.4 fF (ps) | 77.4 | 73.2 | 104.5 | 106.8 | 0.74 |
 | transition, falling (20-80 %) at 96.6 ps / 23.4 fF (ps) | 77.5 | 72.2 | 90.6 | 93.0 | 0.86 |
 | energy per transition, total at 96.6 ps / 23.4 fF (fJ) | 30.41 | 28.78 | 25.71 | n/a | 1.18 |
 | energy per transition, cell's own at 96.6 ps / 23.4 fF (fJ) | 13.56 | 11.93 | 8.86 | n/a | 1.53 |
-| delay, output rising at 96.6 ps / 46.8 fF (ps) | 246.1 | 225.8 | 239.5 | n/a | 1.03 |
-| delay, output falling at 96.6 ps / 46.8 fF (ps) | 265.3 | 241.2 | 249.7 | n/a | 1.06 |
-| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 128.8 | 124.9 | 197.3 | n/a | 0.65 |
-| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 121.9 | 116.2 | 155.4 | n/a | 0.78 |
+| delay, output rising at 96.6 ps / 46.8 fF (ps) | 246.0 | 225.8 | 239.5 | n/a | 1.03 |
+| delay, output falling at 96.6 ps / 46.8 fF (ps) | 265.2 | 241.2 | 249.7 | n/a | 1.06 |
+| transition, rising (20-80 %) at 96.6 ps / 46.8 fF (ps) | 128.7 | 124.9 | 197.3 | n/a | 0.65 |
+| transition, falling (20-80 %) at 96.6 ps / 46.8 fF (ps) | 121.8 | 116.2 | 155.4 | n/a | 0.78 |
 | energy per transition, total at 96.6 ps / 46.8 fF (fJ) | 47.46 | 45.85 | 42.67 | n/a | 1.11 |
 | energy per transition, cell's own at 96.6 ps / 46.8 fF (fJ) | 13.76 | 12.15 | 8.97 | n/a | 1.53 |
-| delay, output rising at 96.6 ps / 64.8 fF (ps) | 276.2 | 255.4 | 289.4 | 298.1 | 0.95 |
-| delay, output falling at 96.6 ps / 64.8 fF (ps) | 294.4 | 269.4 | 290.1 | 300.4 | 1.01 |
+| delay, output rising at 96.6 ps / 64.8 fF (ps) | 276.0 | 255.4 | 289.4 | 298.1 | 0.95 |
+| delay, output falling at 96.6 ps / 64.8 fF (ps) | 294.3 | 269.4 | 290.1 | 300.4 | 1.01 |
 | transition, rising (20-80 %) at 96.6 ps / 64.8 fF (ps) | 169.4 | 165.6 | 269.0 | 271.9 | 0.63 |
 | transition, falling (20-80 %) at 96.6 ps / 64.8 fF (ps) | 156.4 | 150.7 | 206.8 | 210.4 | 0.76 |
 | energy per transition, total at 96.6 ps / 64.8 fF (fJ) | 60.50 | 58.90 | 55.67 | n/a | 1.09 |
 | energy per transition, cell's own at 96.6 ps / 64.8 fF (fJ) | 13.85 | 12.24 | 9.01 | n/a | 1.54 |
 | leakage, mean over input states (pW) | 187 | 187 | 194 | 246 | 0.96 |
 
-Run: 68 simulations, 2 in parallel, 10 s.
+Run: 68 simulations, 6 in parallel, 8 s.
