@@ -137,4 +137,4 @@ def test_true_network_is_the_documents_160_transistors(tmp_path):
     text = backward.true_adder(tmp_path / "t.spice").read_text()
     per = {name: _subckt(text, name).count("sg13_lv_") for name in ("true_slice", "true_msb")}
     assert per == {"true_slice": 48, "true_msb": 16}
-    assert 3 * per["true_slice"] + per["true_msb"] == 160          # documents 001 / 002: 160
+    assert 3 * per["true_slice"] + per["true_msb"] == 160          # the review and the chip test: 160

@@ -1,5 +1,8 @@
 """Lab 11 backwards (issue 9): can the adder be driven from its outputs and compute the
-difference, as documents 001 and 002 drive their chip (S and A in, b = S - A out)?
+difference, as 'A Review on Performances of Reversible Ripple-Carry Adders' (the review) and
+the 4-bit adder chip-test paper (the chip test: untitled in its copy, its abstract presents "a
+reversible 4 bits ripple-carry adder based on a do-spy-undo structure") drive their chip (S and A
+in, b = S - A out)?
 
 Two measurements, written to reports/backward.md:
 
@@ -43,7 +46,7 @@ def tg(name: str, x: str, y: str, g: str, on: int) -> str:
 
 
 def true_slice() -> str:
-    """One do-undo slice of documents 001 / 002, every gate self-inverse and every control
+    """One do-undo slice of the review's and the chip test's adder, every gate self-inverse and every control
     passing through: G1 Feynman (control A, target B -> P), G2 Fredkin (control P, swaps A and
     CIN -> CINT, Q), G3 Fredkin (control P, swaps CINTP and Q -> AOUT, COUT), G4 Feynman (control
     COUT, target P -> S). Complement lines: every X has XN. 48 transistors."""
@@ -87,7 +90,8 @@ PORTS = ("A0 AN0 A1 AN1 A2 AN2 A3 AN3 B0 BN0 B1 BN1 B2 BN2 B3 BN3 CIN CINN S0 SN
 
 def true_adder(path: Path) -> Path:
     """Three true slices and the true MSB, joined as lab 11's schematic joins its slices."""
-    lines = ["* documents 001 / 002: the 4-bit Cuccaro adder, every control passing through (160 transistors)",
+    lines = ["* the review's and the chip test's 4-bit Cuccaro adder, every control passing through "
+             "(160 transistors)",
              true_slice(), true_msb(), f".subckt {TOP} {' '.join(PORTS)}"]
     carry_in, carry_back = ("CIN", "CINN"), ("COUT", "COUTN")
     for i in range(3):
@@ -210,7 +214,8 @@ def report(counts: list, runs: list, path: Path) -> Path:
     for r in runs:
         lines.append(f"| {r['direction']} | {r['drive']} | {r['rows']} | {r['checks']} | {r['peak']} | {r['rest']} | "
                      f"{r['worst_rest']:.3f} | {' '.join(r['rest_lines']) or '-'} | {r['seconds']:.0f} |")
-    lines += ["", "Drives: one phase, every input pair pulses together (documents 001 / 002); nested, lab 06's "
+    lines += ["", "Drives: one phase, every input pair pulses together (as 'A Review on Performances of "
+              "Reversible Ripple-Carry Adders' and the 4-bit adder chip-test paper drive theirs); nested, lab 06's "
               "drive with the first gate's control first: forwards A (phase 0), B (1), CIN (2); backwards C_out (0), "
               "S (1), the ancillas (2); outputs checked at rest at the start of the last phase (P3 of phase 1). "
               "Limits as the SIM item: peak at least 0.45 V from 0.6 V on the right side, rest within 0.05 V."]

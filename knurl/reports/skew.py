@@ -172,7 +172,8 @@ def report(results: list, lab_name: str, path: Path) -> Path:
     lines = [f"# Phase skew between command and data pulses: {lab_name}, tt", "",
              f"`python -m knurl.reports.skew` (`make skew`). The reference's R+C extraction between tap cells, "
              f"{rows} input combinations at 1 MHz (the SIM item's drive), the command pairs (B) moved by the skew "
-             "(positive: the data late against the command, as documents 001 / 002 count it). "
+             "(positive: the data late against the command, as 'A Review on Performances of Reversible "
+             "Ripple-Carry Adders' counts its dephasing, Figs. 8 and 9). "
              "Peak: wrong logic value at the half of the pulse, of "
              f"{results[0].checks if results else 0} line checks; rest: a line not back within 10 % of the amplitude "
              "at the start of its phase (charge left over); cases: input combinations with any wrong peak. "

@@ -637,7 +637,7 @@ P0, P1, B0, B1, A0, A1 = ("P", 0), ("P", 1), ("B", 0), ("B", 1), ("A", 0), ("A",
 
 
 def knurl_maj(variant=LV):
-    """MAJ (document 001's do block): a Feynman gate on B computes P = A xor B, and a Fredkin
+    """MAJ (the review's do block, its Fig. 1): a Feynman gate on B computes P = A xor B, and a Fredkin
     gate controlled by P swaps A and C: Q = P ? A : C, M = P ? C : A = MAJ(A, B, C).
     P moves with A (phase 1), so the Fredkin gate passes AR / ARN, A restored onto the power
     clock PC (a copy of A that moves in phase 2, with C), in place of A (LAB.md, the drive).
@@ -665,7 +665,7 @@ def knurl_maj(variant=LV):
 
 
 def knurl_uma(variant=LV):
-    """UMA (document 001's undo block), controlled by P alone: COUT = P ? CINTP : Q,
+    """UMA (the review's undo block, its Fig. 2), controlled by P alone: COUT = P ? CINTP : Q,
     AOUT = P ? Q : CINTP, S = P ? ~CINTP : Q. Six TGs per row, one chain each: the true
     outputs below, the complements above. Each row needs both CINTP and CINTPN (S takes CINTPN,
     SN takes CINTP), so two data lines cross under the rail: CINTPN as GatPoly in the free

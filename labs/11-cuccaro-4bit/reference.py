@@ -1,6 +1,7 @@
 """Reference layout of lab 11: knurl_cuccaro4, a 4-bit ripple-carry adder tiled from lab 06's
-slice, as reference documents 001 and 002 build theirs: a do-undo slice for each bit but the
-most significant, and for the MSB two Feynman gates (P3 = A3 xor B3, S3 = P3 xor C3) whose cell
+slice, as 'A Review on Performances of Reversible Ripple-Carry Adders' (the review) and the 4-bit
+adder chip-test paper build theirs: a do-undo slice for each bit but the most significant, and
+for the MSB two Feynman gates (P3 = A3 xor B3, S3 = P3 xor C3) whose cell
 also closes the carry chain (C3, the top slice's CINT, comes back as its CINTP).
 
 Left to right (every piece abutted, nothing wired between them but what abutment joins):
@@ -76,7 +77,7 @@ def msb_end():
     """The MSB end: two dual-line Feynman gates and the carry closure.
     P = A xor B (P takes A while B = 0, AN while B = 1), S = P xor C (S takes C while P = 0, CN
     while P = 1). C enters on the left edge where the top slice's CINT leaves and leaves again
-    where that slice's CINTP enters: C_int' = C_int, as document 001 closes the chain; CN the
+    where that slice's CINTP enters: C_int' = C_int, as the review closes the chain; CN the
     same at the complements' heights. A passes straight through (A_out = A).
     Lower row: the S and SN selectors (C and CN stay in it, beside their edge lines); upper row:
     the Feynman gate. Three nets cross under the rail, each as GatPoly in a column free in both

@@ -1,7 +1,9 @@
 # Cuccaro do-undo slice: MAJ, UMA and one adder slice
 
-Draw three cells of the majority-based reversible ripple-carry adder of reference documents 001
-and 002 (Cuccaro's adder built from Feynman and Fredkin gates, in a do-spy-undo structure), in
+Draw three cells of the majority-based reversible ripple-carry adder of 'A Review on Performances
+of Reversible Ripple-Carry Adders' (the review) and the 4-bit adder chip-test paper (untitled in its
+copy; its abstract presents "a reversible 4 bits ripple-carry adder based on a do-spy-undo
+structure"): Cuccaro's adder built from Feynman and Fredkin gates, in a do-spy-undo structure, in
 adiabatic dual-line pass-transistor logic, each in the double-height frame (`knurl.frame`),
 tapless, with true and complement lines for every signal:
 
@@ -10,11 +12,11 @@ tapless, with true and complement lines for every signal:
 - `knurl_cuccaro_slice`, one do-undo slice: MAJ beside UMA, the carries in and out as pins (lab
   11 runs them out to the slice's edges, so that abutted slices chain).
 
-## The truth tables (document 001's blocks, Feynman and Fredkin gates)
+## The truth tables (the review's blocks, Feynman and Fredkin gates)
 
 MAJ: inputs c, b, a (pins C, B, A). A Feynman gate computes P = a xor b; a Fredkin gate
 controlled by P swaps a and c: Q = P ? a : c, M = P ? c : a. M is MAJ(a, b, c), the carry
-C_int that goes to the next slice (document 001, Fig. 1):
+C_int that goes to the next slice (the review, Fig. 1):
 
 | c | b | a | P | Q | M |
 |---|---|---|---|---|---|
@@ -28,7 +30,7 @@ C_int that goes to the next slice (document 001, Fig. 1):
 | 1 | 1 | 1 | 0 | 1 | 1 |
 
 UMA: inputs P, Q and the carry coming back C_int' (pin CINTP); outputs C_out (COUT), the sum
-S and the copy of a (AOUT) (document 001, Fig. 2). The Fredkin gate on P is undone, then a
+S and the copy of a (AOUT) (the review, Fig. 2). The Fredkin gate on P is undone, then a
 Feynman gate adds the sum: COUT = P ? CINTP : Q, AOUT = P ? Q : CINTP, S = P xor COUT:
 
 | P | Q | CINTP | COUT | S | AOUT |
@@ -49,7 +51,7 @@ only while P = 0, where Q = c, so the slice passes CIN there:
     P = A xor B,  CINT = P ? CIN : A,  COUT = P ? CINTP : CIN,  S = P ? ~CINTP : CIN,  AOUT = P ? A : CINTP
 
 With CINTP = CINT (a one-bit adder, or a row closed by the next slice) COUT = CIN,
-S = A xor B xor CIN and AOUT = A, as in document 001. The models are in `model.v`.
+S = A xor B xor CIN and AOUT = A, as in the review. The models are in `model.v`.
 
 MAJ and the slice have one more input pair, the power clock PC / PCN (see the drive): it is no
 logic input (the models leave it out) but the pair the restored copy of A takes its levels from.

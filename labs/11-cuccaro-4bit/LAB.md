@@ -1,12 +1,14 @@
 # Cuccaro 4-bit adder: lab 06's slice tiled, with the MSB end
 
-Tile the 4-bit majority-based reversible ripple-carry adder of reference documents 001 and 002
-from your lab 06 slice, in the double-height frame (`knurl.frame`), as one flat cell
+Tile the 4-bit majority-based reversible ripple-carry adder of 'A Review on Performances of
+Reversible Ripple-Carry Adders' (the review) and the 4-bit adder chip-test paper (untitled in its
+copy; its abstract presents "a reversible 4 bits ripple-carry adder based on a do-spy-undo
+structure") from your lab 06 slice, in the double-height frame (`knurl.frame`), as one flat cell
 `knurl_cuccaro4`. The documents' chip (350 nm, 160 transistors) is three do-undo slices and, for
 the most significant bit, two Feynman gates: "the most significant bits addition is performed by
 using only two Feynman gates; one is used to compute the bit sum XOR and the other to sum-up
-the carry to the final result" (document 001, II.B). The sum is taken modulo 16: the chip has no
-carry out.
+the carry to the final result" (the review, II.B "Block Structure"). The sum is taken modulo 16:
+the chip has no carry out.
 
 ## What to draw
 
@@ -137,7 +139,7 @@ command is up for seven eighths of the period and the data of the last phase for
 it, so even 40 % leaves the command set over the data's peak. The price is energy: 3.53 fJ a
 cycle at 0, 284 - 294 fJ at +-25 %, 456 - 457 fJ at +-40 %. With a skew the command crosses
 0.6 V while A is still up: both lines of a pair pass through half-on gates (P takes A and AN
-at once), the short circuit of document 001's Fig. 10.
+at once), the short circuit of the review's Fig. 10.
 
 The settle phase made this worse. With lab 06's three phases the same run measured 2.75 fJ at
 0, 15 - 16 fJ at +-25 % and 565 fJ at +-40 %: the settle slot costs 28 % at zero skew (steeper
