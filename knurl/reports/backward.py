@@ -197,7 +197,8 @@ def gate_only_lines(work: Path) -> list:
 def report(counts: list, runs: list, path: Path) -> Path:
     gate_only = [n for n, g, c in counts if c == 0]
     lines = ["# Lab 11 backwards: the adder driven from its outputs", "",
-             "`python -m knurl.reports.backward`. Documents 001 / 002 drive their chip from S, A and C_out and read "
+             "`python -m knurl.reports.backward`. 'A Review on Performances of Reversible Ripple-Carry Adders' (the "
+             "review) and the 4-bit adder chip-test paper drive their chip from S, A and C_out and read "
              "b = S - A. Two measurements.", "",
              "## 1. The reference cell (lab 06's slices)", "",
              "Transistor terminals on each input line of knurl_cuccaro4 (Magic LVS extraction): a line with no "
@@ -214,8 +215,8 @@ def report(counts: list, runs: list, path: Path) -> Path:
     for r in runs:
         lines.append(f"| {r['direction']} | {r['drive']} | {r['rows']} | {r['checks']} | {r['peak']} | {r['rest']} | "
                      f"{r['worst_rest']:.3f} | {' '.join(r['rest_lines']) or '-'} | {r['seconds']:.0f} |")
-    lines += ["", "Drives: one phase, every input pair pulses together (as 'A Review on Performances of "
-              "Reversible Ripple-Carry Adders' and the 4-bit adder chip-test paper drive theirs); nested, lab 06's "
+    lines += ["", "Drives: one phase, every input pair pulses together (as the review and the chip-test "
+              "paper drive theirs); nested, lab 06's "
               "drive with the first gate's control first: forwards A (phase 0), B (1), CIN (2); backwards C_out (0), "
               "S (1), the ancillas (2); outputs checked at rest at the start of the last phase (P3 of phase 1). "
               "Limits as the SIM item: peak at least 0.45 V from 0.6 V on the right side, rest within 0.05 V."]

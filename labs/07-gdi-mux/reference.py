@@ -8,8 +8,8 @@ contact columns and four gate columns:
     NMOS gate  SN   S  SN   S           PMOS gate  S  SN   S  SN
 so gate 1 passes A to Y while S = 0, gate 2 B to Y while S = 1, gate 3 B to G2 while S = 0 and
 gate 4 A to G2 while S = 1: each pass is an NMOS and a PMOS side by side (the S-gated GDI cell
-of document 003 and its dual on SN). The two A columns join by a Metal1 run under the NMOS
-strip. SN reaches the gates by two GatPoly Zs (NMOS gate 1 -> PMOS gate 2, NMOS gate 3 -> PMOS
+of 'A Power Efficient GDI Technique for Reversible Logic Multiplexer of Emerging Nanotechnologies'
+and its dual on SN). The two A columns join by a Metal1 run under the NMOS strip. SN reaches the gates by two GatPoly Zs (NMOS gate 1 -> PMOS gate 2, NMOS gate 3 -> PMOS
 gate 4); S by poly pads and two Metal1 runs.
 
 No signal metal crosses the middle (VDD) rail, where the stock power grid lands its via stacks: the

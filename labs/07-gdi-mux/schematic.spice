@@ -1,7 +1,8 @@
 * knurl_gdimux: dual-line GDI 2:1 multiplexer as a reversible 3x3 gate (S, A, B) -> (S, Y, G2).
 * G1 = S: the S line passes through the cell, it has no device. Y = S ? B : A, G2 = S ? A : B.
 * Each output line is two GDI cells in parallel: one with gate S (P input A, N input B: the
-* GDI MUX of document 003) and its dual with gate SN (N input A, P input B). Together each
+* GDI MUX of 'A Power Efficient GDI Technique for Reversible Logic Multiplexer of Emerging
+* Nanotechnologies') and its dual with gate SN (N input A, P input B). Together each
 * input reaches the output through an NMOS and a PMOS, so both levels pass in full.
 * Hand-written: W and L are the design values of LAB.md.
 * Bodies: NMOS to VSS (substrate), PMOS to VDD (NWell), tied by the tap cells (not to the inputs).

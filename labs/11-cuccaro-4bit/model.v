@@ -1,8 +1,9 @@
-// Lab 11: the 4-bit Cuccaro ripple-carry adder of reference documents 001 and 002, forwards.
+// Lab 11: the 4-bit Cuccaro ripple-carry adder of 'A Review on Performances of Reversible Ripple-Carry Adders'
+// (the review) and the 4-bit adder chip-test paper, forwards.
 // Three do-undo slices (lab 06's knurl_cuccaro_slice) and the MSB end (two Feynman gates).
 // Each output is modelled on its true line; the complement line is its inverse. The power
 // clocks PC0..PC2 are no logic input and are left out (lab 06's model.v does the same).
-// S = A + B + CIN modulo 16 (the documents' chip has no carry out), AOUTi = Ai (the ancilla;
+// S = A + B + CIN modulo 16 (the papers' chip has no carry out), AOUTi = Ai (the ancilla;
 // the MSB's is A3 itself, no pin), COUT = CIN (slice 0 gives the carry-in back).
 module knurl_cuccaro4 (input A3, input A2, input A1, input A0,
                        input B3, input B2, input B1, input B0, input CIN,
@@ -17,7 +18,7 @@ module knurl_cuccaro4 (input A3, input A2, input A1, input A0,
   assign P3 = A3 ^ B3;              // the MSB's first Feynman gate, a pin for LVS (LAB.md)
 endmodule
 
-// The same adder driven backwards (documents 001 / 002: the subtractor). Its inputs are the
+// The same adder driven backwards (the review and the chip test: the subtractor). Its inputs are the
 // forward adder's outputs: the sum S, the ancillas AOUT0..2 and A3 (the MSB's ancilla is the line
 // A3 itself), and C_out; its outputs the difference b = S - A - c_in (modulo 16, c_in = C_out), the
 // restored a (A0..A2) and c_in. Used by `python -m knurl.reports.backward` (LAB.md, "Backwards"): the

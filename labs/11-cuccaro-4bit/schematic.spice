@@ -1,4 +1,5 @@
-* Lab 11: knurl_cuccaro4, the 4-bit ripple-carry adder of reference documents 001 and 002,
+* Lab 11: knurl_cuccaro4, the 4-bit ripple-carry adder of 'A Review on Performances of Reversible Ripple-Carry Adders'
+* and the 4-bit adder chip-test paper,
 * hand-written and hierarchical: three lab 06 slices and the MSB end, joined only where their
 * carry pins meet by abutment. Every device W 0.4u L 0.13u. Bodies: NMOS to VSS, PMOS to VDD.
 * A transmission gate "Y takes X while G = 1" is an NMOS gated by G and a PMOS gated by GN.
@@ -80,7 +81,7 @@ XN22 ARN    P  AOUTN  VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 XP22 ARN    PN AOUTN  VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 .ends knurl_cuccaro_slice
 
-* knurl_cuccaro_msb: the most significant bit as documents 001 and 002 draw it, two Feynman
+* knurl_cuccaro_msb: the most significant bit as the review and the chip-test paper draw it, two Feynman
 * gates: P = A xor B (on B), S = P xor C (on P). C (the top slice's CINT) is also the carry
 * handed back (its CINTP): the chain's closure, one net. 16 transistors. P / PN are pins: see
 * LAB.md (the kit's KLayout LVS cannot tell them apart otherwise).

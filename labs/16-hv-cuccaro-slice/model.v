@@ -1,9 +1,10 @@
-// Lab 06: the Cuccaro do-undo blocks of reference documents 001 and 002 (Feynman and Fredkin
-// gates). Each output is modelled on its true line; the complement line is its inverse.
+// Lab 06: the Cuccaro do-undo blocks of 'A Review on Performances of Reversible Ripple-Carry
+// Adders' (the review) and the 4-bit adder chip-test paper (Feynman and Fredkin gates). Each
+// output is modelled on its true line; the complement line is its inverse.
 // The power clock PC / PCN of knurl_hv_maj and knurl_hv_cuccaro_slice (a 1 on every pulse, LAB.md) is
 // no logic input and is left out: the restored A (AR) it carries has the value of A.
 
-// knurl_hv_maj, the majority "do" block (document 001, Fig. 1): inputs c, b, a;
+// knurl_hv_maj, the majority "do" block (the review, Fig. 1): inputs c, b, a;
 // P = a xor b, Q = the Fredkin gate's other output, M = MAJ(a, b, c) (the carry C_int).
 module knurl_hv_maj (input C, input B, input A, output P, output Q, output M);
   assign P = A ^ B;
@@ -11,7 +12,7 @@ module knurl_hv_maj (input C, input B, input A, output P, output Q, output M);
   assign M = P ? C : A;
 endmodule
 
-// knurl_hv_uma, the unmajority "undo" block (document 001, Fig. 2): inputs P, Q and the carry
+// knurl_hv_uma, the unmajority "undo" block (the review, Fig. 2): inputs P, Q and the carry
 // coming back C_int' (CINTP); outputs C_out (COUT), the sum S and the copy of a (AOUT).
 module knurl_hv_uma (input P, input Q, input CINTP, output COUT, output S, output AOUT);
   assign COUT = P ? CINTP : Q;

@@ -1,6 +1,6 @@
 # Lab 11 backwards: the adder driven from its outputs
 
-`python -m knurl.reports.backward`. Documents 001 / 002 drive their chip from S, A and C_out and read b = S - A. Two measurements.
+`python -m knurl.reports.backward`. 'A Review on Performances of Reversible Ripple-Carry Adders' (the review) and the 4-bit adder chip-test paper drive their chip from S, A and C_out and read b = S - A. Two measurements.
 
 ## 1. The reference cell (lab 06's slices)
 
@@ -38,4 +38,4 @@ Gate-only lines: B3, BN3, B2, BN2, B1, BN1, B0, BN0. The difference b would have
 | backwards | one phase | 64 | 1024 | 0 | 1008 | 0.195 | A0 A1 A2 B0 B1 B2 B3 CIN | 921 |
 | backwards | nested | 64 | 1024 | 0 | 773 | 0.500 | A0 A1 A2 B0 B1 B2 B3 CIN | 1121 |
 
-Drives: one phase, every input pair pulses together (as 'A Review on Performances of Reversible Ripple-Carry Adders' and the 4-bit adder chip-test paper drive theirs); nested, lab 06's drive with the first gate's control first: forwards A (phase 0), B (1), CIN (2); backwards C_out (0), S (1), the ancillas (2); outputs checked at rest at the start of the last phase (P3 of phase 1). Limits as the SIM item: peak at least 0.45 V from 0.6 V on the right side, rest within 0.05 V.
+Drives: one phase, every input pair pulses together (as the review and the chip-test paper drive theirs); nested, lab 06's drive with the first gate's control first: forwards A (phase 0), B (1), CIN (2); backwards C_out (0), S (1), the ancillas (2); outputs checked at rest at the start of the last phase (P3 of phase 1). Limits as the SIM item: peak at least 0.45 V from 0.6 V on the right side, rest within 0.05 V.

@@ -28,7 +28,8 @@ straight through) or in P+ Activ (a PMOS diffusion carried from one strip to the
 each line once, in one row; the other row reaches it through the poly or the diffusion
 (docs/frame.md).
 
-The reference is 6 sites wide: 2.88 x 7.56 = 21.77 um² (document 000's 130 nm Feynman: 27.0 um²).
+The reference is 6 sites wide: 2.88 x 7.56 = 21.77 um² (the 130 nm Feynman gate of
+'Energy Consumption by Reversible Circuits in the 130 nm and 65 nm nodes', Table 1: 27.0 um²).
 Its contacts read B | Q | BN in the lower row and BN | QN | B in the upper one, so the PMOS gates
 line up, A on the left and AN on the right in both rows, and each runs on as one poly line
 through the gap. The left diffusion of each PMOS strip (B below, BN above) crosses the gap as a

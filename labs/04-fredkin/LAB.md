@@ -40,8 +40,9 @@ is the lower one flipped, so each PMOS gate column takes the same command line i
 of them (A and AN) simply run on through the gap under the VDD rail into the upper row's PMOS
 gate, and each row's Metal1 hands the line on to its other gates.
 
-The reference is 10 sites wide: 4.80 x 7.56 = 36.29 um² (document 000's 130 nm Fredkin:
-73.8 um², so about half).
+The reference is 10 sites wide: 4.80 x 7.56 = 36.29 um² (the 130 nm Fredkin gate of
+'Energy Consumption by Reversible Circuits in the 130 nm and 65 nm nodes', Table 1: 73.8 um², so
+about half).
 
 ## The drive (how the simulation item drives your cell)
 Every line rests at 0.6 V. Each input pair pulses 500 mV away from it, 1 us per input

@@ -51,8 +51,8 @@ upper row holds the four into R and RN (gates A / AN): two strips, C | R | X and
 C, X, CN and XN are what both rows need: four P+ Activ bridges rise from the lower PMOS strip
 to the upper one (C at the left edge, X, CN, and XN with a jog over a gate's end cap).
 
-The reference is 12 sites wide: 5.76 x 7.56 = 43.55 um² (document 000 gives no Toffoli; its
-130 nm Fredkin, the same eight TGs, is 73.8 um²).
+The reference is 12 sites wide: 5.76 x 7.56 = 43.55 um² ('Energy Consumption by Reversible Circuits in the 130 nm and 65 nm nodes'
+gives no Toffoli; its 130 nm Fredkin, the same eight TGs, is 73.8 um²).
 
 ## The drive (how the simulation item drives your cell)
 Every line rests at 0.6 V. Each input pair pulses 500 mV away from it, 1 us per input

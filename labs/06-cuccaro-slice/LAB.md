@@ -85,7 +85,7 @@ at 0.6 V while P is still set. ARN is the complement (PCN while A = 1, PC while 
 | knurl_uma | 12 | 12 | 0.40 | 0.13 | 15 | 7.20 x 7.56 = 54.43 um² |
 | knurl_cuccaro_slice | 22 | 22 | 0.40 | 0.13 | 28 | 13.44 x 7.56 = 101.61 um² |
 
-Document 000's 130 nm chips: Feynman gate 27.0 um², Fredkin gate 73.8 um², reversible full
+'Energy Consumption by Reversible Circuits in the 130 nm and 65 nm nodes', Table 1 (130 nm): Feynman gate 27.0 um², Fredkin gate 73.8 um², reversible full
 adder (3 Feynman + 1 Fredkin, 40 transistors) 22.80 x 11.98 = 273 um². The reference slice is
 44 transistors in 101.61 um² (37 % of it); MAJ (a Feynman gate, the restore and a Fredkin gate)
 is 76.20 um² against the document's 27.0 + 73.8 = 100.8 um².

@@ -1,6 +1,7 @@
 # Dual-line GDI 2:1 multiplexer (reversible 3x3 gate)
 
-Draw `knurl_gdimux`, the 2:1 multiplexer of document 003 (a Gate-Diffusion-Input cell) as a
+Draw `knurl_gdimux`, the 2:1 multiplexer of 'A Power Efficient GDI Technique for Reversible Logic Multiplexer of Emerging Nanotechnologies'
+(the GDI paper; a Gate-Diffusion-Input cell) as a
 reversible 3x3 gate in adiabatic dual-line pass-transistor logic, with true and complement
 lines for every signal:
 
@@ -20,7 +21,7 @@ A and B. G1 is the S line itself, passing through the cell as P = A does in the 
 the S pin is the G1 output. Y and G2 are both kept as pins (G2 is the garbage output).
 
 ## What to draw
-A GDI cell (document 003, table 1, MUX row) is one PMOS and one NMOS with a common gate G and
+A GDI cell (the GDI paper, Table 1, MUX row) is one PMOS and one NMOS with a common gate G and
 common drain OUT: the PMOS source is the input P, the NMOS source the input N. With G = S,
 P = A and N = B it gives Y = S ? B : A. Each output line of this cell is that GDI cell and its
 dual on the complement command (G = SN, N = A, P = B) in parallel, so every input reaches the
@@ -55,7 +56,7 @@ under the rail, no pad and no extra area. Each row keeps its own S and SN Metal2
 
 ## Bodies, and what they cost in swing
 True GDI ties each device's body to its own diffusion input (PMOS body = P, NMOS body = N),
-which needs a twin-well or SOI process (document 003, section 2). This is a bulk process: every
+which needs a twin-well or SOI process (the GDI paper, section 2). This is a bulk process: every
 NMOS body is the one p-substrate, and the NWell is shared with the neighbours and tied to VDD
 by the tap cells. So the wells stay at the kit's usual ties: **NMOS body VSS, PMOS body VDD**,
 and the cell itself has no tie (tapless, double-height, tied by lab 01's `knurl_tap`).
@@ -81,7 +82,7 @@ raises the threshold, so the single GDI cell keeps only 38 % of the swing at tt,
 where a process allows it, does not rescue it: each body then follows its own input, and when
 the other device's input moves the opposite way, that device's body-to-output junction is
 forward biased and pulls the output back (22 % at ss). That is why every output line here
-carries the dual GDI cell on SN as well: twice the devices of document 003's cell (4 instead of
+carries the dual GDI cell on SN as well: twice the devices of the GDI paper's cell (4 instead of
 2 a line), for the full amplitude (the reference's smallest margin is 100 % at tt and ss).
 
 ## The drive (how the simulation item drives your cell)

@@ -98,7 +98,7 @@ four cores, 33.6 CPU-minutes, most of it the two 512-pulse decks side by side.
 
 ## Backwards
 
-Documents 001 / 002 run their chip backwards: S, A and C_out driven, b = S - A read, "the
+The review and the chip-test paper run their chip backwards: S, A and C_out driven, b = S - A read, "the
 same chip". Lab 06's slice cannot be: B is a command, it reaches only transistor gates (no
 source or drain on B0..B3, counted on the extraction by `python -m knurl.reports.backward`, written to
 `reports/backward.md`), so nothing driven on the outputs can reach the lines the difference

@@ -101,8 +101,8 @@ fill it exactly, the area the cell had before the rail rule, and that of lab 05'
 adder, `sg13g2_xor2_1` + `sg13g2_and2_1` (kit LEF), is 3.84 + 2.40 um wide in one 3.78 um row:
 23.59 um², single-line and not reversible.
 
-## The reference document (shared/refs 004)
-Document 004 is a master's dissertation (Delhi Technological University, 2025) on reversible
+## The reference document
+'Design and Analysis of Low Power Combinational Circuit using Reversible Gate' is a master's dissertation (Delhi Technological University, 2025) on reversible
 combinational circuits built from two custom reversible gates, R-I and R-II, with a 2:1
 multiplexer and a half adder as the examples, compared with CMOS versions of the same logic.
 What it says, in short:

@@ -51,7 +51,8 @@ amplitude (0.13 V) of 1.65 V; at the peak at least 90 % of it on the right side 
    (no kit cell: they are lv, lab 13 says why).
 
 ## The energy lab
-`knurl energy 14-hv-feynman --shape triangle --freq 200` runs document 000's bench on this cell at
+`knurl energy 14-hv-feynman --shape triangle --freq 200` runs the bench of
+'Energy Consumption by Reversible Circuits in the 130 nm and 65 nm nodes' on this cell at
 the hv levels (mid 1.65 V, 1.3 V triangle, 3.3 V supply, hv models).
 
 Measured on the reference (tt, triangle, 200 Hz, 20000 steps a cycle, 6 s), per cycle, logic
