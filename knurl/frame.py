@@ -65,10 +65,11 @@ MAX_TAP_SPACING = 38.4      # um between tap cells; see docs/frame.md (latch-up 
 # tests/test_4_stock_flow.py measures it again on every run): via1 .. via4 arrays of 0.19 cuts with
 # 0.05 / 0.005 enclosure, the Metal5 under TopVia1 0.62 high.
 RAIL_LINES = (0.0, ROW, HEIGHT)
-# no signal Metal1 or Metal2 this close to a cell's left or right side (the kit's cells keep 0.105),
-# so that a placer may put any cell, ours or the kit's, against it with no padding and the two
-# keep M1.b / M2.b (0.18 / 0.21) without touching
-SIDE_KEEPOUT = 0.09
+# no signal metal this close to a cell's left or right side: half the layer's spacing (M1.b 0.18,
+# M2.b 0.21), so that two of our cells side by side, either way round, keep it; the kit's cells keep
+# their Metal1 0.105 um and their Metal2 1.645 um from their sides (tests/test_1_frame.py measures
+# it), so a kit cell beside ours keeps it too, with no padding
+SIDE_KEEPOUT = {"Metal1": 0.09, "Metal2": 0.105}
 PDN_LANDING = {"Metal2": 0.145, "Metal3": 0.10, "Metal4": 0.145, "Metal5": 0.31}
 # spacing to the landing (the tech LEF's SPACINGTABLE: 0.21, 0.24 beside a line wider than 0.39
 # over more than 1 um of run, as Metal5's 0.62 x 1.46 landing is)

@@ -57,18 +57,20 @@ def band_problems(gds, cell_name: str, keepout: dict = PDN_KEEPOUT) -> list:
     return problems
 
 
-def side_problems(gds, cell_name: str, keepout: float = SIDE_KEEPOUT) -> list:
-    """One line per layer and side with signal metal within `keepout` of the cell's left or right
-    side (the rails, full width by the frame, left out; empty: fit beside any neighbour)."""
+def side_problems(gds, cell_name: str, keepout: dict = SIDE_KEEPOUT) -> list:
+    """One line per layer and side with signal metal within the layer's `keepout` of the cell's
+    left or right side (the rails, full width by the frame, left out; empty: fit beside any
+    neighbour)."""
     layout = read_gds(gds)
     cell = layout.cell(cell_name)
     if cell is None:
         return [f"no cell {cell_name} in the GDS"]
     width, _ = outline(cell)
     dbu = layout.dbu
-    w, k = round(width / dbu), round(keepout / dbu)
+    w = round(width / dbu)
     problems = []
     for name, number in SIDE_LAYERS.items():
+        k = round(keepout[name] / dbu)
         region = _layer_region(layout, cell, number)
         if name == "Metal1":
             for rail in RAIL_LINES:
@@ -78,6 +80,6 @@ def side_problems(gds, cell_name: str, keepout: float = SIDE_KEEPOUT) -> list:
             if not inside.is_empty():
                 box = inside.bbox()
                 problems.append(f"{name} at x {box.left * dbu:.3f}..{box.right * dbu:.3f}, y {box.bottom * dbu:.3f}.."
-                                f"{box.top * dbu:.3f} is within {keepout:g} um of the cell's {side} side: a neighbour's "
-                                f"metal there may come closer than the spacing rule")
+                                f"{box.top * dbu:.3f} is within {keepout[name]:g} um of the cell's {side} side: a "
+                                f"neighbour's metal there may come closer than the spacing rule")
     return problems

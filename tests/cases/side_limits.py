@@ -3,7 +3,7 @@
 Planted faults for the side check (knurl.signoff.pdnband.side_problems): lab 03's reference
 (knurl_feynman) with one more signal shape 0.20 wide near a side, at y 1.50 .. 1.72 (inside the
 lower row, clear of the rails). For each side and each of Metal1 and Metal2: a box one grid
-(5 nm) inside the keep-out (knurl.frame.SIDE_KEEPOUT), which must fail, and one with its edge
+(5 nm) inside the layer's keep-out (knurl.frame.SIDE_KEEPOUT), which must fail, and one with its edge
 exactly on it (fit, the limit itself). The tests also plant several at once: one past the limit
 on one side while the others are at it (one item failing while the rest pass)."""
 from knurl.frame import SIDE_KEEPOUT
@@ -18,7 +18,7 @@ def cases() -> list:
     out = []
     for layer in GDS_LAYER:
         for side in ("left", "right"):
-            for fails, gap in ((True, SIDE_KEEPOUT - GRID), (False, SIDE_KEEPOUT)):
+            for fails, gap in ((True, SIDE_KEEPOUT[layer] - GRID), (False, SIDE_KEEPOUT[layer])):
                 out.append({"name": f"{layer} {side} {'inside' if fails else 'at the limit'}", "layer": layer,
                             "side": side, "gap": round(gap, 3), "fails": fails})
     return out
