@@ -59,29 +59,106 @@ def test_tap_rebuilt_beside_a_reader_is_never_missing(workdir):
     assert layout.cell("knurl_tap") is not None
 
 
-def test_abut_neighbours_reach_furthest_with_their_psd():
-    """ABUT's kit neighbour and the abutment array's are the kit cells whose pSD reaches furthest
-    past the side facing our cell (a neighbour's pSD within 0.31 um of ours breaks pSD.b)."""
+def _kit_side_reach() -> dict:
+    """Every single-height sg13g2_* cell of the kit: {cell: {(layer, side): um}}. For pSD, how far
+    its shapes reach past the side (the substrate-tie strip at the rail left out); for the other
+    layers, how near its shapes come to the side, the full-width bands (rails, tie strips) left
+    out: a neighbour's nearest shapes to ours across the side."""
     import klayout.db as db
     from knurl import pdk
-    from knurl.guards import abutarray
-    from knurl.signoff import gates
     layout = db.Layout()
     layout.read(str(pdk.stdcell_gds()))
-    psd, boundary = layout.find_layer(14, 0), layout.find_layer(189, 4)
+    boundary = layout.find_layer(189, 4)
     reach = {}
     for cell in layout.each_cell():
         box = cell.dbbox_per_layer(boundary)
         if not cell.name.startswith("sg13g2_") or box.empty() or abs(box.height() - 3.78) > 1e-6:
             continue
-        polys = [p.bbox().to_dtype(layout.dbu) for p in db.Region(cell.begin_shapes_rec(psd)).merged().each()]
-        polys = [b for b in polys if b.top > 1.0]          # not the substrate-tie strip at the rail
-        if polys:
-            reach[cell.name] = (round(-min(b.left for b in polys), 3), round(max(b.right for b in polys) - box.width(), 3))
-    most_left, most_right = max(l for l, _ in reach.values()), max(r for _, r in reach.values())
-    assert reach[gates.KIT_NEIGHBOUR] == (most_left, most_right) == (0.16, 0.16)
-    assert reach[abutarray.KIT_LEFT][1] == most_right        # its right side faces the chain
-    assert reach[abutarray.KIT_RIGHT][0] == most_left        # mirrored: its left side faces the chain
+        ibox = cell.bbox_per_layer(boundary)
+        width = ibox.width()
+        found = {}
+        for layer, number in KIT_SIDE_LAYERS.items():
+            region = db.Region()
+            for li in layout.layer_indexes():
+                if layout.get_info(li).layer == number:
+                    region.insert(db.Region(cell.begin_shapes_rec(li)))
+            region = region.merged().moved(-ibox.left, -ibox.bottom)
+            if layer == "pSD":
+                polys = [p.bbox() for p in region.each() if p.bbox().top * layout.dbu > 1.0]
+                if polys:
+                    found[(layer, "left")] = round(-min(b.left for b in polys) * layout.dbu, 3)
+                    found[(layer, "right")] = round((max(b.right for b in polys) - width) * layout.dbu, 3)
+                continue
+            bands = region.sized(-(width // 2 - 1), 0, 2).sized(4 * width, 0, 2)
+            rest = region - bands
+            if not rest.is_empty():
+                found[(layer, "left")] = round(rest.bbox().left * layout.dbu, 3)
+                found[(layer, "right")] = round((width - rest.bbox().right) * layout.dbu, 3)
+        reach[cell.name] = found
+    return reach
+
+
+KIT_SIDE_LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14}
+
+
+def test_abut_neighbours_are_the_kits_nearest_to_their_sides():
+    """ABUT's kit neighbours hold, for each layer and side, the kit's extreme: the pSD reaching
+    furthest past the side (a neighbour's pSD within 0.31 um of ours breaks pSD.b), the Activ,
+    GatPoly, Cont, Metal1 and Metal2 coming nearest it. The abutment array's two neighbours hold
+    the pSD reach on the side that faces its chain."""
+    from knurl.guards import abutarray
+    from knurl.signoff import gates
+    reach = _kit_side_reach()
+    for layer in KIT_SIDE_LAYERS:
+        for side in ("left", "right"):
+            key = (layer, side)
+            values = {name: r[key] for name, r in reach.items() if key in r}
+            extreme = max(values.values()) if layer == "pSD" else min(values.values())
+            if layer == "Metal2":
+                # one kit cell draws Metal2 (sg13g2_sdfbbp_1), 1.645 um from a side: further than
+                # M2.b (0.21) from any shape of a neighbour, so no neighbour is needed for it
+                assert extreme >= 0.21, (key, values)
+                continue
+            ours = [values[n] for n in gates.KIT_NEIGHBOURS if n in values]
+            best = max(ours) if layer == "pSD" else min(ours)
+            assert best == extreme, (key, extreme, sorted(values.items(), key=lambda kv: kv[1])[:4])
+    assert reach["sg13g2_buf_8"][("pSD", "left")] == reach["sg13g2_buf_8"][("pSD", "right")] == 0.16
+    assert reach[abutarray.KIT_LEFT][("pSD", "right")] == max(r[("pSD", "right")] for r in reach.values() if ("pSD", "right") in r)
+    assert reach[abutarray.KIT_RIGHT][("pSD", "left")] == max(r[("pSD", "left")] for r in reach.values() if ("pSD", "left") in r)
+
+
+@pytest.mark.parametrize("neighbours", [("sg13g2_buf_8",), ("sg13g2_buf_8", "sg13g2_and2_1", "sg13g2_xor2_1"), ()])
+def test_abut_row_puts_every_side_against_every_side(neighbours):
+    """gates.abut_row: each kit neighbour's left and right sides each meet the cell's left and
+    right sides; the cell meets itself right to left, right to right and left to left; its
+    longest run between cells with ties is three copies (lab 06's LAB.md: LU.a's width limit)."""
+    from knurl.signoff import gates
+    row = gates.abut_row(neighbours)
+    facing = {"R0": ("L", "R"), "MY": ("R", "L")}       # (side facing left, side facing right)
+    met = {(a, facing[oa][1], b, facing[ob][0]) for (a, oa), (b, ob) in zip(row, row[1:])}
+    met |= {(b, sb, a, sa) for a, sa, b, sb in met}
+    for k in neighbours:
+        assert {(k, ks, "cell", cs) for ks in "LR" for cs in "LR"} <= met, k
+    assert {("cell", "R", "cell", "L"), ("cell", "R", "cell", "R"), ("cell", "L", "cell", "L")} <= met
+    runs, run = [], 0
+    for what, _ in row:
+        run = run + 1 if what == "cell" else 0
+        runs.append(run)
+    assert max(runs) == 3 and row[0][0] == row[-1][0] == "tap"
+
+
+def test_side_keepout_holds_beside_the_kit_and_beside_ourselves():
+    """The frame's side keep-out (knurl.frame.SIDE_KEEPOUT) is half the layer's spacing (M1.b 0.18,
+    M2.b 0.21: two of our cells side by side keep it), and with the kit's nearest metal to a side
+    it keeps the spacing too, so any kit cell may stand against a cell that holds it."""
+    from knurl.frame import SIDE_KEEPOUT
+    spacing = {"Metal1": 0.18, "Metal2": 0.21}
+    reach = _kit_side_reach()
+    for layer, keep in SIDE_KEEPOUT.items():
+        assert round(2 * keep, 3) == spacing[layer], layer
+        nearest = min(r[(layer, side)] for r in reach.values() for side in ("left", "right") if (layer, side) in r)
+        assert nearest + keep >= spacing[layer], (layer, nearest)
+    assert min(r[("Metal1", s)] for r in reach.values() for s in ("left", "right") if ("Metal1", s) in r) == 0.105
 
 
 def test_nwell_tie_piece_holds_the_kits_minimum_activ_area():

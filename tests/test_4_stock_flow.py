@@ -104,8 +104,10 @@ def test_band_and_side_checks_without_the_cell_fail(tmp_path, every_cell, check)
 
 # -- the sides: no signal metal where a neighbour's may be ---------------------------------------
 @pytest.mark.needs("magic", "kit")
-def test_every_library_cell_keeps_signal_metal_off_its_sides(every_cell):
-    bad = {name: p for name, gds in _library(every_cell).items() if (p := side_problems(gds, name))}
+def test_every_lab_cell_keeps_signal_metal_off_its_sides(every_cell):
+    """Every lab's cell, lv and hv, lab 11's tiled adder too (its ABUT item holds the same rule)."""
+    assert set(every_cell) == {c.name for lab in labs.all_labs() for c in lab.cells}
+    bad = {name: p for name, gds in every_cell.items() if (p := side_problems(gds, name))}
     assert not bad, bad
 
 
@@ -132,6 +134,29 @@ def test_one_side_failing_while_the_rest_are_fit(every_cell, tmp_path):
     load_case("side_limits").plant(every_cell["knurl_feynman"], "knurl_feynman", chosen, planted)
     problems = side_problems(planted, "knurl_feynman")
     assert len(problems) == 1 and problems[0].startswith("Metal1") and "right side" in problems[0], problems
+
+
+@pytest.mark.needs("magic", "kit", "drc-python")
+@pytest.mark.parametrize("case", ["side rule alone", "kit DRC alone"], ids=["side_rule_alone", "kit_drc_alone"])
+def test_abut_fails_when_either_term_fails_alone(case, every_cell, tmp_path):
+    """The ABUT item (gates.drc_items) on knurl_feynman with one planted shape
+    (tests/cases/abut_terms.py): Metal2 at the left side that no kit cell and no copy of the cell
+    meets (the side rule alone fails), and GatPoly 0.05 um from the left side that the side rule
+    does not judge (the kit's DRC alone fails, Gat.b against the mirrored copy). Each fails ABUT
+    with the other term clean, and DRC between taps passes."""
+    from knurl.signoff import gates
+    from knurl.signoff.taps import tap_gds
+    planted = tmp_path / "planted.gds"
+    load_case("abut_terms").plant(every_cell["knurl_feynman"], "knurl_feynman", case, planted)
+    ctx = gates.contexts("knurl_feynman", planted, tap_gds(), tmp_path / "ctx")
+    drc, abut = gates.drc_items("knurl_feynman", ctx, tmp_path / "drc")
+    assert drc.ok and not abut.ok, (drc.detail, abut.detail)
+    if case == "side rule alone":
+        assert "rows above and below: 0 errors; Metal2 at x 0.000..0.105" in abut.detail, abut.detail
+        assert "of the cell's left side" in abut.detail, abut.detail
+    else:
+        assert re.search(r"rows above and below: \d+ errors: Gat\.b x\d+ at [^;]*; signal metal clear of both sides$",
+                         abut.detail), abut.detail
 
 
 # -- a stripe over every cell ---------------------------------------------------------------------

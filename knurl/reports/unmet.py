@@ -143,7 +143,14 @@ BRIEF = {
     "ci-rebuild": Proof(EVERY_REFERENCE),
     "ci-drc": Proof(EVERY_REFERENCE + _tests("test_5_abutment_array", "test_array_is_drc_clean")
                     + _tests("test_2_restoring_labs", "test_restoring_cells_beside_every_library_cell[reference-True]",
-                             "test_restoring_cells_beside_every_library_cell[maj3_ntap_040-False]")),
+                             "test_restoring_cells_beside_every_library_cell[maj3_ntap_040-False]")
+                    + _tests("test_2_lab11_cuccaro_4bit", "test_c_lab11_abut_kit_cell_against_the_adders_left_side",
+                             "test_carry_lines_to_the_left_side_fail_abut")
+                    + _tests("test_1_frame", "test_abut_neighbours_are_the_kits_nearest_to_their_sides",
+                             "test_side_keepout_holds_beside_the_kit_and_beside_ourselves")
+                    + _tests("test_4_stock_flow", "test_abut_fails_when_either_term_fails_alone[side_rule_alone]",
+                             "test_abut_fails_when_either_term_fails_alone[kit_drc_alone]",
+                             "test_every_lab_cell_keeps_signal_metal_off_its_sides")),
     "ci-lvs": Proof(EVERY_REFERENCE + _tests("test_2_lab11_cuccaro_4bit", "test_closure_cut_fails_lvs")
                     + _tests("test_2_lvs_gate", "test_shared_case_fails_lvs_alone[schematic_portswap.spice]",
                              "test_shared_case_fails_lvs_alone[schematic_w1011.spice]",

@@ -10,17 +10,24 @@ from ..frame import HEIGHT
 from ..tools import ToolHang
 from . import extract, lvs, sim
 from .drc import DrcResult, run_drc
-from .pdnband import band_problems
+from .pdnband import band_problems, side_problems
 from .pincheck import check_pins
 from .score import POINTS, Item
 from .sim_restoring import restoring_item
 
 CORNERS = ("tt", "ss")
 DC_LIMIT = 1e-9          # A: a tap or fill cell may draw no more than leakage-free zero
-# the kit cell whose pSD reaches furthest past both its sides (0.16 um; most kit cells' reach
-# 0.07): a neighbour a placer may put beside any cell, and the hardest on our pSD near the edge
-# (tests/test_1_frame.py finds it in the kit)
-KIT_NEIGHBOUR = "sg13g2_buf_8"
+# ABUT's kit neighbours: for each layer whose shapes a neighbour brings near ours and each of its
+# sides, the kit cell that comes nearest that side (or reaches furthest past it); a placer may put
+# any of them against either side of any cell, upright or mirrored (tests/test_1_frame.py finds
+# each extreme in the kit and checks this list holds it)
+KIT_NEIGHBOURS = (
+    "sg13g2_buf_8",      # pSD 0.16 um past both sides (most kit cells' reach 0.07)
+    "sg13g2_and2_1",     # Metal1 0.105 um from its left side and 0.125 from its right; GatPoly 0.105 from its left
+    "sg13g2_a22oi_1",    # GatPoly 0.16 um from its right side
+    "sg13g2_nand2b_2",   # Activ 0.11 um from its left side
+    "sg13g2_xor2_1",     # Activ 0.11 um from its right side
+)
 # the tap cell each frame variant's contexts put a cell between (lab 01's, lab 13's)
 TAP_CELL = {"lv": "knurl_tap", "hv": "knurl_hv_tap"}
 
@@ -61,24 +68,24 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
     lvs_ctx.lift_labels(lvs_ctx.cell(*named))
     lvs_hier = lvs_ctx.write(work / f"lvs_{cell}.gds")
 
-    # ABUT: the cell beside itself (R0, MY) and kit cells in both rows, that row repeated
-    # flipped above (the rows share the VSS rail at 7.56) and a row of kit cells below
-    # (sharing the VSS rail at 0), as a placer stacks rows.
+    # ABUT: the cell against each of its own sides and each side of every kit neighbour, in both
+    # rows it spans (kit cells upright below, flipped above), that row repeated flipped above (the
+    # rows share the VSS rail at 7.56) and a row of kit cells below (sharing the VSS rail at 0),
+    # as a placer stacks rows. abut_row() gives the order.
     # hv: the kit's cells are lv (no ThickGateOx; TGO.b keeps lv Activ 0.27 from ours), so an hv
     # cell abuts itself and the hv tap only, and the row below is the same row flipped
     abut = Assembly(f"abut_{cell}")
     kit_gds = pdk.stdcell_gds()
     kit = variant == "lv"
     row = abut.layout.create_cell(f"abut_row_{cell}")
-    x = abut.place(tap_gds, tap, 0, into=row)
-    if kit:
-        x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, into=row)
-    x += abut.place(gds, cell, x, into=row)
-    x += abut.place(gds, cell, x, orient="MY", into=row)
-    x += abut.place(gds, cell, x, into=row)
-    if kit:
-        x += kit_pair(abut, kit_gds, KIT_NEIGHBOUR, x, orient_low="MY", into=row)
-    x += abut.place(tap_gds, tap, x, into=row)
+    x = 0.0
+    for name, orient in abut_row(KIT_NEIGHBOURS if kit else ()):
+        if name == "cell":
+            x += abut.place(gds, cell, x, orient=orient, into=row)
+        elif name == "tap":
+            x += abut.place(tap_gds, tap, x, into=row)
+        else:
+            x += kit_pair(abut, kit_gds, name, x, orient_low=orient, into=row)
     abut.instance(row, 0.0, 0.0, "R0")
     abut.instance(row, 0.0, HEIGHT, "MX")
     if kit:
@@ -93,8 +100,32 @@ def contexts(cell: str, gds: Path, tap_gds: Path, work: Path, probe: tuple | Non
     for gds_path, name, dy in ((hier, f"ctx_{cell}", 0.0), (abut_gds, f"abut_{cell}", ABUT_DY)):
         part = both.cell(gds_path, name)
         both.instance(part, 0.0, dy, "R0", size=(0.0, 0.0))
-    return {"ctx": hier, "flat": flat, "lvs": lvs_flat, "lvs_hier": lvs_hier, "abut": abut_gds,
+    return {"cell": gds, "ctx": hier, "flat": flat, "lvs": lvs_flat, "lvs_hier": lvs_hier, "abut": abut_gds,
             "drc": both.write(work / f"drc_{cell}.gds", flatten=True)}
+
+
+def abut_row(neighbours: tuple) -> list:
+    """The ABUT row left to right, as (what, orientation): "tap", "cell" or a kit cell's name.
+    Each kit neighbour K sits between two upright copies of the cell, once upright and once
+    mirrored, so each of K's sides meets each of the cell's; then the cell meets itself right
+    side to right and left to left in a run of three copies between cells with ties (c c(MY) c,
+    the longest run of a tapless cell the gate asks LU.a of: lab 06's LAB.md), and right side to
+    left (c c):
+
+        tap | c K1 c K1(MY) c K2 c ... Kn(MY) c | K1 c c(MY) c K1 c c | tap
+
+    With no neighbours (hv): tap | c c(MY) c | tap | c c | tap."""
+    seq = [("tap", "R0")]
+    if neighbours:
+        seq.append(("cell", "R0"))
+        for k in neighbours:
+            seq += [(k, "R0"), ("cell", "R0"), (k, "MY"), ("cell", "R0")]
+        first = neighbours[0]
+        seq += [(first, "R0"), ("cell", "R0"), ("cell", "MY"), ("cell", "R0"), (first, "R0"),
+                ("cell", "R0"), ("cell", "R0")]
+    else:
+        seq += [("cell", "R0"), ("cell", "MY"), ("cell", "R0"), ("tap", "R0"), ("cell", "R0"), ("cell", "R0")]
+    return seq + [("tap", "R0")]
 
 
 def _row(top: str, parts: list) -> Assembly:
@@ -113,18 +144,27 @@ ABUT_DY = -60.0
 ABUT_SPLIT = ABUT_DY / 2
 
 
-def drc_items(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
-    """The DRC item (between tap cells) and the ABUT item from one run on contexts()['drc']."""
-    result = run_drc(gds, f"drc_{cell}", work)
-    ctx = DrcResult([v for v in result.violations if v.y > ABUT_SPLIT], result.report)
+def drc_items(cell: str, ctx: dict, work: Path, variant: str = "lv") -> tuple[Item, Item]:
+    """The DRC item (between tap cells) and the ABUT item from one kit DRC run on ctx["drc"].
+    ABUT has two terms: the kit's DRC on the abutment row, and the frame's side rule on the cell
+    itself (ctx["cell"]: no signal metal within SIDE_KEEPOUT of a side), which holds beside every
+    kit cell, not only the neighbours the row places, at whatever height its metal lies."""
+    result = run_drc(ctx["drc"], f"drc_{cell}", work)
+    inside = DrcResult([v for v in result.violations if v.y > ABUT_SPLIT], result.report)
     abut = DrcResult([v.moved(-ABUT_DY) for v in result.violations if v.y <= ABUT_SPLIT], result.report)
-    return (Item(cell, "DRC", ctx.clean, f"kit DRC between tap cells: {ctx.summary()}"),
-            Item(cell, "ABUT", abut.clean,
-                 f"kit DRC abutted to itself, mirrored, {_neighbours(variant)}, rows above and below: {abut.summary()}"))
+    sides = side_problems(ctx["cell"], cell)
+    side_text = ("signal metal clear of both sides" if not sides else
+                 "; ".join(sides[:2]) + (f" (+{len(sides) - 2})" if len(sides) > 2 else ""))
+    return (Item(cell, "DRC", inside.clean, f"kit DRC between tap cells: {inside.summary()}"),
+            Item(cell, "ABUT", abut.clean and not sides,
+                 f"kit DRC abutted to itself each way round and to {_neighbours(variant)}, rows above and below: "
+                 f"{abut.summary()}; {side_text}"))
 
 
 def _neighbours(variant: str) -> str:
-    return KIT_NEIGHBOUR if variant == "lv" else f"{TAP_CELL[variant]} (hv: no lv kit cell)"
+    if variant != "lv":
+        return f"{TAP_CELL[variant]} (hv: no lv kit cell)"
+    return ", ".join(KIT_NEIGHBOURS) + " (each of their sides against each of the cell's)"
 
 
 def lvs_item(lab, plan, ctx: dict, work: Path, probe_lab=None, first_failure: bool = False) -> tuple[Item, Path | None]:
@@ -232,7 +272,7 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
     except KnurlError as exc:
         return [Item(plan.name, n, False, str(exc)) for n in POINTS]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        drcs = pool.submit(_drc_guard, plan.name, ctx["drc"], work / "drc", lab.variant)
+        drcs = pool.submit(_drc_guard, plan.name, ctx, work / "drc", lab.variant)
         lvs_res = pool.submit(_guard, plan.name, "LVS", lambda: lvs_item(lab, plan, ctx, work / "lvs", probe_lab)[0])
         simr = _guard(plan.name, "SIM", lambda: sim_item(lab, plan, ctx["flat"], work / "pex"))
         pins = _guard(plan.name, "PINS", lambda: pins_item(plan, gds))
@@ -240,9 +280,9 @@ def check_cell(lab, plan, gds: Path, tap_gds: Path, work: Path, probe=None) -> l
         return [drc, lvs_res.result(), simr, pins, abut]
 
 
-def _drc_guard(cell: str, gds: Path, work: Path, variant: str = "lv") -> tuple[Item, Item]:
+def _drc_guard(cell: str, ctx: dict, work: Path, variant: str = "lv") -> tuple[Item, Item]:
     try:
-        return drc_items(cell, gds, work, variant)
+        return drc_items(cell, ctx, work, variant)
     except ToolHang:
         raise
     except KnurlError as exc:
