@@ -21,7 +21,7 @@ from knurl import lab as labs, verilog
 from knurl.build import build_source, load_source
 from knurl.signoff import extract, gates, sim
 from knurl.signoff.taps import tap_gds
-from conftest import needs_tools
+from conftest import needs_tools, report_table
 
 ROOT = Path(__file__).resolve().parent.parent
 LAB = "11-cuccaro-4bit"
@@ -35,7 +35,7 @@ def _items(source: Path, work: Path, sim_too: bool) -> dict:
     plan = lab.cells[0]
     _, gds = build_source(source, work / "gds")
     ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(), work)
-    drc, abut = gates.drc_items(plan.name, ctx["drc"], work / "drc")
+    drc, abut = gates.drc_items(plan.name, ctx, work / "drc")
     items = {"DRC": drc, "ABUT": abut,
              "LVS": gates.lvs_item(lab, plan, ctx, work / "lvs")[0],
              "PINS": gates.pins_item(plan, gds[plan.name])}
@@ -139,3 +139,74 @@ def test_first_pulse_from_idle_needs_the_settle_phase(workdir):
     wrong = [c for c in runs["no_settle"] if not c.ok]
     assert wrong and all(c.want == "rest" and c.combo == table[0] for c in wrong), \
         [(c.line, c.want, round(c.volts, 3)) for c in wrong]
+
+
+# -- c-lab11-abut: the adder with a kit cell against its left side -------------------------------
+# The shared case's three contexts (../shared/cases/c-lab11-abut), each flat in one top cell,
+# cells abutted at their prBoundary, kit cells upright in the lower row and flipped (MX, VSS at
+# 7.56) in the upper: (cell, x, y, orientation), x and y the origin of the placement's transform
+# as the case gives them (MY mirrors about x = origin, MX about y = origin).
+ABUT_CASE_TOP = "chk_l11"
+ABUT_CASE = {
+    "A": [("sg13g2_decap_4", 0, 0, "R0"), ("sg13g2_decap_4", 0, 7.56, "MX"), (CELL, 1.92, 0, "R0"),
+          ("knurl_tap", 51.36, 0, "R0")],
+    "B": [("knurl_tap", 0, 0, "R0"), (CELL, 50.40, 0, "MY"), ("sg13g2_buf_8", 50.40, 0, "R0"),
+          ("sg13g2_buf_8", 50.40, 7.56, "MX")],
+    "A with one site between": [("sg13g2_decap_4", 0, 0, "R0"), ("sg13g2_decap_4", 0, 7.56, "MX"),
+                                ("sg13g2_fill_1", 1.92, 0, "R0"), ("sg13g2_fill_1", 1.92, 7.56, "MX"),
+                                (CELL, 2.40, 0, "R0"), ("knurl_tap", 2.40 + 49.44, 0, "R0")],
+}
+
+
+def _abut_case(name: str, adder_gds: Path, out: Path) -> Path:
+    """One context of c-lab11-abut, flat in chk_l11."""
+    from knurl import pdk
+    from knurl.assemble import Assembly, outline
+    asm = Assembly(ABUT_CASE_TOP)
+    source = {CELL: adder_gds, "knurl_tap": tap_gds()}
+    for cell, x, y, orient in ABUT_CASE[name]:
+        gds = source.get(cell, pdk.stdcell_gds())
+        w, h = outline(asm.cell(gds, cell))
+        asm.place(gds, cell, round(x - w, 3) if orient == "MY" else x, round(y - h, 3) if orient == "MX" else y, orient)
+    return asm.write(out, flatten=True)
+
+
+def _abut_case_runs(source: Path, work: Path) -> dict:
+    """{context: DrcResult} of the kit's DRC on each context, with the adder built from `source`."""
+    from knurl.signoff.drc import run_drc
+    _, gds = build_source(source, work / "gds")
+    return {name: run_drc(_abut_case(name, gds[CELL], work / f"{i}.gds"), ABUT_CASE_TOP, work / f"drc{i}")
+            for i, name in enumerate(ABUT_CASE)}
+
+
+@needs_tools
+def test_c_lab11_abut_kit_cell_against_the_adders_left_side(workdir, request):
+    """c-lab11-abut: the reference adder with sg13g2_decap_4 against its left side (A), mirrored
+    with sg13g2_buf_8 against its (then right) left side (B), and with one fill_1 site between (A
+    with one site between): the kit's run_drc.py on each, three runs, every one 0 errors. Printed
+    at the end of every run under its own heading, pass or fail."""
+    runs = _abut_case_runs(ROOT / "labs" / LAB / "reference.py", workdir)
+    report_table(request, "c-lab11-abut: the kit's DRC on knurl_cuccaro4 with a kit cell against its left side",
+                 "".join(f"{'PASS' if r.clean else 'FAIL'}  {name}: {r.summary()}\n" for name, r in runs.items()))
+    assert all(r.clean for r in runs.values()), {name: r.summary() for name, r in runs.items()}
+
+
+@needs_tools
+def test_carry_lines_to_the_left_side_fail_abut(workdir):
+    """The adder as drawn before c-lab11-abut (tests/cases/cuccaro4_carry_to_side.py: its carry
+    lines on Metal1 to x = 0): the case's contexts A and B break M1.b and the one with a site
+    between does not, as the case found. The kit's deck here gives one marker for each of the four
+    carry lines in A and in B (the case's text counts 8 in each). The ABUT item fails it on both
+    of its terms (the kit's DRC beside its neighbours, and the side rule), and DRC between taps and
+    PINS still pass (LVS is left out: the fault is no connection)."""
+    planted = ROOT / "tests/cases/cuccaro4_carry_to_side.py"
+    runs = _abut_case_runs(planted, workdir / "case")
+    assert {name: {rule: len(at) for rule, at in r.by_rule().items()} for name, r in runs.items()} == \
+        {"A": {"M1.b": 4}, "B": {"M1.b": 4}, "A with one site between": {}}, {n: r.summary() for n, r in runs.items()}
+    plan = labs.load(LAB).cells[0]
+    _, gds = build_source(planted, workdir / "gate" / "gds")
+    ctx = gates.contexts(CELL, gds[CELL], tap_gds(), workdir / "gate")
+    drc, abut = gates.drc_items(CELL, ctx, workdir / "gate" / "drc")
+    assert not abut.ok and "M1.b" in abut.detail, abut.detail
+    assert "Metal1 at x 0.000..0.090" in abut.detail and "of the cell's left side" in abut.detail, abut.detail
+    assert drc.ok and gates.pins_item(plan, gds[CELL]).ok, drc.detail

@@ -12,7 +12,9 @@ The slices and the MSB end are drawn by lab 06's reference code (imported from i
 copied): the slice is lab 06's `knurl_cuccaro_slice` with its carry lines run out to its edges
 (`carry_edges`: the library's slice keeps its signal metal off its sides and has the carries as
 Metal2 pins), the MSB end a new chain spec on the same router. A feed tap is lab 01's tap cell (the frame's `add_taps`) with the four carry lines
-of the slice carried across it on Metal1. Taps sit inside the cell because a row of slices is
+of the slice carried across it on Metal1; the first feed tap's lines stop short of the adder's
+own left side by the frame's side keep-out (knurl.frame.SIDE_KEEPOUT), as every cell's signal
+metal does, so that any cell, ours or the kit's, may stand against that side. Taps sit inside the cell because a row of slices is
 longer than LU.a allows (every P+ Activ within 20 um of an NWell tie): with them no point is
 more than 13.44 um from a tie, and the cell starts and ends on a tap, so copies abutted either
 way round (the ABUT item mirrors one) keep the spacing.
@@ -23,13 +25,16 @@ own and its shapes are copied in at its x offset; only the adder's own pins are 
 import importlib.util
 from pathlib import Path
 
-from knurl.frame import HEIGHT, SITE_WIDTH, add_taps, new_cell
+from knurl.frame import HEIGHT, SIDE_KEEPOUT, SITE_WIDTH, add_taps, new_cell
 
 LABS = Path(__file__).resolve().parent.parent
 NAME = "knurl_cuccaro4"
 BITS = 4
 TAP_SITES = 2
 MSB_SITES = 13
+# the carry lines' end short of the adder's left side: the frame's keep-out, no signal Metal1
+# nearer a side (the lines inside the adder run to its pieces' edges, where they meet)
+LEFT_SIDE_GAP = SIDE_KEEPOUT["Metal1"]
 
 
 def lab06():
@@ -123,12 +128,13 @@ def _net_pin(r, net):
     return ("Metal2", x - REF.M2_W / 2, REF.TRACK_Y[t0] - 0.15, x + REF.M2_W / 2, REF.TRACK_Y[t1] + 0.15)
 
 
-def feed_tap():
-    """Lab 01's tap (ties under the rails) with the slice's four carry lines across it."""
+def feed_tap(x0=0.0):
+    """Lab 01's tap (ties under the rails) with the slice's four carry lines across it, from x0
+    to its right side (x0 > 0: the tap at the adder's left side, whose lines stop short of it)."""
     cell = new_cell("knurl_tap_feed", TAP_SITES)
     add_taps(cell)
     for y in CARRY_Y.values():
-        cell.rect("Metal1", 0, y - REF.LINE_H / 2, cell.width, y + REF.LINE_H / 2)
+        cell.rect("Metal1", x0, y - REF.LINE_H / 2, cell.width, y + REF.LINE_H / 2)
     return cell
 
 
@@ -151,7 +157,7 @@ def _slice_pins(piece):
 
 def tiles():
     """The pieces left to right: (kind, bit, Cell, pins)."""
-    out = [("tap", None, feed_tap(), {})]
+    out = [("tap", None, feed_tap(LEFT_SIDE_GAP), {})]
     for bit in range(BITS - 1):
         if bit == 2:
             out.append(("tap", None, feed_tap(), {}))
@@ -164,7 +170,7 @@ def tiles():
 
 
 # pins of each slice that become the adder's pins, with the bit number appended; slice 0's carry
-# lines at its left edge, carried out to the cell edge by the feed tap, are the adder's CIN / COUT
+# lines at its left edge, carried across the first feed tap, are the adder's CIN / COUT
 SLICE_PINS = ("A", "AN", "B", "BN", "S", "SN", "AOUT", "AOUTN", "PC", "PCN")
 LEFT_CARRY = {"CIN": ("CIN", "CINT"), "CINN": ("CINN", "CINTN"), "COUT": ("COUT", "CINTP"), "COUTN": ("COUTN", "CINTPN")}
 
@@ -173,11 +179,11 @@ def knurl_cuccaro4():
     parts = tiles()
     sites = sum(round(p[2].width / SITE_WIDTH) for p in parts)
     cell = new_cell(NAME, sites)
-    # slice 0's carry lines, from the cell edge across the feed tap to the slice's first column
+    # slice 0's carry lines, from LEFT_SIDE_GAP across the feed tap to the slice's first column
     slice0 = parts[0][2].width
     for name, pair in LEFT_CARRY.items():
         y = CARRY_Y[pair]
-        cell.pin(name, "Metal1", 0.0, round(y - REF.LINE_H / 2, 3), round(slice0 + REF.PAD_W, 3), round(y + REF.LINE_H / 2, 3))
+        cell.pin(name, "Metal1", LEFT_SIDE_GAP, round(y - REF.LINE_H / 2, 3), round(slice0 + REF.PAD_W, 3), round(y + REF.LINE_H / 2, 3))
     x = 0.0
     for kind, bit, piece, pins in parts:
         _paste(cell, piece, x)
