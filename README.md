@@ -113,9 +113,20 @@ it stops the source with one line, so a loop without end does not fill the machi
    x/25, inside the cell; and no Metal2 (nor any metal above it) within 0.355 um of a rail line,
    where the stock ihp-sg13g2 power grid lands its via stacks at any x (`knurl/signoff/pdnband.py`,
    docs/frame.md).
-5. **ABUT**: the cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD
-   reaches furthest past its sides) in both rows it spans: kit DRC clean. DRC and ABUT are one kit DRC run on both layouts, 60 um apart (further than
-   any rule reaches), the markers split by where they lie.
+5. **ABUT**: two terms, both must hold.
+   - The kit's DRC, clean on one row: the cell against itself each way round (right side to
+     left, right to right, left to left), and against each of five kit cells, each of their
+     sides against each of the cell's sides. The row is repeated flipped above, with a row of
+     kit cells below. The five are the kit cells that come nearest their sides on some layer, or
+     reach furthest past them: sg13g2_buf_8 (pSD, 0.16 um past), and2_1 (Metal1 0.105 / 0.125,
+     GatPoly 0.105), a22oi_1 (GatPoly 0.16), nand2b_2 and xor2_1 (Activ 0.11). tests/test_1_frame.py
+     finds each in the kit.
+   - The frame's side rule on the cell itself: no signal Metal1 within 0.09 um of its left or
+     right side, nor Metal2 within 0.105 um (half of M1.b and of M2.b). This holds beside every
+     kit cell and every cell of ours, whatever the height of its metal.
+   - DRC and ABUT are one kit DRC run on both layouts, 60 um apart (further than any rule
+     reaches); the markers are split by where they lie. hv cells abut themselves and the hv tap
+     only.
 
 ## The frame
 Every cell is double-height: 7.56 um on the own site `knurl_dh` (0.48 um), VSS on both outer
@@ -127,8 +138,8 @@ every lv cell (strips along both VSS rails, over both PMOS zones), so a kit fill
 passes pSD.k and a kit cell whose pSD reaches past its side leaves no notch. Signal pins are Metal2 on the 0.48 um tracks,
 each in one row: no Metal2 comes within 0.355 um of a rail line, where the stock platform's power
 grid lands its via stacks, and signals cross the middle rail under it on GatPoly or P+ Activ; no
-signal Metal1 or Metal2 comes within 0.09 um of a side (`make test` checks every library cell), so
-any cell, ours or the kit's, may be placed against it with no padding. Dual-line cells are tapless;
+signal Metal1 comes within 0.09 um of a side, nor Metal2 within 0.105 um (the ABUT item checks
+every cell), so any cell, ours or the kit's, may be placed against it with no padding. Dual-line cells are tapless;
 a restoring cell (labs 08-10, devices on both VSS rails) carries the kit's substrate ties under
 both VSS rails and an NWell tie under VDD, so that it is one circuit on its own (the kit's LVS of
 a block compares each cell so). A dual-line cell alone, with no tap cell or block around it, does

@@ -77,12 +77,21 @@ Where a crossing's two columns differ it runs along the rail, in the gap, on one
 other, as poly over Activ would be a transistor.
 A pin is one labelled piece of metal in one row; the other row reaches its net inside the cell.
 
-Beside any cell: no signal Metal1 or Metal2 within 0.09 um of a cell's left or right edge (the kit
-keeps 0.105; `knurl.frame.SIDE_KEEPOUT`), so that a placer may put any cell, ours or the kit's,
-against it with no padding and the two keep M1.b / M2.b without touching. Checked on every
-library cell, with a case one grid inside the limit on each side and layer
-(`knurl.signoff.pdnband.side_problems`, tests/test_4_stock_flow.py). A lab that tiles cells by
-abutment (lab 11) may run lines to its pieces' edges inside its own cell.
+Beside any cell: no signal Metal1 within 0.09 um of a cell's left or right edge, nor Metal2
+within 0.105 um (`knurl.frame.SIDE_KEEPOUT`). These are half of M1.b and of M2.b (0.18, 0.21), so
+two cells of ours side by side, either way round, keep the spacing. The kit's cells keep their
+Metal1 at least 0.105 um from their sides (sg13g2_and2_1) and their Metal2 1.645 um
+(tests/test_1_frame.py measures both), so a placer may put any cell, ours or the kit's, against
+ours with no padding.
+- The ABUT item checks this on every cell (`knurl.signoff.pdnband.side_problems`, called from
+  `knurl.signoff.gates.drc_items`).
+- There is a case one grid inside the limit on each side and layer (tests/test_4_stock_flow.py),
+  and one where this term alone fails ABUT.
+- A lab that tiles cells by abutment (lab 11) runs lines to its pieces' edges inside its own
+  cell, never to the cell's own sides. Lab 11's adder once ran its carry lines to its left side:
+  its ABUT item passed, but sg13g2_decap_4 against that side failed M1.b, since the row then
+  placed no kit cell against it (the shared case c-lab11-abut). The lines now stop 0.09 um short
+  of that side, and the ABUT row puts each kit neighbour's two sides against both of the cell's.
 
 Pins are reached on the platform's own tracks (Metal2 vertical at 0.42 um, Metal1 and Metal3
 horizontal at 0.48 um): a 0.48 um site falls on 7 offsets against the Metal2 tracks in 3.36 um,

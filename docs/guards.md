@@ -87,8 +87,8 @@ On two cores the whole grid (every damage on every cell) is too slow, so by defa
   placed between the hv tap) the first cell of each lab;
 - a tiled lab's cell (lab 11's adder of lab 06's slices, `library = false`) takes the DRC damage
   and the schematic damages only: its other LVS / SIM damages are the slice's, and each would be
-  a 512-pulse SIM deck of about 17 minutes a corner on an idle core (the reference's two
-  corners: 33.6 CPU-minutes);
+  two 512-pulse SIM decks (`knurl ref 11-cuccaro-4bit` at f88316d: 5.9 CPU-minutes for the whole
+  item list, most of it those two decks);
 - the schematic damages (W, L, port order) run on **every dual-line and restoring cell** of every
   lab, lv and hv: they run LVS alone on the reference's layout, built once a cell and shared
   with its undamaged run, so each is a Magic extraction and a netgen run (about a second); an

@@ -19,4 +19,7 @@ Logic cells are tapless: a row needs a tap cell at least every 38.4 um (latch-up
 3. SIM (a DC test instead of a logic test): on the R+C extraction, 1.2 V (tt) and 1.08 V / 125 C
    (ss) on VDD: the supply current must stay below 1 nA.
 4. PINS: VDD at y = 3.78 and VSS at y = 0 and 7.56, Metal1, labelled on the pin purpose.
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.
+5. ABUT: your cell abutted to itself each way round, and to the kit cells that come nearest their
+   sides (sg13g2_buf_8, and2_1, a22oi_1, nand2b_2, xor2_1), each of their sides against each of
+   yours, in both rows: kit DRC clean; and no signal Metal1 within 0.09 um, nor Metal2 within
+   0.105 um, of your cell's left or right side.

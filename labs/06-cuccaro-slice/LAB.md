@@ -100,7 +100,7 @@ the free column carries one of them. The slice kept its 28 sites.
 
 NMOS bodies are the substrate (VSS), PMOS bodies the NWell (VDD); the cells are tapless, the tap
 cells of lab 01 tie them. Pins follow `pins.toml`: Metal2 vertical tracks at x = 0.48 k, each in
-one row, and no signal metal within 0.09 um of a side.
+one row, and no signal Metal1 within 0.09 um, nor Metal2 within 0.105 um, of a side.
 
 Nothing of yours on Metal2 within 0.355 um of a rail line (the stock platform's power grid drops
 a via stack onto the rails wherever a stripe crosses the cell; docs/frame.md, the power grid).
@@ -118,9 +118,10 @@ first of a search over chain orders that fit under the rail and whose rows the r
 The slice's two inverters share one split contact column (PCN on the NMOS contact, PC on the
 PMOS contact).
 
-Tapless cells have a width limit: the ABUT item puts three copies between two tap cells, and the
-kit's LU.a wants every P+ Activ within 20 um of an NWell tie. A 28-site slice passes only if no
-P+ Activ sits at its centre column (the middle copy's centre is just over 20 um from both taps):
+Tapless cells have a width limit: the ABUT item puts three copies in a row between cells with
+ties (kit cells; hv: tap cells), and the kit's LU.a wants every P+ Activ within 20 um of an NWell
+tie. A 28-site slice passes only if no P+ Activ sits at its centre column (the middle copy's
+centre is just over 20 um from the ties at both ends):
 the reference breaks both rows there (and keeps every P+ crossing off it). That is why the
 slice restores A with two inverters (22 gate columns, which fit around the break) and not with
 four transmission gates as MAJ does: 24 columns fill 27 positions of a row (the Feynman half is
@@ -201,8 +202,9 @@ still fails the rest check, and only that.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside
    the cell; nothing on Metal2 where the platform's power grid lands (within 0.355 um of a rail
    line).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD
-   reaches furthest past its sides) in both rows, the row repeated flipped above and kit cells
-   below: DRC clean.
+5. ABUT: your cell abutted to itself each way round, and to the kit cells that come nearest their
+   sides (sg13g2_buf_8, and2_1, a22oi_1, nand2b_2, xor2_1), each of their sides against each of
+   yours, in both rows, the row repeated flipped above and kit cells below: kit DRC clean; and no
+   signal Metal1 within 0.09 um, nor Metal2 within 0.105 um, of your cell's left or right side.
 
 Three cells, 300 points.

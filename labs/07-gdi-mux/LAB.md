@@ -100,8 +100,11 @@ quarter (commands set, data still at rest) within 10 % of 0.6 V, at tt (1.2 V, 2
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.
+5. ABUT: your cell abutted to itself each way round, and to the kit cells that come nearest their
+   sides (sg13g2_buf_8, and2_1, a22oi_1, nand2b_2, xor2_1), each of their sides against each of
+   yours, in both rows: kit DRC clean; and no signal Metal1 within 0.09 um, nor Metal2 within
+   0.105 um, of your cell's left or right side.
 
 Frame rules: P-type Activ 0.18 from the left and right edges (so the grown pSD meets the
 neighbour's), Activ inside the frame's zones, Metal2 tracks at x = 0.48 k and clear of the rail
-lines by 0.355 um, no signal Metal1 or Metal2 within 0.09 um of the left or right edge.
+lines by 0.355 um, no signal Metal1 within 0.09 um, nor Metal2 within 0.105 um, of the left or right edge.

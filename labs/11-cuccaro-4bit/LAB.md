@@ -30,6 +30,11 @@ the chip has no carry out.
   (the ABUT item mirrors one) keep the spacing; the inner and left taps are *feed taps*, lab 01's
   tap with the four carry lines of the slice (Metal1 at y 0.55, 2.37, 3.23, 7.01) drawn across.
   No point of the cell is more than 13.44 um from a tie.
+- The cell's own sides keep the frame's side rule, as every cell does: no signal Metal1 within
+  0.09 um of them (docs/frame.md). So the left feed tap's lines start 0.09 um in from the cell's
+  left side, and any cell, ours or the kit's, may stand against it. Run to x = 0, they failed M1.b
+  with sg13g2_decap_4 against that side (the shared case c-lab11-abut); the ABUT item now fails
+  that drawing (tests/cases/cuccaro4_carry_to_side.py).
 
 The reference (`reference.py`) imports lab 06's reference and calls its slice and its router
 (the MSB end is a new chain spec on that router, with a second edge pin on the carry net); it
@@ -46,8 +51,9 @@ copies every piece's shapes in at its offset and labels only the adder's pins.
 
 Bit i's pins carry the suffix i: Ai/ANi, Bi/BNi (the commands), Si/SNi, AOUTi/AOUTNi (i < 3), and
 each slice's power clock PCi/PCNi (joined outside the cell, as a router joins a row's supply: the
-tiled cell is wired by abutment only). CIN/CINN and COUT/COUTN are slice 0's carry lines at the
-cell's left edge (Metal1, at the heights lab 06 gives its tiled slice). P3/PN3 (A3 xor B3 and its complement) are outputs
+tiled cell is wired by abutment only). CIN/CINN and COUT/COUTN are slice 0's carry lines across
+the left feed tap, from 0.09 um inside the cell's left side (Metal1, at the heights lab 06 gives
+its tiled slice). P3/PN3 (A3 xor B3 and its complement) are outputs
 too, for LVS: the MSB end has an automorphism (swap A3 with AN3, P3 with PN3 and C3 with CN3)
 that leaves it unchanged but for names, and with P3 unnamed the kit's KLayout LVS paired the
 layout's PN3 with the schematic's P3 and reported a mismatch, while netgen matched uniquely
@@ -90,11 +96,12 @@ first pulse's rest checks wrong without it): `tests/test_2_lab11_cuccaro_4bit.py
 
 ## Simulation results (the reference, measured)
 
-`knurl ref 11-cuccaro-4bit`: 100/100. DRC 0 errors, LVS netgen "circuits match uniquely" and
-the kit's KLayout LVS "netlists match", SIM 36864 output checks right at tt and ss (512
-combinations x 18 output lines x peak and rest x 2 corners; smallest margin 97 % of the
-amplitude, ss, AOUTN0), PINS 44 pins, ABUT 0 errors. 1017 s wall for the whole item list on
-four cores, 33.6 CPU-minutes, most of it the two 512-pulse decks side by side.
+`knurl ref 11-cuccaro-4bit` at f88316d (`taskset -c 4-7`): 100/100. DRC 0 errors, LVS netgen
+"circuits match uniquely" and the kit's KLayout LVS "netlists match", SIM 36864 output checks
+right at tt and ss (512 combinations x 18 output lines x peak and rest x 2 corners; smallest
+margin 97 % of the amplitude, ss, AOUT0), PINS 44 pins, ABUT 0 errors with its signal metal
+clear of both sides. 160 s wall for the whole item list on four cores, 5.9 CPU-minutes, most of
+it the two 512-pulse decks side by side.
 
 ## Backwards
 

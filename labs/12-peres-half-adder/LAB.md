@@ -33,8 +33,8 @@ pin's Metal2 at least 0.80 um long, labelled once, on one shape.
 No Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), at any x: the stock ihp-sg13g2
 power grid drops a via stack onto the rails wherever its stripes cross the cell (docs/frame.md).
 So no Metal2 (and no signal Metal1) crosses the VDD rail: keep the lower row's Metal2 inside
-y 0.355 .. 3.425 and the upper row's inside 4.135 .. 7.205, and no signal Metal1 or Metal2
-within 0.09 um of the left or right edge. Each row holds a Feynman and a Toffoli half, so all six
+y 0.355 .. 3.425 and the upper row's inside 4.135 .. 7.205, and no signal Metal1 within
+0.09 um, nor Metal2 within 0.105 um, of the left or right edge. Each row holds a Feynman and a Toffoli half, so all six
 input lines are needed in both rows; a net crosses under the rail through the gap between the
 two PMOS strips: in GatPoly where no Activ is in the way (a PMOS gate column whose two PMOS
 gates are the same net simply runs on), or in P+ Activ (a PMOS source/drain node running from
@@ -72,7 +72,10 @@ The expected outputs come from `model.v` run in Icarus Verilog.
 2. LVS: your cell between tap cells against `schematic.spice`, with netgen and with the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, and to sg13g2_buf_8 (the kit cell whose pSD reaches furthest past its sides) in both rows: DRC clean.
+5. ABUT: your cell abutted to itself each way round, and to the kit cells that come nearest their
+   sides (sg13g2_buf_8, and2_1, a22oi_1, nand2b_2, xor2_1), each of their sides against each of
+   yours, in both rows: kit DRC clean; and no signal Metal1 within 0.09 um, nor Metal2 within
+   0.105 um, of your cell's left or right side.
 
 ## How the reference does it (a hint)
 Both rows hold the same three multiplexers on the same columns, each on its own diffusion island:

@@ -44,4 +44,6 @@ meets lv cells only across a spacing a placer must keep (a boundary cell is futu
 3. SIM (a DC test): R+C extraction, 3.3 V (tt, 25 C) and 3.0 V (ss, 125 C) on VDD, the kit's
    hv models (`cornerMOShv.lib`): the supply current must stay below 1 nA.
 4. PINS: VDD at y = 3.78 and VSS at y = 0 and 7.56, Metal1, labelled on the pin purpose.
-5. ABUT: your cell abutted to itself, mirrored, between hv taps, rows above and below: DRC clean.
+5. ABUT: your cell abutted to itself each way round, between hv taps, rows above and below: DRC
+   clean; and no signal Metal1 within 0.09 um, nor Metal2 within 0.105 um, of your cell's left or
+   right side.

@@ -38,5 +38,6 @@ of 1.65 V at the quarter, 90 % of the amplitude on the right side at the peak.
 2. LVS: your cell between hv taps against `schematic.spice`, with netgen and the kit's KLayout LVS.
 3. SIM: the drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the cell; and no Metal2 within 0.355 um of a rail line (y = 0, 3.78, 7.56), where the stock ihp-sg13g2 power grid lands its via stacks at any x (docs/frame.md).
-5. ABUT: your cell abutted to itself, mirrored, between hv taps, rows above and below: DRC clean
-   (no kit cell: they are lv, lab 13 says why).
+5. ABUT: your cell abutted to itself each way round, between hv taps, rows above and below: DRC
+   clean (no kit cell: they are lv, lab 13 says why); and no signal Metal1 within 0.09 um, nor
+   Metal2 within 0.105 um, of your cell's left or right side.

@@ -39,8 +39,9 @@ cells pass at 1.3 V (tests/test_2_hv_labs.py).
 3. SIM: the drive above, every input combination, at tt and ss.
 4. PINS: every pin of `pins.toml` on its layer and track, labelled on the pin purpose, inside the
    cell; nothing on Metal2 within 0.355 um of a rail line (lab 06).
-5. ABUT: your cell abutted to itself, mirrored, between hv taps, rows above and below: DRC clean
-   (no kit cell: they are lv, lab 13 says why).
+5. ABUT: your cell abutted to itself each way round, between hv taps, rows above and below: DRC
+   clean (no kit cell: they are lv, lab 13 says why); and no signal Metal1 within 0.09 um, nor
+   Metal2 within 0.105 um, of your cell's left or right side.
 
 ## The energy lab
 `knurl energy 16-hv-cuccaro-slice --shape triangle --freq 200` measures the slice (pins.toml's
