@@ -122,8 +122,9 @@ it stops the source with one line, so a loop without end does not fill the machi
      GatPoly 0.105), a22oi_1 (GatPoly 0.16), nand2b_2 and xor2_1 (Activ 0.11). tests/test_1_frame.py
      finds each in the kit.
    - The frame's side rule on the cell itself: no signal Metal1 within 0.09 um of its left or
-     right side, nor Metal2 within 0.105 um (half of M1.b and of M2.b). This holds beside every
-     kit cell and every cell of ours, whatever the height of its metal.
+     right side, nor Metal2 within 0.105 um (half of M1.b and of M2.b). Then Metal1 and Metal2
+     keep their spacing beside any kit cell and any cell of ours that keeps the rule, whatever
+     the height of the metal.
    - DRC and ABUT are one kit DRC run on both layouts, 60 um apart (further than any rule
      reaches); the markers are split by where they lie. hv cells abut themselves and the hv tap
      only.
