@@ -138,18 +138,19 @@ def test_one_side_failing_while_the_rest_are_fit(every_cell, tmp_path):
 
 @pytest.mark.needs("magic", "kit", "drc-python")
 @pytest.mark.parametrize("case", ["side rule alone", "kit DRC alone"], ids=["side_rule_alone", "kit_drc_alone"])
-def test_abut_fails_when_either_term_fails_alone(case, every_cell, tmp_path):
+def test_abut_fails_when_either_term_fails_alone(case, every_cell, workdir):
     """The ABUT item (gates.drc_items) on knurl_feynman with one planted shape
     (tests/cases/abut_terms.py): Metal2 at the left side that no kit cell and no copy of the cell
     meets (the side rule alone fails), and GatPoly 0.05 um from the left side that the side rule
     does not judge (the kit's DRC alone fails, Gat.b against the mirrored copy). Each fails ABUT
-    with the other term clean, and DRC between taps passes."""
+    with the other term clean, and DRC between taps passes. (workdir: the tap cell is built under
+    the current folder's build/.)"""
     from knurl.signoff import gates
     from knurl.signoff.taps import tap_gds
-    planted = tmp_path / "planted.gds"
+    planted = workdir / "planted.gds"
     load_case("abut_terms").plant(every_cell["knurl_feynman"], "knurl_feynman", case, planted)
-    ctx = gates.contexts("knurl_feynman", planted, tap_gds(), tmp_path / "ctx")
-    drc, abut = gates.drc_items("knurl_feynman", ctx, tmp_path / "drc")
+    ctx = gates.contexts("knurl_feynman", planted, tap_gds(), workdir / "ctx")
+    drc, abut = gates.drc_items("knurl_feynman", ctx, workdir / "drc")
     assert drc.ok and not abut.ok, (drc.detail, abut.detail)
     if case == "side rule alone":
         assert "rows above and below: 0 errors; Metal2 at x 0.000..0.105" in abut.detail, abut.detail
