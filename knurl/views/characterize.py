@@ -6,7 +6,7 @@ What is measured (docs/views.md has the reasons):
   linear ramp whose 20-80 % time is the table's input transition. A dual-line input pair switches
   as a pair: the true line rises while the complement falls, crossing 50 % at the same instant.
 - Side inputs (the other pairs) sit at full-rail levels chosen from the Verilog model so that the
-  output toggles (one condition per timing sense; a non-unate pin is written as the worse).
+  output toggles: every such condition is simulated and a timing group holds the worst of them.
 - Delay: related input 50 % to output 50 %. Transition: output 20 % to 80 % (the kit's
   thresholds, slew_derate 1). Index points: the kit's TIMING_DELAY_7x7ds1 template.
 - One ngspice deck per (input pair, side condition, corner) holds all 49 (slew, load) points as
@@ -138,26 +138,24 @@ def liberty_expr(expr) -> str:
 
 
 def arcs(spec: CellSpec) -> list:
-    """Every timing arc with the bench that measures it. Deterministic (the test re-derives it)."""
+    """Every timing arc with the bench that measures it: one per side condition under which the
+    pair's true line toggles the output. A timing group without `when` is applied by STA under
+    every side condition, so each is simulated and the group takes the worst, point by point
+    (liberty.worst_tables): with one representative condition per sense, knurl_fa_1's A -> CO
+    table held (B=0, CI=1) at 0.5085 ns where (B=1, CI=0) takes 0.5869 ns (typ, 2.5 ns, 1 fF).
+    Deterministic (the tests re-derive it)."""
+    flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
     found = []
-    chosen: dict[int, list] = {}
     for g, (true, comp) in enumerate(spec.inputs):
         others = [t for t in spec.true_inputs if t != true]
         for out in spec.outputs:
-            by_sense: dict[str, list] = {}
             for combo in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, combo))
                 lo, hi = row(spec, {**side, true: 0})[out], row(spec, {**side, true: 1})[out]
                 if lo is None or hi is None or lo == hi:
                     continue
-                by_sense.setdefault("positive_unate" if hi == 1 else "negative_unate", []).append(combo)
-            for sense, combos in sorted(by_sense.items()):
-                picks = chosen.setdefault(g, [])
-                pick = next((c for c in combos if c in picks), combos[0])
-                if pick not in picks:
-                    picks.append(pick)
-                bench = Bench(g, tuple(zip(others, pick)))
-                flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+                sense = "positive_unate" if hi == 1 else "negative_unate"
+                bench = Bench(g, tuple(zip(others, combo)))
                 for pin, s in ((true, sense), (comp, flip[sense])):
                     if pin and out in spec.reach.get(pin, set()):
                         found.append(Arc(pin, out, s, bench))

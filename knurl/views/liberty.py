@@ -75,9 +75,11 @@ def header(corner: str, index: tuple) -> str:
    as a pair by such drivers, crossing 50 % at the same instant; arcs run through the
    transmission gates; its data outputs are only as strong as that driver: the load is charged
    through the cell from the input pin, which an NLDM pin capacitance does not show;
- - side inputs sit at full-rail levels that make the output toggle; a pin whose sense depends
-   on a side input has one non_unate group holding the worse of its conditions; the two lines
-   of a pair share a group (related_pin "A AN") where their tables are the same;
+ - side inputs sit at full-rail levels that make the output toggle; every such condition is
+   simulated and a timing group (no `when`: STA applies it under each) holds the worst of its
+   conditions, point by point; a pin whose sense depends on a side input has one non_unate
+   group; the two lines of a pair share a group (related_pin "A AN") where their tables are the
+   same; internal power is the mean of the conditions;
  - delay 50 % to 50 %, transition 20 % to 80 % of VDD (slew_derate 1);
  - internal energy: drawn from the cell's VDD rail during the edge, less the load's C*V^2 on a
    rising output of a restoring cell; shared between the outputs that switch and the lines of a
@@ -217,10 +219,11 @@ class TimingGroup:
 
 def timing_groups(spec: CellSpec, arcs: list, output: str) -> list:
     """The timing groups of one output. A pin whose arcs have one sense gets that unate group; a
-    pin with both senses (xor, mux: the sense depends on a side input) gets one non_unate group
-    with the worse of its benches, as the kit's plain non-unate groups are (its per-condition
-    `when` groups are not written: they doubled the committed files and STA reads the plain
-    group). Pins with the same sense and the same benches (the two lines of a pair reaching a
+    pin with both senses (xor, mux: the sense depends on a side input) gets one non_unate group.
+    Either holds every side condition of the pin's arcs (one bench each) and takes the worst of
+    them, point by point: STA applies a group without `when` under every condition (the kit's
+    per-condition `when` groups are not written: they doubled the committed files and STA reads
+    the plain group). Pins with the same sense and the same benches (the two lines of a pair reaching a
     non-unate output) have the same tables: one group with both as related_pin ("A AN")."""
     per_pin: dict[str, list] = {}
     for a in arcs:
