@@ -365,3 +365,162 @@ def test_splice_puts_a_new_cell_where_a_full_regeneration_would():
         b = text.index(f"END {last}\n" if kind == "lef" else "\n  }\n", a) + len(f"END {last}\n" if kind == "lef" else "\n  }\n")
         without = text[:a - len(gap)] + text[b:]
         assert views.splice(without, {last: text[a:b]}, kind, order) == text, f"{kind}: last cell"
+
+
+# -- side conditions: a timing group without `when` holds the worst of them -----------------------
+def _toggling_conditions(spec, pin: str, output: str) -> set:
+    """Every level of the other true inputs under which a toggle of `pin`'s pair toggles `output`,
+    read here from the model's truth table (not from characterize.arcs); none where the pin does
+    not reach the output through a channel or a gate."""
+    if output not in spec.reach.get(pin, set()):
+        return set()
+    true = next(t for t, c in spec.inputs if pin in (t, c))
+    others = [t for t in spec.true_inputs if t != true]
+    found = set()
+    for low in (r for r in spec.table if r[true] == 0):
+        high = next(r for r in spec.table if r[true] == 1 and all(r[t] == low[t] for t in others))
+        if None not in (low[output], high[output]) and low[output] != high[output]:
+            found.add(tuple((t, low[t]) for t in others))
+    return found
+
+
+@needs_tools
+def test_every_timing_group_holds_every_side_condition(prepared):
+    """For every cell, output and related pin: the group's benches are every side condition under
+    which the pin toggles the output, so the table (their worst, point by point) holds for STA,
+    which applies a group without `when` to each of them."""
+    _, specs, _ = prepared
+    problems, checked = [], 0
+    for spec in specs.values():
+        groups = resim.timing_groups(spec)
+        for out in spec.outputs:
+            for true, comp in spec.inputs:
+                for pin in (p for p in (true, comp) if p):
+                    want = _toggling_conditions(spec, pin, out)
+                    mine = [g for g in groups if g.output == out and pin in g.pins]
+                    if not want:
+                        if mine:
+                            problems.append(f"{spec.name} {pin}->{out}: a group where the pin toggles nothing")
+                        continue
+                    checked += 1
+                    got = {b.side for g in mine for b in g.benches}
+                    if len(mine) != 1 or got != want:
+                        problems.append(f"{spec.name} {pin}->{out}: benches {sorted(got)}, toggling {sorted(want)}")
+    assert checked > 50 and not problems, "\n".join(problems)
+
+
+def _bench_result(bench, tables: dict, caps: dict):
+    return ch.BenchResult("t", "tt", bench, {"X": {k: tables[k] for k in ch.TABLE_KEYS}}, caps)
+
+
+def test_a_group_and_a_pin_take_the_worst_side_condition_in_either_order():
+    """Two side conditions, each the slower at one point and the larger load on one pin edge: the
+    table holds the larger value at each point, and the pin the larger capacitance, whichever
+    condition comes first (a min for a max, or the first condition's table, is caught)."""
+    table = [{"A": a, "B": b, "X": a ^ b} for a in (0, 1) for b in (0, 1)]
+    spec = ch.CellSpec("t", "restoring", "lab", 1.0, [("A", None), ("B", None)], ["X"], table,
+                       {"A": {"X"}, "B": {"X"}})
+    index = liberty.kit_index()
+    n, m = len(index[0]), len(index[1])
+    ones = [[1.0] * m for _ in range(n)]
+    slow_first = [[2.0] + [1.0] * (m - 1)] + ones[1:]          # slower at [0][0]
+    slow_last = ones[:-1] + [[1.0] * (m - 1) + [3.0]]           # slower at [n-1][m-1]
+    want = [[2.0] + [1.0] * (m - 1)] + ones[1:-1] + [[1.0] * (m - 1) + [3.0]]
+    for order in ((0, 1), (1, 0)):
+        arcs = ch.arcs(spec)
+        groups = [g for g in liberty.timing_groups(spec, arcs, "X") if g.pins == ["A"]]
+        assert len(groups) == 1 and len(groups[0].benches) == 2, groups
+        benches = [groups[0].benches[k] for k in order]
+        results = {benches[0]: _bench_result(benches[0], dict.fromkeys(ch.TABLE_KEYS, slow_first), {"A": (0.002, 0.001)}),
+                   benches[1]: _bench_result(benches[1], dict.fromkeys(ch.TABLE_KEYS, slow_last), {"A": (0.001, 0.003)})}
+        for b in ch.benches(spec):
+            results.setdefault(b, _bench_result(b, dict.fromkeys(ch.TABLE_KEYS, ones), {"B": (0.001, 0.001)}))
+        worst = liberty.worst_tables(groups[0], results, "X")
+        assert all(worst[k] == want for k in liberty.TABLES), (order, worst)
+        text = liberty.cell_text(spec, arcs, results, {"!A*!B": 1.0}, index)
+        pin_a = text[text.index("    pin (A) {"):]
+        assert "rise_capacitance : 0.002;" in pin_a and "fall_capacitance : 0.003;" in pin_a, (order, pin_a[:300])
+
+
+# The shared case c-fa1-sidecond: knurl_fa_1, A -> CO, cell_rise at input transition 2.5074 ns
+# (index_1, last) and 0.001 pF (index_2, first), under its two side conditions. The deck is
+# written here (one copy of the extracted context, a linear ramp whose 20-80 % time is the index
+# value, 50 % -> 50 %), not by knurl.views.characterize; the corners as the case states them.
+SIDECOND_CELL, SIDECOND_OUT, SIDECOND_PIN, SIDECOND_KIND = "knurl_fa_1", "CO", "A", "cell_rise"
+SIDECOND_POINT = (6, 0)
+SIDECOND_CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125)}
+SIDECOND_CONDITIONS = ({"B": 1, "CI": 0}, {"B": 0, "CI": 1})
+# the case's expected least table values (the slower condition as the case measured it, less
+# the mission's 10 % re-simulation tolerance)
+SIDECOND_AT_LEAST = {"typ": 0.528, "slow": 0.742}
+
+
+def _sidecond_delay(spec, corner: str, side: dict, slew: float, load: float, work: Path) -> float:
+    from knurl import ngspice
+    section, vdd, temp = SIDECOND_CORNERS[corner]
+    text = Path(spec.netlist).read_text()
+    ports = next(l.split()[2:] for l in text.splitlines()
+                 if l.lower().startswith(".subckt") and l.split()[1] == spec.top)
+    full = slew / 0.6 * 1e-9
+    t0 = 0.2e-9
+    nodes = {"VDD": "vdd", "VSS": "0", SIDECOND_PIN: "in", SIDECOND_OUT: "out"}
+    lines = [f"* c-fa1-sidecond: {spec.name} {SIDECOND_PIN} -> {SIDECOND_OUT}, side {side}, {corner}",
+             f".include {Path(spec.netlist).resolve()}", f".lib cornerMOSlv.lib {section}", f".temp {temp}",
+             f"VDD vdd 0 {vdd}", f"VIN in 0 PWL(0 0 {t0:.4e} 0 {t0 + full:.5e} {vdd})", f"CL out 0 {load}p"]
+    for name, level in side.items():
+        nodes[name] = f"side_{name}"
+        lines.append(f"VS_{name} side_{name} 0 {vdd * level}")
+    lines.append("X1 " + " ".join(nodes.get(p, f"open_{p}") for p in ports) + f" {spec.top}")
+    lines += [f".tran 1p {t0 + full + 4e-9:.4e} 0 2p",
+              f".meas tran delay TRIG v(in) VAL={vdd / 2} RISE=1 TARG v(out) VAL={vdd / 2} RISE=1", ".end"]
+    tag = f"sidecond_{corner}_" + "".join(str(v) for v in side.values())
+    values = ngspice.measurements(ngspice.run("\n".join(lines) + "\n", work / tag, tag))
+    assert "delay" in values, f"ngspice measured no delay in {work / tag}"
+    return values["delay"] * 1e9
+
+
+def _sidecond_judge(lib, corner: str, sims: dict) -> list:
+    """What is wrong with the table value at the case's point: under the case's least value, or
+    not the slower condition's simulated delay within the re-simulation tolerance."""
+    i, j = SIDECOND_POINT
+    _, _, values = liberty.lookup(lib, SIDECOND_CELL, SIDECOND_OUT, SIDECOND_PIN, SIDECOND_KIND)
+    table, slower = float(values[i][j]), max(sims.values())
+    wrong = []
+    if table < SIDECOND_AT_LEAST[corner]:
+        wrong.append(f"{corner}: table {table:.4f} ns under the case's least {SIDECOND_AT_LEAST[corner]} ns")
+    if abs(table - slower) > resim.TOLERANCE * slower:
+        wrong.append(f"{corner}: table {table:.4f} ns against the slower condition's {slower:.4f} ns")
+    return wrong
+
+
+@needs_tools
+def test_c_fa1_sidecond_table_holds_the_slower_side_condition(prepared, tmp_path, request):
+    """c-fa1-sidecond: both side conditions simulated at both corners; the committed value is the
+    slower one's (within 5 %) and at least the case's figure. The same judgement on a copy of the
+    Liberty with the faster condition's delay written at that point must fail, at each corner."""
+    work, specs, _ = prepared
+    spec = specs[SIDECOND_CELL]
+    index = liberty.kit_index()
+    slew, load = index[0][SIDECOND_POINT[0]], index[1][SIDECOND_POINT[1]]
+    rows, wrong, missed = [], [], []
+    for corner in SIDECOND_CORNERS:
+        sims = {tuple(side.items()): _sidecond_delay(spec, corner, side, slew, load, work / "sidecond")
+                for side in SIDECOND_CONDITIONS}
+        rel = views.lib_file(corner)
+        lib = liberty.parse(ROOT / rel)
+        _, _, values = liberty.lookup(lib, SIDECOND_CELL, SIDECOND_OUT, SIDECOND_PIN, SIDECOND_KIND)
+        table = float(values[SIDECOND_POINT[0]][SIDECOND_POINT[1]])
+        found = _sidecond_judge(lib, corner, sims)
+        wrong += found
+        rows.append(f"{'PASS' if not found else 'FAIL'}  {corner}: " + ", ".join(
+            f"({', '.join(f'{k}={v}' for k, v in side)}) {d:.4f} ns" for side, d in sims.items())
+            + f"; committed {table:.4f} ns (least {SIDECOND_AT_LEAST[corner]} ns)")
+        faster, _ = _damage().lib_value_set(committed(rel), SIDECOND_CELL, SIDECOND_OUT, SIDECOND_PIN,
+                                            SIDECOND_KIND, *SIDECOND_POINT, min(sims.values()))
+        (tmp_path / f"faster_{corner}.lib").write_text(faster)
+        if not _sidecond_judge(liberty.parse(tmp_path / f"faster_{corner}.lib"), corner, sims):
+            missed.append(f"{corner}: the faster condition's {min(sims.values()):.4f} ns written at the point passed")
+    report_table(request, f"c-fa1-sidecond: {SIDECOND_CELL} {SIDECOND_PIN} -> {SIDECOND_OUT} {SIDECOND_KIND} at "
+                 f"{slew} ns, {load} pF under each side condition", "\n".join(rows) + "\n")
+    assert not wrong, "\n".join(wrong)
+    assert not missed, "\n".join(missed)

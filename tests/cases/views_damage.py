@@ -6,6 +6,8 @@ Damaged copies of the committed views, made by code (never committed), for tests
   moved 1 um to the right, off its pin shape in the layout.
 - lib_delay_halved: in the given Liberty text, the cell_rise table of the first timing group of
   the first cell with arcs has every value halved.
+- lib_value_set: one value of one named table set to a given number (a test writes there the
+  value of the faster side condition, which the table must not hold).
 
 Each returns the damaged text and what was damaged, so a test can say what it expected to be caught.
 """
@@ -59,3 +61,34 @@ def lib_delay_halved(text: str) -> tuple[str, dict]:
             return "".join(lines), {"cell": cell, "output": pin, "related": related}
         i += 1
     raise AssertionError("no cell_rise table in the Liberty")
+
+
+def lib_value_set(text: str, cell: str, output: str, related: str, kind: str, i: int, j: int,
+                  value: float) -> tuple[str, dict]:
+    """In the given Liberty text, the value [i][j] (row i: index_1, column j: index_2) of table
+    `kind` of cell's timing group from `related` to `output` set to `value` (four significant
+    digits, as the writer writes)."""
+    lines = text.splitlines(keepends=True)
+    here = pin = None
+    for n, line in enumerate(lines):
+        if m := re.match(r"\s*cell \((\w+)\)", line):
+            here = m.group(1)
+        elif m := re.match(r"\s*pin \((\w+)\)", line):
+            pin = m.group(1)
+        elif (m := re.match(r'\s*related_pin : "([\w ]+)";', line)) and here == cell and pin == output \
+                and related in m.group(1).split():
+            k = n
+            while not re.match(rf"\s*{kind} \(", lines[k]):
+                k += 1
+            while "values" not in lines[k]:
+                k += 1
+            k += i + 1 if lines[k].rstrip().endswith("\\") else i
+            row = re.search(r'"([^"]*)"', lines[k])
+            values = row.group(1).split(",")
+            values[j] = f"{value:.4g}"
+            was = float(values[j])
+            values[j] = f"{value:.4g}"
+            lines[k] = lines[k][:row.start(1)] + ",".join(values) + lines[k][row.end(1):]
+            return "".join(lines), {"cell": cell, "output": output, "related": related, "kind": kind,
+                                    "point": (i, j), "was": was, "now": float(values[j])}
+    raise AssertionError(f"no {kind} table from {related} to {cell}/{output} in the Liberty")
