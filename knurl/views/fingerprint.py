@@ -4,7 +4,7 @@ are put together), its lab's pin plan, schematic and model, the code that extrac
 simulates it, the kit's models and extraction rules and the tool versions.
 
 The views carry it per cell; a landing whose cells or method changed since the views were
-characterised is told which cells are stale (a full characterisation is an hour of CPU, too
+characterised is told which cells are stale (a full characterisation is up to two hours of CPU, too
 slow to repeat on every landing; see docs/views.md)."""
 from __future__ import annotations
 

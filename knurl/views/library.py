@@ -4,7 +4,7 @@ verilog/knurl.v. Cells are found with knurl.lab.library_labs() (the lv labs) and
 reference.py, so a new lab is covered without new code.
 
 `python -m knurl.views --check` (or `make views-check`) characterises the whole library again
-under build/ and compares it with the committed files, number by number (an hour of CPU: not a
+under build/ and compares it with the committed files, number by number (up to two hours of CPU: not a
 test of every landing, which checks each cell's fingerprint and re-simulates sampled groups).
 
 Characterisation runs as one job per (cell, input pair, side condition, corner) in separate

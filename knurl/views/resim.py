@@ -7,7 +7,7 @@ else no larger than the committed worst) and the leakage of every state.
 
 With knurl.views.fingerprint (which cells changed since the characterisation) and the structure
 comparison, this is how a landing checks the Liberty numbers without characterising the library
-again (an hour and a half of CPU). The tolerance and the time step are measured: docs/views.md."""
+again (up to two hours of CPU). The tolerance and the time step are measured: docs/views.md."""
 from __future__ import annotations
 
 import random

@@ -178,10 +178,10 @@ but small views and reports.
 
 ## Slow work (make targets, cells in parallel, progress printed)
     make views        # lef/knurl.lef, lib/*.lib, verilog/knurl.v from the reference layouts
-                      # (84 CPU-minutes; python -m knurl.views --labs 12-peres-half-adder:
+                      # (1072 s on 7 processes; python -m knurl.views --labs 12-peres-half-adder:
                       #  one lab in place, or a new lab added; --lef-only: pins or obstructions moved)
     make views-check  # the library characterised again and compared number by number
-                      # (python -m knurl.views --check: a command, an hour of CPU, not a test)
+                      # (python -m knurl.views --check: a command, up to two hours of CPU, not a test)
     make block        # the routed block (ORFS) and its sign-off: reports/block.md, block.png
                       # (LVS: the kit's run_lvs.py --run_mode=deep on 6_final.gds as ORFS wrote it,
                       #  against the routed CDL; each cell, ours and the kit's, compared on its own.
@@ -196,7 +196,8 @@ but small views and reports.
 It does not characterise the library again (that is `make views-check`): it regenerates the LEF
 and Verilog to the letter and the Liberty's structure without numbers, checks each cell's
 fingerprint (what its numbers were made from: drawing, lab files, code, kit, tools) and
-re-simulates one timing group per cell and corner at sampled grid points (docs/views.md). A
+re-simulates one timing group per cell and corner, under each of its side conditions, at
+sampled grid points (docs/views.md). A
 change to a cell, its lab files or the characterisation code fails the fingerprint check until
 `python -m knurl.views --labs LAB` (or `make views`) is run and its output committed.
 
@@ -205,7 +206,9 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
   extraction and ngspice at two corners 2 s).
 - Energy bench tolerance: see `docs/energy.md`. A square-drive run on the extracted Feynman is
   about 27 minutes (200000 steps a cycle); `make drives` about 28 minutes on 6 cores.
-- `make views`: 84 CPU-minutes (11.9 min on 8 cores, idle); `--labs 12-peres-half-adder` 2.3 min.
+- `make views`: 1072 s with `python -m knurl.views --jobs 7` at b12dddb (every side condition
+  simulated: 290 benches); before, with one condition per sense (166 benches), 84 CPU-minutes
+  (11.9 min on 8 cores, idle). `--labs 12-peres-half-adder` 2.3 min (one condition per sense).
 - `knurl ref 11-cuccaro-4bit`: its SIM item's two 512-pulse decks 287 s at tt and 273 s at ss on one
   core each (955 s and 960 s before ngspice's step was bounded by the slot: docs/sim.md).
 - `.ci/run` (`make test`) on a clean clone, printed by the run (stage table: test seconds and

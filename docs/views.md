@@ -76,14 +76,21 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
     triangles): it is what a placed-and-routed digital block does with these cells.
 - **Restoring cells** (labs 08-10, kind `restoring`): the same benches, ordinary CMOS arcs.
 - **Side inputs** (the other pairs) sit at full-rail levels chosen from the model so that the
-  output toggles. For each (input, output) the side conditions are grouped by sense; one
-  representative condition per sense is simulated. A unate arc has one timing group; a
-  non-unate arc (xor, mux) has one `non_unate` group holding the worse of its two senses, point
-  by point. The kit writes a `when` group per sense beside that plain group; we do not: STA
-  times with the plain group, and the per-sense groups doubled files that are committed. The two
-  lines of a pair reaching a non-unate output have the same benches and so the same tables:
-  they share one group (`related_pin : "A AN"`, which OpenSTA and OpenROAD read as two arcs),
-  and one `internal_power` group. Table rows are written unindented, without blanks.
+  output toggles. Every such side condition of every (input, output) is simulated, one bench
+  each, and the timing group holds the worst of them, point by point: a group without `when` is
+  applied by STA under every condition, so it must hold the slowest. Until this was so, one
+  representative condition per sense was simulated, and the table followed whichever that was:
+  knurl_fa_1's A -> CO `cell_rise` at 2.507 ns and 1 fF held (B=0, CI=1), 0.5085 ns typ, where
+  (B=1, CI=0) takes 0.588 ns, 13.4 % more (the shared case c-fa1-sidecond; knurl_maj3_1's A -> X
+  was 4.5 % under in the same way). A unate arc has one timing group; a non-unate arc (xor, mux)
+  has one `non_unate` group, holding the worst of the conditions of both senses. The kit writes a
+  `when` group per condition beside that plain group; we do not: STA times with the plain group,
+  and the per-condition groups would multiply files that are committed. The two lines of a pair
+  reaching a non-unate output have the same benches and so the same tables: they share one group
+  (`related_pin : "A AN"`, which OpenSTA and OpenROAD read as two arcs), and one
+  `internal_power` group, whose tables are the mean of the conditions (energy is not a bound:
+  the mean is the expected value over the conditions). Table rows are written unindented,
+  without blanks.
 - **Decks**: one ngspice run per (cell, input pair, side condition, corner) holds all 49
   (transition, load) points as 49 copies of the cell, each with its own driver, load and VDD
   source, plus one unloaded copy for the pin capacitance. The input rises at 0.2 ns and falls
@@ -109,7 +116,8 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   (`characterize.FEW_COPIES_TMAX`) within 0.5 %. The worst value of a full sampled re-simulation
   (seed 499756574) is then 0.7 % from the library.
 - **Pin capacitance**: charge delivered by the pin's driver over the edge / VDD, outputs
-  unloaded, the largest over the benches; `rise_capacitance`, `fall_capacitance`, and their mean.
+  unloaded, the largest over the benches (every side condition of the pin's pair);
+  `rise_capacitance`, `fall_capacitance`, and their mean.
 - **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): not inputs of the model, so
   no arcs; every deck holds them at their 1 (PC at VDD, PCN at 0), the level they are pulsed to
   whenever data moves in the lab's drive. Their pin capacitance comes from one deck of its own:
@@ -128,6 +136,13 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
 
 ## Run time
 
+- Every side condition simulated (commit b12dddb, `python -m knurl.views --jobs 7`): 17 cells,
+  328 jobs (290 benches: 145 per corner, against 83 with one condition per sense), 1072 s wall
+  on 7 processes, the machine otherwise nearly idle. A bench of knurl_cuccaro_slice (32 per
+  corner) took 37-54 s, one of knurl_fa_2 30-35 s.
+
+Earlier runs, with one side condition per sense:
+
 - 16 cells (labs 01-10 as of this commit), 182 jobs (164 benches, 18 leakage runs): 27 min 45 s
   with `--jobs 8` on this machine while other work kept its load average at 30-55 (83 min of
   CPU, inflated by that load).
@@ -135,7 +150,8 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   10 (27.7 min of CPU, ngspice using a little more than one core per process).
 
 That is over the goal of well under 10 minutes on 2 cores: lab 06's three cells (24-40
-transistors, up to 4 input pairs, 12 benches per corner for the slice) add about half. On an
+transistors, up to 4 input pairs, 12 benches per corner for the slice then, 32 now) add about
+half. On an
 idle 8-core machine expect a quarter of the 2-process time. Where the time goes, per bench (one
 deck of 50 copies): about 5 s for an 8-transistor cell, 11-14 s for the 28-transistor full adder;
 a third of it is ngspice expanding the kit's model subcircuits of the 50 copies, the rest is model
@@ -146,7 +162,7 @@ looser `reltol` (delays move 4 %). Jobs are started largest cell first; progress
 
 ## Checks (`tests/test_3_views.py`)
 
-A full characterisation is about an hour of CPU (see Run time), so a landing on two cores cannot
+A full characterisation takes up to two hours of CPU (1072 s on 7 processes, see Run time), so a landing on two cores cannot
 repeat it. Every landing (`make test`) instead proves the committed views from four sides, and
 `make views-check` does the full regeneration:
 
@@ -166,16 +182,27 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
   Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
   command that mends it (`python -m knurl.views --labs LAB`).
-- **Every table re-simulated** (`knurl.views.resim`): every bench of every cell at both corners, at
-  three grid points drawn by a fixed seed (printed at the end of the run; `KNURL_SEED=n` draws others), in a
-  deck of its own of three copies plus the pin-capacitance copy, the library's deck
+- **Sampled tables re-simulated** (`knurl.views.resim`): per cell and corner, one timing group
+  drawn by a fixed seed (printed at the end of the run; `KNURL_SEED=n` draws others), every
+  bench of it (each side condition) at three grid points drawn by the same seed, in a deck of
+  its own of three copies plus the pin-capacitance copy, the library's deck
   (`characterize.run_points`) with its input edges written in 40 pieces and steps of at most
   100 ps (`characterize.FEW_COPIES_*`, below); and the leakage of every state. Every timing
-  group's delay and transition (the worst of its benches, as written), every input pin's rise and
-  fall capacitance and every leakage value must be within 5 % of the committed file
-  (capacitance within 0.01 fF, leakage within 1 pW count as equal). A halved,
-  swapped or stale table is far outside. Internal power is not re-simulated: for the
+  group whose benches all ran is compared: its delay and transition (the worst of its benches,
+  as written) must be within 5 % of the committed file, as must every leakage value; an input
+  pin's rise and fall capacitance must equal the committed value where every bench of the cell
+  ran, and otherwise no bench may exceed it (capacitance within 0.01 fF, leakage within 1 pW
+  count as equal). A halved, swapped or stale table of a drawn group is far outside; a group
+  not drawn is not re-simulated in that run. Internal power is not re-simulated: for the
   pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
+- **Side conditions**: for every cell, output and related pin, the group's benches must be
+  every side condition under which the pin toggles the output, read in the test from the
+  model's truth table (not from `characterize.arcs`); the worst over the conditions (tables,
+  pin capacitance) is tested on unequal inputs in both orders. The shared case c-fa1-sidecond
+  (knurl_fa_1 A -> CO `cell_rise` at 2.507 ns, 1 fF) is simulated under both of its conditions
+  at both corners in a deck written in the test, not by the characteriser; the table must be
+  the slower one's within 5 % and at least the case's figure (0.528 ns typ, 0.742 ns slow), and
+  the same judgement must fail on a copy with the faster condition's delay written there.
 - **Regeneration** (`make views-check`: `python -m knurl.views --check`, a command and not a
   test of the landing): the whole library is characterised again under `build/views-check` and compared with
   the committed files by `knurl.views.library.compare`. The normalisation: lines must be identical once
