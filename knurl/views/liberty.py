@@ -79,7 +79,8 @@ def header(corner: str, index: tuple) -> str:
    simulated and a timing group (no `when`: STA applies it under each) holds the worst of its
    conditions, point by point; a pin whose sense depends on a side input has one non_unate
    group; the two lines of a pair share a group (related_pin "A AN") where their tables are the
-   same; internal power is the mean of the conditions;
+   same; internal power is the mean of the conditions; the fastest condition is not written, so
+   a hold check through a cell sees the slowest condition's delay;
  - delay 50 % to 50 %, transition 20 % to 80 % of VDD (slew_derate 1);
  - internal energy: drawn from the cell's VDD rail during the edge, less the load's C*V^2 on a
    rising output of a restoring cell; shared between the outputs that switch and the lines of a

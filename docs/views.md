@@ -91,6 +91,12 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   `internal_power` group, whose tables are the mean of the conditions (energy is not a bound:
   the mean is the expected value over the conditions). Table rows are written unindented,
   without blanks.
+  Not written: the fastest condition. One table per group is both the late and the early
+  arrival STA uses, so a hold check through these cells sees the slowest condition's delay,
+  which can be far above the fastest: knurl_maj's A -> Q `cell_fall` (typ, 2.507 ns, 1 fF) is
+  0.8463 ns in the table and was 0.2844 ns under the condition the table held before (lib/ at
+  d251f98 against 0fcc347). A block that relies on a hold margin through a dual-line cell must
+  not take it from these tables.
 - **Decks**: one ngspice run per (cell, input pair, side condition, corner) holds all 49
   (transition, load) points as 49 copies of the cell, each with its own driver, load and VDD
   source, plus one unloaded copy for the pin capacitance. The input rises at 0.2 ns and falls
