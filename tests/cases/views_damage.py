@@ -85,7 +85,6 @@ def lib_value_set(text: str, cell: str, output: str, related: str, kind: str, i:
             k += i + 1 if lines[k].rstrip().endswith("\\") else i
             row = re.search(r'"([^"]*)"', lines[k])
             values = row.group(1).split(",")
-            values[j] = f"{value:.4g}"
             was = float(values[j])
             values[j] = f"{value:.4g}"
             lines[k] = lines[k][:row.start(1)] + ",".join(values) + lines[k][row.end(1):]
