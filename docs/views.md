@@ -81,8 +81,10 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   applied by STA under every condition, so it must hold the slowest. Until this was so, one
   representative condition per sense was simulated, and the table followed whichever that was:
   knurl_fa_1's A -> CO `cell_rise` at 2.507 ns and 1 fF held (B=0, CI=1), 0.5085 ns typ, where
-  (B=1, CI=0) takes 0.588 ns, 13.4 % more (the shared case c-fa1-sidecond; knurl_maj3_1's A -> X
-  was 4.5 % under in the same way). A unate arc has one timing group; a non-unate arc (xor, mux)
+  (B=1, CI=0) takes 0.5869 ns, so the table was 13.4 % under it (the shared case c-fa1-sidecond;
+  the test's own deck gives 0.5881 ns). knurl_maj3_1's B -> X at the same point was 0.4479 ns
+  and is 0.5349 ns with every condition (lib/ at d251f98 against 0fcc347); knurl_maj's A -> Q
+  `cell_fall` went from 0.2844 to 0.8463 ns. A unate arc has one timing group; a non-unate arc (xor, mux)
   has one `non_unate` group, holding the worst of the conditions of both senses. The kit writes a
   `when` group per condition beside that plain group; we do not: STA times with the plain group,
   and the per-condition groups would multiply files that are committed. The two lines of a pair
@@ -94,8 +96,7 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   Not written: the fastest condition. One table per group is both the late and the early
   arrival STA uses, so a hold check through these cells sees the slowest condition's delay,
   which can be far above the fastest: knurl_maj's A -> Q `cell_fall` (typ, 2.507 ns, 1 fF) is
-  0.8463 ns in the table and was 0.2844 ns under the condition the table held before (lib/ at
-  d251f98 against 0fcc347). A block that relies on a hold margin through a dual-line cell must
+  0.8463 ns in the table and 0.2844 ns under the condition the table held before. A block that relies on a hold margin through a dual-line cell must
   not take it from these tables.
 - **Decks**: one ngspice run per (cell, input pair, side condition, corner) holds all 49
   (transition, load) points as 49 copies of the cell, each with its own driver, load and VDD
