@@ -10,7 +10,9 @@ What is measured (docs/views.md has the reasons):
 - Delay: related input 50 % to output 50 %. Transition: output 20 % to 80 % (the kit's
   thresholds, slew_derate 1). Index points: the kit's TIMING_DELAY_7x7ds1 template.
 - One ngspice deck per (input pair, side condition, corner) holds all 49 (slew, load) points as
-  49 copies of the cell, plus one unloaded copy that measures the input pins' capacitance.
+  49 copies of the cell.
+- Pin capacitance: a deck of its own per cell and corner (pin_caps), every input line under every
+  full-rail state of the other pairs, outputs unloaded; the largest.
 - Internal energy: energy drawn from the copy's own VDD source in the edge's window, less C*V^2
   of the load for a rising output of a restoring cell (that energy is the net's switching power).
   A pass-transistor cell charges its load through its input pin, from the driver, not from VDD.
@@ -35,7 +37,7 @@ T_START = 0.2e-9                        # first input edge
 # through its restore gates and two pass gates, 10.3 ns delay and over 15 ns of transition at
 # 0.3 pF (ss); the flat part of the window costs a few time steps only
 HALF = 40e-9
-CAP_SLEW_INDEX = 1                      # the unloaded copy that measures pin capacitance
+CAP_SLEW_INDEX = 1                      # the input transition (index point) of the pin-capacitance decks
 TMAX = "1n"          # largest time step: the 49 copies' fast edges set the steps (FEW_COPIES_PIECES)
 TRTOL = 0.02         # ngspice's default 7 lets a fast output edge (slow input, 1 fF) pass in a step or
                      # two: transitions 2.5x too long. 0.3 still left the 1 fF column's transitions
@@ -47,9 +49,9 @@ TRTOL = 0.02         # ngspice's default 7 lets a fast output edge (slow input, 
 # out up to 11.4 % from the 5 ps run (ss, 2.5 ns, 1 fF). 10 pieces: 2.6 %, 20: 1.0 %, 40: within
 # 0.25 %, one copy in seconds. Not in the library's deck: with 82 breakpoints per source a 49-copy
 # knurl_maj deck did not finish within the 1200 s limit (docs/views.md).
-# The same quiet deck integrates the pin-capacitance copy's charge over 1 ns steps: a deck of that
-# copy alone came out 8.0 to 10.0 fF for knurl_feynman's B (5 ps run: 9.40 fF) and a landing's
-# 3-copy deck 5.5 % high; at most 100 ps: within 0.5 % (the library's deck: 0.1 %)
+# The pin-capacitance deck (pin_caps) is such a deck too: every copy's edge at the same instant.
+# Integrating a copy's charge over 1 ns steps gave 8.0 to 10.0 fF for knurl_feynman's B alone
+# (5 ps run: 9.40 fF) and 5.5 % high in a 3-copy deck; at most 100 ps: within 0.5 %
 FEW_COPIES_PIECES = 40
 FEW_COPIES_TMAX = "100p"
 
@@ -249,43 +251,84 @@ def _clock_lines(spec: CellSpec, vdd: float) -> tuple[list, dict]:
     return lines, nodes
 
 
-def clock_caps(spec: CellSpec, corner: str, workdir: Path) -> dict:
-    """Input capacitance (pF, rise and fall) of each power-clock line: the line ramped to its 1
-    and back with every data input at 0, the charge its source delivers over the swing."""
-    if not spec.clocks:
-        return {}
+# -- pin capacitance ------------------------------------------------------------------------
+# A deck of its own per cell and corner, not a by-product of the timing benches: a copy in each
+# bench measured only the pairs with arcs, and knurl_tgpair's command pair C / CN (the enable of
+# its three-state outputs, no arc) was written 0 (issue 48). The benches' window (HALF): with 10 ns
+# knurl_fa_1's B came out 0.6 % under, with 3 ns 1.1 % (an internal node settles slowly).
+
+
+def cap_states(spec: CellSpec) -> list:
+    """[(pair, levels)]: every input line pair (data pairs and power clocks), once under each
+    full-rail state of the other data pairs; `levels` gives every other pair's true-line level
+    (the clocks at their 1 unless measured: the level they hold whenever data moves)."""
+    out = []
+    for pair in spec.inputs + spec.clocks:
+        others = [t for t, _ in spec.inputs if t != pair[0]]
+        for combo in itertools.product((0, 1), repeat=len(others)):
+            levels = dict(zip(others, combo))
+            levels.update({t: 1 for t, _ in spec.clocks if t != pair[0]})
+            out.append((pair, tuple(levels.items())))
+    return out
+
+
+def cap_deck(spec: CellSpec, corner: str, slew: float) -> str:
+    """One unloaded copy per cap state: the pair switched as the benches switch it (the true line
+    rises while the complement falls, `slew` ns 20-80 %), and back HALF later; the charge of
+    each line's source over each edge. Edges in FEW_COPIES_PIECES pieces, steps of at most
+    FEW_COPIES_TMAX: no neighbour's edge keeps the steps small (the note above FEW_COPIES_PIECES)."""
     _, vdd, _ = ngspice.corner(corner)
-    slew = 0.1
-    lines = [f"* clock pin capacitance of {spec.name}, {corner}", f".include {Path(spec.netlist).resolve()}",
-             ngspice.model_lines(corner), f"VDD vdd 0 {vdd}"]
-    nodes = {"VDD": "vdd", "VSS": "0"}
-    for true, comp in spec.inputs:
-        for pin, level in ((true, 0), (comp, 1)):
-            if pin:
-                lines.append(f"VD_{pin} d_{pin} 0 {vdd * level}")
-                nodes[pin] = f"d_{pin}"
+    partner = dict(spec.inputs + spec.clocks)
     t2, end = T_START + HALF, T_START + 2 * HALF
-    for true, comp in spec.clocks:
+    lines = [f"* pin capacitance of {spec.name}, {corner}", f".include {Path(spec.netlist).resolve()}",
+             ngspice.model_lines(corner)]
+    for k, ((true, comp), levels) in enumerate(cap_states(spec)):
+        nodes = {"VDD": f"vdd_{k}", "VSS": "0"}
+        lines.append(f"VDD_{k} vdd_{k} 0 {vdd}")
+        for name, level in levels:
+            for pin, v in ((name, level), (partner[name], 1 - level)):
+                if pin:
+                    nodes[pin] = f"s_{pin}_{k}"
+                    lines.append(f"VS_{pin}_{k} s_{pin}_{k} 0 {vdd * v}")
         for pin, rise_first in ((true, True), (comp, False)):
-            if pin:
-                lines.append(f"VK_{pin} k_{pin} 0 {_ramp(rise_first, slew, vdd)}")
-                nodes[pin] = f"k_{pin}"
-                lines.append(f".meas tran qa_{pin} INTEG i(VK_{pin}) FROM={T_START:.4e} TO={t2:.4e}")
-                lines.append(f".meas tran qb_{pin} INTEG i(VK_{pin}) FROM={t2:.4e} TO={end:.4e}")
-    lines.append(_instance(spec, "k", nodes))
-    lines += [f".options klu trtol={TRTOL}", f".tran 1p {end:.4e} 0 {TMAX}", ".end"]
-    tag = f"clockcap_{spec.name}_{corner}"
-    values = ngspice.measurements(ngspice.run("\n".join(lines) + "\n", workdir / tag, tag))
-    out = {}
-    for true, comp in spec.clocks:
+            if not pin:
+                continue
+            nodes[pin] = f"p_{pin}_{k}"
+            lines.append(f"VP_{pin}_{k} p_{pin}_{k} 0 {_ramp(rise_first, slew, vdd, FEW_COPIES_PIECES)}")
+            lines.append(f".meas tran qa_{pin}_{k} INTEG i(VP_{pin}_{k}) FROM={T_START:.4e} TO={t2:.4e}")
+            lines.append(f".meas tran qb_{pin}_{k} INTEG i(VP_{pin}_{k}) FROM={t2:.4e} TO={end:.4e}")
+        lines.append(_instance(spec, str(k), nodes))
+    lines += [f".options klu trtol={TRTOL}", f".tran 1p {end:.4e} 0 {FEW_COPIES_TMAX}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pin_caps(spec: CellSpec, corner: str, slew: float, workdir: Path) -> dict:
+    """{pin: (rise pF, fall pF)} of every input line: the charge its source delivers over the edge
+    / VDD, the largest over the pin's cap states (cap_states)."""
+    _, vdd, _ = ngspice.corner(corner)
+    tag = f"pincap_{spec.name}_{corner}"
+    values = ngspice.measurements(ngspice.run(cap_deck(spec, corner, slew), workdir / tag, tag))
+    measured = []
+    for k, ((true, comp), _) in enumerate(cap_states(spec)):
         for pin, rise_first in ((true, True), (comp, False)):
-            if pin:
-                qa, qb = values.get(f"qa_{pin.lower()}"), values.get(f"qb_{pin.lower()}")
-                if qa is None or qb is None:
-                    raise KnurlError(f"{spec.name} {corner}: ngspice did not measure the charge of {pin}")
-                # a source delivering charge into the pin shows a negative current
-                rise, fall = (-qa, qb) if rise_first else (-qb, qa)
-                out[pin] = (rise / vdd * 1e12, fall / vdd * 1e12)
+            if not pin:
+                continue
+            qa, qb = values.get(f"qa_{pin}_{k}".lower()), values.get(f"qb_{pin}_{k}".lower())
+            if qa is None or qb is None:
+                raise KnurlError(f"{spec.name} {corner}: ngspice did not measure the charge of {pin} "
+                                 f"(log in {workdir / tag})")
+            # a source delivering charge into the pin shows a negative current
+            rise, fall = (-qa, qb) if rise_first else (-qb, qa)
+            measured.append((pin, rise / vdd * 1e12, fall / vdd * 1e12))
+    return largest_caps(measured)
+
+
+def largest_caps(measured: list) -> dict:
+    """[(pin, rise, fall)], a pin under several states -> {pin: (largest rise, largest fall)}."""
+    out: dict = {}
+    for pin, rise, fall in measured:
+        was = out.get(pin, (rise, fall))
+        out[pin] = (max(was[0], rise), max(was[1], fall))
     return out
 
 
@@ -308,11 +351,10 @@ def _instance(spec: CellSpec, k: str, nodes: dict) -> str:
     return f"X{k} " + " ".join(nodes.get(p, f"float_{p}_{k}") for p in spec.ports) + f" {spec.top}"
 
 
-def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: float | None,
-         pieces: int = 1, tmax: str = TMAX) -> tuple[str, dict]:
-    """points: [(slew ns, load pF)]; cap_copy: a slew for the unloaded copy, or None; pieces per
-    input edge and the largest step (FEW_COPIES_PIECES, FEW_COPIES_TMAX for a deck of few copies).
-    Returns the deck text and, per copy, its (slew, load)."""
+def deck(spec: CellSpec, bench: Bench, corner: str, points: list, pieces: int = 1,
+         tmax: str = TMAX) -> tuple[str, dict]:
+    """points: [(slew ns, load pF)]; pieces per input edge and the largest step (FEW_COPIES_PIECES,
+    FEW_COPIES_TMAX for a deck of few copies). Returns the deck text and, per copy, its (slew, load)."""
     _, vdd, _ = ngspice.corner(corner)
     true, comp = spec.inputs[bench.group]
     outs = toggling(spec, bench)
@@ -333,10 +375,7 @@ def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: floa
         if partner:
             side_nodes[partner] = f"s_{partner}"
     copies = {}
-    all_points = [(f"c{i}", s, c) for i, (s, c) in enumerate(points)]
-    if cap_copy is not None:
-        all_points.append(("cap", cap_copy, 0.0))
-    for k, slew, load in all_points:
+    for k, slew, load in [(f"c{i}", s, c) for i, (s, c) in enumerate(points)]:
         copies[k] = (slew, load)
         nodes = dict(side_nodes, VDD=f"vdd_{k}", VSS="0")
         nodes[true] = f"in_{k}"
@@ -355,13 +394,6 @@ def deck(spec: CellSpec, bench: Bench, corner: str, points: list, cap_copy: floa
         mid, lo, hi = vdd / 2, vdd * SLEW_LOW, vdd * SLEW_HIGH
         lines.append(f".meas tran e1_{k} INTEG i(VDD_{k}) FROM={T_START:.4e} TO={t2:.4e}")
         lines.append(f".meas tran e2_{k} INTEG i(VDD_{k}) FROM={t2:.4e} TO={end:.4e}")
-        if k == "cap":
-            lines.append(f".meas tran qr_{k} INTEG i(VI_{k}) FROM={T_START:.4e} TO={t2:.4e}")
-            lines.append(f".meas tran qf_{k} INTEG i(VI_{k}) FROM={t2:.4e} TO={end:.4e}")
-            if comp:
-                lines.append(f".meas tran qnr_{k} INTEG i(VIN_{k}) FROM={t2:.4e} TO={end:.4e}")
-                lines.append(f".meas tran qnf_{k} INTEG i(VIN_{k}) FROM={T_START:.4e} TO={t2:.4e}")
-            continue
         for o, pos in outs.items():
             node = f"o_{o}_{k}".lower()
             rise_in, fall_in = ("RISE", "FALL") if pos else ("FALL", "RISE")
@@ -394,15 +426,14 @@ class BenchResult:
     # per output: {"cell_rise": 7x7, "cell_fall", "rise_transition", "fall_transition",
     #              "rise_power", "fall_power"} (ns, ns, pJ)
     tables: dict
-    caps: dict                          # pin -> (rise pF, fall pF)
     seconds: float = 0.0
 
 
 def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: list, workdir: Path,
-              caps: bool = True, tag: str = "") -> BenchResult:
-    """All slews x loads in one deck (plus the unloaded copy for the pin capacitance if caps)."""
+              tag: str = "") -> BenchResult:
+    """All slews x loads in one deck."""
     points = [(s, c) for s in slews for c in loads]
-    r = run_points(spec, bench, corner, points, workdir, slews[CAP_SLEW_INDEX] if caps else None, tag)
+    r = run_points(spec, bench, corner, points, workdir, tag)
     n = len(loads)
     r.tables = {o: {k: [v[i * n:(i + 1) * n] for i in range(len(slews))] for k, v in t.items()}
                 for o, t in r.tables.items()}
@@ -410,13 +441,11 @@ def run_bench(spec: CellSpec, bench: Bench, corner: str, slews: list, loads: lis
 
 
 def run_points(spec: CellSpec, bench: Bench, corner: str, points: list, workdir: Path,
-               cap_slew: float | None = None, tag: str = "", pieces: int = 1,
-               tmax: str = TMAX) -> BenchResult:
-    """[(slew ns, load pF)] in one deck, plus the unloaded copy at cap_slew for the pin
-    capacitance unless None. The result's tables are lists in the order of `points`."""
+               tag: str = "", pieces: int = 1, tmax: str = TMAX) -> BenchResult:
+    """[(slew ns, load pF)] in one deck. The result's tables are lists in the order of `points`."""
     import time
     start = time.time()
-    text, _ = deck(spec, bench, corner, points, cap_slew, pieces, tmax)
+    text, _ = deck(spec, bench, corner, points, pieces, tmax)
     tag = tag or f"{spec.name}_{corner}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
     values = ngspice.measurements(ngspice.run(text, workdir / tag, tag))
     _, vdd, _ = ngspice.corner(corner)
@@ -442,13 +471,7 @@ def run_points(spec: CellSpec, bench: Bench, corner: str, points: list, workdir:
             t["rise_power"][idx] = e_rise / share
             t["fall_power"][idx] = e_fall / share
         tables[o] = t
-    true, comp = spec.inputs[bench.group]
-    pin_caps = {}
-    if cap_slew is not None:
-        pin_caps[true] = (-values["qr_cap"] / vdd * 1e12, values["qf_cap"] / vdd * 1e12)
-        if comp:
-            pin_caps[comp] = (-values["qnr_cap"] / vdd * 1e12, values["qnf_cap"] / vdd * 1e12)
-    return BenchResult(spec.name, corner, bench, tables, pin_caps, time.time() - start)
+    return BenchResult(spec.name, corner, bench, tables, time.time() - start)
 
 
 def leakage(spec: CellSpec, corner: str, workdir: Path) -> dict:

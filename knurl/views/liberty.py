@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import pdk
+from ..errors import KnurlError
 from .characterize import CellSpec, sop
 
 # corner key -> (library suffix, ngspice corner, process name, V, T)
@@ -85,6 +86,9 @@ def header(corner: str, index: tuple) -> str:
  - internal energy: drawn from the cell's VDD rail during the edge, less the load's C*V^2 on a
    rising output of a restoring cell; shared between the outputs that switch and the lines of a
    pair; a pass-transistor cell draws almost none (its load is charged by the driver);
+ - pin capacitance: the charge the pin's driver delivers over an edge / VDD, outputs unloaded,
+   the pair switched together, the largest over every full-rail state of the other pairs (power
+   clocks at their 1); every input line, an enable with no arc too;
  - enable arcs of outputs that go high-impedance (three_state) are not characterised;
  - leakage: DC power from all sources (VDD and the input drivers) per input state.
 */
@@ -138,8 +142,9 @@ library ({name}) {{
 """
 
 
-def cell_text(spec: CellSpec, arcs: list, results: dict, leak: dict, index: tuple) -> str:
-    """results: Bench -> BenchResult; leak: condition -> pW."""
+def cell_text(spec: CellSpec, arcs: list, results: dict, leak: dict, caps: dict, index: tuple) -> str:
+    """results: Bench -> BenchResult; leak: condition -> pW; caps: input pin -> (rise pF, fall pF)
+    (characterize.pin_caps: every input line, data and power clock, with or without arcs)."""
     lines = [f"  cell ({spec.name}) {{", f"    /* characterised from {spec.fingerprint} (knurl.views.fingerprint) */",
              f"    area : {_n(spec.area)};"]
     total = sum(leak.values()) / max(1, len(leak))
@@ -173,16 +178,13 @@ def cell_text(spec: CellSpec, arcs: list, results: dict, leak: dict, index: tupl
                 lines += _table(k, POWER_TEMPLATE, power[k])
             lines.append("      }")
         lines.append("    }")
-    caps = {}
-    for r in results.values():
-        for pin, (rc, fc) in r.caps.items():
-            caps.setdefault(pin, []).append((rc, fc))
     for true, comp in spec.inputs + spec.clocks:     # the power clocks: inputs without arcs
         for pin in (true, comp):
             if not pin:
                 continue
-            got = caps.get(pin, [(0.0, 0.0)])
-            rc, fc = max(c[0] for c in got), max(c[1] for c in got)
+            if pin not in caps:       # never a quiet 0: a driver of the pin would see no load
+                raise KnurlError(f"{spec.name}: no capacitance measured for input pin {pin}")
+            rc, fc = caps[pin]
             lines += [f"    pin ({pin}) {{", '      direction : "input";',
                       f"      capacitance : {_n((rc + fc) / 2)};", f"      rise_capacitance : {_n(rc)};",
                       f"      fall_capacitance : {_n(fc)};", f"      max_transition : {_n(index[0][-1])};", "    }"]

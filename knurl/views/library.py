@@ -7,8 +7,9 @@ reference.py, so a new lab is covered without new code.
 under build/ and compares it with the committed files, number by number (up to two hours of CPU: not a
 test of every landing, which checks each cell's fingerprint and re-simulates sampled groups).
 
-Characterisation runs as one job per (cell, input pair, side condition, corner) in separate
-processes and prints progress; see docs/views.md for the method and the run time.
+Characterisation runs as one job per (cell, input pair, side condition, corner), plus one for
+the leakage and one for the pin capacitance per (cell, corner), in separate processes and prints
+progress; see docs/views.md for the method and the run time.
 """
 from __future__ import annotations
 
@@ -82,13 +83,8 @@ def _bench_job(spec, bench, ng_corner, index, work):
     return ch.run_bench(spec, bench, ng_corner, list(index[0]), list(index[1]), Path(work))
 
 
-def _clock_job(spec, ng_corner, work):
-    """The power clocks' pin capacitance, as a result with no tables (only caps)."""
-    caps = ch.clock_caps(spec, ng_corner, Path(work))
-    return ch.BenchResult(spec.name, ng_corner, CLOCK_BENCH, {}, caps)
-
-
-CLOCK_BENCH = ch.Bench(-1, ())
+def _cap_job(spec, ng_corner, index, work):
+    return ch.pin_caps(spec, ng_corner, index[0][ch.CAP_SLEW_INDEX], Path(work))
 
 
 def _leak_job(spec, ng_corner, work):
@@ -121,22 +117,22 @@ def _devices(spec) -> int:
 
 
 def characterise(specs: list, work: Path, jobs: int, corners=("typ", "slow"), log=print) -> dict:
-    """-> {corner: {cell: (results by bench, leakage)}}."""
+    """-> {corner: {cell: (results by bench, leakage, pin capacitance)}}."""
     index = liberty.kit_index()
     tasks = []
     for corner in corners:
         ng = liberty.CORNERS[corner][1]
         for spec in specs:
             tasks.append((corner, spec.name, "leak", _leak_job, (spec, ng, str(work / "sim"))))
-            if spec.clocks:
-                tasks.append((corner, spec.name, CLOCK_BENCH, _clock_job, (spec, ng, str(work / "sim"))))
+            if spec.inputs or spec.clocks:
+                tasks.append((corner, spec.name, "caps", _cap_job, (spec, ng, index, str(work / "sim"))))
             for bench in ch.benches(spec):
                 tasks.append((corner, spec.name, bench, _bench_job, (spec, bench, ng, index, str(work / "sim"))))
     # the costly jobs first (a bench costs about its cell's device count), so no big cell is
     # left running alone at the end
     size = {s.name: _devices(s) for s in specs}
     tasks.sort(key=lambda t: -(size[t[1]] if t[2] != "leak" else 0))
-    out = {c: {s.name: ({}, {}) for s in specs} for c in corners}
+    out = {c: {s.name: ({}, {}, {}) for s in specs} for c in corners}
     start = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(fn, *a): (corner, cell, what) for corner, cell, what, fn, a in tasks}
@@ -144,12 +140,14 @@ def characterise(specs: list, work: Path, jobs: int, corners=("typ", "slow"), lo
             corner, cell, what = futs[f]
             res = f.result()
             if what == "leak":
-                out[corner][cell] = (out[corner][cell][0], res)
+                out[corner][cell][1].update(res)
                 label = "leakage"
+            elif what == "caps":
+                out[corner][cell][2].update(res)
+                label = f"pin capacitance of {', '.join(res)}"
             else:
                 out[corner][cell][0][what] = res
-                label = (f"clock pins {', '.join(res.caps)}" if what == CLOCK_BENCH else
-                         f"pair {what.group} side {dict(what.side)} ({res.seconds:.1f} s)")
+                label = f"pair {what.group} side {dict(what.side)} ({res.seconds:.1f} s)"
             log(f"views: [{done:3d}/{len(tasks)}] {corner:4s} {cell:18s} {label} ({time.time() - start:.0f} s)")
     return out
 
@@ -172,7 +170,7 @@ def generate(out_dir: Path, work: Path, jobs: int, log=print) -> tuple:
     chars = characterise(specs, work, jobs, log=log)
     index = liberty.kit_index()
     for corner, per_cell in chars.items():
-        cells = [liberty.cell_text(s, ch.arcs(s), per_cell[s.name][0], per_cell[s.name][1], index) for s in specs]
+        cells = [liberty.cell_text(s, ch.arcs(s), *per_cell[s.name], index) for s in specs]
         texts[lib_file(corner)] = liberty.library(corner, cells, index)
     for rel, text in texts.items():
         path = out_dir / rel
@@ -239,8 +237,7 @@ def generate_labs(lab_names: list, out_dir: Path, work: Path, jobs: int, log=pri
     chars = characterise(specs, work, jobs, log=log)
     index = liberty.kit_index()
     for corner, per_cell in chars.items():
-        fresh = {s.name: liberty.cell_text(s, ch.arcs(s), per_cell[s.name][0], per_cell[s.name][1], index)
-                 for s in specs}
+        fresh = {s.name: liberty.cell_text(s, ch.arcs(s), *per_cell[s.name], index) for s in specs}
         lib_path_[corner].write_text(splice(lib_path_[corner].read_text(), fresh, "lib", every_cell))
     (out_dir / VERILOG_FILE).write_text(verilog_text(labs.library_labs()))
     log(f"views: {len(specs)} cells of {', '.join(order)} regenerated in place in {time.time() - start:.0f} s")
@@ -255,10 +252,11 @@ def structure_texts(specs: list) -> dict:
     for corner, (_, ng, *_rest) in liberty.CORNERS.items():
         cells = []
         for s in specs:
-            results = {b: ch.BenchResult(s.name, ng, b, {o: {k: zero for k in ch.TABLE_KEYS} for o in ch.toggling(s, b)}, {})
+            results = {b: ch.BenchResult(s.name, ng, b, {o: {k: zero for k in ch.TABLE_KEYS} for o in ch.toggling(s, b)})
                        for b in ch.benches(s)}
             leak = {c: 0.0 for c in ch.leakage_conditions(s)}
-            cells.append(liberty.cell_text(s, ch.arcs(s), results, leak, index))
+            caps = {pin: (0.0, 0.0) for pair in s.inputs + s.clocks for pin in pair if pin}
+            cells.append(liberty.cell_text(s, ch.arcs(s), results, leak, caps, index))
         texts[lib_file(corner)] = liberty.library(corner, cells, index)
     return texts
 

@@ -2,8 +2,8 @@
 instead of the library deck's 50): per cell and corner, one timing group drawn afresh each run
 (or every group: `every=True`), all its benches at a few grid points drawn afresh; then every
 timing group whose benches ran is compared table by table (delay and transition, the worst of
-its benches as written), each input pin's capacitance (equal where every bench of the cell ran,
-else no larger than the committed worst) and the leakage of every state.
+its benches as written) and the leakage of every state. Pin capacitance is not re-simulated
+here: tests/test_3_views.py compares every input pin of every cell with a deck of its own.
 
 With knurl.views.fingerprint (which cells changed since the characterisation) and the structure
 comparison, this is how a landing checks the Liberty numbers without characterising the library
@@ -22,10 +22,9 @@ POINTS = 3            # grid points per (cell, corner), the same for every bench
 # the decks are the library's (characterize.deck: the same time step and trtol) with 3 copies
 # instead of 49, their input edges in pieces and steps of at most 100 ps (characterize.FEW_COPIES_*:
 # a deck of few copies has no neighbours' edges keeping its steps small; one copy is then within
-# 0.25 % of a 5 ps run, the library within 0.6 %; pin capacitance within 0.5 %, docs/views.md).
+# 0.25 % of a 5 ps run, the library within 0.6 %, docs/views.md).
 # A halved or stale table is far outside
 TOLERANCE = 0.05
-CAP_ABS = 1e-5        # pF: a pin capacitance closer than this (0.01 fF) is equal
 LEAK_ABS = 1.0        # pW: leakage closer than this is equal
 
 
@@ -71,8 +70,7 @@ def run(specs: list, libs: dict, work: Path, jobs: int, seed: int, every: bool =
             for bench in benches:
                 tag = f"resim_{spec.name}_{ng}_g{bench.group}_" + "".join(str(v) for _, v in bench.side)
                 tasks.append(("bench", corner, spec, bench, ch.run_points,
-                              (spec, bench, ng, points, work, index[0][ch.CAP_SLEW_INDEX], tag,
-                               ch.FEW_COPIES_PIECES, ch.FEW_COPIES_TMAX)))
+                              (spec, bench, ng, points, work, tag, ch.FEW_COPIES_PIECES, ch.FEW_COPIES_TMAX)))
     results: dict = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futs = {pool.submit(fn, *args): (kind, corner, spec.name, bench) for kind, corner, spec, bench, fn, args in tasks}
@@ -90,11 +88,6 @@ def run(specs: list, libs: dict, work: Path, jobs: int, seed: int, every: bool =
             pts, benches = plan[(corner, spec.name)]
             ran = {b: results[("bench", corner, spec.name, b)] for b in benches}
             found += _timing(lib, spec, corner, pts, ran)
-            caps = _caps(lib, spec, corner, ran)
-            if set(ran) == set(ch.benches(spec)):
-                found += caps
-            else:       # the committed value is the worst over every bench: no bench may exceed it
-                bad += [f for f in caps if f.simulated > f.committed * (1 + TOLERANCE) + CAP_ABS]
     # written so that a value missing from the file (nan) is bad, not quietly equal
     bad += [f for f in found if not (f.error <= TOLERANCE or _within_floor(f))]
     return found, bad
@@ -107,7 +100,7 @@ def timing_groups(spec) -> list:
 
 
 def _within_floor(f: Finding) -> bool:
-    floor = CAP_ABS if "capacitance" in f.where else LEAK_ABS if "leakage" in f.where else 0.0
+    floor = LEAK_ABS if "leakage" in f.where else 0.0
     return abs(f.simulated - f.committed) <= floor
 
 
@@ -123,20 +116,6 @@ def _timing(lib, spec, corner: str, points: list, ran: dict) -> list:
                 sim = max(ran[b].tables[g.output][kind][n] for b in g.benches)
                 out.append(Finding(f"{corner} {spec.name} {' '.join(g.pins)}->{g.output} {kind}[{i}][{j}]",
                                    float(values[i][j]), sim))
-    return out
-
-
-def _caps(lib, spec, corner: str, benches: dict) -> list:
-    cell = lib.get_group("cell", spec.name)
-    sims: dict = {}
-    for r in benches.values():
-        for pin, caps in r.caps.items():
-            sims.setdefault(pin, []).append(caps)
-    out = []
-    for pin, got in sims.items():
-        group = cell.get_group("pin", pin)
-        for n, attr in enumerate(("rise_capacitance", "fall_capacitance")):
-            out.append(Finding(f"{corner} {spec.name} {pin} {attr}", float(group[attr]), max(c[n] for c in got)))
     return out
 
 
