@@ -2,6 +2,7 @@
 read by OpenSTA beside the kit's Liberty, one arc per cell re-simulated with ngspice, and the
 damaged copies of tests/cases/views_damage.py caught."""
 import importlib.util
+import itertools
 import os
 import random
 import subprocess
@@ -12,6 +13,7 @@ import pytest
 
 from knurl import cores
 from knurl import lab as labs
+from knurl.errors import KnurlError
 from knurl.views import characterize as ch
 from knurl.views import lef, liberty, resim, library as views
 from conftest import CASES, ROOT, report_table
@@ -208,7 +210,7 @@ def _resim(spec, group, kind, corner, slew, load, work, tag) -> float:
     """The group's value as the library defines it: the worst of its benches at this point, in
     a deck of one copy built as the library's, its input edges in pieces (one copy is then within
     0.25 % of a 5 ps run, docs/views.md)."""
-    return max(ch.run_points(spec, b, liberty.CORNERS[corner][1], [(slew, load)], work, None, f"{tag}_{n}",
+    return max(ch.run_points(spec, b, liberty.CORNERS[corner][1], [(slew, load)], work, f"{tag}_{n}",
                              ch.FEW_COPIES_PIECES, ch.FEW_COPIES_TMAX)
                .tables[group.output][kind][0] for n, b in enumerate(group.benches))
 
@@ -409,14 +411,15 @@ def test_every_timing_group_holds_every_side_condition(prepared):
     assert checked > 50 and not problems, "\n".join(problems)
 
 
-def _bench_result(bench, tables: dict, caps: dict):
-    return ch.BenchResult("t", "tt", bench, {"X": {k: tables[k] for k in ch.TABLE_KEYS}}, caps)
+def _bench_result(bench, tables: dict):
+    return ch.BenchResult("t", "tt", bench, {"X": {k: tables[k] for k in ch.TABLE_KEYS}})
 
 
 def test_a_group_and_a_pin_take_the_worst_side_condition_in_either_order():
     """Two side conditions, each the slower at one point and the larger load on one pin edge: the
-    table holds the larger value at each point, and the pin the larger capacitance, whichever
-    condition comes first (a min for a max, or the first condition's table, is caught)."""
+    table holds the larger value at each point, and the pin the larger capacitance
+    (characterize.largest_caps, as pin_caps takes it over the states), whichever condition comes
+    first (a min for a max, or the first condition's table, is caught)."""
     table = [{"A": a, "B": b, "X": a ^ b} for a in (0, 1) for b in (0, 1)]
     spec = ch.CellSpec("t", "restoring", "lab", 1.0, [("A", None), ("B", None)], ["X"], table,
                        {"A": {"X"}, "B": {"X"}})
@@ -431,13 +434,16 @@ def test_a_group_and_a_pin_take_the_worst_side_condition_in_either_order():
         groups = [g for g in liberty.timing_groups(spec, arcs, "X") if g.pins == ["A"]]
         assert len(groups) == 1 and len(groups[0].benches) == 2, groups
         benches = [groups[0].benches[k] for k in order]
-        results = {benches[0]: _bench_result(benches[0], dict.fromkeys(ch.TABLE_KEYS, slow_first), {"A": (0.002, 0.001)}),
-                   benches[1]: _bench_result(benches[1], dict.fromkeys(ch.TABLE_KEYS, slow_last), {"A": (0.001, 0.003)})}
+        results = {benches[0]: _bench_result(benches[0], dict.fromkeys(ch.TABLE_KEYS, slow_first)),
+                   benches[1]: _bench_result(benches[1], dict.fromkeys(ch.TABLE_KEYS, slow_last))}
         for b in ch.benches(spec):
-            results.setdefault(b, _bench_result(b, dict.fromkeys(ch.TABLE_KEYS, ones), {"B": (0.001, 0.001)}))
+            results.setdefault(b, _bench_result(b, dict.fromkeys(ch.TABLE_KEYS, ones)))
         worst = liberty.worst_tables(groups[0], results, "X")
         assert all(worst[k] == want for k in liberty.TABLES), (order, worst)
-        text = liberty.cell_text(spec, arcs, results, {"!A*!B": 1.0}, index)
+        states = [[("A", 0.002, 0.001), ("B", 0.001, 0.001)], [("A", 0.001, 0.003), ("B", 0.001, 0.001)]]
+        caps = ch.largest_caps(states[order[0]] + states[order[1]])
+        assert caps == {"A": (0.002, 0.003), "B": (0.001, 0.001)}, (order, caps)
+        text = liberty.cell_text(spec, arcs, results, {"!A*!B": 1.0}, caps, index)
         pin_a = text[text.index("    pin (A) {"):]
         assert "rise_capacitance : 0.002;" in pin_a and "fall_capacitance : 0.003;" in pin_a, (order, pin_a[:300])
 
@@ -522,5 +528,235 @@ def test_c_fa1_sidecond_table_holds_the_slower_side_condition(prepared, tmp_path
             missed.append(f"{corner}: the faster condition's {min(sims.values()):.4f} ns written at the point passed")
     report_table(request, f"c-fa1-sidecond: {SIDECOND_CELL} {SIDECOND_PIN} -> {SIDECOND_OUT} {SIDECOND_KIND} at "
                  f"{slew} ns, {load} pF under each side condition", "\n".join(rows) + "\n")
+    assert not wrong, "\n".join(wrong)
+    assert not missed, "\n".join(missed)
+
+
+def test_an_input_pin_without_a_measured_capacitance_is_an_error_not_0():
+    """The fault of c-tgpair-cap: an input pin with no arc (knurl_tgpair's enable C / CN) had no
+    capacitance measured and was written 0. The writer now refuses a pin it has no value for."""
+    table = [{"A": a, "C": c, "Y": a if c else None} for a in (0, 1) for c in (0, 1)]
+    spec = ch.CellSpec("t", "dual-line", "lab", 1.0, [("A", "AN"), ("C", "CN")], ["Y"], table,
+                       {"A": {"Y"}, "AN": set(), "C": {"Y"}, "CN": {"Y"}})
+    index = liberty.kit_index()
+    zero = [[0.0] * len(index[1]) for _ in index[0]]
+    results = {b: ch.BenchResult("t", "tt", b, {o: dict.fromkeys(ch.TABLE_KEYS, zero) for o in ch.toggling(spec, b)})
+               for b in ch.benches(spec)}
+    caps = {"A": (0.001, 0.001), "AN": (0.001, 0.001), "C": (0.002, 0.002), "CN": (0.003, 0.003)}
+    text = liberty.cell_text(spec, ch.arcs(spec), results, {"!A*!C": 1.0}, caps, index)
+    assert "rise_capacitance : 0.003;" in text[text.index("    pin (CN) {"):]
+    for pin in ("C", "CN"):
+        with pytest.raises(KnurlError, match=f"no capacitance measured for input pin {pin}"):
+            liberty.cell_text(spec, ch.arcs(spec), results, {"!A*!C": 1.0},
+                              {k: v for k, v in caps.items() if k != pin}, index)
+
+
+# -- pin capacitance: every input line of every cell, and the shared case c-tgpair-cap ---------
+# A deck written here, not by knurl.views.characterize: per cell and corner one unloaded copy per
+# (input line pair, full-rail state of the other data pairs; power clocks at their 1), the pins
+# and pairs read from the lab's pins.toml; the pair switched together by a plain 0.1 ns ramp (the
+# case's), back CAP_WINDOW later, steps of at most CAP_STEP; the charge of each line's own source
+# over each edge / VDD, the largest over the states. Measured beside the committed files (the
+# library's deck: 40-piece edges, 100 ps steps, 40 ns): every pin of every cell at both corners
+# within 2.1 %. The window is the library's: knurl_cuccaro_slice's PC fall takes charge for tens
+# of ns (typ 7.63 fF over 5 ns, 7.86 over 10 ns, 8.30 committed over 40 ns). Steps of at most
+# 100 ps: up to 3.6 % off (knurl_maj PC fall, slow).
+CAP_EDGE, CAP_WINDOW, CAP_STEP, CAP_T0 = 0.1e-9, 40e-9, "50p", 0.2e-9
+CAP_TOLERANCE = 0.05        # relative, either edge: a factor 2, a swapped edge or a least state's value is far outside
+# the case: C and CN within a factor 2 of what it measured (pF, as the file writes them)
+TGPAIR_CELL, TGPAIR_RANGE = "knurl_tgpair", {"C": (0.0016, 0.008), "CN": (0.001, 0.005)}
+EDGES = ("rise_capacitance", "fall_capacitance")
+
+
+def _line_pairs(cell: str) -> list:
+    """[(true line, complement or None, is a power clock)] of a cell's input pins, from pins.toml."""
+    plan = next(c for l in labs.library_labs() for c in l.cells if c.name == cell)
+    ins = [p for p in plan.pins if p.dir == "input"]
+    comps = {p.pair for p in ins if p.pair}
+    return [(p.name, p.pair, p.role == "clock") for p in ins if p.name not in comps]
+
+
+def _own_cap_rows(spec, corner: str, work: Path) -> list:
+    """[(pin, state, rise pF, fall pF)]: every input line under every state, from the deck above."""
+    from knurl import ngspice
+    section, vdd, temp = SIDECOND_CORNERS[corner]
+    text = Path(spec.netlist).read_text().replace("\n+", " ")
+    ports = next(l.split()[2:] for l in text.splitlines()
+                 if l.lower().startswith(".subckt") and l.split()[1] == spec.top)
+    pairs = _line_pairs(spec.name)
+    lines = [f"* pin capacitance of {spec.name}, {corner}, the test's own deck", f".include {Path(spec.netlist).resolve()}",
+             f".lib cornerMOSlv.lib {section}", f".temp {temp}"]
+    copies, t1 = [], CAP_T0 + CAP_WINDOW
+    for true, comp, _ in pairs:
+        data = [(t, c) for t, c, clock in pairs if not clock and t != true]
+        clocks = [(t, c) for t, c, clock in pairs if clock and t != true]
+        for levels in itertools.product((0, 1), repeat=len(data)):
+            k = len(copies)
+            state = dict(zip((t for t, _ in data), levels))
+            nodes = {"VDD": f"vdd{k}", "VSS": "0"}
+            lines.append(f"Vvdd{k} vdd{k} 0 {vdd}")
+            for (t, c), level in list(zip(data, levels)) + [(pair, 1) for pair in clocks]:
+                for pin, v in ((t, level), (c, 1 - level)):
+                    if pin:
+                        nodes[pin] = f"h{k}_{pin}"
+                        lines.append(f"Vh{k}_{pin} h{k}_{pin} 0 {v * vdd}")
+            for pin, up in ((true, True), (comp, False)):
+                if pin:
+                    a, b = (0, vdd) if up else (vdd, 0)
+                    nodes[pin] = f"d{k}_{pin}"
+                    lines += [f"Vd{k}_{pin} d{k}_{pin} 0 PWL(0 {a} {CAP_T0:.4e} {a} {CAP_T0 + CAP_EDGE:.4e} {b} "
+                              f"{t1:.4e} {b} {t1 + CAP_EDGE:.4e} {a})",
+                              f".meas tran q1_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM=0 TO={t1:.4e}",
+                              f".meas tran q2_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM={t1:.4e} TO={t1 + CAP_WINDOW:.4e}"]
+                    copies.append((k, pin, up, state))
+            lines.append(f"X{k} " + " ".join(nodes.get(p, f"open{k}_{p}") for p in ports) + f" {spec.top}")
+    lines += [f".tran 1p {t1 + CAP_WINDOW:.4e} 0 {CAP_STEP}", ".end"]
+    tag = f"owncap_{spec.name}_{corner}"
+    values = ngspice.measurements(ngspice.run("\n".join(lines) + "\n", work / tag, tag))
+    rows = []
+    for k, pin, up, state in copies:
+        q1, q2 = values.get(f"q1_{k}_{pin}".lower()), values.get(f"q2_{k}_{pin}".lower())
+        assert q1 is not None and q2 is not None, f"ngspice measured no charge of {pin} in {work / tag}"
+        rise, fall = (-q1, q2) if up else (-q2, q1)      # a source feeding the pin shows a negative current
+        rows.append((pin, state, rise / vdd * 1e12, fall / vdd * 1e12))
+    return rows
+
+
+def _own_caps(rows: list) -> dict:
+    """{pin: (rise, fall)}, the largest over the states."""
+    out = {}
+    for pin, _, rise, fall in rows:
+        out[pin] = tuple(max(v) for v in zip(out.get(pin, (rise, fall)), (rise, fall)))
+    return out
+
+
+def test_every_input_line_pair_has_a_capacitance_state_for_every_side_state(prepared):
+    """characterize.cap_states, against the states derived here from pins.toml: every input line
+    pair (data and power clock) once under each full-rail state of the other data pairs, the
+    clocks at their 1 (a pin left out, as knurl_tgpair's C was, or a state missed is caught)."""
+    _, specs, _ = prepared
+    problems = []
+    for name, spec in specs.items():
+        pairs = _line_pairs(name)
+        want = set()
+        for true, comp, _ in pairs:
+            data = [t for t, _, clock in pairs if not clock and t != true]
+            clocks = tuple((t, 1) for t, _, clock in pairs if clock and t != true)
+            for levels in itertools.product((0, 1), repeat=len(data)):
+                want.add(((true, comp), tuple(sorted(tuple(zip(data, levels)) + clocks))))
+        got = [(pair, tuple(sorted(levels))) for pair, levels in ch.cap_states(spec)]
+        if set(got) != want or len(got) != len(want):
+            problems.append(f"{name}: {len(got)} states, {len(want)} wanted; missing {sorted(want - set(got))[:3]}, "
+                            f"extra {sorted(set(got) - want)[:3]}")
+    assert not problems, "\n".join(problems)
+
+
+def _cap_judge(lib, cell: str, own: dict) -> list:
+    """What is wrong with a cell's input pins in a parsed Liberty against the test's deck: a pin
+    missing or without a value, an edge off by more than CAP_TOLERANCE, `capacitance` not the
+    mean of the edges (to the 4 digits written), and knurl_tgpair's C / CN outside the case's range."""
+    wrong = []
+    cells = [g for g in lib.get_groups("cell") if str(g.args[0]).strip('"') == cell]
+    for pin, sims in own.items():
+        found = [g for c in cells for g in c.get_groups("pin") if str(g.args[0]).strip('"') == pin]
+        p = found[0] if len(found) == 1 else None
+        got = {a: (float(p[a]) if p is not None and p[a] is not None else None) for a in ("capacitance",) + EDGES}
+        for attr, sim in zip(EDGES, sims):
+            if got[attr] is None or abs(got[attr] - sim) > CAP_TOLERANCE * sim:
+                wrong.append(f"{cell} {pin} {attr}: committed {got[attr]}, simulated {sim:.5f} pF")
+        mean = None if None in got.values() else (got[EDGES[0]] + got[EDGES[1]]) / 2
+        if mean is None or abs(got["capacitance"] - mean) > 1e-3 * mean:     # each written to 4 digits
+            wrong.append(f"{cell} {pin} capacitance {got['capacitance']} is not the mean of {got[EDGES[0]]} and {got[EDGES[1]]}")
+        if cell == TGPAIR_CELL and pin in TGPAIR_RANGE:
+            lo, hi = TGPAIR_RANGE[pin]
+            if not all(v is not None and lo <= v <= hi for v in got.values()):
+                wrong.append(f"{cell} {pin}: {got} outside the case's {lo} .. {hi} pF")
+    return wrong
+
+
+def _cap_damages(text: str, own: dict, rows: dict) -> list:
+    """[(what, damaged text)] on a copy of one corner's Liberty, each of which the judgement must
+    fail: the case's fault (C and CN 0), a pin removed, one edge of CN just over and just under
+    the tolerance (its other edge and the mean as they should be), a pin doubled, the pin whose two edges
+    differ most with its edges swapped, the pin whose states differ most with its least state's
+    value. own: {cell: {pin: (rise, fall)}}; rows: {cell: _own_cap_rows}."""
+    dmg = _damage()
+    out = []
+    zeroed = text
+    for pin in TGPAIR_RANGE:
+        zeroed, _ = dmg.lib_pin_caps_set(zeroed, TGPAIR_CELL, pin, dict.fromkeys(dmg.CAP_ATTRS, 0.0))
+    out.append((f"{TGPAIR_CELL} C and CN written 0", zeroed))
+    out.append((f"{TGPAIR_CELL} C's capacitance removed",
+                dmg.lib_pin_caps_set(text, TGPAIR_CELL, "C", dict.fromkeys(dmg.CAP_ATTRS))[0]))
+    rise, fall = own[TGPAIR_CELL]["CN"]
+    for edge, sim, other in (("rise_capacitance", rise, fall), ("fall_capacitance", fall, rise)):
+        for side, factor in (("over", (1 + CAP_TOLERANCE) * 1.01), ("under", (1 - CAP_TOLERANCE) * 0.99)):
+            values = {edge: sim * factor, [e for e in EDGES if e != edge][0]: other, "capacitance": (sim * factor + other) / 2}
+            out.append((f"{TGPAIR_CELL} CN {edge} just {side} the tolerance ({factor:.4f} x the test's deck)",
+                        dmg.lib_pin_caps_set(text, TGPAIR_CELL, "CN", values)[0]))
+    rise, fall = own[TGPAIR_CELL]["A"]
+    out.append((f"{TGPAIR_CELL} A doubled", dmg.lib_pin_caps_set(
+        text, TGPAIR_CELL, "A", {"capacitance": rise + fall, "rise_capacitance": 2 * rise, "fall_capacitance": 2 * fall})[0]))
+    cell, pin = max(((c, p) for c in own for p in own[c]), key=lambda cp: abs(own[cp[0]][cp[1]][0] - own[cp[0]][cp[1]][1])
+                    / max(own[cp[0]][cp[1]]))
+    rise, fall = own[cell][pin]
+    assert abs(rise - fall) > 2 * CAP_TOLERANCE * max(rise, fall), f"no pin's edges differ enough to test a swap ({cell} {pin})"
+    out.append((f"{cell} {pin} rise and fall swapped", dmg.lib_pin_caps_set(
+        text, cell, pin, {"rise_capacitance": fall, "fall_capacitance": rise})[0]))
+    def spread(cp):
+        vals = [r[2] for r in rows[cp[0]] if r[0] == cp[1]]
+        return (max(vals) - min(vals)) / max(vals)
+    cell, pin = max(((c, p) for c in own for p in own[c]), key=spread)
+    assert spread((cell, pin)) > 2 * CAP_TOLERANCE, f"no pin's states differ enough to test a least for a largest ({cell} {pin})"
+    least = min((r for r in rows[cell] if r[0] == pin), key=lambda r: r[2])
+    out.append((f"{cell} {pin} the least state's {least[1]}", dmg.lib_pin_caps_set(
+        text, cell, pin, {"capacitance": (least[2] + least[3]) / 2, "rise_capacitance": least[2], "fall_capacitance": least[3]})[0]))
+    return out
+
+
+@needs_tools
+@pytest.mark.long(2)
+def test_every_input_pin_capacitance_matches_the_tests_own_deck(prepared, tmp_path, request):
+    """c-tgpair-cap, and every input line of every cell at both corners: the committed rise and
+    fall capacitance within CAP_TOLERANCE of the test's own deck (the largest over the states),
+    knurl_tgpair's C and CN inside the case's range. The same judgement must fail on copies of each
+    corner's Liberty with the case's fault (C, CN 0), a pin removed, one edge just past the
+    tolerance on either side, a pin doubled, its edges swapped, or written with its least state's
+    value (each copy changes one thing; every other pin still passes)."""
+    from concurrent.futures import ThreadPoolExecutor
+    work, specs, _ = prepared
+    with_pins = [name for name, spec in specs.items() if _line_pairs(name)]
+    assert TGPAIR_CELL in with_pins and len(with_pins) == len([s for s in specs.values() if s.has_arcs])
+    jobs = [(name, corner) for corner in SIDECOND_CORNERS for name in with_pins]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        rows = dict(zip(jobs, pool.map(lambda j: _own_cap_rows(specs[j[0]], j[1], work / "owncap"), jobs)))
+    table, wrong, missed = [], [], []
+    for corner in SIDECOND_CORNERS:
+        rel = views.lib_file(corner)
+        lib = liberty.parse(ROOT / rel)
+        own = {name: _own_caps(rows[(name, corner)]) for name in with_pins}
+        for name in with_pins:
+            assert set(own[name]) == {p for pair in _line_pairs(name) for p in pair[:2] if p}
+            wrong += [f"{corner}: {w}" for w in _cap_judge(lib, name, own[name])]
+        case = lib.get_group("cell", TGPAIR_CELL)
+        for pin in TGPAIR_RANGE:
+            got = case.get_group("pin", pin)
+            table.append(f"{corner} {pin}: committed rise {float(got['rise_capacitance']) * 1e3:.3f} fF, fall "
+                         f"{float(got['fall_capacitance']) * 1e3:.3f} fF; the test's deck rise {own[TGPAIR_CELL][pin][0] * 1e3:.3f}, "
+                         f"fall {own[TGPAIR_CELL][pin][1] * 1e3:.3f} fF; the case's range {TGPAIR_RANGE[pin][0] * 1e3:g} .. "
+                         f"{TGPAIR_RANGE[pin][1] * 1e3:g} fF")
+        for what, damaged in _cap_damages(committed(rel), own, {n: rows[(n, corner)] for n in with_pins}):
+            path = tmp_path / f"damaged_{corner}.lib"
+            path.write_text(damaged)
+            lib_d = liberty.parse(path)
+            caught = [w for name in with_pins for w in _cap_judge(lib_d, name, own[name])]
+            table.append(f"{corner} damaged copy, {what}: {'failed, as it must (' + caught[0] + ')' if caught else 'PASSED'}")
+            if not caught:
+                missed.append(f"{corner}: {what} passed")
+    checked = sum(len(_own_caps(r)) for r in rows.values())
+    verdict = "PASS" if not wrong else "FAIL"
+    report_table(request, "c-tgpair-cap: knurl_tgpair C / CN, and every input pin of every cell against the test's own deck",
+                 "\n".join(table) + f"\n{verdict}: {checked} pin-corners compared within {CAP_TOLERANCE:.0%}"
+                 f"{'' if not wrong else '; ' + str(len(wrong)) + ' off'}\n")
     assert not wrong, "\n".join(wrong)
     assert not missed, "\n".join(missed)

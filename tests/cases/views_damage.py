@@ -8,6 +8,8 @@ Damaged copies of the committed views, made by code (never committed), for tests
   the first cell with arcs has every value halved.
 - lib_value_set: one value of one named table set to a given number (a test writes there the
   value of the faster side condition, which the table must not hold).
+- lib_pin_caps_set: an input pin's capacitance attributes set to given numbers, or removed (a test
+  writes there 0, a doubled value, the other edge's value or the least state's value).
 
 Each returns the damaged text and what was damaged, so a test can say what it expected to be caught.
 """
@@ -91,3 +93,31 @@ def lib_value_set(text: str, cell: str, output: str, related: str, kind: str, i:
             return "".join(lines), {"cell": cell, "output": output, "related": related, "kind": kind,
                                     "point": (i, j), "was": was, "now": float(values[j])}
     raise AssertionError(f"no {kind} table from {related} to {cell}/{output} in the Liberty")
+
+
+CAP_ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def lib_pin_caps_set(text: str, cell: str, pin: str, values: dict) -> tuple[str, dict]:
+    """In the given Liberty text, the attributes named in `values` (of CAP_ATTRS) of cell's input
+    pin set to the given numbers (four significant digits, as the writer writes), or removed where
+    the number is None."""
+    lines = text.splitlines(keepends=True)
+    here = None
+    for n, line in enumerate(lines):
+        if m := re.match(r"\s*cell \((\w+)\)", line):
+            here = m.group(1)
+        elif here == cell and re.match(rf"\s*pin \({re.escape(pin)}\) {{", line):
+            was, k = {}, n + 1
+            while not lines[k].strip() == "}":
+                attr = re.match(r"\s*(\w+) : ([^;]+);", lines[k])
+                if attr and attr.group(1) in values:
+                    was[attr.group(1)] = float(attr.group(2))
+                    new = values[attr.group(1)]
+                    indent = lines[k][: len(lines[k]) - len(lines[k].lstrip())]
+                    lines[k] = "" if new is None else f"{indent}{attr.group(1)} : {new:.4g};\n"
+                k += 1
+            missing = set(values) - set(was)
+            assert not missing, f"{cell}/{pin} has no {', '.join(sorted(missing))} in the Liberty"
+            return "".join(lines), {"cell": cell, "pin": pin, "was": was, "now": values}
+    raise AssertionError(f"no pin {pin} in cell {cell} of the Liberty")

@@ -100,7 +100,7 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   not take it from these tables.
 - **Decks**: one ngspice run per (cell, input pair, side condition, corner) holds all 49
   (transition, load) points as 49 copies of the cell, each with its own driver, load and VDD
-  source, plus one unloaded copy for the pin capacitance. The input rises at 0.2 ns and falls
+  source. The input rises at 0.2 ns and falls
   15 ns later; both output edges are measured with `.meas`. Time step at most 1 ns (the fast
   copies set small steps for the slow ones) and `trtol=0.02` (ngspice's default 7 let a fast
   output edge behind a slow input pass in one or two steps: transitions 2.5x too long at 1 fF;
@@ -117,18 +117,43 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   the edge) puts one copy within 0.25 % of the 5 ps run in seconds (10 pieces: 2.6 %, 20: 1.0 %).
   The library's deck keeps plain ramps: with the pieces a 49-copy knurl_maj deck did not finish
   within ngspice's 1200 s watchdog (a loaded machine; docs/watchdogs.md).
-  The same quiet deck integrates the pin-capacitance copy's charge over 1 ns steps: a deck of that
-  copy alone gave 8.0 to 10.0 fF for knurl_feynman's B (5 ps run: 9.40 fF; the library 9.41 fF),
-  and a landing's 3-copy deck was 5.5 % high; with steps of at most 100 ps
-  (`characterize.FEW_COPIES_TMAX`) within 0.5 %. The worst value of a full sampled re-simulation
-  (seed 499756574) is then 0.7 % from the library.
-- **Pin capacitance**: charge delivered by the pin's driver over the edge / VDD, outputs
-  unloaded, the largest over the benches (every side condition of the pin's pair);
-  `rise_capacitance`, `fall_capacitance`, and their mean.
+  The pin-capacitance deck (below) is such a deck too: a copy's charge integrated over 1 ns
+  steps gave 8.0 to 10.0 fF for knurl_feynman's B alone (5 ps run: 9.40 fF), and 5.5 % high in a
+  3-copy deck; with steps of at most 100 ps (`characterize.FEW_COPIES_TMAX`) within 0.5 %.
+- **Pin capacitance** (`characterize.pin_caps`): one deck of its own per cell and corner, with
+  one unloaded copy per input line pair and full-rail state of the other data pairs (the power
+  clocks at their 1; `characterize.cap_states`). The pair is switched as the benches switch it
+  (true line rising while the complement falls, the second index transition, 0.0966 ns, edges in
+  40 pieces, steps of at most 100 ps, the benches' 40 ns window); the charge each line's driver
+  delivers over the edge / VDD, the largest over the states: `rise_capacitance`,
+  `fall_capacitance`, and their mean. Every input line gets one, with or without an arc; a pin
+  the writer has no value for is an error, never 0.
+  Until this was so, the value came from an unloaded copy in each timing bench, so only pairs
+  with arcs had one: `knurl_tgpair`'s command pair C / CN (the enable of its three-state
+  outputs, no arc) was written 0 in both files (the shared case c-tgpair-cap), and a driver of C
+  showed no load in STA. lib/ of `python -m knurl.views --jobs 6` at b539315, rise / fall:
+
+  | pin | typ now | typ before | slow now | slow before |
+  |---|---|---|---|---|
+  | knurl_tgpair C | 6.551 / 6.506 fF | 0 / 0 | 6.678 / 6.441 fF | 0 / 0 |
+  | knurl_tgpair CN | 4.526 / 4.574 fF | 0 / 0 | 4.474 / 4.301 fF | 0 / 0 |
+  | knurl_maj PC | 13.45 / 13.42 fF | 11.25 / 11.00 fF | 13.79 / 13.81 fF | 11.29 / 11.28 fF |
+  | knurl_cuccaro_slice PC | 10.68 / 8.296 fF | 7.129 / 6.357 fF | 10.02 / 8.411 fF | 7.28 / 6.668 fF |
+  | knurl_cuccaro_slice PCN | 8.422 / 11.2 fF | 8.411 / 9.785 fF | 8.483 / 11.55 fF | 8.617 / 10.1 fF |
+
+  The case drove C alone with CN held and measured 3.2 to 4.0 fF, CN 2.0 to 2.5 fF; here the
+  pair switches together, so the coupling between its two lines counts twice. Every data pin
+  that had a value moved by -0.7 to +1.2 % (the states where the pair toggles no output load it
+  no more). The timing tables moved by at most 1.1 % (the benches lost their capacitance copy,
+  so ngspice's steps moved), the power tables of the pass-transistor cells by their aJ noise.
+  The window matters for the power clocks: knurl_cuccaro_slice's PC takes charge for tens of ns
+  after its fall (typ: 7.63 fF over 5 ns and 7.86 fF over 10 ns in the test's deck below,
+  8.296 fF committed over 40 ns); the table holds the benches' 40 ns.
 - **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): not inputs of the model, so
   no arcs; every deck holds them at their 1 (PC at VDD, PCN at 0), the level they are pulsed to
-  whenever data moves in the lab's drive. Their pin capacitance comes from one deck of its own:
-  the pair ramped to its 1 and back with every data input at 0, charge over VDD.
+  whenever data moves in the lab's drive. Their pin capacitance comes from the same deck, under
+  every state of the data pairs (before, from a deck of their own with every data input at 0
+  only: the table above).
 - **Internal power**: energy drawn from the cell's VDD source during the edge, less C*V^2 of the
   load on a rising output of a restoring cell (that energy is the net's switching power). It
   is split between the outputs that switch and between the two lines of a pair. A
@@ -143,6 +168,11 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
 
 ## Run time
 
+- Pin capacitance from a deck of its own (commit b539315, `python -m knurl.views --jobs 6`): 17
+  cells, 354 jobs (290 benches, 30 pin-capacitance decks, 34 leakage runs), 1773 s wall on 6
+  processes while other simulations shared the machine for part of the run. The
+  pin-capacitance decks run on their own (6 processes, typ): knurl_cuccaro_slice's (48 copies)
+  56 s, the others 1-15 s.
 - Every side condition simulated (commit b12dddb, `python -m knurl.views --jobs 7`): 17 cells,
   328 jobs (290 benches: 145 per corner, against 83 with one condition per sense), 1072 s wall
   on 7 processes, the machine otherwise nearly idle. A bench of knurl_cuccaro_slice (32 per
@@ -192,15 +222,13 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **Sampled tables re-simulated** (`knurl.views.resim`): per cell and corner, one timing group
   drawn by a fixed seed (printed at the end of the run; `KNURL_SEED=n` draws others), every
   bench of it (each side condition) at three grid points drawn by the same seed, in a deck of
-  its own of three copies plus the pin-capacitance copy, the library's deck
+  its own of three copies, the library's deck
   (`characterize.run_points`) with its input edges written in 40 pieces and steps of at most
   100 ps (`characterize.FEW_COPIES_*`, below); and the leakage of every state. Every timing
   group whose benches all ran is compared: its delay and transition (the worst of its benches,
-  as written) must be within 5 % of the committed file, as must every leakage value; an input
-  pin's rise and fall capacitance must equal the committed value where every bench of the cell
-  ran, and otherwise no bench may exceed it (capacitance within 0.01 fF, leakage within 1 pW
-  count as equal). A halved, swapped or stale table of a drawn group is far outside; a group
-  not drawn is not re-simulated in that run. Internal power is not re-simulated: for the
+  as written) must be within 5 % of the committed file, as must every leakage value (within
+  1 pW counts as equal). A halved, swapped or stale table of a drawn group is far outside; a
+  group not drawn is not re-simulated in that run. Pin capacitance is not part of it (next). Internal power is not re-simulated: for the
   pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
 - **Side conditions**: for every cell, output and related pin, the group's benches must be
   every side condition under which the pin toggles the output, read in the test from the
@@ -210,6 +238,24 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   at both corners in a deck written in the test, not by the characteriser; the table must be
   the slower one's within 5 % and at least the case's figure (0.528 ns typ, 0.742 ns slow), and
   the same judgement must fail on a copy with the faster condition's delay written there.
+- **Pin capacitance, every input pin of every cell** (and the shared case c-tgpair-cap): a deck
+  written in the test, not by the characteriser, per cell and corner: one unloaded copy per input
+  line pair and state of the other data pairs, the pins and pairs read from the lab's pins.toml,
+  the pair switched by a plain 0.1 ns ramp (the case's) with steps of at most 50 ps and the
+  library's 40 ns window, the largest charge over the states / VDD. Every committed
+  `rise_capacitance` and `fall_capacitance` must be within 5 % of it, `capacitance` their mean,
+  and knurl_tgpair's C and CN inside the case's range (C 1.6 .. 8.0 fF, CN 1.0 .. 5.0 fF: a
+  factor 2 of what it measured). Against the committed files the test's deck came out within
+  2.1 % on every pin at both corners (144 pin-corners); with steps of at most 100 ps up to 3.6 %,
+  with a 10 ns window knurl_cuccaro_slice's PC fall 5.3 % under. 193 s on 2 cores. The same
+  judgement must fail on copies of each file with C and CN written 0, C's capacitance removed,
+  one edge of CN at 1.0605 and at 0.9405 times the test's value (just past 5 % each side),
+  knurl_tgpair's A doubled, the pin whose two edges differ most with them swapped
+  (knurl_cuccaro_slice PCN), and the pin whose states differ most written with its least
+  state's value (knurl_xor2_2 A: 6.26 fF with B at 0, 18.1 fF largest). `characterize.cap_states` must hold every
+  pair under every state derived in the test from pins.toml; the largest over the states
+  (`characterize.largest_caps`) is tested on unequal inputs in both orders; the writer must
+  refuse an input pin it has no value for.
 - **Regeneration** (`make views-check`: `python -m knurl.views --check`, a command and not a
   test of the landing): the whole library is characterised again under `build/views-check` and compared with
   the committed files by `knurl.views.library.compare`. The normalisation: lines must be identical once
