@@ -197,7 +197,8 @@ It does not characterise the library again (that is `make views-check`): it rege
 and Verilog to the letter and the Liberty's structure without numbers, checks each cell's
 fingerprint (what its numbers were made from: drawing, lab files, code, kit, tools) and
 re-simulates one timing group per cell and corner, under each of its side conditions, at
-sampled grid points (docs/views.md). A
+sampled grid points, and compares every input pin's capacitance, every cell at both corners,
+with a deck written in the test (docs/views.md). A
 change to a cell, its lab files or the characterisation code fails the fingerprint check until
 `python -m knurl.views --labs LAB` (or `make views`) is run and its output committed.
 
