@@ -255,7 +255,8 @@ def _clock_lines(spec: CellSpec, vdd: float) -> tuple[list, dict]:
 # A deck of its own per cell and corner, not a by-product of the timing benches: a copy in each
 # bench measured only the pairs with arcs, and knurl_tgpair's command pair C / CN (the enable of
 # its three-state outputs, no arc) was written 0 (issue 48). The benches' window (HALF): with 10 ns
-# knurl_fa_1's B came out 0.6 % under, with 3 ns 1.1 % (an internal node settles slowly).
+# knurl_cuccaro_slice's PC fall came out 4.6 % under (7.91 against 8.30 fF, typ) and knurl_fa_1's
+# B 0.6 % (a node that the pin's edge moves settles over tens of ns).
 
 
 def cap_states(spec: CellSpec) -> list:
