@@ -554,14 +554,20 @@ def test_an_input_pin_without_a_measured_capacitance_is_an_error_not_0():
 # -- pin capacitance: every input line of every cell, and the shared case c-tgpair-cap ---------
 # A deck written here, not by knurl.views.characterize: per cell and corner one unloaded copy per
 # (input line pair, full-rail state of the other data pairs; power clocks at their 1), the pins
-# and pairs read from the lab's pins.toml; the pair switched together by a plain 0.1 ns ramp (the
-# case's), back CAP_WINDOW later, steps of at most CAP_STEP; the charge of each line's own source
-# over each edge / VDD, the largest over the states. Measured beside the committed files (the
-# library's deck: 40-piece edges, 100 ps steps, 40 ns): every pin of every cell at both corners
-# within 2.1 %. The window is the library's: knurl_cuccaro_slice's PC fall takes charge for tens
-# of ns (typ 7.63 fF over 5 ns, 7.86 over 10 ns, 8.30 committed over 40 ns). Steps of at most
-# 100 ps: up to 3.6 % off (knurl_maj PC fall, slow).
-CAP_EDGE, CAP_WINDOW, CAP_STEP, CAP_T0 = 0.1e-9, 40e-9, "50p", 0.2e-9
+# and pairs read from the lab's pins.toml; the pair switched together by a 0.1 ns ramp (the
+# case's), back CAP_WINDOW later; the charge of each line's own source over each edge / VDD, the
+# largest over the states. Each ramp is written as CAP_RAMP_PIECES straight pieces and followed by
+# a breakpoint every CAP_FINE for CAP_SETTLE (the source's level unchanged), steps of at most
+# CAP_STEP elsewhere: ngspice then takes small steps through the edge and the output's answer to
+# it, large ones through the slow settling after. Measured against the committed files (the
+# library's deck: 40-piece edges, 100 ps steps everywhere, 40 ns): every pin of every cell at
+# both corners within 1.1 %; without the breakpoints after the edge up to 38 % (knurl_maj3_1 A
+# fall, slow); the ramp as one piece (steps of at most 400 ps) 3.2 %; plain ramps with steps of at
+# most 50 ps everywhere within 2.1 % at twice the time, at most 100 ps 3.6 %. The window is the
+# library's: knurl_cuccaro_slice's PC fall takes charge for tens of ns (typ 7.63 fF over 5 ns,
+# 7.86 over 10 ns, 8.30 committed over 40 ns).
+CAP_EDGE, CAP_WINDOW, CAP_T0 = 0.1e-9, 40e-9, 0.2e-9
+CAP_RAMP_PIECES, CAP_FINE, CAP_SETTLE, CAP_STEP = 10, 50e-12, 2e-9, "1n"
 CAP_TOLERANCE = 0.05        # relative, either edge: a factor 2, a swapped edge or a least state's value is far outside
 # the case: C and CN within a factor 2 of what it measured (pF, as the file writes them)
 TGPAIR_CELL, TGPAIR_RANGE = "knurl_tgpair", {"C": (0.0016, 0.008), "CN": (0.001, 0.005)}
@@ -574,6 +580,17 @@ def _line_pairs(cell: str) -> list:
     ins = [p for p in plan.pins if p.dir == "input"]
     comps = {p.pair for p in ins if p.pair}
     return [(p.name, p.pair, p.role == "clock") for p in ins if p.name not in comps]
+
+
+def _cap_edges(a: float, b: float, t1: float) -> str:
+    """PWL points after (0, a): the edge a -> b at CAP_T0 and back at t1, each in CAP_RAMP_PIECES
+    pieces, then the level held with a breakpoint every CAP_FINE for CAP_SETTLE."""
+    pts = []
+    for start, x, y in ((CAP_T0, a, b), (t1, b, a)):
+        pts += [(start + CAP_EDGE * i / CAP_RAMP_PIECES, x + (y - x) * i / CAP_RAMP_PIECES)
+                for i in range(CAP_RAMP_PIECES + 1)]
+        pts += [(start + CAP_EDGE + CAP_FINE * i, y) for i in range(1, round(CAP_SETTLE / CAP_FINE) + 1)]
+    return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)
 
 
 def _own_cap_rows(spec, corner: str, work: Path) -> list:
@@ -604,8 +621,7 @@ def _own_cap_rows(spec, corner: str, work: Path) -> list:
                 if pin:
                     a, b = (0, vdd) if up else (vdd, 0)
                     nodes[pin] = f"d{k}_{pin}"
-                    lines += [f"Vd{k}_{pin} d{k}_{pin} 0 PWL(0 {a} {CAP_T0:.4e} {a} {CAP_T0 + CAP_EDGE:.4e} {b} "
-                              f"{t1:.4e} {b} {t1 + CAP_EDGE:.4e} {a})",
+                    lines += [f"Vd{k}_{pin} d{k}_{pin} 0 PWL(0 {a} " + _cap_edges(a, b, t1) + ")",
                               f".meas tran q1_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM=0 TO={t1:.4e}",
                               f".meas tran q2_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM={t1:.4e} TO={t1 + CAP_WINDOW:.4e}"]
                     copies.append((k, pin, up, state))

@@ -241,13 +241,15 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **Pin capacitance, every input pin of every cell** (and the shared case c-tgpair-cap): a deck
   written in the test, not by the characteriser, per cell and corner: one unloaded copy per input
   line pair and state of the other data pairs, the pins and pairs read from the lab's pins.toml,
-  the pair switched by a plain 0.1 ns ramp (the case's) with steps of at most 50 ps and the
-  library's 40 ns window, the largest charge over the states / VDD. Every committed
-  `rise_capacitance` and `fall_capacitance` must be within 5 % of it, `capacitance` their mean,
-  and knurl_tgpair's C and CN inside the case's range (C 1.6 .. 8.0 fF, CN 1.0 .. 5.0 fF: a
-  factor 2 of what it measured). Against the committed files the test's deck came out within
-  2.1 % on every pin at both corners (144 pin-corners); with steps of at most 100 ps up to 3.6 %,
-  with a 10 ns window knurl_cuccaro_slice's PC fall 5.3 % under. 193 s on 2 cores. The same
+  the pair switched by a 0.1 ns ramp (the case's) in 10 pieces, a breakpoint every 50 ps for
+  2 ns after each edge and steps of at most 1 ns elsewhere, the library's 40 ns window; the
+  largest charge over the states / VDD. Every committed `rise_capacitance` and
+  `fall_capacitance` must be within 5 % of it, `capacitance` their mean, and knurl_tgpair's C and
+  CN inside the case's range (C 1.6 .. 8.0 fF, CN 1.0 .. 5.0 fF: a factor 2 of what it
+  measured). Against the committed files the test's deck came out within 1.1 % on every pin at
+  both corners (144 pin-corners); without the breakpoints after the edge up to 38 % off, with
+  plain ramps and steps of at most 50 ps everywhere within 2.1 % at twice the time; with a 10 ns
+  window knurl_cuccaro_slice's PC fall 5.3 % under. 100 s on 2 cores. The same
   judgement must fail on copies of each file with C and CN written 0, C's capacitance removed,
   one edge of CN at 1.0605 and at 0.9405 times the test's value (just past 5 % each side),
   knurl_tgpair's A doubled, the pin whose two edges differ most with them swapped
