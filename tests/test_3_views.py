@@ -461,12 +461,18 @@ SIDECOND_CONDITIONS = ({"B": 1, "CI": 0}, {"B": 0, "CI": 1})
 SIDECOND_AT_LEAST = {"typ": 0.528, "slow": 0.742}
 
 
+def _context_ports(spec) -> list:
+    """The ports of the extracted tap | cell | tap subcircuit, read from its netlist (a long
+    .subckt line goes on in '+' lines)."""
+    text = Path(spec.netlist).read_text().replace("\n+", " ")
+    return next(l.split()[2:] for l in text.splitlines()
+                if l.lower().startswith(".subckt") and l.split()[1] == spec.top)
+
+
 def _sidecond_delay(spec, corner: str, side: dict, slew: float, load: float, work: Path) -> float:
     from knurl import ngspice
     section, vdd, temp = SIDECOND_CORNERS[corner]
-    text = Path(spec.netlist).read_text()
-    ports = next(l.split()[2:] for l in text.splitlines()
-                 if l.lower().startswith(".subckt") and l.split()[1] == spec.top)
+    ports = _context_ports(spec)
     full = slew / 0.6 * 1e-9
     t0 = 0.2e-9
     nodes = {"VDD": "vdd", "VSS": "0", SIDECOND_PIN: "in", SIDECOND_OUT: "out"}
@@ -593,39 +599,45 @@ def _cap_edges(a: float, b: float, t1: float) -> str:
     return " ".join(f"{t:.6e} {v:.5f}" for t, v in pts)
 
 
+def _pin_states(cell: str) -> list:
+    """[(true line, complement or None, {other pair's true line: level})]: every input line pair
+    under every full-rail state of the other data pairs, the power clocks at their 1."""
+    pairs = _line_pairs(cell)
+    out = []
+    for true, comp, _ in pairs:
+        data = [t for t, _, clock in pairs if not clock and t != true]
+        clocks = {t: 1 for t, _, clock in pairs if clock and t != true}
+        for levels in itertools.product((0, 1), repeat=len(data)):
+            out.append((true, comp, {**dict(zip(data, levels)), **clocks}))
+    return out
+
+
 def _own_cap_rows(spec, corner: str, work: Path) -> list:
     """[(pin, state, rise pF, fall pF)]: every input line under every state, from the deck above."""
     from knurl import ngspice
     section, vdd, temp = SIDECOND_CORNERS[corner]
-    text = Path(spec.netlist).read_text().replace("\n+", " ")
-    ports = next(l.split()[2:] for l in text.splitlines()
-                 if l.lower().startswith(".subckt") and l.split()[1] == spec.top)
-    pairs = _line_pairs(spec.name)
+    ports = _context_ports(spec)
+    partner = {t: c for t, c, _ in _line_pairs(spec.name)}
     lines = [f"* pin capacitance of {spec.name}, {corner}, the test's own deck", f".include {Path(spec.netlist).resolve()}",
              f".lib cornerMOSlv.lib {section}", f".temp {temp}"]
     copies, t1 = [], CAP_T0 + CAP_WINDOW
-    for true, comp, _ in pairs:
-        data = [(t, c) for t, c, clock in pairs if not clock and t != true]
-        clocks = [(t, c) for t, c, clock in pairs if clock and t != true]
-        for levels in itertools.product((0, 1), repeat=len(data)):
-            k = len(copies)
-            state = dict(zip((t for t, _ in data), levels))
-            nodes = {"VDD": f"vdd{k}", "VSS": "0"}
-            lines.append(f"Vvdd{k} vdd{k} 0 {vdd}")
-            for (t, c), level in list(zip(data, levels)) + [(pair, 1) for pair in clocks]:
-                for pin, v in ((t, level), (c, 1 - level)):
-                    if pin:
-                        nodes[pin] = f"h{k}_{pin}"
-                        lines.append(f"Vh{k}_{pin} h{k}_{pin} 0 {v * vdd}")
-            for pin, up in ((true, True), (comp, False)):
+    for k, (true, comp, state) in enumerate(_pin_states(spec.name)):
+        nodes = {"VDD": f"vdd{k}", "VSS": "0"}
+        lines.append(f"Vvdd{k} vdd{k} 0 {vdd}")
+        for t, level in state.items():
+            for pin, v in ((t, level), (partner[t], 1 - level)):
                 if pin:
-                    a, b = (0, vdd) if up else (vdd, 0)
-                    nodes[pin] = f"d{k}_{pin}"
-                    lines += [f"Vd{k}_{pin} d{k}_{pin} 0 PWL(0 {a} " + _cap_edges(a, b, t1) + ")",
-                              f".meas tran q1_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM=0 TO={t1:.4e}",
-                              f".meas tran q2_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM={t1:.4e} TO={t1 + CAP_WINDOW:.4e}"]
-                    copies.append((k, pin, up, state))
-            lines.append(f"X{k} " + " ".join(nodes.get(p, f"open{k}_{p}") for p in ports) + f" {spec.top}")
+                    nodes[pin] = f"h{k}_{pin}"
+                    lines.append(f"Vh{k}_{pin} h{k}_{pin} 0 {v * vdd}")
+        for pin, up in ((true, True), (comp, False)):
+            if pin:
+                a, b = (0, vdd) if up else (vdd, 0)
+                nodes[pin] = f"d{k}_{pin}"
+                lines += [f"Vd{k}_{pin} d{k}_{pin} 0 PWL(0 {a} " + _cap_edges(a, b, t1) + ")",
+                          f".meas tran q1_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM=0 TO={t1:.4e}",
+                          f".meas tran q2_{k}_{pin} INTEG i(Vd{k}_{pin}) FROM={t1:.4e} TO={t1 + CAP_WINDOW:.4e}"]
+                copies.append((k, pin, up, state))
+        lines.append(f"X{k} " + " ".join(nodes.get(p, f"open{k}_{p}") for p in ports) + f" {spec.top}")
     lines += [f".tran 1p {t1 + CAP_WINDOW:.4e} 0 {CAP_STEP}", ".end"]
     tag = f"owncap_{spec.name}_{corner}"
     values = ngspice.measurements(ngspice.run("\n".join(lines) + "\n", work / tag, tag))
@@ -653,13 +665,7 @@ def test_every_input_line_pair_has_a_capacitance_state_for_every_side_state(prep
     _, specs, _ = prepared
     problems = []
     for name, spec in specs.items():
-        pairs = _line_pairs(name)
-        want = set()
-        for true, comp, _ in pairs:
-            data = [t for t, _, clock in pairs if not clock and t != true]
-            clocks = tuple((t, 1) for t, _, clock in pairs if clock and t != true)
-            for levels in itertools.product((0, 1), repeat=len(data)):
-                want.add(((true, comp), tuple(sorted(tuple(zip(data, levels)) + clocks))))
+        want = {((true, comp), tuple(sorted(state.items()))) for true, comp, state in _pin_states(name)}
         got = [(pair, tuple(sorted(levels))) for pair, levels in ch.cap_states(spec)]
         if set(got) != want or len(got) != len(want):
             problems.append(f"{name}: {len(got)} states, {len(want)} wanted; missing {sorted(want - set(got))[:3]}, "
