@@ -53,6 +53,19 @@ class PlanCell:
     def pairs(self, direction: str) -> list:
         return [(p.name, p.pair) for p in self.pins if p.dir == direction and p.pair]
 
+    def signal_pins(self) -> list:
+        """(name, "input" | "output") of every pin but the rails, in the plan's order: the LEF's
+        SIGNAL pins, the Liberty's pins and the ports of the cell's module in model.v (a netlist
+        written by place and route connects every one)."""
+        return [(p.name, p.dir) for p in self.pins if p.dir in ("input", "output")]
+
+    def model_inputs(self) -> list:
+        """The inputs a truth table of the model is indexed by, in the plan's order: the true line
+        of every logic pair and every unpaired input (a restoring cell's); the complement lines
+        follow their true lines and the power clocks sit at their 1 (knurl.verilog.cell_table)."""
+        held = {p.pair for p in self.pins if p.pair} | self.clocks()
+        return [p.name for p in self.pins if p.dir == "input" and p.name not in held]
+
 
 @dataclass
 class Lab:

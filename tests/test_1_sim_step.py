@@ -43,8 +43,7 @@ def test_bounded_step_keeps_every_peak_and_rest(workdir, lab_name, cell, corner,
     pex = extract.rc_netlist(ctx["flat"], top, workdir / "pex")
     ports = extract.subckt_ports(pex, top)
     ins, outs = plan.pairs("input"), plan.pairs("output")
-    table = verilog.truth_table(lab.file("model.v"), cell, [t for t, _ in plan.logic_pairs("input")],
-                                [t for t, _ in outs], workdir / "model")[:combinations]
+    table = verilog.cell_table(lab.file("model.v"), plan, workdir / "model", [t for t, _ in outs])[:combinations]
     drive = lab.drive(plan)
     assert sim.max_step(drive) >= 5 * sim.STEP          # the bound is what makes the run cheaper
     runs = {name: sim.run_dual_line(pex, top, ports, ins, outs, table, corner, workdir / name, drive, bound)

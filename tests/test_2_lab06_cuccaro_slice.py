@@ -183,8 +183,7 @@ def test_one_phase_drive_fails_the_rest_check(scores, cell):
     pex = work / "pex" / f"{top}.pex.spice"
     ports = extract.subckt_ports(pex, top)
     ins, outs = plan.pairs("input"), plan.pairs("output")
-    table = verilog.truth_table(lab.file("model.v"), cell, [t for t, _ in plan.logic_pairs("input")],
-                                [t for t, _ in outs], work / "model6")
+    table = verilog.cell_table(lab.file("model.v"), plan, work / "model6", [t for t, _ in outs])
     assert one_phase(plan).count == 2 and plan.drive().count == 3
     # the phased drive on this same extraction: the SIM item of test_full_marks_at_tt_and_ss
     assert scores(cell)[0]["SIM"].ok

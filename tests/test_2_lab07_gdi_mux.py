@@ -28,8 +28,8 @@ def test_folder_holds_exactly_the_lab_files():
 @pytest.mark.needs("iverilog")
 def test_model_is_the_reversible_mux(tmp_path):
     lab = labs.load(LAB)
-    table = verilog.truth_table(lab.file("model.v"), "knurl_gdimux", ["S", "A", "B"],
-                                ["Y", "YN", "G2", "G2N"], tmp_path)
+    table = verilog.cell_table(lab.file("model.v"), lab.cells[0], tmp_path)
+    assert [k for k in table[0]] == ["S", "A", "B", "Y", "YN", "G2", "G2N"]
     images = set()
     for row in table:
         s, a, b = row["S"], row["A"], row["B"]

@@ -81,8 +81,9 @@ def test_models_add_and_subtract(tmp_path):
     """model.v: the adder gives a + b + c_in modulo 16, and the subtractor (the same chip driven
     from S, A, C_out) gives back b for every one of the 512 cases."""
     model = ROOT / "labs" / LAB / "model.v"
-    ins = ["A3", "A2", "A1", "A0", "B3", "B2", "B1", "B0", "CIN"]
-    add = verilog.truth_table(model, CELL, ins, ["S0", "S1", "S2", "S3", "AOUT0", "COUT"], tmp_path / "a")
+    plan = labs.load(LAB).cells[0]
+    assert plan.model_inputs() == ["A3", "A2", "A1", "A0", "B3", "B2", "B1", "B0", "CIN"]
+    add = verilog.cell_table(model, plan, tmp_path / "a")
     sub_ins = ["S3", "S2", "S1", "S0", "A3", "AOUT2", "AOUT1", "AOUT0", "COUT"]
     sub = verilog.truth_table(model, "knurl_cuccaro4_sub", sub_ins, ["B0", "B1", "B2", "B3", "CIN"], tmp_path / "s")
     back = {tuple(r[k] for k in sub_ins): r for r in sub}
@@ -91,6 +92,9 @@ def test_models_add_and_subtract(tmp_path):
         b = sum(r[f"B{i}"] << i for i in range(4))
         s = sum(r[f"S{i}"] << i for i in range(4))
         assert s == (a + b + r["CIN"]) % 16
+        assert [r[f"AOUT{i}"] for i in range(3)] == [r[f"A{i}"] for i in range(3)] and r["COUT"] == r["CIN"]
+        assert r["P3"] == r["A3"] ^ r["B3"]
+        assert all(r[n] == 1 - r[t] for t, n in plan.pairs("output"))
         key = tuple([r["S3"], r["S2"], r["S1"], r["S0"], r["A3"], r["A2"], r["A1"], r["A0"], r["CIN"]])
         got = back[key]
         assert [got[f"B{i}"] for i in range(4)] == [r[f"B{i}"] for i in range(4)] and got["CIN"] == r["CIN"]
@@ -128,8 +132,7 @@ def test_first_pulse_from_idle_needs_the_settle_phase(workdir):
     pex = extract.rc_netlist(ctx["flat"], top, workdir / "pex")
     ports = extract.subckt_ports(pex, top)
     ins, outs = plan.pairs("input"), plan.pairs("output")
-    table = verilog.truth_table(lab.file("model.v"), CELL, [t for t, _ in plan.logic_pairs("input")],
-                                [t for t, _ in outs], workdir / "model")[:8]
+    table = verilog.cell_table(lab.file("model.v"), plan, workdir / "model", [t for t, _ in outs])[:8]
     drive = lab.drive(plan)
     no_settle = dataclasses.replace(drive, phases={k: min(v, 2) for k, v in drive.phases.items()})
     assert no_settle.count == 3 and drive.count == 4

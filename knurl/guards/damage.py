@@ -322,7 +322,7 @@ def swap_pins(cell, a: tuple, b: tuple):
 def asymmetric(lab, plan, a: str, b: str, work: Path) -> bool:
     """Does exchanging inputs a and b change the model's outputs? (Icarus runs the model.)"""
     ins = [t for t, _ in _inputs(plan)]
-    table = verilog.truth_table(lab.file("model.v"), plan.name, ins, _outputs(plan), work)
+    table = verilog.cell_table(lab.file("model.v"), plan, work, _outputs(plan))
     rows = {tuple(r[i] for i in ins): r for r in table}
     for key, row in rows.items():
         values = dict(zip(ins, key))

@@ -145,7 +145,11 @@ def run_case(netlist: Path, direction: str, kind: str, n: int, work: Path, reuse
     """One direction in one drive; reuse: read the ngspice log of an earlier run of the same deck."""
     model, ins, outs, phases = DIRECTIONS[direction]
     lab = labs.load(LAB)
-    table = verilog.truth_table(lab.file("model.v"), model, ins, outs, work / f"model_{direction}")
+    cell = next((c for c in lab.cells if c.name == model), None)   # forwards: the lab's cell
+    if cell and cell.model_inputs() != ins:
+        raise KnurlError(f"{model}: the study's inputs {ins} are not the pin plan's {cell.model_inputs()}")
+    table = (verilog.cell_table(lab.file("model.v"), cell, work / f"model_{direction}", outs) if cell else
+             verilog.truth_table(lab.file("model.v"), model, ins, outs, work / f"model_{direction}"))
     table = skew.sample(table, n)
     start = time.time()
     pairs_in, pairs_out = [(l, comp(l)) for l in ins], [(l, comp(l)) for l in outs]

@@ -150,9 +150,7 @@ def sample(table: list, n: int, seed: int = 11) -> list:
 def sweep(lab_name: str, skews, rows: int | None, jobs: int, work: Path, progress=print) -> list:
     lab = labs.load(lab_name)
     pex, top, ports, plan = extracted(lab, work)
-    logic_ins = plan.logic_pairs("input")
-    table = verilog.truth_table(lab.file("model.v"), plan.name, [t for t, _ in logic_ins],
-                                [t for t, _ in plan.pairs("output")], work / "model")
+    table = verilog.cell_table(lab.file("model.v"), plan, work / "model", [t for t, _ in plan.pairs("output")])
     table = sample(table, rows or 0)
     progress(f"{lab_name}: {len(table)} input combinations per skew, skews {', '.join(f'{s:+d} %' for s in skews)}, "
              f"{jobs} at a time")

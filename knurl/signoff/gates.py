@@ -214,9 +214,7 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
         # full-swing CMOS cells (labs 08-10): their own bench, same Item contract
         return restoring_item(lab, plan, pex, top, ports, work)
     ins, outs = plan.pairs("input"), plan.pairs("output")
-    logic_ins = plan.logic_pairs("input")      # the clocks are driven, but no model input
-    table = verilog.truth_table(lab.file("model.v"), plan.name, [t for t, _ in logic_ins],
-                                [t for t, _ in outs], work / "model")
+    table = verilog.cell_table(lab.file("model.v"), plan, work / "model", [t for t, _ in outs])
     bad, total, worst = [], 0, None
 
     def run(corner):

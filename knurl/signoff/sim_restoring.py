@@ -102,7 +102,7 @@ def restoring_item(lab, plan, pex: Path, top: str, ports: list[str], work: Path)
     outputs = [p.name for p in plan.pins if p.dir == "output"]
     if not inputs or not outputs:
         return Item(plan.name, "SIM", False, "the pin plan names no input or no output")
-    table = verilog.truth_table(lab.file("model.v"), plan.name, inputs, outputs, work / "model")
+    table = verilog.cell_table(lab.file("model.v"), plan, work / "model", outputs)
     for row in table:
         if any(row[o] is None for o in outputs):
             return Item(plan.name, "SIM", False, f"model.v gives z for {plan.name}: a restoring cell drives every output")

@@ -207,34 +207,16 @@ def reach(schematic: Path, cell: str, inputs: list, outputs: list) -> dict:
     return out
 
 
-def model_ports(model: Path, module: str) -> list:
-    text = re.sub(r"//.*", "", model.read_text())
-    m = re.search(rf"module\s+{re.escape(module)}\s*\((.*?)\)\s*;", text, re.S)
-    if not m:
-        raise KnurlError(f"{model}: no module {module}")
-    return [p.split()[-1] for p in m.group(1).split(",") if p.strip()]
-
-
 def spec_for(lab, plan, area: float, workdir: Path) -> CellSpec:
-    comps = {p.pair for p in plan.pins if p.pair}
-    clock_names = {p.name for p in plan.pins if p.role == "clock"}
-    inputs = [(p.name, p.pair) for p in plan.pins
-              if p.dir == "input" and p.name not in comps and p.name not in clock_names]
-    clocks = [(p.name, p.pair) for p in plan.pins if p.name in clock_names]
+    pair_of = {p.name: p.pair for p in plan.pins}
+    inputs = [(name, pair_of[name]) for name in plan.model_inputs()]
+    clocks = [(t, c) for t, c in plan.pairs("input") if t in plan.clocks()]
     outputs = [p.name for p in plan.pins if p.dir == "output"]
     spec = CellSpec(plan.name, plan.kind, lab.name, area, inputs, outputs, [], {}, clocks=clocks)
     if not spec.has_arcs:
         spec.inputs, spec.outputs = [], []
         return spec
-    ported = model_ports(lab.file("model.v"), plan.name)
-    modelled = [o for o in outputs if o in ported]
-    table = verilog.truth_table(lab.file("model.v"), plan.name, spec.true_inputs, modelled, workdir)
-    for o in outputs:
-        if o not in modelled:        # a complement output the model leaves out: the negation
-            t = next(p.name for p in plan.pins if p.pair == o)
-            for r in table:
-                r[o] = None if r[t] is None else 1 - r[t]
-    spec.table = table
+    spec.table = verilog.cell_table(lab.file("model.v"), plan, workdir, outputs)
     all_in = [p for pair in inputs for p in pair if p]
     spec.reach = reach(lab.file("schematic.spice"), plan.name, all_in, outputs)
     return spec

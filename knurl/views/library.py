@@ -20,7 +20,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import cores, lab as labs
+from .. import cores, lab as labs, verilog
 from ..assemble import outline, read_gds
 from ..build import build_source
 from ..errors import KnurlError
@@ -153,9 +153,13 @@ def characterise(specs: list, work: Path, jobs: int, corners=("typ", "slow"), lo
 
 
 def verilog_text(lab_list: list) -> str:
+    """Every lab's model.v, each cell's module first checked to have its pin plan's signal pins
+    (the LEF's and the Liberty's: a netlist from place and route connects each by name)."""
     parts = ["// knurl behavioural models, collected from each lab's model.v by `python -m knurl.views`.",
              "// Do not edit: edit labs/*/model.v and regenerate.", ""]
     for lab in lab_list:
+        for plan in lab.cells:
+            verilog.check_ports(lab.file("model.v"), plan)
         parts += [f"// ---- labs/{lab.name}/model.v", lab.file("model.v").read_text().rstrip(), ""]
     return "\n".join(parts) + "\n"
 

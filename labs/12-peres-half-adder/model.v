@@ -1,9 +1,15 @@
 // knurl_peres: reversible Peres gate on dual lines, P = A, Q = A xor B, R = (A and B) xor C.
 // P = A is the A line passing through; the model gives Q, R and their complements.
 // With C = 0 it is a half adder: Q is the sum, R the carry.
-module knurl_peres (input A, input B, input C, output Q, output QN, output R, output RN);
-  assign Q  = A ^ B;
+// Every pin of the pin plan is a port, in its order (the LEF's and the Liberty's pins). A pair's
+// value is its true line while its two lines differ; two equal (or open) lines are no value: x.
+module knurl_peres (input A, input AN, input B, input BN, input C, input CN,
+                    output Q, output QN, output R, output RN);
+  wire a = (A ^ AN) ? A : 1'bx;
+  wire b = (B ^ BN) ? B : 1'bx;
+  wire c = (C ^ CN) ? C : 1'bx;
+  assign Q  = a ^ b;
   assign QN = ~Q;
-  assign R  = (A & B) ^ C;
+  assign R  = (a & b) ^ c;
   assign RN = ~R;
 endmodule
