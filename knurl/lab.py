@@ -38,7 +38,8 @@ class PlanCell:
         return {p.name for p in self.pins if p.role == "command"}
 
     def clocks(self) -> set:
-        """True lines of the power-clock pairs: driven to a 1 on every pulse, not model inputs."""
+        """True lines of the power-clock pairs: driven to a 1 on every pulse; ports of the model,
+        but no logic inputs (its tables hold them at their 1)."""
         return {p.name for p in self.pins if p.role == "clock"}
 
     def logic_pairs(self, direction: str) -> list:

@@ -5,6 +5,7 @@ import importlib.util
 import itertools
 import os
 import random
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -77,6 +78,301 @@ def test_lef_and_verilog_equal_regenerated(tmp_path):
     """LEF and Verilog need no simulator: regenerated whole on every landing, equal to the letter."""
     assert views.lef_only(tmp_path) == committed(views.LEF_FILE), "lef/knurl.lef is stale: run `python -m knurl.views --lef-only`"
     assert views.verilog_text(labs.library_labs()) == committed(views.VERILOG_FILE), "verilog/knurl.v is stale"
+
+
+# -- the Verilog model's ports: the LEF's and the Liberty's pins (shared case c-verilog-ports) -
+# Each committed file read by a tool of the field, not by knurl: the Verilog by Yosys (its JSON
+# keeps a module's port order), the LEF and both Liberty files by OpenROAD (odb and OpenSTA).
+VERILOG_PORTS_CASE = ROOT.parent / "shared" / "cases" / "c-verilog-ports"
+
+
+def _tool(cmd: list, work: Path, name: str) -> str:
+    run = subprocess.run(cmd, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL, cwd=work)
+    text = run.stdout + run.stderr
+    (work / f"{name}.log").write_text(text)
+    assert run.returncode == 0, f"{cmd[0]} failed ({name}):\n{text[-2000:]}"
+    return text
+
+
+def _verilog_ports(verilog: Path, work: Path) -> dict:
+    """{module: [(port, direction)]} in header order, as Yosys reads the file."""
+    out = work / f"{verilog.stem}.json"
+    _tool(["yosys", "-q", "-p", f"read_verilog {verilog}; write_json {out}"], work, f"yosys_{verilog.stem}")
+    import json
+    modules = json.loads(out.read_text())["modules"]
+    return {m: [(p, d["direction"]) for p, d in v["ports"].items()] for m, v in modules.items()}
+
+
+def _lef_lib_pins(lef_file: Path, lib_files: list, work: Path, name: str) -> tuple:
+    """OpenROAD's reading: {macro: [(pin, direction)]} of each MACRO's SIGNAL pins in order, and
+    {library: {cell: {(pin, direction)}}} of each Liberty file (a three-state output is an output)."""
+    tech = liberty.kit_lib("typ").parent.parent / "lef" / "sg13g2_tech.lef"
+    script = work / f"{name}.tcl"
+    script.write_text("\n".join(
+        [f"read_lef {tech}", f"read_lef {lef_file}", *(f"read_liberty {p}" for p in lib_files),
+         "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] { puts \"KNURL-MACRO [$m getName]\"",
+         "  foreach t [$m getMTerms] { puts \"KNURL-LEF [$m getName] [$t getName] [$t getIoType] [$t getSigType]\" } } }",
+         "foreach lib [get_libs *] { foreach cell [get_lib_cells [get_name $lib]/*] {",
+         "  puts \"KNURL-CELL [get_name $lib] [get_name $cell]\"",
+         "  foreach pin [get_lib_pins -of_objects $cell] {",
+         "    puts \"KNURL-LIB [get_name $lib] [get_name $cell] [get_name $pin] [get_property $pin direction]\" } } }",
+         "exit"]) + "\n")
+    text = _tool(["openroad", "-no_init", "-no_splash", "-exit", str(script)], work, name)
+    lef_pins, lib_pins = {}, {}
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "KNURL-MACRO":
+            lef_pins[w[1]] = []
+        elif w[0] == "KNURL-LEF" and w[4] == "SIGNAL":
+            lef_pins[w[1]].append((w[2], w[3].lower()))
+        elif w[0] == "KNURL-CELL":
+            lib_pins.setdefault(w[1], {})[w[2]] = set()
+        elif w[0] == "KNURL-LIB":
+            lib_pins[w[1]][w[2]].add((w[3], "output" if w[4] == "tristate" else w[4]))
+    return lef_pins, lib_pins
+
+
+def _port_problems(modules: dict, lef_pins: dict, lib_pins: dict) -> list:
+    """Each cell's module has the LEF MACRO's signal pins in their order and direction, and the
+    pins of its cell in every Liberty file; every module, MACRO and cell has the other two."""
+    out = []
+    cells = sorted(set(modules) | set(lef_pins) | {c for cells in lib_pins.values() for c in cells})
+    for cell in cells:
+        ports, pins = modules.get(cell), lef_pins.get(cell)
+        if ports is None or pins is None:
+            out.append(f"{cell}: {'no module in the Verilog' if ports is None else 'no MACRO in the LEF'}")
+            continue
+        if ports != pins:
+            out.append(f"{cell}: module ports {' '.join(p + ':' + d for p, d in ports)}; "
+                       f"LEF pins {' '.join(p + ':' + d for p, d in pins)}")
+        for lib, lib_cells in sorted(lib_pins.items()):
+            if cell not in lib_cells:
+                out.append(f"{cell}: no cell in {lib}")
+            elif set(ports) != lib_cells[cell]:
+                out.append(f"{cell}: module ports differ from {lib}'s pins by "
+                           f"{' '.join(sorted(p + ':' + d for p, d in set(ports) ^ lib_cells[cell]))}")
+    return out
+
+
+def _port_damages(verilog: str, lef_text: str, libs: dict) -> list:
+    """(what, verilog, lef, {file name: text}): one thing changed in each, the rest committed."""
+    def once(text, old, new):
+        assert text.count(old) == 1, old
+        return text.replace(old, new)
+    start = verilog.index("module knurl_feynman ")
+    end = verilog.index("endmodule", start) + len("endmodule")
+    before = ("module knurl_feynman (input A, input B, output Q, output QN);\n  assign Q  = A ^ B;\n"
+              "  assign QN = ~(A ^ B);\nendmodule")
+    start2 = verilog.index("module knurl_maj3_2 ")
+    end2 = verilog.index("endmodule", start2) + len("endmodule")
+    um = lef_text.index("MACRO knurl_uma")
+    uma = once(once(lef_text[um:lef_text.index("END knurl_uma")], "  PIN SN\n", "  PIN SX\n"), "  END SN\n", "  END SX\n")
+    uma += lef_text[lef_text.index("END knurl_uma"):]
+
+    def without(text, start):        # a pin group up to its closing brace (4 spaces in)
+        return text[:start] + text[text.index("\n    }\n", start) + len("\n    }\n"):]
+    typ, slow = (views.lib_file(c).name for c in liberty.CORNERS)
+    tg = libs[typ].index("  cell (knurl_tgpair) {")
+    cn = libs[typ].index("    pin (CN) {", tg)
+    pe = libs[slow].index("  cell (knurl_peres) {")
+    rn = libs[slow].index("    pin (RN) {", pe)
+    return [
+        ("knurl_feynman's module as before issue 49 (A, B, Q, QN)", verilog[:start] + before + verilog[end:], lef_text, libs),
+        ("knurl_fredkin's B / BN and C / CN pairs in the other order",
+         once(verilog, "input B, input BN, input C, input CN,\n                      output Q",
+              "input C, input CN, input B, input BN,\n                      output Q"), lef_text, libs),
+        ("knurl_toffoli's RN an inout", once(verilog, "input CN, output R, output RN);", "input CN, output R, inout RN);"), lef_text, libs),
+        ("knurl_fa_1 with a port more (TE)", once(verilog, "module knurl_fa_1 (input A,", "module knurl_fa_1 (input TE, input A,"),
+         lef_text, libs),
+        ("knurl_maj3_2's module removed", verilog[:start2] + verilog[end2:], lef_text, libs),
+        ("knurl_uma's LEF pin SN renamed SX", verilog, lef_text[:um] + uma, libs),
+        (f"knurl_tgpair's pin CN removed from {typ}", verilog, lef_text, {**libs, typ: without(libs[typ], cn)}),
+        (f"knurl_peres's pin RN removed from {slow}", verilog, lef_text, {**libs, slow: without(libs[slow], rn)}),
+    ]
+
+
+@pytest.mark.needs("yosys", "openroad", "kit")
+def test_every_module_has_the_lef_and_liberty_pins(tmp_path, request):
+    """c-verilog-ports, for every cell: the module's ports in verilog/knurl.v (Yosys) are the
+    MACRO's SIGNAL pins in lef/knurl.lef, in order and direction, and the cell's pins in both
+    Liberty files (OpenROAD); the same judgement fails on each damaged copy of _port_damages."""
+    lib_files = [ROOT / views.lib_file(c) for c in liberty.CORNERS]
+    modules = _verilog_ports(ROOT / views.VERILOG_FILE, tmp_path)
+    lef_pins, lib_pins = _lef_lib_pins(ROOT / views.LEF_FILE, lib_files, tmp_path, "committed")
+    assert set(lef_pins) == set(all_cells()) and len(lib_pins) == len(lib_files)
+    problems = _port_problems(modules, lef_pins, lib_pins)
+    assert not problems, "\n".join(problems)
+    rows, missed = [], []
+    for what, verilog, lef_text, libs in _port_damages(committed(views.VERILOG_FILE), committed(views.LEF_FILE),
+                                                       {p.name: p.read_text() for p in lib_files}):
+        work = tmp_path / f"damage{len(rows)}"
+        work.mkdir()
+        (work / "knurl.v").write_text(verilog)
+        (work / "knurl.lef").write_text(lef_text)
+        for name, text in libs.items():
+            (work / name).write_text(text)
+        try:
+            found = _port_problems(_verilog_ports(work / "knurl.v", work),
+                                   *_lef_lib_pins(work / "knurl.lef", [work / p.name for p in lib_files], work, "damaged"))
+        except AssertionError as e:          # a copy a tool cannot read is no pass either
+            found = [f"unread: {str(e).splitlines()[0]}"]
+        rows.append(f"{what}: {'failed, as it must (' + found[0] + ')' if found else 'PASSED'}")
+        if not found:
+            missed.append(what)
+    report_table(request, "c-verilog-ports: every module's ports against the LEF's and both Liberty files' pins",
+                 "\n".join(rows) + f"\nPASS: {len(modules)} modules, {sum(len(p) for p in modules.values())} ports "
+                 "equal to the LEF's and both Liberty files' pins\n")
+    assert not missed, "damaged copies that passed: " + "; ".join(missed)
+
+
+@pytest.mark.needs("iverilog")
+def test_c_verilog_ports_netlist_elaborates_and_gives_the_feynman_function(tmp_path, request):
+    """c-verilog-ports as its README runs it: `iverilog -o gl.vvp gl.v verilog/knurl.v` elaborates
+    (it printed 2 errors, AN and BN no ports of u0); then tests/cases/gl_feynman_tb.v drives gl.v's
+    top over the four states of its pairs: Q = A xor B and QN its complement, as the case expects."""
+    gl = VERILOG_PORTS_CASE / "gl.v"
+    if not gl.is_file():
+        pytest.fail(f"{gl} is missing: CI runs with ../shared beside the clone", pytrace=False)
+    knurl_v = ROOT / views.VERILOG_FILE
+    printed = _tool(["iverilog", "-o", "gl.vvp", str(gl), str(knurl_v)], tmp_path, "case")
+    assert printed == "", printed
+    _tool(["iverilog", "-o", "tb.vvp", str(CASES / "gl_feynman_tb.v"), str(gl), str(knurl_v)], tmp_path, "bench")
+    out = _tool(["vvp", "-n", "tb.vvp"], tmp_path, "vvp")
+    rows = [tuple(line.split()[1:]) for line in out.splitlines() if line.startswith("KNURL ")]
+    expected = [("0", "0", "0", "1"), ("0", "1", "1", "0"), ("1", "0", "1", "0"), ("1", "1", "0", "1")]
+    report_table(request, "c-verilog-ports: gl.v with verilog/knurl.v in Icarus Verilog",
+                 "iverilog -o gl.vvp gl.v verilog/knurl.v: elaborated, nothing printed\n"
+                 + "\n".join(f"A={r[0]} B={r[1]}: Q={r[2]} QN={r[3]}" for r in rows)
+                 + f"\n{'PASS' if rows == expected else 'FAIL'}: Q = A xor B, QN = not Q\n")
+    assert rows == expected
+
+
+def _liberty_value(expr: str, values: dict) -> int:
+    """A Liberty function (!, *, +, parentheses, as the writer spells it) at the given inputs."""
+    py = re.sub(r"[A-Za-z_]\w*", lambda m: str(values[m.group(0)]), expr)
+    assert re.fullmatch(r"[01()!*+ ]*", py), f"a Liberty function this test does not read: {expr}"
+    return int(bool(eval(py.replace("!", " not ").replace("*", " and ").replace("+", " or "), {"__builtins__": {}})))
+
+
+def _gl_states(plan) -> list:
+    """(kind, {input pin: level}) of a planned cell: every state of its logic pairs (each
+    complement the inverse, the power clocks at their 1), then each logic pair with both lines
+    at 1 and both at 0 under every state of the others, then each power clock at its 0."""
+    inputs, clocks = plan.model_inputs(), plan.clocks()
+    comp = dict(plan.pairs("input"))
+
+    def lines(state, clock_level=1):
+        levels = {}
+        for t, v in state.items():
+            levels[t] = v
+            if comp.get(t):
+                levels[comp[t]] = 1 - v
+        for t in clocks:
+            levels[t], levels[comp[t]] = clock_level, 1 - clock_level
+        return levels
+    combos = [dict(zip(inputs, c)) for c in itertools.product((0, 1), repeat=len(inputs))]
+    out = [("valid", lines(s)) for s in combos]
+    for t in inputs:
+        if comp.get(t):
+            out += [(f"{t} {comp[t]} at {v}{v}", {**lines(s), t: v, comp[t]: v}) for s in combos for v in (0, 1)]
+    if clocks:
+        out += [("clock at 0", lines(s, 0)) for s in combos]
+    return out
+
+
+@pytest.mark.needs("iverilog", "openroad", "kit")
+def test_every_cell_simulates_in_a_netlist_of_its_lef_pins(tmp_path, request):
+    """Every cell instantiated as place and route writes it (every SIGNAL pin of its LEF MACRO
+    connected by name) elaborates with verilog/knurl.v without a warning; over every state of its
+    pairs (complements inverse, power clocks at their 1) each output is what both Liberty files'
+    `function` and `three_state` give (so each complement output the inverse of its true one);
+    a pair with equal lines, or a power clock at its 0, gives x on some output."""
+    lib_files = [ROOT / views.lib_file(c) for c in liberty.CORNERS]
+    lef_pins, _ = _lef_lib_pins(ROOT / views.LEF_FILE, lib_files, tmp_path, "read")
+    plans = {c.name: c for l in labs.library_labs() for c in l.cells}
+    funcs = []
+    for path in lib_files:
+        lib = liberty.parse(path)
+        funcs.append({str(c.args[0]).strip('"'): {str(p.args[0]).strip('"'): (str(p["function"]).strip('"'),
+                                                                                str(p["three_state"] or "").strip('"'))
+                                                    for p in c.get_groups("pin") if p["function"] is not None}
+                      for c in lib.get_groups("cell")})
+    decls, insts, steps, expect = [], [], [], []
+    for cell, pins in lef_pins.items():
+        if not pins:
+            insts.append(f"  {cell} u_{cell} ();")
+            continue
+        outs = [p for p, d in pins if d == "output"]
+        decls += [f"  {'reg' if d == 'input' else 'wire'} {cell}__{p};" for p, d in pins]
+        insts.append(f"  {cell} u_{cell} ({', '.join(f'.{p}({cell}__{p})' for p, _ in pins)});")
+        for kind, levels in _gl_states(plans[cell]):
+            assigns = " ".join(f"{cell}__{p} = {v};" for p, v in levels.items())
+            steps.append(f"    {assigns} #1 $display(\"KNURL {len(expect)} {' '.join(['%b'] * len(outs))}\", "
+                         f"{', '.join(f'{cell}__{o}' for o in outs)});")
+            expect.append((cell, kind, levels, outs))
+    (tmp_path / "gl.v").write_text("module gl_all;\n" + "\n".join(decls + insts)
+                                   + "\n  initial begin\n" + "\n".join(steps) + "\n    $finish;\n  end\nendmodule\n")
+    printed = _tool(["iverilog", "-g2012", "-Wall", "-o", "gl.vvp", "gl.v", str(ROOT / views.VERILOG_FILE)], tmp_path, "gl")
+    assert "warning" not in printed.lower() and "error" not in printed.lower(), printed[-2000:]
+    out = _tool(["vvp", "-n", "gl.vvp"], tmp_path, "gl_vvp")
+    got = {int(w[1]): w[2:] for w in (line.split() for line in out.splitlines()) if w and w[0] == "KNURL"}
+    assert sorted(got) == list(range(len(expect))), "vvp did not print every state"
+    wrong, no_x, valid = [], {}, 0
+    for n, (cell, kind, levels, outs) in enumerate(expect):
+        values = dict(zip(outs, got[n]))
+        if kind != "valid":
+            no_x.setdefault((cell, kind), True)
+            no_x[(cell, kind)] &= "x" not in values.values()
+            continue
+        valid += 1
+        for corner, f in zip(liberty.CORNERS, funcs):
+            for o in outs:
+                function, tri = f[cell][o]
+                want = "z" if tri and _liberty_value(tri, levels) else str(_liberty_value(function, levels))
+                if values[o] != want:
+                    wrong.append(f"{cell} {o} at {levels}: {values[o]}, {corner} Liberty {want}")
+    without_x = [f"{cell}: {kind} gives no x" for (cell, kind), none in no_x.items() if none]
+    report_table(request, "every cell in a netlist of its LEF pins (Icarus Verilog), against both Liberty files",
+                 f"{len(lef_pins)} cells elaborated without a warning; {valid} valid states, "
+                 f"{len(wrong)} outputs off the Liberty function; {len(no_x)} cases of a pair's lines equal or a power "
+                 f"clock at 0, {len(without_x)} without an x on some output\n")
+    assert not wrong, "\n".join(wrong[:20])
+    assert not without_x, "\n".join(without_x)
+
+
+def test_a_module_off_its_pin_plan_is_refused_by_the_views_and_the_model_tables(tmp_path):
+    """knurl.verilog.check_ports, before knurl.v is written (views.verilog_text) and before a cell's
+    truth table is run (verilog.cell_table: the SIM gate, the characterisation): a module that
+    lacks a pin of the plan, has one more, lists them in another order or turns a direction
+    is one KnurlError naming it; a table that leaves an input port open is one too."""
+    import dataclasses
+    import shutil
+    from knurl import verilog
+    lab = labs.load("03-feynman")
+    plan = lab.cells[0]
+    header = "module knurl_feynman (input A, input AN, input B, input BN, output Q, output QN);"
+    assert lab.file("model.v").read_text().count(header) == 1
+    for new, why in (("module knurl_feynman (input A, input B, output Q, output QN);", "lacks AN, BN"),
+                     ("module knurl_feynman (input A, input AN, input B, input BN, input T, output Q, output QN);",
+                      "has T, no pin of the plan"),
+                     ("module knurl_feynman (input AN, input A, input B, input BN, output Q, output QN);",
+                      "lists its ports as AN A B BN Q QN"),
+                     ("module knurl_feynman (input A, input AN, input B, input BN, output Q, inout QN);",
+                      "has QN in the other direction")):
+        folder = tmp_path / f"damage{len(list(tmp_path.iterdir()))}"
+        shutil.copytree(lab.path, folder, ignore=shutil.ignore_patterns("__pycache__"))
+        (folder / "model.v").write_text(lab.file("model.v").read_text().replace(header, new))
+        copy = dataclasses.replace(lab, path=folder)
+        with pytest.raises(KnurlError, match=why):
+            views.verilog_text([copy])
+        with pytest.raises(KnurlError, match=why):
+            verilog.cell_table(copy.file("model.v"), plan, folder / "table")
+    with pytest.raises(KnurlError, match="leaves input AN, BN open"):
+        verilog.truth_table(lab.file("model.v"), plan.name, ["A", "B"], ["Q", "QN"], tmp_path / "open")
+    table = verilog.cell_table(lab.file("model.v"), plan, tmp_path / "whole")
+    assert [(r["A"], r["B"], r["Q"], r["QN"]) for r in table] == [(0, 0, 0, 1), (0, 1, 1, 0), (1, 0, 1, 0), (1, 1, 0, 1)]
 
 
 @needs_tools

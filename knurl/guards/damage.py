@@ -291,7 +291,7 @@ def complement_contact(lab, plan, cell) -> list:
 
 def _inputs(plan) -> list:
     """Logical inputs: (true line, complement line or None), command pairs first; a power clock
-    is no model input (it is driven to its 1 on every pulse), so it is never swapped."""
+    is no logic input (it is driven to its 1 on every pulse), so it is never swapped."""
     if plan.kind == "dual-line":
         pairs = plan.logic_pairs("input")
         return sorted(pairs, key=lambda p: p[0] not in plan.commands())

@@ -54,7 +54,8 @@ With CINTP = CINT (a one-bit adder, or a row closed by the next slice) COUT = CI
 S = A xor B xor CIN and AOUT = A, as in the review. The models are in `model.v`.
 
 MAJ and the slice have one more input pair, the power clock PC / PCN (see the drive): it is no
-logic input (the models leave it out) but the pair the restored copy of A takes its levels from.
+logic input but the pair the restored copy of A takes its levels from: a port of the models, whose
+tables hold it at its 1 (at any other level the restored A is x in `model.v`).
 
 ## What to draw
 
