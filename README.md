@@ -198,7 +198,8 @@ and Verilog to the letter and the Liberty's structure without numbers, checks ea
 fingerprint (what its numbers were made from: drawing, lab files, code, kit, tools) and
 re-simulates one timing group per cell and corner, under each of its side conditions, at
 sampled grid points, and compares every input pin's capacitance, every cell at both corners,
-with a deck written in the test (docs/views.md). A
+with a deck written in the test, and each Verilog module's ports with the pins of its LEF MACRO
+and Liberty cells, read by Yosys and OpenROAD (docs/views.md, Verilog). A
 change to a cell, its lab files or the characterisation code fails the fingerprint check until
 `python -m knurl.views --labs LAB` (or `make views`) is run and its output committed.
 

@@ -10,7 +10,7 @@ lab's `reference.py` with `knurl.build.build_source`):
 | `lef/knurl.lef` | SITE `knurl_dh` and one MACRO per cell |
 | `lib/knurl_typ_1p20V_25C.lib` | NLDM Liberty, mos_tt, 1.20 V, 25 C |
 | `lib/knurl_slow_1p08V_125C.lib` | NLDM Liberty, mos_ss, 1.08 V, 125 C |
-| `verilog/knurl.v` | every lab's `model.v`, concatenated |
+| `verilog/knurl.v` | every lab's `model.v`, concatenated (each module checked against the pin plan first: see Verilog) |
 
 A new lab needs no new code: add it, run `make views`, commit the four files. `tests/test_3_views.py`
 fails until you do (the views must cover every cell and equal a fresh regeneration).
@@ -42,6 +42,29 @@ Written by our own writer from the built GDS (KLayout), not Magic's `lef write`:
   pin's metal; in the full-profile routed block, before the cuts were listed, 21 kit DRC errors
   (V1.a, M2.c1) were its vias overlapping ours on knurl_maj, knurl_uma, knurl_cuccaro_slice and
   knurl_feynman; with the cuts listed, none (reports/block.md).
+
+## Verilog
+
+`verilog/knurl.v` is every library lab's `model.v`, concatenated. Each cell's module has every
+signal pin of its LEF MACRO and Liberty cell, in the order of `pins.toml`: both lines of every
+pair (A, AN ...), the power clocks (PC, PCN) and every output line, so a netlist written by
+place and route, which connects each pin by name, elaborates (the shared case c-verilog-ports:
+before issue 49 the dual-line modules had the true input lines only, and Icarus refused AN and
+BN of knurl_feynman). The rails VDD and VSS are ports of no module, as in the kit's standard-cell
+Verilog: `knurl_tap` and `knurl_fill` have no port (the kit's `sg13g2_fill_1` has none either).
+
+- A pair's value is its true line while its two lines differ; two equal (or open) lines are no
+  value, and the outputs they decide are x.
+- The power clock of knurl_maj and knurl_cuccaro_slice: the restored A takes its levels from it.
+  It has A's value while the clock is at its 1 (PC 1, PCN 0); at any other level it is x.
+- `knurl.verilog.check_ports` refuses a module whose ports are not the pin plan's signal pins
+  (a pin lacking or more, another order or direction) before `knurl.v` is written and before any
+  truth table of a cell is run (`verilog.cell_table`: the SIM gate, the characterisation, the
+  studies). Those tables drive each complement line to the inverse of its true line and hold the
+  power clocks at their 1; a table that leaves an input port open is an error, never a z.
+- The models' functions did not change: in every state of its pairs each module gives what the
+  Liberty files, written from the models before issue 49, hold as `function` and `three_state`
+  (Checks, Verilog ports).
 
 ## Liberty: what was simulated
 
@@ -204,6 +227,18 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 `make views-check` does the full regeneration:
 
 - Every cell of every lab is in the LEF, both Liberty files and `knurl.v`.
+- **Verilog ports** (and the shared case c-verilog-ports): each committed file read by a tool of
+  the field, the Verilog by Yosys, the LEF and both Liberty files by OpenROAD. Each module's ports
+  must be its MACRO's SIGNAL pins in order and direction and its cell's pins in both Liberty
+  files; the same judgement must fail on copies with knurl_feynman's module as before issue 49,
+  two pairs of knurl_fredkin in the other order, an output an inout, a port more, a module
+  removed, a LEF pin renamed and a pin removed from each Liberty file. The case is run as its
+  README says (`iverilog -o gl.vvp gl.v verilog/knurl.v`, nothing printed), and a bench of ours
+  (`tests/cases/gl_feynman_tb.v`) must give Q = A xor B and QN its complement on all four
+  states. Every cell is then instantiated as place and route writes it (every SIGNAL pin of its
+  MACRO, by name) and simulated in Icarus (`-Wall`, no warning) over every state of its pairs.
+  Each output must be what both Liberty files' `function` and `three_state` give. Each pair
+  with equal lines, and each power clock at its 0, must give x on some output.
 - **LEF and Verilog**: regenerated from the rebuilt cells (no simulator needed) and equal to the
   committed files to the letter.
 - **Liberty structure**: both Liberty files written again from the rebuilt cells with every
