@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from knurl import cores, lab as labs
+from knurl import cores, lab as labs, pdk
 from knurl.errors import KnurlError
 from knurl.block import flow as block, railparity
 from conftest import load_case, report_table
@@ -162,6 +162,30 @@ def test_block_sta_through_our_cells(ci_block, corner):
     assert timed == logic, f"{corner}: no timed path through {sorted(logic - timed)}"
     assert c.ok, c.detail
     assert c.data["through_worst"] >= c.data["setup"]
+
+
+@pytest.mark.needs("iverilog", "kit")
+def test_block_netlist_elaborates_with_the_library_verilog(ci_block, shared_dir, tmp_path, request):
+    """c-verilog-ports on a netlist place and route wrote: the routed block's 6_final.v as ORFS left
+    it (every library cell, every pin connected by name) elaborates in Icarus Verilog with
+    verilog/knurl.v and the kit's sg13g2_stdcell.v, and holds every knurl instance the DEF has."""
+    netlist = block.Run(block.PROFILES["ci"], (shared_dir / "work").resolve(), "ci").final("v")
+    assert netlist.is_file(), f"{netlist}: the flow wrote no final netlist"
+    text = netlist.read_text()
+    logic = [c.name for lab in labs.library_labs() for c in lab.cells if c.kind not in ("tap", "fill")]
+    in_netlist = {k: len(re.findall(rf"^\s*{k}\s", text, re.M)) for k in logic}   # taps and fill: physical only
+    kit_v = pdk.stdcell_dir() / "verilog"
+    out = subprocess.run(["iverilog", "-o", str(tmp_path / "block.vvp"), "-s", block.TOP, str(netlist),
+                          str(ROOT / "verilog" / "knurl.v"), str(kit_v / "sg13g2_stdcell.v"), str(kit_v / "sg13g2_udp.v")],
+                         capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    # Icarus says "sorry" to the kit's flip-flops' `ifnone` edge paths (timing only) and goes on
+    printed = [line for line in (out.stdout + out.stderr).splitlines() if "sorry: ifnone" not in line]
+    report_table(request, "c-verilog-ports on the routed block (6_final.v, verilog/knurl.v, the kit's Verilog)",
+                 f"{'PASS' if out.returncode == 0 and not printed else 'FAIL'}: iverilog exited {out.returncode}; "
+                 f"{sum(in_netlist.values())} instances of the {len(logic)} logic cells in the netlist\n"
+                 + "".join(f"  {line}\n" for line in printed[:10]))
+    assert out.returncode == 0 and not printed, "\n".join(printed[-40:])
+    assert all(in_netlist[k] == ci_block.counts.get(k) for k in logic), f"netlist {in_netlist}, DEF {ci_block.counts}"
 
 
 # -- the planted fault ----------------------------------------------------------------------

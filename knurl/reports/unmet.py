@@ -185,7 +185,8 @@ BRIEF = {
                              "test_every_module_has_the_lef_and_liberty_pins",
                              "test_c_verilog_ports_netlist_elaborates_and_gives_the_feynman_function",
                              "test_every_cell_simulates_in_a_netlist_of_its_lef_pins",
-                             "test_a_module_off_its_pin_plan_is_refused_by_the_views_and_the_model_tables")),
+                             "test_a_module_off_its_pin_plan_is_refused_by_the_views_and_the_model_tables")
+                 + _tests("test_4_block", "test_block_netlist_elaborates_with_the_library_verilog")),
     "ci-nocopy": Proof(_tests("test_5_nocopy", "test_no_reference_cell_copies_a_kit_cell",
                               "test_kit_inverter_copied_into_our_frame_is_caught",
                               "test_copy_flipped_into_upper_row_one_site_in_is_caught")),

@@ -238,7 +238,12 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   states. Every cell is then instantiated as place and route writes it (every SIGNAL pin of its
   MACRO, by name) and simulated in Icarus (`-Wall`, no warning) over every state of its pairs.
   Each output must be what both Liberty files' `function` and `three_state` give. Each pair
-  with equal lines, and each power clock at its 0, must give x on some output.
+  with equal lines, and each power clock at its 0, must give x on some output. And a netlist
+  place and route wrote: the routed CI block's `6_final.v` as ORFS left it must elaborate in
+  Icarus with `knurl.v` and the kit's Verilog (`tests/test_4_block.py`). The flow writes no tap
+  or fill instance into it (physical only); every logic cell is there as often as in the DEF.
+  With the modules as before issue 49 it printed 40 errors (the complement pins of every
+  dual-line instance).
 - **LEF and Verilog**: regenerated from the rebuilt cells (no simulator needed) and equal to the
   committed files to the letter.
 - **Liberty structure**: both Liberty files written again from the rebuilt cells with every
