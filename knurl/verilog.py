@@ -7,7 +7,7 @@ from pathlib import Path
 from . import pdk, tools
 from .errors import KnurlError
 
-DIRECTIONS = ("input", "output", "inout")
+PORT_KINDS = ("input", "output", "inout")
 
 
 def module_ports(model: Path, module: str) -> list[tuple[str, str]]:
@@ -21,7 +21,7 @@ def module_ports(model: Path, module: str) -> list[tuple[str, str]]:
         words = item.split()
         if not words:
             continue
-        if words[0] in DIRECTIONS:
+        if words[0] in PORT_KINDS:
             direction = words[0]
         if direction is None or "[" in item or len(words) > 3:
             raise KnurlError(f"{model}: module {module}: port '{item.strip()}' is not a one-bit ANSI port")

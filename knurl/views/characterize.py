@@ -70,8 +70,9 @@ class CellSpec:
     netlist: str = ""                   # extracted R+C netlist (path)
     top: str = ""                       # its subcircuit
     ports: list = field(default_factory=list)
-    # power-clock pairs (pins.toml role = "clock"): no logic inputs (the model's table holds them at
-    # their 1 too, knurl.verilog.cell_table); every deck holds them at their 1 (true line at VDD, complement at 0), the level they are pulsed to whenever data moves
+    # power-clock pairs (pins.toml role = "clock"): no logic inputs (the model's table holds them
+    # at their 1 too, knurl.verilog.cell_table); every deck holds them at their 1 (true line at
+    # VDD, complement at 0), the level they are pulsed to whenever data moves
     clocks: list = field(default_factory=list)
     fingerprint: str = ""               # what the numbers are made from (knurl.views.fingerprint)
 
