@@ -172,8 +172,12 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
   The window matters for the power clocks: knurl_cuccaro_slice's PC takes charge for tens of ns
   after its fall (typ: 7.63 fF over 5 ns and 7.86 fF over 10 ns in the test's deck below,
   8.296 fF committed over 40 ns); the table holds the benches' 40 ns.
-- **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): not inputs of the model, so
-  no arcs; every deck holds them at their 1 (PC at VDD, PCN at 0), the level they are pulsed to
+  Both files were characterised again at a5019bb (the models with every pin, issue 49; same
+  decks): every number within 1.03 % of the b539315 run, the largest knurl_fredkin CN's typ
+  rise capacitance (6.071 to 6.010 fF) and knurl_gdimux BN's slow one (7.473 to 7.396 fF),
+  Magic's extraction not being repeatable to the last coupling capacitor (Checks, Regeneration).
+- **Power clocks** (pins.toml `role = "clock"`, lab 06's PC/PCN): no logic inputs of the model
+  (ports of it, held at their 1 in its tables), so no arcs; every deck holds them at their 1 (PC at VDD, PCN at 0), the level they are pulsed to
   whenever data moves in the lab's drive. Their pin capacitance comes from the same deck, under
   every state of the data pairs (before, from a deck of their own with every data input at 0
   only: the table above).
@@ -191,6 +195,8 @@ the kit's models (`.lib cornerMOSlv.lib mos_tt|mos_ss`).
 
 ## Run time
 
+- Models with every pin (commit a5019bb, `python -m knurl.views --jobs 6`): 17 cells, 354 jobs,
+  1403 s wall on 6 processes pinned to 6 cores; tests ran on the other two.
 - Pin capacitance from a deck of its own (commit b539315, `python -m knurl.views --jobs 6`): 17
   cells, 354 jobs (290 benches, 30 pin-capacitance decks, 34 leakage runs), 1773 s wall on 6
   processes while other simulations shared the machine for part of the run. The

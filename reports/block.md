@@ -8,13 +8,13 @@ Die 180 x 180 um, core inset 30 um, clock 5 ns, 2 instances of each logic cell, 
 
 | check | result | detail | time |
 |---|---|---|---|
-| flow | PASS | ORFS synth to finish in 136 s | 136 s |
+| flow | PASS | ORFS synth to finish in 121 s | 121 s |
 | cells | PASS | 17 of 17 library cells placed | 0 s |
-| railparity | PASS | 91 double-height instances, 273 rail pins: all on rails of their own net | 1 s |
-| drc | PASS | 0 errors | 60 s |
-| lvs | PASS | kit KLayout LVS (deep) on 6_final.gds as written: netlists match | 10 s |
-| sta_typ | PASS | typ: worst setup slack 3.346 ns, hold 0.305 ns; through knurl cells 3.671 ns on 30 instances | 0 s |
-| sta_slow | PASS | slow: worst setup slack 2.823 ns, hold 0.489 ns; through knurl cells 2.823 ns on 30 instances | 0 s |
+| railparity | PASS | 91 double-height instances, 273 rail pins: all on rails of their own net | 0 s |
+| drc | PASS | 0 errors | 42 s |
+| lvs | PASS | kit KLayout LVS (deep) on 6_final.gds as written: netlists match | 7 s |
+| sta_typ | PASS | typ: worst setup slack 3.333 ns, hold 0.313 ns; through knurl cells 3.655 ns on 30 instances | 0 s |
+| sta_slow | PASS | slow: worst setup slack 2.798 ns, hold 0.500 ns; through knurl cells 2.798 ns on 30 instances | 0 s |
 
 ## Area
 
@@ -42,10 +42,10 @@ Die 32400 um², core 14005 um², cells 9012 um² (ours, the kit's, taps and fill
 | knurl_maj3_2 | 10-carry-maj | 2 |
 | knurl_peres | 12-peres-half-adder | 2 |
 
-Kit cells (968 instances): buf_1 27, buf_4 1, buf_8 16, decap_4 123, decap_8 261, dfrbpq_1 94, fill_1 133, fill_2 149, inv_1 31, xnor2_1 38, xor2_1 95.
+Kit cells (959 instances): buf_1 27, buf_4 1, buf_8 16, decap_4 119, decap_8 266, dfrbpq_1 94, fill_1 132, fill_2 140, inv_1 31, xnor2_1 38, xor2_1 95.
 
 ## Run time
 
-On 4 cores: flow 136 s (synth 5, floorplan 7, place 10, cts 6, route 94, finish 14), sign-off 72 s, total 208 s.
+On 4 cores: flow 121 s (synth 5, floorplan 7, place 10, cts 5, route 83, finish 11), sign-off 50 s, total 171 s.
 
 ![the routed block](block.png)
