@@ -3,6 +3,7 @@ read by OpenSTA beside the kit's Liberty, one arc per cell re-simulated with ngs
 damaged copies of tests/cases/views_damage.py caught."""
 import importlib.util
 import itertools
+import json
 import os
 import random
 import re
@@ -98,7 +99,6 @@ def _verilog_ports(verilog: Path, work: Path) -> dict:
     """{module: [(port, direction)]} in header order, as Yosys reads the file."""
     out = work / f"{verilog.stem}.json"
     _tool(["yosys", "-q", "-p", f"read_verilog {verilog}; write_json {out}"], work, f"yosys_{verilog.stem}")
-    import json
     modules = json.loads(out.read_text())["modules"]
     return {m: [(p, d["direction"]) for p, d in v["ports"].items()] for m, v in modules.items()}
 
@@ -346,10 +346,14 @@ def test_a_module_off_its_pin_plan_is_refused_by_the_views_and_the_model_tables(
     """knurl.verilog.check_ports, before knurl.v is written (views.verilog_text) and before a cell's
     truth table is run (verilog.cell_table: the SIM gate, the characterisation): a module that
     lacks a pin of the plan, has one more, lists them in another order or turns a direction
-    is one KnurlError naming it; a table that leaves an input port open is one too."""
+    is one KnurlError naming it; a table that leaves an input port open is one too. Every cell of
+    every lab (the hv labs and lab 11's adder too, which have no views) passes the check."""
     import dataclasses
     import shutil
     from knurl import verilog
+    for each in labs.all_labs():
+        for cell in each.cells:
+            verilog.check_ports(each.file("model.v"), cell)
     lab = labs.load("03-feynman")
     plan = lab.cells[0]
     header = "module knurl_feynman (input A, input AN, input B, input BN, output Q, output QN);"
