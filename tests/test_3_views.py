@@ -4,6 +4,7 @@ damaged copies of tests/cases/views_damage.py caught."""
 import importlib.util
 import itertools
 import json
+import math
 import os
 import random
 import re
@@ -11,6 +12,7 @@ import subprocess
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from knurl import cores
@@ -578,24 +580,290 @@ def test_halved_delay_fails_the_resimulation(prepared, tmp_path):
     assert abs(sim - table) / abs(sim) > TOLERANCE, (sim, table)
 
 
+LIBERTY_NUMBERS_CASE = ROOT.parent / "shared" / "cases" / "c-liberty-numbers"
+# the case's damage, as its README states it: knurl_fa_1's S from B, cell_fall, typ, times 1.3
+LIBERTY_NUMBERS_TABLE = ("typ", "knurl_fa_1", ("timing", "S", "B", "cell_fall"))
+
+
+def _case_damaged(patch: Path, work: Path) -> tuple[str, str, list]:
+    """(corner, the damaged text, [(cell, table key)] the patch changed) of a deliberate damage
+    to a committed Liberty file, on a copy. Where its context still matches the committed file
+    it is applied with `git apply`; where the file was characterised again after the case was
+    written (its numbers moved within 1 %), the same damage is written on the committed file: the
+    patch is applied to the file it was made on (its `index` line names it; git keeps it), the
+    tables it changed are found by reading both with the Liberty parser, and each changed entry
+    of the committed file is multiplied by what the patch multiplied it by."""
+    text = patch.read_text()
+    rel = re.search(r"^diff --git a/(\S+) b/", text, re.M).group(1)
+    corner = next(c for c in liberty.CORNERS if views.lib_file(c) == Path(rel))
+    copy = work / "as_committed"
+    (copy / rel).parent.mkdir(parents=True, exist_ok=True)
+    (copy / rel).write_text(committed(Path(rel)))
+    if subprocess.run(["git", "apply", "--check", str(patch)], cwd=copy, capture_output=True).returncode == 0:
+        subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True, capture_output=True)
+        base, damaged = liberty.parse(ROOT / rel), liberty.parse(copy / rel)
+        return corner, (copy / rel).read_text(), _changed_tables(base, damaged)
+    blob = re.search(r"^index ([0-9a-f]+)\.\.", text, re.M).group(1)
+    got = subprocess.run(["git", "cat-file", "blob", blob], cwd=ROOT, capture_output=True, text=True)
+    assert got.returncode == 0, f"{patch.name} does not apply to {rel}, and git has not the file it was made on ({blob})"
+    made_on = work / "made_on"
+    (made_on / rel).parent.mkdir(parents=True, exist_ok=True)
+    (made_on / rel).write_text(got.stdout)
+    before = liberty.parse(made_on / rel)
+    subprocess.run(["git", "apply", str(patch)], cwd=made_on, check=True, capture_output=True)
+    changed = _changed_tables(before, liberty.parse(made_on / rel))
+    assert changed, f"{patch.name} changes no table of {rel}"
+    out = committed(Path(rel))
+    for cell, (group, output, related, kind), ratio in changed:
+        out, _ = _damage().lib_table_scaled(out, cell, output, group, related, kind, ratio.tolist())
+    return corner, out, [(cell, key) for cell, key, _ in changed]
+
+
+def _changed_tables(before, after) -> list:
+    """[(cell, (group, output, related pins, kind), after / before entry by entry)] of every
+    timing and internal_power table whose values differ."""
+    import numpy as np
+    out = []
+    for cell in before.get_groups("cell"):
+        other = after.get_group("cell", cell.args[0])
+        for pin in cell.get_groups("pin"):
+            for group in ("timing", "internal_power"):
+                for g, h in zip(pin.get_groups(group), other.get_group("pin", pin.args[0]).get_groups(group)):
+                    for t in g.groups:
+                        if t.get("values") is None:
+                            continue
+                        a = t.get_array("values").astype(float)
+                        b = h.get_group(t.group_name).get_array("values").astype(float)
+                        if not np.array_equal(a, b):
+                            out.append((str(cell.args[0]), (group, str(pin.args[0]),
+                                        str(g["related_pin"]).strip('"'), t.group_name), b / a))
+    return out
+
+
+def _judged(lib, specs: dict, corner: str, sims) -> list:
+    return [f for spec in specs.values() for f in resim.judge(resim.committed(lib, spec), spec, corner, sims)]
+
+
+def _scaled(numbers: dict, key: tuple, factor: float, entry=None) -> dict:
+    out = dict(numbers)
+    values = np.array(numbers[key], dtype=float)
+    if entry is None:
+        values = values * factor
+    else:
+        values[entry] *= factor
+    out[key] = values
+    return out
+
+
 @needs_tools
-@pytest.mark.long(3)
-def test_sampled_groups_resimulate_within_tolerance(prepared, request):
-    """Per cell and corner one timing group drawn by a fixed seed (printed; KNURL_SEED=N draws
-    others), all four tables at resim.POINTS grid points, the pin capacitances and every leakage
-    state: within resim.TOLERANCE of the committed files."""
+@pytest.mark.long(6)
+def test_every_liberty_group_resimulates_and_a_damaged_table_fails(prepared, tmp_path, request):
+    """c-liberty-numbers, and every group of both Liberty files: every bench of every cell
+    re-simulated at resim.POINTS grid points per cell and corner (a fixed seed, printed;
+    KNURL_SEED=N draws others), every timing and internal_power table of every group there, and
+    every leakage state, within the tolerance of the committed files. The same judgement must
+    fail on the case's copy (naming knurl_fa_1, pin S, the group from B, cell_fall and nothing
+    else), on every table of every group of every cell and corner multiplied by 1.3 and by 1/1.3
+    alone (the rest passing), and on copies written through the parser: a power table of a
+    restoring cell, a table removed, a leakage state removed, the cell leakage, a table of the slow
+    file alone. Listed, not failed: what it cannot see (an entry off the drawn points; internal
+    energies under the floor)."""
     work, specs, _ = prepared
     seed = _seed(request, GROUP_SEED)
-    libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
     start = time.time()
-    found, bad = resim.run(list(specs.values()), libs, work / "resim_all", JOBS, seed)
-    worst = sorted(found, key=lambda f: -f.error if f.error == f.error else 0)[:5]
-    print(f"{len(found)} values re-simulated in {time.time() - start:.0f} s; the farthest:\n"
-          + "\n".join(f.line() for f in worst))
-    assert len({f.where.split()[1] for f in found}) == len(specs), "a cell was not re-simulated"
-    timed = {f.where.split()[1] for f in found if "->" in f.where}
-    assert timed == {n for n, s in specs.items() if s.has_arcs}, "a cell with arcs had no table re-simulated"
-    assert not bad, f"seed {seed}: {len(bad)} values off by more than {resim.TOLERANCE:.0%}:\n" + "\n".join(f.line() for f in bad[:20])
+    sims = resim.simulate(list(specs.values()), list(liberty.CORNERS), work / "resim_all", JOBS, seed,
+                          log=lambda s: None)
+    seconds = time.time() - start
+    libs = {c: liberty.parse(ROOT / views.lib_file(c)) for c in liberty.CORNERS}
+    table, missed, misses = [], [], []
+    found = {c: _judged(libs[c], specs, c, sims) for c in libs}
+    for corner, spec in ((c, s) for c in libs for s in specs.values() if s.has_arcs):
+        numbers = resim.committed(libs[corner], spec)
+        tables = [k for k in numbers if k[0] in ("timing", "internal_power")]
+        points = sims.points[(corner, spec.name)]
+        compared = {(f.key, f.point) for f in found[corner] if f.where.split()[1] == spec.name}
+        assert tables and len(points) == resim.POINTS and compared >= {(k, p) for k in tables for p in points}, \
+            f"{corner} {spec.name}: a table or point was not compared"
+    every = [f for c in libs for f in found[c]]
+    bad = [f for f in every if not f.ok]
+    worst = sorted(every, key=lambda f: -f.error if f.ok and f.error == f.error and not f.floor else 0)[:3]
+    table.append(f"committed files: {len(every)} values of {sum(s.has_arcs for s in specs.values())} cells x 2 "
+                 f"corners compared ({seconds:.0f} s of simulation), {len(bad)} off; the farthest timing values: "
+                 + "; ".join(f.line() for f in worst))
+
+    # the shared case, on a copy
+    corner, text, changed = _case_damaged(LIBERTY_NUMBERS_CASE / "liberty_fa1_cellfall_x1.3.patch", tmp_path / "case")
+    assert (corner, *changed[0]) == LIBERTY_NUMBERS_TABLE and len(changed) == 1, changed
+    (tmp_path / "case.lib").write_text(text)
+    caught = [f for f in _judged(liberty.parse(tmp_path / "case.lib"), specs, corner, sims) if not f.ok]
+    table.append(f"c-liberty-numbers: {len(caught)} values off, " + (caught[0].line() if caught else "PASSED"))
+    if not caught or {(f.where.split()[1], f.key) for f in caught} != {LIBERTY_NUMBERS_TABLE[1:]}:
+        missed.append(f"c-liberty-numbers: {[f.line() for f in caught] or 'passed'}")
+
+    # every table of every group alone, each way; the rest of its cell and corner passing
+    swept = {"timing": [0, 0], "internal_power": [0, 0]}          # copies, copies that failed
+    power_passed = []
+    for corner, spec in ((c, s) for c in libs for s in specs.values() if s.has_arcs):
+        numbers = resim.committed(libs[corner], spec)
+        for key in (k for k in numbers if k[0] in swept):
+            for factor in (1.3, 1 / 1.3):
+                off = [f for f in resim.judge(_scaled(numbers, key, factor), spec, corner, sims) if not f.ok]
+                swept[key[0]][0] += 1
+                swept[key[0]][1] += bool(off)
+                if any(f.key != key for f in off):
+                    missed.append(f"{corner} {spec.name} {key} x {factor:.3g}: another value failed too: {off[0].line()}")
+                if not off and key[0] == "timing":
+                    missed.append(f"{corner} {spec.name} {key} x {factor:.3g} passed")
+                elif not off:
+                    power_passed.append(f"{corner} {spec.name} {key} x {factor:.3g}")
+    table.append("every table alone x 1.3 and x 1/1.3: " + "; ".join(
+        f"{n} {group} copies, {caught} failed" for group, (n, caught) in swept.items()))
+    if power_passed:
+        misses.append(f"{len(power_passed)} of {swept['internal_power'][0]} copies with an internal_power table times "
+                      f"1.3 or 1/1.3 passed the re-simulation: every entry drawn lies within the floor "
+                      f"({resim.power_floor('typ') * 1e6:.1f} aJ typ) of the one-copy deck; the first: {power_passed[0]}")
+
+    # copies written as text and read by the parser
+    fa = specs["knurl_fa_1"]
+    typ_text, slow_text = committed(views.lib_file("typ")), committed(views.lib_file("slow"))
+    dmg = _damage()
+    points = sims.points[("typ", "knurl_fa_1")]
+    off_grid = next((i, j) for i in range(7) for j in range(7) if (i, j) not in points)
+    texts = [
+        ("typ", "knurl_fa_1 S from B rise_power x 1.3",
+         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "internal_power", "B", "rise_power", 1.3)[0], True),
+        ("typ", "knurl_fa_1 S from B cell_fall removed",
+         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", None)[0], True),
+        ("typ", "knurl_fa_1 leakage state A*B*CI removed", _without_leakage(typ_text, "knurl_fa_1", "A*B*CI"), True),
+        ("typ", "knurl_fa_1 cell_leakage_power x 1.3", _cell_leakage_scaled(typ_text, "knurl_fa_1", 1.3), True),
+        ("slow", "slow file alone: knurl_fa_1 S from B cell_fall x 1.3",
+         dmg.lib_table_scaled(slow_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", 1.3)[0], True),
+        ("typ", f"knurl_fa_1 S from B cell_fall x 1.3 at one entry off the drawn points, {off_grid}",
+         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", 1.3, [off_grid])[0], True),
+    ]
+    for n, (corner, what, damaged, must_fail) in enumerate(texts):
+        path = tmp_path / f"copy_{n}.lib"
+        path.write_text(damaged)
+        off = [f for f in resim.judge(resim.committed(liberty.parse(path), fa), fa, corner, sims) if not f.ok]
+        other = libs["slow" if corner == "typ" else "typ"]
+        others_pass = all(f.ok for f in resim.judge(resim.committed(other, fa), fa, "slow" if corner == "typ" else "typ", sims))
+        table.append(f"{corner} copy, {what}: " + (f"failed, as it must ({off[0].line()})" if off else "PASSED")
+                     + ("" if others_pass else "; the other corner failed too"))
+        if must_fail and not off:
+            (misses if "off the drawn points" in what else missed).append(f"{corner} copy, {what}: passed")
+        assert others_pass
+    report_table(request, "c-liberty-numbers, and every Liberty group re-simulated (knurl.views.resim)", "\n".join(table) + "\n")
+    request.node.user_properties.append(("misses", misses))
+    assert not bad, f"seed {seed}: {len(bad)} values off:\n" + "\n".join(f.line() for f in bad[:20])
+    assert not missed, "\n".join(missed[:20])
+
+
+def _xor_spec() -> "ch.CellSpec":
+    """A made-up two-input restoring cell X = A xor B: each pin's group holds two benches (B or A
+    at 0 and at 1), so the worst and the mean of the benches are judged on unequal inputs."""
+    rows = [{"A": a, "B": b, "X": a ^ b} for a in (0, 1) for b in (0, 1)]
+    return ch.CellSpec("xor_made_up", "restoring", "none", 1.0, [("A", None), ("B", None)], ["X"], rows,
+                       {"A": {"X"}, "B": {"X"}})
+
+
+def _made_up_sims(spec, values: dict, point=(2, 3), leak=None) -> "resim.Simulated":
+    """A Simulated of one point at both corners: values {bench: {table kind: value}}, every
+    other kind 1.0."""
+    benches = {}
+    for corner in liberty.CORNERS:
+        benches[(corner, spec.name)] = {
+            (b, 0): ch.BenchResult(spec.name, corner, b, {"X": {k: [values.get(b, {}).get(k, 1.0)] for k in ch.TABLE_KEYS}})
+            for b in ch.benches(spec)}
+    leak = leak or {"!A*!B": 100.0, "!A*B": 100.0, "A*!B": 100.0, "A*B": 100.0}
+    return resim.Simulated(0, {(c, spec.name): [point] for c in liberty.CORNERS}, benches,
+                           {(c, spec.name): dict(leak) for c in liberty.CORNERS})
+
+
+def _numbers_as(spec, sims, corner: str, point=(2, 3)) -> dict:
+    """The committed numbers equal to what the simulation gives (every finding passes)."""
+    numbers = {}
+    for f in resim.judge({}, spec, corner, sims):
+        if f.point:
+            values = np.full((7, 7), np.nan)
+            values[point] = f.simulated
+            numbers[f.key] = values
+        else:
+            numbers[f.key] = f.simulated
+    return numbers
+
+
+def _off(spec, corner: str, sims, numbers: dict, key: tuple, value: float, point=(2, 3)) -> list:
+    changed = dict(numbers)
+    if isinstance(numbers[key], np.ndarray):
+        changed[key] = numbers[key].copy()
+        changed[key][point] = value
+    else:
+        changed[key] = value
+    return [f for f in resim.judge(changed, spec, corner, sims) if not f.ok]
+
+
+def test_resimulation_judges_each_limit_and_the_worst_and_mean_of_the_benches():
+    """knurl.views.resim.judge on made-up numbers (no simulator): a timing table holds the worst
+    of its benches and an internal_power table their mean, in either order of the benches; each
+    limit just past on each side fails and just inside passes, the expected answers written
+    here: 5 % relative (and the mission's 10 %), the internal-energy floor (1 % of 1 fF * VDD^2:
+    14.4 aJ typ, 11.66 aJ slow), the leakage floor (1 pW); a missing number fails; one value off
+    fails alone, the other corner and groups passing."""
+    spec = _xor_spec()
+    a_low, a_high = [b for b in ch.benches(spec) if b.group == 0]
+    timing_a = ("timing", "X", "A", "cell_rise")
+    power_a = ("internal_power", "X", "A", "rise_power")
+    for first, second in ((1.0, 2.0), (2.0, 1.0)):               # the benches in either order
+        sims = _made_up_sims(spec, {a_low: {"cell_rise": first, "rise_power": first * 1e-3},
+                                    a_high: {"cell_rise": second, "rise_power": second * 1e-3}})
+        numbers = _numbers_as(spec, sims, "typ")
+        assert numbers[timing_a][2, 3] == 2.0 and numbers[power_a][2, 3] == pytest.approx(1.5e-3)
+        assert not _off(spec, "typ", sims, numbers, timing_a, 2.0)
+        assert [f.key for f in _off(spec, "typ", sims, numbers, timing_a, 1.0)] == [timing_a], "the least of the benches passed"
+        assert not _off(spec, "typ", sims, numbers, power_a, 1.5e-3)
+        assert _off(spec, "typ", sims, numbers, power_a, 2.0e-3), "the greater bench's energy passed"
+        assert _off(spec, "typ", sims, numbers, power_a, 1.0e-3), "the lesser bench's energy passed"
+
+    sims = _made_up_sims(spec, {a_low: {"cell_rise": 1.0, "rise_power": 0.0}, a_high: {"cell_rise": 1.0, "rise_power": 0.0}})
+    cases = [   # (corner, what, value written, must fail)
+        ("typ", timing_a, 1.054, True), ("typ", timing_a, 1.051, False), ("typ", timing_a, 0.948, True),
+        ("typ", timing_a, 0.952, False), ("typ", timing_a, 1.10, True), ("typ", timing_a, math.nan, True),
+        ("slow", timing_a, 1.054, True), ("slow", timing_a, 0.952, False),
+        ("typ", power_a, 1.52e-5, True), ("typ", power_a, 1.36e-5, False), ("typ", power_a, -1.52e-5, True),
+        ("typ", power_a, -1.36e-5, False), ("slow", power_a, 1.23e-5, True), ("slow", power_a, 1.10e-5, False),
+        ("slow", power_a, -1.23e-5, True), ("slow", power_a, -1.10e-5, False),
+    ]
+    for corner, key, value, must_fail in cases:
+        numbers = _numbers_as(spec, sims, corner)
+        off = _off(spec, corner, sims, numbers, key, value)
+        assert bool(off) == must_fail, f"{corner} {key} written {value}: {[f.line() for f in off] or 'passed'}"
+        assert all(f.key == key for f in off), [f.line() for f in off]
+        other = "slow" if corner == "typ" else "typ"
+        assert not [f for f in resim.judge(_numbers_as(spec, sims, other), spec, other, sims) if not f.ok]
+    for pw, cases in ((2.0, [(3.05, True), (2.95, False), (0.95, True), (1.05, False)]),
+                      (100.0, [(105.4, True), (105.1, False), (94.8, True), (95.2, False)])):
+        sims = _made_up_sims(spec, {}, leak={"!A*!B": pw, "!A*B": pw, "A*!B": pw, "A*B": pw})
+        numbers = _numbers_as(spec, sims, "typ")
+        for key in (("leakage", "A*B"), ("cell_leakage",)):
+            for value, must_fail in cases + [(None, True)]:
+                off = _off(spec, "typ", sims, numbers, key, value)
+                assert bool(off) == must_fail and all(f.key == key for f in off), f"{key} written {value} against {pw} pW"
+
+
+def _without_leakage(text: str, cell: str, when: str) -> str:
+    """A deliberate test damage: the leakage_power group of `cell` for state `when` removed."""
+    start = text.index(f"  cell ({cell}) {{")
+    at = text.index(f'      when : "{when}";', start)
+    begin = text.rindex("    leakage_power () {", start, at)
+    end = text.index("    }\n", at) + len("    }\n")
+    return text[:begin] + text[end:]
+
+
+def _cell_leakage_scaled(text: str, cell: str, factor: float) -> str:
+    """A deliberate test damage: `cell`'s cell_leakage_power multiplied by `factor`."""
+    start = text.index(f"  cell ({cell}) {{")
+    m = re.compile(r"    cell_leakage_power : ([^;]+);").search(text, start)
+    return text[:m.start(1)] + f"{float(m.group(1)) * factor:.4g}" + text[m.end(1):]
 
 
 @needs_tools

@@ -755,15 +755,15 @@ def views_rows(tgts: list, work: Path) -> list:
 
 
 def _resim_catch(views, halved: str, what: dict, target, work: Path) -> tuple:
-    """The halved table through the landing's Liberty check (knurl.views.resim: here every group of
-    the cell, each landing draws one per cell and corner): (caught, gate, what)."""
+    """The halved table through the landing's Liberty check (knurl.views.resim: every group of the
+    cell at the points the seed draws): (caught, gate, what)."""
     from ..views import liberty, resim
     _, _, specs, _ = views.prepare(work / "resim_prep", 2, log=lambda s: None, only=[target.lab.name])
     spec = next(s for s in specs if s.name == what["cell"])
     path = work / "halved.lib"
     path.write_text(halved)
-    _, bad = resim.run([spec], {"typ": liberty.parse(path)}, work / "resim", 2, seed=1, every=True, log=lambda s: None)
-    hit = [f for f in bad if f" {what['related']}->{what['output']} cell_rise" in f.where]
+    _, bad = resim.run([spec], {"typ": liberty.parse(path)}, work / "resim", 2, seed=1, log=lambda s: None)
+    hit = [f for f in bad if f.key == ("timing", what["output"], what["related"], "cell_rise")]
     return (bool(hit), "RESIM" if hit else "-",
             f"cell_rise {what['related']}->{what['output']} halved: " + (hit[0].line() if hit else "not caught"))
 

@@ -10,6 +10,10 @@ Damaged copies of the committed views, made by code (never committed), for tests
   value of the faster side condition, which the table must not hold).
 - lib_pin_caps_set: an input pin's capacitance attributes set to given numbers, or removed (a test
   writes there 0, a doubled value, the other edge's value or the least state's value).
+- lib_table_scaled: every value (or the named entries) of one table of one timing or
+  internal_power group multiplied by a factor, or by a factor per entry (the case
+  c-liberty-numbers' damage, written again on a file characterised after the case), or the
+  table removed.
 
 Each returns the damaged text and what was damaged, so a test can say what it expected to be caught.
 """
@@ -121,3 +125,55 @@ def lib_pin_caps_set(text: str, cell: str, pin: str, values: dict) -> tuple[str,
             assert not missing, f"{cell}/{pin} has no {', '.join(sorted(missing))} in the Liberty"
             return "".join(lines), {"cell": cell, "pin": pin, "was": was, "now": values}
     raise AssertionError(f"no pin {pin} in cell {cell} of the Liberty")
+
+
+def lib_table_scaled(text: str, cell: str, output: str, group: str, related: str, kind: str,
+                     factor, entries=None) -> tuple[str, dict]:
+    """In the given Liberty text, table `kind` of cell's `group` (timing | internal_power) of pin
+    `output` whose related_pin is exactly `related`: each value multiplied by `factor` (a number,
+    or rows of numbers, one per entry), only at `entries` [(row, column)] if given; factor None
+    removes the table. Four significant digits, as the writer writes."""
+    lines = text.splitlines(keepends=True)
+    here = pin = section = None
+    for n, line in enumerate(lines):
+        if m := re.match(r"\s*cell \((\w+)\)", line):
+            here = m.group(1)
+        elif m := re.match(r"\s*pin \((\w+)\)", line):
+            pin = m.group(1)
+        elif m := re.match(r"\s*(timing|internal_power) \(\) {", line):
+            section = m.group(1)
+        elif (m := re.match(r'\s*related_pin : "([\w ]+)";', line)) and here == cell and pin == output \
+                and section == group and m.group(1) == related:
+            k = n + 1
+            while k < len(lines) and not re.match(rf"\s*{kind} \(", lines[k]):
+                if re.match(r"\s*(timing|internal_power|pin|cell) \(", lines[k]):
+                    k = len(lines)
+                    break
+                k += 1
+            if k == len(lines):
+                raise AssertionError(f"{cell}/{output} {group} {related}: no {kind} table in the Liberty")
+            start, row = k, 0
+            while "values" not in lines[k]:
+                k += 1
+            k += 1
+            was = []
+            while not lines[k].strip().startswith(");"):
+                quoted = re.search(r'"([^"]*)"', lines[k])
+                values = [float(v) for v in quoted.group(1).split(",")]
+                was.append(values)
+                if factor is not None:
+                    new = []
+                    for col, v in enumerate(values):
+                        f = factor[row][col] if isinstance(factor, (list, tuple)) else factor
+                        new.append(v * f if entries is None or (row, col) in entries else v)
+                    lines[k] = lines[k][:quoted.start(1)] + ",".join(f"{v:.4g}" for v in new) + lines[k][quoted.end(1):]
+                row += 1
+                k += 1
+            if factor is None:               # the table removed: its header to its closing brace
+                end = k
+                while lines[end].strip() != "}":
+                    end += 1
+                del lines[start:end + 1]
+            return "".join(lines), {"cell": cell, "output": output, "group": group, "related": related,
+                                    "kind": kind, "was": was}
+    raise AssertionError(f"no {group} group from {related!r} to {cell}/{output} in the Liberty")
