@@ -1,6 +1,7 @@
 """The library views (lef/, lib/, verilog/): regenerated and compared with the committed ones,
-read by OpenSTA beside the kit's Liberty, one arc per cell re-simulated with ngspice, and the
-damaged copies of tests/cases/views_damage.py caught."""
+read by OpenSTA beside the kit's Liberty, every Liberty group re-simulated with ngspice at drawn
+grid points (and one arc per cell between them), and the damaged copies of
+tests/cases/views_damage.py caught."""
 import importlib.util
 import itertools
 import json

@@ -162,7 +162,7 @@ does one job and says what it owns in its `__init__.py`; only `cli.py` reaches i
 |---|---|---|
 | `knurl/` | the core: `draw.py` (drawing in the kit's layer names), `frame.py` (the frame, defined once), `build.py`, `magic.py` (writes and runs Tcl), `assemble.py` (KLayout contexts), `lab.py`, `devices.py` (lv / hv, the dual-line drive), `ngspice.py`, `verilog.py`, `tools.py` (every tool starts here), `cores.py`, `pdk.py`, `paths.py`, `cli.py` | `knurl ...` |
 | `knurl/signoff/` | the five gates (`gates.py`), the kit's DRC (`drc.py`) and LVS (`lvs.py`), extraction, the dual-line and restoring benches, the pin check, the tap and probe cells | `knurl check`, `knurl ref` |
-| `knurl/views/` | LEF, Liberty, Verilog, fingerprints, the sampled re-simulation | `python -m knurl.views` |
+| `knurl/views/` | LEF, Liberty, Verilog, fingerprints, the re-simulation of every group at drawn points | `python -m knurl.views` |
 | `knurl/energy/` | the energy bench, de-embedding, supply noise, the drive shapes | `knurl energy`, `python -m knurl.energy.drives` |
 | `knurl/block/` | the routed block (ORFS) and its sign-off, the rails' parity | `python -m knurl.block` |
 | `knurl/guards/` | the damage suite, the no-copy XOR, the abutment array | `python -m knurl.guards.damage` (`.nocopy`, `.abutarray`) |
@@ -196,10 +196,17 @@ but small views and reports.
 It does not characterise the library again (that is `make views-check`): it regenerates the LEF
 and Verilog to the letter and the Liberty's structure without numbers, checks each cell's
 fingerprint (what its numbers were made from: drawing, lab files, code, kit, tools) and
-re-simulates one timing group per cell and corner, under each of its side conditions, at
-sampled grid points, and compares every input pin's capacitance, every cell at both corners,
-with a deck written in the test, and each Verilog module's ports with the pins of its LEF MACRO
-and Liberty cells, read by Yosys and OpenROAD (docs/views.md, Verilog). A
+re-simulates every timing and internal_power group of every cell and corner, under each of
+its side conditions, at three grid points per cell and corner (and every leakage state), and
+compares every input pin's capacitance, every cell at both corners, with a deck written in the
+test, and each Verilog module's ports with the pins of its LEF MACRO
+and Liberty cells, read by Yosys and OpenROAD (docs/views.md, Verilog). What `make test` does
+not check, said plainly: a Liberty number is compared with a simulation only at the grid points
+drawn (3 of each table's 49 entries per cell and corner), so one entry off elsewhere lands
+unseen; only `make views-check` (the whole library characterised again, over two hours of CPU:
+not part of CI) compares every number. And the internal energy of the dual-line cells, a few aJ
+of either sign per edge, lies under the re-simulation's floor (14.4 aJ typ): a factor on those
+tables is not seen. `knurl unmet` lists both (docs/views.md, Checks). A
 change to a cell, its lab files or the characterisation code fails the fingerprint check until
 `python -m knurl.views --labs LAB` (or `make views`) is run and its output committed.
 

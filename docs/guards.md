@@ -57,7 +57,7 @@ builds them with Magic, places them in the same contexts as `knurl check` and ru
 | ports_swapped | a copy of the lab's `schematic.spice` with the first two inputs (true lines; a command pair first) exchanged in the cell's `.subckt` line, devices unchanged | dual-line and restoring cells | LVS alone |
 | fredkin_*, peres_* | `tests/cases/fredkin_*.py` and `peres_*.py`, the lab faults written with labs 04 and 12 | knurl_fredkin, knurl_peres | LVS and SIM |
 | lef_pin_moved | `tests/cases/views_damage.py`: a LEF pin moved 1 um | the views | `lef.pins_on_shapes` (LEF) and `library.compare` (EQUAL) |
-| liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `knurl.views.resim` (RESIM): the cell's benches re-simulated at sampled grid points, as every landing checks the Liberty |
+| liberty_delay_halved | `tests/cases/views_damage.py`: a cell_rise table halved | the views | `knurl.views.resim` (RESIM): every group of the cell re-simulated at the drawn grid points, as every landing checks the Liberty |
 
 The LEF / Liberty rows run when `knurl/views/library.py`, `knurl/views/lef.py`, `tests/cases/views_damage.py`
 and the committed views exist; otherwise they print as skipped with the reason.

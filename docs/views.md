@@ -229,8 +229,9 @@ looser `reltol` (delays move 4 %). Jobs are started largest cell first; progress
 ## Checks (`tests/test_3_views.py`)
 
 A full characterisation takes up to two hours of CPU (1072 s on 7 processes, see Run time), so a landing on two cores cannot
-repeat it. Every landing (`make test`) instead proves the committed views from four sides, and
-`make views-check` does the full regeneration:
+repeat it. Every landing (`make test`) instead proves the committed views as below (every
+Liberty group at drawn grid points, not every number), and `make views-check` does the full
+regeneration:
 
 - Every cell of every lab is in the LEF, both Liberty files and `knurl.v`.
 - **Verilog ports** (and the shared case c-verilog-ports): each committed file read by a tool of
@@ -265,17 +266,52 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   docstrings), the kit's ngspice models and OSDI files, Magic's tech file and the ngspice and
   Magic versions. The rebuilt cells must give the same hash; a stale cell is named with the
   command that mends it (`python -m knurl.views --labs LAB`).
-- **Sampled tables re-simulated** (`knurl.views.resim`): per cell and corner, one timing group
-  drawn by a fixed seed (printed at the end of the run; `KNURL_SEED=n` draws others), every
-  bench of it (each side condition) at three grid points drawn by the same seed, in a deck of
-  its own of three copies, the library's deck
+- **Every group re-simulated** (`knurl.views.resim`, and the shared case c-liberty-numbers):
+  per cell and corner three grid points drawn by a fixed seed (printed at the end of the run;
+  `KNURL_SEED=n` draws others); every bench of the cell (each input pair under each side
+  condition) at each point, in a deck of one copy of its own: the library's deck
   (`characterize.run_points`) with its input edges written in 40 pieces and steps of at most
-  100 ps (`characterize.FEW_COPIES_*`, below); and the leakage of every state. Every timing
-  group whose benches all ran is compared: its delay and transition (the worst of its benches,
-  as written) must be within 5 % of the committed file, as must every leakage value (within
-  1 pW counts as equal). A halved, swapped or stale table of a drawn group is far outside; a
-  group not drawn is not re-simulated in that run. Pin capacitance is not part of it (next). Internal power is not re-simulated: for the
-  pass-transistor cells it is tens of aJ of either sign, noise beside any tolerance.
+  100 ps (`characterize.FEW_COPIES_*`, below); and the leakage of every state. Then every group
+  of both files is compared at those points: each timing group's four tables (the worst of its
+  benches, as written), each internal_power group's two tables (the mean of its benches over
+  the lines that share them, as written), every `leakage_power` state and `cell_leakage_power`.
+  Each must be within 5 % of the simulation (the mission asks 10 %); a leakage within 1 pW and
+  an internal energy within 1 % of the energy of a full-rail edge on the least load (1 fF x
+  VDD^2: 14.4 aJ typ, 11.7 aJ slow) count as equal. A group, table or state the file lacks is a
+  failure, never skipped. Pin capacitance is compared by its own test (next).
+  - Before issue 50 this check drew one timing group per cell and corner and no power table: a
+    copy with knurl_fa_1's S-from-B `cell_fall` (typ) times 1.3 landed (the case).
+  - Measured (commit dd90e35, `KNURL_VIEWS_JOBS=2 taskset -c 2,3 pytest tests/test_3_views.py -k
+    test_every_liberty_group`): 904 decks in 292 s on 2 cores; 5322 values compared, none off. The
+    farthest timing value 1.6 % (slow knurl_xor2_1 X from B `rise_transition` at 2.507 ns, 1 fF);
+    internal energies above the floor within 2.6 %. The internal energies of the dual-line cells
+    are a few aJ of either sign (a pass-transistor cell's load is charged by its driver, not from
+    VDD): the one-copy deck and the
+    library's 49-copy deck differ there by up to 6.6 aJ (typ knurl_tgpair Y from A `rise_power`
+    at 18.6 ps, 64.8 fF), 170 % of some entries. That is why there is a floor.
+  - The same judgement must fail on: the case's copy (the patch was made on the Liberty before
+    issue 49's characterisation and no longer applies: the test applies it to the file it was
+    made on, which git keeps, finds the table it changed by reading both with the Liberty parser,
+    and multiplies the same entries of the committed file by the same factors); every timing and
+    internal_power table of every group of every cell and corner times 1.3 and times 1/1.3, one
+    at a time, the rest passing; copies written through the parser with a restoring cell's power
+    table times 1.3, a table removed, a leakage state removed, `cell_leakage_power` times 1.3,
+    and a table of the slow file alone. Limits just past each side on made-up numbers (no
+    simulator): 1.054 and 0.948 times the simulation fail, 1.051 and 0.952 pass; an energy
+    15.2 aJ off fails at typ, 13.6 aJ passes (slow: 12.3 and 11.0 aJ); a leakage 1.05 pW off
+    fails, 0.95 pW passes; a timing table holds the worst of its benches and a power table their
+    mean, in either order of the benches.
+  - What it cannot see, listed by `knurl unmet` (section 3) and not failed:
+    - **One entry off the drawn points.** The case's table times 1.3 at one entry the seed did
+      not draw passes. Only `make views-check` compares every number. The last whole
+      characterisation took 1403 s on 6 processes (about 8,400 CPU-seconds, Run time): over an
+      hour on CI's 2 cores, beyond its budget.
+    - **The dual-line cells' internal energies.** With the floor, 512 of the 1040 copies with an
+      internal_power table times 1.3 or 1/1.3 pass. All 16 of knurl_tgpair's pass, as do 32 of 32
+      of knurl_feynman's, 96 of 96 of knurl_fredkin's and 96 of 96 of knurl_gdimux's. Parts
+      pass of knurl_toffoli's (22 of 48), knurl_maj's (62 of 128), knurl_uma's (60 of 144),
+      knurl_cuccaro_slice's (80 of 224) and knurl_peres's (48 of 80). None of the restoring
+      cells' 176 copies pass.
 - **Side conditions**: for every cell, output and related pin, the group's benches must be
   every side condition under which the pin toggles the output, read in the test from the
   model's truth table (not from `characterize.arcs`); the worst over the conditions (tables,
@@ -319,7 +355,7 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
   with arcs, and `report_checks -through` each output pin must report a path with its slack.
 - **Re-simulation**: one arc per cell, picked by a fixed seed (printed at the end of the run;
   `KNURL_SEED=n` draws others), at a random corner, table (delay or transition) and point, is
-  simulated again in a deck of its own (one copy, as the sampled re-simulation's) and must be within
+  simulated again in a deck of its own (one copy, as the group re-simulation's) and must be within
   10 % of the table value interpolated bilinearly as STA does. The random load is anywhere from
   the second index interval on, or exactly on the first two index points: between 1 fF and
   23.4 fF a pass gate's delay bends so much that bilinear interpolation of an exact table is
@@ -329,5 +365,5 @@ repeat it. Every landing (`make test`) instead proves the committed views from f
 - **Damage** (`tests/cases/views_damage.py`, generated from the committed files, never
   committed; run by the damage suite): a LEF pin rectangle moved 1 um off its shape is caught by
   the layout check and by the compare with the committed LEF; a Liberty `cell_rise` table halved
-  is caught by the sampled re-simulation (`knurl.views.resim`) and by the random-arc one. A drawing
+  is caught by the group re-simulation (`knurl.views.resim`) and by the random-arc one. A drawing
   changed by the damage suite's spacing cut changes the cell's fingerprint.
