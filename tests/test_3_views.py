@@ -851,6 +851,36 @@ def test_resimulation_judges_each_limit_and_the_worst_and_mean_of_the_benches():
                 assert bool(off) == must_fail and all(f.key == key for f in off), f"{key} written {value} against {pw} pW"
 
 
+def test_a_garbled_or_missing_simulation_or_liberty_is_a_failure_not_a_pass(tmp_path, monkeypatch):
+    """The re-simulation's inputs removed or garbled (no simulator: ngspice's output is made up):
+    a measurement ngspice did not print or printed as text, or a leakage current missing, is an
+    error naming it; a cell the Liberty lacks fails every value, never passes."""
+    spec = _xor_spec()
+    bench = ch.benches(spec)[0]
+    text, _ = ch.deck(spec, bench, "tt", [(0.1, 0.01)])
+    names = re.findall(r"^\.meas tran (\S+) ", text, re.M)
+    delays = [n for n in names if not n.startswith("e")]
+    for gone in (delays[0], delays[-1]):
+        for printed in ("\n".join(f"{n} = 1.0e-10" for n in names if n != gone),
+                        "\n".join(f"{n} = {'failed' if n == gone else '1.0e-10'}" for n in names)):
+            monkeypatch.setattr(ch.ngspice, "run", lambda *a, out=printed, **k: out)
+            with pytest.raises(KnurlError, match=f"did not measure {gone.lower()}"):
+                ch.run_points(spec, bench, "tt", [(0.1, 0.01)], tmp_path)
+    # an energy ngspice did not print: an error too (a KeyError, not a KnurlError naming it:
+    # characterize.run_points reads e1 / e2 unchecked; docs/views.md, Checks)
+    printed = "\n".join(f"{n} = 1.0e-10" for n in names if not n.startswith("e1"))
+    monkeypatch.setattr(ch.ngspice, "run", lambda *a, **k: printed)
+    with pytest.raises((KnurlError, KeyError)):
+        ch.run_points(spec, bench, "tt", [(0.1, 0.01)], tmp_path)
+    monkeypatch.setattr(ch.ngspice, "run", lambda *a, **k: "i(vdd_0) = -1e-10\n")
+    with pytest.raises(KnurlError, match="printed no current"):
+        ch.leakage(spec, "tt", tmp_path)
+    sims = _made_up_sims(spec, {})
+    for corner in liberty.CORNERS:
+        found = resim.judge({}, spec, corner, sims)
+        assert found and not [f for f in found if f.ok], "a value the Liberty lacks passed"
+
+
 def _without_leakage(text: str, cell: str, when: str) -> str:
     """A deliberate test damage: the leakage_power group of `cell` for state `when` removed."""
     start = text.index(f"  cell ({cell}) {{")

@@ -177,6 +177,7 @@ BRIEF = {
                              "test_one_random_arc_per_cell_resimulates_within_10_percent",
                              "test_every_liberty_group_resimulates_and_a_damaged_table_fails",
                              "test_resimulation_judges_each_limit_and_the_worst_and_mean_of_the_benches",
+                             "test_a_garbled_or_missing_simulation_or_liberty_is_a_failure_not_a_pass",
                              "test_every_timing_group_holds_every_side_condition",
                              "test_a_group_and_a_pin_take_the_worst_side_condition_in_either_order",
                              "test_c_fa1_sidecond_table_holds_the_slower_side_condition",

@@ -300,7 +300,12 @@ regeneration:
     simulator): 1.054 and 0.948 times the simulation fail, 1.051 and 0.952 pass; an energy
     15.2 aJ off fails at typ, 13.6 aJ passes (slow: 12.3 and 11.0 aJ); a leakage 1.05 pW off
     fails, 0.95 pW passes; a timing table holds the worst of its benches and a power table their
-    mean, in either order of the benches.
+    mean, in either order of the benches. Its inputs removed or garbled (ngspice's output made
+    up): a delay or transition ngspice did not print, or printed as text, is an error naming it, a
+    missing leakage current too, and a cell the Liberty lacks fails every value. A missing energy
+    (`e1_`, `e2_`) is an error as well, but a KeyError without the measurement's name:
+    `characterize.run_points` reads it unchecked, and mending that changes the fingerprint of
+    every cell (a whole characterisation), left for a change that characterises again.
   - What it cannot see, listed by `knurl unmet` (section 3) and not failed:
     - **One entry off the drawn points.** The case's table times 1.3 at one entry the seed did
       not draw passes. Only `make views-check` compares every number. The last whole
