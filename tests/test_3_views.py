@@ -691,6 +691,11 @@ def test_every_liberty_group_resimulates_and_a_damaged_table_fails(prepared, tmp
     table.append(f"committed files: {len(every)} values of {sum(s.has_arcs for s in specs.values())} cells x 2 "
                  f"corners compared ({seconds:.0f} s of simulation), {len(bad)} off; the farthest timing values: "
                  + "; ".join(f.line() for f in worst))
+    title = "c-liberty-numbers, and every Liberty group re-simulated (knurl.views.resim)"
+    if bad:         # the damaged copies below are made from these files: judged once they pass
+        report_table(request, title, "\n".join(table) + "\n")
+        pytest.fail(f"seed {seed}: {len(bad)} values of the committed Liberty files off the re-simulation "
+                    f"(cell, pin, group, table, entry):\n" + "\n".join(f.line() for f in bad[:20]), pytrace=False)
 
     # the shared case, on a copy
     corner, text, changed = _case_damaged(LIBERTY_NUMBERS_CASE / "liberty_fa1_cellfall_x1.3.patch", tmp_path / "case")
@@ -753,9 +758,8 @@ def test_every_liberty_group_resimulates_and_a_damaged_table_fails(prepared, tmp
         if must_fail and not off:
             (misses if "off the drawn points" in what else missed).append(f"{corner} copy, {what}: passed")
         assert others_pass
-    report_table(request, "c-liberty-numbers, and every Liberty group re-simulated (knurl.views.resim)", "\n".join(table) + "\n")
+    report_table(request, title, "\n".join(table) + "\n")
     request.node.user_properties.append(("misses", misses))
-    assert not bad, f"seed {seed}: {len(bad)} values off:\n" + "\n".join(f.line() for f in bad[:20])
     assert not missed, "\n".join(missed[:20])
 
 
