@@ -623,7 +623,6 @@ def _case_damaged(patch: Path, work: Path) -> tuple[str, str, list]:
 def _changed_tables(before, after) -> list:
     """[(cell, (group, output, related pins, kind), after / before entry by entry)] of every
     timing and internal_power table whose values differ."""
-    import numpy as np
     out = []
     for cell in before.get_groups("cell"):
         other = after.get_group("cell", cell.args[0])
@@ -737,17 +736,17 @@ def test_every_liberty_group_resimulates_and_a_damaged_table_fails(prepared, tmp
     off_grid = next((i, j) for i in range(7) for j in range(7) if (i, j) not in points)
     texts = [
         ("typ", "knurl_fa_1 S from B rise_power x 1.3",
-         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "internal_power", "B", "rise_power", 1.3)[0], True),
+         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "internal_power", "B", "rise_power", 1.3)[0]),
         ("typ", "knurl_fa_1 S from B cell_fall removed",
-         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", None)[0], True),
-        ("typ", "knurl_fa_1 leakage state A*B*CI removed", _without_leakage(typ_text, "knurl_fa_1", "A*B*CI"), True),
-        ("typ", "knurl_fa_1 cell_leakage_power x 1.3", _cell_leakage_scaled(typ_text, "knurl_fa_1", 1.3), True),
+         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", None)[0]),
+        ("typ", "knurl_fa_1 leakage state A*B*CI removed", dmg.lib_leakage_state_removed(typ_text, "knurl_fa_1", "A*B*CI")),
+        ("typ", "knurl_fa_1 cell_leakage_power x 1.3", dmg.lib_cell_leakage_scaled(typ_text, "knurl_fa_1", 1.3)),
         ("slow", "slow file alone: knurl_fa_1 S from B cell_fall x 1.3",
-         dmg.lib_table_scaled(slow_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", 1.3)[0], True),
+         dmg.lib_table_scaled(slow_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", 1.3)[0]),
         ("typ", f"knurl_fa_1 S from B cell_fall x 1.3 at one entry off the drawn points, {off_grid}",
-         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", 1.3, [off_grid])[0], True),
+         dmg.lib_table_scaled(typ_text, "knurl_fa_1", "S", "timing", "B", "cell_fall", 1.3, [off_grid])[0]),
     ]
-    for n, (corner, what, damaged, must_fail) in enumerate(texts):
+    for n, (corner, what, damaged) in enumerate(texts):
         path = tmp_path / f"copy_{n}.lib"
         path.write_text(damaged)
         off = [f for f in resim.judge(resim.committed(liberty.parse(path), fa), fa, corner, sims) if not f.ok]
@@ -755,7 +754,7 @@ def test_every_liberty_group_resimulates_and_a_damaged_table_fails(prepared, tmp
         others_pass = all(f.ok for f in resim.judge(resim.committed(other, fa), fa, "slow" if corner == "typ" else "typ", sims))
         table.append(f"{corner} copy, {what}: " + (f"failed, as it must ({off[0].line()})" if off else "PASSED")
                      + ("" if others_pass else "; the other corner failed too"))
-        if must_fail and not off:
+        if not off:                   # every copy must fail; the one off the drawn points cannot
             (misses if "off the drawn points" in what else missed).append(f"{corner} copy, {what}: passed")
         assert others_pass
     report_table(request, title, "\n".join(table) + "\n")
@@ -883,22 +882,6 @@ def test_a_garbled_or_missing_simulation_or_liberty_is_a_failure_not_a_pass(tmp_
     for corner in liberty.CORNERS:
         found = resim.judge({}, spec, corner, sims)
         assert found and not [f for f in found if f.ok], "a value the Liberty lacks passed"
-
-
-def _without_leakage(text: str, cell: str, when: str) -> str:
-    """A deliberate test damage: the leakage_power group of `cell` for state `when` removed."""
-    start = text.index(f"  cell ({cell}) {{")
-    at = text.index(f'      when : "{when}";', start)
-    begin = text.rindex("    leakage_power () {", start, at)
-    end = text.index("    }\n", at) + len("    }\n")
-    return text[:begin] + text[end:]
-
-
-def _cell_leakage_scaled(text: str, cell: str, factor: float) -> str:
-    """A deliberate test damage: `cell`'s cell_leakage_power multiplied by `factor`."""
-    start = text.index(f"  cell ({cell}) {{")
-    m = re.compile(r"    cell_leakage_power : ([^;]+);").search(text, start)
-    return text[:m.start(1)] + f"{float(m.group(1)) * factor:.4g}" + text[m.end(1):]
 
 
 @needs_tools

@@ -14,6 +14,8 @@ Damaged copies of the committed views, made by code (never committed), for tests
   internal_power group multiplied by a factor, or by a factor per entry (the case
   c-liberty-numbers' damage, written again on a file characterised after the case), or the
   table removed.
+- lib_leakage_state_removed, lib_cell_leakage_scaled: one leakage_power state of a cell removed;
+  its cell_leakage_power multiplied by a factor.
 
 Each returns the damaged text and what was damaged, so a test can say what it expected to be caught.
 """
@@ -177,3 +179,19 @@ def lib_table_scaled(text: str, cell: str, output: str, group: str, related: str
             return "".join(lines), {"cell": cell, "output": output, "group": group, "related": related,
                                     "kind": kind, "was": was}
     raise AssertionError(f"no {group} group from {related!r} to {cell}/{output} in the Liberty")
+
+
+def lib_leakage_state_removed(text: str, cell: str, when: str) -> str:
+    """The leakage_power group of `cell` for state `when` removed."""
+    start = text.index(f"  cell ({cell}) {{")
+    at = text.index(f'      when : "{when}";', start)
+    begin = text.rindex("    leakage_power () {", start, at)
+    end = text.index("    }\n", at) + len("    }\n")
+    return text[:begin] + text[end:]
+
+
+def lib_cell_leakage_scaled(text: str, cell: str, factor: float) -> str:
+    """`cell`'s cell_leakage_power multiplied by `factor`."""
+    start = text.index(f"  cell ({cell}) {{")
+    m = re.compile(r"    cell_leakage_power : ([^;]+);").search(text, start)
+    return text[:m.start(1)] + f"{float(m.group(1)) * factor:.4g}" + text[m.end(1):]
