@@ -23,6 +23,56 @@ def load_case(name: str):
     spec.loader.exec_module(module)
     return module
 
+SHARED_CASES = ROOT.parent / "shared" / "cases"
+
+
+def shared_case_file(case: str, name: str) -> Path:
+    """A file of a shared case (../shared/cases/CASE/NAME); missing, the test fails saying so."""
+    path = SHARED_CASES / case / name
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: CI runs with ../shared beside the clone", pytrace=False)
+    return path
+
+
+def damaged_module(patch: Path, work: Path):
+    """A deliberate damage to one module of knurl/ (a git patch, as a shared case holds one)
+    applied to a copy of that module in `work`, the copy loaded as a module of its own beside the
+    original (its relative imports resolve as the original's). The product is never changed.
+    Applied with `git apply`; where the lines around the change have moved since the patch was
+    made, with no context (`-C0`: the lines it removes must still be there). Either way the copy
+    must differ from the module by exactly the lines the patch removes and adds."""
+    text = patch.read_text()
+    files = re.findall(r"^diff --git a/(\S+) b/", text, re.M)
+    assert len(files) == 1 and files[0].startswith("knurl/") and files[0].endswith(".py"), \
+        f"{patch.name} changes {files}, not one module of knurl/"
+    rel = files[0]
+    copy = work / rel
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    original = (ROOT / rel).read_text()
+    copy.write_text(original)
+    for context in ([], ["-C0"]):
+        done = subprocess.run(["git", "apply", *context, str(patch)], cwd=work, capture_output=True, text=True)
+        if done.returncode == 0:
+            break
+    else:
+        pytest.fail(f"{patch.name} does not apply to {rel}, even without context: {done.stderr.strip()}", pytrace=False)
+    body = [l for l in text.splitlines() if l[:1] in ("+", "-") and l[:3] not in ("+++", "---")]
+    before, after = original.splitlines(), copy.read_text().splitlines()
+    removed = sorted(set(before) - set(after))
+    added = sorted(set(after) - set(before))
+    assert (removed, added) == (sorted(l[1:] for l in body if l[0] == "-"), sorted(l[1:] for l in body if l[0] == "+")), \
+        f"{patch.name} applied to {rel} changed other lines than its own"
+    name = rel[:-3].replace("/", ".") + "_damaged"
+    spec = importlib.util.spec_from_file_location(name, copy)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module          # its dataclasses look their module up while being made
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        del sys.modules[name]
+    return module
+
+
 # every tool run reads the kit from here; the image's default PDK is sky130A
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"

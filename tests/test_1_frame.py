@@ -1,10 +1,15 @@
 """Lab 01, the frame every cell sits in: its tap (and fill) cell through every gate, a tap
-without its ties caught by LVS, and the tap rebuilt beside a reader never missing."""
+without its ties caught by LVS, the DC test of the cells with no logic just past its limit (and
+the shared case c-gate-limits: that limit raised on a copy of the gate), and the tap rebuilt
+beside a reader never missing."""
 import pytest
 
 from knurl import lab as labs
+from knurl.build import build_source
 from knurl.cli import run_gates
-from conftest import CASES, ref_scores_full_marks
+from knurl.signoff import extract, gates
+from knurl.signoff.taps import tap_gds
+from conftest import CASES, damaged_module, needs_tools, ref_scores_full_marks, report_table, shared_case_file
 
 
 @pytest.mark.parametrize("name", ["01-frame"])
@@ -20,6 +25,131 @@ def test_tap_without_ties_fails_lvs(workdir, capsys):
     out = capsys.readouterr().out
     tap_lvs = [l for l in out.splitlines() if l.startswith("  knurl_tap") and " LVS " in l][0]
     assert " 0/20" in tap_lvs, out
+
+
+# The DC test's limit (README, gate 3): under 1 nA from VDD, at tt and at ss. Each case is the
+# cell's own R+C extraction between taps with a leak added between VDD and VSS, and the verdict
+# the limit as stated gives it, written here (never read from the gate): the currents land 1 %
+# past the limit on either side, at one corner while the other stays under, with either sign,
+# on the tap and the fill of both families. Supplies: lv 1.2 V (tt, 25 C) and 1.08 V (ss,
+# 125 C); hv 3.3 V and 3.0 V.
+# (case, lab, cell, leak cards, the verdict, the corners over, {corner: the current in nA})
+DC_CASES = [
+    ("as drawn", "01-frame", "knurl_tap", [], True, [], {}),
+    ("1.188 GOhm: 1.0101 nA at tt", "01-frame", "knurl_tap", ["RLEAK VDD VSS 1.188e9"], False, ["tt"],
+     {"tt": 1.0101, "ss": 0.9091}),
+    ("1.212 GOhm: 0.9901 nA at tt", "01-frame", "knurl_tap", ["RLEAK VDD VSS 1.212e9"], True, [],
+     {"tt": 0.9901, "ss": 0.8911}),
+    # a leak that grows with temperature, as a junction's does: over at ss alone, then under
+    ("1.01 nA hot, 0.90 nA at 25 C", "01-frame", "knurl_tap", ["BLEAK VDD VSS I = temper > 100 ? 1.01e-9 : 0.90e-9"],
+     False, ["ss"], {"tt": 0.90, "ss": 1.01}),
+    ("0.99 nA hot, 0.90 nA at 25 C", "01-frame", "knurl_tap", ["BLEAK VDD VSS I = temper > 100 ? 0.99e-9 : 0.90e-9"],
+     True, [], {"tt": 0.90, "ss": 0.99}),
+    # a current into VDD: the limit holds either way
+    ("1.01 nA into VDD", "01-frame", "knurl_tap", ["ILEAK VSS VDD DC 1.01n"], False, ["tt", "ss"],
+     {"tt": -1.01, "ss": -1.01}),
+    ("0.99 nA into VDD", "01-frame", "knurl_tap", ["ILEAK VSS VDD DC 0.99n"], True, [], {"tt": -0.99, "ss": -0.99}),
+    ("as drawn", "01-frame", "knurl_fill", [], True, [], {}),
+    ("1.188 GOhm: 1.0101 nA at tt", "01-frame", "knurl_fill", ["RLEAK VDD VSS 1.188e9"], False, ["tt"],
+     {"tt": 1.0101, "ss": 0.9091}),
+    ("1.212 GOhm: 0.9901 nA at tt", "01-frame", "knurl_fill", ["RLEAK VDD VSS 1.212e9"], True, [],
+     {"tt": 0.9901, "ss": 0.8911}),
+    ("as drawn", "13-hv-frame", "knurl_hv_tap", [], True, [], {}),
+    ("3.267 GOhm: 1.0101 nA at tt", "13-hv-frame", "knurl_hv_tap", ["RLEAK VDD VSS 3.267e9"], False, ["tt"],
+     {"tt": 1.0101, "ss": 0.9183}),
+    ("3.333 GOhm: 0.9901 nA at tt", "13-hv-frame", "knurl_hv_tap", ["RLEAK VDD VSS 3.333e9"], True, [],
+     {"tt": 0.9901, "ss": 0.9001}),
+    ("as drawn", "13-hv-frame", "knurl_hv_fill", [], True, [], {}),
+    ("1.01 nA", "13-hv-frame", "knurl_hv_fill", ["ILEAK VDD VSS DC 1.01n"], False, ["tt", "ss"],
+     {"tt": 1.01, "ss": 1.01}),
+    ("0.99 nA", "13-hv-frame", "knurl_hv_fill", ["ILEAK VDD VSS DC 0.99n"], True, [], {"tt": 0.99, "ss": 0.99}),
+]
+
+
+@pytest.fixture(scope="module")
+def dc_extractions(tmp_path_factory):
+    """{cell: (lab, plan, R+C netlist, top, ports)}: each tap and fill cell of labs 01 and 13
+    between its taps, extracted as the SIM gate extracts it."""
+    work = tmp_path_factory.mktemp("dc")
+    out = {}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(work)                  # the tap cell is built under the current folder's build/
+        for name in ("01-frame", "13-hv-frame"):
+            lab = labs.load(name)
+            _, gds = build_source(lab.file("reference.py"), work / name / "gds")
+            for plan in lab.cells:
+                ctx = gates.contexts(plan.name, gds[plan.name], tap_gds(lab.variant), work / plan.name,
+                                     variant=lab.variant)
+                top = f"ctx_{plan.name}"
+                pex = extract.rc_netlist(ctx["flat"], top, work / plan.name / "pex")
+                out[plan.name] = (lab, plan, pex, top, extract.subckt_ports(pex, top))
+    return out
+
+
+def with_leak(pex, cards: list, path):
+    """The extraction with `cards` added inside its one subcircuit."""
+    text = pex.read_text()
+    assert text.count(".ends") == 1, pex
+    path.write_text(text.replace(".ends", "\n".join(cards + [".ends"])))
+    return path
+
+
+def dc_verdicts(gate_module, extractions: dict, work) -> list:
+    """[(case, cell, ok, corners over, {corner: nA})] of every DC_CASES row, as `gate_module`'s
+    DC test judges it (the gate, or a damaged copy of it)."""
+    out = []
+    work.mkdir(parents=True, exist_ok=True)
+    for k, (case, _, cell, cards, *_expected) in enumerate(DC_CASES):
+        lab, plan, pex, top, ports = extractions[cell]
+        netlist = with_leak(pex, cards, work / f"case{k}.spice")
+        item = gate_module.dc_item(lab, plan, netlist, top, ports, work / f"case{k}")
+        notes = dict(n.split(" I(VDD) = ") for n in item.detail.split(": ", 1)[1].split(", "))
+        amps = {c: float(v.split()[0]) * 1e9 for c, v in notes.items()}
+        over = [c for c, v in notes.items() if v.endswith("(over)")]
+        out.append((case, cell, item.ok, over, amps))
+    return out
+
+
+@needs_tools
+def test_dc_test_fails_just_over_1nA_and_passes_just_under(dc_extractions, tmp_path, request):
+    got = dc_verdicts(gates, dc_extractions, tmp_path)
+    report_table(request, "DC test, just past 1 nA", "\n".join(
+        f"{cell:14s} {case:30s} {'pass' if ok else 'FAIL'} over {','.join(over) or '-':5s} "
+        + " ".join(f"{c} {v:+.4f} nA" for c, v in amps.items()) for case, cell, ok, over, amps in got))
+    wrong = []
+    for (case, lab, cell, cards, ok, over, currents), (_, _, got_ok, got_over, amps) in zip(DC_CASES, got, strict=True):
+        if (got_ok, got_over) != (ok, over):
+            wrong.append(f"{cell} {case}: {'passed' if got_ok else 'failed'}, over at {got_over}; want "
+                         f"{'pass' if ok else 'fail'}, over at {over}")
+        for corner, nanoamps in currents.items():
+            # the case lies where it says: within 0.05 % (printed to 4 digits), or exactly
+            if abs(amps[corner] - nanoamps) > 5e-4 * abs(nanoamps):
+                wrong.append(f"{cell} {case}: {corner} {amps[corner]:.5f} nA, the case says {nanoamps} nA")
+        if not cards:
+            assert all(abs(a) < 1e-3 for a in amps.values()), (cell, amps)      # as drawn: under 1 pA
+    assert not wrong, "\n".join(wrong)
+
+
+@needs_tools
+def test_shared_case_dc_limit_raised_fails_the_limit_cases(dc_extractions, tmp_path):
+    """c-gate-limits, dc_limit_1mA.patch: the DC limit raised to 1 mA on a copy of the gate. The
+    copy's verdicts on DC_CASES must differ from the limit as stated: every leak over 1 nA passes
+    it."""
+    damaged = damaged_module(shared_case_file("c-gate-limits", "dc_limit_1mA.patch"), tmp_path / "copy")
+    got = dc_verdicts(damaged, dc_extractions, tmp_path / "run")
+    differ = [(case, cell) for (case, _, cell, _, ok, *_), (_, _, got_ok, *_) in zip(DC_CASES, got, strict=True)
+              if got_ok != ok]
+    assert differ == [(c[0], c[2]) for c in DC_CASES if not c[4]], differ
+
+
+def test_a_garbled_or_missing_supply_current_is_an_error_not_a_current():
+    from knurl.errors import KnurlError
+    from knurl.signoff.sim import supply_current
+    assert supply_current("Doing analysis at TEMP = 25\n-i(vdd) = 1.136868e-13\n", "t") == pytest.approx(1.136868e-13)
+    for out in ("no analysis\n", "-i(vdd) = nan\n", "-i(vdd) = \n", "-i(vdd) = 1e-9\n-i(vdd) = 1e-9\n",
+                "-i(vdd) = 1.0e-09x\n"):
+        with pytest.raises(KnurlError, match="supply current"):
+            supply_current(out, "t")
 
 
 def test_tap_rebuilt_beside_a_reader_is_never_missing(workdir):

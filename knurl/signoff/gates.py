@@ -201,15 +201,7 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
     pex = extract.rc_netlist(flat, top, work)
     ports = extract.subckt_ports(pex, top)
     if plan.kind in ("tap", "fill"):
-        notes = []
-        ok = True
-        fam = lab.family
-        for corner in CORNERS:
-            amps = sim.run_dc(pex, top, ports, corner, work / "sim", fam.name)
-            ok &= abs(amps) < DC_LIMIT
-            notes.append(f"{corner} I(VDD) = {amps:.2e} A")
-        volts = "/".join(f"{fam.corner(c)[1]:g}" for c in CORNERS)
-        return Item(plan.name, "SIM", ok, f"DC test at {volts} V, limit {DC_LIMIT:.0e} A: " + ", ".join(notes))
+        return dc_item(lab, plan, pex, top, ports, work)
     if plan.kind == "restoring":
         # full-swing CMOS cells (labs 08-10): their own bench, same Item contract
         return restoring_item(lab, plan, pex, top, ports, work)
@@ -246,6 +238,23 @@ def sim_item(lab, plan, flat: Path, work: Path, first_failure: bool = False) -> 
     margin, corner, c = worst
     return Item(plan.name, "SIM", True,
                 f"{total} output checks right at tt and ss (R+C extracted); smallest margin {margin:.0%} of the amplitude ({corner}, {c.line})")
+
+
+def dc_item(lab, plan, pex: Path, top: str, ports: list, work: Path) -> Item:
+    """The DC test of a cell with no logic (tap, fill): at each corner, VDD at the corner's supply
+    and every other port open, the current from VDD must be under DC_LIMIT either way. One corner
+    over fails the item, and the detail names it (tests/test_1_frame.py: a leak just over and
+    just under the limit, at each corner alone, either sign, on the lv and hv tap and fill)."""
+    fam = lab.family
+    notes, over = [], []
+    for corner in CORNERS:
+        amps = sim.run_dc(pex, top, ports, corner, work / "sim", fam.name)
+        within = abs(amps) < DC_LIMIT          # NaN is not within: no verdict is no pass
+        if not within:
+            over.append(corner)
+        notes.append(f"{corner} I(VDD) = {amps:.4g} A" + ("" if within else " (over)"))
+    volts = "/".join(f"{fam.corner(c)[1]:g}" for c in CORNERS)
+    return Item(plan.name, "SIM", not over, f"DC test at {volts} V, limit {DC_LIMIT:.0e} A: " + ", ".join(notes))
 
 
 def pins_item(plan, gds: Path) -> Item:

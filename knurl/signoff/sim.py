@@ -27,11 +27,13 @@ pulse:
   where the model says z (an isolated output), moved less than (1 - SWING_FRACTION) of the
   amplitude since the rest instant.
 """
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import devices, ngspice, tools
 from ..devices import Drive
+from ..errors import KnurlError
 
 # the lv labs' levels; a lab sets its own in pins.toml ([drive] mid / amplitude) and the hv
 # family has its own defaults (knurl.devices): they travel in Drive and Check
@@ -198,7 +200,16 @@ def run_dc(netlist: Path, top: str, ports: list[str], corner: str, workdir: Path
              ".op", ".control", "op", "print -i(VDD)", ".endc", ".end"]
     out = ngspice.run("\n".join(lines) + "\n", workdir, f"dc_{corner}")
     tools.count("DC SIM checks", 1)
-    for line in out.splitlines():
-        if "i(vdd)" in line.lower() and "=" in line:
-            return float(line.split("=")[1])
-    raise ngspice.KnurlError(f"ngspice printed no supply current for {top}")
+    return supply_current(out, top)
+
+
+def supply_current(output: str, top: str) -> float:
+    """The `-i(VDD) = value` line ngspice's print wrote, read strictly: no such line, two of them
+    or a value that is no number is an error naming it, never a current (a zero would pass)."""
+    found = [l for l in output.splitlines() if re.match(r"\s*-i\(vdd\)\s*=", l, re.I)]
+    if len(found) != 1:
+        raise KnurlError(f"ngspice printed {len(found) or 'no'} supply current line{'s' * (len(found) > 1)} for {top}")
+    value = found[0].split("=", 1)[1].strip()
+    if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", value):
+        raise KnurlError(f"ngspice printed no number as the supply current of {top}: {found[0].strip()!r}")
+    return float(value)
