@@ -1,4 +1,6 @@
-"""Energy bench: de-embedding from V1/V2 against ngspice's own DUT power integral."""
+"""Energy bench: de-embedding from V1/V2 against ngspice's own DUT power integral; the pass
+mark's four terms each just past their mark on both references (and the shared case
+c-gate-limits: the marks widened on a copy of the bench)."""
 
 from __future__ import annotations
 
@@ -8,13 +10,14 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from knurl.errors import KnurlError
+from knurl.energy import bench
 from knurl.energy.bench import (
-    DEFAULT_REFERENCE, INJECTED_TOL, NET_TOL, DrivenCell, check_cell, feynman_schematic_cell,
+    DEFAULT_REFERENCE, DrivenCell, check_cell, feynman_schematic_cell,
     format_table, load_reference, reextract, run_energy, source_spec,
 )
-from knurl.energy.deembed import BenchValues, deembed
+from knurl.energy.deembed import BenchValues, Deembedded, EnergySplit, deembed
 
-from conftest import load_case
+from conftest import damaged_module, load_case, report_table, shared_case_file
 
 needs_ngspice = pytest.mark.needs("ngspice", "kit")
 
@@ -39,10 +42,10 @@ def test_dropping_probe_capacitance_breaks_the_pass_mark(feynman_run, tmp_path):
     broken = reextract(feynman_run, extract=planted.deembed)
     err = broken.errors("ground")
     assert broken.failures("ground"), "removing i_Cp went unnoticed"
-    assert abs(err["injected_rel"]) > INJECTED_TOL
+    assert abs(err["injected_rel"]) > 0.02                # the injected mark: 2 %
     # Recorded finding, not a tolerance: C_p is lossless, so over whole cycles its
     # energy cancels and the NET energy stays right; only the split is wrecked.
-    assert abs(err["net_rel"]) < NET_TOL
+    assert abs(err["net_rel"]) < 0.01                     # the net mark: 1 %
 
 
 @needs_ngspice
@@ -87,8 +90,130 @@ def test_deembed_recovers_an_rc_dut_without_ngspice():
     # Mid reference: the capacitor's energy returns, the resistor's is lost.
     k = t >= 1 / freq
     expect_net = np.trapezoid((v2[k] - bench.v_mid) ** 2 / r_dut, t[k]) / 2
-    assert d.mid_ref.net == pytest.approx(expect_net, rel=NET_TOL)
+    assert d.mid_ref.net == pytest.approx(expect_net, rel=0.01)          # the net mark: 1 %
     assert d.mid_ref.recovered > 0.05 * d.mid_ref.injected   # the capacitor gives some back
+
+
+# The pass mark (docs/energy.md, "Pass mark and why"), each term just past its mark on each side,
+# on made-up energies: ngspice's summed over logic 1 and 0 and both lines (ground reference 100 fJ
+# injected and 40 fJ recovered, mid reference 80 fJ and 32 fJ), and the extraction equal to it but
+# on one line of one logic value, where it is off by (a, b): a % and b % of the reference's
+# injected energy added to its injected and recovered energy. The terms beyond their marks are
+# written here, never read from the bench: net 1 % (of the net energy), injected 2 %, recovered
+# 1 % of the injected energy, ratio 1 point. The injected and ratio terms never fail alone (within
+# the net and recovered marks they are within theirs): just past their marks, a net or recovered
+# term beyond its own fails beside them, and the case just under differs by that term alone.
+NET, INJ, REC, RATIO = "net_rel", "injected_rel", "recovered_of_injected", "ratio_points"
+TRUTH = {"ground": (100e-15, 40e-15), "mid": (80e-15, 32e-15)}      # (injected, recovered) J per cycle
+LINES = [("1", "B", 0.30), ("1", "BN", 0.20), ("0", "B", 0.35), ("0", "BN", 0.15)]   # each line's share
+# (case: the errors it gives in %, or points for the ratio; a, b; the terms beyond their marks)
+MARK_CASES = [
+    ("net +1.01", 0.606, 0.0, {NET}),
+    ("net +0.99", 0.594, 0.0, set()),
+    ("net -1.01", -0.606, 0.0, {NET}),
+    ("net -0.99", -0.594, 0.0, set()),
+    ("recovered +1.01 (injected +1.01, net 0)", 1.01, 1.01, {REC}),
+    ("recovered +0.99 (injected +0.99, net 0)", 0.99, 0.99, set()),
+    ("recovered -1.01 (injected -1.01, net 0)", -1.01, -1.01, {REC}),
+    ("recovered -0.99 (injected -0.99, net 0)", -0.99, -0.99, set()),
+    ("injected +2.02 (net +1.72)", 2.02, 0.99, {NET, INJ}),
+    ("injected +1.98 (net +1.65)", 1.98, 0.99, {NET}),
+    ("injected -2.02 (net -1.72)", -2.02, -0.99, {NET, INJ}),
+    ("injected -1.98 (net -1.65)", -1.98, -0.99, {NET}),
+    ("injected +2.02 (recovered +1.5)", 2.02, 1.5, {INJ, REC}),
+    ("injected +1.98 (recovered +1.5)", 1.98, 1.5, {REC}),
+    ("injected -2.02 (recovered -1.5)", -2.02, -1.5, {INJ, REC}),
+    ("injected -1.98 (recovered -1.5)", -1.98, -1.5, {REC}),
+    ("ratio +1.01 (net -1.95)", -0.2682, 0.9, {NET, RATIO}),
+    ("ratio +0.99 (net -1.87)", -0.2196, 0.9, {NET}),
+    ("ratio -1.01 (net +1.97)", 0.2821, -0.9, {NET, RATIO}),
+    ("ratio -0.99 (net +1.88)", 0.2307, -0.9, {NET}),
+    ("ratio +1.01 (recovered +1.50)", 1.2036, 1.5036, {REC, RATIO}),
+    ("ratio +0.99 (recovered +1.47)", 1.1693, 1.4693, {REC}),
+    ("ratio -1.01 (recovered -1.46)", -1.1637, -1.4637, {REC, RATIO}),
+    ("ratio -0.99 (recovered -1.43)", -1.1313, -1.4313, {REC}),
+]
+
+
+def made_up_result(module, off: dict) -> "bench.EnergyResult":
+    """An EnergyResult of `module` (the bench, or a damaged copy of it) from TRUTH, its
+    extraction off by off[(reference, logic, line)] = (a, b) where given."""
+    zero = np.zeros(1)
+    runs = {}
+    for logic in ("1", "0"):
+        lines = {}
+        for run_logic, name, share in LINES:
+            if run_logic != logic:
+                continue
+            truth = {ref: EnergySplit(i * share, r * share) for ref, (i, r) in TRUTH.items()}
+            ext = dict(truth)
+            for ref in TRUTH:
+                a, b = off.get((ref, logic, name), (0.0, 0.0))
+                ext[ref] = EnergySplit(truth[ref].injected + a / 100 * TRUTH[ref][0],
+                                       truth[ref].recovered + b / 100 * TRUTH[ref][0])
+            extracted = Deembedded(zero, zero, zero, zero, zero, zero, zero, ext["ground"], ext["mid"])
+            lines[name] = module.LineEnergy(name, extracted, truth["ground"], truth["mid"], zero, zero, zero, zero)
+        runs[logic] = module.LogicRun(logic, lines, {}, 0.0)
+    return module.EnergyResult("made_up", 200.0, "triangle", "tt", 330e3, 0.0, 3, 20000, 0.6, runs, 0.0)
+
+
+def mark_verdicts(module) -> list:
+    """[(case, reference, logic, line, {reference: the terms beyond their marks})] of every
+    MARK_CASES row, off on each reference alone and on each line of each logic value in turn."""
+    out = []
+    for case, a, b, _ in MARK_CASES:
+        for ref in TRUTH:
+            for logic, line, _ in LINES:
+                result = made_up_result(module, {(ref, logic, line): (a, b)})
+                beyond = {r: {f.split()[1] for f in result.failures(r)} for r in TRUTH}
+                out.append((case, ref, logic, line, beyond))
+    return out
+
+
+def test_each_energy_mark_fails_just_past_it_on_each_side_and_reference(request):
+    got = mark_verdicts(bench)
+    wrong = []
+    for (case, a, b, terms), rows in zip(MARK_CASES, [got[k:k + 8] for k in range(0, len(got), 8)], strict=True):
+        for _, ref, logic, line, beyond in rows:
+            want = {r: (terms if r == ref else set()) for r in TRUTH}
+            if beyond != want:
+                wrong.append(f"{case} on {ref}, logic {logic} line {line}: beyond {beyond}, want {want}")
+    # the errors as the case names them (a net error of 1.01 % is 1.01 % of the net energy)
+    e = made_up_result(bench, {("mid", "0", "BN"): (0.606, 0.0)}).errors("mid")
+    assert e[NET] == pytest.approx(0.0101) and e[INJ] == pytest.approx(0.00606) and e[REC] == 0.0, e
+    e = made_up_result(bench, {("ground", "1", "B"): (-0.2682, 0.9)}).errors("ground")
+    assert e[RATIO] == pytest.approx(1.01, abs=1e-4) and e[REC] == pytest.approx(0.009), e
+    report_table(request, "energy pass mark, each term just past it", "\n".join(
+        f"{case:42s} {', '.join(sorted(terms)) or 'passes'}" for case, _, _, terms in MARK_CASES))
+    assert not wrong, "\n".join(wrong)
+
+
+def test_shared_case_energy_marks_widened_fail_the_mark_cases(tmp_path):
+    """c-gate-limits, energy_marks_x5.patch: the net mark 5 % and the injected 10 % on a copy of the
+    bench. The copy's verdicts on MARK_CASES must differ from the marks as stated: every case with
+    a net or injected term beyond its mark."""
+    damaged = damaged_module(shared_case_file("c-gate-limits", "energy_marks_x5.patch"), tmp_path / "copy")
+    got = mark_verdicts(damaged)
+    differ = sorted({case for case, ref, _, _, beyond in got
+                     if beyond[ref] != next(t for c, _, _, t in MARK_CASES if c == case)})
+    assert differ == sorted(c for c, _, _, terms in MARK_CASES if terms & {NET, INJ}), differ
+
+
+def test_no_energy_verdict_without_numbers():
+    """An extraction that is no number is beyond every mark it enters; ngspice's energies that are
+    no number, or zero, give no relative error at all: an error, never a pass."""
+    nan = float("nan")
+    broken = made_up_result(bench, {})
+    le = broken.runs["0"].lines["BN"]
+    le.extracted.ground_ref = EnergySplit(nan, le.extracted.ground_ref.recovered)
+    assert {f.split()[1] for f in broken.failures("ground")} == {NET, INJ, RATIO} and broken.failures("mid") == []
+    for truth in (EnergySplit(nan, 0.0), EnergySplit(0.0, 0.0), EnergySplit(1e-15, 1e-15)):
+        result = made_up_result(bench, {})
+        for run in result.runs.values():
+            for le in run.lines.values():
+                le.ngspice_mid = truth
+        with pytest.raises(KnurlError, match="no verdict"):
+            result.failures("mid")
 
 
 def test_bad_inputs_are_one_line_errors(tmp_path):

@@ -132,7 +132,13 @@ class EnergyResult:
         return EnergySplit(inj, rec)
 
     def errors(self, reference: str = "ground") -> dict[str, float]:
+        """The extraction's error on each term of the pass mark. A term of the extraction that is
+        no number is NaN here, and NaN is beyond every mark; ngspice's own energies must be
+        numbers, its injected and net energy not zero, or no error is defined: an error."""
         ext, ref = self.total(reference, "extracted"), self.total(reference, "ngspice")
+        if not (math.isfinite(ref.injected) and math.isfinite(ref.recovered) and ref.injected > 0 and ref.net != 0):
+            raise KnurlError(f"{self.cell}: ngspice's {reference}-reference energy (injected {ref.injected:.4g} J, "
+                             f"recovered {ref.recovered:.4g} J per cycle) gives no relative error: no verdict")
         return {
             "net_rel": (ext.net - ref.net) / abs(ref.net),
             "injected_rel": (ext.injected - ref.injected) / ref.injected,
@@ -141,7 +147,10 @@ class EnergyResult:
         }
 
     def failures(self, reference: str = "ground") -> list[str]:
-        """Empty when the extraction meets the pass mark; else one line per miss."""
+        """Empty when the extraction meets the pass mark; else one line per term beyond its mark.
+        The injected and ratio terms never fail alone: within the net and recovered marks, the
+        injected energy is within 2 % and the ratio within 1 point (docs/energy.md); they name
+        which part of the split is off (tests/test_6_energy.py: each term just past its mark)."""
         e = self.errors(reference)
         limits = {
             "net_rel": NET_TOL, "injected_rel": INJECTED_TOL,

@@ -67,6 +67,23 @@ Injected/recovered are split at zero crossings of P, where corner errors land, s
 get 2 %; recovered energy can be ~1e-19 J (mid reference at tt: a few 1e-20 J), so it is
 judged against the injected energy, never relative to itself.
 
+The four terms are not independent. The extraction's injected energy is its net plus its
+recovered energy, so within the net mark (1 % of the net, which is less than the injected) and
+the recovered mark (1 % of the injected) the injected energy is within 2 %; and the ratio then
+stays within 1 point (the largest a random search over 2 million points inside both marks found
+was 0.9997 points; injected 1.985 %). So the verdict turns on the net and recovered marks alone:
+the injected and ratio terms never fail alone, and only say which part of the split is off. This
+holds for a truth whose net energy is positive and an extraction whose recovered energy is not
+negative, as every bench here gives.
+
+Each term is held just past its mark (`tests/test_6_energy.py`, made-up energies, the marks as
+this table states them written in the test, never read from the bench): net +-1.01 % fails and
++-0.99 % passes; recovered +-1.01 % of the injected fails and +-0.99 % passes; injected +-2.02 %
+and ratio +-1.01 points are named beside a net or recovered term beyond its own, and +-1.98 % /
++-0.99 points are not; each on either reference while the other passes, and on each line of each
+logic value in turn (the sum must hold it). An extraction that is no number fails every term it
+enters; ngspice's energies that are no number or zero are an error, never a verdict.
+
 What the probe correction proves: with i_Cp dropped, injected energy is off by +22600 %
 (ground) and the ratio by 74 points: the test fails it. The NET energy stays within
 0.03 %: C_p is lossless, so over whole cycles its energy cancels. A net-only check cannot
