@@ -5,7 +5,8 @@ finer run on a sample of the drives: two phases (lab 03), three with a power clo
 slice), four with a settle phase (lab 11's adder, its first combinations from idle) and the hv
 levels (lab 16's slice, the cell furthest off in docs/sim.md): every measured peak and rest
 within 1 % of the amplitude, every verdict the same. The comparison itself fails just past 1 %,
-on either side of the line."""
+on either side of the line. And the SIM gate's own mark, 90 % of the amplitude (README, gate 3),
+just past on each side, for each kind of check, at the lv and hv levels."""
 import pytest
 
 from knurl import lab as labs, verilog
@@ -67,3 +68,31 @@ def test_the_comparison_fails_just_past_one_percent():
     # a verdict that flips is caught however small the move (0.9 of the amplitude is the line)
     edge = sim.MID + sim.SWING_FRACTION * sim.AMPLITUDE
     assert off_by([check(edge + 1e-4)], [check(edge - 1e-4)]) == [("Y", "high", {"A": 1}, 0.0004)]
+
+
+# (want, volts at the start of the pulse for hold, mid, amplitude, volts, the verdict): the
+# mark as the README states it, written here (never read from sim.SWING_FRACTION): a peak 90 % of
+# the amplitude on its side, a rest or an isolated line within 10 % of it; each case 0.1 % of the
+# amplitude inside or outside. lv: 0.6 V +- 0.5 V; hv: 1.65 V +- 1.3 V.
+SWING_CASES = [
+    ("high", None, 0.6, 0.5, 1.0505, True), ("high", None, 0.6, 0.5, 1.0495, False),
+    ("low", None, 0.6, 0.5, 0.1495, True), ("low", None, 0.6, 0.5, 0.1505, False),
+    ("rest", None, 0.6, 0.5, 0.6495, True), ("rest", None, 0.6, 0.5, 0.6505, False),
+    ("rest", None, 0.6, 0.5, 0.5505, True), ("rest", None, 0.6, 0.5, 0.5495, False),
+    ("hold", 0.62, 0.6, 0.5, 0.6695, True), ("hold", 0.62, 0.6, 0.5, 0.6705, False),
+    ("hold", 0.62, 0.6, 0.5, 0.5705, True), ("hold", 0.62, 0.6, 0.5, 0.5695, False),
+    ("high", None, 1.65, 1.3, 2.8213, True), ("high", None, 1.65, 1.3, 2.8187, False),
+    ("low", None, 1.65, 1.3, 0.4787, True), ("low", None, 1.65, 1.3, 0.4813, False),
+    ("rest", None, 1.65, 1.3, 1.7787, True), ("rest", None, 1.65, 1.3, 1.7813, False),
+]
+
+
+def test_the_swing_mark_holds_just_past_90_percent_of_the_amplitude():
+    wrong = []
+    for want, start, mid, amplitude, volts, ok in SWING_CASES:
+        c = sim.Check({"A": 1}, "Y", want, volts, start=float("nan") if start is None else start,
+                      mid=mid, amplitude=amplitude)
+        if c.ok != ok:
+            wrong.append(f"{want} at {volts} V (mid {mid}, amplitude {amplitude}): "
+                         f"{'passed' if c.ok else 'failed'}, want {'pass' if ok else 'fail'}")
+    assert not wrong, "\n".join(wrong)

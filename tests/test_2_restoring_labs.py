@@ -30,10 +30,12 @@ def test_loads_follow_the_drive_strength():
 
 
 def test_reading_band_is_ten_percent_of_vdd():
-    assert Reading({}, "X", 1, 1.09, 1.2).ok
-    assert not Reading({}, "X", 1, 1.07, 1.2).ok
-    assert Reading({}, "X", 0, 0.11, 1.2).ok
-    assert not Reading({}, "X", 0, 0.13, 1.2).ok
+    """Within 10 % of VDD of the rail (the mark written here, never read from the bench), each case
+    1 % of the band inside or outside, at tt's 1.2 V and ss's 1.08 V."""
+    for volts, want, ok in ((1.0812, 1, True), (1.0788, 1, False), (0.1188, 0, True), (0.1212, 0, False)):
+        assert Reading({}, "X", want, volts, 1.2).ok == ok, (volts, want)
+    for volts, want, ok in ((0.97308, 1, True), (0.97092, 1, False), (0.10692, 0, True), (0.10908, 0, False)):
+        assert Reading({}, "X", want, volts, 1.08).ok == ok, (volts, want)
 
 
 def test_inputs_step_at_each_period():

@@ -427,6 +427,31 @@ def test_compare_catches_a_halved_delay_and_a_moved_pin():
     assert found, f"halved delay {what} not caught by the compare"
 
 
+# `make views-check`'s mark (docs/views.md): each number within 1 % of the larger of the two, or
+# within 1e-6 in the file's units, written here, never read from knurl.views.library. Each case
+# 1 % of the mark past it or short of it, either number the larger, either sign; one number off
+# among several equal fails the line.
+COMPARE_CASES = [
+    ("1.000000", "0.989899", False), ("1.000000", "0.990101", True),      # 1.0101 % and 0.9899 % of 1.0
+    ("0.989899", "1.000000", False), ("0.990101", "1.000000", True),
+    ("-1.000000", "-0.989899", False), ("-1.000000", "-0.990101", True),
+    ("0.000000", "0.00000101", False), ("0.000000", "0.00000099", True),  # 1.01e-6 and 0.99e-6
+    ("0.00000101", "0.000000", False), ("0.00000099", "0.000000", True),
+]
+
+
+def test_compare_holds_each_number_just_past_one_percent():
+    wrong = []
+    for committed_number, regenerated_number, same in COMPARE_CASES:
+        a = f'          values ("0.500000, {committed_number}, 2.000000");'
+        b = f'          values ("0.500000, {regenerated_number}, 2.000000");'
+        found = views.compare(a, b, "lib")
+        if (found == []) != same:
+            wrong.append(f"{committed_number} against {regenerated_number}: {found or 'equal'}, want "
+                         f"{'equal' if same else 'a difference'}")
+    assert not wrong, "\n".join(wrong)
+
+
 # -- LEF against the layout -----------------------------------------------------------------
 @needs_tools
 def test_lef_pins_lie_on_their_pin_shapes(prepared):

@@ -352,7 +352,9 @@ regeneration:
   1 % relative or 1e-6 absolute (in the file's units: ns, pF, pJ, pW, um). Why not byte-equal:
   Magic's R+C extraction of the same GDS is not repeatable to the last coupling capacitor (runs
   differ in a few caps of 0.004-0.07 fF; on `knurl_tgpair` that moves the tables by less than
-  0.02 %). A halved delay or a moved pin cannot pass.
+  0.02 %). A halved delay or a moved pin cannot pass. The compare itself is held just past its
+  marks (`tests/test_3_views.py`): a number 1.0101 % off the larger fails and 0.9899 % passes,
+  either one the larger and either sign, and 1.01e-6 off zero fails where 0.99e-6 passes.
 - **LEF against the layout**: every PIN rectangle must lie on the metal of its pin's net (grown
   from the labelled pin shape) in the built GDS; SITE, SYMMETRY, ORIGIN, POWER/GROUND and both VSS rails present.
 - **OpenSTA** (`sta` on PATH): reads the kit's Liberty and ours (typ, then slow), links a
