@@ -164,6 +164,31 @@ def test_block_sta_through_our_cells(ci_block, corner):
     assert c.data["through_worst"] >= c.data["setup"]
 
 
+def _sta_out(setup: str, hold: str, slacks=("2.5000", "3.1000")) -> str:
+    """What the STA script prints, made up: the worst slacks and one path line per instance."""
+    lines = [f"KNURL_WORST setup {setup} hold {hold}"]
+    lines += [f"KNURL_PATH u{k} knurl_fa_1 {s} in{k} out{k}" for k, s in enumerate(slacks)]
+    return "\n".join(lines) + "\n"
+
+
+def test_block_sta_fails_just_past_zero_slack(tmp_path):
+    """The STA item's limit (spec/block.toml: no limit violated): setup and hold slack 0 or more,
+    written here. -0.0001 ns (the 4 decimals OpenSTA prints) fails, 0.0000 passes, on setup and on
+    hold each alone while the other is met; an instance on no timed path fails; a line missing or
+    a slack that is no number is no verdict (an error)."""
+    log = tmp_path / "sta.log"
+    cases = [(_sta_out("0.0000", "0.0000"), True), (_sta_out("-0.0001", "0.5000"), False),
+             (_sta_out("0.5000", "-0.0001"), False), (_sta_out("0.0001", "0.0001"), True),
+             (_sta_out("2.5000", "0.3000", ("2.5000", "none")), False),
+             ("KNURL_WORST setup 2.5000 hold 0.3000\n", False)]
+    got = [block.sta_judged(out, "typ", log).ok for out, _ in cases]
+    assert got == [ok for _, ok in cases], got
+    for garbled in ("", _sta_out("2.5000", "0.3000").replace("KNURL_WORST", "WORST"),
+                    _sta_out("NaN", "0.3000"), _sta_out("2.5000", "0.3000", ("2.5000", "x"))):
+        with pytest.raises(KnurlError, match="OpenSTA printed"):
+            block.sta_judged(garbled, "typ", log)
+
+
 @pytest.mark.needs("iverilog", "kit")
 def test_block_netlist_elaborates_with_the_library_verilog(ci_block, shared_dir, tmp_path, request):
     """c-verilog-ports on a netlist place and route wrote: the routed block's 6_final.v as ORFS left

@@ -18,6 +18,7 @@ from __future__ import annotations
 import argparse
 import importlib.util
 import json
+import math
 import os
 import re
 import shutil
@@ -383,18 +384,32 @@ def sta_corner(run: Run, corner: str, libs_: list, workdir: Path) -> Check:
                      capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (workdir / f"sta_{corner}.log").write_text(out)
-    worst = re.search(r"^KNURL_WORST setup (\S+) hold (\S+)", out, re.M)
-    if proc.returncode != 0 or worst is None:
+    if proc.returncode != 0:
         raise KnurlError(f"OpenSTA failed at {corner} (log: {workdir / f'sta_{corner}.log'})")
+    return sta_judged(out, corner, workdir / f"sta_{corner}.log")
+
+
+def sta_judged(out: str, corner: str, log: Path) -> Check:
+    """The STA item from what the script printed: the worst setup and hold slack must be 0 or more
+    (a slack of -0.0001 ns fails: tests/test_4_block.py), and every knurl instance must lie on a
+    timed path. A line missing or no number is no verdict: an error."""
+    worst = re.search(r"^KNURL_WORST setup (\S+) hold (\S+)", out, re.M)
+    if worst is None:
+        raise KnurlError(f"OpenSTA printed no worst slack at {corner} (log: {log})")
     paths = [dict(zip(("instance", "cell", "slack", "start", "end"), m.split()))
              for m in re.findall(r"^KNURL_PATH (.+)$", out, re.M)]
     unconstrained = [p["instance"] for p in paths if p["slack"] == "none"]
-    setup, hold = float(worst.group(1)), float(worst.group(2))
-    # the same 4 decimals as the worst slack above, so "no path through our cells is worse than
-    # the block's worst" compares like with like (2.703352 against a printed 2.7034)
-    through = [round(float(p["slack"]), 4) for p in paths if p["slack"] != "none"]
+    try:
+        setup, hold = float(worst.group(1)), float(worst.group(2))
+        # the same 4 decimals as the worst slack above, so "no path through our cells is worse than
+        # the block's worst" compares like with like (2.703352 against a printed 2.7034)
+        through = [round(float(p["slack"]), 4) for p in paths if p["slack"] != "none"]
+    except (ValueError, KeyError) as exc:
+        raise KnurlError(f"OpenSTA printed a slack that is no number at {corner}: {exc} (log: {log})")
+    if any(math.isnan(x) for x in (setup, hold, *through)):
+        raise KnurlError(f"OpenSTA printed a slack that is no number at {corner} (log: {log})")
     ok = bool(paths) and not unconstrained and setup >= 0 and hold >= 0
-    detail = (f"{corner}: worst setup slack {setup:.3f} ns, hold {hold:.3f} ns; "
+    detail = (f"{corner}: worst setup slack {setup:.4f} ns, hold {hold:.4f} ns; "
               f"through knurl cells {min(through):.3f} ns on {len(through)} instances" if through else
               f"{corner}: no timed path through a knurl cell")
     if unconstrained:
