@@ -108,7 +108,8 @@ it stops the source with one line, so a loop without end does not fill the machi
    phase starts. A phase no pair takes is a settle slot (lab 11: its carry lines come back to
    0.6 V behind gates set in the phase before). ngspice's step is at most a tenth of a slot
    (docs/sim.md: every peak and rest within 0.25 % of the amplitude of a run bounded by the
-   2.5 ns print step). Cells with no logic (tap, fill) get a DC test: under 1 nA from VDD.
+   2.5 ns print step). Cells with no logic (tap, fill) get a DC test: under 1 nA from VDD, either
+   way, at tt and ss (1.01 nA fails and 0.99 nA passes: `tests/test_1_frame.py`).
 4. **PINS**: every pin of `pins.toml` on its layer and track, shape on x/2 with its label on
    x/25, inside the cell; and no Metal2 (nor any metal above it) within 0.355 um of a rail line,
    where the stock ihp-sg13g2 power grid lands its via stacks at any x (`knurl/signoff/pdnband.py`,

@@ -83,6 +83,9 @@ and ratio +-1.01 points are named beside a net or recovered term beyond its own,
 +-0.99 points are not; each on either reference while the other passes, and on each line of each
 logic value in turn (the sum must hold it). An extraction that is no number fails every term it
 enters; ngspice's energies that are no number or zero are an error, never a verdict.
+A damaged copy of the bench with the net mark at 5 % and the injected at 10 % (the shared case
+c-gate-limits) must get the verdicts of every case with a net or injected term beyond its mark
+wrong.
 
 What the probe correction proves: with i_Cp dropped, injected energy is off by +22600 %
 (ground) and the ratio by 74 points: the test fails it. The NET energy stays within

@@ -135,9 +135,17 @@ alone and between kit cells (`knurl.block.stock.pin_access`, OpenROAD's own pin-
   Magic extraction rules) that is 8.5 Ohm from rail to tie diffusion, per tap.
 - DC test (the tap and fill cells have no logic): on the R+C extraction of the cell between
   taps, with 1.2 V (tt) and 1.08 V (ss) on VDD, the supply current must be below 1 nA: no
-  path from VDD to VSS. Measured: 1.1e-13 A for the tap (junction leakage of the ties),
-  0 for the fill. Their LVS places each around a probe cell with devices (lab 03's Feynman):
-  the probe's bodies must come out on VDD / VSS, which proves the ties.
+  path from VDD to VSS, at either corner, in either direction (hv: 3.3 V and 3.0 V). Measured
+  (`pytest tests/test_1_frame.py -k dc_test`, 708b6b6): 1.137e-13 A for the tap at tt and ss,
+  0 for the fill; the hv tap 0 at tt and 2.3e-13 A at ss, the hv fill 0. The extraction holds
+  no device (the rails' resistance and 0.17 fF between them; Magic extracts no tie junction), so
+  these are ngspice's residue, not a leakage. The limit is held just past on each side in the
+  same test: the extraction with a leak added between VDD and VSS, 1.01 nA at tt alone (a
+  1.188 GOhm resistor), at ss alone (a current that grows with temperature) and into VDD, fails
+  and names the corner; 0.99 nA passes; on the lv and hv tap and fill. A damaged copy of the
+  gate with the limit raised to 1 mA (the shared case c-gate-limits) must get those verdicts
+  wrong. Their LVS places each around a probe cell with devices (lab 03's Feynman): the
+  probe's bodies must come out on VDD / VSS, which proves the ties.
 
 ## The hv variant (labs 13-16, 3.3 V thick-oxide devices)
 `knurl.frame.HV` (`new_cell(name, sites, HV)`, `add_taps(cell, HV)`): the same site, height,

@@ -61,3 +61,10 @@ slice and lab 16's (three phases with a power clock, lv and hv, ss; lab 16's is 
 furthest off above) and lab 11's first 8 combinations from idle (four phases, ss), each run both
 ways: every peak and rest within 1 % of the amplitude and every verdict the same; and the
 comparison fails just past 1 % on either side, and on a verdict that flips.
+
+The gate's own marks are held just past on each side, the verdicts written in the tests and never
+read from the code: a dual-line check at 90.1 % of the amplitude passes and at 89.9 % fails, for a
+peak high and low, a rest and an isolated line that must hold, at the lv and hv levels
+(`tests/test_1_sim_step.py`); a restoring output 1 % of the band inside its 10 % of VDD passes and
+1 % outside fails, high and low, at 1.2 V and 1.08 V (`tests/test_2_restoring_labs.py`); the DC
+test of a tap or fill, 1.01 nA fails and 0.99 nA passes (`tests/test_1_frame.py`, docs/frame.md).
