@@ -87,11 +87,16 @@ def _ci_within(minutes: float) -> Callable:
     return check
 
 
+# the DC test of tap and fill just past its limit, and the shared case c-gate-limits' DC patch
+DC_LIMIT_CASES = _tests("test_1_frame", "test_dc_test_fails_just_over_1nA_and_passes_just_under",
+                        "test_shared_case_dc_limit_raised_fails_the_limit_cases",
+                        "test_a_garbled_or_missing_supply_current_is_an_error_not_a_current")
+
 BRIEF = {
     "frame": Proof(FULL_MARKS["01-frame"] + _tests("test_5_abutment_array", "test_array_is_drc_clean")
                    + _tests("test_3_views", "test_lef_site_and_macros")
                    + _tests("test_4_block", "test_block_kit_drc_clean", "test_block_rail_parity")),
-    "tap-fill": Proof(FULL_MARKS["01-frame"] + _tests("test_1_frame", "test_tap_without_ties_fails_lvs")),
+    "tap-fill": Proof(FULL_MARKS["01-frame"] + _tests("test_1_frame", "test_tap_without_ties_fails_lvs") + DC_LIMIT_CASES),
     "cell-tgpair": Proof(FULL_MARKS["02-tg-pair"]),
     "cell-feynman": Proof(FULL_MARKS["03-feynman"]),
     "cell-fredkin": Proof(FULL_MARKS["04-fredkin"]),
@@ -119,7 +124,10 @@ BRIEF = {
                                    "test_dropping_probe_capacitance_breaks_the_pass_mark[200Hz]",
                                    "test_dropping_probe_capacitance_breaks_the_pass_mark[500Hz]")),
     "energy-200-500": Proof(_tests("test_6_energy", *(f"test_extraction_matches_ngspice_integral[{f}-{r}]"
-                                                    for f in ("200Hz", "500Hz") for r in ("ground", "mid")))),
+                                                    for f in ("200Hz", "500Hz") for r in ("ground", "mid")),
+                                   "test_each_energy_mark_fails_just_past_it_on_each_side_and_reference",
+                                   "test_shared_case_energy_marks_widened_fail_the_mark_cases",
+                                   "test_no_energy_verdict_without_numbers")),
     "energy-2hz": Proof(missing="`make energy-2hz` prints its result and records nothing"),
     "energy-paper": Proof(_tests("test_6_energy", "test_table_prints_ours_and_the_document[200Hz]",
                                  "test_table_prints_ours_and_the_document[500Hz]", "test_reference_figures_are_consistent")),
@@ -163,7 +171,9 @@ BRIEF = {
                              "test_a_cell_joined_only_by_its_row_fails_the_kit_lvs_alone[nwell_tie_removed]",
                              "test_restoring_references_match_as_instances")
                     + _tests("test_5_damage", "test_schematic_damages_change_one_device_or_the_port_line")),
-    "ci-sim": Proof(EVERY_REFERENCE),
+    "ci-sim": Proof(EVERY_REFERENCE + DC_LIMIT_CASES
+                    + _tests("test_1_sim_step", "test_the_swing_mark_holds_just_past_90_percent_of_the_amplitude")
+                    + _tests("test_2_restoring_labs", "test_reading_band_is_ten_percent_of_vdd")),
     "ci-sta": Proof(_tests("test_3_views", "test_opensta_reports_a_path_through_every_cell[typ]",
                            "test_opensta_reports_a_path_through_every_cell[slow]")),
     "ci-block": Proof(_tests("test_4_block", "test_block_holds_every_cell_of_the_library", "test_block_kit_drc_clean",
@@ -171,7 +181,8 @@ BRIEF = {
                              "test_block_lvs_fails_a_cell_that_is_not_one_circuit_on_its_own[maj3_ties_removed]",
                              "test_block_lvs_fails_a_cell_that_is_not_one_circuit_on_its_own[maj3_upper_tie_removed]",
                              "test_block_lvs_of_a_garbled_or_missing_layout_is_no_verdict",
-                             "test_block_sta_through_our_cells[typ]", "test_block_sta_through_our_cells[slow]")),
+                             "test_block_sta_through_our_cells[typ]", "test_block_sta_through_our_cells[slow]",
+                             "test_block_sta_fails_just_past_zero_slack")),
     "ci-views": Proof(_tests("test_3_views", "test_views_cover_every_cell", "test_lef_and_verilog_equal_regenerated",
                              "test_liberty_structure_equals_regenerated", "test_liberty_fingerprints_are_current",
                              "test_one_random_arc_per_cell_resimulates_within_10_percent",
@@ -195,6 +206,7 @@ BRIEF = {
     "ci-damage": Proof(_tests("test_5_damage", "test_damage_suite_judges_every_damage")
                        + _tests("test_5_abutment_array", "test_damaged_copy_is_caught")
                        + _tests("test_3_views", "test_compare_catches_a_halved_delay_and_a_moved_pin",
+                                "test_compare_holds_each_number_just_past_one_percent",
                                 "test_moved_lef_pin_is_caught", "test_halved_delay_fails_the_resimulation")),
     "ci-60min": Proof(check=_ci_within(60)),
 }
