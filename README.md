@@ -214,7 +214,9 @@ change to a cell, its lab files or the characterisation code fails the fingerpri
 ## Measured on this machine (8 cores)
 - `knurl ref 03-feynman`: 12-15 s idle (one kit DRC run for DRC and ABUT, LVS 3 s, R+C
   extraction and ngspice at two corners 2 s).
-- Energy bench tolerance: see `docs/energy.md`. A square-drive run on the extracted Feynman is
+- Energy bench tolerance: see `docs/energy.md`. Of its four terms only the net and recovered
+  energy decide the verdict: within those two marks the injected energy and the ratio are within
+  theirs, so those two never fail alone and only name which part of the split is off. A square-drive run on the extracted Feynman is
   about 27 minutes (200000 steps a cycle); `make drives` about 28 minutes on 6 cores.
 - `make views`: 1072 s with `python -m knurl.views --jobs 7` at b12dddb (every side condition
   simulated: 290 benches); before, with one condition per sense (166 benches), 84 CPU-minutes
