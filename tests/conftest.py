@@ -23,6 +23,7 @@ def load_case(name: str):
     spec.loader.exec_module(module)
     return module
 
+
 SHARED_CASES = ROOT.parent / "shared" / "cases"
 
 

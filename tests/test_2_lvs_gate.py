@@ -27,9 +27,8 @@ from knurl.cli import run_gates
 from knurl.errors import KnurlError
 from knurl.signoff import gates, lvs
 from knurl.signoff.taps import tap_gds
-from conftest import CASES, ROOT, needs_tools
+from conftest import CASES, needs_tools, shared_case_file
 
-PORTSWAP = ROOT.parent / "shared" / "cases" / "c-lvs-portswap"
 FEYNMAN_ORDER = ["A", "AN", "B", "BN", "Q", "QN", "VDD", "VSS"]
 
 
@@ -42,10 +41,7 @@ def lab_copy(name: str, schematic_text: str, folder: Path):
 
 
 def shared_case(name: str) -> str:
-    path = PORTSWAP / name
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: CI runs with ../shared beside the clone", pytrace=False)
-    return path.read_text()
+    return shared_case_file("c-lvs-portswap", name).read_text()
 
 
 def with_w(text: str, new_w: str) -> str:
