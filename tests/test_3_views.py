@@ -1111,7 +1111,7 @@ def _sidecond_judge(lib, corner: str, sims: dict) -> list:
     wrong = []
     if table < SIDECOND_AT_LEAST[corner]:
         wrong.append(f"{corner}: table {table:.4f} ns under the case's least {SIDECOND_AT_LEAST[corner]} ns")
-    if abs(table - slower) > resim.TOLERANCE * slower:
+    if abs(table - slower) > 0.05 * slower:          # the re-simulation's 5 %, written here
         wrong.append(f"{corner}: table {table:.4f} ns against the slower condition's {slower:.4f} ns")
     return wrong
 
