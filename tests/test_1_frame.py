@@ -54,6 +54,8 @@ DC_CASES = [
      {"tt": 1.0101, "ss": 0.9091}),
     ("1.212 GOhm: 0.9901 nA at tt", "01-frame", "knurl_fill", ["RLEAK VDD VSS 1.212e9"], True, [],
      {"tt": 0.9901, "ss": 0.8911}),
+    # "under 1 nA": 1 nA itself is not under (the fill: ngspice prints its current to the digit)
+    ("1.00 nA", "01-frame", "knurl_fill", ["ILEAK VDD VSS DC 1.00n"], False, ["tt", "ss"], {"tt": 1.0, "ss": 1.0}),
     ("as drawn", "13-hv-frame", "knurl_hv_tap", [], True, [], {}),
     ("3.267 GOhm: 1.0101 nA at tt", "13-hv-frame", "knurl_hv_tap", ["RLEAK VDD VSS 3.267e9"], False, ["tt"],
      {"tt": 1.0101, "ss": 0.9183}),
