@@ -63,8 +63,13 @@ def damaged_module(patch: Path, work: Path):
     added = sorted(set(after) - set(before))
     assert (removed, added) == (sorted(l[1:] for l in body if l[0] == "-"), sorted(l[1:] for l in body if l[0] == "+")), \
         f"{patch.name} applied to {rel} changed other lines than its own"
-    name = rel[:-3].replace("/", ".") + "_damaged"
-    spec = importlib.util.spec_from_file_location(name, copy)
+    return module_copy(rel[:-3].replace("/", ".") + "_damaged", copy)
+
+
+def module_copy(name: str, path: Path):
+    """A damaged copy of a module of knurl/ loaded under `name` (knurl.PACKAGE.SOMETHING, so that
+    its relative imports resolve as the original's); never put in sys.modules for good."""
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     sys.modules[name] = module          # its dataclasses look their module up while being made
     try:

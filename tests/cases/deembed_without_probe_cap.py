@@ -2,8 +2,6 @@
 the probe capacitance's current left out of i_DUT (i_Cp set to zero). The product is never
 changed; the test loads the patched copy from its own tmp folder and hands its deembed() to
 knurl.energy.bench.reextract, which must then fail its pass mark on the injected energy."""
-import importlib.util
-import sys
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[2] / "knurl" / "energy" / "deembed.py"
@@ -19,13 +17,5 @@ def patched(work: Path):
     work.mkdir(parents=True, exist_ok=True)
     copy = work / "deembed_without_probe_cap.py"
     copy.write_text(text.replace(RIGHT, BUG))
-    # a module of the knurl.energy package, so that its relative imports resolve as the original's
-    name = "knurl.energy.deembed_without_probe_cap"
-    spec = importlib.util.spec_from_file_location(name, copy)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module          # its dataclasses look their module up while being made
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        del sys.modules[name]
-    return module
+    from conftest import module_copy        # the tests' folder: this case is loaded by a test
+    return module_copy("knurl.energy.deembed_without_probe_cap", copy)
