@@ -183,8 +183,11 @@ def test_each_energy_mark_fails_just_past_it_on_each_side_and_reference(request)
     assert e[NET] == pytest.approx(0.0101) and e[INJ] == pytest.approx(0.00606) and e[REC] == 0.0, e
     e = made_up_result(bench, {("ground", "1", "B"): (-0.2682, 0.9)}).errors("ground")
     assert e[RATIO] == pytest.approx(1.01, abs=1e-4) and e[REC] == pytest.approx(0.009), e
-    report_table(request, "energy pass mark, each term just past it", "\n".join(
-        f"{case:42s} {', '.join(sorted(terms)) or 'passes'}" for case, _, _, terms in MARK_CASES))
+    seen = {}                      # case -> the terms beyond their marks, as each of its 8 runs got them
+    for case, ref, _, _, beyond in got:
+        seen.setdefault(case, set()).add(", ".join(sorted(beyond[ref])) or "passes")
+    report_table(request, "energy pass mark, each term just past it (as judged, on either reference and line)",
+                 "\n".join(f"{case:42s} {' | '.join(sorted(seen[case]))}" for case, *_ in MARK_CASES))
     assert not wrong, "\n".join(wrong)
 
 
